@@ -1,0 +1,1 @@
+//! ageing stage (to be written).

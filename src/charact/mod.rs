@@ -1,0 +1,1 @@
+//! charact stage (to be written).

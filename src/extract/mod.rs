@@ -1,0 +1,1 @@
+//! extract stage (to be written).

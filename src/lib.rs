@@ -1,0 +1,13 @@
+//! riage: characterises standard cells with ngspice and writes ageing-aware
+//! Liberty. One module per stage, plain data between them.
+
+pub mod ageing;
+pub mod cells;
+pub mod charact;
+pub mod deck;
+pub mod extract;
+pub mod kit;
+pub mod liberty;
+pub mod measure;
+pub mod sim;
+pub mod sta;

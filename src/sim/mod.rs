@@ -1,0 +1,1 @@
+//! sim stage (to be written).

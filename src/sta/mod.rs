@@ -1,0 +1,1 @@
+//! sta stage (to be written).
