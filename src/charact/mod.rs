@@ -1,1 +1,498 @@
-//! charact stage (to be written).
+//! Characterisation: drives one loaded ngspice session over a cell's arcs,
+//! the slew/load grid and a list of threshold offsets.
+//!
+//! The deck is loaded once per cell; every point is set with `alter` (input
+//! pulse, side inputs, load, each transistor's `delvto`) and run with `tran`.
+//! Units inside this module are SI (s, F, V); tables come out in seconds.
+
+use crate::ageing::{Offset, Target};
+use crate::cells::{Arc, Sense};
+use crate::deck::{load_name, num, source_name};
+use crate::measure::{self, Edge, MeasureError};
+use crate::sim::{Session, SimError};
+
+/// Errors of a characterisation point. Every message names the cell, arc,
+/// pin states, slew, load and offset.
+#[derive(Debug, thiserror::Error)]
+pub enum CharError {
+    #[error(
+        "cell {cell}, arc {arc} ({states}), slew {slew_ps:.3} ps, load {load_ff:.4} fF, offset {offset} (dVth {dvth_mv:.2} mV): simulation failed: {source}"
+    )]
+    Sim {
+        cell: String,
+        arc: String,
+        states: String,
+        slew_ps: f64,
+        load_ff: f64,
+        offset: String,
+        dvth_mv: f64,
+        source: SimError,
+    },
+    #[error(
+        "cell {cell}, arc {arc} ({states}), slew {slew_ps:.3} ps, load {load_ff:.4} fF, offset {offset} (dVth {dvth_mv:.2} mV): measurement failed: {source}"
+    )]
+    Measure {
+        cell: String,
+        arc: String,
+        states: String,
+        slew_ps: f64,
+        load_ff: f64,
+        offset: String,
+        dvth_mv: f64,
+        source: MeasureError,
+    },
+    #[error("cell {cell}, offset {offset}: setting {device} delvto failed: {source}")]
+    Offset {
+        cell: String,
+        offset: String,
+        device: String,
+        source: SimError,
+    },
+    #[error("cell {cell}: {what}")]
+    Setup { cell: String, what: String },
+}
+
+/// Measurement thresholds as fractions of the supply, and the library's slew
+/// derate; filled from the kit's Liberty header by the caller.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Levels {
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_lower_rise: f64,
+    pub slew_upper_rise: f64,
+    pub slew_lower_fall: f64,
+    pub slew_upper_fall: f64,
+    /// `slew_derate_from_library`.
+    pub slew_derate: f64,
+}
+
+impl Levels {
+    /// Input threshold for an input edge.
+    pub fn input(&self, e: Edge) -> f64 {
+        match e {
+            Edge::Rise => self.input_rise,
+            Edge::Fall => self.input_fall,
+        }
+    }
+    /// Output (delay) threshold for an output edge.
+    pub fn output(&self, e: Edge) -> f64 {
+        match e {
+            Edge::Rise => self.output_rise,
+            Edge::Fall => self.output_fall,
+        }
+    }
+    /// Lower and upper slew thresholds for an edge.
+    pub fn slew(&self, e: Edge) -> (f64, f64) {
+        match e {
+            Edge::Rise => (self.slew_lower_rise, self.slew_upper_rise),
+            Edge::Fall => (self.slew_lower_fall, self.slew_upper_fall),
+        }
+    }
+    /// Full 0-100 % ramp time (s) of a library slew `slew_s` (s) for an edge.
+    pub fn ramp(&self, slew_s: f64, e: Edge) -> f64 {
+        let (lo, hi) = self.slew(e);
+        measure::ramp_time(slew_s, lo, hi, self.slew_derate)
+    }
+}
+
+/// One transistor of the extracted cell as the session names it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Fet {
+    /// ngspice device path, e.g. `m.xdut.x1.msky130_fd_pr__pfet_01v8_hvt`.
+    pub path: String,
+    pub pmos: bool,
+    /// `delvto` (V) read from the loaded session before any change.
+    pub base_delvto: f64,
+}
+
+impl Fet {
+    /// The device path of instance `inst` (e.g. `X1`) of subckt model `model`
+    /// inside `Xdut`.
+    pub fn path_of(inst: &str, model: &str) -> String {
+        format!(
+            "m.xdut.{}.m{}",
+            inst.to_ascii_lowercase(),
+            model.to_ascii_lowercase()
+        )
+    }
+}
+
+/// Slew/load grid in SI units.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Grid {
+    /// Input slews (s), Liberty `input_net_transition`.
+    pub slews: Vec<f64>,
+    /// Output loads (F), Liberty `total_output_net_capacitance`.
+    pub loads: Vec<f64>,
+}
+
+/// One measured point (all in seconds).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Point {
+    /// Delay for the input rising edge, and the output transition it causes.
+    pub delay_in_rise: f64,
+    pub trans_in_rise: f64,
+    /// Delay and output transition for the input falling edge.
+    pub delay_in_fall: f64,
+    pub trans_in_fall: f64,
+    /// Charge (C) drawn from the input source on its rising and falling edge.
+    pub q_in_rise: f64,
+    pub q_in_fall: f64,
+    /// Measured threshold slew (s) of the input source (rise, fall).
+    pub slew_in_rise: f64,
+    pub slew_in_fall: f64,
+}
+
+/// Tables of one arc, `[slew][load]`, seconds.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ArcTables {
+    pub arc: Arc,
+    pub cell_rise: Vec<Vec<f64>>,
+    pub cell_fall: Vec<Vec<f64>>,
+    pub rise_transition: Vec<Vec<f64>>,
+    pub fall_transition: Vec<Vec<f64>>,
+}
+
+/// Input pin capacitance (F).
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinCap {
+    pub pin: String,
+    pub rise: f64,
+    pub fall: f64,
+}
+
+/// Everything measured for one cell at one offset.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellResult {
+    pub cell: String,
+    pub offset: Offset,
+    pub arcs: Vec<ArcTables>,
+    pub caps: Vec<PinCap>,
+}
+
+/// A cell loaded in a session, ready to be characterised.
+pub struct Bench<'s> {
+    pub session: &'s mut Session,
+    pub cell: String,
+    /// Logic inputs of the cell (each with a pulse source in the deck).
+    pub inputs: Vec<String>,
+    pub levels: Levels,
+    /// Supply (V).
+    pub vdd: f64,
+    pub fets: Vec<Fet>,
+    /// Current offset label and shift, for error messages.
+    offset: Offset,
+}
+
+/// Output settles to within this fraction of the supply before the next edge.
+const SETTLE_TOL: f64 = 0.005;
+/// How many times the pulse width may be doubled for a slow output.
+const MAX_WIDEN: usize = 5;
+/// Initial guess of a cell's output resistance (ohm) for the pulse width.
+const R_GUESS: f64 = 10e3;
+
+impl<'s> Bench<'s> {
+    /// Reads each transistor's base `delvto` from the loaded session.
+    /// `devices` are (instance, model, pmos) of the extracted netlist.
+    pub fn new(
+        session: &'s mut Session,
+        cell: &str,
+        inputs: &[String],
+        levels: Levels,
+        vdd: f64,
+        devices: &[(String, String, bool)],
+    ) -> Result<Bench<'s>, CharError> {
+        let mut fets = Vec::new();
+        for (inst, model, pmos) in devices {
+            let path = Fet::path_of(inst, model);
+            let base = session
+                .param(&format!("@{path}[delvto]"))
+                .map_err(|e| CharError::Offset {
+                    cell: cell.to_string(),
+                    offset: "read".into(),
+                    device: path.clone(),
+                    source: e,
+                })?;
+            fets.push(Fet {
+                path,
+                pmos: *pmos,
+                base_delvto: base,
+            });
+        }
+        if !fets.iter().any(|f| f.pmos) {
+            return Err(CharError::Setup {
+                cell: cell.to_string(),
+                what: "no PMOS device found: BTI has nothing to act on".into(),
+            });
+        }
+        Ok(Bench {
+            session,
+            cell: cell.to_string(),
+            inputs: inputs.to_vec(),
+            levels,
+            vdd,
+            fets,
+            offset: Offset::fresh(),
+        })
+    }
+
+    /// Applies a threshold offset: every targeted device's `delvto` is set
+    /// from its base value (alter replaces, it does not add).
+    pub fn apply(&mut self, offset: &Offset) -> Result<(), CharError> {
+        for f in &self.fets {
+            let v = offset.delvto(f.base_delvto, f.pmos);
+            let target = format!("@{}[delvto]", f.path);
+            self.session
+                .alter(&target, v)
+                .map_err(|e| CharError::Offset {
+                    cell: self.cell.clone(),
+                    offset: offset.label.clone(),
+                    device: f.path.clone(),
+                    source: e,
+                })?;
+        }
+        self.offset = offset.clone();
+        Ok(())
+    }
+
+    /// Reads back the `delvto` now in force on every device (V).
+    pub fn delvtos(&mut self) -> Result<Vec<(String, f64)>, CharError> {
+        let mut out = Vec::new();
+        for f in &self.fets {
+            let v = self
+                .session
+                .param(&format!("@{}[delvto]", f.path))
+                .map_err(|e| CharError::Offset {
+                    cell: self.cell.clone(),
+                    offset: self.offset.label.clone(),
+                    device: f.path.clone(),
+                    source: e,
+                })?;
+            out.push((f.path.clone(), v));
+        }
+        Ok(out)
+    }
+
+    fn sim_err(&self, arc: &Arc, slew: f64, load: f64, e: SimError) -> CharError {
+        CharError::Sim {
+            cell: self.cell.clone(),
+            arc: arc.label(),
+            states: arc.states(),
+            slew_ps: slew * 1e12,
+            load_ff: load * 1e15,
+            offset: self.offset.label.clone(),
+            dvth_mv: self.offset.dvth * 1e3,
+            source: e,
+        }
+    }
+
+    fn meas_err(&self, arc: &Arc, slew: f64, load: f64, e: MeasureError) -> CharError {
+        CharError::Measure {
+            cell: self.cell.clone(),
+            arc: arc.label(),
+            states: arc.states(),
+            slew_ps: slew * 1e12,
+            load_ff: load * 1e15,
+            offset: self.offset.label.clone(),
+            dvth_mv: self.offset.dvth * 1e3,
+            source: e,
+        }
+    }
+
+    /// Simulates one arc at one input slew `slew` (s) and load `load` (F):
+    /// the input rises, holds, then falls; both output responses are measured.
+    pub fn point(&mut self, arc: &Arc, slew: f64, load: f64) -> Result<Point, CharError> {
+        // Side inputs at their non-controlling values, other outputs unloaded.
+        for pin in self.inputs.clone() {
+            if pin == arc.input {
+                continue;
+            }
+            let high = arc.side.iter().any(|(p, v)| *p == pin && *v);
+            let v = if high { self.vdd } else { 0.0 };
+            let target = format!("@{}[pulse]", source_name(&pin));
+            self.session
+                .alter_vector(&target, &[v, v, 0.0, 1e-12, 1e-12, 1e-9, 2e-9])
+                .map_err(|e| self.sim_err(arc, slew, load, e))?;
+        }
+        self.session
+            .alter(&load_name(&arc.output), load)
+            .map_err(|e| self.sim_err(arc, slew, load, e))?;
+
+        let tr = self.levels.ramp(slew, Edge::Rise);
+        let tf = self.levels.ramp(slew, Edge::Fall);
+        let td = 20e-12 + 0.5 * tr;
+        let mut width = tr + 100e-12 + 6.0 * R_GUESS * load;
+        let out_on_rise = match arc.sense {
+            Sense::PositiveUnate => Edge::Rise,
+            _ => Edge::Fall,
+        };
+        let mut tries = 0;
+        loop {
+            let t_fall_start = td + tr + width;
+            let tstop = t_fall_start + tf + width;
+            let tmax = (tr.min(tf) / 40.0).clamp(0.25e-12, 10e-12);
+            self.session
+                .alter_vector(
+                    &format!("@{}[pulse]", source_name(&arc.input)),
+                    &[0.0, self.vdd, td, tr, tf, width, 4.0 * tstop],
+                )
+                .map_err(|e| self.sim_err(arc, slew, load, e))?;
+            let src = format!("{}#branch", source_name(&arc.input));
+            let vin = arc.input.to_ascii_lowercase();
+            let vout = arc.output.to_ascii_lowercase();
+            let w = self
+                .session
+                .tran(tmax, tstop, tmax, &[&vin, &vout, &src])
+                .map_err(|e| self.sim_err(arc, slew, load, e))?;
+            let t = &w.time;
+            let get = |n: &str| w.get(n).map(|s| s.to_vec());
+            let a = get(&vin).map_err(|e| self.sim_err(arc, slew, load, e))?;
+            let y = get(&vout).map_err(|e| self.sim_err(arc, slew, load, e))?;
+            let i = get(&src).map_err(|e| self.sim_err(arc, slew, load, e))?;
+            // Output must have settled before the second edge and at the end.
+            let tol = SETTLE_TOL * self.vdd;
+            let level_after_rise = if out_on_rise == Edge::Rise { self.vdd } else { 0.0 };
+            let settled = measure::settled(&vout, t, &y, level_after_rise, tol, t_fall_start)
+                .and_then(|_| {
+                    measure::settled(&vout, t, &y, self.vdd - level_after_rise, tol, tstop)
+                });
+            if let Err(e) = settled {
+                tries += 1;
+                if tries > MAX_WIDEN {
+                    return Err(self.meas_err(arc, slew, load, e));
+                }
+                width *= 2.0;
+                continue;
+            }
+            let m = |r: Result<f64, MeasureError>| r.map_err(|e| self.meas_err(arc, slew, load, e));
+            let lv = self.levels;
+            let vdd = self.vdd;
+            // Input rising edge.
+            let t_in_r = m(measure::crossing(&vin, t, &a, lv.input(Edge::Rise) * vdd, Edge::Rise, 0.0))?;
+            let o1 = out_on_rise;
+            let t_out1 = m(measure::crossing(&vout, t, &y, lv.output(o1) * vdd, o1, td))?;
+            let (lo1, hi1) = lv.slew(o1);
+            let s_out1 = m(measure::slew_time(&vout, t, &y, vdd, (lo1, hi1), o1, td))?;
+            // Input falling edge.
+            let t_in_f = m(measure::crossing(&vin, t, &a, lv.input(Edge::Fall) * vdd, Edge::Fall, t_fall_start))?;
+            let o2 = o1.flip();
+            let t_out2 = m(measure::crossing(&vout, t, &y, lv.output(o2) * vdd, o2, t_fall_start))?;
+            let (lo2, hi2) = lv.slew(o2);
+            let s_out2 = m(measure::slew_time(&vout, t, &y, vdd, (lo2, hi2), o2, t_fall_start))?;
+            // The source's own slew, to prove the ramp is what was asked.
+            let (lr, hr) = lv.slew(Edge::Rise);
+            let s_in_r = m(measure::slew_time(&vin, t, &a, vdd, (lr, hr), Edge::Rise, 0.0))?;
+            let (lf, hf) = lv.slew(Edge::Fall);
+            let s_in_f = m(measure::slew_time(&vin, t, &a, vdd, (lf, hf), Edge::Fall, t_fall_start))?;
+            // Charge drawn from the source (ngspice's branch current flows
+            // into the + node of the source, so charging the pin is negative).
+            let q_r = -measure::charge(t, &i, 0.0, t_fall_start);
+            let q_f = measure::charge(t, &i, t_fall_start, tstop);
+            return Ok(Point {
+                delay_in_rise: t_out1 - t_in_r,
+                trans_in_rise: s_out1 / lv.slew_derate,
+                delay_in_fall: t_out2 - t_in_f,
+                trans_in_fall: s_out2 / lv.slew_derate,
+                q_in_rise: q_r,
+                q_in_fall: q_f,
+                slew_in_rise: s_in_r / lv.slew_derate,
+                slew_in_fall: s_in_f / lv.slew_derate,
+            });
+        }
+    }
+
+    /// All tables of one arc on the grid.
+    pub fn arc_tables(&mut self, arc: &Arc, grid: &Grid) -> Result<ArcTables, CharError> {
+        let n1 = grid.slews.len();
+        let n2 = grid.loads.len();
+        let mut t = ArcTables {
+            arc: arc.clone(),
+            cell_rise: vec![vec![0.0; n2]; n1],
+            cell_fall: vec![vec![0.0; n2]; n1],
+            rise_transition: vec![vec![0.0; n2]; n1],
+            fall_transition: vec![vec![0.0; n2]; n1],
+        };
+        for (i, &s) in grid.slews.iter().enumerate() {
+            for (j, &c) in grid.loads.iter().enumerate() {
+                let p = self.point(arc, s, c)?;
+                let (rise_d, rise_t, fall_d, fall_t) = match arc.sense {
+                    Sense::PositiveUnate => (
+                        p.delay_in_rise,
+                        p.trans_in_rise,
+                        p.delay_in_fall,
+                        p.trans_in_fall,
+                    ),
+                    _ => (
+                        p.delay_in_fall,
+                        p.trans_in_fall,
+                        p.delay_in_rise,
+                        p.trans_in_rise,
+                    ),
+                };
+                t.cell_rise[i][j] = rise_d;
+                t.rise_transition[i][j] = rise_t;
+                t.cell_fall[i][j] = fall_d;
+                t.fall_transition[i][j] = fall_t;
+            }
+        }
+        Ok(t)
+    }
+
+    /// Input capacitance (F) of the arc's input: charge drawn on each edge
+    /// divided by the supply, at slew `slew` (s) and load `load` (F).
+    pub fn pin_cap(&mut self, arc: &Arc, slew: f64, load: f64) -> Result<PinCap, CharError> {
+        let p = self.point(arc, slew, load)?;
+        Ok(PinCap {
+            pin: arc.input.clone(),
+            rise: p.q_in_rise / self.vdd,
+            fall: p.q_in_fall / self.vdd,
+        })
+    }
+
+    /// Characterises the cell at one offset: every arc's tables on the grid
+    /// and every input's capacitance (at the grid's middle slew and load).
+    pub fn characterise(
+        &mut self,
+        arcs: &[Arc],
+        grid: &Grid,
+        offset: &Offset,
+    ) -> Result<CellResult, CharError> {
+        self.apply(offset)?;
+        let mut tables = Vec::new();
+        for a in arcs {
+            tables.push(self.arc_tables(a, grid)?);
+        }
+        let s_mid = grid.slews[grid.slews.len() / 2];
+        let c_mid = grid.loads[grid.loads.len() / 2];
+        let mut caps = Vec::new();
+        for a in arcs {
+            caps.push(self.pin_cap(a, s_mid, c_mid)?);
+        }
+        Ok(CellResult {
+            cell: self.cell.clone(),
+            offset: offset.clone(),
+            arcs: tables,
+            caps,
+        })
+    }
+}
+
+/// Human-readable description of what an offset does (for headers).
+pub fn describe(offset: &Offset) -> String {
+    let who = match offset.target {
+        Target::Pmos => "every PMOS",
+        Target::NmosFault => "every NMOS (planted fault)",
+    };
+    match offset.stress_s {
+        Some(t) => format!(
+            "{}: stress {} s, dVth {} V on {who}",
+            offset.label,
+            num(t),
+            num(offset.dvth)
+        ),
+        None if offset.dvth == 0.0 => "fresh: no threshold shift".into(),
+        None => format!("{}: dVth {} V on {who}", offset.label, num(offset.dvth)),
+    }
+}

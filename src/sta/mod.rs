@@ -1,1 +1,781 @@
-//! sta stage (to be written).
+//! Checking Liberty files with the tools that read them: OpenSTA (`sta`,
+//! 3.1.0, on PATH) and Yosys (`yosys`, on PATH).
+//!
+//! Scripts are rendered from templates in `templates/sta/` and
+//! `templates/yosys/` with named `{{PLACEHOLDER}}`s ([`render`]); rendering is
+//! deterministic and refuses unknown or unused placeholders. Every helper
+//! treats a line with "warning" or "error" (any case) in the tool's output as
+//! a failure ([`StaError::Diagnostics`]).
+//!
+//! Units: slews and delays in ns, loads in pF (the OpenSTA scripts set
+//! `set_cmd_units -time ns -capacitance pF`, so this holds whatever the
+//! library's own units are).
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+use crate::liberty::{self, LibertyError};
+
+const READ_CHECK_TCL: &str = include_str!("../../templates/sta/read_check.tcl");
+const PATH_TCL: &str = include_str!("../../templates/sta/path.tcl");
+const MAP_YS: &str = include_str!("../../templates/yosys/map.ys");
+const COMB_ABC: &str = include_str!("../../templates/yosys/comb.abc");
+/// A small combinational design (top `small`): 4-bit equality and
+/// greater-than, a majority, a parity; no constants, no flip-flops.
+pub const SMALL_V: &str = include_str!("../../templates/yosys/small.v");
+
+/// Errors of the STA and synthesis checks.
+#[derive(Debug, thiserror::Error)]
+pub enum StaError {
+    #[error("cannot run `{tool}` (is it on PATH?): {source}")]
+    Spawn {
+        tool: String,
+        #[source]
+        source: std::io::Error,
+    },
+    #[error("{path}: {source}")]
+    Io {
+        path: String,
+        #[source]
+        source: std::io::Error,
+    },
+    #[error("template `{template}`: {msg}")]
+    Template { template: String, msg: String },
+    #[error("`{tool}` failed ({status}) on {script}:\n{output}")]
+    Failed {
+        tool: String,
+        script: String,
+        status: String,
+        output: String,
+    },
+    #[error("`{tool}` reported warnings or errors on {script}:\n{}", lines.join("\n"))]
+    Diagnostics {
+        tool: String,
+        script: String,
+        lines: Vec<String>,
+    },
+    #[error("`{tool}` on {script}: no {what} in its output:\n{output}")]
+    Output {
+        tool: String,
+        script: String,
+        what: String,
+        output: String,
+    },
+    #[error("{lib}: cell `{cell}` pin `{pin}`: {msg}")]
+    Pin {
+        lib: String,
+        cell: String,
+        pin: String,
+        msg: String,
+    },
+    #[error("yosys mapped {design} onto cells that are not in {lib}: {}", cells.join(", "))]
+    Unmapped {
+        design: String,
+        lib: String,
+        cells: Vec<String>,
+    },
+    #[error("bad argument: {0}")]
+    Argument(String),
+    #[error(transparent)]
+    Liberty(#[from] LibertyError),
+}
+
+/// What a tool printed and how it ended.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StaOutput {
+    pub stdout: String,
+    pub stderr: String,
+    /// Exit code; `None` if killed by a signal.
+    pub status: Option<i32>,
+}
+
+impl StaOutput {
+    /// Lines of stdout then stderr holding "warning" or "error" (any case).
+    pub fn warnings_or_errors(&self) -> Vec<String> {
+        diagnostics(&self.stdout)
+            .into_iter()
+            .chain(diagnostics(&self.stderr))
+            .collect()
+    }
+
+    /// Exit code 0.
+    pub fn success(&self) -> bool {
+        self.status == Some(0)
+    }
+
+    fn all(&self) -> String {
+        format!("{}{}", self.stdout, self.stderr)
+    }
+}
+
+fn diagnostics(text: &str) -> Vec<String> {
+    text.lines()
+        .filter(|l| {
+            let l = l.to_ascii_lowercase();
+            l.contains("warning") || l.contains("error")
+        })
+        .map(str::to_string)
+        .collect()
+}
+
+/// Runs `sta -no_init -no_splash -exit <tcl_script>` in `workdir`. A failing
+/// script is not an error here: see [`StaOutput::success`] and
+/// [`StaOutput::warnings_or_errors`].
+pub fn run_sta(tcl_script: &Path, workdir: &Path) -> Result<StaOutput, StaError> {
+    let script = abs(tcl_script)?;
+    let out = Command::new("sta")
+        .args(["-no_init", "-no_splash", "-exit"])
+        .arg(&script)
+        .current_dir(workdir)
+        .stdin(Stdio::null())
+        .output()
+        .map_err(|source| StaError::Spawn {
+            tool: "sta".to_string(),
+            source,
+        })?;
+    Ok(StaOutput {
+        stdout: String::from_utf8_lossy(&out.stdout).into_owned(),
+        stderr: String::from_utf8_lossy(&out.stderr).into_owned(),
+        status: out.status.code(),
+    })
+}
+
+/// Replaces every `{{NAME}}` (NAME of `A-Z`, `0-9`, `_`) in `template` with
+/// its value from `vars`. A placeholder without a value, or a value without a
+/// placeholder, is an error naming `template_name`.
+pub fn render(
+    template: &str,
+    template_name: &str,
+    vars: &[(&str, &str)],
+) -> Result<String, StaError> {
+    let terr = |msg: String| StaError::Template {
+        template: template_name.to_string(),
+        msg,
+    };
+    let mut out = String::with_capacity(template.len());
+    let mut used = vec![false; vars.len()];
+    let mut rest = template;
+    while let Some(p) = rest.find("{{") {
+        let after = &rest[p + 2..];
+        let name_len = after
+            .find(|c: char| !(c.is_ascii_uppercase() || c.is_ascii_digit() || c == '_'))
+            .unwrap_or(after.len());
+        if name_len == 0 || !after[name_len..].starts_with("}}") {
+            // Not a placeholder (e.g. Tcl braces): keep the first brace.
+            out.push_str(&rest[..p + 1]);
+            rest = &rest[p + 1..];
+            continue;
+        }
+        let name = &after[..name_len];
+        let k = vars
+            .iter()
+            .position(|(n, _)| *n == name)
+            .ok_or_else(|| terr(format!("no value for placeholder {{{{{name}}}}}")))?;
+        used[k] = true;
+        out.push_str(&rest[..p]);
+        out.push_str(vars[k].1);
+        rest = &after[name_len + 2..];
+    }
+    out.push_str(rest);
+    if let Some(k) = used.iter().position(|u| !u) {
+        return Err(terr(format!("value for {} has no placeholder", vars[k].0)));
+    }
+    Ok(out)
+}
+
+/// A Tcl word that stands for `s` literally: `{s}`. Refuses braces,
+/// backslashes and newlines.
+fn tcl_word(s: &str) -> Result<String, StaError> {
+    if s.is_empty() || s.contains(['{', '}', '\\', '\n']) {
+        return Err(StaError::Argument(format!(
+            "`{s}` cannot be passed to Tcl as a braced word"
+        )));
+    }
+    Ok(format!("{{{s}}}"))
+}
+
+/// A Yosys script argument for a path: `"path"`. Refuses quotes and newlines.
+fn ys_path(p: &Path) -> Result<String, StaError> {
+    let s = p.display().to_string();
+    if s.contains(['"', '\n']) {
+        return Err(StaError::Argument(format!(
+            "path `{s}` cannot be quoted for Yosys"
+        )));
+    }
+    Ok(format!("\"{s}\""))
+}
+
+/// Writes `text` to a temporary file next to `path` and renames it into
+/// place, so that a concurrent reader never sees a half-written file.
+fn write_file(path: &Path, text: &str) -> Result<(), StaError> {
+    let io = |source| StaError::Io {
+        path: path.display().to_string(),
+        source,
+    };
+    let mut tmp = path.as_os_str().to_owned();
+    static SEQ: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+    let seq = SEQ.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+    tmp.push(format!(".{}.{seq}.tmp", std::process::id()));
+    let tmp = PathBuf::from(tmp);
+    std::fs::write(&tmp, text).map_err(io)?;
+    std::fs::rename(&tmp, path).map_err(io)
+}
+
+fn abs(p: &Path) -> Result<PathBuf, StaError> {
+    std::path::absolute(p).map_err(|source| StaError::Io {
+        path: p.display().to_string(),
+        source,
+    })
+}
+
+/// A name safe for a file name: letters, digits, `_`, `-`, `.`; others `_`.
+fn file_stem(parts: &[&str]) -> String {
+    parts
+        .iter()
+        .map(|p| {
+            p.chars()
+                .map(|c| {
+                    if c.is_ascii_alphanumeric() || "_-.".contains(c) {
+                        c
+                    } else {
+                        '_'
+                    }
+                })
+                .collect::<String>()
+        })
+        .collect::<Vec<_>>()
+        .join("_")
+}
+
+/// Runs an OpenSTA script and refuses failure or any warning/error line.
+fn sta_checked(script: &Path, workdir: &Path) -> Result<StaOutput, StaError> {
+    let out = run_sta(script, workdir)?;
+    let s = script.display().to_string();
+    if !out.success() {
+        return Err(StaError::Failed {
+            tool: "sta".to_string(),
+            script: s,
+            status: format!("{:?}", out.status),
+            output: out.all(),
+        });
+    }
+    let lines = out.warnings_or_errors();
+    if !lines.is_empty() {
+        return Err(StaError::Diagnostics {
+            tool: "sta".to_string(),
+            script: s,
+            lines,
+        });
+    }
+    Ok(out)
+}
+
+/// What OpenSTA read from a Liberty file.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ReadCheck {
+    /// Cell names OpenSTA lists (`get_lib_cells */*`), in its order.
+    pub cells: Vec<String>,
+    pub output: StaOutput,
+}
+
+/// Reads `lib` in OpenSTA (`templates/sta/read_check.tcl`, script written to
+/// `workdir/read_check_<lib stem>.tcl`) and lists its cells. Any warning or error is an
+/// error.
+pub fn read_check(lib: &Path, workdir: &Path) -> Result<ReadCheck, StaError> {
+    let lib = abs(lib)?;
+    let tcl = render(
+        READ_CHECK_TCL,
+        "templates/sta/read_check.tcl",
+        &[("LIB", &tcl_word(&lib.display().to_string())?)],
+    )?;
+    let lib_stem = lib
+        .file_stem()
+        .map(|s| s.to_string_lossy().into_owned())
+        .unwrap_or_default();
+    let script = workdir.join(format!("{}.tcl", file_stem(&["read_check", &lib_stem])));
+    write_file(&script, &tcl)?;
+    let output = sta_checked(&script, workdir)?;
+    let count: Option<usize> = output
+        .stdout
+        .lines()
+        .find_map(|l| l.strip_prefix("RIAGE_LIB_CELLS "))
+        .and_then(|n| n.trim().parse().ok());
+    let cells: Vec<String> = output
+        .stdout
+        .lines()
+        .filter_map(|l| l.strip_prefix("RIAGE_LIB_CELL "))
+        .map(|s| s.trim().to_string())
+        .collect();
+    if count != Some(cells.len()) {
+        return Err(StaError::Output {
+            tool: "sta".to_string(),
+            script: script.display().to_string(),
+            what: "RIAGE_LIB_CELLS count matching the RIAGE_LIB_CELL lines".to_string(),
+            output: output.all(),
+        });
+    }
+    Ok(ReadCheck { cells, output })
+}
+
+/// The input edge, input slew and output load of a timing query.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Stimulus {
+    /// Rising (true) or falling input edge.
+    pub input_rise: bool,
+    /// Input transition, ns (library slew thresholds), on every input.
+    pub slew_ns: f64,
+    /// Load on every output port, pF.
+    pub load_pf: f64,
+}
+
+/// Arrival time (ns) at `out_port` of the worst path from an edge at
+/// `in_port` (input arrival 0, no clock), and whether the output edge is
+/// rising. Times `netlist` (top `top`) with `lib` in OpenSTA
+/// (`templates/sta/path.tcl`); the script goes to `workdir`. Any warning or
+/// error is an error. See [`arrivals`] for both output edges.
+pub fn arrival(
+    lib: &Path,
+    netlist: &Path,
+    top: &str,
+    in_port: &str,
+    out_port: &str,
+    stim: Stimulus,
+    workdir: &Path,
+) -> Result<(f64, bool), StaError> {
+    let all = arrivals(lib, netlist, top, in_port, out_port, stim, workdir)?;
+    Ok(worst(&all))
+}
+
+/// The latest of `(arrival, output_rise)` pairs (ties: the first).
+fn worst(all: &[(f64, bool)]) -> (f64, bool) {
+    all.iter()
+        .copied()
+        .fold(None, |best: Option<(f64, bool)>, a| match best {
+            Some(b) if b.0 >= a.0 => Some(b),
+            _ => Some(a),
+        })
+        .expect("arrivals returns at least one path")
+}
+
+/// Like [`arrival`], but one `(arrival ns, output_rise)` per output edge
+/// OpenSTA reaches (the latest path for each), rising edge first: two
+/// entries through a non-unate path, one through a unate path. Never empty.
+pub fn arrivals(
+    lib: &Path,
+    netlist: &Path,
+    top: &str,
+    in_port: &str,
+    out_port: &str,
+    stim: Stimulus,
+    workdir: &Path,
+) -> Result<Vec<(f64, bool)>, StaError> {
+    if !(stim.slew_ns.is_finite()
+        && stim.slew_ns >= 0.0
+        && stim.load_pf.is_finite()
+        && stim.load_pf >= 0.0)
+    {
+        return Err(StaError::Argument(format!(
+            "slew {} ns and load {} pF must be finite and non-negative",
+            stim.slew_ns, stim.load_pf
+        )));
+    }
+    let edge = if stim.input_rise { "rise" } else { "fall" };
+    let lib = tcl_word(&abs(lib)?.display().to_string())?;
+    let net = tcl_word(&abs(netlist)?.display().to_string())?;
+    let slew = liberty::fmt_num(stim.slew_ns);
+    let load = liberty::fmt_num(stim.load_pf);
+    let tcl = render(
+        PATH_TCL,
+        "templates/sta/path.tcl",
+        &[
+            ("LIB", &lib),
+            ("NETLIST", &net),
+            ("TOP", &tcl_word(top)?),
+            ("IN", &tcl_word(in_port)?),
+            ("OUT", &tcl_word(out_port)?),
+            ("EDGE", edge),
+            ("SLEW_NS", &slew),
+            ("LOAD_PF", &load),
+        ],
+    )?;
+    let script = workdir.join(format!(
+        "{}.tcl",
+        file_stem(&["path", top, in_port, out_port, edge, &slew, &load])
+    ));
+    write_file(&script, &tcl)?;
+    let out = sta_checked(&script, workdir)?;
+    // Latest arrival for [fall, rise].
+    let mut best: [Option<f64>; 2] = [None, None];
+    for l in out.stdout.lines() {
+        let Some(rest) = l.strip_prefix("RIAGE_ARRIVAL ") else {
+            continue;
+        };
+        let mut it = rest.split_whitespace();
+        let rise = match it.next() {
+            Some("^") | Some("rise") => true,
+            Some("v") | Some("fall") => false,
+            _ => continue,
+        };
+        let Some(t) = it.next().and_then(|t| t.parse::<f64>().ok()) else {
+            continue;
+        };
+        let ns = t / 1e-9;
+        let slot = &mut best[usize::from(rise)];
+        if slot.is_none_or(|b| ns > b) {
+            *slot = Some(ns);
+        }
+    }
+    let all: Vec<(f64, bool)> = [(best[1], true), (best[0], false)]
+        .into_iter()
+        .filter_map(|(t, rise)| t.map(|t| (t, rise)))
+        .collect();
+    if all.is_empty() {
+        return Err(StaError::Output {
+            tool: "sta".to_string(),
+            script: script.display().to_string(),
+            what: format!("path from {edge} at `{in_port}` to `{out_port}` (RIAGE_ARRIVAL)"),
+            output: out.all(),
+        });
+    }
+    Ok(all)
+}
+
+/// Delay (ns) of one cell arc in OpenSTA and whether OpenSTA makes the output
+/// edge rising: writes a one-instance netlist of `cell` (every pin on a port
+/// of the same name, top `riage_arc`) to `workdir` and times `from_pin` to
+/// `to_pin` with [`arrival`]. Catches a wrong `timing_sense` by its value.
+/// See [`arc_delays`] for both output edges of a non-unate arc.
+pub fn arc_delay(
+    lib: &Path,
+    cell: &str,
+    from_pin: &str,
+    to_pin: &str,
+    stim: Stimulus,
+    workdir: &Path,
+) -> Result<(f64, bool), StaError> {
+    let all = arc_delays(lib, cell, from_pin, to_pin, stim, workdir)?;
+    Ok(worst(&all))
+}
+
+/// Like [`arc_delay`], one `(delay ns, output_rise)` per output edge, rising
+/// first (see [`arrivals`]).
+pub fn arc_delays(
+    lib: &Path,
+    cell: &str,
+    from_pin: &str,
+    to_pin: &str,
+    stim: Stimulus,
+    workdir: &Path,
+) -> Result<Vec<(f64, bool)>, StaError> {
+    let g = liberty::read_cells(lib, &[cell])?;
+    let libname = lib.display().to_string();
+    let c = g
+        .groups_of("cell")
+        .next()
+        .ok_or_else(|| StaError::Argument(format!("{libname}: no cell `{cell}`")))?;
+    let mut pins: Vec<(String, String)> = Vec::new();
+    for p in c.groups_of("pin") {
+        let dir = p
+            .attr("direction")
+            .map(|v| v.as_text().into_owned())
+            .unwrap_or_default();
+        pins.push((p.name().to_string(), dir));
+    }
+    let pin_err = |pin: &str, msg: &str| StaError::Pin {
+        lib: libname.clone(),
+        cell: cell.to_string(),
+        pin: pin.to_string(),
+        msg: msg.to_string(),
+    };
+    let dir_of = |name: &str| {
+        pins.iter()
+            .find(|(n, _)| n == name)
+            .map(|(_, d)| d.as_str())
+    };
+    match dir_of(from_pin) {
+        Some("input") | Some("inout") => {}
+        Some(_) => return Err(pin_err(from_pin, "is not an input")),
+        None => return Err(pin_err(from_pin, "no such pin")),
+    }
+    match dir_of(to_pin) {
+        Some("output") | Some("inout") => {}
+        Some(_) => return Err(pin_err(to_pin, "is not an output")),
+        None => return Err(pin_err(to_pin, "no such pin")),
+    }
+    let mut v = String::new();
+    let names: Vec<String> = pins.iter().map(|(n, _)| verilog_id(n)).collect();
+    let _ = writeln!(v, "// riage: one {cell} instance for arc timing.");
+    let _ = writeln!(v, "module riage_arc ({});", names.join(", "));
+    for ((_, dir), id) in pins.iter().zip(&names) {
+        let kw = match dir.as_str() {
+            "input" => "input",
+            "output" => "output",
+            "inout" => "inout",
+            other => {
+                return Err(pin_err(
+                    id,
+                    &format!("direction `{other}` cannot be a port"),
+                ));
+            }
+        };
+        let _ = writeln!(v, "  {kw} {id};");
+    }
+    let conns: Vec<String> = names.iter().map(|id| format!(".{id}({id})")).collect();
+    let _ = writeln!(v, "  {} u1 ({});", verilog_id(cell), conns.join(", "));
+    let _ = writeln!(v, "endmodule");
+    let netlist = workdir.join(format!("{}.v", file_stem(&["arc", cell, from_pin, to_pin])));
+    write_file(&netlist, &v)?;
+    arrivals(lib, &netlist, "riage_arc", from_pin, to_pin, stim, workdir)
+}
+
+/// A Verilog identifier: plain if possible, else escaped (`\name `).
+fn verilog_id(s: &str) -> String {
+    let plain = s
+        .chars()
+        .next()
+        .is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
+        && s.chars()
+            .all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '$');
+    if plain {
+        s.to_string()
+    } else {
+        format!("\\{s} ")
+    }
+}
+
+/// What Yosys made of a design.
+#[derive(Debug, Clone, PartialEq)]
+pub struct YosysReport {
+    /// Cell type to instance count (`stat`'s `num_cells_by_type`).
+    pub cells_used: BTreeMap<String, usize>,
+    /// Yosys's full log.
+    pub log: String,
+    /// The mapped netlist (`write_verilog -noattr`).
+    pub netlist: PathBuf,
+}
+
+/// Synthesises `design_v` (top `top`) and maps it onto `lib` with Yosys
+/// (`templates/yosys/map.ys`): `read_liberty -lib`, `synth -noabc`,
+/// `abc -liberty` with `templates/yosys/comb.abc`, `stat -json -liberty`,
+/// `write_verilog`. The ABC script is Yosys's default one for Liberty mapping
+/// without its sequential steps (`scorr`, `dretime`), which on a
+/// combinational design only print ABC's "network is combinational" warning.
+/// Files go to `workdir`. An error if Yosys fails, prints any warning or
+/// error, or uses a cell that is not in `lib` (e.g. a leftover `$_AND_`).
+pub fn yosys_map(
+    lib: &Path,
+    design_v: &Path,
+    top: &str,
+    workdir: &Path,
+) -> Result<YosysReport, StaError> {
+    let lib = abs(lib)?;
+    let design = abs(design_v)?;
+    let workdir = abs(workdir)?;
+    let lib_stem = lib
+        .file_stem()
+        .map(|s| s.to_string_lossy().into_owned())
+        .unwrap_or_default();
+    let stem = file_stem(&["map", &lib_stem, top]);
+    let abc = workdir.join(format!("{stem}.abc"));
+    let stat = workdir.join(format!("{stem}.stat.json"));
+    let out_v = workdir.join(format!("{stem}.mapped.v"));
+    let log_path = workdir.join(format!("{stem}.log"));
+    let script = workdir.join(format!("{stem}.ys"));
+    if top.is_empty() || !top.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return Err(StaError::Argument(format!(
+            "top `{top}` is not a plain Verilog name"
+        )));
+    }
+    let libg = liberty::parse::read_file(&lib)?;
+    check_cell_classes(&libg, &lib)?;
+    write_file(&abc, COMB_ABC)?;
+    let ys = render(
+        MAP_YS,
+        "templates/yosys/map.ys",
+        &[
+            ("LIB", &ys_path(&lib)?),
+            ("DESIGN", &ys_path(&design)?),
+            ("TOP", top),
+            ("ABC_SCRIPT", &ys_path(&abc)?),
+            ("STAT", &ys_path(&stat)?),
+            ("OUT", &ys_path(&out_v)?),
+        ],
+    )?;
+    write_file(&script, &ys)?;
+    let _ = std::fs::remove_file(&stat);
+    // Yosys caches Liberty-to-SCL conversions under $TMPDIR; a private one
+    // keeps concurrent runs from racing on that cache (a lost race makes ABC
+    // fall back to Liberty with warnings).
+    let tmp = workdir.join(format!("{stem}.tmp"));
+    std::fs::create_dir_all(&tmp).map_err(|source| StaError::Io {
+        path: tmp.display().to_string(),
+        source,
+    })?;
+    let out = Command::new("yosys")
+        .env("TMPDIR", &tmp)
+        .arg("-q")
+        .arg("-l")
+        .arg(&log_path)
+        .arg("-s")
+        .arg(&script)
+        .current_dir(&workdir)
+        .stdin(Stdio::null())
+        .output()
+        .map_err(|source| StaError::Spawn {
+            tool: "yosys".to_string(),
+            source,
+        })?;
+    let log = std::fs::read_to_string(&log_path).unwrap_or_default();
+    let res = StaOutput {
+        stdout: String::from_utf8_lossy(&out.stdout).into_owned(),
+        stderr: String::from_utf8_lossy(&out.stderr).into_owned(),
+        status: out.status.code(),
+    };
+    let s = script.display().to_string();
+    if !res.success() {
+        return Err(StaError::Failed {
+            tool: "yosys".to_string(),
+            script: s,
+            status: format!("{:?}", res.status),
+            output: format!("{}...\n{}", res.all(), tail(&log, 30)),
+        });
+    }
+    let mut lines = res.warnings_or_errors();
+    lines.extend(diagnostics(&log));
+    if !lines.is_empty() {
+        let mut seen = std::collections::BTreeSet::new();
+        lines.retain(|l| seen.insert(l.clone()));
+        return Err(StaError::Diagnostics {
+            tool: "yosys".to_string(),
+            script: s,
+            lines,
+        });
+    }
+    let stat_text = std::fs::read_to_string(&stat).map_err(|source| StaError::Io {
+        path: stat.display().to_string(),
+        source,
+    })?;
+    let cells_used = cells_by_type(&stat_text).ok_or_else(|| StaError::Output {
+        tool: "yosys".to_string(),
+        script: s.clone(),
+        what: "design.num_cells_by_type in the stat JSON".to_string(),
+        output: stat_text.clone(),
+    })?;
+    let known: Vec<&str> = libg.groups_of("cell").map(|c| c.name()).collect();
+    let unknown: Vec<String> = cells_used
+        .keys()
+        .filter(|k| !known.contains(&k.as_str()))
+        .cloned()
+        .collect();
+    if !unknown.is_empty() {
+        return Err(StaError::Unmapped {
+            design: design.display().to_string(),
+            lib: lib.display().to_string(),
+            cells: unknown,
+        });
+    }
+    Ok(YosysReport {
+        cells_used,
+        log,
+        netlist: out_v,
+    })
+}
+
+/// ABC's mapper refuses a library with fewer than 3 cell classes ("Library
+/// with only 2 cell classes cannot be used"); say so before running Yosys.
+/// Counts distinct output `function` strings, an upper bound on classes.
+fn check_cell_classes(g: &liberty::Group, lib: &Path) -> Result<(), StaError> {
+    let functions: std::collections::BTreeSet<String> = g
+        .groups_of("cell")
+        .flat_map(|c| c.groups_of("pin"))
+        .filter_map(|p| p.attr("function").map(|f| f.as_text().replace(' ', "")))
+        .collect();
+    if functions.len() < 3 {
+        return Err(StaError::Argument(format!(
+            "{}: ABC needs at least 3 cell classes (distinct functions) to map; the library has {}",
+            lib.display(),
+            functions.len()
+        )));
+    }
+    Ok(())
+}
+
+/// The last `n` lines of `text`.
+fn tail(text: &str, n: usize) -> String {
+    let lines: Vec<&str> = text.lines().collect();
+    lines[lines.len().saturating_sub(n)..].join("\n")
+}
+
+/// `design.num_cells_by_type` of `stat -json` output.
+fn cells_by_type(json: &str) -> Option<BTreeMap<String, usize>> {
+    let v: serde_json::Value = serde_json::from_str(json).ok()?;
+    let by = v.get("design")?.get("num_cells_by_type")?.as_object()?;
+    by.iter()
+        .map(|(k, n)| Some((k.clone(), usize::try_from(n.as_u64()?).ok()?)))
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn render_fills_and_checks_placeholders() {
+        let t = "a {{X}} b {{Y_1}} {set x {1}} {{X}}";
+        let r = render(t, "t", &[("X", "1"), ("Y_1", "{p q}")]).unwrap();
+        assert_eq!(r, "a 1 b {p q} {set x {1}} 1");
+        let e = render(t, "t.tcl", &[("X", "1")]).unwrap_err().to_string();
+        assert!(e.contains("t.tcl") && e.contains("Y_1"), "{e}");
+        let e = render(t, "t", &[("X", "1"), ("Y_1", "2"), ("Z", "3")]).unwrap_err();
+        assert!(e.to_string().contains('Z'), "{e}");
+    }
+
+    #[test]
+    fn templates_have_their_placeholders() {
+        let w = "{w}";
+        assert!(render(READ_CHECK_TCL, "read_check", &[("LIB", w)]).is_ok());
+        let vars = [
+            ("LIB", w),
+            ("NETLIST", w),
+            ("TOP", w),
+            ("IN", w),
+            ("OUT", w),
+            ("EDGE", "rise"),
+            ("SLEW_NS", "0.1"),
+            ("LOAD_PF", "0.01"),
+        ];
+        assert!(render(PATH_TCL, "path", &vars).is_ok());
+        let vars = [
+            ("LIB", w),
+            ("DESIGN", w),
+            ("TOP", "t"),
+            ("ABC_SCRIPT", w),
+            ("STAT", w),
+            ("OUT", w),
+        ];
+        assert!(render(MAP_YS, "map", &vars).is_ok());
+    }
+
+    #[test]
+    fn diagnostics_are_case_insensitive() {
+        let o = StaOutput {
+            stdout: "ok\nWarning: x\n".to_string(),
+            stderr: "ERROR y\nfine\n".to_string(),
+            status: Some(0),
+        };
+        assert_eq!(o.warnings_or_errors(), vec!["Warning: x", "ERROR y"]);
+    }
+
+    #[test]
+    fn stat_json_cells() {
+        let j = r#"{"design": {"num_cells_by_type": {"a": 2, "b": 1}}}"#;
+        let m = cells_by_type(j).unwrap();
+        assert_eq!(m.get("a"), Some(&2));
+        assert_eq!(verilog_id("A"), "A");
+        assert_eq!(verilog_id("a[0]"), "\\a[0] ");
+        assert_eq!(tcl_word("a[0]").unwrap(), "{a[0]}");
+        assert!(tcl_word("a}").is_err());
+    }
+}

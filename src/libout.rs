@@ -1,0 +1,203 @@
+//! Liberty output: turns measured cells into one library per offset (fresh,
+//! each stress time), with the kit header's thresholds and units and a header
+//! comment that says what produced it.
+
+use crate::ageing::{Offset, Target};
+use crate::cells::{self, Sense};
+use crate::charact::describe;
+use crate::deck::num;
+use crate::flow::{self, Corner, FlowError, Measured};
+use crate::kit::Kit;
+use crate::liberty::{
+    self, Cell, Direction, Library, Pin, Table, Timing, TimingSense,
+};
+use std::path::{Path, PathBuf};
+
+/// The ageing law behind aged libraries, for their header comment.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct AgeingNote {
+    /// Prefactor A (V/s^n).
+    pub a: f64,
+    /// Time exponent n.
+    pub n: f64,
+    /// A is riage's example value, not the user's.
+    pub example: bool,
+}
+
+/// File name of the library of one offset: kit library, corner, then
+/// `riage_fresh` or `riage_aged_t<seconds>s`.
+pub fn lib_file_name(kit: &Kit, corner: &str, offset: &Offset) -> String {
+    let kind = match (offset.stress_s, offset.dvth == 0.0) {
+        (None, true) => "riage_fresh".to_string(),
+        (Some(_), _) => format!("riage_aged_{}", offset.label),
+        (None, false) => format!("riage_offset_{}", offset.label),
+    };
+    let fault = if offset.target == Target::NmosFault {
+        "_FAULT_nmos"
+    } else {
+        ""
+    };
+    format!("{}__{}__{}{}.lib", kit.lib, corner, kind, fault)
+}
+
+fn sense(s: Sense) -> TimingSense {
+    match s {
+        Sense::PositiveUnate => TimingSense::PositiveUnate,
+        Sense::NegativeUnate => TimingSense::NegativeUnate,
+        Sense::NonUnate => TimingSense::NonUnate,
+    }
+}
+
+/// Builds the Liberty cell of one measured cell (values converted from SI to
+/// the header's units).
+pub fn liberty_cell(m: &Measured, corner: &Corner) -> Result<Cell, FlowError> {
+    let u = &corner.header.units;
+    let short = m
+        .result
+        .cell
+        .rsplit("__")
+        .next()
+        .unwrap_or(&m.result.cell)
+        .to_string();
+    let spec = cells::spec(&short)?;
+    let t = |v: &Vec<Vec<f64>>| -> Table {
+        Table::new(
+            m.grid.slews.iter().map(|x| x / u.time_s).collect(),
+            m.grid.loads.iter().map(|x| x / u.cap_f).collect(),
+            v.iter()
+                .map(|row| row.iter().map(|x| x / u.time_s).collect())
+                .collect(),
+        )
+    };
+    let mut pins = Vec::new();
+    for input in spec.inputs {
+        let mut p = Pin::new(input, Direction::Input);
+        if let Some(c) = m.result.caps.iter().find(|c| c.pin == *input) {
+            p.rise_capacitance = Some(c.rise / u.cap_f);
+            p.fall_capacitance = Some(c.fall / u.cap_f);
+            p.capacitance = Some(0.5 * (c.rise + c.fall) / u.cap_f);
+        }
+        pins.push(p);
+    }
+    let mut out = Pin::new(spec.output, Direction::Output);
+    out.function = Some(spec.function.to_string());
+    out.max_capacitance = m.grid.loads.last().map(|c| c / u.cap_f);
+    for a in &m.result.arcs {
+        out.timings.push(Timing {
+            related_pin: a.arc.input.clone(),
+            timing_sense: Some(sense(a.arc.sense)),
+            timing_type: "combinational".into(),
+            when: None,
+            cell_rise: Some(t(&a.cell_rise)),
+            cell_fall: Some(t(&a.cell_fall)),
+            rise_transition: Some(t(&a.rise_transition)),
+            fall_transition: Some(t(&a.fall_transition)),
+        });
+    }
+    pins.push(out);
+    Ok(Cell {
+        name: m.result.cell.clone(),
+        area: m.area_um2,
+        cell_footprint: None,
+        comment: vec![],
+        pg_pins: vec![],
+        pins,
+    })
+}
+
+/// Header comment lines: what produced the library.
+pub fn provenance(
+    kit: &Kit,
+    corner: &Corner,
+    offset: &Offset,
+    note: Option<&AgeingNote>,
+    lod: bool,
+) -> Result<Vec<String>, FlowError> {
+    let models = kit
+        .fet_model_files(&corner.process)?
+        .iter()
+        .map(|p| crate::deck::rel(p, &kit.root))
+        .collect::<Vec<_>>()
+        .join(", ");
+    let mut v = vec![
+        format!("Written by riage {} from its own ngspice runs.", env!("CARGO_PKG_VERSION")),
+        format!("Kit {} library {}, corner {} (process {}, {} V, {} C).", kit.name, kit.lib, corner.name, corner.process, num(corner.vdd), num(corner.temp_c)),
+        format!("Models (kit {}): {}.", kit.name, models),
+        format!(
+            "Extraction: Magic from the kit's .mag, ext2spice lvs, cthresh 0 (all parasitic C), {}; LVS-clean against the kit SPICE netlist with Netgen.",
+            if lod { "BSIM4 sa/sb from diffusion geometry, sd=0" } else { "no LOD parameters (sa=sb=0)" }
+        ),
+        "Stimulus: linear ramp of slew*derate/(upper-lower) full swing, thresholds and units as in the kit header.".to_string(),
+        format!("Grid: the kit's own index_1/index_2 per cell. Offset: {}.", describe(offset)),
+    ];
+    match (offset.stress_s, note) {
+        (Some(t), Some(n)) => v.push(format!(
+            "Ageing: BTI dVth = A*t^n with A = {} V/s^n{}, n = {}, stress time t = {} s, dVth = {} V on every PMOS delvto.",
+            num(n.a),
+            if n.example { " (EXAMPLE value, not kit data)" } else { " (user input)" },
+            num(n.n),
+            num(t),
+            num(offset.dvth)
+        )),
+        _ if offset.dvth == 0.0 => v.push("Ageing: none (fresh silicon).".into()),
+        _ => v.push(format!("Threshold offset {} V ({}).", num(offset.dvth), describe(offset))),
+    }
+    if offset.target == Target::NmosFault {
+        v.push("PLANTED FAULT: the shift is on NMOS instead of PMOS. Not for use.".into());
+    }
+    Ok(v)
+}
+
+/// Builds and writes one library per offset from the workers' results under
+/// `<out>/runs/<cell>/<label>.json`, into `<out>/lib/`.
+pub fn write_libraries(
+    kit: &Kit,
+    corner_name: &str,
+    cells: &[String],
+    offsets: &[Offset],
+    out: &Path,
+    note: Option<&AgeingNote>,
+    lod: bool,
+) -> Result<Vec<PathBuf>, FlowError> {
+    let corner = Corner::from_kit(kit, corner_name)?;
+    let dir = out.join("lib");
+    std::fs::create_dir_all(&dir).map_err(|e| FlowError::Io {
+        path: dir.display().to_string(),
+        what: e.to_string(),
+    })?;
+    let mut written = Vec::new();
+    for off in offsets {
+        let mut lib_cells = Vec::new();
+        for c in cells {
+            let p = out.join("runs").join(c).join(format!("{}.json", off.label));
+            let m = flow::read_result(&p)?;
+            lib_cells.push(liberty_cell(&m, &corner)?);
+        }
+        let lib = library(kit, &corner, off, note, lod, lib_cells)?;
+        let path = dir.join(lib_file_name(kit, corner_name, off));
+        liberty::write_library_file(&lib, &path)?;
+        written.push(path);
+    }
+    Ok(written)
+}
+
+/// A library of `cells` with our header (the kit header's thresholds and
+/// units, our name and provenance).
+pub fn library(
+    kit: &Kit,
+    corner: &Corner,
+    off: &Offset,
+    note: Option<&AgeingNote>,
+    lod: bool,
+    cells: Vec<Cell>,
+) -> Result<Library, FlowError> {
+    let mut header = corner.header.clone();
+    header.library_name = format!("riage_{}__{}__{}", kit.lib, corner.name, off.label);
+    header.driver_model = None;
+    header.driver_waveform = None;
+    Ok(Library {
+        header,
+        cells,
+        provenance: provenance(kit, corner, off, note, lod)?,
+    })
+}

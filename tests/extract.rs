@@ -1,0 +1,142 @@
+//! Extraction and LVS of real sky130_fd_sc_hd cells with Magic and Netgen,
+//! found through $PDK_ROOT. Each test works in its own fresh temporary run
+//! folder and removes it at the end.
+
+use std::path::{Path, PathBuf};
+
+use riage::extract::{ExtractError, ExtractOptions, double_length, extract_cell, lvs};
+use riage::kit::Kit;
+
+fn kit() -> Kit {
+    Kit::from_env("sky130A", "sky130_fd_sc_hd")
+        .expect("sky130A with sky130_fd_sc_hd under $PDK_ROOT")
+}
+
+/// A fresh, empty run folder under the system temporary directory.
+fn fresh_dir(tag: &str) -> PathBuf {
+    let nanos = std::time::SystemTime::now()
+        .duration_since(std::time::UNIX_EPOCH)
+        .unwrap()
+        .as_nanos();
+    let d = std::env::temp_dir().join(format!(
+        "riage_extract_{tag}_{}_{nanos}",
+        std::process::id()
+    ));
+    assert!(!d.exists());
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+/// Every `.ext` file under `dir`, recursively.
+fn ext_files(dir: &Path) -> Vec<PathBuf> {
+    let mut out = Vec::new();
+    let mut stack = vec![dir.to_path_buf()];
+    while let Some(d) = stack.pop() {
+        let Ok(rd) = std::fs::read_dir(&d) else {
+            continue;
+        };
+        for e in rd.flatten() {
+            let p = e.path();
+            let Ok(ft) = e.file_type() else { continue };
+            if ft.is_dir() {
+                stack.push(p);
+            } else if p.extension().is_some_and(|x| x == "ext") {
+                out.push(p);
+            }
+        }
+    }
+    out.sort();
+    out
+}
+
+fn extract_and_check(short: &str) {
+    let k = kit();
+    let before = ext_files(&k.root);
+    let dir = fresh_dir(short);
+    let x = extract_cell(&k, short, &dir, &ExtractOptions::default()).unwrap();
+    assert_eq!(x.cell, k.cell_name(short));
+    assert!(x.netlist.starts_with(&dir), "{}", x.netlist.display());
+    assert!(!x.devices.is_empty());
+    println!("{}:", x.cell);
+    println!("  dev  model                         w     l     sa      sb      sd");
+    for d in &x.devices {
+        println!(
+            "  {:4} {:28} {:5} {:5} {:7.4} {:7.4} {}",
+            d.name, d.model, d.w_um, d.l_um, d.sa_um, d.sb_um, d.sd_um
+        );
+        assert!(d.sa_um > 0.0 && d.sb_um > 0.0, "{d:?}");
+        assert_eq!(d.sd_um, 0.0);
+        assert_eq!(d.pmos, d.model.contains("pfet"));
+    }
+    let text = std::fs::read_to_string(&x.netlist).unwrap();
+    let fets = text.lines().filter(|l| l.starts_with('X')).count();
+    assert_eq!(fets, x.devices.len());
+    assert_eq!(text.matches(" sd=0").count(), fets, "{text}");
+    let r = lvs(&k, &x.cell, &x.netlist, &dir).unwrap();
+    println!("  LVS: {}", r.summary);
+    assert!(r.is_clean(), "{}: {r:?}", x.cell);
+    assert!(r.summary.contains("match uniquely"), "{r:?}");
+    // Magic and Netgen wrote into the run folder, never into the kit.
+    assert!(dir.join(format!("{}.ext", x.cell)).is_file());
+    assert_eq!(ext_files(&k.root), before, "the kit gained .ext files");
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn inv_1_extracts_and_passes_lvs() {
+    extract_and_check("inv_1");
+}
+
+#[test]
+fn nand2_4_extracts_and_passes_lvs() {
+    extract_and_check("nand2_4");
+}
+
+#[test]
+fn buf_8_extracts_and_passes_lvs() {
+    extract_and_check("buf_8");
+}
+
+#[test]
+fn doubled_length_is_a_property_error() {
+    let k = kit();
+    let dir = fresh_dir("fault");
+    let x = extract_cell(&k, "inv_1", &dir, &ExtractOptions::default()).unwrap();
+    let good = std::fs::read_to_string(&x.netlist).unwrap();
+    let bad = double_length(&good, "X0").unwrap();
+    assert_ne!(good, bad);
+    let bad_path = dir.join("inv_1_bad.spice");
+    std::fs::write(&bad_path, &bad).unwrap();
+    let r = lvs(&k, &x.cell, &bad_path, &dir).unwrap();
+    println!("{r:#?}");
+    assert!(r.matched, "topology is unchanged: {r:?}");
+    assert!(!r.is_clean());
+    assert_eq!(r.property_errors.len(), 1, "{r:?}");
+    let e = &r.property_errors[0];
+    assert!(e.starts_with("X0 "), "{e}");
+    assert!(e.contains("l layout=0.3 reference=0.15"), "{e}");
+    // The untouched netlist is clean in the same folder.
+    assert!(lvs(&k, &x.cell, &x.netlist, &dir).unwrap().is_clean());
+    // An unknown device is an error naming it and the cell.
+    let err = double_length(&good, "X42").unwrap_err();
+    let msg = err.to_string();
+    assert!(
+        msg.contains("X42") && msg.contains("sky130_fd_sc_hd__inv_1"),
+        "{msg}"
+    );
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn unknown_cell_is_a_clear_error() {
+    let k = kit();
+    let dir = fresh_dir("nocell");
+    let err = extract_cell(&k, "no_such_cell_9", &dir, &ExtractOptions::default()).unwrap_err();
+    let msg = err.to_string();
+    println!("{msg}");
+    assert!(matches!(err, ExtractError::NoLayout { .. }), "{msg}");
+    assert!(msg.contains("sky130_fd_sc_hd__no_such_cell_9"), "{msg}");
+    // Nothing was run, so nothing was written.
+    assert_eq!(std::fs::read_dir(&dir).unwrap().count(), 0);
+    std::fs::remove_dir_all(&dir).unwrap();
+}
