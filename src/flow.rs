@@ -141,8 +141,8 @@ pub fn mag_area(kit: &Kit, full_cell: &str) -> Result<f64, FlowError> {
                 w[2].parse().unwrap_or(1.0),
             );
         }
-        if w.len() == 7 && w[0] == "string" && w[1] == "FIXED_BBOX" {
-            let v: Vec<f64> = w[3..].iter().filter_map(|x| x.parse().ok()).collect();
+        if w.len() == 6 && w[0] == "string" && w[1] == "FIXED_BBOX" {
+            let v: Vec<f64> = w[2..].iter().filter_map(|x| x.parse().ok()).collect();
             if v.len() == 4 {
                 bbox = Some(v);
             }

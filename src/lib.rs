@@ -4,6 +4,7 @@
 pub mod ageing;
 pub mod cells;
 pub mod charact;
+pub mod check;
 pub mod deck;
 pub mod extract;
 pub mod flow;

@@ -184,14 +184,19 @@ pub struct Bench<'s> {
     pub fets: Vec<Fet>,
     /// Current offset label and shift, for error messages.
     offset: Offset,
+    /// Output resistance (ohm) seen at the previous point; sizes the pulse.
+    r_seen: f64,
 }
 
 /// Output settles to within this fraction of the supply before the next edge.
 const SETTLE_TOL: f64 = 0.005;
 /// How many times the pulse width may be doubled for a slow output.
 const MAX_WIDEN: usize = 5;
-/// Initial guess of a cell's output resistance (ohm) for the pulse width.
+/// Initial guess of a cell's output resistance (ohm) for the pulse width;
+/// later points use the resistance seen at the previous point.
 const R_GUESS: f64 = 10e3;
+/// 20-80 % of an RC step is ln(4) RC.
+const LN4: f64 = 1.386_294_361_119_890_6;
 
 impl<'s> Bench<'s> {
     /// Reads each transistor's base `delvto` from the loaded session.
@@ -235,6 +240,7 @@ impl<'s> Bench<'s> {
             vdd,
             fets,
             offset: Offset::fresh(),
+            r_seen: R_GUESS,
         })
     }
 
@@ -323,7 +329,7 @@ impl<'s> Bench<'s> {
         let tr = self.levels.ramp(slew, Edge::Rise);
         let tf = self.levels.ramp(slew, Edge::Fall);
         let td = 20e-12 + 0.5 * tr;
-        let mut width = tr + 100e-12 + 6.0 * R_GUESS * load;
+        let mut width = tr + 100e-12 + 6.0 * self.r_seen * load;
         let out_on_rise = match arc.sense {
             Sense::PositiveUnate => Edge::Rise,
             _ => Edge::Fall,
@@ -390,6 +396,26 @@ impl<'s> Bench<'s> {
             // into the + node of the source, so charging the pin is negative).
             let q_r = -measure::charge(t, &i, 0.0, t_fall_start);
             let q_f = measure::charge(t, &i, t_fall_start, tstop);
+            // Resistance seen: slowest output transition over ln4 * load
+            // (an over-estimate at small loads, where the cell's own
+            // capacitance dominates), kept within [100 ohm, R_GUESS].
+            self.r_seen = (s_out1.max(s_out2) / (LN4 * load)).clamp(100.0, R_GUESS);
+            // The source must deliver the slew that was asked for.
+            for (got, want_edge) in [(s_in_r, Edge::Rise), (s_in_f, Edge::Fall)] {
+                let want = slew * lv.slew_derate;
+                if (got - want).abs() > 1e-3 * want + 0.05e-12 {
+                    return Err(self.meas_err(
+                        arc,
+                        slew,
+                        load,
+                        MeasureError::SourceSlew {
+                            edge: want_edge.word(),
+                            wanted: want,
+                            got,
+                        },
+                    ));
+                }
+            }
             return Ok(Point {
                 delay_in_rise: t_out1 - t_in_r,
                 trans_in_rise: s_out1 / lv.slew_derate,

@@ -40,6 +40,12 @@ pub enum MeasureError {
     },
     #[error("waveform `{signal}` has {t} time points but {v} values")]
     Length { signal: String, t: usize, v: usize },
+    #[error("input source {edge} slew is {got:.4e} s where {wanted:.4e} s was asked")]
+    SourceSlew {
+        edge: &'static str,
+        wanted: f64,
+        got: f64,
+    },
     #[error(
         "`{signal}` did not settle within {tol:.3} V of {target:.3} V by t = {at:.4e} s (value {value:.4} V)"
     )]
