@@ -5,7 +5,14 @@ fn main() {
     for e in errs {
         println!(
             "{:40} {:6} {:16} median |e| {:6.1} %  signed {:6.1} %  worst {:7.1} % at slew {:.4} ns load {:.4} pF",
-            e.cell, e.arc, e.table, 100.0 * e.median_abs, 100.0 * e.median_signed, 100.0 * e.worst, e.worst_at.0 * 1e9, e.worst_at.1 * 1e12
+            e.cell,
+            e.arc,
+            e.table,
+            100.0 * e.median_abs,
+            100.0 * e.median_signed,
+            100.0 * e.worst,
+            e.worst_at.0 * 1e9,
+            e.worst_at.1 * 1e12
         );
     }
 }

@@ -23,11 +23,11 @@ pub enum FlowError {
     #[error(transparent)]
     Cell(#[from] crate::cells::CellError),
     #[error(transparent)]
-    Liberty(#[from] crate::liberty::LibertyError),
+    Liberty(#[from] Box<crate::liberty::LibertyError>),
     #[error("cell {cell}: extraction: {source}")]
     Extract {
         cell: String,
-        source: crate::extract::ExtractError,
+        source: Box<crate::extract::ExtractError>,
     },
     #[error("cell {cell}: LVS against the kit netlist is not clean: {summary}")]
     Lvs { cell: String, summary: String },
@@ -39,10 +39,10 @@ pub enum FlowError {
     #[error("cell {cell}: ngspice session: {source}")]
     Sim {
         cell: String,
-        source: crate::sim::SimError,
+        source: Box<crate::sim::SimError>,
     },
     #[error(transparent)]
-    Char(#[from] crate::charact::CharError),
+    Char(#[from] Box<crate::charact::CharError>),
     #[error("{path}: {what}")]
     Io { path: String, what: String },
     #[error("worker for cell {cell} failed (folder {dir}): {stderr}")]
@@ -53,6 +53,18 @@ pub enum FlowError {
     },
     #[error("{0}")]
     Input(String),
+}
+
+impl From<crate::liberty::LibertyError> for FlowError {
+    fn from(e: crate::liberty::LibertyError) -> Self {
+        FlowError::Liberty(Box::new(e))
+    }
+}
+
+impl From<crate::charact::CharError> for FlowError {
+    fn from(e: crate::charact::CharError) -> Self {
+        FlowError::Char(Box::new(e))
+    }
 }
 
 fn io<E: std::fmt::Display>(p: &Path) -> impl FnOnce(E) -> FlowError + '_ {
@@ -136,10 +148,7 @@ pub fn mag_area(kit: &Kit, full_cell: &str) -> Result<f64, FlowError> {
     for line in text.lines() {
         let w: Vec<&str> = line.split_whitespace().collect();
         if w.len() == 3 && w[0] == "magscale" {
-            scale = (
-                w[1].parse().unwrap_or(1.0),
-                w[2].parse().unwrap_or(1.0),
-            );
+            scale = (w[1].parse().unwrap_or(1.0), w[2].parse().unwrap_or(1.0));
         }
         if w.len() == 6 && w[0] == "string" && w[1] == "FIXED_BBOX" {
             let v: Vec<f64> = w[2..].iter().filter_map(|x| x.parse().ok()).collect();
@@ -187,15 +196,16 @@ pub fn run_worker(w: &WorkerSpec) -> Result<(), FlowError> {
     std::fs::create_dir_all(&w.run_dir).map_err(io(&w.run_dir))?;
     let ex_dir = w.run_dir.join("extract");
     std::fs::create_dir_all(&ex_dir).map_err(io(&ex_dir))?;
-    let ex = extract::extract_cell(kit, &w.cell, &ex_dir, &ExtractOptions { lod: w.lod })
-        .map_err(|e| FlowError::Extract {
+    let ex = extract::extract_cell(kit, &w.cell, &ex_dir, &ExtractOptions { lod: w.lod }).map_err(
+        |e| FlowError::Extract {
             cell: full.clone(),
-            source: e,
-        })?;
+            source: Box::new(e),
+        },
+    )?;
     let netlist = w.netlist.clone().unwrap_or(ex.netlist.clone());
     let lvs = extract::lvs(kit, &full, &netlist, &ex_dir).map_err(|e| FlowError::Extract {
         cell: full.clone(),
-        source: e,
+        source: Box::new(e),
     })?;
     if w.netlist.is_none() && !lvs.is_clean() {
         return Err(FlowError::Lvs {
@@ -227,9 +237,9 @@ pub fn run_worker(w: &WorkerSpec) -> Result<(), FlowError> {
     })?;
     let deck_path = w.run_dir.join(format!("{full}.sp"));
     std::fs::write(&deck_path, &text).map_err(io(&deck_path))?;
-    let sim = |e| FlowError::Sim {
+    let sim = |e: crate::sim::SimError| FlowError::Sim {
         cell: full.clone(),
-        source: e,
+        source: Box::new(e),
     };
     let mut session = Session::new().map_err(sim)?;
     session.load_deck(&text).map_err(sim)?;
@@ -239,7 +249,14 @@ pub fn run_worker(w: &WorkerSpec) -> Result<(), FlowError> {
         .map(|d| (d.name.clone(), d.model.clone(), d.pmos))
         .collect();
     let inputs: Vec<String> = spec.inputs.iter().map(|s| s.to_string()).collect();
-    let mut bench = Bench::new(&mut session, &full, &inputs, corner.levels, corner.vdd, &devices)?;
+    let mut bench = Bench::new(
+        &mut session,
+        &full,
+        &inputs,
+        corner.levels,
+        corner.vdd,
+        &devices,
+    )?;
     let area = mag_area(kit, &full)?;
     let summary = json!({
         "cell": full,
@@ -342,9 +359,14 @@ pub fn read_result(p: &Path) -> Result<Measured, FlowError> {
     let v: Value = serde_json::from_str(&s).map_err(io(p))?;
     let o = &v["offset"];
     let offset = Offset {
-        label: o["label"].as_str().ok_or_else(|| bad(p, "offset.label"))?.to_string(),
+        label: o["label"]
+            .as_str()
+            .ok_or_else(|| bad(p, "offset.label"))?
+            .to_string(),
         stress_s: o["stress_s"].as_f64(),
-        dvth: o["dvth_v"].as_f64().ok_or_else(|| bad(p, "offset.dvth_v"))?,
+        dvth: o["dvth_v"]
+            .as_f64()
+            .ok_or_else(|| bad(p, "offset.dvth_v"))?,
         target: if o["target"] == "nmos-fault" {
             Target::NmosFault
         } else {
@@ -357,17 +379,18 @@ pub fn read_result(p: &Path) -> Result<Measured, FlowError> {
             .as_array()
             .ok_or_else(|| bad(p, "side"))?
             .iter()
-            .map(|s| {
-                Some((
-                    s[0].as_str()?.to_string(),
-                    s[1].as_bool()?,
-                ))
-            })
+            .map(|s| Some((s[0].as_str()?.to_string(), s[1].as_bool()?)))
             .collect::<Option<Vec<_>>>()
             .ok_or_else(|| bad(p, "side"))?;
         let arc = Arc {
-            input: a["input"].as_str().ok_or_else(|| bad(p, "input"))?.to_string(),
-            output: a["output"].as_str().ok_or_else(|| bad(p, "output"))?.to_string(),
+            input: a["input"]
+                .as_str()
+                .ok_or_else(|| bad(p, "input"))?
+                .to_string(),
+            output: a["output"]
+                .as_str()
+                .ok_or_else(|| bad(p, "output"))?
+                .to_string(),
             sense: parse_sense(a["sense"].as_str().unwrap_or("")).ok_or_else(|| bad(p, "sense"))?,
             side,
         };
@@ -395,7 +418,10 @@ pub fn read_result(p: &Path) -> Result<Measured, FlowError> {
         .ok_or_else(|| bad(p, "caps"))?;
     Ok(Measured {
         result: CellResult {
-            cell: v["cell"].as_str().ok_or_else(|| bad(p, "cell"))?.to_string(),
+            cell: v["cell"]
+                .as_str()
+                .ok_or_else(|| bad(p, "cell"))?
+                .to_string(),
             offset,
             arcs,
             caps,
@@ -433,7 +459,8 @@ pub fn decode_offsets(s: &str) -> Result<Vec<Offset>, FlowError> {
         .filter(|x| !x.is_empty())
         .map(|item| {
             let f: Vec<&str> = item.split(':').collect();
-            let err = || FlowError::Input(format!("bad offset `{item}` (label:dvth:stress:target)"));
+            let err =
+                || FlowError::Input(format!("bad offset `{item}` (label:dvth:stress:target)"));
             if f.len() != 4 {
                 return Err(err());
             }

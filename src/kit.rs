@@ -16,9 +16,7 @@ pub enum KitError {
         pdk_root: String,
         looked: String,
     },
-    #[error(
-        "kit `{kit}` has no standard-cell library `{lib}` (looked for {looked})"
-    )]
+    #[error("kit `{kit}` has no standard-cell library `{lib}` (looked for {looked})")]
     NoLibrary {
         kit: String,
         lib: String,

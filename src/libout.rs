@@ -8,9 +8,7 @@ use crate::charact::describe;
 use crate::deck::num;
 use crate::flow::{self, Corner, FlowError, Measured};
 use crate::kit::Kit;
-use crate::liberty::{
-    self, Cell, Direction, Library, Pin, Table, Timing, TimingSense,
-};
+use crate::liberty::{self, Cell, Direction, Library, Pin, Table, Timing, TimingSense};
 use std::path::{Path, PathBuf};
 
 /// The ageing law behind aged libraries, for their header comment.

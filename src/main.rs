@@ -57,7 +57,17 @@ fn floats(s: &str, what: &str) -> Result<Vec<f64>, String> {
 
 fn run(opts: &BTreeMap<String, String>) -> Result<(), String> {
     let allowed = [
-        "kit", "lib", "corner", "cells", "a", "example-a", "n", "stress", "out", "jobs", "no-lod",
+        "kit",
+        "lib",
+        "corner",
+        "cells",
+        "a",
+        "example-a",
+        "n",
+        "stress",
+        "out",
+        "jobs",
+        "no-lod",
     ];
     if let Some(k) = opts.keys().find(|k| !allowed.contains(&k.as_str())) {
         return Err(format!("unknown option --{k}"));
@@ -79,7 +89,10 @@ fn run(opts: &BTreeMap<String, String>) -> Result<(), String> {
     let example = opts.contains_key("example-a");
     let a = match (opts.get("a"), example) {
         (Some(_), true) => return Err("give either --a or --example-a, not both".into()),
-        (Some(a), false) => Some(a.parse::<f64>().map_err(|_| format!("--a: `{a}` is not a number"))?),
+        (Some(a), false) => Some(
+            a.parse::<f64>()
+                .map_err(|_| format!("--a: `{a}` is not a number"))?,
+        ),
         (None, true) => Some(EXAMPLE_A),
         (None, false) if stress.is_empty() => None,
         (None, false) => {
@@ -102,7 +115,9 @@ fn run(opts: &BTreeMap<String, String>) -> Result<(), String> {
     }
     let out = PathBuf::from(get("out", "out"));
     let jobs: usize = match opts.get("jobs") {
-        Some(j) => j.parse().map_err(|_| format!("--jobs: `{j}` is not a count"))?,
+        Some(j) => j
+            .parse()
+            .map_err(|_| format!("--jobs: `{j}` is not a count"))?,
         None => std::thread::available_parallelism().map_or(1, |n| n.get()),
     };
     let lod = !opts.contains_key("no-lod");
@@ -126,8 +141,16 @@ fn run(opts: &BTreeMap<String, String>) -> Result<(), String> {
         n: l.n,
         example,
     });
-    let written = libout::write_libraries(&kit, &corner, &cells, &offsets, &out, ageing_note.as_ref(), lod)
-        .map_err(|e| e.to_string())?;
+    let written = libout::write_libraries(
+        &kit,
+        &corner,
+        &cells,
+        &offsets,
+        &out,
+        ageing_note.as_ref(),
+        lod,
+    )
+    .map_err(|e| e.to_string())?;
     for p in &written {
         println!("wrote {}", p.display());
     }

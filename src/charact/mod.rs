@@ -11,42 +11,52 @@ use crate::deck::{load_name, num, source_name};
 use crate::measure::{self, Edge, MeasureError};
 use crate::sim::{Session, SimError};
 
-/// Errors of a characterisation point. Every message names the cell, arc,
-/// pin states, slew, load and offset.
+/// Where a characterisation point failed: cell, arc, pin states, slew,
+/// load and offset.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Where {
+    pub cell: String,
+    pub arc: String,
+    pub states: String,
+    /// Input slew (ps).
+    pub slew_ps: f64,
+    /// Output load (fF).
+    pub load_ff: f64,
+    pub offset: String,
+    /// Threshold shift (mV).
+    pub dvth_mv: f64,
+}
+
+impl std::fmt::Display for Where {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(
+            f,
+            "cell {}, arc {} ({}), slew {:.3} ps, load {:.4} fF, offset {} (dVth {:.2} mV)",
+            self.cell, self.arc, self.states, self.slew_ps, self.load_ff, self.offset, self.dvth_mv
+        )
+    }
+}
+
+/// Errors of characterisation. Every message names the cell, arc, pin
+/// states, slew, load and offset.
 #[derive(Debug, thiserror::Error)]
 pub enum CharError {
-    #[error(
-        "cell {cell}, arc {arc} ({states}), slew {slew_ps:.3} ps, load {load_ff:.4} fF, offset {offset} (dVth {dvth_mv:.2} mV): simulation failed: {source}"
-    )]
+    #[error("{at}: simulation failed: {source}")]
     Sim {
-        cell: String,
-        arc: String,
-        states: String,
-        slew_ps: f64,
-        load_ff: f64,
-        offset: String,
-        dvth_mv: f64,
-        source: SimError,
+        at: Box<Where>,
+        source: Box<SimError>,
     },
-    #[error(
-        "cell {cell}, arc {arc} ({states}), slew {slew_ps:.3} ps, load {load_ff:.4} fF, offset {offset} (dVth {dvth_mv:.2} mV): measurement failed: {source}"
-    )]
+    #[error("{at}: measurement failed: {source}")]
     Measure {
-        cell: String,
-        arc: String,
-        states: String,
-        slew_ps: f64,
-        load_ff: f64,
-        offset: String,
-        dvth_mv: f64,
-        source: MeasureError,
+        at: Box<Where>,
+        source: Box<MeasureError>,
     },
     #[error("cell {cell}, offset {offset}: setting {device} delvto failed: {source}")]
     Offset {
         cell: String,
         offset: String,
         device: String,
-        source: SimError,
+        source: Box<SimError>,
     },
     #[error("cell {cell}: {what}")]
     Setup { cell: String, what: String },
@@ -212,14 +222,15 @@ impl<'s> Bench<'s> {
         let mut fets = Vec::new();
         for (inst, model, pmos) in devices {
             let path = Fet::path_of(inst, model);
-            let base = session
-                .param(&format!("@{path}[delvto]"))
-                .map_err(|e| CharError::Offset {
-                    cell: cell.to_string(),
-                    offset: "read".into(),
-                    device: path.clone(),
-                    source: e,
-                })?;
+            let base =
+                session
+                    .param(&format!("@{path}[delvto]"))
+                    .map_err(|e| CharError::Offset {
+                        cell: cell.to_string(),
+                        offset: "read".into(),
+                        device: path.clone(),
+                        source: Box::new(e),
+                    })?;
             fets.push(Fet {
                 path,
                 pmos: *pmos,
@@ -256,7 +267,7 @@ impl<'s> Bench<'s> {
                     cell: self.cell.clone(),
                     offset: offset.label.clone(),
                     device: f.path.clone(),
-                    source: e,
+                    source: Box::new(e),
                 })?;
         }
         self.offset = offset.clone();
@@ -274,15 +285,15 @@ impl<'s> Bench<'s> {
                     cell: self.cell.clone(),
                     offset: self.offset.label.clone(),
                     device: f.path.clone(),
-                    source: e,
+                    source: Box::new(e),
                 })?;
             out.push((f.path.clone(), v));
         }
         Ok(out)
     }
 
-    fn sim_err(&self, arc: &Arc, slew: f64, load: f64, e: SimError) -> CharError {
-        CharError::Sim {
+    fn at(&self, arc: &Arc, slew: f64, load: f64) -> Box<Where> {
+        Box::new(Where {
             cell: self.cell.clone(),
             arc: arc.label(),
             states: arc.states(),
@@ -290,20 +301,20 @@ impl<'s> Bench<'s> {
             load_ff: load * 1e15,
             offset: self.offset.label.clone(),
             dvth_mv: self.offset.dvth * 1e3,
-            source: e,
+        })
+    }
+
+    fn sim_err(&self, arc: &Arc, slew: f64, load: f64, e: SimError) -> CharError {
+        CharError::Sim {
+            at: self.at(arc, slew, load),
+            source: Box::new(e),
         }
     }
 
     fn meas_err(&self, arc: &Arc, slew: f64, load: f64, e: MeasureError) -> CharError {
         CharError::Measure {
-            cell: self.cell.clone(),
-            arc: arc.label(),
-            states: arc.states(),
-            slew_ps: slew * 1e12,
-            load_ff: load * 1e15,
-            offset: self.offset.label.clone(),
-            dvth_mv: self.offset.dvth * 1e3,
-            source: e,
+            at: self.at(arc, slew, load),
+            source: Box::new(e),
         }
     }
 
@@ -359,7 +370,11 @@ impl<'s> Bench<'s> {
             let i = get(&src).map_err(|e| self.sim_err(arc, slew, load, e))?;
             // Output must have settled before the second edge and at the end.
             let tol = SETTLE_TOL * self.vdd;
-            let level_after_rise = if out_on_rise == Edge::Rise { self.vdd } else { 0.0 };
+            let level_after_rise = if out_on_rise == Edge::Rise {
+                self.vdd
+            } else {
+                0.0
+            };
             let settled = measure::settled(&vout, t, &y, level_after_rise, tol, t_fall_start)
                 .and_then(|_| {
                     measure::settled(&vout, t, &y, self.vdd - level_after_rise, tol, tstop)
@@ -376,22 +391,67 @@ impl<'s> Bench<'s> {
             let lv = self.levels;
             let vdd = self.vdd;
             // Input rising edge.
-            let t_in_r = m(measure::crossing(&vin, t, &a, lv.input(Edge::Rise) * vdd, Edge::Rise, 0.0))?;
+            let t_in_r = m(measure::crossing(
+                &vin,
+                t,
+                &a,
+                lv.input(Edge::Rise) * vdd,
+                Edge::Rise,
+                0.0,
+            ))?;
             let o1 = out_on_rise;
             let t_out1 = m(measure::crossing(&vout, t, &y, lv.output(o1) * vdd, o1, td))?;
             let (lo1, hi1) = lv.slew(o1);
             let s_out1 = m(measure::slew_time(&vout, t, &y, vdd, (lo1, hi1), o1, td))?;
             // Input falling edge.
-            let t_in_f = m(measure::crossing(&vin, t, &a, lv.input(Edge::Fall) * vdd, Edge::Fall, t_fall_start))?;
+            let t_in_f = m(measure::crossing(
+                &vin,
+                t,
+                &a,
+                lv.input(Edge::Fall) * vdd,
+                Edge::Fall,
+                t_fall_start,
+            ))?;
             let o2 = o1.flip();
-            let t_out2 = m(measure::crossing(&vout, t, &y, lv.output(o2) * vdd, o2, t_fall_start))?;
+            let t_out2 = m(measure::crossing(
+                &vout,
+                t,
+                &y,
+                lv.output(o2) * vdd,
+                o2,
+                t_fall_start,
+            ))?;
             let (lo2, hi2) = lv.slew(o2);
-            let s_out2 = m(measure::slew_time(&vout, t, &y, vdd, (lo2, hi2), o2, t_fall_start))?;
+            let s_out2 = m(measure::slew_time(
+                &vout,
+                t,
+                &y,
+                vdd,
+                (lo2, hi2),
+                o2,
+                t_fall_start,
+            ))?;
             // The source's own slew, to prove the ramp is what was asked.
             let (lr, hr) = lv.slew(Edge::Rise);
-            let s_in_r = m(measure::slew_time(&vin, t, &a, vdd, (lr, hr), Edge::Rise, 0.0))?;
+            let s_in_r = m(measure::slew_time(
+                &vin,
+                t,
+                &a,
+                vdd,
+                (lr, hr),
+                Edge::Rise,
+                0.0,
+            ))?;
             let (lf, hf) = lv.slew(Edge::Fall);
-            let s_in_f = m(measure::slew_time(&vin, t, &a, vdd, (lf, hf), Edge::Fall, t_fall_start))?;
+            let s_in_f = m(measure::slew_time(
+                &vin,
+                t,
+                &a,
+                vdd,
+                (lf, hf),
+                Edge::Fall,
+                t_fall_start,
+            ))?;
             // Charge drawn from the source (ngspice's branch current flows
             // into the + node of the source, so charging the pin is negative).
             let q_r = -measure::charge(t, &i, 0.0, t_fall_start);

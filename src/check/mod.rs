@@ -62,14 +62,24 @@ fn si_table(t: &liberty::Timing, name: &str, u: &liberty::Units) -> Option<Table
 }
 
 /// The four delay/transition tables.
-pub const TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+pub const TABLES: [&str; 4] = [
+    "cell_rise",
+    "cell_fall",
+    "rise_transition",
+    "fall_transition",
+];
 
 fn find_timing<'a>(c: &'a Cell, out: &str, related: &str) -> Option<&'a liberty::Timing> {
     c.pin(out)?
         .timings
         .iter()
         .find(|t| t.related_pin == related && t.when.is_none())
-        .or_else(|| c.pin(out)?.timings.iter().find(|t| t.related_pin == related))
+        .or_else(|| {
+            c.pin(out)?
+                .timings
+                .iter()
+                .find(|t| t.related_pin == related)
+        })
 }
 
 /// Compares every arc table of `ours` (file `ours_file`) with the same arc of
@@ -93,14 +103,22 @@ pub fn compare_cell(
                 }
             })?;
             for name in TABLES {
-                let (Some(a), Some(b)) = (si_table(t, name, ours_units), si_table(rt, name, ref_units)) else {
+                let (Some(a), Some(b)) =
+                    (si_table(t, name, ours_units), si_table(rt, name, ref_units))
+                else {
                     return Err(CheckError::Missing {
                         file: "ours or reference".into(),
                         cell: ours.name.clone(),
                         what: format!("table {name} of {}->{}", t.related_pin, pin.name),
                     });
                 };
-                out.push(table_err(&ours.name, &format!("{}->{}", t.related_pin, pin.name), name, &a, &b));
+                out.push(table_err(
+                    &ours.name,
+                    &format!("{}->{}", t.related_pin, pin.name),
+                    name,
+                    &a,
+                    &b,
+                ));
             }
         }
     }
@@ -151,11 +169,15 @@ pub fn compare_with_kit(ours_file: &Path, kit_file: &Path) -> Result<Vec<TableEr
 pub fn compare_libraries(a: &Library, b: &Library) -> Result<Vec<TableErr>, CheckError> {
     let mut out = Vec::new();
     for c in &a.cells {
-        let r = b.cells.iter().find(|x| x.name == c.name).ok_or_else(|| CheckError::Missing {
-            file: b.header.library_name.clone(),
-            cell: c.name.clone(),
-            what: "cell missing".into(),
-        })?;
+        let r = b
+            .cells
+            .iter()
+            .find(|x| x.name == c.name)
+            .ok_or_else(|| CheckError::Missing {
+                file: b.header.library_name.clone(),
+                cell: c.name.clone(),
+                what: "cell missing".into(),
+            })?;
         out.extend(compare_cell(c, &a.header.units, r, &b.header.units)?);
     }
     Ok(out)
@@ -226,8 +248,14 @@ pub fn unmet_consistency(
         }
     }
     for u in unmet.iter().filter(|u| u.key.starts_with(&prefix)) {
-        if !measured.iter().any(|(k, _, _)| format!("{prefix}{k}") == u.key) {
-            problems.push(format!("`{}` in UNMET.md was not measured by this run", u.key));
+        if !measured
+            .iter()
+            .any(|(k, _, _)| format!("{prefix}{k}") == u.key)
+        {
+            problems.push(format!(
+                "`{}` in UNMET.md was not measured by this run",
+                u.key
+            ));
         }
     }
     problems
@@ -244,8 +272,16 @@ mod tests {
 
     #[test]
     fn table_error_median_and_worst() {
-        let b = Table::new(vec![1.0, 2.0], vec![1.0, 2.0], vec![vec![1.0, 2.0], vec![3.0, 4.0]]);
-        let a = Table::new(vec![1.0, 2.0], vec![1.0, 2.0], vec![vec![1.1, 2.0], vec![3.0, 2.0]]);
+        let b = Table::new(
+            vec![1.0, 2.0],
+            vec![1.0, 2.0],
+            vec![vec![1.0, 2.0], vec![3.0, 4.0]],
+        );
+        let a = Table::new(
+            vec![1.0, 2.0],
+            vec![1.0, 2.0],
+            vec![vec![1.1, 2.0], vec![3.0, 2.0]],
+        );
         let e = table_err("c", "A->Y", "cell_rise", &a, &b);
         assert!((e.worst + 0.5).abs() < 1e-12);
         assert_eq!(e.worst_at, (2.0, 2.0));
@@ -261,13 +297,26 @@ mod tests {
         let ok = unmet_consistency(
             &rows,
             "kit-median",
-            &[("c A->Y cell_rise".into(), 0.12, false), ("c A->Y cell_fall".into(), 0.02, true)],
+            &[
+                ("c A->Y cell_rise".into(), 0.12, false),
+                ("c A->Y cell_fall".into(), 0.02, true),
+            ],
             pct,
         );
         assert!(ok.is_empty(), "{ok:?}");
-        let unlisted = unmet_consistency(&[], "kit-median", &[("c A->Y cell_rise".into(), 0.12, false)], pct);
+        let unlisted = unmet_consistency(
+            &[],
+            "kit-median",
+            &[("c A->Y cell_rise".into(), 0.12, false)],
+            pct,
+        );
         assert_eq!(unlisted.len(), 1);
-        let stale = unmet_consistency(&rows, "kit-median", &[("c A->Y cell_rise".into(), 0.05, true)], pct);
+        let stale = unmet_consistency(
+            &rows,
+            "kit-median",
+            &[("c A->Y cell_rise".into(), 0.05, true)],
+            pct,
+        );
         assert_eq!(stale.len(), 1);
     }
 }

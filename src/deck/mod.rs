@@ -132,7 +132,13 @@ pub fn cell_deck(d: &CellDeck) -> Result<String, DeckError> {
     let sources = d
         .inputs
         .iter()
-        .map(|p| format!("{} {} 0 pulse(0 0 0 1e-12 1e-12 1e-9 2e-9)", source_name(p), p))
+        .map(|p| {
+            format!(
+                "{} {} 0 pulse(0 0 0 1e-12 1e-12 1e-9 2e-9)",
+                source_name(p),
+                p
+            )
+        })
         .collect::<Vec<_>>()
         .join("\n");
     let loads = d
@@ -169,12 +175,10 @@ pub fn cell_deck(d: &CellDeck) -> Result<String, DeckError> {
 pub fn subckt_ports(netlist: &str, cell: &str) -> Option<Vec<String>> {
     let mut joined: Vec<String> = Vec::new();
     for line in netlist.lines() {
-        if let Some(rest) = line.strip_prefix('+') {
-            if let Some(last) = joined.last_mut() {
-                last.push(' ');
-                last.push_str(rest);
-                continue;
-            }
+        if let (Some(rest), Some(last)) = (line.strip_prefix('+'), joined.last_mut()) {
+            last.push(' ');
+            last.push_str(rest);
+            continue;
         }
         joined.push(line.to_string());
     }
@@ -218,12 +222,16 @@ mod tests {
             render("t", "x {{B}}", &v),
             Err(DeckError::Missing { .. })
         ));
-        assert!(matches!(render("t", "x", &v), Err(DeckError::Unused { .. })));
+        assert!(matches!(
+            render("t", "x", &v),
+            Err(DeckError::Unused { .. })
+        ));
     }
 
     #[test]
     fn ports_from_subckt_line() {
-        let n = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB\n+ VPB VPWR Y\nX0 Y A VGND VNB n w=1\n.ends";
+        let n =
+            ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB\n+ VPB VPWR Y\nX0 Y A VGND VNB n w=1\n.ends";
         assert_eq!(
             subckt_ports(n, "sky130_fd_sc_hd__inv_1").unwrap(),
             vec!["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
