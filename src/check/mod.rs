@@ -4,6 +4,8 @@
 //! All comparisons read Liberty files back (so a unit or sense written wrong
 //! is seen as a value) and convert to SI with each file's own units.
 
+pub mod direct;
+
 use crate::liberty::{self, Cell, Library, Table};
 use crate::measure::median;
 use std::path::Path;

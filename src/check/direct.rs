@@ -1,0 +1,1335 @@
+//! An independent check of the characterisation: every point runs in a
+//! separate `ngspice -b` process (not libngspice), the threshold offset is
+//! written into the deck (not applied with `alter`), and the delays and
+//! transitions are measured by ngspice's own `.meas` statements (not by
+//! [`crate::measure`]).
+//!
+//! How the offset gets into the deck: for every transistor model the offset
+//! targets (PMOS, model names containing `pfet`, for BTI; NMOS, `nfet`, for
+//! the planted fault [`Target::NmosFault`]) the kit's subckt block
+//! `.subckt <model> d g s b ...` ... `.ends` is copied out of
+//! `libs.tech/combined/continuous/models_fet.spice`, renamed
+//! `riage_aged__<model>`, given a parameter `dvth = 0` on its inner `.param`
+//! line, and its one `delvto = {` becomes `delvto = {-dvth+` (PMOS: larger
+//! |Vth|) or `delvto = {dvth+` (NMOS). The copied cell netlist then uses the
+//! wrapper on every targeted `X` line, with ` dvth=<V>` appended. A zero
+//! offset uses the kit models directly.
+//!
+//! Units: seconds, farads, volts throughout (error messages print ps, fF
+//! and mV). Each call works in its own new subfolder of the `run_dir` it is
+//! given and leaves the deck, netlist copies, wrappers and ngspice's output
+//! there.
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+use crate::ageing::{Offset, Target};
+use crate::cells::{self, Arc, Sense};
+use crate::charact::Levels;
+use crate::deck::{self, DeckError, num};
+use crate::flow::Corner;
+use crate::kit::Kit;
+use crate::measure::ramp_time;
+
+const ARC_TEMPLATE: &str = include_str!("../../templates/direct/arc.sp");
+const CHAIN_TEMPLATE: &str = include_str!("../../templates/direct/chain.sp");
+
+/// The output must be within this fraction of the supply of its rail just
+/// before each input edge and at the end of the run.
+pub const SETTLE_TOL: f64 = 0.005;
+/// Output resistance (ohm) assumed when sizing the hold time after an edge:
+/// generous for every sky130_fd_sc_hd cell riage describes.
+pub const R_HOLD_OHM: f64 = 12e3;
+/// Fixed part of the hold time (s) after each input ramp.
+pub const HOLD_BASE_S: f64 = 1e-9;
+/// Hold time per [`R_HOLD_OHM`] * load time constant (dimensionless): 10
+/// time constants settle an RC step to 45 ppm.
+pub const HOLD_RC: f64 = 10.0;
+/// Extra hold time (s) per stage of a chain.
+pub const HOLD_STAGE_S: f64 = 0.5e-9;
+/// Prefix of the aged model wrappers.
+pub const WRAPPER_PREFIX: &str = "riage_aged__";
+
+/// Errors of the direct check. Every message starts with the context: cell
+/// (or chain), arc, pin states, input slew (ps), load (fF) and offset.
+#[derive(Debug, thiserror::Error)]
+pub enum DirectError {
+    #[error("{ctx}: {what}")]
+    Input { ctx: String, what: String },
+    #[error("{ctx}: netlist {path}: {what}")]
+    Netlist {
+        ctx: String,
+        path: String,
+        what: String,
+    },
+    #[error("{ctx}: model `{model}` in {path}: {what}")]
+    Model {
+        ctx: String,
+        model: String,
+        path: String,
+        what: String,
+    },
+    #[error("{ctx}: {path}: {what}")]
+    Io {
+        ctx: String,
+        path: String,
+        what: String,
+    },
+    #[error("{ctx}: cannot run `ngspice -b` (is ngspice on PATH?): {what}")]
+    Spawn { ctx: String, what: String },
+    #[error("{ctx}: `ngspice -b {deck}` failed ({status}); ngspice said:\n{quote}")]
+    Ngspice {
+        ctx: String,
+        deck: String,
+        status: String,
+        quote: String,
+    },
+    #[error(
+        "{ctx}: `ngspice -b {deck}`: measurement `{name}` is missing or failed; ngspice said:\n{quote}"
+    )]
+    Meas {
+        ctx: String,
+        deck: String,
+        name: String,
+        quote: String,
+    },
+    #[error(
+        "{ctx}: output `{node}` did not settle within {tol_v:.4} V of {target_v:.4} V by t = {at_s:.4e} s (value {value_v:.4} V; deck {deck})"
+    )]
+    NotSettled {
+        ctx: String,
+        node: String,
+        target_v: f64,
+        tol_v: f64,
+        at_s: f64,
+        value_v: f64,
+        deck: String,
+    },
+    #[error(
+        "{ctx}: input source {edge} slew measured {got_s:.4e} s where {wanted_s:.4e} s was asked (deck {deck})"
+    )]
+    SourceSlew {
+        ctx: String,
+        edge: String,
+        wanted_s: f64,
+        got_s: f64,
+        deck: String,
+    },
+    #[error("{ctx}: {source}")]
+    Deck { ctx: String, source: DeckError },
+    #[error("{ctx}: {source}")]
+    Cell {
+        ctx: String,
+        source: cells::CellError,
+    },
+}
+
+/// One arc of one cell, ready to be simulated directly.
+#[derive(Debug, Clone)]
+pub struct DirectArc<'a> {
+    pub kit: &'a Kit,
+    /// Supply (V), temperature (deg C), process and thresholds.
+    pub corner: &'a Corner,
+    /// Short cell name, e.g. `inv_1`.
+    pub cell_short: &'a str,
+    /// The cell's extracted netlist (e.g.
+    /// `<out>/runs/<short>/extract/<full cell>.spice`).
+    pub netlist: &'a Path,
+    pub arc: &'a Arc,
+    /// Ports of the netlist's `.subckt` line in order
+    /// ([`deck::subckt_ports`]).
+    pub ports: Vec<String>,
+}
+
+impl<'a> DirectArc<'a> {
+    /// Reads the ports of the cell's `.subckt` from `netlist`.
+    pub fn new(
+        kit: &'a Kit,
+        corner: &'a Corner,
+        cell_short: &'a str,
+        netlist: &'a Path,
+        arc: &'a Arc,
+    ) -> Result<DirectArc<'a>, DirectError> {
+        let full = kit.cell_name(cell_short);
+        let ctx = format!("cell {full}, arc {} ({})", arc.label(), arc.states());
+        let text = read_netlist(&ctx, netlist)?;
+        let ports = deck::subckt_ports(&text, &full).ok_or_else(|| DirectError::Netlist {
+            ctx: ctx.clone(),
+            path: netlist.display().to_string(),
+            what: format!("no `.subckt {full}`"),
+        })?;
+        Ok(DirectArc {
+            kit,
+            corner,
+            cell_short,
+            netlist,
+            arc,
+            ports,
+        })
+    }
+}
+
+/// One measured arc point in Liberty terms (output edge), seconds.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct DirectPoint {
+    /// Delay (s) to the rising output edge.
+    pub cell_rise: f64,
+    /// Delay (s) to the falling output edge.
+    pub cell_fall: f64,
+    /// Rising output transition (s): threshold-to-threshold time divided by
+    /// the slew derate.
+    pub rise_transition: f64,
+    /// Falling output transition (s), as [`DirectPoint::rise_transition`].
+    pub fall_transition: f64,
+}
+
+/// Everything an arc deck needs; paths are written as given (sorted).
+#[derive(Debug, Clone)]
+pub struct ArcDeck<'a> {
+    /// Full cell (subckt) name.
+    pub cell: &'a str,
+    /// Liberty corner name, for the header comment.
+    pub corner: &'a str,
+    /// Supply (V).
+    pub vdd: f64,
+    /// Temperature (deg C).
+    pub temp_c: f64,
+    /// Thresholds (fractions of `vdd`) and slew derate.
+    pub levels: Levels,
+    /// Model files, aged wrappers and the cell netlist.
+    pub includes: Vec<PathBuf>,
+    /// Subckt ports in order.
+    pub ports: &'a [String],
+    pub arc: &'a Arc,
+    /// Whether the output rises when the arc input rises.
+    pub out_rises: bool,
+    /// Input slew (s), Liberty `input_net_transition`.
+    pub slew_s: f64,
+    /// Output load (F).
+    pub load_f: f64,
+    /// For the header comment only (the offset lives in the netlist copy).
+    pub offset: &'a Offset,
+}
+
+/// One stage of a chain: a cell and the input pin the chain enters it by.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ChainStage {
+    /// Short cell name, e.g. `nand2_4`.
+    pub cell_short: String,
+    /// The input pin driven by the previous stage (or the chain input).
+    pub input_pin: String,
+}
+
+/// Delays of a chain from `in` to `out`: `(delay s, out rises)` for each
+/// input edge, measured at the corner's input and output thresholds.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ChainResult {
+    /// Input rising: delay (s) and whether `out` rises.
+    pub rise_in: (f64, bool),
+    /// Input falling: delay (s) and whether `out` rises.
+    pub fall_in: (f64, bool),
+}
+
+/// Input ramp and time points of one run (s).
+#[derive(Debug, Clone, Copy)]
+struct Timing {
+    tr: f64,
+    tf: f64,
+    t1: f64,
+    t2: f64,
+    tstop: f64,
+    tmax: f64,
+}
+
+impl Timing {
+    /// Full-swing ramps for `slew_s` (s) at `levels`, a hold of
+    /// `extra_hold` (s) plus the generous fixed part after each edge.
+    fn new(levels: &Levels, slew_s: f64, load_f: f64, extra_hold: f64) -> Timing {
+        let tr = ramp_time(
+            slew_s,
+            levels.slew_lower_rise,
+            levels.slew_upper_rise,
+            levels.slew_derate,
+        );
+        let tf = ramp_time(
+            slew_s,
+            levels.slew_lower_fall,
+            levels.slew_upper_fall,
+            levels.slew_derate,
+        );
+        let hold = tr.max(tf) + HOLD_BASE_S + HOLD_RC * R_HOLD_OHM * load_f + extra_hold;
+        let t1 = 20e-12 + 0.5 * tr;
+        let t2 = t1 + tr + hold;
+        let tstop = t2 + tf + hold;
+        let tmax = (tr.min(tf) / 40.0).clamp(0.25e-12, 10e-12);
+        Timing {
+            tr,
+            tf,
+            t1,
+            t2,
+            tstop,
+            tmax,
+        }
+    }
+
+    fn vars(&self, vdd: f64) -> Vec<(&'static str, String)> {
+        vec![
+            ("TR", num(self.tr)),
+            ("TF", num(self.tf)),
+            ("T1", num(self.t1)),
+            ("T1_END", num(self.t1 + self.tr)),
+            ("T2", num(self.t2)),
+            ("T2_END", num(self.t2 + self.tf)),
+            ("TSTOP", num(self.tstop)),
+            ("TMAX", num(self.tmax)),
+            ("VDD", num(vdd)),
+        ]
+    }
+}
+
+fn edge_word(rise: bool) -> &'static str {
+    if rise { "RISE" } else { "FALL" }
+}
+
+/// Slew thresholds (V) in the order an edge crosses them.
+fn slew_levels(l: &Levels, vdd: f64, rise: bool) -> (f64, f64) {
+    if rise {
+        (l.slew_lower_rise * vdd, l.slew_upper_rise * vdd)
+    } else {
+        (l.slew_upper_fall * vdd, l.slew_lower_fall * vdd)
+    }
+}
+
+fn offset_text(o: &Offset) -> String {
+    let who = match o.target {
+        Target::Pmos => "PMOS",
+        Target::NmosFault => "NMOS (planted fault)",
+    };
+    format!("{} (dVth {:.2} mV on {who})", o.label, o.dvth * 1e3)
+}
+
+/// Context of an arc call for messages.
+fn arc_ctx(full: &str, arc: &Arc, slew_s: f64, load_f: f64, o: &Offset) -> String {
+    format!(
+        "cell {full}, arc {} ({}), slew {:.3} ps, load {:.4} fF, offset {}",
+        arc.label(),
+        arc.states(),
+        slew_s * 1e12,
+        load_f * 1e15,
+        offset_text(o)
+    )
+}
+
+/// Renders the deck of one arc from `templates/direct/arc.sp`.
+pub fn arc_deck(d: &ArcDeck) -> Result<String, DirectError> {
+    let ctx = arc_ctx(d.cell, d.arc, d.slew_s, d.load_f, d.offset);
+    let arc = d.arc;
+    let mut nodes = Vec::new();
+    for p in d.ports {
+        let known = matches!(p.as_str(), "VPWR" | "VGND" | "VPB" | "VNB")
+            || *p == arc.input
+            || *p == arc.output
+            || arc.side.iter().any(|(s, _)| s == p);
+        if !known {
+            return Err(DirectError::Deck {
+                ctx,
+                source: DeckError::Port {
+                    cell: d.cell.to_string(),
+                    port: p.clone(),
+                },
+            });
+        }
+        nodes.push(deck::port_node(p).to_string());
+    }
+    for pin in std::iter::once(&arc.input)
+        .chain(std::iter::once(&arc.output))
+        .chain(arc.side.iter().map(|(p, _)| p))
+    {
+        if !d.ports.contains(pin) {
+            return Err(DirectError::Input {
+                ctx,
+                what: format!("pin {pin} is not a port of the netlist's .subckt {}", d.cell),
+            });
+        }
+    }
+    let sides = arc
+        .side
+        .iter()
+        .map(|(p, high)| {
+            format!(
+                "Vside_{} {p} 0 {}",
+                p.to_ascii_lowercase(),
+                num(if *high { d.vdd } else { 0.0 })
+            )
+        })
+        .collect::<Vec<_>>();
+    let sides = if sides.is_empty() {
+        "* no side inputs".to_string()
+    } else {
+        sides.join("\n")
+    };
+    let t = Timing::new(&d.levels, d.slew_s, d.load_f, 0.0);
+    let l = &d.levels;
+    let vdd = d.vdd;
+    let (o1, o2) = (d.out_rises, !d.out_rises);
+    let out_level = |rise: bool| {
+        if rise {
+            l.output_rise * vdd
+        } else {
+            l.output_fall * vdd
+        }
+    };
+    let (s1a, s1b) = slew_levels(l, vdd, o1);
+    let (s2a, s2b) = slew_levels(l, vdd, o2);
+    let mut vars: BTreeMap<&str, String> = [
+        ("CELL", d.cell.to_string()),
+        ("ARC", arc.label()),
+        ("STATES", arc.states()),
+        ("CORNER", d.corner.to_string()),
+        ("SLEW", num(d.slew_s)),
+        ("LOAD", num(d.load_f)),
+        ("OFFSET", offset_text(d.offset)),
+        ("INCLUDES", deck::includes(&d.includes)),
+        ("TEMP", num(d.temp_c)),
+        ("OPTIONS", deck::OPTIONS.to_string()),
+        ("SIDES", sides),
+        ("IN", arc.input.clone()),
+        ("OUT", arc.output.clone()),
+        ("PORTS", nodes.join(" ")),
+        ("VIN_RISE", num(l.input_rise * vdd)),
+        ("VIN_FALL", num(l.input_fall * vdd)),
+        ("VOUT_1", num(out_level(o1))),
+        ("VOUT_2", num(out_level(o2))),
+        ("EDGE_1", edge_word(o1).to_string()),
+        ("EDGE_2", edge_word(o2).to_string()),
+        ("S1_FIRST", num(s1a)),
+        ("S1_SECOND", num(s1b)),
+        ("S2_FIRST", num(s2a)),
+        ("S2_SECOND", num(s2b)),
+        ("SIN_R_LO", num(l.slew_lower_rise * vdd)),
+        ("SIN_R_HI", num(l.slew_upper_rise * vdd)),
+        ("SIN_F_HI", num(l.slew_upper_fall * vdd)),
+        ("SIN_F_LO", num(l.slew_lower_fall * vdd)),
+    ]
+    .into_iter()
+    .collect();
+    vars.extend(t.vars(vdd));
+    deck::render("templates/direct/arc.sp", ARC_TEMPLATE, &vars)
+        .map_err(|source| DirectError::Deck { ctx, source })
+}
+
+/// Whether `arc`'s output rises when its input rises: from the sense, and
+/// for a non-unate arc from the cell's function at the arc's side values.
+fn out_rises_on_rise(ctx: &str, cell_short: &str, arc: &Arc) -> Result<bool, DirectError> {
+    match arc.sense {
+        Sense::PositiveUnate => Ok(true),
+        Sense::NegativeUnate => Ok(false),
+        Sense::NonUnate => {
+            let cell_err = |source| DirectError::Cell {
+                ctx: ctx.to_string(),
+                source,
+            };
+            let spec = cells::spec(cell_short).map_err(cell_err)?;
+            let mut env: BTreeMap<String, bool> = arc.side.iter().cloned().collect();
+            env.insert(arc.input.clone(), true);
+            cells::eval(spec, &env).map_err(cell_err)
+        }
+    }
+}
+
+fn read_netlist(ctx: &str, p: &Path) -> Result<String, DirectError> {
+    std::fs::read_to_string(p).map_err(|e| DirectError::Netlist {
+        ctx: ctx.to_string(),
+        path: p.display().to_string(),
+        what: format!("cannot read: {e}"),
+    })
+}
+
+fn io_err(ctx: &str, p: &Path, e: impl std::fmt::Display) -> DirectError {
+    DirectError::Io {
+        ctx: ctx.to_string(),
+        path: p.display().to_string(),
+        what: e.to_string(),
+    }
+}
+
+fn write(ctx: &str, p: &Path, text: &str) -> Result<(), DirectError> {
+    std::fs::write(p, text).map_err(|e| io_err(ctx, p, e))
+}
+
+/// Does model `model` get the offset?
+fn targeted(model: &str, target: Target) -> bool {
+    let m = model.to_ascii_lowercase();
+    match target {
+        Target::Pmos => m.contains("pfet"),
+        Target::NmosFault => m.contains("nfet"),
+    }
+}
+
+/// The aged wrapper of kit model `model`, cut from the text of
+/// `models_fet.spice`: the block renamed to `riage_aged__<model>`, `dvth = 0`
+/// added to its inner `.param l = 1 w = 1 ...` line, its single
+/// `delvto = {` made `delvto = {-dvth+` (`pmos`) or `delvto = {dvth+`.
+/// The error says what is wrong with the block.
+fn aged_wrapper(models_fet: &str, model: &str, pmos: bool) -> Result<String, String> {
+    let lines: Vec<&str> = models_fet.lines().collect();
+    let is_start = |l: &str| {
+        let mut w = l.split_whitespace();
+        w.next().is_some_and(|x| x.eq_ignore_ascii_case(".subckt")) && w.next() == Some(model)
+    };
+    let start = lines
+        .iter()
+        .position(|l| is_start(l))
+        .ok_or_else(|| format!("no `.subckt {model}` block"))?;
+    let len = lines[start + 1..]
+        .iter()
+        .position(|l| {
+            l.split_whitespace()
+                .next()
+                .is_some_and(|x| x.eq_ignore_ascii_case(".ends"))
+        })
+        .ok_or_else(|| format!("`.subckt {model}` has no `.ends`"))?;
+    let block = &lines[start..=start + 1 + len];
+    let name = format!("{WRAPPER_PREFIX}{model}");
+    let n_delvto = block.iter().filter(|l| l.contains("delvto = {")).count();
+    if n_delvto != 1 {
+        return Err(format!(
+            "expected exactly one `delvto = {{` in the block, found {n_delvto}"
+        ));
+    }
+    let is_param = |l: &str| {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        w.first().is_some_and(|x| x.eq_ignore_ascii_case(".param"))
+            && w.windows(6)
+                .any(|x| x == ["l", "=", "1", "w", "=", "1"])
+    };
+    let n_param = block.iter().filter(|l| is_param(l)).count();
+    if n_param != 1 {
+        return Err(format!(
+            "expected exactly one inner `.param l = 1 w = 1 ...` line, found {n_param}"
+        ));
+    }
+    let shift = if pmos { "{-dvth+" } else { "{dvth+" };
+    let mut out = String::with_capacity(block.iter().map(|l| l.len() + 1).sum::<usize>() + 256);
+    out.push_str(&format!(
+        "* riage: {model} with its threshold shifted by parameter dvth (V, {}),\n\
+         * copied from the kit's models_fet.spice\n",
+        if pmos {
+            "delvto - dvth: larger |Vth| for dvth > 0"
+        } else {
+            "delvto + dvth"
+        }
+    ));
+    for (k, l) in block.iter().enumerate() {
+        if k == 0 {
+            out.push_str(&l.replacen(model, &name, 1));
+        } else if k == block.len() - 1 {
+            out.push_str(&l.replacen(model, &name, 1));
+        } else if is_param(l) {
+            out.push_str(l.trim_end());
+            out.push_str(" dvth = 0");
+        } else if l.contains("delvto = {") {
+            out.push_str(&l.replacen("delvto = {", &format!("delvto = {shift}"), 1));
+        } else {
+            out.push_str(l);
+        }
+        out.push('\n');
+    }
+    Ok(out)
+}
+
+/// Lines of a netlist with `+` continuations joined to their first line,
+/// each with the original text (joined by newlines) for verbatim output.
+fn logical_lines(text: &str) -> Vec<(String, String)> {
+    let mut out: Vec<(String, String)> = Vec::new();
+    for line in text.lines() {
+        if let Some(rest) = line.strip_prefix('+')
+            && let Some((joined, raw)) = out.last_mut()
+        {
+            joined.push(' ');
+            joined.push_str(rest);
+            raw.push('\n');
+            raw.push_str(line);
+            continue;
+        }
+        out.push((line.to_string(), line.to_string()));
+    }
+    out
+}
+
+/// The model of an `X` line: the last word before the first `name=value`.
+fn x_model(words: &[&str]) -> Option<usize> {
+    let first_param = words
+        .iter()
+        .position(|w| w.contains('='))
+        .unwrap_or(words.len());
+    (first_param >= 3).then_some(first_param - 1)
+}
+
+/// The netlist with every targeted `X` line using the aged wrapper and
+/// ` dvth=<V>`, and the set of kit models wrapped. Other lines verbatim.
+fn age_netlist(text: &str, target: Target, dvth: f64) -> (String, BTreeSet<String>) {
+    let mut models = BTreeSet::new();
+    let mut out = String::with_capacity(text.len() + 1024);
+    for (joined, raw) in logical_lines(text) {
+        let words: Vec<&str> = joined.split_whitespace().collect();
+        let is_x = words
+            .first()
+            .is_some_and(|w| w.starts_with('X') || w.starts_with('x'));
+        let k = if is_x { x_model(&words) } else { None };
+        match k {
+            Some(k) if targeted(words[k], target) => {
+                models.insert(words[k].to_string());
+                let wrapped = format!("{WRAPPER_PREFIX}{}", words[k]);
+                let mut w: Vec<String> = words.iter().map(|s| s.to_string()).collect();
+                w[k] = wrapped;
+                w.push(format!("dvth={}", num(dvth)));
+                out.push_str(&w.join(" "));
+            }
+            _ => out.push_str(&raw),
+        }
+        out.push('\n');
+    }
+    (out, models)
+}
+
+/// Process-wide counter for call folder names.
+static SEQ: AtomicUsize = AtomicUsize::new(0);
+
+/// A file-name-safe version of `s`.
+fn safe(s: &str) -> String {
+    s.chars()
+        .map(|c| {
+            if c.is_ascii_alphanumeric() || "_-.".contains(c) {
+                c
+            } else {
+                '_'
+            }
+        })
+        .collect()
+}
+
+/// A new, empty subfolder `<stem>_<n>` of `run_dir` (absolute).
+fn call_dir(ctx: &str, run_dir: &Path, stem: &str) -> Result<PathBuf, DirectError> {
+    std::fs::create_dir_all(run_dir).map_err(|e| io_err(ctx, run_dir, e))?;
+    let base = std::path::absolute(run_dir).map_err(|e| io_err(ctx, run_dir, e))?;
+    loop {
+        let n = SEQ.fetch_add(1, Ordering::Relaxed);
+        let d = base.join(format!("{}_{n:04}", safe(stem)));
+        match std::fs::create_dir(&d) {
+            Ok(()) => return Ok(d),
+            Err(e) if e.kind() == std::io::ErrorKind::AlreadyExists => continue,
+            Err(e) => return Err(io_err(ctx, &d, e)),
+        }
+    }
+}
+
+/// The kit's `models_fet.spice` among the corner's FET model files.
+fn models_fet(ctx: &str, kit: &Kit, process: &str) -> Result<(Vec<PathBuf>, PathBuf), DirectError> {
+    let files = kit.fet_model_files(process).map_err(|e| DirectError::Input {
+        ctx: ctx.to_string(),
+        what: e.to_string(),
+    })?;
+    let fet = files
+        .iter()
+        .find(|p| p.file_name().is_some_and(|n| n == "models_fet.spice"))
+        .cloned()
+        .ok_or_else(|| DirectError::Input {
+            ctx: ctx.to_string(),
+            what: format!("kit {} lists no models_fet.spice for process {process}", kit.name),
+        })?;
+    Ok((files, fet))
+}
+
+/// Writes the (aged) copies of `netlists` (`(source, copy name)`) and the
+/// wrappers they need into `dir`; returns the files to include besides the
+/// kit's model files.
+fn prepare_netlists(
+    ctx: &str,
+    kit: &Kit,
+    process: &str,
+    netlists: &[(PathBuf, String)],
+    offset: &Offset,
+    dir: &Path,
+) -> Result<Vec<PathBuf>, DirectError> {
+    if !offset.dvth.is_finite() {
+        return Err(DirectError::Input {
+            ctx: ctx.to_string(),
+            what: format!("offset dVth {} V is not finite", offset.dvth),
+        });
+    }
+    let aged = offset.dvth != 0.0;
+    let mut files = Vec::new();
+    let mut models = BTreeSet::new();
+    for (src, name) in netlists {
+        let text = read_netlist(ctx, src)?;
+        let text = if aged {
+            let (t, m) = age_netlist(&text, offset.target, offset.dvth);
+            if m.is_empty() {
+                return Err(DirectError::Netlist {
+                    ctx: ctx.to_string(),
+                    path: src.display().to_string(),
+                    what: format!(
+                        "no transistor the offset targets ({} model): the offset would do nothing",
+                        match offset.target {
+                            Target::Pmos => "pfet",
+                            Target::NmosFault => "nfet",
+                        }
+                    ),
+                });
+            }
+            models.extend(m);
+            t
+        } else {
+            text
+        };
+        let p = dir.join(name);
+        write(ctx, &p, &text)?;
+        files.push(p);
+    }
+    if !models.is_empty() {
+        let (_, fet) = models_fet(ctx, kit, process)?;
+        let kit_text = std::fs::read_to_string(&fet).map_err(|e| io_err(ctx, &fet, e))?;
+        for m in &models {
+            let w = aged_wrapper(&kit_text, m, offset.target == Target::Pmos).map_err(|what| {
+                DirectError::Model {
+                    ctx: ctx.to_string(),
+                    model: m.clone(),
+                    path: fet.display().to_string(),
+                    what,
+                }
+            })?;
+            let p = dir.join(format!("{WRAPPER_PREFIX}{m}.spice"));
+            write(ctx, &p, &w)?;
+            files.push(p);
+        }
+    }
+    Ok(files)
+}
+
+/// Lines of ngspice's memory report, left out of quotes.
+const NOISE: [&str; 8] = [
+    "Total DRAM available",
+    "DRAM currently available",
+    "Maximum ngspice program size",
+    "Current ngspice program size",
+    "Shared ngspice pages",
+    "Text (code) pages",
+    "Stack =",
+    "Library pages",
+];
+
+/// The last lines of ngspice's stderr and stdout, for error messages.
+fn quote(stdout: &str, stderr: &str) -> String {
+    let keep = |l: &&str| !l.trim().is_empty() && !NOISE.iter().any(|n| l.trim_start().starts_with(n));
+    let tail = |text: &str, n: usize| {
+        let v: Vec<&str> = text.lines().filter(keep).collect();
+        v[v.len().saturating_sub(n)..].join("\n")
+    };
+    format!(
+        "--- stderr (last lines):\n{}\n--- stdout (last lines):\n{}",
+        tail(stderr, 20),
+        tail(stdout, 15)
+    )
+}
+
+/// Does this line of ngspice's output report a failure?
+fn is_failure(line: &str) -> bool {
+    let l = line.to_ascii_lowercase();
+    l.contains("error")
+        || l.contains("failed")
+        || l.contains("aborted")
+        || l.contains("timestep too small")
+}
+
+/// Runs `ngspice -b <deck>` in `dir` with a clean environment (HOME is
+/// `dir`, so no `.spiceinit` is read) and returns the `.meas` results by
+/// (lower-case) name. Every name in `want` must be there.
+fn run_ngspice(
+    ctx: &str,
+    dir: &Path,
+    deck_name: &str,
+    want: &[&str],
+) -> Result<BTreeMap<String, f64>, DirectError> {
+    let deck_path = dir.join(deck_name);
+    let deck = deck_path.display().to_string();
+    let mut cmd = Command::new("ngspice");
+    cmd.env_clear();
+    if let Some(p) = std::env::var_os("PATH") {
+        cmd.env("PATH", p);
+    }
+    let out = cmd
+        .env("HOME", dir)
+        .env("LC_ALL", "C")
+        .env("OMP_NUM_THREADS", "1")
+        .arg("-b")
+        .arg(deck_name)
+        .current_dir(dir)
+        .stdin(Stdio::null())
+        .output()
+        .map_err(|e| DirectError::Spawn {
+            ctx: ctx.to_string(),
+            what: e.to_string(),
+        })?;
+    let stdout = String::from_utf8_lossy(&out.stdout).into_owned();
+    let stderr = String::from_utf8_lossy(&out.stderr).into_owned();
+    write(ctx, &dir.join("ngspice.stdout"), &stdout)?;
+    write(ctx, &dir.join("ngspice.stderr"), &stderr)?;
+    let failed = stdout.lines().chain(stderr.lines()).any(is_failure);
+    if !out.status.success() || failed {
+        return Err(DirectError::Ngspice {
+            ctx: ctx.to_string(),
+            deck,
+            status: match out.status.code() {
+                Some(c) => format!("exit code {c}"),
+                None => "killed by a signal".to_string(),
+            },
+            quote: quote(&stdout, &stderr),
+        });
+    }
+    let mut meas = BTreeMap::new();
+    let mut in_meas = false;
+    for l in stdout.lines() {
+        if l.contains("Measurements for") {
+            in_meas = true;
+            continue;
+        }
+        if !in_meas {
+            continue;
+        }
+        let Some((name, rest)) = l.split_once('=') else {
+            continue;
+        };
+        let name = name.trim().to_ascii_lowercase();
+        if !want.contains(&name.as_str()) {
+            continue;
+        }
+        if let Some(v) = rest
+            .split_whitespace()
+            .next()
+            .and_then(|v| v.parse::<f64>().ok())
+            .filter(|v| v.is_finite())
+        {
+            meas.insert(name, v);
+        }
+    }
+    if let Some(name) = want.iter().find(|n| !meas.contains_key(**n)) {
+        return Err(DirectError::Meas {
+            ctx: ctx.to_string(),
+            deck,
+            name: name.to_string(),
+            quote: quote(&stdout, &stderr),
+        });
+    }
+    Ok(meas)
+}
+
+/// Checks the output value `got` (V) at `at` (s) against `target` (V).
+fn check_settled(
+    ctx: &str,
+    deck: &Path,
+    node: &str,
+    vdd: f64,
+    target: f64,
+    got: f64,
+    at: f64,
+) -> Result<(), DirectError> {
+    let tol = SETTLE_TOL * vdd;
+    if (got - target).abs() <= tol {
+        return Ok(());
+    }
+    Err(DirectError::NotSettled {
+        ctx: ctx.to_string(),
+        node: node.to_string(),
+        target_v: target,
+        tol_v: tol,
+        at_s: at,
+        value_v: got,
+        deck: deck.display().to_string(),
+    })
+}
+
+fn check_args(ctx: &str, slew_s: f64, load_f: f64) -> Result<(), DirectError> {
+    if !(slew_s.is_finite() && slew_s > 0.0 && load_f.is_finite() && load_f >= 0.0) {
+        return Err(DirectError::Input {
+            ctx: ctx.to_string(),
+            what: "slew must be finite and positive, load finite and non-negative".to_string(),
+        });
+    }
+    Ok(())
+}
+
+/// Simulates arc `a` at input slew `slew_s` (s) and load `load_f` (F) with
+/// `offset` written into the deck, in a new subfolder of `run_dir`: the input
+/// rises, holds until the output has settled, then falls. Delays are from the
+/// input threshold to the output threshold; transitions are threshold times
+/// divided by the slew derate (all thresholds from `a.corner.levels`).
+pub fn arc_point(
+    a: &DirectArc,
+    slew_s: f64,
+    load_f: f64,
+    offset: &Offset,
+    run_dir: &Path,
+) -> Result<DirectPoint, DirectError> {
+    let full = a.kit.cell_name(a.cell_short);
+    let ctx = arc_ctx(&full, a.arc, slew_s, load_f, offset);
+    check_args(&ctx, slew_s, load_f)?;
+    let out_rises = out_rises_on_rise(&ctx, a.cell_short, a.arc)?;
+    let stem = format!(
+        "arc_{}_{}-{}_s{}_c{}_{}",
+        a.cell_short,
+        a.arc.input,
+        a.arc.output,
+        num(slew_s),
+        num(load_f),
+        offset.label
+    );
+    let dir = call_dir(&ctx, run_dir, &stem)?;
+    let corner = a.corner;
+    let (mut includes, _) = models_fet(&ctx, a.kit, &corner.process)?;
+    includes.extend(prepare_netlists(
+        &ctx,
+        a.kit,
+        &corner.process,
+        &[(a.netlist.to_path_buf(), format!("{full}.spice"))],
+        offset,
+        &dir,
+    )?);
+    let d = ArcDeck {
+        cell: &full,
+        corner: &corner.name,
+        vdd: corner.vdd,
+        temp_c: corner.temp_c,
+        levels: corner.levels,
+        includes,
+        ports: &a.ports,
+        arc: a.arc,
+        out_rises,
+        slew_s,
+        load_f,
+        offset,
+    };
+    let text = arc_deck(&d)?;
+    let deck_path = dir.join("arc.sp");
+    write(&ctx, &deck_path, &text)?;
+    let want = [
+        "d_in_rise",
+        "d_in_fall",
+        "s_out_1",
+        "s_out_2",
+        "s_in_rise",
+        "s_in_fall",
+        "v_out_0",
+        "v_out_1",
+        "v_out_2",
+    ];
+    let m = run_ngspice(&ctx, &dir, "arc.sp", &want)?;
+    let vdd = corner.vdd;
+    let t = Timing::new(&corner.levels, slew_s, load_f, 0.0);
+    let (lo, hi) = if out_rises { (0.0, vdd) } else { (vdd, 0.0) };
+    let out = &a.arc.output;
+    check_settled(&ctx, &deck_path, out, vdd, lo, m["v_out_0"], t.t1)?;
+    check_settled(&ctx, &deck_path, out, vdd, hi, m["v_out_1"], t.t2)?;
+    check_settled(&ctx, &deck_path, out, vdd, lo, m["v_out_2"], t.tstop)?;
+    let lv = &corner.levels;
+    let want_slew = slew_s * lv.slew_derate;
+    for (name, edge) in [("s_in_rise", "rise"), ("s_in_fall", "fall")] {
+        let got = m[name];
+        if (got - want_slew).abs() > 1e-3 * want_slew + 0.05e-12 {
+            return Err(DirectError::SourceSlew {
+                ctx,
+                edge: edge.to_string(),
+                wanted_s: want_slew,
+                got_s: got,
+                deck: deck_path.display().to_string(),
+            });
+        }
+    }
+    let (d1, s1, d2, s2) = (
+        m["d_in_rise"],
+        m["s_out_1"] / lv.slew_derate,
+        m["d_in_fall"],
+        m["s_out_2"] / lv.slew_derate,
+    );
+    Ok(if out_rises {
+        DirectPoint {
+            cell_rise: d1,
+            rise_transition: s1,
+            cell_fall: d2,
+            fall_transition: s2,
+        }
+    } else {
+        DirectPoint {
+            cell_rise: d2,
+            rise_transition: s2,
+            cell_fall: d1,
+            fall_transition: s1,
+        }
+    })
+}
+
+/// One stage of a chain resolved: its cell, arc and tied inputs.
+struct Stage {
+    spec: &'static cells::CellSpec,
+    arc: Arc,
+}
+
+fn chain_label(stages: &[ChainStage]) -> String {
+    stages
+        .iter()
+        .map(|s| format!("{}({})", s.cell_short, s.input_pin))
+        .collect::<Vec<_>>()
+        .join(" > ")
+}
+
+/// Resolves each stage's cell and the arc of its input pin (whose side
+/// values are the tied inputs).
+fn resolve(ctx: &str, stages: &[ChainStage]) -> Result<Vec<Stage>, DirectError> {
+    if stages.is_empty() {
+        return Err(DirectError::Input {
+            ctx: ctx.to_string(),
+            what: "a chain needs at least one stage".to_string(),
+        });
+    }
+    let cell_err = |source| DirectError::Cell {
+        ctx: ctx.to_string(),
+        source,
+    };
+    stages
+        .iter()
+        .map(|s| {
+            let spec = cells::spec(&s.cell_short).map_err(cell_err)?;
+            let arc = cells::arcs(spec)
+                .map_err(cell_err)?
+                .into_iter()
+                .find(|a| a.input == s.input_pin)
+                .ok_or_else(|| DirectError::Input {
+                    ctx: ctx.to_string(),
+                    what: format!(
+                        "cell {} has no input pin {} (inputs: {})",
+                        s.cell_short,
+                        s.input_pin,
+                        spec.inputs.join(", ")
+                    ),
+                })?;
+            Ok(Stage { spec, arc })
+        })
+        .collect()
+}
+
+/// Chain node names: `in`, `n1`, ..., `out`.
+fn chain_node(k: usize, n: usize) -> String {
+    if k == 0 {
+        "in".to_string()
+    } else if k == n {
+        "out".to_string()
+    } else {
+        format!("n{k}")
+    }
+}
+
+/// Simulates the chain `in` -> `stages[0]` -> ... -> `out` (load `load_f`
+/// F on `out`, input slew `slew_s` s) with `offset` written into the deck, in
+/// a new subfolder of `run_dir`. Every other input of a stage is tied to
+/// VPWR or VGND at its non-controlling value (the side values of that input
+/// pin's arc). `netlists` maps each short cell name to its extracted netlist.
+/// Measures the delay (s) from `in` to `out` at the corner's input/output
+/// thresholds for each input edge and which edge `out` makes.
+#[allow(clippy::too_many_arguments)]
+pub fn chain(
+    kit: &Kit,
+    corner: &Corner,
+    stages: &[ChainStage],
+    netlists: &BTreeMap<String, PathBuf>,
+    slew_s: f64,
+    load_f: f64,
+    offset: &Offset,
+    run_dir: &Path,
+) -> Result<ChainResult, DirectError> {
+    let ctx = format!(
+        "chain {} (in->out), slew {:.3} ps, load {:.4} fF, offset {}",
+        chain_label(stages),
+        slew_s * 1e12,
+        load_f * 1e15,
+        offset_text(offset)
+    );
+    check_args(&ctx, slew_s, load_f)?;
+    let resolved = resolve(&ctx, stages)?;
+    // Netlists of the distinct cells, and their ports.
+    let mut sources: Vec<(PathBuf, String)> = Vec::new();
+    let mut ports: BTreeMap<String, Vec<String>> = BTreeMap::new();
+    for s in stages {
+        if ports.contains_key(&s.cell_short) {
+            continue;
+        }
+        let full = kit.cell_name(&s.cell_short);
+        let p = netlists.get(&s.cell_short).ok_or_else(|| DirectError::Input {
+            ctx: ctx.clone(),
+            what: format!("no netlist given for cell {}", s.cell_short),
+        })?;
+        let text = read_netlist(&ctx, p)?;
+        let ps = deck::subckt_ports(&text, &full).ok_or_else(|| DirectError::Netlist {
+            ctx: ctx.clone(),
+            path: p.display().to_string(),
+            what: format!("no `.subckt {full}`"),
+        })?;
+        ports.insert(s.cell_short.clone(), ps);
+        sources.push((p.clone(), format!("{full}.spice")));
+    }
+    let n = stages.len();
+    let mut lines = Vec::new();
+    for (k, (s, r)) in stages.iter().zip(&resolved).enumerate() {
+        let full = kit.cell_name(&s.cell_short);
+        let mut nodes = Vec::new();
+        for p in &ports[&s.cell_short] {
+            let node = if *p == r.arc.input {
+                chain_node(k, n)
+            } else if p == r.spec.output {
+                chain_node(k + 1, n)
+            } else if let Some((_, high)) = r.arc.side.iter().find(|(q, _)| q == p) {
+                if *high { "VPWR" } else { "VGND" }.to_string()
+            } else if matches!(p.as_str(), "VPWR" | "VGND" | "VPB" | "VNB") {
+                deck::port_node(p).to_string()
+            } else {
+                return Err(DirectError::Deck {
+                    ctx,
+                    source: DeckError::Port {
+                        cell: full,
+                        port: p.clone(),
+                    },
+                });
+            };
+            nodes.push(node);
+        }
+        let tied = if r.arc.side.is_empty() {
+            String::new()
+        } else {
+            format!(", tied {}", r.arc.states())
+        };
+        lines.push(format!(
+            "* stage {}: {} entered by {}{tied}",
+            k + 1,
+            s.cell_short,
+            s.input_pin
+        ));
+        lines.push(format!("Xs{} {} {full}", k + 1, nodes.join(" ")));
+    }
+    let stem = format!(
+        "chain_{}_s{}_c{}_{}",
+        stages
+            .iter()
+            .map(|s| format!("{}{}", s.cell_short, s.input_pin))
+            .collect::<Vec<_>>()
+            .join("-"),
+        num(slew_s),
+        num(load_f),
+        offset.label
+    );
+    let stem: String = stem.chars().take(120).collect();
+    let dir = call_dir(&ctx, run_dir, &stem)?;
+    let (mut includes, _) = models_fet(&ctx, kit, &corner.process)?;
+    includes.extend(prepare_netlists(
+        &ctx,
+        kit,
+        &corner.process,
+        &sources,
+        offset,
+        &dir,
+    )?);
+    let vdd = corner.vdd;
+    let l = &corner.levels;
+    let t = Timing::new(l, slew_s, load_f, HOLD_STAGE_S * n as f64);
+    let mut vars: BTreeMap<&str, String> = [
+        ("CHAIN", chain_label(stages)),
+        ("CORNER", corner.name.clone()),
+        ("SLEW", num(slew_s)),
+        ("LOAD", num(load_f)),
+        ("OFFSET", offset_text(offset)),
+        ("INCLUDES", deck::includes(&includes)),
+        ("TEMP", num(corner.temp_c)),
+        ("OPTIONS", deck::OPTIONS.to_string()),
+        ("STAGES", lines.join("\n")),
+        ("VIN_RISE", num(l.input_rise * vdd)),
+        ("VIN_FALL", num(l.input_fall * vdd)),
+        ("VOUT_RISE", num(l.output_rise * vdd)),
+        ("VOUT_FALL", num(l.output_fall * vdd)),
+    ]
+    .into_iter()
+    .collect();
+    vars.extend(t.vars(vdd));
+    let text = deck::render("templates/direct/chain.sp", CHAIN_TEMPLATE, &vars).map_err(
+        |source| DirectError::Deck {
+            ctx: ctx.clone(),
+            source,
+        },
+    )?;
+    let deck_path = dir.join("chain.sp");
+    write(&ctx, &deck_path, &text)?;
+    let want = [
+        "d_rise_at_orise",
+        "d_rise_at_ofall",
+        "d_fall_at_orise",
+        "d_fall_at_ofall",
+        "v_out_0",
+        "v_out_1",
+        "v_out_2",
+    ];
+    let m = run_ngspice(&ctx, &dir, "chain.sp", &want)?;
+    // The output starts at a rail, goes to the other after the input rises
+    // and comes back after it falls.
+    let v0 = m["v_out_0"];
+    let start_high = v0 > 0.5 * vdd;
+    let (lo, hi) = if start_high { (vdd, 0.0) } else { (0.0, vdd) };
+    check_settled(&ctx, &deck_path, "out", vdd, lo, v0, t.t1)?;
+    check_settled(&ctx, &deck_path, "out", vdd, hi, m["v_out_1"], t.t2)?;
+    check_settled(&ctx, &deck_path, "out", vdd, lo, m["v_out_2"], t.tstop)?;
+    let rise_out = !start_high;
+    let pick = |rises: bool, at_rise: &str, at_fall: &str| {
+        if rises { m[at_rise] } else { m[at_fall] }
+    };
+    Ok(ChainResult {
+        rise_in: (
+            pick(rise_out, "d_rise_at_orise", "d_rise_at_ofall"),
+            rise_out,
+        ),
+        fall_in: (
+            pick(!rise_out, "d_fall_at_orise", "d_fall_at_ofall"),
+            !rise_out,
+        ),
+    })
+}
+
+/// A structural Verilog netlist (top `top`, ports `in` and `out`) of the
+/// same chain as [`chain`], with the kit's cell names, for timing with
+/// [`crate::sta::arrival`]. Tied inputs are the Verilog constants `1'b1` /
+/// `1'b0` (OpenSTA 3.1 reads them without a message). No power pins.
+pub fn chain_verilog(kit: &Kit, stages: &[ChainStage], top: &str) -> Result<String, DirectError> {
+    let ctx = format!("chain {} (Verilog, top {top})", chain_label(stages));
+    if top.is_empty()
+        || !top.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+        || top.starts_with(|c: char| c.is_ascii_digit())
+    {
+        return Err(DirectError::Input {
+            ctx,
+            what: format!("top `{top}` is not a plain Verilog name"),
+        });
+    }
+    let resolved = resolve(&ctx, stages)?;
+    let n = stages.len();
+    let mut v = String::new();
+    v.push_str(&format!(
+        "// riage: chain {} for timing against the direct check.\n",
+        chain_label(stages)
+    ));
+    v.push_str(&format!("module {top} (in, out);\n  input in;\n  output out;\n"));
+    if n > 1 {
+        let wires: Vec<String> = (1..n).map(|k| chain_node(k, n)).collect();
+        v.push_str(&format!("  wire {};\n", wires.join(", ")));
+    }
+    for (k, r) in resolved.iter().enumerate() {
+        let mut conns = Vec::new();
+        for pin in r.spec.inputs {
+            let net = if *pin == r.arc.input {
+                chain_node(k, n)
+            } else {
+                let high = r
+                    .arc
+                    .side
+                    .iter()
+                    .find(|(p, _)| p == pin)
+                    .map(|(_, h)| *h)
+                    .unwrap_or(false);
+                if high { "1'b1" } else { "1'b0" }.to_string()
+            };
+            conns.push(format!(".{pin}({net})"));
+        }
+        conns.push(format!(".{}({})", r.spec.output, chain_node(k + 1, n)));
+        v.push_str(&format!(
+            "  {} s{} ({});\n",
+            kit.cell_name(r.spec.short),
+            k + 1,
+            conns.join(", ")
+        ));
+    }
+    v.push_str("endmodule\n");
+    Ok(v)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const BLOCK: &str = "* head\n\
+.subckt  sky130_fd_pr__pfet_01v8_hvt  d g s b  mult=1\n\
++ \n\
+.param  l = 1 w = 1 nf = 1 ad = 0 sa = 0\n\
++ swx_nrds = {361*nf/w+1489}\n\
+Msky130_fd_pr__pfet_01v8_hvt  d g s b phighvt_model l = {l} w = {w}\n\
++ delvto = {(sw_vth0)*(0.023*8/l+0.977)}\n\
+.model phighvt_model.1 pmos\n\
++ level = 54\n\
+.ends sky130_fd_pr__pfet_01v8_hvt\n\
+.subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1\n\
+.param  l = 1 w = 1 nf = 1\n\
+Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l} w = {w}\n\
++ delvto = {swx_vth*(0.008*8/l+0.992)}\n\
+.ends sky130_fd_pr__nfet_01v8\n";
+
+    #[test]
+    fn wrapper_renames_adds_dvth_and_shifts_delvto() {
+        let w = aged_wrapper(BLOCK, "sky130_fd_pr__pfet_01v8_hvt", true).unwrap();
+        assert!(w.contains(".subckt  riage_aged__sky130_fd_pr__pfet_01v8_hvt  d g s b  mult=1\n"));
+        assert!(w.contains(".param  l = 1 w = 1 nf = 1 ad = 0 sa = 0 dvth = 0\n"));
+        assert!(w.contains("+ delvto = {-dvth+(sw_vth0)*(0.023*8/l+0.977)}\n"));
+        assert!(w.contains(".ends riage_aged__sky130_fd_pr__pfet_01v8_hvt\n"));
+        assert!(!w.contains("nfet"), "{w}");
+        let n = aged_wrapper(BLOCK, "sky130_fd_pr__nfet_01v8", false).unwrap();
+        assert!(n.contains("+ delvto = {dvth+swx_vth*(0.008*8/l+0.992)}\n"), "{n}");
+        assert!(n.contains(".param  l = 1 w = 1 nf = 1 dvth = 0\n"), "{n}");
+    }
+
+    #[test]
+    fn wrapper_refuses_missing_or_doubled_delvto() {
+        let e = aged_wrapper(BLOCK, "sky130_fd_pr__pfet_01v8", true).unwrap_err();
+        assert!(e.contains("no `.subckt sky130_fd_pr__pfet_01v8`"), "{e}");
+        let two = BLOCK.replace(
+            "+ level = 54\n",
+            "+ level = 54\n+ delvto = {0}\n",
+        );
+        let e = aged_wrapper(&two, "sky130_fd_pr__pfet_01v8_hvt", true).unwrap_err();
+        assert!(e.contains("exactly one `delvto = {`") && e.contains("found 2"), "{e}");
+        let none = BLOCK.replace("delvto = {(", "delvto={(");
+        let e = aged_wrapper(&none, "sky130_fd_pr__pfet_01v8_hvt", true).unwrap_err();
+        assert!(e.contains("found 0"), "{e}");
+    }
+
+    #[test]
+    fn netlist_ageing_touches_only_targeted_devices() {
+        let n = ".subckt c A VGND VNB VPB VPWR Y\n\
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15\n\
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26\n+ w=1 l=0.15\n\
+C0 Y VGND 0.1f\n.ends\n";
+        let (t, m) = age_netlist(n, Target::Pmos, 0.05);
+        assert_eq!(m.into_iter().collect::<Vec<_>>(), vec!["sky130_fd_pr__pfet_01v8_hvt"]);
+        assert!(t.contains(
+            "X1 Y A VPWR VPB riage_aged__sky130_fd_pr__pfet_01v8_hvt ad=0.26 w=1 l=0.15 dvth=5e-2\n"
+        ), "{t}");
+        assert!(t.contains("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15\n"));
+        assert!(t.contains("C0 Y VGND 0.1f\n"));
+        let (t, m) = age_netlist(n, Target::NmosFault, 0.05);
+        assert_eq!(m.len(), 1);
+        assert!(t.contains("X0 Y A VGND VNB riage_aged__sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15 dvth=5e-2\n"));
+        assert!(t.contains("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26\n+ w=1 l=0.15\n"));
+    }
+
+    #[test]
+    fn measurement_failures_are_recognised() {
+        assert!(is_failure("Error: measure  nope  trig(TARG) : out of interval"));
+        assert!(is_failure(" .meas tran nope ... failed!"));
+        assert!(!is_failure("d_in_rise           =  8.298623e-11 targ=  1.8e-10"));
+        let q = quote("a\nTotal DRAM available = 1 MB.\nb\n", "e1\n");
+        assert!(q.contains("e1") && q.contains('b') && !q.contains("DRAM"), "{q}");
+    }
+}

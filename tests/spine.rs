@@ -1,0 +1,532 @@
+//! The spine, end to end: inv_1, nand2_4 and buf_8 extracted from layout,
+//! characterised fresh and BTI-aged by riage's own ngspice runs, and every
+//! check of issue 2 (LVS, OpenSTA, Yosys, kit tables, direct runs, a timed
+//! path, planted faults, nokit). Each check prints its figures; a figure not
+//! met must be a row of UNMET.md, and a row there must be a real miss.
+//!
+//! The characterisation runs once per test binary (a `riage run` in worker
+//! processes, in `$CARGO_TARGET_TMPDIR/spine`); every test reads its output.
+
+use riage::ageing::{Offset, Target};
+use riage::check::{self, TableErr, pct};
+use riage::flow::{self, Corner};
+use riage::kit::Kit;
+use riage::liberty::{self, Library, TimingSense};
+use riage::libout;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::OnceLock;
+
+const KIT: &str = "sky130A";
+const LIB: &str = "sky130_fd_sc_hd";
+const CORNER: &str = "tt_025C_1v80";
+const CELLS: [&str; 3] = ["inv_1", "nand2_4", "buf_8"];
+/// Stress times (s) of the sample: about a day, four months, ten years.
+const STRESS: &str = "1e5,1e7,3.15e8";
+/// Bound on the median |error| of a fresh table against the kit's.
+const KIT_MEDIAN_BOUND: f64 = 0.10;
+/// BTI signature at the longest stress: rising-output delays of single-stage
+/// cells slow by at least this (median, fraction) ...
+const BTI_RISE_MIN: f64 = 0.02;
+/// ... and their falling-output delays move by at most this.
+const BTI_FALL_MAX: f64 = 0.01;
+
+struct Spine {
+    out: PathBuf,
+    kit: Kit,
+    corner: Corner,
+    /// Library files by offset label (`fresh`, `t1e5s`, ...).
+    libs: BTreeMap<String, PathBuf>,
+    /// Offsets by label.
+    offsets: BTreeMap<String, Offset>,
+    seconds: f64,
+}
+
+fn exe() -> &'static str {
+    env!("CARGO_BIN_EXE_riage")
+}
+
+fn tmp_root() -> PathBuf {
+    PathBuf::from(env!("CARGO_TARGET_TMPDIR"))
+}
+
+fn jobs() -> String {
+    std::thread::available_parallelism()
+        .map_or(1, |n| n.get())
+        .to_string()
+}
+
+fn kit() -> Kit {
+    Kit::from_env(KIT, LIB).expect("kit sky130A/sky130_fd_sc_hd under $PDK_ROOT")
+}
+
+fn kit_lib() -> PathBuf {
+    kit().liberty(CORNER).unwrap()
+}
+
+fn spine() -> &'static Spine {
+    static S: OnceLock<Spine> = OnceLock::new();
+    S.get_or_init(|| {
+        let out = tmp_root().join("spine");
+        let _ = std::fs::remove_dir_all(&out);
+        let start = std::time::Instant::now();
+        let o = Command::new(exe())
+            .args(["run", "--kit", KIT, "--lib", LIB, "--corner", CORNER])
+            .args(["--cells", &CELLS.join(","), "--example-a", "--stress", STRESS])
+            .arg("--out")
+            .arg(&out)
+            .args(["--jobs", &jobs()])
+            .output()
+            .unwrap();
+        let seconds = start.elapsed().as_secs_f64();
+        assert!(
+            o.status.success(),
+            "riage run failed:\n{}\n{}",
+            String::from_utf8_lossy(&o.stdout),
+            String::from_utf8_lossy(&o.stderr)
+        );
+        println!("{}", String::from_utf8_lossy(&o.stdout));
+        let kit = kit();
+        let corner = Corner::from_kit(&kit, CORNER).unwrap();
+        let mut libs = BTreeMap::new();
+        let mut offsets = BTreeMap::new();
+        for e in std::fs::read_dir(out.join("runs/inv_1")).unwrap() {
+            let p = e.unwrap().path();
+            let name = p.file_name().unwrap().to_string_lossy().into_owned();
+            if name.ends_with(".json") && name != "worker.json" {
+                let m = flow::read_result(&p).unwrap();
+                let off = m.result.offset.clone();
+                libs.insert(
+                    off.label.clone(),
+                    out.join("lib").join(libout::lib_file_name(&kit, CORNER, &off)),
+                );
+                offsets.insert(off.label.clone(), off);
+            }
+        }
+        assert_eq!(libs.len(), 4, "fresh + 3 stress times: {libs:?}");
+        Spine {
+            out,
+            kit,
+            corner,
+            libs,
+            offsets,
+            seconds,
+        }
+    })
+}
+
+impl Spine {
+    fn fresh(&self) -> &Path {
+        &self.libs["fresh"]
+    }
+    fn longest(&self) -> (&Offset, &Path) {
+        let (label, off) = self
+            .offsets
+            .iter()
+            .max_by(|a, b| a.1.dvth.total_cmp(&b.1.dvth))
+            .unwrap();
+        (off, &self.libs[label])
+    }
+    fn workdir(&self, name: &str) -> PathBuf {
+        let d = self.out.join("checks").join(name);
+        std::fs::create_dir_all(&d).unwrap();
+        d
+    }
+}
+
+fn unmet() -> Vec<check::Unmet> {
+    check::read_unmet(&Path::new(env!("CARGO_MANIFEST_DIR")).join("UNMET.md")).unwrap()
+}
+
+fn print_errs(title: &str, errs: &[TableErr]) {
+    println!("{title}");
+    for e in errs {
+        println!(
+            "  {:26} {:5} {:16} median |e| {:>7}  signed {:>7}  worst {:>8} at slew {:.4} ns, load {:.4} pF",
+            e.cell,
+            e.arc,
+            e.table,
+            pct(e.median_abs),
+            pct(e.median_signed),
+            pct(e.worst),
+            e.worst_at.0 * 1e9,
+            e.worst_at.1 * 1e12
+        );
+    }
+}
+
+fn find<'a>(errs: &'a [TableErr], cell: &str, arc: &str, table: &str) -> &'a TableErr {
+    errs.iter()
+        .find(|e| e.cell.ends_with(cell) && e.arc == arc && e.table == table)
+        .unwrap_or_else(|| panic!("no {cell} {arc} {table} in {errs:?}"))
+}
+
+// ---------------------------------------------------------------- checks --
+
+#[test]
+fn lvs_is_clean_for_every_cell() {
+    let s = spine();
+    for c in CELLS {
+        let w: serde_json::Value = serde_json::from_str(
+            &std::fs::read_to_string(s.out.join("runs").join(c).join("worker.json")).unwrap(),
+        )
+        .unwrap();
+        println!("LVS {c}: {}", w["lvs"]["summary"]);
+        assert_eq!(w["lvs"]["clean"], true, "{c}: {}", w["lvs"]);
+        assert!(w["lvs"]["property_errors"].as_array().unwrap().is_empty());
+    }
+}
+
+/// Every Liberty written is read by OpenSTA with no error or warning, through
+/// tests/sta/read_lib.tcl, whose output must equal tests/sta/read_lib.ok.
+#[test]
+fn opensta_reads_every_liberty() {
+    let s = spine();
+    let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/sta");
+    let expected = std::fs::read_to_string(dir.join("read_lib.ok")).unwrap();
+    for lib in s.libs.values() {
+        let o = Command::new("sta")
+            .args(["-no_init", "-no_splash", "-exit"])
+            .arg(dir.join("read_lib.tcl"))
+            .env("RIAGE_LIB", lib)
+            .output()
+            .unwrap();
+        let text = format!(
+            "{}{}",
+            String::from_utf8_lossy(&o.stdout),
+            String::from_utf8_lossy(&o.stderr)
+        );
+        assert!(o.status.success(), "{}: {text}", lib.display());
+        let bad: Vec<&str> = text
+            .lines()
+            .filter(|l| {
+                let l = l.to_ascii_lowercase();
+                l.contains("warning") || l.contains("error")
+            })
+            .collect();
+        assert!(bad.is_empty(), "{}: {bad:?}", lib.display());
+        assert_eq!(text, expected, "{}", lib.display());
+        // And through the library API (also lists the cells).
+        let rc = riage::sta::read_check(lib, &s.workdir("sta_read")).unwrap();
+        assert_eq!(rc.cells.len(), 3);
+        println!("OpenSTA read {} cleanly: {:?}", lib.display(), rc.cells);
+    }
+}
+
+#[test]
+fn yosys_maps_with_every_liberty() {
+    let s = spine();
+    for (label, lib) in &s.libs {
+        let wd = s.workdir(&format!("yosys_{label}"));
+        let design = wd.join("small.v");
+        std::fs::write(&design, riage::sta::SMALL_V).unwrap();
+        let r = riage::sta::yosys_map(lib, &design, "small", &wd).unwrap();
+        let names: Vec<String> = liberty::read_library(lib)
+            .unwrap()
+            .cells
+            .iter()
+            .map(|c| c.name.clone())
+            .collect();
+        assert!(!r.cells_used.is_empty());
+        for (cell, n) in &r.cells_used {
+            assert!(names.contains(cell), "{label}: mapped onto {cell} x{n}, not in the library");
+        }
+        println!("Yosys mapped small.v with {label}: {:?}", r.cells_used);
+    }
+}
+
+/// Fresh tables against the kit's shipped tt_025C_1v80 tables, per cell, arc
+/// and table: median |error| <= 10 %. Misses must be rows of UNMET.md.
+#[test]
+fn fresh_tables_agree_with_the_kit() {
+    let s = spine();
+    let errs = check::compare_with_kit(s.fresh(), &kit_lib()).unwrap();
+    print_errs("Fresh vs kit tt_025C_1v80 (LOD on):", &errs);
+    let measured: Vec<(String, f64, bool)> = errs
+        .iter()
+        .map(|e| (e.key(), e.median_abs, e.median_abs <= KIT_MEDIAN_BOUND))
+        .collect();
+    let problems = check::unmet_consistency(&unmet(), "kit-median", &measured, pct);
+    assert!(problems.is_empty(), "UNMET.md is not true:\n{}", problems.join("\n"));
+}
+
+/// The BTI signature: NBTI slows the PMOS pull-up, so on single-stage cells
+/// rising-output delays slow and falling ones barely move.
+#[test]
+fn bti_slows_rising_outputs_only() {
+    let s = spine();
+    let (off, aged) = s.longest();
+    let errs = check::compare_libraries(
+        &liberty::read_library(aged).unwrap(),
+        &liberty::read_library(s.fresh()).unwrap(),
+    )
+    .unwrap();
+    print_errs(
+        &format!("Aged {} (dVth {:.1} mV) vs fresh:", off.label, off.dvth * 1e3),
+        &errs,
+    );
+    for e in bti_signature_misses(&errs) {
+        panic!("BTI signature broken: {e}");
+    }
+}
+
+/// Rows of the BTI-signature check that fail, on inv_1 and nand2_4 arcs.
+fn bti_signature_misses(errs: &[TableErr]) -> Vec<String> {
+    let mut out = Vec::new();
+    for e in errs.iter().filter(|e| !e.cell.ends_with("buf_8")) {
+        match e.table.as_str() {
+            "cell_rise" if e.median_signed < BTI_RISE_MIN => out.push(format!(
+                "{} {} cell_rise slowed by {} (median), bound >= {}",
+                e.cell,
+                e.arc,
+                pct(e.median_signed),
+                pct(BTI_RISE_MIN)
+            )),
+            "cell_fall" if e.median_signed.abs() > BTI_FALL_MAX => out.push(format!(
+                "{} {} cell_fall moved by {} (median), bound <= {}",
+                e.cell,
+                e.arc,
+                pct(e.median_signed),
+                pct(BTI_FALL_MAX)
+            )),
+            _ => {}
+        }
+    }
+    out
+}
+
+#[test]
+fn nokit_is_a_clear_error() {
+    let o = Command::new(exe())
+        .args(["run", "--kit", "nokit", "--example-a"])
+        .arg("--out")
+        .arg(tmp_root().join("nokit"))
+        .output()
+        .unwrap();
+    let err = String::from_utf8_lossy(&o.stderr);
+    assert!(!o.status.success());
+    assert!(err.contains("kit `nokit` not found"), "{err}");
+    assert!(!tmp_root().join("nokit/lib").exists());
+    // Aged output without A is refused, naming what is missing.
+    let o = Command::new(exe()).args(["run", "--stress", "1e8"]).output().unwrap();
+    assert!(!o.status.success());
+    assert!(String::from_utf8_lossy(&o.stderr).contains("--a"));
+}
+
+// --------------------------------------------------------- planted faults --
+
+/// Writes `lib` to `path` after `edit` changed it.
+fn planted(lib: &Path, path: &Path, edit: impl FnOnce(&mut Library)) -> PathBuf {
+    let mut l = liberty::read_library(lib).unwrap();
+    edit(&mut l);
+    liberty::write_library_file(&l, path).unwrap();
+    path.to_path_buf()
+}
+
+fn inv_timing(l: &mut Library) -> &mut liberty::Timing {
+    l.cells
+        .iter_mut()
+        .find(|c| c.name.ends_with("inv_1"))
+        .unwrap()
+        .pins
+        .iter_mut()
+        .find(|p| p.name == "Y")
+        .unwrap()
+        .timings
+        .first_mut()
+        .unwrap()
+}
+
+/// A fault must be caught by a value outside the tolerance on its arc.
+fn verdict(name: &str, arc: &str, value: f64, bound: &str, caught: bool) {
+    println!(
+        "FAULT {name}: on {arc} value {} (tolerance {bound}) -> {}",
+        pct(value),
+        if caught { "CAUGHT" } else { "MISSED" }
+    );
+    assert!(caught, "planted fault `{name}` was not caught on {arc}");
+}
+
+#[test]
+fn fault_rise_fall_swapped_is_caught() {
+    let s = spine();
+    let p = planted(
+        s.fresh(),
+        &s.workdir("fault_swap").join("swapped.lib"),
+        |l| {
+            let t = inv_timing(l);
+            std::mem::swap(&mut t.cell_rise, &mut t.cell_fall);
+        },
+    );
+    // The arc's rise and fall really differ by more than the tolerance.
+    let fresh = check::compare_with_kit(s.fresh(), &kit_lib()).unwrap();
+    assert!(find(&fresh, "inv_1", "A->Y", "cell_rise").median_abs <= KIT_MEDIAN_BOUND);
+    let errs = check::compare_with_kit(&p, &kit_lib()).unwrap();
+    let e = find(&errs, "inv_1", "A->Y", "cell_rise");
+    verdict(
+        "rise/fall swapped",
+        "sky130_fd_sc_hd__inv_1 A->Y cell_rise vs kit (median |e|)",
+        e.median_abs,
+        "<= 10.0 %",
+        e.median_abs > KIT_MEDIAN_BOUND,
+    );
+}
+
+#[test]
+fn fault_unit_off_by_1000_is_caught() {
+    let s = spine();
+    let text = std::fs::read_to_string(s.fresh()).unwrap();
+    assert!(text.contains("time_unit : \"1ns\";"));
+    let p = s.workdir("fault_unit").join("unit.lib");
+    std::fs::write(&p, text.replace("time_unit : \"1ns\";", "time_unit : \"1ps\";")).unwrap();
+    let errs = check::compare_with_kit(&p, &kit_lib()).unwrap();
+    let e = find(&errs, "inv_1", "A->Y", "cell_rise");
+    verdict(
+        "time unit off by 1000",
+        "sky130_fd_sc_hd__inv_1 A->Y cell_rise vs kit (median |e|)",
+        e.median_abs,
+        "<= 10.0 %",
+        e.median_abs > KIT_MEDIAN_BOUND,
+    );
+}
+
+#[test]
+fn fault_l_doubled_is_caught() {
+    let s = spine();
+    let k = &s.kit;
+    let wd = s.workdir("fault_ldouble");
+    let full = k.cell_name("inv_1");
+    let src = s.out.join("runs/inv_1/extract").join(format!("{full}.spice"));
+    let text = std::fs::read_to_string(&src).unwrap();
+    // X1 is the PMOS of inv_1 (pull-up): its L doubled slows the rising output.
+    assert!(text.lines().any(|l| l.starts_with("X1 ") && l.contains("pfet")));
+    let faulty = riage::extract::double_length(&text, "X1").unwrap();
+    let netlist = wd.join(format!("{full}.spice"));
+    std::fs::write(&netlist, faulty).unwrap();
+    let lvs = riage::extract::lvs(k, &full, &netlist, &wd).unwrap();
+    println!("LVS of the doubled-L netlist: {:?}", lvs.property_errors);
+    assert!(!lvs.is_clean() && !lvs.property_errors.is_empty());
+    let run = wd.join("run");
+    let o = Command::new(exe())
+        .args(["worker", "--kit", KIT, "--lib", LIB, "--corner", CORNER, "--cell", "inv_1"])
+        .arg("--run-dir")
+        .arg(&run)
+        .args(["--offsets", &flow::encode_offsets(&[Offset::fresh()])])
+        .arg("--netlist")
+        .arg(&netlist)
+        .output()
+        .unwrap();
+    assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
+    let lib = lib_from_results(&run, &[Offset::fresh()], &wd.join("ldouble.lib"));
+    let errs = check::compare_with_kit(&lib, &kit_lib()).unwrap();
+    print_errs("Doubled-L inv_1 vs kit:", &errs);
+    let e = find(&errs, "inv_1", "A->Y", "cell_rise");
+    verdict(
+        "one transistor's L doubled (inv_1 X1, PMOS)",
+        "sky130_fd_sc_hd__inv_1 A->Y cell_rise vs kit (median |e|)",
+        e.median_abs,
+        "<= 10.0 %",
+        e.median_abs > KIT_MEDIAN_BOUND,
+    );
+}
+
+#[test]
+fn fault_bti_on_nmos_is_caught() {
+    let s = spine();
+    let (off, _) = s.longest();
+    let fault = Offset {
+        target: Target::NmosFault,
+        ..off.clone()
+    };
+    let wd = s.workdir("fault_nmos");
+    let run = wd.join("run");
+    let o = Command::new(exe())
+        .args(["worker", "--kit", KIT, "--lib", LIB, "--corner", CORNER, "--cell", "inv_1"])
+        .arg("--run-dir")
+        .arg(&run)
+        .args(["--offsets", &flow::encode_offsets(std::slice::from_ref(&fault))])
+        .output()
+        .unwrap();
+    assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
+    let lib = lib_from_results(&run, std::slice::from_ref(&fault), &wd.join("nmos.lib"));
+    let fresh = liberty::read_library(s.fresh()).unwrap();
+    let mut fresh_inv = fresh.clone();
+    fresh_inv.cells.retain(|c| c.name.ends_with("inv_1"));
+    let errs =
+        check::compare_libraries(&liberty::read_library(&lib).unwrap(), &fresh_inv).unwrap();
+    print_errs("BTI shift on NMOS (fault) vs fresh:", &errs);
+    let e = find(&errs, "inv_1", "A->Y", "cell_rise");
+    verdict(
+        "BTI on NMOS instead of PMOS",
+        "sky130_fd_sc_hd__inv_1 A->Y cell_rise aged/fresh - 1 (median)",
+        e.median_signed,
+        ">= 2.0 %",
+        !bti_signature_misses(&errs).is_empty() && e.median_signed < BTI_RISE_MIN,
+    );
+}
+
+/// Builds a Liberty file from a worker's JSON results (one cell).
+fn lib_from_results(run: &Path, offs: &[Offset], path: &Path) -> PathBuf {
+    let k = kit();
+    let corner = Corner::from_kit(&k, CORNER).unwrap();
+    let m = flow::read_result(&run.join(format!("{}.json", offs[0].label))).unwrap();
+    let cell = libout::liberty_cell(&m, &corner).unwrap();
+    let lib = libout::library(&k, &corner, &offs[0], None, true, vec![cell]).unwrap();
+    liberty::write_library_file(&lib, path).unwrap();
+    path.to_path_buf()
+}
+
+#[test]
+fn fault_wrong_timing_sense_is_caught() {
+    let s = spine();
+    let wd = s.workdir("fault_sense");
+    let p = planted(s.fresh(), &wd.join("sense.lib"), |l| {
+        inv_timing(l).timing_sense = Some(TimingSense::PositiveUnate);
+    });
+    // OpenSTA times the inverter's arc for a rising input at a point inside
+    // the grid; the truth is riage's own SPICE table value for that input
+    // edge (a falling output: cell_fall). With the right sense OpenSTA
+    // agrees; with the wrong one it reports the rising table.
+    let stim = riage::sta::Stimulus {
+        input_rise: true,
+        slew_ns: 0.1,
+        load_pf: 0.01,
+    };
+    let truth = {
+        let l = liberty::read_library(s.fresh()).unwrap();
+        let c = l.cells.iter().find(|c| c.name.ends_with("inv_1")).unwrap();
+        c.pin("Y").unwrap().timings[0]
+            .cell_fall
+            .as_ref()
+            .unwrap()
+            .lookup(0.1, 0.01)
+    };
+    let full = s.kit.cell_name("inv_1");
+    let (good, good_rise) =
+        riage::sta::arc_delay(s.fresh(), &full, "A", "Y", stim, &wd).unwrap();
+    assert!(!good_rise && ((good / truth) - 1.0).abs() < 1e-3, "{good} vs {truth}");
+    let (bad, bad_rise) = riage::sta::arc_delay(&p, &full, "A", "Y", stim, &wd).unwrap();
+    let e = bad / truth - 1.0;
+    println!("wrong sense: OpenSTA output edge rising = {bad_rise}, delay {bad:.5} ns vs {truth:.5} ns");
+    verdict(
+        "wrong timing_sense (inv_1 positive_unate)",
+        "sky130_fd_sc_hd__inv_1 A->Y delay for a rising A, OpenSTA vs SPICE table",
+        e,
+        "|e| <= 5.0 %",
+        e.abs() > 0.05,
+    );
+}
+
+#[test]
+fn run_time_is_reported() {
+    let s = spine();
+    println!(
+        "characterisation of {} cells x {} offsets took {:.1} s with {} workers",
+        CELLS.len(),
+        s.libs.len(),
+        s.seconds,
+        jobs()
+    );
+    assert!(s.corner.vdd > 0.0);
+}

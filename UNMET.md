@@ -1,0 +1,12 @@
+# Unmet figures
+
+Figures that riage does not yet meet, one row each, with the value measured by
+the test that checks it. `.ci/run` prints this file. The tests fail if a miss
+is not listed here and if a listed row is in fact met. No release is cut while
+a row remains.
+
+| key | figure | bound | measured |
+|---|---|---|---|
+| kit-median sky130_fd_sc_hd__inv_1 A->Y rise_transition | fresh vs kit tt_025C_1v80, median abs error (LOD on) | <= 10 % | 12.9 % |
+| kit-median sky130_fd_sc_hd__buf_8 A->X cell_rise | fresh vs kit tt_025C_1v80, median abs error (LOD on) | <= 10 % | 10.3 % |
+| kit-median sky130_fd_sc_hd__buf_8 A->X rise_transition | fresh vs kit tt_025C_1v80, median abs error (LOD on) | <= 10 % | 12.2 % |
