@@ -73,7 +73,13 @@ fn spine() -> &'static Spine {
         let start = std::time::Instant::now();
         let o = Command::new(exe())
             .args(["run", "--kit", KIT, "--lib", LIB, "--corner", CORNER])
-            .args(["--cells", &CELLS.join(","), "--example-a", "--stress", STRESS])
+            .args([
+                "--cells",
+                &CELLS.join(","),
+                "--example-a",
+                "--stress",
+                STRESS,
+            ])
             .arg("--out")
             .arg(&out)
             .args(["--jobs", &jobs()])
@@ -99,7 +105,8 @@ fn spine() -> &'static Spine {
                 let off = m.result.offset.clone();
                 libs.insert(
                     off.label.clone(),
-                    out.join("lib").join(libout::lib_file_name(&kit, CORNER, &off)),
+                    out.join("lib")
+                        .join(libout::lib_file_name(&kit, CORNER, &off)),
                 );
                 offsets.insert(off.label.clone(), off);
             }
@@ -230,7 +237,10 @@ fn yosys_maps_with_every_liberty() {
             .collect();
         assert!(!r.cells_used.is_empty());
         for (cell, n) in &r.cells_used {
-            assert!(names.contains(cell), "{label}: mapped onto {cell} x{n}, not in the library");
+            assert!(
+                names.contains(cell),
+                "{label}: mapped onto {cell} x{n}, not in the library"
+            );
         }
         println!("Yosys mapped small.v with {label}: {:?}", r.cells_used);
     }
@@ -248,7 +258,11 @@ fn fresh_tables_agree_with_the_kit() {
         .map(|e| (e.key(), e.median_abs, e.median_abs <= KIT_MEDIAN_BOUND))
         .collect();
     let problems = check::unmet_consistency(&unmet(), "kit-median", &measured, pct);
-    assert!(problems.is_empty(), "UNMET.md is not true:\n{}", problems.join("\n"));
+    assert!(
+        problems.is_empty(),
+        "UNMET.md is not true:\n{}",
+        problems.join("\n")
+    );
 }
 
 /// The BTI signature: NBTI slows the PMOS pull-up, so on single-stage cells
@@ -263,12 +277,15 @@ fn bti_slows_rising_outputs_only() {
     )
     .unwrap();
     print_errs(
-        &format!("Aged {} (dVth {:.1} mV) vs fresh:", off.label, off.dvth * 1e3),
+        &format!(
+            "Aged {} (dVth {:.1} mV) vs fresh:",
+            off.label,
+            off.dvth * 1e3
+        ),
         &errs,
     );
-    for e in bti_signature_misses(&errs) {
-        panic!("BTI signature broken: {e}");
-    }
+    let misses = bti_signature_misses(&errs);
+    assert!(misses.is_empty(), "BTI signature broken: {misses:?}");
 }
 
 /// Rows of the BTI-signature check that fail, on inv_1 and nand2_4 arcs.
@@ -309,7 +326,10 @@ fn nokit_is_a_clear_error() {
     assert!(err.contains("kit `nokit` not found"), "{err}");
     assert!(!tmp_root().join("nokit/lib").exists());
     // Aged output without A is refused, naming what is missing.
-    let o = Command::new(exe()).args(["run", "--stress", "1e8"]).output().unwrap();
+    let o = Command::new(exe())
+        .args(["run", "--stress", "1e8"])
+        .output()
+        .unwrap();
     assert!(!o.status.success());
     assert!(String::from_utf8_lossy(&o.stderr).contains("--a"));
 }
@@ -379,7 +399,11 @@ fn fault_unit_off_by_1000_is_caught() {
     let text = std::fs::read_to_string(s.fresh()).unwrap();
     assert!(text.contains("time_unit : \"1ns\";"));
     let p = s.workdir("fault_unit").join("unit.lib");
-    std::fs::write(&p, text.replace("time_unit : \"1ns\";", "time_unit : \"1ps\";")).unwrap();
+    std::fs::write(
+        &p,
+        text.replace("time_unit : \"1ns\";", "time_unit : \"1ps\";"),
+    )
+    .unwrap();
     let errs = check::compare_with_kit(&p, &kit_lib()).unwrap();
     let e = find(&errs, "inv_1", "A->Y", "cell_rise");
     verdict(
@@ -397,10 +421,16 @@ fn fault_l_doubled_is_caught() {
     let k = &s.kit;
     let wd = s.workdir("fault_ldouble");
     let full = k.cell_name("inv_1");
-    let src = s.out.join("runs/inv_1/extract").join(format!("{full}.spice"));
+    let src = s
+        .out
+        .join("runs/inv_1/extract")
+        .join(format!("{full}.spice"));
     let text = std::fs::read_to_string(&src).unwrap();
     // X1 is the PMOS of inv_1 (pull-up): its L doubled slows the rising output.
-    assert!(text.lines().any(|l| l.starts_with("X1 ") && l.contains("pfet")));
+    assert!(
+        text.lines()
+            .any(|l| l.starts_with("X1 ") && l.contains("pfet"))
+    );
     let faulty = riage::extract::double_length(&text, "X1").unwrap();
     let netlist = wd.join(format!("{full}.spice"));
     std::fs::write(&netlist, faulty).unwrap();
@@ -409,7 +439,9 @@ fn fault_l_doubled_is_caught() {
     assert!(!lvs.is_clean() && !lvs.property_errors.is_empty());
     let run = wd.join("run");
     let o = Command::new(exe())
-        .args(["worker", "--kit", KIT, "--lib", LIB, "--corner", CORNER, "--cell", "inv_1"])
+        .args([
+            "worker", "--kit", KIT, "--lib", LIB, "--corner", CORNER, "--cell", "inv_1",
+        ])
         .arg("--run-dir")
         .arg(&run)
         .args(["--offsets", &flow::encode_offsets(&[Offset::fresh()])])
@@ -442,10 +474,15 @@ fn fault_bti_on_nmos_is_caught() {
     let wd = s.workdir("fault_nmos");
     let run = wd.join("run");
     let o = Command::new(exe())
-        .args(["worker", "--kit", KIT, "--lib", LIB, "--corner", CORNER, "--cell", "inv_1"])
+        .args([
+            "worker", "--kit", KIT, "--lib", LIB, "--corner", CORNER, "--cell", "inv_1",
+        ])
         .arg("--run-dir")
         .arg(&run)
-        .args(["--offsets", &flow::encode_offsets(std::slice::from_ref(&fault))])
+        .args([
+            "--offsets",
+            &flow::encode_offsets(std::slice::from_ref(&fault)),
+        ])
         .output()
         .unwrap();
     assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
@@ -453,8 +490,7 @@ fn fault_bti_on_nmos_is_caught() {
     let fresh = liberty::read_library(s.fresh()).unwrap();
     let mut fresh_inv = fresh.clone();
     fresh_inv.cells.retain(|c| c.name.ends_with("inv_1"));
-    let errs =
-        check::compare_libraries(&liberty::read_library(&lib).unwrap(), &fresh_inv).unwrap();
+    let errs = check::compare_libraries(&liberty::read_library(&lib).unwrap(), &fresh_inv).unwrap();
     print_errs("BTI shift on NMOS (fault) vs fresh:", &errs);
     let e = find(&errs, "inv_1", "A->Y", "cell_rise");
     verdict(
@@ -503,12 +539,16 @@ fn fault_wrong_timing_sense_is_caught() {
             .lookup(0.1, 0.01)
     };
     let full = s.kit.cell_name("inv_1");
-    let (good, good_rise) =
-        riage::sta::arc_delay(s.fresh(), &full, "A", "Y", stim, &wd).unwrap();
-    assert!(!good_rise && ((good / truth) - 1.0).abs() < 1e-3, "{good} vs {truth}");
+    let (good, good_rise) = riage::sta::arc_delay(s.fresh(), &full, "A", "Y", stim, &wd).unwrap();
+    assert!(
+        !good_rise && ((good / truth) - 1.0).abs() < 1e-3,
+        "{good} vs {truth}"
+    );
     let (bad, bad_rise) = riage::sta::arc_delay(&p, &full, "A", "Y", stim, &wd).unwrap();
     let e = bad / truth - 1.0;
-    println!("wrong sense: OpenSTA output edge rising = {bad_rise}, delay {bad:.5} ns vs {truth:.5} ns");
+    println!(
+        "wrong sense: OpenSTA output edge rising = {bad_rise}, delay {bad:.5} ns vs {truth:.5} ns"
+    );
     verdict(
         "wrong timing_sense (inv_1 positive_unate)",
         "sky130_fd_sc_hd__inv_1 A->Y delay for a rising A, OpenSTA vs SPICE table",
@@ -529,4 +569,269 @@ fn run_time_is_reported() {
         jobs()
     );
     assert!(s.corner.vdd > 0.0);
+}
+
+/// The same fresh tables without LOD parameters (sa = sb = 0), printed beside
+/// the LOD ones: the report shows each table both ways.
+#[test]
+fn lod_parameters_bring_tables_toward_the_kit() {
+    let s = spine();
+    let out = tmp_root().join("spine_nolod");
+    let _ = std::fs::remove_dir_all(&out);
+    let o = Command::new(exe())
+        .args(["run", "--kit", KIT, "--lib", LIB, "--corner", CORNER])
+        .args(["--cells", &CELLS.join(","), "--stress", "", "--no-lod"])
+        .arg("--out")
+        .arg(&out)
+        .args(["--jobs", &jobs()])
+        .output()
+        .unwrap();
+    assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
+    let nolod = out
+        .join("lib")
+        .join(libout::lib_file_name(&s.kit, CORNER, &Offset::fresh()));
+    assert!(
+        std::fs::read_to_string(&nolod)
+            .unwrap()
+            .contains("no LOD parameters")
+    );
+    let with = check::compare_with_kit(s.fresh(), &kit_lib()).unwrap();
+    let without = check::compare_with_kit(&nolod, &kit_lib()).unwrap();
+    println!("Fresh vs kit, median |error| (signed median) with LOD | without LOD:");
+    for (a, b) in with.iter().zip(&without) {
+        assert_eq!(a.key(), b.key());
+        println!(
+            "  {:26} {:5} {:16} {:>7} ({:>7}) | {:>7} ({:>7})",
+            a.cell,
+            a.arc,
+            a.table,
+            pct(a.median_abs),
+            pct(a.median_signed),
+            pct(b.median_abs),
+            pct(b.median_signed)
+        );
+    }
+    let a = find(&with, "inv_1", "A->Y", "cell_rise");
+    let b = find(&without, "inv_1", "A->Y", "cell_rise");
+    assert!(
+        a.median_abs < b.median_abs,
+        "LOD should bring inv_1 cell_rise toward the kit: {} with, {} without",
+        pct(a.median_abs),
+        pct(b.median_abs)
+    );
+}
+
+// ------------------------------------------------ direct runs and a path --
+
+/// Aged-table tolerance: max(5 %, 2 ps).
+const DIRECT_REL: f64 = 0.05;
+const DIRECT_ABS_S: f64 = 2e-12;
+
+/// Table of `lib`'s timing for `arc` (related pin) named `table`, evaluated
+/// at (slew s, load F) by OpenSTA's rule, in seconds.
+fn lib_value(lib: &Library, cell: &str, related: &str, table: &str, slew: f64, load: f64) -> f64 {
+    let u = &lib.header.units;
+    let c = lib.cells.iter().find(|c| c.name == cell).unwrap();
+    let t = c
+        .pins
+        .iter()
+        .flat_map(|p| p.timings.iter())
+        .find(|t| t.related_pin == related)
+        .unwrap();
+    let tab = t
+        .tables()
+        .into_iter()
+        .find(|(n, _)| *n == table)
+        .unwrap()
+        .1
+        .unwrap();
+    tab.lookup(slew / u.time_s, load / u.cap_f) * u.time_s
+}
+
+/// Aged tables against direct `ngspice -b` runs (offset written into the
+/// deck, `.meas` measurement) at slews, loads and offsets the tables never
+/// saw: bilinear in (slew, load) as OpenSTA does, linear in dVth between the
+/// two libraries whose offsets bracket the point.
+#[test]
+fn aged_tables_agree_with_direct_runs() {
+    use riage::check::direct::{DirectArc, arc_point};
+    let s = spine();
+    let wd = s.workdir("direct");
+    let libs: Vec<(f64, Library)> = {
+        let mut v: Vec<(f64, Library)> = s
+            .offsets
+            .iter()
+            .map(|(l, o)| (o.dvth, liberty::read_library(&s.libs[l]).unwrap()))
+            .collect();
+        v.sort_by(|a, b| a.0.total_cmp(&b.0));
+        v
+    };
+    // Offsets between the stress times' shifts (never characterised).
+    let dvths: Vec<f64> = libs
+        .windows(2)
+        .skip(1)
+        .map(|w| 0.5 * (w[0].0 + w[1].0))
+        .collect();
+    let mut worst: BTreeMap<String, f64> = BTreeMap::new();
+    println!("Aged tables vs direct ngspice -b runs (tolerance max(5 %, 2 ps)):");
+    for short in CELLS {
+        let full = s.kit.cell_name(short);
+        let netlist = s
+            .out
+            .join("runs")
+            .join(short)
+            .join("extract")
+            .join(format!("{full}.spice"));
+        let spec = riage::cells::spec(short).unwrap();
+        let m = flow::read_result(&s.out.join("runs").join(short).join("fresh.json")).unwrap();
+        let (sl, ld) = (&m.grid.slews, &m.grid.loads);
+        // Geometric midpoints between grid points, away from the edges.
+        let points = [
+            ((sl[1] * sl[2]).sqrt(), (ld[2] * ld[3]).sqrt()),
+            ((sl[3] * sl[4]).sqrt(), (ld[4] * ld[5]).sqrt()),
+            ((sl[2] * sl[3]).sqrt(), (ld[1] * ld[2]).sqrt()),
+        ];
+        for arc in riage::cells::arcs(spec).unwrap() {
+            let da = DirectArc::new(&s.kit, &s.corner, short, &netlist, &arc).unwrap();
+            for &dv in &dvths {
+                let k = libs.iter().position(|(d, _)| *d > dv).unwrap();
+                let (d0, l0) = (&libs[k - 1].0, &libs[k - 1].1);
+                let (d1, l1) = (&libs[k].0, &libs[k].1);
+                let f = (dv - d0) / (d1 - d0);
+                let off = Offset {
+                    label: format!("dv{:.1}mV", dv * 1e3),
+                    stress_s: None,
+                    dvth: dv,
+                    target: Target::Pmos,
+                };
+                for &(slew, load) in &points {
+                    let p = arc_point(&da, slew, load, &off, &wd).unwrap();
+                    for (table, direct) in [
+                        ("cell_rise", p.cell_rise),
+                        ("cell_fall", p.cell_fall),
+                        ("rise_transition", p.rise_transition),
+                        ("fall_transition", p.fall_transition),
+                    ] {
+                        let a = lib_value(l0, &full, &arc.input, table, slew, load);
+                        let b = lib_value(l1, &full, &arc.input, table, slew, load);
+                        let table_v = a + f * (b - a);
+                        let rel = table_v / direct - 1.0;
+                        let abs = (table_v - direct).abs();
+                        let over = if abs > DIRECT_ABS_S { rel.abs() } else { 0.0 };
+                        println!(
+                            "  {full:26} {:5} {table:16} dVth {:5.1} mV slew {:.4} ns load {:.4} pF: table {:8.2} ps direct {:8.2} ps error {:>7} ({:+.2} ps)",
+                            arc.label(),
+                            dv * 1e3,
+                            slew * 1e9,
+                            load * 1e12,
+                            table_v * 1e12,
+                            direct * 1e12,
+                            pct(rel),
+                            (table_v - direct) * 1e12
+                        );
+                        let key = format!("{full} {} {table}", arc.label());
+                        let w = worst.entry(key).or_insert(0.0);
+                        *w = w.max(over);
+                    }
+                }
+            }
+        }
+    }
+    let measured: Vec<(String, f64, bool)> = worst
+        .iter()
+        .map(|(k, v)| (k.clone(), *v, *v <= DIRECT_REL))
+        .collect();
+    for (k, v, _) in &measured {
+        println!("  worst beyond 2 ps: {k}: {}", pct(*v));
+    }
+    let problems = check::unmet_consistency(&unmet(), "direct-worst", &measured, pct);
+    assert!(
+        problems.is_empty(),
+        "UNMET.md is not true:\n{}",
+        problems.join("\n")
+    );
+}
+
+/// A chain of six extracted cells: OpenSTA's arrival with our fresh and aged
+/// Liberty against an ngspice transient of the same chain, within 10 %.
+#[test]
+fn timed_path_agrees_with_spice() {
+    use riage::check::direct::{ChainStage, chain, chain_verilog};
+    let s = spine();
+    let wd = s.workdir("path");
+    let stages: Vec<ChainStage> = [
+        ("inv_1", "A"),
+        ("nand2_4", "A"),
+        ("buf_8", "A"),
+        ("inv_1", "A"),
+        ("nand2_4", "B"),
+        ("inv_1", "A"),
+    ]
+    .iter()
+    .map(|(c, p)| ChainStage {
+        cell_short: c.to_string(),
+        input_pin: p.to_string(),
+    })
+    .collect();
+    let netlists: BTreeMap<String, PathBuf> = CELLS
+        .iter()
+        .map(|c| {
+            let full = s.kit.cell_name(c);
+            (
+                c.to_string(),
+                s.out
+                    .join("runs")
+                    .join(c)
+                    .join("extract")
+                    .join(format!("{full}.spice")),
+            )
+        })
+        .collect();
+    let v = wd.join("chain.v");
+    std::fs::write(&v, chain_verilog(&s.kit, &stages, "chain").unwrap()).unwrap();
+    let (slew_ns, load_pf) = (0.1, 0.02);
+    let (longest, _) = s.longest();
+    let mut measured = Vec::new();
+    println!("Six-stage chain, slew {slew_ns} ns, load {load_pf} pF: OpenSTA vs ngspice");
+    for label in ["fresh".to_string(), longest.label.clone()] {
+        let off = &s.offsets[&label];
+        let spice = chain(
+            &s.kit,
+            &s.corner,
+            &stages,
+            &netlists,
+            slew_ns * 1e-9,
+            load_pf * 1e-12,
+            off,
+            &wd,
+        )
+        .unwrap();
+        for (edge, (d, out_rise)) in [("rise", spice.rise_in), ("fall", spice.fall_in)] {
+            let stim = riage::sta::Stimulus {
+                input_rise: edge == "rise",
+                slew_ns,
+                load_pf,
+            };
+            let (sta_ns, sta_rise) =
+                riage::sta::arrival(&s.libs[&label], &v, "chain", "in", "out", stim, &wd).unwrap();
+            assert_eq!(
+                sta_rise, out_rise,
+                "{label} input {edge}: output edge differs"
+            );
+            let e = sta_ns * 1e-9 / d - 1.0;
+            println!(
+                "  {label:9} input {edge}: OpenSTA {:8.2} ps, ngspice {:8.2} ps, error {}",
+                sta_ns * 1e3,
+                d * 1e12,
+                pct(e)
+            );
+            measured.push((format!("{label} input-{edge}"), e.abs(), e.abs() <= 0.10));
+        }
+    }
+    let problems = check::unmet_consistency(&unmet(), "path", &measured, pct);
+    assert!(
+        problems.is_empty(),
+        "UNMET.md is not true:\n{}",
+        problems.join("\n")
+    );
 }

@@ -239,6 +239,9 @@ struct Timing {
     tf: f64,
     t1: f64,
     t2: f64,
+    /// End of the hold after the second edge, where settling is checked.
+    t_end: f64,
+    /// One largest step after `t_end`, so that `t_end` is inside the run.
     tstop: f64,
     tmax: f64,
 }
@@ -262,14 +265,15 @@ impl Timing {
         let hold = tr.max(tf) + HOLD_BASE_S + HOLD_RC * R_HOLD_OHM * load_f + extra_hold;
         let t1 = 20e-12 + 0.5 * tr;
         let t2 = t1 + tr + hold;
-        let tstop = t2 + tf + hold;
+        let t_end = t2 + tf + hold;
         let tmax = (tr.min(tf) / 40.0).clamp(0.25e-12, 10e-12);
         Timing {
             tr,
             tf,
             t1,
             t2,
-            tstop,
+            t_end,
+            tstop: t_end + tmax,
             tmax,
         }
     }
@@ -282,6 +286,7 @@ impl Timing {
             ("T1_END", num(self.t1 + self.tr)),
             ("T2", num(self.t2)),
             ("T2_END", num(self.t2 + self.tf)),
+            ("T_END", num(self.t_end)),
             ("TSTOP", num(self.tstop)),
             ("TMAX", num(self.tmax)),
             ("VDD", num(vdd)),
@@ -350,7 +355,10 @@ pub fn arc_deck(d: &ArcDeck) -> Result<String, DirectError> {
         if !d.ports.contains(pin) {
             return Err(DirectError::Input {
                 ctx,
-                what: format!("pin {pin} is not a port of the netlist's .subckt {}", d.cell),
+                what: format!(
+                    "pin {pin} is not a port of the netlist's .subckt {}",
+                    d.cell
+                ),
             });
         }
     }
@@ -502,8 +510,7 @@ fn aged_wrapper(models_fet: &str, model: &str, pmos: bool) -> Result<String, Str
     let is_param = |l: &str| {
         let w: Vec<&str> = l.split_whitespace().collect();
         w.first().is_some_and(|x| x.eq_ignore_ascii_case(".param"))
-            && w.windows(6)
-                .any(|x| x == ["l", "=", "1", "w", "=", "1"])
+            && w.windows(6).any(|x| x == ["l", "=", "1", "w", "=", "1"])
     };
     let n_param = block.iter().filter(|l| is_param(l)).count();
     if n_param != 1 {
@@ -523,9 +530,8 @@ fn aged_wrapper(models_fet: &str, model: &str, pmos: bool) -> Result<String, Str
         }
     ));
     for (k, l) in block.iter().enumerate() {
-        if k == 0 {
-            out.push_str(&l.replacen(model, &name, 1));
-        } else if k == block.len() - 1 {
+        if k == 0 || k == block.len() - 1 {
+            // `.subckt <model> ...` and `.ends <model>`.
             out.push_str(&l.replacen(model, &name, 1));
         } else if is_param(l) {
             out.push_str(l.trim_end());
@@ -628,17 +634,22 @@ fn call_dir(ctx: &str, run_dir: &Path, stem: &str) -> Result<PathBuf, DirectErro
 
 /// The kit's `models_fet.spice` among the corner's FET model files.
 fn models_fet(ctx: &str, kit: &Kit, process: &str) -> Result<(Vec<PathBuf>, PathBuf), DirectError> {
-    let files = kit.fet_model_files(process).map_err(|e| DirectError::Input {
-        ctx: ctx.to_string(),
-        what: e.to_string(),
-    })?;
+    let files = kit
+        .fet_model_files(process)
+        .map_err(|e| DirectError::Input {
+            ctx: ctx.to_string(),
+            what: e.to_string(),
+        })?;
     let fet = files
         .iter()
         .find(|p| p.file_name().is_some_and(|n| n == "models_fet.spice"))
         .cloned()
         .ok_or_else(|| DirectError::Input {
             ctx: ctx.to_string(),
-            what: format!("kit {} lists no models_fet.spice for process {process}", kit.name),
+            what: format!(
+                "kit {} lists no models_fet.spice for process {process}",
+                kit.name
+            ),
         })?;
     Ok((files, fet))
 }
@@ -723,7 +734,8 @@ const NOISE: [&str; 8] = [
 
 /// The last lines of ngspice's stderr and stdout, for error messages.
 fn quote(stdout: &str, stderr: &str) -> String {
-    let keep = |l: &&str| !l.trim().is_empty() && !NOISE.iter().any(|n| l.trim_start().starts_with(n));
+    let keep =
+        |l: &&str| !l.trim().is_empty() && !NOISE.iter().any(|n| l.trim_start().starts_with(n));
     let tail = |text: &str, n: usize| {
         let v: Vec<&str> = text.lines().filter(keep).collect();
         v[v.len().saturating_sub(n)..].join("\n")
@@ -742,6 +754,19 @@ fn is_failure(line: &str) -> bool {
         || l.contains("failed")
         || l.contains("aborted")
         || l.contains("timestep too small")
+}
+
+/// The measurement named by ngspice's `Error: measure  <name>  ...` line.
+fn failed_meas(line: &str) -> Option<String> {
+    let mut w = line.split_whitespace();
+    (w.next()? == "Error:" && w.next()? == "measure").then_some(())?;
+    Some(w.next()?.to_ascii_lowercase())
+}
+
+/// ngspice's echo of a failed `.meas` line (` .meas tran ... failed!`).
+fn is_meas_echo(line: &str) -> bool {
+    let l = line.trim_start().to_ascii_lowercase();
+    l.starts_with(".meas") && l.trim_end().ends_with("failed!")
 }
 
 /// Runs `ngspice -b <deck>` in `dir` with a clean environment (HOME is
@@ -777,8 +802,27 @@ fn run_ngspice(
     let stderr = String::from_utf8_lossy(&out.stderr).into_owned();
     write(ctx, &dir.join("ngspice.stdout"), &stdout)?;
     write(ctx, &dir.join("ngspice.stderr"), &stderr)?;
-    let failed = stdout.lines().chain(stderr.lines()).any(is_failure);
-    if !out.status.success() || failed {
+    let failures: Vec<&str> = stdout
+        .lines()
+        .chain(stderr.lines())
+        .filter(|l| is_failure(l))
+        .collect();
+    // Only measurements failed: name the first.
+    if out.status.success()
+        && !failures.is_empty()
+        && failures
+            .iter()
+            .all(|l| failed_meas(l).is_some() || is_meas_echo(l))
+        && let Some(name) = failures.iter().find_map(|l| failed_meas(l))
+    {
+        return Err(DirectError::Meas {
+            ctx: ctx.to_string(),
+            deck,
+            name,
+            quote: quote(&stdout, &stderr),
+        });
+    }
+    if !out.status.success() || !failures.is_empty() {
         return Err(DirectError::Ngspice {
             ctx: ctx.to_string(),
             deck,
@@ -932,7 +976,7 @@ pub fn arc_point(
     let out = &a.arc.output;
     check_settled(&ctx, &deck_path, out, vdd, lo, m["v_out_0"], t.t1)?;
     check_settled(&ctx, &deck_path, out, vdd, hi, m["v_out_1"], t.t2)?;
-    check_settled(&ctx, &deck_path, out, vdd, lo, m["v_out_2"], t.tstop)?;
+    check_settled(&ctx, &deck_path, out, vdd, lo, m["v_out_2"], t.t_end)?;
     let lv = &corner.levels;
     let want_slew = slew_s * lv.slew_derate;
     for (name, edge) in [("s_in_rise", "rise"), ("s_in_fall", "fall")] {
@@ -1065,10 +1109,12 @@ pub fn chain(
             continue;
         }
         let full = kit.cell_name(&s.cell_short);
-        let p = netlists.get(&s.cell_short).ok_or_else(|| DirectError::Input {
-            ctx: ctx.clone(),
-            what: format!("no netlist given for cell {}", s.cell_short),
-        })?;
+        let p = netlists
+            .get(&s.cell_short)
+            .ok_or_else(|| DirectError::Input {
+                ctx: ctx.clone(),
+                what: format!("no netlist given for cell {}", s.cell_short),
+            })?;
         let text = read_netlist(&ctx, p)?;
         let ps = deck::subckt_ports(&text, &full).ok_or_else(|| DirectError::Netlist {
             ctx: ctx.clone(),
@@ -1159,12 +1205,13 @@ pub fn chain(
     .into_iter()
     .collect();
     vars.extend(t.vars(vdd));
-    let text = deck::render("templates/direct/chain.sp", CHAIN_TEMPLATE, &vars).map_err(
-        |source| DirectError::Deck {
-            ctx: ctx.clone(),
-            source,
-        },
-    )?;
+    let text =
+        deck::render("templates/direct/chain.sp", CHAIN_TEMPLATE, &vars).map_err(|source| {
+            DirectError::Deck {
+                ctx: ctx.clone(),
+                source,
+            }
+        })?;
     let deck_path = dir.join("chain.sp");
     write(&ctx, &deck_path, &text)?;
     let want = [
@@ -1184,7 +1231,7 @@ pub fn chain(
     let (lo, hi) = if start_high { (vdd, 0.0) } else { (0.0, vdd) };
     check_settled(&ctx, &deck_path, "out", vdd, lo, v0, t.t1)?;
     check_settled(&ctx, &deck_path, "out", vdd, hi, m["v_out_1"], t.t2)?;
-    check_settled(&ctx, &deck_path, "out", vdd, lo, m["v_out_2"], t.tstop)?;
+    check_settled(&ctx, &deck_path, "out", vdd, lo, m["v_out_2"], t.t_end)?;
     let rise_out = !start_high;
     let pick = |rises: bool, at_rise: &str, at_fall: &str| {
         if rises { m[at_rise] } else { m[at_fall] }
@@ -1223,7 +1270,9 @@ pub fn chain_verilog(kit: &Kit, stages: &[ChainStage], top: &str) -> Result<Stri
         "// riage: chain {} for timing against the direct check.\n",
         chain_label(stages)
     ));
-    v.push_str(&format!("module {top} (in, out);\n  input in;\n  output out;\n"));
+    v.push_str(&format!(
+        "module {top} (in, out);\n  input in;\n  output out;\n"
+    ));
     if n > 1 {
         let wires: Vec<String> = (1..n).map(|k| chain_node(k, n)).collect();
         v.push_str(&format!("  wire {};\n", wires.join(", ")));
@@ -1286,7 +1335,10 @@ Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l} w = {w}\n\
         assert!(w.contains(".ends riage_aged__sky130_fd_pr__pfet_01v8_hvt\n"));
         assert!(!w.contains("nfet"), "{w}");
         let n = aged_wrapper(BLOCK, "sky130_fd_pr__nfet_01v8", false).unwrap();
-        assert!(n.contains("+ delvto = {dvth+swx_vth*(0.008*8/l+0.992)}\n"), "{n}");
+        assert!(
+            n.contains("+ delvto = {dvth+swx_vth*(0.008*8/l+0.992)}\n"),
+            "{n}"
+        );
         assert!(n.contains(".param  l = 1 w = 1 nf = 1 dvth = 0\n"), "{n}");
     }
 
@@ -1294,12 +1346,12 @@ Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l} w = {w}\n\
     fn wrapper_refuses_missing_or_doubled_delvto() {
         let e = aged_wrapper(BLOCK, "sky130_fd_pr__pfet_01v8", true).unwrap_err();
         assert!(e.contains("no `.subckt sky130_fd_pr__pfet_01v8`"), "{e}");
-        let two = BLOCK.replace(
-            "+ level = 54\n",
-            "+ level = 54\n+ delvto = {0}\n",
-        );
+        let two = BLOCK.replace("+ level = 54\n", "+ level = 54\n+ delvto = {0}\n");
         let e = aged_wrapper(&two, "sky130_fd_pr__pfet_01v8_hvt", true).unwrap_err();
-        assert!(e.contains("exactly one `delvto = {`") && e.contains("found 2"), "{e}");
+        assert!(
+            e.contains("exactly one `delvto = {`") && e.contains("found 2"),
+            "{e}"
+        );
         let none = BLOCK.replace("delvto = {(", "delvto={(");
         let e = aged_wrapper(&none, "sky130_fd_pr__pfet_01v8_hvt", true).unwrap_err();
         assert!(e.contains("found 0"), "{e}");
@@ -1312,7 +1364,10 @@ X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15\n\
 X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26\n+ w=1 l=0.15\n\
 C0 Y VGND 0.1f\n.ends\n";
         let (t, m) = age_netlist(n, Target::Pmos, 0.05);
-        assert_eq!(m.into_iter().collect::<Vec<_>>(), vec!["sky130_fd_pr__pfet_01v8_hvt"]);
+        assert_eq!(
+            m.into_iter().collect::<Vec<_>>(),
+            vec!["sky130_fd_pr__pfet_01v8_hvt"]
+        );
         assert!(t.contains(
             "X1 Y A VPWR VPB riage_aged__sky130_fd_pr__pfet_01v8_hvt ad=0.26 w=1 l=0.15 dvth=5e-2\n"
         ), "{t}");
@@ -1320,16 +1375,33 @@ C0 Y VGND 0.1f\n.ends\n";
         assert!(t.contains("C0 Y VGND 0.1f\n"));
         let (t, m) = age_netlist(n, Target::NmosFault, 0.05);
         assert_eq!(m.len(), 1);
-        assert!(t.contains("X0 Y A VGND VNB riage_aged__sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15 dvth=5e-2\n"));
+        assert!(t.contains(
+            "X0 Y A VGND VNB riage_aged__sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15 dvth=5e-2\n"
+        ));
         assert!(t.contains("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26\n+ w=1 l=0.15\n"));
     }
 
     #[test]
     fn measurement_failures_are_recognised() {
-        assert!(is_failure("Error: measure  nope  trig(TARG) : out of interval"));
+        assert!(is_failure(
+            "Error: measure  nope  trig(TARG) : out of interval"
+        ));
         assert!(is_failure(" .meas tran nope ... failed!"));
-        assert!(!is_failure("d_in_rise           =  8.298623e-11 targ=  1.8e-10"));
+        assert!(!is_failure(
+            "d_in_rise           =  8.298623e-11 targ=  1.8e-10"
+        ));
+        assert_eq!(
+            failed_meas("Error: measure  v_out_2  find(AT) : out of interval").as_deref(),
+            Some("v_out_2")
+        );
+        assert!(is_meas_echo(
+            " .meas tran v_out_2 find v(y) at=5.17e-9 failed!"
+        ));
+        assert!(failed_meas("Error: unknown subckt: xdut.x0").is_none());
         let q = quote("a\nTotal DRAM available = 1 MB.\nb\n", "e1\n");
-        assert!(q.contains("e1") && q.contains('b') && !q.contains("DRAM"), "{q}");
+        assert!(
+            q.contains("e1") && q.contains('b') && !q.contains("DRAM"),
+            "{q}"
+        );
     }
 }

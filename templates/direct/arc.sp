@@ -22,10 +22,11 @@ Xdut {{PORTS}} {{CELL}}
 * the source's own slews
 .meas tran s_in_rise TRIG v({{IN}}) VAL={{SIN_R_LO}} RISE=1 TARG v({{IN}}) VAL={{SIN_R_HI}} RISE=1
 .meas tran s_in_fall TRIG v({{IN}}) VAL={{SIN_F_HI}} TD={{T2}} FALL=1 TARG v({{IN}}) VAL={{SIN_F_LO}} TD={{T2}} FALL=1
-* settling: output just before each input edge and at the end
+* settling: output just before each input edge and at the end of the hold
+* after the second (the run goes on for one more step)
 .meas tran v_out_0 FIND v({{OUT}}) AT={{T1}}
 .meas tran v_out_1 FIND v({{OUT}}) AT={{T2}}
-.meas tran v_out_2 FIND v({{OUT}}) AT={{TSTOP}}
+.meas tran v_out_2 FIND v({{OUT}}) AT={{T_END}}
 .control
 set num_threads=1
 .endc

@@ -19,9 +19,10 @@ Cload out 0 {{LOAD}}
 .meas tran d_fall_at_orise TRIG v(in) VAL={{VIN_FALL}} TD={{T2}} FALL=1 TARG v(out) VAL={{VOUT_RISE}} TD={{T2}} CROSS=1
 .meas tran d_fall_at_ofall TRIG v(in) VAL={{VIN_FALL}} TD={{T2}} FALL=1 TARG v(out) VAL={{VOUT_FALL}} TD={{T2}} CROSS=1
 * settling and edge direction: output before each input edge and at the end
+* of the hold after the second (the run goes on for one more step)
 .meas tran v_out_0 FIND v(out) AT={{T1}}
 .meas tran v_out_1 FIND v(out) AT={{T2}}
-.meas tran v_out_2 FIND v(out) AT={{TSTOP}}
+.meas tran v_out_2 FIND v(out) AT={{T_END}}
 .control
 set num_threads=1
 .endc

@@ -1,0 +1,206 @@
+# riage
+
+riage characterises standard cells with ngspice and writes ageing-aware
+Liberty: for every cell and every stress time, the tables a timing engineer
+uses (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`, pin
+capacitance), measured on the cell re-extracted from its layout, fresh and
+with BTI-shifted PMOS thresholds. Every number in its output comes from its
+own ngspice runs; the kit's shipped Liberty is read only for its header
+(thresholds, units, operating point), its index grids, and at test time as
+the reference to compare with.
+
+Today it covers the spine of the pipeline for `sky130_fd_sc_hd` `inv_1`,
+`nand2_4` and `buf_8` at `tt_025C_1v80`. What is not yet met is listed, with
+measured values, in [UNMET.md](UNMET.md).
+
+## Two commands
+
+On a fresh machine of this project's kind (the tools and `$PDK_ROOT` come
+with the image; the scripts install anything missing with apt and cargo):
+
+Run the main job on a default (three cells, tt, BTI at stress times 1e5 s,
+1e7 s and 3.15e8 s with an **example** ageing prefactor `A = 0.002 V/s^n`,
+labelled EXAMPLE in every file it touches). Liberty goes to `out/lib/`:
+
+```sh
+bash scripts/run.sh
+```
+
+Run every test (format, lints, unit tests, and the spine, which regenerates
+the sample models from ngspice and runs every check below; about 4 minutes on
+8 cores):
+
+<!-- test command -->
+```sh
+bash scripts/test.sh
+```
+
+`.ci/run` prints UNMET.md and runs that test command.
+
+With your own ageing data: `./target/release/riage run --a 0.0031 --n bti-0.12
+--stress 3600,3.15e7 --cells inv_1,nand2_4 --out myrun`. `riage run` without
+`--a` (or `--example-a`) refuses to write aged output: the kit carries no
+ageing data, so `A` is the user's.
+
+## Output
+
+`out/lib/sky130_fd_sc_hd__tt_025C_1v80__riage_fresh.lib` and one
+`..._riage_aged_t<seconds>s.lib` per stress time, each holding every cell of
+the run. Each starts with a comment saying what produced it: riage version,
+kit and library, corner (process, voltage, temperature), the model files,
+the extraction options (Magic, cthresh 0, LOD on/off, LVS-clean), the
+stimulus, and for aged files A (and whether it is the example), n, the stress
+time and the resulting dVth. Samples are committed in
+[reports/samples/](reports/samples/). `out/runs/<cell>/` holds the worker's
+folder: extraction, the deck, and one JSON of SI-unit tables per offset,
+written as soon as that offset is measured.
+
+## How it works
+
+One module per stage, plain data between them (`src/`):
+
+| module | does |
+|---|---|
+| `kit` | finds kits only through `$PDK_ROOT`; an unknown kit (`nokit`) is a clear error |
+| `extract` | Magic extraction from the kit's `.mag` into the worker's own folder (`extract path`, `ext2spice -p`; `ext2spice lvs`, `cthresh 0`), LOD parameters from layout geometry, Netgen LVS against the kit's SPICE netlist |
+| `deck` | SPICE deck templates (`templates/deck/*.sp`, named `{{PLACEHOLDERS}}`), sorted includes, one number formatter; golden-tested |
+| `sim` | a thin Rust binding of libngspice's shared API (`sharedspice.h`) with callbacks (SendChar captured for error messages, SendStat, ControlledExit, BGThreadRunning); one session per process, `num_threads=1` |
+| `measure` | pure functions on owned `(t, v)` vectors, unit-tested on synthetic ramps |
+| `charact` | loads a cell's deck once, then sweeps arcs, slews, loads and threshold offsets with `alter` inside that one session |
+| `ageing` | dVth = A·t^n, BTI on PMOS |
+| `liberty` | Liberty reader, typed groups, one writer function per group, OpenSTA's table interpolation |
+| `libout` | one library per offset with the kit header's thresholds and units |
+| `sta` | OpenSTA and Yosys runners (Tcl and `.ys` templates) |
+| `check` | comparisons: against the kit, aged vs fresh, direct `ngspice -b` runs, the unmet list |
+| `flow`, `main` | the CLI: `riage run` spawns one worker process per cell (`riage worker`), each with its own run folder and its own libngspice |
+
+### Extraction and LOD
+
+Magic extracts each cell with all parasitic capacitance (`ext2spice cthresh
+0`). Netgen compares the result with `libs.ref/sky130_fd_sc_hd/spice` using
+the kit's `sky130A_setup.tcl` plus `ignore class c`; riage reads Netgen's
+JSON, because Netgen says "match" and exits 0 even when L or W differ.
+
+Magic writes no BSIM4 length-of-diffusion parameters, and the sky130 models
+carry LOD stress terms: without them inv_1's `cell_rise` comes out 25.7 %
+above the kit's (median), with them 9.2 %. riage computes `sa`/`sb` from the `.mag` geometry
+(documented in `src/extract/layout.rs`):
+
+- OD (active) is the union of diffusion, diffusion contacts, every gate, and
+  butted tap diffusion (the same trench-isolation opening).
+- Each device's gate is found from its `.ext` location; the channel axis is
+  the one along which the gate's extent equals `l`.
+- The gate is cut into slices across its width; for each slice, `sa_i` and
+  `sb_i` are the distances from the gate edge to the OD edge along the
+  channel, walking through neighbouring gates on the same strip (BSIM4's
+  definition).
+- Irregular OD uses BSIM4's rule `1/(SAeff + L/2) = Σ (w_i/W)/(sa_i + L/2)`.
+- `sd = 0`, because BSIM4 uses SD only for NF > 1 and Magic writes one
+  instance per finger.
+- Checked by hand on inv_1 (`sa = sb = 0.26 um`: gate x 120..150, ndiff x
+  68..202 in 5 nm units), and on nand2_4's fingers (0.26 … 3.20 um, constant
+  sa + sb per strip).
+
+The kit's netgen set-up already deletes sa/sb/sd before comparing, so LVS
+still checks L and W. The spine test prints every table with and without
+LOD.
+
+### Models
+
+Decks include only the kit's FET model files from
+`libs.tech/combined/continuous` (`parameters_fet_<corner>`,
+`parameters_res_nom`, `parameters_cap_nom`, `models_global`, `models_fet`)
+after the `.lib tt` section's switch parameters. Loading these takes about
+0.1 s; the full `sky130.lib.spice` takes about 6 s and adds only resistors,
+diodes, BJTs and capacitors that the cells do not use, so the transistor
+models are the same.
+
+### libngspice binding
+
+The mission names libngspice through its shared API. The crate `ngspice-sys`
+(0.2.1, bindgen) is served by crates.io but does not build here: its build
+script fails with `'ngspice/sim.h' file not found`, a header this machine's
+ngspice does not install. riage therefore has its own thin binding
+(`src/sim/ffi.rs`, against `/usr/local/include/ngspice/sharedspice.h`),
+linked with `-lngspice` (`build.rs` finds the library directory).
+
+libngspice is a process-wide singleton, so riage gets parallelism from
+processes: one worker process per cell, one thread per ngspice run. A
+worker loads its cell's deck once and then changes slews, loads and every
+transistor's `delvto` with `alter`. It reads each base value first, because
+`alter` replaces the value rather than adding to it. It copies vectors out
+at once and destroys each plot after the run. A failed or non-converged
+point is an error naming the cell, arc, pin states, slew, load and offset,
+and quoting ngspice's own messages; there are no defaults.
+
+### Measurement
+
+Thresholds, slew derate and units come from the kit's `tt_025C_1v80` header
+through one `Thresholds` struct, which drives measurement and also writes
+our header:
+
+- delays 50 % → 50 %; transitions 20 → 80 % divided by
+  `slew_derate_from_library` (1.0).
+- The input is a linear ramp of full swing `slew × derate / (upper −
+  lower)`, matching the kit's `driver_model : "ramp"` and its
+  `normalized_driver_waveform`. Every point checks that the source's
+  measured slew equals the requested one.
+- Grids are the kit's own `index_1`/`index_2` per cell.
+- Arcs follow from each cell's function (`src/cells.rs`), with side inputs
+  at non-controlling values: inv_1 A→Y negative_unate; nand2_4 A→Y with B=1
+  and B→Y with A=1, both negative_unate; buf_8 A→X positive_unate.
+- Pin capacitance is the charge drawn from the input source on each edge
+  divided by VDD, at the grid's middle slew and load.
+- Each pulse is widened (by count, at most 5 doublings) until the output
+  settles within 0.5 % of VDD.
+
+### Ageing
+
+dVth = A·t^n on every PMOS `delvto` (more negative, i.e. larger |Vth|):
+NBTI acts on PMOS (shared/refs/001_77fb2b0447716f1c.txt, line 43). A is a
+required user input. n defaults to 1/6, the power-law exponent of
+`ΔVth = a·t^(1/6) + b` (shared/refs/001_77fb2b0447716f1c.txt, lines 130 and
+148). `--n bti-0.12` selects the silicon odometer's measured BTI exponent
+0.12 (shared/refs/000_7eaa6ba9754beaf2.txt, line 197), and any number is
+accepted. HCI, recovery and the ring oscillators are later issues.
+
+## Checks (tests/spine.rs and friends)
+
+- **LVS:** LVS is clean for every cell.
+- **OpenSTA:** it reads every Liberty written with no warning or error, via
+  `tests/sta/read_lib.tcl`, and its output must equal `read_lib.ok`.
+- **Yosys:** it maps a small combinational design with each library, using
+  only that library's cells.
+- **Kit tables:** fresh vs the kit's tt tables, per cell, arc and table.
+  The median |error| must be ≤ 10 %, and every median and worst value is
+  printed.
+- **Aged tables vs direct runs:** a separate `ngspice -b` process with the
+  offset written into the deck (renamed copies of the kit's FET subcircuits
+  with `delvto = {-dvth+…}`) and measured by ngspice's own `.meas`. It runs
+  at slews, loads and offsets the tables never saw (interpolated as OpenSTA
+  does), and the worst error must be ≤ max(5 %, 2 ps).
+- **Timed path:** OpenSTA's arrival through a chain of six cells, with fresh
+  and aged Liberty, must be within 10 % of an ngspice transient of the same
+  extracted cells.
+- **BTI signature:** at the longest stress time, single-stage cells'
+  rising-output delays slow by ≥ 2 % (median) and their falling-output
+  delays move by ≤ 1 %.
+- **Planted faults:** each must be caught by a value outside its tolerance
+  on a named arc:
+  - rise and fall swapped;
+  - time unit off by 1000;
+  - wrong `timing_sense`;
+  - one transistor's L doubled;
+  - BTI applied to NMOS.
+- **nokit:** an unknown kit gives a clear error.
+
+Figures not met are rows of UNMET.md. A test fails if a miss is not listed,
+and if a listed row is in fact met.
+
+## Limits kept
+
+- One run folder per worker and one thread per ngspice run.
+- Limits by count, never by time.
+- No `-march=native`.
+- Test inputs riage writes itself are in `tests/cases/`; none are taken from
+  elsewhere yet (`tests/fixtures/`).
