@@ -7,5 +7,15 @@ source scripts/setup.sh
 start=$(date +%s)
 cargo fmt --check
 cargo clippy --release --locked --all-targets -- -D warnings
-cargo test --release --locked -- --nocapture
+log=$(mktemp)
+set +e
+cargo test --release --locked --all-targets -- --nocapture 2>&1 | tee "$log"
+rc=${PIPESTATUS[0]}
+set -e
+counts=$(awk '/^test result:/ { for (i = 1; i <= NF; i++) { if ($(i+1) ~ /^passed/) p += $i; if ($(i+1) ~ /^failed/) f += $i } } END { printf "%d %d", p, f }' "$log")
+passed=${counts% *}
+failed=${counts#* }
+rm -f "$log"
 echo "riage tests took $(( $(date +%s) - start )) s on $(nproc) cores"
+echo "riage: ${passed:-0} passed, ${failed:-0} failed"
+exit "$rc"

@@ -5,9 +5,9 @@
 use crate::ageing::{Offset, Target};
 use crate::cells::{self, Sense};
 use crate::charact::describe;
-use crate::deck::num;
 use crate::flow::{self, Corner, FlowError, Measured};
 use crate::kit::Kit;
+use crate::liberty::fmt_num as num;
 use crate::liberty::{self, Cell, Direction, Library, Pin, Table, Timing, TimingSense};
 use std::path::{Path, PathBuf};
 

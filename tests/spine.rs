@@ -163,6 +163,29 @@ fn print_errs(title: &str, errs: &[TableErr]) {
     }
 }
 
+/// Prints our input pin capacitances beside the kit's (no bound in issue 2).
+fn print_pin_caps(lib: &Path) {
+    let ours = liberty::read_library(lib).unwrap();
+    let cap = ours.header.units.cap_f;
+    println!("Input pin capacitance (fF), ours vs kit (rise / fall):");
+    for c in &ours.cells {
+        let k = liberty::kit_cell(&kit_lib(), &c.name).unwrap();
+        for p in c.pins.iter().filter(|p| p.rise_capacitance.is_some()) {
+            let kp = k.pin(&p.name).unwrap();
+            let f = |x: Option<f64>| x.map_or(f64::NAN, |v| v * cap * 1e15);
+            println!(
+                "  {:26} {:2} {:6.3} / {:6.3}   kit {:6.3} / {:6.3}",
+                c.name,
+                p.name,
+                f(p.rise_capacitance),
+                f(p.fall_capacitance),
+                f(kp.rise_capacitance),
+                f(kp.fall_capacitance)
+            );
+        }
+    }
+}
+
 fn find<'a>(errs: &'a [TableErr], cell: &str, arc: &str, table: &str) -> &'a TableErr {
     errs.iter()
         .find(|e| e.cell.ends_with(cell) && e.arc == arc && e.table == table)
@@ -253,6 +276,7 @@ fn fresh_tables_agree_with_the_kit() {
     let s = spine();
     let errs = check::compare_with_kit(s.fresh(), &kit_lib()).unwrap();
     print_errs("Fresh vs kit tt_025C_1v80 (LOD on):", &errs);
+    print_pin_caps(s.fresh());
     let measured: Vec<(String, f64, bool)> = errs
         .iter()
         .map(|e| (e.key(), e.median_abs, e.median_abs <= KIT_MEDIAN_BOUND))
@@ -451,6 +475,7 @@ fn fault_l_doubled_is_caught() {
         .unwrap();
     assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
     let lib = lib_from_results(&run, &[Offset::fresh()], &wd.join("ldouble.lib"));
+    riage::sta::read_check(&lib, &wd).unwrap();
     let errs = check::compare_with_kit(&lib, &kit_lib()).unwrap();
     print_errs("Doubled-L inv_1 vs kit:", &errs);
     let e = find(&errs, "inv_1", "A->Y", "cell_rise");
@@ -487,6 +512,7 @@ fn fault_bti_on_nmos_is_caught() {
         .unwrap();
     assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
     let lib = lib_from_results(&run, std::slice::from_ref(&fault), &wd.join("nmos.lib"));
+    riage::sta::read_check(&lib, &wd).unwrap();
     let fresh = liberty::read_library(s.fresh()).unwrap();
     let mut fresh_inv = fresh.clone();
     fresh_inv.cells.retain(|c| c.name.ends_with("inv_1"));
@@ -595,6 +621,7 @@ fn lod_parameters_bring_tables_toward_the_kit() {
             .unwrap()
             .contains("no LOD parameters")
     );
+    riage::sta::read_check(&nolod, &s.workdir("nolod")).unwrap();
     let with = check::compare_with_kit(s.fresh(), &kit_lib()).unwrap();
     let without = check::compare_with_kit(&nolod, &kit_lib()).unwrap();
     println!("Fresh vs kit, median |error| (signed median) with LOD | without LOD:");

@@ -7,7 +7,8 @@
 
 use crate::ageing::{Offset, Target};
 use crate::cells::{Arc, Sense};
-use crate::deck::{load_name, num, source_name};
+use crate::deck::{load_name, source_name};
+use crate::liberty::fmt_num as num;
 use crate::measure::{self, Edge, MeasureError};
 use crate::sim::{Session, SimError};
 
