@@ -98,18 +98,7 @@ impl Corner {
         let header = liberty::Header::from_kit(&path)?;
         let process = name.split('_').next().unwrap_or("").to_string();
         kit.fet_model_files(&process)?;
-        let t = &header.thresholds;
-        let levels = Levels {
-            input_rise: t.input_rise,
-            input_fall: t.input_fall,
-            output_rise: t.output_rise,
-            output_fall: t.output_fall,
-            slew_lower_rise: t.slew_lower_rise,
-            slew_upper_rise: t.slew_upper_rise,
-            slew_lower_fall: t.slew_lower_fall,
-            slew_upper_fall: t.slew_upper_fall,
-            slew_derate: t.slew_derate,
-        };
+        let levels = header.thresholds;
         Ok(Corner {
             name: name.to_string(),
             process,

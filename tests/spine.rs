@@ -69,22 +69,8 @@ fn spine() -> &'static Spine {
     static S: OnceLock<Spine> = OnceLock::new();
     S.get_or_init(|| {
         let out = tmp_root().join("spine");
-        let _ = std::fs::remove_dir_all(&out);
         let start = std::time::Instant::now();
-        let o = Command::new(exe())
-            .args(["run", "--kit", KIT, "--lib", LIB, "--corner", CORNER])
-            .args([
-                "--cells",
-                &CELLS.join(","),
-                "--example-a",
-                "--stress",
-                STRESS,
-            ])
-            .arg("--out")
-            .arg(&out)
-            .args(["--jobs", &jobs()])
-            .output()
-            .unwrap();
+        let o = riage_run(&out, &["--example-a", "--stress", STRESS]);
         let seconds = start.elapsed().as_secs_f64();
         assert!(
             o.status.success(),
@@ -144,6 +130,47 @@ impl Spine {
 
 fn unmet() -> Vec<check::Unmet> {
     check::read_unmet(&Path::new(env!("CARGO_MANIFEST_DIR")).join("UNMET.md")).unwrap()
+}
+
+/// Fails unless the rows of `kind` in UNMET.md are exactly the misses.
+fn assert_unmet_true(kind: &str, measured: &[(String, f64, bool)]) {
+    let problems = check::unmet_consistency(&unmet(), kind, measured, pct);
+    assert!(
+        problems.is_empty(),
+        "UNMET.md is not true:\n{}",
+        problems.join("\n")
+    );
+}
+
+/// Runs a `riage worker` for inv_1 at `offsets` into `run` (optionally on a
+/// given netlist) and fails with its stderr if it fails.
+fn inv_1_worker(run: &Path, offsets: &[Offset], netlist: Option<&Path>) {
+    let mut c = Command::new(exe());
+    c.args([
+        "worker", "--kit", KIT, "--lib", LIB, "--corner", CORNER, "--cell", "inv_1",
+    ])
+    .arg("--run-dir")
+    .arg(run)
+    .args(["--offsets", &flow::encode_offsets(offsets)]);
+    if let Some(n) = netlist {
+        c.arg("--netlist").arg(n);
+    }
+    let o = c.output().unwrap();
+    assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
+}
+
+/// Runs `riage run` on the sample cells into `out` with `extra` options.
+fn riage_run(out: &Path, extra: &[&str]) -> std::process::Output {
+    let _ = std::fs::remove_dir_all(out);
+    Command::new(exe())
+        .args(["run", "--kit", KIT, "--lib", LIB, "--corner", CORNER])
+        .args(["--cells", &CELLS.join(",")])
+        .args(extra)
+        .arg("--out")
+        .arg(out)
+        .args(["--jobs", &jobs()])
+        .output()
+        .unwrap()
 }
 
 fn print_errs(title: &str, errs: &[TableErr]) {
@@ -281,12 +308,7 @@ fn fresh_tables_agree_with_the_kit() {
         .iter()
         .map(|e| (e.key(), e.median_abs, e.median_abs <= KIT_MEDIAN_BOUND))
         .collect();
-    let problems = check::unmet_consistency(&unmet(), "kit-median", &measured, pct);
-    assert!(
-        problems.is_empty(),
-        "UNMET.md is not true:\n{}",
-        problems.join("\n")
-    );
+    assert_unmet_true("kit-median", &measured);
 }
 
 /// The BTI signature: NBTI slows the PMOS pull-up, so on single-stage cells
@@ -462,18 +484,7 @@ fn fault_l_doubled_is_caught() {
     println!("LVS of the doubled-L netlist: {:?}", lvs.property_errors);
     assert!(!lvs.is_clean() && !lvs.property_errors.is_empty());
     let run = wd.join("run");
-    let o = Command::new(exe())
-        .args([
-            "worker", "--kit", KIT, "--lib", LIB, "--corner", CORNER, "--cell", "inv_1",
-        ])
-        .arg("--run-dir")
-        .arg(&run)
-        .args(["--offsets", &flow::encode_offsets(&[Offset::fresh()])])
-        .arg("--netlist")
-        .arg(&netlist)
-        .output()
-        .unwrap();
-    assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
+    inv_1_worker(&run, &[Offset::fresh()], Some(&netlist));
     let lib = lib_from_results(&run, &[Offset::fresh()], &wd.join("ldouble.lib"));
     riage::sta::read_check(&lib, &wd).unwrap();
     let errs = check::compare_with_kit(&lib, &kit_lib()).unwrap();
@@ -498,19 +509,7 @@ fn fault_bti_on_nmos_is_caught() {
     };
     let wd = s.workdir("fault_nmos");
     let run = wd.join("run");
-    let o = Command::new(exe())
-        .args([
-            "worker", "--kit", KIT, "--lib", LIB, "--corner", CORNER, "--cell", "inv_1",
-        ])
-        .arg("--run-dir")
-        .arg(&run)
-        .args([
-            "--offsets",
-            &flow::encode_offsets(std::slice::from_ref(&fault)),
-        ])
-        .output()
-        .unwrap();
-    assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
+    inv_1_worker(&run, std::slice::from_ref(&fault), None);
     let lib = lib_from_results(&run, std::slice::from_ref(&fault), &wd.join("nmos.lib"));
     riage::sta::read_check(&lib, &wd).unwrap();
     let fresh = liberty::read_library(s.fresh()).unwrap();
@@ -603,15 +602,7 @@ fn run_time_is_reported() {
 fn lod_parameters_bring_tables_toward_the_kit() {
     let s = spine();
     let out = tmp_root().join("spine_nolod");
-    let _ = std::fs::remove_dir_all(&out);
-    let o = Command::new(exe())
-        .args(["run", "--kit", KIT, "--lib", LIB, "--corner", CORNER])
-        .args(["--cells", &CELLS.join(","), "--stress", "", "--no-lod"])
-        .arg("--out")
-        .arg(&out)
-        .args(["--jobs", &jobs()])
-        .output()
-        .unwrap();
+    let o = riage_run(&out, &["--stress", "", "--no-lod"]);
     assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
     let nolod = out
         .join("lib")
@@ -771,12 +762,7 @@ fn aged_tables_agree_with_direct_runs() {
     for (k, v, _) in &measured {
         println!("  worst beyond 2 ps: {k}: {}", pct(*v));
     }
-    let problems = check::unmet_consistency(&unmet(), "direct-worst", &measured, pct);
-    assert!(
-        problems.is_empty(),
-        "UNMET.md is not true:\n{}",
-        problems.join("\n")
-    );
+    assert_unmet_true("direct-worst", &measured);
 }
 
 /// A chain of six extracted cells: OpenSTA's arrival with our fresh and aged
@@ -855,10 +841,5 @@ fn timed_path_agrees_with_spice() {
             measured.push((format!("{label} input-{edge}"), e.abs(), e.abs() <= 0.10));
         }
     }
-    let problems = check::unmet_consistency(&unmet(), "path", &measured, pct);
-    assert!(
-        problems.is_empty(),
-        "UNMET.md is not true:\n{}",
-        problems.join("\n")
-    );
+    assert_unmet_true("path", &measured);
 }

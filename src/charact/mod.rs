@@ -63,49 +63,16 @@ pub enum CharError {
     Setup { cell: String, what: String },
 }
 
-/// Measurement thresholds as fractions of the supply, and the library's slew
-/// derate; filled from the kit's Liberty header by the caller.
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Levels {
-    pub input_rise: f64,
-    pub input_fall: f64,
-    pub output_rise: f64,
-    pub output_fall: f64,
-    pub slew_lower_rise: f64,
-    pub slew_upper_rise: f64,
-    pub slew_lower_fall: f64,
-    pub slew_upper_fall: f64,
-    /// `slew_derate_from_library`.
-    pub slew_derate: f64,
-}
+/// Measurement thresholds (fractions of the supply) and slew derate: the one
+/// `Thresholds` struct read from the kit's Liberty header, which also writes
+/// our header.
+pub use crate::liberty::Thresholds as Levels;
 
-impl Levels {
-    /// Input threshold for an input edge.
-    pub fn input(&self, e: Edge) -> f64 {
-        match e {
-            Edge::Rise => self.input_rise,
-            Edge::Fall => self.input_fall,
-        }
-    }
-    /// Output (delay) threshold for an output edge.
-    pub fn output(&self, e: Edge) -> f64 {
-        match e {
-            Edge::Rise => self.output_rise,
-            Edge::Fall => self.output_fall,
-        }
-    }
-    /// Lower and upper slew thresholds for an edge.
-    pub fn slew(&self, e: Edge) -> (f64, f64) {
-        match e {
-            Edge::Rise => (self.slew_lower_rise, self.slew_upper_rise),
-            Edge::Fall => (self.slew_lower_fall, self.slew_upper_fall),
-        }
-    }
-    /// Full 0-100 % ramp time (s) of a library slew `slew_s` (s) for an edge.
-    pub fn ramp(&self, slew_s: f64, e: Edge) -> f64 {
-        let (lo, hi) = self.slew(e);
-        measure::ramp_time(slew_s, lo, hi, self.slew_derate)
-    }
+/// Full 0-100 % ramp time (s) of a library slew `slew_s` (s) for a rising or
+/// falling edge: `slew * derate / (upper - lower)`.
+pub fn ramp(levels: &Levels, slew_s: f64, rise: bool) -> f64 {
+    let (lo, hi) = levels.slew(rise);
+    measure::ramp_time(slew_s, lo, hi, levels.slew_derate)
 }
 
 /// One transistor of the extracted cell as the session names it.
@@ -338,8 +305,8 @@ impl<'s> Bench<'s> {
             .alter(&load_name(&arc.output), load)
             .map_err(|e| self.sim_err(arc, slew, load, e))?;
 
-        let tr = self.levels.ramp(slew, Edge::Rise);
-        let tf = self.levels.ramp(slew, Edge::Fall);
+        let tr = ramp(&self.levels, slew, true);
+        let tf = ramp(&self.levels, slew, false);
         let td = 20e-12 + 0.5 * tr;
         let mut width = tr + 100e-12 + 6.0 * self.r_seen * load;
         let out_on_rise = match arc.sense {
@@ -396,20 +363,27 @@ impl<'s> Bench<'s> {
                 &vin,
                 t,
                 &a,
-                lv.input(Edge::Rise) * vdd,
+                lv.input(true) * vdd,
                 Edge::Rise,
                 0.0,
             ))?;
             let o1 = out_on_rise;
-            let t_out1 = m(measure::crossing(&vout, t, &y, lv.output(o1) * vdd, o1, td))?;
-            let (lo1, hi1) = lv.slew(o1);
+            let t_out1 = m(measure::crossing(
+                &vout,
+                t,
+                &y,
+                lv.output(o1 == Edge::Rise) * vdd,
+                o1,
+                td,
+            ))?;
+            let (lo1, hi1) = lv.slew(o1 == Edge::Rise);
             let s_out1 = m(measure::slew_time(&vout, t, &y, vdd, (lo1, hi1), o1, td))?;
             // Input falling edge.
             let t_in_f = m(measure::crossing(
                 &vin,
                 t,
                 &a,
-                lv.input(Edge::Fall) * vdd,
+                lv.input(false) * vdd,
                 Edge::Fall,
                 t_fall_start,
             ))?;
@@ -418,11 +392,11 @@ impl<'s> Bench<'s> {
                 &vout,
                 t,
                 &y,
-                lv.output(o2) * vdd,
+                lv.output(o2 == Edge::Rise) * vdd,
                 o2,
                 t_fall_start,
             ))?;
-            let (lo2, hi2) = lv.slew(o2);
+            let (lo2, hi2) = lv.slew(o2 == Edge::Rise);
             let s_out2 = m(measure::slew_time(
                 &vout,
                 t,
@@ -433,7 +407,7 @@ impl<'s> Bench<'s> {
                 t_fall_start,
             ))?;
             // The source's own slew, to prove the ramp is what was asked.
-            let (lr, hr) = lv.slew(Edge::Rise);
+            let (lr, hr) = lv.slew(true);
             let s_in_r = m(measure::slew_time(
                 &vin,
                 t,
@@ -443,7 +417,7 @@ impl<'s> Bench<'s> {
                 Edge::Rise,
                 0.0,
             ))?;
-            let (lf, hf) = lv.slew(Edge::Fall);
+            let (lf, hf) = lv.slew(false);
             let s_in_f = m(measure::slew_time(
                 &vin,
                 t,

@@ -63,8 +63,8 @@ pub struct Thresholds {
     pub slew_lower_fall: f64,
     /// `slew_upper_threshold_pct_fall` / 100.
     pub slew_upper_fall: f64,
-    /// `slew_derate_from_library` (dimensionless): table slew = measured
-    /// lower-to-upper time x derate.
+    /// `slew_derate_from_library` (dimensionless): the lower-to-upper
+    /// time between the slew thresholds = table slew x derate.
     pub slew_derate: f64,
 }
 

@@ -27,8 +27,8 @@ bash scripts/run.sh
 ```
 
 Run every test (format, lints, unit tests, and the spine, which regenerates
-the sample models from ngspice and runs every check below; about 4 minutes on
-8 cores):
+the sample models from ngspice and runs every check below; about 6½ minutes
+on 2 cores from a clean clone, compile included):
 
 <!-- test command -->
 ```sh
@@ -195,7 +195,8 @@ accepted. HCI, recovery and the ring oscillators are later issues.
 - **nokit:** an unknown kit gives a clear error.
 
 Figures not met are rows of UNMET.md. A test fails if a miss is not listed,
-and if a listed row is in fact met.
+and if a listed row is in fact met. The measured figures are in
+[reports/spine.md](reports/spine.md).
 
 ## Limits kept
 
