@@ -76,6 +76,8 @@ fn run(opts: &BTreeMap<String, String>) -> Result<(), String> {
     let kit = Kit::from_env(&get("kit", "sky130A"), &get("lib", "sky130_fd_sc_hd"))
         .map_err(|e| e.to_string())?;
     let corner = get("corner", "tt_025C_1v80");
+    // Check the corner (kit Liberty header, model files) before any work.
+    flow::Corner::from_kit(&kit, &corner).map_err(|e| e.to_string())?;
     let cells: Vec<String> = get("cells", "inv_1,nand2_4,buf_8")
         .split(',')
         .filter(|s| !s.is_empty())
@@ -154,7 +156,7 @@ fn run(opts: &BTreeMap<String, String>) -> Result<(), String> {
     for p in &written {
         println!("wrote {}", p.display());
     }
-    if example {
+    if example && offsets.len() > 1 {
         println!("NOTE: aged libraries use the EXAMPLE A = {EXAMPLE_A} V/s^n, not kit data");
     }
     println!(

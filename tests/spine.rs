@@ -1,7 +1,7 @@
 //! The spine, end to end: inv_1, nand2_4 and buf_8 extracted from layout,
 //! characterised fresh and BTI-aged by riage's own ngspice runs, and every
 //! check of issue 2 (LVS, OpenSTA, Yosys, kit tables, direct runs, a timed
-//! path, planted faults, nokit). Each check prints its figures; a figure not
+//! path, planted faults; nokit and bad input are in tests/cli.rs). Each check prints its figures; a figure not
 //! met must be a row of UNMET.md, and a row there must be a real miss.
 //!
 //! The characterisation runs once per test binary (a `riage run` in worker
@@ -66,47 +66,61 @@ fn kit_lib() -> PathBuf {
 }
 
 fn spine() -> &'static Spine {
-    static S: OnceLock<Spine> = OnceLock::new();
-    S.get_or_init(|| {
-        let out = tmp_root().join("spine");
-        let start = std::time::Instant::now();
-        let o = riage_run(&out, &["--example-a", "--stress", STRESS]);
-        let seconds = start.elapsed().as_secs_f64();
-        assert!(
-            o.status.success(),
-            "riage run failed:\n{}\n{}",
-            String::from_utf8_lossy(&o.stdout),
-            String::from_utf8_lossy(&o.stderr)
-        );
-        println!("{}", String::from_utf8_lossy(&o.stdout));
-        let kit = kit();
-        let corner = Corner::from_kit(&kit, CORNER).unwrap();
-        let mut libs = BTreeMap::new();
-        let mut offsets = BTreeMap::new();
-        for e in std::fs::read_dir(out.join("runs/inv_1")).unwrap() {
-            let p = e.unwrap().path();
-            let name = p.file_name().unwrap().to_string_lossy().into_owned();
-            if name.ends_with(".json") && name != "worker.json" {
-                let m = flow::read_result(&p).unwrap();
-                let off = m.result.offset.clone();
-                libs.insert(
-                    off.label.clone(),
-                    out.join("lib")
-                        .join(libout::lib_file_name(&kit, CORNER, &off)),
-                );
-                offsets.insert(off.label.clone(), off);
-            }
+    // The run happens once; a failure is kept and reported by every test
+    // instead of being retried by each.
+    static S: OnceLock<Result<Spine, String>> = OnceLock::new();
+    match S.get_or_init(|| std::panic::catch_unwind(make_spine).map_err(panic_text)) {
+        Ok(s) => s,
+        Err(e) => panic!("the spine run failed: {e}"),
+    }
+}
+
+fn panic_text(p: Box<dyn std::any::Any + Send>) -> String {
+    p.downcast_ref::<String>()
+        .cloned()
+        .or_else(|| p.downcast_ref::<&str>().map(|s| s.to_string()))
+        .unwrap_or_else(|| "panic".to_string())
+}
+
+fn make_spine() -> Spine {
+    let out = tmp_root().join("spine");
+    let start = std::time::Instant::now();
+    let o = riage_run(&out, &["--example-a", "--stress", STRESS]);
+    let seconds = start.elapsed().as_secs_f64();
+    assert!(
+        o.status.success(),
+        "riage run failed:\n{}\n{}",
+        String::from_utf8_lossy(&o.stdout),
+        String::from_utf8_lossy(&o.stderr)
+    );
+    println!("{}", String::from_utf8_lossy(&o.stdout));
+    let kit = kit();
+    let corner = Corner::from_kit(&kit, CORNER).unwrap();
+    let mut libs = BTreeMap::new();
+    let mut offsets = BTreeMap::new();
+    for e in std::fs::read_dir(out.join("runs/inv_1")).unwrap() {
+        let p = e.unwrap().path();
+        let name = p.file_name().unwrap().to_string_lossy().into_owned();
+        if name.ends_with(".json") && name != "worker.json" {
+            let m = flow::read_result(&p).unwrap();
+            let off = m.result.offset.clone();
+            libs.insert(
+                off.label.clone(),
+                out.join("lib")
+                    .join(libout::lib_file_name(&kit, CORNER, &off)),
+            );
+            offsets.insert(off.label.clone(), off);
         }
-        assert_eq!(libs.len(), 4, "fresh + 3 stress times: {libs:?}");
-        Spine {
-            out,
-            kit,
-            corner,
-            libs,
-            offsets,
-            seconds,
-        }
-    })
+    }
+    assert_eq!(libs.len(), 4, "fresh + 3 stress times: {libs:?}");
+    Spine {
+        out,
+        kit,
+        corner,
+        libs,
+        offsets,
+        seconds,
+    }
 }
 
 impl Spine {
@@ -357,27 +371,6 @@ fn bti_signature_misses(errs: &[TableErr]) -> Vec<String> {
         }
     }
     out
-}
-
-#[test]
-fn nokit_is_a_clear_error() {
-    let o = Command::new(exe())
-        .args(["run", "--kit", "nokit", "--example-a"])
-        .arg("--out")
-        .arg(tmp_root().join("nokit"))
-        .output()
-        .unwrap();
-    let err = String::from_utf8_lossy(&o.stderr);
-    assert!(!o.status.success());
-    assert!(err.contains("kit `nokit` not found"), "{err}");
-    assert!(!tmp_root().join("nokit/lib").exists());
-    // Aged output without A is refused, naming what is missing.
-    let o = Command::new(exe())
-        .args(["run", "--stress", "1e8"])
-        .output()
-        .unwrap();
-    assert!(!o.status.success());
-    assert!(String::from_utf8_lossy(&o.stderr).contains("--a"));
 }
 
 // --------------------------------------------------------- planted faults --

@@ -192,7 +192,7 @@ accepted. HCI, recovery and the ring oscillators are later issues.
   - wrong `timing_sense`;
   - one transistor's L doubled;
   - BTI applied to NMOS.
-- **nokit:** an unknown kit gives a clear error.
+- **nokit:** an unknown kit gives a clear error (`tests/cli.rs`, test `nokit`), as does other bad input.
 
 Figures not met are rows of UNMET.md. A test fails if a miss is not listed,
 and if a listed row is in fact met. The measured figures are in
