@@ -1,8 +1,9 @@
 //! The spine, end to end: inv_1, nand2_4 and buf_8 extracted from layout,
 //! characterised fresh and BTI-aged by riage's own ngspice runs, and every
 //! check of issue 2 (LVS, OpenSTA, Yosys, kit tables, direct runs, a timed
-//! path, planted faults; nokit and bad input are in tests/cli.rs). Each check prints its figures; a figure not
-//! met must be a row of UNMET.md, and a row there must be a real miss.
+//! path, planted faults; nokit and bad input are in tests/cli.rs). Each check
+//! prints its figures; a figure not met must be a row of UNMET.md, and a row
+//! there must be a real miss.
 //!
 //! The characterisation runs once per test binary (a `riage run` in worker
 //! processes, in `$CARGO_TARGET_TMPDIR/spine`); every test reads its output.
