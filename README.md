@@ -55,6 +55,13 @@ time and the resulting dVth. Samples are committed in
 folder: extraction, the deck, and one JSON of SI-unit tables per offset,
 written as soon as that offset is measured.
 
+Two small tools print per-arc errors of a written library:
+
+- `cargo run --release --example compare OURS.lib KIT.lib` compares it
+  against the kit's;
+- `cargo run --release --example agecmp AGED.lib FRESH.lib` compares aged
+  against fresh.
+
 ## How it works
 
 One module per stage, plain data between them (`src/`):
