@@ -21,7 +21,7 @@ Samples of the output are in `reports/samples/` (fresh, and aged at 3.15e8 s).
 |---|---|---|
 | `bash .ci/run` on a clean clone | 2 cores (`taskset -c 0,1`) | **4 min 48 s** (compile, clippy, all 116 tests) |
 | the same, while other runs loaded the machine's other cores | 2 cores | 6 min 24 s |
-| characterisation inside it (3 cells × 4 offsets) | 2 workers | 198 s |
+| characterisation inside it (3 cells × 4 offsets) | 2 workers | 164 s |
 | `bash scripts/run.sh` on a clean clone (compile included) | 6 cores | 3 min 27 s |
 
 ## LVS (Magic + Netgen, capacitors ignored)
