@@ -679,9 +679,8 @@ fn aged_tables_agree_with_direct_runs() {
         v
     };
     // Offsets between the stress times' shifts (never characterised).
-    let dvths: Vec<f64> = libs
+    let dvths: Vec<f64> = libs[1..]
         .windows(2)
-        .skip(1)
         .map(|w| 0.5 * (w[0].0 + w[1].0))
         .collect();
     let mut worst: BTreeMap<String, f64> = BTreeMap::new();

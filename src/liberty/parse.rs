@@ -303,7 +303,7 @@ impl<'a> Lexer<'a> {
     }
 
     /// Skips blanks, continuations and comments.
-    fn skip(&mut self) -> Result<(), LibertyError> {
+    fn skip_trivia(&mut self) -> Result<(), LibertyError> {
         loop {
             let Some(&c) = self.b.get(self.pos) else {
                 return Ok(());
@@ -362,7 +362,7 @@ impl<'a> Lexer<'a> {
 
     /// The next token and the line it starts on.
     fn next(&mut self) -> Result<(Tok<'a>, usize), LibertyError> {
-        self.skip()?;
+        self.skip_trivia()?;
         let line = self.line;
         let Some(&c) = self.b.get(self.pos) else {
             return Ok((Tok::Eof, line));

@@ -112,13 +112,13 @@ impl Log {
     /// Lines with sequence number `>= seq` still held.
     fn since(&self, seq: u64) -> Vec<String> {
         let first = self.total - self.lines.len() as u64;
-        let skip = seq.saturating_sub(first) as usize;
-        self.lines.iter().skip(skip).cloned().collect()
+        let from = (seq.saturating_sub(first) as usize).min(self.lines.len());
+        self.lines.range(from..).cloned().collect()
     }
 
     fn tail(&self, n: usize) -> Vec<String> {
-        let skip = self.lines.len().saturating_sub(n);
-        self.lines.iter().skip(skip).cloned().collect()
+        let from = self.lines.len().saturating_sub(n);
+        self.lines.range(from..).cloned().collect()
     }
 }
 
