@@ -128,33 +128,6 @@ pub fn kit_grid(kit: &Kit, corner: &Corner, full_cell: &str) -> Result<Grid, Flo
     })
 }
 
-/// Cell area (um^2) from the layout's FIXED_BBOX property in the .mag file.
-pub fn mag_area(kit: &Kit, full_cell: &str) -> Result<f64, FlowError> {
-    let p = kit.mag_dir().join(format!("{full_cell}.mag"));
-    let text = std::fs::read_to_string(&p).map_err(io(&p))?;
-    let mut scale = (1.0, 1.0);
-    let mut bbox = None;
-    for line in text.lines() {
-        let w: Vec<&str> = line.split_whitespace().collect();
-        if w.len() == 3 && w[0] == "magscale" {
-            scale = (w[1].parse().unwrap_or(1.0), w[2].parse().unwrap_or(1.0));
-        }
-        if w.len() == 6 && w[0] == "string" && w[1] == "FIXED_BBOX" {
-            let v: Vec<f64> = w[2..].iter().filter_map(|x| x.parse().ok()).collect();
-            if v.len() == 4 {
-                bbox = Some(v);
-            }
-        }
-    }
-    let b = bbox.ok_or_else(|| FlowError::Io {
-        path: p.display().to_string(),
-        what: "no FIXED_BBOX property".into(),
-    })?;
-    // sky130 Magic: 1 internal unit = 0.01 um * magscale ratio.
-    let unit_um = 0.01 * scale.0 / scale.1;
-    Ok((b[2] - b[0]) * unit_um * (b[3] - b[1]) * unit_um)
-}
-
 /// What one worker does.
 #[derive(Debug, Clone)]
 pub struct WorkerSpec {
@@ -246,7 +219,10 @@ pub fn run_worker(w: &WorkerSpec) -> Result<(), FlowError> {
         corner.vdd,
         &devices,
     )?;
-    let area = mag_area(kit, &full)?;
+    let area = extract::cell_area_um2(kit, &full).map_err(|e| FlowError::Extract {
+        cell: full.clone(),
+        source: Box::new(e),
+    })?;
     let summary = json!({
         "cell": full,
         "kit": kit.name,
@@ -564,7 +540,7 @@ mod tests {
     #[test]
     fn inv_1_area_from_layout() {
         let kit = Kit::from_env("sky130A", "sky130_fd_sc_hd").unwrap();
-        let a = mag_area(&kit, "sky130_fd_sc_hd__inv_1").unwrap();
+        let a = extract::cell_area_um2(&kit, "sky130_fd_sc_hd__inv_1").unwrap();
         // 1.38 um x 2.72 um: 3 placement sites of 0.46 um, one row.
         assert!((a - 1.38 * 2.72).abs() < 1e-9, "{a}");
     }

@@ -382,17 +382,7 @@ fn lod_for(
             "the layout has subcells; LOD is measured on flat cells only".to_string(),
         ));
     }
-    let tech_file = kit
-        .magicrc()
-        .with_file_name(format!("{}.tech", layout.tech));
-    let tech_text = std::fs::read_to_string(&tech_file).map_err(io_err(
-        cell,
-        "read Magic technology file",
-        &tech_file,
-    ))?;
-    let lambda = layout::tech_lambda_um(&tech_text)
-        .map_err(|m| lay_err(format!("{}: {m}", tech_file.display())))?;
-    let unit = layout.unit_um(lambda);
+    let unit = layout_unit_um(kit, cell, &layout).map_err(lay_err)?;
     let ext_devs = ext::parse_ext_devices(ext_text).map_err(|msg| ExtractError::Netlist {
         cell: cell.to_string(),
         path: ext_file.display().to_string(),
@@ -428,6 +418,52 @@ fn lod_for(
 pub fn double_length(netlist_text: &str, device: &str) -> Result<String, ExtractError> {
     netlist::double_length(netlist_text, device)
         .map_err(|(cell, msg)| ExtractError::NoSuchDevice { cell, msg })
+}
+
+/// Micrometres per layout unit of `layout`: the tech file's lambda (found
+/// beside the kit's magicrc) times the `.mag`'s `magscale`.
+fn layout_unit_um(kit: &Kit, cell: &str, layout: &layout::MagLayout) -> Result<f64, String> {
+    let tech_file = kit
+        .magicrc()
+        .with_file_name(format!("{}.tech", layout.tech));
+    let tech_text = std::fs::read_to_string(&tech_file).map_err(|e| {
+        format!(
+            "cell {cell}: cannot read Magic technology file {}: {e}",
+            tech_file.display()
+        )
+    })?;
+    let lambda =
+        layout::tech_lambda_um(&tech_text).map_err(|m| format!("{}: {m}", tech_file.display()))?;
+    Ok(layout.unit_um(lambda))
+}
+
+/// Cell area (um^2) from the layout: the `FIXED_BBOX` property of the kit's
+/// `.mag` (the placement boundary), in the layout's own units.
+pub fn cell_area_um2(kit: &Kit, full_cell: &str) -> Result<f64, ExtractError> {
+    let mag = kit.mag_dir().join(format!("{full_cell}.mag"));
+    let lay_err = |msg: String| ExtractError::Layout {
+        cell: full_cell.to_string(),
+        path: mag.display().to_string(),
+        msg,
+    };
+    let text = std::fs::read_to_string(&mag).map_err(io_err(full_cell, "read", &mag))?;
+    let layout = layout::parse_mag(&text).map_err(lay_err)?;
+    let unit = layout_unit_um(kit, full_cell, &layout).map_err(lay_err)?;
+    let bbox: Vec<f64> = text
+        .lines()
+        .find_map(|l| l.trim().strip_prefix("string FIXED_BBOX "))
+        .map(|rest| {
+            rest.split_whitespace()
+                .filter_map(|x| x.parse().ok())
+                .collect()
+        })
+        .unwrap_or_default();
+    if bbox.len() != 4 || bbox[2] <= bbox[0] || bbox[3] <= bbox[1] {
+        return Err(lay_err(
+            "no valid `string FIXED_BBOX x1 y1 x2 y2` property".into(),
+        ));
+    }
+    Ok((bbox[2] - bbox[0]) * unit * (bbox[3] - bbox[1]) * unit)
 }
 
 #[cfg(test)]
