@@ -128,6 +128,40 @@ pub fn kit_grid(kit: &Kit, corner: &Corner, full_cell: &str) -> Result<Grid, Flo
     })
 }
 
+/// Renders the characterisation deck of cell `spec` on `netlist` at
+/// `corner`: the kit's FET model files, the netlist, one source per input and
+/// one load per output, ports in the order of the netlist's `.subckt` line.
+pub fn render_cell_deck(
+    kit: &Kit,
+    corner: &Corner,
+    spec: &cells::CellSpec,
+    netlist: &Path,
+) -> Result<String, FlowError> {
+    let full = kit.cell_name(spec.short);
+    let text = std::fs::read_to_string(netlist).map_err(io(netlist))?;
+    let ports = deck::subckt_ports(&text, &full).ok_or_else(|| FlowError::Io {
+        path: netlist.display().to_string(),
+        what: format!("no .subckt {full}"),
+    })?;
+    let mut includes = kit.fet_model_files(&corner.process)?;
+    includes.push(netlist.to_path_buf());
+    let d = CellDeck {
+        cell: &full,
+        corner: &corner.name,
+        process: &corner.process,
+        includes,
+        temp_c: corner.temp_c,
+        vdd: corner.vdd,
+        ports,
+        inputs: spec.inputs.iter().map(|s| s.to_string()).collect(),
+        outputs: vec![spec.output.to_string()],
+    };
+    deck::cell_deck(&d).map_err(|e| FlowError::Deck {
+        cell: full.clone(),
+        source: e,
+    })
+}
+
 /// What one worker does.
 #[derive(Debug, Clone)]
 pub struct WorkerSpec {
@@ -175,28 +209,7 @@ pub fn run_worker(w: &WorkerSpec) -> Result<(), FlowError> {
             summary: lvs.summary.clone(),
         });
     }
-    let text = std::fs::read_to_string(&netlist).map_err(io(&netlist))?;
-    let ports = deck::subckt_ports(&text, &full).ok_or_else(|| FlowError::Io {
-        path: netlist.display().to_string(),
-        what: format!("no .subckt {full}"),
-    })?;
-    let mut includes = kit.fet_model_files(&corner.process)?;
-    includes.push(netlist.clone());
-    let d = CellDeck {
-        cell: &full,
-        corner: &corner.name,
-        process: &corner.process,
-        includes,
-        temp_c: corner.temp_c,
-        vdd: corner.vdd,
-        ports,
-        inputs: spec.inputs.iter().map(|s| s.to_string()).collect(),
-        outputs: vec![spec.output.to_string()],
-    };
-    let text = deck::cell_deck(&d).map_err(|e| FlowError::Deck {
-        cell: full.clone(),
-        source: e,
-    })?;
+    let text = render_cell_deck(kit, &corner, spec, &netlist)?;
     let deck_path = w.run_dir.join(format!("{full}.sp"));
     std::fs::write(&deck_path, &text).map_err(io(&deck_path))?;
     let sim = |e: crate::sim::SimError| FlowError::Sim {

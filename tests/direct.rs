@@ -213,20 +213,7 @@ fn inv_1_offsets_act_on_the_right_edge() {
 #[test]
 fn chain_of_six_follows_logic_and_ages() {
     let kit = kit();
-    let stages: Vec<ChainStage> = [
-        ("inv_1", "A"),
-        ("nand2_4", "A"),
-        ("buf_8", "A"),
-        ("inv_1", "A"),
-        ("nand2_4", "B"),
-        ("inv_1", "A"),
-    ]
-    .iter()
-    .map(|(c, p)| ChainStage {
-        cell_short: c.to_string(),
-        input_pin: p.to_string(),
-    })
-    .collect();
+    let stages = direct::sample_chain();
     let inversions = stages
         .iter()
         .filter(|s| arc_of(&s.cell_short, &s.input_pin).sense == cells::Sense::NegativeUnate)
@@ -236,32 +223,16 @@ fn chain_of_six_follows_logic_and_ages() {
     let run = fresh_dir("chain");
     let (slew, load) = (0.1e-9, 20e-15);
     let netlists = &extract(&run, &["inv_1", "nand2_4", "buf_8"]);
-    let t = Instant::now();
-    let fresh = chain(
-        kit,
-        corner(),
-        &stages,
-        netlists,
-        slew,
-        load,
-        &Offset::fresh(),
-        &run,
-    )
-    .unwrap();
-    eprintln!("chain of 6 fresh: {:.3} s", t.elapsed().as_secs_f64());
-    let t = Instant::now();
-    let aged = chain(
-        kit,
-        corner(),
-        &stages,
-        netlists,
-        slew,
-        load,
-        &dvth(Target::Pmos, 0.05, "p50mV"),
-        &run,
-    )
-    .unwrap();
-    eprintln!("chain of 6 aged: {:.3} s", t.elapsed().as_secs_f64());
+    let [fresh, aged] = [Offset::fresh(), dvth(Target::Pmos, 0.05, "p50mV")].map(|off| {
+        let t = Instant::now();
+        let r = chain(kit, corner(), &stages, netlists, slew, load, &off, &run).unwrap();
+        eprintln!(
+            "chain of 6, {}: {:.3} s",
+            off.label,
+            t.elapsed().as_secs_f64()
+        );
+        r
+    });
     eprintln!(
         "chain fresh: in rise -> {:.3} ps (out rises {}), in fall -> {:.3} ps (out rises {})",
         fresh.rise_in.0 * 1e12,
@@ -536,21 +507,8 @@ fn direct_agrees_with_the_session() {
         let full = kit.cell_name(short);
         let arc = arc_of(short, pin);
         let a = DirectArc::new(kit, corner, short, &ex.netlist, &arc).unwrap();
-        let mut includes = kit.fet_model_files(&corner.process).unwrap();
-        includes.push(ex.netlist.clone());
         let inputs: Vec<String> = spec.inputs.iter().map(|p| p.to_string()).collect();
-        let text = deck::cell_deck(&CellDeck {
-            cell: &full,
-            corner: &corner.name,
-            process: &corner.process,
-            includes,
-            temp_c: corner.temp_c,
-            vdd: corner.vdd,
-            ports: a.ports.clone(),
-            inputs: inputs.clone(),
-            outputs: vec![spec.output.to_string()],
-        })
-        .unwrap();
+        let text = riage::flow::render_cell_deck(kit, corner, spec, &ex.netlist).unwrap();
         s.load_deck(&text).unwrap();
         let devices: Vec<(String, String, bool)> = ex
             .devices

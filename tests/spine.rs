@@ -762,23 +762,10 @@ fn aged_tables_agree_with_direct_runs() {
 /// Liberty against an ngspice transient of the same chain, within 10 %.
 #[test]
 fn timed_path_agrees_with_spice() {
-    use riage::check::direct::{ChainStage, chain, chain_verilog};
+    use riage::check::direct::{chain, chain_verilog, sample_chain};
     let s = spine();
     let wd = s.workdir("path");
-    let stages: Vec<ChainStage> = [
-        ("inv_1", "A"),
-        ("nand2_4", "A"),
-        ("buf_8", "A"),
-        ("inv_1", "A"),
-        ("nand2_4", "B"),
-        ("inv_1", "A"),
-    ]
-    .iter()
-    .map(|(c, p)| ChainStage {
-        cell_short: c.to_string(),
-        input_pin: p.to_string(),
-    })
-    .collect();
+    let stages = sample_chain();
     let netlists: BTreeMap<String, PathBuf> = CELLS
         .iter()
         .map(|c| {

@@ -222,6 +222,25 @@ pub struct ChainStage {
     pub input_pin: String,
 }
 
+/// The six-stage chain the checks time: inv_1 > nand2_4(A) > buf_8 > inv_1 >
+/// nand2_4(B) > inv_1 (five inversions; the other NAND input tied high).
+pub fn sample_chain() -> Vec<ChainStage> {
+    [
+        ("inv_1", "A"),
+        ("nand2_4", "A"),
+        ("buf_8", "A"),
+        ("inv_1", "A"),
+        ("nand2_4", "B"),
+        ("inv_1", "A"),
+    ]
+    .iter()
+    .map(|(c, p)| ChainStage {
+        cell_short: c.to_string(),
+        input_pin: p.to_string(),
+    })
+    .collect()
+}
+
 /// Delays of a chain from `in` to `out`: `(delay s, out rises)` for each
 /// input edge, measured at the corner's input and output thresholds.
 #[derive(Debug, Clone, Copy, PartialEq)]
