@@ -32,10 +32,11 @@ fn main() {
         );
         return;
     }
-    if let Ok(out) = Command::new("pkg-config")
+    if let Some(out) = Command::new("pkg-config")
         .args(["--libs-only-L", "ngspice"])
         .output()
-        && out.status.success()
+        .ok()
+        .filter(|o| o.status.success())
     {
         let text = String::from_utf8_lossy(&out.stdout);
         let dirs: Vec<&str> = text

@@ -570,9 +570,7 @@ fn aged_wrapper(models_fet: &str, model: &str, pmos: bool) -> Result<String, Str
 fn logical_lines(text: &str) -> Vec<(String, String)> {
     let mut out: Vec<(String, String)> = Vec::new();
     for line in text.lines() {
-        if let Some(rest) = line.strip_prefix('+')
-            && let Some((joined, raw)) = out.last_mut()
-        {
+        if let (Some(rest), Some((joined, raw))) = (line.strip_prefix('+'), out.last_mut()) {
             joined.push(' ');
             joined.push_str(rest);
             raw.push('\n');
@@ -827,12 +825,15 @@ fn run_ngspice(
         .filter(|l| is_failure(l))
         .collect();
     // Only measurements failed: name the first.
-    if out.status.success()
+    let only_meas = out.status.success()
         && !failures.is_empty()
         && failures
             .iter()
-            .all(|l| failed_meas(l).is_some() || is_meas_echo(l))
-        && let Some(name) = failures.iter().find_map(|l| failed_meas(l))
+            .all(|l| failed_meas(l).is_some() || is_meas_echo(l));
+    if let Some(name) = failures
+        .iter()
+        .find_map(|l| failed_meas(l))
+        .filter(|_| only_meas)
     {
         return Err(DirectError::Meas {
             ctx: ctx.to_string(),

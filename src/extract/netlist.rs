@@ -112,9 +112,7 @@ pub fn subckt_block(text: &str, name: &str) -> Option<(usize, usize)> {
         let key = it.next().unwrap_or("");
         if start.is_none() && key.eq_ignore_ascii_case(".subckt") && it.next() == Some(name) {
             start = Some(n);
-        } else if let Some(s) = start
-            && key.eq_ignore_ascii_case(".ends")
-        {
+        } else if let Some(s) = start.filter(|_| key.eq_ignore_ascii_case(".ends")) {
             return Some((s, n));
         }
     }

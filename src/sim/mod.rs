@@ -181,9 +181,7 @@ unsafe extern "C" fn cb_send_char(s: *mut c_char, _id: c_int, user: *mut c_void)
 /// `SendStat`: keeps the last status string.
 unsafe extern "C" fn cb_send_stat(s: *mut c_char, _id: c_int, user: *mut c_void) -> c_int {
     // SAFETY: as in `cb_send_char`.
-    if let Some(sh) = unsafe { shared_from(user) }
-        && !s.is_null()
-    {
+    if let Some(sh) = unsafe { shared_from(user) }.filter(|_| !s.is_null()) {
         let t = unsafe { CStr::from_ptr(s) }.to_string_lossy().into_owned();
         *lock(&sh.last_status) = t;
     }

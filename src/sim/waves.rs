@@ -10,9 +10,10 @@ use super::SimError;
 /// [`Waves`] stores and looks up signals under this key.
 pub fn vector_key(name: &str) -> String {
     let n = name.trim().to_ascii_lowercase();
-    if let Some(inner) = n.strip_prefix("v(").and_then(|r| r.strip_suffix(')'))
-        && !inner.contains(',')
-        && !inner.contains('(')
+    if let Some(inner) = n
+        .strip_prefix("v(")
+        .and_then(|r| r.strip_suffix(')'))
+        .filter(|i| !i.contains(',') && !i.contains('('))
     {
         return inner.trim().to_string();
     }
