@@ -13,4 +13,5 @@ pub mod liberty;
 pub mod libout;
 pub mod measure;
 pub mod sim;
+pub mod spec;
 pub mod sta;

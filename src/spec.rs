@@ -1,0 +1,247 @@
+//! Every bound and tolerance riage's checks enforce, in one place, and one
+//! small pure function per gate. The tests (tests/spine.rs and friends) use
+//! these functions, never their own copies, so a gate cannot drift from its
+//! unit tests; tests/spec.rs compares every constant here with the value the
+//! brief or the issue states, written out literally, so a bound changes only
+//! by changing that test (with a measured physical reason).
+//!
+//! Fractions are 0..1 (0.10 is 10 %); times are seconds; voltages volts.
+
+/// Which netlist a characterisation ran on, for the bound against the kit.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Netlist {
+    /// Extracted from layout with parasitics (Magic, `cthresh 0`).
+    Extracted,
+    /// A plain schematic netlist without parasitics.
+    Plain,
+}
+
+/// Fresh tables vs the kit's, median |ours/kit - 1| per cell, arc and table,
+/// on netlists extracted from layout. The brief: "10 % median vs kit for
+/// extracted netlists".
+pub const KIT_MEDIAN_EXTRACTED: f64 = 0.10;
+
+/// The same for plain (schematic) netlists. The brief: "25 % for plain ones".
+pub const KIT_MEDIAN_PLAIN: f64 = 0.25;
+
+/// Aged tables vs a direct `ngspice -b` run at unseen points: relative part
+/// of "worst max(5 %, 2 ps)".
+pub const DIRECT_REL: f64 = 0.05;
+
+/// Absolute part (s) of "worst max(5 %, 2 ps)".
+pub const DIRECT_ABS_S: f64 = 2e-12;
+
+/// OpenSTA's arrival over a whole timed path vs an ngspice transient of the
+/// same extracted cells: "10 % over whole timed paths".
+pub const PATH_REL: f64 = 0.10;
+
+/// BTI signature at the longest stress time: the median rising-output delay
+/// shift of single-stage cells (aged/fresh - 1) is at least this ...
+pub const BTI_RISE_MIN: f64 = 0.02;
+
+/// ... and the median falling-output delay shift is at most this in size.
+pub const BTI_FALL_MAX: f64 = 0.01;
+
+/// The input source's measured 20-80 % slew must equal the asked one within
+/// this fraction of it ...
+pub const SOURCE_SLEW_REL: f64 = 1e-3;
+
+/// ... plus this much (s): the crossing times of a sampled ramp are
+/// interpolated between time points of at least 0.25 ps.
+pub const SOURCE_SLEW_ABS_S: f64 = 0.05e-12;
+
+/// An output has settled when it is within this fraction of the supply of
+/// its rail (before the next input edge and at the end of a run).
+pub const SETTLE_FRAC_VDD: f64 = 0.005;
+
+/// OpenSTA's delay of one arc at a point inside the grid vs riage's own
+/// interpolation of the same table: both read the same numbers, so they
+/// differ only by the written digits and floating point.
+pub const STA_TABLE_REL: f64 = 1e-3;
+
+/// The whole of `.ci/run` on a clean clone with 2 cores: "must pass within
+/// 60 minutes on 2 cores" (CI itself allows 120).
+pub const CI_MINUTES: u64 = 60;
+
+/// The kit bound for a netlist kind.
+pub fn kit_median_bound(netlist: Netlist) -> f64 {
+    match netlist {
+        Netlist::Extracted => KIT_MEDIAN_EXTRACTED,
+        Netlist::Plain => KIT_MEDIAN_PLAIN,
+    }
+}
+
+/// Fresh vs kit: the median relative error `median` (fraction, either sign)
+/// is within the bound for `netlist`.
+pub fn kit_median_ok(median: f64, netlist: Netlist) -> bool {
+    median.abs() <= kit_median_bound(netlist)
+}
+
+/// Aged table vs direct run at one point: within 2 ps (`abs_s`, seconds,
+/// either sign) whatever the percentage, or within 5 % (`rel`, fraction).
+pub fn direct_ok(rel: f64, abs_s: f64) -> bool {
+    abs_s.abs() <= DIRECT_ABS_S || rel.abs() <= DIRECT_REL
+}
+
+/// The figure reported per arc and table for [`direct_ok`]: |rel| where the
+/// point is more than 2 ps off, else 0 (so the worst of these over the
+/// points is within [`DIRECT_REL`] exactly when every point passes).
+pub fn direct_excess(rel: f64, abs_s: f64) -> f64 {
+    if abs_s.abs() <= DIRECT_ABS_S {
+        0.0
+    } else {
+        rel.abs()
+    }
+}
+
+/// Timed path: OpenSTA vs ngspice, relative error `rel` (either sign).
+pub fn path_ok(rel: f64) -> bool {
+    rel.abs() <= PATH_REL
+}
+
+/// BTI signature, rising output: the median delay shift `shift`
+/// (aged/fresh - 1) is a slow-down of at least [`BTI_RISE_MIN`].
+pub fn bti_rise_ok(shift: f64) -> bool {
+    shift >= BTI_RISE_MIN
+}
+
+/// BTI signature, falling output: the median delay shift moves by at most
+/// [`BTI_FALL_MAX`] either way.
+pub fn bti_fall_ok(shift: f64) -> bool {
+    shift.abs() <= BTI_FALL_MAX
+}
+
+/// The source delivered the asked slew: measured `got` vs asked `want`
+/// (both seconds, the lower-to-upper threshold time).
+pub fn source_slew_ok(got: f64, want: f64) -> bool {
+    (got - want).abs() <= SOURCE_SLEW_REL * want + SOURCE_SLEW_ABS_S
+}
+
+/// Allowed distance (V) from the rail for a settled output at supply `vdd`.
+pub fn settle_tol_v(vdd: f64) -> f64 {
+    SETTLE_FRAC_VDD * vdd
+}
+
+/// The output is settled: `v` (V) is within [`settle_tol_v`] of `rail` (V).
+pub fn settled_ok(v: f64, rail: f64, vdd: f64) -> bool {
+    (v - rail).abs() <= settle_tol_v(vdd)
+}
+
+/// OpenSTA's arc delay vs riage's own table value: relative error `rel`.
+pub fn sta_table_ok(rel: f64) -> bool {
+    rel.abs() <= STA_TABLE_REL
+}
+
+/// A planted fault is caught when the value it changes falls outside the
+/// tolerance of the gate that watches it (`within` is that gate's verdict).
+pub fn fault_caught(within: bool) -> bool {
+    !within
+}
+
+/// `.ci/run`'s wall time (s) on 2 cores is within [`CI_MINUTES`].
+pub fn ci_time_ok(seconds: f64) -> bool {
+    seconds <= CI_MINUTES as f64 * 60.0
+}
+
+#[cfg(test)]
+mod tests {
+    //! Each gate just inside and just past its limit, on each side.
+    use super::*;
+
+    #[test]
+    fn kit_median_gate() {
+        for n in [Netlist::Extracted, Netlist::Plain] {
+            let b = kit_median_bound(n);
+            assert!(kit_median_ok(b - 1e-4, n));
+            assert!(kit_median_ok(-(b - 1e-4), n));
+            assert!(!kit_median_ok(b + 1e-4, n));
+            assert!(!kit_median_ok(-(b + 1e-4), n));
+        }
+        assert!(kit_median_ok(0.0999, Netlist::Extracted));
+        assert!(!kit_median_ok(0.1001, Netlist::Extracted));
+        assert!(!kit_median_ok(-0.1001, Netlist::Extracted));
+        assert!(kit_median_ok(0.2499, Netlist::Plain));
+        assert!(!kit_median_ok(0.2501, Netlist::Plain));
+        assert!(!kit_median_ok(-0.2501, Netlist::Plain));
+    }
+
+    #[test]
+    fn direct_gate() {
+        // 5.01 % with 2.1 ps fails, 4.99 % passes, either sign.
+        assert!(!direct_ok(0.0501, 2.1e-12));
+        assert!(!direct_ok(-0.0501, -2.1e-12));
+        assert!(direct_ok(0.0499, 2.1e-12));
+        assert!(direct_ok(-0.0499, -2.1e-12));
+        // 1.99 ps passes whatever the percentage.
+        assert!(direct_ok(0.5, 1.99e-12));
+        assert!(direct_ok(-0.5, -1.99e-12));
+        // 2.01 ps at 5.01 % fails.
+        assert!(!direct_ok(0.0501, 2.01e-12));
+        assert!(!direct_ok(-0.0501, -2.01e-12));
+        assert_eq!(direct_excess(0.5, 1.99e-12), 0.0);
+        assert_eq!(direct_excess(-0.0501, -2.01e-12), 0.0501);
+        assert!(direct_excess(-0.0501, 2.01e-12) > DIRECT_REL);
+    }
+
+    #[test]
+    fn path_gate() {
+        assert!(path_ok(0.0999) && path_ok(-0.0999));
+        assert!(!path_ok(0.1001) && !path_ok(-0.1001));
+    }
+
+    #[test]
+    fn bti_gates() {
+        assert!(bti_rise_ok(0.0201));
+        assert!(!bti_rise_ok(0.0199));
+        assert!(!bti_rise_ok(-0.0201));
+        assert!(bti_fall_ok(0.0099) && bti_fall_ok(-0.0099));
+        assert!(!bti_fall_ok(0.0101) && !bti_fall_ok(-0.0101));
+    }
+
+    #[test]
+    fn source_slew_gate() {
+        let want = 100e-12;
+        let lim = SOURCE_SLEW_REL * want + SOURCE_SLEW_ABS_S;
+        assert!(source_slew_ok(want + 0.99 * lim, want));
+        assert!(source_slew_ok(want - 0.99 * lim, want));
+        assert!(!source_slew_ok(want + 1.01 * lim, want));
+        assert!(!source_slew_ok(want - 1.01 * lim, want));
+        // 0.1 % of 1.5 ns: 1.5 ps (+0.05 ps).
+        assert!(source_slew_ok(1.5e-9 + 1.54e-12, 1.5e-9));
+        assert!(!source_slew_ok(1.5e-9 - 1.56e-12, 1.5e-9));
+    }
+
+    #[test]
+    fn settle_gate() {
+        // 0.5 % of 1.8 V is 9 mV.
+        assert!(settled_ok(1.8 - 0.00899, 1.8, 1.8));
+        assert!(settled_ok(0.00899, 0.0, 1.8));
+        assert!(!settled_ok(1.8 - 0.00901, 1.8, 1.8));
+        assert!(!settled_ok(0.00901, 0.0, 1.8));
+        assert!(!settled_ok(-0.00901, 0.0, 1.8));
+        assert!(!settled_ok(1.8 + 0.00901, 1.8, 1.8));
+    }
+
+    #[test]
+    fn sta_table_gate() {
+        assert!(sta_table_ok(0.00099) && sta_table_ok(-0.00099));
+        assert!(!sta_table_ok(0.00101) && !sta_table_ok(-0.00101));
+    }
+
+    #[test]
+    fn fault_verdict_is_the_gate_inverted() {
+        // Just past the limit the fault is caught; just inside it is missed.
+        assert!(fault_caught(kit_median_ok(0.1001, Netlist::Extracted)));
+        assert!(!fault_caught(kit_median_ok(0.0999, Netlist::Extracted)));
+        assert!(fault_caught(bti_rise_ok(0.0199)));
+        assert!(!fault_caught(bti_rise_ok(0.0201)));
+        assert!(fault_caught(sta_table_ok(-0.00101)));
+        assert!(!fault_caught(sta_table_ok(0.00099)));
+    }
+
+    #[test]
+    fn ci_time_gate() {
+        assert!(ci_time_ok(59.99 * 60.0));
+        assert!(!ci_time_ok(60.01 * 60.0));
+    }
+}
