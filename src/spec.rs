@@ -59,6 +59,15 @@ pub const SETTLE_FRAC_VDD: f64 = 0.005;
 /// differ only by the written digits and floating point.
 pub const STA_TABLE_REL: f64 = 1e-3;
 
+/// The in-session point and a direct `ngspice -b` run of the same arc,
+/// slew, load and offset agree within this (fraction): the same netlist and
+/// models, two simulations and two measurements of one point.
+pub const SESSION_DIRECT_REL: f64 = 0.005;
+
+/// At one point with a 50 mV shift on one device type, the edge that type
+/// does not drive moves by at most this (fraction) in the direct runs.
+pub const OTHER_EDGE_POINT_MAX: f64 = 0.005;
+
 /// The whole of `.ci/run` on a clean clone with 2 cores: "must pass within
 /// 60 minutes on 2 cores" (CI itself allows 120).
 pub const CI_MINUTES: u64 = 60;
@@ -130,6 +139,17 @@ pub fn settled_ok(v: f64, rail: f64, vdd: f64) -> bool {
 /// OpenSTA's arc delay vs riage's own table value: relative error `rel`.
 pub fn sta_table_ok(rel: f64) -> bool {
     rel.abs() <= STA_TABLE_REL
+}
+
+/// Session vs direct run at the same point: relative error `rel`.
+pub fn session_direct_ok(rel: f64) -> bool {
+    rel.abs() <= SESSION_DIRECT_REL
+}
+
+/// One point, shift on one device type: the edge it does not drive moved
+/// by `shift` (fraction, either sign), at most [`OTHER_EDGE_POINT_MAX`].
+pub fn other_edge_point_ok(shift: f64) -> bool {
+    shift.abs() <= OTHER_EDGE_POINT_MAX
 }
 
 /// A planted fault is caught when the value it changes falls outside the
@@ -226,6 +246,18 @@ mod tests {
     fn sta_table_gate() {
         assert!(sta_table_ok(0.00099) && sta_table_ok(-0.00099));
         assert!(!sta_table_ok(0.00101) && !sta_table_ok(-0.00101));
+    }
+
+    #[test]
+    fn session_direct_gate() {
+        assert!(session_direct_ok(0.00499) && session_direct_ok(-0.00499));
+        assert!(!session_direct_ok(0.00501) && !session_direct_ok(-0.00501));
+    }
+
+    #[test]
+    fn other_edge_point_gate() {
+        assert!(other_edge_point_ok(0.00499) && other_edge_point_ok(-0.00499));
+        assert!(!other_edge_point_ok(0.00501) && !other_edge_point_ok(-0.00501));
     }
 
     #[test]

@@ -22,6 +22,7 @@ use riage::extract::{ExtractOptions, extract_cell};
 use riage::flow::Corner;
 use riage::kit::Kit;
 use riage::sim::Session;
+use riage::spec;
 use riage::sta::{self, Stimulus};
 
 const CORNER: &str = "tt_025C_1v80";
@@ -160,14 +161,20 @@ fn inv_1_offsets_act_on_the_right_edge() {
         nr * 100.0,
         nf * 100.0
     );
-    assert!(pr > 0.02, "PMOS shift must slow cell_rise by > 2 %: {pr}");
     assert!(
-        pf.abs() < 0.005,
+        spec::bti_rise_ok(pr),
+        "PMOS shift must slow cell_rise by >= 2 %: {pr}"
+    );
+    assert!(
+        spec::other_edge_point_ok(pf),
         "PMOS shift must leave cell_fall within 0.5 %: {pf}"
     );
-    assert!(nf > 0.02, "NMOS fault must slow cell_fall by > 2 %: {nf}");
     assert!(
-        nr.abs() < 0.005,
+        spec::bti_rise_ok(nf),
+        "NMOS fault must slow cell_fall by >= 2 %: {nf}"
+    );
+    assert!(
+        spec::other_edge_point_ok(nr),
         "NMOS fault must leave cell_rise within 0.5 %: {nr}"
     );
     // The wrapper itself is neutral: 1 nV through it equals the kit model.
@@ -555,7 +562,7 @@ fn direct_agrees_with_the_session() {
                     rel(direct, session) * 100.0
                 );
                 assert!(
-                    rel(direct, session).abs() < 0.005,
+                    spec::session_direct_ok(rel(direct, session)),
                     "{short} {} {name}: direct {direct} vs session {session}",
                     off.label
                 );

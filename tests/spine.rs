@@ -14,6 +14,7 @@ use riage::flow::{self, Corner};
 use riage::kit::Kit;
 use riage::liberty::{self, Library, TimingSense};
 use riage::libout;
+use riage::spec::{self, Netlist};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -25,13 +26,6 @@ const CORNER: &str = "tt_025C_1v80";
 const CELLS: [&str; 3] = ["inv_1", "nand2_4", "buf_8"];
 /// Stress times (s) of the sample: about a day, four months, ten years.
 const STRESS: &str = "1e5,1e7,3.15e8";
-/// Bound on the median |error| of a fresh table against the kit's.
-const KIT_MEDIAN_BOUND: f64 = 0.10;
-/// BTI signature at the longest stress: rising-output delays of single-stage
-/// cells slow by at least this (median, fraction) ...
-const BTI_RISE_MIN: f64 = 0.02;
-/// ... and their falling-output delays move by at most this.
-const BTI_FALL_MAX: f64 = 0.01;
 
 struct Spine {
     out: PathBuf,
@@ -321,7 +315,13 @@ fn fresh_tables_agree_with_the_kit() {
     print_pin_caps(s.fresh());
     let measured: Vec<(String, f64, bool)> = errs
         .iter()
-        .map(|e| (e.key(), e.median_abs, e.median_abs <= KIT_MEDIAN_BOUND))
+        .map(|e| {
+            (
+                e.key(),
+                e.median_abs,
+                spec::kit_median_ok(e.median_abs, Netlist::Extracted),
+            )
+        })
         .collect();
     assert_unmet_true("kit-median", &measured);
 }
@@ -354,19 +354,19 @@ fn bti_signature_misses(errs: &[TableErr]) -> Vec<String> {
     let mut out = Vec::new();
     for e in errs.iter().filter(|e| !e.cell.ends_with("buf_8")) {
         match e.table.as_str() {
-            "cell_rise" if e.median_signed < BTI_RISE_MIN => out.push(format!(
+            "cell_rise" if !spec::bti_rise_ok(e.median_signed) => out.push(format!(
                 "{} {} cell_rise slowed by {} (median), bound >= {}",
                 e.cell,
                 e.arc,
                 pct(e.median_signed),
-                pct(BTI_RISE_MIN)
+                pct(spec::BTI_RISE_MIN)
             )),
-            "cell_fall" if e.median_signed.abs() > BTI_FALL_MAX => out.push(format!(
+            "cell_fall" if !spec::bti_fall_ok(e.median_signed) => out.push(format!(
                 "{} {} cell_fall moved by {} (median), bound <= {}",
                 e.cell,
                 e.arc,
                 pct(e.median_signed),
-                pct(BTI_FALL_MAX)
+                pct(spec::BTI_FALL_MAX)
             )),
             _ => {}
         }
@@ -398,8 +398,10 @@ fn inv_timing(l: &mut Library) -> &mut liberty::Timing {
         .unwrap()
 }
 
-/// A fault must be caught by a value outside the tolerance on its arc.
-fn verdict(name: &str, arc: &str, value: f64, bound: &str, caught: bool) {
+/// A fault must be caught by a value outside the tolerance on its arc:
+/// `within` is the verdict of the gate that watches that value.
+fn verdict(name: &str, arc: &str, value: f64, bound: &str, within: bool) {
+    let caught = spec::fault_caught(within);
     println!(
         "FAULT {name}: on {arc} value {} (tolerance {bound}) -> {}",
         pct(value),
@@ -421,7 +423,10 @@ fn fault_rise_fall_swapped_is_caught() {
     );
     // The arc's rise and fall really differ by more than the tolerance.
     let fresh = check::compare_with_kit(s.fresh(), &kit_lib()).unwrap();
-    assert!(find(&fresh, "inv_1", "A->Y", "cell_rise").median_abs <= KIT_MEDIAN_BOUND);
+    assert!(spec::kit_median_ok(
+        find(&fresh, "inv_1", "A->Y", "cell_rise").median_abs,
+        Netlist::Extracted
+    ));
     let errs = check::compare_with_kit(&p, &kit_lib()).unwrap();
     let e = find(&errs, "inv_1", "A->Y", "cell_rise");
     verdict(
@@ -429,7 +434,7 @@ fn fault_rise_fall_swapped_is_caught() {
         "sky130_fd_sc_hd__inv_1 A->Y cell_rise vs kit (median |e|)",
         e.median_abs,
         "<= 10.0 %",
-        e.median_abs > KIT_MEDIAN_BOUND,
+        spec::kit_median_ok(e.median_abs, Netlist::Extracted),
     );
 }
 
@@ -451,7 +456,7 @@ fn fault_unit_off_by_1000_is_caught() {
         "sky130_fd_sc_hd__inv_1 A->Y cell_rise vs kit (median |e|)",
         e.median_abs,
         "<= 10.0 %",
-        e.median_abs > KIT_MEDIAN_BOUND,
+        spec::kit_median_ok(e.median_abs, Netlist::Extracted),
     );
 }
 
@@ -489,7 +494,7 @@ fn fault_l_doubled_is_caught() {
         "sky130_fd_sc_hd__inv_1 A->Y cell_rise vs kit (median |e|)",
         e.median_abs,
         "<= 10.0 %",
-        e.median_abs > KIT_MEDIAN_BOUND,
+        spec::kit_median_ok(e.median_abs, Netlist::Extracted),
     );
 }
 
@@ -517,7 +522,7 @@ fn fault_bti_on_nmos_is_caught() {
         "sky130_fd_sc_hd__inv_1 A->Y cell_rise aged/fresh - 1 (median)",
         e.median_signed,
         ">= 2.0 %",
-        !bti_signature_misses(&errs).is_empty() && e.median_signed < BTI_RISE_MIN,
+        bti_signature_misses(&errs).is_empty() && spec::bti_rise_ok(e.median_signed),
     );
 }
 
@@ -560,7 +565,7 @@ fn fault_wrong_timing_sense_is_caught() {
     let full = s.kit.cell_name("inv_1");
     let (good, good_rise) = riage::sta::arc_delay(s.fresh(), &full, "A", "Y", stim, &wd).unwrap();
     assert!(
-        !good_rise && ((good / truth) - 1.0).abs() < 1e-3,
+        !good_rise && spec::sta_table_ok(good / truth - 1.0),
         "{good} vs {truth}"
     );
     let (bad, bad_rise) = riage::sta::arc_delay(&p, &full, "A", "Y", stim, &wd).unwrap();
@@ -572,8 +577,8 @@ fn fault_wrong_timing_sense_is_caught() {
         "wrong timing_sense (inv_1 positive_unate)",
         "sky130_fd_sc_hd__inv_1 A->Y delay for a rising A, OpenSTA vs SPICE table",
         e,
-        "|e| <= 5.0 %",
-        e.abs() > 0.05,
+        "|e| <= 0.1 %",
+        spec::sta_table_ok(e),
     );
 }
 
@@ -635,10 +640,6 @@ fn lod_parameters_bring_tables_toward_the_kit() {
 
 // ------------------------------------------------ direct runs and a path --
 
-/// Aged-table tolerance: max(5 %, 2 ps).
-const DIRECT_REL: f64 = 0.05;
-const DIRECT_ABS_S: f64 = 2e-12;
-
 /// Table of `lib`'s timing for `arc` (related pin) named `table`, evaluated
 /// at (slew s, load F) by OpenSTA's rule, in seconds.
 fn lib_value(lib: &Library, cell: &str, related: &str, table: &str, slew: f64, load: f64) -> f64 {
@@ -683,7 +684,9 @@ fn aged_tables_agree_with_direct_runs() {
         .windows(2)
         .map(|w| 0.5 * (w[0].0 + w[1].0))
         .collect();
-    let mut worst: BTreeMap<String, f64> = BTreeMap::new();
+    // Per arc and table: the worst |error| beyond 2 ps, and whether every
+    // point passed the gate.
+    let mut worst: BTreeMap<String, (f64, bool)> = BTreeMap::new();
     println!("Aged tables vs direct ngspice -b runs (tolerance max(5 %, 2 ps)):");
     for short in CELLS {
         let full = s.kit.cell_name(short);
@@ -727,8 +730,7 @@ fn aged_tables_agree_with_direct_runs() {
                         let b = lib_value(l1, &full, &arc.input, table, slew, load);
                         let table_v = a + f * (b - a);
                         let rel = table_v / direct - 1.0;
-                        let abs = (table_v - direct).abs();
-                        let over = if abs > DIRECT_ABS_S { rel.abs() } else { 0.0 };
+                        let over = spec::direct_excess(rel, table_v - direct);
                         println!(
                             "  {full:26} {:5} {table:16} dVth {:5.1} mV slew {:.4} ns load {:.4} pF: table {:8.2} ps direct {:8.2} ps error {:>7} ({:+.2} ps)",
                             arc.label(),
@@ -741,8 +743,9 @@ fn aged_tables_agree_with_direct_runs() {
                             (table_v - direct) * 1e12
                         );
                         let key = format!("{full} {} {table}", arc.label());
-                        let w = worst.entry(key).or_insert(0.0);
-                        *w = w.max(over);
+                        let w = worst.entry(key).or_insert((0.0, true));
+                        w.0 = w.0.max(over);
+                        w.1 &= spec::direct_ok(rel, table_v - direct);
                     }
                 }
             }
@@ -750,7 +753,7 @@ fn aged_tables_agree_with_direct_runs() {
     }
     let measured: Vec<(String, f64, bool)> = worst
         .iter()
-        .map(|(k, v)| (k.clone(), *v, *v <= DIRECT_REL))
+        .map(|(k, (v, ok))| (k.clone(), *v, *ok))
         .collect();
     for (k, v, _) in &measured {
         println!("  worst beyond 2 ps: {k}: {}", pct(*v));
@@ -818,7 +821,7 @@ fn timed_path_agrees_with_spice() {
                 d * 1e12,
                 pct(e)
             );
-            measured.push((format!("{label} input-{edge}"), e.abs(), e.abs() <= 0.10));
+            measured.push((format!("{label} input-{edge}"), e.abs(), spec::path_ok(e)));
         }
     }
     assert_unmet_true("path", &measured);

@@ -166,8 +166,6 @@ pub struct Bench<'s> {
     r_seen: f64,
 }
 
-/// Output settles to within this fraction of the supply before the next edge.
-const SETTLE_TOL: f64 = 0.005;
 /// How many times the pulse width may be doubled for a slow output.
 const MAX_WIDEN: usize = 5;
 /// Initial guess of a cell's output resistance (ohm) for the pulse width;
@@ -337,15 +335,14 @@ impl<'s> Bench<'s> {
             let y = get(&vout).map_err(|e| self.sim_err(arc, slew, load, e))?;
             let i = get(&src).map_err(|e| self.sim_err(arc, slew, load, e))?;
             // Output must have settled before the second edge and at the end.
-            let tol = SETTLE_TOL * self.vdd;
             let level_after_rise = if out_on_rise == Edge::Rise {
                 self.vdd
             } else {
                 0.0
             };
-            let settled = measure::settled(&vout, t, &y, level_after_rise, tol, t_fall_start)
+            let settled = measure::settled(&vout, t, &y, level_after_rise, self.vdd, t_fall_start)
                 .and_then(|_| {
-                    measure::settled(&vout, t, &y, self.vdd - level_after_rise, tol, tstop)
+                    measure::settled(&vout, t, &y, self.vdd - level_after_rise, self.vdd, tstop)
                 });
             if let Err(e) = settled {
                 tries += 1;
@@ -438,7 +435,7 @@ impl<'s> Bench<'s> {
             // The source must deliver the slew that was asked for.
             for (got, want_edge) in [(s_in_r, Edge::Rise), (s_in_f, Edge::Fall)] {
                 let want = slew * lv.slew_derate;
-                if (got - want).abs() > 1e-3 * want + 0.05e-12 {
+                if !crate::spec::source_slew_ok(got, want) {
                     return Err(self.meas_err(
                         arc,
                         slew,

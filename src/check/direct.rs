@@ -36,9 +36,6 @@ use crate::measure::ramp_time;
 const ARC_TEMPLATE: &str = include_str!("../../templates/direct/arc.sp");
 const CHAIN_TEMPLATE: &str = include_str!("../../templates/direct/chain.sp");
 
-/// The output must be within this fraction of the supply of its rail just
-/// before each input edge and at the end of the run.
-pub const SETTLE_TOL: f64 = 0.005;
 /// Output resistance (ohm) assumed when sizing the hold time after an edge:
 /// generous for every sky130_fd_sc_hd cell riage describes.
 pub const R_HOLD_OHM: f64 = 12e3;
@@ -900,10 +897,10 @@ fn check_settled(
     got: f64,
     at: f64,
 ) -> Result<(), DirectError> {
-    let tol = SETTLE_TOL * vdd;
-    if (got - target).abs() <= tol {
+    if crate::spec::settled_ok(got, target, vdd) {
         return Ok(());
     }
+    let tol = crate::spec::settle_tol_v(vdd);
     Err(DirectError::NotSettled {
         ctx: ctx.to_string(),
         node: node.to_string(),
@@ -1001,7 +998,7 @@ pub fn arc_point(
     let want_slew = slew_s * lv.slew_derate;
     for (name, edge) in [("s_in_rise", "rise"), ("s_in_fall", "fall")] {
         let got = m[name];
-        if (got - want_slew).abs() > 1e-3 * want_slew + 0.05e-12 {
+        if !crate::spec::source_slew_ok(got, want_slew) {
             return Err(DirectError::SourceSlew {
                 ctx,
                 edge: edge.to_string(),

@@ -167,23 +167,24 @@ pub fn charge(t: &[f64], i: &[f64], t0: f64, t1: f64) -> f64 {
     q
 }
 
-/// Checks that `v` is within `tol` (V) of `target` (V) at time `at` (s).
+/// Checks that `v` has settled at `target` (V, a rail) at time `at` (s):
+/// within [`crate::spec::settle_tol_v`] of it for supply `vdd` (V).
 pub fn settled(
     signal: &str,
     t: &[f64],
     v: &[f64],
     target: f64,
-    tol: f64,
+    vdd: f64,
     at: f64,
 ) -> Result<(), MeasureError> {
     let value = value_at(t, v, at);
-    if (value - target).abs() <= tol {
+    if crate::spec::settled_ok(value, target, vdd) {
         Ok(())
     } else {
         Err(MeasureError::NotSettled {
             signal: signal.to_string(),
             target,
-            tol,
+            tol: crate::spec::settle_tol_v(vdd),
             at,
             value,
         })
@@ -277,8 +278,12 @@ mod tests {
     #[test]
     fn settle_check() {
         let (t, v) = ramp(0.0, 1.8, 0.0, 1e-10, 1e-12, 1e-9);
-        assert!(settled("y", &t, &v, 1.8, 0.018, 5e-10).is_ok());
-        assert!(settled("y", &t, &v, 1.8, 0.018, 5e-11).is_err());
+        assert!(settled("y", &t, &v, 1.8, 1.8, 5e-10).is_ok());
+        assert!(settled("y", &t, &v, 1.8, 1.8, 5e-11).is_err());
+        // 9 mV (0.5 % of 1.8 V) from the rail: 0.999 of the way just passes.
+        let e = settled("y", &t, &v, 1.8, 1.8, 0.9949e-10).unwrap_err();
+        assert!(matches!(e, MeasureError::NotSettled { tol, .. } if (tol - 0.009).abs() < 1e-12));
+        assert!(settled("y", &t, &v, 1.8, 1.8, 0.9951e-10).is_ok());
     }
 
     #[test]

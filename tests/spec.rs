@@ -1,0 +1,228 @@
+//! The brief's and the kit's values, written out literally, against what
+//! riage enforces and writes. Every bound lives in `riage::spec`; this file is
+//! the only place that says what each must be, so a bound changes only by
+//! changing a line here (with the measured physical reason beside it).
+//!
+//! Also: our Liberty header against the kit's, per corner the kit ships for
+//! sky130_fd_sc_hd (thresholds, slew derate, units, operating conditions,
+//! nom_* values), and the decks' `.temp` and supply at the same corners.
+
+use riage::ageing::{self, Offset};
+use riage::cells;
+use riage::check::direct::{ArcDeck, arc_deck};
+use riage::flow::{self, Corner};
+use riage::kit::Kit;
+use riage::liberty::{self, Header};
+use riage::libout;
+use riage::spec::{self, Netlist};
+use std::path::PathBuf;
+
+/// Corners of sky130_fd_sc_hd whose headers are compared: the typical one
+/// riage characterises, and the slow and fast ends the issue names.
+const CORNERS: [(&str, &str, f64, f64); 3] = [
+    // (corner, process, supply V, temperature C), as the kit names them.
+    ("tt_025C_1v80", "tt", 1.80, 25.0),
+    ("ss_100C_1v60", "ss", 1.60, 100.0),
+    ("ff_n40C_1v95", "ff", 1.95, -40.0),
+];
+
+fn kit() -> Kit {
+    Kit::from_env("sky130A", "sky130_fd_sc_hd")
+        .expect("kit sky130A/sky130_fd_sc_hd under $PDK_ROOT")
+}
+
+/// Exact equality of two floats written as decimals (a header value read
+/// back must be the kit's number, not a near one).
+fn same(a: f64, b: f64) -> bool {
+    a == b || (a - b).abs() <= 1e-12 * a.abs().max(b.abs())
+}
+
+#[test]
+fn bounds_are_the_briefs() {
+    // "10 % median vs kit for extracted netlists and 25 % for plain ones".
+    assert_eq!(spec::KIT_MEDIAN_EXTRACTED, 0.10);
+    assert_eq!(spec::KIT_MEDIAN_PLAIN, 0.25);
+    assert_eq!(spec::kit_median_bound(Netlist::Extracted), 0.10);
+    assert_eq!(spec::kit_median_bound(Netlist::Plain), 0.25);
+    // "worst max(5 %, 2 ps) vs direct runs on unseen points".
+    assert_eq!(spec::DIRECT_REL, 0.05);
+    assert_eq!(spec::DIRECT_ABS_S, 2e-12);
+    // "10 % over whole timed paths".
+    assert_eq!(spec::PATH_REL, 0.10);
+    // "the 60-minute CI bound" (CI allows 120; the brief keeps the margin).
+    assert_eq!(spec::CI_MINUTES, 60);
+}
+
+#[test]
+fn issue_bounds_are_the_issues() {
+    // BTI signature (issue 2): rising-output delays of single-stage cells
+    // slow by >= 2 % (median), falling ones move by <= 1 %.
+    assert_eq!(spec::BTI_RISE_MIN, 0.02);
+    assert_eq!(spec::BTI_FALL_MAX, 0.01);
+    // Source slew within 0.1 % (plus 0.05 ps for the interpolated crossings
+    // of a ramp sampled at >= 0.25 ps).
+    assert_eq!(spec::SOURCE_SLEW_REL, 1e-3);
+    assert_eq!(spec::SOURCE_SLEW_ABS_S, 0.05e-12);
+    // Output settled within 0.5 % of VDD.
+    assert_eq!(spec::SETTLE_FRAC_VDD, 0.005);
+    // OpenSTA vs our own table at one point: both read the same numbers,
+    // written with 10 significant digits; 0.1 % leaves floating point room.
+    assert_eq!(spec::STA_TABLE_REL, 1e-3);
+    // One point in the session vs the same point in `ngspice -b`: 0.5 %
+    // (issue 2's direct-run test; measured: worst -0.32 % over 24 comparisons).
+    assert_eq!(spec::SESSION_DIRECT_REL, 0.005);
+    // 50 mV on one device type moves the other type's edge by <= 0.5 %.
+    assert_eq!(spec::OTHER_EDGE_POINT_MAX, 0.005);
+}
+
+#[test]
+fn ageing_exponents_are_the_references() {
+    // shared/refs/001_77fb2b0447716f1c.txt line 130: dVth = a t^(1/6) + b.
+    assert_eq!(ageing::N_BTI_DEFAULT, 1.0 / 6.0);
+    // shared/refs/000_7eaa6ba9754beaf2.txt line 197: "The power law exponent
+    // for BTI in this case was 0.12".
+    assert_eq!(ageing::N_BTI_ODOMETER, 0.12);
+    assert_eq!(ageing::parse_exponent("bti-1/6").unwrap(), 1.0 / 6.0);
+    assert_eq!(ageing::parse_exponent("bti-0.12").unwrap(), 0.12);
+}
+
+/// The kit's header of each corner says what its name says.
+#[test]
+fn kit_corners_are_what_their_names_say() {
+    let k = kit();
+    for (name, process, vdd, temp) in CORNERS {
+        let c = Corner::from_kit(&k, name).unwrap();
+        assert_eq!(c.process, process, "{name}");
+        assert!(same(c.vdd, vdd), "{name}: nom_voltage {}", c.vdd);
+        assert!(same(c.temp_c, temp), "{name}: nom_temperature {}", c.temp_c);
+        let oc = &c.header.operating_conditions;
+        assert_eq!(oc.name, name);
+        assert!(
+            same(oc.voltage, vdd) && same(oc.temperature, temp),
+            "{oc:?}"
+        );
+    }
+}
+
+/// Our written header, read back, has the kit's thresholds, slew derate,
+/// units, operating conditions and nom_* values at every corner.
+#[test]
+fn our_header_is_the_kits_at_every_corner() {
+    let k = kit();
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("spec_headers");
+    std::fs::create_dir_all(&dir).unwrap();
+    for (name, _, _, _) in CORNERS {
+        let kit_h = Header::from_kit(&k.liberty(name).unwrap()).unwrap();
+        let corner = Corner::from_kit(&k, name).unwrap();
+        let lib = libout::library(&k, &corner, &Offset::fresh(), None, true, vec![]).unwrap();
+        let path = dir.join(format!("{name}.lib"));
+        liberty::write_library_file(&lib, &path).unwrap();
+        let ours = liberty::read_library(&path).unwrap().header;
+        assert_eq!(ours.units, kit_h.units, "{name}: units");
+        assert_eq!(ours.thresholds, kit_h.thresholds, "{name}: thresholds");
+        assert!(same(ours.nom_process, kit_h.nom_process), "{name}");
+        assert!(same(ours.nom_voltage, kit_h.nom_voltage), "{name}");
+        assert!(same(ours.nom_temperature, kit_h.nom_temperature), "{name}");
+        let (a, b) = (&ours.operating_conditions, &kit_h.operating_conditions);
+        assert_eq!(a.name, b.name, "{name}");
+        assert!(same(a.process, b.process), "{name}: process {a:?} {b:?}");
+        assert!(same(a.voltage, b.voltage), "{name}: voltage {a:?} {b:?}");
+        assert!(same(a.temperature, b.temperature), "{name}: {a:?} {b:?}");
+        assert_eq!(ours.voltage_map, kit_h.voltage_map, "{name}: voltage_map");
+        println!(
+            "{name}: ours = kit: delay {}/{} %, slew {}-{} % (rise) {}-{} % (fall), derate {}, \
+             time {} s, cap {} F, {} V, {} C, process {}",
+            100.0 * ours.thresholds.input_rise,
+            100.0 * ours.thresholds.output_rise,
+            100.0 * ours.thresholds.slew_lower_rise,
+            100.0 * ours.thresholds.slew_upper_rise,
+            100.0 * ours.thresholds.slew_lower_fall,
+            100.0 * ours.thresholds.slew_upper_fall,
+            ours.thresholds.slew_derate,
+            ours.units.time_s,
+            ours.units.cap_f,
+            ours.nom_voltage,
+            ours.nom_temperature,
+            ours.nom_process
+        );
+    }
+}
+
+/// The typical corner's header values that README states.
+#[test]
+fn typical_header_is_what_readme_says() {
+    let h = Header::from_kit(&kit().liberty("tt_025C_1v80").unwrap()).unwrap();
+    let t = h.thresholds;
+    for x in [t.input_rise, t.input_fall, t.output_rise, t.output_fall] {
+        assert_eq!(x, 0.5);
+    }
+    for (lo, hi) in [t.slew(true), t.slew(false)] {
+        assert_eq!((lo, hi), (0.2, 0.8));
+    }
+    assert_eq!(t.slew_derate, 1.0);
+    assert_eq!(h.units.time_s, 1e-9);
+    assert_eq!(h.units.cap_f, 1e-12);
+    assert_eq!(h.units.voltage_v, 1.0);
+}
+
+/// The characterisation deck and the direct-check deck of each corner carry
+/// that corner's temperature, supply and process model files.
+#[test]
+fn decks_follow_the_corner() {
+    let k = kit();
+    let spec_inv = cells::spec("inv_1").unwrap();
+    let arc = cells::arcs(spec_inv).unwrap().remove(0);
+    let netlist = k.spice_netlist();
+    let full = k.cell_name("inv_1");
+    let ports = riage::deck::subckt_ports(&std::fs::read_to_string(&netlist).unwrap(), &full)
+        .expect("inv_1 in the kit netlist");
+    for (name, process, vdd, temp) in CORNERS {
+        let corner = Corner::from_kit(&k, name).unwrap();
+        let fet = format!("parameters_fet_{process}.spice");
+        let cell = flow::render_cell_deck(&k, &corner, spec_inv, &netlist).unwrap();
+        let mut includes = k.fet_model_files(process).unwrap();
+        includes.push(netlist.clone());
+        let direct = arc_deck(&ArcDeck {
+            cell: &full,
+            corner: name,
+            vdd: corner.vdd,
+            temp_c: corner.temp_c,
+            levels: corner.levels,
+            includes,
+            ports: &ports,
+            arc: &arc,
+            out_rises: false,
+            slew_s: 100e-12,
+            load_f: 10e-15,
+            offset: &Offset::fresh(),
+        })
+        .unwrap();
+        for (what, deck) in [("cell deck", &cell), ("direct deck", &direct)] {
+            let temp_line = deck
+                .lines()
+                .find(|l| l.starts_with(".temp"))
+                .unwrap_or_else(|| panic!("{name} {what}: no .temp"));
+            let t: f64 = temp_line
+                .split_whitespace()
+                .nth(1)
+                .unwrap()
+                .parse()
+                .unwrap();
+            assert!(same(t, temp), "{name} {what}: {temp_line}");
+            let supply = deck
+                .lines()
+                .find(|l| l.starts_with("Vvpwr VPWR 0 "))
+                .unwrap_or_else(|| panic!("{name} {what}: no supply"));
+            let v: f64 = supply.split_whitespace().nth(3).unwrap().parse().unwrap();
+            assert!(same(v, vdd), "{name} {what}: {supply}");
+            assert!(deck.contains(&fet), "{name} {what}: no {fet}");
+            for other in ["tt", "ss", "ff"].iter().filter(|p| **p != process) {
+                assert!(
+                    !deck.contains(&format!("parameters_fet_{other}.spice")),
+                    "{name} {what}: includes the {other} models"
+                );
+            }
+        }
+        println!("{name}: both decks at .temp {temp}, VPWR {vdd} V, {fet}");
+    }
+}
