@@ -15,8 +15,22 @@ measured values, in [UNMET.md](UNMET.md).
 
 ## Two commands
 
-On a fresh machine of this project's kind (the tools and `$PDK_ROOT` come
-with the image; the scripts install anything missing with apt and cargo):
+On a fresh machine of this project's kind, with any `HOME` (an empty one
+too). `scripts/setup.sh`, which both commands run first, installs what it
+uses from Debian's packages where it is missing (`ngspice`,
+`libngspice0-dev`, `netgen-lvs`, `yosys`, `pkg-config`, `git`, and a Rust
+toolchain), fetches the crates from crates.io, and stops with a clear
+message when what only the machine image provides is missing: OpenSTA's
+`sta` and Magic (Debian 13 has neither) and the kit under `$PDK_ROOT`.
+
+Rust toolchain: the `cargo` on `PATH` is used if `cargo --version`, `cargo
+fmt` and `cargo clippy` really run and its `rustc` is at least
+`rust-version` (1.85, in Cargo.toml). With an empty `HOME` the image's
+rustup proxy finds no toolchain, so set-up installs Debian 13's `cargo`,
+`rustc`, `rustfmt` and `rust-clippy` (**1.85.1**) and puts them first on
+`PATH`; `HOME=$(mktemp -d) bash .ci/run` on a clean clone ran with that
+toolchain. With the image's own `HOME` the rustup toolchain (1.95.0 here)
+is used. The code is kept clippy- and fmt-clean with both.
 
 Run the main job on a default (three cells, tt, BTI at stress times 1e5 s,
 1e7 s and 3.15e8 s with an **example** ageing prefactor `A = 0.002 V/s^n`,
@@ -173,6 +187,18 @@ accepted. HCI, recovery and the ring oscillators are later issues.
 
 ## Checks (tests/spine.rs and friends)
 
+Every bound is a constant in `src/spec.rs` (each with a doc comment saying
+where it comes from) with one small pure gate function; the tests and the
+characterisation itself (source slew, settling) call those functions, and
+each gate has unit tests just inside and just past its limit, on each side
+(`cargo test --lib spec`). `tests/spec.rs` compares every constant with the
+brief's or the issue's value written out literally, the ageing exponents
+with the reference documents, and our Liberty header (thresholds, slew
+derate, units, operating conditions, nom_* values) with the kit's at all 18
+corners the kit ships for sky130_fd_sc_hd, as well as the decks' `.temp`,
+supply and model corner. A bound changes only by changing that test. The
+60-minute CI bound is enforced by `scripts/test.sh`.
+
 - **LVS:** LVS is clean for every cell.
 - **OpenSTA:** it reads every Liberty written with no warning or error, via
   `tests/sta/read_lib.tcl`, and its output must equal `read_lib.ok`.
@@ -196,7 +222,8 @@ accepted. HCI, recovery and the ring oscillators are later issues.
   on a named arc:
   - rise and fall swapped;
   - time unit off by 1000;
-  - wrong `timing_sense`;
+  - wrong `timing_sense` (OpenSTA's delay vs our own table at the same
+    point, tolerance 0.1 %: both read the same numbers);
   - one transistor's L doubled;
   - BTI applied to NMOS.
 - **nokit:** an unknown kit gives a clear error (`tests/cli.rs`, test `nokit`), as does other bad input.
