@@ -28,6 +28,13 @@ pub enum KitError {
         path: String,
         what: String,
     },
+    #[error("kit `{kit}`: LEF {path}: cell {cell}: {what}")]
+    Lef {
+        kit: String,
+        path: String,
+        cell: String,
+        what: String,
+    },
     #[error("kit `{kit}`: unknown process corner `{corner}` (no {looked})")]
     NoCorner {
         kit: String,
@@ -151,6 +158,30 @@ impl Kit {
         }
     }
 
+    /// The library's LEF: `libs.ref/<lib>/lef/<lib>.lef`.
+    pub fn lef(&self) -> PathBuf {
+        self.root
+            .join("libs.ref")
+            .join(&self.lib)
+            .join("lef")
+            .join(format!("{}.lef", self.lib))
+    }
+
+    /// Width and height (um) of cell `full_cell`'s placement box, from the
+    /// `SIZE w BY h ;` of its `MACRO` in the library's LEF ([`Kit::lef`]).
+    pub fn lef_size_um(&self, full_cell: &str) -> Result<(f64, f64), KitError> {
+        let p = self.lef();
+        self.require(&p, "library LEF")?;
+        let err = |what: String| KitError::Lef {
+            kit: self.name.clone(),
+            path: p.display().to_string(),
+            cell: full_cell.to_string(),
+            what,
+        };
+        let text = std::fs::read_to_string(&p).map_err(|e| err(format!("cannot read: {e}")))?;
+        lef_size(&text, full_cell).map_err(err)
+    }
+
     /// Full cell name from a short one: `inv_1` -> `sky130_fd_sc_hd__inv_1`.
     pub fn cell_name(&self, short: &str) -> String {
         if short.starts_with(&format!("{}__", self.lib)) {
@@ -189,9 +220,73 @@ impl Kit {
     }
 }
 
+/// The `SIZE w BY h ;` (um) of `MACRO <cell>` ... `END <cell>` in LEF text.
+/// The error says what is missing or malformed.
+pub fn lef_size(text: &str, cell: &str) -> Result<(f64, f64), String> {
+    let words = |l: &str| l.split_whitespace().map(str::to_string).collect::<Vec<_>>();
+    let mut lines = text.lines();
+    lines
+        .by_ref()
+        .find(|l| words(l) == ["MACRO", cell])
+        .ok_or_else(|| format!("no `MACRO {cell}`"))?;
+    let mut sizes = Vec::new();
+    for l in lines {
+        let w = words(l);
+        if w.first().map(String::as_str) == Some("END")
+            && w.get(1).map(String::as_str) == Some(cell)
+        {
+            return match sizes.as_slice() {
+                [one] => Ok(*one),
+                _ => Err(format!(
+                    "expected one `SIZE w BY h ;` in the macro, found {}",
+                    sizes.len()
+                )),
+            };
+        }
+        if w.first().map(String::as_str) != Some("SIZE") {
+            continue;
+        }
+        let parsed = match w.as_slice() {
+            [_, x, by, y, semi] if by == "BY" && semi == ";" => {
+                x.parse::<f64>().ok().zip(y.parse::<f64>().ok())
+            }
+            _ => None,
+        }
+        .filter(|(x, y)| x.is_finite() && y.is_finite() && *x > 0.0 && *y > 0.0);
+        sizes.push(parsed.ok_or_else(|| format!("malformed `{}`", l.trim()))?);
+    }
+    Err(format!("`MACRO {cell}` has no `END {cell}`"))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    const LEF: &str = "MACRO c_12\n  SIZE 9 BY 9 ;\nEND c_12\nMACRO c_1\n  CLASS CORE ;\n  ORIGIN 0.000 0.000 ;\n  SIZE 1.380 BY 2.720 ;\n  PIN A\n  END A\nEND c_1\n";
+
+    #[test]
+    fn lef_size_of_the_named_macro_only() {
+        assert_eq!(lef_size(LEF, "c_1").unwrap(), (1.38, 2.72));
+        assert_eq!(lef_size(LEF, "c_12").unwrap(), (9.0, 9.0));
+        assert!(lef_size(LEF, "c").unwrap_err().contains("no `MACRO c`"));
+        let two = LEF.replace("  PIN A", "  SIZE 1 BY 1 ;\n  PIN A");
+        assert!(lef_size(&two, "c_1").unwrap_err().contains("found 2"));
+        let bad = LEF.replace("1.380 BY", "1.380 by");
+        assert!(lef_size(&bad, "c_1").unwrap_err().contains("malformed"));
+        let open = LEF.replace("END c_1\n", "");
+        assert!(lef_size(&open, "c_1").unwrap_err().contains("no `END c_1`"));
+    }
+
+    #[test]
+    fn sky130a_hd_lef_sizes() {
+        let k = Kit::from_env("sky130A", "sky130_fd_sc_hd").unwrap();
+        assert_eq!(
+            k.lef_size_um("sky130_fd_sc_hd__inv_1").unwrap(),
+            (1.38, 2.72)
+        );
+        let e = k.lef_size_um("sky130_fd_sc_hd__nocell_1").unwrap_err();
+        assert!(e.to_string().contains("nocell_1"), "{e}");
+    }
 
     #[test]
     fn nokit_is_a_clear_error() {

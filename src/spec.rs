@@ -68,6 +68,27 @@ pub const SESSION_DIRECT_REL: f64 = 0.005;
 /// does not drive moves by at most this (fraction) in the direct runs.
 pub const OTHER_EDGE_POINT_MAX: f64 = 0.005;
 
+/// Input pin capacitance written (`capacitance`, `rise_capacitance`,
+/// `fall_capacitance`) vs the independent slow-ramp `ngspice -b`
+/// measurement ([`crate::check::pincap`]), relative. Measured over inv_1 A,
+/// nand2_4 A and B and buf_8 A, fresh and at three BTI offsets: every pin
+/// and edge within 0.07 % except nand2_4 B's falling edge, -0.21 % to
+/// -0.22 %. That one is physical: with A high, B's falling edge leaves the
+/// NMOS stack node floating, recharged through A's device ever more slowly
+/// (1.10 V 0.8 ns after the start of the session's 0.2 ns fall, 1.14 V at the end of the
+/// 20 ns ramp, 1.41 V at DC), and the charge it pulls back through B's
+/// gate grows with the time it is given. 0.5 % holds that effect with room
+/// for the grid's middle slew and load to move, and stays below the faults
+/// it must catch (a factor of 2; nand2_4 B rise/fall swapped, 1.5 % apart;
+/// nand2_4 B's values written on A, 0.95 % apart on the rising edge).
+pub const PINCAP_REL: f64 = 0.005;
+
+/// A number riage wrote (ten significant digits) and read back vs the value
+/// it was written from (`max_capacitance` vs the largest load, `area` vs the
+/// placement box): relative, the rounding of ten digits (5e-10) and floating
+/// point.
+pub const WRITTEN_REL: f64 = 1e-9;
+
 /// The whole of `.ci/run` on a clean clone with 2 cores: "must pass within
 /// 60 minutes on 2 cores" (CI itself allows 120).
 pub const CI_MINUTES: u64 = 60;
@@ -150,6 +171,18 @@ pub fn session_direct_ok(rel: f64) -> bool {
 /// by `shift` (fraction, either sign), at most [`OTHER_EDGE_POINT_MAX`].
 pub fn other_edge_point_ok(shift: f64) -> bool {
     shift.abs() <= OTHER_EDGE_POINT_MAX
+}
+
+/// Pin capacitance written vs the independent measurement: relative error
+/// `rel` (either sign).
+pub fn pincap_ok(rel: f64) -> bool {
+    rel.abs() <= PINCAP_REL
+}
+
+/// A value read back from our Liberty (`written`) is the number it was
+/// written from (`source`, same unit) within [`WRITTEN_REL`] of `source`.
+pub fn written_equal(written: f64, source: f64) -> bool {
+    (written - source).abs() <= WRITTEN_REL * source.abs()
 }
 
 /// A planted fault is caught when the value it changes falls outside the
@@ -261,6 +294,30 @@ mod tests {
     }
 
     #[test]
+    fn pincap_gate() {
+        assert!(pincap_ok(0.00499) && pincap_ok(-0.00499));
+        assert!(!pincap_ok(0.00501) && !pincap_ok(-0.00501));
+        // A factor of 2 either way is far outside.
+        assert!(!pincap_ok(1.0) && !pincap_ok(-0.5));
+    }
+
+    #[test]
+    fn written_gate() {
+        let c = 0.5301e-12;
+        assert!(written_equal(c * (1.0 + 0.99e-9), c));
+        assert!(written_equal(c * (1.0 - 0.99e-9), c));
+        assert!(!written_equal(c * (1.0 + 1.01e-9), c));
+        assert!(!written_equal(c * (1.0 - 1.01e-9), c));
+        // Ten significant digits round within half a unit of the last.
+        let a: f64 = 3.7536;
+        let w: f64 = format!("{:.9e}", a * (1.0 + 4e-11)).parse().unwrap();
+        assert!(written_equal(w, a));
+        // min for max, area of another cell: far outside.
+        assert!(!written_equal(0.0005e-12, c));
+        assert!(!written_equal(11.2608, a));
+    }
+
+    #[test]
     fn fault_verdict_is_the_gate_inverted() {
         // Just past the limit the fault is caught; just inside it is missed.
         assert!(fault_caught(kit_median_ok(0.1001, Netlist::Extracted)));
@@ -268,6 +325,8 @@ mod tests {
         assert!(fault_caught(bti_rise_ok(0.0199)));
         assert!(!fault_caught(bti_rise_ok(0.0201)));
         assert!(fault_caught(sta_table_ok(-0.00101)));
+        assert!(fault_caught(pincap_ok(-0.00501)));
+        assert!(!fault_caught(pincap_ok(0.00499)));
         assert!(!fault_caught(sta_table_ok(0.00099)));
     }
 

@@ -106,6 +106,13 @@ fn issue_bounds_are_the_issues() {
     assert_eq!(spec::SESSION_DIRECT_REL, 0.005);
     // 50 mV on one device type moves the other type's edge by <= 0.5 %.
     assert_eq!(spec::OTHER_EDGE_POINT_MAX, 0.005);
+    // Pin capacitance written vs the independent slow-ramp run: 0.5 %
+    // (issue 5; measured: within 0.07 % except nand2_4 B's falling edge,
+    // -0.21 % to -0.22 %, its floating NMOS stack node; reports/pincap.md).
+    assert_eq!(spec::PINCAP_REL, 0.005);
+    // A value written with ten significant digits and read back
+    // (max_capacitance, area): 1e-9 relative.
+    assert_eq!(spec::WRITTEN_REL, 1e-9);
 }
 
 #[test]

@@ -826,3 +826,412 @@ fn timed_path_agrees_with_spice() {
     }
     assert_unmet_true("path", &measured);
 }
+
+// ------------------------------------ pin capacitance, max_capacitance, area --
+
+/// Independent pin capacitances (issue 5): for every offset label, every
+/// cell's input pins measured by [`riage::check::pincap::pin_cap`] (slow
+/// ramps in a separate `ngspice -b`, `.meas INTEG`) on the extracted netlist,
+/// side inputs at the arc's sensitising values, the grid's middle load (as
+/// the session's), the offset written into the deck. Keyed by (full cell,
+/// pin). Measured once per test binary.
+fn independent_caps()
+-> &'static BTreeMap<String, BTreeMap<(String, String), riage::check::pincap::PinCapPoint>> {
+    use riage::check::direct::DirectArc;
+    use riage::check::pincap::pin_cap;
+    static C: OnceLock<
+        BTreeMap<String, BTreeMap<(String, String), riage::check::pincap::PinCapPoint>>,
+    > = OnceLock::new();
+    C.get_or_init(|| {
+        let s = spine();
+        let wd = s.workdir("pincap");
+        let mut all = BTreeMap::new();
+        for (label, off) in &s.offsets {
+            let mut m = BTreeMap::new();
+            for short in CELLS {
+                let full = s.kit.cell_name(short);
+                let run = s.out.join("runs").join(short);
+                let netlist = run.join("extract").join(format!("{full}.spice"));
+                let r = flow::read_result(&run.join(format!("{label}.json"))).unwrap();
+                let load = r.grid.loads[r.grid.loads.len() / 2];
+                let spec = riage::cells::spec(short).unwrap();
+                for arc in riage::cells::arcs(spec).unwrap() {
+                    let da = DirectArc::new(&s.kit, &s.corner, short, &netlist, &arc).unwrap();
+                    let p = pin_cap(&da, load, off, &wd).unwrap_or_else(|e| panic!("{e}"));
+                    m.insert((full.clone(), arc.input.clone()), p);
+                }
+            }
+            all.insert(label.clone(), m);
+        }
+        all
+    })
+}
+
+/// The written pin capacitances of `lib` against the independent run of
+/// `label`.
+fn pincap_errs(lib: &Path, label: &str) -> Vec<riage::check::pincap::PinCapErr> {
+    riage::check::pincap::compare_pin_caps(
+        &liberty::read_library(lib).unwrap(),
+        &independent_caps()[label],
+    )
+    .unwrap()
+}
+
+fn pincap_err<'a>(
+    errs: &'a [riage::check::pincap::PinCapErr],
+    cell: &str,
+    pin: &str,
+    attr: &str,
+) -> &'a riage::check::pincap::PinCapErr {
+    errs.iter()
+        .find(|e| e.cell.ends_with(cell) && e.pin == pin && e.attr == attr)
+        .unwrap_or_else(|| panic!("no {cell} {pin} {attr} in {errs:?}"))
+}
+
+/// Every written library's input pin capacitances (`capacitance`,
+/// `rise_capacitance`, `fall_capacitance`) against the independent
+/// slow-ramp run of the same offset, within [`spec::PINCAP_REL`]; the kit's
+/// values are printed beside them for comparison (no bound). Misses must be
+/// rows of UNMET.md (kind `pincap`).
+#[test]
+fn pin_caps_agree_with_an_independent_run() {
+    let s = spine();
+    let kit_l = kit_lib();
+    let mut measured = Vec::new();
+    // One print at the end: tests run in parallel.
+    let mut out = format!(
+        "Input pin capacitance (fF): ours (in-session, middle slew and load) vs independent (ngspice -b, {} ns ramps, .meas INTEG), bound |e| <= {}; kit for comparison:",
+        riage::check::pincap::PINCAP_RAMP_S * 1e9,
+        pct(spec::PINCAP_REL)
+    );
+    for (label, lib) in &s.libs {
+        for e in pincap_errs(lib, label) {
+            let kp = liberty::kit_cell(&kit_l, &e.cell).unwrap();
+            let kp = kp.pin(&e.pin).unwrap();
+            let kit_v = match e.attr {
+                "capacitance" => kp.capacitance,
+                "rise_capacitance" => kp.rise_capacitance,
+                _ => kp.fall_capacitance,
+            }
+            .map_or(f64::NAN, |v| v * 1e-12);
+            out.push_str(&format!(
+                "\n  {label:9} {:26} {:2} {:17} ours {:7.4}  independent {:7.4}  diff {:+8.3} %   kit {:7.4} (ours vs kit {:+6.1} %)",
+                e.cell,
+                e.pin,
+                e.attr,
+                e.ours_f * 1e15,
+                e.independent_f * 1e15,
+                e.rel() * 100.0,
+                kit_v * 1e15,
+                (e.ours_f / kit_v - 1.0) * 100.0
+            ));
+            measured.push((
+                format!("{label} {}", e.key()),
+                e.rel().abs(),
+                spec::pincap_ok(e.rel()),
+            ));
+        }
+    }
+    let worst = measured.iter().max_by(|a, b| a.1.total_cmp(&b.1)).unwrap();
+    println!(
+        "{out}\n  worst |diff|: {:.3} % on {}",
+        100.0 * worst.1,
+        worst.0
+    );
+    assert_eq!(measured.len(), s.libs.len() * 4 * 3);
+    assert_unmet_true("pincap", &measured);
+}
+
+/// Every output pin's `max_capacitance` in every written library is the
+/// largest load characterised (the run's JSON grid for that offset).
+#[test]
+fn pin_max_capacitance_is_the_largest_load() {
+    let s = spine();
+    let mut out = "max_capacitance (pF) vs the largest characterised load:".to_string();
+    for (label, lib) in &s.libs {
+        let l = liberty::read_library(lib).unwrap();
+        let cap = l.header.units.cap_f;
+        for short in CELLS {
+            let full = s.kit.cell_name(short);
+            let r =
+                flow::read_result(&s.out.join("runs").join(short).join(format!("{label}.json")))
+                    .unwrap();
+            let largest = r.grid.loads.iter().cloned().fold(f64::MIN, f64::max);
+            let c = l.cell(&full).unwrap();
+            let outs: Vec<&liberty::Pin> = c
+                .pins
+                .iter()
+                .filter(|p| p.direction == liberty::Direction::Output)
+                .collect();
+            assert!(!outs.is_empty(), "{full}: no output pin");
+            for p in outs {
+                let m = p.max_capacitance.expect("max_capacitance written") * cap;
+                out.push_str(&format!(
+                    "\n  {label:9} {full:26} {:2} max_capacitance {:.6} pF, largest load {:.6} pF",
+                    p.name,
+                    m * 1e12,
+                    largest * 1e12
+                ));
+                assert!(
+                    spec::written_equal(m, largest),
+                    "{label} {full} {}: max_capacitance {m} F, largest load {largest} F",
+                    p.name
+                );
+            }
+        }
+    }
+    println!("{out}");
+}
+
+/// Every cell's `area` in every written library is the layout's placement
+/// box (the `.mag` FIXED_BBOX) and the kit's LEF `SIZE w BY h` (um^2).
+#[test]
+fn pin_area_is_the_placement_box_and_lef_size() {
+    let s = spine();
+    let kit_l = liberty::read_library(&kit_lib()).unwrap();
+    let mut out =
+        "area (um^2): written, layout placement box, LEF SIZE w x h, kit Liberty:".to_string();
+    for short in CELLS {
+        let full = s.kit.cell_name(short);
+        let mag = riage::extract::cell_area_um2(&s.kit, &full).unwrap();
+        let (w, h) = s.kit.lef_size_um(&full).unwrap();
+        let kit_area = kit_l.cell(&full).unwrap().area;
+        assert!(
+            spec::written_equal(mag, w * h),
+            "{full}: .mag {mag} vs LEF {w} x {h}"
+        );
+        for (label, lib) in &s.libs {
+            let a = liberty::read_library(lib)
+                .unwrap()
+                .cell(&full)
+                .unwrap()
+                .area;
+            out.push_str(&format!(
+                "\n  {label:9} {full:26} {a:8.4}  box {mag:8.4}  LEF {w:.3} x {h:.3} = {:8.4}  kit {kit_area:8.4}",
+                w * h
+            ));
+            assert!(
+                spec::written_equal(a, mag),
+                "{label} {full}: area {a} vs box {mag}"
+            );
+            assert!(
+                spec::written_equal(a, w * h),
+                "{label} {full}: area {a} vs LEF {w} x {h}"
+            );
+        }
+    }
+    println!("{out}");
+}
+
+/// The input pin of `cell` named `pin` in `l`.
+fn input_pin<'a>(l: &'a mut Library, cell: &str, pin: &str) -> &'a mut liberty::Pin {
+    l.cells
+        .iter_mut()
+        .find(|c| c.name.ends_with(cell))
+        .unwrap()
+        .pins
+        .iter_mut()
+        .find(|p| p.name == pin)
+        .unwrap()
+}
+
+fn pincap_verdict(name: &str, e: &riage::check::pincap::PinCapErr) {
+    println!(
+        "  {} {} {}: written {:.4} fF, independent {:.4} fF",
+        e.cell,
+        e.pin,
+        e.attr,
+        e.ours_f * 1e15,
+        e.independent_f * 1e15
+    );
+    verdict(
+        name,
+        &format!("{} (written vs independent)", e.key()),
+        e.rel(),
+        &format!("|e| <= {}", pct(spec::PINCAP_REL)),
+        spec::pincap_ok(e.rel()),
+    );
+}
+
+#[test]
+fn fault_pin_cap_doubled_is_caught() {
+    let s = spine();
+    let p = planted(
+        s.fresh(),
+        &s.workdir("fault_pincap_x2").join("x2.lib"),
+        |l| {
+            let p = input_pin(l, "inv_1", "A");
+            for v in [
+                &mut p.capacitance,
+                &mut p.rise_capacitance,
+                &mut p.fall_capacitance,
+            ] {
+                *v = v.map(|x| 2.0 * x);
+            }
+        },
+    );
+    let good = pincap_errs(s.fresh(), "fresh");
+    assert!(spec::pincap_ok(
+        pincap_err(&good, "inv_1", "A", "capacitance").rel()
+    ));
+    let errs = pincap_errs(&p, "fresh");
+    pincap_verdict(
+        "pin capacitance x2 (inv_1 A)",
+        pincap_err(&errs, "inv_1", "A", "capacitance"),
+    );
+}
+
+/// rise_capacitance and fall_capacitance swapped on the input pin whose two
+/// edges differ most; that they differ by more than the bound is shown first.
+#[test]
+fn fault_pin_rise_fall_capacitance_swapped_is_caught() {
+    let s = spine();
+    let good = pincap_errs(s.fresh(), "fresh");
+    let mut out =
+        "rise vs fall capacitance per input pin (fresh, written | independent):".to_string();
+    let mut widest: Option<(f64, String, String)> = None;
+    for e in good.iter().filter(|e| e.attr == "rise_capacitance") {
+        let f = pincap_err(&good, &e.cell, &e.pin, "fall_capacitance");
+        let d = e.ours_f / f.ours_f - 1.0;
+        out.push_str(&format!(
+            "\n  {:26} {:2} rise {:.4} fF, fall {:.4} fF: rise/fall - 1 = {:+.3} % | {:.4} / {:.4} fF: {:+.3} %",
+            e.cell,
+            e.pin,
+            e.ours_f * 1e15,
+            f.ours_f * 1e15,
+            d * 100.0,
+            e.independent_f * 1e15,
+            f.independent_f * 1e15,
+            (e.independent_f / f.independent_f - 1.0) * 100.0
+        ));
+        if widest.as_ref().is_none_or(|w| d.abs() > w.0) {
+            widest = Some((d.abs(), e.cell.clone(), e.pin.clone()));
+        }
+    }
+    let (d, cell, pin) = widest.unwrap();
+    println!(
+        "{out}\nwidest: {cell} {pin}, rise and fall {:.3} % apart (bound {})",
+        100.0 * d,
+        pct(spec::PINCAP_REL)
+    );
+    assert!(
+        !spec::pincap_ok(d),
+        "no pin's rise and fall differ by more than the bound"
+    );
+    let p = planted(
+        s.fresh(),
+        &s.workdir("fault_pincap_swap").join("swap.lib"),
+        |l| {
+            let p = input_pin(l, &cell, &pin);
+            std::mem::swap(&mut p.rise_capacitance, &mut p.fall_capacitance);
+        },
+    );
+    let errs = pincap_errs(&p, "fresh");
+    let f = pincap_err(&errs, &cell, &pin, "fall_capacitance");
+    println!(
+        "  (fall_capacitance: written {:.4} fF, independent {:.4} fF, {:+.3} %)",
+        f.ours_f * 1e15,
+        f.independent_f * 1e15,
+        f.rel() * 100.0
+    );
+    pincap_verdict(
+        &format!("rise/fall capacitance swapped ({cell} {pin})"),
+        pincap_err(&errs, &cell, &pin, "rise_capacitance"),
+    );
+}
+
+/// nand2_4 B's three capacitances written on pin A: caught on the attribute
+/// where the two pins differ most, shown first to differ by more than the
+/// bound.
+#[test]
+fn fault_pin_wrong_pin_capacitance_is_caught() {
+    let s = spine();
+    let good = pincap_errs(s.fresh(), "fresh");
+    let mut out = "nand2_4 A and B as written (fresh):".to_string();
+    let mut widest: Option<(f64, &str)> = None;
+    for attr in riage::check::pincap::ATTRS {
+        let a = pincap_err(&good, "nand2_4", "A", attr).ours_f;
+        let b = pincap_err(&good, "nand2_4", "B", attr).ours_f;
+        let d = b / a - 1.0;
+        out.push_str(&format!(
+            "\n  nand2_4 {attr:17}: A {:.4} fF, B {:.4} fF, B/A - 1 = {:+.3} %",
+            a * 1e15,
+            b * 1e15,
+            d * 100.0
+        ));
+        if widest.is_none_or(|w| d.abs() > w.0) {
+            widest = Some((d.abs(), attr));
+        }
+    }
+    let (d, attr) = widest.unwrap();
+    println!("{out}");
+    assert!(
+        !spec::pincap_ok(d),
+        "nand2_4 A and B differ by {} at most, within the bound",
+        pct(d)
+    );
+    let p = planted(
+        s.fresh(),
+        &s.workdir("fault_pincap_pin").join("pin.lib"),
+        |l| {
+            let b = input_pin(l, "nand2_4", "B").clone();
+            let a = input_pin(l, "nand2_4", "A");
+            a.capacitance = b.capacitance;
+            a.rise_capacitance = b.rise_capacitance;
+            a.fall_capacitance = b.fall_capacitance;
+        },
+    );
+    let errs = pincap_errs(&p, "fresh");
+    pincap_verdict(
+        "wrong pin's capacitance (nand2_4 B's written on A)",
+        pincap_err(&errs, "nand2_4", "A", attr),
+    );
+}
+
+/// inv_1 Y's max_capacitance written as the smallest load instead of the
+/// largest.
+#[test]
+fn fault_pin_max_capacitance_min_for_max_is_caught() {
+    let s = spine();
+    let r = flow::read_result(&s.out.join("runs/inv_1/fresh.json")).unwrap();
+    let smallest = r.grid.loads.iter().cloned().fold(f64::MAX, f64::min);
+    let largest = r.grid.loads.iter().cloned().fold(f64::MIN, f64::max);
+    let p = planted(
+        s.fresh(),
+        &s.workdir("fault_maxcap").join("maxcap.lib"),
+        |l| {
+            let cap = l.header.units.cap_f;
+            let c = l
+                .cells
+                .iter_mut()
+                .find(|c| c.name.ends_with("inv_1"))
+                .unwrap();
+            c.pins
+                .iter_mut()
+                .find(|p| p.name == "Y")
+                .unwrap()
+                .max_capacitance = Some(smallest / cap);
+        },
+    );
+    let l = liberty::read_library(&p).unwrap();
+    let m = l
+        .cells
+        .iter()
+        .find(|c| c.name.ends_with("inv_1"))
+        .unwrap()
+        .pin("Y")
+        .unwrap();
+    let written = m.max_capacitance.unwrap() * l.header.units.cap_f;
+    println!(
+        "  inv_1 Y max_capacitance written {:.6} pF, largest load {:.6} pF",
+        written * 1e12,
+        largest * 1e12
+    );
+    verdict(
+        "max_capacitance min for max",
+        "sky130_fd_sc_hd__inv_1 Y max_capacitance vs the largest load",
+        written / largest - 1.0,
+        &format!("|e| <= {:.0e}", spec::WRITTEN_REL),
+        spec::written_equal(written, largest),
+    );
+}

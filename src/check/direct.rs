@@ -323,7 +323,7 @@ fn slew_levels(l: &Levels, vdd: f64, rise: bool) -> (f64, f64) {
     }
 }
 
-fn offset_text(o: &Offset) -> String {
+pub(crate) fn offset_text(o: &Offset) -> String {
     let who = match o.target {
         Target::Pmos => "PMOS",
         Target::NmosFault => "NMOS (planted fault)",
@@ -343,21 +343,27 @@ fn arc_ctx(full: &str, arc: &Arc, slew_s: f64, load_f: f64, o: &Offset) -> Strin
     )
 }
 
-/// Renders the deck of one arc from `templates/direct/arc.sp`.
-pub fn arc_deck(d: &ArcDeck) -> Result<String, DirectError> {
-    let ctx = arc_ctx(d.cell, d.arc, d.slew_s, d.load_f, d.offset);
-    let arc = d.arc;
+/// The device-under-test's nodes for `ports` (the netlist's `.subckt` ports
+/// in order) when `arc` is simulated: supplies to their sources, the arc's
+/// input, output and side pins by name. A port the arc does not know, or an
+/// arc pin that is no port, is an error.
+pub(crate) fn dut_nodes(
+    ctx: &str,
+    cell: &str,
+    ports: &[String],
+    arc: &Arc,
+) -> Result<Vec<String>, DirectError> {
     let mut nodes = Vec::new();
-    for p in d.ports {
+    for p in ports {
         let known = matches!(p.as_str(), "VPWR" | "VGND" | "VPB" | "VNB")
             || *p == arc.input
             || *p == arc.output
             || arc.side.iter().any(|(s, _)| s == p);
         if !known {
             return Err(DirectError::Deck {
-                ctx,
+                ctx: ctx.to_string(),
                 source: DeckError::Port {
-                    cell: d.cell.to_string(),
+                    cell: cell.to_string(),
                     port: p.clone(),
                 },
             });
@@ -368,16 +374,19 @@ pub fn arc_deck(d: &ArcDeck) -> Result<String, DirectError> {
         .chain(std::iter::once(&arc.output))
         .chain(arc.side.iter().map(|(p, _)| p))
     {
-        if !d.ports.contains(pin) {
+        if !ports.contains(pin) {
             return Err(DirectError::Input {
-                ctx,
-                what: format!(
-                    "pin {pin} is not a port of the netlist's .subckt {}",
-                    d.cell
-                ),
+                ctx: ctx.to_string(),
+                what: format!("pin {pin} is not a port of the netlist's .subckt {cell}"),
             });
         }
     }
+    Ok(nodes)
+}
+
+/// One DC source per side input of `arc` at its sensitising value (0 or
+/// `vdd`, V), or a comment line when there is none.
+pub(crate) fn side_sources(arc: &Arc, vdd: f64) -> String {
     let sides = arc
         .side
         .iter()
@@ -385,15 +394,23 @@ pub fn arc_deck(d: &ArcDeck) -> Result<String, DirectError> {
             format!(
                 "Vside_{} {p} 0 {}",
                 p.to_ascii_lowercase(),
-                num(if *high { d.vdd } else { 0.0 })
+                num(if *high { vdd } else { 0.0 })
             )
         })
         .collect::<Vec<_>>();
-    let sides = if sides.is_empty() {
+    if sides.is_empty() {
         "* no side inputs".to_string()
     } else {
         sides.join("\n")
-    };
+    }
+}
+
+/// Renders the deck of one arc from `templates/direct/arc.sp`.
+pub fn arc_deck(d: &ArcDeck) -> Result<String, DirectError> {
+    let ctx = arc_ctx(d.cell, d.arc, d.slew_s, d.load_f, d.offset);
+    let arc = d.arc;
+    let nodes = dut_nodes(&ctx, d.cell, d.ports, arc)?;
+    let sides = side_sources(arc, d.vdd);
     let t = Timing::new(&d.levels, d.slew_s, d.load_f, 0.0);
     let l = &d.levels;
     let vdd = d.vdd;
@@ -446,7 +463,11 @@ pub fn arc_deck(d: &ArcDeck) -> Result<String, DirectError> {
 
 /// Whether `arc`'s output rises when its input rises: from the sense, and
 /// for a non-unate arc from the cell's function at the arc's side values.
-fn out_rises_on_rise(ctx: &str, cell_short: &str, arc: &Arc) -> Result<bool, DirectError> {
+pub(crate) fn out_rises_on_rise(
+    ctx: &str,
+    cell_short: &str,
+    arc: &Arc,
+) -> Result<bool, DirectError> {
     match arc.sense {
         Sense::PositiveUnate => Ok(true),
         Sense::NegativeUnate => Ok(false),
@@ -463,7 +484,7 @@ fn out_rises_on_rise(ctx: &str, cell_short: &str, arc: &Arc) -> Result<bool, Dir
     }
 }
 
-fn read_netlist(ctx: &str, p: &Path) -> Result<String, DirectError> {
+pub(crate) fn read_netlist(ctx: &str, p: &Path) -> Result<String, DirectError> {
     std::fs::read_to_string(p).map_err(|e| DirectError::Netlist {
         ctx: ctx.to_string(),
         path: p.display().to_string(),
@@ -471,7 +492,7 @@ fn read_netlist(ctx: &str, p: &Path) -> Result<String, DirectError> {
     })
 }
 
-fn io_err(ctx: &str, p: &Path, e: impl std::fmt::Display) -> DirectError {
+pub(crate) fn io_err(ctx: &str, p: &Path, e: impl std::fmt::Display) -> DirectError {
     DirectError::Io {
         ctx: ctx.to_string(),
         path: p.display().to_string(),
@@ -479,7 +500,7 @@ fn io_err(ctx: &str, p: &Path, e: impl std::fmt::Display) -> DirectError {
     }
 }
 
-fn write(ctx: &str, p: &Path, text: &str) -> Result<(), DirectError> {
+pub(crate) fn write(ctx: &str, p: &Path, text: &str) -> Result<(), DirectError> {
     std::fs::write(p, text).map_err(|e| io_err(ctx, p, e))
 }
 
@@ -632,7 +653,7 @@ fn safe(s: &str) -> String {
 }
 
 /// A new, empty subfolder `<stem>_<n>` of `run_dir` (absolute).
-fn call_dir(ctx: &str, run_dir: &Path, stem: &str) -> Result<PathBuf, DirectError> {
+pub(crate) fn call_dir(ctx: &str, run_dir: &Path, stem: &str) -> Result<PathBuf, DirectError> {
     std::fs::create_dir_all(run_dir).map_err(|e| io_err(ctx, run_dir, e))?;
     let base = std::path::absolute(run_dir).map_err(|e| io_err(ctx, run_dir, e))?;
     loop {
@@ -647,7 +668,11 @@ fn call_dir(ctx: &str, run_dir: &Path, stem: &str) -> Result<PathBuf, DirectErro
 }
 
 /// The kit's `models_fet.spice` among the corner's FET model files.
-fn models_fet(ctx: &str, kit: &Kit, process: &str) -> Result<(Vec<PathBuf>, PathBuf), DirectError> {
+pub(crate) fn models_fet(
+    ctx: &str,
+    kit: &Kit,
+    process: &str,
+) -> Result<(Vec<PathBuf>, PathBuf), DirectError> {
     let files = kit
         .fet_model_files(process)
         .map_err(|e| DirectError::Input {
@@ -671,7 +696,7 @@ fn models_fet(ctx: &str, kit: &Kit, process: &str) -> Result<(Vec<PathBuf>, Path
 /// Writes the (aged) copies of `netlists` (`(source, copy name)`) and the
 /// wrappers they need into `dir`; returns the files to include besides the
 /// kit's model files.
-fn prepare_netlists(
+pub(crate) fn prepare_netlists(
     ctx: &str,
     kit: &Kit,
     process: &str,
@@ -786,7 +811,7 @@ fn is_meas_echo(line: &str) -> bool {
 /// Runs `ngspice -b <deck>` in `dir` with a clean environment (HOME is
 /// `dir`, so no `.spiceinit` is read) and returns the `.meas` results by
 /// (lower-case) name. Every name in `want` must be there.
-fn run_ngspice(
+pub(crate) fn run_ngspice(
     ctx: &str,
     dir: &Path,
     deck_name: &str,
@@ -888,7 +913,7 @@ fn run_ngspice(
 }
 
 /// Checks the output value `got` (V) at `at` (s) against `target` (V).
-fn check_settled(
+pub(crate) fn check_settled(
     ctx: &str,
     deck: &Path,
     node: &str,
@@ -912,7 +937,7 @@ fn check_settled(
     })
 }
 
-fn check_args(ctx: &str, slew_s: f64, load_f: f64) -> Result<(), DirectError> {
+pub(crate) fn check_args(ctx: &str, slew_s: f64, load_f: f64) -> Result<(), DirectError> {
     if !(slew_s.is_finite() && slew_s > 0.0 && load_f.is_finite() && load_f >= 0.0) {
         return Err(DirectError::Input {
             ctx: ctx.to_string(),
