@@ -829,19 +829,19 @@ fn timed_path_agrees_with_spice() {
 
 // ------------------------------------ pin capacitance, max_capacitance, area --
 
+/// Independent pin capacitances by (full cell, pin).
+type PinCaps = BTreeMap<(String, String), riage::check::pincap::PinCapPoint>;
+
 /// Independent pin capacitances (issue 5): for every offset label, every
 /// cell's input pins measured by [`riage::check::pincap::pin_cap`] (slow
 /// ramps in a separate `ngspice -b`, `.meas INTEG`) on the extracted netlist,
 /// side inputs at the arc's sensitising values, the grid's middle load (as
-/// the session's), the offset written into the deck. Keyed by (full cell,
-/// pin). Measured once per test binary.
-fn independent_caps()
--> &'static BTreeMap<String, BTreeMap<(String, String), riage::check::pincap::PinCapPoint>> {
+/// the session's), the offset written into the deck. Measured once per test
+/// binary.
+fn independent_caps() -> &'static BTreeMap<String, PinCaps> {
     use riage::check::direct::DirectArc;
     use riage::check::pincap::pin_cap;
-    static C: OnceLock<
-        BTreeMap<String, BTreeMap<(String, String), riage::check::pincap::PinCapPoint>>,
-    > = OnceLock::new();
+    static C: OnceLock<BTreeMap<String, PinCaps>> = OnceLock::new();
     C.get_or_init(|| {
         let s = spine();
         let wd = s.workdir("pincap");

@@ -492,7 +492,7 @@ pub(crate) fn read_netlist(ctx: &str, p: &Path) -> Result<String, DirectError> {
     })
 }
 
-pub(crate) fn io_err(ctx: &str, p: &Path, e: impl std::fmt::Display) -> DirectError {
+fn io_err(ctx: &str, p: &Path, e: impl std::fmt::Display) -> DirectError {
     DirectError::Io {
         ctx: ctx.to_string(),
         path: p.display().to_string(),
@@ -937,7 +937,7 @@ pub(crate) fn check_settled(
     })
 }
 
-pub(crate) fn check_args(ctx: &str, slew_s: f64, load_f: f64) -> Result<(), DirectError> {
+fn check_args(ctx: &str, slew_s: f64, load_f: f64) -> Result<(), DirectError> {
     if !(slew_s.is_finite() && slew_s > 0.0 && load_f.is_finite() && load_f >= 0.0) {
         return Err(DirectError::Input {
             ctx: ctx.to_string(),

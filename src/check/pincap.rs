@@ -380,6 +380,82 @@ mod tests {
     }
 
     #[test]
+    fn nand2_4_b_deck_golden() {
+        let a = arc("nand2_4", "B");
+        let ports: Vec<String> = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+            .map(String::from)
+            .to_vec();
+        let d = PinCapDeck {
+            cell: "sky130_fd_sc_hd__nand2_4",
+            corner: "tt_025C_1v80",
+            vdd: 1.8,
+            temp_c: 25.0,
+            includes: [
+                "models/parameters_fet_tt.spice",
+                "models/models_fet.spice",
+                "run/sky130_fd_sc_hd__nand2_4.spice",
+            ]
+            .iter()
+            .map(PathBuf::from)
+            .collect(),
+            ports: &ports,
+            arc: &a,
+            load_f: 16.2804e-15,
+            offset: &Offset::fresh(),
+        };
+        let text = pincap_deck(&d).unwrap();
+        let golden = include_str!("../../tests/cases/direct/nand2_4_B_pincap.sp");
+        if text != golden {
+            let p = std::env::temp_dir()
+                .join(format!("riage_nand2_4_B_pincap_{}.sp", std::process::id()));
+            std::fs::write(&p, &text).unwrap();
+            panic!(
+                "rendered deck differs from tests/cases/direct/nand2_4_B_pincap.sp; it is in {}",
+                p.display()
+            );
+        }
+    }
+
+    /// A netlist ngspice cannot simulate: the error names cell, pin, side
+    /// states, ramp, load and offset, and quotes ngspice.
+    #[test]
+    fn failed_run_names_the_point() {
+        let kit = crate::kit::Kit::from_env("sky130A", "sky130_fd_sc_hd").unwrap();
+        let corner = crate::flow::Corner::from_kit(&kit, "tt_025C_1v80").unwrap();
+        let dir = std::env::temp_dir().join(format!(
+            "riage_pincap_unit_{}_{:?}",
+            std::process::id(),
+            std::time::SystemTime::now()
+                .duration_since(std::time::UNIX_EPOCH)
+                .unwrap()
+        ));
+        std::fs::create_dir_all(&dir).unwrap();
+        let netlist = dir.join("sky130_fd_sc_hd__nand2_4.spice");
+        std::fs::write(
+            &netlist,
+            ".subckt sky130_fd_sc_hd__nand2_4 A B VGND VNB VPB VPWR Y\n\
+             X0 Y B VGND VNB no_such_model w=1 l=0.15\n.ends\n",
+        )
+        .unwrap();
+        let a = arc("nand2_4", "B");
+        let da = DirectArc::new(&kit, &corner, "nand2_4", &netlist, &a).unwrap();
+        let e = pin_cap(&da, 16e-15, &Offset::fresh(), &dir)
+            .unwrap_err()
+            .to_string();
+        assert!(
+            e.contains("cell sky130_fd_sc_hd__nand2_4, pin B capacitance (A=1)")
+                && e.contains("ramp 20.0 ns, load 16.0000 fF, offset fresh")
+                && e.contains("ngspice said"),
+            "{e}"
+        );
+        let e = pin_cap(&da, -1.0, &Offset::fresh(), &dir)
+            .unwrap_err()
+            .to_string();
+        assert!(e.contains("load must be finite"), "{e}");
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
     fn comparison_reads_units_and_names_missing_values() {
         let kit = crate::kit::Kit::from_env("sky130A", "sky130_fd_sc_hd").unwrap();
         let header =

@@ -171,7 +171,10 @@ our header:
   at non-controlling values: inv_1 A→Y negative_unate; nand2_4 A→Y with B=1
   and B→Y with A=1, both negative_unate; buf_8 A→X positive_unate.
 - Pin capacitance is the charge drawn from the input source on each edge
-  divided by VDD, at the grid's middle slew and load.
+  divided by VDD, at the grid's middle slew and load: `rise_capacitance`
+  while the input rises, `fall_capacitance` while it falls (sky130's
+  definitions), `capacitance` their mean. `max_capacitance` is the largest
+  load of the grid; `area` is the layout's placement box.
 - Each pulse is widened (by count, at most 5 doublings) until the output
   settles within 0.5 % of VDD.
 
@@ -212,6 +215,11 @@ supply and model corner. A bound changes only by changing that test. The
   with `delvto = {-dvth+…}`) and measured by ngspice's own `.meas`. It runs
   at slews, loads and offsets the tables never saw (interpolated as OpenSTA
   does), and the worst error must be ≤ max(5 %, 2 ps).
+- **Pin capacitance:** every written `capacitance`, `rise_capacitance` and
+  `fall_capacitance` against a separate `ngspice -b` run with 20 ns ramps,
+  measured by `.meas INTEG`, within 0.5 %; `max_capacitance` equals the
+  largest load characterised; `area` equals the placement box and the kit's
+  LEF `SIZE` ([reports/pincap.md](reports/pincap.md)).
 - **Timed path:** OpenSTA's arrival through a chain of six cells, with fresh
   and aged Liberty, must be within 10 % of an ngspice transient of the same
   extracted cells.
@@ -225,7 +233,9 @@ supply and model corner. A bound changes only by changing that test. The
   - wrong `timing_sense` (OpenSTA's delay vs our own table at the same
     point, tolerance 0.1 %: both read the same numbers);
   - one transistor's L doubled;
-  - BTI applied to NMOS.
+  - BTI applied to NMOS;
+  - pin capacitance doubled, rise/fall capacitance swapped, the wrong pin's
+    capacitance, `max_capacitance` written as the smallest load.
 - **nokit:** an unknown kit gives a clear error (`tests/cli.rs`, test `nokit`), as does other bad input.
 
 Figures not met are rows of UNMET.md. A test fails if a miss is not listed,
