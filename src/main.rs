@@ -1,48 +1,160 @@
-//! `riage` command line: `riage run` (the job) and `riage worker` (one cell in
-//! its own process and run folder; started by `run`).
+//! `riage` command line: `riage run` (the job), `riage worker` (one whole
+//! cell in this process and its run folder), and the two worker commands
+//! `riage run` starts: `prep` (one cell's extraction, LVS and deck) and
+//! `units` (a batch of one prepared cell's units).
 
+use clap::{Args, Parser, Subcommand};
 use riage::ageing::{self, Offset, PowerLaw};
-use riage::flow::{self, WorkerSpec};
+use riage::flow::{self, WorkerSpec, pool};
 use riage::kit::Kit;
 use riage::libout;
-use std::collections::BTreeMap;
 use std::path::PathBuf;
 use std::process::ExitCode;
-
-const USAGE: &str = "usage:
-  riage run [--kit sky130A] [--lib sky130_fd_sc_hd] [--corner tt_025C_1v80]
-            [--cells inv_1,nand2_4,buf_8] (--a V_PER_S^N | --example-a)
-            [--n bti-1/6|bti-0.12|NUMBER] [--stress 1e5,1e7,3.15e8]
-            [--out out] [--jobs N] [--no-lod]
-  riage worker --kit K --lib L --corner C --cell CELL --run-dir DIR
-            --offsets label:dvth:stress:target,... [--netlist FILE] [--no-lod]
-
-The kit is found through $PDK_ROOT. A (V/s^n) is the user's: the kit carries no
-ageing data. --example-a uses A = 0.002 V/s^n and labels every output EXAMPLE.";
 
 /// Example ageing prefactor (V/s^n), labelled as such wherever it is used.
 const EXAMPLE_A: f64 = 0.002;
 
-fn parse_args(args: &[String]) -> Result<BTreeMap<String, String>, String> {
-    let mut m = BTreeMap::new();
-    let mut k = 0;
-    while k < args.len() {
-        let a = &args[k];
-        let Some(name) = a.strip_prefix("--") else {
-            return Err(format!("unexpected argument `{a}`"));
-        };
-        if matches!(name, "no-lod" | "example-a") {
-            m.insert(name.to_string(), "1".to_string());
-            k += 1;
-            continue;
-        }
-        let v = args
-            .get(k + 1)
-            .ok_or_else(|| format!("option --{name} needs a value"))?;
-        m.insert(name.to_string(), v.clone());
-        k += 2;
-    }
-    Ok(m)
+const AFTER: &str = "The kit is found through $PDK_ROOT. A (V/s^n) is the user's: the kit carries \
+no ageing data. --example-a uses A = 0.002 V/s^n and labels every output EXAMPLE.";
+
+#[derive(Parser)]
+#[command(
+    name = "riage",
+    version,
+    about = "Characterises standard cells with ngspice, fresh and BTI-aged, and writes Liberty.",
+    after_help = AFTER,
+    arg_required_else_help = true
+)]
+struct Cli {
+    #[command(subcommand)]
+    cmd: Cmd,
+}
+
+#[derive(Subcommand)]
+enum Cmd {
+    /// The job: prepare every cell, measure every unit (cell x arc x offset
+    /// x slew row, and pin capacitances) in worker processes, write Liberty.
+    /// Run again on the same --out, it reuses every finished unit.
+    Run(RunArgs),
+    /// One whole cell in this process and run folder: preparation, every
+    /// unit, and one <label>.json per offset.
+    Worker(WorkerArgs),
+    /// Preparation of one cell (extraction, LVS, deck, worker.json); started
+    /// by `riage run`.
+    #[command(hide = true)]
+    Prep(PrepArgs),
+    /// A batch of units of one prepared cell; started by `riage run`.
+    #[command(hide = true)]
+    Units(UnitsArgs),
+}
+
+#[derive(Args)]
+struct RunArgs {
+    /// Process kit, a folder under $PDK_ROOT.
+    #[arg(long, default_value = "sky130A")]
+    kit: String,
+    /// Standard-cell library of the kit.
+    #[arg(long, default_value = "sky130_fd_sc_hd")]
+    lib: String,
+    /// Liberty corner of the kit.
+    #[arg(long, default_value = "tt_025C_1v80")]
+    corner: String,
+    /// Cells by short name, comma-separated.
+    #[arg(long, default_value = "inv_1,nand2_4,buf_8", value_name = "CELL,...")]
+    cells: String,
+    /// Ageing prefactor A (V/s^n) of dVth = A t^n; yours, not the kit's.
+    #[arg(long, allow_hyphen_values = true, value_name = "V_PER_S^N")]
+    a: Option<String>,
+    /// Use the EXAMPLE A = 0.002 V/s^n, labelled EXAMPLE in every output.
+    #[arg(long)]
+    example_a: bool,
+    /// Time exponent n: bti-1/6, bti-0.12 or a number.
+    #[arg(long, default_value = "bti-1/6", allow_hyphen_values = true)]
+    n: String,
+    /// Stress times (s), comma-separated; empty for fresh only.
+    #[arg(
+        long,
+        default_value = "1e5,1e7,3.15e8",
+        allow_hyphen_values = true,
+        value_name = "SECONDS,..."
+    )]
+    stress: String,
+    /// Output folder (Liberty in <out>/lib, workers' folders in <out>/runs).
+    #[arg(long, default_value = "out")]
+    out: PathBuf,
+    /// Worker processes at once [default: the cores available].
+    #[arg(long, value_parser = count, allow_hyphen_values = true, value_name = "N")]
+    jobs: Option<usize>,
+    /// At most this many units per worker process (1: one process per
+    /// unit) [default: no bound beyond the batch rule].
+    #[arg(long, value_parser = count, allow_hyphen_values = true, value_name = "N")]
+    max_batch: Option<usize>,
+    /// Extract without LOD parameters (sa, sb, sd).
+    #[arg(long)]
+    no_lod: bool,
+}
+
+#[derive(Args)]
+struct WorkerArgs {
+    #[arg(long)]
+    kit: String,
+    #[arg(long)]
+    lib: String,
+    #[arg(long)]
+    corner: String,
+    /// Short cell name.
+    #[arg(long)]
+    cell: String,
+    /// The cell's run folder.
+    #[arg(long)]
+    run_dir: PathBuf,
+    /// Offsets as label:dvth:stress:target, comma-separated.
+    #[arg(long, value_name = "LABEL:DVTH:STRESS:TARGET,...")]
+    offsets: String,
+    /// Simulate this netlist instead of the extracted one (planted faults;
+    /// LVS is reported but does not stop the run).
+    #[arg(long)]
+    netlist: Option<PathBuf>,
+    #[arg(long)]
+    no_lod: bool,
+}
+
+#[derive(Args)]
+struct PrepArgs {
+    #[arg(long)]
+    kit: String,
+    #[arg(long)]
+    lib: String,
+    #[arg(long)]
+    corner: String,
+    #[arg(long)]
+    cell: String,
+    #[arg(long)]
+    run_dir: PathBuf,
+    #[arg(long)]
+    netlist: Option<PathBuf>,
+    #[arg(long)]
+    no_lod: bool,
+}
+
+#[derive(Args)]
+struct UnitsArgs {
+    /// The prepared cell's run folder.
+    #[arg(long)]
+    run_dir: PathBuf,
+    #[arg(long)]
+    offsets: String,
+    /// Unit stems (<offset>__<arc>__s<row> or ..__cap), comma-separated.
+    #[arg(long, value_name = "STEM,...")]
+    units: String,
+}
+
+/// A count of at least 1 (`--jobs`, `--max-batch`).
+fn count(s: &str) -> Result<usize, String> {
+    s.parse::<usize>()
+        .ok()
+        .filter(|&n| n >= 1)
+        .ok_or_else(|| format!("`{s}` is not a count: give a whole number of at least 1"))
 }
 
 fn floats(s: &str, what: &str) -> Result<Vec<f64>, String> {
@@ -55,41 +167,37 @@ fn floats(s: &str, what: &str) -> Result<Vec<f64>, String> {
         .collect()
 }
 
-fn run(opts: &BTreeMap<String, String>) -> Result<(), String> {
-    let allowed = [
-        "kit",
-        "lib",
-        "corner",
-        "cells",
-        "a",
-        "example-a",
-        "n",
-        "stress",
-        "out",
-        "jobs",
-        "no-lod",
-    ];
-    if let Some(k) = opts.keys().find(|k| !allowed.contains(&k.as_str())) {
-        return Err(format!("unknown option --{k}"));
-    }
-    let get = |k: &str, d: &str| opts.get(k).cloned().unwrap_or_else(|| d.to_string());
-    let kit = Kit::from_env(&get("kit", "sky130A"), &get("lib", "sky130_fd_sc_hd"))
-        .map_err(|e| e.to_string())?;
-    let corner = get("corner", "tt_025C_1v80");
+fn run(o: RunArgs) -> Result<(), String> {
+    let kit = Kit::from_env(&o.kit, &o.lib).map_err(|e| e.to_string())?;
+    let corner = o.corner.clone();
     // Check the corner (kit Liberty header, model files) before any work.
     flow::Corner::from_kit(&kit, &corner).map_err(|e| e.to_string())?;
-    let cells: Vec<String> = get("cells", "inv_1,nand2_4,buf_8")
-        .split(',')
-        .filter(|s| !s.is_empty())
-        .map(str::to_string)
-        .collect();
-    for c in &cells {
-        riage::cells::spec(c).map_err(|e| e.to_string())?;
+    if o.cells.trim().is_empty() {
+        return Err("--cells: no cell given".into());
     }
-    let n = ageing::parse_exponent(&get("n", "bti-1/6")).map_err(|e| e.to_string())?;
-    let stress = floats(&get("stress", "1e5,1e7,3.15e8"), "--stress")?;
-    let example = opts.contains_key("example-a");
-    let a = match (opts.get("a"), example) {
+    let mut cells: Vec<String> = Vec::new();
+    for c in o.cells.split(',').map(str::trim) {
+        if c.is_empty() {
+            return Err(format!("--cells `{}`: empty cell name", o.cells));
+        }
+        riage::cells::spec(c).map_err(|e| e.to_string())?;
+        if cells.iter().any(|x| x == c) {
+            return Err(format!("--cells: `{c}` is given twice"));
+        }
+        cells.push(c.to_string());
+    }
+    let n = ageing::parse_exponent(&o.n).map_err(|e| e.to_string())?;
+    let stress = floats(&o.stress, "--stress")?;
+    for (k, t) in stress.iter().enumerate() {
+        if stress[..k].contains(t) {
+            return Err(format!(
+                "--stress: {} s is given twice",
+                riage::liberty::fmt_num(*t)
+            ));
+        }
+    }
+    let example = o.example_a;
+    let a = match (&o.a, example) {
         (Some(_), true) => return Err("give either --a or --example-a, not both".into()),
         (Some(a), false) => Some(
             a.parse::<f64>()
@@ -105,39 +213,39 @@ fn run(opts: &BTreeMap<String, String>) -> Result<(), String> {
             );
         }
     };
-    let mut offsets = vec![Offset::fresh()];
     let law = match a {
         Some(a) => Some(PowerLaw::new(a, n).map_err(|e| e.to_string())?),
         None => None,
     };
+    if law.is_some() && stress.is_empty() {
+        return Err(format!(
+            "--stress is empty, so {} would age nothing: give stress times (s), \
+             or leave out --a/--example-a for fresh only",
+            if example { "--example-a" } else { "--a" }
+        ));
+    }
+    let mut offsets = vec![Offset::fresh()];
     if let Some(law) = &law {
         for t in &stress {
             offsets.push(Offset::bti(law, *t).map_err(|e| e.to_string())?);
         }
     }
-    let out = PathBuf::from(get("out", "out"));
-    let jobs: usize = match opts.get("jobs") {
-        Some(j) => j
-            .parse()
-            .map_err(|_| format!("--jobs: `{j}` is not a count"))?,
-        None => std::thread::available_parallelism().map_or(1, |n| n.get()),
+    let jobs = o
+        .jobs
+        .unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
+    let lod = !o.no_lod;
+    let job = pool::Job {
+        exe: std::env::current_exe().map_err(|e| e.to_string())?,
+        kit: kit.clone(),
+        corner: corner.clone(),
+        cells: cells.clone(),
+        offsets: offsets.clone(),
+        out: o.out.clone(),
+        lod,
+        jobs,
+        max_batch: o.max_batch.unwrap_or(usize::MAX),
     };
-    let lod = !opts.contains_key("no-lod");
-    let specs: Vec<WorkerSpec> = cells
-        .iter()
-        .map(|c| WorkerSpec {
-            kit: kit.clone(),
-            corner: corner.clone(),
-            cell: c.clone(),
-            run_dir: out.join("runs").join(c),
-            offsets: offsets.clone(),
-            netlist: None,
-            lod,
-        })
-        .collect();
-    let exe = std::env::current_exe().map_err(|e| e.to_string())?;
-    let start = std::time::Instant::now();
-    flow::spawn_workers(&exe, &specs, jobs).map_err(|e| e.to_string())?;
+    let s = pool::run_job(&job).map_err(|e| e.to_string())?;
     let ageing_note = law.map(|l| libout::AgeingNote {
         a: l.a,
         n: l.n,
@@ -148,7 +256,7 @@ fn run(opts: &BTreeMap<String, String>) -> Result<(), String> {
         &corner,
         &cells,
         &offsets,
-        &out,
+        &o.out,
         ageing_note.as_ref(),
         lod,
     )
@@ -160,55 +268,79 @@ fn run(opts: &BTreeMap<String, String>) -> Result<(), String> {
         println!("NOTE: aged libraries use the EXAMPLE A = {EXAMPLE_A} V/s^n, not kit data");
     }
     println!(
+        "units: {} simulated, {} reused, {} in all; {} worker processes",
+        s.simulated, s.reused, s.total, s.processes
+    );
+    println!(
         "characterised {} cells x {} offsets in {:.1} s with {jobs} workers",
         cells.len(),
         offsets.len(),
-        start.elapsed().as_secs_f64()
+        s.wall_s
     );
     Ok(())
 }
 
-fn worker(opts: &BTreeMap<String, String>) -> Result<(), String> {
-    let need = |k: &str| {
-        opts.get(k)
-            .cloned()
-            .ok_or_else(|| format!("worker needs --{k}"))
-    };
-    let kit = Kit::from_env(&need("kit")?, &need("lib")?).map_err(|e| e.to_string())?;
+fn kit_of(kit: &str, lib: &str) -> Result<Kit, String> {
+    Kit::from_env(kit, lib).map_err(|e| e.to_string())
+}
+
+fn worker(o: WorkerArgs) -> Result<(), String> {
     let spec = WorkerSpec {
-        kit,
-        corner: need("corner")?,
-        cell: need("cell")?,
-        run_dir: PathBuf::from(need("run-dir")?),
-        offsets: flow::decode_offsets(&need("offsets")?).map_err(|e| e.to_string())?,
-        netlist: opts.get("netlist").map(PathBuf::from),
-        lod: !opts.contains_key("no-lod"),
+        kit: kit_of(&o.kit, &o.lib)?,
+        corner: o.corner,
+        cell: o.cell,
+        run_dir: o.run_dir,
+        offsets: flow::decode_offsets(&o.offsets).map_err(|e| e.to_string())?,
+        netlist: o.netlist,
+        lod: !o.no_lod,
     };
     flow::run_worker(&spec).map_err(|e| e.to_string())
 }
 
+fn prep(o: PrepArgs) -> Result<(), String> {
+    let spec = WorkerSpec {
+        kit: kit_of(&o.kit, &o.lib)?,
+        corner: o.corner,
+        cell: o.cell,
+        run_dir: o.run_dir,
+        offsets: Vec::new(),
+        netlist: o.netlist,
+        lod: !o.no_lod,
+    };
+    flow::prepare_cell(&spec)
+        .map(|_| ())
+        .map_err(|e| e.to_string())
+}
+
+fn units(o: UnitsArgs) -> Result<(), String> {
+    let offsets = flow::decode_offsets(&o.offsets).map_err(|e| e.to_string())?;
+    let stems: Vec<String> = o
+        .units
+        .split(',')
+        .filter(|s| !s.is_empty())
+        .map(str::to_string)
+        .collect();
+    if stems.is_empty() {
+        return Err("--units: no unit given".into());
+    }
+    flow::unit::run_units(&o.run_dir, &offsets, &stems, &mut |l| println!("{l}"))
+        .map(|_| ())
+        .map_err(|e| e.to_string())
+}
+
 fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().collect();
-    let args = args.get(1..).unwrap_or_default();
-    let Some(cmd) = args.first() else {
-        eprintln!("{USAGE}");
-        return ExitCode::from(2);
-    };
-    let opts = match parse_args(&args[1..]) {
-        Ok(o) => o,
+    let cli = match Cli::try_parse() {
+        Ok(c) => c,
         Err(e) => {
-            eprintln!("riage: {e}\n{USAGE}");
-            return ExitCode::from(2);
+            let _ = e.print();
+            return ExitCode::from(u8::try_from(e.exit_code()).unwrap_or(2));
         }
     };
-    let r = match cmd.as_str() {
-        "run" => run(&opts),
-        "worker" => worker(&opts),
-        "-h" | "--help" | "help" => {
-            println!("{USAGE}");
-            Ok(())
-        }
-        _ => Err(format!("unknown command `{cmd}`\n{USAGE}")),
+    let r = match cli.cmd {
+        Cmd::Run(o) => run(o),
+        Cmd::Worker(o) => worker(o),
+        Cmd::Prep(o) => prep(o),
+        Cmd::Units(o) => units(o),
     };
     match r {
         Ok(()) => ExitCode::SUCCESS,

@@ -6,10 +6,13 @@ use std::process::Command;
 fn riage(args: &[&str]) -> (bool, String) {
     let out = std::path::PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("cli_out");
     let _ = std::fs::remove_dir_all(&out);
+    // `--out` right after the command, so that a last option without its
+    // value stays last.
     let o = Command::new(env!("CARGO_BIN_EXE_riage"))
-        .args(args)
+        .args(&args[..1])
         .arg("--out")
         .arg(&out)
+        .args(&args[1..])
         .output()
         .unwrap();
     assert!(!out.exists(), "{args:?} wrote {}", out.display());
@@ -59,6 +62,67 @@ fn bad_inputs_are_named() {
         ),
         (vec!["run", "--stress", "1e8"], vec!["--a"]),
         (vec!["run", "--bogus", "1"], vec!["--bogus"]),
+        (vec!["run", "stray"], vec!["unexpected argument 'stray'"]),
+        (vec!["bogus"], vec!["unrecognized subcommand 'bogus'"]),
+        // Worker counts: a whole number of at least 1, given once.
+        (
+            vec!["run", "--example-a", "--jobs", "0"],
+            vec!["--jobs", "`0` is not a count", "at least 1"],
+        ),
+        (
+            vec!["run", "--example-a", "--jobs", "-1"],
+            vec!["--jobs", "`-1` is not a count"],
+        ),
+        (
+            vec!["run", "--example-a", "--jobs", "x"],
+            vec!["--jobs", "`x` is not a count"],
+        ),
+        (
+            vec!["run", "--example-a", "--jobs", "2.5"],
+            vec!["--jobs", "`2.5` is not a count"],
+        ),
+        (
+            vec!["run", "--example-a", "--jobs"],
+            vec!["a value is required for '--jobs"],
+        ),
+        (
+            vec!["run", "--example-a", "--jobs", "2", "--jobs", "3"],
+            vec!["--jobs", "cannot be used multiple times"],
+        ),
+        (
+            vec!["run", "--example-a", "--max-batch", "0"],
+            vec!["--max-batch", "`0` is not a count"],
+        ),
+        // Cells: known, each once, none empty.
+        (
+            vec!["run", "--cells", "inv_1,buf_8,inv_1", "--example-a"],
+            vec!["--cells", "`inv_1` is given twice"],
+        ),
+        (
+            vec!["run", "--cells", "inv_1,,buf_8", "--example-a"],
+            vec!["--cells", "empty cell name"],
+        ),
+        (
+            vec!["run", "--cells", "", "--example-a"],
+            vec!["--cells: no cell given"],
+        ),
+        // Stress times: none with an A is an error, as is one given twice.
+        (
+            vec!["run", "--a", "0.002", "--stress", ""],
+            vec!["--stress is empty", "--a"],
+        ),
+        (
+            vec!["run", "--example-a", "--stress", ""],
+            vec!["--stress is empty", "--example-a"],
+        ),
+        (
+            vec!["run", "--a", "0.002", "--stress", "1e5,3600,1e5"],
+            vec!["--stress: 100000 s is given twice"],
+        ),
+        (
+            vec!["run", "--a", "0.002", "--stress", "1e5,x"],
+            vec!["--stress: `x` is not a number"],
+        ),
     ] {
         let (ok, err) = riage(&args);
         assert!(!ok, "{args:?} succeeded");

@@ -133,6 +133,16 @@ pub struct ArcTables {
     pub fall_transition: Vec<Vec<f64>>,
 }
 
+/// One row of an arc's tables: one input slew, every load of the grid, in
+/// grid order (s).
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Row {
+    pub cell_rise: Vec<f64>,
+    pub cell_fall: Vec<f64>,
+    pub rise_transition: Vec<f64>,
+    pub fall_transition: Vec<f64>,
+}
+
 /// Input pin capacitance (F).
 #[derive(Debug, Clone, PartialEq)]
 pub struct PinCap {
@@ -464,46 +474,62 @@ impl<'s> Bench<'s> {
         }
     }
 
-    /// All tables of one arc on the grid.
+    /// One row of an arc's tables: every load of the grid at input slew
+    /// `slew` (s), values in seconds. The first point's pulse width starts
+    /// from the same guess whatever ran before, so a row's values depend only
+    /// on the cell, arc, offset, slew and loads: a row measured alone (one
+    /// unit of `riage run`) equals the same row measured in a whole-cell run.
+    pub fn row(&mut self, arc: &Arc, slew: f64, loads: &[f64]) -> Result<Row, CharError> {
+        self.r_seen = R_GUESS;
+        let mut r = Row::default();
+        for &c in loads {
+            let p = self.point(arc, slew, c)?;
+            let (rise_d, rise_t, fall_d, fall_t) = match arc.sense {
+                Sense::PositiveUnate => (
+                    p.delay_in_rise,
+                    p.trans_in_rise,
+                    p.delay_in_fall,
+                    p.trans_in_fall,
+                ),
+                _ => (
+                    p.delay_in_fall,
+                    p.trans_in_fall,
+                    p.delay_in_rise,
+                    p.trans_in_rise,
+                ),
+            };
+            r.cell_rise.push(rise_d);
+            r.rise_transition.push(rise_t);
+            r.cell_fall.push(fall_d);
+            r.fall_transition.push(fall_t);
+        }
+        Ok(r)
+    }
+
+    /// All tables of one arc on the grid, row by row (see [`Bench::row`]).
     pub fn arc_tables(&mut self, arc: &Arc, grid: &Grid) -> Result<ArcTables, CharError> {
-        let n1 = grid.slews.len();
-        let n2 = grid.loads.len();
         let mut t = ArcTables {
             arc: arc.clone(),
-            cell_rise: vec![vec![0.0; n2]; n1],
-            cell_fall: vec![vec![0.0; n2]; n1],
-            rise_transition: vec![vec![0.0; n2]; n1],
-            fall_transition: vec![vec![0.0; n2]; n1],
+            cell_rise: Vec::new(),
+            cell_fall: Vec::new(),
+            rise_transition: Vec::new(),
+            fall_transition: Vec::new(),
         };
-        for (i, &s) in grid.slews.iter().enumerate() {
-            for (j, &c) in grid.loads.iter().enumerate() {
-                let p = self.point(arc, s, c)?;
-                let (rise_d, rise_t, fall_d, fall_t) = match arc.sense {
-                    Sense::PositiveUnate => (
-                        p.delay_in_rise,
-                        p.trans_in_rise,
-                        p.delay_in_fall,
-                        p.trans_in_fall,
-                    ),
-                    _ => (
-                        p.delay_in_fall,
-                        p.trans_in_fall,
-                        p.delay_in_rise,
-                        p.trans_in_rise,
-                    ),
-                };
-                t.cell_rise[i][j] = rise_d;
-                t.rise_transition[i][j] = rise_t;
-                t.cell_fall[i][j] = fall_d;
-                t.fall_transition[i][j] = fall_t;
-            }
+        for &s in &grid.slews {
+            let r = self.row(arc, s, &grid.loads)?;
+            t.cell_rise.push(r.cell_rise);
+            t.cell_fall.push(r.cell_fall);
+            t.rise_transition.push(r.rise_transition);
+            t.fall_transition.push(r.fall_transition);
         }
         Ok(t)
     }
 
     /// Input capacitance (F) of the arc's input: charge drawn on each edge
     /// divided by the supply, at slew `slew` (s) and load `load` (F).
+    /// Like [`Bench::row`], its value does not depend on what ran before.
     pub fn pin_cap(&mut self, arc: &Arc, slew: f64, load: f64) -> Result<PinCap, CharError> {
+        self.r_seen = R_GUESS;
         let p = self.point(arc, slew, load)?;
         Ok(PinCap {
             pin: arc.input.clone(),

@@ -207,7 +207,8 @@ fn remove_stale(cell: &str, p: &Path) -> Result<(), ExtractError> {
 /// `extract path` and `ext2spice -p` keep every file it writes in `run_dir`
 /// (`<cell>.ext`, `<cell>.magic.spice`, log `<cell>.magic.log`). With
 /// `opts.lod`, `sa`, `sb` and `sd=0` (um) are appended to every transistor as
-/// described in [`layout`], and the result is written to `<cell>.spice`.
+/// described in [`layout`], and the result is written to `<cell>.spice` with
+/// its capacitor cards in canonical order ([`netlist::canonical_caps`]).
 pub fn extract_cell(
     kit: &Kit,
     short_cell: &str,
@@ -353,6 +354,8 @@ pub fn extract_cell(
     } else {
         raw_text
     };
+    // One circuit, one text: ext2spice's capacitor order varies per run.
+    let text = netlist::canonical_caps(&text);
     std::fs::write(&netlist, text).map_err(io_err(&cell, "write", &netlist))?;
     Ok(Extracted {
         cell,

@@ -172,6 +172,61 @@ pub fn parse_instances(text: &str) -> Vec<Instance> {
     out
 }
 
+/// The netlist with its parasitic capacitor cards in a canonical order.
+///
+/// ext2spice writes the `C<k> n1 n2 value` cards in the order of a hash
+/// table walk that changes from one Magic run to the next (the circuit is
+/// the same), and ngspice's result then differs in the last digits. Here
+/// each contiguous run of `C` cards is sorted by its text after the name,
+/// and the run's names are given out again in ascending number, so one
+/// circuit always gives one netlist text. A capacitor card followed by a
+/// continuation line leaves the text as it is.
+pub fn canonical_caps(text: &str) -> String {
+    let lines: Vec<&str> = text.lines().collect();
+    let is_cap = |l: &str| {
+        let mut t = l.split_whitespace();
+        t.next()
+            .is_some_and(|n| n.len() > 1 && n.starts_with('C') && n[1..].parse::<u64>().is_ok())
+            && t.count() == 3
+    };
+    if lines
+        .windows(2)
+        .any(|w| is_cap(w[0]) && w[1].trim_start().starts_with('+'))
+    {
+        return text.to_string();
+    }
+    let mut out: Vec<String> = lines.iter().map(|l| l.to_string()).collect();
+    let mut i = 0;
+    while i < lines.len() {
+        if !is_cap(lines[i]) {
+            i += 1;
+            continue;
+        }
+        let start = i;
+        while i < lines.len() && is_cap(lines[i]) {
+            i += 1;
+        }
+        let mut names: Vec<u64> = Vec::new();
+        let mut bodies: Vec<String> = Vec::new();
+        for l in &lines[start..i] {
+            let mut t = l.split_whitespace();
+            let name = t.next().unwrap_or_default();
+            names.push(name[1..].parse().unwrap_or_default());
+            bodies.push(t.collect::<Vec<_>>().join(" "));
+        }
+        names.sort_unstable();
+        bodies.sort();
+        for (k, (n, b)) in names.iter().zip(&bodies).enumerate() {
+            out[start + k] = format!("C{n} {b}");
+        }
+    }
+    let mut s = out.join("\n");
+    if text.ends_with('\n') {
+        s.push('\n');
+    }
+    s
+}
+
 /// Appends text to the end of instance lines: `additions` holds
 /// `(last_line, text)` pairs.
 pub fn append_to_lines(text: &str, additions: &[(usize, String)]) -> String {
@@ -329,6 +384,18 @@ fn fmt_shortest(v: f64) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn capacitor_order_is_canonical() {
+        let a = ".subckt c A Y\nX0 Y A VGND VNB n w=1 l=1\nC0 Y VPB 0.01f\nC1 A Y 0.02f\nC2 VGND A 0.03f\n.ends\n";
+        let b = ".subckt c A Y\nX0 Y A VGND VNB n w=1 l=1\nC0 VGND A 0.03f\nC1 Y VPB 0.01f\nC2 A Y 0.02f\n.ends\n";
+        let want = ".subckt c A Y\nX0 Y A VGND VNB n w=1 l=1\nC0 A Y 0.02f\nC1 VGND A 0.03f\nC2 Y VPB 0.01f\n.ends\n";
+        assert_eq!(canonical_caps(a), want);
+        assert_eq!(canonical_caps(b), want);
+        // A continued card is left alone.
+        let c = "C0 Y VPB\n+ 0.01f\nC1 A Y 0.02f\n";
+        assert_eq!(canonical_caps(c), c);
+    }
 
     const INV: &str = "* NGSPICE file created from sky130_fd_sc_hd__inv_1.ext - technology: sky130A\n\n.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15\nC0 Y VPB 0.01774f\n.ends\n";
 

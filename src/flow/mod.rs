@@ -1,8 +1,21 @@
-//! The job: workers (one process, one ngspice session, one run folder per
-//! cell) and the driver that spawns them and gathers their results.
+//! The job, in two phases, with plain data between them.
 //!
-//! Data between stages is plain: a worker writes one JSON file per offset as
-//! soon as it is measured, so an error later loses nothing already computed.
+//! 1. **Preparation**, one process per cell ([`prepare_cell`], `riage prep`):
+//!    Magic extraction, Netgen LVS, the deck `<run>/<cell>.sp` (loaded once
+//!    in ngspice to prove it loads and to read each transistor's base
+//!    `delvto`), and `<run>/worker.json`, the cell's plan.
+//! 2. **Units** ([`unit`]): one row of one arc's tables at one offset (every
+//!    load at one input slew), or one input's pin capacitance. A worker
+//!    process (`riage units`) takes a batch of units of ONE cell, loads that
+//!    cell's deck once, and publishes each unit's result as soon as it is
+//!    measured, atomically, in `<run>/units/`. The driver ([`pool`]) runs
+//!    the processes, most expensive units first, prints one line per
+//!    finished unit, and assembles `<run>/<label>.json` (one per offset, the
+//!    format [`read_result`] reads) once all units of an offset are done.
+//!
+//! A run that is killed loses no finished unit: the next `riage run` on the
+//! same folder reuses every unit result whose identity matches (kit, corner,
+//! cell, netlist, arc, offset, slew, loads) and simulates only the rest.
 
 use crate::ageing::{Offset, Target};
 use crate::cells::{self, Arc, Sense};
@@ -14,6 +27,11 @@ use crate::liberty;
 use crate::sim::Session;
 use serde_json::{Value, json};
 use std::path::{Path, PathBuf};
+
+pub mod pool;
+pub mod unit;
+
+pub use unit::{UnitKey, UnitKind};
 
 /// Errors of the job. Each names the cell (and worker folder) it concerns.
 #[derive(Debug, thiserror::Error)]
@@ -45,12 +63,18 @@ pub enum FlowError {
     Char(#[from] Box<crate::charact::CharError>),
     #[error("{path}: {what}")]
     Io { path: String, what: String },
-    #[error("worker for cell {cell} failed (folder {dir}): {stderr}")]
+    #[error("{what} of cell {cell} failed ({status}; folder {dir}): {stderr}")]
     Worker {
+        /// `preparation` or the units it was given.
+        what: String,
         cell: String,
+        /// Exit status or the signal that ended it.
+        status: String,
         dir: String,
         stderr: String,
     },
+    #[error("unit result {path} cannot be used: {what}; remove it to simulate that unit again")]
+    UnitFile { path: String, what: String },
     #[error("{0}")]
     Input(String),
 }
@@ -162,6 +186,36 @@ pub fn render_cell_deck(
     })
 }
 
+/// What is fixed about one cell of a job, from the kit alone (no
+/// extraction, no ngspice): its arcs and the kit's slew/load grid.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellSetup {
+    /// Short name (`inv_1`).
+    pub short: String,
+    /// Full name (`sky130_fd_sc_hd__inv_1`).
+    pub full: String,
+    pub spec: &'static cells::CellSpec,
+    pub arcs: Vec<Arc>,
+    pub grid: Grid,
+}
+
+impl CellSetup {
+    /// The cell's arcs (from its function) and the kit's grid for it.
+    pub fn new(kit: &Kit, corner: &Corner, short: &str) -> Result<CellSetup, FlowError> {
+        let spec = cells::spec(short)?;
+        let arcs = cells::arcs(spec)?;
+        let full = kit.cell_name(short);
+        let grid = kit_grid(kit, corner, &full)?;
+        Ok(CellSetup {
+            short: short.to_string(),
+            full,
+            spec,
+            arcs,
+            grid,
+        })
+    }
+}
+
 /// What one worker does.
 #[derive(Debug, Clone)]
 pub struct WorkerSpec {
@@ -169,7 +223,7 @@ pub struct WorkerSpec {
     pub corner: String,
     /// Short cell name, e.g. `inv_1`.
     pub cell: String,
-    /// The worker's own run folder.
+    /// The cell's run folder.
     pub run_dir: PathBuf,
     pub offsets: Vec<Offset>,
     /// Use this netlist instead of extracting (planted faults); LVS is still
@@ -179,91 +233,203 @@ pub struct WorkerSpec {
     pub lod: bool,
 }
 
-/// Runs one worker in this process: extract, LVS, load the deck once,
-/// characterise every offset; writes `<run_dir>/<label>.json` per offset and
-/// `<run_dir>/worker.json`.
-pub fn run_worker(w: &WorkerSpec) -> Result<(), FlowError> {
+/// A prepared cell, as written to `<run>/worker.json` by [`prepare_cell`]
+/// and read by every unit worker of that cell.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Plan {
+    pub kit: String,
+    pub lib: String,
+    pub corner: String,
+    /// Short cell name (`inv_1`).
+    pub short: String,
+    /// Full cell name (`sky130_fd_sc_hd__inv_1`).
+    pub cell: String,
+    /// LOD parameters in the extraction.
+    pub lod: bool,
+    /// The netlist was given (planted fault), not extracted.
+    pub planted_netlist: bool,
+    pub netlist: PathBuf,
+    /// SHA-256 (hex) of the netlist text, as `sha256sum` prints it.
+    pub netlist_sha256: String,
+    /// The deck file and the SHA-256 (hex) of its text.
+    pub deck: PathBuf,
+    pub deck_sha256: String,
+    /// Cell area (um^2) from the layout.
+    pub area_um2: f64,
+    /// Transistors: (instance, model, is PMOS).
+    pub devices: Vec<(String, String, bool)>,
+}
+
+/// SHA-256 of `bytes`, lower-case hex.
+pub fn sha256_hex(bytes: &[u8]) -> String {
+    use sha2::Digest as _;
+    sha2::Sha256::digest(bytes)
+        .iter()
+        .map(|b| format!("{b:02x}"))
+        .collect()
+}
+
+/// Phase 1 for one cell, in this process: extract, LVS, render the deck and
+/// load it once (which proves it loads and reads each transistor's base
+/// `delvto`), then write `<run_dir>/<cell>.sp` and `<run_dir>/worker.json`.
+pub fn prepare_cell(w: &WorkerSpec) -> Result<Plan, FlowError> {
     let kit = &w.kit;
-    let full = kit.cell_name(&w.cell);
-    let spec = cells::spec(&w.cell)?;
-    let arcs = cells::arcs(spec)?;
     let corner = Corner::from_kit(kit, &w.corner)?;
-    let grid = kit_grid(kit, &corner, &full)?;
+    let setup = CellSetup::new(kit, &corner, &w.cell)?;
+    let full = setup.full.clone();
     std::fs::create_dir_all(&w.run_dir).map_err(io(&w.run_dir))?;
-    let ex_dir = w.run_dir.join("extract");
+    let run_dir = std::path::absolute(&w.run_dir).map_err(io(&w.run_dir))?;
+    let ex_dir = run_dir.join("extract");
     std::fs::create_dir_all(&ex_dir).map_err(io(&ex_dir))?;
-    let ex = extract::extract_cell(kit, &w.cell, &ex_dir, &ExtractOptions { lod: w.lod }).map_err(
-        |e| FlowError::Extract {
-            cell: full.clone(),
-            source: Box::new(e),
-        },
-    )?;
-    let netlist = w.netlist.clone().unwrap_or(ex.netlist.clone());
-    let lvs = extract::lvs(kit, &full, &netlist, &ex_dir).map_err(|e| FlowError::Extract {
+    let xerr = |e: crate::extract::ExtractError| FlowError::Extract {
         cell: full.clone(),
         source: Box::new(e),
-    })?;
+    };
+    let ex = extract::extract_cell(kit, &w.cell, &ex_dir, &ExtractOptions { lod: w.lod })
+        .map_err(xerr)?;
+    let netlist = match &w.netlist {
+        Some(n) => std::path::absolute(n).map_err(io(n))?,
+        None => ex.netlist.clone(),
+    };
+    let lvs = extract::lvs(kit, &full, &netlist, &ex_dir).map_err(xerr)?;
     if w.netlist.is_none() && !lvs.is_clean() {
         return Err(FlowError::Lvs {
             cell: full,
             summary: lvs.summary.clone(),
         });
     }
-    let text = render_cell_deck(kit, &corner, spec, &netlist)?;
-    let deck_path = w.run_dir.join(format!("{full}.sp"));
-    std::fs::write(&deck_path, &text).map_err(io(&deck_path))?;
-    let sim = |e: crate::sim::SimError| FlowError::Sim {
-        cell: full.clone(),
-        source: Box::new(e),
-    };
-    let mut session = Session::new().map_err(sim)?;
-    session.load_deck(&text).map_err(sim)?;
+    let text = render_cell_deck(kit, &corner, setup.spec, &netlist)?;
+    let deck_path = run_dir.join(format!("{full}.sp"));
+    unit::write_atomic(&deck_path, &text)?;
     let devices: Vec<(String, String, bool)> = ex
         .devices
         .iter()
         .map(|d| (d.name.clone(), d.model.clone(), d.pmos))
         .collect();
-    let inputs: Vec<String> = spec.inputs.iter().map(|s| s.to_string()).collect();
-    let mut bench = Bench::new(
-        &mut session,
-        &full,
-        &inputs,
-        corner.levels,
-        corner.vdd,
-        &devices,
-    )?;
-    let area = extract::cell_area_um2(kit, &full).map_err(|e| FlowError::Extract {
+    let inputs: Vec<String> = setup.spec.inputs.iter().map(|s| s.to_string()).collect();
+    let sim = |e: crate::sim::SimError| FlowError::Sim {
         cell: full.clone(),
         source: Box::new(e),
-    })?;
+    };
+    let base_delvto = {
+        let mut session = Session::new().map_err(sim)?;
+        session.load_deck(&text).map_err(sim)?;
+        let bench = Bench::new(
+            &mut session,
+            &full,
+            &inputs,
+            corner.levels,
+            corner.vdd,
+            &devices,
+        )?;
+        bench
+            .fets
+            .iter()
+            .map(|f| json!({"path": f.path, "pmos": f.pmos, "delvto": f.base_delvto}))
+            .collect::<Vec<_>>()
+    };
+    let area = extract::cell_area_um2(kit, &full).map_err(xerr)?;
+    let netlist_text = std::fs::read(&netlist).map_err(io(&netlist))?;
+    let plan = Plan {
+        kit: kit.name.clone(),
+        lib: kit.lib.clone(),
+        corner: corner.name.clone(),
+        short: w.cell.clone(),
+        cell: full.clone(),
+        lod: w.lod,
+        planted_netlist: w.netlist.is_some(),
+        netlist: netlist.clone(),
+        netlist_sha256: sha256_hex(&netlist_text),
+        deck: deck_path,
+        deck_sha256: sha256_hex(text.as_bytes()),
+        area_um2: area,
+        devices,
+    };
     let summary = json!({
+        "riage": env!("CARGO_PKG_VERSION"),
         "cell": full,
-        "kit": kit.name,
-        "lib": kit.lib,
-        "corner": corner.name,
+        "short": plan.short,
+        "kit": plan.kit,
+        "lib": plan.lib,
+        "corner": plan.corner,
         "area_um2": area,
         "netlist": netlist.display().to_string(),
-        "planted_netlist": w.netlist.is_some(),
+        "netlist_sha256": plan.netlist_sha256,
+        "deck": plan.deck.display().to_string(),
+        "deck_sha256": plan.deck_sha256,
+        "planted_netlist": plan.planted_netlist,
         "lod": w.lod,
         "lvs": {"clean": lvs.is_clean(), "summary": lvs.summary, "property_errors": lvs.property_errors},
         "devices": ex.devices.iter().map(|d| json!({
             "name": d.name, "model": d.model, "w_um": d.w_um, "l_um": d.l_um,
             "sa_um": d.sa_um, "sb_um": d.sb_um, "sd_um": d.sd_um, "pmos": d.pmos,
         })).collect::<Vec<_>>(),
-        "base_delvto": bench.fets.iter().map(|f| json!({"path": f.path, "pmos": f.pmos, "delvto": f.base_delvto})).collect::<Vec<_>>(),
+        "base_delvto": base_delvto,
     });
-    write_json(&w.run_dir.join("worker.json"), &summary)?;
-    for off in &w.offsets {
-        let r = bench.characterise(&arcs, &grid, off)?;
-        let v = result_json(&r, &grid, area);
-        write_json(&w.run_dir.join(format!("{}.json", off.label)), &v)?;
+    write_json(&run_dir.join("worker.json"), &summary)?;
+    Ok(plan)
+}
+
+/// Reads the plan [`prepare_cell`] wrote into `run_dir`.
+pub fn read_plan(run_dir: &Path) -> Result<Plan, FlowError> {
+    let p = run_dir.join("worker.json");
+    let s = std::fs::read_to_string(&p).map_err(io(&p))?;
+    let v: Value = serde_json::from_str(&s).map_err(io(&p))?;
+    let text = |k: &str| v[k].as_str().map(str::to_string).ok_or_else(|| bad(&p, k));
+    let flag = |k: &str| v[k].as_bool().ok_or_else(|| bad(&p, k));
+    let devices = v["devices"]
+        .as_array()
+        .ok_or_else(|| bad(&p, "devices"))?
+        .iter()
+        .map(|d| {
+            Some((
+                d["name"].as_str()?.to_string(),
+                d["model"].as_str()?.to_string(),
+                d["pmos"].as_bool()?,
+            ))
+        })
+        .collect::<Option<Vec<_>>>()
+        .ok_or_else(|| bad(&p, "devices"))?;
+    Ok(Plan {
+        kit: text("kit")?,
+        lib: text("lib")?,
+        corner: text("corner")?,
+        short: text("short")?,
+        cell: text("cell")?,
+        lod: flag("lod")?,
+        planted_netlist: flag("planted_netlist")?,
+        netlist: PathBuf::from(text("netlist")?),
+        netlist_sha256: text("netlist_sha256")?,
+        deck: PathBuf::from(text("deck")?),
+        deck_sha256: text("deck_sha256")?,
+        area_um2: v["area_um2"].as_f64().ok_or_else(|| bad(&p, "area_um2"))?,
+        devices,
+    })
+}
+
+/// A whole cell in this process (`riage worker`): [`prepare_cell`], then
+/// every unit at every offset in one ngspice session (reusing unit results
+/// already in `<run_dir>/units/` whose identity matches), then one
+/// `<run_dir>/<label>.json` per offset.
+pub fn run_worker(w: &WorkerSpec) -> Result<(), FlowError> {
+    let plan = prepare_cell(w)?;
+    let kit = &w.kit;
+    let corner = Corner::from_kit(kit, &w.corner)?;
+    let setup = CellSetup::new(kit, &corner, &w.cell)?;
+    let keys = unit::all_units(&setup, w.offsets.len());
+    let stems: Vec<String> = keys.iter().map(|k| k.stem(&setup, &w.offsets)).collect();
+    unit::run_units(&w.run_dir, &w.offsets, &stems, &mut |line| {
+        println!("{line}")
+    })?;
+    for oi in 0..w.offsets.len() {
+        unit::assemble(&w.run_dir, &plan, &setup, &w.offsets, oi)?;
     }
     Ok(())
 }
 
 fn write_json(p: &Path, v: &Value) -> Result<(), FlowError> {
     let s = serde_json::to_string_pretty(v).map_err(io(p))?;
-    std::fs::write(p, s + "\n").map_err(io(p))
+    unit::write_atomic(p, &(s + "\n"))
 }
 
 fn sense_word(s: Sense) -> &'static str {
@@ -458,77 +624,6 @@ pub fn decode_offsets(s: &str) -> Result<Vec<Offset>, FlowError> {
             })
         })
         .collect()
-}
-
-/// Spawns workers (separate processes of `exe`), at most `jobs` at once, and
-/// waits for all. Every failure is collected and reported with its cell.
-pub fn spawn_workers(exe: &Path, specs: &[WorkerSpec], jobs: usize) -> Result<(), FlowError> {
-    let mut pending: Vec<&WorkerSpec> = specs.iter().rev().collect();
-    let mut running: Vec<(&WorkerSpec, std::process::Child)> = Vec::new();
-    let mut failures = Vec::new();
-    while !pending.is_empty() || !running.is_empty() {
-        while running.len() < jobs.max(1) {
-            let Some(w) = pending.pop() else { break };
-            std::fs::create_dir_all(&w.run_dir).map_err(io(&w.run_dir))?;
-            let errf = w.run_dir.join("worker.stderr");
-            let outf = w.run_dir.join("worker.stdout");
-            let mut cmd = std::process::Command::new(exe);
-            cmd.arg("worker")
-                .arg("--kit")
-                .arg(&w.kit.name)
-                .arg("--lib")
-                .arg(&w.kit.lib)
-                .arg("--corner")
-                .arg(&w.corner)
-                .arg("--cell")
-                .arg(&w.cell)
-                .arg("--run-dir")
-                .arg(&w.run_dir)
-                .arg("--offsets")
-                .arg(encode_offsets(&w.offsets));
-            if let Some(n) = &w.netlist {
-                cmd.arg("--netlist").arg(n);
-            }
-            if !w.lod {
-                cmd.arg("--no-lod");
-            }
-            cmd.env("PDK_ROOT", &w.kit.pdk_root)
-                .stdout(std::fs::File::create(&outf).map_err(io(&outf))?)
-                .stderr(std::fs::File::create(&errf).map_err(io(&errf))?);
-            let child = cmd.spawn().map_err(io(exe))?;
-            running.push((w, child));
-        }
-        let mut k = 0;
-        while k < running.len() {
-            match running[k].1.try_wait().map_err(io(exe))? {
-                Some(status) => {
-                    let (w, _) = running.remove(k);
-                    if !status.success() {
-                        let errf = w.run_dir.join("worker.stderr");
-                        let stderr = std::fs::read_to_string(&errf).unwrap_or_default();
-                        failures.push(FlowError::Worker {
-                            cell: w.cell.clone(),
-                            dir: w.run_dir.display().to_string(),
-                            stderr: stderr.trim().to_string(),
-                        });
-                    }
-                }
-                None => k += 1,
-            }
-        }
-        std::thread::sleep(std::time::Duration::from_millis(50));
-    }
-    match failures.len() {
-        0 => Ok(()),
-        1 => Err(failures.remove(0)),
-        _ => Err(FlowError::Input(
-            failures
-                .iter()
-                .map(|e| e.to_string())
-                .collect::<Vec<_>>()
-                .join("\n"),
-        )),
-    }
 }
 
 #[cfg(test)]

@@ -1,0 +1,628 @@
+//! Units of work and their result files.
+//!
+//! A unit is one row of one arc's tables at one offset (every load of the
+//! grid at one input slew) or one input's pin capacitance (at the grid's
+//! middle slew and load). Each unit's result is a file
+//! `<run>/units/<offset>__<in>-<out>__s<i>.json` (or `__cap.json`) that
+//! carries its own identity: riage version, kit, library, corner, cell, LOD
+//! flag, whether the netlist was planted, the netlist's SHA-256, arc (pins,
+//! side-input states, sense), offset (label, stress time, dVth, target),
+//! slew and loads. It is published atomically: written to a temporary file
+//! in the same folder, then linked to its name, which never replaces an
+//! existing file (a rename that cannot overwrite).
+//!
+//! A unit result file is used only if it parses, its identity equals the
+//! one this run would write, and its tables have the grid's shape. A
+//! truncated or unparsable file, or one whose identity differs (another
+//! dVth, cell, netlist, ...), is an error naming the file and what differs;
+//! it is never silently reused or overwritten.
+
+use super::{
+    CellSetup, Corner, FlowError, Plan, io, offset_json, read_plan, result_json, sha256_hex,
+};
+use crate::ageing::Offset;
+use crate::cells::Arc;
+use crate::charact::{ArcTables, Bench, CellResult, Levels, PinCap, Row, ramp};
+use crate::kit::Kit;
+use crate::sim::Session;
+use serde_json::{Value, json};
+use std::path::{Path, PathBuf};
+
+/// What a unit measures.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum UnitKind {
+    /// Row `i` of the arc's tables: input slew `grid.slews[i]`, every load.
+    Row(usize),
+    /// The arc input's pin capacitance at the grid's middle slew and load.
+    Cap,
+}
+
+/// One unit of one cell: indices into the job's offsets and the cell's arcs.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct UnitKey {
+    pub offset: usize,
+    pub arc: usize,
+    pub kind: UnitKind,
+}
+
+/// `A-Y`: an arc in file names.
+pub fn arc_slug(arc: &Arc) -> String {
+    format!("{}-{}", arc.input, arc.output)
+}
+
+impl UnitKey {
+    /// File stem, e.g. `t3.15e8s__A-X__s6` or `fresh__B-Y__cap`.
+    pub fn stem(&self, setup: &CellSetup, offsets: &[Offset]) -> String {
+        let k = match self.kind {
+            UnitKind::Row(i) => format!("s{i}"),
+            UnitKind::Cap => "cap".to_string(),
+        };
+        format!(
+            "{}__{}__{k}",
+            offsets[self.offset].label,
+            arc_slug(&setup.arcs[self.arc])
+        )
+    }
+
+    /// The unit's result file in `run_dir`.
+    pub fn file(&self, run_dir: &Path, setup: &CellSetup, offsets: &[Offset]) -> PathBuf {
+        units_dir(run_dir).join(format!("{}.json", self.stem(setup, offsets)))
+    }
+
+    /// How many points (transient runs) the unit measures.
+    pub fn points(&self, setup: &CellSetup) -> usize {
+        match self.kind {
+            UnitKind::Row(_) => setup.grid.loads.len(),
+            UnitKind::Cap => 1,
+        }
+    }
+
+    /// `buf_8 A->X t3.15e8s slew 5/7 (0.63 ns)` or `nand2_4 B->Y fresh pin B
+    /// capacitance`, for progress lines and errors.
+    pub fn describe(&self, setup: &CellSetup, offsets: &[Offset]) -> String {
+        let arc = &setup.arcs[self.arc];
+        let what = match self.kind {
+            UnitKind::Row(i) => format!(
+                "slew {}/{} ({} ns)",
+                i + 1,
+                setup.grid.slews.len(),
+                crate::liberty::fmt_num(setup.grid.slews[i] * 1e9)
+            ),
+            UnitKind::Cap => format!("pin {} capacitance", arc.input),
+        };
+        format!(
+            "{} {} {} {what}",
+            setup.short,
+            arc.label(),
+            offsets[self.offset].label
+        )
+    }
+}
+
+/// `<run_dir>/units`.
+pub fn units_dir(run_dir: &Path) -> PathBuf {
+    run_dir.join("units")
+}
+
+/// Every unit of a cell at `n_offsets` offsets: per offset, per arc, each
+/// slew row, then the pin capacitance.
+pub fn all_units(setup: &CellSetup, n_offsets: usize) -> Vec<UnitKey> {
+    let mut v = Vec::new();
+    for offset in 0..n_offsets {
+        for arc in 0..setup.arcs.len() {
+            for i in 0..setup.grid.slews.len() {
+                v.push(UnitKey {
+                    offset,
+                    arc,
+                    kind: UnitKind::Row(i),
+                });
+            }
+            v.push(UnitKey {
+                offset,
+                arc,
+                kind: UnitKind::Cap,
+            });
+        }
+    }
+    v
+}
+
+/// Reads a stem written by [`UnitKey::stem`] back into a key.
+pub fn parse_stem(setup: &CellSetup, offsets: &[Offset], stem: &str) -> Result<UnitKey, FlowError> {
+    let bad = |why: &str| FlowError::Input(format!("cell {}: unit `{stem}`: {why}", setup.short));
+    let mut parts = stem.rsplitn(3, "__");
+    let (Some(kind), Some(arc), Some(label)) = (parts.next(), parts.next(), parts.next()) else {
+        return Err(bad("not <offset>__<arc>__<s<i>|cap>"));
+    };
+    let offset = offsets
+        .iter()
+        .position(|o| o.label == label)
+        .ok_or_else(|| bad(&format!("no offset `{label}` among the given offsets")))?;
+    let arc = setup
+        .arcs
+        .iter()
+        .position(|a| arc_slug(a) == arc)
+        .ok_or_else(|| bad(&format!("the cell has no arc `{arc}`")))?;
+    let kind = match kind {
+        "cap" => UnitKind::Cap,
+        _ => {
+            let i: usize = kind
+                .strip_prefix('s')
+                .and_then(|i| i.parse().ok())
+                .ok_or_else(|| bad(&format!("`{kind}` is neither s<row> nor cap")))?;
+            if i >= setup.grid.slews.len() {
+                return Err(bad(&format!(
+                    "row {i} is outside the grid's {} slews",
+                    setup.grid.slews.len()
+                )));
+            }
+            UnitKind::Row(i)
+        }
+    };
+    Ok(UnitKey { offset, arc, kind })
+}
+
+/// The grid's middle slew (s) and load (F), where pin capacitance is
+/// measured.
+pub fn middle(setup: &CellSetup) -> (f64, f64) {
+    let g = &setup.grid;
+    (g.slews[g.slews.len() / 2], g.loads[g.loads.len() / 2])
+}
+
+/// The identity a unit's result file must carry to be reused.
+pub fn identity(plan: &Plan, setup: &CellSetup, offsets: &[Offset], key: &UnitKey) -> Value {
+    let arc = &setup.arcs[key.arc];
+    let mut v = json!({
+        "riage": env!("CARGO_PKG_VERSION"),
+        "kit": plan.kit,
+        "lib": plan.lib,
+        "corner": plan.corner,
+        "cell": plan.cell,
+        "lod": plan.lod,
+        "planted_netlist": plan.planted_netlist,
+        "netlist_sha256": plan.netlist_sha256,
+        "arc": arc.label(),
+        "states": arc.states(),
+        "sense": arc.sense.liberty(),
+        "offset": offset_json(&offsets[key.offset]),
+    });
+    let extra = match key.kind {
+        UnitKind::Row(i) => json!({
+            "unit": "row",
+            "slew_index": i,
+            "slew_s": setup.grid.slews[i],
+            "loads_f": setup.grid.loads,
+        }),
+        UnitKind::Cap => {
+            let (s, c) = middle(setup);
+            json!({"unit": "pin_cap", "slew_s": s, "load_f": c})
+        }
+    };
+    if let (Some(m), Value::Object(e)) = (v.as_object_mut(), extra) {
+        m.extend(e);
+    }
+    v
+}
+
+/// The first difference between an expected identity and a found one, as
+/// `offset.dvth_v is 0.01 there, 0.02 in this run`.
+pub fn identity_difference(expected: &Value, found: &Value) -> Option<String> {
+    fn walk(path: &str, e: &Value, f: &Value) -> Option<String> {
+        match (e, f) {
+            (Value::Object(em), Value::Object(fm)) => {
+                for (k, ev) in em {
+                    let p = if path.is_empty() {
+                        k.clone()
+                    } else {
+                        format!("{path}.{k}")
+                    };
+                    match fm.get(k) {
+                        Some(fv) => {
+                            if let Some(d) = walk(&p, ev, fv) {
+                                return Some(d);
+                            }
+                        }
+                        None => return Some(format!("{p} is missing there, {ev} in this run")),
+                    }
+                }
+                fm.keys().find(|k| !em.contains_key(*k)).map(|k| {
+                    format!(
+                        "{path}{}{k} is there, not in this run",
+                        if path.is_empty() { "" } else { "." }
+                    )
+                })
+            }
+            _ if e == f => None,
+            _ => Some(format!(
+                "{} is {f} there, {e} in this run",
+                if path.is_empty() { "identity" } else { path }
+            )),
+        }
+    }
+    walk("", expected, found)
+}
+
+/// What a unit measured.
+#[derive(Debug, Clone, PartialEq)]
+pub enum UnitData {
+    Row(Row),
+    Cap(PinCap),
+}
+
+/// A unit's result.
+#[derive(Debug, Clone, PartialEq)]
+pub struct UnitResult {
+    pub data: UnitData,
+    /// Transient runs it took.
+    pub points: usize,
+    /// Wall time of the unit in its worker (s); information only.
+    pub seconds: f64,
+}
+
+/// A unit's result file content.
+pub fn unit_json(identity: &Value, r: &UnitResult) -> Value {
+    let data = match &r.data {
+        UnitData::Row(row) => json!({
+            "cell_rise": row.cell_rise,
+            "cell_fall": row.cell_fall,
+            "rise_transition": row.rise_transition,
+            "fall_transition": row.fall_transition,
+        }),
+        UnitData::Cap(c) => json!({"pin": c.pin, "rise_f": c.rise, "fall_f": c.fall}),
+    };
+    json!({
+        "identity": identity,
+        "data": data,
+        "points": r.points,
+        "seconds": r.seconds,
+    })
+}
+
+/// Reads a unit's result file: `Ok(None)` if there is none; an error naming
+/// the file if it is truncated, unparsable, of another identity, or not of
+/// the grid's shape.
+pub fn read_unit(
+    path: &Path,
+    expected: &Value,
+    setup: &CellSetup,
+    key: &UnitKey,
+) -> Result<Option<UnitResult>, FlowError> {
+    let text = match std::fs::read_to_string(path) {
+        Ok(t) => t,
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => return Ok(None),
+        Err(e) => return Err(io(path)(e)),
+    };
+    let bad = |what: String| FlowError::UnitFile {
+        path: path.display().to_string(),
+        what,
+    };
+    let v: Value =
+        serde_json::from_str(&text).map_err(|e| bad(format!("truncated or not JSON ({e})")))?;
+    let found = v
+        .get("identity")
+        .ok_or_else(|| bad("not a riage unit result (no identity)".into()))?;
+    if let Some(d) = identity_difference(expected, found) {
+        return Err(bad(format!("it belongs to another run: {d}")));
+    }
+    let d = &v["data"];
+    let n = setup.grid.loads.len();
+    let data = match key.kind {
+        UnitKind::Row(_) => {
+            let col = |k: &str| {
+                d[k].as_array()
+                    .and_then(|a| a.iter().map(Value::as_f64).collect::<Option<Vec<f64>>>())
+                    .filter(|a| a.len() == n && a.iter().all(|x| x.is_finite()))
+                    .ok_or_else(|| bad(format!("data.{k} is not {n} finite numbers")))
+            };
+            UnitData::Row(Row {
+                cell_rise: col("cell_rise")?,
+                cell_fall: col("cell_fall")?,
+                rise_transition: col("rise_transition")?,
+                fall_transition: col("fall_transition")?,
+            })
+        }
+        UnitKind::Cap => {
+            let pin = &setup.arcs[key.arc].input;
+            let num = |k: &str| {
+                d[k].as_f64()
+                    .filter(|x| x.is_finite())
+                    .ok_or_else(|| bad(format!("data.{k} is not a finite number")))
+            };
+            if d["pin"].as_str() != Some(pin) {
+                return Err(bad(format!("data.pin is not {pin}")));
+            }
+            UnitData::Cap(PinCap {
+                pin: pin.clone(),
+                rise: num("rise_f")?,
+                fall: num("fall_f")?,
+            })
+        }
+    };
+    Ok(Some(UnitResult {
+        data,
+        points: v["points"]
+            .as_u64()
+            .ok_or_else(|| bad("points is not a count".into()))? as usize,
+        seconds: v["seconds"]
+            .as_f64()
+            .ok_or_else(|| bad("seconds is not a number".into()))?,
+    }))
+}
+
+fn temp_name(path: &Path) -> PathBuf {
+    let name = path
+        .file_name()
+        .map(|n| n.to_string_lossy().into_owned())
+        .unwrap_or_default();
+    path.with_file_name(format!(".{name}.{}.tmp", std::process::id()))
+}
+
+fn write_temp(path: &Path, text: &str) -> Result<PathBuf, FlowError> {
+    use std::io::Write as _;
+    let tmp = temp_name(path);
+    let mut f = std::fs::File::create(&tmp).map_err(io(&tmp))?;
+    f.write_all(text.as_bytes()).map_err(io(&tmp))?;
+    f.sync_all().map_err(io(&tmp))?;
+    Ok(tmp)
+}
+
+/// Writes `text` to `path` atomically, replacing what was there: a
+/// temporary file in the same folder, then a rename.
+pub fn write_atomic(path: &Path, text: &str) -> Result<(), FlowError> {
+    let tmp = write_temp(path, text)?;
+    std::fs::rename(&tmp, path).map_err(io(path))
+}
+
+/// Publishes `text` at `path` atomically and never over an existing file: a
+/// temporary file in the same folder, then a hard link to `path`. Returns
+/// false if `path` already existed (then nothing is changed).
+pub fn publish(path: &Path, text: &str) -> Result<bool, FlowError> {
+    let tmp = write_temp(path, text)?;
+    let linked = match std::fs::hard_link(&tmp, path) {
+        Ok(()) => Ok(true),
+        Err(e) if e.kind() == std::io::ErrorKind::AlreadyExists => Ok(false),
+        Err(e) => Err(io(path)(e)),
+    };
+    std::fs::remove_file(&tmp).map_err(io(&tmp))?;
+    linked
+}
+
+/// Removes temporary files left in `run_dir/units` by killed workers.
+pub fn remove_stale_temps(run_dir: &Path) -> Result<(), FlowError> {
+    let dir = units_dir(run_dir);
+    let Ok(entries) = std::fs::read_dir(&dir) else {
+        return Ok(());
+    };
+    for e in entries {
+        let p = e.map_err(io(&dir))?.path();
+        let name = p
+            .file_name()
+            .map(|n| n.to_string_lossy().into_owned())
+            .unwrap_or_default();
+        if name.starts_with('.') && name.ends_with(".tmp") {
+            std::fs::remove_file(&p).map_err(io(&p))?;
+        }
+    }
+    Ok(())
+}
+
+/// Output resistance times PMOS width (ohm um) used to guess a cell's
+/// output resistance for [`cost`]: riage's own fresh tables give R = dT/dC
+/// / ln 4 of the rising output at the smallest slew of 6.6 kohm for inv_1
+/// (1 um of PMOS on the output), 1.9 kohm for nand2_4 (4 um switching) and
+/// 0.96 kohm for buf_8 (8 um), i.e. 6.6 to 7.7 kohm um.
+pub const R_PMOS_OHM_UM: f64 = 7e3;
+
+/// Total width (um) of the p-channel transistors whose drain or source is
+/// net `output` in a SPICE netlist of `X<name> d g s b <model> ... w=<um>`
+/// lines; 0 if there is none.
+pub fn output_pfet_width_um(netlist: &str, output: &str) -> f64 {
+    netlist
+        .lines()
+        .filter_map(|l| {
+            let t: Vec<&str> = l.split_whitespace().collect();
+            let on_output = t.len() > 5
+                && t[0].starts_with(['X', 'x', 'M', 'm'])
+                && (t[1] == output || t[3] == output)
+                && t[5].contains("pfet");
+            if !on_output {
+                return None;
+            }
+            t[6..]
+                .iter()
+                .find_map(|p| p.strip_prefix("w=").and_then(|w| w.parse::<f64>().ok()))
+        })
+        .sum()
+}
+
+/// Estimated cost of a unit, a count (no clock): for each point, the
+/// simulated time of [`Bench::point`]'s pulse, `20 ps + 4.5 tr + 2 (100 ps +
+/// 6 R C)` (input ramp `tr`, output resistance `R` from [`R_PMOS_OHM_UM`]
+/// over `pfet_width_um`, load `C`), divided by its step cap `tr / 40`
+/// within [0.25 ps, 10 ps], times the transistor count. Only orders the
+/// work (most expensive first) and sizes batches; it changes no result.
+pub fn cost(
+    setup: &CellSetup,
+    levels: &Levels,
+    n_devices: usize,
+    pfet_width_um: f64,
+    key: &UnitKey,
+) -> f64 {
+    let (slew, loads) = match key.kind {
+        UnitKind::Row(i) => (setup.grid.slews[i], setup.grid.loads.clone()),
+        UnitKind::Cap => {
+            let (s, c) = middle(setup);
+            (s, vec![c])
+        }
+    };
+    let r = if pfet_width_um > 0.0 {
+        R_PMOS_OHM_UM / pfet_width_um
+    } else {
+        10e3
+    };
+    let tr = ramp(levels, slew, true).max(ramp(levels, slew, false));
+    let tmax = (tr / 40.0).clamp(0.25e-12, 10e-12);
+    loads
+        .iter()
+        .map(|c| (20e-12 + 4.5 * tr + 2.0 * (100e-12 + 6.0 * r * c)) / tmax)
+        .sum::<f64>()
+        * n_devices as f64
+}
+
+/// Measures the units `stems` of the cell prepared in `run_dir` in this
+/// process: loads the deck once, then for each unit applies its offset,
+/// measures, and publishes its result file. A unit whose result file is
+/// already there and valid is left as it is. Reports one line per unit;
+/// returns how many it measured.
+pub fn run_units(
+    run_dir: &Path,
+    offsets: &[Offset],
+    stems: &[String],
+    report: &mut dyn FnMut(&str),
+) -> Result<usize, FlowError> {
+    let plan = read_plan(run_dir)?;
+    let kit = Kit::from_env(&plan.kit, &plan.lib)?;
+    let corner = Corner::from_kit(&kit, &plan.corner)?;
+    let setup = CellSetup::new(&kit, &corner, &plan.short)?;
+    let keys = stems
+        .iter()
+        .map(|s| parse_stem(&setup, offsets, s))
+        .collect::<Result<Vec<_>, _>>()?;
+    let deck = std::fs::read_to_string(&plan.deck).map_err(io(&plan.deck))?;
+    let changed = |p: &Path| FlowError::Io {
+        path: p.display().to_string(),
+        what: format!(
+            "changed since cell {} was prepared (SHA-256 differs from worker.json)",
+            plan.short
+        ),
+    };
+    if sha256_hex(deck.as_bytes()) != plan.deck_sha256 {
+        return Err(changed(&plan.deck));
+    }
+    let netlist = std::fs::read(&plan.netlist).map_err(io(&plan.netlist))?;
+    if sha256_hex(&netlist) != plan.netlist_sha256 {
+        return Err(changed(&plan.netlist));
+    }
+    std::fs::create_dir_all(units_dir(run_dir)).map_err(io(&units_dir(run_dir)))?;
+    let sim = |e: crate::sim::SimError| FlowError::Sim {
+        cell: plan.cell.clone(),
+        source: Box::new(e),
+    };
+    let mut session = Session::new().map_err(sim)?;
+    session.load_deck(&deck).map_err(sim)?;
+    let inputs: Vec<String> = setup.spec.inputs.iter().map(|s| s.to_string()).collect();
+    let mut bench = Bench::new(
+        &mut session,
+        &plan.cell,
+        &inputs,
+        corner.levels,
+        corner.vdd,
+        &plan.devices,
+    )?;
+    let mut measured = 0;
+    for key in &keys {
+        let path = key.file(run_dir, &setup, offsets);
+        let id = identity(&plan, &setup, offsets, key);
+        let what = key.describe(&setup, offsets);
+        if read_unit(&path, &id, &setup, key)?.is_some() {
+            report(&format!("{what}: already done ({})", path.display()));
+            continue;
+        }
+        let start = std::time::Instant::now();
+        bench.apply(&offsets[key.offset])?;
+        let arc = &setup.arcs[key.arc];
+        let data = match key.kind {
+            UnitKind::Row(i) => {
+                UnitData::Row(bench.row(arc, setup.grid.slews[i], &setup.grid.loads)?)
+            }
+            UnitKind::Cap => {
+                let (s, c) = middle(&setup);
+                UnitData::Cap(bench.pin_cap(arc, s, c)?)
+            }
+        };
+        let r = UnitResult {
+            data,
+            points: key.points(&setup),
+            seconds: start.elapsed().as_secs_f64(),
+        };
+        let text = serde_json::to_string_pretty(&unit_json(&id, &r)).map_err(io(&path))? + "\n";
+        if !publish(&path, &text)? {
+            // Another worker (of an earlier, killed run) got there first:
+            // keep its file if it is valid.
+            read_unit(&path, &id, &setup, key)?;
+        }
+        measured += 1;
+        report(&format!(
+            "{what}: {} points in {:.2} s",
+            r.points, r.seconds
+        ));
+    }
+    Ok(measured)
+}
+
+/// Builds `<run_dir>/<label>.json` of offset `oi` (the format
+/// [`super::read_result`] reads) from its unit results, which must all be
+/// there and valid.
+pub fn assemble(
+    run_dir: &Path,
+    plan: &Plan,
+    setup: &CellSetup,
+    offsets: &[Offset],
+    oi: usize,
+) -> Result<PathBuf, FlowError> {
+    let get = |key: UnitKey| -> Result<UnitData, FlowError> {
+        let path = key.file(run_dir, setup, offsets);
+        let id = identity(plan, setup, offsets, &key);
+        read_unit(&path, &id, setup, &key)?
+            .map(|r| r.data)
+            .ok_or_else(|| FlowError::Io {
+                path: path.display().to_string(),
+                what: format!(
+                    "missing: unit {} has no result",
+                    key.describe(setup, offsets)
+                ),
+            })
+    };
+    let mut arcs = Vec::new();
+    let mut caps = Vec::new();
+    for (ai, arc) in setup.arcs.iter().enumerate() {
+        let mut t = ArcTables {
+            arc: arc.clone(),
+            cell_rise: Vec::new(),
+            cell_fall: Vec::new(),
+            rise_transition: Vec::new(),
+            fall_transition: Vec::new(),
+        };
+        for i in 0..setup.grid.slews.len() {
+            if let UnitData::Row(r) = get(UnitKey {
+                offset: oi,
+                arc: ai,
+                kind: UnitKind::Row(i),
+            })? {
+                t.cell_rise.push(r.cell_rise);
+                t.cell_fall.push(r.cell_fall);
+                t.rise_transition.push(r.rise_transition);
+                t.fall_transition.push(r.fall_transition);
+            }
+        }
+        arcs.push(t);
+        if let UnitData::Cap(c) = get(UnitKey {
+            offset: oi,
+            arc: ai,
+            kind: UnitKind::Cap,
+        })? {
+            caps.push(c);
+        }
+    }
+    let r = CellResult {
+        cell: plan.cell.clone(),
+        offset: offsets[oi].clone(),
+        arcs,
+        caps,
+    };
+    let v = result_json(&r, &setup.grid, plan.area_um2);
+    let path = run_dir.join(format!("{}.json", offsets[oi].label));
+    let text = serde_json::to_string_pretty(&v).map_err(io(&path))? + "\n";
+    write_atomic(&path, &text)?;
+    Ok(path)
+}
