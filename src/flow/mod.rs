@@ -63,9 +63,9 @@ pub enum FlowError {
     Char(#[from] Box<crate::charact::CharError>),
     #[error("{path}: {what}")]
     Io { path: String, what: String },
-    #[error("{what} of cell {cell} failed ({status}; folder {dir}): {stderr}")]
+    #[error("cell {cell}: {what} failed ({status}; folder {dir}): {stderr}")]
     Worker {
-        /// `preparation` or the units it was given.
+        /// `preparation` or the worker of the units it was given.
         what: String,
         cell: String,
         /// Exit status or the signal that ended it.

@@ -218,7 +218,7 @@ pub fn run_job(job: &Job) -> Result<Summary, FlowError> {
     }
     if !p.failures.is_empty() {
         say(&format!(
-            "stopped: {} units simulated and {} reused are kept; {} left",
+            "stopped after a failure; units kept: {} simulated, {} reused; {} left",
             p.simulated,
             p.reused,
             p.total - p.simulated - p.reused
@@ -343,13 +343,18 @@ impl Pool<'_> {
                     self.failures.push(e);
                 }
                 let c = &self.cells[ci];
+                let stem = |k: &UnitKey| k.stem(&c.setup, &self.job.offsets);
                 let missing: Vec<String> = keys
                     .iter()
                     .filter(|k| !c.done.contains(k))
-                    .map(|k| k.stem(&c.setup, &self.job.offsets))
+                    .map(stem)
                     .collect();
                 if !status.success() {
-                    let what = format!("units {}", missing.join(", "));
+                    let what = format!(
+                        "the worker of units {} ({} of them without a result)",
+                        keys.iter().map(stem).collect::<Vec<_>>().join(", "),
+                        missing.len()
+                    );
                     let e = worker_error(&what, c, &r.dir, "units", status);
                     self.failures.push(e);
                 } else if !missing.is_empty() {
@@ -500,7 +505,10 @@ fn worker_error(
         cell: c.setup.short.clone(),
         status: status.to_string(),
         dir: dir.display().to_string(),
-        stderr: stderr.trim().to_string(),
+        stderr: match stderr.trim() {
+            "" => "(nothing on stderr)".to_string(),
+            t => t.to_string(),
+        },
     }
 }
 

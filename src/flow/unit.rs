@@ -626,3 +626,222 @@ pub fn assemble(
     write_atomic(&path, &text)?;
     Ok(path)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::ageing::Target;
+
+    fn setup() -> (CellSetup, Plan, Vec<Offset>) {
+        let kit = Kit::from_env("sky130A", "sky130_fd_sc_hd").unwrap();
+        let corner = Corner::from_kit(&kit, "tt_025C_1v80").unwrap();
+        let setup = CellSetup::new(&kit, &corner, "inv_1").unwrap();
+        let plan = Plan {
+            kit: kit.name.clone(),
+            lib: kit.lib.clone(),
+            corner: corner.name.clone(),
+            short: "inv_1".into(),
+            cell: setup.full.clone(),
+            lod: true,
+            planted_netlist: false,
+            netlist: PathBuf::from("inv_1.spice"),
+            netlist_sha256: sha256_hex(b"netlist"),
+            deck: PathBuf::from("inv_1.sp"),
+            deck_sha256: sha256_hex(b"deck"),
+            area_um2: 3.7536,
+            devices: vec![],
+        };
+        let offsets = vec![
+            Offset::fresh(),
+            Offset {
+                label: "t1e7s".into(),
+                stress_s: Some(1e7),
+                dvth: 0.029355985352441386,
+                target: Target::Pmos,
+            },
+        ];
+        (setup, plan, offsets)
+    }
+
+    fn dir(name: &str) -> PathBuf {
+        let d = std::env::temp_dir().join(format!("riage-unit-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(units_dir(&d)).unwrap();
+        d
+    }
+
+    fn row_result(n: usize) -> UnitResult {
+        let v: Vec<f64> = (0..n).map(|k| 1e-11 * (k as f64 + 1.0) / 3.0).collect();
+        UnitResult {
+            data: UnitData::Row(Row {
+                cell_rise: v.clone(),
+                cell_fall: v.clone(),
+                rise_transition: v.clone(),
+                fall_transition: v,
+            }),
+            points: n,
+            seconds: 0.5,
+        }
+    }
+
+    #[test]
+    fn stems_round_trip_and_bad_ones_are_named() {
+        let (setup, _, offs) = setup();
+        let keys = all_units(&setup, offs.len());
+        assert_eq!(keys.len(), 2 * (setup.grid.slews.len() + 1));
+        for k in &keys {
+            assert_eq!(
+                parse_stem(&setup, &offs, &k.stem(&setup, &offs)).unwrap(),
+                *k
+            );
+        }
+        assert_eq!(keys[3].stem(&setup, &offs), "fresh__A-Y__s3");
+        for (bad, word) in [
+            ("fresh__A-Y__s7", "outside the grid"),
+            ("fresh__B-Y__s0", "no arc `B-Y`"),
+            ("t1e5s__A-Y__s0", "no offset `t1e5s`"),
+            ("fresh__A-Y__x", "neither"),
+            ("fresh", "not <offset>"),
+        ] {
+            let e = parse_stem(&setup, &offs, bad).unwrap_err().to_string();
+            assert!(e.contains(bad) && e.contains(word), "{e}");
+        }
+    }
+
+    #[test]
+    fn a_unit_file_is_reused_only_when_whole_and_of_this_run() {
+        let (setup, plan, offs) = setup();
+        let d = dir("reuse");
+        let key = UnitKey {
+            offset: 1,
+            arc: 0,
+            kind: UnitKind::Row(2),
+        };
+        let path = key.file(&d, &setup, &offs);
+        let id = identity(&plan, &setup, &offs, &key);
+        // Missing: nothing to reuse.
+        assert!(read_unit(&path, &id, &setup, &key).unwrap().is_none());
+        // Whole and of this run: reused as written, floats to the last bit.
+        let r = row_result(setup.grid.loads.len());
+        let text = serde_json::to_string_pretty(&unit_json(&id, &r)).unwrap();
+        assert!(publish(&path, &text).unwrap());
+        assert_eq!(read_unit(&path, &id, &setup, &key).unwrap(), Some(r));
+        // Published again: the first file stays.
+        assert!(!publish(&path, "other").unwrap());
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), text);
+        let err = |p: &Path, id: &Value| read_unit(p, id, &setup, &key).unwrap_err().to_string();
+        let name = path.display().to_string();
+        // Truncated.
+        std::fs::write(&path, &text[..text.len() / 2]).unwrap();
+        let e = err(&path, &id);
+        assert!(
+            e.contains(&name) && e.contains("truncated or not JSON"),
+            "{e}"
+        );
+        // Not a unit result at all.
+        std::fs::write(&path, "{}").unwrap();
+        let e = err(&path, &id);
+        assert!(e.contains(&name) && e.contains("no identity"), "{e}");
+        // Foreign: another dVth.
+        std::fs::write(&path, &text).unwrap();
+        let mut offs2 = offs.clone();
+        offs2[1].dvth = 0.03;
+        let e = err(&path, &identity(&plan, &setup, &offs2, &key));
+        assert!(
+            e.contains(&name) && e.contains("offset.dvth_v is 0.029355985352441386 there, 0.03"),
+            "{e}"
+        );
+        // Foreign: another cell, another netlist, LOD off, a planted netlist.
+        for (change, word) in [
+            (
+                Box::new(|p: &mut Plan| p.cell = "sky130_fd_sc_hd__buf_8".into())
+                    as Box<dyn Fn(&mut Plan)>,
+                "cell is",
+            ),
+            (
+                Box::new(|p: &mut Plan| p.netlist_sha256 = sha256_hex(b"x")),
+                "netlist_sha256 is",
+            ),
+            (Box::new(|p: &mut Plan| p.lod = false), "lod is true there"),
+            (
+                Box::new(|p: &mut Plan| p.planted_netlist = true),
+                "planted_netlist is false there",
+            ),
+        ] {
+            let mut p2 = plan.clone();
+            change(&mut p2);
+            let e = err(&path, &identity(&p2, &setup, &offs, &key));
+            assert!(e.contains(&name) && e.contains(word), "{word}: {e}");
+        }
+        // Another row of the same arc and offset.
+        let other = UnitKey {
+            kind: UnitKind::Row(3),
+            ..key
+        };
+        let e = err(&path, &identity(&plan, &setup, &offs, &other));
+        assert!(e.contains("slew_index is 2 there, 3"), "{e}");
+        // Tables not of the grid's shape.
+        let short = row_result(setup.grid.loads.len() - 1);
+        std::fs::write(&path, unit_json(&id, &short).to_string()).unwrap();
+        let e = err(&path, &id);
+        assert!(
+            e.contains(&name) && e.contains("data.cell_rise is not 7"),
+            "{e}"
+        );
+        std::fs::remove_dir_all(&d).unwrap();
+    }
+
+    #[test]
+    fn output_pfet_width_and_cost_order() {
+        let net = ".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n\
+                   X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n\
+                   X2 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n\
+                   X3 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n.ends\n";
+        assert_eq!(output_pfet_width_um(net, "Y"), 2.0);
+        assert_eq!(output_pfet_width_um(net, "Z"), 0.0);
+        let (setup, _, _) = setup();
+        let kit = Kit::from_env("sky130A", "sky130_fd_sc_hd").unwrap();
+        let corner = Corner::from_kit(&kit, "tt_025C_1v80").unwrap();
+        let c = |kind| {
+            cost(
+                &setup,
+                &corner.levels,
+                2,
+                1.0,
+                &UnitKey {
+                    offset: 0,
+                    arc: 0,
+                    kind,
+                },
+            )
+        };
+        // The smallest slew (smallest step cap) is the dearest row, a pin
+        // capacitance (one point) the cheapest unit.
+        let rows: Vec<f64> = (0..7).map(|i| c(UnitKind::Row(i))).collect();
+        assert!(rows[1..].iter().all(|r| *r < rows[0]), "{rows:?}");
+        assert!(rows.iter().all(|r| c(UnitKind::Cap) < *r));
+    }
+
+    #[test]
+    fn identity_difference_names_the_field() {
+        let a = json!({"x": 1, "o": {"d": 0.5}});
+        assert_eq!(identity_difference(&a, &a), None);
+        let b = json!({"x": 1, "o": {"d": 0.25}});
+        assert_eq!(
+            identity_difference(&a, &b).unwrap(),
+            "o.d is 0.25 there, 0.5 in this run"
+        );
+        let c = json!({"x": 1});
+        assert!(
+            identity_difference(&a, &c)
+                .unwrap()
+                .contains("o is missing there")
+        );
+        let d = json!({"x": 1, "o": {"d": 0.5}, "y": 2});
+        assert!(
+            identity_difference(&a, &d)
+                .unwrap()
+                .contains("y is there, not in this run")
+        );
+    }
+}
