@@ -263,10 +263,13 @@ pub struct Plan {
 /// SHA-256 of `bytes`, lower-case hex.
 pub fn sha256_hex(bytes: &[u8]) -> String {
     use sha2::Digest as _;
+    use std::fmt::Write as _;
     sha2::Sha256::digest(bytes)
         .iter()
-        .map(|b| format!("{b:02x}"))
-        .collect()
+        .fold(String::with_capacity(64), |mut s, b| {
+            let _ = write!(s, "{b:02x}");
+            s
+        })
 }
 
 /// Phase 1 for one cell, in this process: extract, LVS, render the deck and
@@ -643,6 +646,14 @@ mod tests {
         ];
         assert_eq!(decode_offsets(&encode_offsets(&offs)).unwrap(), offs);
         assert!(decode_offsets("x:1").is_err());
+    }
+
+    #[test]
+    fn sha256_as_sha256sum_prints_it() {
+        assert_eq!(
+            sha256_hex(b"abc"),
+            "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad"
+        );
     }
 
     #[test]

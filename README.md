@@ -38,7 +38,9 @@ bash scripts/test.sh
 `.ci/run` prints UNMET.md and runs that test command.
 
 With your own ageing data: `./target/release/riage run --a 0.0031 --n bti-0.12
---stress 3600,3.15e7 --cells inv_1,nand2_4 --out myrun`. `riage run` without
+--stress 3600,3.15e7 --cells inv_1,nand2_4 --out myrun` (`riage run --help`
+lists every option; `--jobs N` sets the worker processes). Run it again on
+the same `--out` after an interruption and it resumes. `riage run` without
 `--a` (or `--example-a`) refuses to write aged output: the kit carries no
 ageing data, so `A` is the user's.
 
@@ -51,9 +53,12 @@ kit and library, corner (process, voltage, temperature), the model files,
 the extraction options (Magic, cthresh 0, LOD on/off, LVS-clean), the
 stimulus, and for aged files A (and whether it is the example), n, the stress
 time and the resulting dVth. Samples are committed in
-[reports/samples/](reports/samples/). `out/runs/<cell>/` holds the worker's
-folder: extraction, the deck, and one JSON of SI-unit tables per offset,
-written as soon as that offset is measured.
+[reports/samples/](reports/samples/). `out/runs/<cell>/` holds the cell's
+run folder: `extract/` (Magic, LVS), the deck `<cell>.sp`, `worker.json`
+(the cell's plan), `units/` (one result file per unit, see below), `work/`
+(one folder per unit worker process, with its log), and one JSON of SI-unit
+tables per offset (`fresh.json`, `t1e5s.json`, ...), assembled as soon as
+every unit of that offset is measured.
 
 Two small tools print per-arc errors of a written library:
 
@@ -79,7 +84,7 @@ One module per stage, plain data between them (`src/`):
 | `libout` | one library per offset with the kit header's thresholds and units |
 | `sta` | OpenSTA and Yosys runners (Tcl and `.ys` templates) |
 | `check` | comparisons: against the kit, aged vs fresh, direct `ngspice -b` runs, the unmet list |
-| `flow`, `main` | the CLI: `riage run` spawns one worker process per cell (`riage worker`), each with its own run folder and its own libngspice |
+| `flow`, `main` | the CLI (clap): `riage run` prepares each cell in its own process, then measures units (rows of tables) in worker processes, each with its own folder and its own libngspice; `riage worker` does one whole cell in one process |
 
 ### Extraction and LOD
 
@@ -132,13 +137,84 @@ ngspice does not install. riage therefore has its own thin binding
 linked with `-lngspice` (`build.rs` finds the library directory).
 
 libngspice is a process-wide singleton, so riage gets parallelism from
-processes: one worker process per cell, one thread per ngspice run. A
-worker loads its cell's deck once and then changes slews, loads and every
-transistor's `delvto` with `alter`. It reads each base value first, because
+processes (see [Units](#units-progress-and-resuming)), one thread per
+ngspice run. A worker loads its cell's deck once and then changes slews,
+loads and every transistor's `delvto` with `alter`. It reads each base value first, because
 `alter` replaces the value rather than adding to it. It copies vectors out
 at once and destroys each plot after the run. A failed or non-converged
 point is an error naming the cell, arc, pin states, slew, load and offset,
 and quoting ngspice's own messages; there are no defaults.
+
+### Units, progress and resuming
+
+`riage run` works in two phases, with a simple pool of at most `--jobs`
+worker processes (default: the cores available; it must be a whole number
+of at least 1):
+
+1. **Preparation**, one process per cell (`riage prep`, the cells in
+   parallel): extraction, LVS, the deck (loaded once to prove it loads and
+   to read each transistor's `delvto`), and `worker.json`.
+2. **Units.** A unit is one row of one arc's tables at one offset (cell x
+   arc x offset x input slew, every load of the grid), or one input's pin
+   capacitance; the default job has 128. buf_8's 10 ps row costs about 25
+   times inv_1's, so the rows of costly cells spread over all workers. A
+   worker process (`riage units`) takes a batch of units of ONE cell, loads
+   that cell's deck once and measures them in turn. The most expensive
+   units start first, by a count (the pulse's simulated time over the step
+   cap, times the transistor count, with the output resistance guessed from
+   the PMOS width on the output), never by a clock. A batch adds further
+   units of the same cell while its cost stays within the larger of its
+   first unit's and the ready work's share `1 / (2 x jobs)`: big batches
+   while much is left, single units at the end. Measured on the default job
+   with 3 workers (on 3 of the 8 cores, with other work on the others), this
+   took 50 processes, 90 s and 264 s of CPU, against 131 processes, 100 s
+   and 289 s of CPU for one process per unit (`--max-batch 1`): each deck
+   load costs about 0.2 s, so batches win.
+
+Every point of a row starts from the same pulse-width guess, so a unit's
+result depends only on its cell, arc, offset, slew and loads, not on what
+its worker ran before: a row measured alone equals, to the last digit, the
+same row measured by `riage worker` in one session. Magic writes the
+parasitic capacitors of a cell in an order that changes from run to run, so
+riage sorts them (`extract::netlist::canonical_caps`): one layout gives one
+netlist text, and two runs give the same tables to the last digit.
+
+While it runs, `riage run` prints one line per finished unit with the
+count done and left, e.g.
+
+```text
+[ 17/128, 111 left] buf_8 A->X t1e7s slew 1/7 (0.01 ns): 7 points in 20.42 s
+```
+
+(the seconds are information only), and at the end how many units it
+simulated and reused, the worker processes and the wall time.
+
+**Resuming.** Each unit's result is a file `runs/<cell>/units/<offset>__<in>-<out>__s<row>.json`
+(or `__cap.json`), written to a temporary file in the same folder and then
+linked to its name, which never replaces an existing file. It carries its
+identity: riage version, kit, library, corner, cell, LOD flag, planted
+netlist or not, the netlist's SHA-256 (as `sha256sum` prints it), arc, side
+pins, sense, offset (label, stress time, dVth, target), slew and loads. A
+killed run loses no finished unit: `riage run` again with the same options
+and `--out` re-prepares the cells (extraction is deterministic), reuses
+every unit whose file is whole and of the same identity (printed as
+`reused`), and simulates only the rest. A unit file that is truncated or
+not JSON, or whose identity differs (another A and so another dVth,
+another netlist, `--no-lod`, ...), is an error naming the file and the
+first field that differs; it is never reused or overwritten, and riage
+stops before simulating anything. So a rerun with changed options on the
+same `--out` fails on the first unit whose name it shares (remove the
+folder, or use another `--out`); units of cells or stress times the new run
+does not ask for are left alone. If a worker fails, `riage run` starts no
+new work, lets the running workers finish (their units are kept) and
+reports each failure with its cell and units. `tests/resume.rs` kills a
+unit worker in the middle of its unit and checks all this.
+
+**Parallel efficiency.** `bash scripts/bench.sh > reports/bench.md`
+measures the cost of one point in session against one `ngspice -b` per
+point (FET-only models and the full `sky130.lib.spice tt`), and the wall
+time and efficiency T1 / (N x TN) of the default job at 1, 2 and nproc
+workers. The figures are in [reports/bench.md](reports/bench.md).
 
 ### Measurement
 
@@ -207,7 +283,8 @@ and if a listed row is in fact met. The measured figures are in
 
 ## Limits kept
 
-- One run folder per worker and one thread per ngspice run.
+- One folder per worker process (its working folder and log) and one thread
+  per ngspice run; unit results go into the cell's `units/` by atomic link.
 - Limits by count, never by time.
 - No `-march=native`.
 - Test inputs riage writes itself are in `tests/cases/`; none are taken from
