@@ -7,13 +7,16 @@
 #     with the deck loaded once, against one `ngspice -b` process per point
 #     with the kit's FET-only model files and with its full sky130.lib.spice
 #     (section tt). (examples/bench_point.rs)
-# (b) Wall time and parallel efficiency T1 / (N x TN) of the default job
-#     (inv_1, nand2_4, buf_8; fresh and three stress times with the EXAMPLE
-#     A) at 1, 2 and nproc workers.
+# (b) Parallel efficiency: first the machine's own scaling (one CPU-bound
+#     awk loop alone against nproc copies at once, the ceiling), then the
+#     wall time and efficiency T1 / (N x TN) of the default job (inv_1,
+#     nand2_4, buf_8; fresh and three stress times with the EXAMPLE A) at
+#     1, 2 and nproc workers.
 #
 # Wall times depend on the machine and on what else runs on it: the load
 # average before each measurement is printed beside it. Measure on a quiet
-# machine. RIAGE_BENCH_JOBS overrides the worker counts of (b), e.g. "1 2".
+# machine. RIAGE_BENCH_JOBS overrides the worker counts of (b), e.g. "1 2";
+# the first is the reference (T1 and U1 stand for its figures).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 source scripts/setup.sh >&2
@@ -44,7 +47,26 @@ echo "bench: (a) points" >&2
 ./target/release/examples/bench_point "$work/point" 3
 echo
 
-echo "## (b) The default job at $(echo $jobs_list | sed 's/ /, /g') workers"
+echo "## (b) Parallel efficiency"
+echo
+echo "### The machine alone: one CPU-bound loop against $n at once"
+echo
+loop() { awk 'BEGIN { for (i = 0; i < 3e7; i++) x += i * i }'; }
+before=$(loadavg)
+echo "bench: (b) machine" >&2
+start=$(date +%s.%N); loop; end=$(date +%s.%N)
+one=$(echo "$end - $start" | bc -l)
+start=$(date +%s.%N)
+for _ in $(seq "$n"); do loop & done
+wait
+end=$(date +%s.%N)
+all=$(echo "$end - $start" | bc -l)
+printf 'The same awk loop (no riage) took %.2f s alone and %.2f s with %s copies at\n' "$one" "$all" "$n"
+printf 'once (load average before: %s): %.0f %% of perfect scaling. No process\n' "$before" "$(echo "100 * $one / $all" | bc -l)"
+echo "pool on this machine can do better than that at $n workers."
+echo
+
+echo "### The default job at $(echo $jobs_list | sed 's/ /, /g') workers"
 echo
 echo "\`riage run --example-a\` (3 cells x 4 offsets), a new output folder each"
 echo "time. Wall time is the whole command (preparation, units, Liberty)."
@@ -52,6 +74,8 @@ echo "Efficiency is T1 / (N x TN)."
 echo
 rows=()
 t1=
+j1=
+b1=
 for j in $jobs_list; do
   out="$work/job_$j"
   rm -rf "$out"
@@ -61,16 +85,25 @@ for j in $jobs_list; do
   ./target/release/riage run --example-a --out "$out" --jobs "$j" > "$work/job_$j.log"
   end=$(date +%s.%N)
   t=$(echo "$end - $start" | bc -l)
-  [ -n "$t1" ] || t1=$t
+  [ -n "$t1" ] || { t1=$t; j1=$j; }
   procs=$(sed -n 's/^units: .*; \([0-9]*\) worker processes$/\1/p' "$work/job_$j.log")
-  longest=$(sed -n 's/.*: [0-9]* points\{0,1\} in \([0-9.]*\) s$/\1/p' "$work/job_$j.log" | sort -g | tail -1)
-  rows+=("$(printf '| %s | %.1f | %.2f | %.0f %% | %s | %s | %s |' "$j" "$t" \
-    "$(echo "$t1 / $t" | bc -l)" "$(echo "100 * $t1 / ($j * $t)" | bc -l)" \
+  secs=$(sed -n 's/.*: [0-9]* points\{0,1\} in \([0-9.]*\) s$/\1/p' "$work/job_$j.log")
+  longest=$(echo "$secs" | sort -g | tail -1)
+  busy=$(echo "$secs" | paste -sd+ | bc -l)
+  [ -n "$b1" ] || b1=$busy
+  rows+=("$(printf '| %s | %.1f | %.2f | **%.0f %%** | %.0f | %.2f | %.0f %% | %s | %s | %s |' "$j" "$t" \
+    "$(echo "$t1 / $t" | bc -l)" "$(echo "100 * $j1 * $t1 / ($j * $t)" | bc -l)" \
+    "$busy" "$(echo "$busy / $b1" | bc -l)" "$(echo "100 * $busy / ($j * $t)" | bc -l)" \
     "$procs" "$longest" "$before")")
 done
-echo "| workers N | wall TN (s) | speed-up T1/TN | efficiency | worker processes | longest unit (s) | load average before |"
-echo "|---|---|---|---|---|---|---|"
+echo "| workers N | wall TN (s) | speed-up T1/TN | efficiency T1/(N TN) | unit time U (s) | U / U1 | pool use U/(N TN) | worker processes | longest unit (s) | load average before |"
+echo "|---|---|---|---|---|---|---|---|---|---|"
 printf '%s\n' "${rows[@]}"
 echo
-echo "The longest unit bounds TN from below: no unit is split further than"
-echo "one row (one slew, every load) of one arc at one offset."
+echo "U is the sum of the units' own times (each measured inside its worker,"
+echo "deck loading excluded). U / U1 > 1 means the same units ran slower with"
+echo "N of them at once (shared cores, caches, clock; or other load): that part"
+echo "of the loss is the machine's. U / (N TN) is how busy the pool kept the N"
+echo "workers with units; the rest is preparation, process starts and deck"
+echo "loads, and the tail. The longest unit bounds TN from below: no unit is"
+echo "split further than one row (one slew, every load) of one arc at one offset."

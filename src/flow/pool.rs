@@ -25,9 +25,13 @@ use std::io::Write as _;
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command};
 
-/// A batch takes at most this share of the ready work per worker slot: with
-/// `jobs` slots, a batch is capped at ready cost / (BATCH_SHARE x jobs).
-pub const BATCH_SHARE: f64 = 2.0;
+/// A batch is capped at ready cost / (BATCH_SHARE x jobs): with 1, guided
+/// self-scheduling's "one worker's share of what is left". Simulated on the
+/// unit times of a 1-worker run of the default job (0.18 s per process
+/// start and deck load), 1 gave 64 processes and 94 % efficiency at 8
+/// workers, 2 gave 98 processes and 93 %, 0.5 (batches of two shares)
+/// 71 %; at 2 and 3 workers 1 and 2 were within 1 %.
+pub const BATCH_SHARE: f64 = 1.0;
 
 /// One `riage run`.
 #[derive(Debug, Clone)]
@@ -155,6 +159,7 @@ pub fn run_job(job: &Job) -> Result<Summary, FlowError> {
     }
     let mut p = Pool {
         job,
+        start,
         corner,
         pdk_root: std::path::absolute(&job.kit.pdk_root).map_err(io(&job.kit.pdk_root))?,
         offsets_enc: encode_offsets(&job.offsets),
@@ -245,6 +250,7 @@ pub fn run_job(job: &Job) -> Result<Summary, FlowError> {
 
 struct Pool<'j> {
     job: &'j Job,
+    start: std::time::Instant,
     corner: Corner,
     pdk_root: PathBuf,
     offsets_enc: String,
@@ -262,6 +268,14 @@ struct Pool<'j> {
 }
 
 impl Pool<'_> {
+    fn progress(&self) -> String {
+        progress(
+            self.simulated + self.reused,
+            self.total,
+            self.start.elapsed().as_secs_f64(),
+        )
+    }
+
     /// Starts the next worker, if there is work that can start.
     fn start_next(&mut self, jobs: usize) -> Result<bool, FlowError> {
         let job = self.job;
@@ -330,7 +344,7 @@ impl Pool<'_> {
                 }
                 say(&format!(
                     "{} {} prepared (extracted, LVS clean, deck loaded) in {:.1} s",
-                    progress(self.simulated + self.reused, self.total),
+                    self.progress(),
                     self.cells[ci].setup.short,
                     r.started.elapsed().as_secs_f64()
                 ));
@@ -387,7 +401,11 @@ impl Pool<'_> {
                 c.done.insert(key);
                 say(&format!(
                     "{} {}: reused",
-                    progress(self.simulated + self.reused, self.total),
+                    progress(
+                        self.simulated + self.reused,
+                        self.total,
+                        self.start.elapsed().as_secs_f64()
+                    ),
                     key.describe(&c.setup, &job.offsets)
                 ));
             } else {
@@ -433,7 +451,11 @@ impl Pool<'_> {
             n += 1;
             say(&format!(
                 "{} {}: {} point{} in {:.2} s",
-                progress(self.simulated + self.reused, self.total),
+                progress(
+                    self.simulated + self.reused,
+                    self.total,
+                    self.start.elapsed().as_secs_f64()
+                ),
                 key.describe(&c.setup, &job.offsets),
                 r.points,
                 if r.points == 1 { "" } else { "s" },
@@ -512,7 +534,60 @@ fn worker_error(
     }
 }
 
-fn progress(done: usize, total: usize) -> String {
+/// `[ 17/128, 111 left,   41.3 s]`: units done (simulated or reused) and
+/// left, and the time since the job started (information only).
+fn progress(done: usize, total: usize, elapsed_s: f64) -> String {
     let w = total.to_string().len();
-    format!("[{done:>w$}/{total}, {:>w$} left]", total - done)
+    format!(
+        "[{done:>w$}/{total}, {:>w$} left, {elapsed_s:>6.1} s]",
+        total - done
+    )
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::flow::UnitKind;
+
+    fn r(cost: f64, cell: usize, row: usize) -> Ready {
+        Ready {
+            cost,
+            cell,
+            key: UnitKey {
+                offset: 0,
+                arc: 0,
+                kind: UnitKind::Row(row),
+            },
+        }
+    }
+
+    #[test]
+    fn batches_take_one_cell_within_a_share_of_the_ready_work() {
+        // Ready work 40, 2 workers: a batch holds at most 40 / 2 = 20, or
+        // its first unit alone if that is more.
+        let mut ready = vec![
+            r(12.0, 0, 0),
+            r(9.0, 1, 0),
+            r(6.0, 0, 1),
+            r(5.0, 1, 1),
+            r(4.0, 0, 2),
+            r(4.0, 0, 3),
+        ];
+        let (cell, keys) = take_batch(&mut ready, 2, usize::MAX);
+        assert_eq!(cell, 0);
+        let rows: Vec<UnitKind> = keys.iter().map(|k| k.kind).collect();
+        // 12 + 6 = 18; + 4 = 22 would pass 20.
+        assert_eq!(rows, vec![UnitKind::Row(0), UnitKind::Row(1)]);
+        assert_eq!(ready.len(), 4);
+        // Left: 9 (cell 1), 5 (cell 1), 4, 4 (cell 0): share 22 / 2 = 11.
+        let (cell, keys) = take_batch(&mut ready, 2, usize::MAX);
+        assert_eq!((cell, keys.len()), (1, 1));
+        // A unit dearer than the share goes alone.
+        let mut big = vec![r(30.0, 0, 0), r(1.0, 0, 1)];
+        assert_eq!(take_batch(&mut big, 2, usize::MAX).1.len(), 1);
+        // `--max-batch 1`: one unit per process whatever the share.
+        let mut small = vec![r(1.0, 0, 0), r(1.0, 0, 1), r(1.0, 0, 2)];
+        assert_eq!(take_batch(&mut small, 1, 1).1.len(), 1);
+        assert_eq!(take_batch(&mut small, 1, usize::MAX).1.len(), 2);
+    }
 }

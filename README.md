@@ -164,12 +164,12 @@ of at least 1):
    cap, times the transistor count, with the output resistance guessed from
    the PMOS width on the output), never by a clock. A batch adds further
    units of the same cell while its cost stays within the larger of its
-   first unit's and the ready work's share `1 / (2 x jobs)`: big batches
-   while much is left, single units at the end. Measured on the default job
-   with 3 workers (on 3 of the 8 cores, with other work on the others), this
-   took 50 processes, 90 s and 264 s of CPU, against 131 processes, 100 s
-   and 289 s of CPU for one process per unit (`--max-batch 1`): each deck
-   load costs about 0.2 s, so batches win.
+   first unit's and one worker's share of the ready work (guided
+   self-scheduling: ready cost / jobs): big batches while much is left,
+   single units at the end. Each process start and deck load costs about
+   0.2 s. Simulated with the unit times of a 1-worker run, the default job
+   at 8 workers takes 64 processes and 94 % efficiency this way, against 131
+   processes and 91 % with one process per unit (`--max-batch 1`).
 
 Every point of a row starts from the same pulse-width guess, so a unit's
 result depends only on its cell, arc, offset, slew and loads, not on what
@@ -275,7 +275,14 @@ accepted. HCI, recovery and the ring oscillators are later issues.
   - wrong `timing_sense`;
   - one transistor's L doubled;
   - BTI applied to NMOS.
-- **nokit:** an unknown kit gives a clear error (`tests/cli.rs`, test `nokit`), as does other bad input.
+- **nokit:** an unknown kit gives a clear error (`tests/cli.rs`, test `nokit`), as does other bad input
+  (`--jobs 0`, `-1`, `x` or no value, an unknown option, an unknown or
+  repeated cell, no stress time with `--a`, ...).
+- **Resume:** `tests/resume.rs` kills a unit worker of a `riage run` in the
+  middle of its unit, runs again on the same folder, and checks that the
+  finished units are reused, the rest simulated, and the tables equal an
+  uninterrupted run's to the last digit; a truncated unit file and one of
+  another A are errors naming the file.
 
 Figures not met are rows of UNMET.md. A test fails if a miss is not listed,
 and if a listed row is in fact met. The measured figures are in
