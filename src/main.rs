@@ -32,12 +32,18 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Cmd {
-    /// The job: prepare every cell, measure every unit (cell x arc x offset
-    /// x slew row, and pin capacitances) in worker processes, write Liberty.
-    /// Run again on the same --out, it reuses every finished unit.
+    /// Characterise the cells, fresh and aged, and write Liberty (the job).
+    ///
+    /// Prepares every cell (extraction, LVS, deck), then measures every unit
+    /// (one arc's table row at one offset and slew, or one pin capacitance)
+    /// in worker processes, most expensive first, printing a line per
+    /// finished unit. Run again on the same --out, it reuses every finished
+    /// unit and simulates only the rest.
     Run(RunArgs),
-    /// One whole cell in this process and run folder: preparation, every
-    /// unit, and one <label>.json per offset.
+    /// One whole cell in this process and run folder.
+    ///
+    /// Preparation, every unit in one ngspice session, and one <label>.json
+    /// per offset.
     Worker(WorkerArgs),
     /// Preparation of one cell (extraction, LVS, deck, worker.json); started
     /// by `riage run`.

@@ -102,7 +102,9 @@ struct Running {
 
 #[derive(Debug, Clone, Copy)]
 struct Ready {
+    /// [`unit::cost`], a count.
     cost: f64,
+    /// Index into the job's cells.
     cell: usize,
     key: UnitKey,
 }
