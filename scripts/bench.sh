@@ -7,11 +7,11 @@
 #     with the deck loaded once, against one `ngspice -b` process per point
 #     with the kit's FET-only model files and with its full sky130.lib.spice
 #     (section tt). (examples/bench_point.rs)
-# (b) Parallel efficiency: first the machine's own scaling (one CPU-bound
-#     awk loop alone against nproc copies at once, the ceiling), then the
-#     wall time and efficiency T1 / (N x TN) of the default job (inv_1,
-#     nand2_4, buf_8; fresh and three stress times with the EXAMPLE A) at
-#     1, 2 and nproc workers.
+# (b) Parallel efficiency: first the machine's own scaling (an awk loop and
+#     one riage unit batch, each alone against nproc copies at once: the
+#     ceiling), then the wall time and efficiency T1 / (N x TN) of the
+#     default job (inv_1, nand2_4, buf_8; fresh and three stress times with
+#     the EXAMPLE A) at 1, 2 and nproc workers.
 #
 # Wall times depend on the machine and on what else runs on it: the load
 # average before each measurement is printed beside it. Measure on a quiet
@@ -49,21 +49,40 @@ echo
 
 echo "## (b) Parallel efficiency"
 echo
-echo "### The machine alone: one CPU-bound loop against $n at once"
+echo "### The machine alone: one task against $n copies at once"
 echo
+echo "Each task alone, then $n copies of it at once (wall time of the group);"
+echo "scaling = alone / together (100 % is perfect). The second task is a"
+echo "batch of riage's own units, so its scaling bounds the efficiency any pool"
+echo "of riage workers can reach at $n workers on this machine."
+echo
+echo "| task | alone (s) | $n at once (s) | scaling | load average before |"
+echo "|---|---|---|---|---|"
+scale() { # name, function
+  local before one all start end
+  before=$(loadavg)
+  start=$(date +%s.%N); "$2" 0; end=$(date +%s.%N)
+  one=$(echo "$end - $start" | bc -l)
+  start=$(date +%s.%N)
+  for k in $(seq "$n"); do "$2" "$k" & done
+  wait
+  end=$(date +%s.%N)
+  all=$(echo "$end - $start" | bc -l)
+  printf '| %s | %.2f | %.2f | %.0f %% | %s |\n' "$1" "$one" "$all" "$(echo "100 * $one / $all" | bc -l)" "$before"
+}
 loop() { awk 'BEGIN { for (i = 0; i < 3e7; i++) x += i * i }'; }
-before=$(loadavg)
+cal="$work/calib"
+rm -rf "$cal"
+mkdir -p "$cal"
+for k in $(seq 0 "$n"); do cp -r "$work/point/inv_1" "$cal/c$k"; done
+rows_inv1() {
+  rm -rf "$cal/c$1/units"
+  ./target/release/riage units --run-dir "$cal/c$1" --offsets fresh:0e0:-:pmos \
+    --units "$(seq -s, -f 'fresh__A-Y__s%g' 0 6)" > /dev/null
+}
 echo "bench: (b) machine" >&2
-start=$(date +%s.%N); loop; end=$(date +%s.%N)
-one=$(echo "$end - $start" | bc -l)
-start=$(date +%s.%N)
-for _ in $(seq "$n"); do loop & done
-wait
-end=$(date +%s.%N)
-all=$(echo "$end - $start" | bc -l)
-printf 'The same awk loop (no riage) took %.2f s alone and %.2f s with %s copies at\n' "$one" "$all" "$n"
-printf 'once (load average before: %s): %.0f %% of perfect scaling. No process\n' "$before" "$(echo "100 * $one / $all" | bc -l)"
-echo "pool on this machine can do better than that at $n workers."
+scale "awk loop (CPU only)" loop
+scale "riage units: inv_1's 7 fresh rows (deck load included)" rows_inv1
 echo
 
 echo "### The default job at $(echo $jobs_list | sed 's/ /, /g') workers"
