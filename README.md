@@ -212,9 +212,11 @@ unit worker in the middle of its unit and checks all this.
 
 **Parallel efficiency.** `bash scripts/bench.sh > reports/bench.md`
 measures the cost of one point in session against one `ngspice -b` per
-point (FET-only models and the full `sky130.lib.spice tt`), and the wall
-time and efficiency T1 / (N x TN) of the default job at 1, 2 and nproc
-workers. The figures are in [reports/bench.md](reports/bench.md).
+point (FET-only models and the full `sky130.lib.spice tt`), the machine's
+own scaling (a batch of riage units alone against nproc copies at once,
+the ceiling for any pool), and the wall time and efficiency T1 / (N x TN)
+of the default job at 1, 2 and nproc workers, with how busy the pool kept
+its workers. The figures are in [reports/bench.md](reports/bench.md).
 
 ### Measurement
 
