@@ -20,6 +20,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 source scripts/setup.sh >&2
+command -v bc >/dev/null 2>&1 || riage_apt bc >&2
 cargo build --release --locked --bins --examples >&2
 
 work=target/bench
@@ -126,3 +127,27 @@ echo "of the loss is the machine's. U / (N TN) is how busy the pool kept the N"
 echo "workers with units; the rest is preparation, process starts and deck"
 echo "loads, and the tail. The longest unit bounds TN from below: no unit is"
 echo "split further than one row (one slew, every load) of one arc at one offset."
+
+# The issue's goal (riage::spec::PARALLEL_EFFICIENCY_GOAL, pinned by
+# tests/spec.rs) at 8 workers, and UNMET.md kept true: a miss must be
+# listed there, and a listed row must be a miss.
+goal=$(sed -n 's/^pub const PARALLEL_EFFICIENCY_GOAL: f64 = \([0-9.]*\);$/\1/p' src/spec.rs)
+[ -n "$goal" ] || { echo "bench: no PARALLEL_EFFICIENCY_GOAL in src/spec.rs" >&2; exit 1; }
+eff=$(echo "100 * $j1 * $t1 / ($j * $t)" | bc -l)
+met=$(echo "$eff >= 100 * $goal" | bc -l)
+row=$(grep -c '^| bench-efficiency ' UNMET.md || true)
+echo
+if [ "$j" != 8 ]; then
+  printf 'Goal: efficiency >= %.0f %% at 8 workers; not judged here (the largest count run was %s).\n' \
+    "$(echo "100 * $goal" | bc -l)" "$j"
+  exit 0
+fi
+printf 'Goal: efficiency >= %.0f %% at %s workers. Measured: %.0f %% (%s).\n' \
+  "$(echo "100 * $goal" | bc -l)" "$j" "$eff" "$([ "$met" = 1 ] && echo met || echo "not met: a row of UNMET.md")"
+if [ "$met" = 1 ] && [ "$row" != 0 ]; then
+  echo "bench: UNMET.md lists bench-efficiency, but it is met here" >&2
+  exit 1
+elif [ "$met" != 1 ] && [ "$row" = 0 ]; then
+  echo "bench: efficiency $eff % at $j workers is below the goal and not listed in UNMET.md" >&2
+  exit 1
+fi

@@ -89,6 +89,11 @@ pub const PINCAP_REL: f64 = 0.005;
 /// point.
 pub const WRITTEN_REL: f64 = 1e-9;
 
+/// Parallel efficiency T1 / (N TN) of the default job at 8 workers
+/// (`scripts/bench.sh`, not a test: wall times are the machine's). Issue 5:
+/// "Goal: >= 85 % parallel efficiency at 8 workers".
+pub const PARALLEL_EFFICIENCY_GOAL: f64 = 0.85;
+
 /// The whole of `.ci/run` on a clean clone with 2 cores: "must pass within
 /// 60 minutes on 2 cores" (CI itself allows 120).
 pub const CI_MINUTES: u64 = 60;
@@ -183,6 +188,11 @@ pub fn pincap_ok(rel: f64) -> bool {
 /// written from (`source`, same unit) within [`WRITTEN_REL`] of `source`.
 pub fn written_equal(written: f64, source: f64) -> bool {
     (written - source).abs() <= WRITTEN_REL * source.abs()
+}
+
+/// The benchmark's efficiency `eff` (fraction) meets the goal.
+pub fn parallel_efficiency_ok(eff: f64) -> bool {
+    eff >= PARALLEL_EFFICIENCY_GOAL
 }
 
 /// A planted fault is caught when the value it changes falls outside the
@@ -328,6 +338,12 @@ mod tests {
         assert!(fault_caught(pincap_ok(-0.00501)));
         assert!(!fault_caught(pincap_ok(0.00499)));
         assert!(!fault_caught(sta_table_ok(0.00099)));
+    }
+
+    #[test]
+    fn parallel_efficiency_gate() {
+        assert!(parallel_efficiency_ok(0.8501) && parallel_efficiency_ok(1.0));
+        assert!(!parallel_efficiency_ok(0.8499) && !parallel_efficiency_ok(0.70));
     }
 
     #[test]

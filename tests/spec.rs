@@ -84,6 +84,9 @@ fn bounds_are_the_briefs() {
     assert_eq!(spec::PATH_REL, 0.10);
     // "the 60-minute CI bound" (CI allows 120; the brief keeps the margin).
     assert_eq!(spec::CI_MINUTES, 60);
+    // Issue 5: "Goal: >= 85 % parallel efficiency at 8 workers"
+    // (scripts/bench.sh measures it; a miss is a row of UNMET.md).
+    assert_eq!(spec::PARALLEL_EFFICIENCY_GOAL, 0.85);
 }
 
 #[test]
