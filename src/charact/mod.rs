@@ -133,6 +133,19 @@ pub struct ArcTables {
     pub fall_transition: Vec<Vec<f64>>,
 }
 
+impl ArcTables {
+    /// Tables of `arc` with no rows yet (rows are pushed in slew order).
+    pub fn empty(arc: &Arc) -> ArcTables {
+        ArcTables {
+            arc: arc.clone(),
+            cell_rise: Vec::new(),
+            cell_fall: Vec::new(),
+            rise_transition: Vec::new(),
+            fall_transition: Vec::new(),
+        }
+    }
+}
+
 /// One row of an arc's tables: one input slew, every load of the grid, in
 /// grid order (s).
 #[derive(Debug, Clone, Default, PartialEq)]
@@ -505,13 +518,7 @@ impl<'s> Bench<'s> {
 
     /// All tables of one arc on the grid, row by row (see [`Bench::row`]).
     pub fn arc_tables(&mut self, arc: &Arc, grid: &Grid) -> Result<ArcTables, CharError> {
-        let mut t = ArcTables {
-            arc: arc.clone(),
-            cell_rise: Vec::new(),
-            cell_fall: Vec::new(),
-            rise_transition: Vec::new(),
-            fall_transition: Vec::new(),
-        };
+        let mut t = ArcTables::empty(arc);
         for &s in &grid.slews {
             let r = self.row(arc, s, &grid.loads)?;
             t.cell_rise.push(r.cell_rise);

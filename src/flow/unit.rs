@@ -586,13 +586,7 @@ pub fn assemble(
     let mut arcs = Vec::new();
     let mut caps = Vec::new();
     for (ai, arc) in setup.arcs.iter().enumerate() {
-        let mut t = ArcTables {
-            arc: arc.clone(),
-            cell_rise: Vec::new(),
-            cell_fall: Vec::new(),
-            rise_transition: Vec::new(),
-            fall_transition: Vec::new(),
-        };
+        let mut t = ArcTables::empty(arc);
         for i in 0..setup.grid.slews.len() {
             if let UnitData::Row(r) = get(UnitKey {
                 offset: oi,
