@@ -1,27 +1,21 @@
 # riage benchmark
 
-> **Preliminary, measured under load.** This run was made by a helper
-> session with `taskset -c 0,1,2 bash scripts/bench.sh` (so nproc = 3) while
-> other sessions used the machine's other cores (load averages below). It
-> checks the script, not the 8-worker goal; it is to be replaced by
-> `bash scripts/bench.sh > reports/bench.md` on a quiet machine.
-
-Measured 2026-12-16 19:24 UTC with `bash scripts/bench.sh` on
-3 cores (Intel(R) Xeon(R) Processor), riage 87a2a59,
-ngspice-45. Load average (1, 5, 15 min) at the start: 2.38 2.50 2.29.
+Measured 2026-12-16 19:53 UTC with `bash scripts/bench.sh` on
+8 cores (Intel(R) Xeon(R) Processor), riage 12a34d7,
+ngspice-45. Load average (1, 5, 15 min) at the start: 0.14 1.02 1.58.
 
 ## (a) One characterisation point of sky130_fd_sc_hd__inv_1 A->Y
 
 One point is one transient with both input edges (rise, hold, fall).
-Load average before: 2.38 2.50 2.29.
+Load average before: 0.14 1.02 1.58.
 
 | how | per point | x in session |
 |---|---|---|
-| in session, deck loaded once (49 points: the 7 x 7 grid) | 38.6 ms | 1 |
-| one `ngspice -b` per point, FET-only model files (49 points) | 173.8 ms | 4.5 |
-| one `ngspice -b` per point, full `sky130.lib.spice tt` (3 points) | 2977.5 ms | 77.2 |
+| in session, deck loaded once (49 points: the 7 x 7 grid) | 28.6 ms | 1 |
+| one `ngspice -b` per point, FET-only model files (49 points) | 139.8 ms | 4.9 |
+| one `ngspice -b` per point, full `sky130.lib.spice tt` (3 points) | 2478.0 ms | 86.7 |
 
-Loading the deck (FET-only models) into the session took 67 ms, once per worker process.
+Loading the deck (FET-only models) into the session took 62 ms, once per worker process.
 
 Same point, FET-only vs full library (`ngspice -b`, `.meas`):
 
@@ -36,19 +30,19 @@ Same point, FET-only vs full library (`ngspice -b`, `.meas`):
 
 ## (b) Parallel efficiency
 
-### The machine alone: one task against 3 copies at once
+### The machine alone: one task against 8 copies at once
 
-Each task alone, then 3 copies of it at once (wall time of the group);
+Each task alone, then 8 copies of it at once (wall time of the group);
 scaling = alone / together (100 % is perfect). The second task is a
 batch of riage's own units, so its scaling bounds the efficiency any pool
-of riage workers can reach at 3 workers on this machine.
+of riage workers can reach at 8 workers on this machine.
 
-| task | alone (s) | 3 at once (s) | scaling | load average before |
+| task | alone (s) | 8 at once (s) | scaling | load average before |
 |---|---|---|---|---|
-| awk loop (CPU only) | 1.22 | 1.45 | 84 % | 1.99 2.40 2.26 |
-| riage units: inv_1's 7 fresh rows (deck load included) | 2.02 | 2.18 | 93 % | 1.91 2.38 2.25 |
+| awk loop (CPU only) | 1.09 | 1.33 | 82 % | 0.33 1.02 1.57 |
+| riage units: inv_1's 7 fresh rows (deck load included) | 1.76 | 1.82 | 97 % | 0.33 1.02 1.57 |
 
-### The default job at 1, 2, 3 workers
+### The default job at 1, 2, 8 workers
 
 `riage run --example-a` (3 cells x 4 offsets), a new output folder each
 time. Wall time is the whole command (preparation, units, Liberty).
@@ -56,9 +50,9 @@ Efficiency is T1 / (N x TN).
 
 | workers N | wall TN (s) | speed-up T1/TN | efficiency T1/(N TN) | unit time U (s) | U / U1 | pool use U/(N TN) | worker processes | longest unit (s) | load average before |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 230.0 | 1.00 | **100 %** | 226 | 1.00 | 98 % | 6 | 18.82 | 2.00 2.39 2.26 |
-| 2 | 143.2 | 1.61 | **80 %** | 279 | 1.23 | 98 % | 15 | 23.58 | 1.02 1.64 1.97 |
-| 3 | 105.1 | 2.19 | **73 %** | 304 | 1.34 | 96 % | 23 | 25.28 | 2.05 1.82 2.00 |
+| 1 | 179.3 | 1.00 | **100 %** | 176 | 1.00 | 98 % | 6 | 14.82 | 0.39 1.02 1.57 |
+| 2 | 123.0 | 1.46 | **73 %** | 239 | 1.36 | 97 % | 15 | 19.99 | 0.97 1.00 1.45 |
+| 8 | 34.3 | 5.23 | **65 %** | 250 | 1.42 | 91 % | 64 | 20.54 | 1.87 1.35 1.53 |
 
 U is the sum of the units' own times (each measured inside its worker,
 deck loading excluded). U / U1 > 1 means the same units ran slower with
@@ -67,3 +61,5 @@ of the loss is the machine's. U / (N TN) is how busy the pool kept the N
 workers with units; the rest is preparation, process starts and deck
 loads, and the tail. The longest unit bounds TN from below: no unit is
 split further than one row (one slew, every load) of one arc at one offset.
+
+Goal: efficiency >= 85 % at 8 workers. Measured: 65 % (not met: a row of UNMET.md).
