@@ -7,11 +7,11 @@
 #     with the deck loaded once, against one `ngspice -b` process per point
 #     with the kit's FET-only model files and with its full sky130.lib.spice
 #     (section tt). (examples/bench_point.rs)
-# (b) Parallel efficiency: first the machine's own scaling (an awk loop and
-#     one riage unit batch, each alone against nproc copies at once: the
-#     ceiling), then the wall time and efficiency T1 / (N x TN) of the
+# (b) Parallel efficiency: the wall time and efficiency T1 / (N x TN) of the
 #     default job (inv_1, nand2_4, buf_8; fresh and three stress times with
-#     the EXAMPLE A) at 1, 2 and nproc workers.
+#     the EXAMPLE A) at 1, 2 and nproc workers; then the machine's own
+#     scaling (an awk loop and a batch of buf_8's rows, each alone against 2
+#     and nproc copies at once: the ceiling for any pool of workers).
 #
 # Wall times depend on the machine and on what else runs on it: the load
 # average before each measurement is printed beside it. Measure on a quiet
@@ -50,42 +50,6 @@ echo
 
 echo "## (b) Parallel efficiency"
 echo
-echo "### The machine alone: one task against $n copies at once"
-echo
-echo "Each task alone, then $n copies of it at once (wall time of the group);"
-echo "scaling = alone / together (100 % is perfect). The second task is a"
-echo "batch of riage's own units, so its scaling bounds the efficiency any pool"
-echo "of riage workers can reach at $n workers on this machine."
-echo
-echo "| task | alone (s) | $n at once (s) | scaling | load average before |"
-echo "|---|---|---|---|---|"
-scale() { # name, function
-  local before one all start end
-  before=$(loadavg)
-  start=$(date +%s.%N); "$2" 0; end=$(date +%s.%N)
-  one=$(echo "$end - $start" | bc -l)
-  start=$(date +%s.%N)
-  for k in $(seq "$n"); do "$2" "$k" & done
-  wait
-  end=$(date +%s.%N)
-  all=$(echo "$end - $start" | bc -l)
-  printf '| %s | %.2f | %.2f | %.0f %% | %s |\n' "$1" "$one" "$all" "$(echo "100 * $one / $all" | bc -l)" "$before"
-}
-loop() { awk 'BEGIN { for (i = 0; i < 3e7; i++) x += i * i }'; }
-cal="$work/calib"
-rm -rf "$cal"
-mkdir -p "$cal"
-for k in $(seq 0 "$n"); do cp -r "$work/point/inv_1" "$cal/c$k"; done
-rows_inv1() {
-  rm -rf "$cal/c$1/units"
-  ./target/release/riage units --run-dir "$cal/c$1" --offsets fresh:0e0:-:pmos \
-    --units "$(seq -s, -f 'fresh__A-Y__s%g' 0 6)" > /dev/null
-}
-echo "bench: (b) machine" >&2
-scale "awk loop (CPU only)" loop
-scale "riage units: inv_1's 7 fresh rows (deck load included)" rows_inv1
-echo
-
 echo "### The default job at $(echo $jobs_list | sed 's/ /, /g') workers"
 echo
 echo "\`riage run --example-a\` (3 cells x 4 offsets), a new output folder each"
@@ -127,6 +91,53 @@ echo "of the loss is the machine's. U / (N TN) is how busy the pool kept the N"
 echo "workers with units; the rest is preparation, process starts and deck"
 echo "loads, and the tail. The longest unit bounds TN from below: no unit is"
 echo "split further than one row (one slew, every load) of one arc at one offset."
+echo
+echo "### The machine alone: one task against 2 and $n copies at once"
+echo
+echo "Each task alone, then 2 and $n copies of it at once (wall time of the"
+echo "group); scaling = alone / together (100 % is perfect). The second task"
+echo "is a batch of riage's own units (buf_8's four fresh rows at the"
+echo "smallest and largest slews, prepared by the 1-worker job above), so its"
+echo "scaling bounds the efficiency any pool of riage workers can reach on"
+echo "this machine."
+echo
+echo "| task | alone (s) | 2 at once (s) | scaling | $n at once (s) | scaling | load average before |"
+echo "|---|---|---|---|---|---|---|"
+group() { # function, copies: wall time (s) of that many copies at once
+  local start end
+  start=$(date +%s.%N)
+  for k in $(seq "$2"); do "$1" "$k" & done
+  wait
+  end=$(date +%s.%N)
+  echo "$end - $start" | bc -l
+}
+scale() { # name, function
+  local before one two all
+  before=$(loadavg)
+  one=$(group "$2" 1)
+  two=$(group "$2" 2)
+  all=$(group "$2" "$n")
+  printf '| %s | %.2f | %.2f | %.0f %% | %.2f | %.0f %% | %s |\n' "$1" "$one" "$two" \
+    "$(echo "100 * $one / $two" | bc -l)" "$all" "$(echo "100 * $one / $all" | bc -l)" "$before"
+}
+loop() { awk 'BEGIN { for (i = 0; i < 2e8; i++) x += i * i }'; }
+cal="$work/calib"
+rm -rf "$cal"
+mkdir -p "$cal"
+for k in $(seq 1 "$n"); do
+  mkdir -p "$cal/c$k"
+  cp -r "$work/job_$j1/runs/buf_8/extract" "$work/job_$j1/runs/buf_8/worker.json" \
+    "$work/job_$j1/runs/buf_8/"*.sp "$cal/c$k/"
+done
+rows_buf8() {
+  rm -rf "$cal/c$1/units"
+  ./target/release/riage units --run-dir "$cal/c$1" --offsets fresh:0e0:-:pmos \
+    --units fresh__A-X__s0,fresh__A-X__s1,fresh__A-X__s5,fresh__A-X__s6 > /dev/null
+}
+echo "bench: (b) machine" >&2
+scale "awk loop (CPU only)" loop
+scale "riage units: buf_8's rows 1, 2, 6, 7 fresh (deck load included)" rows_buf8
+echo
 
 # The issue's goal (riage::spec::PARALLEL_EFFICIENCY_GOAL, pinned by
 # tests/spec.rs) at 8 workers, and UNMET.md kept true: a miss must be

@@ -231,13 +231,13 @@ own scaling (a batch of riage units alone against nproc copies at once,
 the ceiling for any pool), and the wall time and efficiency T1 / (N x TN)
 of the default job at 1, 2 and nproc workers, with how busy the pool kept
 its workers. The figures are in [reports/bench.md](reports/bench.md).
-Measured on this 8-core machine: 179 s at 1 worker, 123 s at 2, 34 s at 8,
-an efficiency of 65 % at 8 workers, short of the issue's goal of 85 % (a
-row of UNMET.md, which `bench.sh` keeps true). The pool keeps the 8
-workers 91 % busy; the rest of the loss is the machine's: the same units
-take 1.42 times as long when 8 run at once as when one runs alone, and a
-plain awk loop runs 8 copies at 82 % of its speed alone. Run to run the
-1-worker time varied from 179 s to 241 s here.
+Measured on this 8-core machine: 276 s at 1 worker, 149 s at 2 (92 %),
+54 s at 8: an efficiency of 64 % at 8 workers, short of the issue's goal
+of 85 % (a row of UNMET.md, which `bench.sh` keeps true). The pool keeps
+the 8 workers 93 % busy; the rest of the loss is the machine's: it runs 8
+copies of one batch of riage units at once at 78 % of the speed of one
+alone (2 copies at 100 %), and 8 copies of a plain awk loop at 74 %. The
+1-worker time varied from 179 s to 276 s over three runs here.
 
 ### Measurement
 

@@ -1,21 +1,21 @@
 # riage benchmark
 
-Measured 2026-12-16 19:53 UTC with `bash scripts/bench.sh` on
-8 cores (Intel(R) Xeon(R) Processor), riage 12a34d7,
-ngspice-45. Load average (1, 5, 15 min) at the start: 0.14 1.02 1.58.
+Measured 2026-12-16 20:03 UTC with `bash scripts/bench.sh` on
+8 cores (Intel(R) Xeon(R) Processor), riage 1502808-dirty,
+ngspice-45. Load average (1, 5, 15 min) at the start: 3.89 2.45 1.92.
 
 ## (a) One characterisation point of sky130_fd_sc_hd__inv_1 A->Y
 
 One point is one transient with both input edges (rise, hold, fall).
-Load average before: 0.14 1.02 1.58.
+Load average before: 3.89 2.45 1.92.
 
 | how | per point | x in session |
 |---|---|---|
-| in session, deck loaded once (49 points: the 7 x 7 grid) | 28.6 ms | 1 |
-| one `ngspice -b` per point, FET-only model files (49 points) | 139.8 ms | 4.9 |
-| one `ngspice -b` per point, full `sky130.lib.spice tt` (3 points) | 2478.0 ms | 86.7 |
+| in session, deck loaded once (49 points: the 7 x 7 grid) | 41.6 ms | 1 |
+| one `ngspice -b` per point, FET-only model files (49 points) | 204.1 ms | 4.9 |
+| one `ngspice -b` per point, full `sky130.lib.spice tt` (3 points) | 3393.2 ms | 81.5 |
 
-Loading the deck (FET-only models) into the session took 62 ms, once per worker process.
+Loading the deck (FET-only models) into the session took 83 ms, once per worker process.
 
 Same point, FET-only vs full library (`ngspice -b`, `.meas`):
 
@@ -30,18 +30,6 @@ Same point, FET-only vs full library (`ngspice -b`, `.meas`):
 
 ## (b) Parallel efficiency
 
-### The machine alone: one task against 8 copies at once
-
-Each task alone, then 8 copies of it at once (wall time of the group);
-scaling = alone / together (100 % is perfect). The second task is a
-batch of riage's own units, so its scaling bounds the efficiency any pool
-of riage workers can reach at 8 workers on this machine.
-
-| task | alone (s) | 8 at once (s) | scaling | load average before |
-|---|---|---|---|---|
-| awk loop (CPU only) | 1.09 | 1.33 | 82 % | 0.33 1.02 1.57 |
-| riage units: inv_1's 7 fresh rows (deck load included) | 1.76 | 1.82 | 97 % | 0.33 1.02 1.57 |
-
 ### The default job at 1, 2, 8 workers
 
 `riage run --example-a` (3 cells x 4 offsets), a new output folder each
@@ -50,9 +38,9 @@ Efficiency is T1 / (N x TN).
 
 | workers N | wall TN (s) | speed-up T1/TN | efficiency T1/(N TN) | unit time U (s) | U / U1 | pool use U/(N TN) | worker processes | longest unit (s) | load average before |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 179.3 | 1.00 | **100 %** | 176 | 1.00 | 98 % | 6 | 14.82 | 0.39 1.02 1.57 |
-| 2 | 123.0 | 1.46 | **73 %** | 239 | 1.36 | 97 % | 15 | 19.99 | 0.97 1.00 1.45 |
-| 8 | 34.3 | 5.23 | **65 %** | 250 | 1.42 | 91 % | 64 | 20.54 | 1.87 1.35 1.53 |
+| 1 | 276.0 | 1.00 | **100 %** | 272 | 1.00 | 99 % | 6 | 24.66 | 3.07 2.35 1.90 |
+| 2 | 149.3 | 1.85 | **92 %** | 290 | 1.07 | 97 % | 15 | 25.60 | 1.02 1.53 1.66 |
+| 8 | 53.9 | 5.12 | **64 %** | 399 | 1.46 | 93 % | 67 | 33.84 | 1.98 1.74 1.72 |
 
 U is the sum of the units' own times (each measured inside its worker,
 deck loading excluded). U / U1 > 1 means the same units ran slower with
@@ -62,4 +50,19 @@ workers with units; the rest is preparation, process starts and deck
 loads, and the tail. The longest unit bounds TN from below: no unit is
 split further than one row (one slew, every load) of one arc at one offset.
 
-Goal: efficiency >= 85 % at 8 workers. Measured: 65 % (not met: a row of UNMET.md).
+### The machine alone: one task against 2 and 8 copies at once
+
+Each task alone, then 2 and 8 copies of it at once (wall time of the
+group); scaling = alone / together (100 % is perfect). The second task
+is a batch of riage's own units (buf_8's four fresh rows at the
+smallest and largest slews, prepared by the 1-worker job above), so its
+scaling bounds the efficiency any pool of riage workers can reach on
+this machine.
+
+| task | alone (s) | 2 at once (s) | scaling | 8 at once (s) | scaling | load average before |
+|---|---|---|---|---|---|---|
+| awk loop (CPU only) | 10.19 | 10.29 | 99 % | 13.73 | 74 % | 5.62 2.78 2.08 |
+| riage units: buf_8's rows 1, 2, 6, 7 fresh (deck load included) | 37.52 | 37.57 | 100 % | 48.38 | 78 % | 5.25 2.96 2.16 |
+
+
+Goal: efficiency >= 85 % at 8 workers. Measured: 64 % (not met: a row of UNMET.md).
