@@ -1,5 +1,12 @@
 # Spine report: inv_1, nand2_4, buf_8 (issue 2)
 
+> Issue 5 ([issue5.md](issue5.md)) since changed how the job is split
+> (units, not cells: the characterisation inside CI now takes 121 s on 2
+> workers), made every point start from the same pulse width and Magic's
+> capacitor order canonical (values moved in their last digits; every
+> median below came out the same), and tightened the wrong-`timing_sense`
+> tolerance. The figures below are issue 2's.
+
 All figures below come from one run of the spine test (`cargo test --release
 --all-targets -- --nocapture`, test `tests/spine.rs`) on 2026-12-16, with the
 following set-up:
@@ -166,7 +173,7 @@ a simulator error.
 |---|---|---|---|---|
 | rise/fall swapped (inv_1 cell_rise ↔ cell_fall) | inv_1 A->Y cell_rise vs kit, median \|e\| | ≤ 10 % | 34.7 % | caught |
 | time unit off by 1000 (`time_unit "1ps"`, values unchanged) | inv_1 A->Y cell_rise vs kit, median \|e\| | ≤ 10 % | 99.8 % | caught |
-| wrong timing_sense (inv_1 positive_unate) | inv_1 A->Y, OpenSTA delay for rising A vs SPICE table (0.1 ns, 0.01 pF) | \|e\| ≤ 5 % | +48.7 % | caught |
+| wrong timing_sense (inv_1 positive_unate) | inv_1 A->Y, OpenSTA delay for rising A vs SPICE table (0.1 ns, 0.01 pF) | \|e\| ≤ 0.1 % (5 % in issue 2; since issue 5 the same gate the correct case passes) | +48.7 % | caught |
 | one transistor's L doubled (inv_1 X1, PMOS, 0.15 → 0.30 µm) | inv_1 A->Y cell_rise vs kit, median \|e\| | ≤ 10 % | 97.9 % | caught |
 | BTI on NMOS instead of PMOS (52.2 mV) | inv_1 A->Y cell_rise aged/fresh − 1, median | ≥ +2 % | −0.0 % | caught |
 
