@@ -64,9 +64,9 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
     area : 3.7536;
     pin ("A") {
       direction : input;
-      capacitance : 0.002429891421;
+      capacitance : 0.002429900438;
       rise_capacitance : 0.002430297644;
-      fall_capacitance : 0.002429485198;
+      fall_capacitance : 0.002429503232;
     }
     pin ("Y") {
       direction : output;
@@ -79,24 +79,24 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
         cell_rise ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.02357990469, 0.02985151365, 0.04588021687, 0.08733058995, 0.1967145703, 0.4880402601, 1.265630159", \
-                  "0.02883953732, 0.0350004845, 0.05105591235, 0.09276589908, 0.2024202371, 0.4938984835, 1.271555097", \
-                  "0.04207946696, 0.04830437201, 0.06406579361, 0.1057537299, 0.2156900419, 0.5074286051, 1.285221516", \
-                  "0.06435198265, 0.07448189284, 0.09504991018, 0.1368675399, 0.2467143557, 0.5387222261, 1.31674815", \
-                  "0.09916681001, 0.1156553615, 0.1487776664, 0.2078975598, 0.3195434509, 0.6113692073, 1.389596903", \
-                  "0.1539249097, 0.1800652167, 0.2334807158, 0.3289290056, 0.485448767, 0.780282385, 1.558183546", \
-                  "0.2461285912, 0.2849893442, 0.3671493422, 0.5197150598, 0.7720680978, 1.169015481, 1.948341377");
+          values ("0.02357935714, 0.02985151365, 0.04588021687, 0.08733058995, 0.1967145703, 0.4880402601, 1.265630159", \
+                  "0.02883976971, 0.0350004845, 0.05105591235, 0.09276589908, 0.2024202371, 0.4938984835, 1.271555097", \
+                  "0.04207924685, 0.04830437201, 0.06406579361, 0.1057537299, 0.2156900419, 0.5074286051, 1.285221516", \
+                  "0.06435950649, 0.07448189284, 0.09504991018, 0.1368675399, 0.2467143557, 0.5387222261, 1.31674815", \
+                  "0.09916872186, 0.1156553615, 0.1487776664, 0.2078975598, 0.3195434509, 0.6113692073, 1.389596903", \
+                  "0.1539390959, 0.1800652167, 0.2334807158, 0.3289290056, 0.485448767, 0.780282385, 1.558183546", \
+                  "0.2461278727, 0.2849893442, 0.3671493422, 0.5197150598, 0.7720680978, 1.169015481, 1.948341377");
         }
         rise_transition ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01900959286, 0.02722195115, 0.04914786817, 0.1076816789, 0.2639699038, 0.6812990874, 1.795699661", \
-                  "0.01902153831, 0.0272271238, 0.04915341752, 0.1076843497, 0.2639706977, 0.6812996148, 1.795699812", \
-                  "0.02310818015, 0.02955208928, 0.04936123334, 0.1076947478, 0.2639762346, 0.6813005574, 1.795700388", \
-                  "0.03754882623, 0.04429151565, 0.0592420438, 0.1094040694, 0.2639967589, 0.6813143141, 1.795705037", \
-                  "0.06232406182, 0.07263195974, 0.09349493916, 0.1345898899, 0.2676880983, 0.6813349777, 1.795712001", \
-                  "0.1027478905, 0.1200104784, 0.1534980199, 0.2121944235, 0.3227742898, 0.6861840858, 1.795721841", \
-                  "0.168781005, 0.1960435196, 0.2519586506, 0.3490888542, 0.5041363933, 0.8000230547, 1.7995076");
+          values ("0.01901105729, 0.02722195115, 0.04914786817, 0.1076816789, 0.2639699038, 0.6812990874, 1.795699661", \
+                  "0.01901693329, 0.0272271238, 0.04915341752, 0.1076843497, 0.2639706977, 0.6812996148, 1.795699812", \
+                  "0.02314465228, 0.02955208928, 0.04936123334, 0.1076947478, 0.2639762346, 0.6813005574, 1.795700388", \
+                  "0.03752940498, 0.04429151566, 0.05924204379, 0.1094040694, 0.2639967589, 0.6813143141, 1.795705037", \
+                  "0.06233377616, 0.07263195974, 0.09349493916, 0.1345898899, 0.2676880983, 0.6813349777, 1.795712001", \
+                  "0.1028141994, 0.1200104784, 0.1534980199, 0.2121944235, 0.3227742898, 0.6861840858, 1.795721841", \
+                  "0.1687875598, 0.1960435196, 0.2519586506, 0.3490888542, 0.5041363933, 0.8000230547, 1.7995076");
         }
         cell_fall ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -127,15 +127,15 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
     area : 11.2608;
     pin ("A") {
       direction : input;
-      capacitance : 0.00931384673;
+      capacitance : 0.009313837269;
       rise_capacitance : 0.009311179984;
-      fall_capacitance : 0.009316513476;
+      fall_capacitance : 0.009316494554;
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.009329680178;
+      capacitance : 0.009336700065;
       rise_capacitance : 0.009400599138;
-      fall_capacitance : 0.009258761219;
+      fall_capacitance : 0.009272800993;
     }
     pin ("Y") {
       direction : output;
@@ -148,24 +148,24 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
         cell_rise ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.02424245259, 0.02685883379, 0.03481843953, 0.05848138452, 0.1308647468, 0.3595940284, 1.088894009", \
-                  "0.02956740529, 0.03208056366, 0.03992345612, 0.0638216328, 0.1367409425, 0.3658089637, 1.095246537", \
-                  "0.04352716427, 0.04596831303, 0.05342718742, 0.07700995376, 0.1503120189, 0.3799284066, 1.109642793", \
-                  "0.06827985948, 0.07240724511, 0.08354911893, 0.1095748619, 0.1824359769, 0.4125550051, 1.142738752", \
-                  "0.1099382445, 0.1166324158, 0.1346270073, 0.1760066632, 0.2588410448, 0.4885162119, 1.219182644", \
-                  "0.1812777142, 0.191925334, 0.2209935168, 0.288069616, 0.418418542, 0.6659140282, 1.396204613", \
-                  "0.3113924133, 0.327480881, 0.3721549325, 0.4784850797, 0.6893045752, 1.059458871, 1.806276554");
+          values ("0.02424261927, 0.02685883379, 0.03481843953, 0.05848138452, 0.1308647468, 0.3595940284, 1.088894009", \
+                  "0.02956770573, 0.03208056366, 0.03992345612, 0.0638216328, 0.1367409425, 0.3658089637, 1.095246537", \
+                  "0.04352332031, 0.04596831303, 0.05342718742, 0.07700995376, 0.1503120189, 0.3799284066, 1.109642793", \
+                  "0.06828634908, 0.07240724511, 0.08354911893, 0.1095748619, 0.1824359769, 0.4125550051, 1.142738752", \
+                  "0.1099606045, 0.1166324158, 0.1346270073, 0.1760066632, 0.2588410448, 0.4885162119, 1.219182644", \
+                  "0.1813238938, 0.191925334, 0.2209935168, 0.288069616, 0.418418542, 0.6659140282, 1.396204613", \
+                  "0.3114139294, 0.327480881, 0.3721549325, 0.4784850797, 0.6893045752, 1.059458871, 1.806276554");
         }
         rise_transition ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.01810097908, 0.02121821303, 0.03117987049, 0.0629847063, 0.164530729, 0.488774002, 1.524151475", \
-                  "0.01810781653, 0.02122677289, 0.03118445889, 0.06298904592, 0.1645321375, 0.4887745716, 1.524151817", \
-                  "0.02144893907, 0.02385882887, 0.03220939848, 0.06300763716, 0.1645419394, 0.4887761359, 1.524152351", \
-                  "0.03514764972, 0.03771601611, 0.04496873457, 0.06836973912, 0.1645856064, 0.4887860137, 1.524156272", \
-                  "0.05902559786, 0.06301270151, 0.07369242299, 0.100080511, 0.1757466846, 0.4888507798, 1.524170987", \
-                  "0.09904935543, 0.1057802086, 0.123580334, 0.1636949318, 0.2449943786, 0.5027885083, 1.524175887", \
-                  "0.1661828144, 0.1767812222, 0.2059427115, 0.2729967442, 0.3994998568, 0.6385190711, 1.532022853");
+          values ("0.01809968926, 0.02121821303, 0.03117987049, 0.0629847063, 0.164530729, 0.488774002, 1.524151475", \
+                  "0.01810921785, 0.02122677289, 0.03118445889, 0.06298904592, 0.1645321375, 0.4887745716, 1.524151817", \
+                  "0.02147966662, 0.02385882887, 0.03220939848, 0.06300763716, 0.1645419394, 0.4887761359, 1.524152351", \
+                  "0.03516396787, 0.03771601611, 0.04496873457, 0.06836973912, 0.1645856064, 0.4887860137, 1.524156272", \
+                  "0.05889560753, 0.06301270151, 0.07369242299, 0.100080511, 0.1757466846, 0.4888507798, 1.524170987", \
+                  "0.09928688898, 0.1057802086, 0.123580334, 0.1636949318, 0.2449943786, 0.5027885083, 1.524175887", \
+                  "0.166200431, 0.1767812222, 0.2059427115, 0.2729967442, 0.3994998568, 0.6385190711, 1.532022853");
         }
         cell_fall ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -197,24 +197,24 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
         cell_rise ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.03665921662, 0.03908667171, 0.04663562784, 0.06986647296, 0.1421661606, 0.3710190895, 1.100447349", \
-                  "0.04193576396, 0.04439362022, 0.05203751802, 0.07548613514, 0.1480476711, 0.3770586873, 1.106549553", \
-                  "0.05557001363, 0.05800208853, 0.06561621646, 0.08912346434, 0.1619666587, 0.3912598579, 1.120889177", \
-                  "0.08694881341, 0.08992693846, 0.09850480914, 0.1219109378, 0.1946581757, 0.4242201374, 1.154087628", \
-                  "0.1412344244, 0.1459119155, 0.1594273774, 0.1938318556, 0.2714847351, 0.5007763859, 1.230840741", \
-                  "0.2329652937, 0.2404245145, 0.2622225618, 0.317585897, 0.4363672189, 0.6787573287, 1.408385046", \
-                  "0.3923751209, 0.4040963767, 0.4383108593, 0.5270019241, 0.7188058707, 1.075695773, 1.819108342");
+          values ("0.0366591812, 0.03908667171, 0.04663562784, 0.06986647296, 0.1421661606, 0.3710190895, 1.100447349", \
+                  "0.04193595403, 0.04439362022, 0.05203751802, 0.07548613514, 0.1480476711, 0.3770586873, 1.106549553", \
+                  "0.05556989641, 0.05800208853, 0.06561621646, 0.08912346434, 0.1619666587, 0.3912598579, 1.120889177", \
+                  "0.08695654921, 0.08992693847, 0.09850480914, 0.1219109378, 0.1946581757, 0.4242201374, 1.154087628", \
+                  "0.1412188361, 0.1459119155, 0.1594273774, 0.1938318556, 0.2714847351, 0.5007763859, 1.230840741", \
+                  "0.2329735645, 0.2404245145, 0.2622225618, 0.317585897, 0.4363672189, 0.6787573287, 1.408385046", \
+                  "0.3923550453, 0.4040963767, 0.4383108593, 0.5270019241, 0.7188058707, 1.075695773, 1.819108342");
         }
         rise_transition ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.02747283426, 0.03063272394, 0.04068121004, 0.0726428026, 0.1744596026, 0.4990879338, 1.534891103", \
-                  "0.02748668602, 0.03064275777, 0.0406924123, 0.07264788992, 0.1744606055, 0.4990885254, 1.534890765", \
-                  "0.02796322112, 0.03093657688, 0.0407192064, 0.07267078536, 0.1744707564, 0.49909109, 1.534891698", \
-                  "0.03861752305, 0.04075153025, 0.04836021747, 0.07553378574, 0.1745108966, 0.499104326, 1.534897381", \
-                  "0.06281259369, 0.06648885909, 0.07671947971, 0.1022506587, 0.1831758753, 0.4991514048, 1.534909949", \
-                  "0.10622266, 0.1120268574, 0.1282685938, 0.166761011, 0.247554858, 0.5114876732, 1.534909773", \
-                  "0.1777526164, 0.1875121897, 0.2147456421, 0.278430276, 0.4026169478, 0.6426836897, 1.542107761");
+          values ("0.02747265991, 0.03063272394, 0.04068121004, 0.0726428026, 0.1744596026, 0.4990879338, 1.534891103", \
+                  "0.02748549868, 0.03064275777, 0.0406924123, 0.07264788992, 0.1744606055, 0.4990885254, 1.534890765", \
+                  "0.02795326554, 0.03093657688, 0.0407192064, 0.07267078536, 0.1744707564, 0.49909109, 1.534891698", \
+                  "0.0385829211, 0.04075153026, 0.04836021747, 0.07553378574, 0.1745108966, 0.499104326, 1.534897381", \
+                  "0.06296433715, 0.06648885909, 0.07671947971, 0.1022506587, 0.1831758753, 0.4991514048, 1.534909949", \
+                  "0.1062169301, 0.1120268574, 0.1282685938, 0.166761011, 0.247554858, 0.5114876732, 1.534909773", \
+                  "0.1778205479, 0.1875121897, 0.2147456421, 0.278430276, 0.4026169478, 0.6426836897, 1.542107761");
         }
         cell_fall ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -245,9 +245,9 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
     area : 15.0144;
     pin ("A") {
       direction : input;
-      capacitance : 0.007281266035;
+      capacitance : 0.007280921033;
       rise_capacitance : 0.007281274245;
-      fall_capacitance : 0.007281257826;
+      fall_capacitance : 0.007280567821;
     }
     pin ("X") {
       direction : output;
@@ -282,24 +282,24 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
         cell_fall ("del_1_7_7_3") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
-          values ("0.09069224221, 0.09306341676, 0.1017685581, 0.1274908263, 0.208005813, 0.5487646997, 2.126806046", \
-                  "0.09822415828, 0.10058925, 0.1092730527, 0.1349909502, 0.2155167058, 0.5562794058, 2.134322789", \
-                  "0.1216392606, 0.1240019617, 0.1326440548, 0.1582981169, 0.2388574145, 0.5796429114, 2.157697072", \
-                  "0.189922372, 0.1923111122, 0.2010503429, 0.2269229162, 0.3077084843, 0.6484846685, 2.226548181", \
-                  "0.3346750083, 0.338024305, 0.3502162761, 0.3830381889, 0.4694233927, 0.810389144, 2.388324157", \
-                  "0.6078464014, 0.6127245752, 0.6303793751, 0.6774949041, 0.7827170856, 1.126429646, 2.703603357", \
-                  "1.155645479, 1.162304571, 1.187179183, 1.255554902, 1.402101743, 1.763785548, 3.338048045");
+          values ("0.09067986933, 0.09306341676, 0.1017685581, 0.1274908263, 0.208005813, 0.5487646997, 2.126806046", \
+                  "0.09822594128, 0.10058925, 0.1092730527, 0.1349909502, 0.2155167058, 0.5562794058, 2.134322789", \
+                  "0.1216385883, 0.1240019617, 0.132644061, 0.1582981169, 0.2388574145, 0.5796429114, 2.157697072", \
+                  "0.1899221071, 0.1923111122, 0.2010503429, 0.2269229162, 0.3077084843, 0.6484846685, 2.226548181", \
+                  "0.334655429, 0.338024305, 0.3502162761, 0.3830381889, 0.4694233927, 0.810389144, 2.388324157", \
+                  "0.6078465511, 0.6127245752, 0.6303793751, 0.6774949041, 0.7827170856, 1.126429646, 2.703603357", \
+                  "1.155639392, 1.162304571, 1.187179183, 1.255554902, 1.402101743, 1.763785548, 3.338048045");
         }
         fall_transition ("del_1_7_7_3") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
-          values ("0.01823625481, 0.01958689083, 0.02488527762, 0.04516801147, 0.1352760501, 0.5790007527, 2.654985296", \
-                  "0.01825653096, 0.01960528244, 0.0249124371, 0.04519003721, 0.1352806376, 0.5790017702, 2.654985536", \
-                  "0.01835707152, 0.01971218414, 0.02508255518, 0.04538983459, 0.1353261568, 0.5790092221, 2.654987452", \
-                  "0.01979521071, 0.0211130004, 0.02617162208, 0.0461317385, 0.1357175288, 0.5790524979, 2.655000899", \
-                  "0.03282463773, 0.03440488883, 0.04040613521, 0.0590318598, 0.1416698505, 0.5792560969, 2.655004373", \
-                  "0.0575052854, 0.05965202616, 0.06753771617, 0.09037487432, 0.1634134638, 0.5833534413, 2.655127709", \
-                  "0.1011709139, 0.1037208921, 0.1140683909, 0.1447903083, 0.223234954, 0.5966560146, 2.658741478");
+          values ("0.01823628774, 0.01958689083, 0.02488527762, 0.04516801147, 0.1352760501, 0.5790007527, 2.654985296", \
+                  "0.01825532208, 0.01960528244, 0.0249124371, 0.04519003721, 0.1352806376, 0.5790017702, 2.654985536", \
+                  "0.01837534832, 0.01971218412, 0.02508253381, 0.0453898346, 0.1353261568, 0.5790092221, 2.654987452", \
+                  "0.01980444516, 0.0211130004, 0.02617162208, 0.04613173849, 0.1357175288, 0.5790524979, 2.655000899", \
+                  "0.03286909218, 0.03440488883, 0.0404061352, 0.0590318598, 0.1416698505, 0.5792560969, 2.655004373", \
+                  "0.05750667127, 0.05965202616, 0.06753771617, 0.09037487432, 0.1634134638, 0.5833534413, 2.655127709", \
+                  "0.1012319099, 0.1037208921, 0.1140683909, 0.1447903083, 0.223234954, 0.5966560146, 2.658741478");
         }
       }
     }

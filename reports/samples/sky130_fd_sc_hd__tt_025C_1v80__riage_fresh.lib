@@ -64,9 +64,9 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
     area : 3.7536;
     pin ("A") {
       direction : input;
-      capacitance : 0.002451121232;
+      capacitance : 0.002451175883;
       rise_capacitance : 0.002451296905;
-      fall_capacitance : 0.002450945559;
+      fall_capacitance : 0.00245105486;
     }
     pin ("Y") {
       direction : output;
@@ -80,23 +80,23 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
           values ("0.02209201907, 0.02789298021, 0.04271436857, 0.08102755041, 0.1821150794, 0.4513354679, 1.169919331", \
-                  "0.02723815756, 0.03292645227, 0.04776389068, 0.08631492415, 0.187653605, 0.457016105, 1.175662106", \
-                  "0.03971060201, 0.0458941455, 0.06043425944, 0.09894145636, 0.2005343593, 0.4701365334, 1.188908895", \
-                  "0.05949467451, 0.06950806342, 0.08974813725, 0.129187124, 0.2306569912, 0.5004887413, 1.219469683", \
-                  "0.08898597319, 0.1051856641, 0.1377794792, 0.1960330312, 0.3013575489, 0.5709608984, 1.290098993", \
-                  "0.1334534906, 0.1583685765, 0.2101307257, 0.3039175126, 0.4581519567, 0.7348820285, 1.453583349", \
-                  "0.2063148865, 0.2424175901, 0.3197404709, 0.466674845, 0.7144147891, 1.105437119, 1.832129042");
+                  "0.02723939829, 0.03292645227, 0.04776389068, 0.08631492415, 0.187653605, 0.457016105, 1.175662106", \
+                  "0.03970672573, 0.0458941455, 0.06043425944, 0.09894145636, 0.2005343593, 0.4701365334, 1.188908895", \
+                  "0.0594928057, 0.06950806342, 0.08974813725, 0.129187124, 0.2306569912, 0.5004887413, 1.219469683", \
+                  "0.08901599154, 0.1051856641, 0.1377794792, 0.1960330312, 0.3013575489, 0.5709608984, 1.290098993", \
+                  "0.1334539969, 0.1583685765, 0.2101307257, 0.3039175126, 0.4581519567, 0.7348820285, 1.453583349", \
+                  "0.2063146767, 0.2424175901, 0.3197404709, 0.466674845, 0.7144147891, 1.105437119, 1.832129042");
         }
         rise_transition ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
           values ("0.01777110135, 0.02539951918, 0.04576414379, 0.1001309001, 0.245290602, 0.6329026195, 1.66794821", \
-                  "0.01778041851, 0.02540734437, 0.04576875331, 0.1001330599, 0.2452913458, 0.6329031361, 1.667948417", \
-                  "0.02280363885, 0.02851748841, 0.04634706207, 0.100146205, 0.2452962306, 0.6329053919, 1.667948992", \
-                  "0.03733285483, 0.04395242072, 0.05796730142, 0.1029147949, 0.2453257307, 0.6329141128, 1.667952728", \
-                  "0.06130549897, 0.07176690501, 0.09254473014, 0.1317970199, 0.2513262883, 0.6329582173, 1.667968167", \
-                  "0.09939424033, 0.1167220666, 0.1508818496, 0.2099816514, 0.3148999094, 0.6422987728, 1.667969968", \
-                  "0.1626594339, 0.1887211177, 0.2437756096, 0.3423671977, 0.4986545652, 0.7756925423, 1.678759789");
+                  "0.01778837145, 0.02540734437, 0.04576875331, 0.1001330599, 0.2452913458, 0.6329031361, 1.667948417", \
+                  "0.02285983795, 0.02851748841, 0.04634706207, 0.100146205, 0.2452962306, 0.6329053919, 1.667948992", \
+                  "0.0373182542, 0.04395242072, 0.05796730142, 0.1029147949, 0.2453257307, 0.6329141128, 1.667952728", \
+                  "0.06136003192, 0.07176690501, 0.09254473014, 0.1317970199, 0.2513262883, 0.6329582173, 1.667968167", \
+                  "0.09941880184, 0.1167220666, 0.1508818496, 0.2099816514, 0.3148999094, 0.6422987728, 1.667969968", \
+                  "0.1626607545, 0.1887211177, 0.2437756096, 0.3423671977, 0.4986545652, 0.7756925423, 1.678759789");
         }
         cell_fall ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -127,15 +127,15 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
     area : 11.2608;
     pin ("A") {
       direction : input;
-      capacitance : 0.009398185338;
+      capacitance : 0.009398363749;
       rise_capacitance : 0.009395193795;
-      fall_capacitance : 0.009401176881;
+      fall_capacitance : 0.009401533704;
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.009413919116;
+      capacitance : 0.009421223987;
       rise_capacitance : 0.009484765564;
-      fall_capacitance : 0.009343072668;
+      fall_capacitance : 0.00935768241;
     }
     pin ("Y") {
       direction : output;
@@ -149,23 +149,23 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
           values ("0.02253727157, 0.02492745512, 0.03220422972, 0.05384117981, 0.1199995693, 0.3290347474, 0.9955309527", \
-                  "0.02777186963, 0.03006175648, 0.03722015561, 0.05905929018, 0.1257071018, 0.3350531283, 1.001675472", \
-                  "0.04094415139, 0.04351511812, 0.05040056628, 0.07191836003, 0.1388956085, 0.3487397655, 1.015614963", \
-                  "0.06304771123, 0.06707748706, 0.0780486896, 0.103595444, 0.1700999658, 0.3803649419, 1.047671643", \
-                  "0.09894809854, 0.1054173411, 0.1230977558, 0.1638222992, 0.2442506426, 0.4540169482, 1.121716091", \
-                  "0.158879501, 0.1689273111, 0.1968200879, 0.2621259413, 0.3902560618, 0.6260629305, 1.293222201", \
-                  "0.2670793296, 0.2819383195, 0.3235379071, 0.4243259368, 0.6292485574, 0.9930903463, 1.690681599");
+                  "0.02777387913, 0.03006175648, 0.03722015561, 0.05905929018, 0.1257071018, 0.3350531283, 1.001675472", \
+                  "0.04094403765, 0.04351511812, 0.05040056628, 0.07191836003, 0.1388956085, 0.3487397655, 1.015614963", \
+                  "0.06304695647, 0.06707748706, 0.0780486896, 0.103595444, 0.1700999658, 0.3803649419, 1.047671643", \
+                  "0.09893244941, 0.1054173411, 0.1230977558, 0.1638222992, 0.2442506426, 0.4540169482, 1.121716091", \
+                  "0.1588291915, 0.1689273111, 0.1968200879, 0.2621259413, 0.3902560618, 0.6260629305, 1.293222201", \
+                  "0.2670552854, 0.2819383195, 0.3235379071, 0.4243259368, 0.6292485574, 0.9930903463, 1.690681599");
         }
         rise_transition ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
           values ("0.01673703969, 0.01959846042, 0.02873940255, 0.05792843547, 0.1511186089, 0.4486768922, 1.398842274", \
-                  "0.01674994968, 0.01960759385, 0.0287477416, 0.05793360125, 0.1511204573, 0.4486772511, 1.398842694", \
-                  "0.0210889893, 0.02311958578, 0.03040467244, 0.05795328367, 0.151130213, 0.4486810613, 1.398843393", \
-                  "0.03479775347, 0.03739193207, 0.04473885127, 0.06515512223, 0.1511836799, 0.44869477, 1.398849702", \
-                  "0.05801093796, 0.06207574712, 0.0729593902, 0.09872014231, 0.1663040277, 0.4487505313, 1.398862616", \
-                  "0.09601145175, 0.1025159747, 0.1206265664, 0.1612050608, 0.2413314183, 0.4700937672, 1.398857796", \
-                  "0.1596691825, 0.1697244882, 0.1980169118, 0.2651155098, 0.3933073359, 0.6254204134, 1.416895978");
+                  "0.01674689179, 0.01960759385, 0.0287477416, 0.05793360125, 0.1511204573, 0.4486772511, 1.398842694", \
+                  "0.02107505356, 0.02311958588, 0.03040467244, 0.05795328367, 0.151130213, 0.4486810613, 1.398843393", \
+                  "0.03480050635, 0.03739193206, 0.04473885127, 0.06515512223, 0.1511836799, 0.44869477, 1.398849702", \
+                  "0.05806093656, 0.06207574712, 0.0729593902, 0.09872014231, 0.1663040277, 0.4487505313, 1.398862616", \
+                  "0.09591344558, 0.1025159747, 0.1206265664, 0.1612050608, 0.2413314183, 0.4700937672, 1.398857796", \
+                  "0.1596785112, 0.1697244882, 0.1980169118, 0.2651155098, 0.3933073359, 0.6254204134, 1.416895978");
         }
         cell_fall ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -173,7 +173,7 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
           values ("0.0182362131, 0.0198895665, 0.02498536029, 0.04054224147, 0.08906588471, 0.2432106244, 0.7350927759", \
                   "0.02216276893, 0.02382120348, 0.02898685834, 0.04475677094, 0.09350133079, 0.2477559444, 0.7396778516", \
                   "0.02965068876, 0.03200884472, 0.03857942701, 0.05492580741, 0.103900333, 0.2583389624, 0.7503381093", \
-                  "0.03806293188, 0.04171151744, 0.05183755942, 0.07600869177, 0.1283118363, 0.2828677308, 0.7749693071", \
+                  "0.03806293187, 0.04171151744, 0.05183755942, 0.07600869177, 0.1283118363, 0.2828677308, 0.7749693071", \
                   "0.04407061201, 0.04982275407, 0.06552731846, 0.1030681346, 0.1796934936, 0.3399579722, 0.8319430478", \
                   "0.03767619769, 0.04646755127, 0.07089375088, 0.1292103012, 0.2480799927, 0.4691305149, 0.9641457249", \
                   "-0.005556820381, 0.007759410292, 0.04481282409, 0.1341238606, 0.318345064, 0.6595631872, 1.272112777");
@@ -197,24 +197,24 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
         cell_rise ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.03376547572, 0.03599514257, 0.04291687981, 0.064181769, 0.1302863552, 0.3394517565, 1.006076567", \
-                  "0.03892389322, 0.04117770703, 0.04818725819, 0.0696522129, 0.1359983865, 0.345309777, 1.011992363", \
-                  "0.05219921486, 0.0544250494, 0.06139194947, 0.08290555865, 0.1495025181, 0.3590707071, 1.025879898", \
-                  "0.0813354301, 0.08425392785, 0.09268361223, 0.1147571235, 0.181219865, 0.3910138087, 1.058026776", \
-                  "0.1294686059, 0.134094349, 0.1473818764, 0.181271503, 0.2557542943, 0.465219075, 1.132366461", \
-                  "0.20827675, 0.2155890977, 0.2367773458, 0.291031969, 0.4078450359, 0.6377551362, 1.304339607", \
-                  "0.34263405, 0.3536383492, 0.3861043715, 0.4711074711, 0.658210342, 1.00902177, 1.702380529");
+          values ("0.03376547845, 0.03599514257, 0.04291687981, 0.064181769, 0.1302863552, 0.3394517565, 1.006076567", \
+                  "0.03892189505, 0.04117770703, 0.04818725819, 0.0696522129, 0.1359983865, 0.345309777, 1.011992363", \
+                  "0.05219916182, 0.0544250494, 0.06139194947, 0.08290555865, 0.1495025181, 0.3590707071, 1.025879898", \
+                  "0.08133025479, 0.08425392785, 0.09268361223, 0.1147571235, 0.181219865, 0.3910138087, 1.058026776", \
+                  "0.1294753778, 0.134094349, 0.1473818764, 0.181271503, 0.2557542943, 0.465219075, 1.132366461", \
+                  "0.2083032455, 0.2155890977, 0.2367773458, 0.291031969, 0.4078450359, 0.6377551362, 1.304339607", \
+                  "0.3425843059, 0.3536383492, 0.3861043715, 0.4711074711, 0.658210342, 1.00902177, 1.702380529");
         }
         rise_transition ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.02534764186, 0.02824187395, 0.03745134396, 0.0667622223, 0.1601816334, 0.4580843533, 1.408637796", \
-                  "0.02536056398, 0.02825487049, 0.03745746961, 0.06676696075, 0.1601836869, 0.4580850364, 1.408637441", \
-                  "0.02635335126, 0.02901390874, 0.03765062908, 0.06678326829, 0.1601907696, 0.4580881374, 1.408638567", \
-                  "0.03807802959, 0.04050199805, 0.04720861877, 0.07113880577, 0.1602381698, 0.4581042451, 1.408644359", \
-                  "0.06228961713, 0.0658468602, 0.0759846234, 0.1010423674, 0.1725816009, 0.4581612983, 1.40866603", \
-                  "0.103824663, 0.1097459303, 0.1259107788, 0.1645475989, 0.2440995839, 0.4775294658, 1.408661932", \
-                  "0.1704051325, 0.1800445555, 0.2070803935, 0.2712513126, 0.3966501757, 0.6285519258, 1.42572617");
+          values ("0.02534762377, 0.02824187395, 0.03745134396, 0.0667622223, 0.1601816334, 0.4580843533, 1.408637796", \
+                  "0.02536711826, 0.02825487049, 0.03745746961, 0.06676696075, 0.1601836869, 0.4580850364, 1.408637441", \
+                  "0.0263518776, 0.02901390874, 0.03765062908, 0.06678326829, 0.1601907696, 0.4580881374, 1.408638567", \
+                  "0.03811885096, 0.04050199805, 0.04720861877, 0.07113880577, 0.1602381698, 0.4581042451, 1.408644359", \
+                  "0.06224497076, 0.0658468602, 0.0759846234, 0.1010423674, 0.1725816009, 0.4581612983, 1.40866603", \
+                  "0.1037874354, 0.1097459303, 0.1259107788, 0.1645475989, 0.2440995839, 0.4775294658, 1.408661932", \
+                  "0.1703254243, 0.1800445555, 0.2070803935, 0.2712513126, 0.3966501757, 0.6285519258, 1.42572617");
         }
         cell_fall ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -245,9 +245,9 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
     area : 15.0144;
     pin ("A") {
       direction : input;
-      capacitance : 0.007344692482;
+      capacitance : 0.007344681053;
       rise_capacitance : 0.007345511196;
-      fall_capacitance : 0.007343873767;
+      fall_capacitance : 0.007343850911;
     }
     pin ("X") {
       direction : output;
@@ -273,8 +273,8 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
           values ("0.01576446982, 0.01805631396, 0.02859076938, 0.07933846795, 0.3212991552, 1.445817143, 6.665304242", \
                   "0.01580836213, 0.01809694759, 0.02861303585, 0.07934507805, 0.3213006243, 1.44581747, 6.665304303", \
-                  "0.01607826421, 0.01840771644, 0.02892302546, 0.07940364863, 0.3213100795, 1.445819768, 6.665304827", \
-                  "0.02071884391, 0.02283272723, 0.03249123013, 0.08068581847, 0.3213969445, 1.445837217, 6.665309131", \
+                  "0.01607826421, 0.01840771643, 0.02892302546, 0.07940364863, 0.3213100795, 1.445819768, 6.665304827", \
+                  "0.02071884391, 0.02283272723, 0.03249123013, 0.08068581848, 0.3213969445, 1.445837217, 6.665309131", \
                   "0.03182340417, 0.03410818816, 0.04318469338, 0.08568809146, 0.3225670299, 1.445839498, 6.665309238", \
                   "0.05245536592, 0.05575292446, 0.06714738179, 0.1047399301, 0.325056445, 1.447054084, 6.665310133", \
                   "0.08960688282, 0.09387005512, 0.1109231987, 0.1579261883, 0.3438977075, 1.450162275, 6.666233331");
@@ -283,23 +283,23 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
           values ("0.08511407937, 0.08740600555, 0.09582233687, 0.120947216, 0.2007545061, 0.5414159971, 2.119398626", \
-                  "0.09247661412, 0.09475239167, 0.1031492347, 0.1282676085, 0.2080860097, 0.5487529746, 2.12673848", \
-                  "0.1152523458, 0.1175081489, 0.1258568399, 0.1509192153, 0.2307727949, 0.5714773183, 2.149479561", \
-                  "0.1803560473, 0.18276326, 0.1914552867, 0.2168554939, 0.2970419228, 0.6377460081, 2.215760699", \
-                  "0.3104323621, 0.3137693118, 0.3258292203, 0.3585286958, 0.4445890479, 0.7855697325, 2.363440676", \
-                  "0.547184755, 0.5518377187, 0.5687882891, 0.6152869751, 0.7195152376, 1.063015018, 2.640303983", \
-                  "1.0134438, 1.019487364, 1.042563755, 1.108200603, 1.251685602, 1.611615761, 3.186459661");
+                  "0.09247787662, 0.09475239167, 0.1031492347, 0.1282676085, 0.2080860097, 0.5487529746, 2.12673848", \
+                  "0.1152530985, 0.117508149, 0.1258568395, 0.1509192153, 0.2307727949, 0.5714773183, 2.149479561", \
+                  "0.1803690861, 0.18276326, 0.1914552867, 0.2168554939, 0.2970419228, 0.6377460081, 2.215760699", \
+                  "0.3104557262, 0.3137693118, 0.3258292203, 0.3585286958, 0.4445890479, 0.7855697325, 2.363440676", \
+                  "0.5472056912, 0.5518377187, 0.568788289, 0.6152869751, 0.7195152376, 1.063015018, 2.640303983", \
+                  "1.01342956, 1.019487364, 1.042563755, 1.108200603, 1.251685602, 1.611615761, 3.186459661");
         }
         fall_transition ("del_1_7_7_3") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
           values ("0.01726119683, 0.0185961091, 0.02383852699, 0.04402872138, 0.134458483, 0.5787334866, 2.654729527", \
-                  "0.01728054655, 0.01862168837, 0.02386808746, 0.04405259209, 0.1344626804, 0.5787343512, 2.654729718", \
-                  "0.01737839391, 0.01874361241, 0.02404668522, 0.04425057862, 0.1345005589, 0.5787421853, 2.654731529", \
-                  "0.01964111187, 0.02094630961, 0.02587653235, 0.04540098936, 0.1348739541, 0.5787850429, 2.654746429", \
-                  "0.03242499987, 0.03405319489, 0.0401990082, 0.05899064142, 0.1412195323, 0.5791640791, 2.654743865", \
-                  "0.05584625817, 0.05795325272, 0.06601146328, 0.08897625274, 0.1621714657, 0.5830974677, 2.655036907", \
-                  "0.09609858086, 0.09849840362, 0.108730729, 0.1400979298, 0.2181096481, 0.5956319918, 2.658651068");
+                  "0.01727994644, 0.01862168837, 0.02386808746, 0.04405259209, 0.1344626804, 0.5787343512, 2.654729718", \
+                  "0.01737355064, 0.01874361198, 0.02404670046, 0.04425057862, 0.1345005589, 0.5787421853, 2.654731529", \
+                  "0.01967170994, 0.02094630961, 0.02587653235, 0.04540098936, 0.1348739543, 0.5787850429, 2.654746429", \
+                  "0.03243033292, 0.0340531949, 0.0401990082, 0.05899064142, 0.1412195324, 0.5791640791, 2.654743865", \
+                  "0.05574726936, 0.05795325272, 0.06601146327, 0.08897625274, 0.1621714657, 0.5830974677, 2.655036907", \
+                  "0.09619542913, 0.09849840362, 0.108730729, 0.1400979298, 0.2181096481, 0.5956319918, 2.658651068");
         }
       }
     }
