@@ -29,9 +29,7 @@ clean with both 1.85.1 and the image's 1.95.0.
 |---|---|---|---|
 | clean clone, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, before the merge of parts 4 and 5 | Debian 1.85.1 | 134 passed, 0 failed | 5 min 44 s |
 | the same after the merge | Debian 1.85.1 | 158 passed, 0 failed | 5 min 13 s |
-
-The final clean-clone run for this issue, with Debian's toolchain removed
-first so that set-up installs it, is in the closing note of the issue.
+| the same at the end of the issue, with Debian's toolchain removed first (`apt-get remove cargo rustc rustfmt rust-clippy`), so set-up installed it with apt | Debian 1.85.1, installed by set-up | 158 passed, 0 failed | 6 min 20 s |
 
 ## 2. Every gate at its limit
 
