@@ -8,6 +8,7 @@
 use crate::ageing::{Offset, Target};
 use crate::cells::{Arc, Sense};
 use crate::deck::{load_name, source_name};
+use crate::extract::stages::Stage;
 use crate::liberty::fmt_num as num;
 use crate::measure::{self, Edge, MeasureError};
 use crate::sim::{Session, SimError};
@@ -61,6 +62,26 @@ pub enum CharError {
     },
     #[error("cell {cell}: {what}")]
     Setup { cell: String, what: String },
+    /// A stage's output node did not make a full rail-to-rail transition
+    /// on an input edge.
+    #[error("{at}: stage output node {node} makes no full transition: {source}")]
+    Stage {
+        at: Box<Where>,
+        node: String,
+        source: Box<MeasureError>,
+    },
+    /// A stage's output node switched the other way at one load of a row
+    /// than at the row's first load.
+    #[error(
+        "{at}: stage output node {node}: it {now}s on the input's rising edge here but \
+         {first}s at the row's first load"
+    )]
+    StageEdge {
+        at: Box<Where>,
+        node: String,
+        first: &'static str,
+        now: &'static str,
+    },
 }
 
 /// Measurement thresholds (fractions of the supply) and slew derate: the one
@@ -106,8 +127,43 @@ pub struct Grid {
     pub loads: Vec<f64>,
 }
 
+/// The ngspice vector of a cell net `node` in the deck: a port of the cell
+/// is the deck's net of the same name (the deck wires every logic pin to a
+/// net of its own name); a net inside the cell is `xdut.<node>`, the
+/// instance path ngspice gives it, lower case. `#` is kept as it is:
+/// `xdut.a_27_47#` is a valid vector name.
+pub fn node_vector(node: &str, is_port: bool) -> String {
+    let n = node.to_ascii_lowercase();
+    if is_port { n } else { format!("xdut.{n}") }
+}
+
+/// A stage output node the session probes.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Probe {
+    /// Node name in the netlist (`a_27_47#`, `X`).
+    pub node: String,
+    /// Its vector in the session ([`node_vector`]).
+    pub vector: String,
+}
+
+/// The transitions of one stage's output node at one point.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StageSlew {
+    /// Node name in the netlist.
+    pub node: String,
+    /// How the node moves while the arc's input rises (it moves the other
+    /// way while the input falls).
+    pub edge_on_input_rise: Edge,
+    /// Slew (s) of the node's rising transition: the library thresholds'
+    /// rise levels (20-80 % here), divided by the slew derate, like the
+    /// output transitions.
+    pub rise: f64,
+    /// Slew (s) of the node's falling transition, likewise.
+    pub fall: f64,
+}
+
 /// One measured point (all in seconds).
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, PartialEq)]
 pub struct Point {
     /// Delay for the input rising edge, and the output transition it causes.
     pub delay_in_rise: f64,
@@ -121,6 +177,22 @@ pub struct Point {
     /// Measured threshold slew (s) of the input source (rise, fall).
     pub slew_in_rise: f64,
     pub slew_in_fall: f64,
+    /// Each probed stage output node's transitions, stages in order from
+    /// inputs to output (empty if the bench probes no stage).
+    pub stages: Vec<StageSlew>,
+}
+
+/// One stage's output slews over an arc's grid, `[slew][load]`, seconds.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StageTables {
+    /// Node name in the netlist.
+    pub node: String,
+    /// How the node moves while the arc's input rises.
+    pub edge_on_input_rise: Edge,
+    /// Slew of the node's rising transition (s).
+    pub rise: Vec<Vec<f64>>,
+    /// Slew of the node's falling transition (s).
+    pub fall: Vec<Vec<f64>>,
 }
 
 /// Tables of one arc, `[slew][load]`, seconds.
@@ -131,6 +203,10 @@ pub struct ArcTables {
     pub cell_fall: Vec<Vec<f64>>,
     pub rise_transition: Vec<Vec<f64>>,
     pub fall_transition: Vec<Vec<f64>>,
+    /// Each stage's output slews at every grid point, stages from inputs to
+    /// output; empty when the rows carry none (unit files written before
+    /// riage measured stages).
+    pub stage_slews: Vec<StageTables>,
 }
 
 impl ArcTables {
@@ -142,8 +218,61 @@ impl ArcTables {
             cell_fall: Vec::new(),
             rise_transition: Vec::new(),
             fall_transition: Vec::new(),
+            stage_slews: Vec::new(),
         }
     }
+
+    /// Appends the next row (the next input slew). Stage slews are kept
+    /// while every row carries the same stages (nodes and edges); a row
+    /// without them, read from a unit file written before riage measured
+    /// stages, leaves the arc with none, never with a partial table.
+    pub fn push_row(&mut self, r: Row) {
+        let first = self.cell_rise.is_empty();
+        self.cell_rise.push(r.cell_rise);
+        self.cell_fall.push(r.cell_fall);
+        self.rise_transition.push(r.rise_transition);
+        self.fall_transition.push(r.fall_transition);
+        if first {
+            self.stage_slews = r
+                .stage_slews
+                .into_iter()
+                .map(|s| StageTables {
+                    node: s.node,
+                    edge_on_input_rise: s.edge_on_input_rise,
+                    rise: vec![s.rise],
+                    fall: vec![s.fall],
+                })
+                .collect();
+            return;
+        }
+        let same = self.stage_slews.len() == r.stage_slews.len()
+            && self
+                .stage_slews
+                .iter()
+                .zip(&r.stage_slews)
+                .all(|(t, s)| t.node == s.node && t.edge_on_input_rise == s.edge_on_input_rise);
+        if !same {
+            self.stage_slews.clear();
+            return;
+        }
+        for (t, s) in self.stage_slews.iter_mut().zip(r.stage_slews) {
+            t.rise.push(s.rise);
+            t.fall.push(s.fall);
+        }
+    }
+}
+
+/// One stage's output slews over a row: every load of the grid (s).
+#[derive(Debug, Clone, PartialEq)]
+pub struct StageRow {
+    /// Node name in the netlist.
+    pub node: String,
+    /// How the node moves while the arc's input rises.
+    pub edge_on_input_rise: Edge,
+    /// Slew of the node's rising transition at each load (s).
+    pub rise: Vec<f64>,
+    /// Slew of the node's falling transition at each load (s).
+    pub fall: Vec<f64>,
 }
 
 /// One row of an arc's tables: one input slew, every load of the grid, in
@@ -154,6 +283,9 @@ pub struct Row {
     pub cell_fall: Vec<f64>,
     pub rise_transition: Vec<f64>,
     pub fall_transition: Vec<f64>,
+    /// Each probed stage's output slews at every load, stages from inputs
+    /// to output.
+    pub stage_slews: Vec<StageRow>,
 }
 
 /// Input pin capacitance (F).
@@ -187,6 +319,8 @@ pub struct Bench<'s> {
     offset: Offset,
     /// Output resistance (ohm) seen at the previous point; sizes the pulse.
     r_seen: f64,
+    /// Stage output nodes measured at every point ([`Bench::set_stages`]).
+    probes: Vec<Probe>,
 }
 
 /// How many times the pulse width may be doubled for a slow output.
@@ -241,7 +375,31 @@ impl<'s> Bench<'s> {
             fets,
             offset: Offset::fresh(),
             r_seen: R_GUESS,
+            probes: Vec::new(),
         })
+    }
+
+    /// Measures the output node of each of `stages` (from
+    /// [`crate::extract::stages::find_stages`], inputs to output) at every
+    /// later point. A point then fails, naming the node, unless each of
+    /// them makes a full transition on each input edge: it rests at a rail
+    /// (within [`crate::spec::settle_tol_v`]) when the input starts to
+    /// rise, rests at the other rail when the input starts to fall (the
+    /// pulse is widened for it as for the output), and crosses both slew
+    /// thresholds back after the input falls.
+    pub fn set_stages(&mut self, stages: &[Stage]) {
+        self.probes = stages
+            .iter()
+            .map(|s| Probe {
+                node: s.output.clone(),
+                vector: node_vector(&s.output, s.output_is_port),
+            })
+            .collect();
+    }
+
+    /// The stage output nodes this bench probes.
+    pub fn probes(&self) -> &[Probe] {
+        &self.probes
     }
 
     /// Applies a threshold offset: every targeted device's `delvto` is set
@@ -307,6 +465,14 @@ impl<'s> Bench<'s> {
         }
     }
 
+    fn stage_err(&self, arc: &Arc, slew: f64, load: f64, node: &str, e: MeasureError) -> CharError {
+        CharError::Stage {
+            at: self.at(arc, slew, load),
+            node: node.to_string(),
+            source: Box::new(e),
+        }
+    }
+
     /// Simulates one arc at one input slew `slew` (s) and load `load` (F):
     /// the input rises, holds, then falls; both output responses are measured.
     pub fn point(&mut self, arc: &Arc, slew: f64, load: f64) -> Result<Point, CharError> {
@@ -348,15 +514,36 @@ impl<'s> Bench<'s> {
             let src = format!("{}#branch", source_name(&arc.input));
             let vin = arc.input.to_ascii_lowercase();
             let vout = arc.output.to_ascii_lowercase();
+            let mut names: Vec<&str> = vec![&vin, &vout, &src];
+            for p in &self.probes {
+                if !names.contains(&p.vector.as_str()) {
+                    names.push(&p.vector);
+                }
+            }
             let w = self
                 .session
-                .tran(tmax, tstop, tmax, &[&vin, &vout, &src])
+                .tran(tmax, tstop, tmax, &names)
                 .map_err(|e| self.sim_err(arc, slew, load, e))?;
             let t = &w.time;
             let get = |n: &str| w.get(n).map(|s| s.to_vec());
             let a = get(&vin).map_err(|e| self.sim_err(arc, slew, load, e))?;
             let y = get(&vout).map_err(|e| self.sim_err(arc, slew, load, e))?;
             let i = get(&src).map_err(|e| self.sim_err(arc, slew, load, e))?;
+            // Each stage output node, and the rail it rests at before the
+            // input rises (where it must be settled: a full transition
+            // starts at a rail).
+            let mut nodes = Vec::with_capacity(self.probes.len());
+            for p in &self.probes {
+                let v = get(&p.vector).map_err(|e| self.sim_err(arc, slew, load, e))?;
+                let start = if measure::value_at(t, &v, td) > 0.5 * self.vdd {
+                    self.vdd
+                } else {
+                    0.0
+                };
+                measure::settled(&p.vector, t, &v, start, self.vdd, td)
+                    .map_err(|e| self.stage_err(arc, slew, load, &p.node, e))?;
+                nodes.push((p, v, start));
+            }
             // Output must have settled before the second edge and at the end.
             let level_after_rise = if out_on_rise == Edge::Rise {
                 self.vdd
@@ -367,10 +554,27 @@ impl<'s> Bench<'s> {
                 .and_then(|_| {
                     measure::settled(&vout, t, &y, self.vdd - level_after_rise, self.vdd, tstop)
                 });
-            if let Err(e) = settled {
+            // Every stage node must have reached the other rail before the
+            // second edge, so that its second transition starts from rest.
+            // At the end only its crossings are asked for: the tail of a
+            // slow internal node may still be short of its rail when the
+            // output has settled (buf_8 at 10 ps and its smallest load:
+            // `a_27_47#` at 1.692 V at the end, X settled), and widening the
+            // pulse for it would move every existing value.
+            let stage_unsettled = nodes.iter().find_map(|(p, v, start)| {
+                measure::settled(&p.vector, t, v, self.vdd - start, self.vdd, t_fall_start)
+                    .err()
+                    .map(|e| (p.node.clone(), e))
+            });
+            let unsettled = match (settled, stage_unsettled) {
+                (Err(e), _) => Some(self.meas_err(arc, slew, load, e)),
+                (Ok(()), Some((node, e))) => Some(self.stage_err(arc, slew, load, &node, e)),
+                (Ok(()), None) => None,
+            };
+            if let Some(err) = unsettled {
                 tries += 1;
                 if tries > MAX_WIDEN {
-                    return Err(self.meas_err(arc, slew, load, e));
+                    return Err(err);
                 }
                 width *= 2.0;
                 continue;
@@ -471,6 +675,42 @@ impl<'s> Bench<'s> {
                     ));
                 }
             }
+            // Each stage node's transition on each input edge, measured as
+            // the output's transitions are (the output node, when probed,
+            // gives exactly `s_out1` and `s_out2`).
+            let mut stages = Vec::with_capacity(nodes.len());
+            for (p, v, start) in &nodes {
+                let e1 = if *start > 0.0 { Edge::Fall } else { Edge::Rise };
+                let se = |r: Result<f64, MeasureError>| {
+                    r.map_err(|e| self.stage_err(arc, slew, load, &p.node, e))
+                };
+                let s1 = se(measure::slew_time(
+                    &p.vector,
+                    t,
+                    v,
+                    vdd,
+                    lv.slew(e1 == Edge::Rise),
+                    e1,
+                    td,
+                ))?;
+                let e2 = e1.flip();
+                let s2 = se(measure::slew_time(
+                    &p.vector,
+                    t,
+                    v,
+                    vdd,
+                    lv.slew(e2 == Edge::Rise),
+                    e2,
+                    t_fall_start,
+                ))?;
+                let (rise, fall) = if e1 == Edge::Rise { (s1, s2) } else { (s2, s1) };
+                stages.push(StageSlew {
+                    node: p.node.clone(),
+                    edge_on_input_rise: e1,
+                    rise: rise / lv.slew_derate,
+                    fall: fall / lv.slew_derate,
+                });
+            }
             return Ok(Point {
                 delay_in_rise: t_out1 - t_in_r,
                 trans_in_rise: s_out1 / lv.slew_derate,
@@ -480,6 +720,7 @@ impl<'s> Bench<'s> {
                 q_in_fall: q_f,
                 slew_in_rise: s_in_r / lv.slew_derate,
                 slew_in_fall: s_in_f / lv.slew_derate,
+                stages,
             });
         }
     }
@@ -494,6 +735,30 @@ impl<'s> Bench<'s> {
         let mut r = Row::default();
         for &c in loads {
             let p = self.point(arc, slew, c)?;
+            if r.stage_slews.is_empty() {
+                r.stage_slews = p
+                    .stages
+                    .iter()
+                    .map(|s| StageRow {
+                        node: s.node.clone(),
+                        edge_on_input_rise: s.edge_on_input_rise,
+                        rise: Vec::with_capacity(loads.len()),
+                        fall: Vec::with_capacity(loads.len()),
+                    })
+                    .collect();
+            }
+            for (row, s) in r.stage_slews.iter_mut().zip(&p.stages) {
+                if s.edge_on_input_rise != row.edge_on_input_rise {
+                    return Err(CharError::StageEdge {
+                        at: self.at(arc, slew, c),
+                        node: s.node.clone(),
+                        first: row.edge_on_input_rise.word(),
+                        now: s.edge_on_input_rise.word(),
+                    });
+                }
+                row.rise.push(s.rise);
+                row.fall.push(s.fall);
+            }
             let (rise_d, rise_t, fall_d, fall_t) = match arc.sense {
                 Sense::PositiveUnate => (
                     p.delay_in_rise,
@@ -521,10 +786,7 @@ impl<'s> Bench<'s> {
         let mut t = ArcTables::empty(arc);
         for &s in &grid.slews {
             let r = self.row(arc, s, &grid.loads)?;
-            t.cell_rise.push(r.cell_rise);
-            t.cell_fall.push(r.cell_fall);
-            t.rise_transition.push(r.rise_transition);
-            t.fall_transition.push(r.fall_transition);
+            t.push_row(r);
         }
         Ok(t)
     }
@@ -585,5 +847,62 @@ pub fn describe(offset: &Offset) -> String {
         ),
         None if offset.dvth == 0.0 => "fresh: no threshold shift".into(),
         None => format!("{}: dVth {} V on {who}", offset.label, num(offset.dvth)),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells;
+
+    fn row(k: f64, stages: &[(&str, Edge)]) -> Row {
+        let v = vec![k, 2.0 * k];
+        Row {
+            cell_rise: v.clone(),
+            cell_fall: v.clone(),
+            rise_transition: v.clone(),
+            fall_transition: v.clone(),
+            stage_slews: stages
+                .iter()
+                .map(|(n, e)| StageRow {
+                    node: n.to_string(),
+                    edge_on_input_rise: *e,
+                    rise: v.clone(),
+                    fall: v.iter().map(|x| x * 3.0).collect(),
+                })
+                .collect(),
+        }
+    }
+
+    #[test]
+    fn rows_build_stage_tables_or_none() {
+        let arc = cells::arcs(cells::spec("buf_8").unwrap()).unwrap()[0].clone();
+        let two = [("a_27_47#", Edge::Fall), ("X", Edge::Rise)];
+        let mut t = ArcTables::empty(&arc);
+        t.push_row(row(1.0, &two));
+        t.push_row(row(2.0, &two));
+        assert_eq!(t.cell_rise, [[1.0, 2.0], [2.0, 4.0]]);
+        assert_eq!(t.stage_slews.len(), 2);
+        assert_eq!(t.stage_slews[0].node, "a_27_47#");
+        assert_eq!(t.stage_slews[0].edge_on_input_rise, Edge::Fall);
+        assert_eq!(t.stage_slews[1].rise, [[1.0, 2.0], [2.0, 4.0]]);
+        assert_eq!(t.stage_slews[1].fall, [[3.0, 6.0], [6.0, 12.0]]);
+        // A row without stages (an older unit file) leaves none, for good.
+        t.push_row(row(3.0, &[]));
+        t.push_row(row(4.0, &two));
+        assert_eq!(t.cell_rise.len(), 4);
+        assert!(t.stage_slews.is_empty());
+        // Rows whose stages differ in an edge: none either.
+        let mut u = ArcTables::empty(&arc);
+        u.push_row(row(1.0, &two));
+        u.push_row(row(2.0, &[("a_27_47#", Edge::Rise), ("X", Edge::Rise)]));
+        assert!(u.stage_slews.is_empty());
+    }
+
+    #[test]
+    fn node_vectors_as_ngspice_names_them() {
+        assert_eq!(node_vector("X", true), "x");
+        assert_eq!(node_vector("a_27_47#", false), "xdut.a_27_47#");
+        assert_eq!(node_vector("A_27_47#", false), "xdut.a_27_47#");
     }
 }

@@ -6,7 +6,9 @@
 //! writes into the kit), then, when [`ExtractOptions::lod`] is set, appends
 //! BSIM4 `sa`, `sb` and `sd` (micrometres) to every transistor, measured from
 //! the `.mag` geometry by the rule documented in [`layout`]. [`lvs`] compares
-//! a netlist with the kit's reference using Netgen.
+//! a netlist with the kit's reference using Netgen. [`stages`] finds the
+//! stages (channel-connected groups of transistors, each driving one node)
+//! of an extracted netlist.
 //!
 //! Units: every length in this module's public types is in micrometres
 //! (`*_um`), matching the netlist, which the kit's models read with
@@ -34,6 +36,7 @@ pub mod ext;
 pub mod layout;
 mod lvs;
 pub mod netlist;
+pub mod stages;
 mod tools;
 
 pub use lvs::{LvsReport, lvs};

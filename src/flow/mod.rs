@@ -19,11 +19,12 @@
 
 use crate::ageing::{Offset, Target};
 use crate::cells::{self, Arc, Sense};
-use crate::charact::{ArcTables, Bench, CellResult, Grid, Levels, PinCap};
+use crate::charact::{ArcTables, Bench, CellResult, Grid, Levels, PinCap, StageTables};
 use crate::deck::{self, CellDeck};
 use crate::extract::{self, ExtractOptions};
 use crate::kit::Kit;
 use crate::liberty;
+use crate::measure::Edge;
 use crate::sim::Session;
 use serde_json::{Value, json};
 use std::path::{Path, PathBuf};
@@ -75,6 +76,8 @@ pub enum FlowError {
     },
     #[error("unit result {path} cannot be used: {what}; remove it to simulate that unit again")]
     UnitFile { path: String, what: String },
+    #[error(transparent)]
+    Stages(#[from] crate::extract::stages::StageError),
     #[error("{0}")]
     Input(String),
 }
@@ -333,6 +336,14 @@ pub fn prepare_cell(w: &WorkerSpec) -> Result<Plan, FlowError> {
     };
     let area = extract::cell_area_um2(kit, &full).map_err(xerr)?;
     let netlist_text = std::fs::read(&netlist).map_err(io(&netlist))?;
+    // The stages every unit worker probes (found again there from the same
+    // netlist); found here too so a netlist without clear stages stops the
+    // run before any simulation.
+    let stages = extract::stages::find_stages(
+        &String::from_utf8_lossy(&netlist_text),
+        &full,
+        &[setup.spec.output],
+    )?;
     let plan = Plan {
         kit: kit.name.clone(),
         lib: kit.lib.clone(),
@@ -368,6 +379,15 @@ pub fn prepare_cell(w: &WorkerSpec) -> Result<Plan, FlowError> {
             "sa_um": d.sa_um, "sb_um": d.sb_um, "sd_um": d.sd_um, "pmos": d.pmos,
         })).collect::<Vec<_>>(),
         "base_delvto": base_delvto,
+        "stages": stages.iter().map(|s| json!({
+            "output": s.output,
+            "output_is_port": s.output_is_port,
+            "devices": s.devices.iter().map(|d| json!({
+                "name": d.name, "model": d.model, "pmos": d.pmos,
+            })).collect::<Vec<_>>(),
+            "inputs": s.inputs,
+            "internal": s.internal,
+        })).collect::<Vec<_>>(),
     });
     write_json(&run_dir.join("worker.json"), &summary)?;
     Ok(plan)
@@ -458,8 +478,85 @@ pub fn offset_json(o: &Offset) -> Value {
     })
 }
 
-/// A cell result as JSON (SI units: s, F).
+/// A cell result as JSON (SI units: s, F). An arc with stage slews gets
+/// the key `stage_slews`: per stage, from inputs to output, its output
+/// `node`, `edge_on_input_rise` (`rise` or `fall`) and `rise_s`/`fall_s`
+/// tables `[slew][load]` of the node's rising and falling transitions.
 pub fn result_json(r: &CellResult, grid: &Grid, area_um2: f64) -> Value {
+    let mut v = result_json_tables(r, grid, area_um2);
+    if let Some(arcs) = v["arcs"].as_array_mut() {
+        for (j, a) in arcs.iter_mut().zip(&r.arcs) {
+            if a.stage_slews.is_empty() {
+                continue;
+            }
+            if let Some(m) = j.as_object_mut() {
+                m.insert("stage_slews".into(), stage_tables_json(&a.stage_slews));
+            }
+        }
+    }
+    v
+}
+
+fn stage_tables_json(t: &[StageTables]) -> Value {
+    Value::Array(
+        t.iter()
+            .map(|s| {
+                json!({
+                    "node": s.node,
+                    "edge_on_input_rise": s.edge_on_input_rise.word(),
+                    "rise_s": s.rise,
+                    "fall_s": s.fall,
+                })
+            })
+            .collect(),
+    )
+}
+
+/// `"rise"` or `"fall"` as an [`Edge`].
+pub(crate) fn parse_edge(v: &Value) -> Option<Edge> {
+    match v.as_str()? {
+        "rise" => Some(Edge::Rise),
+        "fall" => Some(Edge::Fall),
+        _ => None,
+    }
+}
+
+/// Reads an arc's optional `stage_slews` (absent: none); each table must
+/// have the shape of the arc's `cell_rise`.
+fn read_stage_tables(
+    p: &Path,
+    a: &Value,
+    shape: &[Vec<f64>],
+) -> Result<Vec<StageTables>, FlowError> {
+    let Some(list) = a.get("stage_slews") else {
+        return Ok(Vec::new());
+    };
+    let list = list.as_array().ok_or_else(|| bad(p, "stage_slews"))?;
+    let same_shape = |t: &Vec<Vec<f64>>| {
+        t.len() == shape.len() && t.iter().zip(shape).all(|(r, s)| r.len() == s.len())
+    };
+    list.iter()
+        .map(|s| {
+            let tab = |k: &str| {
+                table(&s[k])
+                    .filter(same_shape)
+                    .ok_or_else(|| bad(p, &format!("stage_slews.{k}")))
+            };
+            Ok(StageTables {
+                node: s["node"]
+                    .as_str()
+                    .ok_or_else(|| bad(p, "stage_slews.node"))?
+                    .to_string(),
+                edge_on_input_rise: parse_edge(&s["edge_on_input_rise"])
+                    .ok_or_else(|| bad(p, "stage_slews.edge_on_input_rise"))?,
+                rise: tab("rise_s")?,
+                fall: tab("fall_s")?,
+            })
+        })
+        .collect()
+}
+
+fn result_json_tables(r: &CellResult, grid: &Grid, area_um2: f64) -> Value {
     json!({
         "cell": r.cell,
         "area_um2": area_um2,
@@ -542,12 +639,15 @@ pub fn read_result(p: &Path) -> Result<Measured, FlowError> {
             side,
         };
         let t = |k: &str| table(&a[k]).ok_or_else(|| bad(p, k));
+        let cell_rise = t("cell_rise")?;
+        let stage_slews = read_stage_tables(p, a, &cell_rise)?;
         arcs.push(ArcTables {
             arc,
-            cell_rise: t("cell_rise")?,
+            cell_rise,
             cell_fall: t("cell_fall")?,
             rise_transition: t("rise_transition")?,
             fall_transition: t("fall_transition")?,
+            stage_slews,
         });
     }
     let caps = v["caps"]
@@ -646,6 +746,62 @@ mod tests {
         ];
         assert_eq!(decode_offsets(&encode_offsets(&offs)).unwrap(), offs);
         assert!(decode_offsets("x:1").is_err());
+    }
+
+    /// `stage_slews` in a `<label>.json` is read back as written, a file
+    /// without it (written before riage measured stages) reads with none,
+    /// and a table of the wrong shape is an error naming the key.
+    #[test]
+    fn result_files_carry_optional_stage_slews() {
+        let arc = cells::arcs(cells::spec("buf_8").unwrap()).unwrap()[0].clone();
+        let t = vec![vec![1e-11, 2e-11], vec![3e-11, 4e-11]];
+        let mut a = ArcTables::empty(&arc);
+        a.cell_rise = t.clone();
+        a.cell_fall = t.clone();
+        a.rise_transition = t.clone();
+        a.fall_transition = t.clone();
+        a.stage_slews = vec![
+            StageTables {
+                node: "a_27_47#".into(),
+                edge_on_input_rise: Edge::Fall,
+                rise: t.clone(),
+                fall: t.clone(),
+            },
+            StageTables {
+                node: "X".into(),
+                edge_on_input_rise: Edge::Rise,
+                rise: t.clone(),
+                fall: t.clone(),
+            },
+        ];
+        let r = CellResult {
+            cell: "sky130_fd_sc_hd__buf_8".into(),
+            offset: Offset::fresh(),
+            arcs: vec![a],
+            caps: vec![],
+        };
+        let grid = Grid {
+            slews: vec![1e-11, 2e-11],
+            loads: vec![1e-15, 2e-15],
+        };
+        let p = std::env::temp_dir().join(format!("riage-result-{}.json", std::process::id()));
+        let mut v = result_json(&r, &grid, 1.0);
+        assert_eq!(v["arcs"][0]["stage_slews"][0]["edge_on_input_rise"], "fall");
+        std::fs::write(&p, v.to_string()).unwrap();
+        assert_eq!(read_result(&p).unwrap().result, r);
+        v["arcs"][0].as_object_mut().unwrap().remove("stage_slews");
+        std::fs::write(&p, v.to_string()).unwrap();
+        assert!(
+            read_result(&p).unwrap().result.arcs[0]
+                .stage_slews
+                .is_empty()
+        );
+        v["arcs"][0]["stage_slews"] =
+            json!([{"node": "X", "edge_on_input_rise": "rise", "rise_s": [[1e-11]], "fall_s": t}]);
+        std::fs::write(&p, v.to_string()).unwrap();
+        let e = read_result(&p).unwrap_err().to_string();
+        assert!(e.contains("stage_slews.rise_s"), "{e}");
+        std::fs::remove_file(&p).unwrap();
     }
 
     #[test]

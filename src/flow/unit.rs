@@ -11,6 +11,12 @@
 //! in the same folder, then linked to its name, which never replaces an
 //! existing file (a rename that cannot overwrite).
 //!
+//! A row's result also carries the slews of each stage's output node at
+//! every load (`data.stage_slews`). Files written before riage measured
+//! stages lack that key; the identity is unchanged, so they are still read
+//! and reused, with no stage slews, and an arc assembled from any such row
+//! has none ([`ArcTables::push_row`]).
+//!
 //! A unit result file is used only if it parses, its identity equals the
 //! one this run would write, and its tables have the grid's shape. A
 //! truncated or unparsable file, or one whose identity differs (another
@@ -22,7 +28,7 @@ use super::{
 };
 use crate::ageing::Offset;
 use crate::cells::Arc;
-use crate::charact::{ArcTables, Bench, CellResult, Levels, PinCap, Row, ramp};
+use crate::charact::{ArcTables, Bench, CellResult, Levels, PinCap, Row, StageRow, ramp};
 use crate::kit::Kit;
 use crate::sim::Session;
 use serde_json::{Value, json};
@@ -267,6 +273,12 @@ pub fn unit_json(identity: &Value, r: &UnitResult) -> Value {
             "cell_fall": row.cell_fall,
             "rise_transition": row.rise_transition,
             "fall_transition": row.fall_transition,
+            "stage_slews": row.stage_slews.iter().map(|s| json!({
+                "node": s.node,
+                "edge_on_input_rise": s.edge_on_input_rise.word(),
+                "rise_s": s.rise,
+                "fall_s": s.fall,
+            })).collect::<Vec<_>>(),
         }),
         UnitData::Cap(c) => json!({"pin": c.pin, "rise_f": c.rise, "fall_f": c.fall}),
     };
@@ -314,11 +326,52 @@ pub fn read_unit(
                     .filter(|a| a.len() == n && a.iter().all(|x| x.is_finite()))
                     .ok_or_else(|| bad(format!("data.{k} is not {n} finite numbers")))
             };
+            let cell_rise = col("cell_rise")?;
+            let cell_fall = col("cell_fall")?;
+            let rise_transition = col("rise_transition")?;
+            let fall_transition = col("fall_transition")?;
+            // Unit files written before riage measured stages have no
+            // `stage_slews`: read as none (see ArcTables::push_row).
+            let mut stage_slews = Vec::new();
+            if let Some(list) = d.get("stage_slews") {
+                let list = list
+                    .as_array()
+                    .ok_or_else(|| bad("data.stage_slews is not a list".into()))?;
+                for (k, st) in list.iter().enumerate() {
+                    let what = |f: &str| {
+                        bad(format!(
+                            "data.stage_slews[{k}].{f} is not {n} finite numbers"
+                        ))
+                    };
+                    let nums = |f: &str| {
+                        st[f]
+                            .as_array()
+                            .and_then(|a| a.iter().map(Value::as_f64).collect::<Option<Vec<f64>>>())
+                            .filter(|a| a.len() == n && a.iter().all(|x| x.is_finite()))
+                            .ok_or_else(|| what(f))
+                    };
+                    let node = st["node"].as_str().ok_or_else(|| {
+                        bad(format!("data.stage_slews[{k}].node is not a net name"))
+                    })?;
+                    let edge = super::parse_edge(&st["edge_on_input_rise"]).ok_or_else(|| {
+                        bad(format!(
+                            "data.stage_slews[{k}].edge_on_input_rise is not rise or fall"
+                        ))
+                    })?;
+                    stage_slews.push(StageRow {
+                        node: node.to_string(),
+                        edge_on_input_rise: edge,
+                        rise: nums("rise_s")?,
+                        fall: nums("fall_s")?,
+                    });
+                }
+            }
             UnitData::Row(Row {
-                cell_rise: col("cell_rise")?,
-                cell_fall: col("cell_fall")?,
-                rise_transition: col("rise_transition")?,
-                fall_transition: col("fall_transition")?,
+                cell_rise,
+                cell_fall,
+                rise_transition,
+                fall_transition,
+                stage_slews,
             })
         }
         UnitKind::Cap => {
@@ -511,6 +564,9 @@ pub fn run_units(
     let mut session = Session::new().map_err(sim)?;
     session.load_deck(&deck).map_err(sim)?;
     let inputs: Vec<String> = setup.spec.inputs.iter().map(|s| s.to_string()).collect();
+    let netlist_text = String::from_utf8_lossy(&netlist);
+    let stages =
+        crate::extract::stages::find_stages(&netlist_text, &plan.cell, &[setup.spec.output])?;
     let mut bench = Bench::new(
         &mut session,
         &plan.cell,
@@ -519,6 +575,7 @@ pub fn run_units(
         corner.vdd,
         &plan.devices,
     )?;
+    bench.set_stages(&stages);
     let mut measured = 0;
     for key in &keys {
         let path = key.file(run_dir, &setup, offsets);
@@ -593,10 +650,7 @@ pub fn assemble(
                 arc: ai,
                 kind: UnitKind::Row(i),
             })? {
-                t.cell_rise.push(r.cell_rise);
-                t.cell_fall.push(r.cell_fall);
-                t.rise_transition.push(r.rise_transition);
-                t.fall_transition.push(r.fall_transition);
+                t.push_row(r);
             }
         }
         arcs.push(t);
@@ -671,11 +725,73 @@ mod tests {
                 cell_rise: v.clone(),
                 cell_fall: v.clone(),
                 rise_transition: v.clone(),
-                fall_transition: v,
+                fall_transition: v.clone(),
+                stage_slews: vec![StageRow {
+                    node: "a_27_47#".into(),
+                    edge_on_input_rise: crate::measure::Edge::Fall,
+                    rise: v.iter().map(|x| 0.7 * x).collect(),
+                    fall: v,
+                }],
             }),
             points: n,
             seconds: 0.5,
         }
+    }
+
+    /// A row unit file without `stage_slews` (written before riage measured
+    /// stages) is read, with none; a malformed one is an error naming the
+    /// file and the field.
+    #[test]
+    fn stage_slews_are_optional_but_checked() {
+        let (setup, plan, offs) = setup();
+        let d = dir("stages");
+        let key = UnitKey {
+            offset: 0,
+            arc: 0,
+            kind: UnitKind::Row(1),
+        };
+        let path = key.file(&d, &setup, &offs);
+        let id = identity(&plan, &setup, &offs, &key);
+        let n = setup.grid.loads.len();
+        let r = row_result(n);
+        let mut v = unit_json(&id, &r);
+        // Round trip with stage slews.
+        std::fs::write(&path, v.to_string()).unwrap();
+        assert_eq!(
+            read_unit(&path, &id, &setup, &key).unwrap(),
+            Some(r.clone())
+        );
+        // Old format: no key.
+        v["data"].as_object_mut().unwrap().remove("stage_slews");
+        std::fs::write(&path, v.to_string()).unwrap();
+        let old = read_unit(&path, &id, &setup, &key).unwrap().unwrap();
+        let UnitData::Row(row) = old.data else {
+            panic!("not a row")
+        };
+        assert!(row.stage_slews.is_empty());
+        // Malformed: too few values, a bad edge word, no node.
+        let name = path.display().to_string();
+        for (change, word) in [
+            (
+                json!([{"node": "x", "edge_on_input_rise": "rise", "rise_s": [1e-12], "fall_s": [1e-12]}]),
+                "data.stage_slews[0].rise_s is not 7 finite numbers",
+            ),
+            (
+                json!([{"node": "x", "edge_on_input_rise": "up", "rise_s": vec![1e-12; n], "fall_s": vec![1e-12; n]}]),
+                "data.stage_slews[0].edge_on_input_rise is not rise or fall",
+            ),
+            (
+                json!([{"edge_on_input_rise": "rise", "rise_s": vec![1e-12; n], "fall_s": vec![1e-12; n]}]),
+                "data.stage_slews[0].node is not a net name",
+            ),
+            (json!({"node": "x"}), "data.stage_slews is not a list"),
+        ] {
+            v["data"]["stage_slews"] = change;
+            std::fs::write(&path, v.to_string()).unwrap();
+            let e = read_unit(&path, &id, &setup, &key).unwrap_err().to_string();
+            assert!(e.contains(&name) && e.contains(word), "{word}: {e}");
+        }
+        std::fs::remove_dir_all(&d).unwrap();
     }
 
     #[test]

@@ -263,6 +263,43 @@ our header:
 - Each pulse is widened (by count, at most 5 doublings) until the output
   settles within 0.5 % of VDD.
 
+### Stages and stage slews
+
+A stage is the channel-connected group of transistors that drives one node
+(`src/extract/stages.rs`, pure functions on the extracted netlist):
+transistors that share a drain/source net other than the rails `VPWR` and
+`VGND` are one stage (bodies `VPB`/`VNB` play no part). A stage's output is
+the one drain/source net of the group that is a cell output or drives a
+gate of another stage; none or several is an error naming the cell, the
+group's transistors and the candidates. Stages are ordered from the inputs
+to the output by their gates. inv_1 is one stage driving `Y`; nand2_4 is
+one stage driving `Y`, with its NMOS stack node `a_27_47#` inside it; buf_8
+is two: `X6 X8 X20` (PMOS) and `X10 X14 X21` (NMOS) drive the internal node
+`a_27_47#`, which drives the 16 transistors of the stage that drives `X`.
+The extracted netlists of the three cells are committed in
+`tests/cases/extract/`, and `tests/stages.rs` checks that extraction still
+writes them. `worker.json` lists each cell's stages.
+
+Every point of the session also measures each stage output node's
+transition on both input edges, at the same thresholds (20-80 %) and slew
+derate as the output transitions, and which way the node moved on the
+input's rising edge. ngspice names a net `n` inside the cell instance
+`xdut.n`, `#` and all (`xdut.a_27_47#`); a port is the deck's net of the
+same name. The output stage's slews equal the output transitions to the
+last bit. A stage node that does not rest at a rail before the input moves,
+or does not reach the other rail and come back (after the same pulse
+widening as the output), is an error naming cell, arc, pin states, slew,
+load, offset and the node. Each row's unit file carries them
+(`data.stage_slews`: per stage, `node`, `edge_on_input_rise`, and `rise_s`
+and `fall_s` per load), and each `<label>.json` per arc (`stage_slews`,
+`rise_s`/`fall_s` tables `[slew][load]` in seconds), so the HCI weighting
+can read the fresh run's stage slews at every grid point. Measured on buf_8
+A→X, fresh, 0.1 ns and 10 fF: `a_27_47#` falls in 42.2 ps and rises in
+90.5 ps, `X` rises in 28.2 ps and falls in 23.7 ps. Unit files written
+before riage measured stages lack `stage_slews`; their identity is
+unchanged, so they are still reused, and an arc assembled from any such row
+carries no `stage_slews` (never a partial table).
+
 ### Ageing
 
 dVth = A·t^n on every PMOS `delvto` (more negative, i.e. larger |Vth|):
