@@ -127,6 +127,29 @@ fn ageing_exponents_are_the_references() {
     assert_eq!(ageing::N_BTI_ODOMETER, 0.12);
     assert_eq!(ageing::parse_exponent("bti-1/6").unwrap(), 1.0 / 6.0);
     assert_eq!(ageing::parse_exponent("bti-0.12").unwrap(), 0.12);
+    // shared/refs/000_7eaa6ba9754beaf2.txt line 197: "... while that of HCI
+    // was 0.63".
+    assert_eq!(ageing::N_HCI_DEFAULT, 0.63);
+    assert_eq!(ageing::parse_hci_exponent("hci-0.63").unwrap(), 0.63);
+}
+
+#[test]
+fn hci_reference_slew_is_0_1_ns() {
+    // The HCI law's reference slew s_ref: a fixed 0.1 ns (src/ageing/mod.rs,
+    // S_REF_DEFAULT_S: inside every slew grid of the kit's sky130_fd_sc_hd
+    // tt_025C_1v80 tables, whose grids differ per cell). The reason HCI is
+    // weighted by slew at all: shared/refs/000_7eaa6ba9754beaf2.txt lines 104
+    // and 212.
+    assert_eq!(ageing::S_REF_DEFAULT_S, 0.1e-9);
+    // Inside the slew grid of every cell riage characterises.
+    let k = kit();
+    let corner = Corner::from_kit(&k, "tt_025C_1v80").unwrap();
+    for short in ["inv_1", "nand2_4", "buf_8"] {
+        let g = flow::kit_grid(&k, &corner, &k.cell_name(short)).unwrap();
+        let (lo, hi) = (g.slews[0], g.slews[g.slews.len() - 1]);
+        println!("{short}: slews {lo:e} .. {hi:e} s");
+        assert!(lo < ageing::S_REF_DEFAULT_S && ageing::S_REF_DEFAULT_S < hi);
+    }
 }
 
 /// The kit's header of each corner it ships says what its name says, and
