@@ -518,7 +518,7 @@ fn targeted(model: &str, target: Target) -> bool {
 /// added to its inner `.param l = 1 w = 1 ...` line, its single
 /// `delvto = {` made `delvto = {-dvth+` (`pmos`) or `delvto = {dvth+`.
 /// The error says what is wrong with the block.
-fn aged_wrapper(models_fet: &str, model: &str, pmos: bool) -> Result<String, String> {
+pub(crate) fn aged_wrapper(models_fet: &str, model: &str, pmos: bool) -> Result<String, String> {
     let lines: Vec<&str> = models_fet.lines().collect();
     let is_start = |l: &str| {
         let mut w = l.split_whitespace();
@@ -585,7 +585,7 @@ fn aged_wrapper(models_fet: &str, model: &str, pmos: bool) -> Result<String, Str
 
 /// Lines of a netlist with `+` continuations joined to their first line,
 /// each with the original text (joined by newlines) for verbatim output.
-fn logical_lines(text: &str) -> Vec<(String, String)> {
+pub(crate) fn logical_lines(text: &str) -> Vec<(String, String)> {
     let mut out: Vec<(String, String)> = Vec::new();
     for line in text.lines() {
         if let (Some(rest), Some((joined, raw))) = (line.strip_prefix('+'), out.last_mut()) {
@@ -601,7 +601,7 @@ fn logical_lines(text: &str) -> Vec<(String, String)> {
 }
 
 /// The model of an `X` line: the last word before the first `name=value`.
-fn x_model(words: &[&str]) -> Option<usize> {
+pub(crate) fn x_model(words: &[&str]) -> Option<usize> {
     let first_param = words
         .iter()
         .position(|w| w.contains('='))

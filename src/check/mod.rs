@@ -5,6 +5,7 @@
 //! is seen as a value) and convert to SI with each file's own units.
 
 pub mod direct;
+pub mod gate_source;
 pub mod pincap;
 
 use crate::liberty::{self, Cell, Library, Table};
