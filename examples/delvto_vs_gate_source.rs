@@ -8,19 +8,24 @@
 //!
 //! 1. DC: each PMOS size of the cells, |Vgs| = VDD, fresh / `delvto` - dVth /
 //!    gate source + dVth: drain currents and the model's own `vth` and
-//!    `vgsteff`. BSIM4's mobMod 0 mobility falls as `Vgsteff + 2 Vth` grows
-//!    (ngspice b4v5ld.c); `delvto` raises that sum by about dVth, a gate
-//!    source lowers it by about dVth, so the two forms differ in mobility.
+//!    `vgsteff`; once with the kit's model, once with a copy whose mobility
+//!    field terms are 0. BSIM4's mobMod 0 mobility has `Vgsteff + 2 Vth` in
+//!    its field term (ngspice b4v5ld.c); `delvto` raises that sum by about
+//!    dVth, a gate source lowers it by about dVth. Without the field terms
+//!    the two forms must give the same current.
 //! 2. Transient: inv_1, nand2_4 and buf_8 extracted from layout (Magic, LOD
 //!    on), every arc, the kit grid's first, middle and last input slew times
 //!    its first, middle and last load; fresh, (a) `delvto` more negative by
 //!    dVth on every PMOS (riage's form: model-copy wrappers, as in the direct
 //!    check), (b) a dVth source in series with every PMOS gate. Prints
-//!    aged/fresh - 1 of each table for both forms and their difference (a) -
-//!    (b) in percentage points, per point and per cell/arc/table.
+//!    (aged - fresh) / |fresh| of each table for both forms and their
+//!    difference (a) - (b) in percentage points and in ps, per point and per
+//!    cell/arc/table.
 //!
-//! dVth = 50 mV. Asserts only structure: both forms slow every `cell_rise`,
-//! and the forms differ by at most [`BOUND_PP`] points anywhere. The run
+//! dVth = 50 mV. Asserts only structure: without the mobility field terms
+//! the forms agree at DC; both forms slow every `cell_rise` of the
+//! single-stage cells; and the forms differ by at most max([`BOUND_REL`] of
+//! the fresh value, [`BOUND_ABS_S`]) anywhere. The run
 //! folder (default: a new one under the system temporary directory) keeps
 //! every deck and ngspice's output.
 
@@ -39,13 +44,18 @@ use riage::kit::Kit;
 /// The threshold shift compared (V).
 const DVTH: f64 = 0.05;
 
-/// Largest |(a) - (b)| (percentage points of aged/fresh - 1) the two forms
-/// may differ by at any point, table and arc: 4 points. Measured here (50 mV,
-/// inv_1, nand2_4, buf_8, 9 points per arc): at most 2.76 points (buf_8
-/// cell_rise and rise_transition at the smallest load), while the delvto
-/// form itself slows cell_rise by 5.0 ... 17.8 %. A difference beyond the
-/// bound would mean one form no longer acts like a threshold shift.
-const BOUND_PP: f64 = 4.0;
+/// The two forms may differ by at most max([`BOUND_REL`] x |fresh|,
+/// [`BOUND_ABS_S`]) at any point, table and arc. Measured here (50 mV, inv_1,
+/// nand2_4, buf_8, 9 points per arc): at most 3.71 % of fresh (inv_1
+/// cell_fall at 1.5 ns, 0.5 fF, fresh 42.3 ps) where the fresh value is not
+/// near 0, and 1.21 ps where it is (nand2_4 A->Y cell_fall at 1.5 ns,
+/// 0.5 fF, fresh -5.5 ps). The bound is the next whole percent above the
+/// largest relative difference, with the direct check's own 2 ps for values
+/// near 0: a difference beyond it would mean the forms no longer shift the
+/// same threshold.
+const BOUND_REL: f64 = 0.04;
+/// See [`BOUND_REL`] (s).
+const BOUND_ABS_S: f64 = 2e-12;
 
 /// With the mobility field terms set to 0, the two forms' saturation
 /// currents must agree within this many percentage points (the deck's
@@ -56,6 +66,12 @@ const NO_FIELD_AGREE_PP: f64 = 0.01;
 const PICK: [usize; 3] = [0, 3, 6];
 
 const CELLS: [&str; 3] = ["inv_1", "nand2_4", "buf_8"];
+
+/// Cells whose output is pulled up by the shifted PMOS directly: a weaker
+/// pull-up slows every `cell_rise`. (buf_8's rising output follows its first
+/// stage's falling edge, which a weaker first-stage PMOS makes earlier at
+/// large input slews: its aged `cell_rise` can be shorter.)
+const SINGLE_STAGE: [&str; 2] = ["inv_1", "nand2_4"];
 
 const TABLES: [&str; 4] = [
     "cell_rise",
@@ -86,12 +102,13 @@ struct Job {
 
 type Key = (String, String, usize, usize);
 
-/// One table value at one point: aged/fresh - 1 of both forms (%), their
-/// difference (percentage points), and the point.
+/// One table value at one point: (aged - fresh) / |fresh| of both forms (%),
+/// their difference (percentage points and s), and the point.
 struct Row {
     a_pct: f64,
     b_pct: f64,
     diff_pp: f64,
+    diff_s: f64,
     slew_s: f64,
     load_f: f64,
 }
@@ -136,7 +153,7 @@ fn main() {
     // 1. DC, with the kit's mobility and without its field terms.
     println!("\n## One PMOS at DC (|Vgs| = VDD)\n");
     println!(
-        "| device | mobility | form | |Id| sat (uA) | |Id| lin (uA) | vth (V) | vgsteff (V) | vgsteff+2vth (V) | Id sat / fresh - 1 | Id lin / fresh - 1 |"
+        "| device | mobility | form | abs Id sat (uA) | abs Id lin (uA) | vth (V) | vgsteff (V) | vgsteff+2vth (V) | Id sat / fresh - 1 | Id lin / fresh - 1 |"
     );
     println!("|---|---|---|---|---|---|---|---|---|---|");
     for dev in &pmos_sizes {
@@ -243,35 +260,46 @@ fn main() {
     }
 
     println!(
-        "\n## Per point: aged/fresh - 1 (%), (a) delvto, (b) gate source, (a) - (b) (points)\n"
+        "\n## Per point: (aged - fresh) / |fresh| (%), (a) delvto, (b) gate source; (a) - (b) in points and ps\n"
     );
     println!(
-        "| cell | arc | slew (ns) | load (fF) | table | fresh (ps) | (a) delvto | (b) gate source | (a)-(b) |"
+        "| cell | arc | slew (ns) | load (fF) | table | fresh (ps) | (a) delvto | (b) gate source | (a)-(b) (points) | (a)-(b) (ps) |"
     );
-    println!("|---|---|---|---|---|---|---|---|---|");
+    println!("|---|---|---|---|---|---|---|---|---|---|");
     let (la, lb) = (
         ShiftForm::Delvto(DVTH).label(),
         ShiftForm::GateSource(DVTH).label(),
     );
     let mut summary: BTreeMap<(String, String, &str), Vec<Row>> = BTreeMap::new();
-    let mut worst = 0.0f64;
+    // (|(a)-(b)| / bound, where)
+    let mut worst_of_bound = (0.0f64, String::new());
     for ((cell, arc, _, _), forms) in &by {
         let (slew, load, f) = forms["fresh"];
         let a = forms[&la].2;
         let b = forms[&lb].2;
         for t in TABLES {
             let (vf, va, vb) = (value(&f, t), value(&a, t), value(&b, t));
-            let ra = 100.0 * (va / vf - 1.0);
-            let rb = 100.0 * (vb / vf - 1.0);
+            let ra = 100.0 * (va - vf) / vf.abs();
+            let rb = 100.0 * (vb - vf) / vf.abs();
             let d = ra - rb;
-            worst = worst.max(d.abs());
+            let d_s = va - vb;
+            let where_ = format!(
+                "{cell} {arc} {t} at {:.4} ns, {:.4} fF",
+                slew * 1e9,
+                load * 1e15
+            );
+            let of_bound = d_s.abs() / (BOUND_REL * vf.abs()).max(BOUND_ABS_S);
+            if of_bound > worst_of_bound.0 {
+                worst_of_bound = (of_bound, where_);
+            }
             println!(
-                "| {cell} | {arc} | {:.4} | {:.4} | {t} | {:.2} | {ra:+.2} % | {rb:+.2} % | {d:+.2} |",
+                "| {cell} | {arc} | {:.4} | {:.4} | {t} | {:.2} | {ra:+.2} % | {rb:+.2} % | {d:+.2} | {:+.2} |",
                 slew * 1e9,
                 load * 1e15,
-                vf * 1e12
+                vf * 1e12,
+                d_s * 1e12
             );
-            if t == "cell_rise" {
+            if t == "cell_rise" && SINGLE_STAGE.contains(&cell.as_str()) {
                 assert!(
                     ra > 0.0 && rb > 0.0,
                     "{cell} {arc} slew {slew:e} load {load:e}: cell_rise not slowed by both forms: (a) {ra:+.3} %, (b) {rb:+.3} %"
@@ -284,15 +312,16 @@ fn main() {
                     a_pct: ra,
                     b_pct: rb,
                     diff_pp: d,
+                    diff_s: d_s,
                     slew_s: slew,
                     load_f: load,
                 });
         }
     }
 
-    println!("\n## Per cell, arc and table: (a) - (b) in percentage points over the 9 points\n");
+    println!("\n## Per cell, arc and table, over the 9 points\n");
     println!(
-        "| cell | arc | table | (a) range | (b) range | (a)-(b) min | (a)-(b) max | largest |(a)-(b)| at slew, load |"
+        "| cell | arc | table | (a) delvto | (b) gate source | (a)-(b) (points) | largest abs (a)-(b) (points) at slew, load | largest abs (a)-(b) (ps) |"
     );
     println!("|---|---|---|---|---|---|---|---|");
     for ((cell, arc, t), v) in &summary {
@@ -303,7 +332,7 @@ fn main() {
             .max_by(|x, y| x.diff_pp.abs().total_cmp(&y.diff_pp.abs()))
             .unwrap();
         println!(
-            "| {cell} | {arc} | {t} | {:+.2} .. {:+.2} % | {:+.2} .. {:+.2} % | {:+.2} | {:+.2} | {:.2} at {:.4} ns, {:.4} fF |",
+            "| {cell} | {arc} | {t} | {:+.2} .. {:+.2} % | {:+.2} .. {:+.2} % | {:+.2} .. {:+.2} | {:.2} at {:.4} ns, {:.4} fF | {:.2} |",
             mn(|x| x.a_pct),
             mx(|x| x.a_pct),
             mn(|x| x.b_pct),
@@ -312,13 +341,22 @@ fn main() {
             mx(|x| x.diff_pp),
             at.diff_pp.abs(),
             at.slew_s * 1e9,
-            at.load_f * 1e15
+            at.load_f * 1e15,
+            mx(|x| x.diff_s.abs()) * 1e12
         );
     }
-    println!("\nlargest |(a) - (b)|: {worst:.2} percentage points (bound {BOUND_PP})");
+    println!(
+        "\nlargest |(a) - (b)| against max({:.0} % of |fresh|, {:.0} ps): {:.3} of it, {}",
+        BOUND_REL * 100.0,
+        BOUND_ABS_S * 1e12,
+        worst_of_bound.0,
+        worst_of_bound.1
+    );
     assert!(
-        worst <= BOUND_PP,
-        "the forms differ by {worst:.3} points, more than {BOUND_PP}"
+        worst_of_bound.0 <= 1.0,
+        "the forms differ by more than max({BOUND_REL} of |fresh|, {BOUND_ABS_S} s): {} of it, {}",
+        worst_of_bound.0,
+        worst_of_bound.1
     );
 }
 

@@ -93,7 +93,7 @@ One module per stage, plain data between them (`src/`):
 | `sim` | a thin Rust binding of libngspice's shared API (`sharedspice.h`) with callbacks (SendChar captured for error messages, SendStat, ControlledExit, BGThreadRunning); one session per process, `num_threads=1` |
 | `measure` | pure functions on owned `(t, v)` vectors, unit-tested on synthetic ramps |
 | `charact` | loads a cell's deck once, then sweeps arcs, slews, loads and threshold offsets with `alter` inside that one session |
-| `ageing` | dVth = A·t^n, BTI on PMOS |
+| `ageing` | dVth = A·t^n, BTI on PMOS; the HCI law and per-device shifts (not yet in the job) |
 | `liberty` | Liberty reader, typed groups, one writer function per group, OpenSTA's table interpolation |
 | `libout` | one library per offset with the kit header's thresholds and units |
 | `sta` | OpenSTA and Yosys runners (Tcl and `.ys` templates) |
@@ -271,7 +271,72 @@ required user input. n defaults to 1/6, the power-law exponent of
 `ΔVth = a·t^(1/6) + b` (shared/refs/001_77fb2b0447716f1c.txt, lines 130 and
 148). `--n bti-0.12` selects the silicon odometer's measured BTI exponent
 0.12 (shared/refs/000_7eaa6ba9754beaf2.txt, line 197), and any number is
-accepted. HCI, recovery and the ring oscillators are later issues.
+accepted. Recovery and the ring oscillators are later issues.
+
+HCI on top of BTI is written as a pure law in `src/ageing` (`HciLaw`,
+`device_shifts`), not yet used by `riage run`: every transistor that conducts
+during its stage's output transition (the NMOS of a falling stage output, the
+PMOS of a rising one) gets `dVth_HCI = A_hci·(t·s_stage/s_ref)^n_hci`, with
+`s_stage` that stage's own output slew on that edge. Longer transition times
+give more hot carriers (shared/refs/000_7eaa6ba9754beaf2.txt, line 104), and
+larger load accelerated HCI with little impact on BTI (same file, lines 201
+and 212). `n_hci` defaults to 0.63 (same file, line 197); `s_ref` defaults to
+0.1 ns, a fixed slew inside every slew grid of the kit's cells (whose grids
+differ per cell), so that one `A_hci` means the same on every cell; `A_hci`
+(one value, or `nmos:X,pmos:Y`) has no default.
+
+**What `delvto` does.** The kit's FET models
+(`libs.tech/combined/continuous/models_fet.spice`) are BSIM4 `level = 54`,
+`version = 4.5` with `mobmod = 0` in every bin of
+`sky130_fd_pr__pfet_01v8_hvt` and `sky130_fd_pr__nfet_01v8`; ngspice runs
+them with its BSIM4v5 code (its `show` names the device `BSIM4v5`).
+`delvto` is an instance parameter: ngspice adds it to the instance's `vth0`
+and moves the flat-band voltage with it (ngspice
+`src/spicelib/devices/bsim4v5/b4v5temp.c`, "adding delvto": `vth0 +=
+delvto; vfb = vfb + type·delvto`), so `vth0 - vfb - phi` is unchanged. With
+mobMod 0 the threshold is also in the mobility (`b4v5ld.c`, "Mobility
+calculation": `ueff = u0temp / (1 + (UA + UC·Vbseff)·Eeff + UB·Eeff² +
+UD·Vth²/Eeff²)` with `Eeff = (Vgsteff + 2·Vth)/TOXE`). A `delvto` shift of
+dVth raises Vth and, at the same gate voltage, lowers Vgsteff by about dVth,
+so `Vgsteff + 2·Vth` rises by about dVth; a DC source of dVth in series with
+the gate lowers Vgsteff alike but leaves Vth, so that sum falls by about
+dVth. Measured (`cargo run --release --example delvto_vs_gate_source`, 50 mV,
+all figures in [reports/delvto.md](reports/delvto.md)): one `pfet_01v8_hvt`
+of W = 1 um, L = 0.15 um at |Vgs| = |Vds| = 1.8 V has Vgsteff 0.875 V in both
+forms, `Vgsteff + 2·Vth` 2.661 V with `delvto` and 2.561 V with the gate
+source (fresh 2.609 V), and loses 8.17 % against 6.74 % of its drain current
+(5.38 % against 3.43 % at |Vds| = 50 mV). In a copy of the model with UA,
+UB, UC, UD and their binning and temperature terms set to 0, both forms lose
+8.70 %: the mobility term is the whole difference, and in this kit's fit the
+mobility falls as `Vgsteff + 2·Vth` grows, so a `delvto` shift also lowers
+the mobility. On the extracted cells (every arc of inv_1, nand2_4 and buf_8
+at the first, middle and last slew and load of the kit's grid), the forms'
+(aged - fresh)/fresh differ by at most 2.00 percentage points on buf_8,
+2.77 on nand2_4 (2.10 on a `cell_rise`) and 3.71 on inv_1, each at the
+largest input slew with the smallest load. Which form moves a value more
+depends on the point: there the gate source moves every delay more (inv_1
+`cell_rise` +21.87 % against +18.46 %), while at large loads `delvto` moves
+the rising output transition more (up to 1.98 points, buf_8 at 5 pF). The
+one larger figure in points, 21.9 on nand2_4 A->Y `cell_fall` at 1.5 ns and
+0.5 fF, is a fresh delay of -5.5 ps: 1.21 ps apart. Everywhere the forms
+stay within max(4 % of the fresh value, 2 ps) of each other.
+
+riage keeps `delvto` for both the session (`alter @m...[delvto]`, base value
+minus dVth for PMOS) and the direct check (the model-copy wrappers' `delvto
+= {-dvth+…}`), so the check compares like with like: both set the same
+instance value (checked once by hand on the PMOS above: `alter` in a loaded
+deck and the wrapper both give |Id| = 1.228080e-4 A, all the digits ngspice
+prints). `delvto` is the model's own per-instance threshold shift: it moves
+Vth and the flat-band voltage together, a per-device value (as HCI needs) is
+one instance parameter that `alter` changes in a loaded session, and the
+extracted netlist keeps its nodes. A gate source changes the gate drive
+instead of the device: the device's Vth, and with it the mobility term
+above, stays fresh. The references give threshold shifts only (NBTI: trapped
+holes and positively charged interface traps raise |Vth|,
+shared/refs/000_7eaa6ba9754beaf2.txt line 22; HCI: interface and bulk traps
+degrade "device characteristics such as the threshold voltage", line 20);
+they state no separate mobility change, so riage shifts the threshold and
+takes the mobility the kit's model attaches to it.
 
 ## Checks (tests/spine.rs and friends)
 
