@@ -64,6 +64,19 @@ pub const STA_TABLE_REL: f64 = 1e-3;
 /// models, two simulations and two measurements of one point.
 pub const SESSION_DIRECT_REL: f64 = 0.005;
 
+/// A device's threshold shift (V) computed in the session and in the direct
+/// run of a drive-case point, each from its own measured stage slews, agree
+/// within this fraction. Why this value: the stage slews are transitions of
+/// the same kind the [`SESSION_DIRECT_REL`] gate (0.5 %) holds for the
+/// output (the output stage's slews are the output transitions), the BTI
+/// part is the same number on both sides, and the HCI part goes as
+/// `s^n_hci`: a slew 0.5 % apart moves it by 1.005^0.63 - 1 = 0.3147 %
+/// (n_hci = 0.63, the default), and the whole shift by no more. 0.32 % is
+/// that, rounded up. Measured (tests/drive.rs: inv_1 and buf_8, 20 ps with
+/// 2 fF / 5 fF and 1 ns / 1.5 ns with 150 fF / 1 pF, 48 device shifts):
+/// worst 2.0e-7, the seven digits ngspice prints for a `.meas` result.
+pub const SHIFT_SESSION_DIRECT_REL: f64 = 0.0032;
+
 /// At one point with a 50 mV shift on one device type, the edge that type
 /// does not drive moves by at most this (fraction) in the direct runs.
 pub const OTHER_EDGE_POINT_MAX: f64 = 0.005;
@@ -170,6 +183,12 @@ pub fn sta_table_ok(rel: f64) -> bool {
 /// Session vs direct run at the same point: relative error `rel`.
 pub fn session_direct_ok(rel: f64) -> bool {
     rel.abs() <= SESSION_DIRECT_REL
+}
+
+/// Per-device shift, session vs direct (each from its own stage slews):
+/// relative difference `rel` (either sign).
+pub fn shift_session_direct_ok(rel: f64) -> bool {
+    rel.abs() <= SHIFT_SESSION_DIRECT_REL
 }
 
 /// One point, shift on one device type: the edge it does not drive moved
@@ -295,6 +314,15 @@ mod tests {
     fn session_direct_gate() {
         assert!(session_direct_ok(0.00499) && session_direct_ok(-0.00499));
         assert!(!session_direct_ok(0.00501) && !session_direct_ok(-0.00501));
+    }
+
+    #[test]
+    fn shift_session_direct_gate() {
+        assert!(shift_session_direct_ok(0.00319) && shift_session_direct_ok(-0.00319));
+        assert!(!shift_session_direct_ok(0.00321) && !shift_session_direct_ok(-0.00321));
+        // A 0.5 % slew difference through n = 0.63 is inside, 0.51 % past.
+        assert!(shift_session_direct_ok(1.005f64.powf(0.63) - 1.0));
+        assert!(!shift_session_direct_ok(1.0051f64.powf(0.63) - 1.0));
     }
 
     #[test]

@@ -107,6 +107,11 @@ fn issue_bounds_are_the_issues() {
     // One point in the session vs the same point in `ngspice -b`: 0.5 %
     // (issue 2's direct-run test; measured: worst -0.32 % over 24 comparisons).
     assert_eq!(spec::SESSION_DIRECT_REL, 0.005);
+    // Per-device shift of a drive-case point, session vs direct, each from
+    // its own stage slews: 0.5 % in slew through n_hci = 0.63 is 0.3147 %,
+    // rounded up (measured worst 2.0e-7 in tests/drive.rs).
+    assert_eq!(spec::SHIFT_SESSION_DIRECT_REL, 0.0032);
+    assert!(spec::SHIFT_SESSION_DIRECT_REL >= 1.005f64.powf(0.63) - 1.0);
     // 50 mV on one device type moves the other type's edge by <= 0.5 %.
     assert_eq!(spec::OTHER_EDGE_POINT_MAX, 0.005);
     // Pin capacitance written vs the independent slow-ramp run: 0.5 %

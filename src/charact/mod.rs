@@ -5,7 +5,7 @@
 //! pulse, side inputs, load, each transistor's `delvto`) and run with `tran`.
 //! Units inside this module are SI (s, F, V); tables come out in seconds.
 
-use crate::ageing::{Offset, Target};
+use crate::ageing::{self, AgeingError, DeviceShift, HciLaw, Offset, PowerLaw, StageSlews, Target};
 use crate::cells::{Arc, Sense};
 use crate::deck::{load_name, source_name};
 use crate::extract::stages::Stage;
@@ -62,6 +62,20 @@ pub enum CharError {
     },
     #[error("cell {cell}: {what}")]
     Setup { cell: String, what: String },
+    /// A per-device shift list that does not give every transistor of the
+    /// cell exactly one shift.
+    #[error("cell {cell}, device {device}: {what}")]
+    Shift {
+        cell: String,
+        device: String,
+        what: String,
+    },
+    /// The per-device shifts of a drive-case point could not be computed.
+    #[error("{at}: per-device threshold shifts: {source}")]
+    Ageing {
+        at: Box<Where>,
+        source: Box<AgeingError>,
+    },
     /// A stage's output node did not make a full rail-to-rail transition
     /// on an input edge.
     #[error("{at}: stage output node {node} makes no full transition: {source}")]
@@ -99,6 +113,8 @@ pub fn ramp(levels: &Levels, slew_s: f64, rise: bool) -> f64 {
 /// One transistor of the extracted cell as the session names it.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Fet {
+    /// Instance name in the extracted netlist, e.g. `X1`.
+    pub instance: String,
     /// ngspice device path, e.g. `m.xdut.x1.msky130_fd_pr__pfet_01v8_hvt`.
     pub path: String,
     pub pmos: bool,
@@ -321,6 +337,23 @@ pub struct Bench<'s> {
     r_seen: f64,
     /// Stage output nodes measured at every point ([`Bench::set_stages`]).
     probes: Vec<Probe>,
+    /// The stages themselves (with their devices), in the order of `probes`.
+    stages: Vec<Stage>,
+}
+
+/// A drive-case point ([`Bench::drive_point`]): the fresh point whose stage
+/// slews gave the shifts, the shifts, and the point simulated with them.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DrivePoint {
+    /// The point with every device at its base `delvto` (s).
+    pub fresh: Point,
+    /// Each stage's output slews taken from `fresh` (s), with its devices.
+    pub stage_slews: Vec<StageSlews>,
+    /// Each device's threshold shift (V), in the order of the stages and
+    /// their devices.
+    pub shifts: Vec<DeviceShift>,
+    /// The point simulated with `shifts` applied (s).
+    pub aged: Point,
 }
 
 /// How many times the pulse width may be doubled for a slow output.
@@ -355,6 +388,7 @@ impl<'s> Bench<'s> {
                         source: Box::new(e),
                     })?;
             fets.push(Fet {
+                instance: inst.clone(),
                 path,
                 pmos: *pmos,
                 base_delvto: base,
@@ -376,6 +410,7 @@ impl<'s> Bench<'s> {
             offset: Offset::fresh(),
             r_seen: R_GUESS,
             probes: Vec::new(),
+            stages: Vec::new(),
         })
     }
 
@@ -395,6 +430,12 @@ impl<'s> Bench<'s> {
                 vector: node_vector(&s.output, s.output_is_port),
             })
             .collect();
+        self.stages = stages.to_vec();
+    }
+
+    /// The stages this bench probes, with their devices.
+    pub fn stages(&self) -> &[Stage] {
+        &self.stages
     }
 
     /// The stage output nodes this bench probes.
@@ -419,6 +460,158 @@ impl<'s> Bench<'s> {
         }
         self.offset = offset.clone();
         Ok(())
+    }
+
+    /// Applies one threshold shift per device: every transistor's `delvto`
+    /// is set from its base value by [`DeviceShift::delvto`] (PMOS more
+    /// negative, NMOS more positive). Shifts are matched to the bench's
+    /// transistors by instance name (as SPICE, without regard to case);
+    /// every transistor must get exactly one shift and every shift must name
+    /// a transistor of the right type, else an error naming the cell and the
+    /// device. Nothing is changed in the session when the list is wrong.
+    /// Error messages of later points show the offset as `per-device` with
+    /// the largest shift.
+    pub fn apply_shifts(&mut self, shifts: &[DeviceShift]) -> Result<(), CharError> {
+        self.apply_shifts_as("per-device", shifts)
+    }
+
+    /// [`Bench::apply_shifts`] with the offset label that error messages of
+    /// later points show.
+    fn apply_shifts_as(&mut self, label: &str, shifts: &[DeviceShift]) -> Result<(), CharError> {
+        let values = shifted_delvtos(&self.cell, &self.fets, shifts)?;
+        for (f, v) in self.fets.iter().zip(values) {
+            let target = format!("@{}[delvto]", f.path);
+            self.session
+                .alter(&target, v)
+                .map_err(|e| CharError::Offset {
+                    cell: self.cell.clone(),
+                    offset: label.to_string(),
+                    device: f.path.clone(),
+                    source: Box::new(e),
+                })?;
+        }
+        self.offset = Offset {
+            label: label.to_string(),
+            stress_s: None,
+            dvth: shifts.iter().map(DeviceShift::dvth).fold(0.0, f64::max),
+            target: Target::Pmos,
+        };
+        Ok(())
+    }
+
+    /// The per-device shifts after `t_s` seconds of stress at one operating
+    /// point: the fresh cell (every device at its base `delvto`) is
+    /// simulated at `arc`, input slew `slew` (s) and load `load` (F); each
+    /// stage's output slews there weight its devices' HCI shifts
+    /// ([`ageing::device_shifts`] with `bti` and `hci`). Returns the fresh
+    /// point, the stage slews and the shifts; the bench is left fresh.
+    /// Needs the stages ([`Bench::set_stages`]).
+    #[allow(clippy::type_complexity)]
+    pub fn stress_shifts(
+        &mut self,
+        arc: &Arc,
+        slew: f64,
+        load: f64,
+        bti: Option<&PowerLaw>,
+        hci: Option<&HciLaw>,
+        t_s: f64,
+    ) -> Result<(Point, Vec<StageSlews>, Vec<DeviceShift>), CharError> {
+        if self.stages.is_empty() {
+            return Err(CharError::Setup {
+                cell: self.cell.clone(),
+                what: "no stages set (Bench::set_stages): the HCI weights need each stage's \
+                       output slews"
+                    .into(),
+            });
+        }
+        self.apply(&Offset::fresh())?;
+        self.r_seen = R_GUESS;
+        let fresh = self.point(arc, slew, load)?;
+        let stage_slews =
+            stage_slews_of(&self.stages, &fresh).map_err(|what| CharError::Ageing {
+                at: self.at(arc, slew, load),
+                source: Box::new(AgeingError::BadStage {
+                    stage: what.0,
+                    what: what.1,
+                }),
+            })?;
+        let shifts =
+            ageing::device_shifts(bti, hci, t_s, &stage_slews).map_err(|e| CharError::Ageing {
+                at: self.at(arc, slew, load),
+                source: Box::new(e),
+            })?;
+        Ok((fresh, stage_slews, shifts))
+    }
+
+    /// Simulates one point with per-device `shifts` applied
+    /// ([`Bench::apply_shifts`]); `label` names the condition in error
+    /// messages (e.g. `t3.15e8s-drive`). The pulse starts from the same
+    /// guess whatever ran before, so the value depends only on the point and
+    /// the shifts.
+    pub fn shifted_point(
+        &mut self,
+        arc: &Arc,
+        slew: f64,
+        load: f64,
+        label: &str,
+        shifts: &[DeviceShift],
+    ) -> Result<Point, CharError> {
+        self.apply_shifts_as(label, shifts)?;
+        self.r_seen = R_GUESS;
+        self.point(arc, slew, load)
+    }
+
+    /// The drive-case point: the aged value at (`slew` s, `load` F) is the
+    /// point of a cell stressed for `t_s` seconds switching at that same
+    /// slew and load. The fresh cell is simulated there; its stage slews
+    /// give each device's shift (BTI law `bti` on PMOS, HCI law `hci` on the
+    /// devices that conduct during their stage's output transition, either
+    /// may be absent); the point is simulated again with those shifts. With
+    /// `hci` absent the shifts are the BTI law's alone, the same bit for bit
+    /// as with it (and as the uniform [`Offset::bti`]). The bench is left
+    /// with the shifts applied. Errors name cell, arc, pin states, slew,
+    /// load and offset (`fresh`, then `<t>-drive` or `<t>-bti`).
+    pub fn drive_point(
+        &mut self,
+        arc: &Arc,
+        slew: f64,
+        load: f64,
+        bti: Option<&PowerLaw>,
+        hci: Option<&HciLaw>,
+        t_s: f64,
+    ) -> Result<DrivePoint, CharError> {
+        let (fresh, stage_slews, shifts) = self.stress_shifts(arc, slew, load, bti, hci, t_s)?;
+        let label = drive_label(t_s, hci.is_some());
+        let aged = self.shifted_point(arc, slew, load, &label, &shifts)?;
+        Ok(DrivePoint {
+            fresh,
+            stage_slews,
+            shifts,
+            aged,
+        })
+    }
+
+    /// The fixed-stress variant: shifts computed once from the fresh stage
+    /// slews at (`stress_slew` s, `stress_load` F) ([`Bench::stress_shifts`])
+    /// and applied at every point of `points` (slew s, load F), in order.
+    #[allow(clippy::too_many_arguments)]
+    pub fn fixed_stress_points(
+        &mut self,
+        arc: &Arc,
+        stress_slew: f64,
+        stress_load: f64,
+        points: &[(f64, f64)],
+        bti: Option<&PowerLaw>,
+        hci: Option<&HciLaw>,
+        t_s: f64,
+    ) -> Result<(Vec<DeviceShift>, Vec<Point>), CharError> {
+        let (_, _, shifts) = self.stress_shifts(arc, stress_slew, stress_load, bti, hci, t_s)?;
+        let label = format!("{}-fixed", drive_label(t_s, hci.is_some()));
+        let mut out = Vec::with_capacity(points.len());
+        for &(slew, load) in points {
+            out.push(self.shifted_point(arc, slew, load, &label, &shifts)?);
+        }
+        Ok((shifts, out))
     }
 
     /// Reads back the `delvto` now in force on every device (V).
@@ -832,6 +1025,117 @@ impl<'s> Bench<'s> {
     }
 }
 
+/// Offset label of a per-point condition: `t3.15e8s-drive` (BTI and HCI)
+/// or `t3.15e8s-bti` (BTI alone).
+pub fn drive_label(t_s: f64, hci: bool) -> String {
+    format!(
+        "{}-{}",
+        ageing::stress_label(t_s),
+        if hci { "drive" } else { "bti" }
+    )
+}
+
+/// Each stage with its devices and its output slews at `point` (s): the
+/// point's stage slews are in the order of `stages` (as
+/// [`Bench::set_stages`] probes them). Error: (stage node, what) when the
+/// point carries another number of stages or another node.
+pub fn stage_slews_of(
+    stages: &[Stage],
+    point: &Point,
+) -> Result<Vec<StageSlews>, (String, String)> {
+    if stages.len() != point.stages.len() {
+        let node = stages.first().map(|s| s.output.clone()).unwrap_or_default();
+        return Err((
+            node,
+            format!(
+                "the point carries {} stage slews for {} stages",
+                point.stages.len(),
+                stages.len()
+            ),
+        ));
+    }
+    stages
+        .iter()
+        .zip(&point.stages)
+        .map(|(st, sl)| {
+            if !st.output.eq_ignore_ascii_case(&sl.node) {
+                return Err((
+                    st.output.clone(),
+                    format!("the point's slews are of node {}", sl.node),
+                ));
+            }
+            Ok(StageSlews {
+                node: st.output.clone(),
+                devices: st
+                    .devices
+                    .iter()
+                    .map(|d| (d.name.clone(), d.pmos))
+                    .collect(),
+                rise_s: sl.rise,
+                fall_s: sl.fall,
+            })
+        })
+        .collect()
+}
+
+/// The `delvto` (V) of each of `fets`, in order, with `shifts` applied from
+/// the base values. Every transistor must get exactly one shift (matched by
+/// instance name without regard to case), of its own type, and every shift
+/// must name a transistor; errors name `cell` and the device.
+pub fn shifted_delvtos(
+    cell: &str,
+    fets: &[Fet],
+    shifts: &[DeviceShift],
+) -> Result<Vec<f64>, CharError> {
+    let err = |device: &str, what: String| CharError::Shift {
+        cell: cell.to_string(),
+        device: device.to_string(),
+        what,
+    };
+    for d in shifts {
+        if !fets
+            .iter()
+            .any(|f| f.instance.eq_ignore_ascii_case(&d.instance))
+        {
+            return Err(err(
+                &d.instance,
+                "a shift names a device the cell does not have".into(),
+            ));
+        }
+    }
+    let mut out = Vec::with_capacity(fets.len());
+    for f in fets {
+        let mut mine = shifts
+            .iter()
+            .filter(|d| d.instance.eq_ignore_ascii_case(&f.instance));
+        let d = mine
+            .next()
+            .ok_or_else(|| err(&f.instance, "no threshold shift given".into()))?;
+        if mine.next().is_some() {
+            return Err(err(
+                &f.instance,
+                "more than one threshold shift given".into(),
+            ));
+        }
+        if d.pmos != f.pmos {
+            return Err(err(
+                &f.instance,
+                format!(
+                    "the shift is for a {} but the device is a {}",
+                    if d.pmos { "PMOS" } else { "NMOS" },
+                    if f.pmos { "PMOS" } else { "NMOS" }
+                ),
+            ));
+        }
+        let v = d.delvto(f.base_delvto);
+        if !v.is_finite() {
+            return Err(err(&f.instance, format!("delvto {v} V is not finite")));
+        }
+        out.push(v);
+    }
+    Ok(out)
+}
+
 /// Human-readable description of what an offset does (for headers).
 pub fn describe(offset: &Offset) -> String {
     let who = match offset.target {
@@ -897,6 +1201,188 @@ mod tests {
         u.push_row(row(1.0, &two));
         u.push_row(row(2.0, &[("a_27_47#", Edge::Rise), ("X", Edge::Rise)]));
         assert!(u.stage_slews.is_empty());
+    }
+
+    fn fets() -> Vec<Fet> {
+        vec![
+            Fet {
+                instance: "X0".into(),
+                path: "m.xdut.x0.msky130_fd_pr__nfet_01v8".into(),
+                pmos: false,
+                base_delvto: 0.01,
+            },
+            Fet {
+                instance: "X1".into(),
+                path: "m.xdut.x1.msky130_fd_pr__pfet_01v8_hvt".into(),
+                pmos: true,
+                base_delvto: -0.014,
+            },
+        ]
+    }
+
+    fn inv_stage() -> Stage {
+        use crate::extract::stages::StageDevice;
+        Stage {
+            output: "Y".into(),
+            output_is_port: true,
+            devices: vec![
+                StageDevice {
+                    name: "X0".into(),
+                    model: "sky130_fd_pr__nfet_01v8".into(),
+                    pmos: false,
+                },
+                StageDevice {
+                    name: "X1".into(),
+                    model: "sky130_fd_pr__pfet_01v8_hvt".into(),
+                    pmos: true,
+                },
+            ],
+            inputs: vec!["A".into()],
+            internal: vec![],
+        }
+    }
+
+    fn point_with(stages: Vec<StageSlew>) -> Point {
+        Point {
+            delay_in_rise: 1e-11,
+            trans_in_rise: 2e-11,
+            delay_in_fall: 1e-11,
+            trans_in_fall: 3e-11,
+            q_in_rise: 0.0,
+            q_in_fall: 0.0,
+            slew_in_rise: 1e-10,
+            slew_in_fall: 1e-10,
+            stages,
+        }
+    }
+
+    fn y_slews() -> Vec<StageSlew> {
+        vec![StageSlew {
+            node: "Y".into(),
+            edge_on_input_rise: Edge::Fall,
+            rise: 3e-11,
+            fall: 2e-11,
+        }]
+    }
+
+    #[test]
+    fn stage_slews_come_from_the_point_with_the_stage_devices() {
+        let st = stage_slews_of(&[inv_stage()], &point_with(y_slews())).unwrap();
+        assert_eq!(st.len(), 1);
+        assert_eq!(st[0].node, "Y");
+        assert_eq!(
+            st[0].devices,
+            [("X0".to_string(), false), ("X1".to_string(), true)]
+        );
+        assert_eq!((st[0].rise_s, st[0].fall_s), (3e-11, 2e-11));
+        let e = stage_slews_of(&[inv_stage()], &point_with(vec![])).unwrap_err();
+        assert!(e.1.contains("0 stage slews for 1 stages"), "{e:?}");
+        let mut other = y_slews();
+        other[0].node = "a_27_47#".into();
+        let e = stage_slews_of(&[inv_stage()], &point_with(other)).unwrap_err();
+        assert_eq!(e.0, "Y");
+        assert!(e.1.contains("a_27_47#"), "{e:?}");
+    }
+
+    #[test]
+    fn shifts_set_each_device_from_its_base_value() {
+        let s = |inst: &str, pmos: bool, b: f64, h: f64| DeviceShift {
+            instance: inst.into(),
+            pmos,
+            stage: "Y".into(),
+            bti_v: b,
+            hci_v: h,
+        };
+        let v = shifted_delvtos(
+            "inv_1",
+            &fets(),
+            &[s("x1", true, 0.05, 0.02), s("X0", false, 0.0, 0.01)],
+        )
+        .unwrap();
+        assert!(
+            (v[0] - 0.02).abs() < 1e-15 && (v[1] - (-0.084)).abs() < 1e-15,
+            "{v:?}"
+        );
+        let ok = [s("X0", false, 0.0, 0.01), s("X1", true, 0.05, 0.0)];
+        for (bad, dev, what) in [
+            (vec![ok[0].clone()], "X1", "no threshold shift"),
+            (
+                vec![ok[0].clone(), ok[1].clone(), ok[1].clone()],
+                "X1",
+                "more than one",
+            ),
+            (
+                vec![ok[0].clone(), ok[1].clone(), s("X7", true, 0.05, 0.0)],
+                "X7",
+                "does not have",
+            ),
+            (
+                vec![s("X0", true, 0.05, 0.0), ok[1].clone()],
+                "X0",
+                "for a PMOS but the device is a NMOS",
+            ),
+            (
+                vec![s("X0", false, 0.0, f64::INFINITY), ok[1].clone()],
+                "X0",
+                "not finite",
+            ),
+        ] {
+            let m = shifted_delvtos("inv_1", &fets(), &bad)
+                .unwrap_err()
+                .to_string();
+            assert!(
+                m.contains("cell inv_1")
+                    && m.contains(&format!("device {dev}"))
+                    && m.contains(what),
+                "{m}"
+            );
+        }
+    }
+
+    /// The BTI-only shifts of a drive-case point, and the `delvto` values
+    /// they set, are the same bit for bit whether or not an HCI law is
+    /// given, and equal to the uniform BTI offset's.
+    #[test]
+    fn bti_only_is_the_same_with_or_without_hci() {
+        let bti = PowerLaw::new(0.002, ageing::N_BTI_DEFAULT).unwrap();
+        let hci = HciLaw::new(
+            ageing::HciPrefactor {
+                nmos: 1e-7,
+                pmos: 2e-7,
+            },
+            ageing::N_HCI_DEFAULT,
+            ageing::S_REF_DEFAULT_S,
+        )
+        .unwrap();
+        let t = 3.15e8;
+        let st = stage_slews_of(&[inv_stage()], &point_with(y_slews())).unwrap();
+        let with = ageing::device_shifts(Some(&bti), Some(&hci), t, &st).unwrap();
+        let without = ageing::device_shifts(Some(&bti), None, t, &st).unwrap();
+        for (w, o) in with.iter().zip(&without) {
+            assert_eq!(w.bti_v.to_bits(), o.bti_v.to_bits());
+            assert!(w.hci_v > 0.0 && o.hci_v == 0.0);
+        }
+        // Shifts with the HCI part taken off are the BTI-only ones.
+        let stripped: Vec<DeviceShift> = with
+            .iter()
+            .map(|d| DeviceShift {
+                hci_v: 0.0,
+                ..d.clone()
+            })
+            .collect();
+        assert_eq!(stripped, without);
+        let a = shifted_delvtos("inv_1", &fets(), &without).unwrap();
+        let uniform = Offset::bti(&bti, t).unwrap();
+        let b: Vec<f64> = fets()
+            .iter()
+            .map(|f| uniform.delvto(f.base_delvto, f.pmos))
+            .collect();
+        assert_eq!(
+            a.iter().map(|x| x.to_bits()).collect::<Vec<_>>(),
+            b.iter().map(|x| x.to_bits()).collect::<Vec<_>>()
+        );
+        assert_eq!(drive_label(t, true), "t3.15e8s-drive");
+        assert_eq!(drive_label(t, false), "t3.15e8s-bti");
     }
 
     #[test]

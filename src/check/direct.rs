@@ -25,10 +25,11 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 
-use crate::ageing::{Offset, Target};
+use crate::ageing::{self, DeviceShift, HciLaw, Offset, PowerLaw, StageSlews, Target};
 use crate::cells::{self, Arc, Sense};
-use crate::charact::Levels;
+use crate::charact::{Levels, node_vector};
 use crate::deck::{self, DeckError, num};
+use crate::extract::stages::Stage as CellStage;
 use crate::flow::Corner;
 use crate::kit::Kit;
 use crate::measure::ramp_time;
@@ -331,15 +332,24 @@ pub(crate) fn offset_text(o: &Offset) -> String {
     format!("{} (dVth {:.2} mV on {who})", o.label, o.dvth * 1e3)
 }
 
-/// Context of an arc call for messages.
-fn arc_ctx(full: &str, arc: &Arc, slew_s: f64, load_f: f64, o: &Offset) -> String {
+/// Context of an arc call for messages, the offset already described.
+fn arc_ctx_text(full: &str, arc: &Arc, slew_s: f64, load_f: f64, offset: &str) -> String {
     format!(
-        "cell {full}, arc {} ({}), slew {:.3} ps, load {:.4} fF, offset {}",
+        "cell {full}, arc {} ({}), slew {:.3} ps, load {:.4} fF, offset {offset}",
         arc.label(),
         arc.states(),
         slew_s * 1e12,
         load_f * 1e15,
-        offset_text(o)
+    )
+}
+
+/// Offset text of per-device shifts: `label` and the largest shift.
+fn shifts_text(label: &str, shifts: &[DeviceShift]) -> String {
+    let max = shifts.iter().map(DeviceShift::dvth).fold(0.0, f64::max);
+    format!(
+        "{label} (per-device dVth, largest {:.2} mV, {} devices)",
+        max * 1e3,
+        shifts.len()
     )
 }
 
@@ -407,7 +417,14 @@ pub(crate) fn side_sources(arc: &Arc, vdd: f64) -> String {
 
 /// Renders the deck of one arc from `templates/direct/arc.sp`.
 pub fn arc_deck(d: &ArcDeck) -> Result<String, DirectError> {
-    let ctx = arc_ctx(d.cell, d.arc, d.slew_s, d.load_f, d.offset);
+    arc_deck_with(d, &offset_text(d.offset), "")
+}
+
+/// [`arc_deck`] with the header's offset text given, and `stage_meas`
+/// (lines, each starting with a newline, or empty) after the output
+/// measurements.
+fn arc_deck_with(d: &ArcDeck, offset: &str, stage_meas: &str) -> Result<String, DirectError> {
+    let ctx = arc_ctx_text(d.cell, d.arc, d.slew_s, d.load_f, offset);
     let arc = d.arc;
     let nodes = dut_nodes(&ctx, d.cell, d.ports, arc)?;
     let sides = side_sources(arc, d.vdd);
@@ -431,8 +448,9 @@ pub fn arc_deck(d: &ArcDeck) -> Result<String, DirectError> {
         ("CORNER", d.corner.to_string()),
         ("SLEW", num(d.slew_s)),
         ("LOAD", num(d.load_f)),
-        ("OFFSET", offset_text(d.offset)),
+        ("OFFSET", offset.to_string()),
         ("INCLUDES", deck::includes(&d.includes)),
+        ("STAGE_MEAS", stage_meas.to_string()),
         ("TEMP", num(d.temp_c)),
         ("OPTIONS", deck::OPTIONS.to_string()),
         ("SIDES", sides),
@@ -634,6 +652,139 @@ fn age_netlist(text: &str, target: Target, dvth: f64) -> (String, BTreeSet<Strin
         out.push('\n');
     }
     (out, models)
+}
+
+/// The netlist with every FET `X` line whose device has a non-zero shift
+/// in `shifts` using the aged wrapper of its model and its own
+/// ` dvth=<V>` (the shift's magnitude; the wrapper's sign makes a PMOS's
+/// |Vth| and an NMOS's Vth larger), and the set of (kit model, is PMOS)
+/// wrapped. A device with a zero shift keeps the kit model; other lines are
+/// verbatim. Devices are matched by instance name without regard to case.
+/// Errors (naming the device): a FET line with no shift or more than one, a
+/// shift of the other device type than the model's, a shift naming no FET
+/// line, a shift that is not finite.
+pub(crate) fn age_netlist_shifts(
+    text: &str,
+    shifts: &[DeviceShift],
+) -> Result<(String, BTreeSet<(String, bool)>), String> {
+    let mut models = BTreeSet::new();
+    let mut used = vec![false; shifts.len()];
+    let mut out = String::with_capacity(text.len() + 1024);
+    for (joined, raw) in logical_lines(text) {
+        let words: Vec<&str> = joined.split_whitespace().collect();
+        let is_x = words
+            .first()
+            .is_some_and(|w| w.starts_with('X') || w.starts_with('x'));
+        let k = if is_x { x_model(&words) } else { None };
+        let fet = k.and_then(|k| {
+            let m = words[k].to_ascii_lowercase();
+            if m.contains("pfet") {
+                Some((k, true))
+            } else if m.contains("nfet") {
+                Some((k, false))
+            } else {
+                None
+            }
+        });
+        let Some((k, pmos)) = fet else {
+            out.push_str(&raw);
+            out.push('\n');
+            continue;
+        };
+        let inst = words[0];
+        let mine: Vec<usize> = shifts
+            .iter()
+            .enumerate()
+            .filter(|(_, d)| d.instance.eq_ignore_ascii_case(inst))
+            .map(|(i, _)| i)
+            .collect();
+        let i = match mine[..] {
+            [i] => i,
+            [] => {
+                return Err(format!(
+                    "device {inst} ({}): no threshold shift given",
+                    words[k]
+                ));
+            }
+            _ => {
+                return Err(format!(
+                    "device {inst} ({}): more than one threshold shift given",
+                    words[k]
+                ));
+            }
+        };
+        used[i] = true;
+        let d = &shifts[i];
+        if d.pmos != pmos {
+            return Err(format!(
+                "device {inst} ({}): the shift is for a {}",
+                words[k],
+                if d.pmos { "PMOS" } else { "NMOS" }
+            ));
+        }
+        let v = d.dvth();
+        if !v.is_finite() {
+            return Err(format!("device {inst}: dVth {v} V is not finite"));
+        }
+        if v == 0.0 {
+            out.push_str(&raw);
+            out.push('\n');
+            continue;
+        }
+        models.insert((words[k].to_string(), pmos));
+        let mut w: Vec<String> = words.iter().map(|s| s.to_string()).collect();
+        w[k] = format!("{WRAPPER_PREFIX}{}", words[k]);
+        w.push(format!("dvth={}", num(v)));
+        out.push_str(&w.join(" "));
+        out.push('\n');
+    }
+    if let Some(i) = used.iter().position(|u| !u) {
+        return Err(format!(
+            "device {}: a shift names a device the netlist does not have",
+            shifts[i].instance
+        ));
+    }
+    Ok((out, models))
+}
+
+/// Writes the copy of the cell netlist `src` with per-device `shifts`
+/// ([`age_netlist_shifts`]) and the wrapper of each model it uses into
+/// `dir`; returns the files to include besides the kit's model files.
+fn prepare_netlist_shifts(
+    ctx: &str,
+    kit: &Kit,
+    process: &str,
+    src: &Path,
+    cell_short: &str,
+    shifts: &[DeviceShift],
+    dir: &Path,
+) -> Result<Vec<PathBuf>, DirectError> {
+    let text = read_netlist(ctx, src)?;
+    let (aged, models) =
+        age_netlist_shifts(&text, shifts).map_err(|what| DirectError::Netlist {
+            ctx: ctx.to_string(),
+            path: src.display().to_string(),
+            what,
+        })?;
+    let p = dir.join(format!("{}.spice", kit.cell_name(cell_short)));
+    write(ctx, &p, &aged)?;
+    let mut files = vec![p];
+    if !models.is_empty() {
+        let (_, fet) = models_fet(ctx, kit, process)?;
+        let kit_text = std::fs::read_to_string(&fet).map_err(|e| io_err(ctx, &fet, e))?;
+        for (m, pmos) in &models {
+            let w = aged_wrapper(&kit_text, m, *pmos).map_err(|what| DirectError::Model {
+                ctx: ctx.to_string(),
+                model: m.clone(),
+                path: fet.display().to_string(),
+                what,
+            })?;
+            let p = dir.join(format!("{WRAPPER_PREFIX}{m}.spice"));
+            write(ctx, &p, &w)?;
+            files.push(p);
+        }
+    }
+    Ok(files)
 }
 
 /// Process-wide counter for call folder names.
@@ -959,8 +1110,74 @@ pub fn arc_point(
     offset: &Offset,
     run_dir: &Path,
 ) -> Result<DirectPoint, DirectError> {
+    let text = offset_text(offset);
+    let prep = |ctx: &str, dir: &Path| {
+        let full = a.kit.cell_name(a.cell_short);
+        prepare_netlists(
+            ctx,
+            a.kit,
+            &a.corner.process,
+            &[(a.netlist.to_path_buf(), format!("{full}.spice"))],
+            offset,
+            dir,
+        )
+    };
+    let (p, _) = run_arc(
+        a,
+        slew_s,
+        load_f,
+        (offset, &offset.label, &text),
+        &prep,
+        &[],
+        run_dir,
+    )?;
+    Ok(p)
+}
+
+/// The `.meas` lines (each after a newline) of stage `k`'s output node
+/// `vector`: its rising and falling transitions between the slew thresholds
+/// (`st<k>_rise`, `st<k>_fall`, seconds, not derated; each the node's first
+/// such edge in the run, which starts from rest) and its value just before
+/// each input edge (`st<k>_v0` at `t1`, `st<k>_v1` at `t2`).
+fn stage_meas_lines(k: usize, vector: &str, l: &Levels, vdd: f64, t: &Timing) -> String {
+    let (r1, r2) = slew_levels(l, vdd, true);
+    let (f1, f2) = slew_levels(l, vdd, false);
+    let v = format!("v({vector})");
+    format!(
+        "\n.meas tran st{k}_rise TRIG {v} VAL={} RISE=1 TARG {v} VAL={} RISE=1\
+         \n.meas tran st{k}_fall TRIG {v} VAL={} FALL=1 TARG {v} VAL={} FALL=1\
+         \n.meas tran st{k}_v0 FIND {v} AT={}\
+         \n.meas tran st{k}_v1 FIND {v} AT={}",
+        num(r1),
+        num(r2),
+        num(f1),
+        num(f2),
+        num(t.t1),
+        num(t.t2)
+    )
+}
+
+/// One direct arc run: `prepare` writes the netlist copies and wrappers into
+/// the call's folder and returns the files to include after the kit's
+/// model files; `offset` is (the offset for the deck struct, the label for
+/// the folder name, the text for the header and messages). Each of
+/// `stages` has its output node measured ([`stage_meas_lines`]) and must
+/// rest at one rail before the input rises and at the other before it
+/// falls; returns the point and each stage's (rise, fall) transition (s,
+/// divided by the slew derate).
+#[allow(clippy::type_complexity)]
+fn run_arc(
+    a: &DirectArc,
+    slew_s: f64,
+    load_f: f64,
+    offset: (&Offset, &str, &str),
+    prepare: &dyn Fn(&str, &Path) -> Result<Vec<PathBuf>, DirectError>,
+    stages: &[CellStage],
+    run_dir: &Path,
+) -> Result<(DirectPoint, Vec<(f64, f64)>), DirectError> {
+    let (off, label, text) = offset;
     let full = a.kit.cell_name(a.cell_short);
-    let ctx = arc_ctx(&full, a.arc, slew_s, load_f, offset);
+    let ctx = arc_ctx_text(&full, a.arc, slew_s, load_f, text);
     check_args(&ctx, slew_s, load_f)?;
     let out_rises = out_rises_on_rise(&ctx, a.cell_short, a.arc)?;
     let stem = format!(
@@ -970,19 +1187,12 @@ pub fn arc_point(
         a.arc.output,
         num(slew_s),
         num(load_f),
-        offset.label
+        label
     );
     let dir = call_dir(&ctx, run_dir, &stem)?;
     let corner = a.corner;
     let (mut includes, _) = models_fet(&ctx, a.kit, &corner.process)?;
-    includes.extend(prepare_netlists(
-        &ctx,
-        a.kit,
-        &corner.process,
-        &[(a.netlist.to_path_buf(), format!("{full}.spice"))],
-        offset,
-        &dir,
-    )?);
+    includes.extend(prepare(&ctx, &dir)?);
     let d = ArcDeck {
         cell: &full,
         corner: &corner.name,
@@ -995,12 +1205,27 @@ pub fn arc_point(
         out_rises,
         slew_s,
         load_f,
-        offset,
+        offset: off,
     };
-    let text = arc_deck(&d)?;
+    let vdd = corner.vdd;
+    let t = Timing::new(&corner.levels, slew_s, load_f, 0.0);
+    let stage_meas: String = stages
+        .iter()
+        .enumerate()
+        .map(|(k, st)| {
+            stage_meas_lines(
+                k,
+                &node_vector(&st.output, st.output_is_port),
+                &corner.levels,
+                vdd,
+                &t,
+            )
+        })
+        .collect();
+    let deck_text = arc_deck_with(&d, text, &stage_meas)?;
     let deck_path = dir.join("arc.sp");
-    write(&ctx, &deck_path, &text)?;
-    let want = [
+    write(&ctx, &deck_path, &deck_text)?;
+    let mut want: Vec<String> = [
         "d_in_rise",
         "d_in_fall",
         "s_out_1",
@@ -1010,10 +1235,17 @@ pub fn arc_point(
         "v_out_0",
         "v_out_1",
         "v_out_2",
-    ];
-    let m = run_ngspice(&ctx, &dir, "arc.sp", &want)?;
-    let vdd = corner.vdd;
-    let t = Timing::new(&corner.levels, slew_s, load_f, 0.0);
+    ]
+    .iter()
+    .map(|x| x.to_string())
+    .collect();
+    for k in 0..stages.len() {
+        for q in ["rise", "fall", "v0", "v1"] {
+            want.push(format!("st{k}_{q}"));
+        }
+    }
+    let want_ref: Vec<&str> = want.iter().map(String::as_str).collect();
+    let m = run_ngspice(&ctx, &dir, "arc.sp", &want_ref)?;
     let (lo, hi) = if out_rises { (0.0, vdd) } else { (vdd, 0.0) };
     let out = &a.arc.output;
     check_settled(&ctx, &deck_path, out, vdd, lo, m["v_out_0"], t.t1)?;
@@ -1033,13 +1265,33 @@ pub fn arc_point(
             });
         }
     }
+    let mut stage_slews = Vec::with_capacity(stages.len());
+    for (k, st) in stages.iter().enumerate() {
+        let v0 = m[&format!("st{k}_v0")];
+        let start = if v0 > 0.5 * vdd { vdd } else { 0.0 };
+        let node = node_vector(&st.output, st.output_is_port);
+        check_settled(&ctx, &deck_path, &node, vdd, start, v0, t.t1)?;
+        check_settled(
+            &ctx,
+            &deck_path,
+            &node,
+            vdd,
+            vdd - start,
+            m[&format!("st{k}_v1")],
+            t.t2,
+        )?;
+        stage_slews.push((
+            m[&format!("st{k}_rise")] / lv.slew_derate,
+            m[&format!("st{k}_fall")] / lv.slew_derate,
+        ));
+    }
     let (d1, s1, d2, s2) = (
         m["d_in_rise"],
         m["s_out_1"] / lv.slew_derate,
         m["d_in_fall"],
         m["s_out_2"] / lv.slew_derate,
     );
-    Ok(if out_rises {
+    let p = if out_rises {
         DirectPoint {
             cell_rise: d1,
             rise_transition: s1,
@@ -1053,6 +1305,150 @@ pub fn arc_point(
             cell_fall: d1,
             fall_transition: s1,
         }
+    };
+    Ok((p, stage_slews))
+}
+
+/// A direct drive-case point ([`drive_point`]): the fresh run, the stage
+/// slews it measured, the per-device shifts computed from them and the
+/// aged run.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DirectDrive {
+    /// The fresh point (s).
+    pub fresh: DirectPoint,
+    /// Each stage with its devices and the output slews (s) the fresh run
+    /// measured with `.meas`.
+    pub stage_slews: Vec<StageSlews>,
+    /// Each device's shift (V), from [`ageing::device_shifts`].
+    pub shifts: Vec<DeviceShift>,
+    /// The point with the shifts written into the deck (s).
+    pub aged: DirectPoint,
+}
+
+/// The fresh point of arc `a` at (`slew_s` s, `load_f` F) with each of
+/// `stages`' output nodes measured by `.meas` (20-80 % or the library's
+/// slew thresholds, both edges, divided by the slew derate), in a new
+/// subfolder of `run_dir`. Returns the point and each stage with its
+/// devices and slews.
+pub fn stage_point(
+    a: &DirectArc,
+    stages: &[CellStage],
+    slew_s: f64,
+    load_f: f64,
+    run_dir: &Path,
+) -> Result<(DirectPoint, Vec<StageSlews>), DirectError> {
+    let fresh = Offset::fresh();
+    let text = offset_text(&fresh);
+    if stages.is_empty() {
+        let full = a.kit.cell_name(a.cell_short);
+        return Err(DirectError::Input {
+            ctx: arc_ctx_text(&full, a.arc, slew_s, load_f, &text),
+            what: "no stages given: the HCI weights need each stage's output slews".into(),
+        });
+    }
+    let prep = |ctx: &str, dir: &Path| {
+        let full = a.kit.cell_name(a.cell_short);
+        prepare_netlists(
+            ctx,
+            a.kit,
+            &a.corner.process,
+            &[(a.netlist.to_path_buf(), format!("{full}.spice"))],
+            &fresh,
+            dir,
+        )
+    };
+    let (p, sl) = run_arc(
+        a,
+        slew_s,
+        load_f,
+        (&fresh, "fresh-stages", &text),
+        &prep,
+        stages,
+        run_dir,
+    )?;
+    let out = stages
+        .iter()
+        .zip(sl)
+        .map(|(st, (rise_s, fall_s))| StageSlews {
+            node: st.output.clone(),
+            devices: st
+                .devices
+                .iter()
+                .map(|d| (d.name.clone(), d.pmos))
+                .collect(),
+            rise_s,
+            fall_s,
+        })
+        .collect();
+    Ok((p, out))
+}
+
+/// Arc `a` at (`slew_s` s, `load_f` F) with per-device `shifts` written into
+/// the deck ([`age_netlist_shifts`]: each shifted device's `X` line uses the
+/// NMOS or PMOS wrapper of its model with its own ` dvth=<V>`), in a new
+/// subfolder of `run_dir`; `label` names the condition (`t3.15e8s-drive`).
+pub fn shifted_point(
+    a: &DirectArc,
+    slew_s: f64,
+    load_f: f64,
+    label: &str,
+    shifts: &[DeviceShift],
+    run_dir: &Path,
+) -> Result<DirectPoint, DirectError> {
+    let text = shifts_text(label, shifts);
+    let off = Offset {
+        label: label.to_string(),
+        stress_s: None,
+        dvth: shifts.iter().map(DeviceShift::dvth).fold(0.0, f64::max),
+        target: Target::Pmos,
+    };
+    let prep = |ctx: &str, dir: &Path| {
+        prepare_netlist_shifts(
+            ctx,
+            a.kit,
+            &a.corner.process,
+            a.netlist,
+            a.cell_short,
+            shifts,
+            dir,
+        )
+    };
+    let (p, _) = run_arc(a, slew_s, load_f, (&off, label, &text), &prep, &[], run_dir)?;
+    Ok(p)
+}
+
+/// The direct drive-case point, in separate `ngspice -b` processes: a fresh
+/// run at (`slew_s` s, `load_f` F) measures each stage's own output slews
+/// ([`stage_point`]); [`ageing::device_shifts`] turns them into each
+/// device's shift after `t_s` seconds (BTI law `bti`, HCI law `hci`, either
+/// may be absent); the aged run has those shifts written into the deck
+/// ([`shifted_point`]).
+#[allow(clippy::too_many_arguments)]
+pub fn drive_point(
+    a: &DirectArc,
+    stages: &[CellStage],
+    slew_s: f64,
+    load_f: f64,
+    bti: Option<&PowerLaw>,
+    hci: Option<&HciLaw>,
+    t_s: f64,
+    run_dir: &Path,
+) -> Result<DirectDrive, DirectError> {
+    let (fresh, stage_slews) = stage_point(a, stages, slew_s, load_f, run_dir)?;
+    let label = crate::charact::drive_label(t_s, hci.is_some());
+    let shifts = ageing::device_shifts(bti, hci, t_s, &stage_slews).map_err(|e| {
+        let full = a.kit.cell_name(a.cell_short);
+        DirectError::Input {
+            ctx: arc_ctx_text(&full, a.arc, slew_s, load_f, &label),
+            what: format!("per-device threshold shifts: {e}"),
+        }
+    })?;
+    let aged = shifted_point(a, slew_s, load_f, &label, &shifts, run_dir)?;
+    Ok(DirectDrive {
+        fresh,
+        stage_slews,
+        shifts,
+        aged,
     })
 }
 
@@ -1421,6 +1817,123 @@ C0 Y VGND 0.1f\n.ends\n";
             "X0 Y A VGND VNB riage_aged__sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15 dvth=5e-2\n"
         ));
         assert!(t.contains("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26\n+ w=1 l=0.15\n"));
+    }
+
+    fn shift(inst: &str, pmos: bool, bti_v: f64, hci_v: f64) -> DeviceShift {
+        DeviceShift {
+            instance: inst.into(),
+            pmos,
+            stage: "Y".into(),
+            bti_v,
+            hci_v,
+        }
+    }
+
+    const INV: &str = ".subckt c A VGND VNB VPB VPWR Y\n\
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15\n\
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26\n+ w=1 l=0.15\n\
+C0 Y VGND 0.1f\n.ends\n";
+
+    #[test]
+    fn per_device_shifts_each_get_their_own_dvth_and_wrapper() {
+        let (t, m) = age_netlist_shifts(
+            INV,
+            &[
+                shift("X0", false, 0.0, 0.0125),
+                shift("x1", true, 0.05, 0.02),
+            ],
+        )
+        .unwrap();
+        assert_eq!(
+            m.into_iter().collect::<Vec<_>>(),
+            vec![
+                ("sky130_fd_pr__nfet_01v8".to_string(), false),
+                ("sky130_fd_pr__pfet_01v8_hvt".to_string(), true)
+            ]
+        );
+        assert!(t.contains(
+            "X0 Y A VGND VNB riage_aged__sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15 dvth=1.25e-2\n"
+        ), "{t}");
+        assert!(t.contains(
+            "X1 Y A VPWR VPB riage_aged__sky130_fd_pr__pfet_01v8_hvt ad=0.26 w=1 l=0.15 dvth=7e-2\n"
+        ), "{t}");
+        assert!(t.contains("C0 Y VGND 0.1f\n"));
+        // BTI alone (NMOS shift 0): the uniform PMOS netlist, byte for byte.
+        let (t, m) = age_netlist_shifts(
+            INV,
+            &[shift("X0", false, 0.0, 0.0), shift("X1", true, 0.05, 0.0)],
+        )
+        .unwrap();
+        assert_eq!(m.len(), 1);
+        assert_eq!(t, age_netlist(INV, Target::Pmos, 0.05).0);
+    }
+
+    #[test]
+    fn per_device_shifts_must_match_the_devices() {
+        let ok = [shift("X0", false, 0.0, 0.01), shift("X1", true, 0.05, 0.0)];
+        assert!(age_netlist_shifts(INV, &ok).is_ok());
+        let e = age_netlist_shifts(INV, &ok[..1]).unwrap_err();
+        assert!(
+            e.contains("device X1") && e.contains("no threshold shift"),
+            "{e}"
+        );
+        let mut two = ok.to_vec();
+        two.push(shift("X0", false, 0.0, 0.02));
+        let e = age_netlist_shifts(INV, &two).unwrap_err();
+        assert!(
+            e.contains("device X0") && e.contains("more than one"),
+            "{e}"
+        );
+        let mut extra = ok.to_vec();
+        extra.push(shift("X9", true, 0.05, 0.0));
+        let e = age_netlist_shifts(INV, &extra).unwrap_err();
+        assert!(
+            e.contains("device X9") && e.contains("does not have"),
+            "{e}"
+        );
+        let swapped = [shift("X0", true, 0.05, 0.0), shift("X1", true, 0.05, 0.0)];
+        let e = age_netlist_shifts(INV, &swapped).unwrap_err();
+        assert!(e.contains("device X0") && e.contains("for a PMOS"), "{e}");
+        let nan = [
+            shift("X0", false, 0.0, f64::NAN),
+            shift("X1", true, 0.05, 0.0),
+        ];
+        let e = age_netlist_shifts(INV, &nan).unwrap_err();
+        assert!(e.contains("device X0") && e.contains("not finite"), "{e}");
+    }
+
+    #[test]
+    fn stage_meas_lines_measure_both_edges_and_rest_values() {
+        let l = Levels {
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            slew_lower_rise: 0.2,
+            slew_upper_rise: 0.8,
+            slew_lower_fall: 0.2,
+            slew_upper_fall: 0.8,
+            slew_derate: 1.0,
+        };
+        let t = Timing::new(&l, 1e-10, 1e-14, 0.0);
+        let m = stage_meas_lines(0, "xdut.a_27_47#", &l, 1.8, &t);
+        assert!(m.starts_with('\n'));
+        let (lo, hi) = (num(0.2 * 1.8), num(0.8 * 1.8));
+        let v = "v(xdut.a_27_47#)";
+        assert!(
+            m.contains(&format!(
+                ".meas tran st0_rise TRIG {v} VAL={lo} RISE=1 TARG {v} VAL={hi} RISE=1\n"
+            )),
+            "{m}"
+        );
+        assert!(
+            m.contains(&format!(
+                ".meas tran st0_fall TRIG {v} VAL={hi} FALL=1 TARG {v} VAL={lo} FALL=1\n"
+            )),
+            "{m}"
+        );
+        assert!(m.contains(&format!("st0_v0 FIND v(xdut.a_27_47#) AT={}", num(t.t1))));
+        assert!(m.contains(&format!("st0_v1 FIND v(xdut.a_27_47#) AT={}", num(t.t2))));
     }
 
     #[test]

@@ -26,7 +26,7 @@ Xdut {{PORTS}} {{CELL}}
 * after the second (the run goes on for one more step)
 .meas tran v_out_0 FIND v({{OUT}}) AT={{T1}}
 .meas tran v_out_1 FIND v({{OUT}}) AT={{T2}}
-.meas tran v_out_2 FIND v({{OUT}}) AT={{T_END}}
+.meas tran v_out_2 FIND v({{OUT}}) AT={{T_END}}{{STAGE_MEAS}}
 .control
 set num_threads=1
 .endc
