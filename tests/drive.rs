@@ -114,6 +114,100 @@ fn by_name(s: &[DeviceShift]) -> BTreeMap<String, &DeviceShift> {
     s.iter().map(|d| (d.instance.clone(), d)).collect()
 }
 
+/// Errors of the drive-case point, on inv_1 before its bench has stages:
+/// each names the cell, and a point's error its arc, pin states, slew, load
+/// and offset.
+fn errors_name_the_point(
+    b: &mut Bench,
+    a: &DirectArc,
+    arc: &Arc,
+    stages: &[riage::extract::stages::Stage],
+    run: &std::path::Path,
+) {
+    let (bti, hci) = (bti(), hci());
+    let (slew, load) = (0.1e-9, 10e-15);
+    let m = b
+        .drive_point(arc, slew, load, Some(&bti), Some(&hci), T_S)
+        .unwrap_err()
+        .to_string();
+    eprintln!("no stages (session): {m}");
+    for part in [
+        "sky130_fd_sc_hd__inv_1",
+        "A->Y",
+        "100.000 ps",
+        "10.0000 fF",
+        "fresh",
+        "no stages",
+    ] {
+        assert!(m.contains(part), "`{part}` not in: {m}");
+    }
+    let m = direct::drive_point(a, &[], slew, load, Some(&bti), None, T_S, run)
+        .unwrap_err()
+        .to_string();
+    eprintln!("no stages (direct): {m}");
+    for part in [
+        "sky130_fd_sc_hd__inv_1",
+        "A->Y",
+        "100.000 ps",
+        "10.0000 fF",
+        "no stages",
+    ] {
+        assert!(m.contains(part), "`{part}` not in: {m}");
+    }
+    // One device short: the shift list is refused, naming cell and device.
+    let one = DeviceShift {
+        instance: "X1".into(),
+        pmos: true,
+        stage: "Y".into(),
+        bti_v: 0.05,
+        hci_v: 0.0,
+    };
+    let m = b
+        .apply_shifts(std::slice::from_ref(&one))
+        .unwrap_err()
+        .to_string();
+    eprintln!("shift missing (session): {m}");
+    assert!(
+        m.contains("sky130_fd_sc_hd__inv_1") && m.contains("device X0"),
+        "{m}"
+    );
+    let m = direct::shifted_point(a, slew, load, "one", &[one], run)
+        .unwrap_err()
+        .to_string();
+    eprintln!("shift missing (direct): {m}");
+    assert!(
+        m.contains("device X0") && m.contains("A->Y") && m.contains("100.000 ps"),
+        "{m}"
+    );
+    // The BTI prefactor taken for HCI (0.002 V/s^0.63): 452 V at s_ref, the
+    // cell no longer switches; an error naming the point and the condition.
+    let huge = HciLaw::new(
+        HciPrefactor {
+            nmos: 0.002,
+            pmos: 0.002,
+        },
+        N_HCI_DEFAULT,
+        S_REF_DEFAULT_S,
+    )
+    .unwrap();
+    b.set_stages(stages);
+    let m = b
+        .drive_point(arc, slew, load, Some(&bti), Some(&huge), T_S)
+        .unwrap_err()
+        .to_string();
+    eprintln!("HCI prefactor 0.002 (session): {m}");
+    for part in [
+        "sky130_fd_sc_hd__inv_1",
+        "A->Y",
+        "100.000 ps",
+        "10.0000 fF",
+        "t3.15e8s-drive",
+    ] {
+        assert!(m.contains(part), "`{part}` not in: {m}");
+    }
+    b.set_stages(&[]);
+}
+
 /// Session vs direct drive-case points on inv_1 and buf_8, a small and a
 /// large point each; per-device shifts from each side's own stage slews; the
 /// HCI part (drive minus BTI-only) positive on both delays; BTI-only in the
@@ -163,6 +257,9 @@ fn drive_point_session_and_direct_agree() {
         let inputs: Vec<String> = spec_c.inputs.iter().map(|p| p.to_string()).collect();
         let mut b =
             Bench::new(&mut s, &full, &inputs, corner.levels, corner.vdd, &devices).unwrap();
+        if short == "inv_1" {
+            errors_name_the_point(&mut b, &a, &arc, &stages, &run);
+        }
         b.set_stages(&stages);
         for (slew, load) in points {
             let at = format!(

@@ -25,7 +25,7 @@ pub struct Where {
     /// Output load (fF).
     pub load_ff: f64,
     pub offset: String,
-    /// Threshold shift (mV).
+    /// Threshold shift (mV); with per-device shifts the largest.
     pub dvth_mv: f64,
 }
 
@@ -70,6 +70,11 @@ pub enum CharError {
         device: String,
         what: String,
     },
+    /// A drive-case point on a bench without stages.
+    #[error(
+        "{at}: no stages set (Bench::set_stages): the HCI weights need each stage's output slews"
+    )]
+    NoStages { at: Box<Where> },
     /// The per-device shifts of a drive-case point could not be computed.
     #[error("{at}: per-device threshold shifts: {source}")]
     Ageing {
@@ -516,15 +521,12 @@ impl<'s> Bench<'s> {
         hci: Option<&HciLaw>,
         t_s: f64,
     ) -> Result<(Point, Vec<StageSlews>, Vec<DeviceShift>), CharError> {
+        self.apply(&Offset::fresh())?;
         if self.stages.is_empty() {
-            return Err(CharError::Setup {
-                cell: self.cell.clone(),
-                what: "no stages set (Bench::set_stages): the HCI weights need each stage's \
-                       output slews"
-                    .into(),
+            return Err(CharError::NoStages {
+                at: self.at(arc, slew, load),
             });
         }
-        self.apply(&Offset::fresh())?;
         self.r_seen = R_GUESS;
         let fresh = self.point(arc, slew, load)?;
         let stage_slews =
