@@ -93,7 +93,7 @@ One module per stage, plain data between them (`src/`):
 | `sim` | a thin Rust binding of libngspice's shared API (`sharedspice.h`) with callbacks (SendChar captured for error messages, SendStat, ControlledExit, BGThreadRunning); one session per process, `num_threads=1` |
 | `measure` | pure functions on owned `(t, v)` vectors, unit-tested on synthetic ramps |
 | `charact` | loads a cell's deck once, then sweeps arcs, slews, loads and threshold offsets with `alter` inside that one session |
-| `ageing` | dVth = A·t^n, BTI on PMOS; the HCI law and per-device shifts (not yet in the job) |
+| `ageing` | dVth = A·t^n, BTI on PMOS; the HCI law and per-device shifts, used by the drive-case point in session and direct (not yet in the job) |
 | `liberty` | Liberty reader, typed groups, one writer function per group, OpenSTA's table interpolation |
 | `libout` | one library per offset with the kit header's thresholds and units |
 | `sta` | OpenSTA and Yosys runners (Tcl and `.ys` templates) |
@@ -321,6 +321,40 @@ and 212). `n_hci` defaults to 0.63 (same file, line 197); `s_ref` defaults to
 0.1 ns, a fixed slew inside every slew grid of the kit's cells (whose grids
 differ per cell), so that one `A_hci` means the same on every cell; `A_hci`
 (one value, or `nmos:X,pmos:Y`) has no default.
+
+**The drive-case point** (not yet in `riage run`, its Liberty or the
+CLI): issue 6's use condition, the aged value at grid point (slew, load) is
+the delay of a cell stressed switching at that same slew and load for time
+t. In the session, `Bench::drive_point` sets every device to its base
+`delvto`, simulates the point, takes each stage's output slews there
+(`Bench::set_stages` keeps the stages with their devices), computes each
+device's shift with `ageing::device_shifts` (BTI on PMOS plus HCI weighted
+by its own stage's slew: an NMOS by the fall, a PMOS by the rise), sets them
+with `Bench::apply_shifts` (each device from its base value; every
+transistor must get exactly one shift, else an error naming cell and
+device) and simulates the point again. `Bench::fixed_stress_points` is the
+second mode: shifts computed once at one (stress slew, stress load) and
+applied at every point. The direct check does the same in separate
+`ngspice -b` processes (`check::direct::drive_point`): a fresh run measures
+each stage node's 20-80 % transitions with `.meas` (`v(xdut.a_27_47#)`,
+`#` and all), the same `device_shifts` turns them into shifts, and the aged
+deck gives each shifted device's `X` line its own `dvth=<V>` on an NMOS
+(`delvto = {dvth+…}`) or PMOS (`{-dvth+…}`) wrapper of its model (a device
+with no shift keeps the kit model, so a BTI-only netlist is the uniform
+one, byte for byte). Measured (`tests/drive.rs`, EXAMPLE laws: BTI A =
+0.002 V/s^(1/6), HCI A = 1e-7 V/s^0.63 both types, s_ref 0.1 ns, t =
+3.15e8 s; inv_1 at 20 ps / 2 fF and 1 ns / 150 fF, buf_8 at 20 ps / 5 fF
+and 1.5 ns / 1 pF): session and direct agree within 4.2e-7 on every
+`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` (fresh,
+drive and BTI-only; gate 0.5 %), within 3.2e-7 on every stage slew and
+within 2.0e-7 on every device shift (gate `SHIFT_SESSION_DIRECT_REL`
+0.32 %, a 0.5 % slew difference through n_hci = 0.63); the session's
+BTI-only point equals the uniform BTI offset's to the last bit. The HCI
+part (drive minus BTI-only) of `cell_rise` is +0.57 ps on inv_1 at the
+small point and +272 ps at the large one (+0.96 ps and +326 ps on buf_8).
+An HCI prefactor as large as the BTI one (0.002 V/s^0.63) would give
+0.002·(3.15e8)^0.63 = 452 V at s_ref: the cell no longer switches, an
+error naming the point.
 
 **What `delvto` does.** The kit's FET models
 (`libs.tech/combined/continuous/models_fet.spice`) are BSIM4 `level = 54`,
