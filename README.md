@@ -88,7 +88,7 @@ One module per stage, plain data between them (`src/`):
 | module | does |
 |---|---|
 | `kit` | finds kits only through `$PDK_ROOT`; an unknown kit (`nokit`) is a clear error |
-| `extract` | Magic extraction from the kit's `.mag` into the worker's own folder (`extract path`, `ext2spice -p`; `ext2spice lvs`, `cthresh 0`), LOD parameters from layout geometry, Netgen LVS against the kit's SPICE netlist |
+| `extract` | Magic extraction from the kit's `.mag` into the worker's own folder (`extract path`, `ext2spice -p`; `ext2spice lvs`, `cthresh 0`), LOD parameters from layout geometry, Netgen LVS against the kit's SPICE netlist, stages (channel-connected groups of transistors) from the extracted netlist |
 | `deck` | SPICE deck templates (`templates/deck/*.sp`, named `{{PLACEHOLDERS}}`), sorted includes, one number formatter; golden-tested |
 | `sim` | a thin Rust binding of libngspice's shared API (`sharedspice.h`) with callbacks (SendChar captured for error messages, SendStat, ControlledExit, BGThreadRunning); one session per process, `num_threads=1` |
 | `measure` | pure functions on owned `(t, v)` vectors, unit-tested on synthetic ramps |
@@ -97,7 +97,8 @@ One module per stage, plain data between them (`src/`):
 | `liberty` | Liberty reader, typed groups, one writer function per group, OpenSTA's table interpolation |
 | `libout` | one library per offset with the kit header's thresholds and units |
 | `sta` | OpenSTA and Yosys runners (Tcl and `.ys` templates) |
-| `check` | comparisons: against the kit, aged vs fresh, direct `ngspice -b` runs, the unmet list |
+| `check` | comparisons: against the kit, aged vs fresh, direct `ngspice -b` runs (tables, pin capacitance, drive-case points), the unmet list |
+| `spec` | every bound and tolerance of the checks, one pure gate function each, unit-tested just inside and just past each limit; pinned by `tests/spec.rs` |
 | `flow`, `main` | the CLI (clap): `riage run` prepares each cell in its own process, then measures units (rows of tables) in worker processes, each with its own folder and its own libngspice; `riage worker` does one whole cell in one process |
 
 ### Extraction and LOD
