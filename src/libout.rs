@@ -20,11 +20,26 @@ pub struct AgeingNote {
     pub n: f64,
     /// A is riage's example value, not the user's.
     pub example: bool,
+    /// The HCI prefactors of drive-case offsets are riage's example value,
+    /// not the user's.
+    pub hci_example: bool,
 }
 
 /// File name of the library of one offset: kit library, corner, then
 /// `riage_fresh` or `riage_aged_t<seconds>s`.
+///
+/// A drive-case offset (BTI plus HCI) is `riage_aged_drive_t<seconds>s`, or
+/// `riage_aged_drive_fixed_t<seconds>s` for one fixed stress condition.
 pub fn lib_file_name(kit: &Kit, corner: &str, offset: &Offset) -> String {
+    if let (Some(d), Some(t)) = (&offset.drive, offset.stress_s) {
+        return format!(
+            "{}__{}__riage_aged_drive{}_{}.lib",
+            kit.lib,
+            corner,
+            if d.stress.is_some() { "_fixed" } else { "" },
+            crate::ageing::stress_label(t)
+        );
+    }
     let kind = match (offset.stress_s, offset.dvth == 0.0) {
         (None, true) => "riage_fresh".to_string(),
         (Some(_), _) => format!("riage_aged_{}", offset.label),
@@ -128,11 +143,49 @@ pub fn provenance(
         "Stimulus: linear ramp of slew*derate/(upper-lower) full swing, thresholds and units as in the kit header.".to_string(),
         format!("Grid: the kit's own index_1/index_2 per cell. Offset: {}.", describe(offset)),
     ];
+    let label = |example: bool| {
+        if example {
+            " (EXAMPLE value, not kit data)"
+        } else {
+            " (user input)"
+        }
+    };
+    if let (Some(d), Some(t), Some(n)) = (&offset.drive, offset.stress_s, note) {
+        v.push(format!(
+            "Ageing mechanism: BTI + HCI (drive case), stress time t = {} s.",
+            num(t)
+        ));
+        v.push(format!(
+            "BTI: dVth = A_bti*t^n_bti on every PMOS delvto, A_bti = {} V/s^n{}, n_bti = {}, dVth_BTI = {} V.",
+            num(d.bti.a),
+            label(n.example),
+            num(d.bti.n),
+            num(offset.dvth)
+        ));
+        v.push(format!(
+            "HCI: dVth = A_hci*(t*s_stage/s_ref)^n_hci on each transistor that conducts during its stage's output transition (NMOS of a falling stage output, PMOS of a rising one); s_stage = that stage's own output slew (slew thresholds of the header, / slew derate) in the fresh cell at the stress condition; A_hci NMOS = {} V/s^n, PMOS = {} V/s^n{}, n_hci = {}, s_ref = {} s.",
+            num(d.hci.a_nmos),
+            num(d.hci.a_pmos),
+            label(n.hci_example),
+            num(d.hci.n),
+            num(d.hci.s_ref_s)
+        ));
+        v.push(match d.stress {
+            None => "Use condition: the aged value at grid point (slew, load) is the delay of a cell stressed switching at that same slew and load for time t.".to_string(),
+            Some((ss, sl)) => format!(
+                "Fixed stress: every aged value is the delay of a cell stressed switching at input slew {} s and load {} F for time t.",
+                num(ss),
+                num(sl)
+            ),
+        });
+        v.push("HCI part of a value = this library's value minus the BTI-only library's value at the same t.".into());
+        return Ok(v);
+    }
     match (offset.stress_s, note) {
         (Some(t), Some(n)) => v.push(format!(
             "Ageing: BTI dVth = A*t^n with A = {} V/s^n{}, n = {}, stress time t = {} s, dVth = {} V on every PMOS delvto.",
             num(n.a),
-            if n.example { " (EXAMPLE value, not kit data)" } else { " (user input)" },
+            label(n.example),
             num(n.n),
             num(t),
             num(offset.dvth)
@@ -190,7 +243,12 @@ pub fn library(
     cells: Vec<Cell>,
 ) -> Result<Library, FlowError> {
     let mut header = corner.header.clone();
-    header.library_name = format!("riage_{}__{}__{}", kit.lib, corner.name, off.label);
+    header.library_name = format!(
+        "riage_{}__{}__{}",
+        kit.lib,
+        corner.name,
+        off.label.replace('-', "_")
+    );
     header.driver_model = None;
     header.driver_waveform = None;
     Ok(Library {

@@ -14,8 +14,15 @@ use std::process::ExitCode;
 /// Example ageing prefactor (V/s^n), labelled as such wherever it is used.
 const EXAMPLE_A: f64 = 0.002;
 
+/// Example HCI prefactor (V/s^n) for both device types, labelled as such
+/// wherever it is used. With n_hci = 0.63 and s_ref = 0.1 ns it gives
+/// 1e-7 * (3.15e8 s)^0.63 = 0.023 V after ten years at the reference slew
+/// (0.002, the BTI example, would give hundreds of volts).
+const EXAMPLE_A_HCI: f64 = 1e-7;
+
 const AFTER: &str = "The kit is found through $PDK_ROOT. A (V/s^n) is the user's: the kit carries \
-no ageing data. --example-a uses A = 0.002 V/s^n and labels every output EXAMPLE.";
+no ageing data. --example-a uses A = 0.002 V/s^n and labels every output EXAMPLE. A_hci (--a-hci) is likewise \
+yours; --example-a-hci uses A_hci = 1e-7 V/s^n for NMOS and PMOS, labelled EXAMPLE.";
 
 #[derive(Parser)]
 #[command(
@@ -77,6 +84,26 @@ struct RunArgs {
     /// Time exponent n: bti-1/6, bti-0.12 or a number.
     #[arg(long, default_value = "bti-1/6", allow_hyphen_values = true)]
     n: String,
+    /// HCI prefactor A_hci (V/s^n) of dVth = A_hci (t s_stage / s_ref)^n_hci:
+    /// one value for both types or `nmos:X,pmos:Y`; yours, not the kit's.
+    /// Adds a drive-case (BTI + HCI) library per stress time.
+    #[arg(long, value_name = "V_PER_S^N|nmos:X,pmos:Y")]
+    a_hci: Option<String>,
+    /// Use the EXAMPLE A_hci = 1e-7 V/s^n for both types, labelled EXAMPLE
+    /// in every output.
+    #[arg(long)]
+    example_a_hci: bool,
+    /// HCI time exponent n_hci: hci-0.63 or a number in (0, 1].
+    #[arg(long, default_value = "hci-0.63", allow_hyphen_values = true)]
+    n_hci: String,
+    /// Reference slew s_ref (s) at which A_hci holds [default: 1e-10].
+    #[arg(long, allow_hyphen_values = true, value_name = "SECONDS")]
+    s_ref: Option<String>,
+    /// One fixed HCI stress condition, input slew (s) and load (F), for
+    /// every grid point [default: each point's own slew and load, the use
+    /// condition].
+    #[arg(long, allow_hyphen_values = true, value_name = "SLEW,LOAD")]
+    hci_stress: Option<String>,
     /// Stress times (s), comma-separated; empty for fresh only.
     #[arg(
         long,
@@ -230,10 +257,32 @@ fn run(o: RunArgs) -> Result<(), String> {
             if example { "--example-a" } else { "--a" }
         ));
     }
+    let hci = hci_law(&o)?;
+    let hci_example = o.example_a_hci;
+    if hci.is_some() && law.is_none() {
+        return Err(format!(
+            "{} needs a BTI law and stress times: HCI is added on top of BTI, so give              --a (or --example-a) and --stress",
+            if hci_example {
+                "--example-a-hci"
+            } else {
+                "--a-hci"
+            }
+        ));
+    }
     let mut offsets = vec![Offset::fresh()];
     if let Some(law) = &law {
         for t in &stress {
             offsets.push(Offset::bti(law, *t).map_err(|e| e.to_string())?);
+        }
+        if let Some((h, fixed)) = &hci {
+            for t in &stress {
+                let case = ageing::DriveCase {
+                    bti: *law,
+                    hci: *h,
+                    stress: *fixed,
+                };
+                offsets.push(Offset::drive(case, *t).map_err(|e| e.to_string())?);
+            }
         }
     }
     let jobs = o
@@ -256,6 +305,7 @@ fn run(o: RunArgs) -> Result<(), String> {
         a: l.a,
         n: l.n,
         example,
+        hci_example,
     });
     let written = libout::write_libraries(
         &kit,
@@ -273,6 +323,11 @@ fn run(o: RunArgs) -> Result<(), String> {
     if example && offsets.len() > 1 {
         println!("NOTE: aged libraries use the EXAMPLE A = {EXAMPLE_A} V/s^n, not kit data");
     }
+    if hci_example {
+        println!(
+            "NOTE: drive-case libraries use the EXAMPLE A_hci = {EXAMPLE_A_HCI:e} V/s^n, not kit data"
+        );
+    }
     println!(
         "units: {} simulated, {} reused, {} in all; {} worker processes",
         s.simulated, s.reused, s.total, s.processes
@@ -284,6 +339,57 @@ fn run(o: RunArgs) -> Result<(), String> {
         s.wall_s
     );
     Ok(())
+}
+
+/// The HCI law and the fixed stress condition (slew s, load F), if any,
+/// from the HCI options; `None` without --a-hci/--example-a-hci (then the
+/// other HCI options are an error).
+#[allow(clippy::type_complexity)]
+fn hci_law(o: &RunArgs) -> Result<Option<(ageing::HciLaw, Option<(f64, f64)>)>, String> {
+    let a = match (&o.a_hci, o.example_a_hci) {
+        (Some(_), true) => return Err("give either --a-hci or --example-a-hci, not both".into()),
+        (Some(a), false) => ageing::parse_hci_prefactor(a).map_err(|e| format!("--a-hci: {e}"))?,
+        (None, true) => ageing::HciPrefactor {
+            nmos: EXAMPLE_A_HCI,
+            pmos: EXAMPLE_A_HCI,
+        },
+        (None, false) => {
+            if o.n_hci != "hci-0.63" || o.s_ref.is_some() || o.hci_stress.is_some() {
+                return Err(
+                    "--n-hci, --s-ref and --hci-stress set up HCI: give --a-hci (V/s^n)                      (or --example-a-hci for a labelled example)"
+                        .into(),
+                );
+            }
+            return Ok(None);
+        }
+    };
+    let n = ageing::parse_hci_exponent(&o.n_hci).map_err(|e| format!("--n-hci: {e}"))?;
+    let s_ref = match &o.s_ref {
+        None => ageing::S_REF_DEFAULT_S,
+        Some(s) => s
+            .trim()
+            .parse::<f64>()
+            .map_err(|_| format!("--s-ref: `{s}` is not a number (seconds)"))?,
+    };
+    let law = ageing::HciLaw::new(a, n, s_ref).map_err(|e| e.to_string())?;
+    let fixed = match &o.hci_stress {
+        None => None,
+        Some(s) => {
+            let v = floats(s, "--hci-stress")?;
+            let [slew, load] = v[..] else {
+                return Err(format!(
+                    "--hci-stress `{s}`: give SLEW,LOAD (s, F), two numbers"
+                ));
+            };
+            if !(slew.is_finite() && slew > 0.0 && load.is_finite() && load >= 0.0) {
+                return Err(format!(
+                    "--hci-stress `{s}`: the slew must be positive (s) and the load not negative (F)"
+                ));
+            }
+            Some((slew, load))
+        }
+    };
+    Ok(Some((law, fixed)))
 }
 
 fn kit_of(kit: &str, lib: &str) -> Result<Kit, String> {

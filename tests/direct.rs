@@ -85,6 +85,7 @@ fn dvth(target: Target, v: f64, label: &str) -> Offset {
         stress_s: None,
         dvth: v,
         target,
+        drive: None,
     }
 }
 

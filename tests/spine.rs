@@ -717,6 +717,7 @@ fn aged_tables_agree_with_direct_runs() {
                     stress_s: None,
                     dvth: dv,
                     target: Target::Pmos,
+                    drive: None,
                 };
                 for &(slew, load) in &points {
                     let p = arc_point(&da, slew, load, &off, &wd).unwrap();

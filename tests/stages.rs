@@ -131,6 +131,7 @@ fn stage_slews_in_the_session() {
         stress_s: None,
         dvth: 0.05,
         target: Target::Pmos,
+        drive: None,
     };
     for short in ["inv_1", "buf_8"] {
         let spec = cells::spec(short).unwrap();

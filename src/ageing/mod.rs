@@ -61,6 +61,10 @@ pub enum AgeingError {
         edge: &'static str,
         value: f64,
     },
+    #[error(
+        "HCI stress condition slew {slew_s} s, load {load_f} F: the slew must be finite and positive, the load finite and not negative"
+    )]
+    BadStress { slew_s: f64, load_f: f64 },
     #[error("stage `{stage}`: {what}")]
     BadStage { stage: String, what: String },
     #[error("device `{device}` is in both stage `{first}` and stage `{second}`")]
@@ -138,6 +142,25 @@ pub struct Offset {
     pub dvth: f64,
     /// Devices it applies to.
     pub target: Target,
+    /// The drive case (BTI plus HCI per device, from each point's own stage
+    /// slews or one fixed stress condition); `None` for a uniform shift.
+    /// With it, `dvth` is the BTI part alone.
+    pub drive: Option<DriveCase>,
+}
+
+/// A drive-case condition: the laws and the stress condition behind per-point
+/// per-device shifts ([`device_shifts`]).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct DriveCase {
+    /// BTI law (on every PMOS).
+    pub bti: PowerLaw,
+    /// HCI law (on the devices that conduct during their stage's output
+    /// transition).
+    pub hci: HciLaw,
+    /// `None`: the use condition (each grid point stressed at its own slew
+    /// and load). `Some((slew s, load F))`: one fixed stress condition for
+    /// every point.
+    pub stress: Option<(f64, f64)>,
 }
 
 impl Offset {
@@ -148,6 +171,7 @@ impl Offset {
             stress_s: None,
             dvth: 0.0,
             target: Target::Pmos,
+            drive: None,
         }
     }
 
@@ -158,6 +182,32 @@ impl Offset {
             stress_s: Some(t_s),
             dvth: law.dvth(t_s)?,
             target: Target::Pmos,
+            drive: None,
+        })
+    }
+
+    /// The drive case after `t_s` seconds: label `t<t>s-drive` (use
+    /// condition) or `t<t>s-drive-fixed` (one fixed stress condition);
+    /// `dvth` is the BTI part `bti.dvth(t_s)`.
+    pub fn drive(case: DriveCase, t_s: f64) -> Result<Offset, AgeingError> {
+        if let Some((s, c)) = case.stress {
+            if !(s.is_finite() && s > 0.0 && c.is_finite() && c >= 0.0) {
+                return Err(AgeingError::BadStress {
+                    slew_s: s,
+                    load_f: c,
+                });
+            }
+        }
+        Ok(Offset {
+            label: format!(
+                "{}-drive{}",
+                stress_label(t_s),
+                if case.stress.is_some() { "-fixed" } else { "" }
+            ),
+            stress_s: Some(t_s),
+            dvth: case.bti.dvth(t_s)?,
+            target: Target::Pmos,
+            drive: Some(case),
         })
     }
 

@@ -361,6 +361,39 @@ pub struct DrivePoint {
     pub aged: Point,
 }
 
+/// What a drive-case point was stressed with: the largest shift (V) of each
+/// device type and each stage's output slews (s) that weighted HCI.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DriveSummary {
+    /// Largest PMOS shift, BTI plus HCI (V).
+    pub max_pmos_v: f64,
+    /// Largest NMOS shift, HCI (V).
+    pub max_nmos_v: f64,
+    /// Each stage's node and its rising and falling output slews (s).
+    pub stage_slews: Vec<(String, f64, f64)>,
+}
+
+impl DriveSummary {
+    /// The summary of `shifts` computed from `stage_slews`.
+    pub fn of(stage_slews: &[StageSlews], shifts: &[DeviceShift]) -> DriveSummary {
+        let max = |pmos: bool| {
+            shifts
+                .iter()
+                .filter(|d| d.pmos == pmos)
+                .map(DeviceShift::dvth)
+                .fold(0.0, f64::max)
+        };
+        DriveSummary {
+            max_pmos_v: max(true),
+            max_nmos_v: max(false),
+            stage_slews: stage_slews
+                .iter()
+                .map(|s| (s.node.clone(), s.rise_s, s.fall_s))
+                .collect(),
+        }
+    }
+}
+
 /// How many times the pulse width may be doubled for a slow output.
 const MAX_WIDEN: usize = 5;
 /// Initial guess of a cell's output resistance (ohm) for the pulse width;
@@ -500,6 +533,7 @@ impl<'s> Bench<'s> {
             stress_s: None,
             dvth: shifts.iter().map(DeviceShift::dvth).fold(0.0, f64::max),
             target: Target::Pmos,
+            drive: None,
         };
         Ok(())
     }
@@ -930,50 +964,128 @@ impl<'s> Bench<'s> {
         let mut r = Row::default();
         for &c in loads {
             let p = self.point(arc, slew, c)?;
-            if r.stage_slews.is_empty() {
-                r.stage_slews = p
-                    .stages
-                    .iter()
-                    .map(|s| StageRow {
-                        node: s.node.clone(),
-                        edge_on_input_rise: s.edge_on_input_rise,
-                        rise: Vec::with_capacity(loads.len()),
-                        fall: Vec::with_capacity(loads.len()),
-                    })
-                    .collect();
-            }
-            for (row, s) in r.stage_slews.iter_mut().zip(&p.stages) {
-                if s.edge_on_input_rise != row.edge_on_input_rise {
-                    return Err(CharError::StageEdge {
-                        at: self.at(arc, slew, c),
-                        node: s.node.clone(),
-                        first: row.edge_on_input_rise.word(),
-                        now: s.edge_on_input_rise.word(),
-                    });
-                }
-                row.rise.push(s.rise);
-                row.fall.push(s.fall);
-            }
-            let (rise_d, rise_t, fall_d, fall_t) = match arc.sense {
-                Sense::PositiveUnate => (
-                    p.delay_in_rise,
-                    p.trans_in_rise,
-                    p.delay_in_fall,
-                    p.trans_in_fall,
-                ),
-                _ => (
-                    p.delay_in_fall,
-                    p.trans_in_fall,
-                    p.delay_in_rise,
-                    p.trans_in_rise,
-                ),
-            };
-            r.cell_rise.push(rise_d);
-            r.rise_transition.push(rise_t);
-            r.cell_fall.push(fall_d);
-            r.fall_transition.push(fall_t);
+            self.push_point(&mut r, arc, slew, c, &p)?;
         }
         Ok(r)
+    }
+
+    /// Appends point `p` (measured at `slew` s, `load` F) to row `r`.
+    fn push_point(
+        &self,
+        r: &mut Row,
+        arc: &Arc,
+        slew: f64,
+        load: f64,
+        p: &Point,
+    ) -> Result<(), CharError> {
+        if r.cell_rise.is_empty() && r.stage_slews.is_empty() {
+            r.stage_slews = p
+                .stages
+                .iter()
+                .map(|s| StageRow {
+                    node: s.node.clone(),
+                    edge_on_input_rise: s.edge_on_input_rise,
+                    rise: Vec::new(),
+                    fall: Vec::new(),
+                })
+                .collect();
+        }
+        for (row, s) in r.stage_slews.iter_mut().zip(&p.stages) {
+            if s.edge_on_input_rise != row.edge_on_input_rise {
+                return Err(CharError::StageEdge {
+                    at: self.at(arc, slew, load),
+                    node: s.node.clone(),
+                    first: row.edge_on_input_rise.word(),
+                    now: s.edge_on_input_rise.word(),
+                });
+            }
+            row.rise.push(s.rise);
+            row.fall.push(s.fall);
+        }
+        let (rise_d, rise_t, fall_d, fall_t) = match arc.sense {
+            Sense::PositiveUnate => (
+                p.delay_in_rise,
+                p.trans_in_rise,
+                p.delay_in_fall,
+                p.trans_in_fall,
+            ),
+            _ => (
+                p.delay_in_fall,
+                p.trans_in_fall,
+                p.delay_in_rise,
+                p.trans_in_rise,
+            ),
+        };
+        r.cell_rise.push(rise_d);
+        r.rise_transition.push(rise_t);
+        r.cell_fall.push(fall_d);
+        r.fall_transition.push(fall_t);
+        Ok(())
+    }
+
+    /// One row of a drive-case offset (`case`, stress time `t_s` s): every
+    /// load of `loads` at input slew `slew` (s). Use condition
+    /// (`case.stress` is `None`): each point is [`Bench::drive_point`] at
+    /// its own slew and load. Fixed mode: the shifts are computed once at
+    /// the stress slew and load ([`Bench::stress_shifts`]) and applied at
+    /// every point, as [`Bench::fixed_stress_points`] does. Returns the row
+    /// of aged values and, per load, the shifts and stage slews used.
+    pub fn drive_row(
+        &mut self,
+        arc: &Arc,
+        slew: f64,
+        loads: &[f64],
+        case: &ageing::DriveCase,
+        t_s: f64,
+    ) -> Result<(Row, Vec<DriveSummary>), CharError> {
+        let mut r = Row::default();
+        let mut used = Vec::with_capacity(loads.len());
+        match case.stress {
+            None => {
+                for &c in loads {
+                    let dp =
+                        self.drive_point(arc, slew, c, Some(&case.bti), Some(&case.hci), t_s)?;
+                    self.push_point(&mut r, arc, slew, c, &dp.aged)?;
+                    used.push(DriveSummary::of(&dp.stage_slews, &dp.shifts));
+                }
+            }
+            Some((ss, sl)) => {
+                let (_, stage_slews, shifts) =
+                    self.stress_shifts(arc, ss, sl, Some(&case.bti), Some(&case.hci), t_s)?;
+                let label = format!("{}-fixed", drive_label(t_s, true));
+                let summary = DriveSummary::of(&stage_slews, &shifts);
+                for &c in loads {
+                    let p = self.shifted_point(arc, slew, c, &label, &shifts)?;
+                    self.push_point(&mut r, arc, slew, c, &p)?;
+                    used.push(summary.clone());
+                }
+            }
+        }
+        Ok((r, used))
+    }
+
+    /// Pin capacitance of a drive-case offset at (`slew` s, `load` F): the
+    /// shifts of that point (use condition) or of the fixed stress
+    /// condition, then [`Bench::pin_cap`] with them applied.
+    pub fn drive_pin_cap(
+        &mut self,
+        arc: &Arc,
+        slew: f64,
+        load: f64,
+        case: &ageing::DriveCase,
+        t_s: f64,
+    ) -> Result<(PinCap, DriveSummary), CharError> {
+        let (ss, sl) = case.stress.unwrap_or((slew, load));
+        let (_, stage_slews, shifts) =
+            self.stress_shifts(arc, ss, sl, Some(&case.bti), Some(&case.hci), t_s)?;
+        let label = format!(
+            "{}{}",
+            drive_label(t_s, true),
+            if case.stress.is_some() { "-fixed" } else { "" }
+        );
+        self.apply_shifts_as(&label, &shifts)?;
+        let c = self.pin_cap(arc, slew, load)?;
+        Ok((c, DriveSummary::of(&stage_slews, &shifts)))
     }
 
     /// All tables of one arc on the grid, row by row (see [`Bench::row`]).
@@ -1144,6 +1256,22 @@ pub fn describe(offset: &Offset) -> String {
         Target::Pmos => "every PMOS",
         Target::NmosFault => "every NMOS (planted fault)",
     };
+    if let (Some(t), Some(d)) = (offset.stress_s, &offset.drive) {
+        return format!(
+            "{}: stress {} s, per device: BTI dVth {} V on every PMOS plus HCI on the devices that conduct during their stage's output transition, {}",
+            offset.label,
+            num(t),
+            num(offset.dvth),
+            match d.stress {
+                None => "each point stressed at its own slew and load".to_string(),
+                Some((s, c)) => format!(
+                    "every point stressed at slew {} s, load {} F",
+                    num(s),
+                    num(c)
+                ),
+            }
+        );
+    }
     match offset.stress_s {
         Some(t) => format!(
             "{}: stress {} s, dVth {} V on {who}",

@@ -1401,6 +1401,7 @@ pub fn shifted_point(
         stress_s: None,
         dvth: shifts.iter().map(DeviceShift::dvth).fold(0.0, f64::max),
         target: Target::Pmos,
+        drive: None,
     };
     let prep = |ctx: &str, dir: &Path| {
         prepare_netlist_shifts(

@@ -79,6 +79,7 @@ impl ShiftForm {
                 _ => 0.0,
             },
             target: Target::Pmos,
+            drive: None,
         }
     }
 }

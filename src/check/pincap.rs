@@ -343,6 +343,7 @@ mod tests {
             stress_s: None,
             dvth: 0.05,
             target: Target::Pmos,
+            drive: None,
         };
         let d = PinCapDeck {
             cell: "sky130_fd_sc_hd__nand2_4",

@@ -17,7 +17,7 @@
 //! same folder reuses every unit result whose identity matches (kit, corner,
 //! cell, netlist, arc, offset, slew, loads) and simulates only the rest.
 
-use crate::ageing::{Offset, Target};
+use crate::ageing::{DriveCase, HciLaw, Offset, PowerLaw, Target};
 use crate::cells::{self, Arc, Sense};
 use crate::charact::{ArcTables, Bench, CellResult, Grid, Levels, PinCap, StageTables};
 use crate::deck::{self, CellDeck};
@@ -468,13 +468,61 @@ fn parse_sense(s: &str) -> Option<Sense> {
     }
 }
 
-/// Offset as JSON.
+/// Offset as JSON. A drive-case offset also gets `drive`: the BTI law
+/// (`a_bti`, V/s^n, `n_bti`), the HCI law (`a_hci_nmos`, `a_hci_pmos`,
+/// V/s^n, `n_hci`, `s_ref_s`) and the mode (`use-condition`, or `fixed`
+/// with `stress_slew_s` and `stress_load_f`); a uniform offset has no such
+/// key (its JSON is as before drive cases existed).
 pub fn offset_json(o: &Offset) -> Value {
-    json!({
+    let mut v = json!({
         "label": o.label,
         "stress_s": o.stress_s,
         "dvth_v": o.dvth,
         "target": match o.target { Target::Pmos => "pmos", Target::NmosFault => "nmos-fault" },
+    });
+    if let (Some(d), Some(m)) = (&o.drive, v.as_object_mut()) {
+        m.insert("drive".into(), drive_json(d));
+    }
+    v
+}
+
+fn drive_json(d: &DriveCase) -> Value {
+    let mut v = json!({
+        "a_bti": d.bti.a,
+        "n_bti": d.bti.n,
+        "a_hci_nmos": d.hci.a_nmos,
+        "a_hci_pmos": d.hci.a_pmos,
+        "n_hci": d.hci.n,
+        "s_ref_s": d.hci.s_ref_s,
+        "mode": if d.stress.is_some() { "fixed" } else { "use-condition" },
+    });
+    if let (Some((s, c)), Some(m)) = (d.stress, v.as_object_mut()) {
+        m.insert("stress_slew_s".into(), json!(s));
+        m.insert("stress_load_f".into(), json!(c));
+    }
+    v
+}
+
+/// Reads [`drive_json`] back.
+fn read_drive(v: &Value) -> Option<DriveCase> {
+    let f = |k: &str| v[k].as_f64();
+    let stress = match v["mode"].as_str()? {
+        "use-condition" => None,
+        "fixed" => Some((f("stress_slew_s")?, f("stress_load_f")?)),
+        _ => return None,
+    };
+    Some(DriveCase {
+        bti: PowerLaw {
+            a: f("a_bti")?,
+            n: f("n_bti")?,
+        },
+        hci: HciLaw {
+            a_nmos: f("a_hci_nmos")?,
+            a_pmos: f("a_hci_pmos")?,
+            n: f("n_hci")?,
+            s_ref_s: f("s_ref_s")?,
+        },
+        stress,
     })
 }
 
@@ -616,6 +664,10 @@ pub fn read_result(p: &Path) -> Result<Measured, FlowError> {
         } else {
             Target::Pmos
         },
+        drive: match o.get("drive") {
+            None => None,
+            Some(d) => Some(read_drive(d).ok_or_else(|| bad(p, "offset.drive"))?),
+        },
     };
     let mut arcs = Vec::new();
     for a in v["arcs"].as_array().ok_or_else(|| bad(p, "arcs"))? {
@@ -681,11 +733,14 @@ pub fn read_result(p: &Path) -> Result<Measured, FlowError> {
     })
 }
 
-/// Encodes offsets for a worker's command line: `label:dvth:stress:target`.
+/// Encodes offsets for a worker's command line: `label:dvth:stress:target`,
+/// plus for a drive case `:a_bti/n_bti/a_hci_nmos/a_hci_pmos/n_hci/s_ref`
+/// and, in the fixed mode, `/stress_slew/stress_load` (every number as
+/// [`deck::num`] writes it, which reads back to the same bits).
 pub fn encode_offsets(offs: &[Offset]) -> String {
     offs.iter()
         .map(|o| {
-            format!(
+            let mut s = format!(
                 "{}:{}:{}:{}",
                 o.label,
                 deck::num(o.dvth),
@@ -694,7 +749,23 @@ pub fn encode_offsets(offs: &[Offset]) -> String {
                     Target::Pmos => "pmos",
                     Target::NmosFault => "nmos-fault",
                 }
-            )
+            );
+            if let Some(d) = &o.drive {
+                let mut v = vec![
+                    d.bti.a,
+                    d.bti.n,
+                    d.hci.a_nmos,
+                    d.hci.a_pmos,
+                    d.hci.n,
+                    d.hci.s_ref_s,
+                ];
+                if let Some((ss, sl)) = d.stress {
+                    v.extend([ss, sl]);
+                }
+                s.push(':');
+                s.push_str(&v.into_iter().map(deck::num).collect::<Vec<_>>().join("/"));
+            }
+            s
         })
         .collect::<Vec<_>>()
         .join(",")
@@ -708,9 +779,32 @@ pub fn decode_offsets(s: &str) -> Result<Vec<Offset>, FlowError> {
             let f: Vec<&str> = item.split(':').collect();
             let err =
                 || FlowError::Input(format!("bad offset `{item}` (label:dvth:stress:target)"));
-            if f.len() != 4 {
+            if f.len() != 4 && f.len() != 5 {
                 return Err(err());
             }
+            let drive = match f.get(4) {
+                None => None,
+                Some(d) => {
+                    let v = d
+                        .split('/')
+                        .map(|x| x.parse::<f64>())
+                        .collect::<Result<Vec<f64>, _>>()
+                        .map_err(|_| err())?;
+                    if v.len() != 6 && v.len() != 8 {
+                        return Err(err());
+                    }
+                    Some(DriveCase {
+                        bti: PowerLaw { a: v[0], n: v[1] },
+                        hci: HciLaw {
+                            a_nmos: v[2],
+                            a_pmos: v[3],
+                            n: v[4],
+                            s_ref_s: v[5],
+                        },
+                        stress: (v.len() == 8).then(|| (v[6], v[7])),
+                    })
+                }
+            };
             Ok(Offset {
                 label: f[0].to_string(),
                 dvth: f[1].parse().map_err(|_| err())?,
@@ -724,6 +818,7 @@ pub fn decode_offsets(s: &str) -> Result<Vec<Offset>, FlowError> {
                     "nmos-fault" => Target::NmosFault,
                     _ => return Err(err()),
                 },
+                drive,
             })
         })
         .collect()
@@ -742,10 +837,40 @@ mod tests {
                 stress_s: Some(1e8),
                 dvth: 0.043,
                 target: Target::NmosFault,
+                drive: None,
             },
         ];
         assert_eq!(decode_offsets(&encode_offsets(&offs)).unwrap(), offs);
         assert!(decode_offsets("x:1").is_err());
+    }
+
+    /// Drive-case offsets (both modes) survive the command line and the
+    /// result JSON to the last bit; a uniform offset's JSON has no `drive`.
+    #[test]
+    fn drive_offsets_round_trip() {
+        let bti = PowerLaw::new(0.002, 1.0 / 6.0).unwrap();
+        let hci = HciLaw::new(
+            crate::ageing::HciPrefactor {
+                nmos: 1e-7,
+                pmos: 3.3e-7,
+            },
+            0.63,
+            1e-10,
+        )
+        .unwrap();
+        let mut offs = vec![Offset::fresh(), Offset::bti(&bti, 3.15e8).unwrap()];
+        for stress in [None, Some((1.2345e-10, 1.7e-15))] {
+            offs.push(Offset::drive(DriveCase { bti, hci, stress }, 3.15e8).unwrap());
+        }
+        assert_eq!(offs[2].label, "t3.15e8s-drive");
+        assert_eq!(offs[3].label, "t3.15e8s-drive-fixed");
+        assert_eq!(decode_offsets(&encode_offsets(&offs)).unwrap(), offs);
+        assert!(offset_json(&offs[1]).get("drive").is_none());
+        for o in &offs[2..] {
+            let v = offset_json(o);
+            assert_eq!(read_drive(&v["drive"]), o.drive);
+        }
+        assert!(decode_offsets("x:0:1:pmos:1/2/3").is_err());
     }
 
     /// `stage_slews` in a `<label>.json` is read back as written, a file

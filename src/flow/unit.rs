@@ -28,7 +28,9 @@ use super::{
 };
 use crate::ageing::Offset;
 use crate::cells::Arc;
-use crate::charact::{ArcTables, Bench, CellResult, Levels, PinCap, Row, StageRow, ramp};
+use crate::charact::{
+    ArcTables, Bench, CellResult, DriveSummary, Levels, PinCap, Row, StageRow, ramp,
+};
 use crate::kit::Kit;
 use crate::sim::Session;
 use serde_json::{Value, json};
@@ -259,6 +261,9 @@ pub enum UnitData {
 #[derive(Debug, Clone, PartialEq)]
 pub struct UnitResult {
     pub data: UnitData,
+    /// Drive-case units only: per point (per load of a row, one for a pin
+    /// capacitance) the shifts and stage slews it was stressed with.
+    pub drive: Option<Vec<DriveSummary>>,
     /// Transient runs it took.
     pub points: usize,
     /// Wall time of the unit in its worker (s); information only.
@@ -282,11 +287,48 @@ pub fn unit_json(identity: &Value, r: &UnitResult) -> Value {
         }),
         UnitData::Cap(c) => json!({"pin": c.pin, "rise_f": c.rise, "fall_f": c.fall}),
     };
-    json!({
+    let mut v = json!({
         "identity": identity,
         "data": data,
         "points": r.points,
         "seconds": r.seconds,
+    });
+    if let (Some(d), Some(m)) = (&r.drive, v.as_object_mut()) {
+        m.insert(
+            "drive".into(),
+            Value::Array(d.iter().map(drive_summary_json).collect()),
+        );
+    }
+    v
+}
+
+/// A drive point's summary as JSON: `max_pmos_shift_v`, `max_nmos_shift_v`
+/// (V) and `stage_slews` (`node`, `rise_s`, `fall_s`).
+fn drive_summary_json(d: &DriveSummary) -> Value {
+    json!({
+        "max_pmos_shift_v": d.max_pmos_v,
+        "max_nmos_shift_v": d.max_nmos_v,
+        "stage_slews": d.stage_slews.iter().map(|(n, r, f)| json!({
+            "node": n, "rise_s": r, "fall_s": f,
+        })).collect::<Vec<_>>(),
+    })
+}
+
+fn read_drive_summary(v: &Value) -> Option<DriveSummary> {
+    Some(DriveSummary {
+        max_pmos_v: v["max_pmos_shift_v"].as_f64()?,
+        max_nmos_v: v["max_nmos_shift_v"].as_f64()?,
+        stage_slews: v["stage_slews"]
+            .as_array()?
+            .iter()
+            .map(|s| {
+                Some((
+                    s["node"].as_str()?.to_string(),
+                    s["rise_s"].as_f64()?,
+                    s["fall_s"].as_f64()?,
+                ))
+            })
+            .collect::<Option<Vec<_>>>()?,
     })
 }
 
@@ -391,8 +433,22 @@ pub fn read_unit(
             })
         }
     };
+    let drive = match v.get("drive") {
+        None => None,
+        Some(d) => Some(
+            d.as_array()
+                .and_then(|a| a.iter().map(read_drive_summary).collect::<Option<Vec<_>>>())
+                .ok_or_else(|| bad("drive is not a list of point summaries".into()))?,
+        ),
+    };
+    if drive.is_some() != expected["offset"].get("drive").is_some() {
+        return Err(bad(
+            "a drive-case unit must carry its points' drive summaries, and only it".into(),
+        ));
+    }
     Ok(Some(UnitResult {
         data,
+        drive,
         points: v["points"]
             .as_u64()
             .ok_or_else(|| bad("points is not a count".into()))? as usize,
@@ -586,19 +642,43 @@ pub fn run_units(
             continue;
         }
         let start = std::time::Instant::now();
-        bench.apply(&offsets[key.offset])?;
+        let off = &offsets[key.offset];
         let arc = &setup.arcs[key.arc];
-        let data = match key.kind {
-            UnitKind::Row(i) => {
-                UnitData::Row(bench.row(arc, setup.grid.slews[i], &setup.grid.loads)?)
+        let (data, drive) = match (&off.drive, off.stress_s) {
+            (Some(case), Some(t)) => match key.kind {
+                UnitKind::Row(i) => {
+                    let (row, used) =
+                        bench.drive_row(arc, setup.grid.slews[i], &setup.grid.loads, case, t)?;
+                    (UnitData::Row(row), Some(used))
+                }
+                UnitKind::Cap => {
+                    let (s, c) = middle(&setup);
+                    let (cap, used) = bench.drive_pin_cap(arc, s, c, case, t)?;
+                    (UnitData::Cap(cap), Some(vec![used]))
+                }
+            },
+            (Some(_), None) => {
+                return Err(FlowError::Input(format!(
+                    "{what}: a drive-case offset needs a stress time"
+                )));
             }
-            UnitKind::Cap => {
-                let (s, c) = middle(&setup);
-                UnitData::Cap(bench.pin_cap(arc, s, c)?)
+            (None, _) => {
+                bench.apply(off)?;
+                let data = match key.kind {
+                    UnitKind::Row(i) => {
+                        UnitData::Row(bench.row(arc, setup.grid.slews[i], &setup.grid.loads)?)
+                    }
+                    UnitKind::Cap => {
+                        let (s, c) = middle(&setup);
+                        UnitData::Cap(bench.pin_cap(arc, s, c)?)
+                    }
+                };
+                (data, None)
             }
         };
         let r = UnitResult {
             data,
+            drive,
             points: key.points(&setup),
             seconds: start.elapsed().as_secs_f64(),
         };
@@ -672,7 +752,122 @@ pub fn assemble(
     let path = run_dir.join(format!("{}.json", offsets[oi].label));
     let text = serde_json::to_string_pretty(&v).map_err(io(&path))? + "\n";
     write_atomic(&path, &text)?;
+    // The HCI part: drive minus BTI-only of the same stress time, written
+    // into the drive offset's file once both are assembled.
+    let off = &offsets[oi];
+    for (d, b) in hci_pairs(offsets) {
+        if d != oi && b != oi {
+            continue;
+        }
+        let (dp, bp) = (
+            run_dir.join(format!("{}.json", offsets[d].label)),
+            run_dir.join(format!("{}.json", offsets[b].label)),
+        );
+        // Assembled BTI-only: the drive file is used only if it is of
+        // this run's drive offset (else it is rewritten, with its part,
+        // when the drive offset is assembled).
+        let usable = d == oi
+            || (off.drive.is_none()
+                && std::fs::read_to_string(&dp)
+                    .ok()
+                    .and_then(|t| serde_json::from_str::<Value>(&t).ok())
+                    .is_some_and(|v| {
+                        v["offset"] == offset_json(&offsets[d]) && v["cell"] == json!(plan.cell)
+                    }));
+        if usable && dp.exists() && bp.exists() {
+            write_hci_part(&dp, &bp)?;
+        }
+    }
     Ok(path)
+}
+
+/// Pairs (drive-case offset, BTI-only offset of the same stress time) among
+/// `offsets`, as indices.
+pub fn hci_pairs(offsets: &[Offset]) -> Vec<(usize, usize)> {
+    let mut v = Vec::new();
+    for (d, od) in offsets.iter().enumerate() {
+        if od.drive.is_none() {
+            continue;
+        }
+        if let Some(b) = offsets.iter().position(|o| {
+            o.drive.is_none()
+                && o.stress_s == od.stress_s
+                && o.target == crate::ageing::Target::Pmos
+        }) {
+            v.push((d, b));
+        }
+    }
+    v
+}
+
+/// The four tables' names in a result file.
+pub const TABLES: [&str; 4] = [
+    "cell_rise",
+    "cell_fall",
+    "rise_transition",
+    "fall_transition",
+];
+
+/// Adds to every arc of the drive-case result `drive` (a `<label>.json`) the
+/// key `hci_part`: per table (`cell_rise`, ...), drive minus the BTI-only
+/// result `bti` of the same stress time, `[slew][load]`, seconds, plus
+/// `bti_label`. The grids and arcs must match.
+pub fn write_hci_part(drive: &Path, bti: &Path) -> Result<(), FlowError> {
+    let read = |p: &Path| -> Result<Value, FlowError> {
+        let s = std::fs::read_to_string(p).map_err(io(p))?;
+        serde_json::from_str(&s).map_err(io(p))
+    };
+    let mut dv = read(drive)?;
+    let bv = read(bti)?;
+    let bad = |what: String| FlowError::Io {
+        path: drive.display().to_string(),
+        what,
+    };
+    for k in ["slews_s", "loads_f"] {
+        if dv[k] != bv[k] {
+            return Err(bad(format!("{k} differs from {}", bti.display())));
+        }
+    }
+    let bti_label = bv["offset"]["label"].clone();
+    let barcs = bv["arcs"]
+        .as_array()
+        .ok_or_else(|| bad(format!("{}: no arcs", bti.display())))?
+        .clone();
+    let darcs = dv["arcs"]
+        .as_array_mut()
+        .ok_or_else(|| bad("no arcs".into()))?;
+    if darcs.len() != barcs.len() {
+        return Err(bad(format!("arcs differ from {}", bti.display())));
+    }
+    for (a, b) in darcs.iter_mut().zip(&barcs) {
+        if a["input"] != b["input"] || a["output"] != b["output"] || a["side"] != b["side"] {
+            return Err(bad(format!("arcs differ from {}", bti.display())));
+        }
+        let mut part = serde_json::Map::new();
+        part.insert("bti_label".into(), bti_label.clone());
+        for t in TABLES {
+            let (Some(x), Some(y)) = (super::table(&a[t]), super::table(&b[t])) else {
+                return Err(bad(format!("arc {}: table {t} unreadable", a["input"])));
+            };
+            if x.len() != y.len() || x.iter().zip(&y).any(|(r, s)| r.len() != s.len()) {
+                return Err(bad(format!(
+                    "arc {}: table {t} of another shape",
+                    a["input"]
+                )));
+            }
+            let d: Vec<Vec<f64>> = x
+                .iter()
+                .zip(&y)
+                .map(|(r, s)| r.iter().zip(s).map(|(p, q)| p - q).collect())
+                .collect();
+            part.insert(t.into(), json!(d));
+        }
+        if let Some(m) = a.as_object_mut() {
+            m.insert("hci_part".into(), Value::Object(part));
+        }
+    }
+    let text = serde_json::to_string_pretty(&dv).map_err(io(drive))? + "\n";
+    write_atomic(drive, &text)
 }
 
 #[cfg(test)]
@@ -706,6 +901,7 @@ mod tests {
                 stress_s: Some(1e7),
                 dvth: 0.029355985352441386,
                 target: Target::Pmos,
+                drive: None,
             },
         ];
         (setup, plan, offsets)
@@ -733,6 +929,7 @@ mod tests {
                     fall: v,
                 }],
             }),
+            drive: None,
             points: n,
             seconds: 0.5,
         }
