@@ -344,6 +344,9 @@ pub struct Bench<'s> {
     probes: Vec<Probe>,
     /// The stages themselves (with their devices), in the order of `probes`.
     stages: Vec<Stage>,
+    /// Output resistance (ohm) each drive-case point's pulse starts from
+    /// ([`Bench::set_drive_r_guess`]).
+    drive_r_guess: f64,
 }
 
 /// A drive-case point ([`Bench::drive_point`]): the fresh point whose stage
@@ -449,6 +452,7 @@ impl<'s> Bench<'s> {
             r_seen: R_GUESS,
             probes: Vec::new(),
             stages: Vec::new(),
+            drive_r_guess: R_GUESS,
         })
     }
 
@@ -469,6 +473,19 @@ impl<'s> Bench<'s> {
             })
             .collect();
         self.stages = stages.to_vec();
+    }
+
+    /// The output resistance (ohm) the pulse of every drive-case point
+    /// ([`Bench::stress_shifts`], [`Bench::shifted_point`]) starts from
+    /// (default 10 kohm, the guess of a row's first point). Each such point
+    /// starts from this same value whatever ran before, so its value depends
+    /// only on the point, the shifts and this guess. A guess near the
+    /// cell's own resistance keeps the pulse short: buf_8 at 1 pF with
+    /// 10 kohm simulates a pulse ten times longer than it needs.
+    pub fn set_drive_r_guess(&mut self, r_ohm: f64) {
+        if r_ohm.is_finite() && r_ohm > 0.0 {
+            self.drive_r_guess = r_ohm;
+        }
     }
 
     /// The stages this bench probes, with their devices.
@@ -561,7 +578,7 @@ impl<'s> Bench<'s> {
                 at: self.at(arc, slew, load),
             });
         }
-        self.r_seen = R_GUESS;
+        self.r_seen = self.drive_r_guess;
         let fresh = self.point(arc, slew, load)?;
         let stage_slews =
             stage_slews_of(&self.stages, &fresh).map_err(|what| CharError::Ageing {
@@ -593,7 +610,7 @@ impl<'s> Bench<'s> {
         shifts: &[DeviceShift],
     ) -> Result<Point, CharError> {
         self.apply_shifts_as(label, shifts)?;
-        self.r_seen = R_GUESS;
+        self.r_seen = self.drive_r_guess;
         self.point(arc, slew, load)
     }
 

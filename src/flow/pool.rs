@@ -411,7 +411,12 @@ impl Pool<'_> {
                     key.describe(&c.setup, &job.offsets)
                 ));
             } else {
-                let cost = unit::cost(&c.setup, &self.corner.levels, plan.devices.len(), wp, &key);
+                let mut cost =
+                    unit::cost(&c.setup, &self.corner.levels, plan.devices.len(), wp, &key);
+                // A drive-case point is two transient runs (fresh, aged).
+                if job.offsets[key.offset].drive.is_some() {
+                    cost *= 2.0;
+                }
                 todo.push(Ready {
                     cost,
                     cell: ci,

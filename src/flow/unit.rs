@@ -632,6 +632,12 @@ pub fn run_units(
         &plan.devices,
     )?;
     bench.set_stages(&stages);
+    // Drive-case points start their pulse from the cell's own output
+    // resistance guess (as [`cost`] estimates it), not 10 kohm.
+    let wp = output_pfet_width_um(&netlist_text, setup.spec.output);
+    if wp > 0.0 {
+        bench.set_drive_r_guess(R_PMOS_OHM_UM / wp);
+    }
     let mut measured = 0;
     for key in &keys {
         let path = key.file(run_dir, &setup, offsets);
