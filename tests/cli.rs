@@ -123,6 +123,60 @@ fn bad_inputs_are_named() {
             vec!["run", "--a", "0.002", "--stress", "1e5,x"],
             vec!["--stress: `x` is not a number"],
         ),
+        // HCI: on top of a BTI law and stress times, its prefactor yours
+        // (no default) or the labelled example, never both.
+        (
+            vec!["run", "--example-a-hci", "--stress", ""],
+            vec!["--example-a-hci needs a BTI law and stress times"],
+        ),
+        (
+            vec!["run", "--a-hci", "1e-7", "--stress", ""],
+            vec!["--a-hci needs a BTI law and stress times"],
+        ),
+        (
+            vec!["run", "--example-a", "--a-hci", "1e-7", "--example-a-hci"],
+            vec!["--a-hci", "--example-a-hci", "not both"],
+        ),
+        (
+            vec!["run", "--example-a", "--a-hci", "nmos:1e-7"],
+            vec!["--a-hci", "nmos:X,pmos:Y"],
+        ),
+        (
+            vec!["run", "--example-a", "--a-hci", "-1e-7"],
+            vec!["--a-hci", "`-1e-7`"],
+        ),
+        (
+            vec!["run", "--example-a", "--example-a-hci", "--n-hci", "2"],
+            vec!["--n-hci", "`2`"],
+        ),
+        (
+            vec!["run", "--example-a", "--example-a-hci", "--s-ref", "0"],
+            vec!["s_ref = 0 s"],
+        ),
+        (
+            vec![
+                "run",
+                "--example-a",
+                "--example-a-hci",
+                "--hci-stress",
+                "1e-10",
+            ],
+            vec!["--hci-stress `1e-10`", "SLEW,LOAD"],
+        ),
+        (
+            vec![
+                "run",
+                "--example-a",
+                "--example-a-hci",
+                "--hci-stress",
+                "1e-10,-1e-15",
+            ],
+            vec!["--hci-stress", "not negative"],
+        ),
+        (
+            vec!["run", "--example-a", "--hci-stress", "1e-10,1e-15"],
+            vec!["--hci-stress", "give --a-hci"],
+        ),
     ] {
         let (ok, err) = riage(&args);
         assert!(!ok, "{args:?} succeeded");
