@@ -87,7 +87,11 @@ struct RunArgs {
     /// HCI prefactor A_hci (V/s^n) of dVth = A_hci (t s_stage / s_ref)^n_hci:
     /// one value for both types or `nmos:X,pmos:Y`; yours, not the kit's.
     /// Adds a drive-case (BTI + HCI) library per stress time.
-    #[arg(long, allow_hyphen_values = true, value_name = "V_PER_S^N|nmos:X,pmos:Y")]
+    #[arg(
+        long,
+        allow_hyphen_values = true,
+        value_name = "V_PER_S^N|nmos:X,pmos:Y"
+    )]
     a_hci: Option<String>,
     /// Use the EXAMPLE A_hci = 1e-7 V/s^n for both types, labelled EXAMPLE
     /// in every output.
