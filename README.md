@@ -58,6 +58,18 @@ the same `--out` after an interruption and it resumes. `riage run` without
 `--a` (or `--example-a`) refuses to write aged output: the kit carries no
 ageing data, so `A` is the user's.
 
+With HCI on top of BTI (issue 6, **in progress**, see "Ageing"): add
+`--a-hci X` (both types) or `--a-hci nmos:X,pmos:Y` (V/s^n, yours, no
+default), or `--example-a-hci` (EXAMPLE `A_hci = 1e-7 V/s^0.63` for both
+types, labelled EXAMPLE in every output; the BTI example 0.002 would give
+hundreds of volts), `--n-hci` (default `hci-0.63`), `--s-ref` (s, default
+1e-10) and `--hci-stress SLEW,LOAD` (s, F: one fixed stress condition for
+every point; default: each grid point's own slew and load, the use
+condition). HCI needs a BTI law and stress times (`--a`/`--example-a` and
+`--stress`). Without HCI options the job and every file it writes are
+byte for byte what they were before HCI existed. Example:
+`./target/release/riage run --example-a --example-a-hci --stress 3.15e8`.
+
 ## Output
 
 `out/lib/sky130_fd_sc_hd__tt_025C_1v80__riage_fresh.lib` and one
@@ -73,6 +85,23 @@ run folder: `extract/` (Magic, LVS), the deck `<cell>.sp`, `worker.json`
 (one folder per unit worker process, with its log), and one JSON of SI-unit
 tables per offset (`fresh.json`, `t1e5s.json`, ...), assembled as soon as
 every unit of that offset is measured.
+
+With HCI options (in progress), each stress time gets a second offset, the
+drive case (BTI + HCI), labelled `t3.15e8s-drive` (`t3.15e8s-drive-fixed`
+with `--hci-stress`); the BTI-only offset keeps its label, files and bytes.
+Its library is `..._riage_aged_drive_t<seconds>s.lib`
+(`..._riage_aged_drive_fixed_t<seconds>s.lib`), whose header states the
+mechanism (BTI + HCI), A_bti, n_bti, A_hci per type (EXAMPLE or user input),
+n_hci, s_ref, the stress time and the use condition ("the aged value at grid
+point (slew, load) is the delay of a cell stressed switching at that same
+slew and load for time t", or the fixed stress slew and load). Its
+`<label>.json` has today's format plus, per arc, `hci_part`: per table
+(`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) the drive
+value minus the BTI-only value of the same stress time, `[slew][load]`,
+seconds (`bti_label` names that offset), written once both are assembled,
+for the derate report. Each drive unit file also records per point
+(`drive`) the largest PMOS and NMOS shift (V) and the stage slews (s) that
+weighted HCI.
 
 Two small tools print per-arc errors of a written library:
 
@@ -311,8 +340,8 @@ required user input. n defaults to 1/6, the power-law exponent of
 0.12 (shared/refs/000_7eaa6ba9754beaf2.txt, line 197), and any number is
 accepted. Recovery and the ring oscillators are later issues.
 
-HCI on top of BTI is written as a pure law in `src/ageing` (`HciLaw`,
-`device_shifts`), not yet used by `riage run`: every transistor that conducts
+HCI on top of BTI is a pure law in `src/ageing` (`HciLaw`,
+`device_shifts`), used by `riage run` for the drive-case offsets: every transistor that conducts
 during its stage's output transition (the NMOS of a falling stage output, the
 PMOS of a rising one) gets `dVth_HCI = A_hci·(t·s_stage/s_ref)^n_hci`, with
 `s_stage` that stage's own output slew on that edge. Longer transition times
@@ -323,8 +352,7 @@ and 212). `n_hci` defaults to 0.63 (same file, line 197); `s_ref` defaults to
 differ per cell), so that one `A_hci` means the same on every cell; `A_hci`
 (one value, or `nmos:X,pmos:Y`) has no default.
 
-**The drive-case point** (not yet in `riage run`, its Liberty or the
-CLI): issue 6's use condition, the aged value at grid point (slew, load) is
+**The drive-case point**: issue 6's use condition, the aged value at grid point (slew, load) is
 the delay of a cell stressed switching at that same slew and load for time
 t. In the session, `Bench::drive_point` sets every device to its base
 `delvto`, simulates the point, takes each stage's output slews there
@@ -356,6 +384,37 @@ small point and +272 ps at the large one (+0.96 ps and +326 ps on buf_8).
 An HCI prefactor as large as the BTI one (0.002 V/s^0.63) would give
 0.002·(3.15e8)^0.63 = 452 V at s_ref: the cell no longer switches, an
 error naming the point.
+
+**Drive-case units in `riage run`** (in progress). A drive offset's row
+unit calls `Bench::drive_point` at every load of its slew (or, with
+`--hci-stress`, computes the shifts once at the stress slew and load and
+applies them at every load, as `Bench::fixed_stress_points`); its pin
+capacitance unit is measured at the grid's middle point with that point's
+drive shifts (or the fixed ones). Every drive point's pulse starts from the
+cell's own output-resistance guess (`R_PMOS_OHM_UM` over the output PMOS
+width, as the unit cost uses), not the row guess of 10 kohm: buf_8's drive
+row at 10 ps took 309 s with 10 kohm (a pulse ten times too long at 1 pF)
+and 60 s with 875 ohm. The unit identity carries the offset's `drive`
+object: A_bti, n_bti, A_hci per type, n_hci, s_ref and the mode. Measured by
+`tests/hci.rs` (inv_1, nand2_4 and buf_8, t = 3.15e8 s, EXAMPLE laws, 8
+workers; 85 s in all): fresh and BTI-only `.json` and `.lib` are
+byte-identical with and without `--example-a-hci`; OpenSTA reads the drive
+library with no warning and Yosys maps small.v with it; drive >= BTI-only on
+every `cell_rise` and `cell_fall` point of every arc; `hci_part` is drive
+minus BTI-only to the last bit; inv_1's drive library agrees with direct
+`ngspice -b` drive-case runs at two grid points (23 ps / 3.6 fF and
+651 ps / 181 fF) within 1.5e-5; the fixed-stress library at inv_1's grid
+point [3][3] equals the use-condition library there to the last digit, and
+its `cell_rise` HCI part at the largest slew and load is 56.8 ps against
+391.3 ps. The HCI part of `cell_rise` at (smallest slew, smallest load) and
+(largest, largest): inv_1 0.25 / 391 ps, nand2_4 A->Y 0.28 / 347 ps, buf_8
+0.77 / 6196 ps. The transition tables' HCI part is not always positive
+(down to -1.4 ps on nand2_4 B->Y `fall_transition`). Not done yet from
+issue 6: drive tables against direct runs at slews, loads and stress times
+the tables never saw; the HCI signature counts (monotone in slew and load,
+buf_8 largest vs smallest load); the planted faults (weight ignored, sign
+swapped, NMOS/PMOS weights swapped); pin capacitances of drive libraries
+against an independent run; reports/hci.md and a committed drive sample.
 
 **What `delvto` does.** The kit's FET models
 (`libs.tech/combined/continuous/models_fet.spice`) are BSIM4 `level = 54`,
