@@ -446,6 +446,18 @@ pub fn read_unit(
             "a drive-case unit must carry its points' drive summaries, and only it".into(),
         ));
     }
+    let want = match key.kind {
+        UnitKind::Row(_) => n,
+        UnitKind::Cap => 1,
+    };
+    if let Some(d) = &drive {
+        if d.len() != want {
+            return Err(bad(format!(
+                "drive holds {} point summaries, not {want}",
+                d.len()
+            )));
+        }
+    }
     Ok(Some(UnitResult {
         data,
         drive,
@@ -994,6 +1006,77 @@ mod tests {
             let e = read_unit(&path, &id, &setup, &key).unwrap_err().to_string();
             assert!(e.contains(&name) && e.contains(word), "{word}: {e}");
         }
+        std::fs::remove_dir_all(&d).unwrap();
+    }
+
+    /// A drive-case row unit carries one summary per load; it is read back
+    /// as written, and a file without summaries, with too few, or a
+    /// uniform offset's file with them, is an error naming the file.
+    #[test]
+    fn drive_units_carry_one_summary_per_point() {
+        let (setup, plan, mut offs) = setup();
+        let bti = crate::ageing::PowerLaw::new(0.002, 1.0 / 6.0).unwrap();
+        let hci = crate::ageing::HciLaw::new(
+            crate::ageing::HciPrefactor {
+                nmos: 1e-7,
+                pmos: 1e-7,
+            },
+            0.63,
+            1e-10,
+        )
+        .unwrap();
+        let case = crate::ageing::DriveCase {
+            bti,
+            hci,
+            stress: None,
+        };
+        offs.push(Offset::drive(case, 1e7).unwrap());
+        let d = dir("drive");
+        let key = UnitKey {
+            offset: 2,
+            arc: 0,
+            kind: UnitKind::Row(0),
+        };
+        let path = key.file(&d, &setup, &offs);
+        assert!(path.ends_with("units/t1e7s-drive__A-Y__s0.json"));
+        let id = identity(&plan, &setup, &offs, &key);
+        assert_eq!(id["offset"]["drive"]["mode"], "use-condition");
+        let n = setup.grid.loads.len();
+        let summary = DriveSummary {
+            max_pmos_v: 0.05,
+            max_nmos_v: 0.01,
+            stage_slews: vec![("Y".into(), 1e-10, 6e-11)],
+        };
+        let mut r = row_result(n);
+        r.drive = Some(vec![summary.clone(); n]);
+        std::fs::write(&path, unit_json(&id, &r).to_string()).unwrap();
+        assert_eq!(
+            read_unit(&path, &id, &setup, &key).unwrap(),
+            Some(r.clone())
+        );
+        let name = path.display().to_string();
+        let mut short = r.clone();
+        short.drive = Some(vec![summary; n - 1]);
+        std::fs::write(&path, unit_json(&id, &short).to_string()).unwrap();
+        let e = read_unit(&path, &id, &setup, &key).unwrap_err().to_string();
+        assert!(
+            e.contains(&name) && e.contains("drive holds 6 point summaries, not 7"),
+            "{e}"
+        );
+        let mut none = r.clone();
+        none.drive = None;
+        std::fs::write(&path, unit_json(&id, &none).to_string()).unwrap();
+        let e = read_unit(&path, &id, &setup, &key).unwrap_err().to_string();
+        assert!(e.contains(&name) && e.contains("drive summaries"), "{e}");
+        // A uniform offset's unit with summaries.
+        let ukey = UnitKey { offset: 1, ..key };
+        let uid = identity(&plan, &setup, &offs, &ukey);
+        let upath = ukey.file(&d, &setup, &offs);
+        std::fs::write(&upath, unit_json(&uid, &r).to_string()).unwrap();
+        let e = read_unit(&upath, &uid, &setup, &ukey)
+            .unwrap_err()
+            .to_string();
+        assert!(e.contains("drive summaries"), "{e}");
         std::fs::remove_dir_all(&d).unwrap();
     }
 
