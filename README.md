@@ -41,8 +41,8 @@ bash scripts/run.sh
 ```
 
 Run every test (format, lints, unit tests, and the spine, which regenerates
-the sample models from ngspice and runs every check below; 5 min 13 s on 2
-cores from a clean clone with an empty `HOME`, compile included):
+the sample models from ngspice and runs every check below; 10 min 35 s on
+2 cores from a clean clone with an empty `HOME`, compile included):
 
 <!-- test command -->
 ```sh
