@@ -118,11 +118,8 @@ pub fn find_stages(text: &str, cell: &str, outputs: &[&str]) -> Result<Vec<Stage
         cell: cell.to_string(),
     })?;
     let key = |s: &str| s.to_ascii_lowercase();
-    let ports: Vec<String> = text
-        .lines()
-        .nth(top0)
-        .map(|l| l.split_whitespace().skip(2).map(str::to_string).collect())
-        .unwrap_or_default();
+    // The `.subckt` line's ports (continuations joined), as the decks read them.
+    let ports: Vec<String> = crate::deck::subckt_ports(text, cell).unwrap_or_default();
     let port_keys: BTreeSet<String> = ports.iter().map(|p| key(p)).collect();
     for o in outputs {
         if !port_keys.contains(&key(o)) {
