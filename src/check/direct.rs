@@ -769,20 +769,36 @@ fn prepare_netlist_shifts(
     let p = dir.join(format!("{}.spice", kit.cell_name(cell_short)));
     write(ctx, &p, &aged)?;
     let mut files = vec![p];
-    if !models.is_empty() {
-        let (_, fet) = models_fet(ctx, kit, process)?;
-        let kit_text = std::fs::read_to_string(&fet).map_err(|e| io_err(ctx, &fet, e))?;
-        for (m, pmos) in &models {
-            let w = aged_wrapper(&kit_text, m, *pmos).map_err(|what| DirectError::Model {
-                ctx: ctx.to_string(),
-                model: m.clone(),
-                path: fet.display().to_string(),
-                what,
-            })?;
-            let p = dir.join(format!("{WRAPPER_PREFIX}{m}.spice"));
-            write(ctx, &p, &w)?;
-            files.push(p);
-        }
+    let models: Vec<(String, bool)> = models.into_iter().collect();
+    files.extend(write_wrappers(ctx, kit, process, &models, dir)?);
+    Ok(files)
+}
+
+/// Writes the aged wrapper of each `(model, pmos)` (copied from the kit's
+/// `models_fet.spice`, [`aged_wrapper`]) into `dir`; returns their files.
+fn write_wrappers(
+    ctx: &str,
+    kit: &Kit,
+    process: &str,
+    models: &[(String, bool)],
+    dir: &Path,
+) -> Result<Vec<PathBuf>, DirectError> {
+    if models.is_empty() {
+        return Ok(Vec::new());
+    }
+    let (_, fet) = models_fet(ctx, kit, process)?;
+    let kit_text = std::fs::read_to_string(&fet).map_err(|e| io_err(ctx, &fet, e))?;
+    let mut files = Vec::new();
+    for (m, pmos) in models {
+        let w = aged_wrapper(&kit_text, m, *pmos).map_err(|what| DirectError::Model {
+            ctx: ctx.to_string(),
+            model: m.clone(),
+            path: fet.display().to_string(),
+            what,
+        })?;
+        let p = dir.join(format!("{WRAPPER_PREFIX}{m}.spice"));
+        write(ctx, &p, &w)?;
+        files.push(p);
     }
     Ok(files)
 }
@@ -890,23 +906,9 @@ pub(crate) fn prepare_netlists(
         write(ctx, &p, &text)?;
         files.push(p);
     }
-    if !models.is_empty() {
-        let (_, fet) = models_fet(ctx, kit, process)?;
-        let kit_text = std::fs::read_to_string(&fet).map_err(|e| io_err(ctx, &fet, e))?;
-        for m in &models {
-            let w = aged_wrapper(&kit_text, m, offset.target == Target::Pmos).map_err(|what| {
-                DirectError::Model {
-                    ctx: ctx.to_string(),
-                    model: m.clone(),
-                    path: fet.display().to_string(),
-                    what,
-                }
-            })?;
-            let p = dir.join(format!("{WRAPPER_PREFIX}{m}.spice"));
-            write(ctx, &p, &w)?;
-            files.push(p);
-        }
-    }
+    let pmos = offset.target == Target::Pmos;
+    let typed: Vec<(String, bool)> = models.into_iter().map(|m| (m, pmos)).collect();
+    files.extend(write_wrappers(ctx, kit, process, &typed, dir)?);
     Ok(files)
 }
 
