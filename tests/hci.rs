@@ -11,6 +11,8 @@
 //! condition) and `fixed` (inv_1 only, one fixed stress condition at the
 //! grid's middle point).
 
+mod common;
+
 use riage::ageing::{
     HciLaw, HciPrefactor, N_BTI_DEFAULT, N_HCI_DEFAULT, PowerLaw, S_REF_DEFAULT_S,
 };
@@ -182,9 +184,6 @@ fn the_run_writes_three_libraries_that_opensta_and_yosys_read() {
         "run times: BTI-only {:.1} s, with HCI {:.1} s, fixed stress (inv_1) {:.1} s",
         r.seconds[0], r.seconds[1], r.seconds[2]
     );
-    let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/sta");
-    let ok = std::fs::read_to_string(dir.join("read_lib.ok")).unwrap();
-    let expected = ok;
     let libs = [
         ("fresh", lib_path(&r.drive, "fresh")),
         ("BTI-only", lib_path(&r.drive, "aged_t3.15e8s")),
@@ -218,19 +217,7 @@ fn the_run_writes_three_libraries_that_opensta_and_yosys_read() {
     let wd = r.root.join("checks");
     std::fs::create_dir_all(&wd).unwrap();
     for (label, lib) in &libs {
-        let o = Command::new("sta")
-            .args(["-no_init", "-no_splash", "-exit"])
-            .arg(dir.join("read_lib.tcl"))
-            .env("RIAGE_LIB", lib)
-            .output()
-            .unwrap();
-        let text = format!(
-            "{}{}",
-            String::from_utf8_lossy(&o.stdout),
-            String::from_utf8_lossy(&o.stderr)
-        );
-        assert!(o.status.success(), "{label}: {text}");
-        assert_eq!(text, expected, "{label}: {}", lib.display());
+        common::opensta_reads_cleanly(lib);
         let rc = riage::sta::read_check(lib, &wd).unwrap();
         assert_eq!(rc.cells.len(), 3, "{label}");
         let ywd = wd.join(format!("yosys_{}", label.replace(' ', "_")));

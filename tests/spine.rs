@@ -8,6 +8,8 @@
 //! The characterisation runs once per test binary (a `riage run` in worker
 //! processes, in `$CARGO_TARGET_TMPDIR/spine`); every test reads its output.
 
+mod common;
+
 use riage::ageing::{Offset, Target};
 use riage::check::{self, TableErr, pct};
 use riage::flow::{self, Corner};
@@ -249,30 +251,8 @@ fn lvs_is_clean_for_every_cell() {
 #[test]
 fn opensta_reads_every_liberty() {
     let s = spine();
-    let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/sta");
-    let expected = std::fs::read_to_string(dir.join("read_lib.ok")).unwrap();
     for lib in s.libs.values() {
-        let o = Command::new("sta")
-            .args(["-no_init", "-no_splash", "-exit"])
-            .arg(dir.join("read_lib.tcl"))
-            .env("RIAGE_LIB", lib)
-            .output()
-            .unwrap();
-        let text = format!(
-            "{}{}",
-            String::from_utf8_lossy(&o.stdout),
-            String::from_utf8_lossy(&o.stderr)
-        );
-        assert!(o.status.success(), "{}: {text}", lib.display());
-        let bad: Vec<&str> = text
-            .lines()
-            .filter(|l| {
-                let l = l.to_ascii_lowercase();
-                l.contains("warning") || l.contains("error")
-            })
-            .collect();
-        assert!(bad.is_empty(), "{}: {bad:?}", lib.display());
-        assert_eq!(text, expected, "{}", lib.display());
+        common::opensta_reads_cleanly(lib);
         // And through the library API (also lists the cells).
         let rc = riage::sta::read_check(lib, &s.workdir("sta_read")).unwrap();
         assert_eq!(rc.cells.len(), 3);
