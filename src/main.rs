@@ -131,12 +131,16 @@ struct RunArgs {
     no_lod: bool,
 }
 
+/// One cell in its own run folder: what `worker` and `prep` share.
 #[derive(Args)]
-struct WorkerArgs {
+struct CellArgs {
+    /// Process kit, a folder under $PDK_ROOT.
     #[arg(long)]
     kit: String,
+    /// Standard-cell library of the kit.
     #[arg(long)]
     lib: String,
+    /// Liberty corner of the kit.
     #[arg(long)]
     corner: String,
     /// Short cell name.
@@ -145,33 +149,43 @@ struct WorkerArgs {
     /// The cell's run folder.
     #[arg(long)]
     run_dir: PathBuf,
-    /// Offsets as label:dvth:stress:target, comma-separated.
-    #[arg(long, value_name = "LABEL:DVTH:STRESS:TARGET,...")]
-    offsets: String,
     /// Simulate this netlist instead of the extracted one (planted faults;
     /// LVS is reported but does not stop the run).
     #[arg(long)]
     netlist: Option<PathBuf>,
+    /// Extract without LOD parameters (sa, sb, sd).
     #[arg(long)]
     no_lod: bool,
 }
 
+impl CellArgs {
+    /// The worker's spec at `offsets`.
+    fn spec(self, offsets: Vec<Offset>) -> Result<WorkerSpec, String> {
+        Ok(WorkerSpec {
+            kit: kit_of(&self.kit, &self.lib)?,
+            corner: self.corner,
+            cell: self.cell,
+            run_dir: self.run_dir,
+            offsets,
+            netlist: self.netlist,
+            lod: !self.no_lod,
+        })
+    }
+}
+
+#[derive(Args)]
+struct WorkerArgs {
+    #[command(flatten)]
+    cell: CellArgs,
+    /// Offsets as label:dvth:stress:target, comma-separated.
+    #[arg(long, value_name = "LABEL:DVTH:STRESS:TARGET,...")]
+    offsets: String,
+}
+
 #[derive(Args)]
 struct PrepArgs {
-    #[arg(long)]
-    kit: String,
-    #[arg(long)]
-    lib: String,
-    #[arg(long)]
-    corner: String,
-    #[arg(long)]
-    cell: String,
-    #[arg(long)]
-    run_dir: PathBuf,
-    #[arg(long)]
-    netlist: Option<PathBuf>,
-    #[arg(long)]
-    no_lod: bool,
+    #[command(flatten)]
+    cell: CellArgs,
 }
 
 #[derive(Args)]
@@ -401,29 +415,12 @@ fn kit_of(kit: &str, lib: &str) -> Result<Kit, String> {
 }
 
 fn worker(o: WorkerArgs) -> Result<(), String> {
-    let spec = WorkerSpec {
-        kit: kit_of(&o.kit, &o.lib)?,
-        corner: o.corner,
-        cell: o.cell,
-        run_dir: o.run_dir,
-        offsets: flow::decode_offsets(&o.offsets).map_err(|e| e.to_string())?,
-        netlist: o.netlist,
-        lod: !o.no_lod,
-    };
-    flow::run_worker(&spec).map_err(|e| e.to_string())
+    let offsets = flow::decode_offsets(&o.offsets).map_err(|e| e.to_string())?;
+    flow::run_worker(&o.cell.spec(offsets)?).map_err(|e| e.to_string())
 }
 
 fn prep(o: PrepArgs) -> Result<(), String> {
-    let spec = WorkerSpec {
-        kit: kit_of(&o.kit, &o.lib)?,
-        corner: o.corner,
-        cell: o.cell,
-        run_dir: o.run_dir,
-        offsets: Vec::new(),
-        netlist: o.netlist,
-        lod: !o.no_lod,
-    };
-    flow::prepare_cell(&spec)
+    flow::prepare_cell(&o.cell.spec(Vec::new())?)
         .map(|_| ())
         .map_err(|e| e.to_string())
 }
