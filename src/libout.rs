@@ -29,15 +29,19 @@ pub struct AgeingNote {
 /// `riage_fresh` or `riage_aged_t<seconds>s`.
 ///
 /// A drive-case offset (BTI plus HCI) is `riage_aged_drive_t<seconds>s`, or
-/// `riage_aged_drive_fixed_t<seconds>s` for one fixed stress condition.
+/// `riage_aged_drive_fixed_t<seconds>s` for one fixed stress condition, with
+/// `_FAULT_<name>` after it for a planted fault.
 pub fn lib_file_name(kit: &Kit, corner: &str, offset: &Offset) -> String {
     if let (Some(d), Some(t)) = (&offset.drive, offset.stress_s) {
         return format!(
-            "{}__{}__riage_aged_drive{}_{}.lib",
+            "{}__{}__riage_aged_drive{}_{}{}.lib",
             kit.lib,
             corner,
             if d.stress.is_some() { "_fixed" } else { "" },
-            crate::ageing::stress_label(t)
+            crate::ageing::stress_label(t),
+            d.fault
+                .map(|f| format!("_FAULT_{}", f.name().replace('-', "_")))
+                .unwrap_or_default()
         );
     }
     let kind = match (offset.stress_s, offset.dvth == 0.0) {
@@ -179,6 +183,9 @@ pub fn provenance(
             ),
         });
         v.push("HCI part of a value = this library's value minus the BTI-only library's value at the same t.".into());
+        if let Some(f) = d.fault {
+            v.push(format!("PLANTED FAULT: {}. Not for use.", f.describe()));
+        }
         return Ok(v);
     }
     match (offset.stress_s, note) {

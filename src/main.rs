@@ -298,6 +298,7 @@ fn run(o: RunArgs) -> Result<(), String> {
                     bti: *law,
                     hci: *h,
                     stress: *fixed,
+                    fault: None,
                 };
                 offsets.push(Offset::drive(case, *t).map_err(|e| e.to_string())?);
             }

@@ -220,6 +220,23 @@ pub fn fault_caught(within: bool) -> bool {
     !within
 }
 
+/// HCI signature (issue 6; Keane, shared/refs/000_7eaa6ba9754beaf2.txt
+/// lines 201-212): a step `delta` (s) of an HCI-part table from one grid
+/// point to the next along slew or load may fall by no more than `noise`
+/// (s), the measurement noise of the difference (measured by the test that
+/// calls this: session against direct `ngspice -b` runs of the same HCI
+/// part, never a set value). A fall beyond it is a miss.
+pub fn hci_step_ok(delta: f64, noise: f64) -> bool {
+    delta >= -noise.abs()
+}
+
+/// HCI signature on buf_8: the HCI part at the largest load (`large`, s)
+/// exceeds the one at the smallest (`small`, s) by more than the noise of
+/// the difference (`noise`, s).
+pub fn hci_load_growth_ok(large: f64, small: f64, noise: f64) -> bool {
+    large - small > noise.abs()
+}
+
 /// `.ci/run`'s wall time (s) on 2 cores is within [`CI_MINUTES`].
 pub fn ci_time_ok(seconds: f64) -> bool {
     seconds <= CI_MINUTES as f64 * 60.0
@@ -372,6 +389,26 @@ mod tests {
     fn parallel_efficiency_gate() {
         assert!(parallel_efficiency_ok(0.8501) && parallel_efficiency_ok(1.0));
         assert!(!parallel_efficiency_ok(0.8499) && !parallel_efficiency_ok(0.70));
+    }
+
+    #[test]
+    fn hci_step_gate() {
+        let n = 1e-15;
+        assert!(hci_step_ok(1e-12, n));
+        assert!(hci_step_ok(0.0, n));
+        assert!(hci_step_ok(-n + 1e-18, n));
+        assert!(!hci_step_ok(-n - 1e-18, n));
+        assert!(!hci_step_ok(-n - 1e-18, -n));
+        assert!(!hci_step_ok(-1e-18, 0.0));
+    }
+
+    #[test]
+    fn hci_load_growth_gate() {
+        let n = 1e-15;
+        assert!(hci_load_growth_ok(2e-12 + n + 1e-18, 2e-12, n));
+        assert!(!hci_load_growth_ok(2e-12 + n - 1e-18, 2e-12, n));
+        assert!(!hci_load_growth_ok(2e-12, 2e-12, 0.0));
+        assert!(!hci_load_growth_ok(1e-12, 2e-12, n));
     }
 
     #[test]

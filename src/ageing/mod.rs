@@ -161,6 +161,82 @@ pub struct DriveCase {
     /// and load). `Some((slew s, load F))`: one fixed stress condition for
     /// every point.
     pub stress: Option<(f64, f64)>,
+    /// A fault planted for the checks to catch; `None` in every real run.
+    pub fault: Option<HciFault>,
+}
+
+/// A fault planted in a drive case, so that the checks show they catch it by
+/// a value on a named arc. Never for use: its library is named `_FAULT_...`
+/// and says so in its header.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum HciFault {
+    /// The HCI weight ignored: every stage slew taken as `s_ref`, so every
+    /// device's HCI shift is `A_hci * t^n_hci` whatever the point.
+    WeightIgnored,
+    /// The HCI weights swapped between a stage's NMOS and PMOS: the NMOS
+    /// weighted by the stage's rising slew, the PMOS by its falling one.
+    WeightsSwapped,
+    /// The HCI part written as BTI-only minus drive (its sign wrong); the
+    /// tables themselves are right.
+    PartSignSwapped,
+}
+
+impl HciFault {
+    /// Every planted fault.
+    pub const ALL: [HciFault; 3] = [
+        HciFault::WeightIgnored,
+        HciFault::WeightsSwapped,
+        HciFault::PartSignSwapped,
+    ];
+
+    /// Its name in labels, file names and JSON.
+    pub fn name(self) -> &'static str {
+        match self {
+            HciFault::WeightIgnored => "hci-weight-ignored",
+            HciFault::WeightsSwapped => "hci-weights-swapped",
+            HciFault::PartSignSwapped => "hci-part-sign",
+        }
+    }
+
+    /// Reads [`HciFault::name`] back.
+    pub fn parse(s: &str) -> Option<HciFault> {
+        HciFault::ALL.into_iter().find(|f| f.name() == s)
+    }
+
+    /// One sentence for a library header.
+    pub fn describe(self) -> &'static str {
+        match self {
+            HciFault::WeightIgnored => {
+                "the HCI weight is ignored (every stage slew taken as s_ref)"
+            }
+            HciFault::WeightsSwapped => {
+                "the HCI weights are swapped (NMOS weighted by the stage's rising slew, PMOS by its falling one)"
+            }
+            HciFault::PartSignSwapped => "the HCI part is written as BTI-only minus drive",
+        }
+    }
+
+    /// The stage slews this fault makes of the measured `stages` before they
+    /// weight HCI: all `s_ref_s` (s) for [`HciFault::WeightIgnored`], rise
+    /// and fall exchanged for [`HciFault::WeightsSwapped`], unchanged for
+    /// [`HciFault::PartSignSwapped`].
+    pub fn plant(self, stages: &[StageSlews], s_ref_s: f64) -> Vec<StageSlews> {
+        stages
+            .iter()
+            .map(|s| {
+                let (rise_s, fall_s) = match self {
+                    HciFault::WeightIgnored => (s_ref_s, s_ref_s),
+                    HciFault::WeightsSwapped => (s.fall_s, s.rise_s),
+                    HciFault::PartSignSwapped => (s.rise_s, s.fall_s),
+                };
+                StageSlews {
+                    rise_s,
+                    fall_s,
+                    ..s.clone()
+                }
+            })
+            .collect()
+    }
 }
 
 impl Offset {
@@ -187,8 +263,9 @@ impl Offset {
     }
 
     /// The drive case after `t_s` seconds: label `t<t>s-drive` (use
-    /// condition) or `t<t>s-drive-fixed` (one fixed stress condition);
-    /// `dvth` is the BTI part `bti.dvth(t_s)`.
+    /// condition) or `t<t>s-drive-fixed` (one fixed stress condition), with
+    /// `-FAULT-<name>` after it for a planted fault; `dvth` is the BTI part
+    /// `bti.dvth(t_s)`.
     pub fn drive(case: DriveCase, t_s: f64) -> Result<Offset, AgeingError> {
         if let Some((s, c)) = case.stress {
             if !(s.is_finite() && s > 0.0 && c.is_finite() && c >= 0.0) {
@@ -200,9 +277,12 @@ impl Offset {
         }
         Ok(Offset {
             label: format!(
-                "{}-drive{}",
+                "{}-drive{}{}",
                 stress_label(t_s),
-                if case.stress.is_some() { "-fixed" } else { "" }
+                if case.stress.is_some() { "-fixed" } else { "" },
+                case.fault
+                    .map(|f| format!("-FAULT-{}", f.name()))
+                    .unwrap_or_default()
             ),
             stress_s: Some(t_s),
             dvth: case.bti.dvth(t_s)?,
@@ -830,5 +910,41 @@ mod tests {
         assert_eq!(parse_exponent("bti-0.12").unwrap(), 0.12);
         assert_eq!(parse_exponent("0.2").unwrap(), 0.2);
         assert!(parse_exponent("x").is_err());
+    }
+
+    /// Each planted fault changes the stage slews as it says, and its name
+    /// reads back.
+    #[test]
+    fn planted_faults_change_the_weights() {
+        let st = vec![StageSlews {
+            node: "Y".into(),
+            devices: vec![("X0".into(), false), ("X1".into(), true)],
+            rise_s: 3e-10,
+            fall_s: 1e-10,
+        }];
+        let s_ref = 1e-10;
+        let w = HciFault::WeightIgnored.plant(&st, s_ref);
+        assert_eq!((w[0].rise_s, w[0].fall_s), (s_ref, s_ref));
+        let x = HciFault::WeightsSwapped.plant(&st, s_ref);
+        assert_eq!((x[0].rise_s, x[0].fall_s), (1e-10, 3e-10));
+        assert_eq!(HciFault::PartSignSwapped.plant(&st, s_ref), st);
+        let hci = HciLaw::new(
+            HciPrefactor {
+                nmos: 1e-7,
+                pmos: 1e-7,
+            },
+            N_HCI_DEFAULT,
+            s_ref,
+        )
+        .unwrap();
+        let right = device_shifts(None, Some(&hci), 1e8, &st).unwrap();
+        let swapped = device_shifts(None, Some(&hci), 1e8, &x).unwrap();
+        // The NMOS now carries the PMOS's weight and the other way round.
+        assert_eq!(swapped[0].hci_v, right[1].hci_v);
+        assert_eq!(swapped[1].hci_v, right[0].hci_v);
+        for f in HciFault::ALL {
+            assert_eq!(HciFault::parse(f.name()), Some(f));
+        }
+        assert_eq!(HciFault::parse("none"), None);
     }
 }

@@ -5,7 +5,9 @@
 //! pulse, side inputs, load, each transistor's `delvto`) and run with `tran`.
 //! Units inside this module are SI (s, F, V); tables come out in seconds.
 
-use crate::ageing::{self, AgeingError, DeviceShift, HciLaw, Offset, PowerLaw, StageSlews, Target};
+use crate::ageing::{
+    self, AgeingError, DeviceShift, HciFault, HciLaw, Offset, PowerLaw, StageSlews, Target,
+};
 use crate::cells::{Arc, Sense};
 use crate::deck::{load_name, source_name};
 use crate::extract::stages::Stage;
@@ -572,6 +574,23 @@ impl<'s> Bench<'s> {
         hci: Option<&HciLaw>,
         t_s: f64,
     ) -> Result<(Point, Vec<StageSlews>, Vec<DeviceShift>), CharError> {
+        self.stress_shifts_planted(arc, slew, load, bti, hci, t_s, None)
+    }
+
+    /// [`Bench::stress_shifts`] with a planted `fault` applied to the stage
+    /// slews before they weight HCI ([`HciFault::plant`]); the stage slews
+    /// returned are those that weighted it.
+    #[allow(clippy::type_complexity, clippy::too_many_arguments)]
+    fn stress_shifts_planted(
+        &mut self,
+        arc: &Arc,
+        slew: f64,
+        load: f64,
+        bti: Option<&PowerLaw>,
+        hci: Option<&HciLaw>,
+        t_s: f64,
+        fault: Option<HciFault>,
+    ) -> Result<(Point, Vec<StageSlews>, Vec<DeviceShift>), CharError> {
         self.apply(&Offset::fresh())?;
         if self.stages.is_empty() {
             return Err(CharError::NoStages {
@@ -588,6 +607,10 @@ impl<'s> Bench<'s> {
                     what: what.1,
                 }),
             })?;
+        let stage_slews = match (fault, hci) {
+            (Some(f), Some(h)) => f.plant(&stage_slews, h.s_ref_s),
+            _ => stage_slews,
+        };
         let shifts =
             ageing::device_shifts(bti, hci, t_s, &stage_slews).map_err(|e| CharError::Ageing {
                 at: self.at(arc, slew, load),
@@ -633,7 +656,24 @@ impl<'s> Bench<'s> {
         hci: Option<&HciLaw>,
         t_s: f64,
     ) -> Result<DrivePoint, CharError> {
-        let (fresh, stage_slews, shifts) = self.stress_shifts(arc, slew, load, bti, hci, t_s)?;
+        self.drive_point_planted(arc, slew, load, bti, hci, t_s, None)
+    }
+
+    /// [`Bench::drive_point`] with a planted `fault`
+    /// ([`Bench::stress_shifts_planted`]).
+    #[allow(clippy::too_many_arguments)]
+    fn drive_point_planted(
+        &mut self,
+        arc: &Arc,
+        slew: f64,
+        load: f64,
+        bti: Option<&PowerLaw>,
+        hci: Option<&HciLaw>,
+        t_s: f64,
+        fault: Option<HciFault>,
+    ) -> Result<DrivePoint, CharError> {
+        let (fresh, stage_slews, shifts) =
+            self.stress_shifts_planted(arc, slew, load, bti, hci, t_s, fault)?;
         let label = drive_label(t_s, hci.is_some());
         let aged = self.shifted_point(arc, slew, load, &label, &shifts)?;
         Ok(DrivePoint {
@@ -1060,15 +1100,29 @@ impl<'s> Bench<'s> {
         match case.stress {
             None => {
                 for &c in loads {
-                    let dp =
-                        self.drive_point(arc, slew, c, Some(&case.bti), Some(&case.hci), t_s)?;
+                    let dp = self.drive_point_planted(
+                        arc,
+                        slew,
+                        c,
+                        Some(&case.bti),
+                        Some(&case.hci),
+                        t_s,
+                        case.fault,
+                    )?;
                     self.push_point(&mut r, arc, slew, c, &dp.aged)?;
                     used.push(DriveSummary::of(&dp.stage_slews, &dp.shifts));
                 }
             }
             Some((ss, sl)) => {
-                let (_, stage_slews, shifts) =
-                    self.stress_shifts(arc, ss, sl, Some(&case.bti), Some(&case.hci), t_s)?;
+                let (_, stage_slews, shifts) = self.stress_shifts_planted(
+                    arc,
+                    ss,
+                    sl,
+                    Some(&case.bti),
+                    Some(&case.hci),
+                    t_s,
+                    case.fault,
+                )?;
                 let label = format!("{}-fixed", drive_label(t_s, true));
                 let summary = DriveSummary::of(&stage_slews, &shifts);
                 for &c in loads {
@@ -1093,8 +1147,15 @@ impl<'s> Bench<'s> {
         t_s: f64,
     ) -> Result<(PinCap, DriveSummary), CharError> {
         let (ss, sl) = case.stress.unwrap_or((slew, load));
-        let (_, stage_slews, shifts) =
-            self.stress_shifts(arc, ss, sl, Some(&case.bti), Some(&case.hci), t_s)?;
+        let (_, stage_slews, shifts) = self.stress_shifts_planted(
+            arc,
+            ss,
+            sl,
+            Some(&case.bti),
+            Some(&case.hci),
+            t_s,
+            case.fault,
+        )?;
         let label = format!(
             "{}{}",
             drive_label(t_s, true),

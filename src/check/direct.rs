@@ -344,7 +344,7 @@ fn arc_ctx_text(full: &str, arc: &Arc, slew_s: f64, load_f: f64, offset: &str) -
 }
 
 /// Offset text of per-device shifts: `label` and the largest shift.
-fn shifts_text(label: &str, shifts: &[DeviceShift]) -> String {
+pub(crate) fn shifts_text(label: &str, shifts: &[DeviceShift]) -> String {
     let max = shifts.iter().map(DeviceShift::dvth).fold(0.0, f64::max);
     format!(
         "{label} (per-device dVth, largest {:.2} mV, {} devices)",
@@ -750,7 +750,7 @@ pub(crate) fn age_netlist_shifts(
 /// Writes the copy of the cell netlist `src` with per-device `shifts`
 /// ([`age_netlist_shifts`]) and the wrapper of each model it uses into
 /// `dir`; returns the files to include besides the kit's model files.
-fn prepare_netlist_shifts(
+pub(crate) fn prepare_netlist_shifts(
     ctx: &str,
     kit: &Kit,
     process: &str,

@@ -6,6 +6,7 @@
 
 pub mod direct;
 pub mod gate_source;
+pub mod hci;
 pub mod pincap;
 
 use crate::liberty::{self, Cell, Library, Table};

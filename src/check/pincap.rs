@@ -27,9 +27,10 @@ use std::path::{Path, PathBuf};
 
 use super::direct::{
     DirectArc, DirectError, HOLD_BASE_S, HOLD_RC, R_HOLD_OHM, call_dir, check_settled, dut_nodes,
-    models_fet, offset_text, out_rises_on_rise, prepare_netlists, run_ngspice, side_sources, write,
+    models_fet, offset_text, out_rises_on_rise, prepare_netlist_shifts, prepare_netlists,
+    run_ngspice, shifts_text, side_sources, write,
 };
-use crate::ageing::Offset;
+use crate::ageing::{DeviceShift, Offset};
 use crate::cells::Arc;
 use crate::deck::{self, num};
 use crate::liberty::{Direction, Library};
@@ -82,8 +83,10 @@ pub struct PinCapDeck<'a> {
     pub arc: &'a Arc,
     /// Output load (F).
     pub load_f: f64,
-    /// For the header comment only (the offset lives in the netlist copy).
-    pub offset: &'a Offset,
+    /// The condition, for the header comment only (the offset or the
+    /// per-device shifts live in the netlist copy), as
+    /// [`super::direct::offset_text`] or the shifts' text writes it.
+    pub offset: String,
 }
 
 /// Time points of one run (s).
@@ -118,20 +121,19 @@ impl Ramps {
 }
 
 /// Context of a pin-capacitance call for messages.
-fn ctx(cell: &str, arc: &Arc, load_f: f64, o: &Offset) -> String {
+fn ctx(cell: &str, arc: &Arc, load_f: f64, offset: &str) -> String {
     format!(
-        "cell {cell}, pin {} capacitance ({}), ramp {:.1} ns, load {:.4} fF, offset {}",
+        "cell {cell}, pin {} capacitance ({}), ramp {:.1} ns, load {:.4} fF, offset {offset}",
         arc.input,
         arc.states(),
         PINCAP_RAMP_S * 1e9,
         load_f * 1e15,
-        offset_text(o)
     )
 }
 
 /// Renders the deck of one input pin from `templates/direct/pincap.sp`.
 pub fn pincap_deck(d: &PinCapDeck) -> Result<String, DirectError> {
-    let ctx = ctx(d.cell, d.arc, d.load_f, d.offset);
+    let ctx = ctx(d.cell, d.arc, d.load_f, &d.offset);
     let arc = d.arc;
     let nodes = dut_nodes(&ctx, d.cell, d.ports, arc)?;
     let t = Ramps::new(d.load_f);
@@ -141,7 +143,7 @@ pub fn pincap_deck(d: &PinCapDeck) -> Result<String, DirectError> {
         ("STATES", arc.states()),
         ("CORNER", d.corner.to_string()),
         ("LOAD", num(d.load_f)),
-        ("OFFSET", offset_text(d.offset)),
+        ("OFFSET", d.offset.clone()),
         ("INCLUDES", deck::includes(&d.includes)),
         ("TEMP", num(d.temp_c)),
         ("OPTIONS", deck::OPTIONS.to_string()),
@@ -177,7 +179,69 @@ pub fn pin_cap(
     run_dir: &Path,
 ) -> Result<PinCapPoint, DirectError> {
     let full = a.kit.cell_name(a.cell_short);
-    let ctx = ctx(&full, a.arc, load_f, offset);
+    let prep = |ctx: &str, dir: &Path| {
+        prepare_netlists(
+            ctx,
+            a.kit,
+            &a.corner.process,
+            &[(a.netlist.to_path_buf(), format!("{full}.spice"))],
+            offset,
+            dir,
+        )
+    };
+    measure(
+        a,
+        load_f,
+        (&offset.label, &offset_text(offset)),
+        &prep,
+        run_dir,
+    )
+}
+
+/// [`pin_cap`] with per-device `shifts` written into the deck (each shifted
+/// device's own `dvth` through the NMOS or PMOS wrapper of its model, as the
+/// direct drive-case point writes them); `label` names the condition (e.g.
+/// `t3.15e8s-drive`).
+pub fn pin_cap_shifted(
+    a: &DirectArc,
+    load_f: f64,
+    label: &str,
+    shifts: &[DeviceShift],
+    run_dir: &Path,
+) -> Result<PinCapPoint, DirectError> {
+    let prep = |ctx: &str, dir: &Path| {
+        prepare_netlist_shifts(
+            ctx,
+            a.kit,
+            &a.corner.process,
+            a.netlist,
+            a.cell_short,
+            shifts,
+            dir,
+        )
+    };
+    measure(
+        a,
+        load_f,
+        (label, &shifts_text(label, shifts)),
+        &prep,
+        run_dir,
+    )
+}
+
+/// The run behind [`pin_cap`] and [`pin_cap_shifted`]: `cond` is the
+/// condition's (label, description); `prep` writes the netlist copy (and any
+/// wrappers) into the call's folder and returns the files to include after
+/// the kit's model files.
+fn measure(
+    a: &DirectArc,
+    load_f: f64,
+    cond: (&str, &str),
+    prep: &dyn Fn(&str, &Path) -> Result<Vec<PathBuf>, DirectError>,
+    run_dir: &Path,
+) -> Result<PinCapPoint, DirectError> {
+    let full = a.kit.cell_name(a.cell_short);
+    let ctx = ctx(&full, a.arc, load_f, cond.1);
     if !(load_f.is_finite() && load_f >= 0.0) {
         return Err(DirectError::Input {
             ctx,
@@ -190,19 +254,12 @@ pub fn pin_cap(
         a.cell_short,
         a.arc.input,
         num(load_f),
-        offset.label
+        cond.0
     );
     let dir = call_dir(&ctx, run_dir, &stem)?;
     let corner = a.corner;
     let (mut includes, _) = models_fet(&ctx, a.kit, &corner.process)?;
-    includes.extend(prepare_netlists(
-        &ctx,
-        a.kit,
-        &corner.process,
-        &[(a.netlist.to_path_buf(), format!("{full}.spice"))],
-        offset,
-        &dir,
-    )?);
+    includes.extend(prep(&ctx, &dir)?);
     let d = PinCapDeck {
         cell: &full,
         corner: &corner.name,
@@ -212,7 +269,7 @@ pub fn pin_cap(
         ports: &a.ports,
         arc: a.arc,
         load_f,
-        offset,
+        offset: cond.1.to_string(),
     };
     let text = pincap_deck(&d)?;
     let deck_path = dir.join("pincap.sp");
@@ -354,7 +411,7 @@ mod tests {
             ports: &ports,
             arc: &a,
             load_f: 10e-15,
-            offset: &off,
+            offset: offset_text(&off),
         };
         let t = pincap_deck(&d).unwrap();
         // 1 ns start, 20 ns ramps, hold 1 ns + 10 * 12 kohm * 10 fF = 2.2 ns.
@@ -402,7 +459,7 @@ mod tests {
             ports: &ports,
             arc: &a,
             load_f: 16.2804e-15,
-            offset: &Offset::fresh(),
+            offset: offset_text(&Offset::fresh()),
         };
         let text = pincap_deck(&d).unwrap();
         let golden = include_str!("../../tests/cases/direct/nand2_4_B_pincap.sp");

@@ -17,7 +17,7 @@
 //! same folder reuses every unit result whose identity matches (kit, corner,
 //! cell, netlist, arc, offset, slew, loads) and simulates only the rest.
 
-use crate::ageing::{DriveCase, HciLaw, Offset, PowerLaw, Target};
+use crate::ageing::{DriveCase, HciFault, HciLaw, Offset, PowerLaw, Target};
 use crate::cells::{self, Arc, Sense};
 use crate::charact::{ArcTables, Bench, CellResult, Grid, Levels, PinCap, StageTables};
 use crate::deck::{self, CellDeck};
@@ -500,6 +500,9 @@ fn drive_json(d: &DriveCase) -> Value {
         m.insert("stress_slew_s".into(), json!(s));
         m.insert("stress_load_f".into(), json!(c));
     }
+    if let (Some(f), Some(m)) = (d.fault, v.as_object_mut()) {
+        m.insert("planted_fault".into(), json!(f.name()));
+    }
     v
 }
 
@@ -510,6 +513,10 @@ fn read_drive(v: &Value) -> Option<DriveCase> {
         "use-condition" => None,
         "fixed" => Some((f("stress_slew_s")?, f("stress_load_f")?)),
         _ => return None,
+    };
+    let fault = match v.get("planted_fault") {
+        None => None,
+        Some(f) => Some(HciFault::parse(f.as_str()?)?),
     };
     Some(DriveCase {
         bti: PowerLaw {
@@ -523,6 +530,7 @@ fn read_drive(v: &Value) -> Option<DriveCase> {
             s_ref_s: f("s_ref_s")?,
         },
         stress,
+        fault,
     })
 }
 
@@ -736,7 +744,8 @@ pub fn read_result(p: &Path) -> Result<Measured, FlowError> {
 /// Encodes offsets for a worker's command line: `label:dvth:stress:target`,
 /// plus for a drive case `:a_bti/n_bti/a_hci_nmos/a_hci_pmos/n_hci/s_ref`
 /// and, in the fixed mode, `/stress_slew/stress_load` (every number as
-/// [`deck::num`] writes it, which reads back to the same bits).
+/// [`deck::num`] writes it, which reads back to the same bits), then for a
+/// planted fault `:<fault name>`.
 pub fn encode_offsets(offs: &[Offset]) -> String {
     offs.iter()
         .map(|o| {
@@ -764,6 +773,10 @@ pub fn encode_offsets(offs: &[Offset]) -> String {
                 }
                 s.push(':');
                 s.push_str(&v.into_iter().map(deck::num).collect::<Vec<_>>().join("/"));
+                if let Some(f) = d.fault {
+                    s.push(':');
+                    s.push_str(f.name());
+                }
             }
             s
         })
@@ -779,9 +792,13 @@ pub fn decode_offsets(s: &str) -> Result<Vec<Offset>, FlowError> {
             let f: Vec<&str> = item.split(':').collect();
             let err =
                 || FlowError::Input(format!("bad offset `{item}` (label:dvth:stress:target)"));
-            if f.len() != 4 && f.len() != 5 {
+            if !(4..=6).contains(&f.len()) {
                 return Err(err());
             }
+            let fault = match f.get(5) {
+                None => None,
+                Some(n) => Some(HciFault::parse(n).ok_or_else(err)?),
+            };
             let drive = match f.get(4) {
                 None => None,
                 Some(d) => {
@@ -802,6 +819,7 @@ pub fn decode_offsets(s: &str) -> Result<Vec<Offset>, FlowError> {
                             s_ref_s: v[5],
                         },
                         stress: (v.len() == 8).then(|| (v[6], v[7])),
+                        fault,
                     })
                 }
             };
@@ -860,10 +878,41 @@ mod tests {
         .unwrap();
         let mut offs = vec![Offset::fresh(), Offset::bti(&bti, 3.15e8).unwrap()];
         for stress in [None, Some((1.2345e-10, 1.7e-15))] {
-            offs.push(Offset::drive(DriveCase { bti, hci, stress }, 3.15e8).unwrap());
+            let fault = None;
+            offs.push(
+                Offset::drive(
+                    DriveCase {
+                        bti,
+                        hci,
+                        stress,
+                        fault,
+                    },
+                    3.15e8,
+                )
+                .unwrap(),
+            );
+        }
+        for f in HciFault::ALL {
+            let case = DriveCase {
+                bti,
+                hci,
+                stress: None,
+                fault: Some(f),
+            };
+            offs.push(Offset::drive(case, 3.15e8).unwrap());
         }
         assert_eq!(offs[2].label, "t3.15e8s-drive");
         assert_eq!(offs[3].label, "t3.15e8s-drive-fixed");
+        assert_eq!(offs[4].label, "t3.15e8s-drive-FAULT-hci-weight-ignored");
+        assert_eq!(
+            offset_json(&offs[5])["drive"]["planted_fault"],
+            "hci-weights-swapped"
+        );
+        assert!(
+            offset_json(&offs[2])["drive"]
+                .get("planted_fault")
+                .is_none()
+        );
         assert_eq!(decode_offsets(&encode_offsets(&offs)).unwrap(), offs);
         assert!(offset_json(&offs[1]).get("drive").is_none());
         for o in &offs[2..] {
@@ -871,6 +920,7 @@ mod tests {
             assert_eq!(read_drive(&v["drive"]), o.drive);
         }
         assert!(decode_offsets("x:0:1:pmos:1/2/3").is_err());
+        assert!(decode_offsets("x:0:1:pmos:1/2/3/4/5/6:no-such-fault").is_err());
     }
 
     /// `stage_slews` in a `<label>.json` is read back as written, a file

@@ -829,7 +829,9 @@ pub const TABLES: [&str; 4] = [
 /// Adds to every arc of the drive-case result `drive` (a `<label>.json`) the
 /// key `hci_part`: per table (`cell_rise`, ...), drive minus the BTI-only
 /// result `bti` of the same stress time, `[slew][load]`, seconds, plus
-/// `bti_label`. The grids and arcs must match.
+/// `bti_label`. The grids and arcs must match. (A drive offset with the
+/// planted fault [`crate::ageing::HciFault::PartSignSwapped`] gets BTI-only
+/// minus drive, for the checks to catch.)
 pub fn write_hci_part(drive: &Path, bti: &Path) -> Result<(), FlowError> {
     let read = |p: &Path| -> Result<Value, FlowError> {
         let s = std::fs::read_to_string(p).map_err(io(p))?;
@@ -847,6 +849,16 @@ pub fn write_hci_part(drive: &Path, bti: &Path) -> Result<(), FlowError> {
         }
     }
     let bti_label = bv["offset"]["label"].clone();
+    // A planted fault (checks only): the part written as BTI-only - drive.
+    let sign = match dv["offset"]["drive"]["planted_fault"].as_str() {
+        Some(f)
+            if crate::ageing::HciFault::parse(f)
+                == Some(crate::ageing::HciFault::PartSignSwapped) =>
+        {
+            -1.0
+        }
+        _ => 1.0,
+    };
     let barcs = bv["arcs"]
         .as_array()
         .ok_or_else(|| bad(format!("{}: no arcs", bti.display())))?
@@ -876,7 +888,7 @@ pub fn write_hci_part(drive: &Path, bti: &Path) -> Result<(), FlowError> {
             let d: Vec<Vec<f64>> = x
                 .iter()
                 .zip(&y)
-                .map(|(r, s)| r.iter().zip(s).map(|(p, q)| p - q).collect())
+                .map(|(r, s)| r.iter().zip(s).map(|(p, q)| sign * (p - q)).collect())
                 .collect();
             part.insert(t.into(), json!(d));
         }
@@ -1029,6 +1041,7 @@ mod tests {
             bti,
             hci,
             stress: None,
+            fault: None,
         };
         offs.push(Offset::drive(case, 1e7).unwrap());
         let d = dir("drive");
