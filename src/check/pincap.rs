@@ -237,7 +237,7 @@ fn measure(
     a: &DirectArc,
     load_f: f64,
     cond: (&str, &str),
-    prep: &dyn Fn(&str, &Path) -> Result<Vec<PathBuf>, DirectError>,
+    prep: &impl Fn(&str, &Path) -> Result<Vec<PathBuf>, DirectError>,
     run_dir: &Path,
 ) -> Result<PinCapPoint, DirectError> {
     let full = a.kit.cell_name(a.cell_short);
