@@ -1,6 +1,8 @@
 //! `riage run` with HCI (issue 6): drive-case libraries (BTI + HCI) next to
 //! the BTI-only ones, on inv_1, nand2_4 and buf_8 (Yosys's ABC refuses a
-//! library of fewer than 3 cell functions), one stress time t = 3.15e8 s.
+//! library of fewer than 3 cell functions), two stress times t = 1e8 s and
+//! 3.15e8 s (so that a drive-case value can be checked at a stress time no
+//! library was written for, 1.8e8 s).
 //!
 //! The laws are EXAMPLE values (`--example-a --example-a-hci`): BTI A =
 //! 0.002 V/s^(1/6), n = 1/6; HCI A = 1e-7 V/s^0.63 for both types, n =
@@ -8,20 +10,29 @@
 //!
 //! Three runs, once per test binary, in `$CARGO_TARGET_TMPDIR/hci`:
 //! `bti` (no HCI option), `drive` (the same options plus HCI, use
-//! condition) and `fixed` (inv_1 only, one fixed stress condition at the
-//! grid's middle point).
+//! condition) and `fixed` (inv_1 only, t = 3.15e8 s, one fixed stress
+//! condition at the grid's middle point); then three `riage worker` runs of
+//! inv_1 at t = 3.15e8 s, each with one planted fault (`faults/<name>`).
+//! Direct `ngspice -b` drive-case and BTI-only runs at two grid points of
+//! every arc give the measurement noise of the HCI part and the reference
+//! the faults are caught against.
 
 mod common;
 
 use riage::ageing::{
-    HciLaw, HciPrefactor, N_BTI_DEFAULT, N_HCI_DEFAULT, PowerLaw, S_REF_DEFAULT_S,
+    DriveCase, HciFault, HciLaw, HciPrefactor, N_BTI_DEFAULT, N_HCI_DEFAULT, Offset, PowerLaw,
+    S_REF_DEFAULT_S,
 };
-use riage::check::direct::{self, DirectArc};
+use riage::cells::Arc;
+use riage::check::direct::{self, DirectArc, DirectPoint};
+use riage::check::hci::{self as hcheck, Axis};
+use riage::check::pincap;
 use riage::flow::{self, Corner};
 use riage::kit::Kit;
 use riage::liberty::{self, Library};
 use riage::spec;
 use serde_json::Value;
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::OnceLock;
@@ -30,8 +41,18 @@ const KIT: &str = "sky130A";
 const LIB: &str = "sky130_fd_sc_hd";
 const CORNER: &str = "tt_025C_1v80";
 const CELLS: &str = "inv_1,nand2_4,buf_8";
-/// EXAMPLE stress time (s), about ten years.
+/// EXAMPLE stress time (s), about ten years: the longest of the run.
 const T_S: f64 = 3.15e8;
+/// The run's other stress time (s).
+const T0_S: f64 = 1e8;
+/// A stress time (s) between the two that no library was written for.
+const T_UNSEEN_S: f64 = 1.8e8;
+/// The stress times of the `bti` and `drive` runs, as `--stress` takes them.
+const STRESS: &str = "1e8,3.15e8";
+const CELL_LIST: [&str; 3] = ["inv_1", "nand2_4", "buf_8"];
+/// Grid points (slew index, load index) of every arc where direct runs
+/// measure the HCI part: one near the small corner, one near the large.
+const DIRECT_AT: [(usize, usize); 2] = [(1, 2), (5, 6)];
 const TABLES: [&str; 4] = [
     "cell_rise",
     "cell_fall",
@@ -46,7 +67,9 @@ struct Runs {
     bti: PathBuf,
     drive: PathBuf,
     fixed: PathBuf,
-    seconds: [f64; 3],
+    /// Each planted fault's `riage worker` run folder of inv_1.
+    faults: Vec<(HciFault, PathBuf)>,
+    seconds: [f64; 4],
 }
 
 fn exe() -> &'static str {
@@ -63,10 +86,27 @@ fn kit() -> Kit {
     Kit::from_env(KIT, LIB).expect("kit sky130A/sky130_fd_sc_hd under $PDK_ROOT")
 }
 
-fn run(out: &Path, cells: &str, extra: &[&str]) -> f64 {
+fn bti_law() -> PowerLaw {
+    PowerLaw::new(0.002, N_BTI_DEFAULT).unwrap()
+}
+
+/// The EXAMPLE HCI law of `--example-a-hci`.
+fn hci_law() -> HciLaw {
+    HciLaw::new(
+        HciPrefactor {
+            nmos: 1e-7,
+            pmos: 1e-7,
+        },
+        N_HCI_DEFAULT,
+        S_REF_DEFAULT_S,
+    )
+    .unwrap()
+}
+
+fn run(out: &Path, cells: &str, stress: &str, extra: &[&str]) -> f64 {
     let start = std::time::Instant::now();
     let o = Command::new(exe())
-        .args(["run", "--cells", cells, "--stress", "3.15e8", "--example-a"])
+        .args(["run", "--cells", cells, "--stress", stress, "--example-a"])
         .args(extra)
         .arg("--jobs")
         .arg(jobs())
@@ -109,8 +149,8 @@ fn make_runs() -> Runs {
     let _ = std::fs::remove_dir_all(&root);
     std::fs::create_dir_all(&root).unwrap();
     let (bti, drive, fixed) = (root.join("bti"), root.join("drive"), root.join("fixed"));
-    let s0 = run(&bti, CELLS, &[]);
-    let s1 = run(&drive, CELLS, &["--example-a-hci"]);
+    let s0 = run(&bti, CELLS, STRESS, &[]);
+    let s1 = run(&drive, CELLS, STRESS, &["--example-a-hci"]);
     // The fixed stress condition: inv_1's grid point FIXED_AT.
     let m = flow::read_result(&drive.join("runs/inv_1/fresh.json")).unwrap();
     let stress = format!(
@@ -120,15 +160,62 @@ fn make_runs() -> Runs {
     let s2 = run(
         &fixed,
         "inv_1",
+        "3.15e8",
         &["--example-a-hci", "--hci-stress", &stress],
     );
+    let start = std::time::Instant::now();
+    let faults: Vec<(HciFault, PathBuf)> = HciFault::ALL
+        .iter()
+        .map(|f| (*f, root.join("faults").join(f.name())))
+        .collect();
+    std::thread::scope(|sc| {
+        for (f, dir) in &faults {
+            sc.spawn(move || fault_worker(*f, dir));
+        }
+    });
+    let s3 = start.elapsed().as_secs_f64();
     Runs {
         root,
         bti,
         drive,
         fixed,
-        seconds: [s0, s1, s2],
+        faults,
+        seconds: [s0, s1, s2, s3],
     }
+}
+
+/// A `riage worker` run of inv_1 into `dir` with the BTI-only offset at
+/// T_S and the drive case at T_S with `fault` planted (EXAMPLE laws).
+fn fault_worker(fault: HciFault, dir: &Path) {
+    let bti = bti_law();
+    let case = DriveCase {
+        bti,
+        hci: hci_law(),
+        stress: None,
+        fault: Some(fault),
+    };
+    let offsets = [
+        Offset::bti(&bti, T_S).unwrap(),
+        Offset::drive(case, T_S).unwrap(),
+    ];
+    let o = Command::new(exe())
+        .args(["worker", "--kit", KIT, "--lib", LIB, "--corner", CORNER])
+        .args(["--cell", "inv_1", "--run-dir"])
+        .arg(dir)
+        .args(["--offsets", &flow::encode_offsets(&offsets)])
+        .output()
+        .unwrap();
+    assert!(
+        o.status.success(),
+        "riage worker with {} failed:\n{}",
+        fault.name(),
+        String::from_utf8_lossy(&o.stderr)
+    );
+}
+
+/// The drive result of a planted fault's run.
+fn fault_result(dir: &Path, fault: HciFault) -> Value {
+    json(&dir.join(format!("t3.15e8s-drive-FAULT-{}.json", fault.name())))
 }
 
 fn lib_path(out: &Path, kind: &str) -> PathBuf {
@@ -181,13 +268,15 @@ fn lib_value(lib: &Library, cell: &str, input: &str, table: &str, i: usize, j: u
 fn the_run_writes_three_libraries_that_opensta_and_yosys_read() {
     let r = runs();
     println!(
-        "run times: BTI-only {:.1} s, with HCI {:.1} s, fixed stress (inv_1) {:.1} s",
-        r.seconds[0], r.seconds[1], r.seconds[2]
+        "run times: BTI-only {:.1} s, with HCI {:.1} s, fixed stress (inv_1) {:.1} s, three planted-fault workers (inv_1) {:.1} s",
+        r.seconds[0], r.seconds[1], r.seconds[2], r.seconds[3]
     );
     let libs = [
         ("fresh", lib_path(&r.drive, "fresh")),
-        ("BTI-only", lib_path(&r.drive, "aged_t3.15e8s")),
-        ("drive", lib_path(&r.drive, "aged_drive_t3.15e8s")),
+        ("BTI-only 1e8 s", lib_path(&r.drive, "aged_t1e8s")),
+        ("BTI-only 3.15e8 s", lib_path(&r.drive, "aged_t3.15e8s")),
+        ("drive 1e8 s", lib_path(&r.drive, "aged_drive_t1e8s")),
+        ("drive 3.15e8 s", lib_path(&r.drive, "aged_drive_t3.15e8s")),
     ];
     let mut names: Vec<String> = std::fs::read_dir(r.drive.join("lib"))
         .unwrap()
@@ -200,7 +289,7 @@ fn the_run_writes_three_libraries_that_opensta_and_yosys_read() {
         .collect();
     want.sort();
     assert_eq!(names, want);
-    let head = std::fs::read_to_string(&libs[2].1).unwrap();
+    let head = std::fs::read_to_string(&libs[4].1).unwrap();
     for words in [
         "Ageing mechanism: BTI + HCI (drive case), stress time t = 315000000 s.",
         "A_bti = 0.002 V/s^n (EXAMPLE value, not kit data), n_bti = 0.1666666667",
@@ -251,8 +340,8 @@ fn the_run_writes_three_libraries_that_opensta_and_yosys_read() {
 #[test]
 fn bti_only_results_do_not_depend_on_a_hci() {
     let r = runs();
-    for cell in ["inv_1", "nand2_4", "buf_8"] {
-        for label in ["fresh", "t3.15e8s"] {
+    for cell in CELL_LIST {
+        for label in ["fresh", "t1e8s", "t3.15e8s"] {
             let p = format!("runs/{cell}/{label}.json");
             assert_eq!(
                 std::fs::read(r.bti.join(&p)).unwrap(),
@@ -261,7 +350,7 @@ fn bti_only_results_do_not_depend_on_a_hci() {
             );
         }
     }
-    for kind in ["fresh", "aged_t3.15e8s"] {
+    for kind in ["fresh", "aged_t1e8s", "aged_t3.15e8s"] {
         let (a, b) = (lib_path(&r.bti, kind), lib_path(&r.drive, kind));
         assert_eq!(
             std::fs::read(&a).unwrap(),
@@ -269,69 +358,92 @@ fn bti_only_results_do_not_depend_on_a_hci() {
             "{kind}"
         );
     }
-    println!("BTI-only and fresh .json and .lib: byte-identical with and without --example-a-hci");
+    println!(
+        "BTI-only (both stress times) and fresh .json and .lib: byte-identical with and without --example-a-hci"
+    );
+}
+
+/// Every way the HCI part of one arc breaks its definition, with values:
+/// `hci_part` not drive minus BTI-only to the last bit, or (on the delay
+/// tables) drive below BTI-only. `arc` names the arc in each line.
+fn part_violations(arc: &str, da: &Value, ba: &Value) -> Vec<String> {
+    let mut v = Vec::new();
+    for t in TABLES {
+        let (x, y, h) = (table(&da[t]), table(&ba[t]), table(&da["hci_part"][t]));
+        for i in 0..x.len() {
+            for j in 0..x[i].len() {
+                let d = x[i][j] - y[i][j];
+                if h[i][j].to_bits() != d.to_bits() {
+                    v.push(format!(
+                        "{arc} {t} [{i}][{j}]: hci_part {:.4} ps, drive - BTI-only {:.4} ps",
+                        h[i][j] * 1e12,
+                        d * 1e12
+                    ));
+                }
+                if t.starts_with("cell_") && d < 0.0 {
+                    v.push(format!(
+                        "{arc} {t} [{i}][{j}]: drive {:.4} ps < BTI-only {:.4} ps",
+                        x[i][j] * 1e12,
+                        y[i][j] * 1e12
+                    ));
+                }
+            }
+        }
+    }
+    v
+}
+
+fn arc_name(cell: &str, a: &Value) -> String {
+    format!(
+        "{cell} {}->{}",
+        a["input"].as_str().unwrap(),
+        a["output"].as_str().unwrap()
+    )
 }
 
 /// Drive >= BTI-only on cell_rise and cell_fall at every point (both
 /// prefactors positive, every device slows), and `hci_part` is drive minus
-/// BTI-only on every table to the last bit.
+/// BTI-only on every table to the last bit, at both stress times.
 #[test]
 fn drive_tables_are_bti_plus_a_positive_hci_part() {
     let r = runs();
-    for cell in ["inv_1", "nand2_4", "buf_8"] {
-        let d = json(&r.drive.join(format!("runs/{cell}/t3.15e8s-drive.json")));
-        let b = json(&r.drive.join(format!("runs/{cell}/t3.15e8s.json")));
-        assert!(
-            flow::read_result(&r.drive.join(format!("runs/{cell}/t3.15e8s-drive.json"))).is_ok()
-        );
-        for (da, ba) in d["arcs"]
-            .as_array()
-            .unwrap()
-            .iter()
-            .zip(b["arcs"].as_array().unwrap())
-        {
-            let arc = format!(
-                "{cell} {}->{}",
-                da["input"].as_str().unwrap(),
-                da["output"].as_str().unwrap()
-            );
-            assert_eq!(da["hci_part"]["bti_label"], "t3.15e8s");
-            for t in TABLES {
-                let (x, y, h) = (table(&da[t]), table(&ba[t]), table(&da["hci_part"][t]));
-                let n = x.len() * x[0].len();
-                let mut min_ps = f64::INFINITY;
-                let mut max_ps = f64::NEG_INFINITY;
-                for i in 0..x.len() {
-                    for j in 0..x[i].len() {
-                        assert_eq!(
-                            h[i][j].to_bits(),
-                            (x[i][j] - y[i][j]).to_bits(),
-                            "{arc} {t} [{i}][{j}]"
-                        );
-                        if t.starts_with("cell_") {
-                            assert!(
-                                x[i][j] >= y[i][j],
-                                "{arc} {t} [{i}][{j}]: drive {} < BTI-only {}",
-                                x[i][j],
-                                y[i][j]
-                            );
-                        }
-                        min_ps = min_ps.min(h[i][j] * 1e12);
-                        max_ps = max_ps.max(h[i][j] * 1e12);
-                    }
+    for cell in CELL_LIST {
+        for tl in ["t1e8s", "t3.15e8s"] {
+            let dp = r.drive.join(format!("runs/{cell}/{tl}-drive.json"));
+            let d = json(&dp);
+            let b = json(&r.drive.join(format!("runs/{cell}/{tl}.json")));
+            assert!(flow::read_result(&dp).is_ok());
+            for (da, ba) in d["arcs"]
+                .as_array()
+                .unwrap()
+                .iter()
+                .zip(b["arcs"].as_array().unwrap())
+            {
+                let arc = arc_name(cell, da);
+                assert_eq!(da["hci_part"]["bti_label"], tl);
+                let bad = part_violations(&arc, da, ba);
+                assert!(bad.is_empty(), "{}", bad.join("\n"));
+                for t in TABLES {
+                    let (x, y, h) = (table(&da[t]), table(&ba[t]), table(&da["hci_part"][t]));
+                    let n = x.len() * x[0].len();
+                    let all = h.iter().flatten().map(|v| v * 1e12);
+                    let min_ps = all.clone().fold(f64::INFINITY, f64::min);
+                    let max_ps = all.fold(f64::NEG_INFINITY, f64::max);
+                    let (a, c) = (x.len() - 1, x[0].len() - 1);
+                    println!(
+                        "{arc} {tl} {t}: HCI part over {n} points {min_ps:.3} ... {max_ps:.3} ps; \
+                         corners (small slew, small load) {:.3} ps, (large, large) {:.3} ps; \
+                         BTI-only there {:.3} / {:.3} ps; BTI-only median shift vs fresh in the report",
+                        h[0][0] * 1e12,
+                        h[a][c] * 1e12,
+                        y[0][0] * 1e12,
+                        y[a][c] * 1e12
+                    );
                 }
-                println!(
-                    "{arc} {t}: HCI part over {n} points {min_ps:.3} ... {max_ps:.3} ps; \
-                     corners (small slew, small load) {:.3} ps, (large, large) {:.3} ps; \
-                     BTI-only there {:.3} / {:.3} ps",
-                    h[0][0] * 1e12,
-                    h[x.len() - 1][x[0].len() - 1] * 1e12,
-                    y[0][0] * 1e12,
-                    y[x.len() - 1][x[0].len() - 1] * 1e12
-                );
             }
         }
         // Drive unit files record each point's shifts and stage slews.
+        let d = json(&r.drive.join(format!("runs/{cell}/t3.15e8s-drive.json")));
         let slug = format!(
             "{}-{}",
             d["arcs"][0]["input"].as_str().unwrap(),
@@ -352,66 +464,591 @@ fn drive_tables_are_bti_plus_a_positive_hci_part() {
     }
 }
 
-/// Two grid points of inv_1's drive library against direct `ngspice -b`
-/// drive-case runs (each measures its own stage slews) at the same points.
+/// The arcs of the run with what a direct run needs.
+struct ArcInfo {
+    short: &'static str,
+    arc: Arc,
+    /// Index of the arc in the result files.
+    k: usize,
+    netlist: PathBuf,
+    stages: Vec<riage::extract::stages::Stage>,
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+}
+
+fn arc_infos() -> &'static [ArcInfo] {
+    static A: OnceLock<Vec<ArcInfo>> = OnceLock::new();
+    A.get_or_init(|| {
+        let r = runs();
+        let kit = kit();
+        let mut v = Vec::new();
+        for short in CELL_LIST {
+            let run_dir = r.drive.join("runs").join(short);
+            let w = json(&run_dir.join("worker.json"));
+            let netlist = PathBuf::from(w["netlist"].as_str().unwrap());
+            let text = std::fs::read_to_string(&netlist).unwrap();
+            let spec_c = riage::cells::spec(short).unwrap();
+            let stages =
+                riage::extract::stages::find_stages(&text, &kit.cell_name(short), &[spec_c.output])
+                    .unwrap();
+            let m = flow::read_result(&run_dir.join("fresh.json")).unwrap();
+            for (k, arc) in riage::cells::arcs(spec_c).unwrap().into_iter().enumerate() {
+                v.push(ArcInfo {
+                    short,
+                    arc,
+                    k,
+                    netlist: netlist.clone(),
+                    stages: stages.clone(),
+                    slews: m.grid.slews.clone(),
+                    loads: m.grid.loads.clone(),
+                });
+            }
+        }
+        v
+    })
+}
+
+fn four(p: &DirectPoint) -> [f64; 4] {
+    [
+        p.cell_rise,
+        p.cell_fall,
+        p.rise_transition,
+        p.fall_transition,
+    ]
+}
+
+/// Direct `ngspice -b` runs at one grid point of one arc, t = T_S: the
+/// drive case (its own stage slews, shifts, aged run) and BTI-only.
+struct DirectAt {
+    /// Index into [`arc_infos`].
+    a: usize,
+    i: usize,
+    j: usize,
+    /// cell_rise, cell_fall, rise_transition, fall_transition (s).
+    drive: [f64; 4],
+    bti: [f64; 4],
+    /// Each stage's (node, rise, fall) slews (s) the fresh run measured.
+    stage_slews: Vec<(String, f64, f64)>,
+}
+
+impl DirectAt {
+    /// The direct HCI part of table `k` (s).
+    fn part(&self, k: usize) -> f64 {
+        self.drive[k] - self.bti[k]
+    }
+}
+
+/// Direct runs at every arc's DIRECT_AT points, once per test binary,
+/// several at once (each is its own ngspice process).
+fn directs() -> &'static [DirectAt] {
+    static D: OnceLock<Vec<DirectAt>> = OnceLock::new();
+    D.get_or_init(|| {
+        let r = runs();
+        let infos = arc_infos();
+        let kit = kit();
+        let corner = Corner::from_kit(&kit, CORNER).unwrap();
+        let dd = r.root.join("direct");
+        std::fs::create_dir_all(&dd).unwrap();
+        let jobs: Vec<(usize, usize, usize)> = (0..infos.len())
+            .flat_map(|a| DIRECT_AT.iter().map(move |&(i, j)| (a, i, j)))
+            .collect();
+        let out: Vec<DirectAt> = std::thread::scope(|sc| {
+            let hs: Vec<_> = jobs
+                .iter()
+                .map(|&(a, i, j)| {
+                    let (kit, corner, dd) = (&kit, &corner, &dd);
+                    sc.spawn(move || {
+                        let x = &infos[a];
+                        let da = DirectArc::new(kit, corner, x.short, &x.netlist, &x.arc).unwrap();
+                        let (slew, load) = (x.slews[i], x.loads[j]);
+                        let law = bti_law();
+                        let d = direct::drive_point(
+                            &da,
+                            &x.stages,
+                            slew,
+                            load,
+                            Some(&law),
+                            Some(&hci_law()),
+                            T_S,
+                            dd,
+                        )
+                        .unwrap();
+                        let off = Offset::bti(&law, T_S).unwrap();
+                        let b = direct::arc_point(&da, slew, load, &off, dd).unwrap();
+                        DirectAt {
+                            a,
+                            i,
+                            j,
+                            drive: four(&d.aged),
+                            bti: four(&b),
+                            stage_slews: d
+                                .stage_slews
+                                .iter()
+                                .map(|s| (s.node.clone(), s.rise_s, s.fall_s))
+                                .collect(),
+                        }
+                    })
+                })
+                .collect();
+            hs.into_iter().map(|h| h.join().unwrap()).collect()
+        });
+        out
+    })
+}
+
+/// The session's value of table `k` (TABLES order) of arc `x` at grid point
+/// (i, j) in the result file `label` of run `out` (s).
+fn session_value(out: &Path, x: &ArcInfo, label: &str, k: usize, i: usize, j: usize) -> f64 {
+    let v = json(&out.join(format!("runs/{}/{label}.json", x.short)));
+    table(&v["arcs"][x.k][TABLES[k]])[i][j]
+}
+
+/// The measurement noise of the HCI part, relative to the drive-case
+/// delay: the largest |session HCI part - direct HCI part| / drive delay
+/// over every arc's DIRECT_AT points and both delay tables. Each side is
+/// its own simulation and measurement of the same point.
+fn noise_rel() -> f64 {
+    static N: OnceLock<f64> = OnceLock::new();
+    *N.get_or_init(|| {
+        let r = runs();
+        let infos = arc_infos();
+        let mut worst = 0.0f64;
+        for d in directs() {
+            let x = &infos[d.a];
+            for k in 0..2 {
+                let dr = session_value(&r.drive, x, "t3.15e8s-drive", k, d.i, d.j);
+                let br = session_value(&r.drive, x, "t3.15e8s", k, d.i, d.j);
+                worst = worst.max(((dr - br) - d.part(k)).abs() / dr);
+            }
+        }
+        worst
+    })
+}
+
+/// Every arc's drive-case and BTI-only tables and HCI part at two grid
+/// points against direct `ngspice -b` runs (the drive case measuring its
+/// own stage slews with `.meas`), t = 3.15e8 s: the tables within the
+/// session-vs-direct gate (0.5 %), the HCI part within max(5 %, 2 ps).
+/// Prints the measurement noise of the HCI part taken from them.
 #[test]
 fn drive_library_points_match_direct_runs() {
+    let r = runs();
+    let infos = arc_infos();
+    let kit = kit();
+    let drive_lib = liberty::read_library(&lib_path(&r.drive, "aged_drive_t3.15e8s")).unwrap();
+    let mut worst = 0.0f64;
+    let mut worst_part = 0.0f64;
+    for d in directs() {
+        let x = &infos[d.a];
+        let full = kit.cell_name(x.short);
+        for (k, t) in TABLES.iter().enumerate() {
+            let lv = lib_value(&drive_lib, &full, &x.arc.input, t, d.i, d.j);
+            let sv = session_value(&r.drive, x, "t3.15e8s-drive", k, d.i, d.j);
+            let bv = session_value(&r.drive, x, "t3.15e8s", k, d.i, d.j);
+            let rel = d.drive[k] / lv - 1.0;
+            let rel_b = d.bti[k] / bv - 1.0;
+            let part = sv - bv;
+            let part_rel = part / d.part(k) - 1.0;
+            worst = worst.max(rel.abs()).max(rel_b.abs());
+            worst_part = worst_part.max(spec::direct_excess(part_rel, part - d.part(k)));
+            println!(
+                "{full} {} {t} at [{}][{}] (slew {:.4} ns, load {:.4} fF): drive library {:.4} ps, direct {:.4} ps ({:+.5} %); BTI-only {:+.5} %; HCI part {:.4} ps vs direct {:.4} ps ({:+.4} %, {:+.5} ps)",
+                x.arc.label(),
+                d.i,
+                d.j,
+                x.slews[d.i] * 1e9,
+                x.loads[d.j] * 1e15,
+                lv * 1e12,
+                d.drive[k] * 1e12,
+                rel * 100.0,
+                rel_b * 100.0,
+                part * 1e12,
+                d.part(k) * 1e12,
+                part_rel * 100.0,
+                (part - d.part(k)) * 1e12
+            );
+            assert!(spec::session_direct_ok(rel), "{full} {t}: {rel}");
+            assert!(
+                spec::session_direct_ok(rel_b),
+                "{full} {t} BTI-only: {rel_b}"
+            );
+            assert!(
+                spec::direct_ok(part_rel, part - d.part(k)),
+                "{full} {t} HCI part: {part_rel}"
+            );
+        }
+    }
+    let n = noise_rel();
+    println!(
+        "worst |direct/library - 1| at {} grid points: {:.2e}; HCI part worst beyond max(5 %, 2 ps): {:.2e}; HCI part noise |session - direct| / drive delay (cell_rise, cell_fall): {:.2e}",
+        directs().len(),
+        worst,
+        worst_part,
+        n
+    );
+    assert!(spec::session_direct_ok(n), "noise {n}");
+}
+
+/// Drive-case tables at slews, loads and a stress time the tables never
+/// saw (geometric midpoints between grid points; t = 1.8e8 s between the
+/// libraries of 1e8 s and 3.15e8 s), against direct `ngspice -b`
+/// drive-case runs that measure their own stage slews there: each library
+/// looked up as OpenSTA does, the BTI-only value interpolated in stress time
+/// linearly in t^n_bti and the HCI part (drive minus BTI-only) linearly in
+/// t^n_hci ([`hcheck::interp_stress`]). Worst error <= max(5 %, 2 ps) per
+/// arc and table, else a row of UNMET.md.
+#[test]
+fn drive_tables_agree_with_direct_runs_at_unseen_points_and_times() {
+    let r = runs();
+    let kit = kit();
+    let corner = Corner::from_kit(&kit, CORNER).unwrap();
+    let read = |k: &str| liberty::read_library(&lib_path(&r.drive, k)).unwrap();
+    let (fr, b0, b1, d0, d1) = (
+        read("fresh"),
+        read("aged_t1e8s"),
+        read("aged_t3.15e8s"),
+        read("aged_drive_t1e8s"),
+        read("aged_drive_t3.15e8s"),
+    );
+    let dd = r.root.join("direct_unseen");
+    std::fs::create_dir_all(&dd).unwrap();
+    let infos = arc_infos();
+    let jobs: Vec<(usize, f64, f64)> = infos
+        .iter()
+        .enumerate()
+        .flat_map(|(a, x)| {
+            let (sl, ld) = (&x.slews, &x.loads);
+            [
+                ((sl[1] * sl[2]).sqrt(), (ld[2] * ld[3]).sqrt()),
+                ((sl[4] * sl[5]).sqrt(), (ld[4] * ld[5]).sqrt()),
+            ]
+            .map(|(s, c)| (a, s, c))
+        })
+        .collect();
+    let results: Vec<([f64; 4], [f64; 4])> = std::thread::scope(|sc| {
+        let hs: Vec<_> = jobs
+            .iter()
+            .map(|&(a, slew, load)| {
+                let (kit, corner, dd) = (&kit, &corner, &dd);
+                sc.spawn(move || {
+                    let x = &infos[a];
+                    let da = DirectArc::new(kit, corner, x.short, &x.netlist, &x.arc).unwrap();
+                    let d = direct::drive_point(
+                        &da,
+                        &x.stages,
+                        slew,
+                        load,
+                        Some(&bti_law()),
+                        Some(&hci_law()),
+                        T_UNSEEN_S,
+                        dd,
+                    )
+                    .unwrap();
+                    (four(&d.aged), four(&d.fresh))
+                })
+            })
+            .collect();
+        hs.into_iter().map(|h| h.join().unwrap()).collect()
+    });
+    let mut worst: BTreeMap<String, (f64, bool)> = BTreeMap::new();
+    println!(
+        "Drive-case tables at t = {T_UNSEEN_S:e} s (libraries at {T0_S:e} and {T_S:e} s) vs direct ngspice -b runs, tolerance max(5 %, 2 ps):"
+    );
+    for (&(a, slew, load), (direct, fresh)) in jobs.iter().zip(&results) {
+        let x = &infos[a];
+        let full = kit.cell_name(x.short);
+        for (k, t) in TABLES.iter().enumerate() {
+            let at = |lib: &Library| common::lib_lookup(lib, &full, &x.arc.input, t, slew, load);
+            let (vb0, vb1) = (at(&b0), at(&b1));
+            let (h0, h1) = (at(&d0) - vb0, at(&d1) - vb1);
+            let v = hcheck::interp_stress(
+                T_UNSEEN_S,
+                (T0_S, vb0, h0),
+                (T_S, vb1, h1),
+                N_BTI_DEFAULT,
+                N_HCI_DEFAULT,
+            )
+            .unwrap();
+            let rel = v / direct[k] - 1.0;
+            let abs = v - direct[k];
+            // The fresh table at the same point against the direct run's own
+            // fresh point: the part of the error that is the grid's.
+            let fresh_rel = at(&fr) / fresh[k] - 1.0;
+            println!(
+                "  {full:26} {:5} {t:16} slew {:.4} ns load {:.4} fF: tables {:9.3} ps direct {:9.3} ps ({:+.3} %, {:+.3} ps; fresh table vs direct fresh {:+.3} %); HCI part in the tables {:.3} ps",
+                x.arc.label(),
+                slew * 1e9,
+                load * 1e15,
+                v * 1e12,
+                direct[k] * 1e12,
+                rel * 100.0,
+                abs * 1e12,
+                fresh_rel * 100.0,
+                (v - hcheck::interp_stress(
+                    T_UNSEEN_S,
+                    (T0_S, vb0, 0.0),
+                    (T_S, vb1, 0.0),
+                    N_BTI_DEFAULT,
+                    N_HCI_DEFAULT
+                )
+                .unwrap())
+                    * 1e12
+            );
+            let w = worst
+                .entry(format!("{full} {} {t}", x.arc.label()))
+                .or_insert((0.0, true));
+            w.0 = w.0.max(spec::direct_excess(rel, abs));
+            w.1 &= spec::direct_ok(rel, abs);
+        }
+    }
+    let measured: Vec<(String, f64, bool)> = worst
+        .iter()
+        .map(|(k, (v, ok))| (k.clone(), *v, *ok))
+        .collect();
+    for (k, v, _) in &measured {
+        println!("  worst beyond max(5 %, 2 ps): {k}: {:.2} %", v * 100.0);
+    }
+    common::assert_unmet_true("hci-direct-worst", &measured, riage::check::pct);
+}
+
+/// The HCI signature (Keane Fig. 15(b), shared/refs/000_7eaa6ba9754beaf2.txt
+/// lines 201-212): on every arc, the HCI part of cell_rise and cell_fall at
+/// t = 3.15e8 s grows with input slew at each load and with load at each
+/// slew. Each step is counted; a fall larger than the measured noise of the
+/// two values it joins ([`noise_rel`] times each drive-case delay) is a
+/// miss, listed in UNMET.md with the largest fall. On buf_8, the part at the
+/// largest load exceeds the part at the smallest on both edges at every
+/// slew. The transition tables' counts are printed too (no bound: their HCI
+/// part is not monotone, see reports/hci.md).
+#[test]
+fn hci_signature_grows_with_slew_and_load() {
+    let r = runs();
+    let n = noise_rel();
+    println!("noise: {n:.3e} of each drive-case delay");
+    let mut measured = Vec::new();
+    for cell in CELL_LIST {
+        let d = json(&r.drive.join(format!("runs/{cell}/t3.15e8s-drive.json")));
+        for da in d["arcs"].as_array().unwrap() {
+            let arc = arc_name(cell, da);
+            for t in TABLES {
+                let (h, x) = (table(&da["hci_part"][t]), table(&da[t]));
+                let sig = hcheck::signature(&h, &|i, j| n * x[i][j].abs()).unwrap();
+                let (ts, tl) = sig.total();
+                let count = |ax: Axis| sig.within_noise.iter().filter(|s| s.axis == ax).count();
+                let fall = |ax: Axis| sig.falling.iter().filter(|s| s.axis == ax).count();
+                let worst = sig.worst().map_or(0.0, |w| w.delta);
+                println!(
+                    "{arc} {t}: slew steps rising {}/{ts} (within noise {}, falling {}), load steps rising {}/{tl} (within noise {}, falling {}); largest fall {:.4} ps{}",
+                    sig.rising.0,
+                    count(Axis::Slew),
+                    fall(Axis::Slew),
+                    sig.rising.1,
+                    count(Axis::Load),
+                    fall(Axis::Load),
+                    worst * 1e12,
+                    sig.worst().map_or(String::new(), |w| format!(
+                        " ({:?} step from [{}][{}], noise {:.4} ps)",
+                        w.axis,
+                        w.i,
+                        w.j,
+                        w.noise * 1e12
+                    ))
+                );
+                if t.starts_with("cell_") {
+                    measured.push((format!("{arc} {t}"), worst, sig.falling.is_empty()));
+                }
+            }
+            if cell == "buf_8" {
+                for t in ["cell_rise", "cell_fall"] {
+                    let (h, x) = (table(&da["hci_part"][t]), table(&da[t]));
+                    let c = h[0].len() - 1;
+                    for i in 0..h.len() {
+                        let noise = n * (x[i][0].abs() + x[i][c].abs());
+                        println!(
+                            "{arc} {t} at slew [{i}]: HCI part at the largest load {:.3} ps, at the smallest {:.3} ps",
+                            h[i][c] * 1e12,
+                            h[i][0] * 1e12
+                        );
+                        assert!(
+                            spec::hci_load_growth_ok(h[i][c], h[i][0], noise),
+                            "{arc} {t} [{i}]: {} vs {}",
+                            h[i][c],
+                            h[i][0]
+                        );
+                    }
+                }
+            }
+        }
+    }
+    common::assert_unmet_true("hci-signature", &measured, |v| {
+        format!("{:.2} ps", v * 1e12)
+    });
+}
+
+/// Planted faults, each a `riage worker` run of inv_1 at t = 3.15e8 s, each
+/// caught by a value on the named arc inv_1 A->Y:
+/// - HCI weight ignored (every stage slew taken as s_ref): the stress no
+///   longer follows the slew (the largest NMOS shift recorded per point is
+///   flat along the slew axis) and the HCI part misses the direct run's
+///   beyond max(5 %, 2 ps);
+/// - HCI part written as BTI-only minus drive: the part is not drive minus
+///   BTI-only, and has the wrong sign against the direct run;
+/// - HCI weights swapped between NMOS and PMOS: at a point whose rising and
+///   falling stage slews differ by more than the session-vs-direct gate,
+///   the HCI part misses the direct run's beyond max(5 %, 2 ps).
+#[test]
+fn planted_hci_faults_are_caught() {
+    let r = runs();
+    let infos = arc_infos();
+    let x = infos.iter().position(|x| x.short == "inv_1").unwrap();
+    let ds: Vec<&DirectAt> = directs().iter().filter(|d| d.a == x).collect();
+    let full = kit().cell_name("inv_1");
+    let bti = json(&r.drive.join("runs/inv_1/t3.15e8s.json"));
+    for (fault, dir) in &r.faults {
+        let f = fault_result(dir, *fault);
+        let fa = &f["arcs"][0];
+        let arc = format!("{full} A->Y");
+        // The part against the direct runs at the DIRECT_AT points.
+        let mut caught = Vec::new();
+        for d in &ds {
+            let differ = d
+                .stage_slews
+                .iter()
+                .any(|(_, r, f)| !spec::session_direct_ok(r / f - 1.0));
+            for k in 0..2 {
+                let part = table(&fa["hci_part"][TABLES[k]])[d.i][d.j];
+                let rel = part / d.part(k) - 1.0;
+                let abs = part - d.part(k);
+                let verdict = spec::fault_caught(spec::direct_ok(rel, abs));
+                println!(
+                    "fault {}: {arc} {} at [{}][{}]: HCI part {:.3} ps vs direct {:.3} ps ({:+.1} %){}{}",
+                    fault.name(),
+                    TABLES[k],
+                    d.i,
+                    d.j,
+                    part * 1e12,
+                    d.part(k) * 1e12,
+                    rel * 100.0,
+                    if differ {
+                        format!(
+                            "; stage slews rise/fall {:?} ps",
+                            d.stage_slews
+                                .iter()
+                                .map(|(_, r, f)| (
+                                    (r * 1e13).round() / 10.0,
+                                    (f * 1e13).round() / 10.0
+                                ))
+                                .collect::<Vec<_>>()
+                        )
+                    } else {
+                        String::new()
+                    },
+                    if verdict { ": CAUGHT" } else { "" }
+                );
+                if verdict && (*fault != HciFault::WeightsSwapped || differ) {
+                    caught.push(format!(
+                        "HCI part vs direct {} [{}][{}]",
+                        TABLES[k], d.i, d.j
+                    ));
+                }
+            }
+        }
+        match fault {
+            HciFault::WeightIgnored => {
+                // The stress recorded per point: flat along the slew axis.
+                let mut grows = 0;
+                let mut steps = 0;
+                for j in 0..7 {
+                    let mut prev = None;
+                    for i in 0..7 {
+                        let u = json(&dir.join(format!(
+                            "units/t3.15e8s-drive-FAULT-{}__A-Y__s{i}.json",
+                            fault.name()
+                        )));
+                        let v = u["drive"][j]["max_nmos_shift_v"].as_f64().unwrap();
+                        if let Some(p) = prev {
+                            steps += 1;
+                            if v > p {
+                                grows += 1;
+                            }
+                        }
+                        prev = Some(v);
+                    }
+                }
+                println!(
+                    "fault {}: {arc}: largest NMOS shift rises on {grows} of {steps} slew steps",
+                    fault.name()
+                );
+                if grows == 0 {
+                    caught.push(format!("NMOS shift rises on 0 of {steps} slew steps"));
+                }
+            }
+            HciFault::PartSignSwapped => {
+                let bad = part_violations(&arc, fa, &bti["arcs"][0]);
+                println!(
+                    "fault {}: {} violations of hci_part = drive - BTI-only, first: {}",
+                    fault.name(),
+                    bad.len(),
+                    bad.first().map_or("none", String::as_str)
+                );
+                if !bad.is_empty() {
+                    caught.push(bad[0].clone());
+                }
+            }
+            HciFault::WeightsSwapped => {}
+        }
+        println!("fault {}: caught by {caught:?}", fault.name());
+        assert!(!caught.is_empty(), "fault {} was not caught", fault.name());
+    }
+}
+
+/// The input pin capacitances of the drive-case library (measured in the
+/// session at the grid's middle point with that point's drive-case shifts)
+/// against an independent slow-ramp `ngspice -b` run with the same
+/// per-device shifts, which the direct run computes from its own stage
+/// slews at that point: every `capacitance`, `rise_capacitance` and
+/// `fall_capacitance` within the pin-capacitance gate (0.5 %).
+#[test]
+fn drive_pin_capacitance_matches_an_independent_run() {
     let r = runs();
     let kit = kit();
     let corner = Corner::from_kit(&kit, CORNER).unwrap();
     let lib = liberty::read_library(&lib_path(&r.drive, "aged_drive_t3.15e8s")).unwrap();
-    let run_dir = r.drive.join("runs/inv_1");
-    let w = json(&run_dir.join("worker.json"));
-    let netlist = PathBuf::from(w["netlist"].as_str().unwrap());
-    let full = kit.cell_name("inv_1");
-    let text = std::fs::read_to_string(&netlist).unwrap();
-    let spec_c = riage::cells::spec("inv_1").unwrap();
-    let stages = riage::extract::stages::find_stages(&text, &full, &[spec_c.output]).unwrap();
-    let arc = riage::cells::arcs(spec_c).unwrap()[0].clone();
-    let a = DirectArc::new(&kit, &corner, "inv_1", &netlist, &arc).unwrap();
-    let bti = PowerLaw::new(0.002, N_BTI_DEFAULT).unwrap();
-    let hci = HciLaw::new(
-        HciPrefactor {
-            nmos: 1e-7,
-            pmos: 1e-7,
-        },
-        N_HCI_DEFAULT,
-        S_REF_DEFAULT_S,
-    )
-    .unwrap();
-    let m = flow::read_result(&run_dir.join("t3.15e8s-drive.json")).unwrap();
-    let dd = r.root.join("direct");
+    let dd = r.root.join("direct_pincap");
     std::fs::create_dir_all(&dd).unwrap();
-    let mut worst = 0.0f64;
-    for (i, j) in [(1, 2), (5, 6)] {
-        let (slew, load) = (m.grid.slews[i], m.grid.loads[j]);
-        let d =
-            direct::drive_point(&a, &stages, slew, load, Some(&bti), Some(&hci), T_S, &dd).unwrap();
-        let dv = [
-            d.aged.cell_rise,
-            d.aged.cell_fall,
-            d.aged.rise_transition,
-            d.aged.fall_transition,
-        ];
-        for (k, t) in TABLES.iter().enumerate() {
-            let lv = lib_value(&lib, &full, "A", t, i, j);
-            let rel = dv[k] / lv - 1.0;
-            worst = worst.max(rel.abs());
-            println!(
-                "inv_1 A->Y {t} at slew {:.4} ns, load {:.4} fF: library {:.4} ps, direct {:.4} ps ({:+.5} %)",
-                slew * 1e9,
-                load * 1e15,
-                lv * 1e12,
-                dv[k] * 1e12,
-                rel * 100.0
-            );
-            assert!(spec::session_direct_ok(rel), "{t} [{i}][{j}]: {rel}");
-        }
+    let infos = arc_infos();
+    let got: Vec<((String, String), pincap::PinCapPoint)> = std::thread::scope(|sc| {
+        let hs: Vec<_> = infos
+            .iter()
+            .map(|x| {
+                let (kit, corner, dd) = (&kit, &corner, &dd);
+                sc.spawn(move || {
+                    let da = DirectArc::new(kit, corner, x.short, &x.netlist, &x.arc).unwrap();
+                    let (s, c) = (x.slews[x.slews.len() / 2], x.loads[x.loads.len() / 2]);
+                    let (_, st) = direct::stage_point(&da, &x.stages, s, c, dd).unwrap();
+                    let shifts =
+                        riage::ageing::device_shifts(Some(&bti_law()), Some(&hci_law()), T_S, &st)
+                            .unwrap();
+                    let p = pincap::pin_cap_shifted(&da, c, "t3.15e8s-drive", &shifts, dd).unwrap();
+                    ((kit.cell_name(x.short), x.arc.input.clone()), p)
+                })
+            })
+            .collect();
+        hs.into_iter().map(|h| h.join().unwrap()).collect()
+    });
+    let ind: BTreeMap<(String, String), pincap::PinCapPoint> = got.into_iter().collect();
+    let errs = pincap::compare_pin_caps(&lib, &ind).unwrap();
+    assert_eq!(errs.len(), 3 * infos.len());
+    for e in &errs {
+        println!(
+            "drive t3.15e8s {}: written {:.5} fF, independent {:.5} fF ({:+.4} %)",
+            e.key(),
+            e.ours_f * 1e15,
+            e.independent_f * 1e15,
+            e.rel() * 100.0
+        );
+        assert!(spec::pincap_ok(e.rel()), "{}: {}", e.key(), e.rel());
     }
-    println!(
-        "worst |direct/library - 1| at two grid points: {:.2e}",
-        worst
-    );
 }
 
 /// Fixed stress at inv_1's grid point FIXED_AT: its library's value there

@@ -139,18 +139,9 @@ impl Spine {
     }
 }
 
-fn unmet() -> Vec<check::Unmet> {
-    check::read_unmet(&Path::new(env!("CARGO_MANIFEST_DIR")).join("UNMET.md")).unwrap()
-}
-
 /// Fails unless the rows of `kind` in UNMET.md are exactly the misses.
 fn assert_unmet_true(kind: &str, measured: &[(String, f64, bool)]) {
-    let problems = check::unmet_consistency(&unmet(), kind, measured, pct);
-    assert!(
-        problems.is_empty(),
-        "UNMET.md is not true:\n{}",
-        problems.join("\n")
-    );
+    common::assert_unmet_true(kind, measured, pct);
 }
 
 /// Runs a `riage worker` for inv_1 at `offsets` into `run` (optionally on a
@@ -620,27 +611,6 @@ fn lod_parameters_bring_tables_toward_the_kit() {
 
 // ------------------------------------------------ direct runs and a path --
 
-/// Table of `lib`'s timing for `arc` (related pin) named `table`, evaluated
-/// at (slew s, load F) by OpenSTA's rule, in seconds.
-fn lib_value(lib: &Library, cell: &str, related: &str, table: &str, slew: f64, load: f64) -> f64 {
-    let u = &lib.header.units;
-    let c = lib.cells.iter().find(|c| c.name == cell).unwrap();
-    let t = c
-        .pins
-        .iter()
-        .flat_map(|p| p.timings.iter())
-        .find(|t| t.related_pin == related)
-        .unwrap();
-    let tab = t
-        .tables()
-        .into_iter()
-        .find(|(n, _)| *n == table)
-        .unwrap()
-        .1
-        .unwrap();
-    tab.lookup(slew / u.time_s, load / u.cap_f) * u.time_s
-}
-
 /// Aged tables against direct `ngspice -b` runs (offset written into the
 /// deck, `.meas` measurement) at slews, loads and offsets the tables never
 /// saw: bilinear in (slew, load) as OpenSTA does, linear in dVth between the
@@ -707,8 +677,8 @@ fn aged_tables_agree_with_direct_runs() {
                         ("rise_transition", p.rise_transition),
                         ("fall_transition", p.fall_transition),
                     ] {
-                        let a = lib_value(l0, &full, &arc.input, table, slew, load);
-                        let b = lib_value(l1, &full, &arc.input, table, slew, load);
+                        let a = common::lib_lookup(l0, &full, &arc.input, table, slew, load);
+                        let b = common::lib_lookup(l1, &full, &arc.input, table, slew, load);
                         let table_v = a + f * (b - a);
                         let rel = table_v / direct - 1.0;
                         let over = spec::direct_excess(rel, table_v - direct);

@@ -1,8 +1,58 @@
 //! Helpers shared by the test binaries that read riage's Liberty back
 //! through the tools (`mod common;` in each).
 
+use riage::check;
+use riage::liberty::Library;
 use std::path::Path;
 use std::process::Command;
+
+/// Table `table` of `lib`'s timing of `cell` related to pin `related`,
+/// evaluated at (slew s, load F) by OpenSTA's rule, in seconds.
+pub fn lib_lookup(
+    lib: &Library,
+    cell: &str,
+    related: &str,
+    table: &str,
+    slew: f64,
+    load: f64,
+) -> f64 {
+    let u = &lib.header.units;
+    let c = lib.cells.iter().find(|c| c.name == cell).unwrap();
+    let t = c
+        .pins
+        .iter()
+        .flat_map(|p| p.timings.iter())
+        .find(|t| t.related_pin == related)
+        .unwrap();
+    let tab = t
+        .tables()
+        .into_iter()
+        .find(|(n, _)| *n == table)
+        .unwrap()
+        .1
+        .unwrap();
+    tab.lookup(slew / u.time_s, load / u.cap_f) * u.time_s
+}
+
+/// The rows of UNMET.md.
+pub fn unmet() -> Vec<check::Unmet> {
+    check::read_unmet(&Path::new(env!("CARGO_MANIFEST_DIR")).join("UNMET.md")).unwrap()
+}
+
+/// Fails unless the rows of `kind` in UNMET.md are exactly the misses of
+/// `measured` (key, value, met), each with its value as `fmt` writes it.
+pub fn assert_unmet_true(
+    kind: &str,
+    measured: &[(String, f64, bool)],
+    fmt: impl Fn(f64) -> String,
+) {
+    let problems = check::unmet_consistency(&unmet(), kind, measured, fmt);
+    assert!(
+        problems.is_empty(),
+        "UNMET.md is not true:\n{}",
+        problems.join("\n")
+    );
+}
 
 /// Runs `tests/sta/read_lib.tcl` on `lib` with `sta -no_init -no_splash
 /// -exit` and fails unless OpenSTA exits cleanly, prints no warning or

@@ -11,3 +11,6 @@ a row remains.
 | kit-median sky130_fd_sc_hd__buf_8 A->X cell_rise | fresh vs kit tt_025C_1v80, median abs error (LOD on) | <= 10 % | 10.3 % |
 | kit-median sky130_fd_sc_hd__buf_8 A->X rise_transition | fresh vs kit tt_025C_1v80, median abs error (LOD on) | <= 10 % | 12.2 % |
 | bench-efficiency 8 workers | parallel efficiency T1/(8 T8) of the default job, `scripts/bench.sh` (reports/bench.md); the pool keeps its 8 workers 93 % busy, but this machine runs 8 copies of one batch of riage units at 78 % of their speed alone (an awk loop at 74 %) | >= 85 % | 64 % |
+| hci-direct-worst sky130_fd_sc_hd__nand2_4 A->Y rise_transition | drive-case (BTI + HCI, EXAMPLE laws) tables at a slew, load and stress time they never saw (0.4286 ns, 92.90 fF, t = 1.8e8 s between the 1e8 s and 3.15e8 s libraries) vs a direct `ngspice -b` drive-case run, worst error (tests/hci.rs); the fresh table at the same point is off by about as much, so the miss is the grid's interpolation (reports/hci.md) | max(5 %, 2 ps) | 5.4 % |
+| hci-signature buf_8 A->X cell_rise | HCI signature: the HCI part of the delay grows with slew at each load and with load at each slew (tests/hci.rs); largest fall beyond the measured noise, at the largest input slew (1.77 to 5 ns) where the first stage's own output slew shrinks as the load grows (reports/hci.md) | no fall beyond noise | -9.34 ps |
+| hci-signature buf_8 A->X cell_fall | as above, on the falling output | no fall beyond noise | -2.13 ps |
