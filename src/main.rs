@@ -11,14 +11,7 @@ use riage::libout;
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-/// Example ageing prefactor (V/s^n), labelled as such wherever it is used.
-const EXAMPLE_A: f64 = 0.002;
-
-/// Example HCI prefactor (V/s^n) for both device types, labelled as such
-/// wherever it is used. With n_hci = 0.63 and s_ref = 0.1 ns it gives
-/// 1e-7 * (3.15e8 s)^0.63 = 0.023 V after ten years at the reference slew
-/// (0.002, the BTI example, would give hundreds of volts).
-const EXAMPLE_A_HCI: f64 = 1e-7;
+use riage::ageing::{EXAMPLE_A, EXAMPLE_A_HCI};
 
 const AFTER: &str = "The kit is found through $PDK_ROOT. A (V/s^n) is the user's: the kit carries \
 no ageing data. --example-a uses A = 0.002 V/s^n and labels every output EXAMPLE. A_hci (--a-hci) is likewise \

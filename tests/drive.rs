@@ -19,8 +19,8 @@ use std::path::PathBuf;
 use std::sync::OnceLock;
 
 use riage::ageing::{
-    DeviceShift, HciLaw, HciPrefactor, N_BTI_DEFAULT, N_HCI_DEFAULT, Offset, PowerLaw,
-    S_REF_DEFAULT_S,
+    DeviceShift, HciLaw, HciPrefactor, N_HCI_DEFAULT, Offset, S_REF_DEFAULT_S, example_bti,
+    example_hci,
 };
 use riage::cells::{self, Arc, Sense};
 use riage::charact::{Bench, Point};
@@ -42,22 +42,6 @@ fn kit() -> &'static Kit {
         Kit::from_env("sky130A", "sky130_fd_sc_hd")
             .expect("sky130A with sky130_fd_sc_hd under $PDK_ROOT")
     })
-}
-
-fn bti() -> PowerLaw {
-    PowerLaw::new(0.002, N_BTI_DEFAULT).unwrap()
-}
-
-fn hci() -> HciLaw {
-    HciLaw::new(
-        HciPrefactor {
-            nmos: 1e-7,
-            pmos: 1e-7,
-        },
-        N_HCI_DEFAULT,
-        S_REF_DEFAULT_S,
-    )
-    .unwrap()
 }
 
 fn fresh_dir(tag: &str) -> PathBuf {
@@ -124,7 +108,7 @@ fn errors_name_the_point(
     stages: &[riage::extract::stages::Stage],
     run: &std::path::Path,
 ) {
-    let (bti, hci) = (bti(), hci());
+    let (bti, hci) = (example_bti(), example_hci());
     let (slew, load) = (0.1e-9, 10e-15);
     let m = b
         .drive_point(arc, slew, load, Some(&bti), Some(&hci), T_S)
@@ -220,7 +204,7 @@ fn drive_point_session_and_direct_agree() {
     let kit = kit();
     let corner = Corner::from_kit(kit, CORNER).unwrap();
     let run = fresh_dir("points");
-    let (bti, hci) = (bti(), hci());
+    let (bti, hci) = (example_bti(), example_hci());
     eprintln!(
         "EXAMPLE laws: BTI A = {} V/s^n, n = {:.6}; HCI A = {} V/s^n (NMOS and PMOS), n = {}, \
          s_ref = {} s; t = {T_S:e} s",

@@ -20,8 +20,7 @@
 mod common;
 
 use riage::ageing::{
-    DriveCase, HciFault, HciLaw, HciPrefactor, N_BTI_DEFAULT, N_HCI_DEFAULT, Offset, PowerLaw,
-    S_REF_DEFAULT_S,
+    DriveCase, HciFault, N_BTI_DEFAULT, N_HCI_DEFAULT, Offset, example_bti, example_hci,
 };
 use riage::cells::Arc;
 use riage::check::direct::{self, DirectArc, DirectPoint};
@@ -30,6 +29,7 @@ use riage::check::pincap;
 use riage::flow::{self, Corner};
 use riage::kit::Kit;
 use riage::liberty::{self, Library};
+use riage::measure::median;
 use riage::spec;
 use serde_json::Value;
 use std::collections::BTreeMap;
@@ -84,23 +84,6 @@ fn jobs() -> String {
 
 fn kit() -> Kit {
     Kit::from_env(KIT, LIB).expect("kit sky130A/sky130_fd_sc_hd under $PDK_ROOT")
-}
-
-fn bti_law() -> PowerLaw {
-    PowerLaw::new(0.002, N_BTI_DEFAULT).unwrap()
-}
-
-/// The EXAMPLE HCI law of `--example-a-hci`.
-fn hci_law() -> HciLaw {
-    HciLaw::new(
-        HciPrefactor {
-            nmos: 1e-7,
-            pmos: 1e-7,
-        },
-        N_HCI_DEFAULT,
-        S_REF_DEFAULT_S,
-    )
-    .unwrap()
 }
 
 fn run(out: &Path, cells: &str, stress: &str, extra: &[&str]) -> f64 {
@@ -187,10 +170,10 @@ fn make_runs() -> Runs {
 /// A `riage worker` run of inv_1 into `dir` with the BTI-only offset at
 /// T_S and the drive case at T_S with `fault` planted (EXAMPLE laws).
 fn fault_worker(fault: HciFault, dir: &Path) {
-    let bti = bti_law();
+    let bti = example_bti();
     let case = DriveCase {
         bti,
-        hci: hci_law(),
+        hci: example_hci(),
         stress: None,
         fault: Some(fault),
     };
@@ -412,12 +395,14 @@ fn drive_tables_are_bti_plus_a_positive_hci_part() {
             let dp = r.drive.join(format!("runs/{cell}/{tl}-drive.json"));
             let d = json(&dp);
             let b = json(&r.drive.join(format!("runs/{cell}/{tl}.json")));
+            let f = json(&r.drive.join(format!("runs/{cell}/fresh.json")));
             assert!(flow::read_result(&dp).is_ok());
-            for (da, ba) in d["arcs"]
+            for ((da, ba), fa) in d["arcs"]
                 .as_array()
                 .unwrap()
                 .iter()
                 .zip(b["arcs"].as_array().unwrap())
+                .zip(f["arcs"].as_array().unwrap())
             {
                 let arc = arc_name(cell, da);
                 assert_eq!(da["hci_part"]["bti_label"], tl);
@@ -433,11 +418,29 @@ fn drive_tables_are_bti_plus_a_positive_hci_part() {
                     println!(
                         "{arc} {tl} {t}: HCI part over {n} points {min_ps:.3} ... {max_ps:.3} ps; \
                          corners (small slew, small load) {:.3} ps, (large, large) {:.3} ps; \
-                         BTI-only there {:.3} / {:.3} ps; BTI-only median shift vs fresh in the report",
+                         BTI-only there {:.3} / {:.3} ps",
                         h[0][0] * 1e12,
                         h[a][c] * 1e12,
                         y[0][0] * 1e12,
                         y[a][c] * 1e12
+                    );
+                    // Medians over the grid, relative to the fresh value: the
+                    // BTI-only shift (BTI-only / fresh - 1) and the HCI part
+                    // (HCI part / fresh). A Markdown row for reports/hci.md.
+                    let fr = table(&fa[t]);
+                    let rel = |m: &Vec<Vec<f64>>, sub: bool| -> Vec<f64> {
+                        m.iter()
+                            .flatten()
+                            .zip(fr.iter().flatten())
+                            .map(|(v, f0)| if sub { v / f0 - 1.0 } else { v / f0 })
+                            .collect()
+                    };
+                    println!(
+                        "| {arc} | {t} | {tl} | {:+.2} % | {:+.2} % | {:.3} | {:.3} |",
+                        100.0 * median(&rel(&y, true)),
+                        100.0 * median(&rel(&h, false)),
+                        h[0][0] * 1e12,
+                        h[a][c] * 1e12
                     );
                 }
             }
@@ -561,14 +564,14 @@ fn directs() -> &'static [DirectAt] {
                         let x = &infos[a];
                         let da = DirectArc::new(kit, corner, x.short, &x.netlist, &x.arc).unwrap();
                         let (slew, load) = (x.slews[i], x.loads[j]);
-                        let law = bti_law();
+                        let law = example_bti();
                         let d = direct::drive_point(
                             &da,
                             &x.stages,
                             slew,
                             load,
                             Some(&law),
-                            Some(&hci_law()),
+                            Some(&example_hci()),
                             T_S,
                             dd,
                         )
@@ -738,8 +741,8 @@ fn drive_tables_agree_with_direct_runs_at_unseen_points_and_times() {
                         &x.stages,
                         slew,
                         load,
-                        Some(&bti_law()),
-                        Some(&hci_law()),
+                        Some(&example_bti()),
+                        Some(&example_hci()),
                         T_UNSEEN_S,
                         dd,
                     )
@@ -953,6 +956,20 @@ fn planted_hci_faults_are_caught() {
                 }
             }
         }
+        // The HCI signature of the faulted delay tables, for the report.
+        let n = noise_rel();
+        for t in ["cell_rise", "cell_fall"] {
+            let (h, x) = (table(&fa["hci_part"][t]), table(&fa[t]));
+            let sig = hcheck::signature(&h, &|i, j| n * x[i][j].abs()).unwrap();
+            let (ts, tl) = sig.total();
+            println!(
+                "fault {}: {arc} {t}: HCI part rises on {}/{ts} slew steps and {}/{tl} load steps, {} steps fall beyond noise",
+                fault.name(),
+                sig.rising.0,
+                sig.rising.1,
+                sig.falling.len()
+            );
+        }
         match fault {
             HciFault::WeightIgnored => {
                 // The stress recorded per point: flat along the slew axis.
@@ -1026,9 +1043,13 @@ fn drive_pin_capacitance_matches_an_independent_run() {
                     let da = DirectArc::new(kit, corner, x.short, &x.netlist, &x.arc).unwrap();
                     let (s, c) = (x.slews[x.slews.len() / 2], x.loads[x.loads.len() / 2]);
                     let (_, st) = direct::stage_point(&da, &x.stages, s, c, dd).unwrap();
-                    let shifts =
-                        riage::ageing::device_shifts(Some(&bti_law()), Some(&hci_law()), T_S, &st)
-                            .unwrap();
+                    let shifts = riage::ageing::device_shifts(
+                        Some(&example_bti()),
+                        Some(&example_hci()),
+                        T_S,
+                        &st,
+                    )
+                    .unwrap();
                     let p = pincap::pin_cap_shifted(&da, c, "t3.15e8s-drive", &shifts, dd).unwrap();
                     ((kit.cell_name(x.short), x.arc.input.clone()), p)
                 })

@@ -28,6 +28,35 @@
 //! `A_hci` is a user input with no default, one value for both types or one
 //! per type ([`parse_hci_prefactor`]).
 
+/// Example BTI prefactor A (V/s^n) of `--example-a`, labelled EXAMPLE
+/// wherever it is used (the kit has no ageing data).
+pub const EXAMPLE_A: f64 = 0.002;
+
+/// Example HCI prefactor (V/s^n) of `--example-a-hci` for both device types,
+/// labelled EXAMPLE wherever it is used. With n_hci = 0.63 and s_ref = 0.1 ns
+/// it gives 1e-7 * (3.15e8 s)^0.63 = 0.023 V after ten years at the
+/// reference slew (0.002, the BTI example, would give hundreds of volts).
+pub const EXAMPLE_A_HCI: f64 = 1e-7;
+
+/// The EXAMPLE BTI law: [`EXAMPLE_A`] with the default exponent.
+pub fn example_bti() -> PowerLaw {
+    PowerLaw {
+        a: EXAMPLE_A,
+        n: N_BTI_DEFAULT,
+    }
+}
+
+/// The EXAMPLE HCI law: [`EXAMPLE_A_HCI`] for both types, the default
+/// exponent and reference slew.
+pub fn example_hci() -> HciLaw {
+    HciLaw {
+        a_nmos: EXAMPLE_A_HCI,
+        a_pmos: EXAMPLE_A_HCI,
+        n: N_HCI_DEFAULT,
+        s_ref_s: S_REF_DEFAULT_S,
+    }
+}
+
 /// Default BTI time exponent, 1/6 (shared/refs/001_77fb2b0447716f1c.txt:130).
 pub const N_BTI_DEFAULT: f64 = 1.0 / 6.0;
 /// BTI time exponent measured by the silicon odometer, 0.12

@@ -1114,15 +1114,7 @@ impl<'s> Bench<'s> {
                 }
             }
             Some((ss, sl)) => {
-                let (_, stage_slews, shifts) = self.stress_shifts_planted(
-                    arc,
-                    ss,
-                    sl,
-                    Some(&case.bti),
-                    Some(&case.hci),
-                    t_s,
-                    case.fault,
-                )?;
+                let (stage_slews, shifts) = self.case_shifts(arc, ss, sl, case, t_s)?;
                 let label = format!("{}-fixed", drive_label(t_s, true));
                 let summary = DriveSummary::of(&stage_slews, &shifts);
                 for &c in loads {
@@ -1133,6 +1125,30 @@ impl<'s> Bench<'s> {
             }
         }
         Ok((r, used))
+    }
+
+    /// The stage slews and shifts of drive case `case` after `t_s` seconds,
+    /// from the fresh point at (`slew` s, `load` F), its planted fault if any
+    /// applied ([`Bench::stress_shifts_planted`]).
+    #[allow(clippy::type_complexity)]
+    fn case_shifts(
+        &mut self,
+        arc: &Arc,
+        slew: f64,
+        load: f64,
+        case: &ageing::DriveCase,
+        t_s: f64,
+    ) -> Result<(Vec<StageSlews>, Vec<DeviceShift>), CharError> {
+        let (_, stage_slews, shifts) = self.stress_shifts_planted(
+            arc,
+            slew,
+            load,
+            Some(&case.bti),
+            Some(&case.hci),
+            t_s,
+            case.fault,
+        )?;
+        Ok((stage_slews, shifts))
     }
 
     /// Pin capacitance of a drive-case offset at (`slew` s, `load` F): the
@@ -1147,15 +1163,7 @@ impl<'s> Bench<'s> {
         t_s: f64,
     ) -> Result<(PinCap, DriveSummary), CharError> {
         let (ss, sl) = case.stress.unwrap_or((slew, load));
-        let (_, stage_slews, shifts) = self.stress_shifts_planted(
-            arc,
-            ss,
-            sl,
-            Some(&case.bti),
-            Some(&case.hci),
-            t_s,
-            case.fault,
-        )?;
+        let (stage_slews, shifts) = self.case_shifts(arc, ss, sl, case, t_s)?;
         let label = format!(
             "{}{}",
             drive_label(t_s, true),

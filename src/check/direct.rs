@@ -167,6 +167,44 @@ impl<'a> DirectArc<'a> {
             ports,
         })
     }
+
+    /// Writes the copy of the cell netlist with the uniform `offset` (and
+    /// the aged wrappers it needs) into `dir`; returns the files to include
+    /// after the kit's model files. `ctx` names the call in errors.
+    pub(crate) fn prepare_offset(
+        &self,
+        ctx: &str,
+        offset: &Offset,
+        dir: &Path,
+    ) -> Result<Vec<PathBuf>, DirectError> {
+        let full = self.kit.cell_name(self.cell_short);
+        prepare_netlists(
+            ctx,
+            self.kit,
+            &self.corner.process,
+            &[(self.netlist.to_path_buf(), format!("{full}.spice"))],
+            offset,
+            dir,
+        )
+    }
+
+    /// The same with per-device `shifts` ([`age_netlist_shifts`]).
+    pub(crate) fn prepare_shifts(
+        &self,
+        ctx: &str,
+        shifts: &[DeviceShift],
+        dir: &Path,
+    ) -> Result<Vec<PathBuf>, DirectError> {
+        prepare_netlist_shifts(
+            ctx,
+            self.kit,
+            &self.corner.process,
+            self.netlist,
+            self.cell_short,
+            shifts,
+            dir,
+        )
+    }
 }
 
 /// One measured arc point in Liberty terms (output edge), seconds.
@@ -750,7 +788,7 @@ pub(crate) fn age_netlist_shifts(
 /// Writes the copy of the cell netlist `src` with per-device `shifts`
 /// ([`age_netlist_shifts`]) and the wrapper of each model it uses into
 /// `dir`; returns the files to include besides the kit's model files.
-pub(crate) fn prepare_netlist_shifts(
+fn prepare_netlist_shifts(
     ctx: &str,
     kit: &Kit,
     process: &str,
@@ -1113,17 +1151,7 @@ pub fn arc_point(
     run_dir: &Path,
 ) -> Result<DirectPoint, DirectError> {
     let text = offset_text(offset);
-    let prep = |ctx: &str, dir: &Path| {
-        let full = a.kit.cell_name(a.cell_short);
-        prepare_netlists(
-            ctx,
-            a.kit,
-            &a.corner.process,
-            &[(a.netlist.to_path_buf(), format!("{full}.spice"))],
-            offset,
-            dir,
-        )
-    };
+    let prep = |ctx: &str, dir: &Path| a.prepare_offset(ctx, offset, dir);
     let (p, _) = run_arc(
         a,
         slew_s,
@@ -1348,17 +1376,7 @@ pub fn stage_point(
             what: "no stages given: the HCI weights need each stage's output slews".into(),
         });
     }
-    let prep = |ctx: &str, dir: &Path| {
-        let full = a.kit.cell_name(a.cell_short);
-        prepare_netlists(
-            ctx,
-            a.kit,
-            &a.corner.process,
-            &[(a.netlist.to_path_buf(), format!("{full}.spice"))],
-            &fresh,
-            dir,
-        )
-    };
+    let prep = |ctx: &str, dir: &Path| a.prepare_offset(ctx, &fresh, dir);
     let (p, sl) = run_arc(
         a,
         slew_s,
@@ -1405,17 +1423,7 @@ pub fn shifted_point(
         target: Target::Pmos,
         drive: None,
     };
-    let prep = |ctx: &str, dir: &Path| {
-        prepare_netlist_shifts(
-            ctx,
-            a.kit,
-            &a.corner.process,
-            a.netlist,
-            a.cell_short,
-            shifts,
-            dir,
-        )
-    };
+    let prep = |ctx: &str, dir: &Path| a.prepare_shifts(ctx, shifts, dir);
     let (p, _) = run_arc(a, slew_s, load_f, (&off, label, &text), &prep, &[], run_dir)?;
     Ok(p)
 }

@@ -27,8 +27,7 @@ use std::path::{Path, PathBuf};
 
 use super::direct::{
     DirectArc, DirectError, HOLD_BASE_S, HOLD_RC, R_HOLD_OHM, call_dir, check_settled, dut_nodes,
-    models_fet, offset_text, out_rises_on_rise, prepare_netlist_shifts, prepare_netlists,
-    run_ngspice, shifts_text, side_sources, write,
+    models_fet, offset_text, out_rises_on_rise, run_ngspice, shifts_text, side_sources, write,
 };
 use crate::ageing::{DeviceShift, Offset};
 use crate::cells::Arc;
@@ -178,17 +177,7 @@ pub fn pin_cap(
     offset: &Offset,
     run_dir: &Path,
 ) -> Result<PinCapPoint, DirectError> {
-    let full = a.kit.cell_name(a.cell_short);
-    let prep = |ctx: &str, dir: &Path| {
-        prepare_netlists(
-            ctx,
-            a.kit,
-            &a.corner.process,
-            &[(a.netlist.to_path_buf(), format!("{full}.spice"))],
-            offset,
-            dir,
-        )
-    };
+    let prep = |ctx: &str, dir: &Path| a.prepare_offset(ctx, offset, dir);
     measure(
         a,
         load_f,
@@ -209,17 +198,7 @@ pub fn pin_cap_shifted(
     shifts: &[DeviceShift],
     run_dir: &Path,
 ) -> Result<PinCapPoint, DirectError> {
-    let prep = |ctx: &str, dir: &Path| {
-        prepare_netlist_shifts(
-            ctx,
-            a.kit,
-            &a.corner.process,
-            a.netlist,
-            a.cell_short,
-            shifts,
-            dir,
-        )
-    };
+    let prep = |ctx: &str, dir: &Path| a.prepare_shifts(ctx, shifts, dir);
     measure(
         a,
         load_f,
