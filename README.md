@@ -59,7 +59,7 @@ the same `--out` after an interruption and it resumes. `riage run` without
 `--a` (or `--example-a`) refuses to write aged output: the kit carries no
 ageing data, so `A` is the user's.
 
-With HCI on top of BTI (issue 6, **in progress**, see "Ageing"): add
+With HCI on top of BTI (see "Ageing" and [reports/hci.md](reports/hci.md)): add
 `--a-hci X` (both types) or `--a-hci nmos:X,pmos:Y` (V/s^n, yours, no
 default), or `--example-a-hci` (EXAMPLE `A_hci = 1e-7 V/s^0.63` for both
 types, labelled EXAMPLE in every output; the BTI example 0.002 would give
@@ -80,14 +80,15 @@ kit and library, corner (process, voltage, temperature), the model files,
 the extraction options (Magic, cthresh 0, LOD on/off, LVS-clean), the
 stimulus, and for aged files A (and whether it is the example), n, the stress
 time and the resulting dVth. Samples are committed in
-[reports/samples/](reports/samples/). `out/runs/<cell>/` holds the cell's
+[reports/samples/](reports/samples/): fresh, BTI-only and (from
+`tests/hci.rs`) drive case at 3.15e8 s. `out/runs/<cell>/` holds the cell's
 run folder: `extract/` (Magic, LVS), the deck `<cell>.sp`, `worker.json`
 (the cell's plan), `units/` (one result file per unit, see below), `work/`
 (one folder per unit worker process, with its log), and one JSON of SI-unit
 tables per offset (`fresh.json`, `t1e5s.json`, ...), assembled as soon as
 every unit of that offset is measured.
 
-With HCI options (in progress), each stress time gets a second offset, the
+With HCI options, each stress time gets a second offset, the
 drive case (BTI + HCI), labelled `t3.15e8s-drive` (`t3.15e8s-drive-fixed`
 with `--hci-stress`); the BTI-only offset keeps its label, files and bytes.
 Its library is `..._riage_aged_drive_t<seconds>s.lib`
@@ -123,11 +124,11 @@ One module per stage, plain data between them (`src/`):
 | `sim` | a thin Rust binding of libngspice's shared API (`sharedspice.h`) with callbacks (SendChar captured for error messages, SendStat, ControlledExit, BGThreadRunning); one session per process, `num_threads=1` |
 | `measure` | pure functions on owned `(t, v)` vectors, unit-tested on synthetic ramps |
 | `charact` | loads a cell's deck once, then sweeps arcs, slews, loads and threshold offsets with `alter` inside that one session |
-| `ageing` | dVth = A·t^n, BTI on PMOS; the HCI law and per-device shifts, used by the drive-case point in session and direct (not yet in the job) |
+| `ageing` | dVth = A·t^n, BTI on PMOS; the HCI law and per-device shifts (drive case), used in session, in the job and by the direct check; the EXAMPLE laws; planted HCI faults (`HciFault`, checks only) |
 | `liberty` | Liberty reader, typed groups, one writer function per group, OpenSTA's table interpolation |
 | `libout` | one library per offset with the kit header's thresholds and units |
 | `sta` | OpenSTA and Yosys runners (Tcl and `.ys` templates) |
-| `check` | comparisons: against the kit, aged vs fresh, direct `ngspice -b` runs (tables, pin capacitance, drive-case points), the unmet list |
+| `check` | comparisons: against the kit, aged vs fresh, direct `ngspice -b` runs (tables, pin capacitance with a uniform or per-device shift, drive-case points), drive-case values at an unseen stress time and the HCI signature (`check::hci`), the unmet list |
 | `spec` | every bound and tolerance of the checks, one pure gate function each, unit-tested just inside and just past each limit; pinned by `tests/spec.rs` |
 | `flow`, `main` | the CLI (clap): `riage run` prepares each cell in its own process, then measures units (rows of tables) in worker processes, each with its own folder and its own libngspice; `riage worker` does one whole cell in one process |
 
@@ -386,7 +387,7 @@ An HCI prefactor as large as the BTI one (0.002 V/s^0.63) would give
 0.002·(3.15e8)^0.63 = 452 V at s_ref: the cell no longer switches, an
 error naming the point.
 
-**Drive-case units in `riage run`** (in progress). A drive offset's row
+**Drive-case units in `riage run`.** A drive offset's row
 unit calls `Bench::drive_point` at every load of its slew (or, with
 `--hci-stress`, computes the shifts once at the stress slew and load and
 applies them at every load, as `Bench::fixed_stress_points`); its pin
@@ -396,26 +397,43 @@ cell's own output-resistance guess (`R_PMOS_OHM_UM` over the output PMOS
 width, as the unit cost uses), not the row guess of 10 kohm: buf_8's drive
 row at 10 ps took 309 s with 10 kohm (a pulse ten times too long at 1 pF)
 and 60 s with 875 ohm. The unit identity carries the offset's `drive`
-object: A_bti, n_bti, A_hci per type, n_hci, s_ref and the mode. Measured by
-`tests/hci.rs` (inv_1, nand2_4 and buf_8, t = 3.15e8 s, EXAMPLE laws, 8
-workers; 85 s in all): fresh and BTI-only `.json` and `.lib` are
-byte-identical with and without `--example-a-hci`; OpenSTA reads the drive
-library with no warning and Yosys maps small.v with it; drive >= BTI-only on
-every `cell_rise` and `cell_fall` point of every arc; `hci_part` is drive
-minus BTI-only to the last bit; inv_1's drive library agrees with direct
-`ngspice -b` drive-case runs at two grid points (23 ps / 3.6 fF and
-651 ps / 181 fF) within 1.5e-5; the fixed-stress library at inv_1's grid
-point [3][3] equals the use-condition library there to the last digit, and
-its `cell_rise` HCI part at the largest slew and load is 56.8 ps against
-391.3 ps. The HCI part of `cell_rise` at (smallest slew, smallest load) and
-(largest, largest): inv_1 0.25 / 391 ps, nand2_4 A->Y 0.28 / 347 ps, buf_8
-0.77 / 6196 ps. The transition tables' HCI part is not always positive
-(down to -1.4 ps on nand2_4 B->Y `fall_transition`). Not done yet from
-issue 6: drive tables against direct runs at slews, loads and stress times
-the tables never saw; the HCI signature counts (monotone in slew and load,
-buf_8 largest vs smallest load); the planted faults (weight ignored, sign
-swapped, NMOS/PMOS weights swapped); pin capacitances of drive libraries
-against an independent run; reports/hci.md and a committed drive sample.
+object: A_bti, n_bti, A_hci per type, n_hci, s_ref and the mode.
+
+Measured by `tests/hci.rs` (inv_1, nand2_4 and buf_8, t = 1e8 s and
+3.15e8 s, EXAMPLE laws; every figure in [reports/hci.md](reports/hci.md)):
+
+- fresh and BTI-only `.json` and `.lib` are byte-identical with and without
+  `--example-a-hci`; `hci_part` is drive minus BTI-only to the last bit;
+  drive >= BTI-only on every `cell_rise` and `cell_fall` point; OpenSTA reads
+  every library with no warning and Yosys maps `small.v` with each;
+- at two grid points of every arc, the drive and BTI-only libraries agree
+  with direct `ngspice -b` runs within 2.44e-4 (gate 0.5 %) and the HCI part
+  within max(5 %, 2 ps); the largest |session - direct| of the HCI part,
+  4.47e-5 of the delay, is the measurement noise the signature uses;
+- at slews, loads and a stress time the tables never saw (geometric
+  midpoints, t = 1.8e8 s between the two libraries; BTI-only interpolated
+  linearly in t^n_bti, the HCI part in t^n_hci, `check::hci::interp_stress`),
+  the drive tables agree with direct drive-case runs within max(5 %, 2 ps)
+  on 15 of 16 arc tables; nand2_4 A->Y `rise_transition` is 5.4 % off (the
+  fresh table is 4.7 % off at the same point: the grid), a row of UNMET.md;
+- HCI signature (the HCI part of `cell_rise`/`cell_fall` grows with slew
+  and with load, `check::hci::signature`): every slew step of every arc
+  rises; every load step rises on inv_1 and nand2_4 (one within noise); on
+  buf_8 5 of 42 `cell_rise` and 3 of 42 `cell_fall` load steps fall, by up
+  to 9.34 ps, at the largest input slews, where the first stage's own slew
+  shrinks as the load grows: rows of UNMET.md; buf_8's part at the largest
+  load exceeds the part at the smallest at every slew on both edges;
+- three planted faults (HCI weight ignored, HCI part sign swapped, NMOS and
+  PMOS weights swapped; `ageing::HciFault`, planted through a worker's
+  offsets and named `_FAULT_...` in every file) are each caught on
+  inv_1 A->Y by a value: the HCI part against the direct run at [5][6]
+  (-85.8 %, -200 %, -40.9 %), the recorded NMOS shift flat along slew (0 of
+  42 steps rising), `hci_part` not drive minus BTI-only;
+- the drive library's pin capacitances agree with an independent slow-ramp
+  run with the same per-device shifts within 0.09 % (gate 0.5 %);
+- the fixed-stress library at inv_1's grid point [3][3] equals the
+  use-condition library there to the last digit; its `cell_rise` HCI part at
+  the largest slew and load is 56.8 ps against 391.3 ps.
 
 **What `delvto` does.** The kit's FET models
 (`libs.tech/combined/continuous/models_fet.spice`) are BSIM4 `level = 54`,
@@ -518,6 +536,14 @@ supply and model corner. A bound changes only by changing that test. The
   - BTI applied to NMOS;
   - pin capacitance doubled, rise/fall capacitance swapped, the wrong pin's
     capacitance, `max_capacitance` written as the smallest load.
+- **HCI (tests/hci.rs, [reports/hci.md](reports/hci.md)):** drive-case
+  tables against direct `ngspice -b` drive-case runs at grid points (0.5 %)
+  and at slews, loads and a stress time the tables never saw (max(5 %,
+  2 ps)); the HCI part against direct runs (max(5 %, 2 ps)); the HCI
+  signature step counts against the measured noise; BTI-only results
+  byte-identical with and without A_hci; drive pin capacitances against an
+  independent run (0.5 %); planted faults: HCI weight ignored, HCI part
+  sign swapped, NMOS/PMOS HCI weights swapped.
 - **nokit:** an unknown kit gives a clear error (`tests/cli.rs`, test `nokit`), as does other bad input
   (`--jobs 0`, `-1`, `x` or no value, an unknown option, an unknown or
   repeated cell, no stress time with `--a`, ...).
