@@ -918,15 +918,15 @@ fn planted_hci_faults_are_caught() {
                 .stage_slews
                 .iter()
                 .any(|(_, r, f)| !spec::session_direct_ok(r / f - 1.0));
-            for k in 0..2 {
-                let part = table(&fa["hci_part"][TABLES[k]])[d.i][d.j];
+            for (k, tk) in TABLES.iter().enumerate().take(2) {
+                let part = table(&fa["hci_part"][tk])[d.i][d.j];
                 let rel = part / d.part(k) - 1.0;
                 let abs = part - d.part(k);
                 let verdict = spec::fault_caught(spec::direct_ok(rel, abs));
                 println!(
                     "fault {}: {arc} {} at [{}][{}]: HCI part {:.3} ps vs direct {:.3} ps ({:+.1} %){}{}",
                     fault.name(),
-                    TABLES[k],
+                    tk,
                     d.i,
                     d.j,
                     part * 1e12,
@@ -949,10 +949,7 @@ fn planted_hci_faults_are_caught() {
                     if verdict { ": CAUGHT" } else { "" }
                 );
                 if verdict && (*fault != HciFault::WeightsSwapped || differ) {
-                    caught.push(format!(
-                        "HCI part vs direct {} [{}][{}]",
-                        TABLES[k], d.i, d.j
-                    ));
+                    caught.push(format!("HCI part vs direct {} [{}][{}]", tk, d.i, d.j));
                 }
             }
         }
