@@ -41,9 +41,9 @@ bash scripts/run.sh
 ```
 
 Run every test (format, lints, unit tests, and the spine, which regenerates
-the sample models from ngspice and runs every check below; 10 min 35 s and
-11 min 42 s in two runs on 2 cores from a clean clone with an empty `HOME`,
-compile included):
+the sample models from ngspice and runs every check below; 27 min 30 s on
+2 cores from a clean clone with an empty `HOME`, compile included, of which
+the HCI tests take 14 min 21 s):
 
 <!-- test command -->
 ```sh

@@ -215,5 +215,7 @@ nand2_4 A `rise_capacitance`, -0.085 %; gate 0.5 %).
 
 `tests/hci.rs` took 261 s on 8 cores (riage runs: BTI-only 47 s, with HCI
 130 s, fixed stress 4 s, the three fault workers 16 s; the rest direct
-runs). The whole of `.ci/run` on 2 cores from a clean clone with an empty
-HOME: see the end of this file.
+runs). On 2 cores (`taskset -c 0,1`), in the whole of `.ci/run` on a clean
+clone with an empty HOME: `tests/hci.rs` 861 s (BTI-only run 209 s, with
+HCI 517 s, fixed stress 11 s, fault workers 28 s); the whole `.ci/run`
+27 min 30 s, 208 passed, 0 failed (limit 60 minutes).
