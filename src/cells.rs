@@ -107,6 +107,15 @@ impl Arc {
     pub fn label(&self) -> String {
         format!("{}->{}", self.input, self.output)
     }
+    /// The side-input state as a Liberty `when` expression (`B`, `A&!B`);
+    /// empty when the arc has no side inputs.
+    pub fn when(&self) -> String {
+        self.side
+            .iter()
+            .map(|(p, v)| if *v { p.clone() } else { format!("!{p}") })
+            .collect::<Vec<_>>()
+            .join("&")
+    }
     /// `B=1` style pin-state string.
     pub fn states(&self) -> String {
         if self.side.is_empty() {

@@ -12,6 +12,7 @@ pub mod kit;
 pub mod liberty;
 pub mod libout;
 pub mod measure;
+pub mod report;
 pub mod sim;
 pub mod spec;
 pub mod sta;

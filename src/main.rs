@@ -52,6 +52,27 @@ enum Cmd {
     /// A batch of units of one prepared cell; started by `riage run`.
     #[command(hide = true)]
     Units(UnitsArgs),
+    /// Rewrite the per-arc derate report of a finished run, without
+    /// simulating.
+    ///
+    /// Reads RUN_DIR/runs/<cell>/<label>.json and RUN_DIR/lib/, writes
+    /// RUN_DIR/report/: derate.csv, derate.json, derate.md, derate.tcl
+    /// (OpenSTA set_timing_derate per cell and edge) and SVG plots.
+    Report(ReportArgs),
+}
+
+#[derive(Args)]
+struct ReportArgs {
+    /// The run folder (the --out of `riage run`).
+    run_dir: PathBuf,
+}
+
+fn report(o: ReportArgs) -> Result<(), String> {
+    let written = riage::report::write_run_report(&o.run_dir).map_err(|e| e.to_string())?;
+    for p in &written {
+        println!("wrote {}", p.display());
+    }
+    Ok(())
 }
 
 #[derive(Args)]
@@ -332,6 +353,10 @@ fn run(o: RunArgs) -> Result<(), String> {
     for p in &written {
         println!("wrote {}", p.display());
     }
+    let report = riage::report::write_run_report(&o.out).map_err(|e| e.to_string())?;
+    for p in &report {
+        println!("wrote {}", p.display());
+    }
     if example && offsets.len() > 1 {
         println!("NOTE: aged libraries use the EXAMPLE A = {EXAMPLE_A} V/s^n, not kit data");
     }
@@ -448,6 +473,7 @@ fn main() -> ExitCode {
         Cmd::Worker(o) => worker(o),
         Cmd::Prep(o) => prep(o),
         Cmd::Units(o) => units(o),
+        Cmd::Report(o) => report(o),
     };
     match r {
         Ok(()) => ExitCode::SUCCESS,

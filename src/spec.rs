@@ -102,6 +102,11 @@ pub const PINCAP_REL: f64 = 0.005;
 /// point.
 pub const WRITTEN_REL: f64 = 1e-9;
 
+/// A derate of the report (aged / fresh of riage's own results, f64) vs
+/// the same ratio recomputed from the two Liberty files, each value written
+/// with ten significant digits: two roundings of [`WRITTEN_REL`] each.
+pub const DERATE_READBACK_REL: f64 = 2e-9;
+
 /// Parallel efficiency T1 / (N TN) of the default job at 8 workers
 /// (`scripts/bench.sh`, not a test: wall times are the machine's). Issue 5:
 /// "Goal: >= 85 % parallel efficiency at 8 workers".
@@ -207,6 +212,12 @@ pub fn pincap_ok(rel: f64) -> bool {
 /// written from (`source`, same unit) within [`WRITTEN_REL`] of `source`.
 pub fn written_equal(written: f64, source: f64) -> bool {
     (written - source).abs() <= WRITTEN_REL * source.abs()
+}
+
+/// A report derate (`ours`) equals the one recomputed from the Liberty
+/// files (`from_lib`) within [`DERATE_READBACK_REL`] of it.
+pub fn derate_readback_ok(ours: f64, from_lib: f64) -> bool {
+    (ours - from_lib).abs() <= DERATE_READBACK_REL * from_lib.abs()
 }
 
 /// The benchmark's efficiency `eff` (fraction) meets the goal.
@@ -389,6 +400,15 @@ mod tests {
     fn parallel_efficiency_gate() {
         assert!(parallel_efficiency_ok(0.8501) && parallel_efficiency_ok(1.0));
         assert!(!parallel_efficiency_ok(0.8499) && !parallel_efficiency_ok(0.70));
+    }
+
+    #[test]
+    fn derate_readback_gate() {
+        let d = 1.07;
+        assert!(derate_readback_ok(d * (1.0 + 1.9e-9), d));
+        assert!(derate_readback_ok(d * (1.0 - 1.9e-9), d));
+        assert!(!derate_readback_ok(d * (1.0 + 2.1e-9), d));
+        assert!(!derate_readback_ok(d * (1.0 - 2.1e-9), d));
     }
 
     #[test]

@@ -1118,3 +1118,69 @@ fn fixed_stress_equals_the_use_condition_at_its_point() {
         );
     }
 }
+
+/// The derate report of the drive run (issue 7): one CSV row per arc x
+/// table x stress time x mechanism (4 x 4 x 2 x 3), the ranking by the drive
+/// case at the longest stress time, and every `hci_part` derate's max equal
+/// to the largest 1 + hci_part / fresh of the run's own results, to the
+/// last bit.
+#[test]
+fn derate_report_of_the_drive_run() {
+    use riage::report::{self, Mechanism};
+    let r = runs();
+    let rep = report::build(&r.drive, None).unwrap();
+    assert_eq!(rep.derates.len(), 4 * 4 * 2 * 3);
+    let mut rd = csv::Reader::from_path(r.drive.join("report/derate.csv")).unwrap();
+    assert_eq!(rd.records().count(), rep.derates.len());
+    assert!(
+        rep.ranking
+            .iter()
+            .all(|x| x.mechanism == Mechanism::Drive && x.stress_s == T_S)
+    );
+    for d in rep
+        .derates
+        .iter()
+        .filter(|d| d.mechanism == Mechanism::HciPart)
+    {
+        let short = d.arc.cell.rsplit("__").next().unwrap();
+        let tl = riage::ageing::stress_label(d.stress_s);
+        let dj = json(&r.drive.join(format!("runs/{short}/{tl}-drive.json")));
+        let fj = json(&r.drive.join(format!("runs/{short}/fresh.json")));
+        let a = dj["arcs"]
+            .as_array()
+            .unwrap()
+            .iter()
+            .position(|a| a["input"] == d.arc.related_pin.as_str())
+            .unwrap();
+        let (h, f) = (
+            table(&dj["arcs"][a]["hci_part"][d.table]),
+            table(&fj["arcs"][a][d.table]),
+        );
+        let want = h
+            .iter()
+            .flatten()
+            .zip(f.iter().flatten())
+            .filter(|(_, f)| **f > 0.0)
+            .map(|(h, f)| 1.0 + h / f)
+            .fold(f64::NEG_INFINITY, f64::max);
+        assert_eq!(
+            d.stats.max.to_bits(),
+            want.to_bits(),
+            "{} {} {tl}",
+            d.arc.label(),
+            d.table
+        );
+    }
+    for x in &rep.ranking {
+        println!(
+            "rank {}: {} drive {} max derate {:.4} at {:.4} ns, {:.4} pF, median {:.4}",
+            x.rank,
+            x.arc.label(),
+            x.figure_table,
+            x.figure,
+            x.figure_at.0 * 1e9,
+            x.figure_at.1 * 1e12,
+            x.median
+        );
+    }
+}

@@ -121,6 +121,8 @@ fn issue_bounds_are_the_issues() {
     // A value written with ten significant digits and read back
     // (max_capacitance, area): 1e-9 relative.
     assert_eq!(spec::WRITTEN_REL, 1e-9);
+    // Two ten-digit roundings (aged and fresh) in one ratio.
+    assert_eq!(spec::DERATE_READBACK_REL, 2.0 * spec::WRITTEN_REL);
 }
 
 #[test]

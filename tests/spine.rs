@@ -1186,3 +1186,177 @@ fn fault_pin_max_capacitance_min_for_max_is_caught() {
         spec::written_equal(written, largest),
     );
 }
+
+// ------------------------------------------------- derate report (issue 7) --
+
+/// Per arc (full cell, related pin): the max over the grid of aged / fresh
+/// of `cell_rise` and of `cell_fall` (points whose fresh value is positive),
+/// recomputed from the two Liberty files.
+fn liberty_max_derates(fresh: &Library, aged: &Library) -> BTreeMap<(String, String), (f64, f64)> {
+    let mut out = BTreeMap::new();
+    for fc in &fresh.cells {
+        let ac = aged.cells.iter().find(|c| c.name == fc.name).unwrap();
+        for (fp, ap) in fc.pins.iter().zip(&ac.pins) {
+            for (ft, at) in fp.timings.iter().zip(&ap.timings) {
+                let max = |f: &Option<liberty::Table>, a: &Option<liberty::Table>| {
+                    let (f, a) = (f.as_ref().unwrap(), a.as_ref().unwrap());
+                    f.values
+                        .iter()
+                        .flatten()
+                        .zip(a.values.iter().flatten())
+                        .filter(|(f, _)| **f > 0.0)
+                        .map(|(f, a)| a / f)
+                        .fold(f64::NEG_INFINITY, f64::max)
+                };
+                out.insert(
+                    (fc.name.clone(), ft.related_pin.clone()),
+                    (
+                        max(&ft.cell_rise, &at.cell_rise),
+                        max(&ft.cell_fall, &at.cell_fall),
+                    ),
+                );
+            }
+        }
+    }
+    out
+}
+
+/// `riage run` wrote the derate report (out/report): the CSV parses with a
+/// standard CSV reader (the csv crate) into the documented columns, one row
+/// per arc x table x stress time x mechanism (here BTI-only: 4 arcs x 4
+/// tables x 3 stress times); `riage report` rewrites the same bytes from
+/// the finished run without simulating.
+#[test]
+fn derate_report_is_written_and_rewritten() {
+    let s = spine();
+    let dir = s.out.join("report");
+    let names = [
+        "derate.csv",
+        "derate.json",
+        "derate.md",
+        "derate.tcl",
+        "ranked.svg",
+    ];
+    let before: Vec<Vec<u8>> = names
+        .iter()
+        .map(|n| std::fs::read(dir.join(n)).unwrap_or_else(|e| panic!("{n}: {e}")))
+        .collect();
+    let mut rd = csv::Reader::from_path(dir.join("derate.csv")).unwrap();
+    let head: Vec<String> = rd.headers().unwrap().iter().map(String::from).collect();
+    assert_eq!(head, riage::report::CSV_COLUMNS.to_vec());
+    let rows: Vec<csv::StringRecord> = rd.records().map(|r| r.unwrap()).collect();
+    assert_eq!(rows.len(), 4 * 4 * 3);
+    for r in &rows {
+        assert_eq!(&r[8], "bti_only");
+        let med: f64 = r[9].parse().unwrap();
+        assert!(med.is_finite() && med > 0.5 && med < 2.0, "{r:?}");
+    }
+    let o = Command::new(exe())
+        .arg("report")
+        .arg(&s.out)
+        .output()
+        .unwrap();
+    assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
+    for (n, b) in names.iter().zip(&before) {
+        assert_eq!(
+            &std::fs::read(dir.join(n)).unwrap(),
+            b,
+            "{n} rewritten differently"
+        );
+    }
+    println!(
+        "report: {} CSV rows, {} files; `riage report` rewrote them byte for byte",
+        rows.len(),
+        std::fs::read_dir(&dir).unwrap().count()
+    );
+}
+
+/// The ranking recomputed from the Liberty files themselves: per arc, the
+/// max over the grid of aged / fresh (longest stress time) of `cell_rise`
+/// and `cell_fall` equals the report's figure within two ten-digit
+/// roundings, and ranks the arcs in the same order. Two planted faults are
+/// caught by a value on a named arc: every derate written inverted
+/// (fresh / aged), and arcs ranked by the min instead of the max.
+#[test]
+fn derate_ranking_is_recomputed_from_liberty() {
+    use riage::report::{self, ReportFault};
+    let s = spine();
+    let (_, aged) = s.longest();
+    let lib = |p: &Path| liberty::read_library(p).unwrap();
+    let from_lib = liberty_max_derates(&lib(s.fresh()), &lib(aged));
+    let check = |r: &report::Report| -> Vec<String> {
+        let mut bad = Vec::new();
+        for x in &r.ranking {
+            let (rise, fall) = from_lib[&(x.arc.cell.clone(), x.arc.related_pin.clone())];
+            let want = rise.max(fall);
+            if !spec::derate_readback_ok(x.figure, want) {
+                bad.push(format!(
+                    "{} (rank {}): report {:.6} vs Liberty {:.6}",
+                    x.arc.label(),
+                    x.rank,
+                    x.figure,
+                    want
+                ));
+            }
+        }
+        bad
+    };
+    let r = report::build(&s.out, None).unwrap();
+    let bad = check(&r);
+    assert!(bad.is_empty(), "{bad:?}");
+    let mut order: Vec<(&(String, String), f64)> =
+        from_lib.iter().map(|(k, (a, b))| (k, a.max(*b))).collect();
+    order.sort_by(|a, b| b.1.total_cmp(&a.1));
+    let ours: Vec<(String, String)> = r
+        .ranking
+        .iter()
+        .map(|x| (x.arc.cell.clone(), x.arc.related_pin.clone()))
+        .collect();
+    let theirs: Vec<(String, String)> = order.iter().map(|(k, _)| (*k).clone()).collect();
+    assert_eq!(ours, theirs);
+    for x in &r.ranking {
+        println!(
+            "rank {}: {} max {} derate {:.6} at {:.4} ns, {:.4} pF (Liberty {:.6})",
+            x.rank,
+            x.arc.label(),
+            x.figure_table,
+            x.figure,
+            x.figure_at.0 * 1e9,
+            x.figure_at.1 * 1e12,
+            {
+                let (a, b) = from_lib[&(x.arc.cell.clone(), x.arc.related_pin.clone())];
+                a.max(b)
+            }
+        );
+    }
+    for f in [ReportFault::Inverted, ReportFault::RankByMin] {
+        let bad = check(&report::build(&s.out, Some(f)).unwrap());
+        println!(
+            "fault {f:?}: caught by {} arcs, first: {:?}",
+            bad.len(),
+            bad.first()
+        );
+        assert!(
+            spec::fault_caught(bad.is_empty()),
+            "fault {f:?} was not caught"
+        );
+    }
+}
+
+/// OpenSTA reads the report's derate file on top of the fresh library with
+/// no warning (tests/sta/read_derate.tcl beside read_derate.ok).
+#[test]
+fn opensta_reads_the_derate_file() {
+    let s = spine();
+    common::opensta_check(
+        "read_derate",
+        &[
+            ("RIAGE_LIB", s.fresh()),
+            ("RIAGE_DERATE", &s.out.join("report/derate.tcl")),
+        ],
+    );
+    println!(
+        "{}",
+        std::fs::read_to_string(s.out.join("report/derate.tcl")).unwrap()
+    );
+}

@@ -58,20 +58,30 @@ pub fn assert_unmet_true(
 /// -exit` and fails unless OpenSTA exits cleanly, prints no warning or
 /// error, and its output equals `tests/sta/read_lib.ok`.
 pub fn opensta_reads_cleanly(lib: &Path) {
+    opensta_check("read_lib", &[("RIAGE_LIB", lib)]);
+}
+
+/// Runs `tests/sta/NAME.tcl` with `sta -no_init -no_splash -exit` and the
+/// environment `env`, and fails unless OpenSTA exits cleanly, prints no
+/// warning or error, and its output equals `tests/sta/NAME.ok`.
+#[allow(dead_code)]
+pub fn opensta_check(name: &str, env: &[(&str, &Path)]) {
     let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/sta");
-    let expected = std::fs::read_to_string(dir.join("read_lib.ok")).unwrap();
-    let o = Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit"])
-        .arg(dir.join("read_lib.tcl"))
-        .env("RIAGE_LIB", lib)
-        .output()
-        .unwrap();
+    let expected = std::fs::read_to_string(dir.join(format!("{name}.ok"))).unwrap();
+    let mut c = Command::new("sta");
+    c.args(["-no_init", "-no_splash", "-exit"])
+        .arg(dir.join(format!("{name}.tcl")));
+    for (k, v) in env {
+        c.env(k, v);
+    }
+    let o = c.output().unwrap();
     let text = format!(
         "{}{}",
         String::from_utf8_lossy(&o.stdout),
         String::from_utf8_lossy(&o.stderr)
     );
-    assert!(o.status.success(), "{}: {text}", lib.display());
+    let what = format!("{name} {env:?}");
+    assert!(o.status.success(), "{what}: {text}");
     let bad: Vec<&str> = text
         .lines()
         .filter(|l| {
@@ -79,6 +89,6 @@ pub fn opensta_reads_cleanly(lib: &Path) {
             l.contains("warning") || l.contains("error")
         })
         .collect();
-    assert!(bad.is_empty(), "{}: {bad:?}", lib.display());
-    assert_eq!(text, expected, "{}", lib.display());
+    assert!(bad.is_empty(), "{what}: {bad:?}");
+    assert_eq!(text, expected, "{what}");
 }
