@@ -220,6 +220,14 @@ pub fn derate_readback_ok(ours: f64, from_lib: f64) -> bool {
     (ours - from_lib).abs() <= DERATE_READBACK_REL * from_lib.abs()
 }
 
+/// The per-cell derate file on a timed path: its error against the aged
+/// library (`err_file`, fraction, either sign) must be smaller than that of
+/// one flat derate by the median rule on the same path (`err_flat`): the
+/// error a designer accepts today is the bound the per-cell file must beat.
+pub fn derate_file_ok(err_file: f64, err_flat: f64) -> bool {
+    err_file.abs() < err_flat.abs()
+}
+
 /// The benchmark's efficiency `eff` (fraction) meets the goal.
 pub fn parallel_efficiency_ok(eff: f64) -> bool {
     eff >= PARALLEL_EFFICIENCY_GOAL
@@ -409,6 +417,16 @@ mod tests {
         assert!(derate_readback_ok(d * (1.0 - 1.9e-9), d));
         assert!(!derate_readback_ok(d * (1.0 + 2.1e-9), d));
         assert!(!derate_readback_ok(d * (1.0 - 2.1e-9), d));
+    }
+
+    #[test]
+    fn derate_file_gate() {
+        let flat = 0.02;
+        assert!(derate_file_ok(flat - 1e-6, flat));
+        assert!(derate_file_ok(-(flat - 1e-6), -flat));
+        assert!(!derate_file_ok(flat + 1e-6, flat));
+        assert!(!derate_file_ok(-(flat + 1e-6), flat));
+        assert!(!derate_file_ok(flat, -flat));
     }
 
     #[test]

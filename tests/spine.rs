@@ -712,55 +712,97 @@ fn aged_tables_agree_with_direct_runs() {
     assert_unmet_true("direct-worst", &measured);
 }
 
+/// Input slew (ns) and output load (pF) of the six-stage chain.
+const CHAIN_SLEW_NS: f64 = 0.1;
+const CHAIN_LOAD_PF: f64 = 0.02;
+
+/// The six-stage chain: its Verilog (in the `path` work folder) and an
+/// ngspice transient of the extracted cells, fresh and at the longest
+/// stress time, by offset label. Run once per test binary.
+struct ChainRuns {
+    verilog: PathBuf,
+    wd: PathBuf,
+    spice: BTreeMap<String, riage::check::direct::ChainResult>,
+}
+
+fn chain_runs() -> &'static ChainRuns {
+    use riage::check::direct::{chain, chain_verilog, sample_chain};
+    static C: OnceLock<ChainRuns> = OnceLock::new();
+    C.get_or_init(|| {
+        let s = spine();
+        let wd = s.workdir("path");
+        let stages = sample_chain();
+        let netlists: BTreeMap<String, PathBuf> = CELLS
+            .iter()
+            .map(|c| {
+                let full = s.kit.cell_name(c);
+                (
+                    c.to_string(),
+                    s.out
+                        .join("runs")
+                        .join(c)
+                        .join("extract")
+                        .join(format!("{full}.spice")),
+                )
+            })
+            .collect();
+        let v = wd.join("chain.v");
+        std::fs::write(&v, chain_verilog(&s.kit, &stages, "chain").unwrap()).unwrap();
+        let (longest, _) = s.longest();
+        let mut spice = BTreeMap::new();
+        for label in ["fresh".to_string(), longest.label.clone()] {
+            let off = &s.offsets[&label];
+            let r = chain(
+                &s.kit,
+                &s.corner,
+                &stages,
+                &netlists,
+                CHAIN_SLEW_NS * 1e-9,
+                CHAIN_LOAD_PF * 1e-12,
+                off,
+                &wd,
+            )
+            .unwrap();
+            spice.insert(label, r);
+        }
+        ChainRuns {
+            verilog: v,
+            wd,
+            spice,
+        }
+    })
+}
+
+fn chain_stim(rise: bool) -> riage::sta::Stimulus {
+    riage::sta::Stimulus {
+        input_rise: rise,
+        slew_ns: CHAIN_SLEW_NS,
+        load_pf: CHAIN_LOAD_PF,
+    }
+}
+
 /// A chain of six extracted cells: OpenSTA's arrival with our fresh and aged
 /// Liberty against an ngspice transient of the same chain, within 10 %.
 #[test]
 fn timed_path_agrees_with_spice() {
-    use riage::check::direct::{chain, chain_verilog, sample_chain};
     let s = spine();
-    let wd = s.workdir("path");
-    let stages = sample_chain();
-    let netlists: BTreeMap<String, PathBuf> = CELLS
-        .iter()
-        .map(|c| {
-            let full = s.kit.cell_name(c);
-            (
-                c.to_string(),
-                s.out
-                    .join("runs")
-                    .join(c)
-                    .join("extract")
-                    .join(format!("{full}.spice")),
-            )
-        })
-        .collect();
-    let v = wd.join("chain.v");
-    std::fs::write(&v, chain_verilog(&s.kit, &stages, "chain").unwrap()).unwrap();
-    let (slew_ns, load_pf) = (0.1, 0.02);
-    let (longest, _) = s.longest();
+    let c = chain_runs();
     let mut measured = Vec::new();
-    println!("Six-stage chain, slew {slew_ns} ns, load {load_pf} pF: OpenSTA vs ngspice");
-    for label in ["fresh".to_string(), longest.label.clone()] {
-        let off = &s.offsets[&label];
-        let spice = chain(
-            &s.kit,
-            &s.corner,
-            &stages,
-            &netlists,
-            slew_ns * 1e-9,
-            load_pf * 1e-12,
-            off,
-            &wd,
-        )
-        .unwrap();
+    println!(
+        "Six-stage chain, slew {CHAIN_SLEW_NS} ns, load {CHAIN_LOAD_PF} pF: OpenSTA vs ngspice"
+    );
+    for (label, spice) in &c.spice {
         for (edge, (d, out_rise)) in [("rise", spice.rise_in), ("fall", spice.fall_in)] {
-            let stim = riage::sta::Stimulus {
-                input_rise: edge == "rise",
-                slew_ns,
-                load_pf,
-            };
-            let (sta_ns, sta_rise) =
-                riage::sta::arrival(&s.libs[&label], &v, "chain", "in", "out", stim, &wd).unwrap();
+            let (sta_ns, sta_rise) = riage::sta::arrival(
+                &s.libs[label],
+                &c.verilog,
+                "chain",
+                "in",
+                "out",
+                chain_stim(edge == "rise"),
+                &c.wd,
+            )
+            .unwrap();
             assert_eq!(
                 sta_rise, out_rise,
                 "{label} input {edge}: output edge differs"
@@ -1344,10 +1386,18 @@ fn derate_ranking_is_recomputed_from_liberty() {
 }
 
 /// OpenSTA reads the report's derate file on top of the fresh library with
-/// no warning (tests/sta/read_derate.tcl beside read_derate.ok).
+/// no warning (tests/sta/read_derate.tcl beside read_derate.ok), and
+/// applies `-rise`/`-fall` to the arc's input edge, as the file's factors
+/// assume (tests/sta/derate_edge.tcl: on inv_1, `-rise 2.0` doubles the
+/// delay from a rising input only).
 #[test]
 fn opensta_reads_the_derate_file() {
     let s = spine();
+    let inv = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/sta/derate_edge.v");
+    common::opensta_check(
+        "derate_edge",
+        &[("RIAGE_LIB", s.fresh()), ("RIAGE_INV_V", &inv)],
+    );
     common::opensta_check(
         "read_derate",
         &[
@@ -1359,4 +1409,250 @@ fn opensta_reads_the_derate_file() {
         "{}",
         std::fs::read_to_string(s.out.join("report/derate.tcl")).unwrap()
     );
+}
+
+/// OpenSTA's worst arrival (ns, output rises) through the chain for one
+/// input edge, with `lib` and `constraints`.
+fn chain_arrival(lib: &Path, rise: bool, constraints: &str) -> (f64, bool) {
+    let c = chain_runs();
+    let all = riage::sta::arrivals_with(
+        lib,
+        &c.verilog,
+        "chain",
+        "in",
+        "out",
+        chain_stim(rise),
+        constraints,
+        &c.wd,
+    )
+    .unwrap();
+    all.into_iter()
+        .fold(None, |b: Option<(f64, bool)>, a| match b {
+            Some(b) if b.0 >= a.0 => Some(b),
+            _ => Some(a),
+        })
+        .unwrap()
+}
+
+/// The cost of one flat derate, measured (issue 7): the longest paths timed
+/// with OpenSTA at the longest stress time in four ways: (a) aged Liberty;
+/// (b) fresh Liberty with the report's per-cell rise/fall derate file; (c)
+/// fresh Liberty with one flat derate (median rule and worst rule,
+/// `report::FLAT_RULES`); (d) on the chain, an ngspice transient of the aged
+/// extracted cells. Each path's error of (b) and (c) against (a), and of all
+/// against (d) on the chain; on the Yosys-mapped `small` design (82 cells of
+/// riage's library, tests/cases/derate/small_mapped.v) per output.
+#[test]
+fn flat_derate_cost_on_paths() {
+    use riage::report::{self, ReportFault};
+    let s = spine();
+    let (longest, aged) = s.longest();
+    let rep = report::build(&s.out, None).unwrap();
+    let flat = report::flat_derates(&rep);
+    let tcl = s.out.join("report/derate.tcl");
+    let swapped = s.workdir("derate").join("derate_swapped.tcl");
+    let fresh_name = liberty::read_library(s.fresh())
+        .unwrap()
+        .header
+        .library_name;
+    std::fs::write(
+        &swapped,
+        report::tcl::derate_tcl(
+            &report::build(&s.out, Some(ReportFault::TclRiseFallSwapped)).unwrap(),
+            &fresh_name,
+        ),
+    )
+    .unwrap();
+    let src = |p: &Path| format!("source {{{}}}", p.display());
+    let flat_line = |f: f64| {
+        format!(
+            "set_timing_derate -cell_delay -late {}",
+            liberty::fmt_num(f)
+        )
+    };
+    let ways: Vec<(&str, &Path, String)> = vec![
+        ("(a) aged Liberty", aged, String::new()),
+        ("(b) fresh + per-cell derate file", s.fresh(), src(&tcl)),
+        ("(c) fresh + flat median", s.fresh(), flat_line(flat.median)),
+        ("(c) fresh + flat worst", s.fresh(), flat_line(flat.worst)),
+        ("fault: rise/fall swapped in the file", s.fresh(), src(&swapped)),
+    ];
+    println!(
+        "Flat derates at t = {:e} s: median rule {:.6}, worst rule {:.6}",
+        longest.stress_s.unwrap(),
+        flat.median,
+        flat.worst
+    );
+    let spice = &chain_runs().spice[&longest.label];
+    println!("| path | way | arrival (ps) | vs (a) (ps) | vs (a) | vs (d) SPICE |");
+    println!("|---|---|---|---|---|---|");
+    let mut swap_caught = Vec::new();
+    for (edge, (d, _)) in [("rise", spice.rise_in), ("fall", spice.fall_in)] {
+        let a = chain_arrival(aged, edge == "rise", "").0 * 1e-9;
+        let mut errs = Vec::new();
+        for (name, lib, cons) in &ways {
+            let (t, _) = chain_arrival(lib, edge == "rise", cons);
+            let t = t * 1e-9;
+            errs.push(t / a - 1.0);
+            println!(
+                "| chain, input {edge} | {name} | {:.2} | {:+.2} | {:+.2} % | {:+.2} % |",
+                t * 1e12,
+                (t - a) * 1e12,
+                (t / a - 1.0) * 100.0,
+                (t / d - 1.0) * 100.0
+            );
+        }
+        // The per-cell file beats one flat (median) derate on the path; the
+        // file with rise and fall swapped does not.
+        let (file, flat, swap) = (errs[1], errs[2], errs[4]);
+        assert!(
+            spec::derate_file_ok(file, flat),
+            "chain input {edge}: derate file {file} vs flat median {flat}"
+        );
+        if spec::fault_caught(spec::derate_file_ok(swap, flat)) {
+            swap_caught.push(format!(
+                "chain input {edge}: swapped file {:+.2} % vs flat median {:+.2} %",
+                swap * 100.0,
+                flat * 100.0
+            ));
+        }
+        println!(
+            "| chain, input {edge} | (d) ngspice, aged cells | {:.2} | {:+.2} | {:+.2} % | |",
+            d * 1e12,
+            (d - a) * 1e12,
+            (d / a - 1.0) * 100.0
+        );
+    }
+    println!("fault tcl-rise-fall-swapped: caught on {swap_caught:?}");
+    assert!(!swap_caught.is_empty(), "the swapped derate file was not caught");
+    // The Yosys-mapped design.
+    let netlist = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/derate/small_mapped.v");
+    let text = std::fs::read_to_string(&netlist).unwrap();
+    let n_cells = text.matches("sky130_fd_sc_hd__").count();
+    assert!(n_cells >= 50, "{n_cells} cells");
+    let wd = s.workdir("derate");
+    let per_way: Vec<BTreeMap<String, (f64, bool)>> = ways
+        .iter()
+        .map(|(_, lib, cons)| {
+            riage::sta::endpoint_arrivals(lib, &netlist, "small", CHAIN_SLEW_NS, CHAIN_LOAD_PF, cons, &wd)
+                .unwrap()
+        })
+        .collect();
+    for (port, (a, _)) in &per_way[0] {
+        for ((name, _, _), m) in ways.iter().zip(&per_way).skip(1) {
+            let t = m[port].0;
+            println!(
+                "| small ({n_cells} cells), output {port} | {name} | {:.2} | {:+.2} | {:+.2} % | |",
+                t * 1e3,
+                (t - a) * 1e3,
+                (t / a - 1.0) * 100.0
+            );
+        }
+    }
+}
+
+/// The report played back in ngspice (issue 7): the derates are a model
+/// that neither OpenSTA nor Yosys reads. At slews and loads the grid never
+/// saw (geometric midpoints between grid points) and the longest stress
+/// time, the fresh table's value (looked up as OpenSTA does) times the
+/// report's derate (its grid from derate.json, looked up the same way) must
+/// agree with a direct `ngspice -b` run of the aged extracted cell within
+/// max(5 %, 2 ps), worst per arc and table, else a row of UNMET.md.
+#[test]
+fn derates_play_back_in_ngspice() {
+    use riage::check::direct::{DirectArc, arc_point};
+    let s = spine();
+    let (longest, _) = s.longest();
+    let t = longest.stress_s.unwrap();
+    let wd = s.workdir("playback");
+    let fresh = liberty::read_library(s.fresh()).unwrap();
+    let rep: serde_json::Value = serde_json::from_str(
+        &std::fs::read_to_string(s.out.join("report/derate.json")).unwrap(),
+    )
+    .unwrap();
+    let f64s = |v: &serde_json::Value| -> Vec<f64> {
+        v.as_array()
+            .unwrap()
+            .iter()
+            .map(|x| x.as_f64().unwrap_or(f64::NAN))
+            .collect()
+    };
+    let derate_at = |cell: &str, pin: &str, table: &str, slew: f64, load: f64| -> f64 {
+        let d = rep["derates"]
+            .as_array()
+            .unwrap()
+            .iter()
+            .find(|d| {
+                d["cell"] == cell
+                    && d["related_pin"] == pin
+                    && d["table"] == table
+                    && d["mechanism"] == "bti_only"
+                    && d["stress_time_s"].as_f64() == Some(t)
+            })
+            .unwrap_or_else(|| panic!("no derate of {cell} {pin} {table}"));
+        let grid: Vec<Vec<f64>> = d["derate"].as_array().unwrap().iter().map(f64s).collect();
+        liberty::Table::new(f64s(&d["slews_s"]), f64s(&d["loads_f"]), grid).lookup(slew, load)
+    };
+    let mut worst: BTreeMap<String, (f64, bool)> = BTreeMap::new();
+    println!("Fresh table x reported derate vs direct ngspice -b at t = {t:e} s (tolerance max(5 %, 2 ps)):");
+    for short in CELLS {
+        let full = s.kit.cell_name(short);
+        let netlist = s
+            .out
+            .join("runs")
+            .join(short)
+            .join("extract")
+            .join(format!("{full}.spice"));
+        let m = flow::read_result(&s.out.join("runs").join(short).join("fresh.json")).unwrap();
+        let (sl, ld) = (&m.grid.slews, &m.grid.loads);
+        let points = [
+            ((sl[1] * sl[2]).sqrt(), (ld[2] * ld[3]).sqrt()),
+            ((sl[3] * sl[4]).sqrt(), (ld[4] * ld[5]).sqrt()),
+            ((sl[4] * sl[5]).sqrt(), (ld[1] * ld[2]).sqrt()),
+        ];
+        for arc in riage::cells::arcs(riage::cells::spec(short).unwrap()).unwrap() {
+            let da = DirectArc::new(&s.kit, &s.corner, short, &netlist, &arc).unwrap();
+            for &(slew, load) in &points {
+                let p = arc_point(&da, slew, load, longest, &wd).unwrap();
+                // The fresh point too: how much of the error is the fresh
+                // table's own interpolation.
+                let p0 = arc_point(&da, slew, load, &Offset::fresh(), &wd).unwrap();
+                for (table, direct, direct0) in [
+                    ("cell_rise", p.cell_rise, p0.cell_rise),
+                    ("cell_fall", p.cell_fall, p0.cell_fall),
+                    ("rise_transition", p.rise_transition, p0.rise_transition),
+                    ("fall_transition", p.fall_transition, p0.fall_transition),
+                ] {
+                    let f = common::lib_lookup(&fresh, &full, &arc.input, table, slew, load);
+                    let dr = derate_at(&full, &arc.input, table, slew, load);
+                    let v = f * dr;
+                    let rel = v / direct - 1.0;
+                    println!(
+                        "  {full:26} {:5} {table:16} slew {:.4} ns load {:.4} pF: fresh {:8.2} ps x derate {:.5} = {:8.2} ps, direct {:8.2} ps, error {} ({:+.2} ps); fresh table vs direct fresh {}",
+                        arc.label(),
+                        slew * 1e9,
+                        load * 1e12,
+                        f * 1e12,
+                        dr,
+                        v * 1e12,
+                        direct * 1e12,
+                        pct(rel),
+                        (v - direct) * 1e12,
+                        pct(f / direct0 - 1.0)
+                    );
+                    let w = worst
+                        .entry(format!("{full} {} {table}", arc.label()))
+                        .or_insert((0.0, true));
+                    w.0 = w.0.max(spec::direct_excess(rel, v - direct));
+                    w.1 &= spec::direct_ok(rel, v - direct);
+                }
+            }
+        }
+    }
+    let measured: Vec<(String, f64, bool)> =
+        worst.iter().map(|(k, (v, ok))| (k.clone(), *v, *ok)).collect();
+    for (k, v, _) in &measured {
+        println!("  worst beyond 2 ps: {k}: {}", pct(*v));
+    }
+    assert_unmet_true("playback-worst", &measured);
 }

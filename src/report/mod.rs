@@ -179,6 +179,8 @@ pub enum ReportFault {
     Inverted,
     /// Arcs ranked by the min over the grid instead of the max.
     RankByMin,
+    /// The derate file's rise and fall factors swapped.
+    TclRiseFallSwapped,
 }
 
 /// The whole report of a run.
@@ -497,6 +499,46 @@ pub fn rank(derates: &[Derate], fault: Option<ReportFault>) -> Vec<Ranked> {
     out
 }
 
+/// One flat derate for every arc, the way designers apply it, by two
+/// rules over the ranking mechanism at the longest stress time (as
+/// [`rank`]): `median`, the median over every arc's `cell_rise` and
+/// `cell_fall` grid medians; `worst`, the largest grid max of any of them.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct FlatDerates {
+    pub median: f64,
+    pub worst: f64,
+}
+
+/// The two flat-derate rules, as written into the report.
+pub const FLAT_RULES: &str = "median: the median over every arc's cell_rise and cell_fall grid medians; worst: the largest grid max of any arc's cell_rise or cell_fall (ranking mechanism, longest stress time)";
+
+/// The flat derates of `r` ([`FlatDerates`]).
+pub fn flat_derates(r: &Report) -> FlatDerates {
+    let t_max = r
+        .derates
+        .iter()
+        .map(|d| d.stress_s)
+        .fold(f64::NEG_INFINITY, f64::max);
+    let mech = r
+        .ranking
+        .first()
+        .map(|x| x.mechanism)
+        .unwrap_or(Mechanism::BtiOnly);
+    let ds: Vec<&Derate> = r
+        .derates
+        .iter()
+        .filter(|d| d.stress_s == t_max && d.mechanism == mech && d.table.starts_with("cell_"))
+        .collect();
+    let meds: Vec<f64> = ds.iter().map(|d| d.stats.median).collect();
+    FlatDerates {
+        median: if meds.is_empty() { 1.0 } else { median(&meds) },
+        worst: ds
+            .iter()
+            .map(|d| d.stats.max)
+            .fold(f64::NEG_INFINITY, f64::max),
+    }
+}
+
 fn opt(x: Option<f64>) -> String {
     x.map(fmt_num).unwrap_or_default()
 }
@@ -569,6 +611,7 @@ fn fault_name(f: Option<ReportFault>) -> String {
         None => String::new(),
         Some(ReportFault::Inverted) => "derate-inverted".into(),
         Some(ReportFault::RankByMin) => "rank-by-min".into(),
+        Some(ReportFault::TclRiseFallSwapped) => "tcl-rise-fall-swapped".into(),
     }
 }
 
@@ -639,6 +682,13 @@ pub fn to_markdown(r: &Report, title: &str) -> String {
             fmt_num(x.stress_s)
         );
     }
+    let f = flat_derates(r);
+    let _ = writeln!(
+        o,
+        "\nOne flat derate for every arc, as designers apply it: **{}** by the median rule, **{}** by the worst rule ({FLAT_RULES}).",
+        pct(f.median),
+        pct(f.worst)
+    );
     let _ = writeln!(o, "\n## Every arc, table, stress time and mechanism\n");
     let _ = writeln!(
         o,

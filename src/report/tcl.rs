@@ -1,20 +1,36 @@
 //! The OpenSTA derate file: `set_timing_derate -cell_delay -late -rise|-fall
-//! FACTOR [get_lib_cells LIB/CELL]`, one line per cell and output edge.
+//! FACTOR [get_lib_cells LIB/CELL]`, one line per cell and edge.
 //!
-//! OpenSTA's derates apply per lib cell and edge, not per arc, so each
-//! factor is one per-arc figure taken over the cell's arcs ([`FACTOR_RULE`]):
-//! the largest over the cell's arcs of the grid median of the `cell_rise`
-//! (for `-rise`) or `cell_fall` (for `-fall`) derate, of the ranking
-//! mechanism at the longest stress time (as [`super::rank`] uses).
+//! OpenSTA's derates apply per lib cell and edge, not per arc, and its edge
+//! is the arc's *input* edge: measured with OpenSTA 3.1.0 on riage's inv_1
+//! (tests/sta/derate_edge.tcl), `-rise 2.0` doubles the delay from a rising
+//! input (to the falling output) and leaves the one from a falling input.
+//! So each factor is one per-arc figure taken over the cell's arcs
+//! ([`FACTOR_RULE`]): for `-rise`, the largest over the cell's arcs of the
+//! grid median of the delay a rising input gives (`cell_rise` of a
+//! positive-unate arc, `cell_fall` of a negative-unate one, both of a
+//! non-unate one); for `-fall` the same with a falling input; of the
+//! ranking mechanism at the longest stress time (as [`super::rank`] uses).
 
 use super::{Derate, Mechanism, Report};
 use crate::liberty::fmt_num;
 use std::collections::BTreeMap;
 
 /// Which per-arc figure each per-cell factor comes from.
-pub const FACTOR_RULE: &str = "per cell and output edge: the largest over the cell's arcs of the grid median of the cell_rise (-rise) or cell_fall (-fall) derate, drive case (BTI-only when the run has no HCI), longest stress time";
+pub const FACTOR_RULE: &str = "per cell and input edge (OpenSTA's -rise/-fall name the arc's input edge): the largest over the cell's arcs of the grid median of the delay that edge gives (rising input: cell_rise of a positive_unate arc, cell_fall of a negative_unate one, both of a non_unate one; falling input the other way), drive case (BTI-only when the run has no HCI), longest stress time";
 
-/// Per cell: (rise factor, fall factor) by [`FACTOR_RULE`].
+/// The delay tables a rising (`input_rise`) or falling input edge gives on
+/// an arc of `timing_sense`.
+pub fn tables_for_input_edge(timing_sense: &str, input_rise: bool) -> &'static [&'static str] {
+    match (timing_sense, input_rise) {
+        ("positive_unate", true) | ("negative_unate", false) => &["cell_rise"],
+        ("positive_unate", false) | ("negative_unate", true) => &["cell_fall"],
+        _ => &["cell_rise", "cell_fall"],
+    }
+}
+
+/// Per cell: (factor for a rising input, for a falling input) by
+/// [`FACTOR_RULE`].
 pub fn factors(r: &Report) -> BTreeMap<String, (f64, f64)> {
     let t_max = r
         .derates
@@ -35,10 +51,11 @@ pub fn factors(r: &Report) -> BTreeMap<String, (f64, f64)> {
         let e = out
             .entry(d.arc.cell.clone())
             .or_insert((f64::NEG_INFINITY, f64::NEG_INFINITY));
-        match d.table {
-            "cell_rise" => e.0 = e.0.max(d.stats.median),
-            "cell_fall" => e.1 = e.1.max(d.stats.median),
-            _ => {}
+        if tables_for_input_edge(&d.arc.timing_sense, true).contains(&d.table) {
+            e.0 = e.0.max(d.stats.median);
+        }
+        if tables_for_input_edge(&d.arc.timing_sense, false).contains(&d.table) {
+            e.1 = e.1.max(d.stats.median);
         }
     }
     out
@@ -49,6 +66,7 @@ pub fn factors(r: &Report) -> BTreeMap<String, (f64, f64)> {
 pub fn derate_tcl(r: &Report, fresh_lib: &str) -> String {
     let mut o = String::new();
     o.push_str("# riage per-cell derates for OpenSTA, to apply on top of the fresh library.\n");
+    o.push_str("# -rise/-fall name the input edge of the arc, as OpenSTA applies them.\n");
     o.push_str(&format!("# Rule: {FACTOR_RULE}.\n"));
     if let Some(f) = r.fault {
         o.push_str(&format!("# PLANTED FAULT: {f:?}. Not for use.\n"));
@@ -62,6 +80,11 @@ pub fn derate_tcl(r: &Report, fresh_lib: &str) -> String {
         o.push_str(&format!("# Stress time {} s.\n", fmt_num(t)));
     }
     for (cell, (rise, fall)) in factors(r) {
+        let (rise, fall) = if r.fault == Some(super::ReportFault::TclRiseFallSwapped) {
+            (fall, rise)
+        } else {
+            (rise, fall)
+        };
         for (edge, f) in [("rise", rise), ("fall", fall)] {
             o.push_str(&format!(
                 "set_timing_derate -cell_delay -late -{edge} {} [get_lib_cells {{{fresh_lib}/{cell}}}]\n",

@@ -20,6 +20,7 @@ use crate::liberty::{self, LibertyError};
 
 const READ_CHECK_TCL: &str = include_str!("../../templates/sta/read_check.tcl");
 const PATH_TCL: &str = include_str!("../../templates/sta/path.tcl");
+const ENDPOINTS_TCL: &str = include_str!("../../templates/sta/endpoints.tcl");
 const MAP_YS: &str = include_str!("../../templates/yosys/map.ys");
 const COMB_ABC: &str = include_str!("../../templates/yosys/comb.abc");
 /// A small combinational design (top `small`): 4-bit equality and
@@ -371,6 +372,23 @@ pub fn arrivals(
     stim: Stimulus,
     workdir: &Path,
 ) -> Result<Vec<(f64, bool)>, StaError> {
+    arrivals_with(lib, netlist, top, in_port, out_port, stim, "", workdir)
+}
+
+/// [`arrivals`] with `constraints` (Tcl lines, e.g. `source derate.tcl` or
+/// a `set_timing_derate`) applied after the loads; `label` (a word) names
+/// the script so that several constraint sets can share `workdir`.
+#[allow(clippy::too_many_arguments)]
+pub fn arrivals_with(
+    lib: &Path,
+    netlist: &Path,
+    top: &str,
+    in_port: &str,
+    out_port: &str,
+    stim: Stimulus,
+    constraints: &str,
+    workdir: &Path,
+) -> Result<Vec<(f64, bool)>, StaError> {
     if !(stim.slew_ns.is_finite()
         && stim.slew_ns >= 0.0
         && stim.load_pf.is_finite()
@@ -398,11 +416,21 @@ pub fn arrivals(
             ("EDGE", edge),
             ("SLEW_NS", &slew),
             ("LOAD_PF", &load),
+            ("CONSTRAINTS", constraints),
         ],
     )?;
     let script = workdir.join(format!(
         "{}.tcl",
-        file_stem(&["path", top, in_port, out_port, edge, &slew, &load])
+        file_stem(&[
+            "path",
+            top,
+            in_port,
+            out_port,
+            edge,
+            &slew,
+            &load,
+            &constraints_tag(constraints),
+        ])
     ));
     write_file(&script, &tcl)?;
     let out = sta_checked(&script, workdir)?;
@@ -440,6 +468,93 @@ pub fn arrivals(
         });
     }
     Ok(all)
+}
+
+/// A short tag of a constraint text for script names: empty for none, else
+/// the first 12 hex digits of its SHA-256.
+fn constraints_tag(constraints: &str) -> String {
+    if constraints.is_empty() {
+        String::new()
+    } else {
+        crate::flow::sha256_hex(constraints.as_bytes())[..12].to_string()
+    }
+}
+
+/// For every output port of `netlist` (top `top`) timed with `lib` in
+/// OpenSTA (`templates/sta/endpoints.tcl`): the latest arrival (ns) of its
+/// worst path from any input and whether that output edge rises, with
+/// `constraints` (Tcl lines) applied after the loads. Every input has
+/// transition `slew_ns`, every output load `load_pf`; the script goes to
+/// `workdir`. Any warning or error, or an output without a path, is an
+/// error.
+pub fn endpoint_arrivals(
+    lib: &Path,
+    netlist: &Path,
+    top: &str,
+    slew_ns: f64,
+    load_pf: f64,
+    constraints: &str,
+    workdir: &Path,
+) -> Result<BTreeMap<String, (f64, bool)>, StaError> {
+    if !(slew_ns.is_finite() && slew_ns >= 0.0 && load_pf.is_finite() && load_pf >= 0.0) {
+        return Err(StaError::Argument(format!(
+            "slew {slew_ns} ns and load {load_pf} pF must be finite and non-negative"
+        )));
+    }
+    let libw = tcl_word(&abs(lib)?.display().to_string())?;
+    let net = tcl_word(&abs(netlist)?.display().to_string())?;
+    let slew = liberty::fmt_num(slew_ns);
+    let load = liberty::fmt_num(load_pf);
+    let tcl = render(
+        ENDPOINTS_TCL,
+        "templates/sta/endpoints.tcl",
+        &[
+            ("LIB", &libw),
+            ("NETLIST", &net),
+            ("TOP", &tcl_word(top)?),
+            ("SLEW_NS", &slew),
+            ("LOAD_PF", &load),
+            ("CONSTRAINTS", constraints),
+        ],
+    )?;
+    let lib_stem = lib
+        .file_stem()
+        .map(|s| s.to_string_lossy().into_owned())
+        .unwrap_or_default();
+    let script = workdir.join(format!(
+        "{}.tcl",
+        file_stem(&[
+            "endpoints",
+            top,
+            &lib_stem,
+            &slew,
+            &load,
+            &constraints_tag(constraints),
+        ])
+    ));
+    write_file(&script, &tcl)?;
+    let out = sta_checked(&script, workdir)?;
+    let mut m = BTreeMap::new();
+    for l in out.stdout.lines() {
+        let Some(rest) = l.strip_prefix("RIAGE_ENDPOINT ") else {
+            continue;
+        };
+        let w: Vec<&str> = rest.split_whitespace().collect();
+        if let [name, edge, t] = w[..] {
+            if let Ok(t) = t.parse::<f64>() {
+                m.insert(name.to_string(), (t / 1e-9, matches!(edge, "^" | "rise")));
+            }
+        }
+    }
+    if m.is_empty() {
+        return Err(StaError::Output {
+            tool: "sta".to_string(),
+            script: script.display().to_string(),
+            what: "RIAGE_ENDPOINT lines".to_string(),
+            output: out.all(),
+        });
+    }
+    Ok(m)
 }
 
 /// Delay (ns) of one cell arc in OpenSTA and whether OpenSTA makes the output
@@ -745,8 +860,18 @@ mod tests {
             ("EDGE", "rise"),
             ("SLEW_NS", "0.1"),
             ("LOAD_PF", "0.01"),
+            ("CONSTRAINTS", ""),
         ];
         assert!(render(PATH_TCL, "path", &vars).is_ok());
+        let vars = [
+            ("LIB", w),
+            ("NETLIST", w),
+            ("TOP", w),
+            ("SLEW_NS", "0.1"),
+            ("LOAD_PF", "0.01"),
+            ("CONSTRAINTS", ""),
+        ];
+        assert!(render(ENDPOINTS_TCL, "endpoints", &vars).is_ok());
         let vars = [
             ("LIB", w),
             ("DESIGN", w),

@@ -14,3 +14,5 @@ a row remains.
 | hci-direct-worst sky130_fd_sc_hd__nand2_4 A->Y rise_transition | drive-case (BTI + HCI, EXAMPLE laws) tables at a slew, load and stress time they never saw (0.4286 ns, 92.90 fF, t = 1.8e8 s between the 1e8 s and 3.15e8 s libraries) vs a direct `ngspice -b` drive-case run, worst error (tests/hci.rs); the fresh table at the same point is off by about as much, so the miss is the grid's interpolation (reports/hci.md) | max(5 %, 2 ps) | 5.4 % |
 | hci-signature buf_8 A->X cell_rise | HCI signature: the HCI part of the delay grows with slew at each load and with load at each slew (tests/hci.rs); largest fall beyond the measured noise, at the largest input slew (1.77 to 5 ns) where the first stage's own output slew shrinks as the load grows (reports/hci.md) | no fall beyond noise | -9.34 ps |
 | hci-signature buf_8 A->X cell_fall | as above, on the falling output | no fall beyond noise | -2.13 ps |
+| playback-worst sky130_fd_sc_hd__buf_8 A->X cell_rise | the derate report played back: fresh table x reported BTI-only derate (t = 3.15e8 s) at a slew and load the grid never saw (1.057 ns, 5.0 fF) vs a direct `ngspice -b` run of the aged extracted cell (tests/spine.rs); the fresh table alone is -5.5 % off there: the grid's interpolation (reports/derate.md) | max(5 %, 2 ps) | 5.8 % |
+| playback-worst sky130_fd_sc_hd__nand2_4 A->Y cell_fall | as above at 0.4286 ns, 2.9 fF; the fresh table alone is -4.7 % off there | max(5 %, 2 ps) | 5.5 % |
