@@ -1184,3 +1184,73 @@ fn derate_report_of_the_drive_run() {
         );
     }
 }
+
+/// The cost of one flat derate with HCI (issue 7): the six-stage chain and
+/// the Yosys-mapped small design timed with OpenSTA at t = 3.15e8 s with
+/// (a) the drive-case Liberty, (b) fresh + the drive report's per-cell
+/// derate file, (c) fresh + one flat derate (median and worst rules), and
+/// the derate file with rise and fall swapped (reported; the planted fault
+/// is required to be caught on the BTI-only chain of tests/spine.rs). On
+/// each chain path the per-cell file must beat the flat median, else a row
+/// of UNMET.md.
+#[test]
+fn flat_derate_cost_with_hci() {
+    use riage::check::direct::{chain_verilog, sample_chain};
+    let r = runs();
+    let wd = r.root.join("derate");
+    std::fs::create_dir_all(&wd).unwrap();
+    let v = wd.join("chain.v");
+    std::fs::write(&v, chain_verilog(&kit(), &sample_chain(), "chain").unwrap()).unwrap();
+    let ways = common::derate_ways(
+        &r.drive,
+        &lib_path(&r.drive, "fresh"),
+        &lib_path(&r.drive, "aged_drive_t3.15e8s"),
+        &wd,
+    );
+    println!("| path | way | arrival (ps) | vs (a) (ps) | vs (a) | |");
+    println!("|---|---|---|---|---|---|");
+    let (slew_ns, load_pf) = (0.1, 0.02);
+    let mut measured = Vec::new();
+    let mut swap_caught = Vec::new();
+    for edge in ["rise", "fall"] {
+        let stim = riage::sta::Stimulus {
+            input_rise: edge == "rise",
+            slew_ns,
+            load_pf,
+        };
+        let errs: Vec<f64> = {
+            let a = common::way_arrival(&ways[0], &v, "chain", "in", "out", stim, &wd).0;
+            ways.iter()
+                .map(|w| {
+                    let t = common::way_arrival(w, &v, "chain", "in", "out", stim, &wd).0;
+                    println!(
+                        "| chain, input {edge} | {} | {:.2} | {:+.2} | {:+.2} % | |",
+                        w.name,
+                        t * 1e3,
+                        (t - a) * 1e3,
+                        (t / a - 1.0) * 100.0
+                    );
+                    t / a - 1.0
+                })
+                .collect()
+        };
+        let (file, flat, swap) = (errs[1], errs[2], errs[4]);
+        measured.push((
+            format!("chain input-{edge}"),
+            file.abs(),
+            spec::derate_file_ok(file, flat),
+        ));
+        if spec::fault_caught(spec::derate_file_ok(swap, flat)) {
+            swap_caught.push(format!(
+                "chain input {edge}: swapped file {:+.2} % vs flat median {:+.2} %",
+                swap * 100.0,
+                flat * 100.0
+            ));
+        }
+    }
+    // The swapped file is the spine's planted fault (caught there, on the
+    // BTI-only chain); here it is reported, not required.
+    println!("fault tcl-rise-fall-swapped (drive): beyond the flat median on {swap_caught:?}");
+    common::assert_unmet_true("derate-file-drive", &measured, riage::check::pct);
+    common::small_design_costs(&ways, slew_ns, load_pf, &wd);
+}

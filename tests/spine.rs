@@ -1411,29 +1411,6 @@ fn opensta_reads_the_derate_file() {
     );
 }
 
-/// OpenSTA's worst arrival (ns, output rises) through the chain for one
-/// input edge, with `lib` and `constraints`.
-fn chain_arrival(lib: &Path, rise: bool, constraints: &str) -> (f64, bool) {
-    let c = chain_runs();
-    let all = riage::sta::arrivals_with(
-        lib,
-        &c.verilog,
-        "chain",
-        "in",
-        "out",
-        chain_stim(rise),
-        constraints,
-        &c.wd,
-    )
-    .unwrap();
-    all.into_iter()
-        .fold(None, |b: Option<(f64, bool)>, a| match b {
-            Some(b) if b.0 >= a.0 => Some(b),
-            _ => Some(a),
-        })
-        .unwrap()
-}
-
 /// The cost of one flat derate, measured (issue 7): the longest paths timed
 /// with OpenSTA at the longest stress time in four ways: (a) aged Liberty;
 /// (b) fresh Liberty with the report's per-cell rise/fall derate file; (c)
@@ -1441,80 +1418,47 @@ fn chain_arrival(lib: &Path, rise: bool, constraints: &str) -> (f64, bool) {
 /// `report::FLAT_RULES`); (d) on the chain, an ngspice transient of the aged
 /// extracted cells. Each path's error of (b) and (c) against (a), and of all
 /// against (d) on the chain; on the Yosys-mapped `small` design (82 cells of
-/// riage's library, tests/cases/derate/small_mapped.v) per output.
+/// riage's library, tests/cases/derate/small_mapped.v) per output. On each
+/// chain path the per-cell file must beat the flat median
+/// ([`spec::derate_file_ok`]); the file with rise and fall swapped must not
+/// (a planted fault).
 #[test]
 fn flat_derate_cost_on_paths() {
-    use riage::report::{self, ReportFault};
     let s = spine();
     let (longest, aged) = s.longest();
-    let rep = report::build(&s.out, None).unwrap();
-    let flat = report::flat_derates(&rep);
-    let tcl = s.out.join("report/derate.tcl");
-    let swapped = s.workdir("derate").join("derate_swapped.tcl");
-    let fresh_name = liberty::read_library(s.fresh())
-        .unwrap()
-        .header
-        .library_name;
-    std::fs::write(
-        &swapped,
-        report::tcl::derate_tcl(
-            &report::build(&s.out, Some(ReportFault::TclRiseFallSwapped)).unwrap(),
-            &fresh_name,
-        ),
-    )
-    .unwrap();
-    let src = |p: &Path| format!("source {{{}}}", p.display());
-    let flat_line = |f: f64| {
-        format!(
-            "set_timing_derate -cell_delay -late {}",
-            liberty::fmt_num(f)
-        )
-    };
-    let ways: Vec<(&str, &Path, String)> = vec![
-        ("(a) aged Liberty", aged, String::new()),
-        ("(b) fresh + per-cell derate file", s.fresh(), src(&tcl)),
-        ("(c) fresh + flat median", s.fresh(), flat_line(flat.median)),
-        ("(c) fresh + flat worst", s.fresh(), flat_line(flat.worst)),
-        ("fault: rise/fall swapped in the file", s.fresh(), src(&swapped)),
-    ];
-    println!(
-        "Flat derates at t = {:e} s: median rule {:.6}, worst rule {:.6}",
-        longest.stress_s.unwrap(),
-        flat.median,
-        flat.worst
-    );
-    let spice = &chain_runs().spice[&longest.label];
+    let c = chain_runs();
+    let ways = common::derate_ways(&s.out, s.fresh(), aged, &s.workdir("derate"));
+    let spice = &c.spice[&longest.label];
     println!("| path | way | arrival (ps) | vs (a) (ps) | vs (a) | vs (d) SPICE |");
     println!("|---|---|---|---|---|---|");
     let mut swap_caught = Vec::new();
+    let mut measured = Vec::new();
     for (edge, (d, _)) in [("rise", spice.rise_in), ("fall", spice.fall_in)] {
-        let a = chain_arrival(aged, edge == "rise", "").0 * 1e-9;
+        let at = |w: &common::Way| {
+            common::way_arrival(
+                w,
+                &c.verilog,
+                "chain",
+                "in",
+                "out",
+                chain_stim(edge == "rise"),
+                &c.wd,
+            )
+            .0 * 1e-9
+        };
+        let a = at(&ways[0]);
         let mut errs = Vec::new();
-        for (name, lib, cons) in &ways {
-            let (t, _) = chain_arrival(lib, edge == "rise", cons);
-            let t = t * 1e-9;
+        for w in &ways {
+            let t = at(w);
             errs.push(t / a - 1.0);
             println!(
-                "| chain, input {edge} | {name} | {:.2} | {:+.2} | {:+.2} % | {:+.2} % |",
+                "| chain, input {edge} | {} | {:.2} | {:+.2} | {:+.2} % | {:+.2} % |",
+                w.name,
                 t * 1e12,
                 (t - a) * 1e12,
                 (t / a - 1.0) * 100.0,
                 (t / d - 1.0) * 100.0
             );
-        }
-        // The per-cell file beats one flat (median) derate on the path; the
-        // file with rise and fall swapped does not.
-        let (file, flat, swap) = (errs[1], errs[2], errs[4]);
-        assert!(
-            spec::derate_file_ok(file, flat),
-            "chain input {edge}: derate file {file} vs flat median {flat}"
-        );
-        if spec::fault_caught(spec::derate_file_ok(swap, flat)) {
-            swap_caught.push(format!(
-                "chain input {edge}: swapped file {:+.2} % vs flat median {:+.2} %",
-                swap * 100.0,
-                flat * 100.0
-            ));
         }
         println!(
             "| chain, input {edge} | (d) ngspice, aged cells | {:.2} | {:+.2} | {:+.2} % | |",
@@ -1522,33 +1466,49 @@ fn flat_derate_cost_on_paths() {
             (d - a) * 1e12,
             (d / a - 1.0) * 100.0
         );
-    }
-    println!("fault tcl-rise-fall-swapped: caught on {swap_caught:?}");
-    assert!(!swap_caught.is_empty(), "the swapped derate file was not caught");
-    // The Yosys-mapped design.
-    let netlist = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/derate/small_mapped.v");
-    let text = std::fs::read_to_string(&netlist).unwrap();
-    let n_cells = text.matches("sky130_fd_sc_hd__").count();
-    assert!(n_cells >= 50, "{n_cells} cells");
-    let wd = s.workdir("derate");
-    let per_way: Vec<BTreeMap<String, (f64, bool)>> = ways
-        .iter()
-        .map(|(_, lib, cons)| {
-            riage::sta::endpoint_arrivals(lib, &netlist, "small", CHAIN_SLEW_NS, CHAIN_LOAD_PF, cons, &wd)
-                .unwrap()
-        })
-        .collect();
-    for (port, (a, _)) in &per_way[0] {
-        for ((name, _, _), m) in ways.iter().zip(&per_way).skip(1) {
-            let t = m[port].0;
-            println!(
-                "| small ({n_cells} cells), output {port} | {name} | {:.2} | {:+.2} | {:+.2} % | |",
-                t * 1e3,
-                (t - a) * 1e3,
-                (t / a - 1.0) * 100.0
-            );
+        // The per-cell file beats one flat (median) derate on the path; the
+        // file with rise and fall swapped does not.
+        let (file, flat, swap) = (errs[1], errs[2], errs[4]);
+        measured.push((
+            format!("chain input-{edge}"),
+            file.abs(),
+            spec::derate_file_ok(file, flat),
+        ));
+        if spec::fault_caught(spec::derate_file_ok(swap, flat)) {
+            swap_caught.push(format!(
+                "chain input {edge}: swapped file {:+.2} % vs flat median {:+.2} %",
+                swap * 100.0,
+                flat * 100.0
+            ));
         }
     }
+    println!("fault tcl-rise-fall-swapped: caught on {swap_caught:?}");
+    assert!(
+        !swap_caught.is_empty(),
+        "the swapped derate file was not caught"
+    );
+    assert_unmet_true("derate-file-bti", &measured);
+    // A flat cell-delay derate scales the whole arrival on these paths (no
+    // net delay): OpenSTA's arrival with the median rule equals the factor
+    // times the fresh arrival, as `Way::scale` assumes past 2.0.
+    let f = riage::report::flat_derates(&riage::report::build(&s.out, None).unwrap()).median;
+    let fresh_way = common::Way {
+        name: "fresh".into(),
+        lib: s.fresh().to_path_buf(),
+        constraints: String::new(),
+        scale: f,
+    };
+    for rise in [true, false] {
+        let at = |w: &common::Way| {
+            common::way_arrival(w, &c.verilog, "chain", "in", "out", chain_stim(rise), &c.wd).0
+        };
+        let (sta, scaled) = (at(&ways[2]), at(&fresh_way));
+        println!("flat median {f}: OpenSTA {sta} ns, factor x fresh {scaled} ns");
+        // OpenSTA's own arithmetic (single-precision delays) against ours
+        // on the same numbers: the gate of OpenSTA vs our table lookup.
+        assert!(spec::sta_table_ok(scaled / sta - 1.0), "{sta} vs {scaled}");
+    }
+    common::small_design_costs(&ways, CHAIN_SLEW_NS, CHAIN_LOAD_PF, &s.workdir("derate"));
 }
 
 /// The report played back in ngspice (issue 7): the derates are a model
@@ -1566,10 +1526,9 @@ fn derates_play_back_in_ngspice() {
     let t = longest.stress_s.unwrap();
     let wd = s.workdir("playback");
     let fresh = liberty::read_library(s.fresh()).unwrap();
-    let rep: serde_json::Value = serde_json::from_str(
-        &std::fs::read_to_string(s.out.join("report/derate.json")).unwrap(),
-    )
-    .unwrap();
+    let rep: serde_json::Value =
+        serde_json::from_str(&std::fs::read_to_string(s.out.join("report/derate.json")).unwrap())
+            .unwrap();
     let f64s = |v: &serde_json::Value| -> Vec<f64> {
         v.as_array()
             .unwrap()
@@ -1594,7 +1553,9 @@ fn derates_play_back_in_ngspice() {
         liberty::Table::new(f64s(&d["slews_s"]), f64s(&d["loads_f"]), grid).lookup(slew, load)
     };
     let mut worst: BTreeMap<String, (f64, bool)> = BTreeMap::new();
-    println!("Fresh table x reported derate vs direct ngspice -b at t = {t:e} s (tolerance max(5 %, 2 ps)):");
+    println!(
+        "Fresh table x reported derate vs direct ngspice -b at t = {t:e} s (tolerance max(5 %, 2 ps)):"
+    );
     for short in CELLS {
         let full = s.kit.cell_name(short);
         let netlist = s
@@ -1649,8 +1610,10 @@ fn derates_play_back_in_ngspice() {
             }
         }
     }
-    let measured: Vec<(String, f64, bool)> =
-        worst.iter().map(|(k, (v, ok))| (k.clone(), *v, *ok)).collect();
+    let measured: Vec<(String, f64, bool)> = worst
+        .iter()
+        .map(|(k, (v, ok))| (k.clone(), *v, *ok))
+        .collect();
     for (k, v, _) in &measured {
         println!("  worst beyond 2 ps: {k}: {}", pct(*v));
     }

@@ -92,3 +92,152 @@ pub fn opensta_check(name: &str, env: &[(&str, &Path)]) {
     assert!(bad.is_empty(), "{what}: {bad:?}");
     assert_eq!(text, expected, "{what}");
 }
+
+/// One way of timing a path at the longest stress time (issue 7).
+#[allow(dead_code)]
+pub struct Way {
+    pub name: String,
+    pub lib: std::path::PathBuf,
+    /// Tcl lines after the loads (a derate file or a flat derate).
+    pub constraints: String,
+    /// A factor on OpenSTA's arrival: a flat cell-delay derate above 2.0,
+    /// which OpenSTA applies but warns about (Warning 469), is applied as
+    /// this instead (the paths timed here have no net delay, so a flat
+    /// cell-delay derate scales the whole arrival; checked against OpenSTA
+    /// on the median rule by tests/spine.rs). 1 otherwise.
+    pub scale: f64,
+}
+
+/// The ways of issue 7 for the run folder `out` (its report and fresh
+/// library `fresh`, its aged library of the longest stress time `aged`):
+/// (a) aged Liberty, (b) fresh + the per-cell derate file, (c) fresh + one
+/// flat derate by the median and by the worst rule, and the planted fault
+/// (the derate file with rise and fall swapped, written into `wd`).
+#[allow(dead_code)]
+pub fn derate_ways(out: &Path, fresh: &Path, aged: &Path, wd: &Path) -> Vec<Way> {
+    use riage::report::{self, ReportFault};
+    let rep = report::build(out, None).unwrap();
+    let fl = report::flat_derates(&rep);
+    let fresh_name = riage::liberty::read_library(fresh)
+        .unwrap()
+        .header
+        .library_name;
+    let swapped = wd.join("derate_swapped.tcl");
+    std::fs::write(
+        &swapped,
+        report::tcl::derate_tcl(
+            &report::build(out, Some(ReportFault::TclRiseFallSwapped)).unwrap(),
+            &fresh_name,
+        ),
+    )
+    .unwrap();
+    let src = |p: &Path| format!("source {{{}}}", p.display());
+    let flat = |rule: &str, f: f64| {
+        if f <= 2.0 {
+            Way {
+                name: format!("(c) fresh + flat {rule}"),
+                lib: fresh.to_path_buf(),
+                constraints: format!(
+                    "set_timing_derate -cell_delay -late {}",
+                    riage::liberty::fmt_num(f)
+                ),
+                scale: 1.0,
+            }
+        } else {
+            Way {
+                name: format!("(c) fresh + flat {rule} (x fresh arrival)"),
+                lib: fresh.to_path_buf(),
+                constraints: String::new(),
+                scale: f,
+            }
+        }
+    };
+    println!(
+        "{}: flat derates by the median rule {:.6}, by the worst rule {:.6}",
+        out.display(),
+        fl.median,
+        fl.worst
+    );
+    let file = |name: &str, lib: &Path, constraints: String| Way {
+        name: name.to_string(),
+        lib: lib.to_path_buf(),
+        constraints,
+        scale: 1.0,
+    };
+    vec![
+        file("(a) aged Liberty", aged, String::new()),
+        file(
+            "(b) fresh + per-cell derate file",
+            fresh,
+            src(&out.join("report/derate.tcl")),
+        ),
+        flat("median", fl.median),
+        flat("worst", fl.worst),
+        file("fault: rise/fall swapped in the file", fresh, src(&swapped)),
+    ]
+}
+
+/// OpenSTA's latest arrival (ns, output rises) from an edge at `inp` to
+/// `outp` of `netlist` (top `top`) with `w`.
+#[allow(dead_code, clippy::too_many_arguments)]
+pub fn way_arrival(
+    w: &Way,
+    netlist: &Path,
+    top: &str,
+    inp: &str,
+    outp: &str,
+    stim: riage::sta::Stimulus,
+    wd: &Path,
+) -> (f64, bool) {
+    let (t, rise) =
+        riage::sta::arrivals_with(&w.lib, netlist, top, inp, outp, stim, &w.constraints, wd)
+            .unwrap()
+            .into_iter()
+            .fold(None, |b: Option<(f64, bool)>, a| match b {
+                Some(b) if b.0 >= a.0 => Some(b),
+                _ => Some(a),
+            })
+            .unwrap();
+    (t * w.scale, rise)
+}
+
+/// The Yosys-mapped small design (tests/cases/derate/small_mapped.v) timed
+/// per output in every way of `ways`, printed as Markdown rows of the error
+/// against way 0 (the aged Liberty).
+#[allow(dead_code)]
+pub fn small_design_costs(ways: &[Way], slew_ns: f64, load_pf: f64, wd: &Path) {
+    let netlist = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/derate/small_mapped.v");
+    let text = std::fs::read_to_string(&netlist).unwrap();
+    let n_cells = text.matches("sky130_fd_sc_hd__").count();
+    assert!(n_cells >= 50, "{n_cells} cells");
+    let per_way: Vec<std::collections::BTreeMap<String, (f64, bool)>> = ways
+        .iter()
+        .map(|w| {
+            riage::sta::endpoint_arrivals(
+                &w.lib,
+                &netlist,
+                "small",
+                slew_ns,
+                load_pf,
+                &w.constraints,
+                wd,
+            )
+            .unwrap()
+            .into_iter()
+            .map(|(k, (t, r))| (k, (t * w.scale, r)))
+            .collect()
+        })
+        .collect();
+    for (port, (a, _)) in &per_way[0] {
+        for (w, m) in ways.iter().zip(&per_way).skip(1) {
+            let t = m[port].0;
+            println!(
+                "| small ({n_cells} cells), output {port} | {} | {:.2} | {:+.2} | {:+.2} % | |",
+                w.name,
+                t * 1e3,
+                (t - a) * 1e3,
+                (t / a - 1.0) * 100.0
+            );
+        }
+    }
+}

@@ -16,3 +16,4 @@ a row remains.
 | hci-signature buf_8 A->X cell_fall | as above, on the falling output | no fall beyond noise | -2.13 ps |
 | playback-worst sky130_fd_sc_hd__buf_8 A->X cell_rise | the derate report played back: fresh table x reported BTI-only derate (t = 3.15e8 s) at a slew and load the grid never saw (1.057 ns, 5.0 fF) vs a direct `ngspice -b` run of the aged extracted cell (tests/spine.rs); the fresh table alone is -5.5 % off there: the grid's interpolation (reports/derate.md) | max(5 %, 2 ps) | 5.8 % |
 | playback-worst sky130_fd_sc_hd__nand2_4 A->Y cell_fall | as above at 0.4286 ns, 2.9 fF; the fresh table alone is -4.7 % off there | max(5 %, 2 ps) | 5.5 % |
+| derate-file-drive chain input-fall | the report's per-cell derate file (grid medians, drive case, t = 3.15e8 s, EXAMPLE laws) on the six-stage chain against the drive-case Liberty, must beat one flat derate (median rule, +1.87 %) on the same path (tests/hci.rs); with HCI the derate depends on each point's slew and load, which no per-cell factor can follow (reports/derate.md) | below the flat median's error | 1.9 % |
