@@ -229,7 +229,7 @@ pub fn small_design_costs(ways: &[Way], slew_ns: f64, load_pf: f64, wd: &Path) {
         })
         .collect();
     for (port, (a, _)) in &per_way[0] {
-        for (w, m) in ways.iter().zip(&per_way).skip(1) {
+        for (w, m) in ways.iter().zip(&per_way) {
             let t = m[port].0;
             println!(
                 "| small ({n_cells} cells), output {port} | {} | {:.2} | {:+.2} | {:+.2} % | |",

@@ -105,6 +105,19 @@ for the derate report. Each drive unit file also records per point
 (`drive`) the largest PMOS and NMOS shift (V) and the stage slews (s) that
 weighted HCI.
 
+**Derate report** (issue 7, [reports/derate.md](reports/derate.md)):
+`riage run` also writes `out/report/`: `derate.csv` (one row per arc x
+table x stress time x mechanism, Liberty's names for the columns),
+`derate.json` (with every grid), `derate.md`, `derate.tcl` (OpenSTA
+`set_timing_derate -cell_delay -late -rise|-fall` per cell and input edge)
+and SVG plots (the arcs ranked by ageing sensitivity, and the derate over
+slew and load of the top three arcs, drawn with plotters). `riage report
+RUN_DIR` rewrites it from a finished run without simulating. Derate = aged
+/ fresh per grid point (where the fresh value is positive); mechanisms
+`bti_only`, `drive` and `hci_part` (1 + (drive - BTI-only) / fresh); arcs
+ranked by the drive-case (else BTI-only) cell-delay derate at the longest
+stress time, max over the grid, ties by the median.
+
 Two small tools print per-arc errors of a written library:
 
 - `cargo run --release --example compare OURS.lib KIT.lib` compares it
@@ -127,7 +140,8 @@ One module per stage, plain data between them (`src/`):
 | `ageing` | dVth = A·t^n, BTI on PMOS; the HCI law and per-device shifts (drive case), used in session, in the job and by the direct check; the EXAMPLE laws; planted HCI faults (`HciFault`, checks only) |
 | `liberty` | Liberty reader, typed groups, one writer function per group, OpenSTA's table interpolation |
 | `libout` | one library per offset with the kit header's thresholds and units |
-| `sta` | OpenSTA and Yosys runners (Tcl and `.ys` templates) |
+| `sta` | OpenSTA and Yosys runners (Tcl and `.ys` templates): a library's cells, one path's arrival (with optional constraints such as a derate file), every output's worst arrival, Yosys mapping |
+| `report` | the derate report: derates per arc, table, stress time and mechanism, their statistics and ranking; CSV (csv), JSON, Markdown, SVG plots (plotters), the OpenSTA derate file; flat-derate rules |
 | `check` | comparisons: against the kit, aged vs fresh, direct `ngspice -b` runs (tables, pin capacitance with a uniform or per-device shift, drive-case points), drive-case values at an unseen stress time and the HCI signature (`check::hci`), the unmet list |
 | `spec` | every bound and tolerance of the checks, one pure gate function each, unit-tested just inside and just past each limit; pinned by `tests/spec.rs` |
 | `flow`, `main` | the CLI (clap): `riage run` prepares each cell in its own process, then measures units (rows of tables) in worker processes, each with its own folder and its own libngspice; `riage worker` does one whole cell in one process |
@@ -544,6 +558,18 @@ supply and model corner. A bound changes only by changing that test. The
   byte-identical with and without A_hci; drive pin capacitances against an
   independent run (0.5 %); planted faults: HCI weight ignored, HCI part
   sign swapped, NMOS/PMOS HCI weights swapped.
+- **Derate report (tests/spine.rs, tests/hci.rs, [reports/derate.md](reports/derate.md)):**
+  the CSV parses with the `csv` crate; `riage report` rewrites the same
+  bytes; the ranking recomputed from the Liberty files gives the same
+  figures (within two ten-digit roundings) and order; OpenSTA reads the
+  derate file with no warning and applies `-rise`/`-fall` to the input
+  edge (`tests/sta/derate_edge.tcl`); on the six-stage chain the per-cell
+  file must beat one flat derate against the aged Liberty; the cost of a
+  flat derate is measured on the chain (with ngspice) and on an 82-cell
+  Yosys-mapped design (`tests/cases/derate/small_mapped.v`); fresh table x
+  derate is played back against direct `ngspice -b` runs at unseen points
+  (max(5 %, 2 ps)); planted faults: derates inverted, ranking by the min,
+  rise and fall swapped in the derate file.
 - **nokit:** an unknown kit gives a clear error (`tests/cli.rs`, test `nokit`), as does other bad input
   (`--jobs 0`, `-1`, `x` or no value, an unknown option, an unknown or
   repeated cell, no stress time with `--a`, ...).

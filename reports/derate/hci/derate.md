@@ -11,6 +11,8 @@ Derate = aged / fresh at every grid point, written as the change over fresh (+7.
 | 3 | nand2_4 B->Y (A) | negative_unate | +143.87 % | cell_fall | 1.5000 ns, 0.0005 pF | +14.55 % | drive | 315000000 |
 | 4 | inv_1 A->Y | negative_unate | +36.56 % | cell_rise | 0.0100 ns, 0.1813 pF | +14.78 % | drive | 315000000 |
 
+One flat derate for every arc, as designers apply it: **+12.38 %** by the median rule, **+286.68 %** by the worst rule (median: the median over every arc's cell_rise and cell_fall grid medians; worst: the largest grid max of any arc's cell_rise or cell_fall (ranking mechanism, longest stress time)).
+
 ## Every arc, table, stress time and mechanism
 
 | arc | table | stress time (s) | mechanism | median | min | max | middle point | undefined points | largest shift (ps) |
