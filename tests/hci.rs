@@ -753,7 +753,7 @@ fn drive_tables_agree_with_direct_runs_at_unseen_points_and_times() {
             .collect();
         hs.into_iter().map(|h| h.join().unwrap()).collect()
     });
-    let mut worst: BTreeMap<String, (f64, bool)> = BTreeMap::new();
+    let mut worst = common::Worst::default();
     println!(
         "Drive-case tables at t = {T_UNSEEN_S:e} s (libraries at {T0_S:e} and {T_S:e} s) vs direct ngspice -b runs, tolerance max(5 %, 2 ps):"
     );
@@ -797,20 +797,10 @@ fn drive_tables_agree_with_direct_runs_at_unseen_points_and_times() {
                 .unwrap())
                     * 1e12
             );
-            let w = worst
-                .entry(format!("{full} {} {t}", x.arc.label()))
-                .or_insert((0.0, true));
-            w.0 = w.0.max(spec::direct_excess(rel, abs));
-            w.1 &= spec::direct_ok(rel, abs);
+            worst.add(format!("{full} {} {t}", x.arc.label()), rel, abs);
         }
     }
-    let measured: Vec<(String, f64, bool)> = worst
-        .iter()
-        .map(|(k, (v, ok))| (k.clone(), *v, *ok))
-        .collect();
-    for (k, v, _) in &measured {
-        println!("  worst beyond max(5 %, 2 ps): {k}: {:.2} %", v * 100.0);
-    }
+    let measured = worst.measured();
     common::assert_unmet_true("hci-direct-worst", &measured, riage::check::pct);
 }
 
@@ -1234,19 +1224,7 @@ fn flat_derate_cost_with_hci() {
                 })
                 .collect()
         };
-        let (file, flat, swap) = (errs[1], errs[2], errs[4]);
-        measured.push((
-            format!("chain input-{edge}"),
-            file.abs(),
-            spec::derate_file_ok(file, flat),
-        ));
-        if spec::fault_caught(spec::derate_file_ok(swap, flat)) {
-            swap_caught.push(format!(
-                "chain input {edge}: swapped file {:+.2} % vs flat median {:+.2} %",
-                swap * 100.0,
-                flat * 100.0
-            ));
-        }
+        common::judge_chain_path(edge, &errs, &mut measured, &mut swap_caught);
     }
     // The swapped file is the spine's planted fault (caught there, on the
     // BTI-only chain); here it is reported, not required.

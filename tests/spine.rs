@@ -636,7 +636,7 @@ fn aged_tables_agree_with_direct_runs() {
         .collect();
     // Per arc and table: the worst |error| beyond 2 ps, and whether every
     // point passed the gate.
-    let mut worst: BTreeMap<String, (f64, bool)> = BTreeMap::new();
+    let mut worst = common::Worst::default();
     println!("Aged tables vs direct ngspice -b runs (tolerance max(5 %, 2 ps)):");
     for short in CELLS {
         let full = s.kit.cell_name(short);
@@ -681,7 +681,6 @@ fn aged_tables_agree_with_direct_runs() {
                         let b = common::lib_lookup(l1, &full, &arc.input, table, slew, load);
                         let table_v = a + f * (b - a);
                         let rel = table_v / direct - 1.0;
-                        let over = spec::direct_excess(rel, table_v - direct);
                         println!(
                             "  {full:26} {:5} {table:16} dVth {:5.1} mV slew {:.4} ns load {:.4} pF: table {:8.2} ps direct {:8.2} ps error {:>7} ({:+.2} ps)",
                             arc.label(),
@@ -693,22 +692,17 @@ fn aged_tables_agree_with_direct_runs() {
                             pct(rel),
                             (table_v - direct) * 1e12
                         );
-                        let key = format!("{full} {} {table}", arc.label());
-                        let w = worst.entry(key).or_insert((0.0, true));
-                        w.0 = w.0.max(over);
-                        w.1 &= spec::direct_ok(rel, table_v - direct);
+                        worst.add(
+                            format!("{full} {} {table}", arc.label()),
+                            rel,
+                            table_v - direct,
+                        );
                     }
                 }
             }
         }
     }
-    let measured: Vec<(String, f64, bool)> = worst
-        .iter()
-        .map(|(k, (v, ok))| (k.clone(), *v, *ok))
-        .collect();
-    for (k, v, _) in &measured {
-        println!("  worst beyond 2 ps: {k}: {}", pct(*v));
-    }
+    let measured = worst.measured();
     assert_unmet_true("direct-worst", &measured);
 }
 
@@ -1468,19 +1462,7 @@ fn flat_derate_cost_on_paths() {
         );
         // The per-cell file beats one flat (median) derate on the path; the
         // file with rise and fall swapped does not.
-        let (file, flat, swap) = (errs[1], errs[2], errs[4]);
-        measured.push((
-            format!("chain input-{edge}"),
-            file.abs(),
-            spec::derate_file_ok(file, flat),
-        ));
-        if spec::fault_caught(spec::derate_file_ok(swap, flat)) {
-            swap_caught.push(format!(
-                "chain input {edge}: swapped file {:+.2} % vs flat median {:+.2} %",
-                swap * 100.0,
-                flat * 100.0
-            ));
-        }
+        common::judge_chain_path(edge, &errs, &mut measured, &mut swap_caught);
     }
     println!("fault tcl-rise-fall-swapped: caught on {swap_caught:?}");
     assert!(
@@ -1552,7 +1534,7 @@ fn derates_play_back_in_ngspice() {
         let grid: Vec<Vec<f64>> = d["derate"].as_array().unwrap().iter().map(f64s).collect();
         liberty::Table::new(f64s(&d["slews_s"]), f64s(&d["loads_f"]), grid).lookup(slew, load)
     };
-    let mut worst: BTreeMap<String, (f64, bool)> = BTreeMap::new();
+    let mut worst = common::Worst::default();
     println!(
         "Fresh table x reported derate vs direct ngspice -b at t = {t:e} s (tolerance max(5 %, 2 ps)):"
     );
@@ -1601,21 +1583,11 @@ fn derates_play_back_in_ngspice() {
                         (v - direct) * 1e12,
                         pct(f / direct0 - 1.0)
                     );
-                    let w = worst
-                        .entry(format!("{full} {} {table}", arc.label()))
-                        .or_insert((0.0, true));
-                    w.0 = w.0.max(spec::direct_excess(rel, v - direct));
-                    w.1 &= spec::direct_ok(rel, v - direct);
+                    worst.add(format!("{full} {} {table}", arc.label()), rel, v - direct);
                 }
             }
         }
     }
-    let measured: Vec<(String, f64, bool)> = worst
-        .iter()
-        .map(|(k, (v, ok))| (k.clone(), *v, *ok))
-        .collect();
-    for (k, v, _) in &measured {
-        println!("  worst beyond 2 ps: {k}: {}", pct(*v));
-    }
+    let measured = worst.measured();
     assert_unmet_true("playback-worst", &measured);
 }

@@ -241,3 +241,57 @@ pub fn small_design_costs(ways: &[Way], slew_ns: f64, load_pf: f64, wd: &Path) {
         }
     }
 }
+
+/// The worst direct-run error per key (arc and table) over many points:
+/// the figure of [`riage::spec::direct_excess`] and whether every point
+/// passed [`riage::spec::direct_ok`].
+#[allow(dead_code)]
+#[derive(Default)]
+pub struct Worst(std::collections::BTreeMap<String, (f64, bool)>);
+
+#[allow(dead_code)]
+impl Worst {
+    /// One point of `key`: relative error `rel`, absolute `abs_s` (s).
+    pub fn add(&mut self, key: String, rel: f64, abs_s: f64) {
+        let w = self.0.entry(key).or_insert((0.0, true));
+        w.0 = w.0.max(riage::spec::direct_excess(rel, abs_s));
+        w.1 &= riage::spec::direct_ok(rel, abs_s);
+    }
+
+    /// (key, worst figure, met) per key, printed as `worst beyond 2 ps`.
+    pub fn measured(&self) -> Vec<(String, f64, bool)> {
+        self.0
+            .iter()
+            .map(|(k, (v, ok))| {
+                println!("  worst beyond 2 ps: {k}: {}", riage::check::pct(*v));
+                (k.clone(), *v, *ok)
+            })
+            .collect()
+    }
+}
+
+/// One chain path's errors against the aged Liberty, in the order of
+/// [`derate_ways`]: the per-cell file must beat the flat median (pushed to
+/// `measured` as `chain input-<edge>`), and the swapped file is noted in
+/// `swap_caught` when it does not.
+#[allow(dead_code)]
+pub fn judge_chain_path(
+    edge: &str,
+    errs: &[f64],
+    measured: &mut Vec<(String, f64, bool)>,
+    swap_caught: &mut Vec<String>,
+) {
+    let (file, flat, swap) = (errs[1], errs[2], errs[4]);
+    measured.push((
+        format!("chain input-{edge}"),
+        file.abs(),
+        riage::spec::derate_file_ok(file, flat),
+    ));
+    if riage::spec::fault_caught(riage::spec::derate_file_ok(swap, flat)) {
+        swap_caught.push(format!(
+            "chain input {edge}: swapped file {:+.2} % vs flat median {:+.2} %",
+            swap * 100.0,
+            flat * 100.0
+        ));
+    }
+}
