@@ -271,19 +271,7 @@ fn ngspice_session_end_to_end() {
     let op = s.op().unwrap();
     assert!((op["vpwr"] - VDD).abs() < 1e-9 && op["y"] > 1.79, "{op:?}");
 
-    // `quit`: the session is dead; a new Session brings ngspice back.
-    let _ = s.command("quit");
-    assert!(s.has_exited());
-    let e = s.tran(1e-12, 1e-9, 0.0, &["y"]).unwrap_err();
-    assert!(matches!(e, SimError::Exited { .. }), "{e}");
-    drop(s);
-    let mut s = Session::new().unwrap();
-    s.load_deck(&deck).unwrap();
-    let (_, ty) = rise_delay(&run(&mut s));
-    assert!(
-        (ty - ty0).abs() <= 1e-15,
-        "after quit+restart {ty:e} vs {ty0:e}"
-    );
+    // `quit` is in tests/sim_quit.rs: it ends ngspice for the process.
 
     // Last, because it is permanent: a parameter error poisons ngspice 45's
     // parameter evaluator for the rest of the process.

@@ -17,6 +17,8 @@
 //!   (see [`vector_key`]).
 //! - `alter` takes effect at the next analysis without `reset`; `reset`
 //!   re-reads the circuit and so *undoes* every `alter`.
+//! - `quit` ends ngspice for the rest of the process: ngspice 45 cannot be
+//!   initialised again after it without writing into freed memory.
 //! - Some load errors make ngspice give up ("cannot recover and awaits to be
 //!   reset"). The session restarts ngspice (`ngSpice_Reset` +
 //!   `ngSpice_Init`) and stays usable, except after an error in `.param` /
@@ -391,22 +393,23 @@ impl Session {
         Ok(())
     }
 
-    /// Brings ngspice back after it exited: after an error exit
-    /// `ngSpice_Reset` then a fresh `ngSpice_Init` (the restart sequence
-    /// sharedspice documents); after `quit` only `ngSpice_Init` (`quit` has
-    /// already torn ngspice down, and a further `ngSpice_Reset` double-frees
-    /// and aborts the process). Then the settings. Refused once the
-    /// parameter evaluator is dead.
+    /// Brings ngspice back after an error exit: `ngSpice_Reset` then a
+    /// fresh `ngSpice_Init` (the restart sequence sharedspice documents),
+    /// then the settings. Refused once the parameter evaluator is dead, and
+    /// after `quit`: in ngspice 45 `quit` tears ngspice down, a further
+    /// `ngSpice_Reset` double-frees and aborts, and `ngSpice_Init` alone
+    /// writes into memory `quit` freed (valgrind: "Invalid write of size 8"
+    /// inside `ngSpice_Init`, the block freed by the `quit` command), which
+    /// aborted the process now and then ("corrupted double-linked list").
+    /// After `quit`, start a new process.
     fn restart(&mut self) -> Result<(), SimError> {
-        if self.sh.numparam_dead.load(Ordering::SeqCst) {
+        if self.sh.numparam_dead.load(Ordering::SeqCst) || self.sh.quit.load(Ordering::SeqCst) {
             return Err(self.exited_error());
         }
         let start = self.seq();
-        if !self.sh.quit.load(Ordering::SeqCst) {
-            // SAFETY: plain call into the library after an error exit.
-            unsafe {
-                ffi::ngSpice_Reset();
-            }
+        // SAFETY: plain call into the library after an error exit.
+        unsafe {
+            ffi::ngSpice_Reset();
         }
         ng_init(self.sh).map_err(|msg| SimError::Init {
             msg,
@@ -418,6 +421,13 @@ impl Session {
 
     fn exited_error(&self) -> SimError {
         let mut log_tail = lock(&self.sh.exit_tail).clone();
+        if self.sh.quit.load(Ordering::SeqCst) {
+            log_tail.push(
+                "(riage: ngspice was quit in this process; ngspice 45 cannot be initialised \
+                 again after `quit` without corrupting its memory, so start a new process)"
+                    .to_string(),
+            );
+        }
         if self.sh.numparam_dead.load(Ordering::SeqCst) {
             log_tail.push(
                 "(riage: ngspice's parameter evaluator stays failed after a .param/{...} error; \
