@@ -41,9 +41,10 @@ bash scripts/run.sh
 ```
 
 Run every test (format, lints, unit tests, and the spine, which regenerates
-the sample models from ngspice and runs every check below; 27 min 30 s on
+the sample models from ngspice and runs every check below; 30 min 8 s on
 2 cores from a clean clone with an empty `HOME`, compile included, of which
-the HCI tests take 14 min 21 s):
+the HCI tests take 14 min 50 s and the spine with the derate report 6 min
+56 s):
 
 <!-- test command -->
 ```sh

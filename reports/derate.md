@@ -138,3 +138,10 @@ large-slew, small-load midpoint where the fresh table alone is -5.5 % and
 
 `derate.json` (every grid, 212 KB for the default run) is written by every
 run but not committed; the CSV, Markdown, Tcl and SVG plots are.
+
+## Time
+
+On 2 cores from a clean clone with an empty HOME, the whole `.ci/run` took
+30 min 8 s (219 passed, 0 failed); `tests/spine.rs` with the report checks
+6 min 56 s, `tests/hci.rs` with the drive report and its path costs
+14 min 50 s.
