@@ -106,8 +106,11 @@ applied as the factor times the fresh arrival, which equals OpenSTA's own
 derated arrival for a flat derate on these paths: checked with the median
 rule, within OpenSTA's single-precision delays.)
 
-What it shows: with BTI alone, derates are nearly uniform (rising outputs
-+7 to +8 %, falling about 0), and one flat median derate is within 2.1 % of
+What it shows: with BTI alone, derates are nearly uniform over most of the
+grid (rising outputs +7 to +8 %, falling about 0; but at the largest input
+slews and smallest loads inv_1's falling delay *drops* by up to 32 %: a
+weaker PMOS fights the NMOS less while the input ramps, see
+[derate/top1_inv_1_A-Y.svg](derate/top1_inv_1_A-Y.svg)), and one flat median derate is within 2.1 % of
 the aged library on every path, while the worst-case flat derate
 overestimates by 12 to 16 %. With HCI the derate depends on each arc's
 slew and load: one flat median is 1.9 to 7.4 % off, the worst-case flat
