@@ -41,8 +41,9 @@ bash scripts/run.sh
 ```
 
 Run every test (format, lints, unit tests, and the spine, which regenerates
-the sample models from ngspice and runs every check below; 30 min 8 s on
-2 cores from a clean clone with an empty `HOME`, compile included, of which
+the sample models from ngspice and runs every check below; 30 min 8 s and
+28 min 29 s in two runs on 2 cores from a clean clone with an empty `HOME`,
+compile included, in the first of which
 the HCI tests take 14 min 50 s and the spine with the derate report 6 min
 56 s):
 

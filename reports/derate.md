@@ -145,6 +145,7 @@ run but not committed; the CSV, Markdown, Tcl and SVG plots are.
 ## Time
 
 On 2 cores from a clean clone with an empty HOME, the whole `.ci/run` took
-30 min 8 s (219 passed, 0 failed); `tests/spine.rs` with the report checks
+30 min 8 s (219 passed, 0 failed), and 28 min 29 s after the libngspice fix
+(220 passed, 0 failed); `tests/spine.rs` with the report checks
 6 min 56 s, `tests/hci.rs` with the drive report and its path costs
 14 min 50 s.
