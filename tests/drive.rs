@@ -111,7 +111,7 @@ fn errors_name_the_point(
     let (bti, hci) = (example_bti(), example_hci());
     let (slew, load) = (0.1e-9, 10e-15);
     let m = b
-        .drive_point(arc, slew, load, Some(&bti), Some(&hci), T_S)
+        .drive_point(arc, slew, load, Some(&bti), Some(&hci), T_S, None)
         .unwrap_err()
         .to_string();
     eprintln!("no stages (session): {m}");
@@ -176,7 +176,7 @@ fn errors_name_the_point(
     .unwrap();
     b.set_stages(stages);
     let m = b
-        .drive_point(arc, slew, load, Some(&bti), Some(&huge), T_S)
+        .drive_point(arc, slew, load, Some(&bti), Some(&huge), T_S, None)
         .unwrap_err()
         .to_string();
     eprintln!("HCI prefactor 0.002 (session): {m}");
@@ -253,10 +253,10 @@ fn drive_point_session_and_direct_agree() {
                 load * 1e15
             );
             let sd = b
-                .drive_point(&arc, slew, load, Some(&bti), Some(&hci), T_S)
+                .drive_point(&arc, slew, load, Some(&bti), Some(&hci), T_S, None)
                 .unwrap();
             let sb = b
-                .drive_point(&arc, slew, load, Some(&bti), None, T_S)
+                .drive_point(&arc, slew, load, Some(&bti), None, T_S, None)
                 .unwrap();
             // BTI-only equals the uniform BTI offset (a row of one load, as
             // `riage run` measures it) to the last bit.
@@ -416,7 +416,7 @@ fn drive_point_session_and_direct_agree() {
             )
             .unwrap();
         let dl = b
-            .drive_point(&arc, large.0, large.1, Some(&bti), Some(&hci), T_S)
+            .drive_point(&arc, large.0, large.1, Some(&bti), Some(&hci), T_S, None)
             .unwrap();
         let (fv, dv) = (liberty(&arc, &fp[0]), liberty(&arc, &dl.aged));
         for k in 0..2 {

@@ -227,20 +227,7 @@ fn table(v: &Value) -> Vec<Vec<f64>> {
 /// Value of `table` of arc `input`->output of `cell` at grid point (i, j)
 /// in a library, seconds.
 fn lib_value(lib: &Library, cell: &str, input: &str, table: &str, i: usize, j: usize) -> f64 {
-    let c = lib.cells.iter().find(|c| c.name == cell).unwrap();
-    let t = c
-        .pins
-        .iter()
-        .flat_map(|p| p.timings.iter())
-        .find(|t| t.related_pin == input)
-        .unwrap();
-    let tab = match table {
-        "cell_rise" => &t.cell_rise,
-        "cell_fall" => &t.cell_fall,
-        "rise_transition" => &t.rise_transition,
-        _ => &t.fall_transition,
-    };
-    tab.as_ref().unwrap().values[i][j] * lib.header.units.time_s
+    common::lib_table(lib, cell, input, table).values[i][j] * lib.header.units.time_s
 }
 
 /// The run writes fresh, BTI-only and drive libraries (named by kit,

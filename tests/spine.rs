@@ -132,6 +132,14 @@ impl Spine {
             .unwrap();
         (off, &self.libs[label])
     }
+    /// The extracted netlist of cell `short` in the run.
+    fn netlist(&self, short: &str) -> PathBuf {
+        self.out
+            .join("runs")
+            .join(short)
+            .join("extract")
+            .join(format!("{}.spice", self.kit.cell_name(short)))
+    }
     fn workdir(&self, name: &str) -> PathBuf {
         let d = self.out.join("checks").join(name);
         std::fs::create_dir_all(&d).unwrap();
@@ -640,12 +648,7 @@ fn aged_tables_agree_with_direct_runs() {
     println!("Aged tables vs direct ngspice -b runs (tolerance max(5 %, 2 ps)):");
     for short in CELLS {
         let full = s.kit.cell_name(short);
-        let netlist = s
-            .out
-            .join("runs")
-            .join(short)
-            .join("extract")
-            .join(format!("{full}.spice"));
+        let netlist = s.netlist(short);
         let spec = riage::cells::spec(short).unwrap();
         let m = flow::read_result(&s.out.join("runs").join(short).join("fresh.json")).unwrap();
         let (sl, ld) = (&m.grid.slews, &m.grid.loads);
@@ -728,17 +731,7 @@ fn chain_runs() -> &'static ChainRuns {
         let stages = sample_chain();
         let netlists: BTreeMap<String, PathBuf> = CELLS
             .iter()
-            .map(|c| {
-                let full = s.kit.cell_name(c);
-                (
-                    c.to_string(),
-                    s.out
-                        .join("runs")
-                        .join(c)
-                        .join("extract")
-                        .join(format!("{full}.spice")),
-                )
-            })
+            .map(|c| (c.to_string(), s.netlist(c)))
             .collect();
         let v = wd.join("chain.v");
         std::fs::write(&v, chain_verilog(&s.kit, &stages, "chain").unwrap()).unwrap();
@@ -838,7 +831,7 @@ fn independent_caps() -> &'static BTreeMap<String, PinCaps> {
             for short in CELLS {
                 let full = s.kit.cell_name(short);
                 let run = s.out.join("runs").join(short);
-                let netlist = run.join("extract").join(format!("{full}.spice"));
+                let netlist = s.netlist(short);
                 let r = flow::read_result(&run.join(format!("{label}.json"))).unwrap();
                 let load = r.grid.loads[r.grid.loads.len() / 2];
                 let spec = riage::cells::spec(short).unwrap();
@@ -1540,12 +1533,7 @@ fn derates_play_back_in_ngspice() {
     );
     for short in CELLS {
         let full = s.kit.cell_name(short);
-        let netlist = s
-            .out
-            .join("runs")
-            .join(short)
-            .join("extract")
-            .join(format!("{full}.spice"));
+        let netlist = s.netlist(short);
         let m = flow::read_result(&s.out.join("runs").join(short).join("fresh.json")).unwrap();
         let (sl, ld) = (&m.grid.slews, &m.grid.loads);
         let points = [

@@ -564,24 +564,11 @@ impl<'s> Bench<'s> {
     /// ([`ageing::device_shifts`] with `bti` and `hci`). Returns the fresh
     /// point, the stage slews and the shifts; the bench is left fresh.
     /// Needs the stages ([`Bench::set_stages`]).
-    #[allow(clippy::type_complexity)]
-    pub fn stress_shifts(
-        &mut self,
-        arc: &Arc,
-        slew: f64,
-        load: f64,
-        bti: Option<&PowerLaw>,
-        hci: Option<&HciLaw>,
-        t_s: f64,
-    ) -> Result<(Point, Vec<StageSlews>, Vec<DeviceShift>), CharError> {
-        self.stress_shifts_planted(arc, slew, load, bti, hci, t_s, None)
-    }
-
-    /// [`Bench::stress_shifts`] with a planted `fault` applied to the stage
-    /// slews before they weight HCI ([`HciFault::plant`]); the stage slews
-    /// returned are those that weighted it.
+    /// `fault` (checks only; `None` in every real run) is applied to the
+    /// stage slews before they weight HCI ([`HciFault::plant`]); the stage
+    /// slews returned are those that weighted it.
     #[allow(clippy::type_complexity, clippy::too_many_arguments)]
-    fn stress_shifts_planted(
+    pub fn stress_shifts(
         &mut self,
         arc: &Arc,
         slew: f64,
@@ -647,22 +634,10 @@ impl<'s> Bench<'s> {
     /// as with it (and as the uniform [`Offset::bti`]). The bench is left
     /// with the shifts applied. Errors name cell, arc, pin states, slew,
     /// load and offset (`fresh`, then `<t>-drive` or `<t>-bti`).
-    pub fn drive_point(
-        &mut self,
-        arc: &Arc,
-        slew: f64,
-        load: f64,
-        bti: Option<&PowerLaw>,
-        hci: Option<&HciLaw>,
-        t_s: f64,
-    ) -> Result<DrivePoint, CharError> {
-        self.drive_point_planted(arc, slew, load, bti, hci, t_s, None)
-    }
-
-    /// [`Bench::drive_point`] with a planted `fault`
-    /// ([`Bench::stress_shifts_planted`]).
+    /// `fault` (checks only; `None` in every real run) is planted as in
+    /// [`Bench::stress_shifts`].
     #[allow(clippy::too_many_arguments)]
-    fn drive_point_planted(
+    pub fn drive_point(
         &mut self,
         arc: &Arc,
         slew: f64,
@@ -673,7 +648,7 @@ impl<'s> Bench<'s> {
         fault: Option<HciFault>,
     ) -> Result<DrivePoint, CharError> {
         let (fresh, stage_slews, shifts) =
-            self.stress_shifts_planted(arc, slew, load, bti, hci, t_s, fault)?;
+            self.stress_shifts(arc, slew, load, bti, hci, t_s, fault)?;
         let label = drive_label(t_s, hci.is_some());
         let aged = self.shifted_point(arc, slew, load, &label, &shifts)?;
         Ok(DrivePoint {
@@ -698,7 +673,8 @@ impl<'s> Bench<'s> {
         hci: Option<&HciLaw>,
         t_s: f64,
     ) -> Result<(Vec<DeviceShift>, Vec<Point>), CharError> {
-        let (_, _, shifts) = self.stress_shifts(arc, stress_slew, stress_load, bti, hci, t_s)?;
+        let (_, _, shifts) =
+            self.stress_shifts(arc, stress_slew, stress_load, bti, hci, t_s, None)?;
         let label = format!("{}-fixed", drive_label(t_s, hci.is_some()));
         let mut out = Vec::with_capacity(points.len());
         for &(slew, load) in points {
@@ -1100,7 +1076,7 @@ impl<'s> Bench<'s> {
         match case.stress {
             None => {
                 for &c in loads {
-                    let dp = self.drive_point_planted(
+                    let dp = self.drive_point(
                         arc,
                         slew,
                         c,
@@ -1129,7 +1105,7 @@ impl<'s> Bench<'s> {
 
     /// The stage slews and shifts of drive case `case` after `t_s` seconds,
     /// from the fresh point at (`slew` s, `load` F), its planted fault if any
-    /// applied ([`Bench::stress_shifts_planted`]).
+    /// applied ([`Bench::stress_shifts`]).
     #[allow(clippy::type_complexity)]
     fn case_shifts(
         &mut self,
@@ -1139,7 +1115,7 @@ impl<'s> Bench<'s> {
         case: &ageing::DriveCase,
         t_s: f64,
     ) -> Result<(Vec<StageSlews>, Vec<DeviceShift>), CharError> {
-        let (_, stage_slews, shifts) = self.stress_shifts_planted(
+        let (_, stage_slews, shifts) = self.stress_shifts(
             arc,
             slew,
             load,

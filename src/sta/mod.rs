@@ -389,33 +389,21 @@ pub fn arrivals_with(
     constraints: &str,
     workdir: &Path,
 ) -> Result<Vec<(f64, bool)>, StaError> {
-    if !(stim.slew_ns.is_finite()
-        && stim.slew_ns >= 0.0
-        && stim.load_pf.is_finite()
-        && stim.load_pf >= 0.0)
-    {
-        return Err(StaError::Argument(format!(
-            "slew {} ns and load {} pF must be finite and non-negative",
-            stim.slew_ns, stim.load_pf
-        )));
-    }
     let edge = if stim.input_rise { "rise" } else { "fall" };
-    let lib = tcl_word(&abs(lib)?.display().to_string())?;
-    let net = tcl_word(&abs(netlist)?.display().to_string())?;
-    let slew = liberty::fmt_num(stim.slew_ns);
-    let load = liberty::fmt_num(stim.load_pf);
+    let w = TimingWords::new(lib, netlist, top, stim.slew_ns, stim.load_pf)?;
+    let (slew, load) = (&w.slew, &w.load);
     let tcl = render(
         PATH_TCL,
         "templates/sta/path.tcl",
         &[
-            ("LIB", &lib),
-            ("NETLIST", &net),
-            ("TOP", &tcl_word(top)?),
+            ("LIB", &w.lib),
+            ("NETLIST", &w.netlist),
+            ("TOP", &w.top),
             ("IN", &tcl_word(in_port)?),
             ("OUT", &tcl_word(out_port)?),
             ("EDGE", edge),
-            ("SLEW_NS", &slew),
-            ("LOAD_PF", &load),
+            ("SLEW_NS", slew),
+            ("LOAD_PF", load),
             ("CONSTRAINTS", constraints),
         ],
     )?;
@@ -427,8 +415,8 @@ pub fn arrivals_with(
             in_port,
             out_port,
             edge,
-            &slew,
-            &load,
+            slew,
+            load,
             &constraints_tag(constraints),
         ])
     ));
@@ -470,6 +458,40 @@ pub fn arrivals_with(
     Ok(all)
 }
 
+/// The Tcl words of a timing script: library, netlist and top as Tcl
+/// words, input slew (ns) and output load (pF) as written numbers.
+struct TimingWords {
+    lib: String,
+    netlist: String,
+    top: String,
+    slew: String,
+    load: String,
+}
+
+impl TimingWords {
+    /// Checks that the slew and load are finite and non-negative.
+    fn new(
+        lib: &Path,
+        netlist: &Path,
+        top: &str,
+        slew_ns: f64,
+        load_pf: f64,
+    ) -> Result<TimingWords, StaError> {
+        if !(slew_ns.is_finite() && slew_ns >= 0.0 && load_pf.is_finite() && load_pf >= 0.0) {
+            return Err(StaError::Argument(format!(
+                "slew {slew_ns} ns and load {load_pf} pF must be finite and non-negative"
+            )));
+        }
+        Ok(TimingWords {
+            lib: tcl_word(&abs(lib)?.display().to_string())?,
+            netlist: tcl_word(&abs(netlist)?.display().to_string())?,
+            top: tcl_word(top)?,
+            slew: liberty::fmt_num(slew_ns),
+            load: liberty::fmt_num(load_pf),
+        })
+    }
+}
+
 /// A short tag of a constraint text for script names: empty for none, else
 /// the first 12 hex digits of its SHA-256.
 fn constraints_tag(constraints: &str) -> String {
@@ -496,24 +518,17 @@ pub fn endpoint_arrivals(
     constraints: &str,
     workdir: &Path,
 ) -> Result<BTreeMap<String, (f64, bool)>, StaError> {
-    if !(slew_ns.is_finite() && slew_ns >= 0.0 && load_pf.is_finite() && load_pf >= 0.0) {
-        return Err(StaError::Argument(format!(
-            "slew {slew_ns} ns and load {load_pf} pF must be finite and non-negative"
-        )));
-    }
-    let libw = tcl_word(&abs(lib)?.display().to_string())?;
-    let net = tcl_word(&abs(netlist)?.display().to_string())?;
-    let slew = liberty::fmt_num(slew_ns);
-    let load = liberty::fmt_num(load_pf);
+    let w = TimingWords::new(lib, netlist, top, slew_ns, load_pf)?;
+    let (slew, load) = (&w.slew, &w.load);
     let tcl = render(
         ENDPOINTS_TCL,
         "templates/sta/endpoints.tcl",
         &[
-            ("LIB", &libw),
-            ("NETLIST", &net),
-            ("TOP", &tcl_word(top)?),
-            ("SLEW_NS", &slew),
-            ("LOAD_PF", &load),
+            ("LIB", &w.lib),
+            ("NETLIST", &w.netlist),
+            ("TOP", &w.top),
+            ("SLEW_NS", slew),
+            ("LOAD_PF", load),
             ("CONSTRAINTS", constraints),
         ],
     )?;
@@ -527,8 +542,8 @@ pub fn endpoint_arrivals(
             "endpoints",
             top,
             &lib_stem,
-            &slew,
-            &load,
+            slew,
+            load,
             &constraints_tag(constraints),
         ])
     ));

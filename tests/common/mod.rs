@@ -6,8 +6,31 @@ use riage::liberty::Library;
 use std::path::Path;
 use std::process::Command;
 
-/// Table `table` of `lib`'s timing of `cell` related to pin `related`,
-/// evaluated at (slew s, load F) by OpenSTA's rule, in seconds.
+/// Table `table` of `lib`'s timing of `cell` related to pin `related`, in
+/// the library's own units.
+pub fn lib_table<'a>(
+    lib: &'a Library,
+    cell: &str,
+    related: &str,
+    table: &str,
+) -> &'a riage::liberty::Table {
+    let c = lib.cells.iter().find(|c| c.name == cell).unwrap();
+    let t = c
+        .pins
+        .iter()
+        .flat_map(|p| p.timings.iter())
+        .find(|t| t.related_pin == related)
+        .unwrap();
+    t.tables()
+        .into_iter()
+        .find(|(n, _)| *n == table)
+        .unwrap()
+        .1
+        .unwrap()
+}
+
+/// [`lib_table`] evaluated at (slew s, load F) by OpenSTA's rule, in
+/// seconds.
 pub fn lib_lookup(
     lib: &Library,
     cell: &str,
@@ -17,21 +40,7 @@ pub fn lib_lookup(
     load: f64,
 ) -> f64 {
     let u = &lib.header.units;
-    let c = lib.cells.iter().find(|c| c.name == cell).unwrap();
-    let t = c
-        .pins
-        .iter()
-        .flat_map(|p| p.timings.iter())
-        .find(|t| t.related_pin == related)
-        .unwrap();
-    let tab = t
-        .tables()
-        .into_iter()
-        .find(|(n, _)| *n == table)
-        .unwrap()
-        .1
-        .unwrap();
-    tab.lookup(slew / u.time_s, load / u.cap_f) * u.time_s
+    lib_table(lib, cell, related, table).lookup(slew / u.time_s, load / u.cap_f) * u.time_s
 }
 
 /// The rows of UNMET.md.
