@@ -51,11 +51,15 @@ impl Sense {
     }
 }
 
-/// One output pin and its Liberty function.
+/// One output pin, its Liberty function and, for a three-state output, its
+/// Liberty `three_state` expression (true: high impedance).
 #[derive(Debug, Clone, PartialEq)]
 pub struct Output {
     pub pin: &'static str,
     pub function: &'static str,
+    /// `three_state`: the inputs' condition under which the output is high
+    /// impedance (`(TE_B)` on ebufn_4); `None` for an output always driven.
+    pub three_state: Option<&'static str>,
 }
 
 /// One cell as riage describes it.
@@ -77,7 +81,19 @@ impl CellSpec {
 }
 
 const fn out(pin: &'static str, function: &'static str) -> Output {
-    Output { pin, function }
+    Output {
+        pin,
+        function,
+        three_state: None,
+    }
+}
+
+const fn tristate(pin: &'static str, function: &'static str, three_state: &'static str) -> Output {
+    Output {
+        pin,
+        function,
+        three_state: Some(three_state),
+    }
 }
 
 /// The cells riage describes (sky130_fd_sc_hd naming).
@@ -123,6 +139,12 @@ pub const CELLS: &[CellSpec] = &[
             out("SUM", "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)"),
         ],
     },
+    // Z = A while TE_B is low, high impedance while TE_B is high.
+    CellSpec {
+        short: "ebufn_4",
+        inputs: &["A", "TE_B"],
+        outputs: &[tristate("Z", "(A)", "(TE_B)")],
+    },
 ];
 
 /// Looks a cell up by short name.
@@ -135,6 +157,57 @@ pub fn spec(short: &str) -> Result<&'static CellSpec, CellError> {
     })
 }
 
+/// The other inputs' values under which a driven three-state output is 0
+/// (`low`) and 1 (`high`), each the first such state in binary counting
+/// order (ebufn_4: `A=0` and `A=1`).
+#[derive(Debug, Clone, PartialEq)]
+pub struct DataLevels {
+    pub low: Vec<(String, bool)>,
+    pub high: Vec<(String, bool)>,
+}
+
+/// Liberty `timing_type` of an arc, with what a three-state arc needs.
+#[derive(Debug, Clone, PartialEq)]
+pub enum ArcKind {
+    /// `combinational`: the output follows the input in the arc's state.
+    Combinational,
+    /// `three_state_enable`: the input's edge takes the output from high
+    /// impedance to a driven level: `cell_rise` to 1 (data at `high`),
+    /// `cell_fall` to 0 (data at `low`).
+    Enable(DataLevels),
+    /// `three_state_disable`: the input's edge takes the output from a
+    /// driven level to high impedance: `cell_rise` from 0 (data at `low`,
+    /// Liberty's `0Z`), `cell_fall` from 1 (data at `high`, `1Z`).
+    Disable(DataLevels),
+}
+
+impl ArcKind {
+    /// Liberty's `timing_type` word.
+    pub fn liberty(&self) -> &'static str {
+        match self {
+            ArcKind::Combinational => "combinational",
+            ArcKind::Enable(_) => "three_state_enable",
+            ArcKind::Disable(_) => "three_state_disable",
+        }
+    }
+    /// `enable` / `disable` for labels and file names; empty for a
+    /// combinational arc.
+    pub fn word(&self) -> &'static str {
+        match self {
+            ArcKind::Combinational => "",
+            ArcKind::Enable(_) => "enable",
+            ArcKind::Disable(_) => "disable",
+        }
+    }
+    /// The data levels of a three-state arc.
+    pub fn levels(&self) -> Option<&DataLevels> {
+        match self {
+            ArcKind::Combinational => None,
+            ArcKind::Enable(l) | ArcKind::Disable(l) => Some(l),
+        }
+    }
+}
+
 /// A timing arc: `input` -> `output` with the other inputs held at `side`.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Arc {
@@ -142,13 +215,52 @@ pub struct Arc {
     pub output: String,
     pub sense: Sense,
     /// Other inputs and the logic value they are held at (non-controlling).
+    /// Empty for a three-state arc, whose data inputs take the values of
+    /// its [`ArcKind`]'s [`DataLevels`] for each output edge.
     pub side: Vec<(String, bool)>,
+    pub kind: ArcKind,
 }
 
 impl Arc {
-    /// `A->Y` style label.
+    /// A combinational arc.
+    pub fn combinational(input: &str, output: &str, sense: Sense, side: &[(&str, bool)]) -> Arc {
+        Arc {
+            input: input.to_string(),
+            output: output.to_string(),
+            sense,
+            side: side.iter().map(|(p, v)| (p.to_string(), *v)).collect(),
+            kind: ArcKind::Combinational,
+        }
+    }
+    /// `A->Y` style label; a three-state arc adds its kind
+    /// (`TE_B->Z enable`).
     pub fn label(&self) -> String {
-        format!("{}->{}", self.input, self.output)
+        match self.kind {
+            ArcKind::Combinational => format!("{}->{}", self.input, self.output),
+            _ => format!("{}->{} {}", self.input, self.output, self.kind.word()),
+        }
+    }
+    /// The arc whose switching stresses the cell at this arc's points: a
+    /// disable arc's point holds its output, so its stress is its enable
+    /// arc's (the same input and data levels, the other edge); any other
+    /// arc is its own.
+    pub fn stress_arc(&self) -> Arc {
+        match &self.kind {
+            ArcKind::Disable(l) => Arc {
+                sense: match self.sense {
+                    Sense::PositiveUnate => Sense::NegativeUnate,
+                    Sense::NegativeUnate => Sense::PositiveUnate,
+                    Sense::NonUnate => Sense::NonUnate,
+                },
+                kind: ArcKind::Enable(l.clone()),
+                ..self.clone()
+            },
+            _ => self.clone(),
+        }
+    }
+    /// Whether the arc is three-state enable or disable.
+    pub fn is_three_state(&self) -> bool {
+        self.kind != ArcKind::Combinational
     }
     /// The side-input state as a Liberty `when` expression (`B`, `A&!B`);
     /// empty when the arc has no side inputs.
@@ -176,8 +288,18 @@ impl Arc {
             s
         })
     }
-    /// `B=1` style pin-state string.
+    /// `B=1` style pin-state string; a three-state arc gives its data
+    /// levels (`low A=0, high A=1`).
     pub fn states(&self) -> String {
+        let join = |v: &[(String, bool)]| {
+            v.iter()
+                .map(|(p, v)| format!("{p}={}", u8::from(*v)))
+                .collect::<Vec<_>>()
+                .join(",")
+        };
+        if let Some(l) = self.kind.levels() {
+            return format!("low {}, high {}", join(&l.low), join(&l.high));
+        }
         if self.side.is_empty() {
             "-".to_string()
         } else {
@@ -355,14 +477,45 @@ pub fn eval(spec: &CellSpec, pin: &str, env: &BTreeMap<String, bool>) -> Result<
     Ok(parse(spec, o.function)?.eval(env))
 }
 
+/// Every assignment of `pins` in binary counting order (the first pin the
+/// most significant bit).
+fn assignments(pins: &[&str]) -> Vec<Vec<(String, bool)>> {
+    (0..(1u32 << pins.len()))
+        .map(|code| {
+            pins.iter()
+                .enumerate()
+                .map(|(j, p)| (p.to_string(), (code >> (pins.len() - 1 - j)) & 1 == 1))
+                .collect()
+        })
+        .collect()
+}
+
 /// The arcs of a cell, derived from its functions: for every output, every
 /// input, every sensitising state of the other inputs (binary counting
 /// order, the first listed pin the most significant bit), one unate arc.
 /// An output that does not depend on an input at all is an error.
+///
+/// A three-state output (`three_state` set) is driven only where its
+/// `three_state` expression is false: its combinational arcs are the
+/// states in which it is driven and follows the input. Each input of the
+/// `three_state` expression that the function does not use gets one
+/// `three_state_enable` and one `three_state_disable` arc: enable on the
+/// edge that makes the expression false (negative_unate when the
+/// expression is true with the input high, as `(TE_B)`), disable on the
+/// other edge, the other enable inputs at the values that let this one
+/// decide, and the data inputs at the first state that drives 0 and the
+/// first that drives 1 ([`DataLevels`]).
 pub fn arcs(spec: &CellSpec) -> Result<Vec<Arc>, CellError> {
     let mut out = Vec::new();
     for o in spec.outputs {
         let e = parse(spec, o.function)?;
+        let z = o.three_state.map(|t| parse(spec, t)).transpose()?;
+        let mut f_vars = Vec::new();
+        e.vars(&mut f_vars);
+        let mut z_vars = Vec::new();
+        if let Some(z) = &z {
+            z.vars(&mut z_vars);
+        }
         for (k, input) in spec.inputs.iter().enumerate() {
             let others: Vec<&str> = spec
                 .inputs
@@ -372,19 +525,42 @@ pub fn arcs(spec: &CellSpec) -> Result<Vec<Arc>, CellError> {
                 .map(|(_, p)| *p)
                 .collect();
             let before = out.len();
-            for code in 0..(1u32 << others.len()) {
-                let mut env = BTreeMap::new();
-                let mut side = Vec::new();
-                for (j, p) in others.iter().enumerate() {
-                    let bit = (code >> (others.len() - 1 - j)) & 1 == 1;
-                    env.insert(p.to_string(), bit);
-                    side.push((p.to_string(), bit));
-                }
+            let enable_only =
+                z_vars.iter().any(|v| v == input) && !f_vars.iter().any(|v| v == input);
+            for side in assignments(&others) {
+                let mut env: BTreeMap<String, bool> = side.iter().cloned().collect();
                 env.insert(input.to_string(), false);
-                let lo = e.eval(&env);
+                let (lo, z_lo) = (e.eval(&env), z.as_ref().is_some_and(|z| z.eval(&env)));
                 env.insert(input.to_string(), true);
-                let hi = e.eval(&env);
-                if lo != hi {
+                let (hi, z_hi) = (e.eval(&env), z.as_ref().is_some_and(|z| z.eval(&env)));
+                if enable_only {
+                    // This input decides the output's impedance in the
+                    // first state of the other enable inputs where it does.
+                    let decided = out.len() > before;
+                    if z_lo != z_hi && !decided {
+                        let levels = data_levels(spec, &e, &side, &z_vars, input)?;
+                        // The enable edge makes the expression false.
+                        let (en, dis) = if z_hi {
+                            (Sense::NegativeUnate, Sense::PositiveUnate)
+                        } else {
+                            (Sense::PositiveUnate, Sense::NegativeUnate)
+                        };
+                        for (sense, kind) in [
+                            (en, ArcKind::Enable(levels.clone())),
+                            (dis, ArcKind::Disable(levels)),
+                        ] {
+                            out.push(Arc {
+                                input: input.to_string(),
+                                output: o.pin.to_string(),
+                                sense,
+                                side: Vec::new(),
+                                kind,
+                            });
+                        }
+                    }
+                    continue;
+                }
+                if lo != hi && !z_lo && !z_hi {
                     out.push(Arc {
                         input: input.to_string(),
                         output: o.pin.to_string(),
@@ -394,6 +570,7 @@ pub fn arcs(spec: &CellSpec) -> Result<Vec<Arc>, CellError> {
                             Sense::NegativeUnate
                         },
                         side,
+                        kind: ArcKind::Combinational,
                     });
                 }
             }
@@ -409,22 +586,64 @@ pub fn arcs(spec: &CellSpec) -> Result<Vec<Arc>, CellError> {
     Ok(out)
 }
 
+/// The data levels of a three-state arc of `input`: with the other enable
+/// inputs as in `side` and `input` at its enabling value, the first state
+/// of the data inputs (those the `three_state` expression does not use)
+/// that drives 0 and the first that drives 1. A function that is constant
+/// there is an error.
+fn data_levels(
+    spec: &CellSpec,
+    e: &Expr,
+    side: &[(String, bool)],
+    z_vars: &[String],
+    input: &str,
+) -> Result<DataLevels, CellError> {
+    let data: Vec<&str> = side
+        .iter()
+        .map(|(p, _)| p.as_str())
+        .filter(|p| !z_vars.iter().any(|v| v == p))
+        .collect();
+    let mut low = None;
+    let mut high = None;
+    for d in assignments(&data) {
+        let mut env: BTreeMap<String, bool> = side.iter().cloned().collect();
+        env.extend(d.iter().cloned());
+        env.insert(input.to_string(), false);
+        let v = e.eval(&env);
+        let slot = if v { &mut high } else { &mut low };
+        if slot.is_none() {
+            *slot = Some(d);
+        }
+    }
+    match (low, high) {
+        (Some(low), Some(high)) => Ok(DataLevels { low, high }),
+        _ => Err(CellError::NoArc {
+            cell: spec.short.to_string(),
+            input: input.to_string(),
+            output: "(a constant three-state output)".to_string(),
+        }),
+    }
+}
+
 /// Whether `arcs[k]` is one of several sensitising states of its input and
 /// output (then its file names and Liberty groups carry its state).
 pub fn state_dependent(arcs: &[Arc], k: usize) -> bool {
     let a = &arcs[k];
-    arcs.iter()
-        .filter(|b| b.input == a.input && b.output == a.output)
-        .count()
-        > 1
+    !a.is_three_state()
+        && arcs
+            .iter()
+            .filter(|b| b.input == a.input && b.output == a.output && !b.is_three_state())
+            .count()
+            > 1
 }
 
-/// The timing sense of the dependency `input` -> `output` over all its
-/// states: unate if every state has the same sense, else non-unate.
+/// The timing sense of the combinational dependency `input` -> `output`
+/// over all its states: unate if every state has the same sense, else
+/// non-unate; `None` without a combinational arc.
 pub fn dependency_sense(arcs: &[Arc], input: &str, output: &str) -> Option<Sense> {
     let mut senses = arcs
         .iter()
-        .filter(|a| a.input == input && a.output == output)
+        .filter(|a| a.input == input && a.output == output && !a.is_three_state())
         .map(|a| a.sense);
     let first = senses.next()?;
     Some(if senses.all(|s| s == first) {
@@ -468,10 +687,10 @@ mod tests {
         let s = CellSpec {
             short: "x",
             inputs: &["A", "B", "S"],
-            outputs: &[Output {
-                pin: "X",
-                function: "(A&!S) | (B&S)",
-            }],
+            outputs: {
+                const O: &[Output] = &[out("X", "(A&!S) | (B&S)")];
+                O
+            },
         };
         let a = arcs(&s).unwrap();
         // A: S=0, B either; B: S=1, A either; S: (A,B) = (0,1) and (1,0).
@@ -487,10 +706,10 @@ mod tests {
         let x = CellSpec {
             short: "x",
             inputs: &["A", "B"],
-            outputs: &[Output {
-                pin: "X",
-                function: "A^B",
-            }],
+            outputs: {
+                const O: &[Output] = &[out("X", "A^B")];
+                O
+            },
         };
         assert_eq!(
             dependency_sense(&arcs(&x).unwrap(), "A", "X"),
@@ -541,25 +760,77 @@ mod tests {
         }
     }
 
+    /// ebufn_4 (issue 9): A->Z combinational with TE_B low, TE_B->Z enable
+    /// (negative_unate: Z leaves high impedance when TE_B falls) and
+    /// disable (positive_unate), data levels A=0 and A=1.
+    #[test]
+    fn three_state_cell_has_enable_and_disable_arcs() {
+        let a = arcs(spec("ebufn_4").unwrap()).unwrap();
+        assert_eq!(a.len(), 3);
+        assert_eq!(a[0].label(), "A->Z");
+        assert_eq!(a[0].kind, ArcKind::Combinational);
+        assert_eq!(a[0].sense, Sense::PositiveUnate);
+        assert_eq!(a[0].states(), "TE_B=0");
+        let levels = DataLevels {
+            low: vec![("A".into(), false)],
+            high: vec![("A".into(), true)],
+        };
+        assert_eq!(a[1].label(), "TE_B->Z enable");
+        assert_eq!(a[1].kind, ArcKind::Enable(levels.clone()));
+        assert_eq!(a[1].sense, Sense::NegativeUnate);
+        assert_eq!(a[1].kind.liberty(), "three_state_enable");
+        assert_eq!(a[1].states(), "low A=0, high A=1");
+        assert_eq!(a[2].label(), "TE_B->Z disable");
+        assert_eq!(a[2].kind, ArcKind::Disable(levels));
+        assert_eq!(a[2].sense, Sense::PositiveUnate);
+        assert!((0..3).all(|k| !state_dependent(&a, k)));
+        assert_eq!(dependency_sense(&a, "TE_B", "Z"), None);
+        // An active-high enable flips both senses.
+        let s = CellSpec {
+            short: "x",
+            inputs: &["A", "TE"],
+            outputs: {
+                const O: &[Output] = &[tristate("Z", "(!A)", "(!TE)")];
+                O
+            },
+        };
+        let b = arcs(&s).unwrap();
+        assert_eq!(b[0].sense, Sense::NegativeUnate);
+        assert_eq!(b[0].side, vec![("TE".to_string(), true)]);
+        assert_eq!(
+            (b[1].sense, b[1].kind.word()),
+            (Sense::PositiveUnate, "enable")
+        );
+        assert_eq!(
+            (b[2].sense, b[2].kind.word()),
+            (Sense::NegativeUnate, "disable")
+        );
+        // Low and high swap with an inverting function.
+        assert_eq!(
+            b[1].kind.levels().unwrap().low,
+            vec![("A".to_string(), true)]
+        );
+    }
+
     #[test]
     fn unknown_cell_and_bad_function_are_errors() {
         assert!(matches!(spec("nocell"), Err(CellError::Unknown(..))));
         let bad = CellSpec {
             short: "bad",
             inputs: &["A"],
-            outputs: &[Output {
-                pin: "Y",
-                function: "(A &",
-            }],
+            outputs: {
+                const O: &[Output] = &[out("Y", "(A &")];
+                O
+            },
         };
         assert!(matches!(arcs(&bad), Err(CellError::Parse { .. })));
         let pin = CellSpec {
             short: "bad",
             inputs: &["A"],
-            outputs: &[Output {
-                pin: "Y",
-                function: "A & C",
-            }],
+            outputs: {
+                const O: &[Output] = &[out("Y", "A & C")];
+                O
+            },
         };
         assert!(matches!(arcs(&pin), Err(CellError::Pin { .. })));
     }

@@ -121,10 +121,12 @@ pub fn liberty_cell_with(
         .unwrap_or(&m.result.cell)
         .to_string();
     let spec = cells::spec(&short)?;
-    let t = |g: &crate::charact::Grid, v: &Vec<Vec<f64>>| -> Table {
+    // `own` (F): a three-state output's own capacitance, which its index
+    // counts ([`crate::flow::external_loads`]).
+    let t = |g: &crate::charact::Grid, own: f64, v: &Vec<Vec<f64>>| -> Table {
         Table::new(
             g.slews.iter().map(|x| x / u.time_s).collect(),
-            g.loads.iter().map(|x| x / u.cap_f).collect(),
+            g.loads.iter().map(|x| (x + own) / u.cap_f).collect(),
             v.iter()
                 .map(|row| row.iter().map(|x| x / u.time_s).collect())
                 .collect(),
@@ -148,36 +150,70 @@ pub fn liberty_cell_with(
         let mut out = Pin::new(o.pin, Direction::Output);
         out.function = Some(o.function.to_string());
         let grid = m.grid_of(o.pin);
-        out.max_capacitance = grid.loads.last().map(|c| c / u.cap_f);
-        // Groups (input, sense) in the order of their first arc.
-        let mut groups: Vec<(String, Sense)> = Vec::new();
+        // A three-state output: its `three_state`, its own capacitance
+        // (high impedance), and its index counting that capacitance.
+        let mut own = 0.0;
+        if let Some(z) = o.three_state {
+            out.three_state = Some(z.to_string());
+            let c = m
+                .result
+                .caps
+                .iter()
+                .find(|c| c.pin == o.pin)
+                .ok_or_else(|| {
+                    FlowError::Input(format!(
+                        "cell {}, offset {}: three-state output {} has no measured capacitance",
+                        m.result.cell, m.result.offset.label, o.pin
+                    ))
+                })?;
+            out.rise_capacitance = Some(c.rise / u.cap_f);
+            out.fall_capacitance = Some(c.fall / u.cap_f);
+            out.capacitance = Some(0.5 * (c.rise + c.fall) / u.cap_f);
+            own = 0.5 * (c.rise + c.fall);
+        }
+        out.max_capacitance = grid.loads.last().map(|c| (c + own) / u.cap_f);
+        // Groups (input, sense, timing type) in the order of their first arc.
+        let mut groups: Vec<(String, Sense, &'static str)> = Vec::new();
         for a in measured.iter().filter(|a| a.output == o.pin) {
-            if !groups.iter().any(|(i, s)| *i == a.input && *s == a.sense) {
-                groups.push((a.input.clone(), a.sense));
+            let key = (a.input.clone(), a.sense, a.kind.liberty());
+            if !groups.contains(&key) {
+                groups.push(key);
             }
         }
-        for (input, sense_) in groups {
+        for (input, sense_, kind) in groups {
             let members: Vec<(usize, &crate::charact::ArcTables)> = m
                 .result
                 .arcs
                 .iter()
                 .enumerate()
                 .filter(|(_, a)| {
-                    a.arc.output == o.pin && a.arc.input == input && a.arc.sense == sense_
+                    a.arc.output == o.pin
+                        && a.arc.input == input
+                        && a.arc.sense == sense_
+                        && a.arc.kind.liberty() == kind
                 })
                 .collect();
+            // A disable arc's output makes no transition: Liberty's scalar 0.
+            let disable = kind == "three_state_disable";
             let timing = |when: Option<String>, sdf: Option<String>, tabs: [Vec<Vec<f64>>; 4]| {
                 let [cr, cf, rt, ft] = tabs;
+                let tr = |v: &Vec<Vec<f64>>| {
+                    if disable {
+                        Table::scalar(0.0)
+                    } else {
+                        t(grid, own, v)
+                    }
+                };
                 Timing {
                     related_pin: input.clone(),
                     timing_sense: Some(sense(sense_)),
-                    timing_type: "combinational".into(),
+                    timing_type: kind.into(),
                     when,
                     sdf_cond: sdf,
-                    cell_rise: Some(t(grid, &cr)),
-                    cell_fall: Some(t(grid, &cf)),
-                    rise_transition: Some(t(grid, &rt)),
-                    fall_transition: Some(t(grid, &ft)),
+                    cell_rise: Some(t(grid, own, &cr)),
+                    cell_fall: Some(t(grid, own, &cf)),
+                    rise_transition: Some(tr(&rt)),
+                    fall_transition: Some(tr(&ft)),
                 }
             };
             let tabs = |a: &crate::charact::ArcTables| {

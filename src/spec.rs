@@ -7,6 +7,35 @@
 //!
 //! Fractions are 0..1 (0.10 is 10 %); times are seconds; voltages volts.
 
+/// Three-state enable points: the resistor (ohm) from the output to the
+/// rail opposite the level the output is enabled to. At t = 0 the output is
+/// high impedance and sits at that rail, so its enable transition is rail
+/// to rail like any other output's; 1 Mohm draws at most 1.8 uA against
+/// the milliamps of an enabled sky130 driver (under 0.2 % of its current).
+pub const R_PULL_OHM: f64 = 1e6;
+
+/// Three-state disable points: the resistor (ohm) between the output and
+/// the ideal source that holds it at the output delay threshold; the
+/// current through it is the current the driver delivers.
+pub const R_HOLD_OHM_TRISTATE: f64 = 1.0;
+
+/// Three-state disable: the output has left its driven level when the
+/// current its driver delivers into the held output has fallen to this
+/// fraction of its driven value.
+pub const DISABLE_CURRENT_FRACTION: f64 = 0.1;
+
+/// The least current (A) a driven three-state output delivers into the
+/// held output before the disable edge: below it the output is not driven
+/// and there is no disable delay to measure (leakage is picoamps to
+/// nanoamps).
+pub const DISABLE_I0_MIN_A: f64 = 1e-5;
+
+/// Whether a held output's current `i0` (A) before a disable edge is a
+/// driven output's ([`DISABLE_I0_MIN_A`]).
+pub fn disable_drive_ok(i0: f64) -> bool {
+    i0.abs() >= DISABLE_I0_MIN_A
+}
+
 /// Which netlist a characterisation ran on, for the bound against the kit.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Netlist {
@@ -265,6 +294,15 @@ pub fn ci_time_ok(seconds: f64) -> bool {
 mod tests {
     //! Each gate just inside and just past its limit, on each side.
     use super::*;
+
+    #[test]
+    fn disable_drive_gate() {
+        assert!(disable_drive_ok(1.0001e-5));
+        assert!(disable_drive_ok(-1.0001e-5));
+        assert!(!disable_drive_ok(0.9999e-5));
+        assert!(!disable_drive_ok(-0.9999e-5));
+        assert!(disable_drive_ok(1e-5));
+    }
 
     #[test]
     fn kit_median_gate() {

@@ -480,6 +480,7 @@ fn inv_1_arc_deck_golden() {
         ports: ports.clone(),
         inputs: vec!["A".into()],
         outputs: vec!["Y".into()],
+        three_state: vec![],
     })
     .unwrap();
     for l in cell

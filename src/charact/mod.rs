@@ -8,7 +8,7 @@
 use crate::ageing::{
     self, AgeingError, DeviceShift, HciFault, HciLaw, Offset, PowerLaw, StageSlews, Target,
 };
-use crate::cells::{Arc, Sense};
+use crate::cells::{Arc, ArcKind, Sense};
 use crate::deck::{load_name, source_name};
 use crate::extract::stages::Stage;
 use crate::liberty::fmt_num as num;
@@ -105,6 +105,8 @@ pub enum CharError {
     },
 }
 
+mod tristate;
+
 /// Measurement thresholds (fractions of the supply) and slew derate: the one
 /// `Thresholds` struct read from the kit's Liberty header, which also writes
 /// our header.
@@ -187,6 +189,14 @@ pub struct StageSlew {
 }
 
 /// One measured point (all in seconds).
+///
+/// For a three-state arc the two "edges" are its two Liberty cases rather
+/// than the input's two edges: `delay_in_rise` and `trans_in_rise` hold
+/// `cell_rise` and `rise_transition` (enable: Z to 1; disable: 0 to Z),
+/// `delay_in_fall` and `trans_in_fall` hold `cell_fall` and
+/// `fall_transition` (enable: Z to 0; disable: 1 to Z); a disable arc's
+/// transitions are 0 (the output does not transition: Liberty writes them
+/// as scalar 0). The charges and source slews are the input's own edges.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Point {
     /// Delay for the input rising edge, and the output transition it causes.
@@ -207,6 +217,22 @@ pub struct Point {
 }
 
 impl Point {
+    /// The point in Liberty's terms for `arc`: [`Point::by_output_edge`] of
+    /// a combinational arc's sense; a three-state arc's point already holds
+    /// them in that order (see [`Bench::enable_point`]).
+    pub fn liberty(&self, arc: &Arc) -> [f64; 4] {
+        if arc.is_three_state() {
+            [
+                self.delay_in_rise,
+                self.delay_in_fall,
+                self.trans_in_rise,
+                self.trans_in_fall,
+            ]
+        } else {
+            self.by_output_edge(arc.sense)
+        }
+    }
+
     /// The point in Liberty's terms for an arc of `sense`: `cell_rise`,
     /// `cell_fall`, `rise_transition`, `fall_transition` (s), in the order
     /// of [`crate::check::TABLES`]. A positive_unate arc's output rises
@@ -379,6 +405,9 @@ pub struct Bench<'s> {
     /// arc to another output is measured ([`Bench::set_outputs`]).
     outputs: Vec<String>,
     other_load: f64,
+    /// The three-state outputs, each with a hold fixture in the deck
+    /// ([`Bench::set_three_state`]).
+    three_state: Vec<String>,
 }
 
 /// A drive-case point ([`Bench::drive_point`]): the fresh point whose stage
@@ -487,6 +516,7 @@ impl<'s> Bench<'s> {
             drive_r_guess: Vec::new(),
             outputs: Vec::new(),
             other_load: 0.0,
+            three_state: Vec::new(),
         })
     }
 
@@ -634,7 +664,9 @@ impl<'s> Bench<'s> {
             });
         }
         self.r_seen = self.drive_r(&arc.output);
-        let fresh = self.point(arc, slew, load)?;
+        // A disable arc's point holds its output: the stress is the
+        // switching of its enable arc at the same point.
+        let fresh = self.point(&arc.stress_arc(), slew, load)?;
         let stage_slews =
             stage_slews_of(&self.stages, &fresh).map_err(|what| CharError::Ageing {
                 at: self.at(arc, slew, load),
@@ -784,9 +816,29 @@ impl<'s> Bench<'s> {
         }
     }
 
-    /// Simulates one arc at one input slew `slew` (s) and load `load` (F):
-    /// the input rises, holds, then falls; both output responses are measured.
+    /// Simulates one arc at one input slew `slew` (s) and load `load` (F).
+    /// A combinational arc: the input rises, holds, then falls; both output
+    /// responses are measured. A three-state arc: [`Bench::enable_point`]
+    /// or [`Bench::disable_point`].
     pub fn point(&mut self, arc: &Arc, slew: f64, load: f64) -> Result<Point, CharError> {
+        match &arc.kind {
+            ArcKind::Combinational => {
+                self.open_holds(arc, slew, load)?;
+                self.comb_point(arc, slew, load)
+            }
+            ArcKind::Enable(l) => {
+                let l = l.clone();
+                self.enable_point(arc, &l, slew, load)
+            }
+            ArcKind::Disable(l) => {
+                let l = l.clone();
+                self.disable_point(arc, &l, slew, load)
+            }
+        }
+    }
+
+    /// A combinational point ([`Bench::point`]).
+    fn comb_point(&mut self, arc: &Arc, slew: f64, load: f64) -> Result<Point, CharError> {
         // Side inputs at their non-controlling values, other outputs unloaded.
         for pin in self.inputs.clone() {
             if pin == arc.input {
@@ -1105,7 +1157,7 @@ impl<'s> Bench<'s> {
             row.rise.push(s.rise);
             row.fall.push(s.fall);
         }
-        let [rise_d, fall_d, rise_t, fall_t] = p.by_output_edge(arc.sense);
+        let [rise_d, fall_d, rise_t, fall_t] = p.liberty(arc);
         r.cell_rise.push(rise_d);
         r.rise_transition.push(rise_t);
         r.cell_fall.push(fall_d);
@@ -1186,14 +1238,16 @@ impl<'s> Bench<'s> {
 
     /// Pin capacitance of a drive-case offset at (`slew` s, `load` F): the
     /// shifts of that point (use condition) or of the fixed stress
-    /// condition, then [`Bench::pin_cap`] with them applied.
-    pub fn drive_pin_cap(
+    /// condition, then [`Bench::pin_cap`] with them applied, or with
+    /// `output` [`Bench::output_cap`] of the arc's three-state output.
+    pub fn drive_cap(
         &mut self,
         arc: &Arc,
         slew: f64,
         load: f64,
         case: &ageing::DriveCase,
         t_s: f64,
+        output: bool,
     ) -> Result<(PinCap, DriveSummary), CharError> {
         let (ss, sl) = case.stress.unwrap_or((slew, load));
         let (stage_slews, shifts) = self.case_shifts(arc, ss, sl, case, t_s)?;
@@ -1203,7 +1257,11 @@ impl<'s> Bench<'s> {
             if case.stress.is_some() { "-fixed" } else { "" }
         );
         self.apply_shifts_as(&label, &shifts)?;
-        let c = self.pin_cap(arc, slew, load)?;
+        let c = if output {
+            self.output_cap(arc, slew)?
+        } else {
+            self.pin_cap(arc, slew, load)?
+        };
         Ok((c, DriveSummary::of(&stage_slews, &shifts)))
     }
 
@@ -1222,7 +1280,9 @@ impl<'s> Bench<'s> {
     /// Like [`Bench::row`], its value does not depend on what ran before.
     pub fn pin_cap(&mut self, arc: &Arc, slew: f64, load: f64) -> Result<PinCap, CharError> {
         self.r_seen = R_GUESS;
-        let p = self.point(arc, slew, load)?;
+        // A disable point measures one input edge: its enable arc's point
+        // has both.
+        let p = self.point(&arc.stress_arc(), slew, load)?;
         Ok(PinCap {
             pin: arc.input.clone(),
             rise: p.q_in_rise / self.vdd,

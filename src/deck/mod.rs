@@ -91,6 +91,26 @@ pub struct CellDeck<'a> {
     pub inputs: Vec<String>,
     /// Outputs (each gets a load capacitor `Cload_<pin>`).
     pub outputs: Vec<String>,
+    /// Three-state outputs among `outputs`: each also gets a resistor
+    /// `rhold_<pin>` to a pulse source `vhold_<pin>` ([`hold_names`]), open
+    /// (1e12 ohm) until the driver sets it: a weak pull to one rail for an
+    /// enable arc, a hold at a fixed level for a disable arc, a ramp for the
+    /// pin's own capacitance.
+    pub three_state: Vec<String>,
+}
+
+/// Resistance (ohm) of an open hold resistor: 1.8 V across it is 1.8 pA.
+pub const HOLD_OPEN_OHM: f64 = 1e12;
+
+/// Names of the hold fixture of three-state output `pin`: (resistor,
+/// source, the node between them).
+pub fn hold_names(pin: &str) -> (String, String, String) {
+    let p = pin.to_ascii_lowercase();
+    (
+        format!("rhold_{p}"),
+        format!("vhold_{p}"),
+        format!("hold_{p}"),
+    )
 }
 
 /// Name of the source driving input `pin`.
@@ -145,6 +165,13 @@ pub fn cell_deck(d: &CellDeck) -> Result<String, DeckError> {
         .outputs
         .iter()
         .map(|p| format!("{} {} 0 {}", load_name(p), p, num(1e-15)))
+        .chain(d.three_state.iter().map(|p| {
+            let (r, v, n) = hold_names(p);
+            format!(
+                "{r} {p} {n} {}\n{v} {n} 0 pulse(0 0 0 1e-12 1e-12 1e-9 2e-9)",
+                num(HOLD_OPEN_OHM)
+            )
+        }))
         .collect::<Vec<_>>()
         .join("\n");
     let ports = d
@@ -258,6 +285,7 @@ mod tests {
                 .collect(),
             inputs: vec!["A".into()],
             outputs: vec!["Y".into()],
+            three_state: vec![],
         };
         let text = cell_deck(&d).unwrap();
         let golden = include_str!("../../tests/cases/deck/inv_1.sp");
@@ -265,5 +293,33 @@ mod tests {
         let mut bad = d.clone();
         bad.ports.push("Z".into());
         assert!(matches!(cell_deck(&bad), Err(DeckError::Port { .. })));
+    }
+
+    /// Golden test: the rendered ebufn_4 deck, with the hold fixture of its
+    /// three-state output, equals tests/cases/deck/ebufn_4.sp.
+    #[test]
+    fn ebufn_4_deck_golden() {
+        let d = CellDeck {
+            cell: "sky130_fd_sc_hd__ebufn_4",
+            corner: "tt_025C_1v80",
+            process: "tt",
+            includes: vec![
+                PathBuf::from("models/parameters_fet_tt.spice"),
+                PathBuf::from("models/models_fet.spice"),
+                PathBuf::from("run/sky130_fd_sc_hd__ebufn_4.spice"),
+            ],
+            temp_c: 25.0,
+            vdd: 1.8,
+            ports: ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
+                .iter()
+                .map(|s| s.to_string())
+                .collect(),
+            inputs: vec!["A".into(), "TE_B".into()],
+            outputs: vec!["Z".into()],
+            three_state: vec!["Z".into()],
+        };
+        let text = cell_deck(&d).unwrap();
+        let golden = include_str!("../../tests/cases/deck/ebufn_4.sp");
+        assert_eq!(text, golden);
     }
 }

@@ -175,6 +175,48 @@ pub fn kit_output_grid(
     })
 }
 
+/// The loads (F) riage puts on output `o` for grid `g`, the kit's index of
+/// that pin: the index itself, or for a three-state output the index less
+/// the kit's own `capacitance` of the pin. The kit's index of a three-state
+/// output counts the pin's own capacitance (sky130_fd_sc_hd ebufn_4 at
+/// tt_025C_1v80: timing index_2 5.7039 ... 224.94 fF are its power index
+/// 0.5 ... 219.74 fF plus Z's 5.204 fF), as OpenSTA counts a three-state
+/// driver's pin capacitance in its net's load (measured: a net of an
+/// ebufn_4 Z and an inv_1 A has 7.418 fF, 5.204 + 2.214); riage loads the
+/// output with the external part and writes its index as those loads plus
+/// its own measured capacitance of the pin ([`crate::libout`]). An index
+/// point that would leave no external load is an error.
+pub fn external_loads(
+    kit: &Kit,
+    corner: &Corner,
+    full_cell: &str,
+    o: &cells::Output,
+    g: Grid,
+) -> Result<Grid, FlowError> {
+    if o.three_state.is_none() {
+        return Ok(g);
+    }
+    let path = kit.liberty(&corner.name)?;
+    let cell = liberty::kit_cell(&path, full_cell)?;
+    let c = cell.pin(o.pin).and_then(|p| p.capacitance).ok_or_else(|| {
+        FlowError::Input(format!(
+            "kit has no capacitance of three-state pin {} of {full_cell}",
+            o.pin
+        ))
+    })? * corner.header.units.cap_f;
+    let loads: Vec<f64> = g.loads.iter().map(|x| x - c).collect();
+    if loads.iter().any(|x| *x <= 0.0) {
+        return Err(FlowError::Input(format!(
+            "{full_cell} pin {}: the kit's index ({:?} F) less its capacitance {c:e} F leaves no external load",
+            o.pin, g.loads
+        )));
+    }
+    Ok(Grid {
+        slews: g.slews,
+        loads,
+    })
+}
+
 /// Renders the characterisation deck of cell `spec` on `netlist` at
 /// `corner`: the kit's FET model files, the netlist, one source per input and
 /// one load per output, ports in the order of the netlist's `.subckt` line.
@@ -202,6 +244,12 @@ pub fn render_cell_deck(
         ports,
         inputs: spec.inputs.iter().map(|s| s.to_string()).collect(),
         outputs: spec.output_pins().iter().map(|s| s.to_string()).collect(),
+        three_state: spec
+            .outputs
+            .iter()
+            .filter(|o| o.three_state.is_some())
+            .map(|o| o.pin.to_string())
+            .collect(),
     };
     deck::cell_deck(&d).map_err(|e| FlowError::Deck {
         cell: full.clone(),
@@ -237,11 +285,15 @@ impl CellSetup {
         let spec = cells::spec(short)?;
         let arcs = cells::arcs(spec)?;
         let full = kit.cell_name(short);
-        let grid = kit_grid(kit, corner, &full)?;
+        let mut grid = kit_grid(kit, corner, &full)?;
+        if let Some(first) = spec.outputs.first() {
+            grid = external_loads(kit, corner, &full, first, grid)?;
+        }
         let mut output_grids = std::collections::BTreeMap::new();
         if spec.outputs.len() > 1 {
             for o in spec.outputs {
                 let g = kit_output_grid(kit, corner, &full, Some(o.pin))?;
+                let g = external_loads(kit, corner, &full, o, g)?;
                 if g != grid {
                     output_grids.insert(o.pin.to_string(), g);
                 }
@@ -776,13 +828,19 @@ fn result_json_tables(r: &CellResult, grid: &Grid, area_um2: f64) -> Value {
         "offset": offset_json(&r.offset),
         "slews_s": grid.slews,
         "loads_f": grid.loads,
-        "arcs": r.arcs.iter().map(|a| json!({
-            "input": a.arc.input, "output": a.arc.output,
-            "sense": sense_word(a.arc.sense),
-            "side": a.arc.side.iter().map(|(p, v)| json!([p, v])).collect::<Vec<_>>(),
-            "cell_rise": a.cell_rise, "cell_fall": a.cell_fall,
-            "rise_transition": a.rise_transition, "fall_transition": a.fall_transition,
-        })).collect::<Vec<_>>(),
+        "arcs": r.arcs.iter().map(|a| {
+            let mut j = json!({
+                "input": a.arc.input, "output": a.arc.output,
+                "sense": sense_word(a.arc.sense),
+                "side": a.arc.side.iter().map(|(p, v)| json!([p, v])).collect::<Vec<_>>(),
+                "cell_rise": a.cell_rise, "cell_fall": a.cell_fall,
+                "rise_transition": a.rise_transition, "fall_transition": a.fall_transition,
+            });
+            if let (true, Some(m)) = (a.arc.is_three_state(), j.as_object_mut()) {
+                m.insert("timing_type".into(), json!(a.arc.kind.liberty()));
+            }
+            j
+        }).collect::<Vec<_>>(),
         "caps": r.caps.iter().map(|c| json!({"pin": c.pin, "rise_f": c.rise, "fall_f": c.fall})).collect::<Vec<_>>(),
     })
 }
@@ -822,6 +880,23 @@ fn f64s(v: &Value) -> Option<Vec<f64>> {
 
 fn table(v: &Value) -> Option<Vec<Vec<f64>>> {
     v.as_array()?.iter().map(f64s).collect()
+}
+
+/// The arc of the cell description (cell named by the file's `cell`) with
+/// `arc`'s pins and sense and Liberty `timing_type` `tt`.
+fn three_state_arc(p: &Path, v: &Value, arc: &Arc, tt: &str) -> Result<Arc, FlowError> {
+    let cell = v["cell"].as_str().ok_or_else(|| bad(p, "cell"))?;
+    let short = cell.rsplit("__").next().unwrap_or(cell);
+    let spec = cells::spec(short)?;
+    cells::arcs(spec)?
+        .into_iter()
+        .find(|b| {
+            b.input == arc.input
+                && b.output == arc.output
+                && b.sense == arc.sense
+                && b.kind.liberty() == tt
+        })
+        .ok_or_else(|| bad(p, "timing_type"))
 }
 
 /// Reads a worker's result JSON.
@@ -868,6 +943,13 @@ pub fn read_result(p: &Path) -> Result<Measured, FlowError> {
                 .to_string(),
             sense: parse_sense(a["sense"].as_str().unwrap_or("")).ok_or_else(|| bad(p, "sense"))?,
             side,
+            kind: cells::ArcKind::Combinational,
+        };
+        // A three-state arc carries its `timing_type`; its data levels are
+        // the cell description's.
+        let arc = match a.get("timing_type").and_then(Value::as_str) {
+            None => arc,
+            Some(tt) => three_state_arc(p, &v, &arc, tt)?,
         };
         let t = |k: &str| table(&a[k]).ok_or_else(|| bad(p, k));
         let cell_rise = t("cell_rise")?;

@@ -41,6 +41,9 @@ pub enum UnitKind {
     Row(usize),
     /// The arc input's pin capacitance at the grid's middle slew and load.
     Cap,
+    /// A three-state arc's output's own capacitance (high impedance) at
+    /// the grid's middle slew ([`Bench::output_cap`]).
+    OutCap,
 }
 
 /// One unit of one cell: indices into the job's offsets and the cell's arcs.
@@ -53,11 +56,13 @@ pub struct UnitKey {
 
 /// `A-Y`: arc `k` of `arcs` in file names; an arc that is one of several
 /// sensitising states of its input and output also carries its state
-/// (`A-SUM.B=0.CIN=1`).
+/// (`A-SUM.B=0.CIN=1`), a three-state arc its kind (`TE_B-Z.enable`).
 pub fn arc_slug(arcs: &[Arc], k: usize) -> String {
     let arc = &arcs[k];
     let state = if crate::cells::state_dependent(arcs, k) {
         arc.state_slug()
+    } else if arc.is_three_state() {
+        format!(".{}", arc.kind.word())
     } else {
         String::new()
     };
@@ -70,6 +75,7 @@ impl UnitKey {
         let k = match self.kind {
             UnitKind::Row(i) => format!("s{i}"),
             UnitKind::Cap => "cap".to_string(),
+            UnitKind::OutCap => "outcap".to_string(),
         };
         format!(
             "{}__{}__{k}",
@@ -88,6 +94,7 @@ impl UnitKey {
         match self.kind {
             UnitKind::Row(_) => setup.grid_of(&setup.arcs[self.arc].output).loads.len(),
             UnitKind::Cap => 1,
+            UnitKind::OutCap => 2,
         }
     }
 
@@ -104,6 +111,7 @@ impl UnitKey {
                 crate::liberty::fmt_num(g.slews[i] * 1e9)
             ),
             UnitKind::Cap => format!("pin {} capacitance", arc.input),
+            UnitKind::OutCap => format!("pin {} capacitance", arc.output),
         };
         let state = if crate::cells::state_dependent(&setup.arcs, self.arc) {
             format!(" ({})", arc.states())
@@ -156,9 +164,31 @@ pub fn takes_cap(setup: &CellSetup, offset: &Offset, k: usize) -> bool {
     !of_input.iter().any(|&j| measures_cap(setup, j)) && of_input.first() == Some(&k)
 }
 
+/// Whether arc `k` measures its output's own capacitance at `offset`: for
+/// a three-state output, the output's first arc among those measured there
+/// (the measurement itself uses [`three_state_arc`]).
+pub fn takes_out_cap(setup: &CellSetup, offset: &Offset, k: usize) -> bool {
+    let out = &setup.arcs[k].output;
+    three_state_arc(setup, out).is_some()
+        && (0..setup.arcs.len())
+            .find(|&j| setup.arcs[j].output == *out && setup.measures(j, offset))
+            == Some(k)
+}
+
+/// The first three-state arc of output `output`, whose input and data
+/// levels [`Bench::output_cap`] measures the output's capacitance with;
+/// `None` for an output that is always driven.
+pub fn three_state_arc<'a>(setup: &'a CellSetup, output: &str) -> Option<&'a Arc> {
+    setup
+        .arcs
+        .iter()
+        .find(|a| a.output == output && a.is_three_state())
+}
+
 /// Every unit of a cell at `offsets`: per offset, per arc (at an aged
 /// offset only the sample's arcs, [`CellSetup::aged_arcs`]), each slew
-/// row, then (first arc of each input) the pin capacitance.
+/// row, then (first arc of each input) the pin capacitance, then (first
+/// three-state arc of each three-state output) the output's capacitance.
 pub fn all_units(setup: &CellSetup, offsets: &[Offset]) -> Vec<UnitKey> {
     let mut v = Vec::new();
     for (offset, off) in offsets.iter().enumerate() {
@@ -178,6 +208,13 @@ pub fn all_units(setup: &CellSetup, offsets: &[Offset]) -> Vec<UnitKey> {
                     offset,
                     arc,
                     kind: UnitKind::Cap,
+                });
+            }
+            if takes_out_cap(setup, off, arc) {
+                v.push(UnitKey {
+                    offset,
+                    arc,
+                    kind: UnitKind::OutCap,
                 });
             }
         }
@@ -201,6 +238,7 @@ pub fn parse_stem(setup: &CellSetup, offsets: &[Offset], stem: &str) -> Result<U
         .ok_or_else(|| bad(&format!("the cell has no arc `{arc}`")))?;
     let kind = match kind {
         "cap" => UnitKind::Cap,
+        "outcap" => UnitKind::OutCap,
         _ => {
             let i: usize = kind
                 .strip_prefix('s')
@@ -260,6 +298,10 @@ pub fn identity(plan: &Plan, setup: &CellSetup, offsets: &[Offset], key: &UnitKe
             let (s, c) = middle(setup);
             json!({"unit": "pin_cap", "slew_s": s, "load_f": c})
         }
+        UnitKind::OutCap => {
+            let (s, c) = middle(setup);
+            json!({"unit": "output_cap", "slew_s": s, "stress_load_f": c})
+        }
     };
     if let (Some(m), Value::Object(e)) = (v.as_object_mut(), extra) {
         m.extend(e);
@@ -271,6 +313,9 @@ pub fn identity(plan: &Plan, setup: &CellSetup, offsets: &[Offset], key: &UnitKe
                 json!(other_output_load(setup)),
             );
         }
+    }
+    if let (true, Some(m)) = (arc.is_three_state(), v.as_object_mut()) {
+        m.insert("timing_type".into(), json!(arc.kind.liberty()));
     }
     v
 }
@@ -479,8 +524,13 @@ pub fn read_unit(
                 stage_slews,
             })
         }
-        UnitKind::Cap => {
-            let pin = &setup.arcs[key.arc].input;
+        UnitKind::Cap | UnitKind::OutCap => {
+            let arc = &setup.arcs[key.arc];
+            let pin = if key.kind == UnitKind::Cap {
+                &arc.input
+            } else {
+                &arc.output
+            };
             let num = |k: &str| {
                 d[k].as_f64()
                     .filter(|x| x.is_finite())
@@ -511,7 +561,7 @@ pub fn read_unit(
     }
     let want = match key.kind {
         UnitKind::Row(_) => n,
-        UnitKind::Cap => 1,
+        UnitKind::Cap | UnitKind::OutCap => 1,
     };
     if let Some(d) = &drive {
         if d.len() != want {
@@ -637,7 +687,7 @@ pub fn cost(
             let g = setup.grid_of(&setup.arcs[key.arc].output);
             (g.slews[i], g.loads.clone())
         }
-        UnitKind::Cap => {
+        UnitKind::Cap | UnitKind::OutCap => {
             let (s, c) = middle(setup);
             (s, vec![c])
         }
@@ -717,6 +767,14 @@ pub fn run_units(
         .map(|s| s.to_string())
         .collect();
     bench.set_outputs(&outputs, other_output_load(&setup));
+    let three_state: Vec<String> = setup
+        .spec
+        .outputs
+        .iter()
+        .filter(|o| o.three_state.is_some())
+        .map(|o| o.pin.to_string())
+        .collect();
+    bench.set_three_state(&three_state);
     // Drive-case points start their pulse from the cell's own output
     // resistance guess (as [`cost`] estimates it), not 10 kohm.
     for out in setup.spec.output_pins() {
@@ -744,9 +802,15 @@ pub fn run_units(
                     let (row, used) = bench.drive_row(arc, grid.slews[i], &grid.loads, case, t)?;
                     (UnitData::Row(row), Some(used))
                 }
-                UnitKind::Cap => {
+                UnitKind::Cap | UnitKind::OutCap => {
                     let (s, c) = middle(&setup);
-                    let (cap, used) = bench.drive_pin_cap(arc, s, c, case, t)?;
+                    let out = key.kind == UnitKind::OutCap;
+                    let arc = if out {
+                        three_state_arc(&setup, &arc.output).unwrap_or(arc)
+                    } else {
+                        arc
+                    };
+                    let (cap, used) = bench.drive_cap(arc, s, c, case, t, out)?;
                     (UnitData::Cap(cap), Some(vec![used]))
                 }
             },
@@ -764,6 +828,10 @@ pub fn run_units(
                     UnitKind::Cap => {
                         let (s, c) = middle(&setup);
                         UnitData::Cap(bench.pin_cap(arc, s, c)?)
+                    }
+                    UnitKind::OutCap => {
+                        let z = three_state_arc(&setup, &arc.output).unwrap_or(arc);
+                        UnitData::Cap(bench.output_cap(z, middle(&setup).0)?)
                     }
                 };
                 (data, None)
@@ -830,15 +898,20 @@ pub fn assemble(
             }
         }
         arcs.push(t);
-        if !takes_cap(setup, &offsets[oi], ai) {
-            continue;
-        }
-        if let UnitData::Cap(c) = get(UnitKey {
-            offset: oi,
-            arc: ai,
-            kind: UnitKind::Cap,
-        })? {
-            caps.push(c);
+        for (takes, kind) in [
+            (takes_cap(setup, &offsets[oi], ai), UnitKind::Cap),
+            (takes_out_cap(setup, &offsets[oi], ai), UnitKind::OutCap),
+        ] {
+            if !takes {
+                continue;
+            }
+            if let UnitData::Cap(c) = get(UnitKey {
+                offset: oi,
+                arc: ai,
+                kind,
+            })? {
+                caps.push(c);
+            }
         }
     }
     let r = CellResult {

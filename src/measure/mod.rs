@@ -72,6 +72,14 @@ pub enum MeasureError {
         got: f64,
     },
     #[error(
+        "`{signal}` delivers {i0_a:.4e} A into the held output before the input edge, less than the {min_a:.1e} A a driven output must"
+    )]
+    NoDrive {
+        signal: String,
+        i0_a: f64,
+        min_a: f64,
+    },
+    #[error(
         "`{signal}` did not settle within {tol:.3} V of {target:.3} V by t = {at:.4e} s (value {value:.4} V)"
     )]
     NotSettled {
@@ -190,6 +198,23 @@ pub fn charge(t: &[f64], i: &[f64], t0: f64, t1: f64) -> f64 {
     let end_i = value_at(t, i, t1);
     q += 0.5 * (prev_i + end_i) * (t1 - prev_t);
     q
+}
+
+/// Time (s) at which current `i` (A) first falls, in size, to `fraction`
+/// of `i0` (A, the driven current) at or after `after` (s): the first
+/// crossing of `|i| = fraction * |i0|` downwards, by linear interpolation
+/// of `|i|` between samples. A three-state output's disable delay ends
+/// here.
+pub fn current_off(
+    signal: &str,
+    t: &[f64],
+    i: &[f64],
+    i0: f64,
+    fraction: f64,
+    after: f64,
+) -> Result<f64, MeasureError> {
+    let abs: Vec<f64> = i.iter().map(|x| x.abs()).collect();
+    crossing(signal, t, &abs, fraction * i0.abs(), Edge::Fall, after)
 }
 
 /// Checks that `v` has settled at `target` (V, a rail) at time `at` (s):
@@ -341,5 +366,30 @@ mod tests {
             Some(Some(Edge::Fall))
         );
         assert_eq!(parse_motion("up"), None);
+    }
+
+    /// The disable delay's end: the first downward crossing of |i| =
+    /// fraction |i0|, of either sign, interpolated; a glitch before
+    /// `after` is passed over; a current that never falls is an error.
+    #[test]
+    fn current_off_finds_the_first_fall_in_size() {
+        let t = vec![0.0, 1.0, 2.0, 3.0, 4.0];
+        // Pushing current (positive), falling from 1 mA.
+        let i = vec![1e-3, 1e-3, 0.5e-3, 0.0, 0.0];
+        let at = current_off("i", &t, &i, 1e-3, 0.1, 0.0).unwrap();
+        assert!((at - 2.8).abs() < 1e-12, "{at}");
+        // Sinking current (negative) of the same size: the same time.
+        let n: Vec<f64> = i.iter().map(|x| -x).collect();
+        assert_eq!(current_off("i", &t, &n, -1e-3, 0.1, 0.0).unwrap(), at);
+        // A dip before `after` does not count.
+        let d = vec![1e-3, 0.0, 1e-3, 0.5e-3, 0.0];
+        let at = current_off("i", &t, &d, 1e-3, 0.1, 1.5).unwrap();
+        assert!((at - 3.8).abs() < 1e-12, "{at}");
+        // Just above the fraction at the end: no crossing, an error.
+        let k = vec![1e-3, 1e-3, 0.5e-3, 0.1001e-3, 0.1001e-3];
+        assert!(matches!(
+            current_off("i", &t, &k, 1e-3, 0.1, 0.0),
+            Err(MeasureError::NoCrossing { .. })
+        ));
     }
 }
