@@ -67,6 +67,7 @@ command -v ngspice >/dev/null 2>&1 || riage_need+=(ngspice)
 command -v netgen >/dev/null 2>&1 || riage_need+=(netgen-lvs)
 command -v yosys >/dev/null 2>&1 || riage_need+=(yosys)
 command -v git >/dev/null 2>&1 || riage_need+=(git)
+command -v patch >/dev/null 2>&1 || riage_need+=(patch) # tests plant code faults as patches
 if [ ! -e /usr/local/lib/libngspice.so ] && ! ldconfig -p 2>/dev/null | grep -q 'libngspice\.so'; then
   riage_need+=(libngspice0-dev)
 fi

@@ -1,5 +1,8 @@
-//! Helpers shared by the test binaries that read riage's Liberty back
-//! through the tools (`mod common;` in each).
+//! Helpers shared by the test binaries (`mod common;` in each): reading
+//! riage's Liberty back through the tools, and planting code faults
+//! ([`faults`]).
+
+pub mod faults;
 
 use riage::check;
 use riage::liberty::Library;
@@ -51,6 +54,10 @@ pub fn exe() -> &'static str {
     env!("CARGO_BIN_EXE_riage")
 }
 
+/// riage built with a planted fault (a patch file): see [`faults`].
+#[allow(unused_imports)]
+pub use faults::patched_exe;
+
 /// Worker processes (and test threads) at once: the cores available.
 #[allow(dead_code)]
 pub fn jobs() -> usize {
@@ -81,12 +88,14 @@ pub fn once<T: Send + Sync>(
 }
 
 /// The rows of UNMET.md.
+#[allow(dead_code)]
 pub fn unmet() -> Vec<check::Unmet> {
     check::read_unmet(&Path::new(env!("CARGO_MANIFEST_DIR")).join("UNMET.md")).unwrap()
 }
 
 /// Fails unless the rows of `kind` in UNMET.md are exactly the misses of
 /// `measured` (key, value, met), each with its value as `fmt` writes it.
+#[allow(dead_code)]
 pub fn assert_unmet_true(
     kind: &str,
     measured: &[(String, f64, bool)],

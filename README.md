@@ -21,10 +21,11 @@ with measured values, in [UNMET.md](UNMET.md).
 On a fresh machine of this project's kind, with any `HOME` (an empty one
 too). `scripts/setup.sh`, which both commands run first, installs what it
 uses from Debian's packages where it is missing (`ngspice`,
-`libngspice0-dev`, `netgen-lvs`, `yosys`, `pkg-config`, `git`, and a Rust
-toolchain), fetches the crates from crates.io, and stops with a clear
-message when what only the machine image provides is missing: OpenSTA's
-`sta` and Magic (Debian 13 has neither) and the kit under `$PDK_ROOT`.
+`libngspice0-dev`, `netgen-lvs`, `yosys`, `pkg-config`, `git`, `patch`,
+which the tests use to plant code faults, and a Rust toolchain), fetches
+the crates from crates.io, and stops with a clear message when what only
+the machine image provides is missing: OpenSTA's `sta` and Magic (Debian
+13 has neither) and the kit under `$PDK_ROOT`.
 
 Rust toolchain: the `cargo` on `PATH` is used if `cargo --version`, `cargo
 fmt` and `cargo clippy` really run and its `rustc` is at least
