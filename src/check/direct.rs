@@ -121,6 +121,14 @@ pub enum DirectError {
         got_s: f64,
         deck: String,
     },
+    /// A measured value outside a bound of [`crate::spec`] (the gate named
+    /// in `what`, with the value and the bound).
+    #[error("{ctx}: {what} (deck {deck})")]
+    Gate {
+        ctx: String,
+        what: String,
+        deck: String,
+    },
     #[error("{ctx}: {source}")]
     Deck { ctx: String, source: DeckError },
     #[error("{ctx}: {source}")]
@@ -926,7 +934,7 @@ pub(crate) fn age_netlist_shifts(
 /// Writes the copy of the cell netlist `src` with per-device `shifts`
 /// ([`age_netlist_shifts`]) and the wrapper of each model it uses into
 /// `dir`; returns the files to include besides the kit's model files.
-fn prepare_netlist_shifts(
+pub(crate) fn prepare_netlist_shifts(
     ctx: &str,
     kit: &Kit,
     process: &str,
@@ -1131,16 +1139,20 @@ fn failed_meas(line: &str) -> Option<String> {
     Some(w.next()?.to_ascii_lowercase())
 }
 
-/// ngspice's echo of a failed `.meas` line (` .meas tran ... failed!`).
+/// ngspice's echo of a failed `.meas` line (` .meas tran ... failed!`), or
+/// of a failed `meas` command of a `.control` section
+/// (` meas tran ... failed!`).
 fn is_meas_echo(line: &str) -> bool {
     meas_echo_name(line).is_some()
 }
 
-/// The measurement named by ngspice's echo of a failed `.meas` line
-/// (` .meas tran <name> ... failed!`), lower case.
+/// The measurement named by ngspice's echo of a failed `.meas` line or
+/// `meas` command (` .meas tran <name> ... failed!`,
+/// ` meas tran <name> ... failed!`), lower case.
 fn meas_echo_name(line: &str) -> Option<String> {
     let l = line.trim_start().to_ascii_lowercase();
-    if !(l.starts_with(".meas") && l.trim_end().ends_with("failed!")) {
+    let is_meas = l.starts_with(".meas") || l.starts_with("meas ");
+    if !(is_meas && l.trim_end().ends_with("failed!")) {
         return None;
     }
     l.split_whitespace().nth(2).map(str::to_string)
@@ -1162,7 +1174,7 @@ pub(crate) fn run_ngspice(
 /// case): one that ngspice reports as failed, or does not report, is no
 /// error and is left out of the result (the caller decides whether it
 /// needs it); anything else ngspice reports as failed still is.
-fn run_ngspice_opt(
+pub(crate) fn run_ngspice_opt(
     ctx: &str,
     dir: &Path,
     deck_name: &str,
@@ -1374,7 +1386,7 @@ pub fn stays_static(start_high: bool, v_min: f64, v_max: f64, vdd: f64) -> bool 
 
 /// The last lines of what ngspice said in `dir` (its saved stdout and
 /// stderr), for an error found after the run.
-fn saved_quote(dir: &Path) -> String {
+pub(crate) fn saved_quote(dir: &Path) -> String {
     let read = |n: &str| std::fs::read_to_string(dir.join(n)).unwrap_or_default();
     quote(&read("ngspice.stdout"), &read("ngspice.stderr"))
 }
@@ -2482,6 +2494,15 @@ Cl l VGND 10f
         );
         assert!(is_meas_echo(
             " .meas tran v_out_2 find v(y) at=5.17e-9 failed!"
+        ));
+        // The echo of a `.control` section's `meas` command.
+        assert_eq!(
+            meas_echo_name(" meas tran d_dis trig v(te_b) val=9e-1 rise=1 failed!").as_deref(),
+            Some("d_dis")
+        );
+        assert!(!is_meas_echo("measure the output"));
+        assert!(!is_meas_echo(
+            " meas tran d_dis trig v(te_b) val=9e-1 rise=1"
         ));
         assert!(failed_meas("Error: unknown subckt: xdut.x0").is_none());
         let q = quote("a\nTotal DRAM available = 1 MB.\nb\n", "e1\n");
