@@ -96,6 +96,42 @@ pub const OTHER_EDGE_POINT_MAX: f64 = 0.005;
 /// nand2_4 B's values written on A, 0.95 % apart on the rising edge).
 pub const PINCAP_REL: f64 = 0.005;
 
+/// Three-state enable measurement: the weak pull (ohm) from the output to
+/// the rail opposite the one the cell is about to drive, so that the
+/// disabled output starts from a defined rail at the DC operating point.
+/// Fixed by the three-state measurement rule riage's session and its direct
+/// check share (the three-state brief: "R_PULL_OHM = 1e6"); against the
+/// cell's output resistance (kilo-ohms for sky130_fd_sc_hd drivers) it
+/// moves the driven level by about a thousandth of the supply.
+pub const R_PULL_OHM: f64 = 1e6;
+
+/// Three-state disable measurement, output capacitance and high-impedance
+/// check: the resistor (ohm) between the output and the ideal source that
+/// holds it. The same rule: "R_HOLD_OHM_TRISTATE = 1.0"; at the
+/// milliampere currents of a driving output it drops millivolts.
+pub const R_HOLD_OHM_TRISTATE: f64 = 1.0;
+
+/// Three-state disable delay: it ends when the magnitude of the current
+/// through the hold source has fallen to this fraction of its value before
+/// the enable edge. The same rule: "DISABLE_CURRENT_FRACTION = 0.1".
+pub const DISABLE_CURRENT_FRACTION: f64 = 0.1;
+
+/// Three-state disable measurement: the current (A, magnitude) through the
+/// hold source before the enable edge must be at least this, so that the
+/// delay is a driving output letting go and not leakage crossing a
+/// threshold. The brief: "|I0| must be well above leakage (a gate: e.g.
+/// |I0| >= 1e-5 A)"; a sky130_fd_sc_hd driver held at half the supply
+/// through [`R_HOLD_OHM_TRISTATE`] gives a tenth of a milliampere and more,
+/// an off output picoamperes to nanoamperes.
+pub const DISABLE_I0_MIN_A: f64 = 1e-5;
+
+/// High-impedance check: the largest current (A, magnitude) through the
+/// source holding a three-state output at half the supply (through
+/// [`R_HOLD_OHM_TRISTATE`]) in the steady part of each data state. The
+/// brief: "HIGHZ_CURRENT_MAX_A = 1e-6"; a truly high-impedance output
+/// leaks picoamperes to nanoamperes, a driven one draws milliamperes.
+pub const HIGHZ_CURRENT_MAX_A: f64 = 1e-6;
+
 /// A number riage wrote (ten significant digits) and read back vs the value
 /// it was written from (`max_capacitance` vs the largest load, `area` vs the
 /// placement box): relative, the rounding of ten digits (5e-10) and floating
@@ -206,6 +242,18 @@ pub fn other_edge_point_ok(shift: f64) -> bool {
 /// `rel` (either sign).
 pub fn pincap_ok(rel: f64) -> bool {
     rel.abs() <= PINCAP_REL
+}
+
+/// Three-state disable: the current `i0` (A, either sign) through the hold
+/// source before the enable edge is at least [`DISABLE_I0_MIN_A`] in size.
+pub fn disable_i0_ok(i0: f64) -> bool {
+    i0.abs() >= DISABLE_I0_MIN_A
+}
+
+/// High-impedance check: the current `i` (A, either sign) is at most
+/// [`HIGHZ_CURRENT_MAX_A`] in size.
+pub fn highz_ok(i: f64) -> bool {
+    i.abs() <= HIGHZ_CURRENT_MAX_A
 }
 
 /// A value read back from our Liberty (`written`) is the number it was
@@ -373,6 +421,30 @@ mod tests {
         assert!(!pincap_ok(0.00501) && !pincap_ok(-0.00501));
         // A factor of 2 either way is far outside.
         assert!(!pincap_ok(1.0) && !pincap_ok(-0.5));
+    }
+
+    #[test]
+    fn disable_i0_gate() {
+        let m = DISABLE_I0_MIN_A;
+        assert!(disable_i0_ok(m * 1.001) && disable_i0_ok(-m * 1.001));
+        assert!(disable_i0_ok(m) && disable_i0_ok(-m));
+        assert!(!disable_i0_ok(m * 0.999) && !disable_i0_ok(-m * 0.999));
+        // A driver's hundreds of microamperes pass, leakage fails.
+        assert!(disable_i0_ok(-6.4e-4) && disable_i0_ok(2.1e-4));
+        assert!(!disable_i0_ok(5e-9) && !disable_i0_ok(0.0));
+        assert!(!disable_i0_ok(f64::NAN));
+    }
+
+    #[test]
+    fn highz_gate() {
+        let m = HIGHZ_CURRENT_MAX_A;
+        assert!(highz_ok(m * 0.999) && highz_ok(-m * 0.999));
+        assert!(highz_ok(m) && highz_ok(-m));
+        assert!(!highz_ok(m * 1.001) && !highz_ok(-m * 1.001));
+        // Leakage passes, a driven output's milliamperes fail.
+        assert!(highz_ok(3e-12) && highz_ok(-2e-9) && highz_ok(0.0));
+        assert!(!highz_ok(6.4e-4) && !highz_ok(-2.1e-4));
+        assert!(!highz_ok(f64::NAN));
     }
 
     #[test]
