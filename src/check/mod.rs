@@ -8,6 +8,7 @@ pub mod direct;
 pub mod gate_source;
 pub mod hci;
 pub mod pincap;
+pub mod tristate;
 
 use crate::liberty::{self, Cell, Library, Table};
 use crate::measure::median;
