@@ -7,35 +7,6 @@
 //!
 //! Fractions are 0..1 (0.10 is 10 %); times are seconds; voltages volts.
 
-/// Three-state enable points: the resistor (ohm) from the output to the
-/// rail opposite the level the output is enabled to. At t = 0 the output is
-/// high impedance and sits at that rail, so its enable transition is rail
-/// to rail like any other output's; 1 Mohm draws at most 1.8 uA against
-/// the milliamps of an enabled sky130 driver (under 0.2 % of its current).
-pub const R_PULL_OHM: f64 = 1e6;
-
-/// Three-state disable points: the resistor (ohm) between the output and
-/// the ideal source that holds it at the output delay threshold; the
-/// current through it is the current the driver delivers.
-pub const R_HOLD_OHM_TRISTATE: f64 = 1.0;
-
-/// Three-state disable: the output has left its driven level when the
-/// current its driver delivers into the held output has fallen to this
-/// fraction of its driven value.
-pub const DISABLE_CURRENT_FRACTION: f64 = 0.1;
-
-/// The least current (A) a driven three-state output delivers into the
-/// held output before the disable edge: below it the output is not driven
-/// and there is no disable delay to measure (leakage is picoamps to
-/// nanoamps).
-pub const DISABLE_I0_MIN_A: f64 = 1e-5;
-
-/// Whether a held output's current `i0` (A) before a disable edge is a
-/// driven output's ([`DISABLE_I0_MIN_A`]).
-pub fn disable_drive_ok(i0: f64) -> bool {
-    i0.abs() >= DISABLE_I0_MIN_A
-}
-
 /// Which netlist a characterisation ran on, for the bound against the kit.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Netlist {
@@ -127,38 +98,42 @@ pub const PINCAP_REL: f64 = 0.005;
 
 /// Three-state enable measurement: the weak pull (ohm) from the output to
 /// the rail opposite the one the cell is about to drive, so that the
-/// disabled output starts from a defined rail at the DC operating point.
-/// Fixed by the three-state measurement rule riage's session and its direct
-/// check share (the three-state brief: "R_PULL_OHM = 1e6"); against the
-/// cell's output resistance (kilo-ohms for sky130_fd_sc_hd drivers) it
-/// moves the driven level by about a thousandth of the supply.
+/// disabled output starts from that rail at the DC operating point and its
+/// enable transition is rail to rail like any output's. riage's own choice
+/// (README, "Three-state cells"), shared by the session and the direct
+/// check: 1 Mohm draws at most 1.8 uA against the milliamperes of an
+/// enabled sky130_fd_sc_hd driver, and moves the driven level by about a
+/// thousandth of the supply.
 pub const R_PULL_OHM: f64 = 1e6;
 
 /// Three-state disable measurement, output capacitance and high-impedance
 /// check: the resistor (ohm) between the output and the ideal source that
-/// holds it. The same rule: "R_HOLD_OHM_TRISTATE = 1.0"; at the
+/// holds it; riage's own choice (README, "Three-state cells"): at the
 /// milliampere currents of a driving output it drops millivolts.
 pub const R_HOLD_OHM_TRISTATE: f64 = 1.0;
 
 /// Three-state disable delay: it ends when the magnitude of the current
 /// through the hold source has fallen to this fraction of its value before
-/// the enable edge. The same rule: "DISABLE_CURRENT_FRACTION = 0.1".
+/// the disable edge: the driver no longer holds the output. riage's own
+/// choice (README, "Three-state cells"); the Liberty reference defines the
+/// arc's edges (`0Z`, `1Z`), not the criterion.
 pub const DISABLE_CURRENT_FRACTION: f64 = 0.1;
 
 /// Three-state disable measurement: the current (A, magnitude) through the
-/// hold source before the enable edge must be at least this, so that the
+/// hold source before the disable edge must be at least this, so that the
 /// delay is a driving output letting go and not leakage crossing a
-/// threshold. The brief: "|I0| must be well above leakage (a gate: e.g.
-/// |I0| >= 1e-5 A)"; a sky130_fd_sc_hd driver held at half the supply
-/// through [`R_HOLD_OHM_TRISTATE`] gives a tenth of a milliampere and more,
-/// an off output picoamperes to nanoamperes.
+/// threshold: a sky130_fd_sc_hd driver held at half the supply through
+/// [`R_HOLD_OHM_TRISTATE`] gives a tenth of a milliampere and more
+/// (measured on ebufn_4: 0.21 and 0.64 mA), an off output picoamperes to
+/// nanoamperes.
 pub const DISABLE_I0_MIN_A: f64 = 1e-5;
 
 /// High-impedance check: the largest current (A, magnitude) through the
 /// source holding a three-state output at half the supply (through
-/// [`R_HOLD_OHM_TRISTATE`]) in the steady part of each data state. The
-/// brief: "HIGHZ_CURRENT_MAX_A = 1e-6"; a truly high-impedance output
-/// leaks picoamperes to nanoamperes, a driven one draws milliamperes.
+/// [`R_HOLD_OHM_TRISTATE`]) in the steady part of each data state. A truly
+/// high-impedance output leaks picoamperes to nanoamperes (measured on
+/// ebufn_4 with TE_B high: 7.4 pA and 5.8 nA), a driven one draws tenths
+/// of a milliampere and more (0.21 and 0.64 mA with TE_B low).
 pub const HIGHZ_CURRENT_MAX_A: f64 = 1e-6;
 
 /// A number riage wrote (ten significant digits) and read back vs the value
@@ -342,15 +317,6 @@ pub fn ci_time_ok(seconds: f64) -> bool {
 mod tests {
     //! Each gate just inside and just past its limit, on each side.
     use super::*;
-
-    #[test]
-    fn disable_drive_gate() {
-        assert!(disable_drive_ok(1.0001e-5));
-        assert!(disable_drive_ok(-1.0001e-5));
-        assert!(!disable_drive_ok(0.9999e-5));
-        assert!(!disable_drive_ok(-0.9999e-5));
-        assert!(disable_drive_ok(1e-5));
-    }
 
     #[test]
     fn kit_median_gate() {

@@ -606,7 +606,7 @@ impl<'s> Bench<'s> {
             let t = &r.t;
             let m = |x: Result<f64, MeasureError>| x.map_err(|e| self.meas_err(arc, slew, load, e));
             let i0 = measure::value_at(t, &r.ihold, td);
-            if !spec::disable_drive_ok(i0) {
+            if !spec::disable_i0_ok(i0) {
                 return Err(self.meas_err(
                     arc,
                     slew,

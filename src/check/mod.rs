@@ -76,13 +76,14 @@ pub const TABLES: [&str; 4] = [
 ];
 
 /// The timing group of `c` that matches `t` of pin `out`: the same
-/// related pin, sense and `when`; else (a reference without per-state
+/// related pin and `timing_type` always, and the same sense and `when`; else (a reference without per-state
 /// groups, such as the kit's) the group of the same related pin and sense
 /// without `when`; else the first group of that related pin without
 /// `when`.
 fn find_timing<'a>(c: &'a Cell, out: &str, t: &liberty::Timing) -> Option<&'a liberty::Timing> {
     let ts = &c.pin(out)?.timings;
-    let rel = |x: &&liberty::Timing| x.related_pin == t.related_pin;
+    let rel =
+        |x: &&liberty::Timing| x.related_pin == t.related_pin && x.timing_type == t.timing_type;
     ts.iter()
         .filter(rel)
         .find(|x| x.timing_sense == t.timing_sense && x.when == t.when)
@@ -98,13 +99,20 @@ fn find_timing<'a>(c: &'a Cell, out: &str, t: &liberty::Timing) -> Option<&'a li
 /// The arc label of timing group `t` of output `pin`: `A->Y`, with the
 /// sense when the pin has groups of both senses from that input (`S->X
 /// positive_unate`), and the state of a `when` group (`A->SUM
-/// negative_unate when B&!CIN`).
+/// negative_unate when B&!CIN`); a three-state arc its timing type
+/// (`TE_B->Z three_state_enable`).
 pub fn timing_label(pin: &liberty::Pin, t: &liberty::Timing) -> String {
     let mut l = format!("{}->{}", t.related_pin, pin.name);
-    let two_senses = pin
-        .timings
-        .iter()
-        .any(|x| x.related_pin == t.related_pin && x.timing_sense != t.timing_sense);
+    if t.timing_type != "combinational" {
+        l.push(' ');
+        l.push_str(&t.timing_type);
+        return l;
+    }
+    let two_senses = pin.timings.iter().any(|x| {
+        x.related_pin == t.related_pin
+            && x.timing_type == t.timing_type
+            && x.timing_sense != t.timing_sense
+    });
     if let (true, Some(s)) = (two_senses, t.timing_sense) {
         l.push(' ');
         l.push_str(s.as_str());
@@ -117,7 +125,8 @@ pub fn timing_label(pin: &liberty::Pin, t: &liberty::Timing) -> String {
 }
 
 /// Compares every arc table of `ours` with the same arc of `reference` at
-/// `ours`'s own index points, the reference interpolated by the OpenSTA
+/// `ours`'s own index points (a three-state output's at the same external
+/// load, [`index_shift`]), the reference interpolated by the OpenSTA
 /// rule (the grids are the same, so this is a point-by-point comparison up
 /// to index rounding). A group with `when` is compared with the
 /// reference's group of the same state, or (the kit has none) with its
@@ -131,6 +140,7 @@ pub fn compare_cell(
 ) -> Result<Vec<TableErr>, CheckError> {
     let mut out = Vec::new();
     for pin in &ours.pins {
+        let shift = index_shift(ours, ours_units, reference, ref_units, pin)?;
         for t in &pin.timings {
             let label = timing_label(pin, t);
             let rt = find_timing(reference, &pin.name, t).ok_or_else(|| CheckError::Missing {
@@ -148,21 +158,83 @@ pub fn compare_cell(
                         what: format!("table {name} of {label}"),
                     });
                 };
-                out.push(table_err(&ours.name, &label, name, &a, &b));
+                // Scalar tables (a disable arc's transitions, 0 by
+                // definition: the output makes none) are compared exactly;
+                // a scalar against a grid is an error.
+                let scalar = |x: &Table| x.index_1.is_empty() && x.index_2.is_empty();
+                if scalar(&a) || scalar(&b) {
+                    if scalar(&a) && scalar(&b) && a.values == b.values {
+                        continue;
+                    }
+                    return Err(CheckError::Missing {
+                        file: "ours or reference".into(),
+                        cell: ours.name.clone(),
+                        what: format!(
+                            "table {name} of {label}: scalar {:?} against {:?}",
+                            a.values, b.values
+                        ),
+                    });
+                }
+                out.push(table_err_shifted(&ours.name, &label, name, &a, &b, shift));
             }
         }
     }
     Ok(out)
 }
 
+/// How far (F) the reference's load index of output `pin` lies from
+/// ours at the same external load: 0 for an output always driven; for a
+/// three-state output, whose index counts its own pin capacitance
+/// ([`crate::flow::external_loads`]), the reference's `capacitance` of the
+/// pin less ours, so that both are compared at the same external load (the
+/// load a net of given pins and wire puts on either library's cell). A
+/// three-state pin without a capacitance in either is an error.
+fn index_shift(
+    ours: &Cell,
+    ours_units: &liberty::Units,
+    reference: &Cell,
+    ref_units: &liberty::Units,
+    pin: &liberty::Pin,
+) -> Result<f64, CheckError> {
+    if pin.three_state.is_none() {
+        return Ok(0.0);
+    }
+    let missing = |file: &str| CheckError::Missing {
+        file: file.into(),
+        cell: ours.name.clone(),
+        what: format!("capacitance of three-state pin {}", pin.name),
+    };
+    let c_ours = pin.capacitance.ok_or_else(|| missing("ours"))? * ours_units.cap_f;
+    let c_ref = reference
+        .pin(&pin.name)
+        .and_then(|p| p.capacitance)
+        .ok_or_else(|| missing("reference"))?
+        * ref_units.cap_f;
+    Ok(c_ref - c_ours)
+}
+
 /// Relative error of table `a` against `b`, at `a`'s points.
 pub fn table_err(cell: &str, arc: &str, name: &str, a: &Table, b: &Table) -> TableErr {
+    table_err_shifted(cell, arc, name, a, b, 0.0)
+}
+
+/// [`table_err`] with `b` looked up at each of `a`'s loads plus `shift`
+/// (F): the same external load of a three-state output ([`index_shift`]).
+/// The worst point is named by `a`'s own index.
+pub fn table_err_shifted(
+    cell: &str,
+    arc: &str,
+    name: &str,
+    a: &Table,
+    b: &Table,
+    shift: f64,
+) -> TableErr {
     let mut rel = Vec::new();
     let mut worst = 0.0f64;
     let mut worst_at = (0.0, 0.0);
     for (i, s) in a.index_1.iter().enumerate() {
         for (j, c) in a.index_2.iter().enumerate() {
-            let r = b.lookup(*s, *c);
+            let r = b.lookup(*s, *c + shift);
             let e = a.values[i][j] / r - 1.0;
             if e.abs() > worst.abs() || rel.is_empty() {
                 worst = e;

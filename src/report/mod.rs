@@ -100,19 +100,39 @@ pub struct ArcKey {
     pub pin: String,
     /// `positive_unate`, `negative_unate` or `non_unate`.
     pub timing_sense: String,
+    /// Liberty `timing_type`: `combinational`, `three_state_enable` or
+    /// `three_state_disable`.
+    pub timing_type: String,
     /// Side-input state as a Liberty `when` (`B`, `A&!B`; empty for none).
     pub when: String,
 }
 
 impl ArcKey {
-    /// `cell A->Y (B)` for messages and plots.
+    /// `cell A->Y (B)` for messages and plots; a three-state arc adds its
+    /// timing type (`ebufn_4 TE_B->Z three_state_enable`).
     pub fn label(&self) -> String {
         let short = self.cell.rsplit("__").next().unwrap_or(&self.cell);
-        if self.when.is_empty() {
-            format!("{short} {}->{}", self.related_pin, self.pin)
+        let kind = if self.timing_type == "combinational" {
+            String::new()
         } else {
-            format!("{short} {}->{} ({})", self.related_pin, self.pin, self.when)
+            format!(" {}", self.timing_type)
+        };
+        if self.when.is_empty() {
+            format!("{short} {}->{}{kind}", self.related_pin, self.pin)
+        } else {
+            format!(
+                "{short} {}->{}{kind} ({})",
+                self.related_pin, self.pin, self.when
+            )
         }
+    }
+
+    /// Whether the arc is `three_state_disable`: its delay ends where the
+    /// output stops driving, not at a transition a load sees, and its
+    /// transitions are 0 by definition; the report lists its delay derates
+    /// but leaves it out of the ranking and the OpenSTA factors.
+    pub fn is_disable(&self) -> bool {
+        self.timing_type == "three_state_disable"
     }
 }
 
@@ -354,6 +374,7 @@ pub fn build(out: &Path, fault: Option<ReportFault>) -> Result<Report, ReportErr
                 related_pin: fa.arc.input.clone(),
                 pin: fa.arc.output.clone(),
                 timing_sense: fa.arc.sense.liberty().to_string(),
+                timing_type: fa.arc.kind.liberty().to_string(),
                 when: fa.arc.when(),
             };
             let arc_err = |what: String| ReportError::Arc {
@@ -362,6 +383,9 @@ pub fn build(out: &Path, fault: Option<ReportFault>) -> Result<Report, ReportErr
                 what,
             };
             for (ti, table) in TABLES.iter().enumerate() {
+                if key.is_disable() && table.ends_with("_transition") {
+                    continue;
+                }
                 for (t, bti, drive) in cr.by_time.values() {
                     let Some(bti) = bti else {
                         return Err(arc_err(format!(
@@ -447,10 +471,12 @@ pub fn rank(derates: &[Derate], fault: Option<ReportFault>) -> Vec<Ranked> {
         Mechanism::BtiOnly
     };
     let mut by_arc: BTreeMap<&ArcKey, Vec<&Derate>> = BTreeMap::new();
-    for d in derates
-        .iter()
-        .filter(|d| d.stress_s == t_max && d.mechanism == mech && d.table.starts_with("cell_"))
-    {
+    for d in derates.iter().filter(|d| {
+        d.stress_s == t_max
+            && d.mechanism == mech
+            && d.table.starts_with("cell_")
+            && !d.arc.is_disable()
+    }) {
         by_arc.entry(&d.arc).or_default().push(d);
     }
     let mut out: Vec<Ranked> = by_arc
@@ -530,7 +556,12 @@ pub fn flat_derates(r: &Report) -> FlatDerates {
     let ds: Vec<&Derate> = r
         .derates
         .iter()
-        .filter(|d| d.stress_s == t_max && d.mechanism == mech && d.table.starts_with("cell_"))
+        .filter(|d| {
+            d.stress_s == t_max
+                && d.mechanism == mech
+                && d.table.starts_with("cell_")
+                && !d.arc.is_disable()
+        })
         .collect();
     let meds: Vec<f64> = ds.iter().map(|d| d.stats.median).collect();
     FlatDerates {
@@ -547,12 +578,13 @@ fn opt(x: Option<f64>) -> String {
 }
 
 /// The CSV columns, in order (Liberty's names where it has them).
-pub const CSV_COLUMNS: [&str; 19] = [
+pub const CSV_COLUMNS: [&str; 20] = [
     "rank",
     "cell",
     "related_pin",
     "pin",
     "timing_sense",
+    "timing_type",
     "when",
     "table",
     "stress_time_s",
@@ -588,6 +620,7 @@ pub fn to_csv(r: &Report) -> Result<String, ReportError> {
             d.arc.related_pin.clone(),
             d.arc.pin.clone(),
             d.arc.timing_sense.clone(),
+            d.arc.timing_type.clone(),
             d.arc.when.clone(),
             d.table.to_string(),
             fmt_num(d.stress_s),
@@ -626,14 +659,16 @@ pub fn to_json(r: &Report) -> Value {
         "planted_fault": fault_name(r.fault),
         "ranking": r.ranking.iter().map(|x| json!({
             "rank": x.rank, "cell": x.arc.cell, "related_pin": x.arc.related_pin,
-            "pin": x.arc.pin, "timing_sense": x.arc.timing_sense, "when": x.arc.when,
+            "pin": x.arc.pin, "timing_sense": x.arc.timing_sense,
+            "timing_type": x.arc.timing_type, "when": x.arc.when,
             "figure": x.figure, "figure_table": x.figure_table,
             "figure_slew_s": x.figure_at.0, "figure_load_f": x.figure_at.1, "median": x.median,
             "mechanism": x.mechanism.name(), "stress_time_s": x.stress_s,
         })).collect::<Vec<_>>(),
         "derates": r.derates.iter().map(|d| json!({
             "cell": d.arc.cell, "related_pin": d.arc.related_pin, "pin": d.arc.pin,
-            "timing_sense": d.arc.timing_sense, "when": d.arc.when, "table": d.table,
+            "timing_sense": d.arc.timing_sense, "timing_type": d.arc.timing_type,
+            "when": d.arc.when, "table": d.table,
             "stress_time_s": d.stress_s, "mechanism": d.mechanism.name(),
             "median": d.stats.median, "min": d.stats.min, "max": d.stats.max,
             "mid": d.stats.mid, "max_slew_s": d.slews[d.stats.argmax.0],
@@ -796,6 +831,7 @@ mod tests {
                 related_pin: "A".into(),
                 pin: "Y".into(),
                 timing_sense: "negative_unate".into(),
+                timing_type: "combinational".into(),
                 when: String::new(),
             },
             table,

@@ -11,17 +11,32 @@
 //! positive-unate arc, `cell_fall` of a negative-unate one, both of a
 //! non-unate one); for `-fall` the same with a falling input; of the
 //! ranking mechanism at the longest stress time (as [`super::rank`] uses).
+//! A three-state enable arc's delays both follow its one active edge; a
+//! disable arc is left out ([`super::ArcKey::is_disable`]).
 
 use super::{Derate, Mechanism, Report};
 use crate::liberty::fmt_num;
 use std::collections::BTreeMap;
 
 /// Which per-arc figure each per-cell factor comes from.
-pub const FACTOR_RULE: &str = "per cell and input edge (OpenSTA's -rise/-fall name the arc's input edge): the largest over the cell's arcs of the grid median of the delay that edge gives (rising input: cell_rise of a positive_unate arc, cell_fall of a negative_unate one, both of a non_unate one; falling input the other way), drive case (BTI-only when the run has no HCI), longest stress time";
+pub const FACTOR_RULE: &str = "per cell and input edge (OpenSTA's -rise/-fall name the arc's input edge): the largest over the cell's arcs of the grid median of the delay that edge gives (rising input: cell_rise of a positive_unate arc, cell_fall of a negative_unate one, both of a non_unate one, both of a three_state_enable arc on its active edge; falling input the other way; three_state_disable arcs left out), drive case (BTI-only when the run has no HCI), longest stress time";
 
 /// The delay tables a rising (`input_rise`) or falling input edge gives on
-/// an arc of `timing_sense`.
-pub fn tables_for_input_edge(timing_sense: &str, input_rise: bool) -> &'static [&'static str] {
+/// an arc of `timing_sense` and `timing_type`: a three-state arc's one
+/// active edge (falling for a negative_unate enable) gives both.
+pub fn tables_for_input_edge(
+    timing_sense: &str,
+    timing_type: &str,
+    input_rise: bool,
+) -> &'static [&'static str] {
+    if timing_type == "three_state_enable" || timing_type == "three_state_disable" {
+        let active_rise = timing_sense == "positive_unate";
+        return if active_rise == input_rise {
+            &["cell_rise", "cell_fall"]
+        } else {
+            &[]
+        };
+    }
     match (timing_sense, input_rise) {
         ("positive_unate", true) | ("negative_unate", false) => &["cell_rise"],
         ("positive_unate", false) | ("negative_unate", true) => &["cell_fall"],
@@ -46,15 +61,16 @@ pub fn factors(r: &Report) -> BTreeMap<String, (f64, f64)> {
     for d in r
         .derates
         .iter()
-        .filter(|d: &&Derate| d.stress_s == t_max && d.mechanism == mech)
+        .filter(|d: &&Derate| d.stress_s == t_max && d.mechanism == mech && !d.arc.is_disable())
     {
         let e = out
             .entry(d.arc.cell.clone())
             .or_insert((f64::NEG_INFINITY, f64::NEG_INFINITY));
-        if tables_for_input_edge(&d.arc.timing_sense, true).contains(&d.table) {
+        let (sense, kind) = (&d.arc.timing_sense, &d.arc.timing_type);
+        if tables_for_input_edge(sense, kind, true).contains(&d.table) {
             e.0 = e.0.max(d.stats.median);
         }
-        if tables_for_input_edge(&d.arc.timing_sense, false).contains(&d.table) {
+        if tables_for_input_edge(sense, kind, false).contains(&d.table) {
             e.1 = e.1.max(d.stats.median);
         }
     }
