@@ -13,6 +13,8 @@
 //! must be a real miss.
 
 mod common;
+#[path = "cells/ebufn.rs"]
+mod ebufn;
 
 use riage::ageing::{Offset, example_bti, example_hci};
 use riage::cells::{self, Arc, Sense};
@@ -31,9 +33,10 @@ use std::sync::OnceLock;
 const KIT: &str = "sky130A";
 const LIB: &str = "sky130_fd_sc_hd";
 const CORNER: &str = "tt_025C_1v80";
-/// The cells of the run: the seven of the mission (ABC needs an inverter,
-/// a buffer and a two-input gate to map onto a library).
-const CELLS: [&str; 7] = [
+/// The cells of the run: the eight of the mission (ABC needs an inverter,
+/// a buffer and a two-input gate to map onto a library); ebufn_4's checks
+/// (issue 9) are in tests/cells/ebufn.rs.
+const CELLS: [&str; 8] = [
     "inv_1",
     "nand2_4",
     "buf_8",
@@ -41,6 +44,7 @@ const CELLS: [&str; 7] = [
     "a2bb2oi_1",
     "mux2_1",
     "fa_2",
+    "ebufn_4",
 ];
 /// The four cells of issue 8.
 const NEW: [&str; 4] = ["nor3_1", "a2bb2oi_1", "mux2_1", "fa_2"];

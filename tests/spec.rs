@@ -70,6 +70,27 @@ fn same(a: f64, b: f64) -> bool {
     a == b || (a - b).abs() <= 1e-12 * a.abs().max(b.abs())
 }
 
+/// Issue 9: the three-state measurement rule's numbers (README,
+/// "Three-state cells") and the gates around it.
+#[test]
+fn three_state_rule_is_the_readmes() {
+    // Enable: a 1 Mohm pull to the rail opposite the enabled level.
+    assert_eq!(spec::R_PULL_OHM, 1e6);
+    // Disable and output capacitance: held through 1 ohm.
+    assert_eq!(spec::R_HOLD_OHM_TRISTATE, 1.0);
+    // Disable ends at 10 % of the driven current ...
+    assert_eq!(spec::DISABLE_CURRENT_FRACTION, 0.1);
+    // ... of a driven current of at least 10 uA.
+    assert_eq!(spec::DISABLE_I0_MIN_A, 1e-5);
+    // A high-impedance output draws at most 1 uA from the held node.
+    assert_eq!(spec::HIGHZ_CURRENT_MAX_A, 1e-6);
+    // The open hold fixture of a three-state output in the session deck.
+    assert_eq!(riage::deck::HOLD_OPEN_OHM, 1e12);
+    // ebufn_4's function and three_state as sky130_fd_sc_hd states them.
+    let z = &cells::spec("ebufn_4").unwrap().outputs[0];
+    assert_eq!((z.pin, z.function, z.three_state), ("Z", "(A)", Some("(TE_B)")));
+}
+
 #[test]
 fn bounds_are_the_briefs() {
     // "10 % median vs kit for extracted netlists and 25 % for plain ones".

@@ -437,6 +437,98 @@ aged there (`tests/spine.rs` ages them). The default job
 (fresh, 1e5 s, 1e7 s, 3.15e8 s), 1272 units, 10 min 35 s with 6 workers
 on this 8-core machine (60 min of CPU).
 
+### Three-state cells
+
+Issue 9 brought `ebufn_4` (`Z = A` while `TE_B` is low, high impedance
+while `TE_B` is high), the eighth cell of the mission. Its description in
+`src/cells.rs` is one output with a `function` and a Liberty `three_state`
+expression (`Z`: `(A)`, `(TE_B)`); the arcs follow from it, as every
+cell's do:
+
+- `A->Z` combinational, positive_unate, in the one state where Z is driven
+  and follows A (`TE_B=0`);
+- `TE_B->Z` `three_state_enable`, negative_unate (Z leaves high impedance
+  when TE_B falls), and `TE_B->Z` `three_state_disable`, positive_unate.
+  Each carries its data levels: the first state of the data inputs that
+  drives 0 (`A=0`) and the first that drives 1 (`A=1`).
+
+Edges and tables follow the Liberty Reference Manual's table of timing
+types for combinational arcs (timing group, `timing_type` attribute):
+`three_state_enable` is `F->{Z0,Z1}` for negative_unate, so its
+`cell_rise`/`rise_transition` are Z to 1 (A high) and its
+`cell_fall`/`fall_transition` Z to 0 (A low); `three_state_disable` is
+`R->{0Z,1Z}` for positive_unate, its `cell_rise` 0 to Z (`0Z`, A low) and
+its `cell_fall` 1 to Z (`1Z`, A high). OpenSTA 3.1.0 reads them so
+(`tests/sta/read_ebufn.tcl`: `tristate enable fall/rise fall/fall`,
+`tristate disable rise/rise rise/fall`, the same as the kit's library).
+Thresholds are the kit header's (delay 50 %, transitions 20-80 %, slew
+derate 1).
+
+**The measurement rule** (`src/charact/tristate.rs` in the session,
+`src/check/tristate.rs` in the direct check; the constants are in
+`src/spec.rs` and pinned by `tests/spec.rs`). The Liberty reference defines
+the edges above, not how to load or hold an output that goes to or comes
+from high impedance; riage's rule:
+
+- **Enable**: the output carries its load and a pull of 1 Mohm
+  (`R_PULL_OHM`) to the rail opposite the level it is enabled to. TE_B
+  starts high, so at the DC operating point Z is high impedance at that
+  rail; TE_B then falls and Z is driven rail to rail. Delay and transition
+  as for any arc. The pull draws at most 1.8 uA against the milliamps of
+  the enabled driver. TE_B then rises again (so every internal stage makes
+  both transitions, for the stage slews of HCI); Z floats from there and
+  is not measured.
+- **Disable**: the output is held at the output delay threshold (50 %,
+  0.9 V) by an ideal source through 1 ohm (`R_HOLD_OHM_TRISTATE`); TE_B
+  starts low (driven) and rises. The delay runs from TE_B at its input
+  threshold to the time the current the driver delivers into the held
+  output has fallen to 10 % (`DISABLE_CURRENT_FRACTION`) of its driven
+  value: the driver no longer holds the output. A held output makes the
+  delay independent of the load, as the kit's disable tables are (equal
+  to 7 digits along most rows). The driven current before the edge must be
+  at least 10 uA (`DISABLE_I0_MIN_A`; 0.21 and 0.64 mA measured), else the
+  point is an error. The output makes no transition: the disable arc's
+  `rise_transition` and `fall_transition` are Liberty's scalar 0, as in the
+  kit. An earlier session chose this rule in scratch decks, before it was
+  built, among voltage criteria with a pull resistor (all of which measure
+  the pull's R C, where the kit's tables do not depend on the load) and
+  supply-current criteria (swamped by the TE_B inverter's current), as the
+  one nearest the kit's disable tables (12.8 ps rms at three slews); its
+  two numbers (the 50 % hold level, the 10 % current) were not swept or
+  fitted further.
+- **Output capacitance** (`Z`'s `capacitance`, `rise_capacitance`,
+  `fall_capacitance`, in high impedance): TE_B high, no load capacitor, Z
+  driven through the 1 ohm by a full-swing ramp up and down (the grid's
+  middle slew, as input pin capacitance is measured); the charge over each
+  ramp over the supply, in both data states, the larger per edge
+  (`capacitance` their mean). A unit of its own (`<offset>__<arc>__outcap`).
+
+**The index of a three-state output counts the pin's own capacitance.**
+The kit's Z index (timing `index_2` 5.7039 ... 224.94 fF) is its power
+index (0.5 ... 219.74 fF) plus its Z `capacitance` (5.204 fF), and OpenSTA
+adds a three-state driver's own pin capacitance to its net's load
+(measured: a net of an ebufn_4 Z and an inv_1 A is 7.418 fF = 5.204 +
+2.214). So riage loads Z with the external part (the kit's index less the
+kit's Z capacitance, `flow::external_loads`) and writes each Z table's
+`index_2` as those loads plus its own measured Z capacitance, in each
+library (fresh and aged alike); `max_capacitance` is the largest index
+point. The kit comparison (`check::compare_cell`) compares a three-state
+output at the same external load (the kit's table looked up at our index
+less our Z capacitance plus the kit's): the load a given net puts on
+either library's cell. riage's Z capacitance on the extracted netlist is
+larger than the kit's (see [reports/ebufn_4.md](reports/ebufn_4.md)).
+
+**Ageing** treats the three-state arcs like any other: BTI shifts every
+PMOS; in the drive case a disable point's stress is its enable arc's
+switching at the same slew and load (`Arc::stress_arc`: the disable
+point's output is held, so it has no stage slews of its own). The derate
+report lists all three arcs (the disable arc with its two delays, whose
+fresh values cross zero at large slews: a derate is defined only where
+the fresh value is positive); the ranking and the OpenSTA derate file
+leave the disable arc out (its delay ends where the driver lets go, not at
+a transition a load sees), and an enable arc's two delays both follow its
+one active edge (TE_B falling).
+
 ### Ageing
 
 dVth = A·t^n on every PMOS `delvto` (more negative, i.e. larger |Vth|):
