@@ -3,7 +3,7 @@
 //! impedance while it is high), each point in a separate `ngspice -b`.
 //!
 //! Only physically certain things are asserted (positive enable delays and
-//! transitions, an output capacitance between 1 fF and 30 fF, the
+//! transitions, output and enable pin capacitances between 1 fF and 30 fF, the
 //! high-impedance verdicts, a 0->Z disable delay that grows with the input
 //! slew). The kit's Liberty values (tt_025C_1v80) are printed beside ours,
 //! for the report, never compared: the kit's characterisation conditions for
@@ -19,7 +19,8 @@ use std::time::Instant;
 
 use riage::ageing::{DeviceShift, Offset, Target};
 use riage::check::tristate::{
-    Condition, TristateCell, disable_point, enable_point, highz_current, hold_level_v, z_cap,
+    Condition, TristateCell, disable_point, enable_pin_cap, enable_pin_cap_hold_s,
+    enable_pin_cap_with_hold, enable_point, highz_current, hold_level_v, z_cap,
 };
 use riage::flow::Corner;
 use riage::kit::Kit;
@@ -33,6 +34,12 @@ const KIT_Z_CAP_F: f64 = 5.204e-15;
 /// 15.69 fF minus its Z capacitance).
 const ENABLE_SLEW_S: f64 = 0.1224745e-9;
 const ENABLE_LOAD_F: f64 = 10.48e-15;
+/// The grid's middle external load (F): the kit's index_2[3] of 15.6857 fF
+/// minus its Z capacitance, where the session measures pin capacitance.
+const MID_LOAD_F: f64 = 10.4817e-15;
+/// Kit TE_B capacitance (F, tt_025C_1v80): rise_capacitance,
+/// fall_capacitance.
+const KIT_TE_B_CAP_F: (f64, f64) = (7.476e-15, 6.259e-15);
 /// Kit three_state_enable at that point (s): cell_rise, cell_fall.
 const KIT_ENABLE: (f64, f64) = (111.3e-12, 104.0e-12);
 /// Kit three_state_disable (s): (slew s, cell_rise 0->Z, cell_fall 1->Z).
@@ -218,6 +225,52 @@ fn z_capacitance_in_both_data_states() {
         for v in [p.rise_f, p.fall_f] {
             assert!((1e-15..=30e-15).contains(&v), "{p:?}");
         }
+    }
+    std::fs::remove_dir_all(&run).unwrap();
+}
+
+/// TE_B's rise and fall capacitance at the middle slew and load, with the
+/// default hold after each edge and with twice it: the windows are long
+/// enough when both give the same values (printed, not asserted).
+#[test]
+fn te_b_capacitance_at_two_holds() {
+    let _g = sim_lock();
+    let run = fresh_dir("pincap");
+    let net = kit_netlist(&run);
+    let c = TristateCell::ebufn(kit(), corner(), CELL, &net).unwrap();
+    let fresh = Offset::fresh();
+    let hold = enable_pin_cap_hold_s(&corner().levels, ENABLE_SLEW_S, MID_LOAD_F);
+    let t = Instant::now();
+    let p = enable_pin_cap(&c, ENABLE_SLEW_S, MID_LOAD_F, (&fresh).into(), &run).unwrap();
+    let t_one = t.elapsed().as_secs_f64();
+    let q = enable_pin_cap_with_hold(
+        &c,
+        ENABLE_SLEW_S,
+        MID_LOAD_F,
+        2.0 * hold,
+        (&fresh).into(),
+        &run,
+    )
+    .unwrap();
+    eprintln!(
+        "TE_B capacitance (slew {:.4} ps, load {:.4} fF, A=1): hold {:.1} ps: rise {:.4} fF, fall {:.4} fF; hold {:.1} ps: rise {:.4} fF ({:+.4} %), fall {:.4} fF ({:+.4} %); kit rise {:.3} fF, fall {:.3} fF; decks {:.2} s, {:.2} s",
+        ps(ENABLE_SLEW_S),
+        MID_LOAD_F * 1e15,
+        ps(hold),
+        p.rise_f * 1e15,
+        p.fall_f * 1e15,
+        ps(2.0 * hold),
+        q.rise_f * 1e15,
+        (q.rise_f / p.rise_f - 1.0) * 100.0,
+        q.fall_f * 1e15,
+        (q.fall_f / p.fall_f - 1.0) * 100.0,
+        KIT_TE_B_CAP_F.0 * 1e15,
+        KIT_TE_B_CAP_F.1 * 1e15,
+        t_one,
+        t.elapsed().as_secs_f64() - t_one
+    );
+    for v in [p.rise_f, p.fall_f, q.rise_f, q.fall_f] {
+        assert!((1e-15..=30e-15).contains(&v), "{p:?} {q:?}");
     }
     std::fs::remove_dir_all(&run).unwrap();
 }

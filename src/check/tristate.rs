@@ -30,6 +30,22 @@
 //!   source ramping 0 to the supply and back in [`PINCAP_RAMP_S`]; the
 //!   charge drawn over each ramp over the supply (as
 //!   [`super::pincap`] measures inputs).
+//! - Enable pin capacitance ([`enable_pin_cap`]): the enable run's fixture
+//!   (data inputs at function 1, the output with the load and the pull to
+//!   the opposite rail), the enable pin making its enable edge from `t1`,
+//!   held, then its disable edge from `t2`, held. The charge drawn from the
+//!   enable source over each window (`[0, t2]`: the enable edge and its
+//!   settling; `[t2, t_end]`: the disable edge and its settling) over the
+//!   supply is the pin's capacitance on that edge's direction (Liberty's
+//!   `rise_capacitance`, `fall_capacitance`). The output must rest at the
+//!   opposite rail at `t1` and at the driven rail at `t2`. After the
+//!   disable edge the output floats and decays through the pull (time
+//!   constant about 1 Mohm times 20 fF, 20 ns), and the enable pin sees
+//!   that decay through its coupling to the output: on the kit's
+//!   ebufn_4 the disable edge's charge grows by about 0.2 % of it per ns
+//!   of window until the output has decayed (about 150 ns), so that edge's
+//!   value depends on `hold_s` ([`enable_pin_cap_with_hold`]); the enable
+//!   edge's does not.
 //! - High-impedance check ([`highz_current`]): the enable pin held at a
 //!   given level, the output held at half the supply through the hold
 //!   resistor, the data inputs in their function-0 state then their
@@ -68,6 +84,7 @@ const ENABLE_TEMPLATE: &str = include_str!("../../templates/direct/tristate_enab
 const DISABLE_TEMPLATE: &str = include_str!("../../templates/direct/tristate_disable.sp");
 const CAP_TEMPLATE: &str = include_str!("../../templates/direct/tristate_cap.sp");
 const HIGHZ_TEMPLATE: &str = include_str!("../../templates/direct/tristate_highz.sp");
+const PINCAP_TEMPLATE: &str = include_str!("../../templates/direct/tristate_pincap.sp");
 
 /// Start of an enable or disable edge (s) before half its ramp: the edge
 /// starts at this plus half the ramp, as the direct arc decks start theirs.
@@ -699,6 +716,158 @@ pub fn disable_deck(
     )
 }
 
+/// Time points (s) of the enable pin-capacitance run: the enable edge from
+/// `t1` (as [`EdgeTiming`] starts it), a hold, the disable edge from `t2`,
+/// the same hold.
+#[derive(Debug, Clone, Copy)]
+struct PinCapTiming {
+    /// Full 0-100 % ramps of the enable and the disable edge.
+    tr_en: f64,
+    tr_dis: f64,
+    t1: f64,
+    t2: f64,
+    /// End of the hold after the disable edge (end of the second window).
+    t_end: f64,
+    tstop: f64,
+    tmax: f64,
+}
+
+impl PinCapTiming {
+    /// The enable pin's edges for `slew_s` (s) at `levels` (the enable edge
+    /// rising `en_rise`), each followed by `hold_s` (s) after its ramp ends.
+    fn new(levels: &Levels, slew_s: f64, en_rise: bool, hold_s: f64) -> PinCapTiming {
+        let tr = |rise: bool| {
+            let (lo, hi) = levels.slew(rise);
+            ramp_time(slew_s, lo, hi, levels.slew_derate)
+        };
+        let (tr_en, tr_dis) = (tr(en_rise), tr(!en_rise));
+        let t1 = EDGE_START_S + 0.5 * tr_en;
+        let t2 = t1 + tr_en + hold_s;
+        let t_end = t2 + tr_dis + hold_s;
+        let tmax = (tr_en.min(tr_dis) / 40.0).clamp(0.25e-12, 10e-12);
+        PinCapTiming {
+            tr_en,
+            tr_dis,
+            t1,
+            t2,
+            t_end,
+            tstop: t_end + tmax,
+            tmax,
+        }
+    }
+}
+
+/// The default hold (s) after each edge of the enable pin-capacitance run
+/// at `slew_s` (s) and external load `load_f` (F): the longer full ramp plus
+/// [`HOLD_BASE_S`] plus [`HOLD_RC`] time constants of [`R_HOLD_OHM`] into
+/// the load, as the enable deck holds ([`EdgeTiming`]).
+pub fn enable_pin_cap_hold_s(levels: &Levels, slew_s: f64, load_f: f64) -> f64 {
+    let tr = |rise: bool| {
+        let (lo, hi) = levels.slew(rise);
+        ramp_time(slew_s, lo, hi, levels.slew_derate)
+    };
+    tr(true).max(tr(false)) + HOLD_BASE_S + HOLD_RC * R_HOLD_OHM * load_f
+}
+
+fn pincap_ctx(d: &TristateDeck, slew_s: f64, load_f: f64, hold_s: f64) -> String {
+    let p = &d.pins;
+    let off = u8::from(p.enable_level(false));
+    format!(
+        "cell {}, enable pin {} capacitance ({} {}->{}->{}, {}), slew {:.3} ps, load {:.4} fF, hold {:.1} ps, offset {}",
+        d.cell,
+        p.enable,
+        p.enable,
+        off,
+        1 - off,
+        off,
+        p.data_text(true),
+        slew_s * 1e12,
+        load_f * 1e15,
+        hold_s * 1e12,
+        d.offset
+    )
+}
+
+/// Renders the enable pin-capacitance deck
+/// (`templates/direct/tristate_pincap.sp`) at input slew `slew_s` (s),
+/// external load `load_f` (F) and hold `hold_s` (s) after each edge: data
+/// inputs at function 1, the output pulled to the ground rail through
+/// [`spec::R_PULL_OHM`].
+pub fn enable_pin_cap_deck(
+    d: &TristateDeck,
+    slew_s: f64,
+    load_f: f64,
+    hold_s: f64,
+) -> Result<String, DirectError> {
+    let ctx = pincap_ctx(d, slew_s, load_f, hold_s);
+    check_point_args(&ctx, slew_s, load_f)?;
+    if !(hold_s.is_finite() && hold_s > 0.0) {
+        return Err(DirectError::Input {
+            ctx,
+            what: "hold must be finite and positive".to_string(),
+        });
+    }
+    let nodes = dut_nodes(&ctx, d)?;
+    let p = &d.pins;
+    let (l, vdd) = (&d.levels, d.vdd);
+    let on = p.enable_level(true);
+    let t = PinCapTiming::new(l, slew_s, on, hold_s);
+    let (e1, e2) = slew_levels(l, vdd, on);
+    let (d1, d2) = slew_levels(l, vdd, !on);
+    // The rising window is the enable edge's when the pin enables rising.
+    let (q_rise, q_fall) = if on {
+        ("q_en", "q_dis")
+    } else {
+        ("q_dis", "q_en")
+    };
+    let off = u8::from(p.enable_level(false));
+    let mut vars = common_vars(d, &nodes);
+    vars.extend([
+        (
+            "STATES",
+            format!(
+                "{} {}->{}->{}, {}",
+                p.enable,
+                off,
+                1 - off,
+                off,
+                p.data_text(true)
+            ),
+        ),
+        ("SLEW", num(slew_s)),
+        ("LOAD", num(load_f)),
+        ("HOLD", num(hold_s)),
+        ("DATA", data_sources(p, true, vdd)),
+        ("EN_OFF", num(level_v(!on, vdd))),
+        ("EN_ON", num(level_v(on, vdd))),
+        ("PULL_RAIL", "VGND".to_string()),
+        ("RPULL", num(spec::R_PULL_OHM)),
+        ("TR_EN", num(t.tr_en)),
+        ("TR_DIS", num(t.tr_dis)),
+        ("T1", num(t.t1)),
+        ("T1_END", num(t.t1 + t.tr_en)),
+        ("T2", num(t.t2)),
+        ("T2_END", num(t.t2 + t.tr_dis)),
+        ("T_END", num(t.t_end)),
+        ("TSTOP", num(t.tstop)),
+        ("TMAX", num(t.tmax)),
+        ("Q_RISE", q_rise.to_string()),
+        ("Q_FALL", q_fall.to_string()),
+        ("EN_EDGE", edge_word(on).to_string()),
+        ("DIS_EDGE", edge_word(!on).to_string()),
+        ("SEN_FIRST", num(e1)),
+        ("SEN_SECOND", num(e2)),
+        ("SDIS_FIRST", num(d1)),
+        ("SDIS_SECOND", num(d2)),
+    ]);
+    render(
+        ctx,
+        "templates/direct/tristate_pincap.sp",
+        PINCAP_TEMPLATE,
+        &vars,
+    )
+}
+
 /// Time points (s) of the output-capacitance run: ramps of
 /// [`PINCAP_RAMP_S`] from [`PINCAP_T1_S`], each followed by [`HOLD_BASE_S`].
 #[derive(Debug, Clone, Copy)]
@@ -1205,6 +1374,106 @@ pub fn highz_current(
     Ok(highz_result(&m))
 }
 
+/// The enable pin capacitance from the measurements `m` of the deck at
+/// `deck` (supply `vdd` V, enable edge rising `en_rise`): the output rests
+/// at the ground rail at `t.0` and at the supply at `t.1` (s), before the
+/// disable edge; the source delivered the slew on both edges.
+#[allow(clippy::too_many_arguments)]
+fn pin_cap_result(
+    ctx: &str,
+    deck: &Path,
+    out: &str,
+    m: &BTreeMap<String, f64>,
+    levels: &Levels,
+    vdd: f64,
+    en_rise: bool,
+    slew_s: f64,
+    t: (f64, f64),
+) -> Result<PinCapPoint, DirectError> {
+    check_settled(ctx, deck, out, vdd, 0.0, m["v_out_0"], t.0)?;
+    check_settled(ctx, deck, out, vdd, vdd, m["v_out_1"], t.1)?;
+    for (name, rise) in [("s_in_en", en_rise), ("s_in_dis", !en_rise)] {
+        check_source_slew(
+            ctx,
+            deck,
+            if rise { "rise" } else { "fall" },
+            m[name],
+            levels,
+            slew_s,
+        )?;
+    }
+    Ok(PinCapPoint {
+        rise_f: m["c_rise"],
+        fall_f: m["c_fall"],
+    })
+}
+
+/// The enable pin's capacitance (F) of `c` on its rising and falling edge
+/// (Liberty's `rise_capacitance`, `fall_capacitance`) at input slew
+/// `slew_s` (s) and external load `load_f` (F), with the default hold
+/// ([`enable_pin_cap_hold_s`]) after each edge; see
+/// [`enable_pin_cap_with_hold`].
+pub fn enable_pin_cap(
+    c: &TristateCell,
+    slew_s: f64,
+    load_f: f64,
+    cond: Condition,
+    run_dir: &Path,
+) -> Result<PinCapPoint, DirectError> {
+    let hold_s = enable_pin_cap_hold_s(&c.corner.levels, slew_s, load_f);
+    enable_pin_cap_with_hold(c, slew_s, load_f, hold_s, cond, run_dir)
+}
+
+/// The enable pin's capacitance (F) of `c` (see the module's rule) at input
+/// slew `slew_s` (s), external load `load_f` (F) and hold `hold_s` (s)
+/// after each edge's ramp, with `cond` written into the deck, in a new
+/// subfolder of `run_dir`: the charge drawn from the enable source over
+/// each edge's window, measured by ngspice's `INTEG`, over the supply.
+pub fn enable_pin_cap_with_hold(
+    c: &TristateCell,
+    slew_s: f64,
+    load_f: f64,
+    hold_s: f64,
+    cond: Condition,
+    run_dir: &Path,
+) -> Result<PinCapPoint, DirectError> {
+    let levels = c.corner.levels;
+    let en_rise = c.pins().enable_level(true);
+    let t = PinCapTiming::new(&levels, slew_s, en_rise, hold_s);
+    let stem = format!(
+        "ts_pincap_{}_s{}_c{}_h{}",
+        c.cell_short,
+        num(slew_s),
+        num(load_f),
+        num(hold_s)
+    );
+    let want = [
+        "q_en", "q_dis", "c_rise", "c_fall", "s_in_en", "s_in_dis", "v_out_0", "v_out_1",
+    ];
+    let (m, deck, ctx) = run(
+        c,
+        cond,
+        &stem,
+        "tristate_pincap.sp",
+        &want,
+        &[],
+        &|d| enable_pin_cap_deck(d, slew_s, load_f, hold_s),
+        &|d| pincap_ctx(d, slew_s, load_f, hold_s),
+        run_dir,
+    )?;
+    pin_cap_result(
+        &ctx,
+        &deck,
+        &c.output,
+        &m,
+        &levels,
+        c.corner.vdd,
+        en_rise,
+        slew_s,
+        (t.t1, t.t2),
+    )
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -1491,6 +1760,157 @@ mod tests {
             "{t}"
         );
         assert!(t.contains("output Z (TE_B=0; A=0 then A=1)"), "{t}");
+    }
+
+    #[test]
+    fn enable_pin_cap_deck_makes_both_edges_and_integrates_each_window() {
+        let (p, hi, lo) = (ports(), data(true), data(false));
+        let d = deck(&p, &hi, &lo);
+        let (slew, load) = (1e-10, 10.48e-15);
+        // 1e-10 s at 20-80 % is 1.6667e-10 s full swing, either edge.
+        let tr = ramp_time(slew, 0.2, 0.8, 1.0);
+        let hold = enable_pin_cap_hold_s(&d.levels, slew, load);
+        assert_eq!(hold, tr + HOLD_BASE_S + HOLD_RC * R_HOLD_OHM * load);
+        let t1 = 20e-12 + 0.5 * tr;
+        let t2 = t1 + tr + hold;
+        let t_end = t2 + tr + hold;
+        let tmax = tr / 40.0;
+        let t = enable_pin_cap_deck(&d, slew, load, hold).unwrap();
+        no_placeholders(&t);
+        // TE_B (active low): 1.8 V, falls (enable), held, rises (disable).
+        assert!(
+            t.contains(&format!(
+                "\nVen TE_B 0 PWL(0 1.8e0 {} 1.8e0 {} 0e0 {} 0e0 {} 1.8e0 {} 1.8e0)\n",
+                num(t1),
+                num(t1 + tr),
+                num(t2),
+                num(t2 + tr),
+                num(t_end + tmax)
+            )),
+            "{t}"
+        );
+        assert!(t.contains("\nVdata_a A 0 1.8e0\n"), "{t}");
+        assert!(
+            t.contains("\nCload Z 0 1.048e-14\nRpull Z VGND 1e6\n"),
+            "{t}"
+        );
+        assert!(
+            t.contains("\nXdut A TE_B VGND VGND VPWR VPWR Z sky130_fd_sc_hd__ebufn_4\n"),
+            "{t}"
+        );
+        assert!(
+            t.contains(&format!(
+                ".tran {} {} 0 {}\n",
+                num(tmax),
+                num(t_end + tmax),
+                num(tmax)
+            )),
+            "{t}"
+        );
+        for l in [
+            format!(".meas tran q_en INTEG i(Ven) FROM=0 TO={}\n", num(t2)),
+            format!(
+                ".meas tran q_dis INTEG i(Ven) FROM={} TO={}\n",
+                num(t2),
+                num(t_end)
+            ),
+            // The pin rises on the disable edge.
+            ".meas tran c_rise PARAM='-q_dis/1.8e0'\n".into(),
+            ".meas tran c_fall PARAM='q_en/1.8e0'\n".into(),
+            format!(
+                ".meas tran s_in_en TRIG v(TE_B) VAL={} FALL=1 TARG v(TE_B) VAL={} FALL=1\n",
+                num(0.8 * 1.8),
+                num(0.2 * 1.8)
+            ),
+            format!(
+                ".meas tran s_in_dis TRIG v(TE_B) VAL={} RISE=1 TARG v(TE_B) VAL={} RISE=1\n",
+                num(0.2 * 1.8),
+                num(0.8 * 1.8)
+            ),
+            format!(".meas tran v_out_0 FIND v(Z) AT={}\n", num(t1)),
+            format!(".meas tran v_out_1 FIND v(Z) AT={}\n", num(t2)),
+        ] {
+            assert!(t.contains(&l), "{l}\n{t}");
+        }
+        assert!(
+            t.contains("* cell sky130_fd_sc_hd__ebufn_4, pin TE_B capacitance (TE_B 1->0->1, A=1)"),
+            "{t}"
+        );
+        // An active-high enable rises first: its rising window is the first.
+        let mut h = d.clone();
+        h.pins.active_low = false;
+        let t = enable_pin_cap_deck(&h, slew, load, hold).unwrap();
+        assert!(
+            t.contains(&format!(
+                "\nVen TE_B 0 PWL(0 0e0 {} 0e0 {} 1.8e0 {} 1.8e0 ",
+                num(t1),
+                num(t1 + tr),
+                num(t2)
+            )),
+            "{t}"
+        );
+        assert!(t.contains(".meas tran c_rise PARAM='-q_en/1.8e0'\n"), "{t}");
+        assert!(t.contains(".meas tran c_fall PARAM='q_dis/1.8e0'\n"), "{t}");
+        assert!(t.contains("(TE_B 0->1->0, A=1)"), "{t}");
+        // A longer hold moves the second edge and both window ends.
+        let t = enable_pin_cap_deck(&d, slew, load, 2.0 * hold).unwrap();
+        let t2b = t1 + tr + 2.0 * hold;
+        assert!(
+            t.contains(&format!(
+                ".meas tran q_dis INTEG i(Ven) FROM={} TO={}\n",
+                num(t2b),
+                num(t2b + tr + 2.0 * hold)
+            )),
+            "{t}"
+        );
+        for bad in [0.0, -1e-9, f64::NAN] {
+            let e = enable_pin_cap_deck(&d, slew, load, bad)
+                .unwrap_err()
+                .to_string();
+            assert!(e.contains("hold must be finite and positive"), "{e}");
+        }
+    }
+
+    #[test]
+    fn pin_cap_results() {
+        let deck = Path::new("d/tristate_pincap.sp");
+        let l = levels();
+        let slew = 1e-10;
+        let m = meas(&[
+            ("c_rise", 7.1e-15),
+            ("c_fall", 7.4e-15),
+            ("s_in_en", 1e-10),
+            ("s_in_dis", 1e-10),
+            ("v_out_0", 1e-6),
+            ("v_out_1", 1.8),
+        ]);
+        let p = pin_cap_result("ctx", deck, "Z", &m, &l, 1.8, false, slew, (1e-10, 2e-9)).unwrap();
+        assert_eq!((p.rise_f, p.fall_f), (7.1e-15, 7.4e-15));
+        // Z not at the driven rail before the disable edge.
+        let mut m1 = m.clone();
+        m1.insert("v_out_1".into(), 1.5);
+        let e = pin_cap_result("ctx", deck, "Z", &m1, &l, 1.8, false, slew, (1e-10, 2e-9))
+            .unwrap_err()
+            .to_string();
+        assert!(e.starts_with("ctx") && e.contains("Z"), "{e}");
+        assert!(matches!(
+            pin_cap_result("ctx", deck, "Z", &m1, &l, 1.8, false, slew, (1e-10, 2e-9)),
+            Err(DirectError::NotSettled { .. })
+        ));
+        // Z not at the opposite rail before the enable edge.
+        let mut m0 = m.clone();
+        m0.insert("v_out_0".into(), 0.3);
+        assert!(matches!(
+            pin_cap_result("ctx", deck, "Z", &m0, &l, 1.8, false, slew, (1e-10, 2e-9)),
+            Err(DirectError::NotSettled { .. })
+        ));
+        // The source's slew on the disable edge (rising for TE_B).
+        let mut ms = m.clone();
+        ms.insert("s_in_dis".into(), 1.2e-10);
+        let e = pin_cap_result("ctx", deck, "Z", &ms, &l, 1.8, false, slew, (1e-10, 2e-9))
+            .unwrap_err()
+            .to_string();
+        assert!(e.contains("rise slew measured"), "{e}");
     }
 
     #[test]
