@@ -128,6 +128,27 @@ pub const DISABLE_CURRENT_FRACTION: f64 = 0.1;
 /// nanoamperes.
 pub const DISABLE_I0_MIN_A: f64 = 1e-5;
 
+/// Three-state enable run: the enable input's charge on its second edge
+/// (the disable edge, after which the output floats and drains through the
+/// pull of [`R_PULL_OHM`]) is taken over that edge and this much time (s)
+/// after it. Past it the floating output's slow drain (a 1 Mohm pull into
+/// some 10 fF: tens of nanoseconds) couples 20-27 nA back into the pin
+/// (measured on ebufn_4's TE_B, 0.38 fF of coupling), which no window of
+/// one length would settle: 0.5 ns holds the edge's own charge (the TE_B
+/// inverter and the output stage settle within 0.15 ns) and 0.2 % of the
+/// drain at most. The session and the direct check take the same window.
+pub const TRISTATE_CHARGE_TAIL_S: f64 = 0.5e-9;
+
+/// A three-state output's own capacitance (high impedance) is measured
+/// with full-swing ramps of this length (s) through the hold resistor, the
+/// charge taken over each ramp: the quasi-static capacitance another
+/// driver of the bus charges. Slow, because part of it is internal nodes
+/// reached through transistors that a fast ramp turns off before the
+/// nodes follow (measured on ebufn_4's Z: 9.04 fF falling with a 0.2 ns
+/// ramp and a 2 ns hold, 9.24 fF with 20 ns ramps). The same length as the
+/// independent input pin-capacitance runs (`check::pincap::PINCAP_RAMP_S`).
+pub const OUTPUT_CAP_RAMP_S: f64 = 20e-9;
+
 /// High-impedance check: the largest current (A, magnitude) through the
 /// source holding a three-state output at half the supply (through
 /// [`R_HOLD_OHM_TRISTATE`]) in the steady part of each data state. A truly

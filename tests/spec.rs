@@ -82,13 +82,22 @@ fn three_state_rule_is_the_readmes() {
     assert_eq!(spec::DISABLE_CURRENT_FRACTION, 0.1);
     // ... of a driven current of at least 10 uA.
     assert_eq!(spec::DISABLE_I0_MIN_A, 1e-5);
+    // A three-state output's capacitance: 20 ns ramps, as the independent
+    // pin-capacitance runs.
+    assert_eq!(spec::OUTPUT_CAP_RAMP_S, 20e-9);
+    assert_eq!(riage::check::pincap::PINCAP_RAMP_S, 20e-9);
+    // The enable input's charge on its disable edge: 0.5 ns after it.
+    assert_eq!(spec::TRISTATE_CHARGE_TAIL_S, 0.5e-9);
     // A high-impedance output draws at most 1 uA from the held node.
     assert_eq!(spec::HIGHZ_CURRENT_MAX_A, 1e-6);
     // The open hold fixture of a three-state output in the session deck.
     assert_eq!(riage::deck::HOLD_OPEN_OHM, 1e12);
     // ebufn_4's function and three_state as sky130_fd_sc_hd states them.
     let z = &cells::spec("ebufn_4").unwrap().outputs[0];
-    assert_eq!((z.pin, z.function, z.three_state), ("Z", "(A)", Some("(TE_B)")));
+    assert_eq!(
+        (z.pin, z.function, z.three_state),
+        ("Z", "(A)", Some("(TE_B)"))
+    );
 }
 
 #[test]

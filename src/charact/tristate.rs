@@ -11,7 +11,8 @@
 //!   `cell_rise`/`rise_transition`, Z to 0 (`low`) is `cell_fall`. The
 //!   enable input then returns (the disable edge) so that every internal
 //!   stage makes both transitions; the output floats then and is not
-//!   measured.
+//!   measured, and the input's charge on that edge is taken over the edge
+//!   and [`spec::TRISTATE_CHARGE_TAIL_S`] after it.
 //! - **Disable** (`three_state_disable`): the output is held at the output
 //!   delay threshold by an ideal source through [`spec::R_HOLD_OHM_TRISTATE`];
 //!   the enable input starts at its enabling value and makes the disable
@@ -22,9 +23,10 @@
 //!   (`high`) `cell_fall` (Liberty's `0Z` and `1Z`). The output makes no
 //!   transition: both transitions are 0.
 //! - **Output capacitance**: the enable input at its disabling value, the
-//!   output driven through the hold resistor by a full-swing ramp up and
-//!   down with no load capacitor; the charge the source delivers over each
-//!   ramp over the supply, in both data states, the larger per edge.
+//!   output driven through the hold resistor by slow full-swing ramps
+//!   ([`spec::OUTPUT_CAP_RAMP_S`]) up and down with no load capacitor; the
+//!   charge the source delivers over each ramp over the supply, in both
+//!   data states, the larger per edge.
 //!
 //! Units: s, F, V, A, ohm.
 
@@ -356,7 +358,9 @@ impl<'s> Bench<'s> {
         let td = 20e-12 + 0.5 * t_en;
         let out_edge = if high { Edge::Rise } else { Edge::Fall };
         let driven = vdd - opposite;
-        let mut width = t_en + 100e-12 + 6.0 * self.r_seen * load;
+        // At least the charge window after the disable edge.
+        let mut width =
+            (t_en + 100e-12 + 6.0 * self.r_seen * load).max(spec::TRISTATE_CHARGE_TAIL_S);
         let mut tries = 0;
         let vout = arc.output.to_ascii_lowercase();
         let vin = arc.input.to_ascii_lowercase();
@@ -465,8 +469,10 @@ impl<'s> Bench<'s> {
             self.r_seen = (s_out / (LN4 * load)).clamp(100.0, R_GUESS);
             // Charge drawn from the source: the branch current flows into
             // its + node, so charging the pin on a rising edge is negative.
+            // The disable edge's window ends TRISTATE_CHARGE_TAIL_S after
+            // its ramp: the output floats from there.
             let q1 = measure::charge(t, &r.iin, 0.0, t2);
-            let q2 = measure::charge(t, &r.iin, t2, tstop);
+            let q2 = measure::charge(t, &r.iin, t2, t2 + t_dis + spec::TRISTATE_CHARGE_TAIL_S);
             let (q_rise, q_fall, s_in_rise, s_in_fall) = if en == Edge::Rise {
                 (-q1, q2, s_en, s_dis)
             } else {
@@ -657,11 +663,12 @@ impl<'s> Bench<'s> {
 
     /// The capacitance (F) of three-state output `arc.output` in its high
     /// impedance state, from `arc` (an enable or disable arc of that
-    /// output: its input is held at its disabling value): ramps of input
-    /// slew `slew` (s) up and down through the hold resistor, no load
-    /// capacitor, in both data states of the arc; per edge the larger.
-    /// Like [`Bench::pin_cap`], its value does not depend on what ran
-    /// before.
+    /// output: its input is held at its disabling value): full-swing ramps
+    /// of [`spec::OUTPUT_CAP_RAMP_S`] up and down through the hold
+    /// resistor, no load capacitor, the charge over each ramp, in both data
+    /// states of the arc; per edge the larger. `slew` (s) only names the
+    /// point in error messages. Like [`Bench::pin_cap`], its value does not
+    /// depend on what ran before.
     pub fn output_cap(&mut self, arc: &Arc, slew: f64) -> Result<PinCap, CharError> {
         let Some(levels) = arc.kind.levels().cloned() else {
             return Err(CharError::Setup {
@@ -673,20 +680,18 @@ impl<'s> Bench<'s> {
             });
         };
         let vdd = self.vdd;
-        let lv = self.levels;
         // The enable input at its disabling value.
         let enables_on_rise = match arc.kind {
             ArcKind::Enable(_) => arc.sense == Sense::PositiveUnate,
             _ => arc.sense != Sense::PositiveUnate,
         };
         let v_off = if enables_on_rise { 0.0 } else { vdd };
-        let tr = ramp(&lv, slew, true);
-        let tf = ramp(&lv, slew, false);
-        let td = 20e-12 + 0.5 * tr;
-        let width = tr.max(tf) + 2e-9;
+        let tr = spec::OUTPUT_CAP_RAMP_S;
+        let td = 1e-9;
+        let width = 1e-9;
         let t2 = td + tr + width;
-        let tstop = t2 + tf + width;
-        let tmax = (tr.min(tf) / 40.0).clamp(0.25e-12, 10e-12);
+        let tstop = t2 + tr + width;
+        let tmax = (tr / 40.0).clamp(0.25e-12, 10e-12);
         let mut best = PinCap {
             pin: arc.output.clone(),
             rise: f64::NEG_INFINITY,
@@ -701,13 +706,13 @@ impl<'s> Bench<'s> {
                 0.0,
                 &arc.output.clone(),
                 spec::R_HOLD_OHM_TRISTATE,
-                &[0.0, vdd, td, tr, tf, width, 4.0 * tstop],
+                &[0.0, vdd, td, tr, tr, width, 4.0 * tstop],
             )?;
             let r = self.run(arc, slew, 0.0, &dc(v_off), tmax, tstop)?;
             // The hold source delivers the charge: its branch current flows
             // into its + node, so charging the output is negative.
-            let rise = -measure::charge(&r.t, &r.ihold, 0.0, t2) / vdd;
-            let fall = measure::charge(&r.t, &r.ihold, t2, tstop) / vdd;
+            let rise = -measure::charge(&r.t, &r.ihold, td, td + tr) / vdd;
+            let fall = measure::charge(&r.t, &r.ihold, t2, t2 + tr) / vdd;
             best.rise = best.rise.max(rise);
             best.fall = best.fall.max(fall);
         }

@@ -300,7 +300,12 @@ pub fn identity(plan: &Plan, setup: &CellSetup, offsets: &[Offset], key: &UnitKe
         }
         UnitKind::OutCap => {
             let (s, c) = middle(setup);
-            json!({"unit": "output_cap", "slew_s": s, "stress_load_f": c})
+            json!({
+                "unit": "output_cap",
+                "ramp_s": crate::spec::OUTPUT_CAP_RAMP_S,
+                "stress_slew_s": s,
+                "stress_load_f": c,
+            })
         }
     };
     if let (Some(m), Value::Object(e)) = (v.as_object_mut(), extra) {

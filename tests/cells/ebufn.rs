@@ -180,14 +180,7 @@ fn ebufn_fresh_tables_agree_with_the_kit() {
 /// One direct run of an ebufn_4 arc class at (slew s, external load F)
 /// with `off`: the Liberty tables it gives, in the order of [`TABLES`]
 /// (`None` for a disable transition, which is not measured).
-fn direct_values(
-    r: &Run,
-    kind: &str,
-    s: f64,
-    l: f64,
-    off: &Offset,
-    wd: &Path,
-) -> [Option<f64>; 4] {
+fn direct_values(r: &Run, kind: &str, s: f64, l: f64, off: &Offset, wd: &Path) -> [Option<f64>; 4] {
     let net = r.netlist(EBUFN);
     let c = cell(r, &net);
     let cond = Condition::from(off);
@@ -278,10 +271,13 @@ fn ebufn_aged_tables_agree_with_direct_runs() {
 }
 
 /// Pin capacitances of ebufn_4 in the fresh library against independent
-/// `ngspice -b` runs: A on its arc A->Z (20 ns ramps, `.meas INTEG`), Z in
-/// high impedance (20 ns ramps through the hold resistor, the larger of
-/// its two data states per edge, as the session takes them): within 0.5 %
-/// (kind `ebufn-pincap`).
+/// `ngspice -b` runs: A on its arc A->Z (20 ns ramps, `.meas INTEG`); TE_B
+/// in the enable run's form (A high, Z pulled low, TE_B falling then
+/// rising at the grid's middle slew and load; the disable edge's charge
+/// over the edge and `spec::TRISTATE_CHARGE_TAIL_S` after it, as the
+/// session takes it); Z in high impedance (20 ns ramps through the hold
+/// resistor, the larger of its two data states per edge, as the session
+/// takes them): within 0.5 % (kind `ebufn-pincap`).
 #[test]
 fn ebufn_pin_caps_agree_with_an_independent_run() {
     let r = run();
@@ -301,14 +297,41 @@ fn ebufn_pin_caps_agree_with_an_independent_run() {
         .iter()
         .map(|h| tristate::z_cap(&tc, *h, Condition::from(&Offset::fresh()), &wd).unwrap())
         .collect();
-    let z_rise = zs.iter().map(|p| p.rise_f).fold(f64::NEG_INFINITY, f64::max);
-    let z_fall = zs.iter().map(|p| p.fall_f).fold(f64::NEG_INFINITY, f64::max);
+    let z_rise = zs
+        .iter()
+        .map(|p| p.rise_f)
+        .fold(f64::NEG_INFINITY, f64::max);
+    let z_fall = zs
+        .iter()
+        .map(|p| p.fall_f)
+        .fold(f64::NEG_INFINITY, f64::max);
+    let pt = tristate::enable_pin_cap_with_hold(
+        &tc,
+        g.slews[g.slews.len() / 2],
+        g.loads[g.loads.len() / 2],
+        spec::TRISTATE_CHARGE_TAIL_S,
+        Condition::from(&Offset::fresh()),
+        &wd,
+    )
+    .unwrap();
     let mut measured = Vec::new();
-    for (pin, ind_rise, ind_fall) in [("A", pa.rise_f, pa.fall_f), ("Z", z_rise, z_fall)] {
+    for (pin, ind_rise, ind_fall) in [
+        ("A", pa.rise_f, pa.fall_f),
+        ("TE_B", pt.rise_f, pt.fall_f),
+        ("Z", z_rise, z_fall),
+    ] {
         let p = c.pin(pin).unwrap();
         for (attr, ours, ind) in [
-            ("rise_capacitance", p.rise_capacitance.unwrap() * u.cap_f, ind_rise),
-            ("fall_capacitance", p.fall_capacitance.unwrap() * u.cap_f, ind_fall),
+            (
+                "rise_capacitance",
+                p.rise_capacitance.unwrap() * u.cap_f,
+                ind_rise,
+            ),
+            (
+                "fall_capacitance",
+                p.fall_capacitance.unwrap() * u.cap_f,
+                ind_fall,
+            ),
             (
                 "capacitance",
                 p.capacitance.unwrap() * u.cap_f,
@@ -337,7 +360,7 @@ fn ebufn_pin_caps_agree_with_an_independent_run() {
             p.fall_f * 1e15
         );
     }
-    assert_eq!(measured.len(), 6);
+    assert_eq!(measured.len(), 9);
     assert_unmet_true("ebufn-pincap", &measured);
 }
 
@@ -369,7 +392,10 @@ fn ebufn_derate_report_lists_its_arcs() {
             .or_default() += 1;
         if row[tt_c] == *"three_state_disable" {
             assert!(row[table_c].starts_with("cell_"), "{row:?}");
-            assert!(row[rank_c].is_empty(), "a disable arc is not ranked: {row:?}");
+            assert!(
+                row[rank_c].is_empty(),
+                "a disable arc is not ranked: {row:?}"
+            );
         } else {
             assert!(!row[rank_c].is_empty(), "{row:?}");
         }
@@ -434,6 +460,9 @@ fn edited(r: &Run, name: &str, edit: impl Fn(&str) -> String) -> Library {
     assert_ne!(new, text, "{name}: the edit changed nothing");
     let p = r.workdir("ebufn_faults").join(format!("{name}.lib"));
     std::fs::write(&p, new).unwrap();
+    // OpenSTA reads it cleanly: the fault is caught by a value, not by
+    // the reader.
+    common::opensta_check_ok("read_lib_quiet", "read_lib_quiet", &[("RIAGE_LIB", &p)]);
     liberty::read_library(&p).unwrap()
 }
 
@@ -560,7 +589,10 @@ fn ebufn_planted_faults_are_caught() {
     ));
 
     for (name, v, caught) in &verdicts {
-        println!("  planted fault: {name}: {v:.4e} -> {}", if *caught { "caught" } else { "NOT caught" });
+        println!(
+            "  planted fault: {name}: {v:.4e} -> {}",
+            if *caught { "caught" } else { "NOT caught" }
+        );
     }
     assert_eq!(verdicts.len(), 3);
     for (name, _, caught) in verdicts {

@@ -29,3 +29,9 @@ a row remains.
 | cells-kit-median sky130_fd_sc_hd__mux2_1 S->X positive_unate rise_transition | fresh default group (worst over the sensitising states) vs the kit's tt_025C_1v80 group of the same related pin and sense, median abs error (LOD on; tests/cells.rs, reports/cells.md) | <= 10 % | 10.9 % |
 | cells-kit-median sky130_fd_sc_hd__mux2_1 S->X negative_unate rise_transition | fresh default group (worst over the sensitising states) vs the kit's tt_025C_1v80 group of the same related pin and sense, median abs error (LOD on; tests/cells.rs, reports/cells.md) | <= 10 % | 12.0 % |
 | cells-pincap sky130_fd_sc_hd__a2bb2oi_1 B1 fall_capacitance | fresh `fall_capacitance` (charge drawn by the input over its falling edge at the grid's middle slew and load, in the session) vs an independent 20 ns slow-ramp `ngspice -b` run of the same arc (tests/cells.rs); a2bb2oi_1's PMOS stack node `a_397_297#` is still drifting when the session's input falls (reports/cells.md) | <= 0.5 % | 0.5 % |
+| ebufn-kit-median sky130_fd_sc_hd__ebufn_4 A->Z rise_transition | fresh vs the kit's tt_025C_1v80 group of the same related pin and timing type, at the same external load (each library's Z index counts its own Z capacitance), median abs error (LOD on; tests/cells/ebufn.rs, reports/ebufn_4.md) | <= 10 % | 17.9 % |
+| ebufn-kit-median sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_enable cell_rise | fresh vs the kit's tt_025C_1v80 group of the same related pin and timing type, at the same external load (each library's Z index counts its own Z capacitance), median abs error (LOD on; tests/cells/ebufn.rs, reports/ebufn_4.md) | <= 10 % | 16.3 % |
+| ebufn-kit-median sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_enable rise_transition | fresh vs the kit's tt_025C_1v80 group of the same related pin and timing type, at the same external load (each library's Z index counts its own Z capacitance), median abs error (LOD on; tests/cells/ebufn.rs, reports/ebufn_4.md) | <= 10 % | 17.7 % |
+| ebufn-kit-median sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_enable fall_transition | fresh vs the kit's tt_025C_1v80 group of the same related pin and timing type, at the same external load (each library's Z index counts its own Z capacitance), median abs error (LOD on; tests/cells/ebufn.rs, reports/ebufn_4.md) | <= 10 % | 10.0 % |
+| ebufn-kit-median sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_disable cell_fall | fresh vs the kit's tt_025C_1v80 group of the same related pin and timing type, at the same external load (each library's Z index counts its own Z capacitance), median abs error (LOD on; tests/cells/ebufn.rs, reports/ebufn_4.md); riage's disable rule (the driver's current into the output held at 50 % falls to 10 %) is not the kit's, which its Liberty does not state | <= 10 % | 25.6 % |
+| not-built ebufn_4 drive-case direct check | the drive-case (BTI + HCI) tables of ebufn_4's three-state arcs against direct drive-case `ngspice -b` runs (a fresh direct enable run measuring each stage's slews, per-device shifts written into the deck); the BTI-only tables are checked (tests/cells/ebufn.rs), the drive case is characterised and reported but has no direct check yet | built and within max(5 %, 2 ps) | not built |
