@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# The main job on a default: the seven cells (inv_1, nand2_4, buf_8, nor3_1,
-# a2bb2oi_1, mux2_1, fa_2) of sky130A/sky130_fd_sc_hd
+# The main job on a default: the eight cells (inv_1, nand2_4, buf_8, nor3_1,
+# a2bb2oi_1, mux2_1, fa_2, ebufn_4) of sky130A/sky130_fd_sc_hd
 # at tt_025C_1v80, fresh and BTI-aged with the EXAMPLE ageing prefactor A at
 # three stress times. Liberty goes to out/lib/. Extra arguments are passed
 # to `riage run` (e.g. --a 0.003 instead of the example).

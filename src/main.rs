@@ -89,7 +89,7 @@ struct RunArgs {
     /// Cells by short name, comma-separated.
     #[arg(
         long,
-        default_value = "inv_1,nand2_4,buf_8,nor3_1,a2bb2oi_1,mux2_1,fa_2",
+        default_value = "inv_1,nand2_4,buf_8,nor3_1,a2bb2oi_1,mux2_1,fa_2,ebufn_4",
         value_name = "CELL,..."
     )]
     cells: String,

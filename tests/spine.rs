@@ -1250,9 +1250,11 @@ fn derate_report_is_written_and_rewritten() {
     assert_eq!(head, riage::report::CSV_COLUMNS.to_vec());
     let rows: Vec<csv::StringRecord> = rd.records().map(|r| r.unwrap()).collect();
     assert_eq!(rows.len(), 4 * 4 * 3);
+    let col = |n: &str| head.iter().position(|x| x == n).unwrap();
+    let (mech, median) = (col("mechanism"), col("derate_median"));
     for r in &rows {
-        assert_eq!(&r[8], "bti_only");
-        let med: f64 = r[9].parse().unwrap();
+        assert_eq!(&r[mech], "bti_only");
+        let med: f64 = r[median].parse().unwrap();
         assert!(med.is_finite() && med > 0.5 && med < 2.0, "{r:?}");
     }
     let o = Command::new(exe())

@@ -1,8 +1,8 @@
 //! Stages of real cells and their output slews measured in the session.
 //!
 //! The golden netlists in `tests/cases/extract/` are riage's own extraction
-//! of inv_1, nand2_4, buf_8, nor3_1, a2bb2oi_1, mux2_1 and fa_2 (Magic, LOD
-//! on); `golden_netlists_are_the_extraction`
+//! of inv_1, nand2_4, buf_8, nor3_1, a2bb2oi_1, mux2_1, fa_2 and ebufn_4
+//! (Magic, LOD on); `golden_netlists_are_the_extraction`
 //! extracts the cells again and checks that they are still the same text.
 //! libngspice is one per process, so the session checks are one `#[test]`.
 
@@ -80,6 +80,8 @@ fn golden_netlists_are_the_extraction() {
         ("a2bb2oi_1", 2),
         ("mux2_1", 3),
         ("fa_2", 4),
+        // The TE_B inverter, the A inverter, the output stage.
+        ("ebufn_4", 3),
     ] {
         let ex =
             extract_cell(&kit, short, &dir.join(short), &ExtractOptions { lod: true }).unwrap();

@@ -233,6 +233,30 @@ impl<'s> Bench<'s> {
         }
     }
 
+    /// Sets up one three-state run: the data inputs at `data`, the loads,
+    /// the arc output's hold fixture at resistor `r` (ohm) to a source at
+    /// `v` (V), every other hold open. Returns the arc input's own edge
+    /// (rising for a positive_unate arc) and its levels (V) before and
+    /// after that edge.
+    fn fixture(
+        &mut self,
+        arc: &Arc,
+        data: &[(String, bool)],
+        slew: f64,
+        load: f64,
+        r: f64,
+        v: f64,
+    ) -> Result<(Edge, f64, f64), CharError> {
+        self.set_data(arc, data, slew, load)?;
+        self.open_holds_but(arc, slew, load, &arc.output)?;
+        self.set_hold(arc, slew, load, &arc.output.clone(), r, &dc(v))?;
+        Ok(if arc.sense == Sense::PositiveUnate {
+            (Edge::Rise, 0.0, self.vdd)
+        } else {
+            (Edge::Fall, self.vdd, 0.0)
+        })
+    }
+
     /// A `three_state_enable` point at input slew `slew` (s) and load
     /// `load` (F): two runs, the output enabled to 1 (data `high`) and to 0
     /// (`low`) (see the module's rule). The point holds `cell_rise`,
@@ -331,28 +355,9 @@ impl<'s> Bench<'s> {
     ) -> Result<EnableCase, CharError> {
         let vdd = self.vdd;
         let lv = self.levels;
-        self.set_data(arc, data, slew, load)?;
-        self.open_holds_but(arc, slew, load, &arc.output)?;
         let opposite = if high { 0.0 } else { vdd };
-        self.set_hold(
-            arc,
-            slew,
-            load,
-            &arc.output.clone(),
-            spec::R_PULL_OHM,
-            &dc(opposite),
-        )?;
         // The enabling edge, then the disabling edge.
-        let en = if arc.sense == Sense::PositiveUnate {
-            Edge::Rise
-        } else {
-            Edge::Fall
-        };
-        let (v_off, v_on) = if en == Edge::Rise {
-            (0.0, vdd)
-        } else {
-            (vdd, 0.0)
-        };
+        let (en, v_off, v_on) = self.fixture(arc, data, slew, load, spec::R_PULL_OHM, opposite)?;
         let t_en = ramp(&lv, slew, en == Edge::Rise);
         let t_dis = ramp(&lv, slew, en != Edge::Rise);
         let td = 20e-12 + 0.5 * t_en;
@@ -569,28 +574,10 @@ impl<'s> Bench<'s> {
     ) -> Result<(f64, f64, f64), CharError> {
         let vdd = self.vdd;
         let lv = self.levels;
-        self.set_data(arc, data, slew, load)?;
-        self.open_holds_but(arc, slew, load, &arc.output)?;
         // Held at the output delay threshold of the edge it leaves from.
         let v_hold = lv.output(!from_high) * vdd;
-        self.set_hold(
-            arc,
-            slew,
-            load,
-            &arc.output.clone(),
-            spec::R_HOLD_OHM_TRISTATE,
-            &dc(v_hold),
-        )?;
-        let dis = if arc.sense == Sense::PositiveUnate {
-            Edge::Rise
-        } else {
-            Edge::Fall
-        };
-        let (v_on, v_off) = if dis == Edge::Rise {
-            (0.0, vdd)
-        } else {
-            (vdd, 0.0)
-        };
+        let r_hold = spec::R_HOLD_OHM_TRISTATE;
+        let (dis, v_on, v_off) = self.fixture(arc, data, slew, load, r_hold, v_hold)?;
         let t_dis = ramp(&lv, slew, dis == Edge::Rise);
         let td = 20e-12 + 0.5 * t_dis;
         let mut width = t_dis + 200e-12;

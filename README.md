@@ -9,11 +9,15 @@ own ngspice runs; the kit's shipped Liberty is read only for its header
 (thresholds, units, operating point), its index grids, and at test time as
 the reference to compare with.
 
-Today it covers seven `sky130_fd_sc_hd` cells at `tt_025C_1v80`: `inv_1`,
-`nand2_4` and `buf_8` (the spine), and `nor3_1`, `a2bb2oi_1`, `mux2_1` and
-`fa_2` (issue 8: every sensitising state, non-unate arcs, two outputs; see
+Today it covers the eight `sky130_fd_sc_hd` cells of the mission at
+`tt_025C_1v80`: `inv_1`, `nand2_4` and `buf_8` (the spine), `nor3_1`,
+`a2bb2oi_1`, `mux2_1` and `fa_2` (issue 8: every sensitising state,
+non-unate arcs, two outputs; see
 [Cells with several states and outputs](#cells-with-several-states-and-outputs)
-and [reports/cells.md](reports/cells.md)). What is not yet met is listed,
+and [reports/cells.md](reports/cells.md)), and the three-state buffer
+`ebufn_4` (issue 9: `three_state_enable` and `three_state_disable` arcs; see
+[Three-state cells](#three-state-cells) and
+[reports/ebufn_4.md](reports/ebufn_4.md)). What is not yet met is listed,
 with measured values, in [UNMET.md](UNMET.md).
 
 ## Two commands
@@ -36,7 +40,7 @@ rustup proxy finds no toolchain, so set-up installs Debian 13's `cargo`,
 toolchain. With the image's own `HOME` the rustup toolchain (1.95.0 here)
 is used. The code is kept clippy- and fmt-clean with both.
 
-Run the main job on a default (the seven cells, tt, BTI at stress times 1e5 s,
+Run the main job on a default (the eight cells, tt, BTI at stress times 1e5 s,
 1e7 s and 3.15e8 s with an **example** ageing prefactor `A = 0.002 V/s^n`,
 labelled EXAMPLE in every file it touches). Liberty goes to `out/lib/`:
 
@@ -423,16 +427,17 @@ function), not a new code path.
   also simulates both on all 1024 inputs with the kit's functional models
   in Icarus). ABC never picks `fa_2` itself. A library needs a buffer, an
   inverter and a two-input gate for ABC to map at all, so the test of issue
-  8 characterises all seven cells.
+  8 characterises all seven cells (now eight, with ebufn_4).
 
-**What CI runs** (`tests/cells.rs`, one `riage run` of the seven cells):
+**What CI runs** (`tests/cells.rs`, one `riage run` of the eight cells):
 the fresh library over the whole grid and every state of every cell (the
 kit comparison needs it), and at t = 3.15e8 s (EXAMPLE laws) BTI-only and
 drive case on the committed sample `tests/cases/cells/aged_sample.txt`:
 inv_1 A->Y; nor3_1 A->Y, C->Y; a2bb2oi_1 A1_N->Y (A2_N=0, B1=0, B2=1) and
 B1->Y (A1_N=1, A2_N=0, B2=1); mux2_1 S->X in both states (both senses) and
-A0->X (A1=0, S=0); fa_2 A->SUM (B=0, CIN=1). nand2_4 and buf_8 are not
-aged there (`tests/spine.rs` ages them). The default job
+A0->X (A1=0, S=0); fa_2 A->SUM (B=0, CIN=1); ebufn_4 is not named, so
+all three of its arcs are aged (its checks are in `tests/cells/ebufn.rs`).
+nand2_4 and buf_8 are not aged there (`tests/spine.rs` ages them). The default job
 (`bash scripts/run.sh`) ages every state of every cell: 7 cells x 4 offsets
 (fresh, 1e5 s, 1e7 s, 3.15e8 s), 1272 units, 10 min 35 s with 6 workers
 on this 8-core machine (60 min of CPU).
@@ -704,6 +709,28 @@ every state and default group of fa_2 A->SUM and mux2_1 S->X vs direct runs
 in the stated state; planted faults, each caught by a value: a `when` on the
 wrong state, the positive and negative groups of S->X exchanged, default
 groups written as the best state (min for max).
+
+**Issue 9 (tests/cells/ebufn.rs, part of tests/cells.rs' run,
+[reports/ebufn_4.md](reports/ebufn_4.md)):** LVS clean for ebufn_4;
+OpenSTA lists its pins and its combinational, `tristate enable` and
+`tristate disable` arc sets in every library (`tests/sta/read_ebufn.ok`);
+Z's function, three_state, capacitance, external loads, index (loads plus
+Z's capacitance), `max_capacitance` and the scalar-0 disable transitions;
+fresh vs kit per arc class and table at the same external load (median
+<= 10 %); the BTI-aged tables of every arc class vs direct `ngspice -b`
+runs (`src/check/tristate.rs`, `templates/direct/tristate_*.sp`) at three
+unseen points, one in the last interval of both axes (max(5 %, 2 ps));
+A, TE_B and Z pin capacitances vs independent runs (0.5 %); the derate
+report's rows of the three arcs; planted faults, each caught by a value:
+enable and disable swapped and three_state polarity inverted (edited
+copies of the fresh library), disable measured from the wrong level (a
+code patch, `tests/faults/disable_wrong_level.patch`, built into its own
+binary by `tests/common/faults.rs` and run as `riage units` on a copy of
+the prepared cell). `tests/tristate_direct.rs` runs the direct decks on
+the kit's own ebufn_4 netlist. A code fault is a patch file whose first
+lines say it is a deliberate test bug; `common::patched_exe` copies the
+sources, applies it with `patch --fuzz=0` and builds it in
+`target/faults/` (self-tested by `tests/faults_infra.rs`).
 
 Every bound is a constant in `src/spec.rs` (each with a doc comment saying
 where it comes from) with one small pure gate function; the tests and the
