@@ -638,10 +638,12 @@ impl<'s> Bench<'s> {
 
     /// The per-device shifts after `t_s` seconds of stress at one operating
     /// point: the fresh cell (every device at its base `delvto`) is
-    /// simulated at `arc`, input slew `slew` (s) and load `load` (F); each
+    /// simulated at `arc` (a disable arc: at its enable arc,
+    /// [`Arc::stress_arc`]), input slew `slew` (s) and load `load` (F); each
     /// stage's output slews there weight its devices' HCI shifts
     /// ([`ageing::device_shifts`] with `bti` and `hci`). Returns the fresh
-    /// point, the stage slews and the shifts; the bench is left fresh.
+    /// point (of the stress arc), the stage slews and the shifts; the bench
+    /// is left fresh.
     /// Needs the stages ([`Bench::set_stages`]).
     /// `fault` (checks only; `None` in every real run) is applied to the
     /// stage slews before they weight HCI ([`HciFault::plant`]); the stage

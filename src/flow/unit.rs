@@ -41,8 +41,10 @@ pub enum UnitKind {
     Row(usize),
     /// The arc input's pin capacitance at the grid's middle slew and load.
     Cap,
-    /// A three-state arc's output's own capacitance (high impedance) at
-    /// the grid's middle slew ([`Bench::output_cap`]).
+    /// A three-state output's own capacitance (high impedance), on the
+    /// output's first arc measured at the offset ([`takes_out_cap`],
+    /// [`Bench::output_cap`]; a drive-case offset stresses the cell at the
+    /// grid's middle slew and load).
     OutCap,
 }
 
@@ -188,7 +190,7 @@ pub fn three_state_arc<'a>(setup: &'a CellSetup, output: &str) -> Option<&'a Arc
 /// Every unit of a cell at `offsets`: per offset, per arc (at an aged
 /// offset only the sample's arcs, [`CellSetup::aged_arcs`]), each slew
 /// row, then (first arc of each input) the pin capacitance, then (first
-/// three-state arc of each three-state output) the output's capacitance.
+/// arc of each three-state output) the output's capacitance.
 pub fn all_units(setup: &CellSetup, offsets: &[Offset]) -> Vec<UnitKey> {
     let mut v = Vec::new();
     for (offset, off) in offsets.iter().enumerate() {

@@ -50,8 +50,8 @@ The kit's own library gives the same listing.
 that holds ebufn_4, with no warning. Each mapped `arith.v` is proved equal
 to the RTL. ABC does not pick ebufn_4: small.v becomes a2bb2oi_1 12,
 inv_1 17, nand2_4 34 and nor3_1 5, and arith.v becomes fa_2 4 and
-mux2_1 4. ABC maps only logic functions, and a three-state output is none.
-Nothing riage writes maps a tri-state (`1'bz`) design onto ebufn_4.
+mux2_1 4. Neither design has a three-state (`1'bz`) net, and riage has no
+mapping of such a net onto ebufn_4 (not built; a row of UNMET.md).
 
 ## The measurement rule
 
