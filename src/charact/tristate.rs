@@ -69,7 +69,7 @@ fn dc(v: f64) -> [f64; 7] {
     [v, v, 0.0, 1e-12, 1e-12, 1e-9, 2e-9]
 }
 
-impl<'s> Bench<'s> {
+impl Bench<'_> {
     /// The cell's three-state outputs (each with the hold fixture of
     /// [`crate::deck::CellDeck::three_state`]); a cell without any needs no
     /// call.
