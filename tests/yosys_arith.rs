@@ -386,6 +386,7 @@ fn arith_maps_onto_mux2_and_fa_2() {
         &MapOptions {
             full_adders: false,
             prove_equivalence: true,
+            three_state: false,
         },
     )
     .unwrap();
@@ -436,6 +437,7 @@ fn without_fa_2_the_option_changes_nothing() {
         let with = |full_adders| MapOptions {
             full_adders,
             prove_equivalence: true,
+            three_state: false,
         };
         let off = sta::yosys_map_with(&lib, &design, sta::ARITH_TOP, &dir, &with(false)).unwrap();
         let on = sta::yosys_map_with(&lib, &design, sta::ARITH_TOP, &dir, &with(true)).unwrap();

@@ -31,6 +31,12 @@ pub const SMALL_V: &str = include_str!("../../templates/yosys/small.v");
 /// constants, no flip-flops.
 pub const ARITH_V: &str = include_str!("../../templates/yosys/arith.v");
 const FA_MAP_V: &str = include_str!("../../templates/yosys/fa_map.v");
+/// A small combinational design with a three-state bus (top
+/// [`TRIBUS_TOP`]): a 4-bit bus driven by two three-state drivers with
+/// complementary enables from one select, ANDed with a third input, and a
+/// parity beside it; 13 inputs, no flip-flops.
+pub const TRIBUS_V: &str = include_str!("../../templates/yosys/tribus.v");
+const TBUF_MAP_V: &str = include_str!("../../templates/yosys/tbuf_map.v");
 const EQUIV_YS: &str = include_str!("../../templates/yosys/equiv.ys");
 
 /// Errors of the STA and synthesis checks.
@@ -703,12 +709,15 @@ pub struct YosysReport {
     /// ([`MapOptions::full_adders`]); `None` when the option is off or the
     /// library has no full adder.
     pub full_adder_cell: Option<String>,
+    /// The library cell Yosys's three-state buffers (`$_TBUF_`) were mapped
+    /// onto ([`MapOptions::three_state`]); `None` when the option is off.
+    pub three_state_cell: Option<String>,
     /// Whether the mapped netlist was proved equal to the RTL
     /// ([`MapOptions::prove_equivalence`]; a failed proof is an error).
     pub proved_equal: bool,
 }
 
-/// Options of [`yosys_map_with`]. The default (both off) is [`yosys_map`].
+/// Options of [`yosys_map_with`]. The default (all off) is [`yosys_map`].
 #[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
 pub struct MapOptions {
     /// Map full adders onto the library's full-adder cell before ABC.
@@ -727,7 +736,47 @@ pub struct MapOptions {
     /// input (`templates/yosys/equiv.ys`: a miter, the library's cells with
     /// their Liberty `function`s, `sat -prove`). A second Yosys run; a
     /// counterexample is [`StaError::NotEquivalent`].
+    ///
+    /// With [`MapOptions::three_state`] on, `tribuf -formal` first turns
+    /// every three-state net of both flattened sides (RTL `$tribuf`s, and
+    /// the `$tribuf` Yosys's `read_liberty` makes of the cell's
+    /// `three_state`) into logic, and adds per net an assertion that no
+    /// two of its drivers are enabled at once; `sat -prove-asserts` proves
+    /// those assertions too. So the proof covers designs whose buses are
+    /// never contended, on either side; a net with no driver enabled is
+    /// undefined (`x`) in both and not compared further. SAT cannot treat
+    /// `$tribuf` itself ("No SAT model available"), hence the conversion.
     pub prove_equivalence: bool,
+    /// Map Yosys's three-state buffers onto the library's three-state
+    /// buffer cell.
+    ///
+    /// `hierarchy`, `proc` and `tribuf` run before `synth`: `tribuf` turns
+    /// the `$mux`es with a `1'bz` input that `proc` makes of `x ? a : 'z`
+    /// into `$tribuf` cells (without it `synth`'s `opt_muxtree` stops on a
+    /// net driven by two `$mux`es); `synth`'s `techmap` makes them
+    /// `$_TBUF_` (`Y = E ? A : 'z`), which `synth -noabc` keeps. Before ABC,
+    /// `techmap` (`templates/yosys/tbuf_map.v`) replaces every `$_TBUF_`
+    /// with one instance of the cell, its enable pin driven by `E` or `~E`
+    /// as the cell needs; `techmap` and `opt -fast` then make `~E` a gate
+    /// (a double inversion folds away, equal inverters merge) and ABC maps
+    /// what is left.
+    ///
+    /// Rule: the three-state buffer cell is the FIRST cell in the file
+    /// whose pins are two inputs and one output, the output having a
+    /// `three_state` that is one input alone, possibly negated (`"TE_B"`,
+    /// `"(TE_B)"`, `"!EN"`; high impedance while it is true), and a
+    /// `function` that is the other input alone, not negated (`"(A)"`):
+    /// e.g. `sky130_fd_sc_hd__ebufn_4`. A library without one is an error
+    /// naming the library ([`StaError::Argument`]).
+    ///
+    /// Yosys warns about every `1'bz` of the RTL ("limited support for
+    /// tri-state logic") and, in `synth`'s `check`, about every net with
+    /// several drivers. With this option on, those two warnings are not
+    /// errors, the second one only where every driver it lists is a
+    /// `$tribuf` or `$_TBUF_`; any other warning still is. Whether two
+    /// drivers of a bus can be on at once is for the equivalence proof
+    /// ([`MapOptions::prove_equivalence`]) to show.
+    pub three_state: bool,
 }
 
 /// Synthesises `design_v` (top `top`) and maps it onto `lib` with Yosys
@@ -751,9 +800,10 @@ pub fn yosys_map(
 }
 
 /// [`yosys_map`] with [`MapOptions`]: full adders mapped onto the library's
-/// full-adder cell before ABC, and a proof that the mapped netlist equals
-/// the RTL. File names carry `_fa` when `full_adders` is on, so that both
-/// mappings of one design can share `workdir`.
+/// full-adder cell before ABC, three-state buffers onto its three-state
+/// buffer cell, and a proof that the mapped netlist equals the RTL. File
+/// names carry `_fa` when `full_adders` is on and `_tri` when `three_state`
+/// is, so that several mappings of one design can share `workdir`.
 pub fn yosys_map_with(
     lib: &Path,
     design_v: &Path,
@@ -771,6 +821,9 @@ pub fn yosys_map_with(
     let mut parts = vec!["map", &lib_stem, top];
     if opts.full_adders {
         parts.push("fa");
+    }
+    if opts.three_state {
+        parts.push("tri");
     }
     let stem = file_stem(&parts);
     let abc = workdir.join(format!("{stem}.abc"));
@@ -808,6 +861,30 @@ pub fn yosys_map_with(
             ys_path(&fa_map)?
         );
     }
+    let three_state_cell = if opts.three_state {
+        Some(three_state_cell(&libg, &lib)?)
+    } else {
+        None
+    };
+    let (mut tribuf, mut three_state) = (String::new(), String::new());
+    if let Some(t) = &three_state_cell {
+        let tbuf_map = workdir.join(format!("{stem}.tbuf_map.v"));
+        let enable = if t.enable_active_low { "~E" } else { "E" };
+        let v = render(
+            TBUF_MAP_V,
+            "templates/yosys/tbuf_map.v",
+            &[
+                ("TBUF_CELL", &verilog_id(&t.name)),
+                ("DATA_PIN", &verilog_id(&t.data)),
+                ("ENABLE_PIN", &verilog_id(&t.enable)),
+                ("OUT_PIN", &verilog_id(&t.output)),
+                ("ENABLE", enable),
+            ],
+        )?;
+        write_file(&tbuf_map, &v)?;
+        tribuf = format!("hierarchy -check -top {top}\nproc\ntribuf\n");
+        three_state = format!("techmap -map {}\ntechmap\nopt -fast\n", ys_path(&tbuf_map)?);
+    }
     write_file(&abc, COMB_ABC)?;
     let ys = render(
         MAP_YS,
@@ -816,7 +893,9 @@ pub fn yosys_map_with(
             ("LIB", &ys_path(&lib)?),
             ("DESIGN", &ys_path(&design)?),
             ("TOP", top),
+            ("TRIBUF", &tribuf),
             ("FULL_ADDERS", &full_adders),
+            ("THREE_STATE", &three_state),
             ("DONT_USE", &dont_use),
             ("ABC_SCRIPT", &ys_path(&abc)?),
             ("STAT", &ys_path(&stat)?),
@@ -825,7 +904,7 @@ pub fn yosys_map_with(
     )?;
     write_file(&script, &ys)?;
     let _ = std::fs::remove_file(&stat);
-    let log = run_yosys(&script, &log_path, &workdir)?;
+    let log = run_yosys(&script, &log_path, &workdir, opts.three_state)?;
     let s = script.display().to_string();
     let stat_text = std::fs::read_to_string(&stat).map_err(|source| StaError::Io {
         path: stat.display().to_string(),
@@ -851,20 +930,30 @@ pub fn yosys_map_with(
         });
     }
     if opts.prove_equivalence {
-        prove_equal(&lib, &design, top, &out_v, &stem, &workdir)?;
+        prove_equal(
+            &lib,
+            &design,
+            top,
+            &out_v,
+            &stem,
+            &workdir,
+            opts.three_state,
+        )?;
     }
     Ok(YosysReport {
         cells_used,
         log,
         netlist: out_v,
         full_adder_cell,
+        three_state_cell: three_state_cell.map(|t| t.name),
         proved_equal: opts.prove_equivalence,
     })
 }
 
 /// Proves `netlist` (mapped onto `lib`, top `top`) equal to the RTL
 /// `design` with `templates/yosys/equiv.ys`; files `equiv_<stem>.*` in
-/// `workdir`.
+/// `workdir`. `three_state`: three-state nets become logic with
+/// `tribuf -formal` (see [`MapOptions::prove_equivalence`]).
 fn prove_equal(
     lib: &Path,
     design: &Path,
@@ -872,6 +961,7 @@ fn prove_equal(
     netlist: &Path,
     stem: &str,
     workdir: &Path,
+    three_state: bool,
 ) -> Result<(), StaError> {
     let script = workdir.join(format!("equiv_{stem}.ys"));
     let log_path = workdir.join(format!("equiv_{stem}.log"));
@@ -883,10 +973,18 @@ fn prove_equal(
             ("LIB", &ys_path(lib)?),
             ("NETLIST", &ys_path(netlist)?),
             ("TOP", top),
+            (
+                "TRIBUF",
+                if three_state {
+                    "tribuf -formal riage_gold riage_gate\n"
+                } else {
+                    ""
+                },
+            ),
         ],
     )?;
     write_file(&script, &ys)?;
-    match run_yosys(&script, &log_path, workdir) {
+    match run_yosys(&script, &log_path, workdir, three_state) {
         Err(StaError::Failed { output, .. }) if output.contains("proof did fail") => {
             Err(StaError::NotEquivalent {
                 design: design.display().to_string(),
@@ -908,8 +1006,15 @@ fn prove_equal(
 
 /// Runs `yosys -q -l <log_path> -s <script>` in `workdir` with a private,
 /// short `TMPDIR` (see [`AbcTmpDir`]) and returns its log. An error if
-/// Yosys fails or prints any warning or error (stdout, stderr or log).
-fn run_yosys(script: &Path, log_path: &Path, workdir: &Path) -> Result<String, StaError> {
+/// Yosys fails or prints any warning or error (stdout, stderr or log);
+/// with `three_state`, the warnings of three-state logic are not errors
+/// ([`three_state_diagnostics`]).
+fn run_yosys(
+    script: &Path,
+    log_path: &Path,
+    workdir: &Path,
+    three_state: bool,
+) -> Result<String, StaError> {
     let tmp = AbcTmpDir::new()?;
     let _ = std::fs::remove_file(log_path);
     let out = Command::new("yosys")
@@ -949,8 +1054,16 @@ fn run_yosys(script: &Path, log_path: &Path, workdir: &Path) -> Result<String, S
             output: format!("{hint}{}...\n{}", res.all(), tail(&log, 30)),
         });
     }
-    let mut lines = res.warnings_or_errors();
-    lines.extend(diagnostics(&log));
+    let mut lines = if three_state {
+        [&res.stdout, &res.stderr, &log]
+            .into_iter()
+            .flat_map(|t| three_state_diagnostics(t))
+            .collect()
+    } else {
+        let mut l = res.warnings_or_errors();
+        l.extend(diagnostics(&log));
+        l
+    };
     if !lines.is_empty() {
         let mut seen = std::collections::BTreeSet::new();
         lines.retain(|l| seen.insert(l.clone()));
@@ -1067,6 +1180,176 @@ fn full_adder_cell(g: &liberty::Group, lib: &Path) -> Result<Option<String>, Sta
     Ok(Some(c.name().to_string()))
 }
 
+/// The suffix of Yosys's warning on every `1'bz` literal of the RTL.
+const TRISTATE_LITERAL_WARNING: &str =
+    "Warning: Yosys has only limited support for tri-state logic at the moment.";
+
+/// [`diagnostics`] without the warnings of three-state logic
+/// ([`MapOptions::three_state`]): Yosys's warning on a `1'bz` literal
+/// ([`TRISTATE_LITERAL_WARNING`]), a "multiple conflicting drivers" warning
+/// whose listed drivers (the indented lines after it, at least two) are all
+/// `$tribuf` or `$_TBUF_` cells, and the closing "Warnings: N unique
+/// messages, M total" count (any other warning is a line of its own).
+fn three_state_diagnostics(text: &str) -> Vec<String> {
+    let lines: Vec<&str> = text.lines().collect();
+    let mut out = Vec::new();
+    let mut i = 0;
+    while i < lines.len() {
+        let l = lines[i];
+        i += 1;
+        if l.trim_end().ends_with(TRISTATE_LITERAL_WARNING) {
+            continue;
+        }
+        if l.starts_with("Warnings: ") && l.contains(" unique messages, ") {
+            continue;
+        }
+        if l.starts_with("Warning: multiple conflicting drivers for ") {
+            let drivers: Vec<&str> = lines[i..]
+                .iter()
+                .take_while(|d| d.starts_with("    "))
+                .copied()
+                .collect();
+            let tbufs = drivers.iter().all(|d| {
+                let d = d.trim_end();
+                d.ends_with("($tribuf)") || d.ends_with("($_TBUF_)")
+            });
+            if drivers.len() >= 2 && tbufs {
+                i += drivers.len();
+                continue;
+            }
+        }
+        out.extend(diagnostics(l));
+    }
+    out
+}
+
+/// A library's three-state buffer cell ([`MapOptions::three_state`]).
+#[derive(Debug, Clone, PartialEq, Eq)]
+struct TbufCell {
+    name: String,
+    /// The input the output follows (its `function`).
+    data: String,
+    /// The input of the output's `three_state`.
+    enable: String,
+    output: String,
+    /// The output drives while `enable` is low (`three_state : "EN"`, high
+    /// impedance while EN is high), as `TE_B` of `ebufn`.
+    enable_active_low: bool,
+}
+
+/// A Liberty expression that is one pin alone, possibly negated (`A`,
+/// `(A)`, `!A`, `!(A)`, `(!A)`, `A'`): the pin and whether it is negated.
+/// `None` for anything else (`A&B`, `1`, `!!A`).
+fn single_literal(expr: &str) -> Option<(String, bool)> {
+    // Liberty's AND may be a space between operands (`A B`, `(A) B`).
+    let chars: Vec<char> = expr.trim().chars().collect();
+    let word = |c: char| c.is_ascii_alphanumeric() || c == '_';
+    for (i, w) in chars.iter().enumerate() {
+        if w.is_whitespace() {
+            let prev = chars[..i].iter().rev().find(|c| !c.is_whitespace());
+            let next = chars[i..].iter().find(|c| !c.is_whitespace());
+            if let (Some(&p), Some(&n)) = (prev, next) {
+                if (word(p) || p == ')' || p == '\'') && (word(n) || n == '(' || n == '!') {
+                    return None;
+                }
+            }
+        }
+    }
+    let mut e: String = chars.into_iter().filter(|c| !c.is_whitespace()).collect();
+    let mut negated = false;
+    loop {
+        if let Some(inner) = e.strip_prefix('(').and_then(|x| x.strip_suffix(')')) {
+            e = inner.to_string();
+        } else if let Some(inner) = e.strip_prefix('!').or_else(|| e.strip_suffix('\'')) {
+            if negated {
+                return None;
+            }
+            negated = true;
+            e = inner.to_string();
+        } else {
+            break;
+        }
+    }
+    let pin = e
+        .chars()
+        .next()
+        .is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
+        && e.chars().all(word);
+    pin.then_some((e, negated))
+}
+
+/// The library's three-state buffer cell by the rule of
+/// [`MapOptions::three_state`]: the first that fits; an error naming `lib`
+/// if none does.
+fn three_state_cell(g: &liberty::Group, lib: &Path) -> Result<TbufCell, StaError> {
+    let fits = |c: &liberty::Group| -> Option<TbufCell> {
+        let pins: Vec<&liberty::Group> = c.groups_of("pin").collect();
+        let dir = |p: &liberty::Group| p.attr("direction").map(|d| d.as_text().into_owned());
+        let inputs: Vec<&str> = pins
+            .iter()
+            .filter(|p| dir(p).as_deref() == Some("input"))
+            .map(|p| p.name())
+            .collect();
+        let [out] = pins
+            .iter()
+            .filter(|p| dir(p).as_deref() != Some("input"))
+            .collect::<Vec<_>>()[..]
+        else {
+            return None;
+        };
+        if inputs.len() != 2 || dir(out).as_deref() != Some("output") {
+            return None;
+        }
+        let (enable, enable_negated) = single_literal(&out.attr("three_state")?.as_text())?;
+        let (data, data_negated) = single_literal(&out.attr("function")?.as_text())?;
+        (!data_negated
+            && data != enable
+            && inputs.contains(&data.as_str())
+            && inputs.contains(&enable.as_str()))
+        .then(|| TbufCell {
+            name: c.name().to_string(),
+            data,
+            enable,
+            output: out.name().to_string(),
+            enable_active_low: !enable_negated,
+        })
+    };
+    g.groups_of("cell").find_map(fits).ok_or_else(|| {
+        StaError::Argument(format!(
+            "{}: no three-state buffer cell (two inputs, one output whose `three_state` is one \
+             input, possibly negated, and whose `function` is the other input)",
+            lib.display()
+        ))
+    })
+}
+
+/// The top module of [`TRIBUS_V`].
+pub const TRIBUS_TOP: &str = "tribus";
+/// Three-state buffers of [`TRIBUS_V`]: two drivers on each of the 4 bus
+/// bits, each one instance of the library's three-state buffer cell.
+pub const TRIBUS_THREE_STATE_CELLS: usize = 8;
+
+/// Maps [`TRIBUS_V`] (written to `workdir/tribus.v`) onto `lib` with
+/// three-state buffers and the equivalence proof on ([`yosys_map_with`];
+/// full adders off): every bus driver is one instance of the library's
+/// three-state buffer cell ([`TRIBUS_THREE_STATE_CELLS`] in all). An error
+/// if `lib` has no such cell.
+pub fn yosys_map_tribus(lib: &Path, workdir: &Path) -> Result<YosysReport, StaError> {
+    let design = workdir.join("tribus.v");
+    write_file(&design, TRIBUS_V)?;
+    yosys_map_with(
+        lib,
+        &design,
+        TRIBUS_TOP,
+        workdir,
+        &MapOptions {
+            three_state: true,
+            prove_equivalence: true,
+            ..MapOptions::default()
+        },
+    )
+}
+
 /// The top module of [`ARITH_V`].
 pub const ARITH_TOP: &str = "arith";
 /// Adder bits of [`ARITH_V`] (one full adder each).
@@ -1088,6 +1371,7 @@ pub fn yosys_map_arith(lib: &Path, workdir: &Path) -> Result<YosysReport, StaErr
         &MapOptions {
             full_adders: true,
             prove_equivalence: true,
+            three_state: false,
         },
     )
 }
@@ -1174,15 +1458,35 @@ mod tests {
             ("LIB", w),
             ("DESIGN", w),
             ("TOP", "t"),
+            ("TRIBUF", ""),
             ("FULL_ADDERS", ""),
+            ("THREE_STATE", ""),
             ("DONT_USE", ""),
             ("ABC_SCRIPT", w),
             ("STAT", w),
             ("OUT", w),
         ];
         assert!(render(MAP_YS, "map", &vars).is_ok());
-        let vars = [("DESIGN", w), ("LIB", w), ("NETLIST", w), ("TOP", "t")];
+        let vars = [
+            ("DESIGN", w),
+            ("LIB", w),
+            ("NETLIST", w),
+            ("TOP", "t"),
+            ("TRIBUF", ""),
+        ];
         assert!(render(EQUIV_YS, "equiv", &vars).is_ok());
+        let vars = [
+            ("TBUF_CELL", "x__ebufn_4"),
+            ("DATA_PIN", "A"),
+            ("ENABLE_PIN", "TE_B"),
+            ("OUT_PIN", "Z"),
+            ("ENABLE", "~E"),
+        ];
+        let v = render(TBUF_MAP_V, "tbuf_map", &vars).unwrap();
+        assert!(
+            v.contains("x__ebufn_4 tbuf (.A(A), .TE_B(~E), .Z(Y))"),
+            "{v}"
+        );
         let v = render(FA_MAP_V, "fa_map", &[("FA_CELL", "x__fa_2")]).unwrap();
         assert!(v.contains("x__fa_2 fa (.A(A[i]), .B(B[i]), .CIN(C[i]), .COUT(X[i]), .SUM(Y[i]))"));
     }
@@ -1220,6 +1524,119 @@ mod tests {
         let e = full_adder_cell(&bad, p).unwrap_err().to_string();
         assert!(e.contains("x__fa_2") && e.contains("COUT"), "{e}");
         assert!(ys_word("x__fa_2").is_ok() && ys_word("a b").is_err());
+    }
+
+    /// A one-cell library `x__<name>` with inputs `ins` and output `out`
+    /// (`function`, `three_state`).
+    fn tbuf_lib(cells: &[(&str, &[&str], &str, &str, &str)]) -> liberty::Group {
+        let mut text = String::from("library (t) { ");
+        for (name, ins, out, function, tri) in cells {
+            let _ = write!(text, "cell (x__{name}) {{ ");
+            for i in *ins {
+                let _ = write!(text, "pin ({i}) {{ direction : input; }} ");
+            }
+            let _ = write!(
+                text,
+                "pin ({out}) {{ direction : output; function : \"{function}\"; "
+            );
+            if !tri.is_empty() {
+                let _ = write!(text, "three_state : \"{tri}\"; ");
+            }
+            text.push_str("} } ");
+        }
+        text.push('}');
+        liberty::parse::parse_str(&text, "t").unwrap()
+    }
+
+    #[test]
+    fn three_state_buffer_cell() {
+        let p = Path::new("t.lib");
+        let inv: (&str, &[&str], &str, &str, &str) = ("inv_1", &["A"], "Y", "(!A)", "");
+        // ebufn-like: high impedance while TE_B is high, so E drives TE_B
+        // inverted.
+        let ebufn = ("ebufn_4", &["A", "TE_B"][..], "Z", "(A)", "(TE_B)");
+        let t = three_state_cell(&tbuf_lib(&[inv, ebufn]), p).unwrap();
+        let want = TbufCell {
+            name: "x__ebufn_4".to_string(),
+            data: "A".to_string(),
+            enable: "TE_B".to_string(),
+            output: "Z".to_string(),
+            enable_active_low: true,
+        };
+        assert_eq!(t, want);
+        // Active-high enable: high impedance while !EN.
+        let ebufp = ("ebufp_1", &["EN", "A"][..], "X", "A", "!EN");
+        let t = three_state_cell(&tbuf_lib(&[inv, ebufp]), p).unwrap();
+        assert_eq!((t.data.as_str(), t.enable.as_str()), ("A", "EN"));
+        assert!(!t.enable_active_low && t.output == "X");
+        // Several: the first in the file.
+        let t = three_state_cell(&tbuf_lib(&[ebufp, ebufn]), p).unwrap();
+        assert_eq!(t.name, "x__ebufp_1");
+        // None: no cell with a three_state, an inverting three-state
+        // buffer, a function that is not one input, a three_state on the
+        // data pin, a third input.
+        let einv = ("einvn_1", &["A", "TE_B"][..], "Z", "(!A)", "(TE_B)");
+        let and = ("ebufand_1", &["A", "B", "TE_B"][..], "Z", "(A&B)", "(TE_B)");
+        let same = ("odd_1", &["A", "TE_B"][..], "Z", "(A)", "(A)");
+        let third = ("ebufx_1", &["A", "B", "TE_B"][..], "Z", "(A)", "(TE_B)");
+        for lib in [
+            vec![inv],
+            vec![inv, einv],
+            vec![and],
+            vec![same],
+            vec![third],
+        ] {
+            let e = three_state_cell(&tbuf_lib(&lib), p)
+                .unwrap_err()
+                .to_string();
+            assert!(
+                e.contains("t.lib") && e.contains("no three-state buffer"),
+                "{e}"
+            );
+        }
+    }
+
+    #[test]
+    fn single_pin_expressions() {
+        let lit = single_literal;
+        assert_eq!(lit("(TE_B)"), Some(("TE_B".to_string(), false)));
+        assert_eq!(lit(" A "), Some(("A".to_string(), false)));
+        for e in ["!EN", "(!EN)", "!(EN)", "EN'", "( ! EN )"] {
+            assert_eq!(lit(e), Some(("EN".to_string(), true)), "{e}");
+        }
+        for e in [
+            "A&B", "A|B", "!!A", "1", "", "()", "A B", "(A) B", "(A)(B)", "A'B",
+        ] {
+            assert_eq!(lit(e), None, "{e}");
+        }
+    }
+
+    #[test]
+    fn three_state_warnings_only_are_tolerated() {
+        let ok = "t.v:3: Warning: Yosys has only limited support for tri-state logic at the moment.
+Warning: multiple conflicting drivers for t.\\bus [0]:
+    port Y[0] of cell $ternary$t.v:3$1 ($tribuf)
+    port Y[0] of cell $auto$simplemap.cc:331:simplemap_tribuf$8 ($_TBUF_)
+fine
+Warnings: 2 unique messages, 2 total
+";
+        assert!(three_state_diagnostics(ok).is_empty());
+        assert_eq!(diagnostics(ok).len(), 3);
+        // A net driven by a $mux and a $tribuf, a lone driver, other warnings.
+        let bad = "Warning: multiple conflicting drivers for t.\\x [0]:
+    port Y[0] of cell $m ($mux)
+    port Y[0] of cell $t ($tribuf)
+Warning: multiple conflicting drivers for t.\\y [0]:
+    port Y[0] of cell $t ($tribuf)
+Warning: Wire t.\\w is used but has no driver.
+ERROR: x
+";
+        let d = three_state_diagnostics(bad);
+        assert_eq!(d.len(), 4, "{d:?}");
+        assert!(
+            d[0].contains("\\x [0]") && d[1].contains("\\y [0]"),
+            "{d:?}"
+        );
     }
 
     #[test]

@@ -428,6 +428,16 @@ function), not a new code path.
   in Icarus). ABC never picks `fa_2` itself. A library needs a buffer, an
   inverter and a two-input gate for ABC to map at all, so the test of issue
   8 characterises all seven cells (now eight, with ebufn_4).
+  `MapOptions::three_state` maps three-state nets: `proc` + `tribuf` turn
+  `x ? a : 'z` into `$tribuf` before `synth -noabc`, and a techmap
+  (`templates/yosys/tbuf_map.v`) puts each `$_TBUF_` on the library's
+  three-state buffer (the first cell whose output's `three_state` and
+  `function` are one input each, e.g. ebufn_4, TE_B driven by `~E`) before
+  ABC. `yosys_map_tribus` maps `templates/yosys/tribus.v` (two drivers with
+  complementary enables on a 4-bit bus): 8 ebufn_4, proved equal to the RTL
+  after `tribuf -formal`, which also proves that no two drivers of a net are
+  on at once (`tests/yosys_tribus.rs`, on a library cut at run time from the
+  kit's tt Liberty, also simulates all 8192 inputs in Icarus).
 
 **What CI runs** (`tests/cells.rs`, one `riage run` of the eight cells):
 the fresh library over the whole grid and every state of every cell (the
