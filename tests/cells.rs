@@ -661,9 +661,10 @@ fn run_time_is_reported() {
 /// Yosys maps the small design and a design with mux and full-adder logic
 /// (`templates/yosys/arith.v`) with every library written. ABC picks
 /// mux2_1 for every mux bit; it maps no multi-output cell, so the adder
-/// bits go onto fa_2 by `extract_fa` and a techmap, one fa_2 per bit. Each
-/// mapped netlist is proved equal to the RTL (SAT miter on the Liberty
-/// functions).
+/// bits go onto fa_2 by `extract_fa` and a techmap, one fa_2 per bit. ABC
+/// picks no ebufn_4; the three-state bus of `templates/yosys/tribus.v` goes
+/// onto ebufn_4 by `tribuf` and a techmap. Each mapped netlist is proved
+/// equal to the RTL (SAT miter on the Liberty functions).
 #[test]
 fn yosys_maps_mux_and_full_adder_logic_with_every_library() {
     let r = run();
@@ -681,6 +682,18 @@ fn yosys_maps_mux_and_full_adder_logic_with_every_library() {
         assert_eq!(n("fa_2"), riage::sta::ARITH_ADDER_BITS, "{label}");
         assert_eq!(n("mux2_1"), riage::sta::ARITH_MUX_BITS, "{label}");
         assert!(a.proved_equal, "{label}");
+        // ABC picks no ebufn_4 itself; a three-state bus goes onto it by
+        // `tribuf` and a techmap (issue 9), proved equal to the RTL with no
+        // two drivers on at once.
+        assert_eq!(small.cells_used.get(&r.kit.cell_name("ebufn_4")), None);
+        let t = riage::sta::yosys_map_tribus(lib, &wd).unwrap();
+        println!(
+            "Yosys with {label}: tribus.v {:?} (three-state cell {:?}, proved equal: {})",
+            t.cells_used, t.three_state_cell, t.proved_equal
+        );
+        let tri = t.cells_used.get(&r.kit.cell_name("ebufn_4")).copied();
+        assert_eq!(tri, Some(riage::sta::TRIBUS_THREE_STATE_CELLS), "{label}");
+        assert!(t.proved_equal, "{label}");
     }
 }
 
