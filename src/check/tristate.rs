@@ -46,6 +46,23 @@
 //!   of window until the output has decayed (about 150 ns), so that edge's
 //!   value depends on `hold_s` ([`enable_pin_cap_with_hold`]); the enable
 //!   edge's does not.
+//! - Drive-case stage slews ([`enable_stage_slews`], the session's rule):
+//!   the enable pin-capacitance run's form (enable edge from `t1`, held,
+//!   disable edge from `t2`, held to `t_end`) in both data states (function
+//!   1 with the pull to ground, then function 0 with the pull to the
+//!   supply), each stage output node measured by `.meas`. A node's motion
+//!   in the enable window `[t1, t2]` and the disable window `[t2, t_end]`
+//!   (the output's in the enable window only: it floats after the disable
+//!   edge) is judged by the rail (50 % of the supply) it sits at at each
+//!   window's end against the one at its start; its slew is its first
+//!   transition of that direction after the window's start. The rise slew
+//!   is the first rise over (function-1 run, then function-0 run; enable
+//!   window, then disable window), the fall slew likewise ([`stage_rule`]);
+//!   a node that never moves is static; one that moves but lacks a rise or
+//!   a fall is an error. [`drive_enable_disable`] turns the slews into
+//!   per-device shifts and runs the enable and disable points with them (a
+//!   disable point's stress is its enable arc's switching at the same slew
+//!   and load: its output is held).
 //! - High-impedance check ([`highz_current`]): the enable pin held at a
 //!   given level, the output held at half the supply through the hold
 //!   resistor, the data inputs in their function-0 state then their
@@ -72,9 +89,10 @@ use super::direct::{
     saved_quote, shifts_text, write,
 };
 use super::pincap::{PINCAP_RAMP_S, PINCAP_STEPS_PER_RAMP, PINCAP_T1_S, PinCapPoint};
-use crate::ageing::{DeviceShift, Offset};
-use crate::charact::Levels;
+use crate::ageing::{self, DeviceShift, HciLaw, Offset, PowerLaw, StageSlews};
+use crate::charact::{Levels, drive_label, node_vector, stage_slews};
 use crate::deck::{self, DeckError, num};
+use crate::extract::stages::Stage;
 use crate::flow::Corner;
 use crate::kit::Kit;
 use crate::measure::ramp_time;
@@ -85,6 +103,7 @@ const DISABLE_TEMPLATE: &str = include_str!("../../templates/direct/tristate_dis
 const CAP_TEMPLATE: &str = include_str!("../../templates/direct/tristate_cap.sp");
 const HIGHZ_TEMPLATE: &str = include_str!("../../templates/direct/tristate_highz.sp");
 const PINCAP_TEMPLATE: &str = include_str!("../../templates/direct/tristate_pincap.sp");
+const STAGES_TEMPLATE: &str = include_str!("../../templates/direct/tristate_stages.sp");
 
 /// Start of an enable or disable edge (s) before half its ramp: the edge
 /// starts at this plus half the ramp, as the direct arc decks start theirs.
@@ -1474,6 +1493,484 @@ pub fn enable_pin_cap_with_hold(
     )
 }
 
+/// One stage output node's measurements in one run of
+/// [`enable_stage_slews`] (V, s).
+#[derive(Debug, Clone, Copy, PartialEq, Default)]
+pub struct NodeRun {
+    /// The node's value (V) at the start of the enable window (`t1`), at
+    /// the start of the disable window (`t2`) and at the end of the run
+    /// (`t_end`; not used for the three-state output).
+    pub v: [f64; 3],
+    /// Per window (enable, disable): the node's first rising transition
+    /// between the slew thresholds after the window's start (s, not
+    /// derated); `None`: ngspice found none.
+    pub rise_s: [Option<f64>; 2],
+    /// The same for the falling transition (s, not derated).
+    pub fall_s: [Option<f64>; 2],
+}
+
+/// Why [`stage_rule`] gives a node no slews.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum StageRuleError {
+    /// The node moved from one rail to the other in `window` (0: enable, 1:
+    /// disable) of run `run` (0: function 1, 1: function 0) in the
+    /// direction `rise`, but that window's transition was not measured.
+    NotMeasured {
+        run: usize,
+        window: usize,
+        rise: bool,
+    },
+    /// The node moves, but never in direction `rise` in either run.
+    NoEdge { rise: bool },
+}
+
+impl std::fmt::Display for StageRuleError {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        let dir = |r: bool| if r { "rising" } else { "falling" };
+        match *self {
+            StageRuleError::NotMeasured { run, window, rise } => write!(
+                f,
+                "moved {} in the {} window of the function-{} run, but that transition between the slew thresholds was not measured",
+                dir(rise),
+                if window == 0 { "enable" } else { "disable" },
+                1 - run
+            ),
+            StageRuleError::NoEdge { rise } => write!(
+                f,
+                "switches, but makes no {} transition in either run",
+                dir(rise)
+            ),
+        }
+    }
+}
+
+/// The session's stage rule of a three-state enable point
+/// (`charact::tristate`, `enable_point`), as a pure function of the
+/// measured values: `runs` are the node's measurements in the function-1
+/// run, then the function-0 run; `is_output`: the node is the three-state
+/// output (judged in the enable window only). In each run the node starts
+/// at the rail of its value at `t1` (above 50 % of `vdd` V: the supply);
+/// in each window it moved when the rail of its value at the window's end
+/// differs from the rail it was at, rising if that is the supply, and its
+/// slew is the window's measured transition of that direction over
+/// `slew_derate`. Returns `None` (static) when it never moved, else (rise
+/// slew, fall slew) (s): the first rising and the first falling motion in
+/// the order (function-1 run, function-0 run; enable window, disable
+/// window).
+pub fn stage_rule(
+    runs: [&NodeRun; 2],
+    is_output: bool,
+    vdd: f64,
+    slew_derate: f64,
+) -> Result<Option<(f64, f64)>, StageRuleError> {
+    let high = |v: f64| v > 0.5 * vdd;
+    let windows = if is_output { 1 } else { 2 };
+    let mut motions: Vec<(bool, f64)> = Vec::new();
+    for (run, r) in runs.iter().enumerate() {
+        let mut from = high(r.v[0]);
+        for window in 0..windows {
+            let to = high(r.v[window + 1]);
+            if to != from {
+                let rise = to;
+                let s = if rise {
+                    r.rise_s[window]
+                } else {
+                    r.fall_s[window]
+                };
+                let s = s.ok_or(StageRuleError::NotMeasured { run, window, rise })?;
+                motions.push((rise, s / slew_derate));
+            }
+            from = to;
+        }
+    }
+    if motions.is_empty() {
+        return Ok(None);
+    }
+    let first = |rise: bool| {
+        motions
+            .iter()
+            .find(|(r, _)| *r == rise)
+            .map(|(_, s)| *s)
+            .ok_or(StageRuleError::NoEdge { rise })
+    };
+    Ok(Some((first(true)?, first(false)?)))
+}
+
+/// A stage output node of the stage-slew deck: its ngspice vector
+/// ([`node_vector`]: `xdut.a_27_47#` for a net inside the cell, `z` for a
+/// port) and whether it is the three-state output.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct StageNode {
+    pub vector: String,
+    pub is_output: bool,
+}
+
+impl StageNode {
+    /// The output node of stage `st` of a cell whose three-state output is
+    /// the port `output`.
+    pub fn of(st: &Stage, output: &str) -> StageNode {
+        StageNode {
+            vector: node_vector(&st.output, st.output_is_port),
+            is_output: st.output_is_port && st.output == output,
+        }
+    }
+}
+
+/// The `.meas` lines (each after a newline) of stage node `k` of the
+/// stage-slew deck: `st<k>_v0`, `st<k>_v1`, `st<k>_v2` its value (V) at
+/// `t1`, `t2` and `t_end` (s), and `st<k>_rise_w<w>`, `st<k>_fall_w<w>` its
+/// first rising and falling transition between the slew thresholds after
+/// window `w`'s start (s, not derated; window 0 from `t1`, window 1 from
+/// `t2`). The three-state output has neither `st<k>_v2` nor window 1.
+fn enable_stage_meas_lines(
+    k: usize,
+    node: &StageNode,
+    l: &Levels,
+    vdd: f64,
+    t: (f64, f64, f64),
+) -> String {
+    let (r1, r2) = slew_levels(l, vdd, true);
+    let (f1, f2) = slew_levels(l, vdd, false);
+    let v = format!("v({})", node.vector);
+    let (t1, t2, t_end) = t;
+    let mut out = format!(
+        "\n.meas tran st{k}_v0 FIND {v} AT={}\n.meas tran st{k}_v1 FIND {v} AT={}",
+        num(t1),
+        num(t2)
+    );
+    if !node.is_output {
+        out.push_str(&format!("\n.meas tran st{k}_v2 FIND {v} AT={}", num(t_end)));
+    }
+    let windows: &[f64] = if node.is_output { &[t1] } else { &[t1, t2] };
+    for (w, from) in windows.iter().enumerate() {
+        let td = num(*from);
+        out.push_str(&format!(
+            "\n.meas tran st{k}_rise_w{w} TRIG {v} VAL={} TD={td} RISE=1 TARG {v} VAL={} TD={td} RISE=1\
+             \n.meas tran st{k}_fall_w{w} TRIG {v} VAL={} TD={td} FALL=1 TARG {v} VAL={} TD={td} FALL=1",
+            num(r1),
+            num(r2),
+            num(f1),
+            num(f2),
+        ));
+    }
+    out
+}
+
+/// The measurements of the stage-slew deck: (always wanted, optional: the
+/// transitions, which a node that does not move in a window lacks).
+fn enable_stage_meas_names(nodes: &[StageNode]) -> (Vec<String>, Vec<String>) {
+    let mut want: Vec<String> = ["s_in_en", "s_in_dis", "v_out_0", "v_out_1"]
+        .map(String::from)
+        .to_vec();
+    let mut optional = Vec::new();
+    for (k, n) in nodes.iter().enumerate() {
+        want.push(format!("st{k}_v0"));
+        want.push(format!("st{k}_v1"));
+        if !n.is_output {
+            want.push(format!("st{k}_v2"));
+        }
+        for w in 0..if n.is_output { 1 } else { 2 } {
+            optional.push(format!("st{k}_rise_w{w}"));
+            optional.push(format!("st{k}_fall_w{w}"));
+        }
+    }
+    (want, optional)
+}
+
+fn stages_ctx(d: &TristateDeck, high: bool, slew_s: f64, load_f: f64, hold_s: f64) -> String {
+    let p = &d.pins;
+    let off = u8::from(p.enable_level(false));
+    format!(
+        "cell {}, enable arc {}->{} stage slews ({} {}->{}->{}, {}), slew {:.3} ps, load {:.4} fF, hold {:.1} ps, offset {}",
+        d.cell,
+        p.enable,
+        p.output,
+        p.enable,
+        off,
+        1 - off,
+        off,
+        p.data_text(high),
+        slew_s * 1e12,
+        load_f * 1e15,
+        hold_s * 1e12,
+        d.offset
+    )
+}
+
+/// Renders the stage-slew deck (`templates/direct/tristate_stages.sp`): the
+/// enable pin-capacitance run's form ([`enable_pin_cap_deck`]) with the data
+/// inputs at function `high` and the output pulled to the rail opposite
+/// the driven one through [`spec::R_PULL_OHM`], at input slew `slew_s` (s),
+/// external load `load_f` (F) and hold `hold_s` (s) after each edge, with
+/// `nodes` measured ([`enable_stage_meas_lines`]).
+pub fn enable_stages_deck(
+    d: &TristateDeck,
+    high: bool,
+    slew_s: f64,
+    load_f: f64,
+    hold_s: f64,
+    nodes: &[StageNode],
+) -> Result<String, DirectError> {
+    let ctx = stages_ctx(d, high, slew_s, load_f, hold_s);
+    check_point_args(&ctx, slew_s, load_f)?;
+    if !(hold_s.is_finite() && hold_s > 0.0) {
+        return Err(DirectError::Input {
+            ctx,
+            what: "hold must be finite and positive".to_string(),
+        });
+    }
+    if nodes.is_empty() {
+        return Err(DirectError::Input {
+            ctx,
+            what: "no stage nodes given: the HCI weights need each stage's output slews"
+                .to_string(),
+        });
+    }
+    let all = dut_nodes(&ctx, d)?;
+    let p = &d.pins;
+    let (l, vdd) = (&d.levels, d.vdd);
+    let on = p.enable_level(true);
+    let t = PinCapTiming::new(l, slew_s, on, hold_s);
+    let (e1, e2) = slew_levels(l, vdd, on);
+    let (d1, d2) = slew_levels(l, vdd, !on);
+    let off = u8::from(p.enable_level(false));
+    let meas: String = nodes
+        .iter()
+        .enumerate()
+        .map(|(k, n)| enable_stage_meas_lines(k, n, l, vdd, (t.t1, t.t2, t.t_end)))
+        .collect();
+    let mut vars = common_vars(d, &all);
+    vars.extend([
+        (
+            "CASE",
+            format!("{} {}", p.output, if high { "rises" } else { "falls" }),
+        ),
+        (
+            "STATES",
+            format!(
+                "{} {}->{}->{}, {}",
+                p.enable,
+                off,
+                1 - off,
+                off,
+                p.data_text(high)
+            ),
+        ),
+        ("SLEW", num(slew_s)),
+        ("LOAD", num(load_f)),
+        ("HOLD", num(hold_s)),
+        ("DATA", data_sources(p, high, vdd)),
+        ("EN_OFF", num(level_v(!on, vdd))),
+        ("EN_ON", num(level_v(on, vdd))),
+        ("PULL_RAIL", if high { "VGND" } else { "VPWR" }.to_string()),
+        ("RPULL", num(spec::R_PULL_OHM)),
+        ("TR_EN", num(t.tr_en)),
+        ("TR_DIS", num(t.tr_dis)),
+        ("T1", num(t.t1)),
+        ("T1_END", num(t.t1 + t.tr_en)),
+        ("T2", num(t.t2)),
+        ("T2_END", num(t.t2 + t.tr_dis)),
+        ("T_END", num(t.t_end)),
+        ("TSTOP", num(t.tstop)),
+        ("TMAX", num(t.tmax)),
+        ("EN_EDGE", edge_word(on).to_string()),
+        ("DIS_EDGE", edge_word(!on).to_string()),
+        ("SEN_FIRST", num(e1)),
+        ("SEN_SECOND", num(e2)),
+        ("SDIS_FIRST", num(d1)),
+        ("SDIS_SECOND", num(d2)),
+        ("STAGE_MEAS", meas.trim_start().to_string()),
+    ]);
+    render(
+        ctx,
+        "templates/direct/tristate_stages.sp",
+        STAGES_TEMPLATE,
+        &vars,
+    )
+}
+
+/// Each stage of `c` with its devices and its output slews (s, the slew
+/// thresholds' time over the slew derate) at input slew `slew_s` (s) and
+/// external load `load_f` (F), fresh, by the session's rule (the module's
+/// "Drive-case stage slews"): two runs of the stage-slew deck
+/// ([`enable_stages_deck`], function 1 then function 0, hold
+/// [`enable_pin_cap_hold_s`]) in new subfolders of `run_dir`, each node's
+/// values and transitions from ngspice's `.meas`, the slews from
+/// [`stage_rule`]. Every node must rest at a rail at `t1`; every node but
+/// the output at a rail at `t2` and at `t_end`; the output at the opposite
+/// rail at `t1` and at the driven rail at `t2`; the source must deliver the
+/// slew on both edges. A static stage is `switching: false` with both slews
+/// 0, as in the session.
+pub fn enable_stage_slews(
+    c: &TristateCell,
+    stages: &[Stage],
+    slew_s: f64,
+    load_f: f64,
+    run_dir: &Path,
+) -> Result<Vec<StageSlews>, DirectError> {
+    let fresh = Offset::fresh();
+    let levels = c.corner.levels;
+    let vdd = c.corner.vdd;
+    let en_rise = c.pins().enable_level(true);
+    let hold_s = enable_pin_cap_hold_s(&levels, slew_s, load_f);
+    let t = PinCapTiming::new(&levels, slew_s, en_rise, hold_s);
+    let nodes: Vec<StageNode> = stages
+        .iter()
+        .map(|st| StageNode::of(st, &c.output))
+        .collect();
+    let (want, optional) = enable_stage_meas_names(&nodes);
+    let want: Vec<&str> = want.iter().map(String::as_str).collect();
+    let optional: Vec<&str> = optional.iter().map(String::as_str).collect();
+    let mut cases = Vec::with_capacity(2);
+    for high in [true, false] {
+        let stem = format!(
+            "ts_stages_{}_{}_s{}_c{}",
+            c.cell_short,
+            if high { "rise" } else { "fall" },
+            num(slew_s),
+            num(load_f)
+        );
+        let (m, deck, ctx) = run(
+            c,
+            Condition::Offset(&fresh),
+            &stem,
+            "tristate_stages.sp",
+            &want,
+            &optional,
+            &|d| enable_stages_deck(d, high, slew_s, load_f, hold_s, &nodes),
+            &|d| stages_ctx(d, high, slew_s, load_f, hold_s),
+            run_dir,
+        )?;
+        check_settled(
+            &ctx,
+            &deck,
+            &c.output,
+            vdd,
+            level_v(!high, vdd),
+            m["v_out_0"],
+            t.t1,
+        )?;
+        check_settled(
+            &ctx,
+            &deck,
+            &c.output,
+            vdd,
+            level_v(high, vdd),
+            m["v_out_1"],
+            t.t2,
+        )?;
+        for (name, rise) in [("s_in_en", en_rise), ("s_in_dis", !en_rise)] {
+            check_source_slew(
+                &ctx,
+                &deck,
+                if rise { "rise" } else { "fall" },
+                m[name],
+                &levels,
+                slew_s,
+            )?;
+        }
+        let rail = |v: f64| if v > 0.5 * vdd { vdd } else { 0.0 };
+        let mut runs = Vec::with_capacity(nodes.len());
+        for (k, n) in nodes.iter().enumerate() {
+            let get = |q: &str| m[&format!("st{k}_{q}")];
+            let v0 = get("v0");
+            check_settled(&ctx, &deck, &n.vector, vdd, rail(v0), v0, t.t1)?;
+            let (v1, v2) = if n.is_output {
+                (get("v1"), 0.0)
+            } else {
+                let (v1, v2) = (get("v1"), get("v2"));
+                check_settled(&ctx, &deck, &n.vector, vdd, rail(v1), v1, t.t2)?;
+                check_settled(&ctx, &deck, &n.vector, vdd, rail(v2), v2, t.t_end)?;
+                (v1, v2)
+            };
+            let opt = |q: &str| m.get(&format!("st{k}_{q}")).copied();
+            runs.push(NodeRun {
+                v: [v0, v1, v2],
+                rise_s: [opt("rise_w0"), opt("rise_w1")],
+                fall_s: [opt("fall_w0"), opt("fall_w1")],
+            });
+        }
+        cases.push((runs, deck, ctx));
+    }
+    let mut out = Vec::with_capacity(stages.len());
+    for (k, (st, n)) in stages.iter().zip(&nodes).enumerate() {
+        let slews = stage_rule(
+            [&cases[0].0[k], &cases[1].0[k]],
+            n.is_output,
+            vdd,
+            levels.slew_derate,
+        )
+        .map_err(|e| {
+            let (name, case) = match e {
+                StageRuleError::NotMeasured { run, window, rise } => (
+                    format!("st{k}_{}_w{window}", if rise { "rise" } else { "fall" }),
+                    &cases[run],
+                ),
+                StageRuleError::NoEdge { rise } => (
+                    format!("st{k}_{}_w0/w1", if rise { "rise" } else { "fall" }),
+                    &cases[0],
+                ),
+            };
+            DirectError::Meas {
+                ctx: case.2.clone(),
+                deck: case.1.display().to_string(),
+                name: format!("{name} (stage node {}: {e})", n.vector),
+                quote: case.1.parent().map(saved_quote).unwrap_or_default(),
+            }
+        })?;
+        out.push(stage_slews(st, slews));
+    }
+    Ok(out)
+}
+
+/// The direct drive-case enable and disable points of `c` at input slew
+/// `slew_s` (s) and external load `load_f` (F), in separate `ngspice -b`
+/// processes in new subfolders of `run_dir`: the fresh stage slews of the
+/// enable run ([`enable_stage_slews`]), each device's shift after `t_s`
+/// seconds from [`ageing::device_shifts`] (BTI law `bti`, HCI law `hci`;
+/// either may be absent), then the enable points (function 1 and 0) and
+/// the disable points (0->Z and 1->Z) with those shifts written into the
+/// deck ([`Condition::Shifts`], labelled as the session labels the drive
+/// case). A disable point's stress is its enable arc's switching at the
+/// same slew and load. Returns the shifts (V), the enable arc's
+/// (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) and the
+/// disable arc's (`cell_rise`, `cell_fall`) (s).
+#[allow(clippy::too_many_arguments, clippy::type_complexity)]
+pub fn drive_enable_disable(
+    c: &TristateCell,
+    stages: &[Stage],
+    slew_s: f64,
+    load_f: f64,
+    bti: Option<&PowerLaw>,
+    hci: Option<&HciLaw>,
+    t_s: f64,
+    run_dir: &Path,
+) -> Result<(Vec<DeviceShift>, [f64; 4], [f64; 2]), DirectError> {
+    let slews = enable_stage_slews(c, stages, slew_s, load_f, run_dir)?;
+    let label = drive_label(t_s, hci.is_some());
+    let shifts = ageing::device_shifts(bti, hci, t_s, &slews).map_err(|e| {
+        let full = c.full();
+        let d = c.deck(&full, Vec::new(), label.clone());
+        DirectError::Input {
+            ctx: enable_ctx(&d, true, slew_s, load_f),
+            what: format!("per-device threshold shifts: {e}"),
+        }
+    })?;
+    let cond = Condition::Shifts {
+        label: &label,
+        shifts: &shifts,
+    };
+    let hi = enable_point(c, true, slew_s, load_f, cond, run_dir)?;
+    let lo = enable_point(c, false, slew_s, load_f, cond, run_dir)?;
+    let zr = disable_point(c, false, slew_s, load_f, cond, run_dir)?;
+    let zf = disable_point(c, true, slew_s, load_f, cond, run_dir)?;
+    Ok((
+        shifts,
+        [hi.delay_s, lo.delay_s, hi.transition_s, lo.transition_s],
+        [zr.delay_s, zf.delay_s],
+    ))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -1869,6 +2366,274 @@ mod tests {
                 .to_string();
             assert!(e.contains("hold must be finite and positive"), "{e}");
         }
+    }
+
+    fn stage_nodes() -> Vec<StageNode> {
+        let st = |output: &str, is_port: bool| Stage {
+            output: output.to_string(),
+            output_is_port: is_port,
+            devices: Vec::new(),
+            inputs: Vec::new(),
+            internal: Vec::new(),
+        };
+        vec![
+            StageNode::of(&st("a_214_47#", false), "Z"),
+            StageNode::of(&st("a_27_47#", false), "Z"),
+            StageNode::of(&st("Z", true), "Z"),
+        ]
+    }
+
+    #[test]
+    fn stages_deck_measures_each_node_in_each_window() {
+        let (p, hi, lo) = (ports(), data(true), data(false));
+        let d = deck(&p, &hi, &lo);
+        let nodes = stage_nodes();
+        assert_eq!(
+            nodes,
+            vec![
+                StageNode {
+                    vector: "xdut.a_214_47#".into(),
+                    is_output: false
+                },
+                StageNode {
+                    vector: "xdut.a_27_47#".into(),
+                    is_output: false
+                },
+                StageNode {
+                    vector: "z".into(),
+                    is_output: true
+                },
+            ]
+        );
+        let (slew, load) = (1e-10, 10.48e-15);
+        let tr = ramp_time(slew, 0.2, 0.8, 1.0);
+        let hold = enable_pin_cap_hold_s(&d.levels, slew, load);
+        let t1 = 20e-12 + 0.5 * tr;
+        let t2 = t1 + tr + hold;
+        let t_end = t2 + tr + hold;
+        let tmax = tr / 40.0;
+        let (lo20, hi80) = (num(0.2 * 1.8), num(0.8 * 1.8));
+        for high in [true, false] {
+            let t = enable_stages_deck(&d, high, slew, load, hold, &nodes).unwrap();
+            no_placeholders(&t);
+            // The pin-capacitance run's edges: TE_B falls, held, rises.
+            assert!(
+                t.contains(&format!(
+                    "\nVen TE_B 0 PWL(0 1.8e0 {} 1.8e0 {} 0e0 {} 0e0 {} 1.8e0 {} 1.8e0)\n",
+                    num(t1),
+                    num(t1 + tr),
+                    num(t2),
+                    num(t2 + tr),
+                    num(t_end + tmax)
+                )),
+                "{t}"
+            );
+            let (a, rail) = if high {
+                ("1.8e0", "VGND")
+            } else {
+                ("0e0", "VPWR")
+            };
+            assert!(t.contains(&format!("\nVdata_a A 0 {a}\n")), "{t}");
+            assert!(
+                t.contains(&format!("\nCload Z 0 1.048e-14\nRpull Z {rail} 1e6\n")),
+                "{t}"
+            );
+            assert!(
+                t.contains("\nXdut A TE_B VGND VGND VPWR VPWR Z sky130_fd_sc_hd__ebufn_4\n"),
+                "{t}"
+            );
+            assert!(
+                t.contains(&format!(
+                    "\n* cell sky130_fd_sc_hd__ebufn_4, enable TE_B->Z then disable (Z {}; TE_B 1->0->1, A={}), corner tt_025C_1v80\n",
+                    if high { "rises" } else { "falls" },
+                    u8::from(high)
+                )),
+                "{t}"
+            );
+            let mut lines = vec![
+                format!(
+                    ".meas tran s_in_en TRIG v(TE_B) VAL={hi80} FALL=1 TARG v(TE_B) VAL={lo20} FALL=1\n"
+                ),
+                format!(
+                    ".meas tran s_in_dis TRIG v(TE_B) VAL={lo20} RISE=1 TARG v(TE_B) VAL={hi80} RISE=1\n"
+                ),
+                format!(".meas tran v_out_0 FIND v(Z) AT={}\n", num(t1)),
+                format!(".meas tran v_out_1 FIND v(Z) AT={}\n", num(t2)),
+            ];
+            // An internal net, `#` kept: three values, both windows.
+            for (k, v) in [(0, "v(xdut.a_214_47#)"), (1, "v(xdut.a_27_47#)")] {
+                lines.push(format!(".meas tran st{k}_v0 FIND {v} AT={}\n", num(t1)));
+                lines.push(format!(".meas tran st{k}_v1 FIND {v} AT={}\n", num(t2)));
+                lines.push(format!(".meas tran st{k}_v2 FIND {v} AT={}\n", num(t_end)));
+                for (w, td) in [(0, num(t1)), (1, num(t2))] {
+                    lines.push(format!(
+                        ".meas tran st{k}_rise_w{w} TRIG {v} VAL={lo20} TD={td} RISE=1 TARG {v} VAL={hi80} TD={td} RISE=1\n"
+                    ));
+                    lines.push(format!(
+                        ".meas tran st{k}_fall_w{w} TRIG {v} VAL={hi80} TD={td} FALL=1 TARG {v} VAL={lo20} TD={td} FALL=1\n"
+                    ));
+                }
+            }
+            // The output: the enable window only.
+            lines.push(format!(".meas tran st2_v0 FIND v(z) AT={}\n", num(t1)));
+            lines.push(format!(".meas tran st2_v1 FIND v(z) AT={}\n", num(t2)));
+            lines.push(format!(
+                ".meas tran st2_rise_w0 TRIG v(z) VAL={lo20} TD={} RISE=1 TARG v(z) VAL={hi80} TD={} RISE=1\n",
+                num(t1),
+                num(t1)
+            ));
+            for l in &lines {
+                assert!(t.contains(l.as_str()), "{l}\n{t}");
+            }
+            for absent in ["st2_v2", "st2_rise_w1", "st2_fall_w1"] {
+                assert!(!t.contains(absent), "{absent}\n{t}");
+            }
+            // Every measurement the deck has is wanted or optional, and
+            // every name asked for is in the deck.
+            let (want, optional) = enable_stage_meas_names(&nodes);
+            let in_deck: BTreeSet<&str> = t
+                .lines()
+                .filter_map(|l| l.strip_prefix(".meas tran "))
+                .map(|l| l.split_whitespace().next().unwrap())
+                .collect();
+            let asked: BTreeSet<&str> = want.iter().chain(&optional).map(String::as_str).collect();
+            assert_eq!(in_deck, asked);
+            assert_eq!(want.len() + optional.len(), asked.len());
+            assert!(
+                optional
+                    .iter()
+                    .all(|n| n.contains("_rise_w") || n.contains("_fall_w"))
+            );
+        }
+        // Errors: no nodes, a bad hold, a bad slew.
+        let e = enable_stages_deck(&d, true, slew, load, hold, &[])
+            .unwrap_err()
+            .to_string();
+        assert!(
+            e.contains("no stage nodes given")
+                && e.starts_with(
+                    "cell sky130_fd_sc_hd__ebufn_4, enable arc TE_B->Z stage slews (TE_B 1->0->1, A=1), slew 100.000 ps"
+                ),
+            "{e}"
+        );
+        for bad in [0.0, f64::NAN] {
+            let e = enable_stages_deck(&d, true, slew, load, bad, &nodes)
+                .unwrap_err()
+                .to_string();
+            assert!(e.contains("hold must be finite and positive"), "{e}");
+        }
+        let e = enable_stages_deck(&d, false, -1e-10, load, hold, &nodes)
+            .unwrap_err()
+            .to_string();
+        assert!(e.contains("slew must be") && e.contains("A=0"), "{e}");
+    }
+
+    fn node_run(v: [f64; 3], rise: [Option<f64>; 2], fall: [Option<f64>; 2]) -> NodeRun {
+        NodeRun {
+            v,
+            rise_s: rise,
+            fall_s: fall,
+        }
+    }
+
+    #[test]
+    fn stage_rule_is_the_sessions() {
+        let vdd = 1.8;
+        // Slews are divided by the derate.
+        let dr = 0.5;
+        // The enable pin's inverter: rises on the enable edge and falls on
+        // the disable edge in both runs; the function-1 run's come first.
+        let a = node_run([0.0, 1.8, 0.0], [Some(10e-12), None], [None, Some(20e-12)]);
+        let b = node_run([0.0, 1.8, 0.0], [Some(11e-12), None], [None, Some(21e-12)]);
+        assert_eq!(
+            stage_rule([&a, &b], false, vdd, dr),
+            Ok(Some((20e-12, 40e-12)))
+        );
+        assert_eq!(
+            stage_rule([&b, &a], false, vdd, dr),
+            Ok(Some((22e-12, 42e-12)))
+        );
+        // The run comes before the window: a rise in the first run's
+        // disable window beats one in the second run's enable window.
+        let c = node_run([1.8, 0.0, 1.8], [None, Some(30e-12)], [Some(31e-12), None]);
+        let e = node_run([0.0, 1.8, 0.0], [Some(40e-12), None], [None, Some(41e-12)]);
+        assert_eq!(
+            stage_rule([&c, &e], false, vdd, 1.0),
+            Ok(Some((30e-12, 31e-12)))
+        );
+        assert_eq!(
+            stage_rule([&e, &c], false, vdd, 1.0),
+            Ok(Some((40e-12, 41e-12)))
+        );
+        // Only the first of each direction counts: a rise in each run.
+        let up = node_run([0.0, 1.8, 1.8], [Some(50e-12), None], [None, None]);
+        let down = node_run([1.8, 0.0, 0.0], [None, None], [Some(60e-12), None]);
+        let up2 = node_run([0.0, 1.8, 1.8], [Some(55e-12), None], [None, None]);
+        assert_eq!(
+            stage_rule([&up, &down], false, vdd, 1.0),
+            Ok(Some((50e-12, 60e-12)))
+        );
+        assert_eq!(
+            stage_rule([&down, &up], false, vdd, 1.0),
+            Ok(Some((50e-12, 60e-12)))
+        );
+        // The output: the disable window is not judged (it floats). As an
+        // internal node the same numbers take the first run's disable-window
+        // fall.
+        let zh = node_run([0.0, 1.8, 0.3], [Some(70e-12), None], [None, Some(99e-12)]);
+        let zl = node_run([1.8, 0.0, 1.5], [None, Some(98e-12)], [Some(80e-12), None]);
+        assert_eq!(
+            stage_rule([&zh, &zl], true, vdd, 1.0),
+            Ok(Some((70e-12, 80e-12)))
+        );
+        assert_eq!(
+            stage_rule([&zl, &zh], true, vdd, 1.0),
+            Ok(Some((70e-12, 80e-12)))
+        );
+        assert_eq!(
+            stage_rule([&zh, &zl], false, vdd, 1.0),
+            Ok(Some((70e-12, 99e-12)))
+        );
+        // Static: the rails never change; a transition ngspice found (a
+        // glitch) is not a motion. Exactly half the supply is the low rail.
+        let still = node_run([0.0, 0.9, 0.1], [Some(1e-12), None], [Some(2e-12), None]);
+        let still_hi = node_run([1.8, 1.7, 1.8], [None; 2], [None; 2]);
+        assert_eq!(stage_rule([&still, &still_hi], false, vdd, 1.0), Ok(None));
+        let moved = node_run(
+            [0.0, 0.9 + 1e-9, 0.1],
+            [Some(1e-12), None],
+            [None, Some(2e-12)],
+        );
+        assert_eq!(
+            stage_rule([&moved, &still], false, vdd, 1.0),
+            Ok(Some((1e-12, 2e-12)))
+        );
+        // Errors: a motion whose transition was not measured, named by run,
+        // window and direction; a node that moves one way only.
+        let unmeasured = node_run([0.0, 1.8, 0.0], [Some(1e-12), None], [None, None]);
+        let err = stage_rule([&still, &unmeasured], false, vdd, 1.0).unwrap_err();
+        assert_eq!(
+            err,
+            StageRuleError::NotMeasured {
+                run: 1,
+                window: 1,
+                rise: false
+            }
+        );
+        assert_eq!(
+            err.to_string(),
+            "moved falling in the disable window of the function-0 run, but that transition between the slew thresholds was not measured"
+        );
+        let err = stage_rule([&up, &up2], false, vdd, 1.0).unwrap_err();
+        assert_eq!(err, StageRuleError::NoEdge { rise: false });
+        assert_eq!(
+            err.to_string(),
+            "switches, but makes no falling transition in either run"
+        );
+        assert_eq!(
+            stage_rule([&down, &still], false, vdd, 1.0),
+            Err(StageRuleError::NoEdge { rise: true })
+        );
     }
 
     #[test]

@@ -534,6 +534,19 @@ leave the disable arc out (its delay ends where the driver lets go, not at
 a transition a load sees), and an enable arc's two delays both follow its
 one active edge (TE_B falling).
 
+The direct check of the drive case (`check::tristate::drive_enable_disable`)
+measures the stage slews in its own `ngspice -b` runs of the enable
+fixture (TE_B falling then rising, A high then A low; `.meas` on each
+stage node, `enable_stage_slews`) by the session's rule (`stage_rule`, a
+pure function), turns them into per-device shifts with
+`ageing::device_shifts` and runs the enable and disable points with them.
+Measured (`tests/tristate_drive.rs`, ebufn_4 on riage's extraction,
+EXAMPLE laws, t = 3.15e8 s): at grid points [3][3] and [5][5] the drive
+library agrees with it within 0.2 % (0.12 ps) on all six values, the stage
+slews within 0.018 % and the largest NMOS and PMOS shifts within 0.010 %;
+at the geometric midpoint of [4..5][4..5] within 2.8 % (enable
+`rise_transition`, 9.8 ps; the grid's interpolation), gate max(5 %, 2 ps).
+
 ### Ageing
 
 dVth = A·t^n on every PMOS `delvto` (more negative, i.e. larger |Vth|):
