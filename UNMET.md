@@ -34,4 +34,3 @@ a row remains.
 | ebufn-kit-median sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_enable rise_transition | fresh vs the kit's tt_025C_1v80 group of the same related pin and timing type, at the same external load (each library's Z index counts its own Z capacitance), median abs error (LOD on; tests/cells/ebufn.rs, reports/ebufn_4.md) | <= 10 % | 17.7 % |
 | ebufn-kit-median sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_enable fall_transition | fresh vs the kit's tt_025C_1v80 group of the same related pin and timing type, at the same external load (each library's Z index counts its own Z capacitance), median abs error (LOD on; tests/cells/ebufn.rs, reports/ebufn_4.md) | <= 10 % | 10.0 % |
 | ebufn-kit-median sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_disable cell_fall | fresh vs the kit's tt_025C_1v80 group of the same related pin and timing type, at the same external load (each library's Z index counts its own Z capacitance), median abs error (LOD on; tests/cells/ebufn.rs, reports/ebufn_4.md); riage's disable rule (the driver's current into the output held at 50 % falls to 10 %) is not the kit's, which its Liberty does not state | <= 10 % | 25.6 % |
-| not-built ebufn_4 drive-case direct check | the drive-case (BTI + HCI) tables of ebufn_4's three-state arcs against direct drive-case `ngspice -b` runs (a fresh direct enable run measuring each stage's slews, per-device shifts written into the deck); the BTI-only tables are checked (tests/cells/ebufn.rs), the drive case is characterised and reported but has no direct check yet | built and within max(5 %, 2 ps) | not built |

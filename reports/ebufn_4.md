@@ -153,9 +153,24 @@ All 10 keys are met. The largest misfit is the disable 0-to-Z delay at
 0.99 ns (144.1 ps table against 149.5 ps direct), in the grid's last slew
 interval, where the delay bends.
 
-The drive-case tables of the three-state arcs are not checked against
-direct runs. They are characterised and reported, and the gap is a row of
-UNMET.md.
+**Drive case (BTI + HCI) vs direct drive-case runs** (`tests/tristate_drive.rs`,
+its own `riage run --cells ebufn_4 --example-a --example-a-hci --stress
+3.15e8`; `check::tristate::drive_enable_disable`: fresh direct enable runs
+give each stage's slews by the session's rule, `ageing::device_shifts`
+the per-device shifts, and the enable and disable decks run with them),
+bound max(5 %, 2 ps) on every value:
+
+| point | enable cell_rise / cell_fall / rise_tr / fall_tr | disable cell_rise / cell_fall |
+|---|---|---|
+| grid [3][3] (122.5 ps, 10.48 fF) | +0.00 % / +0.00 % / -0.00 % / -0.03 % | -0.02 % / +0.1 % |
+| grid [5][5] (650.7 ps, 79.69 fF) | within 0.002 % each | +0.03 % / -0.2 % (0.12 ps) |
+| unseen (428.6 ps, 47.99 fF) | +0.2 % / -1.6 % / +2.8 % / +0.8 % | -2.1 % / -0.3 % |
+
+At the grid points the stage slews of the unit files' drive summaries
+agree with the direct ones within 0.018 % and the largest NMOS and PMOS
+shifts within 0.01 % (gates 0.5 % and 0.32 %). These figures are the
+helper run's of the same test (`RIAGE_DRIVE_RUN` unset, on this machine,
+2026-12-17); CI repeats it.
 
 ## Ageing, from the run's derate report (median over the grid, t = 3.15e8 s)
 
