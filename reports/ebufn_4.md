@@ -50,8 +50,14 @@ The kit's own library gives the same listing.
 that holds ebufn_4, with no warning. Each mapped `arith.v` is proved equal
 to the RTL. ABC does not pick ebufn_4: small.v becomes a2bb2oi_1 12,
 inv_1 17, nand2_4 34 and nor3_1 5, and arith.v becomes fa_2 4 and
-mux2_1 4. Neither design has a three-state (`1'bz`) net, and riage has no
-mapping of such a net onto ebufn_4 (not built; a row of UNMET.md).
+mux2_1 4. A design with a three-state bus (`templates/yosys/tribus.v`,
+two drivers with complementary enables on a 4-bit bus) goes onto ebufn_4
+by `tribuf` and a techmap (`MapOptions::three_state`): 8 ebufn_4 with
+every library (plus a2bb2oi_1 2, inv_1 19, nand2_4 31, nor3_1 4), proved
+equal to the RTL after `tribuf -formal`, which also proves that no two
+drivers of a net are on at once (measured by `tests/cells.rs` at commit
+0388d83, after the figures above; the earlier figures are unchanged by
+it).
 
 ## The measurement rule
 
