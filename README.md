@@ -127,7 +127,11 @@ RUN_DIR` rewrites it from a finished run without simulating. Derate = aged
 / fresh per grid point (where the fresh value is positive); mechanisms
 `bti_only`, `drive` and `hci_part` (1 + (drive - BTI-only) / fresh); arcs
 ranked by the drive-case (else BTI-only) cell-delay derate at the longest
-stress time, max over the grid, ties by the median.
+stress time, max over the grid, ties by the median. Since issue 9 each row
+also names its `timing_type` (`combinational`, `three_state_enable`,
+`three_state_disable`; a disable arc is listed but not ranked, see
+[Three-state cells](#three-state-cells)); the committed samples in
+`reports/derate/` were written before that column existed.
 
 Two small tools print per-arc errors of a written library:
 
