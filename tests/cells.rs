@@ -15,6 +15,8 @@
 mod common;
 #[path = "cells/ebufn.rs"]
 mod ebufn;
+#[path = "cells/ebufn_drive.rs"]
+mod ebufn_drive;
 
 use riage::ageing::{Offset, example_bti, example_hci};
 use riage::cells::{self, Arc, Sense};

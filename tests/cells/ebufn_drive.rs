@@ -6,9 +6,9 @@
 //! from `ageing::device_shifts`, the enable and disable points with those
 //! shifts written into the deck).
 //!
-//! The run folder: `$RIAGE_DRIVE_RUN` when set (the output of `riage run
-//! --cells ebufn_4 --example-a --example-a-hci --stress 3.15e8`), else this
-//! test makes that run in `$CARGO_TARGET_TMPDIR/tristate_drive`.
+//! The run folder is tests/cells.rs' run (this file is its module
+//! `ebufn_drive`): ebufn_4 is not named in the aged sample, so its drive
+//! case is characterised in full.
 //!
 //! Compared, at grid points (slew index 3, load index 3) and (5, 5) and at
 //! the geometric midpoint of slews 4 and 5 and loads 4 and 5 (a point the
@@ -25,7 +25,6 @@
 //! (0.32 %), two simulations of the same netlist.
 
 use std::path::{Path, PathBuf};
-use std::process::Command;
 use std::time::Instant;
 
 use riage::ageing::{DriveCase, Offset, StageSlews, example_bti, example_hci};
@@ -53,38 +52,10 @@ const ENABLE_TABLES: [&str; 4] = [
 ];
 const DISABLE_TABLES: [&str; 2] = ["cell_rise", "cell_fall"];
 
-/// The run folder: `$RIAGE_DRIVE_RUN`, or a new run of riage's own.
+/// The run folder: tests/cells.rs' one run of the eight cells, which ages
+/// ebufn_4 in full (BTI-only and drive case).
 fn run_folder() -> PathBuf {
-    if let Some(p) = std::env::var_os("RIAGE_DRIVE_RUN") {
-        let p = PathBuf::from(p);
-        println!("run folder from RIAGE_DRIVE_RUN: {}", p.display());
-        return p;
-    }
-    let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("tristate_drive");
-    let _ = std::fs::remove_dir_all(&out);
-    let jobs = std::thread::available_parallelism().map_or(1, |n| n.get());
-    let start = Instant::now();
-    let o = Command::new(env!("CARGO_BIN_EXE_riage"))
-        .args(["run", "--kit", KIT, "--lib", LIB, "--corner", CORNER])
-        .args(["--cells", CELL])
-        .args(["--example-a", "--example-a-hci", "--stress", "3.15e8"])
-        .arg("--out")
-        .arg(&out)
-        .args(["--jobs", &jobs.to_string()])
-        .output()
-        .unwrap();
-    assert!(
-        o.status.success(),
-        "riage run failed:\n{}\n{}",
-        String::from_utf8_lossy(&o.stdout),
-        String::from_utf8_lossy(&o.stderr)
-    );
-    println!(
-        "riage run --cells {CELL} --example-a --example-a-hci --stress 3.15e8 --jobs {jobs}: {:.1} s into {}",
-        start.elapsed().as_secs_f64(),
-        out.display()
-    );
-    out
+    super::run().out.clone()
 }
 
 /// The group of `lib`'s ebufn_4 pin Z related to TE_B of timing type `tt`.

@@ -554,7 +554,7 @@ fixture (TE_B falling then rising, A high then A low; `.meas` on each
 stage node, `enable_stage_slews`) by the session's rule (`stage_rule`, a
 pure function), turns them into per-device shifts with
 `ageing::device_shifts` and runs the enable and disable points with them.
-Measured (`tests/tristate_drive.rs`, ebufn_4 on riage's extraction,
+Measured (`tests/cells/ebufn_drive.rs`, ebufn_4 on riage's extraction,
 EXAMPLE laws, t = 3.15e8 s): at grid points [3][3] and [5][5] the drive
 library agrees with it within 0.2 % (0.12 ps) on all six values, the stage
 slews within 0.018 % and the largest NMOS and PMOS shifts within 0.010 %;

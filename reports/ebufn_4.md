@@ -159,12 +159,14 @@ All 10 keys are met. The largest misfit is the disable 0-to-Z delay at
 0.99 ns (144.1 ps table against 149.5 ps direct), in the grid's last slew
 interval, where the delay bends.
 
-**Drive case (BTI + HCI) vs direct drive-case runs** (`tests/tristate_drive.rs`,
-its own `riage run --cells ebufn_4 --example-a --example-a-hci --stress
-3.15e8`; `check::tristate::drive_enable_disable`: fresh direct enable runs
-give each stage's slews by the session's rule, `ageing::device_shifts`
-the per-device shifts, and the enable and disable decks run with them),
-bound max(5 %, 2 ps) on every value:
+**Drive case (BTI + HCI) vs direct drive-case runs** (now
+`tests/cells/ebufn_drive.rs` on the same eight-cell run; the figures below
+are from its first form, a test with its own `riage run --cells ebufn_4
+--example-a --example-a-hci --stress 3.15e8`, run on this machine on
+2026-12-17; `check::tristate::drive_enable_disable`: fresh direct enable
+runs give each stage's slews by the session's rule,
+`ageing::device_shifts` the per-device shifts, and the enable and disable
+decks run with them), bound max(5 %, 2 ps) on every value:
 
 | point | enable cell_rise / cell_fall / rise_tr / fall_tr | disable cell_rise / cell_fall |
 |---|---|---|
@@ -174,9 +176,8 @@ bound max(5 %, 2 ps) on every value:
 
 At the grid points the stage slews of the unit files' drive summaries
 agree with the direct ones within 0.018 % and the largest NMOS and PMOS
-shifts within 0.01 % (gates 0.5 % and 0.32 %). These figures are the
-helper run's of the same test (`RIAGE_DRIVE_RUN` unset, on this machine,
-2026-12-17); CI repeats it.
+shifts within 0.01 % (gates 0.5 % and 0.32 %). CI repeats it on the
+eight-cell run.
 
 ## Ageing, from the run's derate report (median over the grid, t = 3.15e8 s)
 
