@@ -747,7 +747,11 @@ fresh vs kit per arc class and table at the same external load (median
 <= 10 %); the BTI-aged tables of every arc class vs direct `ngspice -b`
 runs (`src/check/tristate.rs`, `templates/direct/tristate_*.sp`) at three
 unseen points, one in the last interval of both axes (max(5 %, 2 ps));
-A, TE_B and Z pin capacitances vs independent runs (0.5 %); the derate
+the drive-case enable and disable tables vs direct drive-case runs at two
+grid points and one unseen point, and the unit files' stage slews and
+shifts vs the direct ones (`tests/cells/ebufn_drive.rs`); A, TE_B and Z
+pin capacitances vs independent runs (0.5 %); the three-state bus of
+`templates/yosys/tribus.v` mapped onto ebufn_4 with every library; the derate
 report's rows of the three arcs; planted faults, each caught by a value:
 enable and disable swapped and three_state polarity inverted (edited
 copies of the fresh library), disable measured from the wrong level (a
