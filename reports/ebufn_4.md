@@ -1,18 +1,25 @@
 # The three-state buffer ebufn_4 (issue 9)
 
-Measured by `tests/cells/ebufn.rs`, part of `tests/cells.rs`, in
-`cargo test --release --all-targets` at commit 6ba1c90 on 2026-12-17, on
-8 cores. The test does one `riage run` of the eight cells of the mission,
-LOD on, at `tt_025C_1v80`: the fresh library over the whole grid, and at
+Measured by `tests/cells/ebufn.rs` and `tests/cells/ebufn_drive.rs`, both
+part of `tests/cells.rs`, in the clean-clone CI run at commit f9a3d83 on
+2026-12-17: `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, on
+2 cores, 293 passed, 0 failed. An earlier run at commit 6ba1c90 on 8 cores
+printed the same figures to the last digit for every check it had. That
+run had neither the drive-case check nor the three-state mapping, which
+came later.
+
+The test does one `riage run` of the eight cells of the mission, LOD on,
+at `tt_025C_1v80`: the fresh library over the whole grid, and at
 t = 3.15e8 s with the EXAMPLE laws a BTI-only and a drive-case library.
 The EXAMPLE laws are BTI A = 0.002 V/s^(1/6), and HCI A = 1e-7 V/s^0.63
 for both types with s_ref = 0.1 ns. ebufn_4 is not named in the aged
 sample, so all three of its arcs are aged.
 
-Every figure below is printed by that test. Misses are rows of UNMET.md.
+Every figure below is printed by those tests. Misses are rows of
+UNMET.md.
 
 Samples of the fresh and BTI-aged libraries are committed, cut to this
-cell from the eight-cell libraries of that run:
+cell from the eight-cell libraries of the 8-core run:
 - [samples/..._riage_fresh_ebufn_4.lib](samples/sky130_fd_sc_hd__tt_025C_1v80__riage_fresh_ebufn_4.lib)
 - [samples/..._riage_aged_t3.15e8s_ebufn_4.lib](samples/sky130_fd_sc_hd__tt_025C_1v80__riage_aged_t3.15e8s_ebufn_4.lib)
 
@@ -55,9 +62,7 @@ two drivers with complementary enables on a 4-bit bus) goes onto ebufn_4
 by `tribuf` and a techmap (`MapOptions::three_state`): 8 ebufn_4 with
 every library (plus a2bb2oi_1 2, inv_1 19, nand2_4 31, nor3_1 4), proved
 equal to the RTL after `tribuf -formal`, which also proves that no two
-drivers of a net are on at once (measured by `tests/cells.rs` at commit
-0388d83, after the figures above; the earlier figures are unchanged by
-it).
+drivers of a net are on at once.
 
 ## The measurement rule
 
@@ -159,12 +164,9 @@ All 10 keys are met. The largest misfit is the disable 0-to-Z delay at
 0.99 ns (144.1 ps table against 149.5 ps direct), in the grid's last slew
 interval, where the delay bends.
 
-**Drive case (BTI + HCI) vs direct drive-case runs** (now
-`tests/cells/ebufn_drive.rs` on the same eight-cell run; the figures below
-are from its first form, a test with its own `riage run --cells ebufn_4
---example-a --example-a-hci --stress 3.15e8`, run on this machine on
-2026-12-17; `check::tristate::drive_enable_disable`: fresh direct enable
-runs give each stage's slews by the session's rule,
+**Drive case (BTI + HCI) vs direct drive-case runs**
+(`tests/cells/ebufn_drive.rs`; `check::tristate::drive_enable_disable`:
+fresh direct enable runs give each stage's slews by the session's rule,
 `ageing::device_shifts` the per-device shifts, and the enable and disable
 decks run with them), bound max(5 %, 2 ps) on every value:
 
@@ -176,8 +178,7 @@ decks run with them), bound max(5 %, 2 ps) on every value:
 
 At the grid points the stage slews of the unit files' drive summaries
 agree with the direct ones within 0.018 % and the largest NMOS and PMOS
-shifts within 0.01 % (gates 0.5 % and 0.32 %). CI repeats it on the
-eight-cell run.
+shifts within 0.01 % (gates 0.5 % and 0.32 %).
 
 ## Ageing, from the run's derate report (median over the grid, t = 3.15e8 s)
 
@@ -214,5 +215,7 @@ derate file.
   inverter `a_214_47#`, the A inverter `a_27_47#`, and the output stage Z,
   whose internal nodes are `a_320_309#` and `a_393_47#`.
 - **Run time**: the eight-cell `riage run` of `tests/cells.rs` took
-  323.4 s with 8 workers. A run of ebufn_4 alone, fresh + BTI + drive
-  (72 units), took 49 s with 8 workers.
+  1194.0 s with 2 workers in the CI run. ebufn_4's 72 units took 351 of
+  its 2367 unit-seconds. The same run took 323.4 s with 8 workers at
+  6ba1c90. `tests/cells.rs` as a whole took 1359 s of the CI run's
+  2563 s.
