@@ -48,7 +48,7 @@ fn cell_range(text: &str, name: &str) -> (usize, usize) {
     let start = text[..at].rfind('\n').map_or(0, |n| n + 1);
     let b = text.as_bytes();
     let (mut depth, mut quoted) = (0usize, false);
-    for (i, &c) in b.iter().enumerate().skip(at) {
+    for (i, &c) in b.iter().enumerate().filter(|(i, _)| *i >= at) {
         match c {
             b'"' => quoted = !quoted,
             b'{' if !quoted => depth += 1,
@@ -207,7 +207,10 @@ fn tribus_maps_onto_ebufn_4() {
     assert!(!net.contains("$_TBUF_") && !net.contains("1'bz") && !net.contains("$tribuf"));
     // Who drives each ebufn_4's TE_B.
     let mut te_b: BTreeMap<String, usize> = BTreeMap::new();
-    for inst in net.split(&format!("{} ", full("ebufn_4"))).skip(1) {
+    // The text after each instance of the cell (the first piece is before
+    // any).
+    let pieces: Vec<&str> = net.split(&format!("{} ", full("ebufn_4"))).collect();
+    for inst in &pieces[1..] {
         let s = inst.split(".TE_B(").nth(1).unwrap();
         *te_b
             .entry(s[..s.find(')').unwrap()].to_string())

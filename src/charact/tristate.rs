@@ -206,6 +206,40 @@ impl Bench<'_> {
         })
     }
 
+    /// The arc input's first edge (`edge`) in run `r`: the time (s) it
+    /// crosses its input threshold and its threshold slew (s, not derated).
+    fn first_edge(
+        &self,
+        arc: &Arc,
+        slew: f64,
+        load: f64,
+        r: &Run,
+        edge: Edge,
+    ) -> Result<(f64, f64), CharError> {
+        let (lv, vdd) = (self.levels, self.vdd);
+        let vin = arc.input.to_ascii_lowercase();
+        let rise = edge == Edge::Rise;
+        let m = |x: Result<f64, MeasureError>| x.map_err(|e| self.meas_err(arc, slew, load, e));
+        let t_in = m(measure::crossing(
+            &vin,
+            &r.t,
+            &r.vin,
+            lv.input(rise) * vdd,
+            edge,
+            0.0,
+        ))?;
+        let s_in = m(measure::slew_time(
+            &vin,
+            &r.t,
+            &r.vin,
+            vdd,
+            lv.slew(rise),
+            edge,
+            0.0,
+        ))?;
+        Ok((t_in, s_in))
+    }
+
     /// Checks the source's measured threshold slew `got` (s) on `edge`
     /// against the asked `slew` (s).
     fn check_source(
@@ -426,14 +460,7 @@ impl Bench<'_> {
                 continue;
             }
             let m = |x: Result<f64, MeasureError>| x.map_err(|e| self.meas_err(arc, slew, load, e));
-            let t_in = m(measure::crossing(
-                &vin,
-                t,
-                &r.vin,
-                lv.input(en == Edge::Rise) * vdd,
-                en,
-                0.0,
-            ))?;
+            let (t_in, s_en) = self.first_edge(arc, slew, load, &r, en)?;
             let t_out = m(measure::crossing(
                 &vout,
                 t,
@@ -451,15 +478,7 @@ impl Bench<'_> {
                 out_edge,
                 td,
             ))?;
-            let s_en = m(measure::slew_time(
-                &vin,
-                t,
-                &r.vin,
-                vdd,
-                lv.slew(en == Edge::Rise),
-                en,
-                0.0,
-            ))?;
+
             let s_dis = m(measure::slew_time(
                 &vin,
                 t,
@@ -584,7 +603,6 @@ impl Bench<'_> {
         let mut tries = 0;
         let (_, hold, _) = hold_names(&arc.output);
         let signal = format!("{hold}#branch");
-        let vin = arc.input.to_ascii_lowercase();
         loop {
             let tstop = td + t_dis + width;
             let tmax = (t_dis / 40.0).clamp(0.25e-12, 10e-12);
@@ -597,7 +615,6 @@ impl Bench<'_> {
                 tstop,
             )?;
             let t = &r.t;
-            let m = |x: Result<f64, MeasureError>| x.map_err(|e| self.meas_err(arc, slew, load, e));
             let i0 = measure::value_at(t, &r.ihold, td);
             if !spec::disable_i0_ok(i0) {
                 return Err(self.meas_err(
@@ -624,23 +641,7 @@ impl Bench<'_> {
                     continue;
                 }
             };
-            let t_in = m(measure::crossing(
-                &vin,
-                t,
-                &r.vin,
-                lv.input(dis == Edge::Rise) * vdd,
-                dis,
-                0.0,
-            ))?;
-            let s_in = m(measure::slew_time(
-                &vin,
-                t,
-                &r.vin,
-                vdd,
-                lv.slew(dis == Edge::Rise),
-                dis,
-                0.0,
-            ))?;
+            let (t_in, s_in) = self.first_edge(arc, slew, load, &r, dis)?;
             self.check_source(arc, slew, load, s_in, dis)?;
             let q = measure::charge(t, &r.iin, 0.0, tstop);
             let q = if dis == Edge::Rise { -q } else { q };
