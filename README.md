@@ -49,10 +49,10 @@ bash scripts/run.sh
 ```
 
 Run every test (format, lints, unit tests, and the spine, which regenerates
-the sample models from ngspice and runs every check below): 42 min 43 s on
+the sample models from ngspice and runs every check below): 42 min 58 s on
 2 cores from a clean clone with an empty `HOME`, compile included, 293
-passed (commit f9a3d83, 2026-12-17, `HOME=$(mktemp -d) CI=true taskset -c
-0,1 bash .ci/run`); `tests/cells.rs`, now with ebufn_4 (issue 9), took
+passed (commit 209b873, 2026-12-17, `HOME=$(mktemp -d) CI=true taskset -c
+0,1 bash .ci/run`; 42 min 43 s at f9a3d83); `tests/cells.rs`, now with ebufn_4 (issue 9), took
 22 min 39 s of it. Before issue 9: 22 min 13 s, 25 min 6 s and 23 min 14 s
 in three such runs, 250 passed.
 
