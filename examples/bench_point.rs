@@ -110,6 +110,7 @@ fn main() -> R<()> {
         offsets: Vec::new(),
         netlist: None,
         lod: true,
+        parasitics: riage::extract::Parasitics::default(),
     })?;
     let arc = &setup.arcs[0];
     let grid = &setup.grid;

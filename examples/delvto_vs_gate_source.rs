@@ -134,7 +134,7 @@ fn main() {
             &kit,
             c,
             &run.join("extract").join(c),
-            &ExtractOptions { lod: true },
+            &ExtractOptions::default(),
         )
         .unwrap_or_else(|e| panic!("extract {c}: {e}"));
         for d in x.devices.iter().filter(|d| d.pmos) {

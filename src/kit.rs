@@ -43,6 +43,43 @@ pub enum KitError {
     },
 }
 
+/// Which of the kit's two FET model card sets decks load.
+///
+/// - `Binned`: the cards `libs.tech/ngspice/sky130.lib.spice` loads for a
+///   process corner (its `corners/<process>.spice`: per-model
+///   `<model>__<process>.pm3.spice` with size bins, their mismatch
+///   parameters, and the `all.spice` it includes). They carry no
+///   source/drain resistance: the layout's extraction supplies it.
+/// - `Continuous`: `libs.tech/combined/continuous`, whose subckts add a
+///   fitted source/drain resistance and a fixed PMOS `delvto` term.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Default)]
+pub enum ModelSet {
+    #[default]
+    Binned,
+    Continuous,
+}
+
+impl ModelSet {
+    /// The option's value (`binned`, `continuous`).
+    pub fn name(self) -> &'static str {
+        match self {
+            ModelSet::Binned => "binned",
+            ModelSet::Continuous => "continuous",
+        }
+    }
+
+    /// Parses an option value; the error names the value and the choices.
+    pub fn parse(s: &str) -> Result<ModelSet, String> {
+        match s {
+            "binned" => Ok(ModelSet::Binned),
+            "continuous" => Ok(ModelSet::Continuous),
+            _ => Err(format!(
+                "unknown model card set `{s}` (choose binned or continuous)"
+            )),
+        }
+    }
+}
+
 /// One process kit (e.g. `sky130A`) and one of its standard-cell libraries
 /// (e.g. `sky130_fd_sc_hd`).
 #[derive(Debug, Clone, PartialEq)]
@@ -55,6 +92,10 @@ pub struct Kit {
     pub root: PathBuf,
     /// Standard-cell library name (e.g. `sky130_fd_sc_hd`).
     pub lib: String,
+    /// The FET model card set every deck of this kit loads
+    /// ([`Kit::fet_model_files`]); [`ModelSet::Binned`] unless changed
+    /// with [`Kit::with_models`].
+    pub models: ModelSet,
 }
 
 impl Kit {
@@ -82,6 +123,7 @@ impl Kit {
             name: name.to_string(),
             root,
             lib: lib.to_string(),
+            models: ModelSet::default(),
         };
         for (p, what) in [
             (kit.magicrc(), "Magic start-up file"),
@@ -97,6 +139,12 @@ impl Kit {
     pub fn from_env(name: &str, lib: &str) -> Result<Kit, KitError> {
         let root = std::env::var_os("PDK_ROOT").ok_or(KitError::NoPdkRoot)?;
         Kit::find(Path::new(&root), name, lib)
+    }
+
+    /// The same kit with decks loading model card set `models`.
+    pub fn with_models(mut self, models: ModelSet) -> Kit {
+        self.models = models;
+        self
     }
 
     fn require(&self, p: &Path, what: &str) -> Result<(), KitError> {
@@ -191,11 +239,30 @@ impl Kit {
         }
     }
 
-    /// The FET model files of `libs.tech/combined/continuous` for a process
-    /// corner (`tt`, `ff`, `ss`, `sf`, `fs`), sorted by name. Loading only these
-    /// takes about 0.1 s where the full combined library takes about 6 s, with
-    /// the same transistor models (the rest is resistors, diodes, BJTs, caps).
+    /// The FET model files decks include for a process corner (`tt`, `ff`,
+    /// `ss`, `sf`, `fs`), in the order to include them, for the kit's
+    /// [`ModelSet`]:
+    ///
+    /// - binned: from the kit's `libs.tech/ngspice/corners/<process>.spice`
+    ///   (what `.lib sky130.lib.spice <process>` loads), the includes whose
+    ///   file name starts with `<model>__` for a FET model the library's
+    ///   reference netlist uses, and its `all.spice` (which sets `.option
+    ///   scale=1.0u` and the LOD parameters), in the corner file's order.
+    ///   Loading these takes about 0.25 s where the whole corner takes 24 s,
+    ///   with the same transistors;
+    /// - continuous: `libs.tech/combined/continuous`'s
+    ///   `parameters_fet_<process>`, `parameters_res_nom`,
+    ///   `parameters_cap_nom`, `models_global`, `models_fet`, sorted by name
+    ///   (about 0.1 s; the full combined library takes about 6 s and adds
+    ///   only resistors, diodes, BJTs and caps).
     pub fn fet_model_files(&self, process: &str) -> Result<Vec<PathBuf>, KitError> {
+        match self.models {
+            ModelSet::Continuous => self.continuous_model_files(process),
+            ModelSet::Binned => self.binned_model_files(process),
+        }
+    }
+
+    fn continuous_model_files(&self, process: &str) -> Result<Vec<PathBuf>, KitError> {
         let dir = self.root.join("libs.tech/combined/continuous");
         let fet = dir.join(format!("parameters_fet_{process}.spice"));
         if !fet.is_file() {
@@ -218,6 +285,116 @@ impl Kit {
         files.sort();
         Ok(files)
     }
+
+    /// The kit's corner file of the binned cards:
+    /// `libs.tech/ngspice/corners/<process>.spice`.
+    pub fn binned_corner_file(&self, process: &str) -> PathBuf {
+        self.root
+            .join("libs.tech/ngspice/corners")
+            .join(format!("{process}.spice"))
+    }
+
+    fn binned_model_files(&self, process: &str) -> Result<Vec<PathBuf>, KitError> {
+        let corner = self.binned_corner_file(process);
+        if process.is_empty() || process.contains('/') || !corner.is_file() {
+            return Err(KitError::NoCorner {
+                kit: self.name.clone(),
+                corner: process.to_string(),
+                looked: corner.display().to_string(),
+            });
+        }
+        let text = std::fs::read_to_string(&corner).map_err(|e| KitError::MissingFile {
+            kit: self.name.clone(),
+            path: corner.display().to_string(),
+            what: format!("binned corner file: {e}"),
+        })?;
+        let netlist = self.spice_netlist();
+        let lib_text = std::fs::read_to_string(&netlist).map_err(|e| KitError::MissingFile {
+            kit: self.name.clone(),
+            path: netlist.display().to_string(),
+            what: format!("library SPICE netlist: {e}"),
+        })?;
+        let models = library_fet_models(&lib_text);
+        let dir = corner.parent().unwrap_or(Path::new("."));
+        let files = binned_includes(&text, &models);
+        if files.iter().all(|f| !f.ends_with("all.spice")) || files.len() < 2 {
+            return Err(KitError::MissingFile {
+                kit: self.name.clone(),
+                path: corner.display().to_string(),
+                what: format!(
+                    "binned corner file: no all.spice or no card file for the library's FET models {models:?}"
+                ),
+            });
+        }
+        let mut out = Vec::with_capacity(files.len());
+        for f in files {
+            let p = normalise(&dir.join(f));
+            self.require(&p, "binned FET model file")?;
+            out.push(p);
+        }
+        Ok(out)
+    }
+}
+
+/// `a/b/../c` -> `a/c` (no file-system access; the kit's includes are
+/// relative to their own folder).
+fn normalise(p: &Path) -> PathBuf {
+    let mut out = PathBuf::new();
+    for c in p.components() {
+        match c {
+            std::path::Component::ParentDir => {
+                out.pop();
+            }
+            std::path::Component::CurDir => {}
+            c => out.push(c.as_os_str()),
+        }
+    }
+    out
+}
+
+/// The FET models (names containing `fet`) the `X` lines of a library's
+/// reference netlist use, sorted.
+pub fn library_fet_models(text: &str) -> Vec<String> {
+    let mut set = std::collections::BTreeSet::new();
+    for l in text.lines() {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if !w.first().is_some_and(|x| x.starts_with(['X', 'x'])) {
+            continue;
+        }
+        if let Some(m) = w
+            .iter()
+            .take_while(|x| !x.contains('='))
+            .skip(1)
+            .last()
+            .filter(|m| m.contains("fet"))
+        {
+            set.insert(m.to_string());
+        }
+    }
+    set.into_iter().collect()
+}
+
+/// The include paths (as written) of a binned corner file that decks load:
+/// each `.include "<path>"` whose file name starts with `<model>__` for one
+/// of `models`, and `all.spice`, in file order.
+pub fn binned_includes(corner_text: &str, models: &[String]) -> Vec<String> {
+    let mut out = Vec::new();
+    for l in corner_text.lines() {
+        let mut w = l.split_whitespace();
+        if !w.next().is_some_and(|x| x.eq_ignore_ascii_case(".include")) {
+            continue;
+        }
+        let Some(path) = w.next().map(|p| p.trim_matches(['"', '\''])) else {
+            continue;
+        };
+        let name = path.rsplit('/').next().unwrap_or(path);
+        let wanted =
+            name == "all.spice" || models.iter().any(|m| name.starts_with(&format!("{m}__")));
+        if wanted {
+            out.push(path.to_string());
+        }
+    }
+    out
 }
 
 /// The `SIZE w BY h ;` (um) of `MACRO <cell>` ... `END <cell>` in LEF text.
@@ -305,7 +482,9 @@ mod tests {
 
     #[test]
     fn sky130a_hd_is_found_with_sorted_fet_models() {
-        let k = Kit::from_env("sky130A", "sky130_fd_sc_hd").unwrap();
+        let k = Kit::from_env("sky130A", "sky130_fd_sc_hd")
+            .unwrap()
+            .with_models(ModelSet::Continuous);
         let files = k.fet_model_files("tt").unwrap();
         assert_eq!(files.len(), 5);
         let mut sorted = files.clone();
@@ -314,5 +493,67 @@ mod tests {
         assert!(k.liberty("tt_025C_1v80").unwrap().is_file());
         assert!(k.liberty("xx_999C_9v99").is_err());
         assert_eq!(k.cell_name("inv_1"), "sky130_fd_sc_hd__inv_1");
+    }
+
+    #[test]
+    fn binned_cards_follow_the_kit_corner_file() {
+        let k = Kit::from_env("sky130A", "sky130_fd_sc_hd").unwrap();
+        assert_eq!(k.models, ModelSet::Binned);
+        for process in ["tt", "ss", "ff"] {
+            let files = k.fet_model_files(process).unwrap();
+            let names: Vec<String> = files
+                .iter()
+                .map(|p| p.file_name().unwrap().to_string_lossy().into_owned())
+                .collect();
+            assert_eq!(
+                names,
+                [
+                    format!("sky130_fd_pr__nfet_01v8__{process}.pm3.spice"),
+                    "sky130_fd_pr__nfet_01v8__mismatch.corner.spice".to_string(),
+                    format!("sky130_fd_pr__pfet_01v8_hvt__{process}.pm3.spice"),
+                    "sky130_fd_pr__pfet_01v8_hvt__mismatch.corner.spice".to_string(),
+                    "all.spice".to_string(),
+                ],
+                "{process}"
+            );
+            assert!(
+                files
+                    .iter()
+                    .all(|p| p.is_file() && !p.to_string_lossy().contains(".."))
+            );
+        }
+        assert!(matches!(
+            k.fet_model_files("xx").unwrap_err(),
+            KitError::NoCorner { .. }
+        ));
+    }
+
+    #[test]
+    fn binned_includes_pick_the_models_and_all_spice_only() {
+        let corner = ".include \"../a/sky130_fd_pr__nfet_01v8__tt.pm3.spice\"\n\
+                      .include \"../a/sky130_fd_pr__nfet_01v8_lvt__tt.corner.spice\"\n\
+                      * .include \"../a/sky130_fd_pr__pfet_01v8_hvt__tt.pm3.spice\"\n\
+                      .include \"../a/sky130_fd_pr__pfet_01v8_hvt__mismatch.corner.spice\"\n\
+                      .include \"../all.spice\"\n.include \"tt/rf.spice\"\n";
+        let models = vec![
+            "sky130_fd_pr__nfet_01v8".to_string(),
+            "sky130_fd_pr__pfet_01v8_hvt".to_string(),
+        ];
+        assert_eq!(
+            binned_includes(corner, &models),
+            [
+                "../a/sky130_fd_pr__nfet_01v8__tt.pm3.spice",
+                "../a/sky130_fd_pr__pfet_01v8_hvt__mismatch.corner.spice",
+                "../all.spice"
+            ]
+        );
+        let lib = "X0 a b c d sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n\
+                   X1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n\
+                   X2 a b sky130_fd_pr__res_generic_po w=1 l=1\n\
+                   X3 a b c d sky130_fd_pr__nfet_01v8 w=2 l=0.15\n";
+        assert_eq!(library_fet_models(lib), models);
+        assert_eq!(ModelSet::parse("binned").unwrap(), ModelSet::Binned);
+        assert_eq!(ModelSet::parse("continuous").unwrap(), ModelSet::Continuous);
+        assert!(ModelSet::parse("bsim").unwrap_err().contains("bsim"));
     }
 }

@@ -5,6 +5,7 @@
 use crate::ageing::{Offset, Target};
 use crate::cells::{self, Sense};
 use crate::charact::describe;
+use crate::extract::{ExtractOptions, Parasitics};
 use crate::flow::{self, Corner, FlowError, Measured};
 use crate::kit::Kit;
 use crate::liberty::fmt_num as num;
@@ -271,7 +272,7 @@ pub fn provenance(
     corner: &Corner,
     offset: &Offset,
     note: Option<&AgeingNote>,
-    lod: bool,
+    ex: ExtractOptions,
 ) -> Result<Vec<String>, FlowError> {
     let models = kit
         .fet_model_files(&corner.process)?
@@ -282,10 +283,14 @@ pub fn provenance(
     let mut v = vec![
         format!("Written by riage {} from its own ngspice runs.", env!("CARGO_PKG_VERSION")),
         format!("Kit {} library {}, corner {} (process {}, {} V, {} C).", kit.name, kit.lib, corner.name, corner.process, num(corner.vdd), num(corner.temp_c)),
-        format!("Models (kit {}): {}.", kit.name, models),
+        format!("Models (kit {}, {} cards): {}.", kit.name, kit.models.name(), models),
         format!(
-            "Extraction: Magic from the kit's .mag, ext2spice lvs, cthresh 0 (all parasitic C), {}; LVS-clean against the kit SPICE netlist with Netgen.",
-            if lod { "BSIM4 sa/sb from diffusion geometry, sd=0" } else { "no LOD parameters (sa=sb=0)" }
+            "Extraction: Magic from the kit's .mag, ext2spice lvs, cthresh 0 (all parasitic C), {}, {}; LVS-clean against the kit SPICE netlist with Netgen.",
+            match ex.parasitics {
+                Parasitics::Rc => "resistance from Magic extresist (tolerance 10) with each net's C-only capacitance, body nets one node",
+                Parasitics::C => "no resistance",
+            },
+            if ex.lod { "BSIM4 sa/sb from diffusion geometry, sd=0" } else { "no LOD parameters (sa=sb=0)" }
         ),
         "Stimulus: linear ramp of slew*derate/(upper-lower) full swing, thresholds and units as in the kit header.".to_string(),
         format!("Grid: the kit's own index_1/index_2 per cell. Offset: {}.", describe(offset)),
@@ -358,7 +363,7 @@ pub fn write_libraries(
     offsets: &[Offset],
     out: &Path,
     note: Option<&AgeingNote>,
-    lod: bool,
+    ex: ExtractOptions,
 ) -> Result<Vec<PathBuf>, FlowError> {
     let corner = Corner::from_kit(kit, corner_name)?;
     let dir = out.join("lib");
@@ -386,7 +391,7 @@ pub fn write_libraries(
             }
             lib_cells.push(cell);
         }
-        let lib = library(kit, &corner, off, note, lod, lib_cells)?;
+        let lib = library(kit, &corner, off, note, ex, lib_cells)?;
         let path = dir.join(lib_file_name(kit, corner_name, off));
         liberty::write_library_file(&lib, &path)?;
         written.push(path);
@@ -401,7 +406,7 @@ pub fn library(
     corner: &Corner,
     off: &Offset,
     note: Option<&AgeingNote>,
-    lod: bool,
+    ex: ExtractOptions,
     cells: Vec<Cell>,
 ) -> Result<Library, FlowError> {
     let mut header = corner.header.clone();
@@ -416,6 +421,6 @@ pub fn library(
     Ok(Library {
         header,
         cells,
-        provenance: provenance(kit, corner, off, note, lod)?,
+        provenance: provenance(kit, corner, off, note, ex)?,
     })
 }

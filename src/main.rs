@@ -147,6 +147,15 @@ struct RunArgs {
     /// Extract without LOD parameters (sa, sb, sd).
     #[arg(long)]
     no_lod: bool,
+    /// Parasitics of the simulated netlist: `rc` (Magic's resistive
+    /// extraction, capacitance counted once from the C-only extraction) or
+    /// `c` (capacitance only).
+    #[arg(long = "extract", default_value = "rc", value_parser = parasitics, value_name = "rc|c")]
+    parasitics: riage::extract::Parasitics,
+    /// FET model cards: `binned` (the kit's per-corner binned cards, as
+    /// sky130.lib.spice loads them) or `continuous` (libs.tech/combined).
+    #[arg(long, default_value = "binned", value_parser = models, value_name = "binned|continuous")]
+    models: riage::kit::ModelSet,
     /// Age only a sample of arcs: a file of `<cell> <arc>` lines (arcs as
     /// in unit file names, e.g. `A-SUM.B=0.CIN=1`); cells it does not name
     /// are aged in full, fresh is always full.
@@ -179,19 +188,29 @@ struct CellArgs {
     /// Extract without LOD parameters (sa, sb, sd).
     #[arg(long)]
     no_lod: bool,
+    /// Parasitics of the simulated netlist: `rc` (Magic's resistive
+    /// extraction, capacitance counted once from the C-only extraction) or
+    /// `c` (capacitance only).
+    #[arg(long = "extract", default_value = "rc", value_parser = parasitics, value_name = "rc|c")]
+    parasitics: riage::extract::Parasitics,
+    /// FET model cards: `binned` (the kit's per-corner binned cards, as
+    /// sky130.lib.spice loads them) or `continuous` (libs.tech/combined).
+    #[arg(long, default_value = "binned", value_parser = models, value_name = "binned|continuous")]
+    models: riage::kit::ModelSet,
 }
 
 impl CellArgs {
     /// The worker's spec at `offsets`.
     fn spec(self, offsets: Vec<Offset>) -> Result<WorkerSpec, String> {
         Ok(WorkerSpec {
-            kit: kit_of(&self.kit, &self.lib)?,
+            kit: kit_of(&self.kit, &self.lib)?.with_models(self.models),
             corner: self.corner,
             cell: self.cell,
             run_dir: self.run_dir,
             offsets,
             netlist: self.netlist,
             lod: !self.no_lod,
+            parasitics: self.parasitics,
         })
     }
 }
@@ -241,8 +260,18 @@ fn floats(s: &str, what: &str) -> Result<Vec<f64>, String> {
         .collect()
 }
 
+fn parasitics(s: &str) -> Result<riage::extract::Parasitics, String> {
+    riage::extract::Parasitics::parse(s)
+}
+
+fn models(s: &str) -> Result<riage::kit::ModelSet, String> {
+    riage::kit::ModelSet::parse(s)
+}
+
 fn run(o: RunArgs) -> Result<(), String> {
-    let kit = Kit::from_env(&o.kit, &o.lib).map_err(|e| e.to_string())?;
+    let kit = Kit::from_env(&o.kit, &o.lib)
+        .map_err(|e| e.to_string())?
+        .with_models(o.models);
     let corner = o.corner.clone();
     // Check the corner (kit Liberty header, model files) before any work.
     flow::Corner::from_kit(&kit, &corner).map_err(|e| e.to_string())?;
@@ -339,6 +368,7 @@ fn run(o: RunArgs) -> Result<(), String> {
         offsets: offsets.clone(),
         out: o.out.clone(),
         lod,
+        parasitics: o.parasitics,
         jobs,
         max_batch: o.max_batch.unwrap_or(usize::MAX),
         aged_sample: match &o.aged_sample {
@@ -360,7 +390,10 @@ fn run(o: RunArgs) -> Result<(), String> {
         &offsets,
         &o.out,
         ageing_note.as_ref(),
-        lod,
+        riage::extract::ExtractOptions {
+            lod,
+            parasitics: o.parasitics,
+        },
     )
     .map_err(|e| e.to_string())?;
     for p in &written {

@@ -67,7 +67,7 @@ fn extract(run: &Path, cells: &[&str]) -> BTreeMap<String, PathBuf> {
     let mut m = BTreeMap::new();
     for c in cells {
         let dir = run.join("extract").join(c);
-        let ex = extract_cell(kit(), c, &dir, &ExtractOptions { lod: true })
+        let ex = extract_cell(kit(), c, &dir, &ExtractOptions::default())
             .unwrap_or_else(|e| panic!("extract {c}: {e}"));
         m.insert(c.to_string(), ex.netlist);
     }
@@ -375,16 +375,24 @@ fn errors_name_the_point_and_quote_ngspice() {
     assert!(msg.contains("A->Y") && msg.contains("fresh"), "{msg}");
 
     // An output that does not reach its rail within the fixed hold is an
-    // error, not a number: dVth 0.8 V leaves inv_1's pull-up too weak to
-    // settle 10 fF (it reaches 50 % but not 99.5 %), and at 1.2 V the output
-    // never rises past 50 %, so ngspice's measurement fails.
+    // error, not a number: dVth 0.84 V leaves inv_1's pull-up (binned
+    // cards) too weak to settle 10 fF (it reaches 1.72 V, 50 % but not
+    // 99.5 %; 0.8 V still settles), and at 1.2 V the output never rises
+    // past 50 %, so ngspice's measurement fails.
     let a = DirectArc::new(kit, corner(), "inv_1", &nets["inv_1"], &arc).unwrap();
-    let e = arc_point(&a, 0.1e-9, 10e-15, &dvth(Target::Pmos, 0.8, "p800mV"), &run).unwrap_err();
+    let e = arc_point(
+        &a,
+        0.1e-9,
+        10e-15,
+        &dvth(Target::Pmos, 0.84, "p840mV"),
+        &run,
+    )
+    .unwrap_err();
     let msg = e.to_string();
     eprintln!("unsettled: {msg}");
     assert!(matches!(e, DirectError::NotSettled { .. }), "{msg}");
     assert!(
-        msg.contains("did not settle") && msg.contains("p800mV"),
+        msg.contains("did not settle") && msg.contains("p840mV"),
         "{msg}"
     );
     let e = arc_point(
@@ -515,7 +523,7 @@ fn direct_agrees_with_the_session() {
     let mut s = Session::new().unwrap();
     for (short, pin) in [("inv_1", "A"), ("nand2_4", "B"), ("buf_8", "A")] {
         let dir = run.join("extract").join(short);
-        let ex = extract_cell(kit, short, &dir, &ExtractOptions { lod: true }).unwrap();
+        let ex = extract_cell(kit, short, &dir, &ExtractOptions::default()).unwrap();
         let spec = cells::spec(short).unwrap();
         let full = kit.cell_name(short);
         let arc = arc_of(short, pin);
@@ -603,7 +611,7 @@ fn several_outputs_and_static_stages_agree_with_the_session() {
     let mut ex = BTreeMap::new();
     for c in ["mux2_1", "a2bb2oi_1", "fa_2", "inv_1"] {
         let dir = run.join("extract").join(c);
-        let e = extract_cell(kit, c, &dir, &ExtractOptions { lod: true })
+        let e = extract_cell(kit, c, &dir, &ExtractOptions::default())
             .unwrap_or_else(|e| panic!("extract {c}: {e}"));
         ex.insert(c.to_string(), e);
     }

@@ -195,7 +195,7 @@ fn drive_point_session_and_direct_agree() {
             kit,
             short,
             &run.join("extract").join(short),
-            &ExtractOptions { lod: true },
+            &ExtractOptions::default(),
         )
         .unwrap();
         let text = std::fs::read_to_string(&ex.netlist).unwrap();

@@ -72,7 +72,11 @@ fn extract_and_check(short: &str) {
     let fets = text.lines().filter(|l| l.starts_with('X')).count();
     assert_eq!(fets, x.devices.len());
     assert_eq!(text.matches(" sd=0").count(), fets, "{text}");
-    let r = lvs(&k, &x.cell, &x.netlist, &dir).unwrap();
+    // Per-finger devices: ngspice bins a device with nf > 1 by its total
+    // width unless `wnflag=1`; Magic writes one instance per finger.
+    assert!(!text.contains("nf="), "{text}");
+    assert_ne!(x.lvs_netlist, x.netlist, "rc is the default");
+    let r = lvs(&k, &x.cell, &x.lvs_netlist, &dir).unwrap();
     println!("  LVS: {}", r.summary);
     assert!(r.is_clean(), "{}: {r:?}", x.cell);
     assert!(r.summary.contains("match uniquely"), "{r:?}");
@@ -102,7 +106,7 @@ fn doubled_length_is_a_property_error() {
     let k = kit();
     let dir = fresh_dir("fault");
     let x = extract_cell(&k, "inv_1", &dir, &ExtractOptions::default()).unwrap();
-    let good = std::fs::read_to_string(&x.netlist).unwrap();
+    let good = std::fs::read_to_string(&x.lvs_netlist).unwrap();
     let bad = double_length(&good, "X0").unwrap();
     assert_ne!(good, bad);
     let bad_path = dir.join("inv_1_bad.spice");
@@ -116,7 +120,7 @@ fn doubled_length_is_a_property_error() {
     assert!(e.starts_with("X0 "), "{e}");
     assert!(e.contains("l layout=0.3 reference=0.15"), "{e}");
     // The untouched netlist is clean in the same folder.
-    assert!(lvs(&k, &x.cell, &x.netlist, &dir).unwrap().is_clean());
+    assert!(lvs(&k, &x.cell, &x.lvs_netlist, &dir).unwrap().is_clean());
     // An unknown device is an error naming it and the cell.
     let err = double_length(&good, "X42").unwrap_err();
     let msg = err.to_string();
@@ -139,4 +143,102 @@ fn unknown_cell_is_a_clear_error() {
     // Nothing was run, so nothing was written.
     assert_eq!(std::fs::read_dir(&dir).unwrap().count(), 0);
     std::fs::remove_dir_all(&dir).unwrap();
+}
+
+/// The mission's cells, as `riage run` extracts them by default.
+const MISSION: [&str; 8] = [
+    "inv_1",
+    "nand2_4",
+    "buf_8",
+    "nor3_1",
+    "a2bb2oi_1",
+    "mux2_1",
+    "fa_2",
+    "ebufn_4",
+];
+
+/// The RC netlist (`--extract rc`, the default) of every mission cell holds
+/// the LVS-clean C-only netlist's transistors (names, models, parameters,
+/// net of each terminal) and each net's C-only capacitance within
+/// `RC_CAP_REL`; Magic's raw RC netlist does not (it counts capacitance
+/// twice), and neither does a copy with its coupling capacitors doubled (a
+/// planted data fault) or one transistor moved to another net.
+#[test]
+fn rc_netlists_hold_the_lvs_devices_and_count_c_once() {
+    use riage::extract::RC_CAP_REL;
+    use riage::extract::rc::{base_net, caps_counted_once, net_caps, same_devices};
+    let k = kit();
+    for short in MISSION {
+        let dir = fresh_dir(&format!("rc_{short}"));
+        let x = extract_cell(&k, short, &dir, &ExtractOptions::default()).unwrap();
+        let c = std::fs::read_to_string(&x.lvs_netlist).unwrap();
+        let rc = std::fs::read_to_string(&x.netlist).unwrap();
+        let r = lvs(&k, &x.cell, &x.lvs_netlist, &dir).unwrap();
+        assert!(r.is_clean(), "{short}: {r:?}");
+        same_devices(&c, &rc).unwrap();
+        caps_counted_once(&c, &rc, RC_CAP_REL).unwrap();
+        let (cc, rr) = (net_caps(&c).unwrap(), net_caps(&rc).unwrap());
+        let worst = cc
+            .iter()
+            .map(|(n, v)| ((rr[n] - v) / v).abs())
+            .fold(0.0_f64, f64::max);
+        let stats = x.rc.unwrap();
+        println!(
+            "{short}: {} nets, worst C difference {worst:.2e}; {} raw resistors -> {} ({} nodes, {} removed exactly), {} capacitors",
+            cc.len(),
+            stats.raw_resistors,
+            stats.resistors,
+            stats.nodes,
+            stats.eliminated,
+            stats.capacitors
+        );
+        assert!(stats.resistors > 0 && stats.nodes > cc.len(), "{stats:?}");
+
+        // Magic's own RC netlist.
+        let raw = dir.join(format!("{}.magic.rc.spice", x.cell));
+        let raw = std::fs::read_to_string(raw).unwrap();
+        let e = caps_counted_once(&c, &raw, RC_CAP_REL).unwrap_err();
+        println!("  raw extresist: {e}");
+        assert!(e.contains("not counted once"), "{e}");
+
+        // Planted data fault: coupling between two signal nets doubled.
+        let supply = |n: &str| ["VPWR", "VGND", "VPB", "VNB"].contains(&base_net(n));
+        let mut doubled = String::from(
+            "* DELIBERATE TEST BUG (tests/extract.rs): a copy of riage's RC netlist with\n\
+             * every coupling capacitor between two signal nets doubled, as raw\n\
+             * extresist counts it; the capacitance-once check must refuse it.\n",
+        );
+        let mut n_doubled = 0;
+        for l in rc.lines() {
+            let w: Vec<&str> = l.split_whitespace().collect();
+            if w.len() == 4 && w[0].starts_with('C') && !supply(w[1]) && !supply(w[2]) {
+                let v: f64 = w[3].parse().unwrap();
+                doubled.push_str(&format!("{} {} {} {:e}\n", w[0], w[1], w[2], 2.0 * v));
+                n_doubled += 1;
+            } else {
+                doubled.push_str(l);
+                doubled.push('\n');
+            }
+        }
+        if n_doubled > 0 {
+            let e = caps_counted_once(&c, &doubled, RC_CAP_REL).unwrap_err();
+            println!("  doubled coupling ({n_doubled} capacitors): {e}");
+            assert!(e.contains("not counted once") && e.contains("net "), "{e}");
+        } else {
+            // inv_1's only coupling is A-Y through the port nodes.
+            panic!("{short}: no coupling capacitor between signal nets");
+        }
+
+        // Planted data fault: the first transistor's gate on another net.
+        let first = rc.lines().find(|l| l.starts_with('X')).unwrap();
+        let w: Vec<&str> = first.split_whitespace().collect();
+        let moved = rc.replacen(
+            first,
+            &first.replacen(&format!(" {} ", w[2]), " VGND ", 1),
+            1,
+        );
+        let e = same_devices(&c, &moved).unwrap_err();
+        assert!(e.contains(w[0]), "{e}");
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
 }

@@ -141,8 +141,11 @@ fn ngspice_session_end_to_end() {
 
     // 2. Read delvto, shift it, the rising output slows; undo, and the run
     // repeats exactly.
+    // The binned cards (the default) carry no instance `delvto`: base 0.
+    // (The continuous cards' PMOS had a fixed -0.014 V.)
+    assert_eq!(kit.models, riage::kit::ModelSet::Binned);
     let base = s.param(PMOS_DELVTO).unwrap();
-    assert!((base + 0.014).abs() < 1e-9, "delvto {base}");
+    assert!(base.abs() < 1e-12, "delvto {base}");
     s.alter(PMOS_DELVTO, base - 0.05).unwrap();
     assert!((s.param(PMOS_DELVTO).unwrap() - (base - 0.05)).abs() < 1e-12);
     let w2 = run(&mut s);
@@ -232,7 +235,7 @@ fn ngspice_session_end_to_end() {
     let e = s.tran(1e-12, 1e-9, 0.0, &["y"]).unwrap_err();
     assert!(e.to_string().contains("circuits loaded"), "{e}");
     // A missing include file: ngspice gives up, the session restarts it.
-    let bad = deck.replace("models_fet.spice", "models_nofile.spice");
+    let bad = deck.replace("all.spice", "all_nofile.spice");
     let e = s.load_deck(&bad).unwrap_err();
     assert!(e.to_string().contains("Could not find include file"), "{e}");
     assert!(e.to_string().contains("restarted"), "{e}");

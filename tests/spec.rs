@@ -233,7 +233,15 @@ fn our_header_is_the_kits_at_every_corner() {
         let name = name.as_str();
         let kit_h = Header::from_kit(&k.liberty(name).unwrap()).unwrap();
         let corner = Corner::from_kit(&k, name).unwrap();
-        let lib = libout::library(&k, &corner, &Offset::fresh(), None, true, vec![]).unwrap();
+        let lib = libout::library(
+            &k,
+            &corner,
+            &Offset::fresh(),
+            None,
+            riage::extract::ExtractOptions::default(),
+            vec![],
+        )
+        .unwrap();
         let path = dir.join(format!("{name}.lib"));
         liberty::write_library_file(&lib, &path).unwrap();
         let ours = liberty::read_library(&path).unwrap().header;
@@ -298,7 +306,8 @@ fn decks_follow_the_corner() {
     for (name, process, vdd, temp) in kit_corners(&k) {
         let (name, process) = (name.as_str(), process.as_str());
         let corner = Corner::from_kit(&k, name).unwrap();
-        let fet = format!("parameters_fet_{process}.spice");
+        // The binned cards of this process (the adopted default, issue 15).
+        let fet = format!("sky130_fd_pr__pfet_01v8_hvt__{process}.pm3.spice");
         let cell = flow::render_cell_deck(&k, &corner, spec_inv, &netlist).unwrap();
         let mut includes = k.fet_model_files(process).unwrap();
         includes.push(netlist.clone());
@@ -337,10 +346,12 @@ fn decks_follow_the_corner() {
             assert!(same(v, vdd), "{name} {what}: {supply}");
             assert!(deck.contains(&fet), "{name} {what}: no {fet}");
             for other in ["tt", "ss", "ff"].iter().filter(|p| **p != process) {
-                assert!(
-                    !deck.contains(&format!("parameters_fet_{other}.spice")),
-                    "{name} {what}: includes the {other} models"
-                );
+                for m in ["nfet_01v8", "pfet_01v8_hvt"] {
+                    assert!(
+                        !deck.contains(&format!("sky130_fd_pr__{m}__{other}.pm3.spice")),
+                        "{name} {what}: includes the {other} models"
+                    );
+                }
             }
         }
         println!("{name}: both decks at .temp {temp}, VPWR {vdd} V, {fet}");
@@ -381,4 +392,78 @@ fn several_outputs_and_states_follow_the_kit() {
     assert_eq!(spec::DIRECT_ABS_S, 2e-12);
     assert_eq!(spec::PATH_REL, 0.10);
     assert_eq!(spec::PINCAP_REL, 0.005);
+}
+
+/// Issue 15's adopted flow, pinned per corner: the kit's binned cards (what
+/// `.lib sky130.lib.spice <process>` loads for the library's FETs) and
+/// Magic's resistive extraction with the C-only capacitance (extresist
+/// tolerance 10, capacitance counted once within 0.01 %), LOD on; the CLI's
+/// defaults are these.
+#[test]
+fn adopted_flow_is_binned_cards_and_rc_extraction() {
+    use riage::extract::{ExtractOptions, Parasitics, RC_CAP_REL};
+    use riage::kit::ModelSet;
+    let k = kit();
+    assert_eq!(k.models, ModelSet::Binned);
+    assert_eq!(
+        ExtractOptions::default(),
+        ExtractOptions {
+            lod: true,
+            parasitics: Parasitics::Rc
+        }
+    );
+    assert_eq!(RC_CAP_REL, 1e-4);
+    let tcl = include_str!("../templates/extract/extract.tcl");
+    for line in [
+        "ext2spice cthresh 0",
+        "ext2sim labels on",
+        "extresist tolerance 10",
+        "extresist all",
+        "ext2spice extresist on",
+    ] {
+        assert!(
+            tcl.lines().any(|l| l.trim() == line),
+            "extract.tcl: no `{line}`"
+        );
+    }
+    for (name, process, _, _) in kit_corners(&k) {
+        let files: Vec<String> = k
+            .fet_model_files(&process)
+            .unwrap()
+            .iter()
+            .map(|p| riage::deck::rel(p, &k.root))
+            .collect();
+        assert_eq!(
+            files,
+            [
+                format!("libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__{process}.pm3.spice"),
+                "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__mismatch.corner.spice"
+                    .to_string(),
+                format!(
+                    "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8_hvt__{process}.pm3.spice"
+                ),
+                "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8_hvt__mismatch.corner.spice"
+                    .to_string(),
+                "libs.tech/ngspice/all.spice".to_string(),
+            ],
+            "{name}"
+        );
+        let cont = k.clone().with_models(ModelSet::Continuous);
+        assert!(
+            cont.fet_model_files(&process)
+                .unwrap()
+                .iter()
+                .any(|p| p.ends_with(format!("parameters_fet_{process}.spice"))),
+            "{name}"
+        );
+    }
+    let help = std::process::Command::new(env!("CARGO_BIN_EXE_riage"))
+        .args(["run", "--help"])
+        .output()
+        .unwrap();
+    let help = String::from_utf8_lossy(&help.stdout);
+    assert!(help.contains("--extract <rc|c>"), "{help}");
+    assert!(help.contains("[default: rc]"), "{help}");
+    assert!(help.contains("--models <binned|continuous>"), "{help}");
+    assert!(help.contains("[default: binned]"), "{help}");
 }

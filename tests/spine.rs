@@ -497,7 +497,15 @@ fn lib_from_results(run: &Path, offs: &[Offset], path: &Path) -> PathBuf {
     let corner = Corner::from_kit(&k, CORNER).unwrap();
     let m = flow::read_result(&run.join(format!("{}.json", offs[0].label))).unwrap();
     let cell = libout::liberty_cell(&m, &corner).unwrap();
-    let lib = libout::library(&k, &corner, &offs[0], None, true, vec![cell]).unwrap();
+    let lib = libout::library(
+        &k,
+        &corner,
+        &offs[0],
+        None,
+        riage::extract::ExtractOptions::default(),
+        vec![cell],
+    )
+    .unwrap();
     liberty::write_library_file(&lib, path).unwrap();
     path.to_path_buf()
 }

@@ -2,8 +2,10 @@
 //!
 //! The golden netlists in `tests/cases/extract/` are riage's own extraction
 //! of inv_1, nand2_4, buf_8, nor3_1, a2bb2oi_1, mux2_1, fa_2 and ebufn_4
-//! (Magic, LOD on); `golden_netlists_are_the_extraction`
-//! extracts the cells again and checks that they are still the same text.
+//! (Magic, LOD on): the C-only netlists LVS compares, and in `rc/` the RC
+//! netlists the decks simulate (`--extract rc`, the default);
+//! `golden_netlists_are_the_extraction` extracts the cells again and checks
+//! that both are still the same text and have the same stages.
 //! libngspice is one per process, so the session checks are one `#[test]`.
 
 use std::path::{Path, PathBuf};
@@ -26,6 +28,12 @@ fn kit() -> Kit {
 fn golden(kit: &Kit, short: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR"))
         .join("tests/cases/extract")
+        .join(format!("{}.spice", kit.cell_name(short)))
+}
+
+fn golden_rc(kit: &Kit, short: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases/extract/rc")
         .join(format!("{}.spice", kit.cell_name(short)))
 }
 
@@ -83,15 +91,38 @@ fn golden_netlists_are_the_extraction() {
         // The TE_B inverter, the A inverter, the output stage.
         ("ebufn_4", 3),
     ] {
-        let ex =
-            extract_cell(&kit, short, &dir.join(short), &ExtractOptions { lod: true }).unwrap();
-        let fresh = std::fs::read_to_string(&ex.netlist).unwrap();
+        let ex = extract_cell(&kit, short, &dir.join(short), &ExtractOptions::default()).unwrap();
+        let fresh = std::fs::read_to_string(&ex.lvs_netlist).unwrap();
         let gold = std::fs::read_to_string(golden(&kit, short)).unwrap();
         assert_eq!(
             fresh, gold,
             "{short}: extraction differs from the golden netlist"
         );
+        let fresh_rc = std::fs::read_to_string(&ex.netlist).unwrap();
+        let gold_rc = std::fs::read_to_string(golden_rc(&kit, short)).unwrap();
+        // Magic's extresist varies in the sixth digit from run to run.
+        if let Err(e) =
+            riage::extract::rc::equivalent(&gold_rc, &fresh_rc, riage::extract::rc::RERUN_REL)
+        {
+            panic!("{short}: RC extraction differs from the golden RC netlist: {e}");
+        }
         let st = stages_of(&kit, short);
+        // The RC netlist's nodes count as their nets: the same stages.
+        let spec = cells::spec(short).unwrap();
+        let st_rc = find_stages(&gold_rc, &kit.cell_name(short), &spec.output_pins()).unwrap();
+        assert_eq!(st_rc, st, "{short}: stages of the RC netlist");
+        // Each internal stage output is a node of the RC netlist by its
+        // C-only name (the probes find it).
+        for s in st.iter().filter(|s| !s.output_is_port) {
+            assert!(
+                gold_rc
+                    .lines()
+                    .filter(|l| l.starts_with(['X', 'R', 'C']))
+                    .any(|l| l.split_whitespace().skip(1).take(4).any(|n| n == s.output)),
+                "{short}: no RC node {}",
+                s.output
+            );
+        }
         print_stages(short, &st);
         assert_eq!(st.len(), n_stages, "{short}");
         // Every transistor is in exactly one stage.
@@ -149,7 +180,7 @@ fn stage_slews_in_the_session() {
         let spec = cells::spec(short).unwrap();
         let full = kit.cell_name(short);
         let stages = stages_of(&kit, short);
-        let deck = render_cell_deck(&kit, &corner, spec, &golden(&kit, short)).unwrap();
+        let deck = render_cell_deck(&kit, &corner, spec, &golden_rc(&kit, short)).unwrap();
         s.load_deck(&deck).unwrap();
         let inputs: Vec<String> = spec.inputs.iter().map(|p| p.to_string()).collect();
         let mut b = Bench::new(
@@ -219,7 +250,7 @@ fn stage_slews_in_the_session() {
     let full = kit.cell_name(short);
     let stages = stages_of(&kit, short);
     assert_eq!(stages[0].internal, ["a_27_47#"]);
-    let deck = render_cell_deck(&kit, &corner, spec, &golden(&kit, short)).unwrap();
+    let deck = render_cell_deck(&kit, &corner, spec, &golden_rc(&kit, short)).unwrap();
     s.load_deck(&deck).unwrap();
     let inputs: Vec<String> = spec.inputs.iter().map(|p| p.to_string()).collect();
     let mut b = Bench::new(

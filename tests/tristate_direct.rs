@@ -1,6 +1,9 @@
-//! The three-state direct measurements run for real on the kit's own SPICE
-//! netlist of sky130_fd_sc_hd__ebufn_4 (`Z = A` while `TE_B` is low, high
-//! impedance while it is high), each point in a separate `ngspice -b`.
+//! The three-state direct measurements run for real on riage's own RC
+//! extraction of sky130_fd_sc_hd__ebufn_4 (`Z = A` while `TE_B` is low, high
+//! impedance while it is high), with the session's model cards, each point in
+//! a separate `ngspice -b`. (Until issue 15 they ran on the kit's reference
+//! netlist: without LOD or parasitics, with the binned cards, its 0->Z
+//! disable delay falls from 55.0 ps at 122 ps slew to 44.0 ps at 1.5 ns.)
 //!
 //! Only physically certain things are asserted (positive enable delays and
 //! transitions, output and enable pin capacitances between 1 fF and 30 fF, the
@@ -25,6 +28,8 @@ use riage::check::tristate::{
 use riage::flow::Corner;
 use riage::kit::Kit;
 use riage::spec;
+
+mod common;
 
 const CORNER: &str = "tt_025C_1v80";
 const CELL: &str = "ebufn_4";
@@ -119,6 +124,20 @@ fn kit_netlist(dir: &Path) -> PathBuf {
     p
 }
 
+/// riage's own extraction of ebufn_4 (the RC netlist the session
+/// simulates, `--extract rc`, the default) into `<dir>/extract/`; the
+/// direct checks use the same netlist and cards as the session.
+fn cell_netlist(dir: &Path) -> PathBuf {
+    riage::extract::extract_cell(
+        kit(),
+        CELL,
+        &dir.join("extract"),
+        &riage::extract::ExtractOptions::default(),
+    )
+    .unwrap()
+    .netlist
+}
+
 fn ps(s: f64) -> f64 {
     s * 1e12
 }
@@ -127,7 +146,7 @@ fn ps(s: f64) -> f64 {
 fn enable_rise_and_fall() {
     let _g = sim_lock();
     let run = fresh_dir("enable");
-    let net = kit_netlist(&run);
+    let net = cell_netlist(&run);
     let c = TristateCell::ebufn(kit(), corner(), CELL, &net).unwrap();
     let fresh = Offset::fresh();
     for (high, kit_v) in [(true, KIT_ENABLE.0), (false, KIT_ENABLE.1)] {
@@ -161,7 +180,7 @@ fn enable_rise_and_fall() {
 fn disable_rise_and_fall_at_three_slews() {
     let _g = sim_lock();
     let run = fresh_dir("disable");
-    let net = kit_netlist(&run);
+    let net = cell_netlist(&run);
     let c = TristateCell::ebufn(kit(), corner(), CELL, &net).unwrap();
     let fresh = Offset::fresh();
     let vhold = hold_level_v(&corner().levels, false, corner().vdd);
@@ -207,7 +226,7 @@ fn disable_rise_and_fall_at_three_slews() {
 fn z_capacitance_in_both_data_states() {
     let _g = sim_lock();
     let run = fresh_dir("zcap");
-    let net = kit_netlist(&run);
+    let net = cell_netlist(&run);
     let c = TristateCell::ebufn(kit(), corner(), CELL, &net).unwrap();
     let fresh = Offset::fresh();
     for data_high in [false, true] {
@@ -236,7 +255,7 @@ fn z_capacitance_in_both_data_states() {
 fn te_b_capacitance_at_two_holds() {
     let _g = sim_lock();
     let run = fresh_dir("pincap");
-    let net = kit_netlist(&run);
+    let net = cell_netlist(&run);
     let c = TristateCell::ebufn(kit(), corner(), CELL, &net).unwrap();
     let fresh = Offset::fresh();
     let hold = enable_pin_cap_hold_s(&corner().levels, ENABLE_SLEW_S, MID_LOAD_F);
@@ -279,7 +298,7 @@ fn te_b_capacitance_at_two_holds() {
 fn high_impedance_only_while_te_b_is_high() {
     let _g = sim_lock();
     let run = fresh_dir("highz");
-    let net = kit_netlist(&run);
+    let net = cell_netlist(&run);
     let c = TristateCell::ebufn(kit(), corner(), CELL, &net).unwrap();
     let fresh = Offset::fresh();
     for te_b in [true, false] {
@@ -312,7 +331,7 @@ fn high_impedance_only_while_te_b_is_high() {
 fn aged_enable_and_disable() {
     let _g = sim_lock();
     let run = fresh_dir("aged");
-    let net = kit_netlist(&run);
+    let net = cell_netlist(&run);
     let c = TristateCell::ebufn(kit(), corner(), CELL, &net).unwrap();
     let fresh = Offset::fresh();
     let aged = Offset {
@@ -395,5 +414,45 @@ fn aged_enable_and_disable() {
             a.i0_a
         );
     }
+    std::fs::remove_dir_all(&run).unwrap();
+}
+
+/// The 0->Z disable delay on the kit's reference netlist (no LOD, no
+/// parasitics) with the session's model cards, at the three slews above:
+/// it should grow with the slew as on riage's extraction and in the kit's
+/// tables. With the binned cards it does not (55.0 ps at 122 ps slew, 44.0
+/// ps at 1.5 ns): a listed miss of UNMET.md (kind
+/// `tristate-kit-netlist`), the smallest step in ps.
+#[test]
+fn disable_delay_on_the_kit_netlist_grows_with_slew() {
+    let _g = sim_lock();
+    let run = fresh_dir("disable_kitnet");
+    let net = kit_netlist(&run);
+    let c = TristateCell::ebufn(kit(), corner(), CELL, &net).unwrap();
+    let fresh = Offset::fresh();
+    let mut delays = Vec::new();
+    for (slew, kit_rise, _) in KIT_DISABLE {
+        let p = disable_point(&c, false, slew, ENABLE_LOAD_F, (&fresh).into(), &run).unwrap();
+        eprintln!(
+            "kit netlist: disable cell_rise (0->Z) slew {:.4} ps: delay {:.2} ps (kit {:.1} ps)",
+            ps(slew),
+            ps(p.delay_s),
+            ps(kit_rise)
+        );
+        delays.push(p.delay_s);
+    }
+    assert_eq!(delays.len(), 3);
+    let step = delays
+        .windows(2)
+        .map(|w| w[1] - w[0])
+        .fold(f64::INFINITY, f64::min);
+    let measured = vec![(
+        "sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_disable cell_rise".to_string(),
+        step,
+        step > 0.0,
+    )];
+    common::assert_unmet_true("tristate-kit-netlist", &measured, |v| {
+        format!("{:.2} ps", v * 1e12)
+    });
     std::fs::remove_dir_all(&run).unwrap();
 }

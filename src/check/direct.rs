@@ -741,11 +741,19 @@ pub(crate) fn aged_wrapper(models_fet: &str, model: &str, pmos: bool) -> Result<
     let block = &lines[start..=start + 1 + len];
     let name = format!("{WRAPPER_PREFIX}{model}");
     let n_delvto = block.iter().filter(|l| l.contains("delvto = {")).count();
-    if n_delvto != 1 {
-        return Err(format!(
-            "expected exactly one `delvto = {{` in the block, found {n_delvto}"
-        ));
-    }
+    // The binned cards' block has no `delvto` term: its one BSIM4 device
+    // line (`m...`) gets `delvto = {-dvth}` (PMOS) or `{dvth}`.
+    let is_device = |l: &str| l.starts_with(['m', 'M']);
+    let n_device = block.iter().filter(|l| is_device(l)).count();
+    let append_delvto = match (n_delvto, n_device) {
+        (1, _) => false,
+        (0, 1) => true,
+        _ => {
+            return Err(format!(
+                "expected exactly one `delvto = {{` in the block, or none and one device line, found {n_delvto} and {n_device}"
+            ));
+        }
+    };
     let is_param = |l: &str| {
         let w: Vec<&str> = l.split_whitespace().collect();
         w.first().is_some_and(|x| x.eq_ignore_ascii_case(".param"))
@@ -761,7 +769,7 @@ pub(crate) fn aged_wrapper(models_fet: &str, model: &str, pmos: bool) -> Result<
     let mut out = String::with_capacity(block.iter().map(|l| l.len() + 1).sum::<usize>() + 256);
     out.push_str(&format!(
         "* riage: {model} with its threshold shifted by parameter dvth (V, {}),\n\
-         * copied from the kit's models_fet.spice\n",
+         * copied from the kit's model file\n",
         if pmos {
             "delvto - dvth: larger |Vth| for dvth > 0"
         } else {
@@ -777,6 +785,9 @@ pub(crate) fn aged_wrapper(models_fet: &str, model: &str, pmos: bool) -> Result<
             out.push_str(" dvth = 0");
         } else if l.contains("delvto = {") {
             out.push_str(&l.replacen("delvto = {", &format!("delvto = {shift}"), 1));
+        } else if append_delvto && is_device(l) {
+            out.push_str(l.trim_end());
+            out.push_str(&format!(" delvto = {shift}0}}"));
         } else {
             out.push_str(l);
         }
@@ -970,10 +981,9 @@ fn write_wrappers(
     if models.is_empty() {
         return Ok(Vec::new());
     }
-    let (_, fet) = models_fet(ctx, kit, process)?;
-    let kit_text = std::fs::read_to_string(&fet).map_err(|e| io_err(ctx, &fet, e))?;
     let mut files = Vec::new();
     for (m, pmos) in models {
+        let (_, fet, kit_text) = models_fet(ctx, kit, process, m)?;
         let w = aged_wrapper(&kit_text, m, *pmos).map_err(|what| DirectError::Model {
             ctx: ctx.to_string(),
             model: m.clone(),
@@ -1018,30 +1028,47 @@ pub(crate) fn call_dir(ctx: &str, run_dir: &Path, stem: &str) -> Result<PathBuf,
     }
 }
 
-/// The kit's `models_fet.spice` among the corner's FET model files.
+/// The kit's FET model files for `process` (the kit's card set, as the
+/// session loads them).
+pub(crate) fn model_files(
+    ctx: &str,
+    kit: &Kit,
+    process: &str,
+) -> Result<Vec<PathBuf>, DirectError> {
+    kit.fet_model_files(process)
+        .map_err(|e| DirectError::Input {
+            ctx: ctx.to_string(),
+            what: e.to_string(),
+        })
+}
+
+/// The model files of `process` and the one among them that defines
+/// `.subckt <model>`, with its text.
 pub(crate) fn models_fet(
     ctx: &str,
     kit: &Kit,
     process: &str,
-) -> Result<(Vec<PathBuf>, PathBuf), DirectError> {
-    let files = kit
-        .fet_model_files(process)
-        .map_err(|e| DirectError::Input {
-            ctx: ctx.to_string(),
-            what: e.to_string(),
-        })?;
-    let fet = files
-        .iter()
-        .find(|p| p.file_name().is_some_and(|n| n == "models_fet.spice"))
-        .cloned()
-        .ok_or_else(|| DirectError::Input {
-            ctx: ctx.to_string(),
-            what: format!(
-                "kit {} lists no models_fet.spice for process {process}",
-                kit.name
-            ),
-        })?;
-    Ok((files, fet))
+    model: &str,
+) -> Result<(Vec<PathBuf>, PathBuf, String), DirectError> {
+    let files = model_files(ctx, kit, process)?;
+    for f in &files {
+        let text = std::fs::read_to_string(f).map_err(|e| io_err(ctx, f, e))?;
+        let defines = text.lines().any(|l| {
+            let mut w = l.split_whitespace();
+            w.next().is_some_and(|x| x.eq_ignore_ascii_case(".subckt")) && w.next() == Some(model)
+        });
+        if defines {
+            return Ok((files.clone(), f.clone(), text));
+        }
+    }
+    Err(DirectError::Input {
+        ctx: ctx.to_string(),
+        what: format!(
+            "no model file of kit {} ({} cards, process {process}) defines `.subckt {model}`",
+            kit.name,
+            kit.models.name()
+        ),
+    })
 }
 
 /// Writes the (aged) copies of `netlists` (`(source, copy name)`) and the
@@ -1429,7 +1456,7 @@ fn run_arc(
     );
     let dir = call_dir(&ctx, run_dir, &stem)?;
     let corner = a.corner;
-    let (mut includes, _) = models_fet(&ctx, a.kit, &corner.process)?;
+    let mut includes = model_files(&ctx, a.kit, &corner.process)?;
     includes.extend(prepare(&ctx, &dir)?);
     let d = ArcDeck {
         cell: &full,
@@ -1871,7 +1898,7 @@ pub fn chain(
     );
     let stem: String = stem.chars().take(120).collect();
     let dir = call_dir(&ctx, run_dir, &stem)?;
-    let (mut includes, _) = models_fet(&ctx, kit, &corner.process)?;
+    let mut includes = model_files(&ctx, kit, &corner.process)?;
     includes.extend(prepare_netlists(
         &ctx,
         kit,
@@ -2048,9 +2075,41 @@ Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l} w = {w}\n\
             e.contains("exactly one `delvto = {`") && e.contains("found 2"),
             "{e}"
         );
-        let none = BLOCK.replace("delvto = {(", "delvto={(");
+        // No `delvto = {` term and two device lines: nothing to shift safely.
+        let none = BLOCK.replace("delvto = {(", "delvto={(").replace(
+            "Msky130_fd_pr__pfet_01v8_hvt  d g s b",
+            "Ma d g s b phighvt_model\nMsky130_fd_pr__pfet_01v8_hvt  d g s b",
+        );
         let e = aged_wrapper(&none, "sky130_fd_pr__pfet_01v8_hvt", true).unwrap_err();
-        assert!(e.contains("found 0"), "{e}");
+        assert!(e.contains("found 0 and 2"), "{e}");
+    }
+
+    /// The binned cards' block: no `delvto` term, one device line, which
+    /// gets `delvto = {-dvth+0}` (PMOS) or `{dvth+0}` (NMOS).
+    #[test]
+    fn wrapper_of_a_binned_block_appends_delvto() {
+        let binned = ".subckt  sky130_fd_pr__pfet_01v8_hvt d g s b\n+\n\
+.param  l = 1 w = 1 nf = 1.0 ad = 0 as = 0 pd = 0 ps = 0 nrd = 0 nrs = 0 sa = 0 sb = 0 sd = 0 mult = 1\n\
+msky130_fd_pr__pfet_01v8_hvt d g s b sky130_fd_pr__pfet_01v8_hvt__model l = {l} w = {w} sd = {sd}\n\
+.model sky130_fd_pr__pfet_01v8_hvt__model.0 pmos\n+ level = 54.0\n\
+.ends sky130_fd_pr__pfet_01v8_hvt\n";
+        let w = aged_wrapper(binned, "sky130_fd_pr__pfet_01v8_hvt", true).unwrap();
+        assert!(
+            w.contains("msky130_fd_pr__pfet_01v8_hvt d g s b sky130_fd_pr__pfet_01v8_hvt__model l = {l} w = {w} sd = {sd} delvto = {-dvth+0}\n"),
+            "{w}"
+        );
+        assert!(w.contains("mult = 1 dvth = 0\n"), "{w}");
+        assert!(
+            w.contains(".model sky130_fd_pr__pfet_01v8_hvt__model.0 pmos\n"),
+            "{w}"
+        );
+        let n = aged_wrapper(
+            &binned.replace("pfet_01v8_hvt", "nfet_01v8"),
+            "sky130_fd_pr__nfet_01v8",
+            false,
+        )
+        .unwrap();
+        assert!(n.contains("delvto = {dvth+0}\n"), "{n}");
     }
 
     #[test]

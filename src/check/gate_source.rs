@@ -252,16 +252,11 @@ pub fn pfet_dc(
         run_dir,
         &format!("fetdc_{model}_{}_{mobility:?}", form.label()),
     )?;
-    let (mut includes, fet) = models_fet(&ctx, kit, &corner.process)?;
+    let (mut includes, fet, kit_text) = models_fet(&ctx, kit, &corner.process, model)?;
     let src = dir.join("dut_source.spice");
     let (sub, extra) = match mobility {
         Mobility::Kit => (model.to_string(), String::new()),
         Mobility::NoFieldTerms => {
-            let kit_text = std::fs::read_to_string(&fet).map_err(|e| DirectError::Io {
-                ctx: ctx.clone(),
-                path: fet.display().to_string(),
-                what: e.to_string(),
-            })?;
             let w = direct::aged_wrapper(&kit_text, model, true).map_err(|what| {
                 DirectError::Model {
                     ctx: ctx.clone(),

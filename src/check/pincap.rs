@@ -27,7 +27,7 @@ use std::path::{Path, PathBuf};
 
 use super::direct::{
     DirectArc, DirectError, HOLD_BASE_S, HOLD_RC, R_HOLD_OHM, call_dir, check_settled, dut_nodes,
-    models_fet, offset_text, other_load_lines, out_rises_on_rise, run_ngspice, shifts_text,
+    model_files, offset_text, other_load_lines, out_rises_on_rise, run_ngspice, shifts_text,
     side_sources, write,
 };
 use crate::ageing::{DeviceShift, Offset};
@@ -243,7 +243,7 @@ fn measure(
     );
     let dir = call_dir(&ctx, run_dir, &stem)?;
     let corner = a.corner;
-    let (mut includes, _) = models_fet(&ctx, a.kit, &corner.process)?;
+    let mut includes = model_files(&ctx, a.kit, &corner.process)?;
     includes.extend(prep(&ctx, &dir)?);
     let d = PinCapDeck {
         cell: &full,

@@ -84,7 +84,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use super::direct::{
-    DirectError, HOLD_BASE_S, HOLD_RC, R_HOLD_OHM, call_dir, check_settled, models_fet,
+    DirectError, HOLD_BASE_S, HOLD_RC, R_HOLD_OHM, call_dir, check_settled, model_files,
     offset_text, prepare_netlist_shifts, prepare_netlists, read_netlist, run_ngspice_opt,
     saved_quote, shifts_text, write,
 };
@@ -1066,7 +1066,7 @@ fn run(
     // Context before any file is written, for the errors of the setup.
     let ctx = ctx_of(&c.deck(&full, Vec::new(), text.clone()));
     let dir = call_dir(&ctx, run_dir, &format!("{stem}_{}", cond.label()))?;
-    let (mut includes, _) = models_fet(&ctx, c.kit, &c.corner.process)?;
+    let mut includes = model_files(&ctx, c.kit, &c.corner.process)?;
     includes.extend(cond.prepare(&ctx, c, &dir)?);
     let d = c.deck(&full, includes, text);
     let deck_text = render(&d)?;

@@ -67,8 +67,12 @@ pub fn includes(files: &[PathBuf]) -> String {
         .join("\n")
 }
 
-/// Simulator options used by every characterisation deck.
-pub const OPTIONS: &str = "reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear";
+/// Simulator options used by every characterisation deck (the session's
+/// and the direct checks'). `klu`: ngspice's KLU sparse solver; on the RC
+/// netlists (issue 15) a session row of buf_8 or fa_2 takes about 30 % less
+/// time with it than with the default solver, to the same delays within
+/// 1e-12 relative.
+pub const OPTIONS: &str = "reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear klu";
 
 /// What a cell deck needs.
 #[derive(Debug, Clone)]

@@ -36,6 +36,7 @@ pub mod ext;
 pub mod layout;
 mod lvs;
 pub mod netlist;
+pub mod rc;
 pub mod stages;
 mod tools;
 
@@ -111,18 +112,58 @@ pub enum ExtractError {
     },
 }
 
+/// What the simulated netlist holds besides the transistors.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Default)]
+pub enum Parasitics {
+    /// Magic's resistive extraction with the C-only capacitances
+    /// ([`rc`]): the default.
+    #[default]
+    Rc,
+    /// Capacitance only (`ext2spice cthresh 0`), no resistance.
+    C,
+}
+
+impl Parasitics {
+    /// The option's value (`rc`, `c`).
+    pub fn name(self) -> &'static str {
+        match self {
+            Parasitics::Rc => "rc",
+            Parasitics::C => "c",
+        }
+    }
+
+    /// Parses an option value; the error names the value and the choices.
+    pub fn parse(s: &str) -> Result<Parasitics, String> {
+        match s {
+            "rc" => Ok(Parasitics::Rc),
+            "c" => Ok(Parasitics::C),
+            _ => Err(format!("unknown extraction `{s}` (choose rc or c)")),
+        }
+    }
+}
+
 /// Options of [`extract_cell`].
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct ExtractOptions {
     /// Append BSIM4 LOD parameters `sa`, `sb`, `sd` (um) to every transistor.
     pub lod: bool,
+    /// Resistance and capacitance, or capacitance only.
+    pub parasitics: Parasitics,
 }
 
 impl Default for ExtractOptions {
     fn default() -> Self {
-        ExtractOptions { lod: true }
+        ExtractOptions {
+            lod: true,
+            parasitics: Parasitics::Rc,
+        }
     }
 }
+
+/// Largest relative difference allowed between a net's capacitance in the
+/// RC netlist and in the C-only extraction (only the rounding of the split
+/// values to 7 significant digits may differ).
+pub const RC_CAP_REL: f64 = 1e-4;
 
 /// One extracted transistor.
 #[derive(Debug, Clone, PartialEq)]
@@ -153,9 +194,15 @@ pub struct Extracted {
     /// Full cell name (`sky130_fd_sc_hd__inv_1`).
     pub cell: String,
     /// The netlist to simulate: `<run_dir>/<cell>.spice` (with LOD
-    /// parameters when asked). Magic's own output is kept beside it as
-    /// `<cell>.magic.spice`.
+    /// parameters when asked; the RC netlist with [`Parasitics::Rc`]).
+    /// Magic's own output is kept beside it as `<cell>.magic.spice` (and
+    /// `<cell>.magic.rc.spice`).
     pub netlist: PathBuf,
+    /// The netlist LVS compares and stages are found on: the C-only one
+    /// (`<cell>.c.spice` with [`Parasitics::Rc`], else [`Extracted::netlist`]).
+    pub lvs_netlist: PathBuf,
+    /// Figures of the RC netlist, with [`Parasitics::Rc`].
+    pub rc: Option<rc::RcStats>,
     /// The transistors, in netlist order.
     pub devices: Vec<Device>,
 }
@@ -229,8 +276,18 @@ pub fn extract_cell(
     let run_dir = prepare_run_dir(&cell, run_dir)?;
     let ext_file = run_dir.join(format!("{cell}.ext"));
     let raw = run_dir.join(format!("{cell}.magic.spice"));
+    let raw_rc = run_dir.join(format!("{cell}.magic.rc.spice"));
+    let res_ext = run_dir.join(format!("{cell}.res.ext"));
     let netlist = run_dir.join(format!("{cell}.spice"));
-    for p in [&ext_file, &raw, &netlist] {
+    let c_netlist = run_dir.join(format!("{cell}.c.spice"));
+    let with_rc = opts.parasitics == Parasitics::Rc;
+    // An earlier RC netlist in this folder (a resumed run re-extracts).
+    let earlier = if with_rc {
+        std::fs::read_to_string(&netlist).ok()
+    } else {
+        None
+    };
+    for p in [&ext_file, &raw, &raw_rc, &res_ext, &netlist, &c_netlist] {
         remove_stale(&cell, p)?;
     }
     let script = render(
@@ -247,6 +304,8 @@ pub fn extract_cell(
             ),
             ("RUN_DIR", tcl_path(&cell, &run_dir)?),
             ("OUT", tcl_path(&cell, &raw)?),
+            ("RC", if with_rc { "{1}" } else { "{0}" }.to_string()),
+            ("RC_OUT", tcl_path(&cell, &raw_rc)?),
         ],
     )
     .map_err(|msg| ExtractError::Netlist {
@@ -288,7 +347,11 @@ pub fn extract_cell(
         Ok(Ended::Exited(st)) if !st.success() => return Err(failed(format!("exited with {st}"))),
         Ok(Ended::Exited(_)) => {}
     }
-    for p in [&ext_file, &raw] {
+    let mut wanted = vec![&ext_file, &raw];
+    if with_rc {
+        wanted.extend([&raw_rc, &res_ext]);
+    }
+    for p in wanted {
         if !p.is_file() {
             return Err(failed(format!("wrote no {}", p.display())));
         }
@@ -336,20 +399,25 @@ pub fn extract_cell(
             pmos: x.model.contains("pfet"),
         });
     }
-    let text = if opts.lod {
+    let needs_layout = opts.lod || with_rc;
+    let placed = if needs_layout {
         let ext_text =
             std::fs::read_to_string(&ext_file).map_err(io_err(&cell, "read", &ext_file))?;
-        let lods = lod_for(kit, &cell, &mag, &ext_file, &ext_text, &fets)?;
+        lod_for(kit, &cell, &mag, &ext_file, &ext_text, &fets)?
+    } else {
+        Vec::new()
+    };
+    let text = if opts.lod {
         let mut additions = Vec::with_capacity(fets.len());
-        for ((x, d), (sa, sb)) in fets.iter().zip(devices.iter_mut()).zip(lods) {
-            d.sa_um = sa;
-            d.sb_um = sb;
+        for ((x, d), p) in fets.iter().zip(devices.iter_mut()).zip(&placed) {
+            d.sa_um = p.sa_um;
+            d.sb_um = p.sb_um;
             additions.push((
                 x.last_line,
                 format!(
                     "sa={} sb={} sd=0",
-                    netlist::fmt_num(sa),
-                    netlist::fmt_num(sb)
+                    netlist::fmt_num(p.sa_um),
+                    netlist::fmt_num(p.sb_um)
                 ),
             ));
         }
@@ -359,15 +427,58 @@ pub fn extract_cell(
     };
     // One circuit, one text: ext2spice's capacitor order varies per run.
     let text = netlist::canonical_caps(&text);
-    std::fs::write(&netlist, text).map_err(io_err(&cell, "write", &netlist))?;
+    let (lvs_netlist, rc_stats) = if with_rc {
+        std::fs::write(&c_netlist, &text).map_err(io_err(&cell, "write", &c_netlist))?;
+        let rc_raw = std::fs::read_to_string(&raw_rc).map_err(io_err(&cell, "read", &raw_rc))?;
+        let res = std::fs::read_to_string(&res_ext).map_err(io_err(&cell, "read", &res_ext))?;
+        let positions: Vec<(String, i64, i64)> = fets
+            .iter()
+            .zip(&placed)
+            .map(|(x, p)| (x.name.clone(), p.x, p.y))
+            .collect();
+        let rc_err = |msg: String| ExtractError::Netlist {
+            cell: cell.clone(),
+            path: raw_rc.display().to_string(),
+            msg,
+        };
+        let (rc_text, stats) =
+            rc::build(&cell, &text, &positions, &rc_raw, &res).map_err(rc_err)?;
+        rc::same_devices(&text, &rc_text).map_err(rc_err)?;
+        rc::caps_counted_once(&text, &rc_text, RC_CAP_REL).map_err(rc_err)?;
+        // Magic's extresist varies in the sixth digit from run to run: an
+        // earlier RC netlist of this folder that differs only so is kept,
+        // so a resumed run simulates the same text (and its units keep
+        // their identity).
+        let rc_text = match earlier {
+            Some(old) if rc::equivalent(&old, &rc_text, rc::RERUN_REL).is_ok() => old,
+            _ => rc_text,
+        };
+        std::fs::write(&netlist, rc_text).map_err(io_err(&cell, "write", &netlist))?;
+        (c_netlist, Some(stats))
+    } else {
+        std::fs::write(&netlist, text).map_err(io_err(&cell, "write", &netlist))?;
+        (netlist.clone(), None)
+    };
     Ok(Extracted {
         cell,
         netlist,
+        lvs_netlist,
+        rc: rc_stats,
         devices,
     })
 }
 
-/// `(sa, sb)` in um for each FET instance of `fets`, from the layout.
+/// Where a transistor sits in the layout and its LOD parameters.
+struct Placed {
+    /// A point inside the gate, layout units (the `.ext` device box).
+    x: i64,
+    y: i64,
+    /// BSIM4 SA and SB, um, rounded to 1e-6 um.
+    sa_um: f64,
+    sb_um: f64,
+}
+
+/// The layout position and `(sa, sb)` in um of each FET instance of `fets`.
 fn lod_for(
     kit: &Kit,
     cell: &str,
@@ -375,7 +486,7 @@ fn lod_for(
     ext_file: &Path,
     ext_text: &str,
     fets: &[&netlist::Instance],
-) -> Result<Vec<(f64, f64)>, ExtractError> {
+) -> Result<Vec<Placed>, ExtractError> {
     let lay_err = |msg: String| ExtractError::Layout {
         cell: cell.to_string(),
         path: mag.display().to_string(),
@@ -413,7 +524,12 @@ fn lod_for(
             .map_err(|m| lay_err(format!("device {} ({}): {m}", x.name, x.model)))?;
         // Rounded to 1e-6 um, as written to the netlist.
         let um = |v: f64| (v * unit * 1e6).round() / 1e6;
-        out.push((um(lod.sa), um(lod.sb)));
+        out.push(Placed {
+            x: e.x,
+            y: e.y,
+            sa_um: um(lod.sa),
+            sb_um: um(lod.sb),
+        });
     }
     Ok(out)
 }
@@ -568,7 +684,16 @@ mod tests {
     fn lod_off_leaves_magic_netlist() {
         let k = kit();
         let dir = run_dir("nolod");
-        let x = extract_cell(&k, "inv_1", &dir, &ExtractOptions { lod: false }).unwrap();
+        let x = extract_cell(
+            &k,
+            "inv_1",
+            &dir,
+            &ExtractOptions {
+                lod: false,
+                parasitics: Parasitics::C,
+            },
+        )
+        .unwrap();
         let text = std::fs::read_to_string(&x.netlist).unwrap();
         assert!(!text.contains("sa="), "{text}");
         assert!(x.devices.iter().all(|d| d.sa_um == 0.0 && d.sb_um == 0.0));

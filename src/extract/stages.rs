@@ -16,6 +16,10 @@
 //! work. A transistor whose drain and source are both rails drives no node
 //! and belongs to no stage.
 //!
+//! An RC netlist's nodes count as their nets (`Y.t0` is on `Y`, see
+//! [`super::rc::base_net`]), so the C-only and the RC netlist of a cell
+//! have the same stages.
+//!
 //! Everything here is a pure function of the netlist text. Net names are
 //! compared without regard to case, as SPICE does; they are reported as the
 //! netlist writes them.
@@ -135,8 +139,16 @@ pub fn find_stages(text: &str, cell: &str, outputs: &[&str]) -> Result<Vec<Stage
 
     // The cell's own transistors (a hierarchical netlist also has the
     // subcells' blocks).
+    // In an RC netlist a terminal sits on a node of its net (`Y.t0`,
+    // `a_27_47#.n3`): stages are found on the nets.
     let fets: Vec<_> = parse_instances(text)
         .into_iter()
+        .map(|mut i| {
+            for n in i.nodes.iter_mut() {
+                *n = super::rc::base_net(n).to_string();
+            }
+            i
+        })
         .filter(|i| i.is_fet() && i.first_line > top0 && i.last_line < top1)
         .collect();
     for f in &fets {

@@ -422,6 +422,8 @@ pub struct WorkerSpec {
     pub netlist: Option<PathBuf>,
     /// Emit LOD parameters (sa/sb/sd) in the extraction.
     pub lod: bool,
+    /// Resistance and capacitance, or capacitance only.
+    pub parasitics: extract::Parasitics,
 }
 
 /// A prepared cell, as written to `<run>/worker.json` by [`prepare_cell`]
@@ -437,6 +439,10 @@ pub struct Plan {
     pub cell: String,
     /// LOD parameters in the extraction.
     pub lod: bool,
+    /// The extraction's parasitics (`rc`, `c`).
+    pub parasitics: extract::Parasitics,
+    /// The FET model card set (`binned`, `continuous`).
+    pub models: crate::kit::ModelSet,
     /// The netlist was given (planted fault), not extracted.
     pub planted_netlist: bool,
     pub netlist: PathBuf,
@@ -479,13 +485,28 @@ pub fn prepare_cell(w: &WorkerSpec) -> Result<Plan, FlowError> {
         cell: full.clone(),
         source: Box::new(e),
     };
-    let ex = extract::extract_cell(kit, &w.cell, &ex_dir, &ExtractOptions { lod: w.lod })
-        .map_err(xerr)?;
+    let ex = extract::extract_cell(
+        kit,
+        &w.cell,
+        &ex_dir,
+        &ExtractOptions {
+            lod: w.lod,
+            parasitics: w.parasitics,
+        },
+    )
+    .map_err(xerr)?;
     let netlist = match &w.netlist {
         Some(n) => std::path::absolute(n).map_err(io(n))?,
         None => ex.netlist.clone(),
     };
-    let lvs = extract::lvs(kit, &full, &netlist, &ex_dir).map_err(xerr)?;
+    // LVS compares the C-only netlist (resistor networks have no
+    // counterpart in the reference); extraction has proved that the RC
+    // netlist holds the same transistors on the same nets.
+    let lvs_netlist = match &w.netlist {
+        Some(_) => netlist.clone(),
+        None => ex.lvs_netlist.clone(),
+    };
+    let lvs = extract::lvs(kit, &full, &lvs_netlist, &ex_dir).map_err(xerr)?;
     if w.netlist.is_none() && !lvs.is_clean() {
         return Err(FlowError::Lvs {
             cell: full,
@@ -539,6 +560,8 @@ pub fn prepare_cell(w: &WorkerSpec) -> Result<Plan, FlowError> {
         short: w.cell.clone(),
         cell: full.clone(),
         lod: w.lod,
+        parasitics: w.parasitics,
+        models: kit.models,
         planted_netlist: w.netlist.is_some(),
         netlist: netlist.clone(),
         netlist_sha256: sha256_hex(&netlist_text),
@@ -561,6 +584,12 @@ pub fn prepare_cell(w: &WorkerSpec) -> Result<Plan, FlowError> {
         "deck_sha256": plan.deck_sha256,
         "planted_netlist": plan.planted_netlist,
         "lod": w.lod,
+        "extract": w.parasitics.name(),
+        "models": kit.models.name(),
+        "rc": ex.rc.map(|r| json!({
+            "nodes": r.nodes, "resistors": r.resistors, "capacitors": r.capacitors,
+            "raw_resistors": r.raw_resistors, "eliminated": r.eliminated,
+        })),
         "lvs": {"clean": lvs.is_clean(), "summary": lvs.summary, "property_errors": lvs.property_errors},
         "devices": ex.devices.iter().map(|d| json!({
             "name": d.name, "model": d.model, "w_um": d.w_um, "l_um": d.l_um,
@@ -608,6 +637,9 @@ pub fn read_plan(run_dir: &Path) -> Result<Plan, FlowError> {
         short: text("short")?,
         cell: text("cell")?,
         lod: flag("lod")?,
+        parasitics: extract::Parasitics::parse(&text("extract")?)
+            .map_err(|_| bad(&p, "extract"))?,
+        models: crate::kit::ModelSet::parse(&text("models")?).map_err(|_| bad(&p, "models"))?,
         planted_netlist: flag("planted_netlist")?,
         netlist: PathBuf::from(text("netlist")?),
         netlist_sha256: text("netlist_sha256")?,

@@ -46,6 +46,8 @@ pub struct Job {
     /// The run's output folder; cells go to `<out>/runs/<cell>/`.
     pub out: PathBuf,
     pub lod: bool,
+    /// Resistance and capacitance, or capacitance only.
+    pub parasitics: crate::extract::Parasitics,
     /// Worker processes at once (at least 1).
     pub jobs: usize,
     /// Upper bound on units per worker process (at least 1); the batch rule
@@ -301,6 +303,7 @@ impl Pool<'_> {
                 offsets: job.offsets.clone(),
                 netlist: None,
                 lod: job.lod,
+                parasitics: job.parasitics,
             };
             (
                 Task::Prep(ci),
@@ -527,6 +530,10 @@ fn prep_command(exe: &Path, w: &WorkerSpec) -> Command {
     if !w.lod {
         cmd.arg("--no-lod");
     }
+    cmd.arg("--extract")
+        .arg(w.parasitics.name())
+        .arg("--models")
+        .arg(w.kit.models.name());
     cmd
 }
 

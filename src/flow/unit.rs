@@ -279,6 +279,8 @@ pub fn identity(plan: &Plan, setup: &CellSetup, offsets: &[Offset], key: &UnitKe
         "corner": plan.corner,
         "cell": plan.cell,
         "lod": plan.lod,
+        "extract": plan.parasitics.name(),
+        "models": plan.models.name(),
         "planted_netlist": plan.planted_netlist,
         "netlist_sha256": plan.netlist_sha256,
         "arc": arc.label(),
@@ -725,7 +727,7 @@ pub fn run_units(
     report: &mut dyn FnMut(&str),
 ) -> Result<usize, FlowError> {
     let plan = read_plan(run_dir)?;
-    let kit = Kit::from_env(&plan.kit, &plan.lib)?;
+    let kit = Kit::from_env(&plan.kit, &plan.lib)?.with_models(plan.models);
     let corner = Corner::from_kit(&kit, &plan.corner)?;
     let setup = CellSetup::new(&kit, &corner, &plan.short)?;
     let keys = stems
@@ -1082,6 +1084,8 @@ mod tests {
             short: "inv_1".into(),
             cell: setup.full.clone(),
             lod: true,
+            parasitics: crate::extract::Parasitics::Rc,
+            models: crate::kit::ModelSet::Binned,
             planted_netlist: false,
             netlist: PathBuf::from("inv_1.spice"),
             netlist_sha256: sha256_hex(b"netlist"),
@@ -1338,6 +1342,14 @@ mod tests {
                 "netlist_sha256 is",
             ),
             (Box::new(|p: &mut Plan| p.lod = false), "lod is true there"),
+            (
+                Box::new(|p: &mut Plan| p.parasitics = crate::extract::Parasitics::C),
+                "extract is \"rc\" there",
+            ),
+            (
+                Box::new(|p: &mut Plan| p.models = crate::kit::ModelSet::Continuous),
+                "models is \"binned\" there",
+            ),
             (
                 Box::new(|p: &mut Plan| p.planted_netlist = true),
                 "planted_netlist is false there",

@@ -7,7 +7,7 @@
 .include run/riage_aged__sky130_fd_pr__pfet_01v8_hvt.spice
 .include run/sky130_fd_sc_hd__inv_1.spice
 .temp 2.5e1
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear klu
 Vvpwr VPWR 0 1.8e0
 Vvgnd VGND 0 0
 * no side inputs

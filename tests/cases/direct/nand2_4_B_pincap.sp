@@ -6,7 +6,7 @@
 .include models/parameters_fet_tt.spice
 .include run/sky130_fd_sc_hd__nand2_4.spice
 .temp 2.5e1
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear klu
 Vvpwr VPWR 0 1.8e0
 Vvgnd VGND 0 0
 Vside_a A 0 1.8e0

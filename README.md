@@ -170,6 +170,59 @@ Magic extracts each cell with all parasitic capacitance (`ext2spice cthresh
 the kit's `sky130A_setup.tcl` plus `ignore class c`; riage reads Netgen's
 JSON, because Netgen says "match" and exits 0 even when L or W differ.
 
+**Resistance (issue 15; `--extract rc`, the default; `--extract c` for
+capacitance only).** In the same Magic run riage also runs Magic's
+resistive extraction (`ext2sim labels on`, `ext2sim`, `extresist tolerance
+10`, `extresist all`, `ext2spice extresist on`), which splits every net
+into nodes (`Y.t0` at a device terminal, `Y.n3` in the wiring, rails and
+straps included) joined by resistors. The simulated netlist
+(`<cell>.spice`, built by `src/extract/rc.rs`) takes from it only the
+transistors and the resistors:
+
+- **Capacitance counted once.** Magic's own RC netlist counts capacitance
+  twice on ports (the port keeps its whole C-only capacitance and each node
+  gets its share again) and turns an internal net's coupling into substrate
+  capacitance. riage takes every capacitor from the C-only extraction: one
+  to a supply (`VPWR`, `VGND`, `VPB`, `VNB`) is split over the net's nodes in
+  proportion to the capacitance `extresist` gives each node (its `.res.ext`
+  `rnode` lines); one between two signal nets joins their anchors (a port's
+  own node; for an internal net the node with the largest share, which
+  takes the net's C-only name such as `a_27_47#`, so probes and stages find
+  it). Each net's total is the C-only extraction's; extraction stops with an
+  error otherwise (bound 0.01 %, `RC_CAP_REL`, the rounding of split values).
+- **Same devices, LVS still clean.** Netgen compares the C-only netlist
+  (`<cell>.c.spice`, LVS-clean as before); each RC transistor is paired with
+  the C-only one at the same layout position (`.res.ext` device boxes) and
+  keeps its name, parameters (`sa`/`sb`/`sd` too) and the net of each
+  terminal, with drain and source in the C-only orientation; extraction
+  stops with an error when the two netlists do not hold the same devices
+  (`rc::same_devices`). Every RC device also gets `nrd=0 nrs=0`: the
+  layout's resistance replaces the diffusion resistance the continuous cards
+  would add by default (`nrd = 0.14/w`); the binned cards add none.
+- **Reduction, the same for every cell.** Body nets (only ever a bulk
+  terminal: `VPB`, `VNB`) are one node: their resistance carries only
+  junction charging current (fa_2 A->SUM delay 0.4 % apart with it), and
+  they hold a quarter of the nodes. A node that is no device terminal, port,
+  anchor or capacitor end is removed exactly (star-mesh). fa_2: 297 raw
+  resistors become 259 on 160 nodes (74 removed); inv_1 8 resistors on 14
+  nodes.
+- **Per-finger devices.** Magic writes one instance per finger (no `nf`),
+  so ngspice bins every device by its own width (`wnflag` is not needed;
+  tests/extract.rs checks that no device carries `nf=`).
+- **Run to run.** `extresist` varies in the sixth significant digit from
+  one run to the next (its summation order); a re-extraction in a run
+  folder that already holds an equivalent RC netlist (same text, numbers
+  within 1e-4) keeps it, so a resumed run simulates the same text and its
+  units keep their identity.
+
+tests/extract.rs checks on every mission cell that the RC netlist holds the
+LVS-clean netlist's devices and each net's capacitance, and that Magic's raw
+RC netlist, a copy with its coupling capacitors doubled and a copy with one
+gate moved (planted data faults, written by the test with a first line
+saying so) are refused. The committed RC netlists are in
+`tests/cases/extract/rc/` (tests/stages.rs re-extracts and compares them
+within 1e-4, and finds the same stages on them as on the C-only ones).
+
 Magic writes no BSIM4 length-of-diffusion parameters, and the sky130 models
 carry LOD stress terms: without them inv_1's `cell_rise` comes out 25.7 %
 above the kit's (median), with them 9.2 %. riage computes `sa`/`sb` from the `.mag` geometry
@@ -196,13 +249,31 @@ LOD.
 
 ### Models
 
-Decks include only the kit's FET model files from
-`libs.tech/combined/continuous` (`parameters_fet_<corner>`,
-`parameters_res_nom`, `parameters_cap_nom`, `models_global`, `models_fet`)
-after the `.lib tt` section's switch parameters. Loading these takes about
-0.1 s; the full `sky130.lib.spice` takes about 6 s and adds only resistors,
-diodes, BJTs and capacitors that the cells do not use, so the transistor
-models are the same.
+`--models binned` (the default since issue 15) or `--models continuous`.
+
+- **binned**: the cards the kit's `libs.tech/ngspice/sky130.lib.spice`
+  loads for a process corner. riage reads the corner's
+  `libs.tech/ngspice/corners/<process>.spice` and includes, in its order,
+  the files whose name starts with `<model>__` for a FET model the
+  library's reference netlist uses (`sky130_fd_pr__nfet_01v8__<process>.pm3`,
+  its `__mismatch.corner`, and the same for `pfet_01v8_hvt`), and the
+  `all.spice` it includes (`.option scale=1.0u`, LOD parameters). These
+  load in about 0.25 s; the whole `.lib ... tt` takes 24 s for the same
+  transistors (checked on a PMOS and an NMOS: the same drain currents to
+  all printed digits). Their size bins sit at the hd device sizes and they
+  carry no source/drain resistance: they expect it from the layout.
+- **continuous**: `libs.tech/combined/continuous` (`parameters_fet_<corner>`,
+  `parameters_res_nom`, `parameters_cap_nom`, `models_global`,
+  `models_fet`), whose subckts add a fitted source/drain resistance
+  (`nrd = nrs = 0.14/w`) and a fixed PMOS `delvto` term; riage used these
+  before issue 15.
+
+Every deck, the session's and the direct checks', includes the same set
+(the `Kit`'s `models`). The direct check's aged wrappers copy the model's
+block from whichever file defines it; the binned block has no `delvto`
+term, so its one device line gets `delvto = {-dvth+0}` (PMOS).
+Why binned cards and RC extraction are the defaults is in
+[reports/fidelity.md](reports/fidelity.md).
 
 ### libngspice binding
 

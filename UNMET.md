@@ -34,3 +34,4 @@ a row remains.
 | ebufn-kit-median sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_enable rise_transition | fresh vs the kit's tt_025C_1v80 group of the same related pin and timing type, at the same external load (each library's Z index counts its own Z capacitance), median abs error (LOD on; tests/cells/ebufn.rs, reports/ebufn_4.md) | <= 10 % | 17.7 % |
 | ebufn-kit-median sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_enable fall_transition | fresh vs the kit's tt_025C_1v80 group of the same related pin and timing type, at the same external load (each library's Z index counts its own Z capacitance), median abs error (LOD on; tests/cells/ebufn.rs, reports/ebufn_4.md) | <= 10 % | 10.0 % |
 | ebufn-kit-median sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_disable cell_fall | fresh vs the kit's tt_025C_1v80 group of the same related pin and timing type, at the same external load (each library's Z index counts its own Z capacitance), median abs error (LOD on; tests/cells/ebufn.rs, reports/ebufn_4.md); riage's disable rule (the driver's current into the output held at 50 % falls to 10 %) is not the kit's, which its Liberty does not state | <= 10 % | 25.6 % |
+| tristate-kit-netlist sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_disable cell_rise | the 0->Z disable delay on the kit's reference netlist (no LOD, no parasitics) with the binned cards grows with the input slew (10 ps, 122 ps, 1.5 ns), as on riage's extraction and in the kit's tables (tests/tristate_direct.rs); smallest step between consecutive slews; the direct checks now run on riage's RC extraction, where it grows (reports/fidelity.md) | > 0 ps | -10.98 ps |
