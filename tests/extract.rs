@@ -212,7 +212,7 @@ fn rc_netlists_hold_the_lvs_devices_and_count_c_once() {
         for l in rc.lines() {
             let w: Vec<&str> = l.split_whitespace().collect();
             if w.len() == 4 && w[0].starts_with('C') && !supply(w[1]) && !supply(w[2]) {
-                let v: f64 = w[3].parse().unwrap();
+                let v = riage::extract::netlist::parse_value(w[3]).unwrap();
                 doubled.push_str(&format!("{} {} {} {:e}\n", w[0], w[1], w[2], 2.0 * v));
                 n_doubled += 1;
             } else {

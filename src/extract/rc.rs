@@ -9,28 +9,28 @@
 //! substrate again, and an internal net loses its coupling capacitors,
 //! lumped to substrate instead (nor3_1: 2.60 fF without R, 5.15 fF with).
 //! So [`build`] takes from the raw RC netlist only the transistors and the
-//! resistors, and places the C-only netlist's capacitors on the RC nodes:
+//! resistors, and writes the C-only netlist's capacitor cards as they are,
+//! each between its two nets' anchors:
 //!
-//! - a capacitor between a net and a supply (`VPWR`, `VGND`, `VPB`, `VNB`)
-//!   is split over the net's nodes in proportion to the capacitance
-//!   `extresist` gives each node (its `.res.ext` `rnode` lines; a negative
-//!   value counts as zero), its supply end on the supply's port node;
-//! - a capacitor between two signal nets joins their anchors: a port's node,
-//!   or for an internal net the node with the largest `rnode` capacitance,
-//!   which takes the net's C-only name (`a_27_47#`), so probes and stage
-//!   outputs find it under that name;
-//! - a capacitor between two supplies stays between their port nodes.
+//! - a port's anchor is the port's node;
+//! - an internal net's anchor is its node with the largest capacitance in
+//!   `extresist`'s `.res.ext` (`rnode` lines), which takes the net's C-only
+//!   name (`a_27_47#`), so probes and stage outputs find it under that name.
 //!
 //! Every net's total capacitance is therefore the C-only extraction's, which
-//! [`caps_counted_once`] checks. Other rules, the same for every cell:
+//! [`caps_counted_once`] checks, placed at one node per net. Spreading each
+//! net's capacitance to supplies over its nodes in proportion to the
+//! `rnode` capacitances instead changed fa_2 A->COUT cell_rise by 6e-6 and
+//! buf_8 A->X by 3e-5 (relative) and cost 15 % more simulation time. Other
+//! rules, the same for every cell:
 //!
 //! - the nodes of a body net (one that is only ever a transistor's bulk,
 //!   `VPB`, `VNB`) are one node: its resistance carries only junction
 //!   charging current (fa_2 A->SUM delay changes by 0.4 % with it, while it
 //!   holds a quarter of the network's nodes);
-//! - a node that is no device terminal, port, anchor or capacitor end is
-//!   removed exactly (star-mesh: its neighbours are joined by the
-//!   conductances `g_i g_j / sum g`), smallest degree first;
+//! - a node that is no device terminal, port or anchor is removed exactly
+//!   (star-mesh: its neighbours are joined by the conductances
+//!   `g_i g_j / sum g`), smallest degree first;
 //! - every transistor keeps the name, parameters (`sa`/`sb`/`sd` included)
 //!   and net of each terminal of the C-only netlist's device at the same
 //!   layout position (`.res.ext` device boxes against the `.ext` pairing),
@@ -38,8 +38,8 @@
 //!   resistance replaces the diffusion resistance the continuous cards
 //!   would add (`nrd = 0.14/w` by default; the binned cards add none).
 //!
-//! Units: resistances in ohms, capacitances written in farads; the C-only
-//! netlist's capacitor values are femtofarads (`0.0961f`).
+//! Units: resistances in ohms; capacitor values as the C-only netlist
+//! writes them (femtofarads, `0.0961f`).
 
 use std::collections::{BTreeMap, BTreeSet};
 
@@ -87,6 +87,8 @@ struct Card {
     b: String,
     /// Ohms (R) or farads (C).
     value: f64,
+    /// The value as written.
+    raw: String,
 }
 
 /// Cards of `kind` (`'R'` or `'C'`) of a netlist: `<name> a b value`.
@@ -107,6 +109,7 @@ fn cards(text: &str, kind: char) -> Result<Vec<Card>, String> {
             a: w[1].to_string(),
             b: w[2].to_string(),
             value: raw,
+            raw: w[3].to_string(),
         });
     }
     Ok(out)
@@ -472,69 +475,22 @@ pub fn build(
             w.join(" ")
         })
         .collect();
-    let rnode_cap: BTreeMap<String, f64> =
-        rnode_cap.into_iter().map(|(k, v)| (rn(&k), v)).collect();
-    let mut net_nodes: BTreeMap<String, Vec<String>> = BTreeMap::new();
-    for n in &nodes {
-        net_nodes
-            .entry(base_net(n).to_string())
-            .or_default()
-            .push(n.clone());
-    }
-    let weights = |net: &str| -> Result<Vec<(String, f64)>, String> {
-        let ns = net_nodes
-            .get(net)
-            .ok_or_else(|| format!("capacitor on net {net}, which has no RC node"))?;
-        let total: f64 = ns
-            .iter()
-            .map(|n| rnode_cap.get(n).copied().unwrap_or(0.0))
-            .sum();
-        if total > 0.0 {
-            Ok(ns
-                .iter()
-                .map(|n| (n.clone(), rnode_cap.get(n).copied().unwrap_or(0.0) / total))
-                .filter(|(_, w)| *w > 0.0)
-                .collect())
-        } else {
-            Ok(vec![(net.to_string(), 1.0)])
-        }
-    };
-    let mut caps: BTreeMap<(String, String), f64> = BTreeMap::new();
-    let mut add = |a: String, b: String, v: f64| {
-        let k = if a <= b { (a, b) } else { (b, a) };
-        *caps.entry(k).or_default() += v;
-    };
-    for c in &c_caps {
-        if c.value == 0.0 {
-            continue;
-        }
-        match (supply(&c.a), supply(&c.b)) {
-            (true, true) => add(c.a.clone(), c.b.clone(), c.value),
-            (false, true) | (true, false) => {
-                let (s, r) = if supply(&c.b) {
-                    (&c.a, &c.b)
-                } else {
-                    (&c.b, &c.a)
-                };
-                for (n, w) in weights(s)? {
-                    add(n, r.clone(), c.value * w);
-                }
-            }
-            (false, false) => {
-                let a = anchor_of.get(&c.a).cloned().unwrap_or_else(|| c.a.clone());
-                let b = anchor_of.get(&c.b).cloned().unwrap_or_else(|| c.b.clone());
-                add(a, b, c.value);
+    // Every C-only capacitor, as written, between its nets' anchors (a
+    // port's node, an internal net's renamed node): each net keeps its
+    // C-only capacitance, at one node.
+    let mut cap_lines: Vec<String> = Vec::new();
+    for (i, c) in c_caps.iter().enumerate() {
+        for n in [&c.a, &c.b] {
+            if !nodes.contains(n) {
+                return Err(format!("capacitor on net {n}, which has no RC node"));
             }
         }
+        cap_lines.push(format!("C{i} {} {} {}", c.a, c.b, c.raw));
     }
     // Star-mesh removal of plain wiring nodes.
     let mut keep: BTreeSet<String> = terminals.clone();
     keep.extend(ports.iter().cloned());
     keep.extend(anchor_of.values().cloned());
-    for (a, b) in caps.keys() {
-        keep.insert(a.clone());
-        keep.insert(b.clone());
-    }
     let mut g = g;
     let mut eliminated = 0;
     while let Some(n) = g
@@ -588,8 +544,9 @@ pub fn build(
         }
     }
     let resistors = k;
-    for (i, ((a, b), v)) in caps.iter().enumerate() {
-        out.push_str(&format!("C{i} {a} {b} {}\n", sig(*v)));
+    for l in &cap_lines {
+        out.push_str(l);
+        out.push('\n');
     }
     out.push_str(".ends\n");
     let mut all_nodes: BTreeSet<&String> = g.keys().collect();
@@ -600,7 +557,7 @@ pub fn build(
         RcStats {
             nodes: all_nodes.len(),
             resistors,
-            capacitors: caps.len(),
+            capacitors: cap_lines.len(),
             raw_resistors: raw_r.len(),
             eliminated,
         },
@@ -821,16 +778,21 @@ mod tests {
             !text.contains("VNB.t0") && !text.contains("VPB.t0"),
             "{text}"
         );
-        // Y-VNB split over Y's nodes by the rnode caps (Y's own is
-        // negative: zero weight), Y-A on the port nodes.
+        // The C-only capacitors as written, on the port nodes.
+        assert!(
+            text.contains(
+                "\nC0 A VNB 0.13301f\nC1 Y A 0.0476f\nC2 Y VNB 0.0961f\nC3 VPWR VNB 0.2f\n"
+            ),
+            "{text}"
+        );
         let caps = net_caps(&text).unwrap();
         assert!(
             (caps["Y"] - (0.0961e-15 + 0.0476e-15)).abs() < 1e-21,
             "{caps:?}"
         );
-        assert!(text.contains("A Y 4.760000e-17"), "{text}");
-        // The Y.n0 node has a capacitor, so it stays: R1 and R3 remain.
-        assert_eq!(st.eliminated, 0);
+        // A.n0 and Y.n0 carry no capacitor and no terminal: removed.
+        assert_eq!(st.eliminated, 2, "{text}");
+        assert!(!text.contains(".n0"), "{text}");
         // The raw netlist's capacitors count Y twice.
         let e = caps_counted_once(C_ONLY, RC_RAW, 1e-4).unwrap_err();
         assert!(e.contains("not counted once"), "{e}");
@@ -844,17 +806,41 @@ mod tests {
 
     #[test]
     fn plain_nodes_are_removed_exactly() {
-        // A.n0 has no capacitor share here: A's rnodes give it none.
-        let res = RES_EXT.replace("rnode \"A.n0\" 0 83.7265", "rnode \"A.n0\" 0 0");
-        let (text, st) = build("inv", C_ONLY, &positions(), RC_RAW, &res).unwrap();
-        assert_eq!(st.eliminated, 1, "{text}");
-        assert!(!text.contains("A.n0"), "{text}");
-        // Star of 230.576 (A.t1), 158.667 (A), 158.275 (A.t0): A-A.t1 is
-        // 1/(g1 g2 / sum g).
+        let (text, _) = build("inv", C_ONLY, &positions(), RC_RAW, RES_EXT).unwrap();
+        // Star of 230.576 (A.t1), 158.667 (A), 158.275 (A.t0) at A.n0:
+        // A-A.t1 is 1/(g1 g2 / sum g).
         let (g1, g2, g3) = (1.0 / 230.576, 1.0 / 158.667, 1.0 / 158.275);
         let r = (g1 + g2 + g3) / (g1 * g2);
         let want = format!("A A.t1 {}", sig(r));
         assert!(text.contains(&want), "{want}\n{text}");
+        // Y.n0 joined Y (R3, 2.22659) to Y.t1 (R1, 235.56): in series.
+        let want = format!("Y Y.t1 {}", sig(2.22659 + 235.56));
+        assert!(text.contains(&want), "{want}\n{text}");
+    }
+
+    /// An internal net has no node of its own name: its anchor is the node
+    /// with the largest rnode capacitance, renamed to the C-only name.
+    #[test]
+    fn internal_net_anchor_takes_the_c_only_name() {
+        let c = ".subckt buf A VGND VNB VPB VPWR X\n\
+            X0 n# A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n\
+            X1 X n# VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n\
+            C0 n# VNB 0.5f\nC1 X n# 0.1f\n.ends\n";
+        let raw = ".subckt buf A VGND VNB VPB VPWR X\n\
+            X0 n.t0 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n\
+            X1 X n.t1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n\
+            R0 n.t0 n.n0 100\nR1 n.n0 n.t1 200\n.ends\n";
+        let res = "rnode \"n.t0\" 0 10 0 0 0\nrnode \"n.n0\" 0 30 0 0 0\nrnode \"n.t1\" 0 20 0 0 0\n\
+            device msubckt sky130_fd_pr__nfet_01v8 10 10 11 11  \"VNB\" \"A\" 60 0 \"n.t0\" 130 1,1 \"VGND\" 130 1,1\n\
+            device msubckt sky130_fd_pr__nfet_01v8 20 10 21 11  \"VNB\" \"n.t1\" 60 0 \"X\" 130 1,1 \"VGND\" 130 1,1\n";
+        let pos = vec![("X0".to_string(), 10, 10), ("X1".to_string(), 20, 10)];
+        let (text, st) = build("buf", c, &pos, raw, res).unwrap();
+        assert!(text.contains("R0 n# n#.t0 1.000000e2"), "{text}");
+        assert!(text.contains("R1 n# n#.t1 2.000000e2"), "{text}");
+        assert!(text.contains("C0 n# VNB 0.5f\nC1 X n# 0.1f"), "{text}");
+        assert_eq!(st.eliminated, 0);
+        same_devices(c, &text).unwrap();
+        caps_counted_once(c, &text, 1e-4).unwrap();
     }
 
     #[test]

@@ -18,414 +18,199 @@ X12 Y.t2 A.t3 a_27_47#.t4 VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08
 X13 VPWR.t5 A.t7 Y.t9 VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15 sa=1.94 sb=1.52 sd=0 nrd=0 nrs=0
 X14 Y.t7 B.t7 VPWR.t3 VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15 sa=0.26 sb=3.2 sd=0 nrd=0 nrs=0
 X15 VGND.t1 B.t3 a_27_47#.t0 VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15 sa=0.26 sb=3.2 sd=0 nrd=0 nrs=0
-R0 A A.n3 1.586560e2
-R1 A A.n6 5.487571e0
-R2 A.n0 A.n5 3.067320e1
-R3 A.n0 A.t0 1.397800e2
-R4 A.n0 A.t4 2.120810e2
-R5 A.n1 A.n2 6.134600e1
-R6 A.n1 A.t3 1.397800e2
-R7 A.n1 A.t7 2.120810e2
-R8 A.n2 A.n3 3.067320e1
-R9 A.n2 A.t2 1.397800e2
-R10 A.n2 A.t6 2.120810e2
-R11 A.n3 A.n4 3.067320e1
-R12 A.n4 A.n5 3.067320e1
-R13 A.n4 A.t1 1.397800e2
-R14 A.n4 A.t5 2.120810e2
-R15 A.n5 A.n6 1.520000e2
-R16 B B.n0 1.536500e0
-R17 B B.n10 5.125000e-1
-R18 B B.n3 4.661172e0
-R19 B B.n4 3.038980e0
-R20 B.n0 B.n10 2.150450e1
-R21 B.n0 B.n7 1.520000e2
-R22 B.n1 B.n9 3.067320e1
-R23 B.n1 B.t0 1.397800e2
-R24 B.n1 B.t4 2.120810e2
-R25 B.n10 B.n9 1.520000e2
-R26 B.n2 B.n3 1.804820e2
-R27 B.n2 B.n5 3.067320e1
-R28 B.n2 B.t3 1.397800e2
-R29 B.n2 B.t7 2.120810e2
-R30 B.n4 B.n5 1.520000e2
-R31 B.n5 B.n6 3.067320e1
-R32 B.n6 B.n7 3.067320e1
-R33 B.n6 B.t2 1.397800e2
-R34 B.n6 B.t6 2.120810e2
-R35 B.n7 B.n8 3.067320e1
-R36 B.n8 B.n9 3.067320e1
-R37 B.n8 B.t1 1.397800e2
-R38 B.n8 B.t5 2.120810e2
-R39 VGND VGND.t0 4.546490e2
-R40 VGND VGND.t1 4.546490e2
-R41 VGND VGND.t2 4.615371e2
-R42 VGND VGND.t3 4.615371e2
-R43 VGND.t0 VGND.t1 5.274539e1
-R44 VGND.t0 VGND.t2 3.916079e5
-R45 VGND.t0 VGND.t3 3.916079e5
-R46 VGND.t1 VGND.t2 3.916079e5
-R47 VGND.t1 VGND.t3 3.916079e5
-R48 VGND.t2 VGND.t3 5.269976e1
-R49 VPWR VPWR.t0 6.995819e2
-R50 VPWR VPWR.t1 3.537215e2
-R51 VPWR VPWR.t2 6.995819e2
-R52 VPWR VPWR.t3 2.577161e2
-R53 VPWR VPWR.t4 6.901911e2
-R54 VPWR VPWR.t5 6.964893e2
-R55 VPWR VPWR.t6 6.964893e2
-R56 VPWR VPWR.t7 6.901911e2
-R57 VPWR.t0 VPWR.t1 2.083378e5
-R58 VPWR.t0 VPWR.t2 5.530861e1
-R59 VPWR.t0 VPWR.t3 3.356426e6
-R60 VPWR.t0 VPWR.t4 1.804960e6
-R61 VPWR.t0 VPWR.t5 5.026210e5
-R62 VPWR.t0 VPWR.t6 5.026210e5
-R63 VPWR.t0 VPWR.t7 1.804960e6
-R64 VPWR.t1 VPWR.t2 2.083378e5
-R65 VPWR.t1 VPWR.t3 1.725181e6
-R66 VPWR.t1 VPWR.t4 9.776851e5
-R67 VPWR.t1 VPWR.t5 5.042976e5
-R68 VPWR.t1 VPWR.t6 5.042976e5
-R69 VPWR.t1 VPWR.t7 9.776851e5
-R70 VPWR.t2 VPWR.t3 3.356426e6
-R71 VPWR.t2 VPWR.t4 1.804960e6
-R72 VPWR.t2 VPWR.t5 5.026210e5
-R73 VPWR.t2 VPWR.t6 5.026210e5
-R74 VPWR.t2 VPWR.t7 1.804960e6
-R75 VPWR.t3 VPWR.t4 3.567684e5
-R76 VPWR.t3 VPWR.t5 2.413737e6
-R77 VPWR.t3 VPWR.t6 2.413737e6
-R78 VPWR.t3 VPWR.t7 3.567684e5
-R79 VPWR.t4 VPWR.t5 6.992150e5
-R80 VPWR.t4 VPWR.t6 6.992150e5
-R81 VPWR.t4 VPWR.t7 5.533471e1
-R82 VPWR.t5 VPWR.t6 5.531687e1
-R83 VPWR.t5 VPWR.t7 6.992150e5
-R84 VPWR.t6 VPWR.t7 6.992150e5
-R85 Y Y.n5 2.296520e1
-R86 Y Y.n6 1.102077e0
-R87 Y Y.n9 1.889430e1
-R88 Y.n0 Y.n2 2.020950e2
-R89 Y.n0 Y.t0 2.659550e1
-R90 Y.n0 Y.t9 2.659550e1
-R91 Y.n1 Y.n2 2.561030e2
-R92 Y.n1 Y.t3 2.659550e1
-R93 Y.n1 Y.t5 2.659550e1
-R94 Y.n2 Y.n6 1.392990e1
-R95 Y.n3 Y.n5 2.436800e2
-R96 Y.n3 Y.t7 2.659550e1
-R97 Y.n3 Y.t8 2.659550e1
-R98 Y.n4 Y.n5 2.052800e2
-R99 Y.n4 Y.t10 2.659550e1
-R100 Y.n4 Y.t11 2.659550e1
-R101 Y.n7 Y.n9 2.418470e2
-R102 Y.n7 Y.t1 2.492360e1
-R103 Y.n7 Y.t6 2.492360e1
-R104 Y.n8 Y.n9 1.850000e2
-R105 Y.n8 Y.t2 2.492360e1
-R106 Y.n8 Y.t4 2.492360e1
-R107 a_27_47# a_27_47#.n2 9.917590e1
-R108 a_27_47# a_27_47#.n5 4.727980e1
-R109 a_27_47# a_27_47#.t0 1.725480e2
-R110 a_27_47#.n0 a_27_47#.n5 8.834460e1
-R111 a_27_47#.n0 a_27_47#.t3 2.492360e1
-R112 a_27_47#.n0 a_27_47#.t4 2.492360e1
-R113 a_27_47#.n2 a_27_47#.t1 2.492360e1
-R114 a_27_47#.n2 a_27_47#.t2 2.492360e1
-R115 a_27_47#.n3 a_27_47#.n4 1.850000e2
-R116 a_27_47#.n3 a_27_47#.t5 2.492360e1
-R117 a_27_47#.n3 a_27_47#.t6 2.492360e1
-R118 a_27_47#.n4 a_27_47#.n5 5.535690e1
-R119 a_27_47#.n4 a_27_47#.t7 1.830960e2
-C0 A B 5.096000e-17
-C1 A VGND 7.187070e-18
-C2 A VNB 4.335474e-17
-C3 A VPB 2.104879e-17
-C4 A VPWR 1.597072e-17
-C5 A Y 2.643500e-16
-C6 A a_27_47# 6.635000e-17
-C7 A.n0 VGND 3.389509e-18
-C8 A.n0 VNB 2.044662e-17
-C9 A.n0 VPB 9.926864e-18
-C10 A.n0 VPWR 7.531984e-18
-C11 A.n1 VGND 4.219377e-18
-C12 A.n1 VNB 2.545265e-17
-C13 A.n1 VPB 1.235730e-17
-C14 A.n1 VPWR 9.376071e-18
-C15 A.n2 VGND 4.456482e-18
-C16 A.n2 VNB 2.688295e-17
-C17 A.n2 VPB 1.305171e-17
-C18 A.n2 VPWR 9.902954e-18
-C19 A.n3 VGND 1.717505e-18
-C20 A.n3 VNB 1.036055e-17
-C21 A.n3 VPB 5.030062e-18
-C22 A.n3 VPWR 3.816548e-18
-C23 A.n4 VGND 3.626614e-18
-C24 A.n4 VNB 2.187692e-17
-C25 A.n4 VPB 1.062127e-17
-C26 A.n4 VPWR 8.058866e-18
-C27 A.n5 VGND 1.659729e-18
-C28 A.n5 VNB 1.001202e-17
-C29 A.n5 VPB 4.860853e-18
-C30 A.n5 VPWR 3.688160e-18
-C31 A.n6 VGND 1.377122e-18
-C32 A.n6 VNB 8.307249e-18
-C33 A.n6 VPB 4.033182e-18
-C34 A.n6 VPWR 3.060167e-18
-C35 A.t0 VGND 1.481904e-18
-C36 A.t0 VNB 8.939324e-18
-C37 A.t0 VPB 4.340055e-18
-C38 A.t0 VPWR 3.293006e-18
-C39 A.t1 VGND 1.481904e-18
-C40 A.t1 VNB 8.939324e-18
-C41 A.t1 VPB 4.340055e-18
-C42 A.t1 VPWR 3.293006e-18
-C43 A.t2 VGND 1.481904e-18
-C44 A.t2 VNB 8.939324e-18
-C45 A.t2 VPB 4.340055e-18
-C46 A.t2 VPWR 3.293006e-18
-C47 A.t3 VGND 1.481904e-18
-C48 A.t3 VNB 8.939324e-18
-C49 A.t3 VPB 4.340055e-18
-C50 A.t3 VPWR 3.293006e-18
-C51 A.t4 VGND 2.514744e-18
-C52 A.t4 VNB 1.516975e-17
-C53 A.t4 VPB 7.364936e-18
-C54 A.t4 VPWR 5.588127e-18
-C55 A.t5 VGND 2.514744e-18
-C56 A.t5 VNB 1.516975e-17
-C57 A.t5 VPB 7.364936e-18
-C58 A.t5 VPWR 5.588127e-18
-C59 A.t6 VGND 2.514744e-18
-C60 A.t6 VNB 1.516975e-17
-C61 A.t6 VPB 7.364936e-18
-C62 A.t6 VPWR 5.588127e-18
-C63 A.t7 VGND 2.514744e-18
-C64 A.t7 VNB 1.516975e-17
-C65 A.t7 VPB 7.364936e-18
-C66 A.t7 VPWR 5.588127e-18
-C67 B VGND 6.035354e-18
-C68 B VNB 2.608342e-17
-C69 B VPB 1.229567e-17
-C70 B VPWR 9.754079e-18
-C71 B Y 2.001000e-16
-C72 B a_27_47# 2.037200e-16
-C73 B.n0 VGND 1.886048e-18
-C74 B.n0 VNB 8.151068e-18
-C75 B.n0 VPB 3.842396e-18
-C76 B.n0 VPWR 3.048150e-18
-C77 B.n1 VGND 4.745295e-18
-C78 B.n1 VNB 2.050808e-17
-C79 B.n1 VPB 9.667465e-18
-C80 B.n1 VPWR 7.669142e-18
-C81 B.n10 VGND 1.802220e-18
-C82 B.n10 VNB 7.788781e-18
-C83 B.n10 VPB 3.671615e-18
-C84 B.n10 VPWR 2.912670e-18
-C85 B.n2 VGND 7.440403e-18
-C86 B.n2 VNB 3.215572e-17
-C87 B.n2 VPB 1.515814e-17
-C88 B.n2 VPWR 1.202486e-17
-C89 B.n3 VGND 2.386322e-18
-C90 B.n3 VNB 1.031314e-17
-C91 B.n3 VPB 4.861592e-18
-C92 B.n3 VPWR 3.856672e-18
-C93 B.n4 VGND 1.927958e-18
-C94 B.n4 VNB 8.332193e-18
-C95 B.n4 VPB 3.927778e-18
-C96 B.n4 VPWR 3.115883e-18
-C97 B.n5 VGND 2.323613e-18
-C98 B.n5 VNB 1.004212e-17
-C99 B.n5 VPB 4.733836e-18
-C100 B.n5 VPWR 3.755324e-18
-C101 B.n6 VGND 5.077239e-18
-C102 B.n6 VNB 2.194266e-17
-C103 B.n6 VPB 1.034373e-17
-C104 B.n6 VPWR 8.205615e-18
-C105 B.n7 VGND 2.323613e-18
-C106 B.n7 VNB 1.004212e-17
-C107 B.n7 VPB 4.733836e-18
-C108 B.n7 VPWR 3.755324e-18
-C109 B.n8 VGND 5.077239e-18
-C110 B.n8 VNB 2.194266e-17
-C111 B.n8 VPB 1.034373e-17
-C112 B.n8 VPWR 8.205615e-18
-C113 B.n9 VGND 2.323613e-18
-C114 B.n9 VNB 1.004212e-17
-C115 B.n9 VPB 4.733836e-18
-C116 B.n9 VPWR 3.755324e-18
-C117 B.t0 VGND 2.074651e-18
-C118 B.t0 VNB 8.966167e-18
-C119 B.t0 VPB 4.226632e-18
-C120 B.t0 VPWR 3.352962e-18
-C121 B.t1 VGND 2.074651e-18
-C122 B.t1 VNB 8.966167e-18
-C123 B.t1 VPB 4.226632e-18
-C124 B.t1 VPWR 3.352962e-18
-C125 B.t2 VGND 2.074651e-18
-C126 B.t2 VNB 8.966167e-18
-C127 B.t2 VPB 4.226632e-18
-C128 B.t2 VPWR 3.352962e-18
-C129 B.t3 VGND 2.074651e-18
-C130 B.t3 VNB 8.966167e-18
-C131 B.t3 VPB 4.226632e-18
-C132 B.t3 VPWR 3.352962e-18
-C133 B.t4 VGND 3.520620e-18
-C134 B.t4 VNB 1.521531e-17
-C135 B.t4 VPB 7.172466e-18
-C136 B.t4 VPWR 5.689874e-18
-C137 B.t5 VGND 3.520620e-18
-C138 B.t5 VNB 1.521531e-17
-C139 B.t5 VPB 7.172466e-18
-C140 B.t5 VPWR 5.689874e-18
-C141 B.t6 VGND 3.520620e-18
-C142 B.t6 VNB 1.521531e-17
-C143 B.t6 VPB 7.172466e-18
-C144 B.t6 VPWR 5.689874e-18
-C145 B.t7 VGND 3.520620e-18
-C146 B.t7 VNB 1.521531e-17
-C147 B.t7 VPB 7.172466e-18
-C148 B.t7 VPWR 5.689874e-18
-C149 VGND VNB 4.768100e-16
-C150 VGND VPB 9.060000e-18
-C151 VGND VPWR 8.405000e-17
-C152 VGND Y 2.105200e-18
-C153 VGND Y.n0 1.039492e-18
-C154 VGND Y.n1 1.582126e-18
-C155 VGND Y.n2 4.396030e-18
-C156 VGND Y.n3 1.460809e-18
-C157 VGND Y.n4 1.069486e-18
-C158 VGND Y.n5 4.759978e-18
-C159 VGND Y.n6 3.194938e-19
-C160 VGND Y.n7 7.799573e-19
-C161 VGND Y.n8 6.254461e-19
-C162 VGND Y.n9 1.442182e-18
-C163 VGND Y.t0 4.811132e-19
-C164 VGND Y.t1 3.127239e-19
-C165 VGND Y.t10 4.811132e-19
-C166 VGND Y.t11 4.811132e-19
-C167 VGND Y.t2 3.127239e-19
-C168 VGND Y.t3 4.811132e-19
-C169 VGND Y.t4 3.127239e-19
-C170 VGND Y.t5 4.811132e-19
-C171 VGND Y.t6 3.127239e-19
-C172 VGND Y.t7 4.811132e-19
-C173 VGND Y.t8 4.811132e-19
-C174 VGND Y.t9 4.811132e-19
-C175 VGND a_27_47# 1.281958e-16
-C176 VGND a_27_47#.n0 1.987487e-17
-C177 VGND a_27_47#.n2 2.263225e-17
-C178 VGND a_27_47#.n3 1.987487e-17
-C179 VGND a_27_47#.n4 8.671917e-17
-C180 VGND a_27_47#.n5 5.277026e-17
-C181 VGND a_27_47#.t0 4.545333e-17
-C182 VGND a_27_47#.t1 9.937407e-18
-C183 VGND a_27_47#.t2 9.937407e-18
-C184 VGND a_27_47#.t3 9.937407e-18
-C185 VGND a_27_47#.t4 9.937407e-18
-C186 VGND a_27_47#.t5 9.937407e-18
-C187 VGND a_27_47#.t6 9.937407e-18
-C188 VGND a_27_47#.t7 4.675504e-17
-C189 VNB VPB 8.705500e-16
-C190 VNB VPWR 4.389200e-16
-C191 VNB Y 2.474548e-18
-C192 VNB Y.n0 1.221866e-18
-C193 VNB Y.n1 1.859704e-18
-C194 VNB Y.n2 5.167294e-18
-C195 VNB Y.n3 1.717102e-18
-C196 VNB Y.n4 1.257123e-18
-C197 VNB Y.n5 5.595096e-18
-C198 VNB Y.n6 3.755476e-19
-C199 VNB Y.n7 9.167975e-19
-C200 VNB Y.n8 7.351779e-19
-C201 VNB Y.n9 1.695206e-18
-C202 VNB Y.t0 5.655224e-19
-C203 VNB Y.t1 3.675900e-19
-C204 VNB Y.t10 5.655224e-19
-C205 VNB Y.t11 5.655224e-19
-C206 VNB Y.t2 3.675900e-19
-C207 VNB Y.t3 5.655224e-19
-C208 VNB Y.t4 3.675900e-19
-C209 VNB Y.t5 5.655224e-19
-C210 VNB Y.t6 3.675900e-19
-C211 VNB Y.t7 5.655224e-19
-C212 VNB Y.t8 5.655224e-19
-C213 VNB Y.t9 5.655224e-19
-C214 VNB a_27_47# 1.756540e-17
-C215 VNB a_27_47#.n0 2.723257e-18
-C216 VNB a_27_47#.n2 3.101073e-18
-C217 VNB a_27_47#.n3 2.723257e-18
-C218 VNB a_27_47#.n4 1.188227e-17
-C219 VNB a_27_47#.n5 7.230587e-18
-C220 VNB a_27_47#.t0 6.228021e-18
-C221 VNB a_27_47#.t1 1.361625e-18
-C222 VNB a_27_47#.t2 1.361625e-18
-C223 VNB a_27_47#.t3 1.361625e-18
-C224 VNB a_27_47#.t4 1.361625e-18
-C225 VNB a_27_47#.t5 1.361625e-18
-C226 VNB a_27_47#.t6 1.361625e-18
-C227 VNB a_27_47#.t7 6.406382e-18
-C228 VPB VPWR 1.324900e-16
-C229 VPB Y 1.693201e-18
-C230 VPB Y.n0 8.360578e-19
-C231 VPB Y.n1 1.272496e-18
-C232 VPB Y.n2 3.535704e-18
-C233 VPB Y.n3 1.174921e-18
-C234 VPB Y.n4 8.601823e-19
-C235 VPB Y.n5 3.828427e-18
-C236 VPB Y.n6 2.569672e-19
-C237 VPB Y.n7 6.273157e-19
-C238 VPB Y.n8 5.030431e-19
-C239 VPB Y.n9 1.159940e-18
-C240 VPB Y.t0 3.869569e-19
-C241 VPB Y.t1 2.515223e-19
-C242 VPB Y.t10 3.869569e-19
-C243 VPB Y.t11 3.869569e-19
-C244 VPB Y.t2 2.515223e-19
-C245 VPB Y.t3 3.869569e-19
-C246 VPB Y.t4 2.515223e-19
-C247 VPB Y.t5 3.869569e-19
-C248 VPB Y.t6 2.515223e-19
-C249 VPB Y.t7 3.869569e-19
-C250 VPB Y.t8 3.869569e-19
-C251 VPB Y.t9 3.869569e-19
-C252 VPWR Y 6.234308e-17
-C253 VPWR Y.n0 3.078335e-17
-C254 VPWR Y.n1 4.685287e-17
-C255 VPWR Y.n2 1.301834e-16
-C256 VPWR Y.n3 4.326019e-17
-C257 VPWR Y.n4 3.167161e-17
-C258 VPWR Y.n5 1.409613e-16
-C259 VPWR Y.n6 9.461443e-18
-C260 VPWR Y.n7 2.309754e-17
-C261 VPWR Y.n8 1.852187e-17
-C262 VPWR Y.n9 4.270857e-17
-C263 VPWR Y.t0 1.424762e-17
-C264 VPWR Y.t1 9.260961e-18
-C265 VPWR Y.t10 1.424762e-17
-C266 VPWR Y.t11 1.424762e-17
-C267 VPWR Y.t2 9.260961e-18
-C268 VPWR Y.t3 1.424762e-17
-C269 VPWR Y.t4 9.260961e-18
-C270 VPWR Y.t5 1.424762e-17
-C271 VPWR Y.t6 9.260961e-18
-C272 VPWR Y.t7 1.424762e-17
-C273 VPWR Y.t8 1.424762e-17
-C274 VPWR Y.t9 1.424762e-17
-C275 VPWR a_27_47# 1.918015e-18
-C276 VPWR a_27_47#.n0 2.973600e-19
-C277 VPWR a_27_47#.n2 3.386148e-19
-C278 VPWR a_27_47#.n3 2.973600e-19
-C279 VPWR a_27_47#.n4 1.297458e-18
-C280 VPWR a_27_47#.n5 7.895280e-19
-C281 VPWR a_27_47#.t0 6.800550e-19
-C282 VPWR a_27_47#.t1 1.486796e-19
-C283 VPWR a_27_47#.t2 1.486796e-19
-C284 VPWR a_27_47#.t3 1.486796e-19
-C285 VPWR a_27_47#.t4 1.486796e-19
-C286 VPWR a_27_47#.t5 1.486796e-19
-C287 VPWR a_27_47#.t6 1.486796e-19
-C288 VPWR a_27_47#.t7 6.995307e-19
-C289 Y a_27_47# 1.757200e-16
+R0 A A.t0 6.296573e2
+R1 A A.t1 5.639750e2
+R2 A A.t2 7.774843e2
+R3 A A.t3 1.343596e3
+R4 A A.t4 9.553467e2
+R5 A A.t5 8.556902e2
+R6 A A.t6 1.179637e3
+R7 A A.t7 2.038569e3
+R8 A.t0 A.t1 1.318542e3
+R9 A.t0 A.t2 3.235608e3
+R10 A.t0 A.t3 5.591560e3
+R11 A.t0 A.t4 7.195865e2
+R12 A.t0 A.t5 2.000556e3
+R13 A.t0 A.t6 4.909221e3
+R14 A.t0 A.t7 8.483786e3
+R15 A.t1 A.t2 1.622825e3
+R16 A.t1 A.t3 2.804458e3
+R17 A.t1 A.t4 2.000556e3
+R18 A.t1 A.t5 1.003383e3
+R19 A.t1 A.t6 2.462229e3
+R20 A.t1 A.t7 4.255059e3
+R21 A.t2 A.t3 1.044640e3
+R22 A.t2 A.t4 4.909221e3
+R23 A.t2 A.t5 2.462229e3
+R24 A.t2 A.t6 9.171626e2
+R25 A.t2 A.t7 1.584979e3
+R26 A.t3 A.t4 8.483786e3
+R27 A.t3 A.t5 4.255059e3
+R28 A.t3 A.t6 1.584979e3
+R29 A.t3 A.t7 6.399782e2
+R30 A.t4 A.t5 3.035341e3
+R31 A.t4 A.t6 7.448508e3
+R32 A.t4 A.t7 1.287201e4
+R33 A.t5 A.t6 3.735814e3
+R34 A.t5 A.t7 6.455982e3
+R35 A.t6 A.t7 2.404807e3
+R36 B B.t0 5.456684e2
+R37 B B.t1 4.482159e2
+R38 B B.t2 4.093659e2
+R39 B B.t3 3.654764e2
+R40 B B.t4 8.279145e2
+R41 B B.t5 6.800550e2
+R42 B B.t6 6.211097e2
+R43 B B.t7 5.545186e2
+R44 B.t0 B.t1 1.357853e3
+R45 B.t0 B.t2 3.769180e3
+R46 B.t0 B.t3 8.903294e3
+R47 B.t0 B.t4 7.247800e2
+R48 B.t0 B.t5 2.060201e3
+R49 B.t0 B.t6 5.718783e3
+R50 B.t0 B.t7 1.350851e4
+R51 B.t1 B.t2 1.882378e3
+R52 B.t1 B.t3 4.446421e3
+R53 B.t1 B.t4 2.060201e3
+R54 B.t1 B.t5 1.028843e3
+R55 B.t1 B.t6 2.856035e3
+R56 B.t1 B.t7 6.746326e3
+R57 B.t2 B.t3 1.645572e3
+R58 B.t2 B.t4 5.718783e3
+R59 B.t2 B.t5 2.856035e3
+R60 B.t2 B.t6 1.056987e3
+R61 B.t2 B.t7 2.496741e3
+R62 B.t3 B.t4 1.350851e4
+R63 B.t3 B.t5 6.746326e3
+R64 B.t3 B.t6 2.496741e3
+R65 B.t3 B.t7 8.831655e2
+R66 B.t4 B.t5 3.125837e3
+R67 B.t4 B.t6 8.676815e3
+R68 B.t4 B.t7 2.049577e4
+R69 B.t5 B.t6 4.333315e3
+R70 B.t5 B.t7 1.023585e4
+R71 B.t6 B.t7 3.788177e3
+R72 VGND VGND.t0 4.546490e2
+R73 VGND VGND.t1 4.546490e2
+R74 VGND VGND.t2 4.615371e2
+R75 VGND VGND.t3 4.615371e2
+R76 VGND.t0 VGND.t1 5.274539e1
+R77 VGND.t0 VGND.t2 3.916079e5
+R78 VGND.t0 VGND.t3 3.916079e5
+R79 VGND.t1 VGND.t2 3.916079e5
+R80 VGND.t1 VGND.t3 3.916079e5
+R81 VGND.t2 VGND.t3 5.269976e1
+R82 VPWR VPWR.t0 6.995819e2
+R83 VPWR VPWR.t1 3.537215e2
+R84 VPWR VPWR.t2 6.995819e2
+R85 VPWR VPWR.t3 2.577161e2
+R86 VPWR VPWR.t4 6.901911e2
+R87 VPWR VPWR.t5 6.964893e2
+R88 VPWR VPWR.t6 6.964893e2
+R89 VPWR VPWR.t7 6.901911e2
+R90 VPWR.t0 VPWR.t1 2.083378e5
+R91 VPWR.t0 VPWR.t2 5.530861e1
+R92 VPWR.t0 VPWR.t3 3.356426e6
+R93 VPWR.t0 VPWR.t4 1.804960e6
+R94 VPWR.t0 VPWR.t5 5.026210e5
+R95 VPWR.t0 VPWR.t6 5.026210e5
+R96 VPWR.t0 VPWR.t7 1.804960e6
+R97 VPWR.t1 VPWR.t2 2.083378e5
+R98 VPWR.t1 VPWR.t3 1.725181e6
+R99 VPWR.t1 VPWR.t4 9.776851e5
+R100 VPWR.t1 VPWR.t5 5.042976e5
+R101 VPWR.t1 VPWR.t6 5.042976e5
+R102 VPWR.t1 VPWR.t7 9.776851e5
+R103 VPWR.t2 VPWR.t3 3.356426e6
+R104 VPWR.t2 VPWR.t4 1.804960e6
+R105 VPWR.t2 VPWR.t5 5.026210e5
+R106 VPWR.t2 VPWR.t6 5.026210e5
+R107 VPWR.t2 VPWR.t7 1.804960e6
+R108 VPWR.t3 VPWR.t4 3.567684e5
+R109 VPWR.t3 VPWR.t5 2.413737e6
+R110 VPWR.t3 VPWR.t6 2.413737e6
+R111 VPWR.t3 VPWR.t7 3.567684e5
+R112 VPWR.t4 VPWR.t5 6.992150e5
+R113 VPWR.t4 VPWR.t6 6.992150e5
+R114 VPWR.t4 VPWR.t7 5.533471e1
+R115 VPWR.t5 VPWR.t6 5.531687e1
+R116 VPWR.t5 VPWR.t7 6.992150e5
+R117 VPWR.t6 VPWR.t7 6.992150e5
+R118 Y Y.t0 4.848864e2
+R119 Y Y.t1 5.950737e2
+R120 Y Y.t10 5.221530e2
+R121 Y Y.t11 5.221530e2
+R122 Y Y.t2 4.620537e2
+R123 Y Y.t3 6.064677e2
+R124 Y Y.t4 4.620537e2
+R125 Y Y.t5 6.064677e2
+R126 Y Y.t6 5.950737e2
+R127 Y Y.t7 6.138854e2
+R128 Y Y.t8 6.138854e2
+R129 Y Y.t9 4.848864e2
+R130 Y.t0 Y.t3 1.738012e4
+R131 Y.t0 Y.t5 1.738012e4
+R132 Y.t0 Y.t9 5.646060e1
+R133 Y.t1 Y.t2 1.243807e4
+R134 Y.t1 Y.t4 1.243807e4
+R135 Y.t1 Y.t6 5.224476e1
+R136 Y.t10 Y.t11 5.631574e1
+R137 Y.t10 Y.t7 1.168565e4
+R138 Y.t10 Y.t8 1.168565e4
+R139 Y.t11 Y.t7 1.168565e4
+R140 Y.t11 Y.t8 1.168565e4
+R141 Y.t2 Y.t4 5.291346e1
+R142 Y.t2 Y.t6 1.243807e4
+R143 Y.t3 Y.t5 5.580921e1
+R144 Y.t3 Y.t9 1.738012e4
+R145 Y.t4 Y.t6 1.243807e4
+R146 Y.t5 Y.t9 1.738012e4
+R147 Y.t7 Y.t8 5.586557e1
+R148 a_27_47# a_27_47#.t0 1.725480e2
+R149 a_27_47# a_27_47#.t1 2.232754e2
+R150 a_27_47# a_27_47#.t2 2.232754e2
+R151 a_27_47# a_27_47#.t3 3.595680e2
+R152 a_27_47# a_27_47#.t4 3.595680e2
+R153 a_27_47# a_27_47#.t5 1.114729e3
+R154 a_27_47# a_27_47#.t6 1.114729e3
+R155 a_27_47# a_27_47#.t7 5.168149e2
+R156 a_27_47#.t1 a_27_47#.t2 5.611068e1
+R157 a_27_47#.t3 a_27_47#.t4 5.484411e1
+R158 a_27_47#.t3 a_27_47#.t5 4.753481e3
+R159 a_27_47#.t3 a_27_47#.t6 4.753481e3
+R160 a_27_47#.t3 a_27_47#.t7 2.203827e3
+R161 a_27_47#.t4 a_27_47#.t5 4.753481e3
+R162 a_27_47#.t4 a_27_47#.t6 4.753481e3
+R163 a_27_47#.t4 a_27_47#.t7 2.203827e3
+R164 a_27_47#.t5 a_27_47#.t6 5.239070e1
+R165 a_27_47#.t5 a_27_47#.t7 1.587111e3
+R166 a_27_47#.t6 a_27_47#.t7 1.587111e3
+C0 A VGND 0.04362f
+C1 A VNB 0.26313f
+C2 A VPB 0.12775f
+C3 A Y 0.26435f
+C4 A a_27_47# 0.06635f
+C5 B A 0.05096f
+C6 B VGND 0.06573f
+C7 B VNB 0.28407f
+C8 B VPB 0.13391f
+C9 B Y 0.2001f
+C10 B a_27_47# 0.20372f
+C11 VGND VNB 0.47681f
+C12 VGND Y 0.02468f
+C13 VPB VGND 0.00906f
+C14 VPB VNB 0.87055f
+C15 VPB Y 0.01985f
+C16 VPB a_27_47# 0
+C17 VPWR A 0.09693f
+C18 VPWR B 0.10623f
+C19 VPWR VGND 0.08405f
+C20 VPWR VNB 0.43892f
+C21 VPWR VPB 0.13249f
+C22 VPWR Y 0.73087f
+C23 VPWR a_27_47# 0.00721f
+C24 Y VNB 0.02901f
+C25 a_27_47# VGND 0.4819f
+C26 a_27_47# VNB 0.06603f
+C27 a_27_47# Y 0.17572f
 .ends

@@ -182,14 +182,16 @@ transistors and the resistors:
 - **Capacitance counted once.** Magic's own RC netlist counts capacitance
   twice on ports (the port keeps its whole C-only capacitance and each node
   gets its share again) and turns an internal net's coupling into substrate
-  capacitance. riage takes every capacitor from the C-only extraction: one
-  to a supply (`VPWR`, `VGND`, `VPB`, `VNB`) is split over the net's nodes in
-  proportion to the capacitance `extresist` gives each node (its `.res.ext`
-  `rnode` lines); one between two signal nets joins their anchors (a port's
-  own node; for an internal net the node with the largest share, which
-  takes the net's C-only name such as `a_27_47#`, so probes and stages find
-  it). Each net's total is the C-only extraction's; extraction stops with an
-  error otherwise (bound 0.01 %, `RC_CAP_REL`, the rounding of split values).
+  capacitance. riage writes the C-only extraction's capacitor cards as they
+  are, each between its two nets' anchors: a port's own node, or for an
+  internal net the node with the largest capacitance in `extresist`'s
+  `.res.ext`, which takes the net's C-only name such as `a_27_47#`, so
+  probes and stages find it. Each net's total is the C-only extraction's;
+  extraction stops with an error otherwise (`rc::caps_counted_once`, bound
+  0.01 %, `RC_CAP_REL`). Spreading each net's capacitance over its nodes
+  (in proportion to the `.res.ext` node capacitances) instead moved fa_2
+  A->COUT `cell_rise` by 6e-6 and buf_8 A->X by 3e-5 (relative) and cost
+  15 % more simulation time, so one node per net carries it.
 - **Same devices, LVS still clean.** Netgen compares the C-only netlist
   (`<cell>.c.spice`, LVS-clean as before); each RC transistor is paired with
   the C-only one at the same layout position (`.res.ext` device boxes) and
@@ -202,10 +204,10 @@ transistors and the resistors:
 - **Reduction, the same for every cell.** Body nets (only ever a bulk
   terminal: `VPB`, `VNB`) are one node: their resistance carries only
   junction charging current (fa_2 A->SUM delay 0.4 % apart with it), and
-  they hold a quarter of the nodes. A node that is no device terminal, port,
-  anchor or capacitor end is removed exactly (star-mesh). fa_2: 297 raw
-  resistors become 259 on 160 nodes (74 removed); inv_1 8 resistors on 14
-  nodes.
+  they hold a quarter of the nodes. A node that is no device terminal, port
+  or anchor is removed exactly (star-mesh). fa_2: Magic's 297 resistors
+  become 258 on 109 nodes (125 removed), buf_8's 216 become 407 on 73
+  nodes, inv_1's 11 become 7 on 12 nodes.
 - **Per-finger devices.** Magic writes one instance per finger (no `nf`),
   so ngspice bins every device by its own width (`wnflag` is not needed;
   tests/extract.rs checks that no device carries `nf=`).
@@ -809,6 +811,19 @@ every state and default group of fa_2 A->SUM and mux2_1 S->X vs direct runs
 in the stated state; planted faults, each caught by a value: a `when` on the
 wrong state, the positive and negative groups of S->X exchanged, default
 groups written as the best state (min for max).
+
+**Issue 15 (binned cards and resistive extraction,
+[reports/fidelity.md](reports/fidelity.md)):** every mission cell's RC
+netlist holds the LVS-clean C-only netlist's transistors (names, models,
+parameters, nets) and each net's C-only capacitance within 0.01 %, and
+Magic's raw RC netlist, a copy with doubled coupling and a copy with a
+moved gate are refused (tests/extract.rs); no device carries `nf=`; the
+committed RC netlists are re-extracted within 1e-4 and have the C-only
+netlists' stages (tests/stages.rs); the adopted options (card files per
+corner, extraction switches, CLI defaults) are pinned (tests/spec.rs); the
+kit-median, direct, path and pin-capacitance checks below all run on the
+adopted flow. `scripts/fidelity.sh` runs the flow study and the ss/ff
+corners (no gate on those).
 
 **Issue 9 (tests/cells/ebufn.rs, part of tests/cells.rs' run,
 [reports/ebufn_4.md](reports/ebufn_4.md)):** LVS clean for ebufn_4;
