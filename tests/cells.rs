@@ -38,16 +38,7 @@ const CORNER: &str = "tt_025C_1v80";
 /// The cells of the run: the eight of the mission (ABC needs an inverter,
 /// a buffer and a two-input gate to map onto a library); ebufn_4's checks
 /// (issue 9) are in tests/cells/ebufn.rs.
-const CELLS: [&str; 8] = [
-    "inv_1",
-    "nand2_4",
-    "buf_8",
-    "nor3_1",
-    "a2bb2oi_1",
-    "mux2_1",
-    "fa_2",
-    "ebufn_4",
-];
+const CELLS: [&str; 8] = common::MISSION_CELLS;
 /// The four cells of issue 8.
 const NEW: [&str; 4] = ["nor3_1", "a2bb2oi_1", "mux2_1", "fa_2"];
 /// Stress time (s): about ten years.
@@ -116,6 +107,9 @@ fn make_run() -> Run {
             .collect::<Vec<_>>()
             .join("\n")
     );
+    // tests/hci.rs and tests/spine.rs reuse this run's units of their
+    // cells (fresh, BTI-only and drive case at 3.15e8 s, EXAMPLE laws).
+    common::mark_seed(&out);
     let kit = kit();
     let corner = Corner::from_kit(&kit, CORNER).unwrap();
     let lib = |o: &Offset| out.join("lib").join(libout::lib_file_name(&kit, CORNER, o));

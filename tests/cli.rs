@@ -40,6 +40,14 @@ fn bad_inputs_are_named() {
     for (args, words) in [
         (vec!["run", "--lib", "nolib", "--example-a"], vec!["nolib"]),
         (
+            vec!["run", "--models", "bsim", "--example-a"],
+            vec!["`bsim`", "binned or continuous"],
+        ),
+        (
+            vec!["run", "--extract", "rcc", "--example-a"],
+            vec!["`rcc`", "rc or c"],
+        ),
+        (
             vec!["run", "--corner", "xx_1", "--example-a"],
             vec!["xx_1", "corner"],
         ),

@@ -7,6 +7,8 @@ use std::path::{Path, PathBuf};
 use riage::extract::{ExtractError, ExtractOptions, double_length, extract_cell, lvs};
 use riage::kit::Kit;
 
+mod common;
+
 fn kit() -> Kit {
     Kit::from_env("sky130A", "sky130_fd_sc_hd")
         .expect("sky130A with sky130_fd_sc_hd under $PDK_ROOT")
@@ -145,18 +147,6 @@ fn unknown_cell_is_a_clear_error() {
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
-/// The mission's cells, as `riage run` extracts them by default.
-const MISSION: [&str; 8] = [
-    "inv_1",
-    "nand2_4",
-    "buf_8",
-    "nor3_1",
-    "a2bb2oi_1",
-    "mux2_1",
-    "fa_2",
-    "ebufn_4",
-];
-
 /// The RC netlist (`--extract rc`, the default) of every mission cell holds
 /// the LVS-clean C-only netlist's transistors (names, models, parameters,
 /// net of each terminal) and each net's C-only capacitance within
@@ -168,7 +158,7 @@ fn rc_netlists_hold_the_lvs_devices_and_count_c_once() {
     use riage::extract::RC_CAP_REL;
     use riage::extract::rc::{base_net, caps_counted_once, net_caps, same_devices};
     let k = kit();
-    for short in MISSION {
+    for short in common::MISSION_CELLS {
         let dir = fresh_dir(&format!("rc_{short}"));
         let x = extract_cell(&k, short, &dir, &ExtractOptions::default()).unwrap();
         let c = std::fs::read_to_string(&x.lvs_netlist).unwrap();

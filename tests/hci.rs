@@ -119,6 +119,18 @@ fn make_runs() -> Runs {
     std::fs::create_dir_all(&root).unwrap();
     let (bti, drive, fixed) = (root.join("bti"), root.join("drive"), root.join("fixed"));
     let s0 = run(&bti, CELLS, STRESS, &[]);
+    // The drive run reuses tests/cells.rs' units of these cells (fresh,
+    // BTI-only and drive case at 3.15e8 s, the same EXAMPLE laws) and
+    // simulates the 1e8 s offsets; the BTI-only run above simulates all of
+    // its own, so bti_only_results_do_not_depend_on_a_hci still compares
+    // two simulations, one made with HCI options and one without.
+    let cells_run = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("cells");
+    common::seed_run(
+        &cells_run,
+        &drive,
+        &CELL_LIST,
+        &["fresh", "t3.15e8s", "t3.15e8s-drive"],
+    );
     let s1 = run(&drive, CELLS, STRESS, &["--example-a-hci"]);
     // The fixed stress condition: inv_1's grid point FIXED_AT.
     let m = flow::read_result(&drive.join("runs/inv_1/fresh.json")).unwrap();
@@ -224,7 +236,7 @@ fn lib_value(lib: &Library, cell: &str, input: &str, table: &str, i: usize, j: u
 fn the_run_writes_three_libraries_that_opensta_and_yosys_read() {
     let r = runs();
     println!(
-        "run times: BTI-only {:.1} s, with HCI {:.1} s, fixed stress (inv_1) {:.1} s, three planted-fault workers (inv_1) {:.1} s",
+        "run times: BTI-only {:.1} s, with HCI (seeded from tests/cells.rs when it ran first) {:.1} s, fixed stress (inv_1) {:.1} s, three planted-fault workers (inv_1) {:.1} s",
         r.seconds[0], r.seconds[1], r.seconds[2], r.seconds[3]
     );
     let libs = [

@@ -413,6 +413,9 @@ fn adopted_flow_is_binned_cards_and_rc_extraction() {
         }
     );
     assert_eq!(RC_CAP_REL, 1e-4);
+    // A re-extraction keeps the earlier RC netlist when every number is
+    // within 1e-4 (Magic's run-to-run variation is in the sixth digit).
+    assert_eq!(riage::extract::rc::RERUN_REL, 1e-4);
     let tcl = include_str!("../templates/extract/extract.tcl");
     for line in [
         "ext2spice cthresh 0",

@@ -67,8 +67,17 @@ fn spine() -> &'static Spine {
 
 fn make_spine() -> Spine {
     let out = tmp_root().join("spine");
+    let _ = std::fs::remove_dir_all(&out);
+    // Reuses tests/cells.rs' units of these cells (fresh and BTI-only at
+    // 3.15e8 s, the same EXAMPLE law) and simulates the other stress times.
+    common::seed_run(
+        &tmp_root().join("cells"),
+        &out,
+        &CELLS,
+        &["fresh", "t3.15e8s"],
+    );
     let start = std::time::Instant::now();
-    let o = riage_run(&out, &["--example-a", "--stress", STRESS]);
+    let o = riage_run_kept(&out, &["--example-a", "--stress", STRESS]);
     let seconds = start.elapsed().as_secs_f64();
     assert!(
         o.status.success(),
@@ -158,6 +167,11 @@ fn inv_1_worker(run: &Path, offsets: &[Offset], netlist: Option<&Path>) {
 /// Runs `riage run` on the sample cells into `out` with `extra` options.
 fn riage_run(out: &Path, extra: &[&str]) -> std::process::Output {
     let _ = std::fs::remove_dir_all(out);
+    riage_run_kept(out, extra)
+}
+
+/// [`riage_run`] into `out` as it is (a seeded run folder is kept).
+fn riage_run_kept(out: &Path, extra: &[&str]) -> std::process::Output {
     Command::new(exe())
         .args(["run", "--kit", KIT, "--lib", LIB, "--corner", CORNER])
         .args(["--cells", &CELLS.join(",")])

@@ -1,8 +1,7 @@
-/* Sample: the cell ebufn_4 alone, cut from the library tests/cells.rs wrote (eight cells); its templates list every grid of that library. */
 /* Written by riage 0.1.0 from its own ngspice runs. */
 /* Kit sky130A library sky130_fd_sc_hd, corner tt_025C_1v80 (process tt, 1.8 V, 25 C). */
-/* Models (kit sky130A): libs.tech/combined/continuous/models_fet.spice, libs.tech/combined/continuous/models_global.spice, libs.tech/combined/continuous/parameters_cap_nom.spice, libs.tech/combined/continuous/parameters_fet_tt.spice, libs.tech/combined/continuous/parameters_res_nom.spice. */
-/* Extraction: Magic from the kit's .mag, ext2spice lvs, cthresh 0 (all parasitic C), BSIM4 sa/sb from diffusion geometry, sd=0; LVS-clean against the kit SPICE netlist with Netgen. */
+/* Models (kit sky130A, binned cards): libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__tt.pm3.spice, libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__mismatch.corner.spice, libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8_hvt__tt.pm3.spice, libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8_hvt__mismatch.corner.spice, libs.tech/ngspice/all.spice. */
+/* Extraction: Magic from the kit's .mag, ext2spice lvs, cthresh 0 (all parasitic C), resistance from Magic extresist (tolerance 10) with each net's C-only capacitance, body nets one node, BSIM4 sa/sb from diffusion geometry, sd=0; LVS-clean against the kit SPICE netlist with Netgen. */
 /* Stimulus: linear ramp of slew*derate/(upper-lower) full swing, thresholds and units as in the kit header. */
 /* Grid: the kit's own index_1/index_2 per cell. Offset: t3.15e8s: stress 315000000 s, dVth 0.05216930943 V on every PMOS. */
 /* Ageing: BTI dVth = A*t^n with A = 0.002 V/s^n (EXAMPLE value, not kit data), n = 0.1666666667, stress time t = 315000000 s, dVth = 0.05216930943 V on every PMOS delvto. */
@@ -77,77 +76,77 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-    index_2 ("0.009773861572, 0.01065252157, 0.01307529157, 0.01975566157, 0.03817566157, 0.08896566157, 0.2290099616");
+    index_2 ("0.01013648978, 0.01101514978, 0.01343791978, 0.02011828978, 0.03853828978, 0.08932828978, 0.2293725898");
   }
   cell ("sky130_fd_sc_hd__ebufn_4") {
     area : 16.2656;
     pin ("A") {
       direction : input;
-      capacitance : 0.002639391951;
-      rise_capacitance : 0.002639004433;
-      fall_capacitance : 0.002639779469;
+      capacitance : 0.002762099628;
+      rise_capacitance : 0.002761462764;
+      fall_capacitance : 0.002762736491;
     }
     pin ("TE_B") {
       direction : input;
-      capacitance : 0.007118706576;
-      rise_capacitance : 0.006978077702;
-      fall_capacitance : 0.007259335451;
+      capacitance : 0.007705097879;
+      rise_capacitance : 0.007560317724;
+      fall_capacitance : 0.007849878034;
     }
     pin ("Z") {
       direction : output;
-      capacitance : 0.009273961572;
-      rise_capacitance : 0.009532913274;
-      fall_capacitance : 0.009015009869;
+      capacitance : 0.00963658978;
+      rise_capacitance : 0.009944077758;
+      fall_capacitance : 0.009329101802;
       function : "(A)";
       three_state : "(TE_B)";
-      max_capacitance : 0.2290099616;
+      max_capacitance : 0.2293725898;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise ("del_1_7_7_6") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.009773861572, 0.01065252157, 0.01307529157, 0.01975566157, 0.03817566157, 0.08896566157, 0.2290099616");
-          values ("0.09084432497, 0.09541031931, 0.1075190683, 0.1394159388, 0.2231730764, 0.4456179192, 1.051186948", \
-                  "0.0957740976, 0.1003391413, 0.1124429047, 0.1443257271, 0.2280966598, 0.4505783679, 1.05614647", \
-                  "0.1073184544, 0.1118730002, 0.1239358253, 0.15565402, 0.239250667, 0.4618669725, 1.067589117", \
-                  "0.1338950277, 0.1383567015, 0.1501736538, 0.1813420119, 0.2644343482, 0.4874049882, 1.093766186", \
-                  "0.1806713006, 0.185223388, 0.1970732102, 0.2277982504, 0.3101455964, 0.5330138926, 1.1401127", \
-                  "0.2427539032, 0.2479873282, 0.2608584133, 0.2918751108, 0.3730910661, 0.595271808, 1.202528003", \
-                  "0.3079816538, 0.3148286623, 0.3310445451, 0.365991845, 0.446992805, 0.6670404376, 1.273861284");
+          index_2 ("0.01013648978, 0.01101514978, 0.01343791978, 0.02011828978, 0.03853828978, 0.08932828978, 0.2293725898");
+          values ("0.09800296905, 0.1034336452, 0.1179486638, 0.1563873446, 0.2567444533, 0.5225661264, 1.246521928", \
+                  "0.1027711777, 0.1082007695, 0.122709495, 0.1611387371, 0.2615243912, 0.5273762786, 1.251325508", \
+                  "0.1139549086, 0.1193654051, 0.1338166675, 0.1720507096, 0.2723089026, 0.5383322512, 1.262426673", \
+                  "0.1395274218, 0.1447944429, 0.1588911972, 0.1964143993, 0.2962301956, 0.5628329982, 1.287632217", \
+                  "0.183507677, 0.1888157625, 0.2027288711, 0.2395734141, 0.3384935664, 0.6053530949, 1.33116243", \
+                  "0.2400514417, 0.245887537, 0.2604382598, 0.2968710196, 0.3945182989, 0.6608867835, 1.387241652", \
+                  "0.2934293768, 0.3009232487, 0.3186228252, 0.3578244949, 0.45408815, 0.7185039533, 1.444815086");
         }
         rise_transition ("del_1_7_7_6") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.009773861572, 0.01065252157, 0.01307529157, 0.01975566157, 0.03817566157, 0.08896566157, 0.2290099616");
-          values ("0.03544058885, 0.04057771728, 0.05475062336, 0.0941054848, 0.2027325504, 0.5010866651, 1.322637642", \
-                  "0.03544531916, 0.04058348421, 0.05475345291, 0.0941079825, 0.2027335602, 0.5010873209, 1.322637842", \
-                  "0.03550172325, 0.04062178656, 0.05477085639, 0.09412150855, 0.202742274, 0.5010903951, 1.32263927", \
-                  "0.03574654089, 0.04090803837, 0.05498580647, 0.09420729203, 0.2027824992, 0.501110278, 1.32264477", \
-                  "0.03906756931, 0.04394521996, 0.0573214263, 0.0953214669, 0.2031136303, 0.5011526303, 1.322667693", \
-                  "0.0480942002, 0.05246061024, 0.06466671978, 0.09949652749, 0.204491977, 0.5016843196, 1.322671499", \
-                  "0.06593431878, 0.07049179591, 0.08214093334, 0.112708762, 0.2089806273, 0.5031102536, 1.323472202");
+          index_2 ("0.01013648978, 0.01101514978, 0.01343791978, 0.02011828978, 0.03853828978, 0.08932828978, 0.2293725898");
+          values ("0.04172217723, 0.04805789245, 0.06549391459, 0.1134140918, 0.2440829923, 0.6015185637, 1.585164781", \
+                  "0.04172332052, 0.04806112967, 0.06549554768, 0.1134151206, 0.2440843033, 0.6015189915, 1.585164926", \
+                  "0.04173150053, 0.0480650735, 0.0655012621, 0.1134206902, 0.2440910151, 0.6015219249, 1.585166147", \
+                  "0.04196532972, 0.04828143299, 0.06563977992, 0.1134305136, 0.2441218548, 0.6015376045, 1.585169241", \
+                  "0.04463714773, 0.05063002818, 0.06740301471, 0.1143021188, 0.2443353939, 0.6015739847, 1.585191117", \
+                  "0.05239847886, 0.05796934774, 0.07306296629, 0.1170515076, 0.2453430441, 0.6020057975, 1.585192599", \
+                  "0.06888784488, 0.07446034556, 0.08890499773, 0.1274844682, 0.2481401159, 0.6032093997, 1.585853934");
         }
         cell_fall ("del_1_7_7_6") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.009773861572, 0.01065252157, 0.01307529157, 0.01975566157, 0.03817566157, 0.08896566157, 0.2290099616");
-          values ("0.1245756764, 0.1277359757, 0.1352293073, 0.1515773866, 0.1849059873, 0.2588199647, 0.4490946589", \
-                  "0.1299463764, 0.1331195925, 0.1406558497, 0.1569763987, 0.1903251829, 0.2642504339, 0.4545288815", \
-                  "0.143086802, 0.1462455933, 0.1537886635, 0.1700749298, 0.2034303241, 0.2773696649, 0.4676574197", \
-                  "0.174760439, 0.1778976908, 0.1854170552, 0.2016507467, 0.2349995004, 0.3089794904, 0.4993140537", \
-                  "0.2486665758, 0.2518187508, 0.2593018782, 0.2755386368, 0.3090453847, 0.383259332, 0.5736910737", \
-                  "0.3846658459, 0.3886154405, 0.3981506409, 0.4176852359, 0.4549445329, 0.5316988749, 0.7221794146", \
-                  "0.6031231676, 0.6083695679, 0.6208691087, 0.6466408132, 0.6938124431, 0.7790583733, 0.9715590837");
+          index_2 ("0.01013648978, 0.01101514978, 0.01343791978, 0.02011828978, 0.03853828978, 0.08932828978, 0.2293725898");
+          values ("0.1295353904, 0.1329013673, 0.1410915702, 0.1587485719, 0.1951235077, 0.2763020899, 0.4857757905", \
+                  "0.1349712786, 0.1383680798, 0.1463623761, 0.164218099, 0.2006129563, 0.2818032948, 0.4912814459", \
+                  "0.1482953276, 0.15169279, 0.1598134415, 0.1775187008, 0.2139249895, 0.2951329149, 0.5046224191", \
+                  "0.1804531423, 0.1838306432, 0.1919713987, 0.2095766884, 0.245982695, 0.3272426653, 0.5367740796", \
+                  "0.2558001366, 0.2591571748, 0.267217794, 0.2848106197, 0.3213214424, 0.4027930461, 0.6124568019", \
+                  "0.3956241406, 0.399905848, 0.4098986962, 0.4307566267, 0.4709077536, 0.5547187045, 0.7643879326", \
+                  "0.6183018495, 0.6238618907, 0.6370637437, 0.6645552553, 0.714844136, 0.8067237352, 1.018423966");
         }
         fall_transition ("del_1_7_7_6") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.009773861572, 0.01065252157, 0.01307529157, 0.01975566157, 0.03817566157, 0.08896566157, 0.2290099616");
-          values ("0.02769567055, 0.02953946448, 0.03421905613, 0.04604513196, 0.07714977297, 0.1637293089, 0.4126998613", \
-                  "0.02770731756, 0.02955431678, 0.03423058098, 0.04605774279, 0.07715501098, 0.1637298437, 0.4127001956", \
-                  "0.02777328979, 0.02961393582, 0.03430331274, 0.04614452028, 0.07719883738, 0.1637453857, 0.412702787", \
-                  "0.02788484573, 0.02969686768, 0.0344800608, 0.04635435358, 0.07743252069, 0.1638248445, 0.412715852", \
-                  "0.02908693427, 0.0308973916, 0.03548296707, 0.04730679625, 0.07799825366, 0.1641830913, 0.4127753705", \
-                  "0.04220707243, 0.04422836902, 0.04894402263, 0.06021090363, 0.08780146878, 0.1690056326, 0.4135249963", \
-                  "0.06453796244, 0.06700018686, 0.07298978194, 0.08583471004, 0.1129518692, 0.1856532439, 0.4191862329");
+          index_2 ("0.01013648978, 0.01101514978, 0.01343791978, 0.02011828978, 0.03853828978, 0.08932828978, 0.2293725898");
+          values ("0.0286553905, 0.03074227559, 0.03608325164, 0.04972896698, 0.08564777254, 0.1850781367, 0.4689139976", \
+                  "0.02867047795, 0.03075229431, 0.03609890903, 0.04973803914, 0.08565192675, 0.1850794637, 0.4689141946", \
+                  "0.02875063339, 0.03085195568, 0.03619413766, 0.04981628373, 0.08568804564, 0.1850874551, 0.4689173226", \
+                  "0.02884291095, 0.03094644149, 0.03640682239, 0.05013492067, 0.08589671105, 0.1851482083, 0.4689287791", \
+                  "0.02971820133, 0.03188967898, 0.03722121526, 0.05084067139, 0.08652676519, 0.1854597958, 0.4689949012", \
+                  "0.04285869982, 0.04509924009, 0.05049766521, 0.06315182896, 0.09554621025, 0.1896121687, 0.4695071664", \
+                  "0.06508834361, 0.06787947591, 0.0747194015, 0.08919271451, 0.1198057769, 0.2050880194, 0.4748557708");
         }
       }
       timing () {
@@ -156,47 +155,47 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
         timing_type : three_state_enable;
         cell_rise ("del_1_7_7_6") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.009773861572, 0.01065252157, 0.01307529157, 0.01975566157, 0.03817566157, 0.08896566157, 0.2290099616");
-          values ("0.05037526963, 0.05457242111, 0.06553087329, 0.09447938837, 0.1741607095, 0.3937878921, 0.9990502158", \
-                  "0.05679550042, 0.06098567099, 0.07190739473, 0.100871989, 0.1805652354, 0.4001934128, 1.005455605", \
-                  "0.07119927349, 0.07537600384, 0.08627977186, 0.1152675498, 0.1949763382, 0.4146083516, 1.019871928", \
-                  "0.09992472662, 0.1045181313, 0.1159793809, 0.1452263243, 0.2249954079, 0.4446609725, 1.049939573", \
-                  "0.149630513, 0.1557254991, 0.1709996708, 0.2068399112, 0.290114424, 0.5101544694, 1.115591457", \
-                  "0.2320747845, 0.2418948284, 0.2659971978, 0.3190837401, 0.4281396924, 0.6597237669, 1.266110059", \
-                  "0.3564407475, 0.3738931347, 0.4162971121, 0.5061095068, 0.6751288881, 0.9812083567, 1.611061024");
+          index_2 ("0.01013648978, 0.01101514978, 0.01343791978, 0.02011828978, 0.03853828978, 0.08932828978, 0.2293725898");
+          values ("0.06447064576, 0.06930084961, 0.08212810526, 0.1168333033, 0.2122442709, 0.4749786105, 1.199037599", \
+                  "0.07057953198, 0.07540276684, 0.08823842303, 0.1229586823, 0.2183750027, 0.4811096111, 1.205168633", \
+                  "0.08498871331, 0.08981522334, 0.1026645145, 0.1374026287, 0.2328269956, 0.4955638068, 1.219623124", \
+                  "0.1148243987, 0.1198792705, 0.1329923591, 0.1678675402, 0.2633178444, 0.5260654158, 1.250126978", \
+                  "0.1660172684, 0.1725721928, 0.1891354418, 0.2297382325, 0.3270825762, 0.5900408385, 1.31419111", \
+                  "0.2519561502, 0.2621363792, 0.287045958, 0.3435134675, 0.464770781, 0.7351766147, 1.459988376", \
+                  "0.3808981813, 0.3991814009, 0.4431561843, 0.537515129, 0.7169617743, 1.0557308, 1.794861087");
         }
         rise_transition ("del_1_7_7_6") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.009773861572, 0.01065252157, 0.01307529157, 0.01975566157, 0.03817566157, 0.08896566157, 0.2290099616");
-          values ("0.03588092935, 0.0408699987, 0.05485574402, 0.09409724457, 0.2035407016, 0.5038231522, 1.32987579", \
-                  "0.03587237508, 0.04086728578, 0.05486292413, 0.09409370623, 0.2035576891, 0.5038248988, 1.329875995", \
-                  "0.03590080966, 0.04088372546, 0.05487115753, 0.09410409709, 0.2035768413, 0.5038276507, 1.329877409", \
-                  "0.03923110939, 0.04383219875, 0.05705586799, 0.0948615133, 0.2036105505, 0.5038462832, 1.329884465", \
-                  "0.05295427687, 0.05803531682, 0.07186298617, 0.1072974749, 0.2079055013, 0.5038899879, 1.329903542", \
-                  "0.08669485805, 0.0930599845, 0.1098818471, 0.150410312, 0.2455251215, 0.5141324146, 1.329906061", \
-                  "0.162324255, 0.1713023348, 0.1940621583, 0.245478254, 0.3546908992, 0.6046809727, 1.346940287");
+          index_2 ("0.01013648978, 0.01101514978, 0.01343791978, 0.02011828978, 0.03853828978, 0.08932828978, 0.2293725898");
+          values ("0.04299479555, 0.04910811854, 0.06612614075, 0.113813436, 0.2455555886, 0.6055275499, 1.595667461", \
+                  "0.04299474055, 0.04910087101, 0.06611650326, 0.1138379336, 0.2455641177, 0.6055282823, 1.595667638", \
+                  "0.04302003166, 0.04912025374, 0.06611875025, 0.1138754281, 0.2455756524, 0.6055317842, 1.595668746", \
+                  "0.04538868759, 0.05118291242, 0.06755899865, 0.1142568048, 0.2456074055, 0.6055392266, 1.595673923", \
+                  "0.05822216701, 0.0644339493, 0.08122672202, 0.1242308558, 0.248283005, 0.6055957987, 1.595690797", \
+                  "0.09026875274, 0.09754768603, 0.116896774, 0.1647230799, 0.2798016231, 0.6118690809, 1.595694575", \
+                  "0.1672091036, 0.1771781612, 0.2022735478, 0.2595530755, 0.3858540649, 0.6879472727, 1.604712251");
         }
         cell_fall ("del_1_7_7_6") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.009773861572, 0.01065252157, 0.01307529157, 0.01975566157, 0.03817566157, 0.08896566157, 0.2290099616");
-          values ("0.08899242686, 0.09121455622, 0.09676817163, 0.1098943139, 0.1402028122, 0.2129329815, 0.4034572758", \
-                  "0.09393155707, 0.09615523099, 0.1017105017, 0.1148376193, 0.1451460101, 0.2178758163, 0.4083999628", \
-                  "0.1069756576, 0.1091995945, 0.1147606976, 0.127886828, 0.158193779, 0.2309200901, 0.4214418878", \
-                  "0.1391228304, 0.1413552607, 0.1469474165, 0.1601322152, 0.1904499733, 0.2631695955, 0.4536975059", \
-                  "0.2051112646, 0.2076632683, 0.2138560382, 0.2279040635, 0.2590015677, 0.3321616814, 0.5227470417", \
-                  "0.3123704039, 0.315748379, 0.3236706048, 0.3407797508, 0.3754326428, 0.4512114795, 0.6427818532", \
-                  "0.4835742757, 0.4881580295, 0.4990333896, 0.5217552544, 0.5644291606, 0.6471640671, 0.8412671875");
+          index_2 ("0.01013648978, 0.01101514978, 0.01343791978, 0.02011828978, 0.03853828978, 0.08932828978, 0.2293725898");
+          values ("0.09109620999, 0.09344637658, 0.09936897954, 0.1135699653, 0.1467938725, 0.2268748078, 0.4365172029", \
+                  "0.09600438179, 0.09835567411, 0.104278963, 0.1184788521, 0.1517005646, 0.2317802369, 0.4414228935", \
+                  "0.1091822544, 0.111534947, 0.1174587911, 0.1316529582, 0.1648686934, 0.244942944, 0.4545834937", \
+                  "0.1417532909, 0.1441158781, 0.1500676851, 0.164312596, 0.197519111, 0.2775857446, 0.4872283543", \
+                  "0.2083293232, 0.2110013683, 0.2175236498, 0.2325160076, 0.2664099273, 0.346872314, 0.5565442888", \
+                  "0.3155790916, 0.3190579216, 0.3274150666, 0.3452963514, 0.3822146408, 0.4650653924, 0.6757653312", \
+                  "0.4871389601, 0.4919119508, 0.5031888048, 0.5267120449, 0.5711914645, 0.6598311981, 0.8727006245");
         }
         fall_transition ("del_1_7_7_6") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.009773861572, 0.01065252157, 0.01307529157, 0.01975566157, 0.03817566157, 0.08896566157, 0.2290099616");
-          values ("0.01817180195, 0.02017573229, 0.02544549413, 0.03882650243, 0.07254640505, 0.1622194612, 0.4132088688", \
-                  "0.01819524198, 0.0201940579, 0.02546612164, 0.03883699013, 0.07255081892, 0.1622205377, 0.4132093651", \
-                  "0.01827678942, 0.02026081581, 0.02555289882, 0.03890400687, 0.07258467102, 0.1622265423, 0.4132110305", \
-                  "0.01834744592, 0.0203771585, 0.02569962153, 0.0391749148, 0.07280749819, 0.1622711213, 0.413232843", \
-                  "0.0215261103, 0.02346319287, 0.02850422089, 0.04125623723, 0.07408673568, 0.1628565921, 0.4133462305", \
-                  "0.03015974781, 0.03209835991, 0.03708309692, 0.04940157861, 0.08048169421, 0.1660234535, 0.4140881061", \
-                  "0.0455891727, 0.04760650189, 0.05281337766, 0.06539056803, 0.09540872292, 0.1751900419, 0.4166449385");
+          index_2 ("0.01013648978, 0.01101514978, 0.01343791978, 0.02011828978, 0.03853828978, 0.08932828978, 0.2293725898");
+          values ("0.0194013313, 0.02166435834, 0.02767124215, 0.04305975902, 0.0818451955, 0.1842472918, 0.4697677849", \
+                  "0.01942037616, 0.02168281488, 0.02768667787, 0.04306478187, 0.08184399855, 0.1842467074, 0.4697678688", \
+                  "0.01951101056, 0.02178016625, 0.0277821791, 0.04311588644, 0.08185652468, 0.1842459667, 0.4697701465", \
+                  "0.01957459845, 0.02184927116, 0.02789960008, 0.04338507917, 0.08203717873, 0.1842871567, 0.4697761727", \
+                  "0.02279229715, 0.02492725877, 0.03062624101, 0.04532179811, 0.08321061939, 0.1848228084, 0.4698820541", \
+                  "0.03200267862, 0.03400641412, 0.03935925874, 0.05305268325, 0.08891968964, 0.1877644514, 0.4706797539", \
+                  "0.04831452484, 0.05034120956, 0.05576946064, 0.0692923761, 0.1029507636, 0.195521492, 0.473015644");
         }
       }
       timing () {
@@ -205,28 +204,28 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
         timing_type : three_state_disable;
         cell_rise ("del_1_7_7_6") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.009773861572, 0.01065252157, 0.01307529157, 0.01975566157, 0.03817566157, 0.08896566157, 0.2290099616");
-          values ("0.04747707952, 0.04747794558, 0.04748033671, 0.04748693159, 0.04750522792, 0.04755689921, 0.047699369", \
-                  "0.05229187042, 0.05229272485, 0.05229508053, 0.05230157763, 0.05231951184, 0.05236892418, 0.05251231836", \
-                  "0.06371280755, 0.06371366315, 0.06371602227, 0.06372252622, 0.06374045854, 0.06378990505, 0.06392621164", \
-                  "0.08410463612, 0.08410549492, 0.084107863, 0.08411439233, 0.0841323959, 0.08418205278, 0.08431909863", \
-                  "0.1086227214, 0.1086236026, 0.1086260324, 0.1086327322, 0.1086512072, 0.1087021618, 0.1088427609", \
-                  "0.1379588202, 0.1379597019, 0.1379621331, 0.1379688368, 0.1379873212, 0.1380382911, 0.1381788478", \
-                  "0.1530730448, 0.1530738817, 0.1530761893, 0.1530825521, 0.1531000978, 0.1531484865, 0.1532819802");
+          index_2 ("0.01013648978, 0.01101514978, 0.01343791978, 0.02011828978, 0.03853828978, 0.08932828978, 0.2293725898");
+          values ("0.05002508508, 0.05002597718, 0.05002844317, 0.05003525, 0.05005432148, 0.05010563768, 0.05024806965", \
+                  "0.05454888637, 0.05454975176, 0.05455213914, 0.05455872408, 0.05457686996, 0.05462685652, 0.05476463653", \
+                  "0.06548927465, 0.06549017403, 0.06549264991, 0.06549946188, 0.06551824538, 0.06557020808, 0.06571372761", \
+                  "0.08517512783, 0.08517596038, 0.08517825593, 0.08518458483, 0.08520202968, 0.08525007757, 0.08538212988", \
+                  "0.107094317, 0.1070953142, 0.107098064, 0.1071056459, 0.1071265529, 0.1071842144, 0.1073433259", \
+                  "0.1299700903, 0.1299708773, 0.1299730474, 0.1299790315, 0.1299955355, 0.1300410723, 0.1301668561", \
+                  "0.1329342098, 0.1329350797, 0.1329374783, 0.1329440923, 0.1329623296, 0.1330126196, 0.1331513133");
         }
         rise_transition ("scalar") {
           values ("0");
         }
         cell_fall ("del_1_7_7_6") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.009773861572, 0.01065252157, 0.01307529157, 0.01975566157, 0.03817566157, 0.08896566157, 0.2290099616");
-          values ("0.03677346435, 0.03677431835, 0.03677667311, 0.03678316612, 0.03680107163, 0.0368504631, 0.03699981257", \
-                  "0.0353589275, 0.03535980025, 0.03536220677, 0.03536884229, 0.03538713768, 0.03543757709, 0.03557793729", \
-                  "0.03381252699, 0.03381337302, 0.03381570787, 0.03382214832, 0.0338399267, 0.03388900335, 0.03402430829", \
-                  "0.02416541101, 0.02416627143, 0.02416863235, 0.02417513612, 0.02419311152, 0.02424271004, 0.02438191349", \
-                  "0.002141083732, 0.002141962479, 0.002144385364, 0.002151065274, 0.002169479998, 0.00222024044, 0.002360148251", \
-                  "-0.04424204528, -0.04424114044, -0.04423864549, -0.04423176612, -0.04421279759, -0.0441604965, -0.04401629432", \
-                  "-0.1501080461, -0.1501071804, -0.1501047936, -0.1500982122, -0.1500800651, -0.1500300273, -0.1498920558");
+          index_2 ("0.01013648978, 0.01101514978, 0.01343791978, 0.02011828978, 0.03853828978, 0.08932828978, 0.2293725898");
+          values ("0.05050710096, 0.05050797967, 0.05051038798, 0.05051708224, 0.05053552172, 0.05058631027, 0.05072664261", \
+                  "0.04143874252, 0.04143965628, 0.04144221334, 0.04144938887, 0.04146911096, 0.04152328134, 0.04167185031", \
+                  "0.0424261425, 0.04242701851, 0.0424294362, 0.04243610156, 0.04245448152, 0.04250518556, 0.0426450997", \
+                  "0.0356188056, 0.03561972038, 0.03562224281, 0.03562919852, 0.03564838013, 0.03570127325, 0.03584713891", \
+                  "0.01495309244, 0.01495396232, 0.01495636082, 0.01496297393, 0.01498120655, 0.01503147123, 0.01517003636", \
+                  "-0.02745534093, -0.02745446497, -0.02745204964, -0.02744538979, -0.02742702633, -0.0273763921, -0.02723677626", \
+                  "-0.1243526531, -0.1243517729, -0.1243493458, -0.1243426535, -0.1243242007, -0.1242733202, -0.1241330265");
         }
         fall_transition ("scalar") {
           values ("0");
@@ -234,5 +233,4 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
       }
     }
   }
-
 }

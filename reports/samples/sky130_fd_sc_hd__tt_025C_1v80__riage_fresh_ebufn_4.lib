@@ -1,8 +1,7 @@
-/* Sample: the cell ebufn_4 alone, cut from the library tests/cells.rs wrote (eight cells); its templates list every grid of that library. */
 /* Written by riage 0.1.0 from its own ngspice runs. */
 /* Kit sky130A library sky130_fd_sc_hd, corner tt_025C_1v80 (process tt, 1.8 V, 25 C). */
-/* Models (kit sky130A): libs.tech/combined/continuous/models_fet.spice, libs.tech/combined/continuous/models_global.spice, libs.tech/combined/continuous/parameters_cap_nom.spice, libs.tech/combined/continuous/parameters_fet_tt.spice, libs.tech/combined/continuous/parameters_res_nom.spice. */
-/* Extraction: Magic from the kit's .mag, ext2spice lvs, cthresh 0 (all parasitic C), BSIM4 sa/sb from diffusion geometry, sd=0; LVS-clean against the kit SPICE netlist with Netgen. */
+/* Models (kit sky130A, binned cards): libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__tt.pm3.spice, libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__mismatch.corner.spice, libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8_hvt__tt.pm3.spice, libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8_hvt__mismatch.corner.spice, libs.tech/ngspice/all.spice. */
+/* Extraction: Magic from the kit's .mag, ext2spice lvs, cthresh 0 (all parasitic C), resistance from Magic extresist (tolerance 10) with each net's C-only capacitance, body nets one node, BSIM4 sa/sb from diffusion geometry, sd=0; LVS-clean against the kit SPICE netlist with Netgen. */
 /* Stimulus: linear ramp of slew*derate/(upper-lower) full swing, thresholds and units as in the kit header. */
 /* Grid: the kit's own index_1/index_2 per cell. Offset: fresh: no threshold shift. */
 /* Ageing: none (fresh silicon). */
@@ -95,77 +94,77 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-    index_2 ("0.01000167045, 0.01088033045, 0.01330310045, 0.01998347045, 0.03840347045, 0.08919347045, 0.2292377705");
+    index_2 ("0.01038212524, 0.01126078524, 0.01368355524, 0.02036392524, 0.03878392524, 0.08957392524, 0.2296182252");
   }
   cell ("sky130_fd_sc_hd__ebufn_4") {
     area : 16.2656;
     pin ("A") {
       direction : input;
-      capacitance : 0.002661001786;
-      rise_capacitance : 0.002660695713;
-      fall_capacitance : 0.002661307858;
+      capacitance : 0.00278478324;
+      rise_capacitance : 0.002783976447;
+      fall_capacitance : 0.002785590034;
     }
     pin ("TE_B") {
       direction : input;
-      capacitance : 0.007223675188;
-      rise_capacitance : 0.007078883265;
-      fall_capacitance : 0.00736846711;
+      capacitance : 0.007815114342;
+      rise_capacitance : 0.007666855815;
+      fall_capacitance : 0.007963372868;
     }
     pin ("Z") {
       direction : output;
-      capacitance : 0.009501770453;
-      rise_capacitance : 0.009763688752;
-      fall_capacitance : 0.009239852155;
+      capacitance : 0.009882225236;
+      rise_capacitance : 0.01019230173;
+      fall_capacitance : 0.009572148743;
       function : "(A)";
       three_state : "(TE_B)";
-      max_capacitance : 0.2292377705;
+      max_capacitance : 0.2296182252;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise ("del_1_7_7_9") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.01000167045, 0.01088033045, 0.01330310045, 0.01998347045, 0.03840347045, 0.08919347045, 0.2292377705");
-          values ("0.08758726556, 0.09177525731, 0.1028255093, 0.1317778957, 0.2077022209, 0.4092869995, 0.9579374738", \
-                  "0.09249612652, 0.09668377899, 0.1077296827, 0.1366690141, 0.2126048324, 0.4142229584, 0.9628731841", \
-                  "0.1040117472, 0.1081944814, 0.1192007231, 0.1479939456, 0.2237673929, 0.4255028205, 0.9742932652", \
-                  "0.1305761768, 0.1346687726, 0.1454444183, 0.1737336219, 0.2490253822, 0.4510577364, 1.000422411", \
-                  "0.1770712758, 0.1813323465, 0.1922469071, 0.2201614242, 0.2947401523, 0.4965974035, 1.046615462", \
-                  "0.2384932149, 0.2435848713, 0.2558652783, 0.284515346, 0.3580462553, 0.5592066309, 1.109248925", \
-                  "0.3046673253, 0.3113451422, 0.3271107824, 0.3605685856, 0.4347783129, 0.6337150393, 1.18321977");
+          index_2 ("0.01038212524, 0.01126078524, 0.01368355524, 0.02036392524, 0.03878392524, 0.08957392524, 0.2296182252");
+          values ("0.09437227034, 0.09937439177, 0.1126952748, 0.1478812182, 0.2397668742, 0.4830640261, 1.145489973", \
+                  "0.09912078836, 0.1041218837, 0.1174370192, 0.1526137343, 0.2445247911, 0.4878500184, 1.150270471", \
+                  "0.1102835728, 0.1152671526, 0.1285276287, 0.163526584, 0.2553150763, 0.498793776, 1.161348294", \
+                  "0.1358369727, 0.1407109459, 0.1536318343, 0.1879566728, 0.2793026508, 0.5232948809, 1.186496394", \
+                  "0.1796176678, 0.1845672964, 0.1973989255, 0.2310752342, 0.3215720566, 0.5657254068, 1.229806144", \
+                  "0.2357312597, 0.2413666698, 0.2551447738, 0.2888080136, 0.3779838533, 0.6216175148, 1.286112384", \
+                  "0.2905800091, 0.2978859535, 0.3150945323, 0.3524553839, 0.4408193781, 0.6823566116, 1.346757829");
         }
         rise_transition ("del_1_7_7_9") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.01000167045, 0.01088033045, 0.01330310045, 0.01998347045, 0.03840347045, 0.08919347045, 0.2292377705");
-          values ("0.0335811739, 0.03825647347, 0.05113036909, 0.08692994261, 0.1860895889, 0.4585977056, 1.208898952", \
-                  "0.0335914348, 0.03826344803, 0.05113509186, 0.08693143719, 0.1860908891, 0.4585982011, 1.208899183", \
-                  "0.03363431477, 0.03830856668, 0.05114751685, 0.08694887664, 0.1860993592, 0.4586016537, 1.208900355", \
-                  "0.03391347636, 0.03858151055, 0.05140271685, 0.08707303192, 0.1861474271, 0.4586153029, 1.208905469", \
-                  "0.03786927737, 0.04220531422, 0.05419752328, 0.08848131123, 0.1864698555, 0.4586646415, 1.20893547", \
-                  "0.04734815208, 0.05163357039, 0.062460904, 0.09334950501, 0.1881196855, 0.4592737445, 1.208934365", \
-                  "0.06473236693, 0.06930629914, 0.08046530519, 0.1083833865, 0.1938008243, 0.4607261058, 1.209814935");
+          index_2 ("0.01038212524, 0.01126078524, 0.01368355524, 0.02036392524, 0.03878392524, 0.08957392524, 0.2296182252");
+          values ("0.04000619824, 0.04586430964, 0.06196551969, 0.1062680166, 0.2272690053, 0.5581538411, 1.468605503", \
+                  "0.04001001693, 0.04586685597, 0.06196504389, 0.1062691882, 0.2272702915, 0.5581543679, 1.468605736", \
+                  "0.04004028021, 0.04589039402, 0.06198178968, 0.106276787, 0.2272737394, 0.5581570368, 1.468606892", \
+                  "0.04026743497, 0.04605369915, 0.06215392696, 0.1063123859, 0.2272946424, 0.5581723115, 1.46861155", \
+                  "0.04344842897, 0.04894420078, 0.06415178915, 0.1073137463, 0.2274989813, 0.5582132372, 1.468625053", \
+                  "0.05195441089, 0.05695266528, 0.07079959692, 0.110793831, 0.2286404896, 0.5586923605, 1.468628546", \
+                  "0.06754587773, 0.07324760837, 0.08710973815, 0.1227250492, 0.2321810988, 0.5598858064, 1.469358411");
         }
         cell_fall ("del_1_7_7_9") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.01000167045, 0.01088033045, 0.01330310045, 0.01998347045, 0.03840347045, 0.08919347045, 0.2292377705");
-          values ("0.117598142, 0.1206565207, 0.1279538651, 0.1438966676, 0.1767005657, 0.250130321, 0.4402979317", \
-                  "0.1228352907, 0.1259008064, 0.1332259441, 0.149156461, 0.1819789287, 0.2554198212, 0.4455916464", \
-                  "0.1356151202, 0.1386657571, 0.1459883391, 0.1618998926, 0.1947192589, 0.2681762654, 0.4583584273", \
-                  "0.1663528586, 0.1693977572, 0.1767085838, 0.1925451638, 0.2253627859, 0.2988783152, 0.489115995", \
-                  "0.2371808647, 0.2402695649, 0.2476124239, 0.2635344037, 0.2965696326, 0.370328682, 0.5607111842", \
-                  "0.3602655566, 0.3642113418, 0.3735325837, 0.3930308084, 0.4302359636, 0.5066671745, 0.6971855302", \
-                  "0.5511888578, 0.5562070805, 0.5682812158, 0.5937230958, 0.64058433, 0.7254690798, 0.9178241205");
+          index_2 ("0.01038212524, 0.01126078524, 0.01368355524, 0.02036392524, 0.03878392524, 0.08957392524, 0.2296182252");
+          values ("0.1228465649, 0.1261264861, 0.1338396931, 0.1514521682, 0.1873801499, 0.2681499725, 0.4775211183", \
+                  "0.1280709128, 0.1314237261, 0.1392724619, 0.1567567171, 0.1927046036, 0.2734861801, 0.4828625549", \
+                  "0.1410304748, 0.1443325625, 0.1522669996, 0.1696422613, 0.2056018081, 0.2864027008, 0.4957936654", \
+                  "0.1721601585, 0.1754528021, 0.1833835107, 0.2006758664, 0.2366431913, 0.3174907164, 0.5269438934", \
+                  "0.2442567035, 0.2475570753, 0.2554659893, 0.2727834571, 0.3088962645, 0.3900137338, 0.599626947", \
+                  "0.370384183, 0.3744814954, 0.3843864722, 0.4051637082, 0.4452508873, 0.5289667682, 0.7387147705", \
+                  "0.5644840298, 0.5698251841, 0.58251343, 0.609450465, 0.6592915095, 0.7507747724, 0.9623582682");
         }
         fall_transition ("del_1_7_7_9") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.01000167045, 0.01088033045, 0.01330310045, 0.01998347045, 0.03840347045, 0.08919347045, 0.2292377705");
-          values ("0.02641347711, 0.02825790354, 0.03293593652, 0.04474730838, 0.07584946579, 0.1627432906, 0.4122354013", \
-                  "0.02642587708, 0.02827290439, 0.03295281253, 0.04475923182, 0.07585509265, 0.162744127, 0.4122357377", \
-                  "0.02649901104, 0.02835942075, 0.03304857085, 0.04483469581, 0.07590286798, 0.1627576511, 0.4122394068", \
-                  "0.02659191422, 0.02846963372, 0.03325051855, 0.04507801288, 0.07611804513, 0.1628427112, 0.4122526642", \
-                  "0.02877027664, 0.03051618775, 0.03501429925, 0.04641560752, 0.07691187367, 0.1632931722, 0.4123480074", \
-                  "0.04170285632, 0.04381457435, 0.04878887975, 0.0599105796, 0.08757882663, 0.1685364197, 0.4132582892", \
-                  "0.06313127752, 0.06576338365, 0.07196716915, 0.08519841467, 0.1124494331, 0.1850472818, 0.4188258526");
+          index_2 ("0.01038212524, 0.01126078524, 0.01368355524, 0.02036392524, 0.03878392524, 0.08957392524, 0.2296182252");
+          values ("0.02749373905, 0.02960839018, 0.03500432861, 0.04868020183, 0.08459832384, 0.1842829726, 0.4685431755", \
+                  "0.02750808958, 0.02962204287, 0.03502060927, 0.04869191004, 0.08460164, 0.1842834384, 0.4685437944", \
+                  "0.02758270507, 0.02972244197, 0.0351238383, 0.04877750575, 0.08464460686, 0.1842915889, 0.4685450611", \
+                  "0.0276986824, 0.02974169575, 0.03528353555, 0.04915266451, 0.08487934685, 0.1843607618, 0.4685606706", \
+                  "0.02937390725, 0.03145416115, 0.0366706607, 0.0502215871, 0.08562041927, 0.1846498773, 0.4686147692", \
+                  "0.04233179, 0.04463871734, 0.05015075753, 0.06307250376, 0.09536051151, 0.1895113433, 0.4693381214", \
+                  "0.06337965396, 0.06615521405, 0.07313290493, 0.08811513035, 0.1190478046, 0.2044636005, 0.4745734583");
         }
       }
       timing () {
@@ -174,47 +173,47 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
         timing_type : three_state_enable;
         cell_rise ("del_1_7_7_9") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.01000167045, 0.01088033045, 0.01330310045, 0.01998347045, 0.03840347045, 0.08919347045, 0.2292377705");
-          values ("0.04686836905, 0.0507273137, 0.06077449167, 0.08710803761, 0.1593320264, 0.3582846827, 0.9065158575", \
-                  "0.05307674604, 0.05692947126, 0.06694365754, 0.09328935864, 0.1655244997, 0.3644783615, 0.9127097289", \
-                  "0.06678342491, 0.07063490387, 0.0806387508, 0.1070044647, 0.1792569933, 0.3782156888, 0.9264484924", \
-                  "0.09289957199, 0.09726278385, 0.1082232974, 0.1350648589, 0.2074114476, 0.4064215866, 0.9546720982", \
-                  "0.1360803516, 0.1419910984, 0.1567870914, 0.1910487127, 0.2688343901, 0.4683295448, 1.01677147", \
-                  "0.2022839257, 0.2119856417, 0.2358685512, 0.288036973, 0.3933465812, 0.6097233019, 1.159335732", \
-                  "0.2883395576, 0.3056357311, 0.3478486732, 0.4373142978, 0.6042173621, 0.9006260765, 1.485646964");
+          index_2 ("0.01038212524, 0.01126078524, 0.01368355524, 0.02036392524, 0.03878392524, 0.08957392524, 0.2296182252");
+          values ("0.06058028884, 0.06506262838, 0.07690555093, 0.1087506505, 0.1960826092, 0.4364478076, 1.09878507", \
+                  "0.06647475511, 0.07095092629, 0.08279896258, 0.1146586064, 0.2019955227, 0.4423610279, 1.104698397", \
+                  "0.08022875011, 0.08470900957, 0.09657170983, 0.1284486771, 0.2157924528, 0.4561600345, 1.118498254", \
+                  "0.1074628338, 0.1123337064, 0.124683653, 0.1568221712, 0.2441939582, 0.4845746745, 1.146917228", \
+                  "0.1516942964, 0.1580576303, 0.1740221883, 0.2127590519, 0.3036568834, 0.5443211345, 1.20677865", \
+                  "0.220842632, 0.2310151104, 0.2557613477, 0.3111308104, 0.4278320282, 0.680303524, 1.343567742", \
+                  "0.309697242, 0.3278173849, 0.3720157366, 0.4661236926, 0.6435141537, 0.9705221095, 1.657462136");
         }
         rise_transition ("del_1_7_7_9") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.01000167045, 0.01088033045, 0.01330310045, 0.01998347045, 0.03840347045, 0.08919347045, 0.2292377705");
-          values ("0.03376095664, 0.0383362777, 0.05111998085, 0.08690754774, 0.1867578835, 0.460903721, 1.214994535", \
-                  "0.03374887475, 0.03832642392, 0.05111931886, 0.08690131223, 0.1867733424, 0.4609052142, 1.214994754", \
-                  "0.03383502163, 0.03839725375, 0.05116312803, 0.0869182681, 0.1867919876, 0.4609097627, 1.214996266", \
-                  "0.03809088695, 0.04223881168, 0.05406049594, 0.08828735403, 0.1868643467, 0.4609212613, 1.215001997", \
-                  "0.05303499564, 0.05771045353, 0.07049160704, 0.1034089269, 0.1932620111, 0.4609984158, 1.215020982", \
-                  "0.08907438505, 0.09504742301, 0.1107916583, 0.1489123619, 0.236990863, 0.4766097911, 1.215028394", \
-                  "0.168301279, 0.1767321429, 0.1982878571, 0.2473631233, 0.3507292594, 0.5823947627, 1.243238145");
+          index_2 ("0.01038212524, 0.01126078524, 0.01368355524, 0.02036392524, 0.03878392524, 0.08957392524, 0.2296182252");
+          values ("0.04114269816, 0.04681263367, 0.06257453804, 0.1066725189, 0.2285563887, 0.5616419873, 1.477726705", \
+                  "0.04114052467, 0.04680872069, 0.06256429601, 0.10669333, 0.2285642169, 0.5616429338, 1.477726889", \
+                  "0.0411854348, 0.04682541976, 0.06258898387, 0.1067218864, 0.2285760335, 0.5616463228, 1.477727678", \
+                  "0.04448274259, 0.04980940576, 0.0647938529, 0.1074494441, 0.2286076459, 0.5616609885, 1.477734017", \
+                  "0.05846161667, 0.06428167324, 0.08000026089, 0.1198823903, 0.2330540364, 0.5616798859, 1.477755514", \
+                  "0.09317842715, 0.1000705062, 0.1183363309, 0.1633430867, 0.2708892479, 0.5722487725, 1.477755668", \
+                  "0.1740461582, 0.1835102421, 0.2073391072, 0.2625023236, 0.3819889719, 0.6630903383, 1.4951374");
         }
         cell_fall ("del_1_7_7_9") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.01000167045, 0.01088033045, 0.01330310045, 0.01998347045, 0.03840347045, 0.08919347045, 0.2292377705");
-          values ("0.08401803115, 0.08617771441, 0.09159747596, 0.1044862175, 0.1344234762, 0.2067433686, 0.3970968126", \
-                  "0.08885919353, 0.09101979318, 0.09644083945, 0.1093300844, 0.1392671318, 0.2115867029, 0.4019400289", \
-                  "0.1015808637, 0.1037444323, 0.1091680827, 0.1220569497, 0.1519932969, 0.2243080724, 0.4146591508", \
-                  "0.1327303338, 0.134904516, 0.140357579, 0.153308262, 0.1832637044, 0.2555696234, 0.4459288285", \
-                  "0.1932748778, 0.19580046, 0.2019450208, 0.215877893, 0.2468481179, 0.3197432432, 0.5101025478", \
-                  "0.2875948258, 0.2908638233, 0.2987820062, 0.3157761223, 0.3501555586, 0.4256487734, 0.6171287856", \
-                  "0.4327659956, 0.437259593, 0.4478873763, 0.4701634661, 0.5122881834, 0.5944027385, 0.7882353383");
+          index_2 ("0.01038212524, 0.01126078524, 0.01368355524, 0.02036392524, 0.03878392524, 0.08957392524, 0.2296182252");
+          values ("0.08654443241, 0.08884935101, 0.09467734083, 0.1087104506, 0.141654047, 0.2213905427, 0.4308829674", \
+                  "0.09133014698, 0.09363557523, 0.09946356205, 0.1134951314, 0.1464361534, 0.2261713985, 0.4356640545", \
+                  "0.1041385669, 0.1064451664, 0.1122738062, 0.1262989352, 0.1592344709, 0.2389635237, 0.4484541531", \
+                  "0.1355710103, 0.1378947651, 0.1437494324, 0.1578288556, 0.1907574361, 0.2704810493, 0.4799684079", \
+                  "0.1961726886, 0.1988230032, 0.2053338633, 0.220263249, 0.2541194435, 0.3343332475, 0.5438693312", \
+                  "0.2898369218, 0.2933003272, 0.3015839406, 0.319323926, 0.3560306875, 0.4386624067, 0.6493048189", \
+                  "0.4354276315, 0.4400878959, 0.4511076161, 0.4740909274, 0.5178009651, 0.6058332827, 0.8184307937");
         }
         fall_transition ("del_1_7_7_9") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.01000167045, 0.01088033045, 0.01330310045, 0.01998347045, 0.03840347045, 0.08919347045, 0.2292377705");
-          values ("0.01759301941, 0.01958969154, 0.02484056678, 0.03817478035, 0.07181307452, 0.1615543737, 0.4127951373", \
-                  "0.01762346505, 0.01961078164, 0.02485777421, 0.03818475052, 0.07181808939, 0.1615551277, 0.4127954742", \
-                  "0.01768248461, 0.01971135303, 0.02497337744, 0.03826136139, 0.07185025804, 0.1615640261, 0.412799192", \
-                  "0.01781184103, 0.01983065227, 0.02505680016, 0.03853868952, 0.0720044821, 0.161617787, 0.412815242", \
-                  "0.02133740005, 0.02324937647, 0.02826284666, 0.04091339589, 0.07361395798, 0.1622364553, 0.4129358612", \
-                  "0.02987109683, 0.03175013075, 0.03674278503, 0.04909394359, 0.07982378554, 0.1655826785, 0.4137353274", \
-                  "0.04452186713, 0.04650729844, 0.05169168835, 0.06415637442, 0.0942344211, 0.1742428495, 0.4161179711");
+          index_2 ("0.01038212524, 0.01126078524, 0.01368355524, 0.02036392524, 0.03878392524, 0.08957392524, 0.2296182252");
+          values ("0.01895713598, 0.02122157386, 0.02722887703, 0.04259675707, 0.08129342634, 0.1837009036, 0.4694242837", \
+                  "0.0189824823, 0.02124178848, 0.02724133783, 0.0426000703, 0.0812924692, 0.1837001352, 0.46942476", \
+                  "0.01905117957, 0.02131135454, 0.02731880751, 0.04264709941, 0.08131162459, 0.1837050272, 0.4694272407", \
+                  "0.01914347513, 0.02142535798, 0.02743432552, 0.04288348265, 0.08148474266, 0.1837550063, 0.4694428122", \
+                  "0.02269116803, 0.02482305927, 0.03050077136, 0.04508099959, 0.08284903357, 0.1843646206, 0.4695593822", \
+                  "0.03163878708, 0.03365216308, 0.03897695008, 0.05273468479, 0.0883575639, 0.1873489553, 0.4704535771", \
+                  "0.04686263867, 0.04888400008, 0.05430428007, 0.0677163116, 0.1012647939, 0.1945737818, 0.4725549231");
         }
       }
       timing () {
@@ -223,28 +222,28 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
         timing_type : three_state_disable;
         cell_rise ("del_1_7_7_9") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.01000167045, 0.01088033045, 0.01330310045, 0.01998347045, 0.03840347045, 0.08919347045, 0.2292377705");
-          values ("0.04759612727, 0.04759701145, 0.04759944828, 0.04760616697, 0.04762469526, 0.04767578261, 0.04781665161", \
-                  "0.05237824583, 0.05237914905, 0.05238163977, 0.05238850657, 0.05240742958, 0.05245964339, 0.05260368494", \
-                  "0.06373823468, 0.06373908263, 0.06374140299, 0.06374781988, 0.06376543873, 0.0638130148, 0.0639436246", \
-                  "0.08414925823, 0.0841501104, 0.08415246344, 0.08415891389, 0.08417655518, 0.08422512821, 0.08435895503", \
-                  "0.1088214183, 0.1088223744, 0.1088250104, 0.1088322784, 0.1088523168, 0.1089075641, 0.1090598895", \
-                  "0.1392822076, 0.1392830781, 0.1392854786, 0.1392920975, 0.1393103488, 0.1393606785, 0.1394994929", \
-                  "0.1597626291, 0.1597635337, 0.1597660281, 0.1597729058, 0.1597918697, 0.1598441563, 0.1599883055");
+          index_2 ("0.01038212524, 0.01126078524, 0.01368355524, 0.02036392524, 0.03878392524, 0.08957392524, 0.2296182252");
+          values ("0.05016507689, 0.05016595829, 0.05016839013, 0.05017509644, 0.05019357981, 0.05024454242, 0.05038506857", \
+                  "0.05465958439, 0.05466046753, 0.05466290099, 0.05466960973, 0.05468813693, 0.05473930705, 0.05488042605", \
+                  "0.06556386179, 0.0655647106, 0.06556705749, 0.06557355947, 0.06559152825, 0.0656408469, 0.06577631732", \
+                  "0.08526948328, 0.0852703161, 0.08527261235, 0.08527894302, 0.08529639215, 0.08534445321, 0.08547654976", \
+                  "0.1074135161, 0.1074145149, 0.1074172686, 0.1074248604, 0.1074457895, 0.1075034944, 0.107662699", \
+                  "0.1317298583, 0.1317306629, 0.1317328815, 0.1317389994, 0.1317558716, 0.1318024185, 0.1319309502", \
+                  "0.1408769034, 0.1408778015, 0.1408802779, 0.1408871059, 0.1409059328, 0.1409578434, 0.1411009661");
         }
         rise_transition ("scalar") {
           values ("0");
         }
         cell_fall ("del_1_7_7_9") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          index_2 ("0.01000167045, 0.01088033045, 0.01330310045, 0.01998347045, 0.03840347045, 0.08919347045, 0.2292377705");
-          values ("0.03580419104, 0.03580507545, 0.03580751402, 0.03581423802, 0.03583277852, 0.03588390117, 0.03602484933", \
-                  "0.03473639505, 0.03473726687, 0.03473967042, 0.03474629674, 0.03476456562, 0.03481493133, 0.03495501724", \
-                  "0.03373370922, 0.03373459389, 0.03373703285, 0.03374375734, 0.03376229539, 0.03381340358, 0.03395434412", \
-                  "0.02602998956, 0.02603084884, 0.0260332223, 0.02603976844, 0.02605779991, 0.02610748982, 0.02624443718", \
-                  "0.00975346669, 0.009754375341, 0.00975688314, 0.009763812583, 0.009782988153, 0.009836041453, 0.009982473609", \
-                  "-0.02345246582, -0.02345154996, -0.02344902464, -0.0234420615, -0.02342286188, -0.02336992276, -0.02322395672", \
-                  "-0.09926268248, -0.09926181811, -0.09925943475, -0.09925286304, -0.09923474263, -0.09918477851, -0.0990470101");
+          index_2 ("0.01038212524, 0.01126078524, 0.01368355524, 0.02036392524, 0.03878392524, 0.08957392524, 0.2296182252");
+          values ("0.04871252532, 0.04871342709, 0.0487155604, 0.04872229975, 0.04874117495, 0.04879246936, 0.04893375778", \
+                  "0.04139937838, 0.04140010757, 0.04140216964, 0.04140908931, 0.04143008331, 0.04148677438, 0.04164205985", \
+                  "0.04291901822, 0.04291989396, 0.0429223082, 0.04292896552, 0.04294732304, 0.04299794505, 0.04313757831", \
+                  "0.03785712605, 0.03785797599, 0.03786031943, 0.03786677972, 0.03788458743, 0.03793369271, 0.03806913294", \
+                  "0.0228988274, 0.02289965289, 0.02290192926, 0.02290820732, 0.02292552601, 0.02297331531, 0.02310895473", \
+                  "-0.005580043313, -0.005579142896, -0.005576660142, -0.005569814422, -0.005550938789, -0.005498894702, -0.005355409181", \
+                  "-0.07052410286, -0.0705232342, -0.07052083901, -0.07051423468, -0.07049602429, -0.07044581201, -0.07030735855");
         }
         fall_transition ("scalar") {
           values ("0");
@@ -252,5 +251,4 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
       }
     }
   }
-
 }

@@ -869,6 +869,50 @@ mod tests {
         assert!(e.contains("differ in as/ad"), "{e}");
     }
 
+    /// The capacitance-once gate just inside and just past its bound, on
+    /// each side: one net's total off by 0.99 and 1.01 times the bound.
+    #[test]
+    fn caps_once_bound_on_both_sides() {
+        let c = "X0 Y A VGND VNB nfet w=1\nC0 Y VNB 1f\nC1 A VNB 2f\n";
+        let rel = 1e-4;
+        for (factor, ok) in [
+            (1.0 + 0.99 * rel, true),
+            (1.0 - 0.99 * rel, true),
+            (1.0 + 1.01 * rel, false),
+            (1.0 - 1.01 * rel, false),
+        ] {
+            let rc = format!(
+                "X0 Y.t0 A VGND VNB nfet w=1\nC0 Y VNB {:e}\nC1 A VNB 2f\n",
+                1e-15 * factor
+            );
+            let r = caps_counted_once(c, &rc, rel);
+            assert_eq!(r.is_ok(), ok, "{factor}: {r:?}");
+            if let Err(e) = r {
+                assert!(e.contains("net Y"), "{e}");
+            }
+        }
+        // A net on one side only, either way.
+        let e = caps_counted_once(c, "C0 Y VNB 1f\nC1 A VNB 2f\nC2 Z VNB 1f\n", rel).unwrap_err();
+        assert!(e.contains("net Z") && e.contains("does not have"), "{e}");
+        let e = caps_counted_once(c, "C0 Y VNB 1f\nC1 A VGND 2f\n", rel).unwrap_err();
+        assert!(e.contains("does not have"), "{e}");
+    }
+
+    /// The re-extraction tolerance just inside and just past, each side.
+    #[test]
+    fn rerun_tolerance_on_both_sides() {
+        let a = "R0 a b 100\n";
+        for (v, ok) in [
+            (100.0 * (1.0 + 0.99 * RERUN_REL), true),
+            (100.0 * (1.0 - 0.99 * RERUN_REL), true),
+            (100.0 * (1.0 + 1.01 * RERUN_REL), false),
+            (100.0 / (1.0 - 1.01 * RERUN_REL), false),
+        ] {
+            let b = format!("R0 a b {v}\n");
+            assert_eq!(equivalent(a, &b, RERUN_REL).is_ok(), ok, "{v}");
+        }
+    }
+
     #[test]
     fn equivalent_texts_differ_only_in_small_numbers() {
         let a = "X0 a b c d n ad=0.169 w=1\nR0 a b 152.889\nC0 a b 4.760000e-17\n";

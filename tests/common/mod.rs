@@ -9,6 +9,82 @@ use riage::liberty::Library;
 use std::path::Path;
 use std::process::Command;
 
+/// The eight cells of the mission, in the order `riage run` takes by
+/// default.
+#[allow(dead_code)]
+pub const MISSION_CELLS: [&str; 8] = [
+    "inv_1",
+    "nand2_4",
+    "buf_8",
+    "nor3_1",
+    "a2bb2oi_1",
+    "mux2_1",
+    "fa_2",
+    "ebufn_4",
+];
+
+/// The marker file a seeding run leaves in its `--out`: the SHA-256 of the
+/// riage executable that wrote it.
+const SEED_MARK: &str = "riage-exe.sha256";
+
+/// SHA-256 of the riage executable under test.
+#[allow(dead_code)]
+pub fn exe_sha256() -> String {
+    riage::flow::sha256_hex(&std::fs::read(exe()).unwrap())
+}
+
+/// Marks `out`, a finished `riage run --out` of this test binary, as a seed
+/// for later test binaries ([`seed_run`]).
+#[allow(dead_code)]
+pub fn mark_seed(out: &Path) {
+    std::fs::write(out.join(SEED_MARK), exe_sha256()).unwrap();
+}
+
+/// Copies the run folders of `cells` (their extraction, and the unit files
+/// of the offsets `labels`, e.g. `fresh`, `t3.15e8s`; no worker folders)
+/// from `from`, a run an earlier test binary marked with [`mark_seed`],
+/// into `to`, so that `riage run --out to` reuses every unit of the same
+/// identity (same netlist, offset, slew and loads) and simulates only the
+/// rest: riage's own resume, as after an interruption.
+/// Seeds nothing when `from` is absent or was written by another riage
+/// executable (its units could be stale); returns the unit files copied.
+/// Cargo runs the test binaries one after another in name order
+/// (`cells` before `hci` before `spine`), sharing `CARGO_TARGET_TMPDIR`.
+#[allow(dead_code)]
+pub fn seed_run(from: &Path, to: &Path, cells: &[&str], labels: &[&str]) -> usize {
+    let mark = std::fs::read_to_string(from.join(SEED_MARK)).unwrap_or_default();
+    if mark != exe_sha256() {
+        println!(
+            "no seed from {} (absent, or from another riage build): every unit is simulated",
+            from.display()
+        );
+        return 0;
+    }
+    let mut n = 0;
+    for c in cells {
+        let (src, dst) = (from.join("runs").join(c), to.join("runs").join(c));
+        for sub in ["extract", "units"] {
+            let d = dst.join(sub);
+            std::fs::create_dir_all(&d).unwrap();
+            for e in std::fs::read_dir(src.join(sub)).unwrap() {
+                let p = e.unwrap().path();
+                let name = p.file_name().unwrap().to_string_lossy().into_owned();
+                let wanted =
+                    sub == "extract" || labels.iter().any(|l| name.starts_with(&format!("{l}__")));
+                if p.is_file() && wanted {
+                    std::fs::copy(&p, d.join(&name)).unwrap();
+                    n += usize::from(sub == "units");
+                }
+            }
+        }
+    }
+    println!(
+        "seeded {n} unit files of {cells:?} at {labels:?} from {}",
+        from.display()
+    );
+    n
+}
+
 /// Table `table` of `lib`'s timing of `cell` related to pin `related`, in
 /// the library's own units.
 #[allow(dead_code)]

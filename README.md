@@ -20,6 +20,15 @@ and [reports/cells.md](reports/cells.md)), and the three-state buffer
 [reports/ebufn_4.md](reports/ebufn_4.md)). What is not yet met is listed,
 with measured values, in [UNMET.md](UNMET.md).
 
+Since issue 15 riage simulates every cell with the kit's binned model cards
+and a resistive layout extraction (capacitance counted once), the same for
+every cell and corner: with it no fresh table of the eight cells misses the
+kit's by more than 10 % (median), where the earlier flow (the continuous
+cards, capacitance only) missed 19 ([reports/fidelity.md](reports/fidelity.md)).
+Figures in this README and in the reports written before issue 15 were
+measured with that earlier flow and say so; the tests print them again for
+the adopted flow.
+
 ## Two commands
 
 On a fresh machine of this project's kind, with any `HOME` (an empty one
@@ -226,8 +235,9 @@ saying so) are refused. The committed RC netlists are in
 within 1e-4, and finds the same stages on them as on the C-only ones).
 
 Magic writes no BSIM4 length-of-diffusion parameters, and the sky130 models
-carry LOD stress terms: without them inv_1's `cell_rise` comes out 25.7 %
-above the kit's (median), with them 9.2 %. riage computes `sa`/`sb` from the `.mag` geometry
+carry LOD stress terms: without them inv_1's `cell_rise` came out 25.7 %
+above the kit's (median), with them 9.2 % (continuous cards, C-only
+extraction, before issue 15). riage computes `sa`/`sb` from the `.mag` geometry
 (documented in `src/extract/layout.rs`):
 
 - OD (active) is the union of diffusion, diffusion contacts, every gate, and

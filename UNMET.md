@@ -17,21 +17,5 @@ a row remains.
 | playback-worst sky130_fd_sc_hd__buf_8 A->X cell_rise | the derate report played back: fresh table x reported BTI-only derate (t = 3.15e8 s) at a slew and load the grid never saw (1.057 ns, 5.0 fF) vs a direct `ngspice -b` run of the aged extracted cell (tests/spine.rs); the fresh table alone is -5.5 % off there: the grid's interpolation (reports/derate.md) | max(5 %, 2 ps) | 5.8 % |
 | playback-worst sky130_fd_sc_hd__nand2_4 A->Y cell_fall | as above at 0.4286 ns, 2.9 fF; the fresh table alone is -4.7 % off there | max(5 %, 2 ps) | 5.5 % |
 | derate-file-drive chain input-fall | the report's per-cell derate file (grid medians, drive case, t = 3.15e8 s, EXAMPLE laws) on the six-stage chain against the drive-case Liberty, must beat one flat derate (median rule, +1.87 %) on the same path (tests/hci.rs); with HCI the derate depends on each point's slew and load, which no per-cell factor can follow (reports/derate.md) | below the flat median's error | 1.9 % |
-| cells-kit-median sky130_fd_sc_hd__nor3_1 A->Y rise_transition | fresh default group (worst over the sensitising states) vs the kit's tt_025C_1v80 group of the same related pin and sense, median abs error (LOD on; tests/cells.rs, reports/cells.md) | <= 10 % | 13.0 % |
-| cells-kit-median sky130_fd_sc_hd__nor3_1 B->Y rise_transition | fresh default group (worst over the sensitising states) vs the kit's tt_025C_1v80 group of the same related pin and sense, median abs error (LOD on; tests/cells.rs, reports/cells.md) | <= 10 % | 12.6 % |
-| cells-kit-median sky130_fd_sc_hd__nor3_1 C->Y cell_rise | fresh default group (worst over the sensitising states) vs the kit's tt_025C_1v80 group of the same related pin and sense, median abs error (LOD on; tests/cells.rs, reports/cells.md) | <= 10 % | 10.5 % |
-| cells-kit-median sky130_fd_sc_hd__nor3_1 C->Y rise_transition | fresh default group (worst over the sensitising states) vs the kit's tt_025C_1v80 group of the same related pin and sense, median abs error (LOD on; tests/cells.rs, reports/cells.md) | <= 10 % | 11.9 % |
-| cells-kit-median sky130_fd_sc_hd__a2bb2oi_1 B1->Y fall_transition | fresh default group (worst over the sensitising states) vs the kit's tt_025C_1v80 group of the same related pin and sense, median abs error (LOD on; tests/cells.rs, reports/cells.md) | <= 10 % | 13.6 % |
-| cells-kit-median sky130_fd_sc_hd__a2bb2oi_1 B2->Y cell_fall | fresh default group (worst over the sensitising states) vs the kit's tt_025C_1v80 group of the same related pin and sense, median abs error (LOD on; tests/cells.rs, reports/cells.md) | <= 10 % | 12.9 % |
-| cells-kit-median sky130_fd_sc_hd__a2bb2oi_1 B2->Y fall_transition | fresh default group (worst over the sensitising states) vs the kit's tt_025C_1v80 group of the same related pin and sense, median abs error (LOD on; tests/cells.rs, reports/cells.md) | <= 10 % | 11.9 % |
-| cells-kit-median sky130_fd_sc_hd__mux2_1 A0->X rise_transition | fresh default group (worst over the sensitising states) vs the kit's tt_025C_1v80 group of the same related pin and sense, median abs error (LOD on; tests/cells.rs, reports/cells.md) | <= 10 % | 11.1 % |
-| cells-kit-median sky130_fd_sc_hd__mux2_1 A1->X rise_transition | fresh default group (worst over the sensitising states) vs the kit's tt_025C_1v80 group of the same related pin and sense, median abs error (LOD on; tests/cells.rs, reports/cells.md) | <= 10 % | 10.9 % |
-| cells-kit-median sky130_fd_sc_hd__mux2_1 S->X positive_unate rise_transition | fresh default group (worst over the sensitising states) vs the kit's tt_025C_1v80 group of the same related pin and sense, median abs error (LOD on; tests/cells.rs, reports/cells.md) | <= 10 % | 10.9 % |
-| cells-kit-median sky130_fd_sc_hd__mux2_1 S->X negative_unate rise_transition | fresh default group (worst over the sensitising states) vs the kit's tt_025C_1v80 group of the same related pin and sense, median abs error (LOD on; tests/cells.rs, reports/cells.md) | <= 10 % | 12.0 % |
 | cells-pincap sky130_fd_sc_hd__a2bb2oi_1 B1 fall_capacitance | fresh `fall_capacitance` (charge drawn by the input over its falling edge at the grid's middle slew and load, in the session) vs an independent 20 ns slow-ramp `ngspice -b` run of the same arc (tests/cells.rs); a2bb2oi_1's PMOS stack node `a_397_297#` is still drifting when the session's input falls (reports/cells.md) | <= 0.5 % | 0.5 % |
-| ebufn-kit-median sky130_fd_sc_hd__ebufn_4 A->Z rise_transition | fresh vs the kit's tt_025C_1v80 group of the same related pin and timing type, at the same external load (each library's Z index counts its own Z capacitance), median abs error (LOD on; tests/cells/ebufn.rs, reports/ebufn_4.md) | <= 10 % | 17.9 % |
-| ebufn-kit-median sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_enable cell_rise | fresh vs the kit's tt_025C_1v80 group of the same related pin and timing type, at the same external load (each library's Z index counts its own Z capacitance), median abs error (LOD on; tests/cells/ebufn.rs, reports/ebufn_4.md) | <= 10 % | 16.3 % |
-| ebufn-kit-median sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_enable rise_transition | fresh vs the kit's tt_025C_1v80 group of the same related pin and timing type, at the same external load (each library's Z index counts its own Z capacitance), median abs error (LOD on; tests/cells/ebufn.rs, reports/ebufn_4.md) | <= 10 % | 17.7 % |
-| ebufn-kit-median sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_enable fall_transition | fresh vs the kit's tt_025C_1v80 group of the same related pin and timing type, at the same external load (each library's Z index counts its own Z capacitance), median abs error (LOD on; tests/cells/ebufn.rs, reports/ebufn_4.md) | <= 10 % | 10.0 % |
-| ebufn-kit-median sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_disable cell_fall | fresh vs the kit's tt_025C_1v80 group of the same related pin and timing type, at the same external load (each library's Z index counts its own Z capacitance), median abs error (LOD on; tests/cells/ebufn.rs, reports/ebufn_4.md); riage's disable rule (the driver's current into the output held at 50 % falls to 10 %) is not the kit's, which its Liberty does not state | <= 10 % | 25.6 % |
 | tristate-kit-netlist sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_disable cell_rise | the 0->Z disable delay on the kit's reference netlist (no LOD, no parasitics) with the binned cards grows with the input slew (10 ps, 122 ps, 1.5 ns), as on riage's extraction and in the kit's tables (tests/tristate_direct.rs); smallest step between consecutive slews; the direct checks now run on riage's RC extraction, where it grows (reports/fidelity.md) | > 0 ps | -10.98 ps |

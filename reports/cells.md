@@ -1,5 +1,15 @@
 # Four more cells from layout: nor3_1, a2bb2oi_1, mux2_1, fa_2 (issue 8)
 
+> **Flow before issue 15.** The figures in this report were measured with
+> the kit's continuous model cards (`libs.tech/combined/continuous`) and
+> the C-only extraction, riage's flow until issue 15. Since then riage
+> characterises with the kit's binned cards and the resistive extraction
+> (`--models binned --extract rc`, the defaults); the same tests print this
+> report's figures for that flow, and [fidelity.md](fidelity.md) gives the
+> kit medians of every table, the run that measured them and the rows of
+> UNMET.md they leave. The old flow remains available as `--models
+> continuous --extract c`.
+
 Measured by `tests/cells.rs` (one `riage run` of the seven cells of the
 mission, LOD on, `tt_025C_1v80`): the fresh library over every grid point of
 every sensitising state of every cell, and at t = 3.15e8 s with the

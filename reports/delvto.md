@@ -1,5 +1,15 @@
 # `delvto` against a gate source (issue 6, part B)
 
+> **Flow before issue 15.** The figures in this report were measured with
+> the kit's continuous model cards (`libs.tech/combined/continuous`) and
+> the C-only extraction, riage's flow until issue 15. Since then riage
+> characterises with the kit's binned cards and the resistive extraction
+> (`--models binned --extract rc`, the defaults); the same tests print this
+> report's figures for that flow, and [fidelity.md](fidelity.md) gives the
+> kit medians of every table, the run that measured them and the rows of
+> UNMET.md they leave. The old flow remains available as `--models
+> continuous --extract c`.
+
 What riage's threshold shift does in the kit's models, measured with
 `cargo run --release --example delvto_vs_gate_source` (358 s on 4 cores of
 this machine; every run a separate `ngspice -b`, measured by ngspice's own

@@ -1,5 +1,15 @@
 # The three-state buffer ebufn_4 (issue 9)
 
+> **Flow before issue 15.** The figures in this report were measured with
+> the kit's continuous model cards (`libs.tech/combined/continuous`) and
+> the C-only extraction, riage's flow until issue 15. Since then riage
+> characterises with the kit's binned cards and the resistive extraction
+> (`--models binned --extract rc`, the defaults); the same tests print this
+> report's figures for that flow, and [fidelity.md](fidelity.md) gives the
+> kit medians of every table, the run that measured them and the rows of
+> UNMET.md they leave. The old flow remains available as `--models
+> continuous --extract c`.
+
 Measured by `tests/cells/ebufn.rs` and `tests/cells/ebufn_drive.rs`, both
 part of `tests/cells.rs`, in the clean-clone CI run at commit f9a3d83 on
 2026-12-17: `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, on

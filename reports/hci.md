@@ -1,5 +1,15 @@
 # HCI on top of BTI: drive-case Liberty (issue 6)
 
+> **Flow before issue 15.** The figures in this report were measured with
+> the kit's continuous model cards (`libs.tech/combined/continuous`) and
+> the C-only extraction, riage's flow until issue 15. Since then riage
+> characterises with the kit's binned cards and the resistive extraction
+> (`--models binned --extract rc`, the defaults); the same tests print this
+> report's figures for that flow, and [fidelity.md](fidelity.md) gives the
+> kit medians of every table, the run that measured them and the rows of
+> UNMET.md they leave. The old flow remains available as `--models
+> continuous --extract c`.
+
 All figures from `cargo test --release --test hci -- --nocapture`
 (tests/hci.rs) on the three cells riage has, sky130A / sky130_fd_sc_hd,
 tt_025C_1v80, extracted from layout (LOD on), on this 8-core machine. The

@@ -1,5 +1,15 @@
 # Pin capacitance, max_capacitance and area (issue 5, part 4)
 
+> **Flow before issue 15.** The figures in this report were measured with
+> the kit's continuous model cards (`libs.tech/combined/continuous`) and
+> the C-only extraction, riage's flow until issue 15. Since then riage
+> characterises with the kit's binned cards and the resistive extraction
+> (`--models binned --extract rc`, the defaults); the same tests print this
+> report's figures for that flow, and [fidelity.md](fidelity.md) gives the
+> kit medians of every table, the run that measured them and the rows of
+> UNMET.md they leave. The old flow remains available as `--models
+> continuous --extract c`.
+
 All figures come from the spine test (`cargo test --release --test spine --
 --nocapture pin`, tests listed at the end) on the spine run: sky130A
 sky130_fd_sc_hd at tt_025C_1v80, cells extracted by Magic with LOD, fresh and

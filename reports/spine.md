@@ -1,5 +1,15 @@
 # Spine report: inv_1, nand2_4, buf_8 (issue 2)
 
+> **Flow before issue 15.** The figures in this report were measured with
+> the kit's continuous model cards (`libs.tech/combined/continuous`) and
+> the C-only extraction, riage's flow until issue 15. Since then riage
+> characterises with the kit's binned cards and the resistive extraction
+> (`--models binned --extract rc`, the defaults); the same tests print this
+> report's figures for that flow, and [fidelity.md](fidelity.md) gives the
+> kit medians of every table, the run that measured them and the rows of
+> UNMET.md they leave. The old flow remains available as `--models
+> continuous --extract c`.
+
 > Issue 5 ([issue5.md](issue5.md)) since changed how the job is split
 > (units, not cells: the characterisation inside CI now takes 121 s on 2
 > workers), made every point start from the same pulse width and Magic's

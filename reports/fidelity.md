@@ -1,0 +1,322 @@
+# Fidelity to the kit's tables: binned cards and resistive extraction (issue 15)
+
+riage now characterises every cell with the kit's **binned model cards**
+and Magic's **resistive extraction**, with each net's capacitance taken
+once from the C-only extraction (`--models binned --extract rc`, the
+defaults). This is the same for every cell and corner. With this flow no
+fresh table of the eight mission cells misses the kit's `tt_025C_1v80`
+table by more than the 10 % median bound. The flow riage used before
+(continuous cards, capacitance only) missed 19 tables.
+
+## How it was measured
+
+**The flow study.** `bash scripts/fidelity.sh /tmp/fidrun/out/fidelity 6`
+ran on commit 11a1580 on 2026-12-17, on 6 cores (`taskset -c 2-7`).
+It characterised the eight cells fresh (no stress time) with each of the
+four candidate flows: continuous or binned cards, crossed with C-only or RC
+extraction. Each library was then compared with the kit's using
+`examples/fidelity.rs`. The comparison uses the same default groups, and
+the same Z-index alignment for ebufn_4, as the CI gates in
+tests/spine.rs, tests/cells.rs and tests/cells/ebufn.rs. Each of the 106
+tables has 49 points, and the figure given is the median of the signed
+relative errors.
+
+Every number comes from riage's own ngspice runs. The kit's Liberty is
+read only as the reference.
+
+**The gates.** The CI run at the end of this report checked the adopted
+flow. It ran tests/spine.rs, tests/cells.rs and tests/cells/ebufn.rs, and
+also the direct `ngspice -b` checks at unseen points, the paths, the pin
+capacitances and the drive case.
+
+## The study: every candidate flow on every mission cell
+
+Signed median error against the kit, in %. Bold means a median |error|
+over 10 %. In `continuous + rc`, every device gets `nrd = nrs = 0`, so the
+cards' diffusion resistance is not counted on top of the layout's.
+
+| cell | arc | table | continuous+c | continuous+rc | binned+c | binned+rc |
+|---|---|---|---:|---:|---:|---:|
+| a2bb2oi_1 | A1_N->Y | cell_fall | +4.7 | +5.0 | -2.0 | +4.0 |
+| a2bb2oi_1 | A1_N->Y | cell_rise | -1.9 | +5.1 | **-10.4** | +4.0 |
+| a2bb2oi_1 | A1_N->Y | fall_transition | +5.5 | +6.7 | -6.0 | +1.8 |
+| a2bb2oi_1 | A1_N->Y | rise_transition | -3.3 | +6.0 | **-13.1** | +5.3 |
+| a2bb2oi_1 | A2_N->Y | cell_fall | +6.8 | +6.3 | +0.5 | +5.0 |
+| a2bb2oi_1 | A2_N->Y | cell_rise | -0.3 | +6.2 | -9.1 | +4.6 |
+| a2bb2oi_1 | A2_N->Y | fall_transition | +5.5 | +6.6 | -6.0 | +1.7 |
+| a2bb2oi_1 | A2_N->Y | rise_transition | -3.3 | +5.9 | **-13.1** | +5.2 |
+| a2bb2oi_1 | B1->Y | cell_fall | +9.9 | +9.1 | -4.4 | +0.4 |
+| a2bb2oi_1 | B1->Y | cell_rise | -4.7 | +1.9 | **-11.5** | +2.2 |
+| a2bb2oi_1 | B1->Y | fall_transition | **+13.6** | **+10.9** | -6.6 | +0.8 |
+| a2bb2oi_1 | B1->Y | rise_transition | -3.2 | +5.8 | **-13.0** | +4.9 |
+| a2bb2oi_1 | B2->Y | cell_fall | **+12.9** | **+10.6** | -2.7 | +2.1 |
+| a2bb2oi_1 | B2->Y | cell_rise | -1.3 | +0.3 | -7.0 | +0.6 |
+| a2bb2oi_1 | B2->Y | fall_transition | **+11.9** | **+10.3** | -6.2 | +0.7 |
+| a2bb2oi_1 | B2->Y | rise_transition | +4.0 | +5.4 | -6.1 | +3.9 |
+| buf_8 | A->X | cell_fall | -5.2 | +0.1 | **-11.1** | +0.8 |
+| buf_8 | A->X | cell_rise | **-7.6** | +2.1 | **-17.1** | -0.5 |
+| buf_8 | A->X | fall_transition | -7.6 | +0.8 | **-17.6** | -2.1 |
+| buf_8 | A->X | rise_transition | **-12.2** | -1.1 | **-22.8** | -4.0 |
+| ebufn_4 | A->Z | cell_fall | +0.3 | +5.0 | -6.2 | +4.3 |
+| ebufn_4 | A->Z | cell_rise | -7.4 | +1.3 | **-13.6** | -0.5 |
+| ebufn_4 | A->Z | fall_transition | -5.9 | +5.5 | **-17.7** | +1.6 |
+| ebufn_4 | A->Z | rise_transition | **-17.9** | -1.6 | **-25.5** | -0.8 |
+| ebufn_4 | TE_B->Z three_state_disable | cell_fall | **-15.2** | -1.5 | **-18.7** | +0.7 |
+| ebufn_4 | TE_B->Z three_state_disable | cell_rise | +0.2 | +8.6 | **-11.9** | +1.7 |
+| ebufn_4 | TE_B->Z three_state_enable | cell_fall | +1.8 | +6.8 | -7.5 | +4.2 |
+| ebufn_4 | TE_B->Z three_state_enable | cell_rise | **-16.3** | -4.1 | **-19.1** | -1.3 |
+| ebufn_4 | TE_B->Z three_state_enable | fall_transition | **-10.0** | +5.3 | **-22.8** | -0.9 |
+| ebufn_4 | TE_B->Z three_state_enable | rise_transition | **-17.7** | -1.1 | **-25.0** | -0.7 |
+| fa_2 | A->COUT | cell_fall | +2.3 | +1.5 | -3.0 | +2.2 |
+| fa_2 | A->COUT | cell_rise | +1.5 | +2.9 | -2.2 | +4.2 |
+| fa_2 | A->COUT | fall_transition | +2.2 | +5.5 | -7.2 | +2.0 |
+| fa_2 | A->COUT | rise_transition | +1.6 | +6.3 | -9.4 | +4.0 |
+| fa_2 | A->SUM negative_unate | cell_fall | +3.1 | +4.1 | -3.9 | +4.7 |
+| fa_2 | A->SUM negative_unate | cell_rise | +2.1 | +2.6 | -1.9 | +4.9 |
+| fa_2 | A->SUM negative_unate | fall_transition | +4.5 | **+11.6** | -7.9 | +5.7 |
+| fa_2 | A->SUM negative_unate | rise_transition | -2.4 | +3.9 | **-12.8** | +2.6 |
+| fa_2 | A->SUM positive_unate | cell_fall | +0.4 | -2.5 | -5.0 | -0.2 |
+| fa_2 | A->SUM positive_unate | cell_rise | +3.2 | +3.1 | -1.4 | +4.7 |
+| fa_2 | A->SUM positive_unate | fall_transition | +2.5 | +3.7 | -6.1 | +1.3 |
+| fa_2 | A->SUM positive_unate | rise_transition | +1.8 | +5.8 | -9.3 | +4.4 |
+| fa_2 | B->COUT | cell_fall | +3.4 | +2.1 | -2.2 | +2.6 |
+| fa_2 | B->COUT | cell_rise | +3.4 | +3.9 | -2.5 | +4.9 |
+| fa_2 | B->COUT | fall_transition | +3.2 | +8.0 | -6.5 | +4.5 |
+| fa_2 | B->COUT | rise_transition | -1.0 | +6.0 | **-11.1** | +3.8 |
+| fa_2 | B->SUM negative_unate | cell_fall | +2.5 | +2.7 | -5.2 | +3.3 |
+| fa_2 | B->SUM negative_unate | cell_rise | +3.2 | +3.1 | -1.0 | +5.3 |
+| fa_2 | B->SUM negative_unate | fall_transition | +5.2 | +9.1 | -6.8 | +4.0 |
+| fa_2 | B->SUM negative_unate | rise_transition | -2.3 | +4.2 | **-12.7** | +2.7 |
+| fa_2 | B->SUM positive_unate | cell_fall | +1.2 | -1.4 | -4.0 | +0.5 |
+| fa_2 | B->SUM positive_unate | cell_rise | +4.9 | +3.7 | -0.8 | +5.1 |
+| fa_2 | B->SUM positive_unate | fall_transition | +2.0 | +2.8 | -6.5 | +0.8 |
+| fa_2 | B->SUM positive_unate | rise_transition | +1.8 | +5.7 | -9.3 | +4.1 |
+| fa_2 | CIN->COUT | cell_fall | +2.6 | +1.9 | -3.1 | +3.2 |
+| fa_2 | CIN->COUT | cell_rise | +0.4 | +2.4 | -4.7 | +4.1 |
+| fa_2 | CIN->COUT | fall_transition | +5.7 | +9.3 | -4.9 | +6.3 |
+| fa_2 | CIN->COUT | rise_transition | -1.0 | +5.7 | **-10.8** | +3.7 |
+| fa_2 | CIN->SUM negative_unate | cell_fall | +2.7 | +2.8 | -5.2 | +3.4 |
+| fa_2 | CIN->SUM negative_unate | cell_rise | +2.2 | +2.2 | -1.9 | +4.8 |
+| fa_2 | CIN->SUM negative_unate | fall_transition | +1.7 | +4.7 | -9.8 | +0.1 |
+| fa_2 | CIN->SUM negative_unate | rise_transition | -0.9 | +5.6 | **-11.5** | +3.2 |
+| fa_2 | CIN->SUM positive_unate | cell_fall | +3.9 | +1.0 | -1.2 | +2.6 |
+| fa_2 | CIN->SUM positive_unate | cell_rise | +6.1 | +3.8 | -0.5 | +5.5 |
+| fa_2 | CIN->SUM positive_unate | fall_transition | +2.5 | +3.6 | -6.2 | +1.2 |
+| fa_2 | CIN->SUM positive_unate | rise_transition | +1.8 | +5.8 | -9.2 | +3.7 |
+| inv_1 | A->Y | cell_fall | +2.7 | +4.6 | -7.6 | -2.4 |
+| inv_1 | A->Y | cell_rise | +9.2 | **+10.3** | +1.7 | +9.1 |
+| inv_1 | A->Y | fall_transition | +2.0 | +3.7 | -6.3 | -2.4 |
+| inv_1 | A->Y | rise_transition | **+12.9** | **+12.9** | +0.8 | +9.4 |
+| mux2_1 | A0->X | cell_fall | +6.4 | +3.1 | -1.3 | +1.5 |
+| mux2_1 | A0->X | cell_rise | +8.5 | +6.5 | +0.4 | +7.0 |
+| mux2_1 | A0->X | fall_transition | +9.8 | +7.7 | -2.1 | +4.5 |
+| mux2_1 | A0->X | rise_transition | **+11.1** | **+10.6** | -1.0 | +7.6 |
+| mux2_1 | A1->X | cell_fall | +5.3 | +3.2 | -2.6 | +1.5 |
+| mux2_1 | A1->X | cell_rise | +8.4 | +6.7 | +0.1 | +7.0 |
+| mux2_1 | A1->X | fall_transition | +9.6 | +8.5 | -3.5 | +4.2 |
+| mux2_1 | A1->X | rise_transition | **+10.9** | **+10.5** | -1.5 | +7.5 |
+| mux2_1 | S->X negative_unate | cell_fall | +4.5 | +2.2 | -3.7 | +1.5 |
+| mux2_1 | S->X negative_unate | cell_rise | +6.2 | +4.8 | -1.0 | +5.6 |
+| mux2_1 | S->X negative_unate | fall_transition | +3.8 | +4.5 | -8.1 | -0.4 |
+| mux2_1 | S->X negative_unate | rise_transition | **+12.0** | **+11.4** | -0.9 | +8.6 |
+| mux2_1 | S->X positive_unate | cell_fall | +4.8 | +2.0 | -2.1 | +1.0 |
+| mux2_1 | S->X positive_unate | cell_rise | +6.4 | +5.1 | -0.4 | +6.4 |
+| mux2_1 | S->X positive_unate | fall_transition | +4.8 | +4.4 | -6.6 | +0.4 |
+| mux2_1 | S->X positive_unate | rise_transition | **+10.9** | **+10.9** | -1.3 | +7.9 |
+| nand2_4 | A->Y | cell_fall | -4.3 | +8.0 | **-16.5** | +0.9 |
+| nand2_4 | A->Y | cell_rise | -4.1 | +0.6 | -8.1 | +0.3 |
+| nand2_4 | A->Y | fall_transition | -5.5 | +7.8 | **-18.8** | +0.8 |
+| nand2_4 | A->Y | rise_transition | -2.8 | +1.9 | **-10.1** | +0.5 |
+| nand2_4 | B->Y | cell_fall | -3.8 | +8.1 | **-14.8** | +0.6 |
+| nand2_4 | B->Y | cell_rise | -2.7 | +1.2 | -7.3 | +0.8 |
+| nand2_4 | B->Y | fall_transition | -6.9 | +7.9 | **-22.8** | +0.6 |
+| nand2_4 | B->Y | rise_transition | -3.2 | +2.2 | **-13.7** | +0.3 |
+| nor3_1 | A->Y | cell_fall | +1.8 | +8.5 | -7.0 | +1.8 |
+| nor3_1 | A->Y | cell_rise | +4.1 | +2.2 | -1.0 | +2.8 |
+| nor3_1 | A->Y | fall_transition | +0.5 | +6.8 | -8.0 | +1.4 |
+| nor3_1 | A->Y | rise_transition | **+13.0** | +8.6 | +3.0 | +7.9 |
+| nor3_1 | B->Y | cell_fall | +3.9 | +9.1 | -5.5 | +2.5 |
+| nor3_1 | B->Y | cell_rise | +8.2 | +4.5 | +1.5 | +5.1 |
+| nor3_1 | B->Y | fall_transition | +1.6 | +6.1 | -7.1 | +0.6 |
+| nor3_1 | B->Y | rise_transition | **+12.6** | +7.1 | +2.6 | +6.4 |
+| nor3_1 | C->Y | cell_fall | +2.8 | +7.5 | -6.8 | +0.5 |
+| nor3_1 | C->Y | cell_rise | **+10.5** | +6.4 | +3.5 | +6.4 |
+| nor3_1 | C->Y | fall_transition | +1.0 | +5.9 | -6.2 | +0.1 |
+| nor3_1 | C->Y | rise_transition | **+11.9** | +7.1 | +2.5 | +6.3 |
+
+Per cell: the median of the signed medians of its rising tables (`cell_rise`,
+`rise_transition`, PMOS-driven) and of its falling ones, and in brackets how
+many of its tables miss 10 %:
+
+| cell | continuous+c: rise / fall (over 10 %) | continuous+rc: rise / fall (over 10 %) | binned+c: rise / fall (over 10 %) | binned+rc: rise / fall (over 10 %) |
+|---|---:|---:|---:|---:|
+| a2bb2oi_1 | -2.6 / +8.3 (3) | +5.6 / +7.9 (3) | -10.9 / -5.2 (5) | +4.3 / +1.7 (0) |
+| buf_8 | -9.9 / -6.4 (2) | +0.5 / +0.4 (0) | -20.0 / -14.4 (4) | -2.3 / -0.7 (0) |
+| ebufn_4 | -16.3 / -5.9 (5) | -1.1 / +5.3 (0) | -19.1 / -17.7 (8) | -0.7 / +1.6 (0) |
+| fa_2 | +1.8 / +2.6 (0) | +3.9 / +3.2 (1) | -7.0 / -5.2 (5) | +4.2 / +2.6 (0) |
+| inv_1 | +11.0 / +2.4 (1) | +11.6 / +4.1 (2) | +1.2 / -7.0 (0) | +9.3 / -2.4 (0) |
+| mux2_1 | +9.7 / +5.1 (4) | +8.6 / +3.8 (4) | -1.0 / -3.0 (0) | +7.3 / +1.5 (0) |
+| nand2_4 | -3.0 / -4.9 (0) | +1.5 / +7.9 (0) | -9.1 / -17.7 (6) | +0.4 / +0.7 (0) |
+| nor3_1 | +11.2 / +1.7 (4) | +6.7 / +7.2 (0) | +2.5 / -6.9 (0) | +6.3 / +1.0 (0) |
+
+| flow | tables over 10 % | worst median \|error\| | median of the rise tables' signed medians | median of the fall tables' signed medians | spread of the signed medians (interquartile) |
+|---|---:|---:|---:|---:|---:|
+| continuous+c | 19 of 106 | 25.6 % (ebufn_4 TE_B->Z three_state_disable cell_fall) | +1.8 % | +2.7 % | 6.8 points |
+| continuous+rc | 10 of 106 | 12.9 % (inv_1 A->Y rise_transition) | +5.1 % | +5.3 % | 4.5 points |
+| binned+c | 28 of 106 | 28.0 % (ebufn_4 TE_B->Z three_state_disable cell_fall) | -7.0 % | -6.2 % | 8.3 points |
+| binned+rc | 0 of 106 | 9.4 % (inv_1 A->Y rise_transition) | +4.4 % | +1.5 % | 4.1 points |
+
+## The argument
+
+1. **The continuous cards with C-only extraction (the old default).** They
+   miss 19 tables. Two patterns show:
+   - single-finger cells with a PMOS stack are slow on rising tables:
+     inv_1, nor3_1 and mux2_1 are +9.7 to +11.2 % on rising tables;
+   - multi-finger cells are fast: buf_8 -9.9 %, ebufn_4 -16.3 %.
+
+   One flat correction cannot fix both patterns.
+2. **Binned cards alone.** The binned cards are what the kit's
+   `sky130.lib.spice` loads at tt, ss and ff. Their size bins sit at the hd
+   device sizes, and they carry no source/drain resistance. With C-only
+   extraction they fix the single-finger PMOS edges: inv_1 rise +1.2 % and
+   nor3_1 +2.5 %. Everything else becomes fast: 28 misses, and buf_8 reaches
+   -20 %. The cards expect the resistance to come from the layout.
+3. **Layout resistance alone** (continuous cards, nrd = nrs = 0). This
+   fixes buf_8 and ebufn_4. inv_1 rise_transition stays at 12.9 %, and
+   mux2_1 and a2bb2oi_1 still miss: 10 misses.
+4. **Both** (binned cards and RC extraction): 0 misses. The worst table is
+   inv_1 A->Y rise_transition at 9.4 %.
+
+**Not two errors cancelling.** Going from binned + c to binned + rc adds
+the layout's resistance. If the resistance only cancelled a general
+speed-up of the cards, it would move every cell by about the same amount.
+It does not. It moves the single-finger cells by 4 to 8 points (inv_1 rise
++1.2 to +9.3, nor3_1 +2.5 to +6.3, mux2_1 -1.0 to +7.3). It moves the
+multi-finger cells by 9 to 18 points (nand2_4 rise -9.1 to +0.4, buf_8 -20.0
+to -2.3, ebufn_4 -19.1 to -0.7).
+
+That is the trend the kit's own tables imply: an output-stage R·W that
+grows with finger count, from inv_1 to buf_8, in the kit's tt, ss and ff
+libraries alike. Only the rail and strap resistance of the layout can give
+that trend. So the per-table spread of the signed errors shrinks, from 8.3
+points (binned + c) and 6.8 points (continuous + c) to 4.1 points.
+
+A cancellation would move the centre and leave the spread. Here the
+centre moves by less (rise -7.0 to +4.4 %) than the multi-finger cells
+move.
+
+The binned cards also hold at the other corners without any change (next
+section). The continuous cards' PMOS corner leaves mobility, vsat and tox
+unchanged, so they could not.
+
+**The adopted default** is the same for every cell and corner: no per-cell
+or per-table setting.
+- `--models binned`: the corner's own binned card files.
+- `--extract rc`: extresist tolerance 10, with the capacitance from the
+  C-only extraction at one anchor node per net.
+- Body nets as one node, LOD on, and `nrd = nrs = 0` on every device.
+
+tests/spec.rs pins all of these, per corner.
+
+## Before and after, per table
+
+`continuous + c` is the flow before issue 15 and `binned + rc` the flow
+after; both columns are in the study table above. The CI gates measure the
+same 106 tables again:
+
+CI_MEDIANS
+
+Misses of the 10 % kit median: **19 before** (the 14 rows of issue 15's
+list and the 5 ebufn_4 rows of issue 9), **CI_AFTER after**.
+
+## Corners with the adopted flow (no gate)
+
+`scripts/fidelity.sh` (same run, commit 11a1580) characterised the eight
+cells fresh with the adopted flow at `ss_100C_1v60` and `ff_n40C_1v95`,
+each corner's own binned cards (`__ss.pm3`, `__ff.pm3`), temperature and
+supply from the kit's Liberty header, and compared each library with the
+kit's library of the same corner. There is no gate on these corners: they
+are the starting point of the corners issue. Tables whose median |error| is
+over 10 % are listed with their signed medians.
+
+### ss_100C_1v60
+
+| flow | tables over 10 % | worst median \|error\| | median of the rise tables' signed medians | median of the fall tables' signed medians | spread of the signed medians (interquartile) |
+|---|---:|---:|---:|---:|---:|
+| binned+rc | 3 of 106 | 16.7 % (ebufn_4 TE_B->Z three_state_disable cell_fall) | +3.7 % | +0.7 % | 4.9 points |
+
+Per cell (rise / fall signed medians, tables over 10 %):
+
+| cell | binned+rc: rise / fall (over 10 %) |
+|---|---:|
+| a2bb2oi_1 | +3.7 / +0.9 (0) |
+| buf_8 | -2.0 / -0.7 (0) |
+| ebufn_4 | -1.2 / +4.2 (1) |
+| fa_2 | +3.6 / +2.0 (0) |
+| inv_1 | +14.8 / -3.8 (2) |
+| mux2_1 | +7.5 / +0.9 (0) |
+| nand2_4 | -0.1 / +0.1 (0) |
+| nor3_1 | +5.5 / -0.7 (0) |
+
+Tables over 10 %:
+
+| cell | arc | table | signed median |
+|---|---|---|---:|
+| ebufn_4 | TE_B->Z three_state_disable | cell_fall | **+8.4** |
+| inv_1 | A->Y | cell_rise | **+14.2** |
+| inv_1 | A->Y | rise_transition | **+15.4** |
+
+### ff_n40C_1v95
+
+| flow | tables over 10 % | worst median \|error\| | median of the rise tables' signed medians | median of the fall tables' signed medians | spread of the signed medians (interquartile) |
+|---|---:|---:|---:|---:|---:|
+| binned+rc | 15 of 106 | 51.4 % (a2bb2oi_1 A1_N->Y rise_transition) | +5.8 % | +2.5 % | 6.6 points |
+
+Per cell (rise / fall signed medians, tables over 10 %):
+
+| cell | binned+rc: rise / fall (over 10 %) |
+|---|---:|
+| a2bb2oi_1 | +24.6 / +3.6 (6) |
+| buf_8 | -2.4 / -0.4 (0) |
+| ebufn_4 | -0.6 / +2.2 (0) |
+| fa_2 | +6.6 / +7.8 (9) |
+| inv_1 | +8.3 / -0.2 (0) |
+| mux2_1 | +7.0 / +1.3 (0) |
+| nand2_4 | +0.3 / +0.6 (0) |
+| nor3_1 | +5.5 / +2.2 (0) |
+
+Tables over 10 %:
+
+| cell | arc | table | signed median |
+|---|---|---|---:|
+| a2bb2oi_1 | A1_N->Y | cell_rise | **+44.6** |
+| a2bb2oi_1 | A1_N->Y | fall_transition | **+13.1** |
+| a2bb2oi_1 | A1_N->Y | rise_transition | **+51.4** |
+| a2bb2oi_1 | A2_N->Y | cell_rise | **+47.8** |
+| a2bb2oi_1 | A2_N->Y | fall_transition | **+12.6** |
+| a2bb2oi_1 | A2_N->Y | rise_transition | **+50.5** |
+| fa_2 | A->SUM positive_unate | cell_fall | **+18.8** |
+| fa_2 | A->SUM positive_unate | fall_transition | **+20.6** |
+| fa_2 | B->SUM positive_unate | cell_fall | **+31.4** |
+| fa_2 | B->SUM positive_unate | cell_rise | **+13.4** |
+| fa_2 | B->SUM positive_unate | fall_transition | **+29.3** |
+| fa_2 | CIN->SUM negative_unate | cell_fall | **+11.0** |
+| fa_2 | CIN->SUM positive_unate | cell_fall | **+31.3** |
+| fa_2 | CIN->SUM positive_unate | cell_rise | **+21.1** |
+| fa_2 | CIN->SUM positive_unate | fall_transition | **+25.2** |
+
+Not examined here, left for the corners issue: why a2bb2oi_1's A1_N/A2_N
+rising tables and fa_2's positive_unate SUM groups are 13 to 51 % above
+the kit's at ff_n40C_1v95 while the other cells are within 10 %. These
+are default groups, the worst of their states, so a state the kit did not
+characterise may set them. At ss_100C_1v60 inv_1's rising tables stay 14
+to 15 % slow, as issue 15's scratch study had found with binned cards (9
+to 16 %).
+
+## What else the re-measurement found
+
+CI_OTHER
+
+## CI time
+
+CI_TIME
