@@ -455,10 +455,17 @@ fn fault_l_doubled_is_caught() {
         text.lines()
             .any(|l| l.starts_with("X1 ") && l.contains("pfet"))
     );
+    // The simulated (RC) netlist with X1's L doubled; LVS compares the
+    // C-only netlist, so the same fault there is what Netgen sees.
     let faulty = riage::extract::double_length(&text, "X1").unwrap();
     let netlist = wd.join(format!("{full}.spice"));
     std::fs::write(&netlist, faulty).unwrap();
-    let lvs = riage::extract::lvs(k, &full, &netlist, &wd).unwrap();
+    let c_src = src.with_file_name(format!("{full}.c.spice"));
+    let c_faulty =
+        riage::extract::double_length(&std::fs::read_to_string(&c_src).unwrap(), "X1").unwrap();
+    let c_netlist = wd.join(format!("{full}.c.spice"));
+    std::fs::write(&c_netlist, c_faulty).unwrap();
+    let lvs = riage::extract::lvs(k, &full, &c_netlist, &wd).unwrap();
     println!("LVS of the doubled-L netlist: {:?}", lvs.property_errors);
     assert!(!lvs.is_clean() && !lvs.property_errors.is_empty());
     let run = wd.join("run");
