@@ -224,10 +224,134 @@ tests/spec.rs pins all of these, per corner.
 after; both columns are in the study table above. The CI gates measure the
 same 106 tables again:
 
-CI_MEDIANS
+The kit-median gates (median |error| <= 10 % per table, default groups)
+printed these for the adopted flow. The spine cells come from
+tests/spine.rs, run at commit bf7bf5e on 6 cores (`taskset -c 2-7 cargo
+test --release --test spine`). The other five cells come from
+tests/cells.rs and tests/cells/ebufn.rs, run at commit 11a1580 on 2 cores
+(`taskset -c 0,1 cargo test --release --test cells`). No test code that
+prints these figures changed between the two commits. The clean-clone CI
+run below printed the same figures.
+
+All 106 tables are within the bound. The worst is inv_1 A->Y
+`rise_transition` at 9.4 %; next come its `cell_rise` at 9.1 % and mux2_1
+S->X negative_unate `rise_transition` at 8.6 %.
+
+<details><summary>All 106 tables (median |error|, signed median)</summary>
+
+| cell | arc | table | median \|error\| | signed median |
+|---|---|---|---:|---:|
+| nor3_1 | A->Y | cell_rise | 2.8 % | 2.8 % |
+| nor3_1 | A->Y | cell_fall | 1.8 % | 1.8 % |
+| nor3_1 | A->Y | rise_transition | 7.9 % | 7.9 % |
+| nor3_1 | A->Y | fall_transition | 1.4 % | 1.4 % |
+| nor3_1 | B->Y | cell_rise | 5.1 % | 5.1 % |
+| nor3_1 | B->Y | cell_fall | 2.5 % | 2.5 % |
+| nor3_1 | B->Y | rise_transition | 6.4 % | 6.4 % |
+| nor3_1 | B->Y | fall_transition | 1.1 % | 0.6 % |
+| nor3_1 | C->Y | cell_rise | 6.4 % | 6.4 % |
+| nor3_1 | C->Y | cell_fall | 1.2 % | 0.5 % |
+| nor3_1 | C->Y | rise_transition | 6.3 % | 6.3 % |
+| nor3_1 | C->Y | fall_transition | 1.4 % | 0.1 % |
+| a2bb2oi_1 | A1_N->Y | cell_rise | 4.0 % | 4.0 % |
+| a2bb2oi_1 | A1_N->Y | cell_fall | 4.0 % | 4.0 % |
+| a2bb2oi_1 | A1_N->Y | rise_transition | 5.3 % | 5.3 % |
+| a2bb2oi_1 | A1_N->Y | fall_transition | 1.8 % | 1.8 % |
+| a2bb2oi_1 | A2_N->Y | cell_rise | 4.6 % | 4.6 % |
+| a2bb2oi_1 | A2_N->Y | cell_fall | 5.0 % | 5.0 % |
+| a2bb2oi_1 | A2_N->Y | rise_transition | 5.2 % | 5.2 % |
+| a2bb2oi_1 | A2_N->Y | fall_transition | 1.7 % | 1.7 % |
+| a2bb2oi_1 | B1->Y | cell_rise | 2.2 % | 2.2 % |
+| a2bb2oi_1 | B1->Y | cell_fall | 0.6 % | 0.4 % |
+| a2bb2oi_1 | B1->Y | rise_transition | 4.9 % | 4.9 % |
+| a2bb2oi_1 | B1->Y | fall_transition | 0.8 % | 0.8 % |
+| a2bb2oi_1 | B2->Y | cell_rise | 1.3 % | 0.6 % |
+| a2bb2oi_1 | B2->Y | cell_fall | 2.1 % | 2.1 % |
+| a2bb2oi_1 | B2->Y | rise_transition | 3.9 % | 3.9 % |
+| a2bb2oi_1 | B2->Y | fall_transition | 0.9 % | 0.7 % |
+| mux2_1 | A0->X | cell_rise | 7.0 % | 7.0 % |
+| mux2_1 | A0->X | cell_fall | 1.5 % | 1.5 % |
+| mux2_1 | A0->X | rise_transition | 7.6 % | 7.6 % |
+| mux2_1 | A0->X | fall_transition | 4.5 % | 4.5 % |
+| mux2_1 | A1->X | cell_rise | 7.0 % | 7.0 % |
+| mux2_1 | A1->X | cell_fall | 1.5 % | 1.5 % |
+| mux2_1 | A1->X | rise_transition | 7.5 % | 7.5 % |
+| mux2_1 | A1->X | fall_transition | 4.2 % | 4.2 % |
+| mux2_1 | S->X positive_unate | cell_rise | 6.4 % | 6.4 % |
+| mux2_1 | S->X positive_unate | cell_fall | 1.0 % | 1.0 % |
+| mux2_1 | S->X positive_unate | rise_transition | 7.9 % | 7.9 % |
+| mux2_1 | S->X positive_unate | fall_transition | 2.2 % | 0.4 % |
+| mux2_1 | S->X negative_unate | cell_rise | 5.6 % | 5.6 % |
+| mux2_1 | S->X negative_unate | cell_fall | 1.5 % | 1.5 % |
+| mux2_1 | S->X negative_unate | rise_transition | 8.6 % | 8.6 % |
+| mux2_1 | S->X negative_unate | fall_transition | 2.2 % | -0.4 % |
+| fa_2 | A->COUT | cell_rise | 4.2 % | 4.2 % |
+| fa_2 | A->COUT | cell_fall | 2.2 % | 2.2 % |
+| fa_2 | A->COUT | rise_transition | 4.0 % | 4.0 % |
+| fa_2 | A->COUT | fall_transition | 2.0 % | 2.0 % |
+| fa_2 | B->COUT | cell_rise | 4.9 % | 4.9 % |
+| fa_2 | B->COUT | cell_fall | 2.6 % | 2.6 % |
+| fa_2 | B->COUT | rise_transition | 3.8 % | 3.8 % |
+| fa_2 | B->COUT | fall_transition | 4.5 % | 4.5 % |
+| fa_2 | CIN->COUT | cell_rise | 4.1 % | 4.1 % |
+| fa_2 | CIN->COUT | cell_fall | 3.2 % | 3.2 % |
+| fa_2 | CIN->COUT | rise_transition | 3.7 % | 3.7 % |
+| fa_2 | CIN->COUT | fall_transition | 6.3 % | 6.3 % |
+| fa_2 | A->SUM positive_unate | cell_rise | 4.7 % | 4.7 % |
+| fa_2 | A->SUM positive_unate | cell_fall | 0.3 % | -0.2 % |
+| fa_2 | A->SUM positive_unate | rise_transition | 4.4 % | 4.4 % |
+| fa_2 | A->SUM positive_unate | fall_transition | 1.3 % | 1.3 % |
+| fa_2 | A->SUM negative_unate | cell_rise | 4.9 % | 4.9 % |
+| fa_2 | A->SUM negative_unate | cell_fall | 4.7 % | 4.7 % |
+| fa_2 | A->SUM negative_unate | rise_transition | 2.6 % | 2.6 % |
+| fa_2 | A->SUM negative_unate | fall_transition | 5.7 % | 5.7 % |
+| fa_2 | B->SUM positive_unate | cell_rise | 5.1 % | 5.1 % |
+| fa_2 | B->SUM positive_unate | cell_fall | 0.5 % | 0.5 % |
+| fa_2 | B->SUM positive_unate | rise_transition | 4.1 % | 4.1 % |
+| fa_2 | B->SUM positive_unate | fall_transition | 0.8 % | 0.8 % |
+| fa_2 | B->SUM negative_unate | cell_rise | 5.3 % | 5.3 % |
+| fa_2 | B->SUM negative_unate | cell_fall | 3.3 % | 3.3 % |
+| fa_2 | B->SUM negative_unate | rise_transition | 2.7 % | 2.7 % |
+| fa_2 | B->SUM negative_unate | fall_transition | 4.0 % | 4.0 % |
+| fa_2 | CIN->SUM positive_unate | cell_rise | 5.5 % | 5.5 % |
+| fa_2 | CIN->SUM positive_unate | cell_fall | 2.6 % | 2.6 % |
+| fa_2 | CIN->SUM positive_unate | rise_transition | 3.7 % | 3.7 % |
+| fa_2 | CIN->SUM positive_unate | fall_transition | 1.2 % | 1.2 % |
+| fa_2 | CIN->SUM negative_unate | cell_rise | 4.8 % | 4.8 % |
+| fa_2 | CIN->SUM negative_unate | cell_fall | 3.4 % | 3.4 % |
+| fa_2 | CIN->SUM negative_unate | rise_transition | 3.2 % | 3.2 % |
+| fa_2 | CIN->SUM negative_unate | fall_transition | 0.7 % | 0.1 % |
+| ebufn_4 | A->Z | cell_rise | 0.8 % | -0.5 % |
+| ebufn_4 | A->Z | cell_fall | 4.3 % | 4.3 % |
+| ebufn_4 | A->Z | rise_transition | 1.5 % | -0.8 % |
+| ebufn_4 | A->Z | fall_transition | 2.8 % | 1.6 % |
+| ebufn_4 | TE_B->Z three_state_enable | cell_rise | 1.4 % | -1.3 % |
+| ebufn_4 | TE_B->Z three_state_enable | cell_fall | 4.2 % | 4.2 % |
+| ebufn_4 | TE_B->Z three_state_enable | rise_transition | 1.0 % | -0.7 % |
+| ebufn_4 | TE_B->Z three_state_enable | fall_transition | 1.6 % | -0.9 % |
+| ebufn_4 | TE_B->Z three_state_disable | cell_rise | 2.7 % | 1.7 % |
+| ebufn_4 | TE_B->Z three_state_disable | cell_fall | 3.8 % | 0.7 % |
+| inv_1 | A->Y | cell_rise | 9.1 % | 9.1 % |
+| inv_1 | A->Y | cell_fall | 2.4 % | -2.4 % |
+| inv_1 | A->Y | rise_transition | 9.4 % | 9.4 % |
+| inv_1 | A->Y | fall_transition | 2.7 % | -2.4 % |
+| nand2_4 | A->Y | cell_rise | 1.5 % | 0.3 % |
+| nand2_4 | A->Y | cell_fall | 1.3 % | 0.9 % |
+| nand2_4 | A->Y | rise_transition | 2.1 % | 0.5 % |
+| nand2_4 | A->Y | fall_transition | 1.3 % | 0.8 % |
+| nand2_4 | B->Y | cell_rise | 1.1 % | 0.8 % |
+| nand2_4 | B->Y | cell_fall | 1.2 % | 0.6 % |
+| nand2_4 | B->Y | rise_transition | 1.3 % | 0.3 % |
+| nand2_4 | B->Y | fall_transition | 1.2 % | 0.6 % |
+| buf_8 | A->X | cell_rise | 3.4 % | -0.5 % |
+| buf_8 | A->X | cell_fall | 1.7 % | 0.8 % |
+| buf_8 | A->X | rise_transition | 4.5 % | -4.0 % |
+| buf_8 | A->X | fall_transition | 3.7 % | -2.1 % |
+
+</details>
 
 Misses of the 10 % kit median: **19 before** (the 14 rows of issue 15's
-list and the 5 ebufn_4 rows of issue 9), **CI_AFTER after**.
+list and the 5 ebufn_4 rows of issue 9), **0 after**.
 
 ## Corners with the adopted flow (no gate)
 
