@@ -107,6 +107,17 @@ fn golden_netlists_are_the_extraction() {
             panic!("{short}: RC extraction differs from the golden RC netlist: {e}");
         }
         let st = stages_of(&kit, short);
+        // The PMOS width on each output, from which drive-case pulses and
+        // the unit cost start, is the same read from either netlist.
+        for o in cells::spec(short).unwrap().output_pins() {
+            let w = riage::flow::unit::output_pfet_width_um(&gold, o);
+            assert!(w > 0.0, "{short} {o}");
+            assert_eq!(
+                riage::flow::unit::output_pfet_width_um(&gold_rc, o),
+                w,
+                "{short} {o}"
+            );
+        }
         // The RC netlist's nodes count as their nets: the same stages.
         let spec = cells::spec(short).unwrap();
         let st_rc = find_stages(&gold_rc, &kit.cell_name(short), &spec.output_pins()).unwrap();

@@ -664,9 +664,11 @@ pub fn output_pfet_width_um(netlist: &str, output: &str) -> f64 {
         .lines()
         .filter_map(|l| {
             let t: Vec<&str> = l.split_whitespace().collect();
+            // An RC netlist's terminal is a node of its net (`X.t3`).
+            let net = |n: &str| crate::extract::rc::base_net(n).to_string();
             let on_output = t.len() > 5
                 && t[0].starts_with(['X', 'x', 'M', 'm'])
-                && (t[1] == output || t[3] == output)
+                && (net(t[1]) == output || net(t[3]) == output)
                 && t[5].contains("pfet");
             if !on_output {
                 return None;
@@ -1386,6 +1388,12 @@ mod tests {
                    X3 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n.ends\n";
         assert_eq!(output_pfet_width_um(net, "Y"), 2.0);
         assert_eq!(output_pfet_width_um(net, "Z"), 0.0);
+        // An RC netlist: terminals on nodes of the net (`Y.t1`, `Y`).
+        let rc = net
+            .replace("X1 Y A", "X1 Y.t1 A.t0")
+            .replace("X2 VPWR A Y", "X2 VPWR.t0 A.t1 Y.t2");
+        assert_eq!(output_pfet_width_um(&rc, "Y"), 2.0);
+        assert_eq!(output_pfet_width_um(&rc, "A"), 0.0);
         let (setup, _, _) = setup();
         let kit = Kit::from_env("sky130A", "sky130_fd_sc_hd").unwrap();
         let corner = Corner::from_kit(&kit, "tt_025C_1v80").unwrap();
