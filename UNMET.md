@@ -8,12 +8,12 @@ a row remains.
 | key | figure | bound | measured |
 |---|---|---|---|
 | bench-efficiency 8 workers | parallel efficiency T1/(8 T8) of the default job, `scripts/bench.sh` (reports/bench.md); the pool keeps its 8 workers 93 % busy, but this machine runs 8 copies of one batch of riage units at 78 % of their speed alone (an awk loop at 74 %) | >= 85 % | 64 % |
-| hci-direct-worst sky130_fd_sc_hd__nand2_4 A->Y rise_transition | drive-case (BTI + HCI, EXAMPLE laws) tables at a slew, load and stress time they never saw (0.4286 ns, 92.90 fF, t = 1.8e8 s between the 1e8 s and 3.15e8 s libraries) vs a direct `ngspice -b` drive-case run, worst error (tests/hci.rs); the fresh table at the same point is off by about as much, so the miss is the grid's interpolation (reports/hci.md) | max(5 %, 2 ps) | 5.4 % |
-| hci-signature buf_8 A->X cell_rise | HCI signature: the HCI part of the delay grows with slew at each load and with load at each slew (tests/hci.rs); largest fall beyond the measured noise, at the largest input slew (1.77 to 5 ns) where the first stage's own output slew shrinks as the load grows (reports/hci.md) | no fall beyond noise | -9.34 ps |
-| hci-signature buf_8 A->X cell_fall | as above, on the falling output | no fall beyond noise | -2.13 ps |
+| hci-direct-worst sky130_fd_sc_hd__nand2_4 A->Y rise_transition | drive-case (BTI + HCI, EXAMPLE laws) tables at a slew, load and stress time they never saw (0.4286 ns, 92.90 fF, t = 1.8e8 s between the 1e8 s and 3.15e8 s libraries) vs a direct `ngspice -b` drive-case run, worst error (tests/hci.rs); the fresh table at the same point is off by +4.9 %, so the miss is the grid's interpolation (reports/hci.md) | max(5 %, 2 ps) | 5.5 % |
+| hci-signature buf_8 A->X cell_rise | HCI signature: the HCI part of the delay grows with slew at each load and with load at each slew (tests/hci.rs); largest fall beyond the measured noise, a load step at the largest input slew (5 ns, from grid point [6][2]) where the first stage's own output slew shrinks as the load grows (reports/hci.md) | no fall beyond noise | -10.20 ps |
+| hci-signature buf_8 A->X cell_fall | as above, on the falling output; here the largest fall is a slew step from grid point [1][5] (tests/hci.rs prints each step) | no fall beyond noise | -3.76 ps |
 | playback-worst sky130_fd_sc_hd__buf_8 A->X cell_rise | the derate report played back: fresh table x reported BTI-only derate (t = 3.15e8 s) at a slew and load the grid never saw (1.057 ns, 5.0 fF) vs a direct `ngspice -b` run of the aged extracted cell (tests/spine.rs); the fresh table alone is -5.7 % off there: the grid's interpolation (reports/derate.md) | max(5 %, 2 ps) | 6.0 % |
 | playback-worst sky130_fd_sc_hd__nand2_4 A->Y cell_fall | as above at 0.4286 ns, 2.9 fF; the fresh table alone is -4.6 % off there | max(5 %, 2 ps) | 5.9 % |
 | playback-worst sky130_fd_sc_hd__inv_1 A->Y cell_fall | as above at 0.4286 ns, 2.2 fF; the fresh table alone is -4.7 % off there | max(5 %, 2 ps) | 5.1 % |
-| derate-file-drive chain input-fall | the report's per-cell derate file (grid medians, drive case, t = 3.15e8 s, EXAMPLE laws) on the six-stage chain against the drive-case Liberty, must beat one flat derate (median rule, +1.87 %) on the same path (tests/hci.rs); with HCI the derate depends on each point's slew and load, which no per-cell factor can follow (reports/derate.md) | below the flat median's error | 1.9 % |
+| derate-file-drive chain input-fall | the report's per-cell derate file (grid medians, drive case, t = 3.15e8 s, EXAMPLE laws) on the six-stage chain against the drive-case Liberty, must beat one flat derate (median rule, +1.94 %) on the same path (tests/hci.rs); with HCI the derate depends on each point's slew and load, which no per-cell factor can follow (reports/derate.md) | below the flat median's error | 2.1 % |
 | cells-pincap sky130_fd_sc_hd__a2bb2oi_1 B1 fall_capacitance | fresh `fall_capacitance` (charge drawn by the input over its falling edge at the grid's middle slew and load, in the session) vs an independent 20 ns slow-ramp `ngspice -b` run of the same arc (tests/cells.rs); a2bb2oi_1's PMOS stack node `a_397_297#` is still drifting when the session's input falls (reports/cells.md) | <= 0.5 % | 0.5 % |
 | tristate-kit-netlist sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_disable cell_rise | the 0->Z disable delay on the kit's reference netlist (no LOD, no parasitics) with the binned cards grows with the input slew (10 ps, 122 ps, 1.5 ns), as on riage's extraction and in the kit's tables (tests/tristate_direct.rs); smallest step between consecutive slews; the direct checks now run on riage's RC extraction, where it grows (reports/fidelity.md) | > 0 ps | -10.98 ps |
