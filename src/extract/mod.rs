@@ -161,8 +161,8 @@ impl Default for ExtractOptions {
 }
 
 /// Largest relative difference allowed between a net's capacitance in the
-/// RC netlist and in the C-only extraction (only the rounding of the split
-/// values to 7 significant digits may differ).
+/// RC netlist and in the C-only extraction. The RC netlist carries the
+/// C-only capacitor cards as written, so only the summing order may differ.
 pub const RC_CAP_REL: f64 = 1e-4;
 
 /// One extracted transistor.
@@ -198,8 +198,9 @@ pub struct Extracted {
     /// Magic's own output is kept beside it as `<cell>.magic.spice` (and
     /// `<cell>.magic.rc.spice`).
     pub netlist: PathBuf,
-    /// The netlist LVS compares and stages are found on: the C-only one
-    /// (`<cell>.c.spice` with [`Parasitics::Rc`], else [`Extracted::netlist`]).
+    /// The netlist LVS compares: the C-only one (`<cell>.c.spice` with
+    /// [`Parasitics::Rc`], else [`Extracted::netlist`]). Both netlists have
+    /// the same stages ([`stages`] reads an RC node as its net).
     pub lvs_netlist: PathBuf,
     /// Figures of the RC netlist, with [`Parasitics::Rc`].
     pub rc: Option<rc::RcStats>,

@@ -833,7 +833,14 @@ netlists' stages (tests/stages.rs); the adopted options (card files per
 corner, extraction switches, CLI defaults) are pinned (tests/spec.rs); the
 kit-median, direct, path and pin-capacitance checks below all run on the
 adopted flow. `scripts/fidelity.sh` runs the flow study and the ss/ff
-corners (no gate on those).
+corners (no gate on those). The RC netlists cost more simulation time, so
+tests/hci.rs' drive run and tests/spine.rs' run now reuse tests/cells.rs'
+unit files of their cells at the offsets they share (riage's own resume,
+and only from a run of the same executable: `common::seed_run`), and
+simulate only their other stress times. tests/hci.rs' BTI-only run still
+simulates everything itself, so its byte-for-byte comparison with the
+drive run compares two simulations, one made with HCI options and one
+without.
 
 **Issue 9 (tests/cells/ebufn.rs, part of tests/cells.rs' run,
 [reports/ebufn_4.md](reports/ebufn_4.md)):** LVS clean for ebufn_4;

@@ -225,13 +225,11 @@ after; both columns are in the study table above. The CI gates measure the
 same 106 tables again:
 
 The kit-median gates (median |error| <= 10 % per table, default groups)
-printed these for the adopted flow. The spine cells come from
-tests/spine.rs, run at commit bf7bf5e on 6 cores (`taskset -c 2-7 cargo
-test --release --test spine`). The other five cells come from
-tests/cells.rs and tests/cells/ebufn.rs, run at commit 11a1580 on 2 cores
-(`taskset -c 0,1 cargo test --release --test cells`). No test code that
-prints these figures changed between the two commits. The clean-clone CI
-run below printed the same figures.
+printed these for the adopted flow at commit 46676ea. They came from
+tests/spine.rs, tests/cells.rs and tests/cells/ebufn.rs, run one after
+another on 8 cores. Two earlier runs printed them to the last digit:
+tests/cells.rs at 11a1580 on 2 cores, and tests/spine.rs at bf7bf5e on
+6 cores. The clean-clone CI run below printed them too.
 
 All 106 tables are within the bound. The worst is inv_1 A->Y
 `rise_transition` at 9.4 %; next come its `cell_rise` at 9.1 % and mux2_1
@@ -439,7 +437,52 @@ to 16 %).
 
 ## What else the re-measurement found
 
-CI_OTHER
+Every check of tests/spine.rs, tests/cells.rs (tests/cells/ebufn.rs and
+tests/cells/ebufn_drive.rs among them) and tests/hci.rs ran on the adopted
+flow at commit 46676ea, on 8 cores (`cargo test --release --test cells`,
+then `hci`, then `spine`, each with `--nocapture`). The clean-clone CI run
+below repeats them on 2 cores.
+
+- **Met now, taken off UNMET.md.** 19 kit-median rows: the 3 spine rows
+  (inv_1 `rise_transition`, now 9.4 %; buf_8 `cell_rise` 3.4 % and
+  `rise_transition` 4.5 %), the 11 rows of issue 8's cells, and the 5
+  ebufn_4 rows (issue 9). This includes the disable `cell_fall`, now
+  3.8 %, which had been 25.6 %.
+- **Still passing.** The direct `ngspice -b` checks at unseen points, the
+  aged and drive-case samples, the paths, and the pin capacitances against
+  independent runs. These now run on the same RC netlist and binned cards
+  as the session.
+- **Re-measured, still missed.** These rows keep their reason, with new
+  values:
+  - playback-worst buf_8 A->X `cell_rise` 6.0 % (was 5.8 %);
+  - playback-worst nand2_4 A->Y `cell_fall` 5.9 % (was 5.5 %);
+  - new: playback-worst inv_1 A->Y `cell_fall` 5.1 %. The fresh table alone
+    is -4.7 % off at that point, so this is the grid's interpolation, which
+    is issue 17's;
+  - hci-direct-worst nand2_4 `rise_transition` 5.5 % (was 5.4 %);
+  - hci-signature buf_8 -10.20 ps and -3.76 ps (were -9.34 and -2.13);
+  - derate-file-drive 2.1 % (was 1.9 %), against a flat median of +1.94 %.
+- **New row: tristate-kit-netlist.** tests/tristate_direct.rs used to run on
+  the kit's reference netlist, which has no LOD and no parasitics. With the
+  binned cards, that netlist's 0->Z disable delay falls from 55.0 ps at
+  122 ps slew to 44.0 ps at 1.5 ns. The direct checks now run on the
+  session's RC netlist, as the issue asks, and there the delay grows with
+  slew. The kit-netlist case stays in as a listed miss (-10.98 ps).
+- **Pin capacitance against the kit** (printed, not gated). It moved away
+  from the kit: inv_1 A is 2.575 fF (2.451 fF before, kit 2.302), and
+  nand2_4 A is 9.89 fF (kit 8.54). The binned cards' gate capacitance is
+  higher. The gate, our value against an independent run, holds within
+  0.07 %.
+- **A slowdown found and mended.** Drive-case points start their pulse from
+  the output's resistance, which is read from the PMOS width on the output
+  net. On the RC netlist, terminals sit on nodes such as `X.t3`, so the
+  width read 0 and the pulse fell back to 10 kohm. buf_8's drive rows then
+  simulated up to 20 times longer. The width is now read by net. It is the
+  same from either netlist on every mission cell (tests/stages.rs).
+
+Commits after 11a1580 changed no fresh result. The drive fix touches only
+the drive-case pulse start and the unit cost order, so the study and corner
+figures above stand.
 
 ## CI time
 
