@@ -1,7 +1,7 @@
 /* Written by riage 0.1.0 from its own ngspice runs. */
 /* Kit sky130A library sky130_fd_sc_hd, corner tt_025C_1v80 (process tt, 1.8 V, 25 C). */
-/* Models (kit sky130A): libs.tech/combined/continuous/models_fet.spice, libs.tech/combined/continuous/models_global.spice, libs.tech/combined/continuous/parameters_cap_nom.spice, libs.tech/combined/continuous/parameters_fet_tt.spice, libs.tech/combined/continuous/parameters_res_nom.spice. */
-/* Extraction: Magic from the kit's .mag, ext2spice lvs, cthresh 0 (all parasitic C), BSIM4 sa/sb from diffusion geometry, sd=0; LVS-clean against the kit SPICE netlist with Netgen. */
+/* Models (kit sky130A, binned cards): libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__tt.pm3.spice, libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__mismatch.corner.spice, libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8_hvt__tt.pm3.spice, libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8_hvt__mismatch.corner.spice, libs.tech/ngspice/all.spice. */
+/* Extraction: Magic from the kit's .mag, ext2spice lvs, cthresh 0 (all parasitic C), resistance from Magic extresist (tolerance 10) with each net's C-only capacitance, body nets one node, BSIM4 sa/sb from diffusion geometry, sd=0; LVS-clean against the kit SPICE netlist with Netgen. */
 /* Stimulus: linear ramp of slew*derate/(upper-lower) full swing, thresholds and units as in the kit header. */
 /* Grid: the kit's own index_1/index_2 per cell. Offset: t3.15e8s-drive: stress 315000000 s, per device: BTI dVth 0.05216930943 V on every PMOS plus HCI on the devices that conduct during their stage's output transition, each point stressed at its own slew and load. */
 /* Ageing mechanism: BTI + HCI (drive case), stress time t = 315000000 s. */
@@ -68,9 +68,9 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s_drive") {
     area : 3.7536;
     pin ("A") {
       direction : input;
-      capacitance : 0.002416693772;
-      rise_capacitance : 0.002417517031;
-      fall_capacitance : 0.002415870514;
+      capacitance : 0.002538923779;
+      rise_capacitance : 0.002539132312;
+      fall_capacitance : 0.002538715246;
     }
     pin ("Y") {
       direction : output;
@@ -83,46 +83,46 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s_drive") {
         cell_rise ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.02382711156, 0.03025395284, 0.04681098485, 0.09038456884, 0.209524345, 0.5499960841, 1.597588106", \
-                  "0.02910575289, 0.03542836837, 0.05203286475, 0.09590484726, 0.2153812463, 0.5561290974, 1.604027616", \
-                  "0.04251357495, 0.04883576774, 0.06515132742, 0.1090741091, 0.2289911144, 0.5702889705, 1.618879195", \
-                  "0.06553232912, 0.0758253166, 0.09676211943, 0.1406428385, 0.2607684145, 0.6030178424, 1.653130549", \
-                  "0.1023135871, 0.1193356759, 0.1534641739, 0.2142916816, 0.3355252408, 0.6788983985, 1.732230844", \
-                  "0.1614748182, 0.189486377, 0.2462786469, 0.3466488657, 0.5111806429, 0.8559172965, 1.91512877", \
-                  "0.2606619056, 0.3054196, 0.3993277322, 0.5693695683, 0.8439189179, 1.277817827, 2.339677674");
+          values ("0.02426402745, 0.03056393051, 0.04673820273, 0.0891289892, 0.2046035945, 0.5328786034, 1.531687979", \
+                  "0.0296015828, 0.0357806105, 0.05198201971, 0.0946803742, 0.2105218011, 0.5390975872, 1.53822877", \
+                  "0.04326695793, 0.04940782646, 0.06530067568, 0.1080262921, 0.2243265119, 0.5534943577, 1.553349914", \
+                  "0.06646921132, 0.07681059481, 0.09749353644, 0.1401551047, 0.2566412339, 0.5868021468, 1.588242062", \
+                  "0.1031592538, 0.1203475717, 0.1546553302, 0.2151593671, 0.3327875014, 0.6640983323, 1.668848819", \
+                  "0.1624000769, 0.1903462088, 0.2474507822, 0.3486750451, 0.511893514, 0.8445861334, 1.855318065", \
+                  "0.2641917758, 0.3075793678, 0.4002049615, 0.5712164446, 0.8482686471, 1.275090599, 2.288265797");
         }
         rise_transition ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01921027761, 0.02759034034, 0.05014462084, 0.1113759171, 0.2805062205, 0.7636449856, 2.242976937", \
-                  "0.01922280585, 0.02760032256, 0.05014846986, 0.1113783211, 0.2805069081, 0.7636454354, 2.242977077", \
-                  "0.02320974431, 0.02980430213, 0.05028929427, 0.1113842164, 0.2805101152, 0.763647093, 2.242977946", \
-                  "0.03746593903, 0.04445740005, 0.05981182141, 0.1127359683, 0.2805327005, 0.7636544316, 2.242982532", \
-                  "0.0627935311, 0.07309992748, 0.09387140829, 0.136535603, 0.282921262, 0.76368586, 2.242991584", \
-                  "0.1056498375, 0.1228035744, 0.1558636953, 0.2143900439, 0.3327800837, 0.7652995296, 2.242991701", \
-                  "0.1781220342, 0.2071618751, 0.2641041714, 0.3589496905, 0.5131789021, 0.858270944, 2.245276774");
+          values ("0.01872865332, 0.0268043438, 0.04851292251, 0.1073468567, 0.269352312, 0.7292734156, 2.118888985", \
+                  "0.01874247282, 0.02681356333, 0.04851574525, 0.1073485059, 0.2693531748, 0.7292739302, 2.118889669", \
+                  "0.02269829308, 0.02900209986, 0.04861988112, 0.1073648257, 0.269359691, 0.7292761196, 2.118890432", \
+                  "0.03762153644, 0.04428051864, 0.05849043708, 0.1086978061, 0.2693769303, 0.729284161, 2.118895483", \
+                  "0.0628344588, 0.07307079515, 0.09367134345, 0.1335418829, 0.2718157897, 0.7293334808, 2.118912964", \
+                  "0.1049363802, 0.1223716601, 0.1560275942, 0.213742323, 0.3240909109, 0.7309234547, 2.118913019", \
+                  "0.1758739102, 0.2049079688, 0.2631142987, 0.3597713194, 0.51022879, 0.8279631212, 2.121065387");
         }
         cell_fall ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01457008466, 0.01770063311, 0.0257435954, 0.04688949485, 0.1040301492, 0.2623008718, 0.7174286233", \
-                  "0.01939760932, 0.02255179235, 0.03070046627, 0.05200092576, 0.1092825056, 0.2677092091, 0.7230767658", \
-                  "0.02725243887, 0.03223496915, 0.04240490228, 0.06391305478, 0.1214258371, 0.2801872946, 0.7361003253", \
-                  "0.03767308921, 0.04563977134, 0.06183810449, 0.09130256962, 0.1496438561, 0.3090081357, 0.7661395571", \
-                  "0.04982220213, 0.06273533284, 0.08893875404, 0.1361390241, 0.2152610653, 0.3758951762, 0.8355350673", \
-                  "0.05925458738, 0.08058866562, 0.1237566822, 0.2009974958, 0.3286154547, 0.5345625905, 0.9963136152", \
-                  "0.05464442803, 0.09006422642, 0.162511569, 0.2925360227, 0.5048931455, 0.8394292868, 1.38079207");
+          values ("0.01456519858, 0.01752417712, 0.02510653003, 0.04498327963, 0.09855577856, 0.2463820515, 0.6684199841", \
+                  "0.01920541099, 0.02222192813, 0.02990518336, 0.04993566951, 0.103649398, 0.2516290665, 0.6739010242", \
+                  "0.02635080468, 0.03119147182, 0.04112659226, 0.06151722825, 0.1154524862, 0.2637574758, 0.6865600156", \
+                  "0.03529261171, 0.0430144798, 0.05877436787, 0.08764017983, 0.142916594, 0.2917882926, 0.7157685042", \
+                  "0.04426029639, 0.05680792195, 0.08215610724, 0.1282092605, 0.2057678172, 0.3569352545, 0.783260575", \
+                  "0.04756161176, 0.06794725475, 0.1094785024, 0.1844814351, 0.3091326902, 0.5107490854, 0.9398658377", \
+                  "0.03038127032, 0.06383559086, 0.1327871261, 0.2579750721, 0.4644788695, 0.7914660098, 1.315398056");
         }
         fall_transition ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.00863139914, 0.01242000328, 0.02260020557, 0.05007982724, 0.1249500952, 0.332798233, 0.9313330647", \
-                  "0.0097015562, 0.01291505726, 0.02261664482, 0.05008729739, 0.1249529652, 0.3327990043, 0.931333347", \
-                  "0.01567067401, 0.01888083357, 0.02622652192, 0.05047311718, 0.1249657816, 0.3328050098, 0.9313355162", \
-                  "0.02658945714, 0.03132565659, 0.04123469004, 0.06107809043, 0.125991839, 0.3328310311, 0.9313460699", \
-                  "0.04617752335, 0.05354957761, 0.06859729271, 0.09648076806, 0.1497918518, 0.3337642719, 0.9313879927", \
-                  "0.08135426323, 0.09329266797, 0.1168504964, 0.1591745126, 0.232149716, 0.3793527167, 0.9315405744", \
-                  "0.1469230063, 0.1664654474, 0.2049311598, 0.2716765394, 0.3822419902, 0.5683591765, 1.005019155");
+          values ("0.008230820537, 0.01179804022, 0.02137386275, 0.04718190825, 0.1173560956, 0.3114340756, 0.8662248859", \
+                  "0.009421757264, 0.0124071745, 0.02139219535, 0.04718956768, 0.1173595079, 0.311435233, 0.8662253605", \
+                  "0.01533748648, 0.01848928336, 0.02544069472, 0.04779904807, 0.1173745442, 0.3114405204, 0.8662276616", \
+                  "0.02593484215, 0.03066902316, 0.0403545611, 0.05937118293, 0.1190318545, 0.3114759827, 0.8662405721", \
+                  "0.04490028656, 0.05215331721, 0.06704458425, 0.09434900327, 0.145300315, 0.3134080261, 0.8662778955", \
+                  "0.07899491755, 0.09061963732, 0.1139075031, 0.1555843092, 0.2274328452, 0.3652645906, 0.8667059178", \
+                  "0.1422634123, 0.1611735267, 0.1988074753, 0.2647561062, 0.3737906612, 0.5568752096, 0.9557943142");
         }
       }
     }
@@ -131,15 +131,15 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s_drive") {
     area : 11.2608;
     pin ("A") {
       direction : input;
-      capacitance : 0.009270390448;
-      rise_capacitance : 0.009266549656;
-      fall_capacitance : 0.009274231241;
+      capacitance : 0.00975372443;
+      rise_capacitance : 0.009750487972;
+      fall_capacitance : 0.009756960889;
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.009287384642;
-      rise_capacitance : 0.009350737167;
-      fall_capacitance : 0.009224032117;
+      capacitance : 0.009775097437;
+      rise_capacitance : 0.009836514998;
+      fall_capacitance : 0.009713679877;
     }
     pin ("Y") {
       direction : output;
@@ -152,46 +152,46 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s_drive") {
         cell_rise ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.02451963741, 0.02720242071, 0.03539821779, 0.0600549965, 0.1377795035, 0.4005164753, 1.377243552", \
-                  "0.02986147135, 0.03244224532, 0.04053292724, 0.0654662595, 0.1437889005, 0.4069939327, 1.384142205", \
-                  "0.04398032345, 0.04642463218, 0.05413332702, 0.07878270644, 0.1576336373, 0.4216757904, 1.399711505", \
-                  "0.06949190958, 0.0736800462, 0.08504492502, 0.1117811574, 0.1903411551, 0.4555462856, 1.435454273", \
-                  "0.1132804782, 0.1201982184, 0.1387747325, 0.1814576411, 0.2685801604, 0.5342797033, 1.517937702", \
-                  "0.1897429558, 0.2012014798, 0.2323067487, 0.3033837737, 0.4406265926, 0.7196529947, 1.708723695", \
-                  "0.3298352434, 0.3483929204, 0.399801695, 0.5203783879, 0.7528314456, 1.15696145, 2.15331093");
+          values ("0.02689682204, 0.02971473782, 0.03824597759, 0.06368575955, 0.1436073269, 0.4127573699, 1.403494072", \
+                  "0.03214374407, 0.03486324888, 0.04332732523, 0.06912636388, 0.1496925886, 0.4193153255, 1.410488989", \
+                  "0.04630382147, 0.04885202138, 0.05692854019, 0.08253938083, 0.1637493236, 0.4342465521, 1.42635255", \
+                  "0.07275266959, 0.07704026423, 0.08864350393, 0.1157920667, 0.1968903698, 0.4686845395, 1.462771349", \
+                  "0.117224218, 0.1243919623, 0.1435839651, 0.1873930901, 0.2760635341, 0.5486814487, 1.546751506", \
+                  "0.1948763008, 0.2065511966, 0.2384054285, 0.3117690006, 0.4525216888, 0.7366527562, 1.740905098", \
+                  "0.3387795702, 0.3571747442, 0.4086704386, 0.5315558849, 0.7713131602, 1.182401204, 2.192177422");
         }
         rise_transition ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.0183126728, 0.02149867177, 0.03171670992, 0.0647307531, 0.1732042212, 0.5430310953, 1.914842053", \
-                  "0.01832722044, 0.02150829063, 0.03172234918, 0.06473488706, 0.1732054102, 0.5430315258, 1.914842418", \
-                  "0.0215171128, 0.0240052615, 0.03263016785, 0.06475384594, 0.1732150974, 0.5430347586, 1.914843732", \
-                  "0.03522989136, 0.03783326141, 0.0449906154, 0.06962661886, 0.173256652, 0.5430495433, 1.914848528", \
-                  "0.05957376985, 0.0634413248, 0.07435107256, 0.1005812285, 0.1826271534, 0.5430796031, 1.914864774", \
-                  "0.1018094703, 0.1083546333, 0.1260516217, 0.1657141424, 0.247965701, 0.5516524716, 1.914861394", \
-                  "0.1755518135, 0.1868003515, 0.217149323, 0.2837686329, 0.4080486361, 0.6695382716, 1.918800913");
+          values ("0.01920657326, 0.02247219704, 0.03294587239, 0.06674270429, 0.177424367, 0.5523781555, 1.92423311", \
+                  "0.01921241392, 0.02248374636, 0.03295497417, 0.06674527407, 0.1774260991, 0.5523797452, 1.924233758", \
+                  "0.02193409977, 0.02451609559, 0.03351138339, 0.06676878699, 0.1774336109, 0.552381755, 1.924235206", \
+                  "0.03614353016, 0.03877568811, 0.04558399418, 0.07095270484, 0.1774800861, 0.5524003462, 1.924239925", \
+                  "0.06089557808, 0.0649660902, 0.0759877541, 0.1023666488, 0.1856763119, 0.5524351904, 1.924253105", \
+                  "0.1036717226, 0.1104433903, 0.1289826001, 0.1697189563, 0.2512228644, 0.558978256, 1.924253028", \
+                  "0.1773976948, 0.1890109815, 0.2204187017, 0.2899895788, 0.4167550011, 0.674788013, 1.92692883");
         }
         cell_fall ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.0183381629, 0.020014982, 0.02520117041, 0.04120323782, 0.09225729988, 0.262316374, 0.8647239883", \
-                  "0.02234165911, 0.02402784934, 0.02930100513, 0.04553865504, 0.09685033615, 0.2671312585, 0.8698382141", \
-                  "0.03008505204, 0.03249882954, 0.03916566224, 0.05594175515, 0.1075996866, 0.278344574, 0.8817493887", \
-                  "0.03917095036, 0.04295020444, 0.05336310345, 0.078140422, 0.1328353414, 0.3043061691, 0.9092664018", \
-                  "0.04680197794, 0.05293283419, 0.06949972286, 0.1087525257, 0.1885193143, 0.3647686285, 0.972848382", \
-                  "0.04366540143, 0.05363017354, 0.08085840939, 0.1446812925, 0.2720766343, 0.5084461492, 1.120111003", \
-                  "0.006071655326, 0.02251212083, 0.06781306224, 0.1744440694, 0.3855624118, 0.7653791532, 1.474569425");
+          values ("0.02042429162, 0.02223690858, 0.02781852936, 0.04495827113, 0.09949409972, 0.2807370219, 0.9202487612", \
+                  "0.02415147777, 0.02598118223, 0.0316687888, 0.04907602671, 0.1038935056, 0.285373185, 0.9252053624", \
+                  "0.03183119246, 0.03432410349, 0.04125300821, 0.05904084379, 0.1142728055, 0.2962606795, 0.9368429526", \
+                  "0.04035982683, 0.04421506719, 0.05501484758, 0.08076910336, 0.1386673296, 0.3215073414, 0.96376795", \
+                  "0.04608957565, 0.05233633693, 0.06940783916, 0.1100329577, 0.1931182003, 0.3802544586, 1.025983961", \
+                  "0.03825486111, 0.04832666932, 0.07601488123, 0.1414557058, 0.2734540486, 0.5201346994, 1.170016832", \
+                  "-0.009846398596, 0.006430087525, 0.05167996343, 0.159565487, 0.3764647407, 0.7705318623, 1.515474662");
         }
         fall_transition ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.0124816335, 0.01451143735, 0.02098741517, 0.04176348195, 0.1093111839, 0.3348324449, 1.130570774", \
-                  "0.01281162581, 0.01466393571, 0.02095775167, 0.04177134634, 0.1093138674, 0.3348332878, 1.130570988", \
-                  "0.01833548305, 0.02025430796, 0.02506129559, 0.04274228503, 0.109328624, 0.334839867, 1.130573106", \
-                  "0.02883215119, 0.03127340008, 0.03823024087, 0.05599826784, 0.111891685, 0.334874032, 1.130581458", \
-                  "0.04878274451, 0.05253093855, 0.06254692227, 0.08676817938, 0.1413029151, 0.3366510216, 1.130612661", \
-                  "0.08500951502, 0.09072483586, 0.1066032618, 0.1426480825, 0.2177452076, 0.3883063811, 1.130673152", \
-                  "0.1510140786, 0.1605661226, 0.186199694, 0.243811823, 0.356027231, 0.5756529817, 1.191064947");
+          values ("0.01422554428, 0.01646764975, 0.02361741096, 0.04647624159, 0.1205389516, 0.3666174318, 1.227149789", \
+                  "0.01432784562, 0.01643311493, 0.02357546261, 0.04647952144, 0.1205420027, 0.3666191357, 1.227149937", \
+                  "0.01983294455, 0.02182433146, 0.02715975831, 0.04717822171, 0.1205582073, 0.3666229919, 1.227151968", \
+                  "0.02996403485, 0.03259946342, 0.04025763297, 0.0598417438, 0.122631285, 0.3666483149, 1.227160103", \
+                  "0.05005492093, 0.05398337061, 0.06458466762, 0.0905859518, 0.1509645667, 0.3678256371, 1.227190186", \
+                  "0.08597468002, 0.09208669992, 0.1085861182, 0.1468674122, 0.2274149202, 0.4171725177, 1.22720428", \
+                  "0.1508756748, 0.1607227031, 0.1873742071, 0.2480492148, 0.3668247181, 0.6027088637, 1.281505088");
         }
       }
       timing () {
@@ -201,46 +201,46 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s_drive") {
         cell_rise ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.03719873935, 0.0397070843, 0.04753896826, 0.07191591105, 0.1499531764, 0.4138330807, 1.393413677", \
-                  "0.04250897678, 0.04504902626, 0.05298405363, 0.07760110064, 0.1559510564, 0.4200941998, 1.39996641", \
-                  "0.0562283616, 0.05874278502, 0.06665419943, 0.0913858977, 0.1701459434, 0.4348405429, 1.41543118", \
-                  "0.08825642819, 0.0912933059, 0.1000749289, 0.1246000139, 0.2034548371, 0.4690589492, 1.451258909", \
-                  "0.1448742316, 0.1497493521, 0.1637558871, 0.1993880118, 0.2821218471, 0.5484427208, 1.534053255", \
-                  "0.243188837, 0.2512653069, 0.2745681303, 0.3333652093, 0.4588147223, 0.7344037069, 1.725451922", \
-                  "0.417969651, 0.4316762839, 0.4711468897, 0.5714220365, 0.7831308332, 1.173691467, 2.170753621");
+          values ("0.03952546954, 0.04211007145, 0.05015728596, 0.07512603968, 0.1548218059, 0.4231507631, 1.409115845", \
+                  "0.04475932543, 0.04738877923, 0.05556746233, 0.08081347742, 0.1608382384, 0.4294356705, 1.415709563", \
+                  "0.05849002554, 0.06108892021, 0.06926085925, 0.0946906292, 0.1751998027, 0.4443878769, 1.431428401", \
+                  "0.09129467697, 0.09436070985, 0.1031373692, 0.1282252926, 0.2089361195, 0.4791436624, 1.467908172", \
+                  "0.1493007688, 0.1542750397, 0.1686174589, 0.2048257073, 0.2886429585, 0.5597978237, 1.552178514", \
+                  "0.2491598326, 0.2574581682, 0.2812984134, 0.341751298, 0.4695407315, 0.7485048885, 1.746956251", \
+                  "0.4269351736, 0.4405854385, 0.4806226446, 0.5831260627, 0.8007698424, 1.196003923, 2.199161504");
         }
         rise_transition ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.02782781202, 0.03106750046, 0.04141357475, 0.07469164368, 0.1837151691, 0.5546506343, 1.928961922", \
-                  "0.02784012338, 0.03108352268, 0.0414196435, 0.07469552152, 0.1837168545, 0.5546512428, 1.92896161", \
-                  "0.02824017973, 0.03127946869, 0.04145330529, 0.07472216243, 0.1837232315, 0.5546543794, 1.928962446", \
-                  "0.03845586582, 0.04075906022, 0.0486400315, 0.07715870809, 0.1837744771, 0.5546716602, 1.928965811", \
-                  "0.06286723597, 0.06646447405, 0.07689915403, 0.102662241, 0.190797181, 0.5547202641, 1.928980938", \
-                  "0.107202985, 0.1130598908, 0.1292764927, 0.1678557741, 0.2506828461, 0.5618827401, 1.928977437", \
-                  "0.1845952988, 0.194703334, 0.2223350644, 0.2858312098, 0.4095002823, 0.6747954141, 1.93267042");
+          values ("0.02964783575, 0.03289213611, 0.04329586713, 0.07692621288, 0.1872634655, 0.5608085831, 1.925752481", \
+                  "0.02966486164, 0.03290634432, 0.04330623793, 0.0769312185, 0.1872651889, 0.5608084221, 1.925753366", \
+                  "0.02978470275, 0.0328524217, 0.04331065058, 0.07695765628, 0.1872703888, 0.5608103636, 1.925753145", \
+                  "0.03976215615, 0.04205494224, 0.0498963382, 0.07886636894, 0.1873121957, 0.5608246532, 1.925758756", \
+                  "0.0655112049, 0.06909964395, 0.079255157, 0.1044048016, 0.1932878279, 0.5608844429, 1.925771986", \
+                  "0.1108879474, 0.1168754451, 0.1333342541, 0.1721121386, 0.2534782419, 0.5663885461, 1.925775918", \
+                  "0.1891015006, 0.1993966544, 0.2277266007, 0.2928872529, 0.4175392899, 0.677713827, 1.928336894");
         }
         cell_fall ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.02395144625, 0.02558715313, 0.03068114913, 0.04657705315, 0.09760069544, 0.2677339763, 0.8703697229", \
-                  "0.02826443583, 0.02994347909, 0.0351514659, 0.05126741428, 0.1025325539, 0.2729222349, 0.875960278", \
-                  "0.0364145967, 0.03839401886, 0.04425316986, 0.06074903537, 0.1124582654, 0.2834216887, 0.8874169556", \
-                  "0.04819029125, 0.05103253958, 0.05917195818, 0.08017023404, 0.1343431624, 0.3065075515, 0.9125119631", \
-                  "0.06142220207, 0.06607711647, 0.07914775611, 0.1111052395, 0.1813224023, 0.3592727307, 0.9699066155", \
-                  "0.06801308107, 0.07603763674, 0.09836282816, 0.1516646913, 0.2604345989, 0.479699228, 1.101573467", \
-                  "0.04522201117, 0.05953234388, 0.09912786555, 0.1924087288, 0.3763449487, 0.7091973564, 1.410818337");
+          values ("0.02625781718, 0.02802592073, 0.03350699233, 0.05052969645, 0.1050313499, 0.2863554048, 0.9261168913", \
+                  "0.0302225922, 0.03204298384, 0.03766296847, 0.05494026819, 0.1097119954, 0.2913155698, 0.9315138225", \
+                  "0.03761307445, 0.03973521594, 0.04597828617, 0.06366729968, 0.1189446165, 0.3011814938, 0.9424317245", \
+                  "0.04806108136, 0.05101766746, 0.05946226975, 0.08149692156, 0.1391952787, 0.3227701602, 0.9662330432", \
+                  "0.0584735133, 0.06323653494, 0.07663733744, 0.1095928463, 0.1827480721, 0.3720866766, 1.020672622", \
+                  "0.05867148294, 0.06678841836, 0.08941904901, 0.143748389, 0.2554398332, 0.4846522759, 1.145510998", \
+                  "0.02215882735, 0.03634598908, 0.07583199825, 0.1696771119, 0.3567104928, 0.6992276872, 1.437996327");
         }
         fall_transition ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.01252755691, 0.01454315925, 0.02099938763, 0.04176457361, 0.1093109327, 0.3348324608, 1.130570763", \
-                  "0.01260951043, 0.01459401852, 0.02102076533, 0.04177352117, 0.1093147155, 0.334833375, 1.130571107", \
-                  "0.01536363718, 0.01706160585, 0.02267410418, 0.04216398607, 0.1093283838, 0.3348399176, 1.130572922", \
-                  "0.02319416411, 0.02522984672, 0.03133742261, 0.04935109444, 0.1108279838, 0.3348731737, 1.13058333", \
-                  "0.03999657203, 0.04264619003, 0.0505143345, 0.07132690487, 0.1282399224, 0.33630431, 1.130613886", \
-                  "0.07257966268, 0.07646350062, 0.08771401149, 0.1160101487, 0.182107905, 0.3674729542, 1.130743196", \
-                  "0.1375567807, 0.1433223951, 0.159875957, 0.2012831145, 0.2911263517, 0.494381126, 1.169365523");
+          values ("0.01427663462, 0.01650422979, 0.0236303843, 0.046476751, 0.1205387639, 0.3666173785, 1.227149786", \
+                  "0.01434741377, 0.01655501345, 0.02364710553, 0.04648440255, 0.1205413447, 0.3666195777, 1.227149902", \
+                  "0.01698027945, 0.01885909228, 0.02520200981, 0.04682928621, 0.120553968, 0.3666234163, 1.227152261", \
+                  "0.02472493629, 0.02690127531, 0.03366819497, 0.05361599182, 0.1218982504, 0.3666422787, 1.227161316", \
+                  "0.04166511229, 0.04447713724, 0.05281865347, 0.07507983563, 0.1382873684, 0.3679006354, 1.227190357", \
+                  "0.07463128137, 0.07866939647, 0.09032242628, 0.1199053542, 0.1910181105, 0.3966120613, 1.227266622", \
+                  "0.1398608798, 0.1456408515, 0.1625185383, 0.205353801, 0.2995094362, 0.519204212, 1.261460291");
         }
       }
     }
@@ -249,9 +249,9 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s_drive") {
     area : 15.0144;
     pin ("A") {
       direction : input;
-      capacitance : 0.007240973545;
-      rise_capacitance : 0.007241918463;
-      fall_capacitance : 0.007240028627;
+      capacitance : 0.007603439894;
+      rise_capacitance : 0.007602809489;
+      fall_capacitance : 0.007604070299;
     }
     pin ("X") {
       direction : output;
@@ -264,46 +264,46 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s_drive") {
         cell_rise ("del_1_7_7_3") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
-          values ("0.05861799695, 0.06127649567, 0.07226177453, 0.117314746, 0.3270695174, 1.482212862, 11.12825014", \
-                  "0.06543964407, 0.06809713731, 0.07906503916, 0.1240321248, 0.3338657223, 1.489032352, 11.13507092", \
-                  "0.08518934428, 0.08782028508, 0.09864998564, 0.1432626712, 0.3532989041, 1.508803403, 11.15500985", \
-                  "0.1258795482, 0.128769907, 0.1402807928, 0.1852183943, 0.3952795171, 1.551440376, 11.19875449", \
-                  "0.1851728782, 0.1889086991, 0.2028439172, 0.2496024876, 0.4593758877, 1.616111326, 11.26542666", \
-                  "0.2552346995, 0.2613243552, 0.2806057222, 0.3360953815, 0.5447332119, 1.70216053, 11.35479614", \
-                  "0.3017573626, 0.3113885963, 0.3465704151, 0.4219329134, 0.6397599792, 1.793548083, 11.45465173");
+          values ("0.06575492696, 0.06882736237, 0.08123071678, 0.1294842642, 0.3492926529, 1.549253619, 11.29609833", \
+                  "0.07230480237, 0.07537534501, 0.08776098117, 0.1359815435, 0.3558522681, 1.555813393, 11.30265945", \
+                  "0.09130182011, 0.09433479551, 0.1065849871, 0.1545431843, 0.3747118462, 1.574895777, 11.32184832", \
+                  "0.1298450476, 0.1331023297, 0.145964578, 0.1946315873, 0.4151317813, 1.615983818, 11.36397173", \
+                  "0.1837813483, 0.1877619358, 0.2028328563, 0.2533702126, 0.47444189, 1.676176861, 11.42616426", \
+                  "0.2380120145, 0.2442762901, 0.2643212063, 0.3234341299, 0.544154932, 1.747626344, 11.50117945", \
+                  "0.2386638579, 0.2485116998, 0.2846488581, 0.3623674729, 0.5929902338, 1.794980235, 11.55859071");
         }
         rise_transition ("del_1_7_7_3") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
-          values ("0.01673641885, 0.01928576029, 0.03111956118, 0.08925509476, 0.3819336687, 2.002405047, 15.48853488", \
-                  "0.01677914133, 0.0193240947, 0.03113990002, 0.08926080671, 0.3819351004, 2.002405305, 15.48853501", \
-                  "0.01709137611, 0.01960270081, 0.03134260731, 0.08930348974, 0.3819488073, 2.002412046, 15.48854172", \
-                  "0.02114541601, 0.02340583452, 0.03457769728, 0.09048131017, 0.3820086209, 2.002441933, 15.48856529", \
-                  "0.03213454261, 0.03447873949, 0.04430416445, 0.09480137908, 0.3831574624, 2.002464057, 15.48859221", \
-                  "0.05494344977, 0.0578457235, 0.06935451494, 0.1119657123, 0.3852684191, 2.003722386, 15.48863594", \
-                  "0.1007842138, 0.10548099, 0.1224947107, 0.1706196573, 0.4000682857, 2.006632856, 15.49006222");
+          values ("0.01904857499, 0.02188142988, 0.03472986685, 0.0959716433, 0.4030478531, 2.075091182, 15.46743767", \
+                  "0.01908872011, 0.02191601548, 0.03474465686, 0.09597441993, 0.4030488295, 2.075091469, 15.46743765", \
+                  "0.01931729562, 0.02215641457, 0.0349667212, 0.09601943232, 0.4030597021, 2.07509731, 15.46744318", \
+                  "0.02266251219, 0.02535889092, 0.03774481543, 0.09740488427, 0.4031489894, 2.075125067, 15.4674634", \
+                  "0.03277158335, 0.03525950266, 0.046516093, 0.1012941257, 0.4044924614, 2.075143333, 15.46748835", \
+                  "0.05471254742, 0.05793607743, 0.07004178583, 0.1167489393, 0.4064301501, 2.076660557, 15.46752776", \
+                  "0.09782624783, 0.1028134818, 0.1213626658, 0.1722662061, 0.4190787607, 2.079461901, 15.46904099");
         }
         cell_fall ("del_1_7_7_3") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
-          values ("0.09383614494, 0.09627809185, 0.1051893226, 0.1312015464, 0.2149546301, 0.5939329679, 2.752595525", \
-                  "0.1014593925, 0.1038938663, 0.1128249313, 0.1388131845, 0.2226062974, 0.6017469275, 2.760210244", \
-                  "0.1251588732, 0.1275857075, 0.1364795585, 0.1623996003, 0.2462812465, 0.6258825607, 2.783876784", \
-                  "0.1953039866, 0.1977717255, 0.2067324499, 0.2327728298, 0.31696465, 0.6975369317, 2.854918495", \
-                  "0.3530482139, 0.3565029603, 0.3688914602, 0.4014797684, 0.4901560382, 0.8713539883, 3.027820052", \
-                  "0.6714620606, 0.6765759753, 0.6952850348, 0.7443437791, 0.8474346039, 1.229646311, 3.384838486", \
-                  "1.351134363, 1.358802982, 1.387182379, 1.465805674, 1.610157578, 2.001030087, 4.143393769");
+          values ("0.1009545146, 0.1035735989, 0.1131823557, 0.1410834746, 0.2299377448, 0.6304739049, 2.883123796", \
+                  "0.1087275749, 0.1113406216, 0.1209408481, 0.1489391612, 0.2378592318, 0.6382553559, 2.890934498", \
+                  "0.132684938, 0.1352901271, 0.1448555404, 0.1728039571, 0.2619158138, 0.658096677, 2.914874374", \
+                  "0.2039364053, 0.2065304493, 0.2160940997, 0.2440495471, 0.3335226498, 0.7314717994, 2.986838936", \
+                  "0.3674367509, 0.3711140456, 0.3841061084, 0.4183944534, 0.5123709401, 0.9119894811, 3.165709777", \
+                  "0.6938351573, 0.699213398, 0.7188730786, 0.7704398522, 0.8793182296, 1.281096474, 3.533507851", \
+                  "1.388734809, 1.396487053, 1.425532455, 1.507766684, 1.659776998, 2.070971118, 4.320370176");
         }
         fall_transition ("del_1_7_7_3") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
-          values ("0.01875971735, 0.02012700917, 0.0255004258, 0.04612313909, 0.1403627621, 0.6377008969, 3.482176496", \
-                  "0.01878271849, 0.02014706197, 0.02552915118, 0.04614214385, 0.1403602976, 0.6377016281, 3.482176699", \
-                  "0.01889459098, 0.02029662189, 0.02568410512, 0.04634864048, 0.1403935506, 0.6377095939, 3.482178871", \
-                  "0.01991434833, 0.02122978354, 0.02655350089, 0.04707770836, 0.1407913136, 0.6377931406, 3.48221642", \
-                  "0.03306810524, 0.03461746794, 0.0405593551, 0.05965022698, 0.1463900191, 0.6379604136, 3.482287778", \
-                  "0.05952475077, 0.06167638334, 0.06941587948, 0.09185737145, 0.168343897, 0.6421935869, 3.482465073", \
-                  "0.1137360696, 0.1164022515, 0.1268535664, 0.1571409843, 0.2377382781, 0.6560757252, 3.486937029");
+          values ("0.01962561952, 0.02114489247, 0.02713896325, 0.05037410248, 0.15515032, 0.6992674562, 3.757434082", \
+                  "0.01965187522, 0.02116832767, 0.0271678788, 0.0503841515, 0.1551339764, 0.6992678843, 3.757434252", \
+                  "0.0197406496, 0.02129794754, 0.02735440682, 0.05057717502, 0.1551423818, 0.6992764536, 3.757435822", \
+                  "0.02031805086, 0.02187947057, 0.02795455298, 0.05118614638, 0.1554243939, 0.6993346661, 3.75746405", \
+                  "0.03353962614, 0.0353252466, 0.04182383943, 0.0630182872, 0.1607577837, 0.6994642711, 3.757521219", \
+                  "0.06005932565, 0.06239231978, 0.0710720278, 0.09598373647, 0.1820603431, 0.7036675726, 3.757638871", \
+                  "0.1128490566, 0.1157977599, 0.1276289373, 0.1618348674, 0.2509916758, 0.7168321904, 3.761991671");
         }
       }
     }

@@ -1,7 +1,7 @@
 /* Written by riage 0.1.0 from its own ngspice runs. */
 /* Kit sky130A library sky130_fd_sc_hd, corner tt_025C_1v80 (process tt, 1.8 V, 25 C). */
-/* Models (kit sky130A): libs.tech/combined/continuous/models_fet.spice, libs.tech/combined/continuous/models_global.spice, libs.tech/combined/continuous/parameters_cap_nom.spice, libs.tech/combined/continuous/parameters_fet_tt.spice, libs.tech/combined/continuous/parameters_res_nom.spice. */
-/* Extraction: Magic from the kit's .mag, ext2spice lvs, cthresh 0 (all parasitic C), BSIM4 sa/sb from diffusion geometry, sd=0; LVS-clean against the kit SPICE netlist with Netgen. */
+/* Models (kit sky130A, binned cards): libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__tt.pm3.spice, libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__mismatch.corner.spice, libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8_hvt__tt.pm3.spice, libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8_hvt__mismatch.corner.spice, libs.tech/ngspice/all.spice. */
+/* Extraction: Magic from the kit's .mag, ext2spice lvs, cthresh 0 (all parasitic C), resistance from Magic extresist (tolerance 10) with each net's C-only capacitance, body nets one node, BSIM4 sa/sb from diffusion geometry, sd=0; LVS-clean against the kit SPICE netlist with Netgen. */
 /* Stimulus: linear ramp of slew*derate/(upper-lower) full swing, thresholds and units as in the kit header. */
 /* Grid: the kit's own index_1/index_2 per cell. Offset: t3.15e8s: stress 315000000 s, dVth 0.05216930943 V on every PMOS. */
 /* Ageing: BTI dVth = A*t^n with A = 0.002 V/s^n (EXAMPLE value, not kit data), n = 0.1666666667, stress time t = 315000000 s, dVth = 0.05216930943 V on every PMOS delvto. */
@@ -64,9 +64,9 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
     area : 3.7536;
     pin ("A") {
       direction : input;
-      capacitance : 0.002429900438;
-      rise_capacitance : 0.002430297644;
-      fall_capacitance : 0.002429503232;
+      capacitance : 0.002552400773;
+      rise_capacitance : 0.002552385153;
+      fall_capacitance : 0.002552416393;
     }
     pin ("Y") {
       direction : output;
@@ -79,46 +79,46 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
         cell_rise ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.02357935714, 0.02985151365, 0.04588021687, 0.08733058995, 0.1967145703, 0.4880402601, 1.265630159", \
-                  "0.02883976971, 0.0350004845, 0.05105591235, 0.09276589908, 0.2024202371, 0.4938984835, 1.271555097", \
-                  "0.04207924685, 0.04830437201, 0.06406579361, 0.1057537299, 0.2156900419, 0.5074286051, 1.285221516", \
-                  "0.06435950649, 0.07448189284, 0.09504991018, 0.1368675399, 0.2467143557, 0.5387222261, 1.31674815", \
-                  "0.09916872186, 0.1156553615, 0.1487776664, 0.2078975598, 0.3195434509, 0.6113692073, 1.389596903", \
-                  "0.1539390959, 0.1800652167, 0.2334807158, 0.3289290056, 0.485448767, 0.780282385, 1.558183546", \
-                  "0.2461278727, 0.2849893442, 0.3671493422, 0.5197150598, 0.7720680978, 1.169015481, 1.948341377");
+          values ("0.02402768944, 0.03018305372, 0.04586799164, 0.08630519921, 0.1928573951, 0.4765345583, 1.233658577", \
+                  "0.02934481594, 0.03537072542, 0.05106094811, 0.09176445749, 0.1986121231, 0.4824602279, 1.239659602", \
+                  "0.04282865596, 0.04889225179, 0.06426834641, 0.1049150329, 0.2120509759, 0.4961838099, 1.253536228", \
+                  "0.06529091438, 0.07541656338, 0.09578394682, 0.1365550492, 0.2435541677, 0.5279615738, 1.285566968", \
+                  "0.09999755015, 0.1165357175, 0.1498493031, 0.2087839794, 0.3176459242, 0.6018019411, 1.3596106", \
+                  "0.1552531427, 0.1810165416, 0.2344096794, 0.3304113106, 0.4864044516, 0.7737278711, 1.531083342", \
+                  "0.2514629153, 0.288897783, 0.3691676852, 0.5208781793, 0.7745478879, 1.169425863, 1.928179666");
         }
         rise_transition ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01901105729, 0.02722195115, 0.04914786817, 0.1076816789, 0.2639699038, 0.6812990874, 1.795699661", \
-                  "0.01901693329, 0.0272271238, 0.04915341752, 0.1076843497, 0.2639706977, 0.6812996148, 1.795699812", \
-                  "0.02314465228, 0.02955208928, 0.04936123334, 0.1076947478, 0.2639762346, 0.6813005574, 1.795700388", \
-                  "0.03752940498, 0.04429151566, 0.05924204379, 0.1094040694, 0.2639967589, 0.6813143141, 1.795705037", \
-                  "0.06233377616, 0.07263195974, 0.09349493916, 0.1345898899, 0.2676880983, 0.6813349777, 1.795712001", \
-                  "0.1028141994, 0.1200104784, 0.1534980199, 0.2121944235, 0.3227742898, 0.6861840858, 1.795721841", \
-                  "0.1687875598, 0.1960435196, 0.2519586506, 0.3490888542, 0.5041363933, 0.8000230547, 1.7995076");
+          values ("0.01855199328, 0.02648007809, 0.04763462681, 0.1040930053, 0.2548216863, 0.6572944011, 1.732018052", \
+                  "0.01856199903, 0.02648913158, 0.04763974278, 0.1040957199, 0.2548226922, 0.6572948668, 1.732018649", \
+                  "0.02270218072, 0.02880036339, 0.04782682587, 0.1041102154, 0.254828663, 0.6572973943, 1.732019817", \
+                  "0.03744551674, 0.04407335311, 0.05817382863, 0.1058535096, 0.2548472855, 0.657306848, 1.732023833", \
+                  "0.06231028266, 0.07262522147, 0.09317568195, 0.132034144, 0.2586092717, 0.6573519472, 1.732040002", \
+                  "0.1017438182, 0.1189849985, 0.1530908214, 0.2117958661, 0.3166168516, 0.6624133244, 1.732037698", \
+                  "0.1663119636, 0.1930059315, 0.248945888, 0.3477080351, 0.5025210537, 0.7825142987, 1.735991099");
         }
         cell_fall ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01448878601, 0.01757421776, 0.02546635128, 0.04601609238, 0.1004772463, 0.2456930094, 0.6333760596", \
-                  "0.01928149328, 0.02238621271, 0.03036978864, 0.05103997403, 0.1055783343, 0.2508296989, 0.6385270262", \
-                  "0.02688146539, 0.03180724464, 0.04187355644, 0.06275158955, 0.1173774083, 0.2626835258, 0.6504056904", \
-                  "0.03656769992, 0.04437605433, 0.06027301432, 0.08924608782, 0.144781675, 0.2900791568, 0.6778117724", \
-                  "0.04648552741, 0.05889531025, 0.0842380715, 0.1299852574, 0.2069146008, 0.353626157, 0.7411654989", \
-                  "0.04989835189, 0.06965587092, 0.1100168811, 0.1827872439, 0.3041095847, 0.5000381822, 0.8880211883", \
-                  "0.0287941073, 0.05967178307, 0.1231891272, 0.238802377, 0.4315181677, 0.7395312965, 1.229351892");
+          values ("0.01449369262, 0.01741350444, 0.02486707808, 0.04423554226, 0.09552782393, 0.2322725955, 0.5973315926", \
+                  "0.01908570084, 0.02207244319, 0.02961357083, 0.04910271311, 0.1004740131, 0.2372555184, 0.6023292552", \
+                  "0.02600342439, 0.03079188238, 0.04061747822, 0.0604849302, 0.1119420552, 0.2487782225, 0.6138768817", \
+                  "0.03422711981, 0.04177484754, 0.05727557579, 0.08562910029, 0.1386067188, 0.2754257684, 0.6405320523", \
+                  "0.04123282585, 0.0531127094, 0.07768095655, 0.1223185939, 0.1977084338, 0.337281096, 0.7021682923", \
+                  "0.0388950715, 0.05774712259, 0.09640607296, 0.1669742543, 0.2854064168, 0.4776338575, 0.8451255378", \
+                  "0.006467536299, 0.03570371856, 0.09612206019, 0.206983268, 0.393766105, 0.6946788646, 1.175595193");
         }
         fall_transition ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.00857668494, 0.01231835761, 0.02232541141, 0.04907054841, 0.1204973996, 0.3112365753, 0.820574407", \
-                  "0.009677559957, 0.01283797505, 0.02234296324, 0.04907808413, 0.1205005769, 0.3112378397, 0.8205748751", \
-                  "0.01566106454, 0.01888249459, 0.02608154733, 0.0495775914, 0.1205137568, 0.3112425309, 0.8205770325", \
-                  "0.02654835598, 0.03130475127, 0.04117568448, 0.06067080853, 0.1219763356, 0.3112657955, 0.8205900368", \
-                  "0.04586772172, 0.05337890323, 0.06837471725, 0.09610646305, 0.1476280131, 0.3134227784, 0.820633614", \
-                  "0.08018516402, 0.09202499266, 0.1155480388, 0.1579625619, 0.2307083751, 0.3669088438, 0.8221963743", \
-                  "0.1431983848, 0.1617951659, 0.1991875012, 0.2658959314, 0.3773035702, 0.5621568266, 0.9276305519");
+          values ("0.008183835454, 0.0117108615, 0.02113820818, 0.04632077571, 0.1135677971, 0.293140275, 0.7726570337", \
+                  "0.009405989507, 0.01234755226, 0.02116038369, 0.04632896708, 0.1135706246, 0.2931414753, 0.7726573957", \
+                  "0.01534222902, 0.01847530012, 0.02534833515, 0.0470600229, 0.1135886519, 0.2931479314, 0.7726599031", \
+                  "0.02591149035, 0.03057431568, 0.04032773248, 0.0591104253, 0.1156696055, 0.2931739463, 0.772670955", \
+                  "0.0446320922, 0.05198561844, 0.06688975938, 0.094056609, 0.1438232837, 0.2966968128, 0.7727222801", \
+                  "0.07794357724, 0.0892549624, 0.1124263439, 0.1543050279, 0.2261657236, 0.3560337618, 0.7764139856", \
+                  "0.1391914655, 0.1571542611, 0.1933555742, 0.2587484075, 0.368754408, 0.5513388438, 0.8958773755");
         }
       }
     }
@@ -127,15 +127,15 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
     area : 11.2608;
     pin ("A") {
       direction : input;
-      capacitance : 0.009313837269;
-      rise_capacitance : 0.009311179984;
-      fall_capacitance : 0.009316494554;
+      capacitance : 0.009798779386;
+      rise_capacitance : 0.009796086972;
+      fall_capacitance : 0.009801471801;
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.009336700065;
-      rise_capacitance : 0.009400599138;
-      fall_capacitance : 0.009272800993;
+      capacitance : 0.009827141588;
+      rise_capacitance : 0.009888765162;
+      fall_capacitance : 0.009765518013;
     }
     pin ("Y") {
       direction : output;
@@ -148,46 +148,46 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
         cell_rise ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.02424261927, 0.02685883379, 0.03481843953, 0.05848138452, 0.1308647468, 0.3595940284, 1.088894009", \
-                  "0.02956770573, 0.03208056366, 0.03992345612, 0.0638216328, 0.1367409425, 0.3658089637, 1.095246537", \
-                  "0.04352332031, 0.04596831303, 0.05342718742, 0.07700995376, 0.1503120189, 0.3799284066, 1.109642793", \
-                  "0.06828634908, 0.07240724511, 0.08354911893, 0.1095748619, 0.1824359769, 0.4125550051, 1.142738752", \
-                  "0.1099606045, 0.1166324158, 0.1346270073, 0.1760066632, 0.2588410448, 0.4885162119, 1.219182644", \
-                  "0.1813238938, 0.191925334, 0.2209935168, 0.288069616, 0.418418542, 0.6659140282, 1.396204613", \
-                  "0.3114139294, 0.327480881, 0.3721549325, 0.4784850797, 0.6893045752, 1.059458871, 1.806276554");
+          values ("0.02661457357, 0.02936649546, 0.037666464, 0.06213125391, 0.1368573094, 0.3730694308, 1.126308851", \
+                  "0.03184187172, 0.0344935563, 0.04271083186, 0.06750035083, 0.1427968412, 0.3793407742, 1.13270922", \
+                  "0.04589632604, 0.0483892024, 0.056220931, 0.08076576164, 0.1565507659, 0.3936567251, 1.147291343", \
+                  "0.07148254528, 0.07572487184, 0.08713005117, 0.1135712748, 0.189036525, 0.4267293629, 1.180838417", \
+                  "0.1138172438, 0.120697205, 0.139272964, 0.1818698056, 0.2663108847, 0.5036935291, 1.258323623", \
+                  "0.1865811602, 0.1973435992, 0.2270179335, 0.296046529, 0.4301786332, 0.6834445335, 1.437759205", \
+                  "0.3215324236, 0.3374399689, 0.3819817921, 0.4895781502, 0.7063356856, 1.086256533, 1.853418614");
         }
         rise_transition ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.01809968926, 0.02121821303, 0.03117987049, 0.0629847063, 0.164530729, 0.488774002, 1.524151475", \
-                  "0.01810921785, 0.02122677289, 0.03118445889, 0.06298904592, 0.1645321375, 0.4887745716, 1.524151817", \
-                  "0.02147966662, 0.02385882887, 0.03220939848, 0.06300763716, 0.1645419394, 0.4887761359, 1.524152351", \
-                  "0.03516396787, 0.03771601611, 0.04496873457, 0.06836973912, 0.1645856064, 0.4887860137, 1.524156272", \
-                  "0.05889560753, 0.06301270151, 0.07369242299, 0.100080511, 0.1757466846, 0.4888507798, 1.524170987", \
-                  "0.09928688898, 0.1057802086, 0.123580334, 0.1636949318, 0.2449943786, 0.5027885083, 1.524175887", \
-                  "0.166200431, 0.1767812222, 0.2059427115, 0.2729967442, 0.3994998568, 0.6385190711, 1.532022853");
+          values ("0.01901135483, 0.02221430208, 0.03245066066, 0.06512791956, 0.1694054523, 0.5023111103, 1.565321544", \
+                  "0.01902446716, 0.02222299965, 0.03245563778, 0.06513117594, 0.169406846, 0.5023126234, 1.56532255", \
+                  "0.02190811431, 0.02437646495, 0.03311626304, 0.06514582054, 0.1694148463, 0.5023143358, 1.565323795", \
+                  "0.03597177089, 0.0387441508, 0.04564098827, 0.06991216498, 0.1694620333, 0.5023334803, 1.565329152", \
+                  "0.0604625491, 0.06444077843, 0.07549781284, 0.1021977144, 0.1795134481, 0.5023607979, 1.565337801", \
+                  "0.1007952441, 0.1075813751, 0.1260341007, 0.167565339, 0.2496209844, 0.5142789833, 1.565349006", \
+                  "0.1679643544, 0.178586408, 0.2082916846, 0.2778090901, 0.4087224442, 0.6503362176, 1.570326428");
         }
         cell_fall ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.01818176397, 0.01982580308, 0.02489709143, 0.04041376683, 0.08890758218, 0.2430394916, 0.7349172199", \
-                  "0.02215121241, 0.02380457033, 0.02894986608, 0.04467234709, 0.09336454169, 0.2475927471, 0.7395048614", \
-                  "0.02962506382, 0.03200680436, 0.03857826232, 0.05489265449, 0.1038017339, 0.2581920007, 0.7501707673", \
-                  "0.03790081055, 0.04161450178, 0.05175272193, 0.07598841773, 0.1282574973, 0.2827476285, 0.7748130122", \
-                  "0.04327381398, 0.04899259, 0.06508871025, 0.1027741561, 0.1796128605, 0.3398699235, 0.8318023284", \
-                  "0.03369884393, 0.04284749816, 0.06808915116, 0.1276537171, 0.2475100103, 0.4689532531, 0.9640010387", \
-                  "-0.02028011841, -0.006104238018, 0.03314177422, 0.1264390657, 0.314922676, 0.6584931113, 1.271800227");
+          values ("0.02026039537, 0.02203933107, 0.02750357275, 0.04414836245, 0.09607078579, 0.2610409975, 0.7874829028", \
+                  "0.02395729619, 0.02574667122, 0.03130255582, 0.04818275124, 0.1003239443, 0.2653974259, 0.7918753547", \
+                  "0.03136751828, 0.03382864441, 0.04066158916, 0.05795873385, 0.1103657578, 0.2756254926, 0.8021776347", \
+                  "0.03909113464, 0.04287966017, 0.05340262362, 0.07862587791, 0.1339451833, 0.2993630652, 0.8260228045", \
+                  "0.04258613505, 0.04850812613, 0.06494319289, 0.1040619336, 0.1841663228, 0.354577329, 0.8811722795", \
+                  "0.02878594245, 0.03799490689, 0.06364735279, 0.1246969344, 0.2489322749, 0.4803299775, 1.009081958", \
+                  "-0.03423116463, -0.02011942585, 0.01903548369, 0.113215263, 0.3065832583, 0.6636011024, 1.306616121");
         }
         fall_transition ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.0123825447, 0.01437943718, 0.02073878547, 0.04097016167, 0.1054480608, 0.3112522478, 0.9683948266", \
-                  "0.01275004073, 0.01456329838, 0.02070771925, 0.04097407984, 0.1054504624, 0.3112532105, 0.9683951947", \
-                  "0.01827217768, 0.02017993613, 0.02497560306, 0.04211486094, 0.1054703457, 0.31125803, 0.9683969813", \
-                  "0.02874525002, 0.03121541044, 0.03818348163, 0.05580417242, 0.1086426131, 0.3112877786, 0.9684084253", \
-                  "0.04859504916, 0.0522635195, 0.0623295652, 0.08621124701, 0.1397316095, 0.3147708873, 0.9684464751", \
-                  "0.0835184945, 0.08933453275, 0.1049489647, 0.1410356099, 0.2152275332, 0.3745002423, 0.9688889666", \
-                  "0.1461936105, 0.1552415665, 0.1797810712, 0.2365570352, 0.3487501627, 0.5625346455, 1.064481228");
+          values ("0.01412516509, 0.01633949252, 0.02337326971, 0.04569571203, 0.1167460795, 0.3434554685, 1.067323054", \
+                  "0.01426493283, 0.01632367502, 0.02332615671, 0.04569917021, 0.1167489642, 0.3434574601, 1.067323321", \
+                  "0.01974644521, 0.02182319683, 0.02707845823, 0.04654321336, 0.1167650504, 0.3434625965, 1.067325617", \
+                  "0.02993079192, 0.03251715435, 0.04018330806, 0.05957924363, 0.1193986861, 0.3434910613, 1.067334403", \
+                  "0.04975772934, 0.05364867379, 0.06421651797, 0.09009597811, 0.1494683147, 0.3462320425, 1.067363564", \
+                  "0.08443653755, 0.09055890452, 0.1069765551, 0.1451401187, 0.2249835381, 0.4038989511, 1.06745646", \
+                  "0.1463557269, 0.155586288, 0.1810227814, 0.2404375291, 0.3594182133, 0.5907107119, 1.157641622");
         }
       }
       timing () {
@@ -197,46 +197,46 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
         cell_rise ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.0366591812, 0.03908667171, 0.04663562784, 0.06986647296, 0.1421661606, 0.3710190895, 1.100447349", \
-                  "0.04193595403, 0.04439362022, 0.05203751802, 0.07548613514, 0.1480476711, 0.3770586873, 1.106549553", \
-                  "0.05556989641, 0.05800208853, 0.06561621646, 0.08912346434, 0.1619666587, 0.3912598579, 1.120889177", \
-                  "0.08695654921, 0.08992693847, 0.09850480914, 0.1219109378, 0.1946581757, 0.4242201374, 1.154087628", \
-                  "0.1412188361, 0.1459119155, 0.1594273774, 0.1938318556, 0.2714847351, 0.5007763859, 1.230840741", \
-                  "0.2329735645, 0.2404245145, 0.2622225618, 0.317585897, 0.4363672189, 0.6787573287, 1.408385046", \
-                  "0.3923550453, 0.4040963767, 0.4383108593, 0.5270019241, 0.7188058707, 1.075695773, 1.819108342");
+          values ("0.03897017429, 0.04147644674, 0.04925037385, 0.07310719696, 0.1472637315, 0.3819663196, 1.130064175", \
+                  "0.04416799816, 0.04671410987, 0.05460690341, 0.0787194413, 0.1531527416, 0.3880096491, 1.13616781", \
+                  "0.05780973335, 0.06033062654, 0.06819788927, 0.09243459772, 0.1672101444, 0.4023677266, 1.150664298", \
+                  "0.08995480961, 0.09295731102, 0.1015953021, 0.1255141229, 0.2002712624, 0.4357594991, 1.184303755", \
+                  "0.1454432687, 0.1502640285, 0.164124481, 0.1992111264, 0.27805086, 0.5133270882, 1.26211275", \
+                  "0.2386427156, 0.2463041352, 0.2685696009, 0.3254748748, 0.4470309411, 0.6938159591, 1.442161005", \
+                  "0.4019025665, 0.413601215, 0.448060324, 0.5381088093, 0.7349734907, 1.099706815, 1.858758166");
         }
         rise_transition ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.02747265991, 0.03063272394, 0.04068121004, 0.0726428026, 0.1744596026, 0.4990879338, 1.534891103", \
-                  "0.02748549868, 0.03064275777, 0.0406924123, 0.07264788992, 0.1744606055, 0.4990885254, 1.534890765", \
-                  "0.02795326554, 0.03093657688, 0.0407192064, 0.07267078536, 0.1744707564, 0.49909109, 1.534891698", \
-                  "0.0385829211, 0.04075153026, 0.04836021747, 0.07553378574, 0.1745108966, 0.499104326, 1.534897381", \
-                  "0.06296433715, 0.06648885909, 0.07671947971, 0.1022506587, 0.1831758753, 0.4991514048, 1.534909949", \
-                  "0.1062169301, 0.1120268574, 0.1282685938, 0.166761011, 0.247554858, 0.5114876732, 1.534909773", \
-                  "0.1778205479, 0.1875121897, 0.2147456421, 0.278430276, 0.4026169478, 0.6426836897, 1.542107761");
+          values ("0.02932830605, 0.03250003024, 0.04263274934, 0.07506074668, 0.1788084142, 0.5100541934, 1.567236465", \
+                  "0.0293403339, 0.03251478059, 0.04264019225, 0.0750648236, 0.1788097583, 0.5100542143, 1.567236894", \
+                  "0.02952439644, 0.03254596013, 0.04263098984, 0.07508245672, 0.1788192924, 0.5100566204, 1.56723737", \
+                  "0.03993376563, 0.04219738175, 0.04981831428, 0.07738926296, 0.1788711513, 0.5100670095, 1.567242417", \
+                  "0.06549162847, 0.06921851827, 0.07931096478, 0.1043595957, 0.1865069727, 0.5101338309, 1.567254444", \
+                  "0.1097049215, 0.1156520716, 0.1321482464, 0.1711536173, 0.2517615327, 0.5207380044, 1.567258435", \
+                  "0.1812837578, 0.1911298656, 0.2188909205, 0.28424467, 0.4115710963, 0.6528040111, 1.572016302");
         }
         cell_fall ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.02376964669, 0.02537094358, 0.03034462855, 0.04573677916, 0.09415295869, 0.2482537588, 0.7401209317", \
-                  "0.02802949365, 0.02966639171, 0.0347409597, 0.0503147537, 0.09888891223, 0.253064653, 0.7449585119", \
-                  "0.03595829952, 0.03789610736, 0.04361241973, 0.05954367692, 0.1083752417, 0.2627107453, 0.754664988", \
-                  "0.04698703138, 0.04976354009, 0.05766798258, 0.07801466263, 0.1292806818, 0.2840031959, 0.776131925", \
-                  "0.05774584499, 0.06223441479, 0.07483469243, 0.1056070519, 0.1723994699, 0.3324836262, 0.8252183083", \
-                  "0.05649921008, 0.06406274795, 0.08511111395, 0.1354162017, 0.2378698634, 0.438055827, 0.9374709452", \
-                  "0.01045185683, 0.02341113267, 0.05918373883, 0.1434225905, 0.3103184016, 0.6108432458, 1.192073353");
+          values ("0.02606689907, 0.02780040533, 0.03315764348, 0.04966485696, 0.1015008565, 0.2664364641, 0.7928663874", \
+                  "0.02996818667, 0.0317490404, 0.03723087685, 0.05395330599, 0.1059675054, 0.270985339, 0.7974440117", \
+                  "0.03713472349, 0.03920579785, 0.04531479572, 0.06240116505, 0.1147140906, 0.2799114208, 0.8064374573", \
+                  "0.04682866666, 0.04971183328, 0.05793347099, 0.07925140503, 0.1338926791, 0.2995151082, 0.8262325362", \
+                  "0.05474735175, 0.05934922323, 0.07228532821, 0.103981866, 0.1735235112, 0.3441433415, 0.8714984927", \
+                  "0.04727127323, 0.05491948737, 0.07624167904, 0.1274530495, 0.23254733, 0.4414377614, 0.9749527533", \
+                  "-0.01106631933, 0.001753180493, 0.03728601275, 0.1216350186, 0.2908230587, 0.5993296966, 1.209521495");
         }
         fall_transition ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.01242793938, 0.01441127705, 0.02075032185, 0.04097055157, 0.105448271, 0.3112522442, 0.9683948132", \
-                  "0.01250540705, 0.01447222838, 0.02077861854, 0.04098020124, 0.1054512731, 0.3112534494, 0.9683952312", \
-                  "0.01534209784, 0.01699734763, 0.02250571791, 0.04144101538, 0.105470264, 0.3112592346, 0.9683971968", \
-                  "0.02330876403, 0.02523203955, 0.03132240909, 0.04895904076, 0.1072848361, 0.31128976, 0.9684078315", \
-                  "0.04021756521, 0.0428538072, 0.0505423589, 0.07119780971, 0.1260530916, 0.3138445303, 0.9684326035", \
-                  "0.07313579196, 0.07693862062, 0.08794366287, 0.1160049514, 0.1804258521, 0.3499681526, 0.9694397966", \
-                  "0.1389604339, 0.144206948, 0.15999867, 0.2003817582, 0.2889016257, 0.4811349134, 1.027960689");
+          values ("0.01417733675, 0.01637639044, 0.02338676113, 0.04569715555, 0.1167461026, 0.3434555213, 1.067323045", \
+                  "0.01425425373, 0.01642130561, 0.02341030963, 0.04570238442, 0.1167479115, 0.3434574972, 1.067323267", \
+                  "0.01696368321, 0.01884647173, 0.02499219153, 0.04610601295, 0.116761665, 0.3434626855, 1.067325648", \
+                  "0.02478464913, 0.02702413368, 0.03365345003, 0.05323268973, 0.1184199082, 0.3434898731, 1.067333916", \
+                  "0.04194339123, 0.04473311908, 0.05291125211, 0.07510732721, 0.1360233568, 0.3457257841, 1.067364243", \
+                  "0.07518890535, 0.07918883158, 0.09053120946, 0.1198843307, 0.1894374562, 0.3793200958, 1.068101029", \
+                  "0.141267067, 0.1466195135, 0.162555047, 0.2041731071, 0.2973054708, 0.5066922611, 1.121548889");
         }
       }
     }
@@ -245,9 +245,9 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
     area : 15.0144;
     pin ("A") {
       direction : input;
-      capacitance : 0.007280921033;
-      rise_capacitance : 0.007281274245;
-      fall_capacitance : 0.007280567821;
+      capacitance : 0.007645365732;
+      rise_capacitance : 0.007644642553;
+      fall_capacitance : 0.00764608891;
     }
     pin ("X") {
       direction : output;
@@ -260,46 +260,46 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__t3.15e8s") {
         cell_rise ("del_1_7_7_3") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
-          values ("0.05785289478, 0.06045560405, 0.07115457816, 0.114154815, 0.3023778656, 1.168336062, 5.185538759", \
-                  "0.06458433651, 0.06718570444, 0.07786769317, 0.120783398, 0.3090805801, 1.175061591, 5.192260905", \
-                  "0.08389746643, 0.08647302974, 0.0970005582, 0.1395743047, 0.328054712, 1.194318316, 5.211587749", \
-                  "0.1215377721, 0.1244050478, 0.1356882762, 0.1786291122, 0.3670937769, 1.233766838, 5.251191604", \
-                  "0.167960343, 0.1718505046, 0.1859970345, 0.2311641108, 0.4193128407, 1.286067116, 5.303673861", \
-                  "0.1874849789, 0.1933935234, 0.2142042185, 0.2707373256, 0.4587645059, 1.325036343, 5.342462661", \
-                  "0.04920205046, 0.05762946747, 0.08895029872, 0.1736507871, 0.3788975402, 1.241849362, 5.258619209");
+          values ("0.06490899713, 0.06791696244, 0.08000421214, 0.1261456245, 0.3242857364, 1.236533968, 5.468894678", \
+                  "0.07136254554, 0.07436833608, 0.08643827082, 0.1325471878, 0.3307470773, 1.242994792, 5.475350312", \
+                  "0.08991253084, 0.09288239796, 0.1048116563, 0.1506630402, 0.34913971, 1.261571346, 5.49396476", \
+                  "0.125441244, 0.1286694819, 0.1412443351, 0.1877975405, 0.3865878615, 1.29936141, 5.531897514", \
+                  "0.1667799776, 0.1708990047, 0.1860407875, 0.2347812792, 0.4339102873, 1.347066275, 5.579671578", \
+                  "0.1717662995, 0.1778878731, 0.1997547024, 0.2591987338, 0.4585872705, 1.371865156, 5.604319014", \
+                  "-0.004634160645, 0.004014220972, 0.03634153644, 0.1242572372, 0.3395331661, 1.250490628, 5.482835408");
         }
         rise_transition ("del_1_7_7_3") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
-          values ("0.01655588601, 0.01905647726, 0.03061558638, 0.08627595146, 0.3504937236, 1.57799927, 7.275523058", \
-                  "0.01660468694, 0.01909729389, 0.03063680825, 0.08628096341, 0.3504950062, 1.577999435, 7.275523107", \
-                  "0.01687470172, 0.01936926023, 0.0308574806, 0.08632332593, 0.3505043904, 1.578001528, 7.275523519", \
-                  "0.02096757493, 0.02334281104, 0.03411771963, 0.08746035032, 0.3505915996, 1.578019201, 7.275526045", \
-                  "0.03197751397, 0.03433092623, 0.04403175809, 0.09180441493, 0.351711674, 1.578016612, 7.275528585", \
-                  "0.05360163165, 0.05646218056, 0.06807476463, 0.1088882415, 0.3538183408, 1.579186167, 7.27552795", \
-                  "0.09293051171, 0.09744402378, 0.1144328604, 0.1617321495, 0.3692450792, 1.581677981, 7.276394964");
+          values ("0.01886979214, 0.02166124298, 0.0342419044, 0.09315509991, 0.3734956773, 1.677165164, 7.728006954", \
+                  "0.01890378958, 0.02168853155, 0.03426234375, 0.09315978405, 0.3734968647, 1.677165414, 7.728007047", \
+                  "0.01919156087, 0.02199997166, 0.03449314664, 0.09321595043, 0.3735039784, 1.677166763, 7.728007455", \
+                  "0.02257594652, 0.02518946226, 0.03734679149, 0.09461230886, 0.3735919711, 1.677180919, 7.72801103", \
+                  "0.03268124167, 0.03519452346, 0.04607902927, 0.0986503544, 0.3748990775, 1.677188151, 7.728010844", \
+                  "0.05313286223, 0.05656561982, 0.06882344658, 0.1139775322, 0.3768535917, 1.678594254, 7.728009916", \
+                  "0.09017214062, 0.09500451231, 0.1133194709, 0.1639006703, 0.3906040459, 1.681026662, 7.729083968");
         }
         cell_fall ("del_1_7_7_3") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
-          values ("0.09067986933, 0.09306341676, 0.1017685581, 0.1274908263, 0.208005813, 0.5487646997, 2.126806046", \
-                  "0.09822594128, 0.10058925, 0.1092730527, 0.1349909502, 0.2155167058, 0.5562794058, 2.134322789", \
-                  "0.1216385883, 0.1240019617, 0.132644061, 0.1582981169, 0.2388574145, 0.5796429114, 2.157697072", \
-                  "0.1899221071, 0.1923111122, 0.2010503429, 0.2269229162, 0.3077084843, 0.6484846685, 2.226548181", \
-                  "0.334655429, 0.338024305, 0.3502162761, 0.3830381889, 0.4694233927, 0.810389144, 2.388324157", \
-                  "0.6078465511, 0.6127245752, 0.6303793751, 0.6774949041, 0.7827170856, 1.126429646, 2.703603357", \
-                  "1.155639392, 1.162304571, 1.187179183, 1.255554902, 1.402101743, 1.763785548, 3.338048045");
+          values ("0.09767502978, 0.1002213453, 0.1095846881, 0.1372875018, 0.2229800313, 0.5811250124, 2.23804011", \
+                  "0.1053382301, 0.1078768268, 0.1172298373, 0.144948547, 0.2306601572, 0.5888150902, 2.245734582", \
+                  "0.1289861543, 0.1315047664, 0.1408138006, 0.1684816452, 0.2542215856, 0.6124181275, 2.269353151", \
+                  "0.198434092, 0.2009822118, 0.2102922821, 0.2380222582, 0.3239974239, 0.6821963841, 2.3392275", \
+                  "0.3482778859, 0.3518770566, 0.3646278552, 0.3993244693, 0.4908650544, 0.8493619424, 2.506391905", \
+                  "0.6288795498, 0.6339250311, 0.6523237762, 0.7020567565, 0.8126888016, 1.174675346, 2.831185407", \
+                  "1.198482637, 1.20522939, 1.230560938, 1.3012436, 1.45423633, 1.833296521, 3.48758302");
         }
         fall_transition ("del_1_7_7_3") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
-          values ("0.01823628774, 0.01958689083, 0.02488527762, 0.04516801147, 0.1352760501, 0.5790007527, 2.654985296", \
-                  "0.01825532208, 0.01960528244, 0.0249124371, 0.04519003721, 0.1352806376, 0.5790017702, 2.654985536", \
-                  "0.01837534832, 0.01971218412, 0.02508253381, 0.0453898346, 0.1353261568, 0.5790092221, 2.654987452", \
-                  "0.01980444516, 0.0211130004, 0.02617162208, 0.04613173849, 0.1357175288, 0.5790524979, 2.655000899", \
-                  "0.03286909218, 0.03440488883, 0.0404061352, 0.0590318598, 0.1416698505, 0.5792560969, 2.655004373", \
-                  "0.05750667127, 0.05965202616, 0.06753771617, 0.09037487432, 0.1634134638, 0.5833534413, 2.655127709", \
-                  "0.1012319099, 0.1037208921, 0.1140683909, 0.1447903083, 0.223234954, 0.5966560146, 2.658741478");
+          values ("0.01911953213, 0.02062583891, 0.02656865853, 0.04947439242, 0.150223985, 0.6424842892, 2.947485972", \
+                  "0.0191455427, 0.02065077593, 0.02660171289, 0.04949006018, 0.1502269194, 0.6424848095, 2.947486183", \
+                  "0.019239214, 0.02076942607, 0.02677002203, 0.04970695537, 0.1502553791, 0.6424895787, 2.947487005", \
+                  "0.02009162758, 0.02156269275, 0.02752234825, 0.05032107994, 0.150591409, 0.6425368135, 2.947499101", \
+                  "0.03336230377, 0.03517117783, 0.04173206685, 0.06276352974, 0.1562425456, 0.6426993159, 2.94749598", \
+                  "0.05780680428, 0.06016963272, 0.06908399403, 0.09413670745, 0.1774432195, 0.646880274, 2.947526771", \
+                  "0.09949394936, 0.1022608684, 0.1135935888, 0.147745646, 0.235103117, 0.659014323, 2.951140986");
         }
       }
     }

@@ -1,7 +1,7 @@
 /* Written by riage 0.1.0 from its own ngspice runs. */
 /* Kit sky130A library sky130_fd_sc_hd, corner tt_025C_1v80 (process tt, 1.8 V, 25 C). */
-/* Models (kit sky130A): libs.tech/combined/continuous/models_fet.spice, libs.tech/combined/continuous/models_global.spice, libs.tech/combined/continuous/parameters_cap_nom.spice, libs.tech/combined/continuous/parameters_fet_tt.spice, libs.tech/combined/continuous/parameters_res_nom.spice. */
-/* Extraction: Magic from the kit's .mag, ext2spice lvs, cthresh 0 (all parasitic C), BSIM4 sa/sb from diffusion geometry, sd=0; LVS-clean against the kit SPICE netlist with Netgen. */
+/* Models (kit sky130A, binned cards): libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__tt.pm3.spice, libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__mismatch.corner.spice, libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8_hvt__tt.pm3.spice, libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8_hvt__mismatch.corner.spice, libs.tech/ngspice/all.spice. */
+/* Extraction: Magic from the kit's .mag, ext2spice lvs, cthresh 0 (all parasitic C), resistance from Magic extresist (tolerance 10) with each net's C-only capacitance, body nets one node, BSIM4 sa/sb from diffusion geometry, sd=0; LVS-clean against the kit SPICE netlist with Netgen. */
 /* Stimulus: linear ramp of slew*derate/(upper-lower) full swing, thresholds and units as in the kit header. */
 /* Grid: the kit's own index_1/index_2 per cell. Offset: fresh: no threshold shift. */
 /* Ageing: none (fresh silicon). */
@@ -64,9 +64,9 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
     area : 3.7536;
     pin ("A") {
       direction : input;
-      capacitance : 0.002451175883;
-      rise_capacitance : 0.002451296905;
-      fall_capacitance : 0.00245105486;
+      capacitance : 0.002575196425;
+      rise_capacitance : 0.002575252437;
+      fall_capacitance : 0.002575140414;
     }
     pin ("Y") {
       direction : output;
@@ -79,46 +79,46 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
         cell_rise ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.02209201907, 0.02789298021, 0.04271436857, 0.08102755041, 0.1821150794, 0.4513354679, 1.169919331", \
-                  "0.02723939829, 0.03292645227, 0.04776389068, 0.08631492415, 0.187653605, 0.457016105, 1.175662106", \
-                  "0.03970672573, 0.0458941455, 0.06043425944, 0.09894145636, 0.2005343593, 0.4701365334, 1.188908895", \
-                  "0.0594928057, 0.06950806342, 0.08974813725, 0.129187124, 0.2306569912, 0.5004887413, 1.219469683", \
-                  "0.08901599154, 0.1051856641, 0.1377794792, 0.1960330312, 0.3013575489, 0.5709608984, 1.290098993", \
-                  "0.1334539969, 0.1583685765, 0.2101307257, 0.3039175126, 0.4581519567, 0.7348820285, 1.453583349", \
-                  "0.2063146767, 0.2424175901, 0.3197404709, 0.466674845, 0.7144147891, 1.105437119, 1.832129042");
+          values ("0.02258335462, 0.02829042388, 0.04283109192, 0.08029907255, 0.1790041052, 0.4417760958, 1.143099316", \
+                  "0.02776385431, 0.03334059442, 0.04787550307, 0.08558817093, 0.1845694885, 0.4475016006, 1.14889549", \
+                  "0.04041858039, 0.04647885774, 0.06068780407, 0.09832712393, 0.1975671967, 0.4607630652, 1.162299085", \
+                  "0.0601410333, 0.07019387466, 0.09037302618, 0.1289712601, 0.2280461954, 0.4914763325, 1.193240514", \
+                  "0.08930402681, 0.1054464588, 0.1382428628, 0.1965609501, 0.2997537263, 0.5628733206, 1.264785481", \
+                  "0.1343471662, 0.1586782844, 0.2099725973, 0.3040216381, 0.4583486193, 0.7291930877, 1.430515092", \
+                  "0.2114519952, 0.245900034, 0.3206523305, 0.4654494163, 0.7137299785, 1.104468576, 1.814580444");
         }
         rise_transition ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01777110135, 0.02539951918, 0.04576414379, 0.1001309001, 0.245290602, 0.6329026195, 1.66794821", \
-                  "0.01778837145, 0.02540734437, 0.04576875331, 0.1001330599, 0.2452913458, 0.6329031361, 1.667948417", \
-                  "0.02285983795, 0.02851748841, 0.04634706207, 0.100146205, 0.2452962306, 0.6329053919, 1.667948992", \
-                  "0.0373182542, 0.04395242072, 0.05796730142, 0.1029147949, 0.2453257307, 0.6329141128, 1.667952728", \
-                  "0.06136003192, 0.07176690501, 0.09254473014, 0.1317970199, 0.2513262883, 0.6329582173, 1.667968167", \
-                  "0.09941880184, 0.1167220666, 0.1508818496, 0.2099816514, 0.3148999094, 0.6422987728, 1.667969968", \
-                  "0.1626607545, 0.1887211177, 0.2437756096, 0.3423671977, 0.4986545652, 0.7756925423, 1.678759789");
+          values ("0.01744385192, 0.02483912776, 0.04457659997, 0.09724954929, 0.2378670664, 0.6133399882, 1.615964927", \
+                  "0.01746902789, 0.0248487241, 0.04457944356, 0.09725239822, 0.2378682321, 0.6133405113, 1.615965607", \
+                  "0.02261028219, 0.02798504925, 0.04515167432, 0.09726555441, 0.2378741273, 0.6133430342, 1.615966595", \
+                  "0.03735644773, 0.04402489797, 0.05731730097, 0.1001167579, 0.2379101342, 0.6133562704, 1.615971692", \
+                  "0.06105636741, 0.07158255307, 0.09246862428, 0.1304500251, 0.2442715766, 0.6133884391, 1.61598337", \
+                  "0.0977457763, 0.1150505067, 0.1497492277, 0.2095552956, 0.3110685105, 0.6233924213, 1.615989335", \
+                  "0.159479973, 0.1847299481, 0.2390818341, 0.339066692, 0.497215107, 0.7639989553, 1.627620481");
         }
         cell_fall ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01453150242, 0.01763005529, 0.02554285711, 0.04611049392, 0.1005814304, 0.2458013593, 0.6334860491", \
-                  "0.01930239601, 0.02241579475, 0.03042009604, 0.05111766394, 0.1056746386, 0.2509348577, 0.6386357959", \
-                  "0.02692388042, 0.03184311532, 0.0419031148, 0.06280673299, 0.1174601654, 0.2627828468, 0.6505119114", \
-                  "0.03676081413, 0.04448770653, 0.06033289896, 0.08927625119, 0.1448468427, 0.2901677104, 0.6779135383", \
-                  "0.04745026102, 0.0595687357, 0.08464057577, 0.1301492347, 0.2069696964, 0.3537065474, 0.7412631267", \
-                  "0.05378657306, 0.07282006288, 0.112033029, 0.1837933562, 0.3044941792, 0.5001882944, 0.8881382338", \
-                  "0.04224587505, 0.07143821424, 0.1320271294, 0.243987239, 0.4337750634, 0.740327202, 1.229628291");
+          values ("0.0145429433, 0.01747569153, 0.02495147871, 0.04433992802, 0.09564318074, 0.2323927105, 0.5974535637", \
+                  "0.01911851777, 0.02210760234, 0.02967038219, 0.04918882478, 0.1005806978, 0.2373718675, 0.6024495769", \
+                  "0.02605893217, 0.03083640173, 0.04065901474, 0.0605441608, 0.1120330791, 0.24888735, 0.6139941992", \
+                  "0.0344575504, 0.0419551425, 0.05737249854, 0.08570815539, 0.1386834511, 0.2755231644, 0.6406446852", \
+                  "0.04220486179, 0.05398452114, 0.0781653732, 0.1225692399, 0.1978575706, 0.3373781803, 0.7022784121", \
+                  "0.04335297641, 0.06147962453, 0.09894855112, 0.1682597182, 0.2859053936, 0.4778319249, 0.8452654922", \
+                  "0.02137510751, 0.04896295946, 0.1064152446, 0.2133529051, 0.3966155448, 0.6957180754, 1.175960312");
         }
         fall_transition ("del_1_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.008576251039, 0.01231818024, 0.02232645429, 0.0490702469, 0.1204974924, 0.3112365054, 0.8205743841", \
-                  "0.009669631262, 0.01283704305, 0.02234269549, 0.04907820627, 0.1204994276, 0.3112377773, 0.8205747813", \
-                  "0.01566495634, 0.01885863808, 0.0260562121, 0.04956095443, 0.1205172392, 0.3112442458, 0.8205768191", \
-                  "0.02648264461, 0.03127935322, 0.04116181225, 0.06053369385, 0.121960358, 0.3112663253, 0.8205882308", \
-                  "0.04549631938, 0.05299016103, 0.06813265691, 0.09600691609, 0.1476406567, 0.3134192223, 0.8206239048", \
-                  "0.07909605345, 0.09091431441, 0.1144179014, 0.1572099086, 0.2304021652, 0.3668086167, 0.8221865405", \
-                  "0.1415653796, 0.1595719527, 0.1962877258, 0.2629769777, 0.3754813222, 0.5614367347, 0.9274455426");
+          values ("0.008180685475, 0.01170974187, 0.02113832089, 0.04632053914, 0.1135676668, 0.2931400233, 0.7726567511", \
+                  "0.009393676646, 0.01233825597, 0.02116393609, 0.0463285709, 0.1135711603, 0.2931409153, 0.7726571259", \
+                  "0.01531354591, 0.01846047135, 0.02532202854, 0.04705211671, 0.1135880846, 0.2931481843, 0.7726593932", \
+                  "0.02581180577, 0.03057092394, 0.04028243516, 0.05907098004, 0.1156640296, 0.2931864576, 0.7726728808", \
+                  "0.04411699348, 0.05152920213, 0.06662029149, 0.09399525944, 0.1436962063, 0.2966818879, 0.772722437", \
+                  "0.07690855275, 0.08820621492, 0.1113254841, 0.1534544463, 0.2257770297, 0.3558995108, 0.7763957788", \
+                  "0.1379607692, 0.1551703858, 0.1907138652, 0.2556451853, 0.3665590507, 0.5504252555, 0.8956224979");
         }
       }
     }
@@ -127,15 +127,15 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
     area : 11.2608;
     pin ("A") {
       direction : input;
-      capacitance : 0.009398363749;
-      rise_capacitance : 0.009395193795;
-      fall_capacitance : 0.009401533704;
+      capacitance : 0.009888158156;
+      rise_capacitance : 0.009885161993;
+      fall_capacitance : 0.009891154319;
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.009421223987;
-      rise_capacitance : 0.009484765564;
-      fall_capacitance : 0.00935768241;
+      capacitance : 0.009916487853;
+      rise_capacitance : 0.009978190994;
+      fall_capacitance : 0.009854784712;
     }
     pin ("Y") {
       direction : output;
@@ -148,46 +148,46 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
         cell_rise ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.02253727157, 0.02492745512, 0.03220422972, 0.05384117981, 0.1199995693, 0.3290347474, 0.9955309527", \
-                  "0.02777387913, 0.03006175648, 0.03722015561, 0.05905929018, 0.1257071018, 0.3350531283, 1.001675472", \
-                  "0.04094403765, 0.04351511812, 0.05040056628, 0.07191836003, 0.1388956085, 0.3487397655, 1.015614963", \
-                  "0.06304695647, 0.06707748706, 0.0780486896, 0.103595444, 0.1700999658, 0.3803649419, 1.047671643", \
-                  "0.09893244941, 0.1054173411, 0.1230977558, 0.1638222992, 0.2442506426, 0.4540169482, 1.121716091", \
-                  "0.1588291915, 0.1689273111, 0.1968200879, 0.2621259413, 0.3902560618, 0.6260629305, 1.293222201", \
-                  "0.2670552854, 0.2819383195, 0.3235379071, 0.4243259368, 0.6292485574, 0.9930903463, 1.690681599");
+          values ("0.02492564757, 0.0274571668, 0.03509874485, 0.05762066478, 0.1263725916, 0.3436649298, 1.036556067", \
+                  "0.03005309577, 0.03248572243, 0.04003624792, 0.06284233796, 0.1321194821, 0.3497195035, 1.042730522", \
+                  "0.04349566955, 0.04599119062, 0.05318978202, 0.0757362849, 0.1454418, 0.3635554915, 1.056812734", \
+                  "0.06614374939, 0.07029729677, 0.08161871975, 0.1075699671, 0.1769166358, 0.3955313007, 1.08921804", \
+                  "0.1024762643, 0.109180352, 0.1274120797, 0.1694736322, 0.2517336225, 0.4699651103, 1.164102041", \
+                  "0.1638320796, 0.1739748296, 0.2022467957, 0.2692839076, 0.4015745385, 0.6438684523, 1.337488921", \
+                  "0.2769785377, 0.2916708533, 0.3329382928, 0.4343021752, 0.6444318514, 1.019620061, 1.739406375");
         }
         rise_transition ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.01673703969, 0.01959846042, 0.02873940255, 0.05792843547, 0.1511186089, 0.4486768922, 1.398842274", \
-                  "0.01674689179, 0.01960759385, 0.0287477416, 0.05793360125, 0.1511204573, 0.4486772511, 1.398842694", \
-                  "0.02107505356, 0.02311958588, 0.03040467244, 0.05795328367, 0.151130213, 0.4486810613, 1.398843393", \
-                  "0.03480050635, 0.03739193206, 0.04473885127, 0.06515512223, 0.1511836799, 0.44869477, 1.398849702", \
-                  "0.05806093656, 0.06207574712, 0.0729593902, 0.09872014231, 0.1663040277, 0.4487505313, 1.398862616", \
-                  "0.09591344558, 0.1025159747, 0.1206265664, 0.1612050608, 0.2413314183, 0.4700937672, 1.398857796", \
-                  "0.1596785112, 0.1697244882, 0.1980169118, 0.2651155098, 0.3933073359, 0.6254204134, 1.416895978");
+          values ("0.01779690528, 0.02076666921, 0.0302563772, 0.06055163161, 0.1572184347, 0.4658178367, 1.451211444", \
+                  "0.0178110199, 0.02077954041, 0.03026321662, 0.06055570693, 0.157220143, 0.465819329, 1.451212638", \
+                  "0.02164502087, 0.02379391337, 0.03152998065, 0.06057329719, 0.1572291196, 0.4658220029, 1.45121381", \
+                  "0.03586495184, 0.03863037414, 0.04590619811, 0.06708202453, 0.1572835613, 0.4658399091, 1.45121705", \
+                  "0.05916019044, 0.06340298786, 0.07483336739, 0.1014033162, 0.171202882, 0.465905912, 1.451233516", \
+                  "0.09712865024, 0.1039114473, 0.1226663756, 0.1650269684, 0.24776694, 0.4849682359, 1.451234439", \
+                  "0.1613015972, 0.1712962694, 0.1998752184, 0.2688504747, 0.4027275575, 0.6408702122, 1.465189078");
         }
         cell_fall ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.0182362131, 0.0198895665, 0.02498536029, 0.04054224147, 0.08906588471, 0.2432106244, 0.7350927759", \
-                  "0.02216276893, 0.02382120348, 0.02898685834, 0.04475677094, 0.09350133079, 0.2477559444, 0.7396778516", \
-                  "0.02965068876, 0.03200884472, 0.03857942701, 0.05492580741, 0.103900333, 0.2583389624, 0.7503381093", \
-                  "0.03806293187, 0.04171151744, 0.05183755942, 0.07600869177, 0.1283118363, 0.2828677308, 0.7749693071", \
-                  "0.04407061201, 0.04982275407, 0.06552731846, 0.1030681346, 0.1796934936, 0.3399579722, 0.8319430478", \
-                  "0.03767619769, 0.04646755127, 0.07089375088, 0.1292103012, 0.2480799927, 0.4691305149, 0.9641457249", \
-                  "-0.005556820381, 0.007759410292, 0.04481282409, 0.1341238606, 0.318345064, 0.6595631872, 1.272112777");
+          values ("0.02034519618, 0.02213416692, 0.02762651118, 0.04431698312, 0.09627281983, 0.2612574169, 0.7877040351", \
+                  "0.02399082253, 0.02578932307, 0.03136663262, 0.0483023081, 0.1005017483, 0.2656046329, 0.7920931823", \
+                  "0.0314163764, 0.03387406633, 0.04069817985, 0.05801787534, 0.1105019392, 0.2758143015, 0.8023889368", \
+                  "0.03929246655, 0.04310497688, 0.05353368606, 0.07868521894, 0.1340344447, 0.2995220356, 0.8262220506", \
+                  "0.04361608533, 0.04947728282, 0.06567289988, 0.1043743297, 0.1843129188, 0.3547083507, 0.8813556786", \
+                  "0.03347359284, 0.04236566622, 0.0670320225, 0.1266390099, 0.249665987, 0.480576603, 1.009279565", \
+                  "-0.01750491473, -0.004313216505, 0.03261563425, 0.1224285018, 0.3108116467, 0.6649633912, 1.307040643");
         }
         fall_transition ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.0123814236, 0.01438025201, 0.02073912175, 0.04097054503, 0.1054481455, 0.3112520909, 0.9683947277", \
-                  "0.01274806503, 0.01455763609, 0.020706789, 0.04097770619, 0.1054513436, 0.3112533285, 0.968395007", \
-                  "0.01830677336, 0.02020117469, 0.02499816892, 0.04210808655, 0.1054709699, 0.3112587978, 0.9683970535", \
-                  "0.02871438513, 0.03114061148, 0.03811148951, 0.0557976987, 0.108616355, 0.3112939742, 0.9684083411", \
-                  "0.04807002138, 0.0518052885, 0.0620020599, 0.08616375856, 0.1396539173, 0.3147178256, 0.9684461777", \
-                  "0.08209784879, 0.08792213566, 0.1035031135, 0.1400075075, 0.2147936046, 0.3743843412, 0.9688841997", \
-                  "0.1433740975, 0.1520612082, 0.1761323579, 0.2325546582, 0.3460557432, 0.5616490292, 1.064301653");
+          values ("0.01412650614, 0.01633821474, 0.02337218741, 0.04569581598, 0.1167455924, 0.3434549838, 1.067322493", \
+                  "0.01425233527, 0.01632175469, 0.02333068417, 0.04570089691, 0.1167477761, 0.3434565514, 1.067322736", \
+                  "0.0197734636, 0.02183114262, 0.02708228539, 0.04653229483, 0.1167635945, 0.3434620857, 1.067324998", \
+                  "0.02987056567, 0.03260464218, 0.04015054324, 0.05958017345, 0.1193624343, 0.3434901368, 1.06733346", \
+                  "0.04925104623, 0.05312350964, 0.06396500589, 0.09012490974, 0.1494388026, 0.3462291828, 1.067363519", \
+                  "0.08302131032, 0.08895627896, 0.1053406895, 0.1439073738, 0.2244787886, 0.4037422009, 1.067451842", \
+                  "0.1438825888, 0.1528415667, 0.1773885691, 0.2361074252, 0.3563012012, 0.5896032573, 1.157412991");
         }
       }
       timing () {
@@ -197,46 +197,46 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
         cell_rise ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.03376547845, 0.03599514257, 0.04291687981, 0.064181769, 0.1302863552, 0.3394517565, 1.006076567", \
-                  "0.03892189505, 0.04117770703, 0.04818725819, 0.0696522129, 0.1359983865, 0.345309777, 1.011992363", \
-                  "0.05219916182, 0.0544250494, 0.06139194947, 0.08290555865, 0.1495025181, 0.3590707071, 1.025879898", \
-                  "0.08133025479, 0.08425392785, 0.09268361223, 0.1147571235, 0.181219865, 0.3910138087, 1.058026776", \
-                  "0.1294753778, 0.134094349, 0.1473818764, 0.181271503, 0.2557542943, 0.465219075, 1.132366461", \
-                  "0.2083032455, 0.2155890977, 0.2367773458, 0.291031969, 0.4078450359, 0.6377551362, 1.304339607", \
-                  "0.3425843059, 0.3536383492, 0.3861043715, 0.4711074711, 0.658210342, 1.00902177, 1.702380529");
+          values ("0.03613579169, 0.03845261829, 0.04562895257, 0.0676099646, 0.1358483871, 0.3517322036, 1.039788685", \
+                  "0.04119527731, 0.04354654486, 0.05083426921, 0.07305450598, 0.1415514551, 0.3575799798, 1.045692481", \
+                  "0.05444095946, 0.0567642947, 0.0640250445, 0.08633930711, 0.1551514519, 0.3714570424, 1.059698003", \
+                  "0.08431873665, 0.08729989215, 0.09586644889, 0.1184003619, 0.1871479369, 0.4037309171, 1.092192319", \
+                  "0.1333620287, 0.138095478, 0.1517768439, 0.1865519658, 0.2624268602, 0.4787423879, 1.167357235", \
+                  "0.2134005869, 0.2208139846, 0.2423970406, 0.2981160669, 0.4182281276, 0.6532960275, 1.341343824", \
+                  "0.3518628527, 0.3627713537, 0.3951791618, 0.4809680067, 0.6726036964, 1.032903413, 1.744156972");
         }
         rise_transition ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.02534762377, 0.02824187395, 0.03745134396, 0.0667622223, 0.1601816334, 0.4580843533, 1.408637796", \
-                  "0.02536711826, 0.02825487049, 0.03745746961, 0.06676696075, 0.1601836869, 0.4580850364, 1.408637441", \
-                  "0.0263518776, 0.02901390874, 0.03765062908, 0.06678326829, 0.1601907696, 0.4580881374, 1.408638567", \
-                  "0.03811885096, 0.04050199805, 0.04720861877, 0.07113880577, 0.1602381698, 0.4581042451, 1.408644359", \
-                  "0.06224497076, 0.0658468602, 0.0759846234, 0.1010423674, 0.1725816009, 0.4581612983, 1.40866603", \
-                  "0.1037874354, 0.1097459303, 0.1259107788, 0.1645475989, 0.2440995839, 0.4775294658, 1.408661932", \
-                  "0.1703254243, 0.1800445555, 0.2070803935, 0.2712513126, 0.3966501757, 0.6285519258, 1.42572617");
+          values ("0.02740572619, 0.03033574095, 0.03970425973, 0.06972706823, 0.1658608282, 0.4728823241, 1.452799859", \
+                  "0.02742131967, 0.03034376032, 0.0397156969, 0.06973243662, 0.1658624544, 0.4728830343, 1.452800113", \
+                  "0.02808239584, 0.03077767258, 0.03969051601, 0.06975619227, 0.1658692708, 0.4728859294, 1.452800468", \
+                  "0.04010772265, 0.04233824324, 0.0489375269, 0.07349210832, 0.1658955418, 0.472905023, 1.452806569", \
+                  "0.06501668608, 0.06850518476, 0.07872307037, 0.1041038634, 0.177357944, 0.4729481887, 1.452820918", \
+                  "0.1068667619, 0.1128079075, 0.1295377905, 0.1691187349, 0.2499684851, 0.4905397139, 1.452817773", \
+                  "0.1730832271, 0.1828020245, 0.2101231919, 0.2759685127, 0.4059060118, 0.6426375074, 1.466420648");
         }
         cell_fall ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.02384362051, 0.02545507849, 0.03045145672, 0.045876325, 0.09431564205, 0.2484263338, 0.7402969503", \
-                  "0.02805088725, 0.02969758995, 0.03479608095, 0.05041662651, 0.09903389811, 0.2532308058, 0.7451323706", \
-                  "0.0359503944, 0.037888704, 0.04362153459, 0.05959100697, 0.1084839593, 0.2628599783, 0.7548343024", \
-                  "0.04697000311, 0.04975412904, 0.05766962041, 0.07802107069, 0.1293431666, 0.2841241725, 0.7762913614", \
-                  "0.05781947044, 0.0623131893, 0.07488361979, 0.1056718727, 0.1724339818, 0.3325661862, 0.8253590608", \
-                  "0.05768057805, 0.06514804766, 0.08597102414, 0.1359027679, 0.2380611843, 0.4381554595, 0.9375973234", \
-                  "0.01854312713, 0.03101942932, 0.06556477248, 0.1475408772, 0.3121335841, 0.6114280593, 1.192303411");
+          values ("0.02616456075, 0.02790923156, 0.03329348963, 0.04983728131, 0.1016984391, 0.2666447928, 0.7930785238", \
+                  "0.030003148, 0.03179180896, 0.03730472522, 0.05408248362, 0.1061460413, 0.2711872912, 0.7976543832", \
+                  "0.03713829144, 0.0392049345, 0.04533183576, 0.06246363062, 0.114851086, 0.2800968373, 0.8066432846", \
+                  "0.04681727799, 0.04970307788, 0.05792574938, 0.07927192588, 0.1339765252, 0.2996693399, 0.8264272397", \
+                  "0.05488291928, 0.05947838104, 0.07237880478, 0.1040382766, 0.1735774327, 0.3442532474, 0.8716727562", \
+                  "0.04885710263, 0.05638145952, 0.07740640547, 0.1281287813, 0.2328371206, 0.4415843058, 0.9751195071", \
+                  "-0.001147600129, 0.01113705891, 0.04526443576, 0.1269280623, 0.2931958681, 0.6001238421, 1.209846088");
         }
         fall_transition ("del_1_7_7_2") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00159662, 0.00509839, 0.0162804, 0.0519871, 0.166007, 0.5301");
-          values ("0.01242475477, 0.01441099645, 0.02075056841, 0.04097111632, 0.1054480404, 0.3112521396, 0.9683947318", \
-                  "0.01250083604, 0.01446354896, 0.02077237228, 0.04097985088, 0.1054515697, 0.3112532465, 0.9683951373", \
-                  "0.01534661364, 0.01699997319, 0.02250108007, 0.04145387392, 0.1054680017, 0.3112595138, 0.9683969871", \
-                  "0.02329355982, 0.02528711139, 0.03131180004, 0.0489588649, 0.1072579508, 0.3112883516, 0.968407397", \
-                  "0.04026707258, 0.0429367426, 0.05069325759, 0.07117475828, 0.1260620055, 0.3138318423, 0.9684316649", \
-                  "0.07307425266, 0.07687702746, 0.08788181573, 0.1157695295, 0.1803059308, 0.3499076549, 0.9694349129", \
-                  "0.1385547612, 0.1437267319, 0.1588935257, 0.1988583389, 0.287808238, 0.4807495026, 1.027885323");
+          values ("0.01417533248, 0.01637324652, 0.02338528964, 0.04569606673, 0.1167455057, 0.3434549744, 1.067322496", \
+                  "0.01425202243, 0.01641952802, 0.02340574157, 0.04570186561, 0.1167481052, 0.3434565416, 1.067322748", \
+                  "0.01695423302, 0.01882056071, 0.02501469386, 0.04611357108, 0.1167568301, 0.3434618912, 1.067325053", \
+                  "0.02487749059, 0.0270528494, 0.0336602669, 0.05327108734, 0.1183923125, 0.3434887505, 1.067333152", \
+                  "0.041995194, 0.04472002983, 0.05287365045, 0.07516719589, 0.1360302996, 0.3457246726, 1.067364546", \
+                  "0.07510848026, 0.0790217066, 0.09033403902, 0.1196617795, 0.1892132014, 0.3792715067, 1.068096378", \
+                  "0.1410117489, 0.1459645404, 0.161291237, 0.2023186772, 0.2958186314, 0.5062049434, 1.121457207");
         }
       }
     }
@@ -245,9 +245,9 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
     area : 15.0144;
     pin ("A") {
       direction : input;
-      capacitance : 0.007344681053;
-      rise_capacitance : 0.007345511196;
-      fall_capacitance : 0.007343850911;
+      capacitance : 0.007712324514;
+      rise_capacitance : 0.007712069892;
+      fall_capacitance : 0.007712579135;
     }
     pin ("X") {
       direction : output;
@@ -260,46 +260,46 @@ library ("riage_sky130_fd_sc_hd__tt_025C_1v80__fresh") {
         cell_rise ("del_1_7_7_3") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
-          values ("0.05623921825, 0.0586721514, 0.06860594376, 0.1080206686, 0.2798049448, 1.069923366, 4.735242024", \
-                  "0.06293480589, 0.0653687403, 0.0752884538, 0.1146235688, 0.2864732674, 1.076613478, 4.741929507", \
-                  "0.08220434522, 0.08461381649, 0.09440824009, 0.1334084997, 0.3054163905, 1.095812875, 4.7611912", \
-                  "0.1194747146, 0.1222294355, 0.1329017365, 0.1723570806, 0.344357052, 1.135108337, 4.800633318", \
-                  "0.1652803428, 0.1691490208, 0.1830136698, 0.2254121259, 0.3970164102, 1.187879009, 4.853505732", \
-                  "0.1883423211, 0.193999136, 0.214418113, 0.2692480027, 0.4417460343, 1.231902599, 4.897400013", \
-                  "0.07803772917, 0.08580664556, 0.1153811503, 0.1975692036, 0.3912903111, 1.179169826, 4.843976865");
+          values ("0.06297436342, 0.06580997738, 0.07715211631, 0.1199265684, 0.3022908443, 1.141466448, 5.034708665", \
+                  "0.06939533979, 0.07222917786, 0.0835561412, 0.1262992124, 0.3087174359, 1.147893581, 5.041131292", \
+                  "0.08789575005, 0.09070511073, 0.10189173, 0.1443957745, 0.3270610385, 1.166408473, 5.059682185", \
+                  "0.1231198527, 0.1262271834, 0.1381446195, 0.181398972, 0.3643746044, 1.204054002, 5.097430141", \
+                  "0.1640249926, 0.1681513712, 0.1828964924, 0.2288819693, 0.4121547641, 1.25218138, 5.145646865", \
+                  "0.1733152051, 0.1793256323, 0.2006972641, 0.2583816977, 0.4427400639, 1.282688977, 5.176020591", \
+                  "0.02767128028, 0.03552791764, 0.06591176971, 0.1512744371, 0.3553308087, 1.194214091, 5.087370735");
         }
         rise_transition ("del_1_7_7_3") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
-          values ("0.01576446982, 0.01805631396, 0.02859076938, 0.07933846795, 0.3212991552, 1.445817143, 6.665304242", \
-                  "0.01580836213, 0.01809694759, 0.02861303585, 0.07934507805, 0.3213006243, 1.44581747, 6.665304303", \
-                  "0.01607826421, 0.01840771643, 0.02892302546, 0.07940364863, 0.3213100795, 1.445819768, 6.665304827", \
-                  "0.02071884391, 0.02283272723, 0.03249123013, 0.08068581848, 0.3213969445, 1.445837217, 6.665309131", \
-                  "0.03182340417, 0.03410818816, 0.04318469338, 0.08568809146, 0.3225670299, 1.445839498, 6.665309238", \
-                  "0.05245536592, 0.05575292446, 0.06714738179, 0.1047399301, 0.325056445, 1.447054084, 6.665310133", \
-                  "0.08960688282, 0.09387005512, 0.1109231987, 0.1579261883, 0.3438977075, 1.450162275, 6.666233331");
+          values ("0.01808736835, 0.02069503366, 0.03239544299, 0.08695190455, 0.3472440434, 1.558431565, 7.180013813", \
+                  "0.01812145106, 0.02072543914, 0.03241259733, 0.0869564454, 0.3472446614, 1.558431844, 7.18001388", \
+                  "0.01834204259, 0.02099321864, 0.03270984851, 0.08700964757, 0.3472544656, 1.558432892, 7.180014279", \
+                  "0.02217668319, 0.02461192035, 0.03579052047, 0.08850678457, 0.3473188063, 1.558445798, 7.180017146", \
+                  "0.03258796237, 0.03503197825, 0.04537500577, 0.09308692899, 0.3486713672, 1.558445742, 7.180018194", \
+                  "0.05201267038, 0.05534201451, 0.06794098948, 0.1102196171, 0.3509126565, 1.559881561, 7.18001825", \
+                  "0.08653957411, 0.09124420091, 0.1096942273, 0.1606506009, 0.3678947933, 1.563015358, 7.181135792");
         }
         cell_fall ("del_1_7_7_3") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
-          values ("0.08511407937, 0.08740600555, 0.09582233687, 0.120947216, 0.2007545061, 0.5414159971, 2.119398626", \
-                  "0.09247787662, 0.09475239167, 0.1031492347, 0.1282676085, 0.2080860097, 0.5487529746, 2.12673848", \
-                  "0.1152530985, 0.117508149, 0.1258568395, 0.1509192153, 0.2307727949, 0.5714773183, 2.149479561", \
-                  "0.1803690861, 0.18276326, 0.1914552867, 0.2168554939, 0.2970419228, 0.6377460081, 2.215760699", \
-                  "0.3104557262, 0.3137693118, 0.3258292203, 0.3585286958, 0.4445890479, 0.7855697325, 2.363440676", \
-                  "0.5472056912, 0.5518377187, 0.568788289, 0.6152869751, 0.7195152376, 1.063015018, 2.640303983", \
-                  "1.01342956, 1.019487364, 1.042563755, 1.108200603, 1.251685602, 1.611615761, 3.186459661");
+          values ("0.09223323062, 0.09469629234, 0.1038114753, 0.1310245791, 0.2160811558, 0.5740913169, 2.230847175", \
+                  "0.09967823073, 0.1021352505, 0.111239565, 0.1384654834, 0.2235413831, 0.5815641888, 2.238325906", \
+                  "0.1226046706, 0.1250477561, 0.1341027059, 0.1612750421, 0.2463813579, 0.6044574669, 2.261240949", \
+                  "0.1890379085, 0.1915445496, 0.2007076072, 0.2281053499, 0.3135074054, 0.6716158404, 2.328492564", \
+                  "0.3234067042, 0.326891146, 0.3396106215, 0.3741449978, 0.4654942501, 0.8240903331, 2.480983088", \
+                  "0.5672524541, 0.5719827873, 0.5895664781, 0.6382385121, 0.7477944211, 1.109530194, 2.766188507", \
+                  "1.056798037, 1.062906803, 1.086187704, 1.153405369, 1.302246047, 1.678950916, 3.333762849");
         }
         fall_transition ("del_1_7_7_3") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00232079, 0.0107722, 0.05, 0.232079, 1.07722, 5");
-          values ("0.01726119683, 0.0185961091, 0.02383852699, 0.04402872138, 0.134458483, 0.5787334866, 2.654729527", \
-                  "0.01727994644, 0.01862168837, 0.02386808746, 0.04405259209, 0.1344626804, 0.5787343512, 2.654729718", \
-                  "0.01737355064, 0.01874361198, 0.02404670046, 0.04425057862, 0.1345005589, 0.5787421853, 2.654731529", \
-                  "0.01967170994, 0.02094630961, 0.02587653235, 0.04540098936, 0.1348739543, 0.5787850429, 2.654746429", \
-                  "0.03243033292, 0.0340531949, 0.0401990082, 0.05899064142, 0.1412195324, 0.5791640791, 2.654743865", \
-                  "0.05574726936, 0.05795325272, 0.06601146327, 0.08897625274, 0.1621714657, 0.5830974677, 2.655036907", \
-                  "0.09619542913, 0.09849840362, 0.108730729, 0.1400979298, 0.2181096481, 0.5956319918, 2.658651068");
+          values ("0.01822866807, 0.01974070804, 0.02569348559, 0.04855668774, 0.1495182088, 0.6422740428, 2.947293629", \
+                  "0.01825882331, 0.01977215792, 0.02572777796, 0.04857749749, 0.1495195868, 0.642274627, 2.947293767", \
+                  "0.0183365174, 0.01988162709, 0.02591759309, 0.04877562608, 0.1495487746, 0.6422809968, 2.947294993", \
+                  "0.01999971, 0.02145601856, 0.0271820416, 0.04964871227, 0.1499450395, 0.6423161392, 2.947301245", \
+                  "0.03291614442, 0.03477515139, 0.04155224728, 0.06267587241, 0.1562397983, 0.6425860938, 2.947303701", \
+                  "0.05579176735, 0.05807374788, 0.06701083623, 0.09271223194, 0.176219342, 0.6466942008, 2.94746428", \
+                  "0.094079696, 0.0966569133, 0.1077265218, 0.1420043296, 0.2289168897, 0.6576590267, 2.951089879");
         }
       }
     }

@@ -58,12 +58,13 @@ bash scripts/run.sh
 ```
 
 Run every test (format, lints, unit tests, and the spine, which regenerates
-the sample models from ngspice and runs every check below): 42 min 58 s on
-2 cores from a clean clone with an empty `HOME`, compile included, 293
-passed (commit 209b873, 2026-12-17, `HOME=$(mktemp -d) CI=true taskset -c
-0,1 bash .ci/run`; 42 min 43 s at f9a3d83); `tests/cells.rs`, now with ebufn_4 (issue 9), took
-22 min 39 s of it. Before issue 9: 22 min 13 s, 25 min 6 s and 23 min 14 s
-in three such runs, 250 passed.
+the sample models from ngspice and runs every check below): 41 min 50 s on
+2 cores from a clean clone with an empty `HOME`, compile included, 308
+passed (commit 46676ea, 2026-12-17, `HOME=$(mktemp -d) CI=true taskset -c
+0,1 bash .ci/run`; the commits after it change only doc comments, README
+and reports). `tests/cells.rs` took 19 min 39 s of it, `tests/hci.rs` 10 min
+46 s, `tests/spine.rs` 4 min 8 s ([reports/fidelity.md](reports/fidelity.md)).
+Before issue 15 (continuous cards, C-only): 42 min 58 s, 293 passed.
 
 <!-- test command -->
 ```sh

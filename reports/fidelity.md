@@ -29,6 +29,12 @@ flow. It ran tests/spine.rs, tests/cells.rs and tests/cells/ebufn.rs, and
 also the direct `ngspice -b` checks at unseen points, the paths, the pin
 capacitances and the drive case.
 
+Samples of the adopted flow's libraries are in [samples/](samples/), all
+from the clean-clone CI run at 46676ea:
+- fresh, BTI-only at 3.15e8 s (tests/spine.rs) and drive case
+  (tests/hci.rs) of the spine cells;
+- issue 8's cells and ebufn_4, cut from tests/cells.rs' libraries.
+
 ## The study: every candidate flow on every mission cell
 
 Signed median error against the kit, in %. Bold means a median |error|
@@ -486,4 +492,29 @@ figures above stand.
 
 ## CI time
 
-CI_TIME
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` ran on a clean
+clone of commit 46676ea on 2026-12-17, with 2 cores and an empty HOME.
+Set-up installed Debian's Rust 1.85.1. The run was green: **308 passed, 0
+failed, in 2510 s (41 min 50 s)**, under the 60-minute bound. It printed
+every figure of this report's gates the same, to the last digit, as the
+8-core run at that commit.
+
+The commits after 46676ea change only doc comments, this report and the
+README.
+
+| test binary | s (this run) | s (issue 9's final run, old flow) |
+|---|---:|---:|
+| tests/cells.rs (its `riage run`: 1038 s, 532 units, 2 workers) | 1179 | 1363 |
+| tests/hci.rs (BTI-only run 177 s; drive run 366 s, seeded with 48 units of tests/cells.rs) | 646 | 534 |
+| tests/spine.rs (its run 159 s, seeded with 40 units) | 248 | 251 |
+| all other test binaries | 206 | 176 |
+
+On the RC netlists a session row of buf_8 costs about 1.8 times what it
+did, and of fa_2 about 1.3 times. Three things keep CI inside its bound:
+- KLU, which takes about 30 % off an RC row;
+- one capacitor node per net, 15 % less;
+- tests/hci.rs and tests/spine.rs reusing tests/cells.rs' units at the
+  offsets they share.
+
+Mending the drive-case pulse start (above) took buf_8's drive rows from
+minutes to seconds.
