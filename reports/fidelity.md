@@ -201,19 +201,26 @@ It does not. It moves the single-finger cells by 4 to 8 points (inv_1 rise
 multi-finger cells by 9 to 18 points (nand2_4 rise -9.1 to +0.4, buf_8 -20.0
 to -2.3, ebufn_4 -19.1 to -0.7).
 
-That is the trend the kit's own tables imply: an output-stage R·W that
-grows with finger count, from inv_1 to buf_8, in the kit's tt, ss and ff
-libraries alike. Only the rail and strap resistance of the layout can give
-that trend. So the per-table spread of the signed errors shrinks, from 8.3
-points (binned + c) and 6.8 points (continuous + c) to 4.1 points.
+That is the trend the kit's own tables imply. Issue 15's scratch study
+found an output-stage R·W that grows with finger count, from inv_1 to
+buf_8, in the kit's tt, ss and ff libraries alike; that was not measured
+again here. A C-only extraction cannot give that trend, while the rail and
+strap resistance of the layout can. So the per-table spread of the signed
+errors shrinks: from 8.3 points (binned + c) and 6.8 points (continuous +
+c) to 4.1 points.
 
 A cancellation would move the centre and leave the spread. Here the
 centre moves by less (rise -7.0 to +4.4 %) than the multi-finger cells
 move.
 
-The binned cards also hold at the other corners without any change (next
-section). The continuous cards' PMOS corner leaves mobility, vsat and tox
-unchanged, so they could not.
+The other corners were not used to choose the flow and have no gate. With
+the adopted flow, 3 of 106 tables miss 10 % at ss_100C_1v60 and 15 at
+ff_n40C_1v95 (next section). The ff misses sit in two cells' state groups
+(a2bb2oi_1 A1_N/A2_N, fa_2's positive_unate SUM arcs); the other six cells
+are within 10 % there. Issue 15's scratch study had found that the kit's ff
+rise tables follow the binned ff cards, and that the continuous cards' hvt
+PMOS corner leaves mobility, vsat and tox unchanged. Only the binned half
+of that was run again here.
 
 **The adopted default** is the same for every cell and corner: no per-cell
 or per-table setting.
@@ -228,9 +235,7 @@ tests/spec.rs pins all of these, per corner.
 
 `continuous + c` is the flow before issue 15 and `binned + rc` the flow
 after; both columns are in the study table above. The CI gates measure the
-same 106 tables again:
-
-The kit-median gates (median |error| <= 10 % per table, default groups)
+same 106 tables again. The kit-median gates (median |error| <= 10 % per table, default groups)
 printed these for the adopted flow at commit 46676ea. They came from
 tests/spine.rs, tests/cells.rs and tests/cells/ebufn.rs, run one after
 another on 8 cores. Two earlier runs printed them to the last digit:
