@@ -58,13 +58,18 @@ bash scripts/run.sh
 ```
 
 Run every test (format, lints, unit tests, and the spine, which regenerates
-the sample models from ngspice and runs every check below): 41 min 50 s on
-2 cores from a clean clone with an empty `HOME`, compile included, 308
-passed (commit 46676ea, 2026-12-17, `HOME=$(mktemp -d) CI=true taskset -c
-0,1 bash .ci/run`; the commits after it change only doc comments, README
-and reports). `tests/cells.rs` took 19 min 39 s of it, `tests/hci.rs` 10 min
-46 s, `tests/spine.rs` 4 min 8 s ([reports/fidelity.md](reports/fidelity.md)).
-Before issue 15 (continuous cards, C-only): 42 min 58 s, 293 passed.
+the sample models from ngspice and runs every check below). On 2 cores,
+from a clean clone with an empty `HOME` and compile included, two runs of
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on 2026-12-17
+passed 308 tests each:
+- commit 46676ea: 41 min 50 s;
+- commit 970cd40: 49 min 38 s. Only doc comments, README and reports had
+  changed; every test binary ran about 20 % slower on the machine that day.
+
+In the first run, `tests/cells.rs` took 19 min 39 s, `tests/hci.rs` 10 min
+46 s and `tests/spine.rs` 4 min 8 s ([reports/fidelity.md](reports/fidelity.md)).
+Before issue 15 (continuous cards, C-only) the same command took 42 min 58 s
+and passed 293.
 
 <!-- test command -->
 ```sh

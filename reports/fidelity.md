@@ -504,8 +504,12 @@ failed, in 2510 s (41 min 50 s)**, under the 60-minute bound. It printed
 every figure of this report's gates the same, to the last digit, as the
 8-core run at that commit.
 
-The commits after 46676ea change only doc comments, this report and the
-README.
+The commits after 46676ea change only doc comments, this report, the
+README and the samples. A second clean-clone run, at 970cd40 on the same
+day and with the same command, was also green: 308 passed in 2978 s (49
+min 38 s). Every test binary ran about 20 % slower on it: tests/cells.rs
+1411 s, tests/hci.rs 766 s, tests/spine.rs 308 s. It printed the same
+figures. That leaves about 10 minutes of margin on a slow day.
 
 | test binary | s (this run) | s (issue 9's final run, old flow) |
 |---|---:|---:|
