@@ -312,8 +312,8 @@ pub fn fault_caught(within: bool) -> bool {
     !within
 }
 
-/// HCI signature (issue 6; Keane, shared/refs/000_7eaa6ba9754beaf2.txt
-/// lines 201-212): a step `delta` (s) of an HCI-part table from one grid
+/// HCI signature (issue 6; Keane et al., Section IV-B, Fig. 15(b)): a step
+/// `delta` (s) of an HCI-part table from one grid
 /// point to the next along slew or load may fall by no more than `noise`
 /// (s), the measurement noise of the difference (measured by the test that
 /// calls this: session against direct `ngspice -b` runs of the same HCI

@@ -783,8 +783,8 @@ fn drive_tables_agree_with_direct_runs_at_unseen_points_and_times() {
     common::assert_unmet_true("hci-direct-worst", &measured, riage::check::pct);
 }
 
-/// The HCI signature (Keane Fig. 15(b), shared/refs/000_7eaa6ba9754beaf2.txt
-/// lines 201-212): on every arc, the HCI part of cell_rise and cell_fall at
+/// The HCI signature (Keane et al., Section IV-B, Fig. 15(b)): on every
+/// arc, the HCI part of cell_rise and cell_fall at
 /// t = 3.15e8 s grows with input slew at each load and with load at each
 /// slew. Each step is counted; a fall larger than the measured noise of the
 /// two values it joins ([`noise_rel`] times each drive-case delay) is a

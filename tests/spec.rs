@@ -157,15 +157,14 @@ fn issue_bounds_are_the_issues() {
 
 #[test]
 fn ageing_exponents_are_the_references() {
-    // shared/refs/001_77fb2b0447716f1c.txt line 130: dVth = a t^(1/6) + b.
+    // Kikuta et al., Section IV, Eq. (1): dVth = a t^(1/6) + b.
     assert_eq!(ageing::N_BTI_DEFAULT, 1.0 / 6.0);
-    // shared/refs/000_7eaa6ba9754beaf2.txt line 197: "The power law exponent
-    // for BTI in this case was 0.12".
+    // Keane et al., Section IV-A: "The power law exponent for BTI in this
+    // case was 0.12".
     assert_eq!(ageing::N_BTI_ODOMETER, 0.12);
     assert_eq!(ageing::parse_exponent("bti-1/6").unwrap(), 1.0 / 6.0);
     assert_eq!(ageing::parse_exponent("bti-0.12").unwrap(), 0.12);
-    // shared/refs/000_7eaa6ba9754beaf2.txt line 197: "... while that of HCI
-    // was 0.63".
+    // Keane et al., Section IV-A: "... while that of HCI was 0.63".
     assert_eq!(ageing::N_HCI_DEFAULT, 0.63);
     assert_eq!(ageing::parse_hci_exponent("hci-0.63").unwrap(), 0.63);
 }
@@ -175,8 +174,9 @@ fn hci_reference_slew_is_0_1_ns() {
     // The HCI law's reference slew s_ref: a fixed 0.1 ns (src/ageing/mod.rs,
     // S_REF_DEFAULT_S: inside every slew grid of the kit's sky130_fd_sc_hd
     // tt_025C_1v80 tables, whose grids differ per cell). The reason HCI is
-    // weighted by slew at all: shared/refs/000_7eaa6ba9754beaf2.txt lines 104
-    // and 212.
+    // weighted by slew at all: Keane et al., Section III-B (longer transition
+    // times, more hot carriers) and Section IV-B, Fig. 15(b) (larger load
+    // accelerated HCI).
     assert_eq!(ageing::S_REF_DEFAULT_S, 0.1e-9);
     // Inside the slew grid of every cell riage characterises.
     let k = kit();

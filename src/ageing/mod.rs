@@ -3,14 +3,13 @@
 //! **BTI.** dVth = A * t^n on every PMOS. The kit carries no ageing data, so
 //! `A` (V / s^n) is a user input. `n` defaults to the BTI time exponent 1/6 of
 //! the reaction-diffusion / universal power law, `ΔVth = a·t^(1/6) + b`
-//! (shared/refs/001_77fb2b0447716f1c.txt, line 130, fitted to measured NBTI in
-//! line 148 and Table III, lines 172-175). The other reference measured
-//! n = 0.12 for BTI (and 0.63 for HCI) on its stressed ring oscillators
-//! (shared/refs/000_7eaa6ba9754beaf2.txt, line 197); it is offered as
-//! [`N_BTI_ODOMETER`].
+//! (Kikuta et al., Section IV, Eq. (1), fitted to measured NBTI in Fig. 6
+//! and Table III). The other reference measured n = 0.12 for BTI (and 0.63
+//! for HCI) on its stressed ring oscillators (Keane et al., Section IV-A);
+//! it is offered as [`N_BTI_ODOMETER`].
 //!
-//! NBTI degrades the PMOS only (shared/refs/001_77fb2b0447716f1c.txt line 43:
-//! NBTI occurs in PMOS at Vgs < 0): the shift is applied to every PMOS
+//! NBTI degrades the PMOS only (Kikuta et al., Section II and Fig. 1: NBTI
+//! occurs in PMOS at Vgs < 0): the shift is applied to every PMOS
 //! instance's `delvto`, making |Vth| larger, i.e. `delvto` more negative.
 //!
 //! **HCI** ([`HciLaw`], [`device_shifts`]). On top of BTI, every transistor
@@ -20,11 +19,11 @@
 //! stage's own output slew for that edge (s) and `s_ref` the slew (s) at
 //! which the user's `A_hci` (V / s^n) holds. Why the slew: "longer input and
 //! output transition times result in an increasing number of hot carriers"
-//! (shared/refs/000_7eaa6ba9754beaf2.txt, line 104), and increased load
-//! capacitance, "which causes longer transition times, accelerated HCI and
-//! had little impact on BTI" (same file, lines 201 and 212). `n_hci`
-//! defaults to the measured 0.63 (same file, line 197: "The power law
-//! exponent for BTI in this case was 0.12, while that of HCI was 0.63").
+//! (Keane et al., Section III-B), and increased load capacitance, "which
+//! causes longer transition times, accelerated HCI and had little impact on
+//! BTI" (Keane et al., Section IV-B, Fig. 15(b)). `n_hci` defaults to the
+//! measured 0.63 (Keane et al., Section IV-A: "The power law exponent for
+//! BTI in this case was 0.12, while that of HCI was 0.63").
 //! `A_hci` is a user input with no default, one value for both types or one
 //! per type ([`parse_hci_prefactor`]).
 
@@ -57,10 +56,10 @@ pub fn example_hci() -> HciLaw {
     }
 }
 
-/// Default BTI time exponent, 1/6 (shared/refs/001_77fb2b0447716f1c.txt:130).
+/// Default BTI time exponent, 1/6 (Kikuta et al., Section IV, Eq. (1)).
 pub const N_BTI_DEFAULT: f64 = 1.0 / 6.0;
 /// BTI time exponent measured by the silicon odometer, 0.12
-/// (shared/refs/000_7eaa6ba9754beaf2.txt:197).
+/// (Keane et al., Section IV-A).
 pub const N_BTI_ODOMETER: f64 = 0.12;
 
 /// Errors from ageing inputs.
@@ -337,8 +336,7 @@ pub fn stress_label(t_s: f64) -> String {
 }
 
 /// Default HCI time exponent, 0.63: "The power law exponent for BTI in this
-/// case was 0.12, while that of HCI was 0.63" (shared/refs/000_7eaa6ba9754beaf2.txt,
-/// line 197).
+/// case was 0.12, while that of HCI was 0.63" (Keane et al., Section IV-A).
 pub const N_HCI_DEFAULT: f64 = 0.63;
 
 /// Default reference slew `s_ref` (s) of the HCI law: 0.1 ns. `A_hci` is the

@@ -4,8 +4,8 @@
 //!
 //! - [`interp_stress`]: a drive-case value at a stress time no library was
 //!   written for, from the two libraries around it.
-//! - [`signature`]: the HCI signature (Keane, shared/refs/000_7eaa6ba9754beaf2.txt
-//!   lines 201-212: HCI grows with input transition time and with load):
+//! - [`signature`]: the HCI signature (Keane et al., Section IV-B,
+//!   Fig. 15(b): HCI grows with input transition time and with load):
 //!   every step of an HCI-part table along the slew axis (fixed load) and
 //!   along the load axis (fixed slew), counted as rising, as falling within
 //!   the measurement noise, or as falling beyond it (a miss).

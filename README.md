@@ -23,11 +23,16 @@ with measured values, in [UNMET.md](UNMET.md).
 Since issue 15 riage simulates every cell with the kit's binned model cards
 and a resistive layout extraction (capacitance counted once), the same for
 every cell and corner: with it no fresh table of the eight cells misses the
-kit's by more than 10 % (median), where the earlier flow (the continuous
-cards, capacitance only) missed 19 ([reports/fidelity.md](reports/fidelity.md)).
-Figures in this README and in the reports written before issue 15 were
-measured with that earlier flow and say so; the tests print them again for
-the adopted flow.
+kit's by more than 10 % (median; the kit-median gates of tests/spine.rs,
+tests/cells.rs and tests/cells/ebufn.rs at commit 46676ea on 2026-12-17,
+again in the clean-clone CI runs at 46676ea and 970cd40), where the earlier
+flow (the continuous cards, capacitance only) missed 19 (`bash
+scripts/fidelity.sh` at commit 11a1580, 2026-12-17;
+[reports/fidelity.md](reports/fidelity.md)). Every figure below names the
+run that made it (command or test, date, commit). Figures measured before
+issue 15 were measured with that earlier flow and are marked "as of" their
+run: they were not re-measured on the current flow for this README (the
+same tests print the current flow's values when they run).
 
 ## Two commands
 
@@ -69,7 +74,7 @@ passed 308 tests each:
 In the first run, `tests/cells.rs` took 19 min 39 s, `tests/hci.rs` 10 min
 46 s and `tests/spine.rs` 4 min 8 s ([reports/fidelity.md](reports/fidelity.md)).
 Before issue 15 (continuous cards, C-only) the same command took 42 min 58 s
-and passed 293.
+and passed 293 (commit 209b873, 2026-12-17).
 
 <!-- test command -->
 ```sh
@@ -150,6 +155,19 @@ also names its `timing_type` (`combinational`, `three_state_enable`,
 [Three-state cells](#three-state-cells)); the committed samples in
 `reports/derate/` were written before that column existed.
 
+**No SPEF, no SDF.** riage writes neither, by design. It characterises
+cells: it writes Liberty libraries and, with the derate report (CSV, JSON,
+Markdown, SVG), a derate Tcl file for OpenSTA. SPEF holds the parasitics of
+a routed design, written by the router or extractor of that design. SDF
+holds a design's instance delays, written by a timing tool from Liberty plus
+those parasitics (OpenSTA's `write_sdf`). A cell characteriser has neither a
+routed design nor its parasitics, so it writes neither file. The Liberty's
+`sdf_cond` attributes, beside each `when`, are for a timing tool that writes
+or reads SDF; they are not SDF output. A case-insensitive grep of `src/`
+(and `templates/`, `scripts/`) for `spef` finds nothing, and for `sdf` only
+the `sdf_cond` of an arc and its Liberty group (`src/cells.rs`,
+`src/libout.rs`, `src/liberty/`): no writer of either format.
+
 Two small tools print per-arc errors of a written library:
 
 - `cargo run --release --example compare OURS.lib KIT.lib` compares it
@@ -206,7 +224,9 @@ transistors and the resistors:
   0.01 %, `RC_CAP_REL`). Spreading each net's capacitance over its nodes
   (in proportion to the `.res.ext` node capacitances) instead moved fa_2
   A->COUT `cell_rise` by 6e-6 and buf_8 A->X by 3e-5 (relative) and cost
-  15 % more simulation time, so one node per net carries it.
+  15 % more simulation time, so one node per net carries it (a comparison
+  of the two netlist forms recorded with commit 11a1580 on 2026-12-17; the
+  command that made it is not recorded and no test repeats it).
 - **Same devices, LVS still clean.** Netgen compares the C-only netlist
   (`<cell>.c.spice`, LVS-clean as before); each RC transistor is paired with
   the C-only one at the same layout position (`.res.ext` device boxes) and
@@ -218,11 +238,15 @@ transistors and the resistors:
   would add by default (`nrd = 0.14/w`); the binned cards add none.
 - **Reduction, the same for every cell.** Body nets (only ever a bulk
   terminal: `VPB`, `VNB`) are one node: their resistance carries only
-  junction charging current (fa_2 A->SUM delay 0.4 % apart with it), and
+  junction charging current (fa_2 A->SUM delay 0.4 % apart with it; as of
+  commit 6e0a6e1, 2026-12-17, run not recorded, no test repeats it), and
   they hold a quarter of the nodes. A node that is no device terminal, port
   or anchor is removed exactly (star-mesh). fa_2: Magic's 297 resistors
   become 258 on 109 nodes (125 removed), buf_8's 216 become 407 on 73
-  nodes, inv_1's 11 become 7 on 12 nodes.
+  nodes, inv_1's 11 become 7 on 12 nodes (the reduced resistor counts are
+  those of the committed netlists in `tests/cases/extract/rc/`, which
+  tests/stages.rs re-extracts; the raw counts are Magic's, recorded with
+  commit 11a1580 on 2026-12-17).
 - **Per-finger devices.** Magic writes one instance per finger (no `nf`),
   so ngspice bins every device by its own width (`wnflag` is not needed;
   tests/extract.rs checks that no device carries `nf=`).
@@ -243,7 +267,9 @@ within 1e-4, and finds the same stages on them as on the C-only ones).
 Magic writes no BSIM4 length-of-diffusion parameters, and the sky130 models
 carry LOD stress terms: without them inv_1's `cell_rise` came out 25.7 %
 above the kit's (median), with them 9.2 % (continuous cards, C-only
-extraction, before issue 15). riage computes `sa`/`sb` from the `.mag` geometry
+extraction: as of the spine run of [reports/spine.md](reports/spine.md),
+tests/spine.rs on 2026-12-16, figures committed in 87abe55; not re-measured
+on the current flow). riage computes `sa`/`sb` from the `.mag` geometry
 (documented in `src/extract/layout.rs`):
 
 - OD (active) is the union of diffusion, diffusion contacts, every gate, and
@@ -257,9 +283,16 @@ extraction, before issue 15). riage computes `sa`/`sb` from the `.mag` geometry
 - Irregular OD uses BSIM4's rule `1/(SAeff + L/2) = Σ (w_i/W)/(sa_i + L/2)`.
 - `sd = 0`, because BSIM4 uses SD only for NF > 1 and Magic writes one
   instance per finger.
-- Checked by hand on inv_1 (`sa = sb = 0.26 um`: gate x 120..150, ndiff x
-  68..202 in 5 nm units), and on nand2_4's fingers (0.26 … 3.20 um, constant
-  sa + sb per strip).
+- inv_1: the kit's `sky130_fd_sc_hd__inv_1.mag` has the NMOS gate at x
+  120..150 and its ndiff at x 68..202 (5 nm units), so `sa = sb = 52` units
+  = 0.26 um; the unit test
+  `extract::layout::tests::rectangular_od_gives_plain_distances` runs that
+  geometry (52 units each). The extracted values of inv_1 (0.26
+  um) and of nand2_4's fingers (0.26 … 3.20 um, constant sa + sb per
+  strip) are in the committed netlists `tests/cases/extract/*.spice`, which
+  tests/stages.rs (`golden_netlists_are_the_extraction`) compares with a
+  fresh extraction; nand2_4's values were read from that netlist, and no
+  test compares them with its layout geometry.
 
 The kit's netgen set-up already deletes sa/sb/sd before comparing, so LVS
 still checks L and W. The spine test prints every table with and without
@@ -277,8 +310,10 @@ LOD.
   its `__mismatch.corner`, and the same for `pfet_01v8_hvt`), and the
   `all.spice` it includes (`.option scale=1.0u`, LOD parameters). These
   load in about 0.25 s; the whole `.lib ... tt` takes 24 s for the same
-  transistors (checked on a PMOS and an NMOS: the same drain currents to
-  all printed digits). Their size bins sit at the hd device sizes and they
+  transistors (a comparison on one PMOS and one NMOS recorded with commit
+  6e0a6e1 on 2026-12-17, as issue 15 reports it: the same drain currents
+  to all printed digits; its decks are not in the repository and no test
+  repeats it). Their size bins sit at the hd device sizes and they
   carry no source/drain resistance: they expect it from the layout.
 - **continuous**: `libs.tech/combined/continuous` (`parameters_fet_<corner>`,
   `parameters_res_nom`, `parameters_cap_nom`, `models_global`,
@@ -323,8 +358,12 @@ of at least 1):
 2. **Units.** A unit is one row of one arc's tables at one offset (cell x
    arc x offset x input slew, every load of the grid), or one input's pin
    capacitance; the three cells of the spine at four offsets are 128 units,
-   the default job of seven cells 1272. buf_8's 10 ps row costs about 25
-   times inv_1's, so the rows of costly cells spread over all workers. A
+   the default job of seven cells 1272 (the count of issue 8's full job,
+   `riage run --example-a --stress 1e5,1e7,3.15e8`, recorded in commit
+   83205b6 on 2026-12-17, before ebufn_4 joined the default job). buf_8's
+   10 ps row costs about 25 times inv_1's (as of commit 8687fa4,
+   2026-12-16, continuous cards and C-only extraction; the run is not
+   recorded), so the rows of costly cells spread over all workers. A
    worker process (`riage units`) takes a batch of units of ONE cell, loads
    that cell's deck once and measures them in turn. The most expensive
    units start first, by a count (the pulse's simulated time over the step
@@ -336,7 +375,12 @@ of at least 1):
    single units at the end. Each process start and deck load costs about
    0.2 s. Simulated with the unit times of a 1-worker run, the default job
    at 8 workers takes 64 processes and 94 % efficiency this way, against 131
-   processes and 91 % with one process per unit (`--max-batch 1`).
+   processes and 91 % with one process per unit (`--max-batch 1`). These
+   figures are as of commit 5a521de (2026-12-16), for the default job of
+   then (3 cells x 4 offsets, continuous cards, C-only extraction); the
+   simulation of the pool that made them is not in the repository (the doc
+   comment of `BATCH_SHARE` in `src/flow/pool.rs` describes it) and no test
+   runs it.
 
 Every point of a row starts from the same pulse-width guess, so a unit's
 result depends only on its cell, arc, offset, slew and loads, not on what
@@ -353,8 +397,9 @@ count done and left, e.g.
 [ 17/128, 111 left] buf_8 A->X t1e7s slew 1/7 (0.01 ns): 7 points in 20.42 s
 ```
 
-(the seconds are information only), and at the end how many units it
-simulated and reused, the worker processes and the wall time.
+(an example line of the then 128-unit default job, committed in 8687fa4
+on 2026-12-16; the seconds are information only), and at the end how many
+units it simulated and reused, the worker processes and the wall time.
 
 **Resuming.** Each unit's result is a file `runs/<cell>/units/<offset>__<in>-<out>__s<row>.json`
 (or `__cap.json`), written to a temporary file in the same folder and then
@@ -383,14 +428,19 @@ point (FET-only models and the full `sky130.lib.spice tt`), the machine's
 own scaling (a batch of riage units alone against nproc copies at once,
 the ceiling for any pool), and the wall time and efficiency T1 / (N x TN)
 of the default job at 1, 2 and nproc workers, with how busy the pool kept
-its workers. The figures are in [reports/bench.md](reports/bench.md).
+its workers. The figures are in [reports/bench.md](reports/bench.md), as
+of its one run: `bash scripts/bench.sh` on 2026-12-16 20:03 UTC, riage
+1502808-dirty (the report committed as 8d1e23b), on the default job of
+then (3 cells x 4 offsets, continuous cards, C-only
+extraction); they were not re-measured on the current flow.
 Measured on this 8-core machine: 276 s at 1 worker, 149 s at 2 (92 %),
 54 s at 8: an efficiency of 64 % at 8 workers, short of the issue's goal
 of 85 % (a row of UNMET.md, which `bench.sh` keeps true). The pool keeps
 the 8 workers 93 % busy; the rest of the loss is the machine's: it runs 8
 copies of one batch of riage units at once at 78 % of the speed of one
 alone (2 copies at 100 %), and 8 copies of a plain awk loop at 74 %. The
-1-worker time varied from 179 s to 276 s over three runs here.
+1-worker time varied from 179 s to 276 s over three runs (recorded in
+commit 8d1e23b, 2026-12-16).
 
 ### Measurement
 
@@ -452,8 +502,11 @@ and `fall_s` per load), and each `<label>.json` per arc (`stage_slews`,
 `rise_s`/`fall_s` tables `[slew][load]` in seconds), so the HCI weighting
 can read the fresh run's stage slews at every grid point. Measured on buf_8
 A→X, fresh, 0.1 ns and 10 fF: `a_27_47#` falls in 42.2 ps and rises in
-90.5 ps, `X` rises in 28.2 ps and falls in 23.7 ps. Unit files written
-before riage measured stages lack `stage_slews`; their identity is
+90.5 ps, `X` rises in 28.2 ps and falls in 23.7 ps (printed by
+tests/stages.rs, `stage_slews_in_the_session`; as of commit 7448e64 on
+2026-12-16, continuous cards and C-only netlist; not re-measured on the
+current flow). Unit files written before riage measured stages lack
+`stage_slews`; their identity is
 unchanged, so they are still reused, and an arc assembled from any such row
 carries no `stage_slews` (never a partial table).
 
@@ -543,9 +596,12 @@ B1->Y (A1_N=1, A2_N=0, B2=1); mux2_1 S->X in both states (both senses) and
 A0->X (A1=0, S=0); fa_2 A->SUM (B=0, CIN=1); ebufn_4 is not named, so
 all three of its arcs are aged (its checks are in `tests/cells/ebufn.rs`).
 nand2_4 and buf_8 are not aged there (`tests/spine.rs` ages them). The default job
-(`bash scripts/run.sh`) ages every state of every cell: 7 cells x 4 offsets
-(fresh, 1e5 s, 1e7 s, 3.15e8 s), 1272 units, 10 min 35 s with 6 workers
-on this 8-core machine (60 min of CPU).
+(`bash scripts/run.sh`) ages every state of every cell. As of issue 8's
+full job (`riage run --example-a --stress 1e5,1e7,3.15e8`, recorded in
+commit 83205b6 on 2026-12-17, continuous cards and C-only extraction,
+before ebufn_4 joined the default job): 7 cells x 4 offsets (fresh, 1e5 s,
+1e7 s, 3.15e8 s), 1272 units, 10 min 35 s with 6 workers on this 8-core
+machine (60 min of CPU); not re-measured on the current flow.
 
 ### Three-state cells
 
@@ -595,15 +651,21 @@ from high impedance; riage's rule:
   output has fallen to 10 % (`DISABLE_CURRENT_FRACTION`) of its driven
   value: the driver no longer holds the output. A held output makes the
   delay independent of the load, as the kit's disable tables are (equal
-  to 7 digits along most rows). The driven current before the edge must be
-  at least 10 uA (`DISABLE_I0_MIN_A`; 0.21 and 0.64 mA measured), else the
-  point is an error. The output makes no transition: the disable arc's
+  to 7 digits along most rows, read from the kit's tt Liberty). The driven
+  current before the edge must be at least 10 uA (`DISABLE_I0_MIN_A`; 0.21
+  and 0.64 mA measured, as of commit 48d0b7a on 2026-12-17 with the
+  continuous cards, the run not named; tests/tristate_direct.rs,
+  `disable_rise_and_fall_at_three_slews`, prints this current for each
+  point it runs; not re-measured on the current flow), else the point is
+  an error. The output makes no transition: the disable arc's
   `rise_transition` and `fall_transition` are Liberty's scalar 0, as in the
-  kit. An earlier session chose this rule in scratch decks, before it was
-  built, among voltage criteria with a pull resistor (all of which measure
-  the pull's R C, where the kit's tables do not depend on the load) and
-  supply-current criteria (swamped by the TE_B inverter's current), as the
-  one nearest the kit's disable tables (12.8 ps rms at three slews); its
+  kit. The rule was picked before it was built, with scratch decks that
+  are not in the repository and that no test runs: among voltage criteria
+  with a pull resistor (all of which measure the pull's R C, where the
+  kit's tables do not depend on the load) and supply-current criteria
+  (swamped by the TE_B inverter's current), it was the one nearest the
+  kit's disable tables (12.8 ps rms at three slews, a figure of those
+  decks, recorded with commit 48d0b7a on 2026-12-17; not re-measured). Its
   two numbers (the 50 % hold level, the 10 % current) were not swept or
   fitted further.
 - **Output capacitance** (`Z`'s `capacitance`, `rise_capacitance`,
@@ -617,9 +679,11 @@ from high impedance; riage's rule:
 The kit's Z index (timing `index_2` 5.7039 ... 224.94 fF) is its power
 index (0.5 ... 219.74 fF) plus its Z `capacitance` (5.204 fF), and OpenSTA
 adds a three-state driver's own pin capacitance to its net's load
-(measured: a net of an ebufn_4 Z and an inv_1 A is 7.418 fF = 5.204 +
-2.214). So riage loads Z with the external part (the kit's index less the
-kit's Z capacitance, `flow::external_loads`) and writes each Z table's
+(measured with OpenSTA on the kit's library: a net of an ebufn_4 Z and an
+inv_1 A is 7.418 fF = 5.204 + 2.214; recorded with commit 48d0b7a on
+2026-12-17; the Tcl of that run is not in the repository and no test
+repeats it). So riage loads Z with the external part (the kit's index less
+the kit's Z capacitance, `flow::external_loads`) and writes each Z table's
 `index_2` as those loads plus its own measured Z capacitance, in each
 library (fresh and aged alike); `max_capacitance` is the largest index
 point. The kit comparison (`check::compare_cell`) compares a three-state
@@ -646,20 +710,24 @@ stage node, `enable_stage_slews`) by the session's rule (`stage_rule`, a
 pure function), turns them into per-device shifts with
 `ageing::device_shifts` and runs the enable and disable points with them.
 Measured (`tests/cells/ebufn_drive.rs`, ebufn_4 on riage's extraction,
-EXAMPLE laws, t = 3.15e8 s): at grid points [3][3] and [5][5] the drive
-library agrees with it within 0.2 % (0.12 ps) on all six values, the stage
-slews within 0.018 % and the largest NMOS and PMOS shifts within 0.010 %;
+EXAMPLE laws, t = 3.15e8 s; as of the clean-clone CI run at commit
+f9a3d83 on 2026-12-17, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+.ci/run`, continuous cards and C-only extraction,
+[reports/ebufn_4.md](reports/ebufn_4.md); not re-measured on the current
+flow): at grid points [3][3] and [5][5] the drive library agrees with it
+within 0.2 % (0.12 ps) on all six values, the stage slews within
+0.018 % and the largest NMOS and PMOS shifts within 0.010 %;
 at the geometric midpoint of [4..5][4..5] within 2.8 % (enable
 `rise_transition`, 9.8 ps; the grid's interpolation), gate max(5 %, 2 ps).
 
 ### Ageing
 
 dVth = A·t^n on every PMOS `delvto` (more negative, i.e. larger |Vth|):
-NBTI acts on PMOS (shared/refs/001_77fb2b0447716f1c.txt, line 43). A is a
+NBTI acts on PMOS (Kikuta et al., Section II and Fig. 1). A is a
 required user input. n defaults to 1/6, the power-law exponent of
-`ΔVth = a·t^(1/6) + b` (shared/refs/001_77fb2b0447716f1c.txt, lines 130 and
-148). `--n bti-0.12` selects the silicon odometer's measured BTI exponent
-0.12 (shared/refs/000_7eaa6ba9754beaf2.txt, line 197), and any number is
+`ΔVth = a·t^(1/6) + b` (Kikuta et al., Section IV, Eq. (1), the form Fig. 6
+and Table III fit). `--n bti-0.12` selects the silicon odometer's measured
+BTI exponent 0.12 (Keane et al., Section IV-A), and any number is
 accepted. Recovery and the ring oscillators are later issues.
 
 HCI on top of BTI is a pure law in `src/ageing` (`HciLaw`,
@@ -667,12 +735,12 @@ HCI on top of BTI is a pure law in `src/ageing` (`HciLaw`,
 during its stage's output transition (the NMOS of a falling stage output, the
 PMOS of a rising one) gets `dVth_HCI = A_hci·(t·s_stage/s_ref)^n_hci`, with
 `s_stage` that stage's own output slew on that edge. Longer transition times
-give more hot carriers (shared/refs/000_7eaa6ba9754beaf2.txt, line 104), and
-larger load accelerated HCI with little impact on BTI (same file, lines 201
-and 212). `n_hci` defaults to 0.63 (same file, line 197); `s_ref` defaults to
-0.1 ns, a fixed slew inside every slew grid of the kit's cells (whose grids
-differ per cell), so that one `A_hci` means the same on every cell; `A_hci`
-(one value, or `nmos:X,pmos:Y`) has no default.
+give more hot carriers (Keane et al., Section III-B), and larger load
+accelerated HCI with little impact on BTI (Keane et al., Section IV-B,
+Fig. 15(b)). `n_hci` defaults to 0.63 (Keane et al., Section IV-A);
+`s_ref` defaults to 0.1 ns, a fixed slew inside every slew grid of the
+kit's cells (whose grids differ per cell), so that one `A_hci` means the
+same on every cell; `A_hci` (one value, or `nmos:X,pmos:Y`) has no default.
 
 **The drive-case point**: issue 6's use condition, the aged value at grid point (slew, load) is
 the delay of a cell stressed switching at that same slew and load for time
@@ -695,10 +763,12 @@ with no shift keeps the kit model, so a BTI-only netlist is the uniform
 one, byte for byte). Measured (`tests/drive.rs`, EXAMPLE laws: BTI A =
 0.002 V/s^(1/6), HCI A = 1e-7 V/s^0.63 both types, s_ref 0.1 ns, t =
 3.15e8 s; inv_1 at 20 ps / 2 fF and 1 ns / 150 fF, buf_8 at 20 ps / 5 fF
-and 1.5 ns / 1 pF): session and direct agree within 4.2e-7 on every
-`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` (fresh,
-drive and BTI-only; gate 0.5 %), within 3.2e-7 on every stage slew and
-within 2.0e-7 on every device shift (gate `SHIFT_SESSION_DIRECT_REL`
+and 1.5 ns / 1 pF; as of commit 11af5bd on 2026-12-16, continuous cards
+and C-only extraction; not re-measured on the current flow): session and
+direct agree within 4.2e-7 on every `cell_rise`, `cell_fall`,
+`rise_transition` and `fall_transition` (fresh, drive and BTI-only; gate
+0.5 %), within 3.2e-7 on every stage slew and within 2.0e-7 on every
+device shift (gate `SHIFT_SESSION_DIRECT_REL`
 0.32 %, a 0.5 % slew difference through n_hci = 0.63); the session's
 BTI-only point equals the uniform BTI offset's to the last bit. The HCI
 part (drive minus BTI-only) of `cell_rise` is +0.57 ps on inv_1 at the
@@ -716,11 +786,19 @@ drive shifts (or the fixed ones). Every drive point's pulse starts from the
 cell's own output-resistance guess (`R_PMOS_OHM_UM` over the output PMOS
 width, as the unit cost uses), not the row guess of 10 kohm: buf_8's drive
 row at 10 ps took 309 s with 10 kohm (a pulse ten times too long at 1 pF)
-and 60 s with 875 ohm. The unit identity carries the offset's `drive`
-object: A_bti, n_bti, A_hci per type, n_hci, s_ref and the mode.
+and 60 s with 875 ohm (as of commit 3818dd9 on 2026-12-16, continuous
+cards and C-only extraction; the run is not recorded). The unit identity
+carries the offset's `drive` object: A_bti, n_bti, A_hci per type, n_hci,
+s_ref and the mode.
 
 Measured by `tests/hci.rs` (inv_1, nand2_4 and buf_8, t = 1e8 s and
-3.15e8 s, EXAMPLE laws; every figure in [reports/hci.md](reports/hci.md)):
+3.15e8 s, EXAMPLE laws; every figure in [reports/hci.md](reports/hci.md)).
+The figures below are as of that report's run, `cargo test --release
+--test hci -- --nocapture` on 8 cores, committed in ee2c9a1 on 2026-12-16
+with the continuous cards and C-only extraction, and were not re-measured
+on the current flow; the rows of UNMET.md among them were re-measured at
+commit 46676ea ([reports/fidelity.md](reports/fidelity.md), "What else the
+re-measurement found").
 
 - fresh and BTI-only `.json` and `.lib` are byte-identical with and without
   `--example-a-hci`; `hci_part` is drive minus BTI-only to the last bit;
@@ -771,7 +849,9 @@ dVth raises Vth and, at the same gate voltage, lowers Vgsteff by about dVth,
 so `Vgsteff + 2·Vth` rises by about dVth; a DC source of dVth in series with
 the gate lowers Vgsteff alike but leaves Vth, so that sum falls by about
 dVth. Measured (`cargo run --release --example delvto_vs_gate_source`, 50 mV,
-all figures in [reports/delvto.md](reports/delvto.md)): one `pfet_01v8_hvt`
+all figures in [reports/delvto.md](reports/delvto.md); as of its run
+committed in 5267c11 on 2026-12-16, with the continuous cards and C-only
+extraction; not re-measured on the current flow): one `pfet_01v8_hvt`
 of W = 1 um, L = 0.15 um at |Vgs| = |Vds| = 1.8 V has Vgsteff 0.875 V in both
 forms, `Vgsteff + 2·Vth` 2.661 V with `delvto` and 2.561 V with the gate
 source (fresh 2.609 V), and loses 8.17 % against 6.74 % of its drain current
@@ -794,17 +874,22 @@ stay within max(4 % of the fresh value, 2 ps) of each other.
 riage keeps `delvto` for both the session (`alter @m...[delvto]`, base value
 minus dVth for PMOS) and the direct check (the model-copy wrappers' `delvto
 = {-dvth+…}`), so the check compares like with like: both set the same
-instance value (checked once by hand on the PMOS above: `alter` in a loaded
-deck and the wrapper both give |Id| = 1.228080e-4 A, all the digits ngspice
-prints). `delvto` is the model's own per-instance threshold shift: it moves
-Vth and the flat-band voltage together, a per-device value (as HCI needs) is
+instance value (a one-off ngspice comparison on the PMOS above, recorded
+with commit 5267c11 on 2026-12-16 and not in the repository or any test:
+`alter` in a loaded deck and the wrapper both gave |Id| = 1.228080e-4 A,
+all the digits ngspice prints; at cell level, tests/direct.rs,
+`direct_agrees_with_the_session`, compares the two forms on inv_1, nand2_4
+and buf_8 at one point, fresh and with the PMOS shifted by 50 mV).
+`delvto` is the model's own per-instance threshold shift: it moves Vth
+and the flat-band voltage together, a per-device value (as HCI needs) is
 one instance parameter that `alter` changes in a loaded session, and the
 extracted netlist keeps its nodes. A gate source changes the gate drive
 instead of the device: the device's Vth, and with it the mobility term
 above, stays fresh. The references give threshold shifts only (NBTI: trapped
-holes and positively charged interface traps raise |Vth|,
-shared/refs/000_7eaa6ba9754beaf2.txt line 22; HCI: interface and bulk traps
-degrade "device characteristics such as the threshold voltage", line 20);
+holes and positively charged interface traps raise |Vth|, Keane et al.,
+Section I and Fig. 2(c); HCI: interface and bulk traps degrade "device
+characteristics such as the threshold voltage", Keane et al., Section I and
+Fig. 2(a));
 they state no separate mobility change, so riage shifts the threshold and
 takes the mobility the kit's model attaches to it.
 
@@ -950,8 +1035,11 @@ supply and model corner. A bound changes only by changing that test. The
   another A are errors naming the file.
 
 Figures not met are rows of UNMET.md. A test fails if a miss is not listed,
-and if a listed row is in fact met. The measured figures are in
-[reports/spine.md](reports/spine.md).
+and if a listed row is in fact met. Issue 2's measured figures are in
+[reports/spine.md](reports/spine.md) (as of tests/spine.rs on 2026-12-16,
+commit 87abe55, the earlier flow); the adopted flow's kit medians and the
+UNMET values it re-measured are in [reports/fidelity.md](reports/fidelity.md)
+(commit 46676ea, 2026-12-17).
 
 ## Limits kept
 

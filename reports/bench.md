@@ -1,5 +1,15 @@
 # riage benchmark
 
+> **As of one earlier run, not re-measured.** Every figure in this report
+> is as of the run below: `bash scripts/bench.sh > reports/bench.md` on
+> 2026-12-16 at 20:03 UTC, riage 1502808-dirty (this report was committed
+> as 8d1e23b, with changes to scripts/bench.sh, README.md and UNMET.md
+> beside it). That run measured the default job of that day, 3 cells
+> (inv_1, nand2_4, buf_8) x 4 offsets, with the kit's continuous model
+> cards and the C-only extraction. The figures were not re-measured on
+> the current flow (binned cards, resistive extraction, eight cells in the
+> default job).
+
 Measured 2026-12-16 20:03 UTC with `bash scripts/bench.sh` on
 8 cores (Intel(R) Xeon(R) Processor), riage 1502808-dirty,
 ngspice-45. Load average (1, 5, 15 min) at the start: 3.89 2.45 1.92.

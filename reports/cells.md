@@ -10,6 +10,14 @@
 > UNMET.md they leave. The old flow remains available as `--models
 > continuous --extract c`.
 
+> **As of issue 8's run, not re-measured.** The figures of this report
+> were printed by `tests/cells.rs` and committed with it in 92c98cf on
+> 2026-12-17 (03:33 UTC); the report does not record that run's exact
+> command or commit (the tree of 92c98cf or its parent). The Time section
+> names its own runs. None of the figures was re-measured on the current
+> flow for this report; the adopted flow's kit medians are in
+> [fidelity.md](fidelity.md) (commit 46676ea).
+
 Measured by `tests/cells.rs` (one `riage run` of the seven cells of the
 mission, LOD on, `tt_025C_1v80`): the fresh library over every grid point of
 every sensitising state of every cell, and at t = 3.15e8 s with the
@@ -296,14 +304,17 @@ Chain 0.1 ns, 0.01 pF through every new cell: OpenSTA vs ngspice
   the default group) in state B=1, CIN=1 and within 1 % in B=0, CIN=0;
   a2bb2oi_1 A1_N->Y `cell_rise` is 26 % faster with B1=B2=0 than with B2=1.
 - a2bb2oi_1 B1 `fall_capacitance` misses the 0.5 % pin-capacitance gate by
-  0.03 points (-0.532 %). Measured while building the direct check, on
-  this cell: its PMOS stack node `a_397_297#` is still drifting (0.82 V at
-  1.13 ns, 0.77 V at 2.63 ns) when the session's input falls, so charge
-  drawn on the falling edge depends on how long the input was held.
-  Measured in the session with longer holds (the pulse's resistance guess
-  raised from 10 kohm to 30 k, 100 k, 300 k and 1 Mohm, a hold of about
-  0.65 ns up to about 36 ns): B1 `fall_capacitance` 2.3737, 2.3795, 2.3872,
-  2.3932 and 2.3999 fF, B2's 2.6180 to 2.6321 fF. It does not settle within
+  0.03 points (-0.532 %). Its PMOS stack node `a_397_297#` is still
+  drifting (0.82 V at 1.13 ns, 0.77 V at 2.63 ns) when the session's input
+  falls, so charge drawn on the falling edge depends on how long the input
+  was held (node voltages measured while the direct check was built, in a
+  run not kept in the repository; recorded in 92c98cf on 2026-12-17; no
+  test prints them). Measured in the session with longer holds (the pulse's
+  resistance guess raised from 10 kohm to 30 k, 100 k, 300 k and 1 Mohm, a
+  hold of about 0.65 ns up to about 36 ns; runs recorded in b400a6c on
+  2026-12-17, not kept in the repository, and no test repeats them): B1
+  `fall_capacitance` 2.3737, 2.3795, 2.3872, 2.3932 and 2.3999 fF, B2's
+  2.6180 to 2.6321 fF. It does not settle within
   36 ns, so no hold gives "the" value; the independent 20 ns ramps (2.3864
   fF) sit between. A row of UNMET.md; riage keeps its one rule (the hold
   that settles the output) for every cell.
@@ -312,14 +323,17 @@ Chain 0.1 ns, 0.01 pF through every new cell: OpenSTA vs ngspice
 
 - CI (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone, 2
   cores, Debian's Rust 1.85 installed by set-up, compile included): 22 min
-  13 s on the final commit, 250 passed, 0 failed; `tests/cells.rs` took
-  10 min 30 s of it. Two runs a few commits before took 25 min 6 s
+  13 s on the then final commit, 250 passed, 0 failed;
+  `tests/cells.rs` took 10 min 30 s of it (recorded in 5669497 on
+  2026-12-17). Two runs a few commits before took 25 min 6 s
   (`tests/cells.rs` 11 min 44 s, its `riage run` of the seven cells, fresh
   in full and the aged sample at BTI-only and drive case, 11 min 30 s with
-  2 workers) and 23 min 14 s (with the six-core full job below running
-  beside it for its first 10 minutes).
+  2 workers; recorded in bc298e5) and 23 min 14 s (with the six-core full
+  job below running beside it for its first 10 minutes; recorded in
+  83205b6), both on 2026-12-17.
 - The full job (`riage run --example-a --stress 1e5,1e7,3.15e8`, the
   default cells: all seven, every state of every arc fresh and at three
-  stress times): 1272 units in 10 min 35 s with 6 workers on 6 cores of this
-  8-core machine (60 min 20 s of CPU); OpenSTA reads its four libraries
+  stress times; recorded in 83205b6 on 2026-12-17): 1272 units in 10 min
+  35 s with 6 workers on 6 cores of this 8-core machine (60 min 20 s of
+  CPU); OpenSTA reads its four libraries
   (about 277 kB each) with no warning.

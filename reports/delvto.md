@@ -10,6 +10,13 @@
 > UNMET.md they leave. The old flow remains available as `--models
 > continuous --extract c`.
 
+> **As of one earlier run, not re-measured.** Every figure below is the
+> output of one run of `cargo run --release --example
+> delvto_vs_gate_source`, committed with this report (and the example's
+> last change) in 5267c11 on 2026-12-16 (20:57 UTC), with the continuous
+> cards and the C-only extraction. It was not re-measured on the current
+> flow.
+
 What riage's threshold shift does in the kit's models, measured with
 `cargo run --release --example delvto_vs_gate_source` (358 s on 4 cores of
 this machine; every run a separate `ngspice -b`, measured by ngspice's own

@@ -25,8 +25,12 @@ The EXAMPLE laws are BTI A = 0.002 V/s^(1/6), and HCI A = 1e-7 V/s^0.63
 for both types with s_ref = 0.1 ns. ebufn_4 is not named in the aged
 sample, so all three of its arcs are aged.
 
-Every figure below is printed by those tests. Misses are rows of
-UNMET.md.
+Every figure below is printed by those tests (but for the OpenSTA net
+load of 7.418 fF, see the measurement rule) and is as of the CI run at
+f9a3d83 on 2026-12-17: none was re-measured on the current flow for this
+report. The adopted flow's kit medians of ebufn_4 are in
+[fidelity.md](fidelity.md) (commit 46676ea). Misses were rows of UNMET.md
+then.
 
 Samples of the fresh and BTI-aged libraries are committed, cut to this
 cell from the eight-cell libraries of the 8-core run:
@@ -91,8 +95,10 @@ short:
   riage's Z capacitance. The external loads are the kit's index less the
   kit's Z capacitance, 5.204 fF: 0.4999, 1.379, 3.801, 10.48, 28.90, 79.69
   and 219.7 fF. OpenSTA adds a three-state driver's own pin capacitance to
-  its net; measured on a net of ebufn_4 Z and inv_1 A, it gives 7.418 fF,
-  which is 5.204 + 2.214.
+  its net; measured with OpenSTA on the kit's library, a net of ebufn_4 Z
+  and inv_1 A gives 7.418 fF, which is 5.204 + 2.214 (recorded with commit
+  48d0b7a on 2026-12-17; the Tcl of that run is not in the repository and
+  no test prints this figure).
 
 ## Pin capacitance vs an independent run (bound 0.5 %)
 

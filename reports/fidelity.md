@@ -22,7 +22,10 @@ tables has 49 points, and the figure given is the median of the signed
 relative errors.
 
 Every number comes from riage's own ngspice runs. The kit's Liberty is
-read only as the reference.
+read only as the reference. The exception is named where it occurs:
+figures credited to "issue 15's scratch study" come from the scratch decks
+that issue 15 describes (`issues show 15`), which are not in the
+repository; no run here made them and no test repeats them.
 
 **The gates.** The CI run at the end of this report checked the adopted
 flow. It ran tests/spine.rs, tests/cells.rs and tests/cells/ebufn.rs, and
@@ -511,7 +514,7 @@ min 38 s). Every test binary ran about 20 % slower on it: tests/cells.rs
 1411 s, tests/hci.rs 766 s, tests/spine.rs 308 s. It printed the same
 figures. That leaves about 10 minutes of margin on a slow day.
 
-| test binary | s (this run) | s (issue 9's final run, old flow) |
+| test binary | s (this run) | s (issue 9's final run, old flow: commit 209b873, 2026-12-17) |
 |---|---:|---:|
 | tests/cells.rs (its `riage run`: 1038 s, 532 units, 2 workers) | 1179 | 1363 |
 | tests/hci.rs (BTI-only run 177 s; drive run 366 s, seeded with 48 units of tests/cells.rs) | 646 | 534 |

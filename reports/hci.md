@@ -10,6 +10,14 @@
 > UNMET.md they leave. The old flow remains available as `--models
 > continuous --extract c`.
 
+> **As of issue 6's run, not re-measured.** The figures of this report
+> were printed by the 8-core run below and committed with it in ee2c9a1 on
+> 2026-12-16 (23:18 UTC); the 2-core CI times of the Time section were
+> recorded in e15e717 the same day (23:50 UTC). None was re-measured on
+> the current flow for this report; the UNMET rows among them were
+> re-measured at commit 46676ea ([fidelity.md](fidelity.md), "What else
+> the re-measurement found").
+
 All figures from `cargo test --release --test hci -- --nocapture`
 (tests/hci.rs) on the three cells riage has, sky130A / sky130_fd_sc_hd,
 tt_025C_1v80, extracted from layout (LOD on), on this 8-core machine. The
@@ -23,22 +31,23 @@ library: [samples/sky130_fd_sc_hd__tt_025C_1v80__riage_aged_drive_t3.15e8s.lib](
 
 - BTI on every PMOS `delvto`: dVth_BTI = A_bti t^n_bti,
   **A_bti = 0.002 V/s^n (EXAMPLE, not kit data)**, n_bti = 1/6
-  (shared/refs/001_77fb2b0447716f1c.txt lines 130 and 148). 52.2 mV at
-  3.15e8 s, 43.1 mV at 1e8 s.
+  (Kikuta et al., Section IV, Eq. (1), the form Fig. 6 and Table III fit).
+  52.2 mV at 3.15e8 s, 43.1 mV at 1e8 s.
 - HCI on top, per device: every transistor that conducts during its stage's
   output transition (the NMOS of a falling stage output, the PMOS of a rising
   one) gets dVth_HCI = A_hci (t s_stage / s_ref)^n_hci, s_stage that stage's
   own 20-80 % output slew on that edge in the fresh cell at the same point.
   **A_hci = 1e-7 V/s^n for NMOS and PMOS (EXAMPLE, not kit data)**, n_hci =
-  0.63 (shared/refs/000_7eaa6ba9754beaf2.txt line 197), s_ref = 0.1 ns (a
-  round slew inside every slew grid of the kit's cells). Why the slew:
-  "longer input and output transition times result in an increasing number
-  of hot carriers" (same file, line 104); larger load "causes longer
-  transition times, accelerated HCI and had little impact on BTI" (lines 201
-  and 212). At s_ref and 3.15e8 s the HCI shift is 22.6 mV; inv_1 at its
-  largest slew and load (1.5 ns, 181 fF) carries a PMOS HCI shift of
-  0.134 V (on top of 52 mV BTI) and an NMOS one of 0.092 V (drive unit
-  files); buf_8's output-stage PMOS at 5 ns and 5 pF 0.319 V.
+  0.63 (Keane et al., Section IV-A), s_ref = 0.1 ns (a round slew inside
+  every slew grid of the kit's cells). Why the slew: "longer input and
+  output transition times result in an increasing number of hot carriers"
+  (Keane et al., Section III-B); larger load "causes longer transition
+  times, accelerated HCI and had little impact on BTI" (Keane et al.,
+  Section IV-B, Fig. 15(b)). At s_ref and 3.15e8 s the HCI shift is
+  22.6 mV; inv_1 at its largest slew and load (1.5 ns, 181 fF) carries a
+  PMOS HCI shift of 0.134 V (on top of 52 mV BTI) and an NMOS one of
+  0.092 V (drive unit files); buf_8's output-stage PMOS at 5 ns and 5 pF
+  0.319 V.
 - Stages are the channel-connected groups of the extracted netlist: inv_1
   and nand2_4 one (`Y`), buf_8 two (`a_27_47#`, then `X`), each stage slew
   probed in the same session.
@@ -155,7 +164,7 @@ that.
 
 ## HCI signature
 
-Keane (shared/refs/000_7eaa6ba9754beaf2.txt lines 201-212, Fig. 15(b)): HCI
+Keane et al. (Section IV-B, Fig. 15(b)): HCI
 grows with input transition time and with load. On the HCI part of
 `cell_rise` and `cell_fall` at t = 3.15e8 s, every step between neighbouring
 grid points (42 along slew at fixed load, 42 along load at fixed slew) is

@@ -2,7 +2,19 @@
 
 All figures below were measured on 2026-12-16 on this project's machine
 (8 cores, Debian 13, ngspice-45), with sky130A sky130_fd_sc_hd at
-tt_025C_1v80.
+tt_025C_1v80, and committed with this report in abcf4d3 (20:16 UTC); the
+last row of the CI table (6 min 20 s) was recorded in 09ecbf5 (20:24 UTC).
+The benchmark figures of section 5 are those of
+[bench.md](bench.md)'s run (`bash scripts/bench.sh`, 20:03 UTC, riage
+1502808-dirty, committed as 8d1e23b). Section 4 summarises
+[pincap.md](pincap.md) (commit 32d3d3b); its rise/fall-swap value
+(−1.4 %) differs from pincap.md's table (−1.5 %), and the run that gave
+−1.4 % is not recorded.
+
+> **As of issue 5's runs, not re-measured.** These figures were measured
+> with the kit's continuous model cards and the C-only extraction, on the
+> default job of that day (3 cells x 4 offsets), and were not re-measured
+> on the current flow for this report.
 
 ## 1. `.ci/run` with an empty HOME on a clean clone
 
@@ -79,9 +91,8 @@ issue states, written out literally:
 - 85 %.
 
 It also compares the ageing exponents with the reference documents
-(n = 1/6 from 001_77fb2b0447716f1c.txt line 130; 0.12 from
-000_7eaa6ba9754beaf2.txt line 197). A bound changes only by changing that
-test.
+(n = 1/6 from Kikuta et al., Section IV, Eq. (1); 0.12 from Keane et al.,
+Section IV-A). A bound changes only by changing that test.
 
 The same file checks every one of the **18 corners** the kit ships for
 sky130_fd_sc_hd:

@@ -10,6 +10,13 @@
 > UNMET.md they leave. The old flow remains available as `--models
 > continuous --extract c`.
 
+> **As of issue 5's run, not re-measured.** The figures of this report
+> were printed by the run below and committed with it in 32d3d3b on
+> 2026-12-16 (18:36 UTC), with the continuous cards and the C-only
+> extraction; they were not re-measured on the current flow for this
+> report (the adopted flow's pin capacitances against the kit are in
+> [fidelity.md](fidelity.md), commit 46676ea).
+
 All figures come from the spine test (`cargo test --release --test spine --
 --nocapture pin`, tests listed at the end) on the spine run: sky130A
 sky130_fd_sc_hd at tt_025C_1v80, cells extracted by Magic with LOD, fresh and

@@ -10,9 +10,19 @@
 > UNMET.md they leave. The old flow remains available as `--models
 > continuous --extract c`.
 
+> **As of issue 2's run, not re-measured.** Every figure below is as of
+> the spine run of 2026-12-16 (`cargo test --release --all-targets --
+> --nocapture`, test `tests/spine.rs`), whose figures were committed with
+> this report in 87abe55 (17:21 UTC). In the Time table, the clean-clone
+> CI time (4 min 48 s, `bash .ci/run`) and the characterisation time inside
+> it (164 s) were recorded in 2bae2fe and 57c204a the same day (17:29 UTC);
+> its other rows came with 87abe55. None of them was re-measured on the
+> current flow for this report.
+
 > Issue 5 ([issue5.md](issue5.md)) since changed how the job is split
-> (units, not cells: the characterisation inside CI now takes 121 s on 2
-> workers), made every point start from the same pulse width and Magic's
+> (units, not cells: the characterisation inside CI took 121 s on 2
+> workers in issue 5's clean-clone run of 2026-12-16, recorded in
+> abcf4d3), made every point start from the same pulse width and Magic's
 > capacitor order canonical (values moved in their last digits; every
 > median below came out the same), and tightened the wrong-`timing_sense`
 > tolerance. The figures below are issue 2's.
