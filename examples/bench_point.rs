@@ -108,7 +108,6 @@ fn main() -> R<()> {
         cell: "inv_1".into(),
         run_dir: work.join("inv_1"),
         offsets: Vec::new(),
-        netlist: None,
         lod: true,
         parasitics: riage::extract::Parasitics::default(),
     })?;

@@ -131,7 +131,7 @@ for k in $(seq 1 "$n"); do
 done
 rows_buf8() {
   rm -rf "$cal/c$1/units"
-  ./target/release/riage units --run-dir "$cal/c$1" --offsets fresh:0e0:-:pmos \
+  ./target/release/riage units --run-dir "$cal/c$1" --offsets fresh:0e0:- \
     --units fresh__A-X__s0,fresh__A-X__s1,fresh__A-X__s5,fresh__A-X__s6 > /dev/null
 }
 echo "bench: (b) machine" >&2

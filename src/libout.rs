@@ -2,7 +2,7 @@
 //! each stress time), with the kit header's thresholds and units and a header
 //! comment that says what produced it.
 
-use crate::ageing::{Offset, Target};
+use crate::ageing::Offset;
 use crate::cells::{self, Sense};
 use crate::charact::describe;
 use crate::extract::{ExtractOptions, Parasitics};
@@ -30,19 +30,15 @@ pub struct AgeingNote {
 /// `riage_fresh` or `riage_aged_t<seconds>s`.
 ///
 /// A drive-case offset (BTI plus HCI) is `riage_aged_drive_t<seconds>s`, or
-/// `riage_aged_drive_fixed_t<seconds>s` for one fixed stress condition, with
-/// `_FAULT_<name>` after it for a planted fault.
+/// `riage_aged_drive_fixed_t<seconds>s` for one fixed stress condition.
 pub fn lib_file_name(kit: &Kit, corner: &str, offset: &Offset) -> String {
     if let (Some(d), Some(t)) = (&offset.drive, offset.stress_s) {
         return format!(
-            "{}__{}__riage_aged_drive{}_{}{}.lib",
+            "{}__{}__riage_aged_drive{}_{}.lib",
             kit.lib,
             corner,
             if d.stress.is_some() { "_fixed" } else { "" },
-            crate::ageing::stress_label(t),
-            d.fault
-                .map(|f| format!("_FAULT_{}", f.name().replace('-', "_")))
-                .unwrap_or_default()
+            crate::ageing::stress_label(t)
         );
     }
     let kind = match (offset.stress_s, offset.dvth == 0.0) {
@@ -50,12 +46,7 @@ pub fn lib_file_name(kit: &Kit, corner: &str, offset: &Offset) -> String {
         (Some(_), _) => format!("riage_aged_{}", offset.label),
         (None, false) => format!("riage_offset_{}", offset.label),
     };
-    let fault = if offset.target == Target::NmosFault {
-        "_FAULT_nmos"
-    } else {
-        ""
-    };
-    format!("{}__{}__{}{}.lib", kit.lib, corner, kind, fault)
+    format!("{}__{}__{}.lib", kit.lib, corner, kind)
 }
 
 fn sense(s: Sense) -> TimingSense {
@@ -66,27 +57,15 @@ fn sense(s: Sense) -> TimingSense {
     }
 }
 
-/// How the default group (no `when`) of a dependency with several
-/// sensitising states is formed from its states' groups, value by value.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum DefaultRule {
-    /// Every value of the default group is the largest over the states:
-    /// STA without conditions is safe. What riage writes.
-    Worst,
-    /// The smallest instead (min for max): a planted fault, checks only.
-    BestFault,
-}
-
-/// Element-wise extreme over `tables` (all of one shape).
-fn extreme(tables: &[&Vec<Vec<f64>>], rule: DefaultRule) -> Vec<Vec<f64>> {
+/// Element-wise largest over `tables` (all of one shape): the default group
+/// (no `when`) of a dependency with several sensitising states, so that STA
+/// without conditions is safe.
+fn worst(tables: &[&Vec<Vec<f64>>]) -> Vec<Vec<f64>> {
     let mut out = tables[0].clone();
     for t in &tables[1..] {
         for (orow, trow) in out.iter_mut().zip(t.iter()) {
             for (o, v) in orow.iter_mut().zip(trow) {
-                *o = match rule {
-                    DefaultRule::Worst => o.max(*v),
-                    DefaultRule::BestFault => o.min(*v),
-                };
+                *o = o.max(*v);
             }
         }
     }
@@ -101,18 +80,8 @@ fn extreme(tables: &[&Vec<Vec<f64>>], rule: DefaultRule) -> Vec<Vec<f64>> {
 /// input and sense in the order of the arcs: a dependency with one sensitising state is one group
 /// without `when`; one with several states is one group per state with
 /// `when` and `sdf_cond`, after one default group without `when` whose
-/// every value is the largest over its states ([`DefaultRule::Worst`]).
+/// every value is the largest over its states.
 pub fn liberty_cell(m: &Measured, corner: &Corner) -> Result<Cell, FlowError> {
-    liberty_cell_with(m, corner, DefaultRule::Worst)
-}
-
-/// [`liberty_cell`] with the default groups' rule given (a planted fault
-/// writes the best instead of the worst).
-pub fn liberty_cell_with(
-    m: &Measured,
-    corner: &Corner,
-    rule: DefaultRule,
-) -> Result<Cell, FlowError> {
     let u = &corner.header.units;
     let short = m
         .result
@@ -237,7 +206,7 @@ pub fn liberty_cell_with(
                 continue;
             }
             let pick = |f: fn(&crate::charact::ArcTables) -> &Vec<Vec<f64>>| {
-                extreme(&members.iter().map(|(_, a)| f(a)).collect::<Vec<_>>(), rule)
+                worst(&members.iter().map(|(_, a)| f(a)).collect::<Vec<_>>())
             };
             out.timings.push(timing(
                 None,
@@ -331,9 +300,6 @@ pub fn provenance(
             ),
         });
         v.push("HCI part of a value = this library's value minus the BTI-only library's value at the same t.".into());
-        if let Some(f) = d.fault {
-            v.push(format!("PLANTED FAULT: {}. Not for use.", f.describe()));
-        }
         return Ok(v);
     }
     match (offset.stress_s, note) {
@@ -347,9 +313,6 @@ pub fn provenance(
         )),
         _ if offset.dvth == 0.0 => v.push("Ageing: none (fresh silicon).".into()),
         _ => v.push(format!("Threshold offset {} V ({}).", num(offset.dvth), describe(offset))),
-    }
-    if offset.target == Target::NmosFault {
-        v.push("PLANTED FAULT: the shift is on NMOS instead of PMOS. Not for use.".into());
     }
     Ok(v)
 }

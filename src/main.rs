@@ -181,10 +181,6 @@ struct CellArgs {
     /// The cell's run folder.
     #[arg(long)]
     run_dir: PathBuf,
-    /// Simulate this netlist instead of the extracted one (planted faults;
-    /// LVS is reported but does not stop the run).
-    #[arg(long)]
-    netlist: Option<PathBuf>,
     /// Extract without LOD parameters (sa, sb, sd).
     #[arg(long)]
     no_lod: bool,
@@ -208,7 +204,6 @@ impl CellArgs {
             cell: self.cell,
             run_dir: self.run_dir,
             offsets,
-            netlist: self.netlist,
             lod: !self.no_lod,
             parasitics: self.parasitics,
         })
@@ -219,8 +214,11 @@ impl CellArgs {
 struct WorkerArgs {
     #[command(flatten)]
     cell: CellArgs,
-    /// Offsets as label:dvth:stress:target, comma-separated.
-    #[arg(long, value_name = "LABEL:DVTH:STRESS:TARGET,...")]
+    /// Offsets, comma-separated: label:dvth:stress (dVth in V on every PMOS,
+    /// stress time in s or `-`), and for a drive case
+    /// :a_bti/n_bti/a_hci_nmos/a_hci_pmos/n_hci/s_ref with, for one fixed
+    /// stress condition, /stress_slew/stress_load after it.
+    #[arg(long, value_name = "LABEL:DVTH:STRESS[:DRIVE],...")]
     offsets: String,
 }
 
@@ -350,7 +348,6 @@ fn run(o: RunArgs) -> Result<(), String> {
                     bti: *law,
                     hci: *h,
                     stress: *fixed,
-                    fault: None,
                 };
                 offsets.push(Offset::drive(case, *t).map_err(|e| e.to_string())?);
             }

@@ -306,8 +306,9 @@ pub fn parallel_efficiency_ok(eff: f64) -> bool {
     eff >= PARALLEL_EFFICIENCY_GOAL
 }
 
-/// A planted fault is caught when the value it changes falls outside the
-/// tolerance of the gate that watches it (`within` is that gate's verdict).
+/// A fault that a test plants (a patch or an edited copy) is caught when
+/// the value it changes falls outside the tolerance of the gate that
+/// watches it (`within` is that gate's verdict).
 pub fn fault_caught(within: bool) -> bool {
     !within
 }

@@ -11,7 +11,7 @@ use std::path::{Path, PathBuf};
 use std::sync::{Mutex, MutexGuard, OnceLock};
 use std::time::Instant;
 
-use riage::ageing::{Offset, Target, example_bti, example_hci};
+use riage::ageing::{Offset, example_bti, example_hci};
 use riage::cells::{self, Arc};
 use riage::charact::{Bench, Levels};
 use riage::check::direct::{
@@ -87,12 +87,11 @@ fn arc_of(short: &str, input: &str) -> Arc {
         .unwrap()
 }
 
-fn dvth(target: Target, v: f64, label: &str) -> Offset {
+fn dvth(v: f64, label: &str) -> Offset {
     Offset {
         label: label.to_string(),
         stress_s: None,
         dvth: v,
-        target,
         drive: None,
     }
 }
@@ -111,9 +110,8 @@ fn show(tag: &str, p: &DirectPoint) {
     );
 }
 
-/// (1) inv_1 at 0.1 ns / 10 fF: a PMOS shift slows the rising output only,
-/// the planted NMOS fault the falling output only; a negligible shift
-/// through the wrappers changes nothing.
+/// (1) inv_1 at 0.1 ns / 10 fF: a PMOS shift slows the rising output only;
+/// a negligible shift through the wrappers changes nothing.
 #[test]
 fn inv_1_offsets_act_on_the_right_edge() {
     let kit = kit();
@@ -127,25 +125,17 @@ fn inv_1_offsets_act_on_the_right_edge() {
     let fresh = arc_point(&a, slew, load, &Offset::fresh(), &run).unwrap();
     eprintln!("arc_point inv_1 fresh: {:.3} s", t.elapsed().as_secs_f64());
     let t = Instant::now();
-    let pmos = arc_point(&a, slew, load, &dvth(Target::Pmos, 0.05, "p50mV"), &run).unwrap();
+    let pmos = arc_point(&a, slew, load, &dvth(0.05, "p50mV"), &run).unwrap();
     eprintln!(
         "arc_point inv_1 aged (wrapper): {:.3} s",
         t.elapsed().as_secs_f64()
     );
-    let nmos = arc_point(
-        &a,
-        slew,
-        load,
-        &dvth(Target::NmosFault, 0.05, "n50mV"),
-        &run,
-    )
-    .unwrap();
-    let tiny = arc_point(&a, slew, load, &dvth(Target::Pmos, 1e-9, "p1nV"), &run).unwrap();
+    // FAULT-REPLANT: an NMOS +50 mV point (BTI on NMOS) here, asserted to slow cell_fall by >= 2 % and leave cell_rise within 0.5 %.
+    let tiny = arc_point(&a, slew, load, &dvth(1e-9, "p1nV"), &run).unwrap();
     show("fresh", &fresh);
     show("PMOS +50 mV", &pmos);
-    show("NMOS +50 mV (fault)", &nmos);
     show("PMOS +1 nV", &tiny);
-    for p in [&fresh, &pmos, &nmos, &tiny] {
+    for p in [&fresh, &pmos, &tiny] {
         for v in [
             p.cell_rise,
             p.cell_fall,
@@ -159,16 +149,10 @@ fn inv_1_offsets_act_on_the_right_edge() {
         rel(pmos.cell_rise, fresh.cell_rise),
         rel(pmos.cell_fall, fresh.cell_fall),
     );
-    let (nr, nf) = (
-        rel(nmos.cell_rise, fresh.cell_rise),
-        rel(nmos.cell_fall, fresh.cell_fall),
-    );
     eprintln!(
-        "PMOS: cell_rise {:+.3} %, cell_fall {:+.3} %; NMOS fault: cell_rise {:+.3} %, cell_fall {:+.3} %",
+        "PMOS: cell_rise {:+.3} %, cell_fall {:+.3} %",
         pr * 100.0,
-        pf * 100.0,
-        nr * 100.0,
-        nf * 100.0
+        pf * 100.0
     );
     assert!(
         spec::bti_rise_ok(pr),
@@ -177,14 +161,6 @@ fn inv_1_offsets_act_on_the_right_edge() {
     assert!(
         spec::other_edge_point_ok(pf),
         "PMOS shift must leave cell_fall within 0.5 %: {pf}"
-    );
-    assert!(
-        spec::bti_rise_ok(nf),
-        "NMOS fault must slow cell_fall by >= 2 %: {nf}"
-    );
-    assert!(
-        spec::other_edge_point_ok(nr),
-        "NMOS fault must leave cell_rise within 0.5 %: {nr}"
     );
     // The wrapper itself is neutral: 1 nV through it equals the kit model.
     for (x, y) in [
@@ -239,7 +215,7 @@ fn chain_of_six_follows_logic_and_ages() {
     let run = fresh_dir("chain");
     let (slew, load) = (0.1e-9, 20e-15);
     let netlists = &extract(&run, &["inv_1", "nand2_4", "buf_8"]);
-    let [fresh, aged] = [Offset::fresh(), dvth(Target::Pmos, 0.05, "p50mV")].map(|off| {
+    let [fresh, aged] = [Offset::fresh(), dvth(0.05, "p50mV")].map(|off| {
         let t = Instant::now();
         let r = chain(kit, corner(), &stages, netlists, slew, load, &off, &run).unwrap();
         eprintln!(
@@ -318,7 +294,7 @@ fn errors_name_the_point_and_quote_ngspice() {
     let arc = arc_of("inv_1", "A");
     let run = fresh_dir("errors");
     let nets = extract(&run, &["inv_1"]);
-    let off = dvth(Target::Pmos, 0.05, "p50mV");
+    let off = dvth(0.05, "p50mV");
 
     let missing = run.join("no_such_netlist.spice");
     let e = DirectArc::new(kit, corner(), "inv_1", &missing, &arc).unwrap_err();
@@ -380,14 +356,7 @@ fn errors_name_the_point_and_quote_ngspice() {
     // 99.5 %; 0.8 V still settles), and at 1.2 V the output never rises
     // past 50 %, so ngspice's measurement fails.
     let a = DirectArc::new(kit, corner(), "inv_1", &nets["inv_1"], &arc).unwrap();
-    let e = arc_point(
-        &a,
-        0.1e-9,
-        10e-15,
-        &dvth(Target::Pmos, 0.84, "p840mV"),
-        &run,
-    )
-    .unwrap_err();
+    let e = arc_point(&a, 0.1e-9, 10e-15, &dvth(0.84, "p840mV"), &run).unwrap_err();
     let msg = e.to_string();
     eprintln!("unsettled: {msg}");
     assert!(matches!(e, DirectError::NotSettled { .. }), "{msg}");
@@ -395,14 +364,7 @@ fn errors_name_the_point_and_quote_ngspice() {
         msg.contains("did not settle") && msg.contains("p840mV"),
         "{msg}"
     );
-    let e = arc_point(
-        &a,
-        0.1e-9,
-        10e-15,
-        &dvth(Target::Pmos, 1.2, "p1200mV"),
-        &run,
-    )
-    .unwrap_err();
+    let e = arc_point(&a, 0.1e-9, 10e-15, &dvth(1.2, "p1200mV"), &run).unwrap_err();
     let msg = e.to_string();
     eprintln!("failed measurement: {msg}");
     assert!(matches!(e, DirectError::Meas { .. }), "{msg}");
@@ -443,7 +405,7 @@ fn inv_1_arc_deck_golden() {
         slew_upper_fall: 0.8,
         slew_derate: 1.0,
     };
-    let off = dvth(Target::Pmos, 0.05, "p50mV");
+    let off = dvth(0.05, "p50mV");
     let d = ArcDeck {
         cell: "sky130_fd_sc_hd__inv_1",
         corner: CORNER,
@@ -538,7 +500,7 @@ fn direct_agrees_with_the_session() {
             .collect();
         let mut b =
             Bench::new(&mut s, &full, &inputs, corner.levels, corner.vdd, &devices).unwrap();
-        for off in [Offset::fresh(), dvth(Target::Pmos, 0.05, "p50mV")] {
+        for off in [Offset::fresh(), dvth(0.05, "p50mV")] {
             b.apply(&off).unwrap();
             let p = b.point(&arc, slew, load).unwrap();
             let d = arc_point(&a, slew, load, &off, &run).unwrap();
@@ -678,7 +640,7 @@ fn several_outputs_and_static_stages_agree_with_the_session() {
         b.set_outputs(&outputs, other_load);
         let t = Instant::now();
         let sd = b
-            .drive_point(&arc, slew, load, Some(&bti), Some(&hci), t_s, None)
+            .drive_point(&arc, slew, load, Some(&bti), Some(&hci), t_s)
             .unwrap();
         let t_session = t.elapsed().as_secs_f64();
         let t = Instant::now();

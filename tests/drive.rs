@@ -82,7 +82,7 @@ fn errors_name_the_point(
     let (bti, hci) = (example_bti(), example_hci());
     let (slew, load) = (0.1e-9, 10e-15);
     let m = b
-        .drive_point(arc, slew, load, Some(&bti), Some(&hci), T_S, None)
+        .drive_point(arc, slew, load, Some(&bti), Some(&hci), T_S)
         .unwrap_err()
         .to_string();
     eprintln!("no stages (session): {m}");
@@ -147,7 +147,7 @@ fn errors_name_the_point(
     .unwrap();
     b.set_stages(stages);
     let m = b
-        .drive_point(arc, slew, load, Some(&bti), Some(&huge), T_S, None)
+        .drive_point(arc, slew, load, Some(&bti), Some(&huge), T_S)
         .unwrap_err()
         .to_string();
     eprintln!("HCI prefactor 0.002 (session): {m}");
@@ -224,10 +224,10 @@ fn drive_point_session_and_direct_agree() {
                 load * 1e15
             );
             let sd = b
-                .drive_point(&arc, slew, load, Some(&bti), Some(&hci), T_S, None)
+                .drive_point(&arc, slew, load, Some(&bti), Some(&hci), T_S)
                 .unwrap();
             let sb = b
-                .drive_point(&arc, slew, load, Some(&bti), None, T_S, None)
+                .drive_point(&arc, slew, load, Some(&bti), None, T_S)
                 .unwrap();
             // BTI-only equals the uniform BTI offset (a row of one load, as
             // `riage run` measures it) to the last bit.
@@ -383,7 +383,7 @@ fn drive_point_session_and_direct_agree() {
             )
             .unwrap();
         let dl = b
-            .drive_point(&arc, large.0, large.1, Some(&bti), Some(&hci), T_S, None)
+            .drive_point(&arc, large.0, large.1, Some(&bti), Some(&hci), T_S)
             .unwrap();
         let (fv, dv) = (
             fp[0].by_output_edge(arc.sense),

@@ -4,7 +4,7 @@
 
 use std::path::{Path, PathBuf};
 
-use riage::extract::{ExtractError, ExtractOptions, double_length, extract_cell, lvs};
+use riage::extract::{ExtractError, ExtractOptions, extract_cell, lvs};
 use riage::kit::Kit;
 
 mod common;
@@ -103,13 +103,46 @@ fn buf_8_extracts_and_passes_lvs() {
     extract_and_check("buf_8");
 }
 
+/// `text` with the `l=` of device `device` (its line, or a `+` line that
+/// continues it) doubled; everything else kept. `None` if the device or its
+/// `l=` is not found.
+fn double_l(text: &str, device: &str) -> Option<String> {
+    let mut lines: Vec<String> = text.lines().map(str::to_string).collect();
+    let first = lines.iter().position(|l| {
+        l.split_whitespace()
+            .next()
+            .is_some_and(|w| w.eq_ignore_ascii_case(device))
+    })?;
+    for k in first..lines.len() {
+        if k > first && !lines[k].starts_with('+') {
+            break;
+        }
+        let mut words: Vec<String> = lines[k].split_whitespace().map(str::to_string).collect();
+        let Some(w) = words
+            .iter_mut()
+            .find(|w| w.len() > 2 && w[..2].eq_ignore_ascii_case("l="))
+        else {
+            continue;
+        };
+        let l: f64 = w[2..].parse().ok()?;
+        *w = format!("{}={}", &w[..1], 2.0 * l);
+        lines[k] = words.join(" ");
+        let mut out = lines.join("\n");
+        if text.ends_with('\n') {
+            out.push('\n');
+        }
+        return Some(out);
+    }
+    None
+}
+
 #[test]
 fn doubled_length_is_a_property_error() {
     let k = kit();
     let dir = fresh_dir("fault");
     let x = extract_cell(&k, "inv_1", &dir, &ExtractOptions::default()).unwrap();
     let good = std::fs::read_to_string(&x.lvs_netlist).unwrap();
-    let bad = double_length(&good, "X0").unwrap();
+    let bad = double_l(&good, "X0").unwrap();
     assert_ne!(good, bad);
     let bad_path = dir.join("inv_1_bad.spice");
     std::fs::write(&bad_path, &bad).unwrap();
@@ -123,13 +156,6 @@ fn doubled_length_is_a_property_error() {
     assert!(e.contains("l layout=0.3 reference=0.15"), "{e}");
     // The untouched netlist is clean in the same folder.
     assert!(lvs(&k, &x.cell, &x.lvs_netlist, &dir).unwrap().is_clean());
-    // An unknown device is an error naming it and the cell.
-    let err = double_length(&good, "X42").unwrap_err();
-    let msg = err.to_string();
-    assert!(
-        msg.contains("X42") && msg.contains("sky130_fd_sc_hd__inv_1"),
-        "{msg}"
-    );
     std::fs::remove_dir_all(&dir).unwrap();
 }
 

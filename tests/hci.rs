@@ -11,17 +11,13 @@
 //! Three runs, once per test binary, in `$CARGO_TARGET_TMPDIR/hci`:
 //! `bti` (no HCI option), `drive` (the same options plus HCI, use
 //! condition) and `fixed` (inv_1 only, t = 3.15e8 s, one fixed stress
-//! condition at the grid's middle point); then three `riage worker` runs of
-//! inv_1 at t = 3.15e8 s, each with one planted fault (`faults/<name>`).
-//! Direct `ngspice -b` drive-case and BTI-only runs at two grid points of
-//! every arc give the measurement noise of the HCI part and the reference
-//! the faults are caught against.
+//! condition at the grid's middle point). Direct `ngspice -b` drive-case
+//! and BTI-only runs at two grid points of every arc give the measurement
+//! noise of the HCI part and its reference.
 
 mod common;
 
-use riage::ageing::{
-    DriveCase, HciFault, N_BTI_DEFAULT, N_HCI_DEFAULT, Offset, example_bti, example_hci,
-};
+use riage::ageing::{N_BTI_DEFAULT, N_HCI_DEFAULT, Offset, example_bti, example_hci};
 use riage::cells::Arc;
 use riage::check::direct::{self, DirectArc};
 use riage::check::hci::{self as hcheck, Axis};
@@ -67,9 +63,7 @@ struct Runs {
     bti: PathBuf,
     drive: PathBuf,
     fixed: PathBuf,
-    /// Each planted fault's `riage worker` run folder of inv_1.
-    faults: Vec<(HciFault, PathBuf)>,
-    seconds: [f64; 4],
+    seconds: [f64; 3],
 }
 
 use common::exe;
@@ -144,60 +138,17 @@ fn make_runs() -> Runs {
         "3.15e8",
         &["--example-a-hci", "--hci-stress", &stress],
     );
-    let start = std::time::Instant::now();
-    let faults: Vec<(HciFault, PathBuf)> = HciFault::ALL
-        .iter()
-        .map(|f| (*f, root.join("faults").join(f.name())))
-        .collect();
-    std::thread::scope(|sc| {
-        for (f, dir) in &faults {
-            sc.spawn(move || fault_worker(*f, dir));
-        }
-    });
-    let s3 = start.elapsed().as_secs_f64();
+    // FAULT-REPLANT: three `riage worker` runs of inv_1 (fault_worker), one per HciFault planted through --offsets, into root/faults/<name>, timed as seconds[3].
     Runs {
         root,
         bti,
         drive,
         fixed,
-        faults,
-        seconds: [s0, s1, s2, s3],
+        seconds: [s0, s1, s2],
     }
 }
 
-/// A `riage worker` run of inv_1 into `dir` with the BTI-only offset at
-/// T_S and the drive case at T_S with `fault` planted (EXAMPLE laws).
-fn fault_worker(fault: HciFault, dir: &Path) {
-    let bti = example_bti();
-    let case = DriveCase {
-        bti,
-        hci: example_hci(),
-        stress: None,
-        fault: Some(fault),
-    };
-    let offsets = [
-        Offset::bti(&bti, T_S).unwrap(),
-        Offset::drive(case, T_S).unwrap(),
-    ];
-    let o = Command::new(exe())
-        .args(["worker", "--kit", KIT, "--lib", LIB, "--corner", CORNER])
-        .args(["--cell", "inv_1", "--run-dir"])
-        .arg(dir)
-        .args(["--offsets", &flow::encode_offsets(&offsets)])
-        .output()
-        .unwrap();
-    assert!(
-        o.status.success(),
-        "riage worker with {} failed:\n{}",
-        fault.name(),
-        String::from_utf8_lossy(&o.stderr)
-    );
-}
-
-/// The drive result of a planted fault's run.
-fn fault_result(dir: &Path, fault: HciFault) -> Value {
-    json(&dir.join(format!("t3.15e8s-drive-FAULT-{}.json", fault.name())))
-}
+// FAULT-REPLANT: fault_worker (a `riage worker` run of inv_1 with a planted HciFault) and fault_result (its drive result JSON).
 
 fn lib_path(out: &Path, kind: &str) -> PathBuf {
     out.join("lib")
@@ -236,8 +187,8 @@ fn lib_value(lib: &Library, cell: &str, input: &str, table: &str, i: usize, j: u
 fn the_run_writes_three_libraries_that_opensta_and_yosys_read() {
     let r = runs();
     println!(
-        "run times: BTI-only {:.1} s, with HCI (seeded from tests/cells.rs when it ran first) {:.1} s, fixed stress (inv_1) {:.1} s, three planted-fault workers (inv_1) {:.1} s",
-        r.seconds[0], r.seconds[1], r.seconds[2], r.seconds[3]
+        "run times: BTI-only {:.1} s, with HCI (seeded from tests/cells.rs when it ran first) {:.1} s, fixed stress (inv_1) {:.1} s",
+        r.seconds[0], r.seconds[1], r.seconds[2]
     );
     let libs = [
         ("fresh", lib_path(&r.drive, "fresh")),
@@ -509,8 +460,7 @@ struct DirectAt {
     /// cell_rise, cell_fall, rise_transition, fall_transition (s).
     drive: [f64; 4],
     bti: [f64; 4],
-    /// Each stage's (node, rise, fall) slews (s) the fresh run measured.
-    stage_slews: Vec<(String, f64, f64)>,
+    // FAULT-REPLANT: `stage_slews` (each stage's node, rise, fall slews of the fresh run), read only by planted_hci_faults_are_caught.
 }
 
 impl DirectAt {
@@ -563,11 +513,6 @@ fn directs() -> &'static [DirectAt] {
                             j,
                             drive: d.aged.values(),
                             bti: b.values(),
-                            stage_slews: d
-                                .stage_slews
-                                .iter()
-                                .map(|s| (s.node.clone(), s.rise_s, s.fall_s))
-                                .collect(),
                         }
                     })
                 })
@@ -857,133 +802,7 @@ fn hci_signature_grows_with_slew_and_load() {
     });
 }
 
-/// Planted faults, each a `riage worker` run of inv_1 at t = 3.15e8 s, each
-/// caught by a value on the named arc inv_1 A->Y:
-/// - HCI weight ignored (every stage slew taken as s_ref): the stress no
-///   longer follows the slew (the largest NMOS shift recorded per point is
-///   flat along the slew axis) and the HCI part misses the direct run's
-///   beyond max(5 %, 2 ps);
-/// - HCI part written as BTI-only minus drive: the part is not drive minus
-///   BTI-only, and has the wrong sign against the direct run;
-/// - HCI weights swapped between NMOS and PMOS: at a point whose rising and
-///   falling stage slews differ by more than the session-vs-direct gate,
-///   the HCI part misses the direct run's beyond max(5 %, 2 ps).
-#[test]
-fn planted_hci_faults_are_caught() {
-    let r = runs();
-    let infos = arc_infos();
-    let x = infos.iter().position(|x| x.short == "inv_1").unwrap();
-    let ds: Vec<&DirectAt> = directs().iter().filter(|d| d.a == x).collect();
-    let full = kit().cell_name("inv_1");
-    let bti = json(&r.drive.join("runs/inv_1/t3.15e8s.json"));
-    for (fault, dir) in &r.faults {
-        let f = fault_result(dir, *fault);
-        let fa = &f["arcs"][0];
-        let arc = format!("{full} A->Y");
-        // The part against the direct runs at the DIRECT_AT points.
-        let mut caught = Vec::new();
-        for d in &ds {
-            let differ = d
-                .stage_slews
-                .iter()
-                .any(|(_, r, f)| !spec::session_direct_ok(r / f - 1.0));
-            for (k, tk) in TABLES.iter().enumerate().take(2) {
-                let part = table(&fa["hci_part"][tk])[d.i][d.j];
-                let rel = part / d.part(k) - 1.0;
-                let abs = part - d.part(k);
-                let verdict = spec::fault_caught(spec::direct_ok(rel, abs));
-                println!(
-                    "fault {}: {arc} {} at [{}][{}]: HCI part {:.3} ps vs direct {:.3} ps ({:+.1} %){}{}",
-                    fault.name(),
-                    tk,
-                    d.i,
-                    d.j,
-                    part * 1e12,
-                    d.part(k) * 1e12,
-                    rel * 100.0,
-                    if differ {
-                        format!(
-                            "; stage slews rise/fall {:?} ps",
-                            d.stage_slews
-                                .iter()
-                                .map(|(_, r, f)| (
-                                    (r * 1e13).round() / 10.0,
-                                    (f * 1e13).round() / 10.0
-                                ))
-                                .collect::<Vec<_>>()
-                        )
-                    } else {
-                        String::new()
-                    },
-                    if verdict { ": CAUGHT" } else { "" }
-                );
-                if verdict && (*fault != HciFault::WeightsSwapped || differ) {
-                    caught.push(format!("HCI part vs direct {} [{}][{}]", tk, d.i, d.j));
-                }
-            }
-        }
-        // The HCI signature of the faulted delay tables, for the report.
-        let n = noise_rel();
-        for t in ["cell_rise", "cell_fall"] {
-            let (h, x) = (table(&fa["hci_part"][t]), table(&fa[t]));
-            let sig = hcheck::signature(&h, &|i, j| n * x[i][j].abs()).unwrap();
-            let (ts, tl) = sig.total();
-            println!(
-                "fault {}: {arc} {t}: HCI part rises on {}/{ts} slew steps and {}/{tl} load steps, {} steps fall beyond noise",
-                fault.name(),
-                sig.rising.0,
-                sig.rising.1,
-                sig.falling.len()
-            );
-        }
-        match fault {
-            HciFault::WeightIgnored => {
-                // The stress recorded per point: flat along the slew axis.
-                let mut grows = 0;
-                let mut steps = 0;
-                for j in 0..7 {
-                    let mut prev = None;
-                    for i in 0..7 {
-                        let u = json(&dir.join(format!(
-                            "units/t3.15e8s-drive-FAULT-{}__A-Y__s{i}.json",
-                            fault.name()
-                        )));
-                        let v = u["drive"][j]["max_nmos_shift_v"].as_f64().unwrap();
-                        if let Some(p) = prev {
-                            steps += 1;
-                            if v > p {
-                                grows += 1;
-                            }
-                        }
-                        prev = Some(v);
-                    }
-                }
-                println!(
-                    "fault {}: {arc}: largest NMOS shift rises on {grows} of {steps} slew steps",
-                    fault.name()
-                );
-                if grows == 0 {
-                    caught.push(format!("NMOS shift rises on 0 of {steps} slew steps"));
-                }
-            }
-            HciFault::PartSignSwapped => {
-                let bad = part_violations(&arc, fa, &bti["arcs"][0]);
-                println!(
-                    "fault {}: {} violations of hci_part = drive - BTI-only, first: {}",
-                    fault.name(),
-                    bad.len(),
-                    bad.first().map_or("none", String::as_str)
-                );
-                if !bad.is_empty() {
-                    caught.push(bad[0].clone());
-                }
-            }
-            HciFault::WeightsSwapped => {}
-        }
-        println!("fault {}: caught by {caught:?}", fault.name());
-        assert!(!caught.is_empty(), "fault {} was not caught", fault.name());
-    }
-}
+// FAULT-REPLANT: planted_hci_faults_are_caught (each HciFault worker run of inv_1 judged against the direct runs at DIRECT_AT, the HCI signature, the NMOS shift along the slew axis and part_violations).
 
 /// The input pin capacitances of the drive-case library (measured in the
 /// session at the grid's middle point with that point's drive-case shifts)
@@ -1097,7 +916,7 @@ fn fixed_stress_equals_the_use_condition_at_its_point() {
 fn derate_report_of_the_drive_run() {
     use riage::report::{self, Mechanism};
     let r = runs();
-    let rep = report::build(&r.drive, None).unwrap();
+    let rep = report::build(&r.drive).unwrap();
     assert_eq!(rep.derates.len(), 4 * 4 * 2 * 3);
     let mut rd = csv::Reader::from_path(r.drive.join("report/derate.csv")).unwrap();
     assert_eq!(rd.records().count(), rep.derates.len());
@@ -1157,9 +976,7 @@ fn derate_report_of_the_drive_run() {
 /// The cost of one flat derate with HCI (issue 7): the six-stage chain and
 /// the Yosys-mapped small design timed with OpenSTA at t = 3.15e8 s with
 /// (a) the drive-case Liberty, (b) fresh + the drive report's per-cell
-/// derate file, (c) fresh + one flat derate (median and worst rules), and
-/// the derate file with rise and fall swapped (reported; the planted fault
-/// is required to be caught on the BTI-only chain of tests/spine.rs). On
+/// derate file, (c) fresh + one flat derate (median and worst rules). On
 /// each chain path the per-cell file must beat the flat median, else a row
 /// of UNMET.md.
 #[test]
@@ -1180,7 +997,6 @@ fn flat_derate_cost_with_hci() {
     println!("|---|---|---|---|---|---|");
     let (slew_ns, load_pf) = (0.1, 0.02);
     let mut measured = Vec::new();
-    let mut swap_caught = Vec::new();
     for edge in ["rise", "fall"] {
         let stim = riage::sta::Stimulus {
             input_rise: edge == "rise",
@@ -1203,11 +1019,9 @@ fn flat_derate_cost_with_hci() {
                 })
                 .collect()
         };
-        common::judge_chain_path(edge, &errs, &mut measured, &mut swap_caught);
+        common::judge_chain_path(edge, &errs, &mut measured);
     }
-    // The swapped file is the spine's planted fault (caught there, on the
-    // BTI-only chain); here it is reported, not required.
-    println!("fault tcl-rise-fall-swapped (drive): beyond the flat median on {swap_caught:?}");
+    // FAULT-REPLANT: the swapped derate file (drive case) was reported here, beyond the flat median on which chain paths.
     common::assert_unmet_true("derate-file-drive", &measured, riage::check::pct);
     common::small_design_costs(&ways, slew_ns, load_pf, &wd);
 }

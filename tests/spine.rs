@@ -10,7 +10,7 @@
 
 mod common;
 
-use riage::ageing::{Offset, Target};
+use riage::ageing::Offset;
 use riage::check::{self, TableErr, pct};
 use riage::flow::{self, Corner};
 use riage::kit::Kit;
@@ -145,23 +145,6 @@ impl Spine {
 /// Fails unless the rows of `kind` in UNMET.md are exactly the misses.
 fn assert_unmet_true(kind: &str, measured: &[(String, f64, bool)]) {
     common::assert_unmet_true(kind, measured, pct);
-}
-
-/// Runs a `riage worker` for inv_1 at `offsets` into `run` (optionally on a
-/// given netlist) and fails with its stderr if it fails.
-fn inv_1_worker(run: &Path, offsets: &[Offset], netlist: Option<&Path>) {
-    let mut c = Command::new(exe());
-    c.args([
-        "worker", "--kit", KIT, "--lib", LIB, "--corner", CORNER, "--cell", "inv_1",
-    ])
-    .arg("--run-dir")
-    .arg(run)
-    .args(["--offsets", &flow::encode_offsets(offsets)]);
-    if let Some(n) = netlist {
-        c.arg("--netlist").arg(n);
-    }
-    let o = c.output().unwrap();
-    assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
 }
 
 /// Runs `riage run` on the sample cells into `out` with `extra` options.
@@ -439,97 +422,9 @@ fn fault_unit_off_by_1000_is_caught() {
     );
 }
 
-#[test]
-fn fault_l_doubled_is_caught() {
-    let s = spine();
-    let k = &s.kit;
-    let wd = s.workdir("fault_ldouble");
-    let full = k.cell_name("inv_1");
-    let src = s
-        .out
-        .join("runs/inv_1/extract")
-        .join(format!("{full}.spice"));
-    let text = std::fs::read_to_string(&src).unwrap();
-    // X1 is the PMOS of inv_1 (pull-up): its L doubled slows the rising output.
-    assert!(
-        text.lines()
-            .any(|l| l.starts_with("X1 ") && l.contains("pfet"))
-    );
-    // The simulated (RC) netlist with X1's L doubled; LVS compares the
-    // C-only netlist, so the same fault there is what Netgen sees.
-    let faulty = riage::extract::double_length(&text, "X1").unwrap();
-    let netlist = wd.join(format!("{full}.spice"));
-    std::fs::write(&netlist, faulty).unwrap();
-    let c_src = src.with_file_name(format!("{full}.c.spice"));
-    let c_faulty =
-        riage::extract::double_length(&std::fs::read_to_string(&c_src).unwrap(), "X1").unwrap();
-    let c_netlist = wd.join(format!("{full}.c.spice"));
-    std::fs::write(&c_netlist, c_faulty).unwrap();
-    let lvs = riage::extract::lvs(k, &full, &c_netlist, &wd).unwrap();
-    println!("LVS of the doubled-L netlist: {:?}", lvs.property_errors);
-    assert!(!lvs.is_clean() && !lvs.property_errors.is_empty());
-    let run = wd.join("run");
-    inv_1_worker(&run, &[Offset::fresh()], Some(&netlist));
-    let lib = lib_from_results(&run, &[Offset::fresh()], &wd.join("ldouble.lib"));
-    riage::sta::read_check(&lib, &wd).unwrap();
-    let errs = check::compare_with_kit(&lib, &kit_lib()).unwrap();
-    print_errs("Doubled-L inv_1 vs kit:", &errs);
-    let e = find(&errs, "inv_1", "A->Y", "cell_rise");
-    verdict(
-        "one transistor's L doubled (inv_1 X1, PMOS)",
-        "sky130_fd_sc_hd__inv_1 A->Y cell_rise vs kit (median |e|)",
-        e.median_abs,
-        "<= 10.0 %",
-        spec::kit_median_ok(e.median_abs, Netlist::Extracted),
-    );
-}
+// FAULT-REPLANT: fault_l_doubled_is_caught (inv_1 X1 L doubled via extract::double_length, run through `riage worker --netlist` by the helpers inv_1_worker and lib_from_results; LVS must be dirty and A->Y cell_rise vs kit outside 10 %).
 
-#[test]
-fn fault_bti_on_nmos_is_caught() {
-    let s = spine();
-    let (off, _) = s.longest();
-    let fault = Offset {
-        target: Target::NmosFault,
-        ..off.clone()
-    };
-    let wd = s.workdir("fault_nmos");
-    let run = wd.join("run");
-    inv_1_worker(&run, std::slice::from_ref(&fault), None);
-    let lib = lib_from_results(&run, std::slice::from_ref(&fault), &wd.join("nmos.lib"));
-    riage::sta::read_check(&lib, &wd).unwrap();
-    let fresh = liberty::read_library(s.fresh()).unwrap();
-    let mut fresh_inv = fresh.clone();
-    fresh_inv.cells.retain(|c| c.name.ends_with("inv_1"));
-    let errs = check::compare_libraries(&liberty::read_library(&lib).unwrap(), &fresh_inv).unwrap();
-    print_errs("BTI shift on NMOS (fault) vs fresh:", &errs);
-    let e = find(&errs, "inv_1", "A->Y", "cell_rise");
-    verdict(
-        "BTI on NMOS instead of PMOS",
-        "sky130_fd_sc_hd__inv_1 A->Y cell_rise aged/fresh - 1 (median)",
-        e.median_signed,
-        ">= 2.0 %",
-        bti_signature_misses(&errs).is_empty() && spec::bti_rise_ok(e.median_signed),
-    );
-}
-
-/// Builds a Liberty file from a worker's JSON results (one cell).
-fn lib_from_results(run: &Path, offs: &[Offset], path: &Path) -> PathBuf {
-    let k = kit();
-    let corner = Corner::from_kit(&k, CORNER).unwrap();
-    let m = flow::read_result(&run.join(format!("{}.json", offs[0].label))).unwrap();
-    let cell = libout::liberty_cell(&m, &corner).unwrap();
-    let lib = libout::library(
-        &k,
-        &corner,
-        &offs[0],
-        None,
-        riage::extract::ExtractOptions::default(),
-        vec![cell],
-    )
-    .unwrap();
-    liberty::write_library_file(&lib, path).unwrap();
-    path.to_path_buf()
-}
+// FAULT-REPLANT: fault_bti_on_nmos_is_caught (the longest offset with Target::NmosFault through `riage worker`, inv_1 A->Y cell_rise aged/fresh must miss the BTI signature).
 
 #[test]
 fn fault_wrong_timing_sense_is_caught() {
@@ -684,7 +579,6 @@ fn aged_tables_agree_with_direct_runs() {
                     label: format!("dv{:.1}mV", dv * 1e3),
                     stress_s: None,
                     dvth: dv,
-                    target: Target::Pmos,
                     drive: None,
                 };
                 for &(slew, load) in &points {
@@ -1309,12 +1203,10 @@ fn derate_report_is_written_and_rewritten() {
 /// The ranking recomputed from the Liberty files themselves: per arc, the
 /// max over the grid of aged / fresh (longest stress time) of `cell_rise`
 /// and `cell_fall` equals the report's figure within two ten-digit
-/// roundings, and ranks the arcs in the same order. Two planted faults are
-/// caught by a value on a named arc: every derate written inverted
-/// (fresh / aged), and arcs ranked by the min instead of the max.
+/// roundings, and ranks the arcs in the same order.
 #[test]
 fn derate_ranking_is_recomputed_from_liberty() {
-    use riage::report::{self, ReportFault};
+    use riage::report;
     let s = spine();
     let (_, aged) = s.longest();
     let lib = |p: &Path| liberty::read_library(p).unwrap();
@@ -1336,7 +1228,7 @@ fn derate_ranking_is_recomputed_from_liberty() {
         }
         bad
     };
-    let r = report::build(&s.out, None).unwrap();
+    let r = report::build(&s.out).unwrap();
     let bad = check(&r);
     assert!(bad.is_empty(), "{bad:?}");
     let mut order: Vec<(&(String, String), f64)> =
@@ -1364,18 +1256,7 @@ fn derate_ranking_is_recomputed_from_liberty() {
             }
         );
     }
-    for f in [ReportFault::Inverted, ReportFault::RankByMin] {
-        let bad = check(&report::build(&s.out, Some(f)).unwrap());
-        println!(
-            "fault {f:?}: caught by {} arcs, first: {:?}",
-            bad.len(),
-            bad.first()
-        );
-        assert!(
-            spec::fault_caught(bad.is_empty()),
-            "fault {f:?} was not caught"
-        );
-    }
+    // FAULT-REPLANT: the report built with ReportFault::Inverted and ReportFault::RankByMin, each required to fail `check` (spec::fault_caught) on some arc.
 }
 
 /// OpenSTA reads the report's derate file on top of the fresh library with
@@ -1413,8 +1294,7 @@ fn opensta_reads_the_derate_file() {
 /// against (d) on the chain; on the Yosys-mapped `small` design (82 cells of
 /// riage's library, tests/cases/derate/small_mapped.v) per output. On each
 /// chain path the per-cell file must beat the flat median
-/// ([`spec::derate_file_ok`]); the file with rise and fall swapped must not
-/// (a planted fault).
+/// ([`spec::derate_file_ok`]).
 #[test]
 fn flat_derate_cost_on_paths() {
     let s = spine();
@@ -1424,7 +1304,6 @@ fn flat_derate_cost_on_paths() {
     let spice = &c.spice[&longest.label];
     println!("| path | way | arrival (ps) | vs (a) (ps) | vs (a) | vs (d) SPICE |");
     println!("|---|---|---|---|---|---|");
-    let mut swap_caught = Vec::new();
     let mut measured = Vec::new();
     for (edge, (d, _)) in [("rise", spice.rise_in), ("fall", spice.fall_in)] {
         let at = |w: &common::Way| {
@@ -1459,20 +1338,15 @@ fn flat_derate_cost_on_paths() {
             (d - a) * 1e12,
             (d / a - 1.0) * 100.0
         );
-        // The per-cell file beats one flat (median) derate on the path; the
-        // file with rise and fall swapped does not.
-        common::judge_chain_path(edge, &errs, &mut measured, &mut swap_caught);
+        // The per-cell file beats one flat (median) derate on the path.
+        common::judge_chain_path(edge, &errs, &mut measured);
     }
-    println!("fault tcl-rise-fall-swapped: caught on {swap_caught:?}");
-    assert!(
-        !swap_caught.is_empty(),
-        "the swapped derate file was not caught"
-    );
+    // FAULT-REPLANT: the derate file with rise and fall swapped had to be caught on a chain path here (assert !swap_caught.is_empty()).
     assert_unmet_true("derate-file-bti", &measured);
     // A flat cell-delay derate scales the whole arrival on these paths (no
     // net delay): OpenSTA's arrival with the median rule equals the factor
     // times the fresh arrival, as `Way::scale` assumes past 2.0.
-    let f = riage::report::flat_derates(&riage::report::build(&s.out, None).unwrap()).median;
+    let f = riage::report::flat_derates(&riage::report::build(&s.out).unwrap()).median;
     let fresh_way = common::Way {
         name: "fresh".into(),
         lib: s.fresh().to_path_buf(),

@@ -10,7 +10,7 @@
 
 use std::path::{Path, PathBuf};
 
-use riage::ageing::{Offset, Target};
+use riage::ageing::Offset;
 use riage::cells::{self, Arc, Sense};
 use riage::charact::{Bench, CharError, Point};
 use riage::extract::stages::{Stage, StageDevice, find_stages};
@@ -184,7 +184,6 @@ fn stage_slews_in_the_session() {
         label: "p50mV".into(),
         stress_s: None,
         dvth: 0.05,
-        target: Target::Pmos,
         drive: None,
     };
     for short in ["inv_1", "buf_8"] {

@@ -20,7 +20,7 @@ use std::path::{Path, PathBuf};
 use std::sync::{Mutex, MutexGuard, OnceLock};
 use std::time::Instant;
 
-use riage::ageing::{DeviceShift, Offset, Target};
+use riage::ageing::{DeviceShift, Offset};
 use riage::check::tristate::{
     Condition, TristateCell, disable_point, enable_pin_cap, enable_pin_cap_hold_s,
     enable_pin_cap_with_hold, enable_point, highz_current, hold_level_v, z_cap,
@@ -338,7 +338,6 @@ fn aged_enable_and_disable() {
         label: "p50mV".into(),
         stress_s: None,
         dvth: 0.05,
-        target: Target::Pmos,
         drive: None,
     };
     let shifts: Vec<DeviceShift> = std::fs::read_to_string(&net)

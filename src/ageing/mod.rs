@@ -150,15 +150,6 @@ pub fn parse_exponent(s: &str) -> Result<f64, AgeingError> {
     }
 }
 
-/// Which devices a threshold shift goes on.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum Target {
-    /// NBTI: every PMOS (the physical case).
-    Pmos,
-    /// Every NMOS: only used to plant a fault that the checks must catch.
-    NmosFault,
-}
-
 /// One threshold condition of a characterisation run.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Offset {
@@ -166,10 +157,8 @@ pub struct Offset {
     pub label: String,
     /// Stress time (s); `None` for fresh silicon or a bare offset.
     pub stress_s: Option<f64>,
-    /// Threshold shift magnitude (V).
+    /// Threshold shift magnitude (V), on every PMOS (NBTI).
     pub dvth: f64,
-    /// Devices it applies to.
-    pub target: Target,
     /// The drive case (BTI plus HCI per device, from each point's own stage
     /// slews or one fixed stress condition); `None` for a uniform shift.
     /// With it, `dvth` is the BTI part alone.
@@ -189,82 +178,6 @@ pub struct DriveCase {
     /// and load). `Some((slew s, load F))`: one fixed stress condition for
     /// every point.
     pub stress: Option<(f64, f64)>,
-    /// A fault planted for the checks to catch; `None` in every real run.
-    pub fault: Option<HciFault>,
-}
-
-/// A fault planted in a drive case, so that the checks show they catch it by
-/// a value on a named arc. Never for use: its library is named `_FAULT_...`
-/// and says so in its header.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum HciFault {
-    /// The HCI weight ignored: every stage slew taken as `s_ref`, so every
-    /// device's HCI shift is `A_hci * t^n_hci` whatever the point.
-    WeightIgnored,
-    /// The HCI weights swapped between a stage's NMOS and PMOS: the NMOS
-    /// weighted by the stage's rising slew, the PMOS by its falling one.
-    WeightsSwapped,
-    /// The HCI part written as BTI-only minus drive (its sign wrong); the
-    /// tables themselves are right.
-    PartSignSwapped,
-}
-
-impl HciFault {
-    /// Every planted fault.
-    pub const ALL: [HciFault; 3] = [
-        HciFault::WeightIgnored,
-        HciFault::WeightsSwapped,
-        HciFault::PartSignSwapped,
-    ];
-
-    /// Its name in labels, file names and JSON.
-    pub fn name(self) -> &'static str {
-        match self {
-            HciFault::WeightIgnored => "hci-weight-ignored",
-            HciFault::WeightsSwapped => "hci-weights-swapped",
-            HciFault::PartSignSwapped => "hci-part-sign",
-        }
-    }
-
-    /// Reads [`HciFault::name`] back.
-    pub fn parse(s: &str) -> Option<HciFault> {
-        HciFault::ALL.into_iter().find(|f| f.name() == s)
-    }
-
-    /// One sentence for a library header.
-    pub fn describe(self) -> &'static str {
-        match self {
-            HciFault::WeightIgnored => {
-                "the HCI weight is ignored (every stage slew taken as s_ref)"
-            }
-            HciFault::WeightsSwapped => {
-                "the HCI weights are swapped (NMOS weighted by the stage's rising slew, PMOS by its falling one)"
-            }
-            HciFault::PartSignSwapped => "the HCI part is written as BTI-only minus drive",
-        }
-    }
-
-    /// The stage slews this fault makes of the measured `stages` before they
-    /// weight HCI: all `s_ref_s` (s) for [`HciFault::WeightIgnored`], rise
-    /// and fall exchanged for [`HciFault::WeightsSwapped`], unchanged for
-    /// [`HciFault::PartSignSwapped`].
-    pub fn plant(self, stages: &[StageSlews], s_ref_s: f64) -> Vec<StageSlews> {
-        stages
-            .iter()
-            .map(|s| {
-                let (rise_s, fall_s) = match self {
-                    HciFault::WeightIgnored => (s_ref_s, s_ref_s),
-                    HciFault::WeightsSwapped => (s.fall_s, s.rise_s),
-                    HciFault::PartSignSwapped => (s.rise_s, s.fall_s),
-                };
-                StageSlews {
-                    rise_s,
-                    fall_s,
-                    ..s.clone()
-                }
-            })
-            .collect()
-    }
 }
 
 impl Offset {
@@ -274,7 +187,6 @@ impl Offset {
             label: "fresh".into(),
             stress_s: None,
             dvth: 0.0,
-            target: Target::Pmos,
             drive: None,
         }
     }
@@ -285,15 +197,13 @@ impl Offset {
             label: stress_label(t_s),
             stress_s: Some(t_s),
             dvth: law.dvth(t_s)?,
-            target: Target::Pmos,
             drive: None,
         })
     }
 
     /// The drive case after `t_s` seconds: label `t<t>s-drive` (use
-    /// condition) or `t<t>s-drive-fixed` (one fixed stress condition), with
-    /// `-FAULT-<name>` after it for a planted fault; `dvth` is the BTI part
-    /// `bti.dvth(t_s)`.
+    /// condition) or `t<t>s-drive-fixed` (one fixed stress condition);
+    /// `dvth` is the BTI part `bti.dvth(t_s)`.
     pub fn drive(case: DriveCase, t_s: f64) -> Result<Offset, AgeingError> {
         if let Some((s, c)) = case.stress {
             if !(s.is_finite() && s > 0.0 && c.is_finite() && c >= 0.0) {
@@ -305,28 +215,20 @@ impl Offset {
         }
         Ok(Offset {
             label: format!(
-                "{}-drive{}{}",
+                "{}-drive{}",
                 stress_label(t_s),
-                if case.stress.is_some() { "-fixed" } else { "" },
-                case.fault
-                    .map(|f| format!("-FAULT-{}", f.name()))
-                    .unwrap_or_default()
+                if case.stress.is_some() { "-fixed" } else { "" }
             ),
             stress_s: Some(t_s),
             dvth: case.bti.dvth(t_s)?,
-            target: Target::Pmos,
             drive: Some(case),
         })
     }
 
     /// New `delvto` (V) of a device whose base value is `base` (V): PMOS gets
-    /// more negative (larger |Vth|), NMOS (fault only) more positive.
+    /// more negative (larger |Vth|); NMOS keeps `base`.
     pub fn delvto(&self, base: f64, pmos: bool) -> f64 {
-        match (self.target, pmos) {
-            (Target::Pmos, true) => base - self.dvth,
-            (Target::NmosFault, false) => base + self.dvth,
-            _ => base,
-        }
+        if pmos { base - self.dvth } else { base }
     }
 }
 
@@ -624,12 +526,6 @@ mod tests {
         assert_eq!(o.label, "t1e6s");
         assert!((o.delvto(-0.014, true) - (-0.034)).abs() < 1e-12);
         assert_eq!(o.delvto(0.01, false), 0.01);
-        let f = Offset {
-            target: Target::NmosFault,
-            ..o
-        };
-        assert_eq!(f.delvto(-0.014, true), -0.014);
-        assert!((f.delvto(0.01, false) - 0.03).abs() < 1e-12);
     }
 
     /// One two-stage cell: stage `n1` (X0 NMOS, X1 PMOS) rises in 0.2 ns and
@@ -946,42 +842,5 @@ mod tests {
         assert_eq!(parse_exponent("bti-0.12").unwrap(), 0.12);
         assert_eq!(parse_exponent("0.2").unwrap(), 0.2);
         assert!(parse_exponent("x").is_err());
-    }
-
-    /// Each planted fault changes the stage slews as it says, and its name
-    /// reads back.
-    #[test]
-    fn planted_faults_change_the_weights() {
-        let st = vec![StageSlews {
-            switching: true,
-            node: "Y".into(),
-            devices: vec![("X0".into(), false), ("X1".into(), true)],
-            rise_s: 3e-10,
-            fall_s: 1e-10,
-        }];
-        let s_ref = 1e-10;
-        let w = HciFault::WeightIgnored.plant(&st, s_ref);
-        assert_eq!((w[0].rise_s, w[0].fall_s), (s_ref, s_ref));
-        let x = HciFault::WeightsSwapped.plant(&st, s_ref);
-        assert_eq!((x[0].rise_s, x[0].fall_s), (1e-10, 3e-10));
-        assert_eq!(HciFault::PartSignSwapped.plant(&st, s_ref), st);
-        let hci = HciLaw::new(
-            HciPrefactor {
-                nmos: 1e-7,
-                pmos: 1e-7,
-            },
-            N_HCI_DEFAULT,
-            s_ref,
-        )
-        .unwrap();
-        let right = device_shifts(None, Some(&hci), 1e8, &st).unwrap();
-        let swapped = device_shifts(None, Some(&hci), 1e8, &x).unwrap();
-        // The NMOS now carries the PMOS's weight and the other way round.
-        assert_eq!(swapped[0].hci_v, right[1].hci_v);
-        assert_eq!(swapped[1].hci_v, right[0].hci_v);
-        for f in HciFault::ALL {
-            assert_eq!(HciFault::parse(f.name()), Some(f));
-        }
-        assert_eq!(HciFault::parse("none"), None);
     }
 }

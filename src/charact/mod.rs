@@ -5,9 +5,7 @@
 //! pulse, side inputs, load, each transistor's `delvto`) and run with `tran`.
 //! Units inside this module are SI (s, F, V); tables come out in seconds.
 
-use crate::ageing::{
-    self, AgeingError, DeviceShift, HciFault, HciLaw, Offset, PowerLaw, StageSlews, Target,
-};
+use crate::ageing::{self, AgeingError, DeviceShift, HciLaw, Offset, PowerLaw, StageSlews};
 use crate::cells::{Arc, ArcKind, Sense};
 use crate::deck::{load_name, source_name};
 use crate::extract::stages::Stage;
@@ -630,7 +628,6 @@ impl<'s> Bench<'s> {
             label: label.to_string(),
             stress_s: None,
             dvth: shifts.iter().map(DeviceShift::dvth).fold(0.0, f64::max),
-            target: Target::Pmos,
             drive: None,
         };
         Ok(())
@@ -645,10 +642,7 @@ impl<'s> Bench<'s> {
     /// point (of the stress arc), the stage slews and the shifts; the bench
     /// is left fresh.
     /// Needs the stages ([`Bench::set_stages`]).
-    /// `fault` (checks only; `None` in every real run) is applied to the
-    /// stage slews before they weight HCI ([`HciFault::plant`]); the stage
-    /// slews returned are those that weighted it.
-    #[allow(clippy::type_complexity, clippy::too_many_arguments)]
+    #[allow(clippy::type_complexity)]
     pub fn stress_shifts(
         &mut self,
         arc: &Arc,
@@ -657,7 +651,6 @@ impl<'s> Bench<'s> {
         bti: Option<&PowerLaw>,
         hci: Option<&HciLaw>,
         t_s: f64,
-        fault: Option<HciFault>,
     ) -> Result<(Point, Vec<StageSlews>, Vec<DeviceShift>), CharError> {
         self.apply(&Offset::fresh())?;
         if self.stages.is_empty() {
@@ -677,10 +670,6 @@ impl<'s> Bench<'s> {
                     what: what.1,
                 }),
             })?;
-        let stage_slews = match (fault, hci) {
-            (Some(f), Some(h)) => f.plant(&stage_slews, h.s_ref_s),
-            _ => stage_slews,
-        };
         let shifts =
             ageing::device_shifts(bti, hci, t_s, &stage_slews).map_err(|e| CharError::Ageing {
                 at: self.at(arc, slew, load),
@@ -717,9 +706,6 @@ impl<'s> Bench<'s> {
     /// as with it (and as the uniform [`Offset::bti`]). The bench is left
     /// with the shifts applied. Errors name cell, arc, pin states, slew,
     /// load and offset (`fresh`, then `<t>-drive` or `<t>-bti`).
-    /// `fault` (checks only; `None` in every real run) is planted as in
-    /// [`Bench::stress_shifts`].
-    #[allow(clippy::too_many_arguments)]
     pub fn drive_point(
         &mut self,
         arc: &Arc,
@@ -728,10 +714,8 @@ impl<'s> Bench<'s> {
         bti: Option<&PowerLaw>,
         hci: Option<&HciLaw>,
         t_s: f64,
-        fault: Option<HciFault>,
     ) -> Result<DrivePoint, CharError> {
-        let (fresh, stage_slews, shifts) =
-            self.stress_shifts(arc, slew, load, bti, hci, t_s, fault)?;
+        let (fresh, stage_slews, shifts) = self.stress_shifts(arc, slew, load, bti, hci, t_s)?;
         let label = drive_label(t_s, hci.is_some());
         let aged = self.shifted_point(arc, slew, load, &label, &shifts)?;
         Ok(DrivePoint {
@@ -756,8 +740,7 @@ impl<'s> Bench<'s> {
         hci: Option<&HciLaw>,
         t_s: f64,
     ) -> Result<(Vec<DeviceShift>, Vec<Point>), CharError> {
-        let (_, _, shifts) =
-            self.stress_shifts(arc, stress_slew, stress_load, bti, hci, t_s, None)?;
+        let (_, _, shifts) = self.stress_shifts(arc, stress_slew, stress_load, bti, hci, t_s)?;
         let label = format!("{}-fixed", drive_label(t_s, hci.is_some()));
         let mut out = Vec::with_capacity(points.len());
         for &(slew, load) in points {
@@ -1187,15 +1170,8 @@ impl<'s> Bench<'s> {
         match case.stress {
             None => {
                 for &c in loads {
-                    let dp = self.drive_point(
-                        arc,
-                        slew,
-                        c,
-                        Some(&case.bti),
-                        Some(&case.hci),
-                        t_s,
-                        case.fault,
-                    )?;
+                    let dp =
+                        self.drive_point(arc, slew, c, Some(&case.bti), Some(&case.hci), t_s)?;
                     self.push_point(&mut r, arc, slew, c, &dp.aged)?;
                     used.push(DriveSummary::of(&dp.stage_slews, &dp.shifts));
                 }
@@ -1215,8 +1191,7 @@ impl<'s> Bench<'s> {
     }
 
     /// The stage slews and shifts of drive case `case` after `t_s` seconds,
-    /// from the fresh point at (`slew` s, `load` F), its planted fault if any
-    /// applied ([`Bench::stress_shifts`]).
+    /// from the fresh point at (`slew` s, `load` F) ([`Bench::stress_shifts`]).
     #[allow(clippy::type_complexity)]
     fn case_shifts(
         &mut self,
@@ -1226,15 +1201,8 @@ impl<'s> Bench<'s> {
         case: &ageing::DriveCase,
         t_s: f64,
     ) -> Result<(Vec<StageSlews>, Vec<DeviceShift>), CharError> {
-        let (_, stage_slews, shifts) = self.stress_shifts(
-            arc,
-            slew,
-            load,
-            Some(&case.bti),
-            Some(&case.hci),
-            t_s,
-            case.fault,
-        )?;
+        let (_, stage_slews, shifts) =
+            self.stress_shifts(arc, slew, load, Some(&case.bti), Some(&case.hci), t_s)?;
         Ok((stage_slews, shifts))
     }
 
@@ -1446,10 +1414,7 @@ pub fn shifted_delvtos(
 
 /// Human-readable description of what an offset does (for headers).
 pub fn describe(offset: &Offset) -> String {
-    let who = match offset.target {
-        Target::Pmos => "every PMOS",
-        Target::NmosFault => "every NMOS (planted fault)",
-    };
+    let who = "every PMOS";
     if let (Some(t), Some(d)) = (offset.stress_s, &offset.drive) {
         return format!(
             "{}: stress {} s, per device: BTI dVth {} V on every PMOS plus HCI on the devices that conduct during their stage's output transition, {}",

@@ -4,15 +4,15 @@
 //! transitions are measured by ngspice's own `.meas` statements (not by
 //! [`crate::measure`]).
 //!
-//! How the offset gets into the deck: for every transistor model the offset
-//! targets (PMOS, model names containing `pfet`, for BTI; NMOS, `nfet`, for
-//! the planted fault [`Target::NmosFault`]) the kit's subckt block
-//! `.subckt <model> d g s b ...` ... `.ends` is copied out of
+//! How the offset gets into the deck: for every transistor model that gets
+//! a shift (a uniform BTI offset: every PMOS, model names containing `pfet`;
+//! a drive case: also the NMOS, `nfet`, with an HCI shift) the kit's subckt
+//! block `.subckt <model> d g s b ...` ... `.ends` is copied out of
 //! `libs.tech/combined/continuous/models_fet.spice`, renamed
 //! `riage_aged__<model>`, given a parameter `dvth = 0` on its inner `.param`
 //! line, and its one `delvto = {` becomes `delvto = {-dvth+` (PMOS: larger
 //! |Vth|) or `delvto = {dvth+` (NMOS). The copied cell netlist then uses the
-//! wrapper on every targeted `X` line, with ` dvth=<V>` appended. A zero
+//! wrapper on every shifted `X` line, with ` dvth=<V>` appended. A zero
 //! offset uses the kit models directly.
 //!
 //! As in the session: every output of the cell other than the arc's is on
@@ -31,7 +31,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 
-use crate::ageing::{self, DeviceShift, HciLaw, Offset, PowerLaw, StageSlews, Target};
+use crate::ageing::{self, DeviceShift, HciLaw, Offset, PowerLaw, StageSlews};
 use crate::cells::{self, Arc, Sense};
 use crate::charact::{Levels, node_vector};
 use crate::deck::{self, DeckError, num};
@@ -430,11 +430,7 @@ fn slew_levels(l: &Levels, vdd: f64, rise: bool) -> (f64, f64) {
 }
 
 pub(crate) fn offset_text(o: &Offset) -> String {
-    let who = match o.target {
-        Target::Pmos => "PMOS",
-        Target::NmosFault => "NMOS (planted fault)",
-    };
-    format!("{} (dVth {:.2} mV on {who})", o.label, o.dvth * 1e3)
+    format!("{} (dVth {:.2} mV on PMOS)", o.label, o.dvth * 1e3)
 }
 
 /// Context of an arc call for messages, the offset already described.
@@ -706,13 +702,9 @@ pub(crate) fn write(ctx: &str, p: &Path, text: &str) -> Result<(), DirectError> 
     std::fs::write(p, text).map_err(|e| io_err(ctx, p, e))
 }
 
-/// Does model `model` get the offset?
-fn targeted(model: &str, target: Target) -> bool {
-    let m = model.to_ascii_lowercase();
-    match target {
-        Target::Pmos => m.contains("pfet"),
-        Target::NmosFault => m.contains("nfet"),
-    }
+/// Does model `model` get a uniform BTI offset (is it a PMOS, `pfet`)?
+fn targeted(model: &str) -> bool {
+    model.to_ascii_lowercase().contains("pfet")
 }
 
 /// The aged wrapper of kit model `model`, cut from the text of
@@ -822,9 +814,9 @@ pub(crate) fn x_model(words: &[&str]) -> Option<usize> {
     (first_param >= 3).then_some(first_param - 1)
 }
 
-/// The netlist with every targeted `X` line using the aged wrapper and
+/// The netlist with every PMOS `X` line using the aged wrapper and
 /// ` dvth=<V>`, and the set of kit models wrapped. Other lines verbatim.
-fn age_netlist(text: &str, target: Target, dvth: f64) -> (String, BTreeSet<String>) {
+fn age_netlist(text: &str, dvth: f64) -> (String, BTreeSet<String>) {
     let mut models = BTreeSet::new();
     let mut out = String::with_capacity(text.len() + 1024);
     for (joined, raw) in logical_lines(text) {
@@ -834,7 +826,7 @@ fn age_netlist(text: &str, target: Target, dvth: f64) -> (String, BTreeSet<Strin
             .is_some_and(|w| w.starts_with('X') || w.starts_with('x'));
         let k = if is_x { x_model(&words) } else { None };
         match k {
-            Some(k) if targeted(words[k], target) => {
+            Some(k) if targeted(words[k]) => {
                 models.insert(words[k].to_string());
                 let wrapped = format!("{WRAPPER_PREFIX}{}", words[k]);
                 let mut w: Vec<String> = words.iter().map(|s| s.to_string()).collect();
@@ -1094,18 +1086,14 @@ pub(crate) fn prepare_netlists(
     for (src, name) in netlists {
         let text = read_netlist(ctx, src)?;
         let text = if aged {
-            let (t, m) = age_netlist(&text, offset.target, offset.dvth);
+            let (t, m) = age_netlist(&text, offset.dvth);
             if m.is_empty() {
                 return Err(DirectError::Netlist {
                     ctx: ctx.to_string(),
                     path: src.display().to_string(),
-                    what: format!(
-                        "no transistor the offset targets ({} model): the offset would do nothing",
-                        match offset.target {
-                            Target::Pmos => "pfet",
-                            Target::NmosFault => "nfet",
-                        }
-                    ),
+                    what:
+                        "no transistor the offset targets (pfet model): the offset would do nothing"
+                            .to_string(),
                 });
             }
             models.extend(m);
@@ -1117,8 +1105,7 @@ pub(crate) fn prepare_netlists(
         write(ctx, &p, &text)?;
         files.push(p);
     }
-    let pmos = offset.target == Target::Pmos;
-    let typed: Vec<(String, bool)> = models.into_iter().map(|m| (m, pmos)).collect();
+    let typed: Vec<(String, bool)> = models.into_iter().map(|m| (m, true)).collect();
     files.extend(write_wrappers(ctx, kit, process, &typed, dir)?);
     Ok(files)
 }
@@ -1678,7 +1665,6 @@ pub fn shifted_point(
         label: label.to_string(),
         stress_s: None,
         dvth: shifts.iter().map(DeviceShift::dvth).fold(0.0, f64::max),
-        target: Target::Pmos,
         drive: None,
     };
     let prep = |ctx: &str, dir: &Path| a.prepare_shifts(ctx, shifts, dir);
@@ -2118,7 +2104,7 @@ msky130_fd_pr__pfet_01v8_hvt d g s b sky130_fd_pr__pfet_01v8_hvt__model l = {l} 
 X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15\n\
 X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26\n+ w=1 l=0.15\n\
 C0 Y VGND 0.1f\n.ends\n";
-        let (t, m) = age_netlist(n, Target::Pmos, 0.05);
+        let (t, m) = age_netlist(n, 0.05);
         assert_eq!(
             m.into_iter().collect::<Vec<_>>(),
             vec!["sky130_fd_pr__pfet_01v8_hvt"]
@@ -2128,12 +2114,6 @@ C0 Y VGND 0.1f\n.ends\n";
         ), "{t}");
         assert!(t.contains("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15\n"));
         assert!(t.contains("C0 Y VGND 0.1f\n"));
-        let (t, m) = age_netlist(n, Target::NmosFault, 0.05);
-        assert_eq!(m.len(), 1);
-        assert!(t.contains(
-            "X0 Y A VGND VNB riage_aged__sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15 dvth=5e-2\n"
-        ));
-        assert!(t.contains("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26\n+ w=1 l=0.15\n"));
     }
 
     fn shift(inst: &str, pmos: bool, bti_v: f64, hci_v: f64) -> DeviceShift {
@@ -2182,7 +2162,7 @@ C0 Y VGND 0.1f\n.ends\n";
         )
         .unwrap();
         assert_eq!(m.len(), 1);
-        assert_eq!(t, age_netlist(INV, Target::Pmos, 0.05).0);
+        assert_eq!(t, age_netlist(INV, 0.05).0);
     }
 
     #[test]

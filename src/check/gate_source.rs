@@ -20,7 +20,7 @@ use super::direct::{
     self, DirectArc, DirectError, DirectPoint, arc_point, call_dir, logical_lines, models_fet,
     prepare_netlists, read_netlist, run_ngspice, write, x_model,
 };
-use crate::ageing::{Offset, Target};
+use crate::ageing::Offset;
 use crate::deck::{self, num};
 use crate::flow::Corner;
 use crate::kit::Kit;
@@ -78,7 +78,6 @@ impl ShiftForm {
                 ShiftForm::Delvto(v) => *v,
                 _ => 0.0,
             },
-            target: Target::Pmos,
             drive: None,
         }
     }

@@ -363,7 +363,6 @@ pub fn compare_pin_caps(
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::ageing::Target;
     use crate::cells;
     use crate::liberty::{Cell, Pin};
 
@@ -385,7 +384,6 @@ mod tests {
             label: "p50mV".into(),
             stress_s: None,
             dvth: 0.05,
-            target: Target::Pmos,
             drive: None,
         };
         let d = PinCapDeck {

@@ -1974,7 +1974,6 @@ pub fn drive_enable_disable(
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::ageing::Target;
 
     const CELL: &str = "sky130_fd_sc_hd__ebufn_4";
 
@@ -3081,7 +3080,6 @@ mod tests {
             label: "p50mV".into(),
             stress_s: None,
             dvth: 0.05,
-            target: Target::Pmos,
             drive: None,
         };
         let stuck = dir.join("stuck.spice");

@@ -102,8 +102,6 @@ pub enum ExtractError {
         path: String,
         msg: String,
     },
-    #[error("cell `{cell}`: {msg}")]
-    NoSuchDevice { cell: String, msg: String },
     #[error("cell `{cell}`: LVS output {path}: {msg}")]
     LvsOutput {
         cell: String,
@@ -533,14 +531,6 @@ fn lod_for(
         });
     }
     Ok(out)
-}
-
-/// Doubles the gate length `l` of instance `device` (`X0`) in a netlist text,
-/// for planting an LVS fault; all else is kept. The error names the device
-/// and the netlist's `.subckt` as the cell.
-pub fn double_length(netlist_text: &str, device: &str) -> Result<String, ExtractError> {
-    netlist::double_length(netlist_text, device)
-        .map_err(|(cell, msg)| ExtractError::NoSuchDevice { cell, msg })
 }
 
 /// Micrometres per layout unit of `layout`: the tech file's lambda (found

@@ -333,54 +333,6 @@ pub fn match_devices(
     Ok(out)
 }
 
-/// Doubles the `l=` of instance `device` in a netlist text; everything else
-/// is kept. Errors name the device (and the `.subckt`, as the cell).
-pub fn double_length(text: &str, device: &str) -> Result<String, (String, String)> {
-    let cell = subckt_name(text).unwrap_or_else(|| "(no .subckt)".to_string());
-    let inst = parse_instances(text)
-        .into_iter()
-        .find(|i| i.name.eq_ignore_ascii_case(device))
-        .ok_or_else(|| (cell.clone(), format!("no instance `{device}`")))?;
-    let mut lines: Vec<String> = text.lines().map(str::to_string).collect();
-    for line in &mut lines[inst.first_line..=inst.last_line] {
-        let toks: Vec<&str> = line.split_whitespace().collect();
-        let Some(pos) = toks
-            .iter()
-            .position(|t| t.len() > 2 && t[..2].eq_ignore_ascii_case("l="))
-        else {
-            continue;
-        };
-        let value = &toks[pos][2..];
-        let (num, suffix) = split_number(value).ok_or_else(|| {
-            (
-                cell.clone(),
-                format!("instance `{device}`: bad length `{value}`"),
-            )
-        })?;
-        let v: f64 = num.parse().map_err(|_| {
-            (
-                cell.clone(),
-                format!("instance `{device}`: bad length `{value}`"),
-            )
-        })?;
-        let doubled = format!("{}={}{}", &toks[pos][..1], fmt_shortest(2.0 * v), suffix);
-        let mut new: Vec<String> = toks.iter().map(|s| s.to_string()).collect();
-        new[pos] = doubled;
-        *line = new.join(" ");
-        let mut out = lines.join("\n");
-        if text.ends_with('\n') {
-            out.push('\n');
-        }
-        return Ok(out);
-    }
-    Err((cell, format!("instance `{device}` has no `l=` parameter")))
-}
-
-/// Shortest exact decimal form of a number (`0.3`, `300000`).
-fn fmt_shortest(v: f64) -> String {
-    format!("{v}")
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -430,8 +382,6 @@ mod tests {
         let v = parse_instances(t);
         assert_eq!(v[0].param("l"), Some(0.15));
         assert_eq!((v[0].first_line, v[0].last_line), (1, 2));
-        let d = double_length(t, "X3").unwrap();
-        assert!(d.contains("+ l=0.3"), "{d}");
     }
 
     #[test]
@@ -458,21 +408,5 @@ mod tests {
                 .unwrap_err()
                 .contains("1 transistors")
         );
-    }
-
-    #[test]
-    fn double_length_changes_one_device() {
-        let d = double_length(INV, "X1").unwrap();
-        assert!(d.contains("w=1 l=0.3"), "{d}");
-        assert!(d.contains("w=0.65 l=0.15"), "{d}");
-        let e = double_length(INV, "X9").unwrap_err();
-        assert_eq!(e.0, "sky130_fd_sc_hd__inv_1");
-        assert!(e.1.contains("X9"));
-        let r = double_length(
-            ".subckt c a\nX0 a a a a m w=1e+06u l=150000u\n.ends\n",
-            "x0",
-        )
-        .unwrap();
-        assert!(r.contains("l=300000u"), "{r}");
     }
 }

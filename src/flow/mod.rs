@@ -17,7 +17,7 @@
 //! same folder reuses every unit result whose identity matches (kit, corner,
 //! cell, netlist, arc, offset, slew, loads) and simulates only the rest.
 
-use crate::ageing::{DriveCase, HciFault, HciLaw, Offset, PowerLaw, Target};
+use crate::ageing::{DriveCase, HciLaw, Offset, PowerLaw};
 use crate::cells::{self, Arc, Sense};
 use crate::charact::{ArcTables, Bench, CellResult, Grid, Levels, PinCap, StageTables};
 use crate::deck::{self, CellDeck};
@@ -417,9 +417,6 @@ pub struct WorkerSpec {
     /// The cell's run folder.
     pub run_dir: PathBuf,
     pub offsets: Vec<Offset>,
-    /// Use this netlist instead of extracting (planted faults); LVS is still
-    /// run and reported, but does not stop the run.
-    pub netlist: Option<PathBuf>,
     /// Emit LOD parameters (sa/sb/sd) in the extraction.
     pub lod: bool,
     /// Resistance and capacitance, or capacitance only.
@@ -443,8 +440,6 @@ pub struct Plan {
     pub parasitics: extract::Parasitics,
     /// The FET model card set (`binned`, `continuous`).
     pub models: crate::kit::ModelSet,
-    /// The netlist was given (planted fault), not extracted.
-    pub planted_netlist: bool,
     pub netlist: PathBuf,
     /// SHA-256 (hex) of the netlist text, as `sha256sum` prints it.
     pub netlist_sha256: String,
@@ -495,19 +490,12 @@ pub fn prepare_cell(w: &WorkerSpec) -> Result<Plan, FlowError> {
         },
     )
     .map_err(xerr)?;
-    let netlist = match &w.netlist {
-        Some(n) => std::path::absolute(n).map_err(io(n))?,
-        None => ex.netlist.clone(),
-    };
+    let netlist = ex.netlist.clone();
     // LVS compares the C-only netlist (resistor networks have no
     // counterpart in the reference); extraction has proved that the RC
     // netlist holds the same transistors on the same nets.
-    let lvs_netlist = match &w.netlist {
-        Some(_) => netlist.clone(),
-        None => ex.lvs_netlist.clone(),
-    };
-    let lvs = extract::lvs(kit, &full, &lvs_netlist, &ex_dir).map_err(xerr)?;
-    if w.netlist.is_none() && !lvs.is_clean() {
+    let lvs = extract::lvs(kit, &full, &ex.lvs_netlist, &ex_dir).map_err(xerr)?;
+    if !lvs.is_clean() {
         return Err(FlowError::Lvs {
             cell: full,
             summary: lvs.summary.clone(),
@@ -562,7 +550,6 @@ pub fn prepare_cell(w: &WorkerSpec) -> Result<Plan, FlowError> {
         lod: w.lod,
         parasitics: w.parasitics,
         models: kit.models,
-        planted_netlist: w.netlist.is_some(),
         netlist: netlist.clone(),
         netlist_sha256: sha256_hex(&netlist_text),
         deck: deck_path,
@@ -582,7 +569,6 @@ pub fn prepare_cell(w: &WorkerSpec) -> Result<Plan, FlowError> {
         "netlist_sha256": plan.netlist_sha256,
         "deck": plan.deck.display().to_string(),
         "deck_sha256": plan.deck_sha256,
-        "planted_netlist": plan.planted_netlist,
         "lod": w.lod,
         "extract": w.parasitics.name(),
         "models": kit.models.name(),
@@ -640,7 +626,6 @@ pub fn read_plan(run_dir: &Path) -> Result<Plan, FlowError> {
         parasitics: extract::Parasitics::parse(&text("extract")?)
             .map_err(|_| bad(&p, "extract"))?,
         models: crate::kit::ModelSet::parse(&text("models")?).map_err(|_| bad(&p, "models"))?,
-        planted_netlist: flag("planted_netlist")?,
         netlist: PathBuf::from(text("netlist")?),
         netlist_sha256: text("netlist_sha256")?,
         deck: PathBuf::from(text("deck")?),
@@ -698,7 +683,6 @@ pub fn offset_json(o: &Offset) -> Value {
         "label": o.label,
         "stress_s": o.stress_s,
         "dvth_v": o.dvth,
-        "target": match o.target { Target::Pmos => "pmos", Target::NmosFault => "nmos-fault" },
     });
     if let (Some(d), Some(m)) = (&o.drive, v.as_object_mut()) {
         m.insert("drive".into(), drive_json(d));
@@ -720,9 +704,6 @@ fn drive_json(d: &DriveCase) -> Value {
         m.insert("stress_slew_s".into(), json!(s));
         m.insert("stress_load_f".into(), json!(c));
     }
-    if let (Some(f), Some(m)) = (d.fault, v.as_object_mut()) {
-        m.insert("planted_fault".into(), json!(f.name()));
-    }
     v
 }
 
@@ -733,10 +714,6 @@ fn read_drive(v: &Value) -> Option<DriveCase> {
         "use-condition" => None,
         "fixed" => Some((f("stress_slew_s")?, f("stress_load_f")?)),
         _ => return None,
-    };
-    let fault = match v.get("planted_fault") {
-        None => None,
-        Some(f) => Some(HciFault::parse(f.as_str()?)?),
     };
     Some(DriveCase {
         bti: PowerLaw {
@@ -750,7 +727,6 @@ fn read_drive(v: &Value) -> Option<DriveCase> {
             s_ref_s: f("s_ref_s")?,
         },
         stress,
-        fault,
     })
 }
 
@@ -945,11 +921,6 @@ pub fn read_result(p: &Path) -> Result<Measured, FlowError> {
         dvth: o["dvth_v"]
             .as_f64()
             .ok_or_else(|| bad(p, "offset.dvth_v"))?,
-        target: if o["target"] == "nmos-fault" {
-            Target::NmosFault
-        } else {
-            Target::Pmos
-        },
         drive: match o.get("drive") {
             None => None,
             Some(d) => Some(read_drive(d).ok_or_else(|| bad(p, "offset.drive"))?),
@@ -1038,23 +1009,19 @@ pub fn read_result(p: &Path) -> Result<Measured, FlowError> {
     })
 }
 
-/// Encodes offsets for a worker's command line: `label:dvth:stress:target`,
-/// plus for a drive case `:a_bti/n_bti/a_hci_nmos/a_hci_pmos/n_hci/s_ref`
-/// and, in the fixed mode, `/stress_slew/stress_load` (every number as
-/// [`deck::num`] writes it, which reads back to the same bits), then for a
-/// planted fault `:<fault name>`.
+/// Encodes offsets for a worker's command line: `label:dvth:stress` (the
+/// shift on every PMOS), plus for a drive case
+/// `:a_bti/n_bti/a_hci_nmos/a_hci_pmos/n_hci/s_ref` and, in the fixed mode,
+/// `/stress_slew/stress_load` (every number as [`deck::num`] writes it,
+/// which reads back to the same bits).
 pub fn encode_offsets(offs: &[Offset]) -> String {
     offs.iter()
         .map(|o| {
             let mut s = format!(
-                "{}:{}:{}:{}",
+                "{}:{}:{}",
                 o.label,
                 deck::num(o.dvth),
                 o.stress_s.map(deck::num).unwrap_or_else(|| "-".into()),
-                match o.target {
-                    Target::Pmos => "pmos",
-                    Target::NmosFault => "nmos-fault",
-                }
             );
             if let Some(d) = &o.drive {
                 let mut v = vec![
@@ -1070,10 +1037,6 @@ pub fn encode_offsets(offs: &[Offset]) -> String {
                 }
                 s.push(':');
                 s.push_str(&v.into_iter().map(deck::num).collect::<Vec<_>>().join("/"));
-                if let Some(f) = d.fault {
-                    s.push(':');
-                    s.push_str(f.name());
-                }
             }
             s
         })
@@ -1087,16 +1050,15 @@ pub fn decode_offsets(s: &str) -> Result<Vec<Offset>, FlowError> {
         .filter(|x| !x.is_empty())
         .map(|item| {
             let f: Vec<&str> = item.split(':').collect();
-            let err =
-                || FlowError::Input(format!("bad offset `{item}` (label:dvth:stress:target)"));
-            if !(4..=6).contains(&f.len()) {
+            let err = || {
+                FlowError::Input(format!(
+                    "bad offset `{item}` (label:dvth:stress[:drive numbers])"
+                ))
+            };
+            if !(3..=4).contains(&f.len()) {
                 return Err(err());
             }
-            let fault = match f.get(5) {
-                None => None,
-                Some(n) => Some(HciFault::parse(n).ok_or_else(err)?),
-            };
-            let drive = match f.get(4) {
+            let drive = match f.get(3) {
                 None => None,
                 Some(d) => {
                     let v = d
@@ -1116,7 +1078,6 @@ pub fn decode_offsets(s: &str) -> Result<Vec<Offset>, FlowError> {
                             s_ref_s: v[5],
                         },
                         stress: (v.len() == 8).then(|| (v[6], v[7])),
-                        fault,
                     })
                 }
             };
@@ -1127,11 +1088,6 @@ pub fn decode_offsets(s: &str) -> Result<Vec<Offset>, FlowError> {
                     None
                 } else {
                     Some(f[2].parse().map_err(|_| err())?)
-                },
-                target: match f[3] {
-                    "pmos" => Target::Pmos,
-                    "nmos-fault" => Target::NmosFault,
-                    _ => return Err(err()),
                 },
                 drive,
             })
@@ -1151,12 +1107,14 @@ mod tests {
                 label: "t1e8s".into(),
                 stress_s: Some(1e8),
                 dvth: 0.043,
-                target: Target::NmosFault,
                 drive: None,
             },
         ];
         assert_eq!(decode_offsets(&encode_offsets(&offs)).unwrap(), offs);
+        assert_eq!(encode_offsets(&offs), "fresh:0e0:-,t1e8s:4.3e-2:1e8");
         assert!(decode_offsets("x:1").is_err());
+        assert!(decode_offsets("x:1:-:pmos").is_err());
+        assert!(decode_offsets("x:y:-").is_err());
     }
 
     /// Drive-case offsets (both modes) survive the command line and the
@@ -1175,49 +1133,19 @@ mod tests {
         .unwrap();
         let mut offs = vec![Offset::fresh(), Offset::bti(&bti, 3.15e8).unwrap()];
         for stress in [None, Some((1.2345e-10, 1.7e-15))] {
-            let fault = None;
-            offs.push(
-                Offset::drive(
-                    DriveCase {
-                        bti,
-                        hci,
-                        stress,
-                        fault,
-                    },
-                    3.15e8,
-                )
-                .unwrap(),
-            );
-        }
-        for f in HciFault::ALL {
-            let case = DriveCase {
-                bti,
-                hci,
-                stress: None,
-                fault: Some(f),
-            };
-            offs.push(Offset::drive(case, 3.15e8).unwrap());
+            offs.push(Offset::drive(DriveCase { bti, hci, stress }, 3.15e8).unwrap());
         }
         assert_eq!(offs[2].label, "t3.15e8s-drive");
         assert_eq!(offs[3].label, "t3.15e8s-drive-fixed");
-        assert_eq!(offs[4].label, "t3.15e8s-drive-FAULT-hci-weight-ignored");
-        assert_eq!(
-            offset_json(&offs[5])["drive"]["planted_fault"],
-            "hci-weights-swapped"
-        );
-        assert!(
-            offset_json(&offs[2])["drive"]
-                .get("planted_fault")
-                .is_none()
-        );
         assert_eq!(decode_offsets(&encode_offsets(&offs)).unwrap(), offs);
         assert!(offset_json(&offs[1]).get("drive").is_none());
         for o in &offs[2..] {
             let v = offset_json(o);
             assert_eq!(read_drive(&v["drive"]), o.drive);
         }
-        assert!(decode_offsets("x:0:1:pmos:1/2/3").is_err());
-        assert!(decode_offsets("x:0:1:pmos:1/2/3/4/5/6:no-such-fault").is_err());
+        assert!(decode_offsets("x:0:1:1/2/3").is_err());
+        assert!(decode_offsets("x:0:1:1/2/3/4/5/6:extra").is_err());
+        assert!(decode_offsets("x:0:1:pmos:1/2/3/4/5/6").is_err());
     }
 
     /// `stage_slews` in a `<label>.json` is read back as written, a file

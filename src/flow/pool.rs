@@ -301,7 +301,6 @@ impl Pool<'_> {
                 cell: c.setup.short.clone(),
                 run_dir: c.run_dir.clone(),
                 offsets: job.offsets.clone(),
-                netlist: None,
                 lod: job.lod,
                 parasitics: job.parasitics,
             };

@@ -5,9 +5,8 @@
 //! middle slew and load). Each unit's result is a file
 //! `<run>/units/<offset>__<in>-<out>__s<i>.json` (or `__cap.json`) that
 //! carries its own identity: riage version, kit, library, corner, cell, LOD
-//! flag, whether the netlist was planted, the netlist's SHA-256, arc (pins,
-//! side-input states, sense), offset (label, stress time, dVth, target),
-//! slew and loads. It is published atomically: written to a temporary file
+//! flag, the netlist's SHA-256, arc (pins, side-input states, sense), offset
+//! (label, stress time, dVth, drive case if any), slew and loads. It is published atomically: written to a temporary file
 //! in the same folder, then linked to its name, which never replaces an
 //! existing file (a rename that cannot overwrite).
 //!
@@ -281,7 +280,6 @@ pub fn identity(plan: &Plan, setup: &CellSetup, offsets: &[Offset], key: &UnitKe
         "lod": plan.lod,
         "extract": plan.parasitics.name(),
         "models": plan.models.name(),
-        "planted_netlist": plan.planted_netlist,
         "netlist_sha256": plan.netlist_sha256,
         "arc": arc.label(),
         "states": arc.states(),
@@ -977,11 +975,10 @@ pub fn hci_pairs(offsets: &[Offset]) -> Vec<(usize, usize)> {
         if od.drive.is_none() {
             continue;
         }
-        if let Some(b) = offsets.iter().position(|o| {
-            o.drive.is_none()
-                && o.stress_s == od.stress_s
-                && o.target == crate::ageing::Target::Pmos
-        }) {
+        if let Some(b) = offsets
+            .iter()
+            .position(|o| o.drive.is_none() && o.stress_s == od.stress_s)
+        {
             v.push((d, b));
         }
     }
@@ -999,9 +996,7 @@ pub const TABLES: [&str; 4] = [
 /// Adds to every arc of the drive-case result `drive` (a `<label>.json`) the
 /// key `hci_part`: per table (`cell_rise`, ...), drive minus the BTI-only
 /// result `bti` of the same stress time, `[slew][load]`, seconds, plus
-/// `bti_label`. The grids and arcs must match. (A drive offset with the
-/// planted fault [`crate::ageing::HciFault::PartSignSwapped`] gets BTI-only
-/// minus drive, for the checks to catch.)
+/// `bti_label`. The grids and arcs must match.
 pub fn write_hci_part(drive: &Path, bti: &Path) -> Result<(), FlowError> {
     let read = |p: &Path| -> Result<Value, FlowError> {
         let s = std::fs::read_to_string(p).map_err(io(p))?;
@@ -1019,16 +1014,6 @@ pub fn write_hci_part(drive: &Path, bti: &Path) -> Result<(), FlowError> {
         }
     }
     let bti_label = bv["offset"]["label"].clone();
-    // A planted fault (checks only): the part written as BTI-only - drive.
-    let sign = match dv["offset"]["drive"]["planted_fault"].as_str() {
-        Some(f)
-            if crate::ageing::HciFault::parse(f)
-                == Some(crate::ageing::HciFault::PartSignSwapped) =>
-        {
-            -1.0
-        }
-        _ => 1.0,
-    };
     let barcs = bv["arcs"]
         .as_array()
         .ok_or_else(|| bad(format!("{}: no arcs", bti.display())))?
@@ -1058,7 +1043,7 @@ pub fn write_hci_part(drive: &Path, bti: &Path) -> Result<(), FlowError> {
             let d: Vec<Vec<f64>> = x
                 .iter()
                 .zip(&y)
-                .map(|(r, s)| r.iter().zip(s).map(|(p, q)| sign * (p - q)).collect())
+                .map(|(r, s)| r.iter().zip(s).map(|(p, q)| p - q).collect())
                 .collect();
             part.insert(t.into(), json!(d));
         }
@@ -1073,7 +1058,6 @@ pub fn write_hci_part(drive: &Path, bti: &Path) -> Result<(), FlowError> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::ageing::Target;
 
     fn setup() -> (CellSetup, Plan, Vec<Offset>) {
         let kit = Kit::from_env("sky130A", "sky130_fd_sc_hd").unwrap();
@@ -1088,7 +1072,6 @@ mod tests {
             lod: true,
             parasitics: crate::extract::Parasitics::Rc,
             models: crate::kit::ModelSet::Binned,
-            planted_netlist: false,
             netlist: PathBuf::from("inv_1.spice"),
             netlist_sha256: sha256_hex(b"netlist"),
             deck: PathBuf::from("inv_1.sp"),
@@ -1102,7 +1085,6 @@ mod tests {
                 label: "t1e7s".into(),
                 stress_s: Some(1e7),
                 dvth: 0.029355985352441386,
-                target: Target::Pmos,
                 drive: None,
             },
         ];
@@ -1213,7 +1195,6 @@ mod tests {
             bti,
             hci,
             stress: None,
-            fault: None,
         };
         offs.push(Offset::drive(case, 1e7).unwrap());
         let d = dir("drive");
@@ -1332,7 +1313,8 @@ mod tests {
             e.contains(&name) && e.contains("offset.dvth_v is 0.029355985352441386 there, 0.03"),
             "{e}"
         );
-        // Foreign: another cell, another netlist, LOD off, a planted netlist.
+        // Foreign: another cell, another netlist, LOD off, another
+        // extraction, other model cards.
         for (change, word) in [
             (
                 Box::new(|p: &mut Plan| p.cell = "sky130_fd_sc_hd__buf_8".into())
@@ -1351,10 +1333,6 @@ mod tests {
             (
                 Box::new(|p: &mut Plan| p.models = crate::kit::ModelSet::Continuous),
                 "models is \"binned\" there",
-            ),
-            (
-                Box::new(|p: &mut Plan| p.planted_netlist = true),
-                "planted_netlist is false there",
             ),
         ] {
             let mut p2 = plan.clone();

@@ -192,25 +192,12 @@ pub struct Ranked {
     pub stress_s: f64,
 }
 
-/// Faults planted in the report, for the checks to catch (never for use).
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum ReportFault {
-    /// Every derate written inverted (fresh / aged).
-    Inverted,
-    /// Arcs ranked by the min over the grid instead of the max.
-    RankByMin,
-    /// The derate file's rise and fall factors swapped.
-    TclRiseFallSwapped,
-}
-
 /// The whole report of a run.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Report {
     /// Every derate, in order of cell, arc, table, stress time, mechanism.
     pub derates: Vec<Derate>,
     pub ranking: Vec<Ranked>,
-    /// The fault planted, if any.
-    pub fault: Option<ReportFault>,
 }
 
 /// Derate of one table: `aged` against `fresh` (both `[slew][load]`, s),
@@ -219,7 +206,6 @@ fn derate_grid(
     fresh: &[Vec<f64>],
     aged: &[Vec<f64>],
     hci_base: Option<&[Vec<f64>]>,
-    fault: Option<ReportFault>,
 ) -> (Vec<Vec<Option<f64>>>, Vec<Vec<f64>>) {
     let mut d = Vec::new();
     let mut s = Vec::new();
@@ -232,14 +218,7 @@ fn derate_grid(
                 Some(b) => a - b[i][j],
                 None => a - f,
             };
-            let v = (f > 0.0).then(|| {
-                let r = 1.0 + shift / f;
-                if fault == Some(ReportFault::Inverted) {
-                    1.0 / r
-                } else {
-                    r
-                }
-            });
+            let v = (f > 0.0).then(|| 1.0 + shift / f);
             dr.push(v);
             sr.push(shift);
         }
@@ -306,8 +285,7 @@ fn tables_of(a: &crate::charact::ArcTables) -> [&Vec<Vec<f64>>; 4] {
 }
 
 /// The results of one cell's run folder: fresh, and per stress time the
-/// BTI-only and (if any) drive-case results. Planted-fault offsets are
-/// left out.
+/// BTI-only and (if any) drive-case results.
 struct CellRun {
     fresh: Measured,
     /// stress time (s) -> (BTI-only, drive case)
@@ -330,12 +308,7 @@ fn read_cell_run(dir: &Path) -> Result<CellRun, ReportError> {
         }
         let m = flow::read_result(&p)?;
         let o = &m.result.offset;
-        let fault = o.target != crate::ageing::Target::Pmos
-            || o.drive.as_ref().is_some_and(|d| d.fault.is_some());
         let Some(t) = o.stress_s else { continue };
-        if fault {
-            continue;
-        }
         let e = by_time.entry(t.to_bits()).or_insert((t, None, None));
         if o.drive.is_some() {
             e.2 = Some(m);
@@ -346,11 +319,11 @@ fn read_cell_run(dir: &Path) -> Result<CellRun, ReportError> {
     Ok(CellRun { fresh, by_time })
 }
 
-/// Builds the report of the run folder `out` (holding `runs/<cell>/`), with
-/// `fault` planted if given (checks only). Cells in name order. A cell
+/// Builds the report of the run folder `out` (holding `runs/<cell>/`).
+/// Cells in name order. A cell
 /// without a fresh result, a stress time with a drive case but no BTI-only
 /// result, or results whose grids or arcs differ, is an error naming it.
-pub fn build(out: &Path, fault: Option<ReportFault>) -> Result<Report, ReportError> {
+pub fn build(out: &Path) -> Result<Report, ReportError> {
     let runs = out.join("runs");
     let mut cells: Vec<PathBuf> = std::fs::read_dir(&runs)
         .map_err(|e| io_err(&runs, e))?
@@ -427,7 +400,7 @@ pub fn build(out: &Path, fault: Option<ReportFault>) -> Result<Report, ReportErr
                             })
                             .transpose()?;
                         let (grid, shift_s) =
-                            derate_grid(tables_of(fa)[ti], tables_of(aa)[ti], base_t, fault);
+                            derate_grid(tables_of(fa)[ti], tables_of(aa)[ti], base_t);
                         let st = stats(&grid, &shift_s).ok_or_else(|| {
                             arc_err(format!(
                                 "{table}: no grid point with a positive fresh value"
@@ -449,17 +422,12 @@ pub fn build(out: &Path, fault: Option<ReportFault>) -> Result<Report, ReportErr
             }
         }
     }
-    let ranking = rank(&derates, fault);
-    Ok(Report {
-        derates,
-        ranking,
-        fault,
-    })
+    let ranking = rank(&derates);
+    Ok(Report { derates, ranking })
 }
 
-/// Ranks the arcs of `derates` by [`RANK_RULE`] (by the min instead of the
-/// max when the fault [`ReportFault::RankByMin`] is planted).
-pub fn rank(derates: &[Derate], fault: Option<ReportFault>) -> Vec<Ranked> {
+/// Ranks the arcs of `derates` by [`RANK_RULE`].
+pub fn rank(derates: &[Derate]) -> Vec<Ranked> {
     let t_max = derates
         .iter()
         .map(|d| d.stress_s)
@@ -482,22 +450,12 @@ pub fn rank(derates: &[Derate], fault: Option<ReportFault>) -> Vec<Ranked> {
     let mut out: Vec<Ranked> = by_arc
         .into_iter()
         .map(|(arc, ds)| {
-            let fig = |d: &Derate| {
-                if fault == Some(ReportFault::RankByMin) {
-                    d.stats.min
-                } else {
-                    d.stats.max
-                }
-            };
+            let fig = |d: &Derate| d.stats.max;
             let best = ds
                 .iter()
                 .max_by(|a, b| fig(a).total_cmp(&fig(b)))
                 .expect("an arc has its delay tables");
-            let (i, j) = if fault == Some(ReportFault::RankByMin) {
-                best.stats.argmin
-            } else {
-                best.stats.argmax
-            };
+            let (i, j) = best.stats.argmax;
             Ranked {
                 rank: 0,
                 arc: arc.clone(),
@@ -578,7 +536,7 @@ fn opt(x: Option<f64>) -> String {
 }
 
 /// The CSV columns, in order (Liberty's names where it has them).
-pub const CSV_COLUMNS: [&str; 20] = [
+pub const CSV_COLUMNS: [&str; 19] = [
     "rank",
     "cell",
     "related_pin",
@@ -598,7 +556,6 @@ pub const CSV_COLUMNS: [&str; 20] = [
     "points",
     "points_undefined",
     "max_shift_s",
-    "planted_fault",
 ];
 
 /// The CSV text: one row per arc x table x stress time x mechanism.
@@ -634,7 +591,6 @@ pub fn to_csv(r: &Report) -> Result<String, ReportError> {
             s.points.to_string(),
             s.undefined.to_string(),
             fmt_num(s.max_shift_s),
-            fault_name(r.fault),
         ])
         .map_err(|e| io_err(path, e))?;
     }
@@ -642,21 +598,11 @@ pub fn to_csv(r: &Report) -> Result<String, ReportError> {
     String::from_utf8(bytes).map_err(|e| io_err(path, e))
 }
 
-fn fault_name(f: Option<ReportFault>) -> String {
-    match f {
-        None => String::new(),
-        Some(ReportFault::Inverted) => "derate-inverted".into(),
-        Some(ReportFault::RankByMin) => "rank-by-min".into(),
-        Some(ReportFault::TclRiseFallSwapped) => "tcl-rise-fall-swapped".into(),
-    }
-}
-
 /// The report as JSON: the rule, the ranking and every derate with its
 /// grid (`null` where undefined) and shifts (s).
 pub fn to_json(r: &Report) -> Value {
     json!({
         "rank_rule": RANK_RULE,
-        "planted_fault": fault_name(r.fault),
         "ranking": r.ranking.iter().map(|x| json!({
             "rank": x.rank, "cell": x.arc.cell, "related_pin": x.arc.related_pin,
             "pin": x.arc.pin, "timing_sense": x.arc.timing_sense,
@@ -689,9 +635,6 @@ pub fn to_markdown(r: &Report, title: &str) -> String {
     use std::fmt::Write;
     let mut o = String::new();
     let _ = writeln!(o, "# {title}\n");
-    if let Some(f) = r.fault {
-        let _ = writeln!(o, "PLANTED FAULT: {}. Not for use.\n", fault_name(Some(f)));
-    }
     let _ = writeln!(
         o,
         "Derate = aged / fresh at every grid point, written as the change over fresh (+7.6 % is a derate of 1.076); \
@@ -781,7 +724,7 @@ pub fn write_all(r: &Report, dir: &Path, fresh_lib: &str) -> Result<Vec<PathBuf>
 /// `out/report/` ([`write_all`]), for the fresh library found in `out/lib/`
 /// (`*__riage_fresh.lib`, its `library` name). Returns the files written.
 pub fn write_run_report(out: &Path) -> Result<Vec<PathBuf>, ReportError> {
-    let r = build(out, None)?;
+    let r = build(out)?;
     let lib_dir = out.join("lib");
     let fresh = std::fs::read_dir(&lib_dir)
         .map_err(|e| io_err(&lib_dir, e))?
@@ -803,7 +746,7 @@ mod tests {
     fn derate_grid_and_stats() {
         let fresh = vec![vec![10.0, 20.0], vec![-1.0, 40.0]];
         let aged = vec![vec![11.0, 22.0], vec![-0.5, 48.0]];
-        let (g, s) = derate_grid(&fresh, &aged, None, None);
+        let (g, s) = derate_grid(&fresh, &aged, None);
         assert_eq!(g[0][0], Some(1.1));
         assert_eq!(g[1][0], None);
         assert_eq!(s[1][0], 0.5);
@@ -816,11 +759,8 @@ mod tests {
         assert_eq!(st.max_shift_s, 8.0);
         // HCI part: 1 + (drive - bti) / fresh.
         let bti = vec![vec![10.5, 21.0], vec![-0.8, 44.0]];
-        let (h, _) = derate_grid(&fresh, &aged, Some(&bti), None);
+        let (h, _) = derate_grid(&fresh, &aged, Some(&bti));
         assert!((h[1][1].unwrap() - 1.1).abs() < 1e-12);
-        // The inverted fault.
-        let (inv, _) = derate_grid(&fresh, &aged, None, Some(ReportFault::Inverted));
-        assert!((inv[0][0].unwrap() - 1.0 / 1.1).abs() < 1e-12);
         assert!(stats(&[vec![None]], &[vec![0.0]]).is_none());
     }
 
@@ -855,8 +795,7 @@ mod tests {
         }
     }
 
-    /// Ranked by the max (ties by the median); the planted fault ranks by
-    /// the min and changes the order.
+    /// Ranked by the max (ties by the median).
     #[test]
     fn ranking_by_max_then_median() {
         let ds = vec![
@@ -866,12 +805,10 @@ mod tests {
             d("z", "cell_rise", 1.00, 1.30, 1.08),
             d("z", "rise_transition", 1.00, 9.0, 1.08),
         ];
-        let r = rank(&ds, None);
+        let r = rank(&ds);
         let names: Vec<&str> = r.iter().map(|x| x.arc.cell.as_str()).collect();
         assert_eq!(names, ["z", "x", "y"]);
         assert_eq!(r[0].figure, 1.30);
         assert_eq!(r[0].figure_table, "cell_rise");
-        let f = rank(&ds, Some(ReportFault::RankByMin));
-        assert_eq!(f[0].arc.cell, "y");
     }
 }

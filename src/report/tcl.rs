@@ -84,9 +84,6 @@ pub fn derate_tcl(r: &Report, fresh_lib: &str) -> String {
     o.push_str("# riage per-cell derates for OpenSTA, to apply on top of the fresh library.\n");
     o.push_str("# -rise/-fall name the input edge of the arc, as OpenSTA applies them.\n");
     o.push_str(&format!("# Rule: {FACTOR_RULE}.\n"));
-    if let Some(f) = r.fault {
-        o.push_str(&format!("# PLANTED FAULT: {f:?}. Not for use.\n"));
-    }
     if let Some(d) = r.derates.first() {
         let t = r
             .derates
@@ -96,11 +93,6 @@ pub fn derate_tcl(r: &Report, fresh_lib: &str) -> String {
         o.push_str(&format!("# Stress time {} s.\n", fmt_num(t)));
     }
     for (cell, (rise, fall)) in factors(r) {
-        let (rise, fall) = if r.fault == Some(super::ReportFault::TclRiseFallSwapped) {
-            (fall, rise)
-        } else {
-            (rise, fall)
-        };
         for (edge, f) in [("rise", rise), ("fall", fall)] {
             o.push_str(&format!(
                 "set_timing_derate -cell_delay -late -{edge} {} [get_lib_cells {{{fresh_lib}/{cell}}}]\n",

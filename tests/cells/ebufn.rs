@@ -557,7 +557,7 @@ fn ebufn_planted_faults_are_caught() {
         let o = Command::new(exe)
             .args(["units", "--run-dir"])
             .arg(&dir)
-            .args(["--offsets", "fresh:0e0:-:pmos"])
+            .args(["--offsets", "fresh:0e0:-"])
             .args(["--units", "fresh__TE_B-Z.disable__s3"])
             .output()
             .unwrap();

@@ -145,7 +145,6 @@ fn ebufn_drive_library_agrees_with_direct_drive_runs() {
             bti: example_bti(),
             hci: example_hci(),
             stress: None,
-            fault: None,
         },
         T_S,
     )

@@ -4,11 +4,15 @@
 //! exists only in the copy under `<target>/faults/`.
 //!
 //! Layout, under the target dir of this test build ([`target_dir`]):
-//! `faults/<patch stem>/tree` (the patched copy of the sources),
-//! `faults/<patch stem>/riage` (its binary), `faults/<patch stem>/stamp`
-//! (a hash of everything the binary was built from) and `faults/target`
-//! (one cargo target dir shared by every patch, so the dependencies are
-//! compiled once and only the riage crate is rebuilt per patch).
+//! `faults/tree` (the patched copy of the sources, one path for every
+//! patch, rewritten from this crate's sources before each patch is
+//! applied), `faults/<patch stem>/riage` (its binary),
+//! `faults/<patch stem>/stamp` (a hash of everything the binary was built
+//! from) and `faults/target` (one cargo target dir shared by every patch,
+//! so the dependencies are compiled once and, with the crate always at the
+//! same path and cargo's incremental compilation on, each patch recompiles
+//! only what it changed; the optimisation level is the release profile's,
+//! as in the tests' own build).
 //!
 //! Concurrency: one build at a time in this process (a `Mutex`, which test
 //! threads share) and across processes (a Linux abstract-namespace socket
@@ -134,7 +138,9 @@ fn build(patch: &Path, text: &[u8], stem: &str, faults: &Path) -> PathBuf {
         return exe;
     }
 
-    let tree = dir.join("tree");
+    std::fs::create_dir_all(&dir)
+        .unwrap_or_else(|e| panic!("cannot create {}: {e}", dir.display()));
+    let tree = faults.join("tree");
     remove_dir_if_present(&tree);
     let _ = std::fs::remove_file(&stamp_path);
     for s in SOURCES {
@@ -183,6 +189,8 @@ fn build(patch: &Path, text: &[u8], stem: &str, faults: &Path) -> PathBuf {
                 "riage",
                 "-j",
                 &jobs,
+                "--config",
+                "profile.release.incremental=true",
             ])
             .arg("--target-dir")
             .arg(&target)

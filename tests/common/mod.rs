@@ -249,26 +249,13 @@ pub struct Way {
 /// The ways of issue 7 for the run folder `out` (its report and fresh
 /// library `fresh`, its aged library of the longest stress time `aged`):
 /// (a) aged Liberty, (b) fresh + the per-cell derate file, (c) fresh + one
-/// flat derate by the median and by the worst rule, and the planted fault
-/// (the derate file with rise and fall swapped, written into `wd`).
+/// flat derate by the median and by the worst rule.
 #[allow(dead_code)]
-pub fn derate_ways(out: &Path, fresh: &Path, aged: &Path, wd: &Path) -> Vec<Way> {
-    use riage::report::{self, ReportFault};
-    let rep = report::build(out, None).unwrap();
+pub fn derate_ways(out: &Path, fresh: &Path, aged: &Path, _wd: &Path) -> Vec<Way> {
+    use riage::report;
+    let rep = report::build(out).unwrap();
     let fl = report::flat_derates(&rep);
-    let fresh_name = riage::liberty::read_library(fresh)
-        .unwrap()
-        .header
-        .library_name;
-    let swapped = wd.join("derate_swapped.tcl");
-    std::fs::write(
-        &swapped,
-        report::tcl::derate_tcl(
-            &report::build(out, Some(ReportFault::TclRiseFallSwapped)).unwrap(),
-            &fresh_name,
-        ),
-    )
-    .unwrap();
+    // FAULT-REPLANT: the derate file with rise and fall swapped (ReportFault::TclRiseFallSwapped) was written into `wd` here and added as a fifth way.
     let src = |p: &Path| format!("source {{{}}}", p.display());
     let flat = |rule: &str, f: f64| {
         if f <= 2.0 {
@@ -311,7 +298,6 @@ pub fn derate_ways(out: &Path, fresh: &Path, aged: &Path, wd: &Path) -> Vec<Way>
         ),
         flat("median", fl.median),
         flat("worst", fl.worst),
-        file("fault: rise/fall swapped in the file", fresh, src(&swapped)),
     ]
 }
 
@@ -410,28 +396,16 @@ impl Worst {
 
 /// One chain path's errors against the aged Liberty, in the order of
 /// [`derate_ways`]: the per-cell file must beat the flat median (pushed to
-/// `measured` as `chain input-<edge>`), and the swapped file is noted in
-/// `swap_caught` when it does not.
+/// `measured` as `chain input-<edge>`).
 #[allow(dead_code)]
-pub fn judge_chain_path(
-    edge: &str,
-    errs: &[f64],
-    measured: &mut Vec<(String, f64, bool)>,
-    swap_caught: &mut Vec<String>,
-) {
-    let (file, flat, swap) = (errs[1], errs[2], errs[4]);
+pub fn judge_chain_path(edge: &str, errs: &[f64], measured: &mut Vec<(String, f64, bool)>) {
+    let (file, flat) = (errs[1], errs[2]);
     measured.push((
         format!("chain input-{edge}"),
         file.abs(),
         riage::spec::derate_file_ok(file, flat),
     ));
-    if riage::spec::fault_caught(riage::spec::derate_file_ok(swap, flat)) {
-        swap_caught.push(format!(
-            "chain input {edge}: swapped file {:+.2} % vs flat median {:+.2} %",
-            swap * 100.0,
-            flat * 100.0
-        ));
-    }
+    // FAULT-REPLANT: the swapped derate file's error (errs[4]) was judged here with spec::fault_caught(derate_file_ok(swap, flat)) and pushed to `swap_caught`.
 }
 
 /// OpenSTA's arrival through the chain `verilog` (top `chain`, ports `in`

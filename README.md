@@ -187,7 +187,7 @@ One module per stage, plain data between them (`src/`):
 | `sim` | a thin Rust binding of libngspice's shared API (`sharedspice.h`) with callbacks (SendChar captured for error messages, SendStat, ControlledExit, BGThreadRunning); one session per process, `num_threads=1` |
 | `measure` | pure functions on owned `(t, v)` vectors, unit-tested on synthetic ramps |
 | `charact` | loads a cell's deck once, then sweeps arcs, slews, loads and threshold offsets with `alter` inside that one session |
-| `ageing` | dVth = A·t^n, BTI on PMOS; the HCI law and per-device shifts (drive case), used in session, in the job and by the direct check; the EXAMPLE laws; planted HCI faults (`HciFault`, checks only) |
+| `ageing` | dVth = A·t^n, BTI on PMOS; the HCI law and per-device shifts (drive case), used in session, in the job and by the direct check; the EXAMPLE laws |
 | `liberty` | Liberty reader, typed groups, one writer function per group, OpenSTA's table interpolation |
 | `libout` | one library per offset with the kit header's thresholds and units |
 | `sta` | OpenSTA and Yosys runners (Tcl and `.ys` templates): a library's cells, one path's arrival (with optional constraints such as a derate file), every output's worst arrival, Yosys mapping |
@@ -404,10 +404,10 @@ units it simulated and reused, the worker processes and the wall time.
 **Resuming.** Each unit's result is a file `runs/<cell>/units/<offset>__<in>-<out>__s<row>.json`
 (or `__cap.json`), written to a temporary file in the same folder and then
 linked to its name, which never replaces an existing file. It carries its
-identity: riage version, kit, library, corner, cell, LOD flag, planted
-netlist or not, the netlist's SHA-256 (as `sha256sum` prints it), arc, side
-pins, sense, offset (label, stress time, dVth, target), slew and loads. A
-killed run loses no finished unit: `riage run` again with the same options
+identity: riage version, kit, library, corner, cell, LOD flag, extraction,
+model cards, the netlist's SHA-256 (as `sha256sum` prints it), arc, side
+pins, sense, offset (label, stress time, dVth, drive case if any), slew and
+loads. A killed run loses no finished unit: `riage run` again with the same options
 and `--out` re-prepares the cells (extraction is deterministic), reuses
 every unit whose file is whole and of the same identity (printed as
 `reused`), and simulates only the rest. A unit file that is truncated or
@@ -822,8 +822,8 @@ re-measurement found").
   shrinks as the load grows: rows of UNMET.md; buf_8's part at the largest
   load exceeds the part at the smallest at every slew on both edges;
 - three planted faults (HCI weight ignored, HCI part sign swapped, NMOS and
-  PMOS weights swapped; `ageing::HciFault`, planted through a worker's
-  offsets and named `_FAULT_...` in every file) are each caught on
+  PMOS weights swapped; riage itself has no switch for them: the tests
+  plant them as patches to a copy of the sources) are each caught on
   inv_1 A->Y by a value: the HCI part against the direct run at [5][6]
   (-85.8 %, -200 %, -40.9 %), the recorded NMOS shift flat along slew (0 of
   42 steps rising), `hci_part` not drive minus BTI-only;
