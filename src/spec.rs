@@ -91,9 +91,9 @@ pub const OTHER_EDGE_POINT_MAX: f64 = 0.005;
 /// (1.10 V 0.8 ns after the start of the session's 0.2 ns fall, 1.14 V at the end of the
 /// 20 ns ramp, 1.41 V at DC), and the charge it pulls back through B's
 /// gate grows with the time it is given. 0.5 % holds that effect with room
-/// for the grid's middle slew and load to move, and stays below the faults
-/// it must catch (a factor of 2; nand2_4 B rise/fall swapped, 1.5 % apart;
-/// nand2_4 B's values written on A, 0.95 % apart on the rising edge).
+/// for the grid's middle slew and load to move, and stays below the wrong
+/// values it must catch (a factor of 2; nand2_4 B rise/fall swapped, 1.5 %
+/// apart; nand2_4 B's values written on A, 0.95 % apart on the rising edge).
 pub const PINCAP_REL: f64 = 0.005;
 
 /// Three-state enable measurement: the weak pull (ohm) from the output to
@@ -306,13 +306,6 @@ pub fn parallel_efficiency_ok(eff: f64) -> bool {
     eff >= PARALLEL_EFFICIENCY_GOAL
 }
 
-/// A fault that a test plants (a patch or an edited copy) is caught when
-/// the value it changes falls outside the tolerance of the gate that
-/// watches it (`within` is that gate's verdict).
-pub fn fault_caught(within: bool) -> bool {
-    !within
-}
-
 /// HCI signature (issue 6; Keane et al., Section IV-B, Fig. 15(b)): a step
 /// `delta` (s) of an HCI-part table from one grid
 /// point to the next along slew or load may fall by no more than `noise`
@@ -487,19 +480,6 @@ mod tests {
         // min for max, area of another cell: far outside.
         assert!(!written_equal(0.0005e-12, c));
         assert!(!written_equal(11.2608, a));
-    }
-
-    #[test]
-    fn fault_verdict_is_the_gate_inverted() {
-        // Just past the limit the fault is caught; just inside it is missed.
-        assert!(fault_caught(kit_median_ok(0.1001, Netlist::Extracted)));
-        assert!(!fault_caught(kit_median_ok(0.0999, Netlist::Extracted)));
-        assert!(fault_caught(bti_rise_ok(0.0199)));
-        assert!(!fault_caught(bti_rise_ok(0.0201)));
-        assert!(fault_caught(sta_table_ok(-0.00101)));
-        assert!(fault_caught(pincap_ok(-0.00501)));
-        assert!(!fault_caught(pincap_ok(0.00499)));
-        assert!(!fault_caught(sta_table_ok(0.00099)));
     }
 
     #[test]

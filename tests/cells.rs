@@ -17,6 +17,10 @@ mod common;
 mod ebufn;
 #[path = "cells/ebufn_drive.rs"]
 mod ebufn_drive;
+#[path = "cells/faults.rs"]
+mod faults;
+#[path = "cells/readback.rs"]
+mod readback;
 
 use riage::ageing::{Offset, example_bti, example_hci};
 use riage::cells::{self, Arc, Sense};
@@ -76,22 +80,29 @@ fn run() -> &'static Run {
     common::once(&R, make_run, "the cells run")
 }
 
-fn make_run() -> Run {
-    let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("cells");
-    let _ = std::fs::remove_dir_all(&out);
+/// The run's command with the riage executable `exe` into `out`: the
+/// eight cells, EXAMPLE laws, t = 3.15e8 s, the aged sample (the planted
+/// code faults of tests/cells/faults.rs run the same command with a
+/// patched executable).
+fn run_command(exe: &Path, out: &Path) -> Command {
     let sample = Path::new(env!("CARGO_MANIFEST_DIR")).join(SAMPLE);
-    let start = std::time::Instant::now();
-    let o = Command::new(exe())
-        .args(["run", "--kit", KIT, "--lib", LIB, "--corner", CORNER])
+    let mut c = Command::new(exe);
+    c.args(["run", "--kit", KIT, "--lib", LIB, "--corner", CORNER])
         .args(["--cells", &CELLS.join(",")])
         .args(["--example-a", "--example-a-hci", "--stress", "3.15e8"])
         .arg("--aged-sample")
         .arg(&sample)
         .arg("--out")
-        .arg(&out)
-        .args(["--jobs", &jobs().to_string()])
-        .output()
-        .unwrap();
+        .arg(out)
+        .args(["--jobs", &jobs().to_string()]);
+    c
+}
+
+fn make_run() -> Run {
+    let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("cells");
+    let _ = std::fs::remove_dir_all(&out);
+    let start = std::time::Instant::now();
+    let o = run_command(Path::new(exe()), &out).output().unwrap();
     let seconds = start.elapsed().as_secs_f64();
     assert!(
         o.status.success(),
@@ -354,6 +365,62 @@ fn outputs_have_their_function_and_max_capacitance() {
     assert!(fa.pin("COUT").is_some() && fa.pin("SUM").is_some());
 }
 
+/// The default-group check on `lib`: per cell, state-dependent arc and
+/// table, the largest |default - largest state| over the grid (s), met
+/// when the default group is, value by value, the largest of its states'
+/// groups (read back from the written Liberty). Every state must have its
+/// group with `when` and `sdf_cond`; an arc with one state has neither.
+fn default_group_items(lib: &Library) -> Vec<readback::Item> {
+    let mut items = Vec::new();
+    let ts = lib.header.units.time_s;
+    for short in CELLS {
+        let full = format!("sky130_fd_sc_hd__{short}");
+        let all = cells::arcs(cells::spec(short).unwrap()).unwrap();
+        for (k, a) in all.iter().enumerate() {
+            let st = timing(lib, &full, a, Group::State);
+            if !cells::state_dependent(&all, k) {
+                assert!(st.when.is_none() && st.sdf_cond.is_none());
+                continue;
+            }
+            assert_eq!(st.sdf_cond.as_deref(), Some(a.sdf_cond().as_str()));
+            // One item per default group: the arcs of one input, output
+            // and sense share it.
+            if all[..k]
+                .iter()
+                .any(|b| b.input == a.input && b.output == a.output && b.sense == a.sense)
+            {
+                continue;
+            }
+            let d = timing(lib, &full, a, Group::Default);
+            let states: Vec<&Timing> = all
+                .iter()
+                .filter(|b| b.input == a.input && b.output == a.output && b.sense == a.sense)
+                .map(|b| timing(lib, &full, b, Group::State))
+                .collect();
+            for ((name, dt), i) in d.tables().into_iter().zip(0..) {
+                let dt = dt.unwrap();
+                let (mut worst, mut equal) = (0.0f64, true);
+                for (x, row) in dt.values.iter().enumerate() {
+                    for (y, v) in row.iter().enumerate() {
+                        let m = states
+                            .iter()
+                            .map(|s| s.tables()[i].1.unwrap().values[x][y])
+                            .fold(f64::NEG_INFINITY, f64::max);
+                        worst = worst.max((v - m).abs() * ts);
+                        equal &= *v == m;
+                    }
+                }
+                items.push((
+                    format!("{full} {} {} default {name}", a.label(), a.sense.liberty()),
+                    worst,
+                    equal,
+                ));
+            }
+        }
+    }
+    items
+}
+
 /// The default group of a state-dependent arc is, value by value, the
 /// largest of its states' groups (read back from the written Liberty), and
 /// every state has its group with `when` and `sdf_cond`.
@@ -361,40 +428,35 @@ fn outputs_have_their_function_and_max_capacitance() {
 fn default_groups_are_the_worst_of_their_states() {
     let r = run();
     let fresh = liberty::read_library(&r.fresh).unwrap();
-    let mut groups = 0;
-    for short in NEW {
-        let full = r.kit.cell_name(short);
-        let all = cells::arcs(cells::spec(short).unwrap()).unwrap();
-        for (k, a) in all.iter().enumerate() {
-            let st = timing(&fresh, &full, a, Group::State);
-            if !cells::state_dependent(&all, k) {
-                assert!(st.when.is_none() && st.sdf_cond.is_none());
-                continue;
-            }
-            assert_eq!(st.sdf_cond.as_deref(), Some(a.sdf_cond().as_str()));
-            let d = timing(&fresh, &full, a, Group::Default);
-            let states: Vec<&Timing> = all
-                .iter()
-                .filter(|b| b.input == a.input && b.output == a.output && b.sense == a.sense)
-                .map(|b| timing(&fresh, &full, b, Group::State))
-                .collect();
-            for ((name, dt), i) in d.tables().into_iter().zip(0..) {
-                let dt = dt.unwrap();
-                for (x, row) in dt.values.iter().enumerate() {
-                    for (y, v) in row.iter().enumerate() {
-                        let m = states
-                            .iter()
-                            .map(|s| s.tables()[i].1.unwrap().values[x][y])
-                            .fold(f64::NEG_INFINITY, f64::max);
-                        assert_eq!(*v, m, "{full} {} {name} [{x}][{y}]", a.label());
-                    }
-                }
-            }
-            groups += 1;
-        }
+    let items = default_group_items(&fresh);
+    for (k, v, ok) in &items {
+        println!(
+            "  {k}: largest |default - worst state| {:.3e} s{}",
+            v,
+            if *ok { "" } else { "  MISSED" }
+        );
     }
-    println!("{groups} state groups checked against their default groups");
-    assert!(groups > 30);
+    println!(
+        "{} default tables checked against their states",
+        items.len()
+    );
+    assert!(items.len() > 30 && items.iter().all(|x| x.2));
+}
+
+/// The kit check on `lib`: per cell, arc and table of every default group
+/// (no `when`), median |ours / kit - 1| against the kit's group of the same
+/// related pin and sense, met within `spec::kit_median_ok` (extracted
+/// netlists).
+fn kit_items(lib: &Path) -> Vec<readback::Item> {
+    check::compare_with_kit(lib, &kit_lib())
+        .unwrap()
+        .into_iter()
+        .filter(|e| !e.arc.contains(" when "))
+        .map(|e| {
+            let ok = spec::kit_median_ok(e.median_abs, spec::Netlist::Extracted);
+            (e.key(), e.median_abs, ok)
+        })
+        .collect()
 }
 
 /// Fresh default groups against the kit's group of the same related pin
@@ -405,7 +467,7 @@ fn default_groups_are_the_worst_of_their_states() {
 fn fresh_tables_agree_with_the_kit() {
     let r = run();
     let errs = check::compare_with_kit(&r.fresh, &kit_lib()).unwrap();
-    let mut measured = Vec::new();
+    let mut measured: Vec<readback::Item> = Vec::new();
     println!(
         "Fresh vs kit tt_025C_1v80 (LOD on); `when` groups against the kit's group of the same pin and sense:"
     );
@@ -426,62 +488,73 @@ fn fresh_tables_agree_with_the_kit() {
             e.worst_at.1 * 1e12,
             if default { "  (default group)" } else { "" }
         );
-        if default {
-            measured.push((
-                e.key(),
-                e.median_abs,
-                spec::kit_median_ok(e.median_abs, spec::Netlist::Extracted),
-            ));
-        }
     }
+    measured.extend(kit_items(&r.fresh).into_iter().filter(|(k, ..)| {
+        NEW.iter()
+            .any(|c| k.starts_with(&format!("sky130_fd_sc_hd__{c} ")))
+    }));
     assert_unmet_true("cells-kit-median", &measured);
 }
 
-/// The aged sample (BTI-only, t = 3.15e8 s) against direct `ngspice -b`
-/// runs of the aged extracted cell in the arc's own state, at slews and
-/// loads the tables never saw: worst <= max(5 %, 2 ps), per arc and table
-/// (kind `cells-direct-worst`). Includes mux2_1 S->X in both senses
-/// (non-unate) and fa_2's second output, SUM.
-#[test]
-fn aged_sample_agrees_with_direct_runs() {
-    let r = run();
-    let aged = liberty::read_library(&r.bti).unwrap();
-    let off = Offset::bti(&example_bti(), T_S).unwrap();
-    let wd = r.workdir("direct");
-    let jobs: Vec<(String, Arc, f64, f64)> = sample_arcs()
-        .into_iter()
-        .flat_map(|(c, a)| {
-            unseen(&r.grid(&c, &a.output))
-                .into_iter()
-                .map(move |(s, l)| (c.clone(), a.clone(), s, l))
-        })
-        .collect();
-    let points = par_map(&jobs, |(c, a, s, l)| {
-        let net = r.netlist(c);
-        let da = DirectArc::new(&r.kit, &r.corner, c, &net, a).unwrap();
-        direct::arc_point(&da, *s, *l, &off, &wd).unwrap_or_else(|e| panic!("{e}"))
-    });
+/// One direct run of a sample arc: cell, arc, slew (s), load (F) and what
+/// the run gave.
+type DirectRun<T> = (String, Arc, f64, f64, T);
+
+/// Direct BTI-only (t = 3.15e8 s) `ngspice -b` runs of the aged extracted
+/// cell for every arc of the aged sample, in the arc's own state, at the
+/// two points of [`unseen`]; once per test binary.
+fn aged_directs() -> &'static [DirectRun<[f64; 4]>] {
+    static D: OnceLock<Vec<DirectRun<[f64; 4]>>> = OnceLock::new();
+    D.get_or_init(|| {
+        let r = run();
+        let off = Offset::bti(&example_bti(), T_S).unwrap();
+        let wd = r.workdir("direct");
+        let jobs: Vec<(String, Arc, f64, f64)> = sample_arcs()
+            .into_iter()
+            .flat_map(|(c, a)| {
+                unseen(&r.grid(&c, &a.output))
+                    .into_iter()
+                    .map(move |(s, l)| (c.clone(), a.clone(), s, l))
+            })
+            .collect();
+        let points = par_map(&jobs, |(c, a, s, l)| {
+            let net = r.netlist(c);
+            let da = DirectArc::new(&r.kit, &r.corner, c, &net, a).unwrap();
+            direct::arc_point(&da, *s, *l, &off, &wd)
+                .unwrap_or_else(|e| panic!("{e}"))
+                .values()
+        });
+        jobs.into_iter()
+            .zip(points)
+            .map(|((c, a, s, l), p)| (c, a, s, l, p))
+            .collect()
+    })
+}
+
+/// The aged-sample check on the BTI-only library `aged`: each sample
+/// arc's state group against [`aged_directs`], worst beyond 2 ps per cell,
+/// arc (state) and table, with its verdict (max(5 %, 2 ps)). `print`
+/// prints every point.
+fn aged_direct_items(aged: &Library, print: bool) -> Vec<(String, f64, bool)> {
     let mut worst = common::Worst::default();
-    println!(
-        "Aged sample ({}) vs direct ngspice -b runs, tolerance max(5 %, 2 ps):",
-        off.label
-    );
-    for ((c, a, s, l), p) in jobs.iter().zip(&points) {
-        let full = r.kit.cell_name(c);
-        let t = timing(&aged, &full, a, Group::State);
-        for (table, d) in TABLES.iter().zip(p.values()) {
-            let v = lookup(&aged, t, table, *s, *l);
+    for (c, a, s, l, d) in aged_directs() {
+        let full = format!("sky130_fd_sc_hd__{c}");
+        let t = timing(aged, &full, a, Group::State);
+        for (table, d) in TABLES.iter().zip(d) {
+            let v = lookup(aged, t, table, *s, *l);
             let rel = v / d - 1.0;
-            println!(
-                "  {full:26} {} ({}) {table:16} slew {:.4} ns load {:.4} pF: table {:8.2} ps direct {:8.2} ps error {:>7}",
-                a.label(),
-                a.states(),
-                s * 1e9,
-                l * 1e12,
-                v * 1e12,
-                d * 1e12,
-                pct(rel)
-            );
+            if print {
+                println!(
+                    "  {full:26} {} ({}) {table:16} slew {:.4} ns load {:.4} pF: table {:8.2} ps direct {:8.2} ps error {:>7}",
+                    a.label(),
+                    a.states(),
+                    s * 1e9,
+                    l * 1e12,
+                    v * 1e12,
+                    d * 1e12,
+                    pct(rel)
+                );
+            }
             worst.add(
                 format!("{full} {} ({}) {table}", a.label(), a.states()),
                 rel,
@@ -489,57 +562,79 @@ fn aged_sample_agrees_with_direct_runs() {
             );
         }
     }
-    assert_unmet_true("cells-direct-worst", &worst.measured());
+    worst.items()
 }
 
-/// The drive-case sample (BTI + HCI, EXAMPLE laws, each point stressed at
-/// its own slew and load) against direct drive-case runs (a fresh
-/// `ngspice -b` run measures each stage's slews, a static stage gets no
-/// HCI, the aged run has each device's shift written into the deck), at a
-/// grid point and at a point the grid never saw: worst <= max(5 %, 2 ps)
-/// (kind `cells-hci-direct-worst`). The drive library must also be no
-/// faster than the BTI-only one on every delay.
+/// The aged sample (BTI-only, t = 3.15e8 s) against direct `ngspice -b`
+/// runs of the aged extracted cell in the arc's own state, at slews and
+/// loads the tables never saw: worst <= max(5 %, 2 ps), per arc and table
+/// (kind `cells-direct-worst`). Includes mux2_1 S->X in both senses
+/// (non-unate), fa_2's second output, SUM, and one arc each of nand2_4 and
+/// buf_8.
 #[test]
-fn drive_sample_agrees_with_direct_drive_runs() {
+fn aged_sample_agrees_with_direct_runs() {
     let r = run();
-    let drive = liberty::read_library(&r.drive).unwrap();
-    let bti = liberty::read_library(&r.bti).unwrap();
-    let wd = r.workdir("drive");
-    let jobs: Vec<(String, Arc, f64, f64)> = sample_arcs()
-        .into_iter()
-        .flat_map(|(c, a)| {
-            let g = r.grid(&c, &a.output);
-            [(g.slews[5], g.loads[5]), unseen(&g)[0]]
-                .into_iter()
-                .map(move |(s, l)| (c.clone(), a.clone(), s, l))
-        })
-        .collect();
-    let points = par_map(&jobs, |(c, a, s, l)| {
-        let net = r.netlist(c);
-        let full = r.kit.cell_name(c);
-        let text = std::fs::read_to_string(&net).unwrap();
-        let spec_c = cells::spec(c).unwrap();
-        let stages =
-            riage::extract::stages::find_stages(&text, &full, &spec_c.output_pins()).unwrap();
-        let da = DirectArc::new(&r.kit, &r.corner, c, &net, a).unwrap();
-        direct::drive_point(
-            &da,
-            &stages,
-            *s,
-            *l,
-            Some(&example_bti()),
-            Some(&example_hci()),
-            T_S,
-            &wd,
-        )
-        .unwrap_or_else(|e| panic!("{e}"))
-    });
+    let aged = liberty::read_library(&r.bti).unwrap();
+    println!("Aged sample (t3.15e8s) vs direct ngspice -b runs, tolerance max(5 %, 2 ps):");
+    let items = aged_direct_items(&aged, true);
+    assert_eq!(items.len(), sample_arcs().len() * TABLES.len());
+    assert_unmet_true("cells-direct-worst", &common::print_worst(&items));
+}
+
+/// Direct drive-case runs (BTI + HCI, EXAMPLE laws) of every aged-sample
+/// arc at grid point [5][5] and at the first point of [`unseen`]: a fresh
+/// `ngspice -b` run measures each stage's slews, a static stage gets no
+/// HCI, the aged run has each device's shift written into the deck; once
+/// per test binary.
+fn drive_directs() -> &'static [DirectRun<direct::DirectDrive>] {
+    static D: OnceLock<Vec<DirectRun<direct::DirectDrive>>> = OnceLock::new();
+    D.get_or_init(|| {
+        let r = run();
+        let wd = r.workdir("drive");
+        let jobs: Vec<(String, Arc, f64, f64)> = sample_arcs()
+            .into_iter()
+            .flat_map(|(c, a)| {
+                let g = r.grid(&c, &a.output);
+                [(g.slews[5], g.loads[5]), unseen(&g)[0]]
+                    .into_iter()
+                    .map(move |(s, l)| (c.clone(), a.clone(), s, l))
+            })
+            .collect();
+        let points = par_map(&jobs, |(c, a, s, l)| {
+            let net = r.netlist(c);
+            let full = r.kit.cell_name(c);
+            let text = std::fs::read_to_string(&net).unwrap();
+            let spec_c = cells::spec(c).unwrap();
+            let stages =
+                riage::extract::stages::find_stages(&text, &full, &spec_c.output_pins()).unwrap();
+            let da = DirectArc::new(&r.kit, &r.corner, c, &net, a).unwrap();
+            direct::drive_point(
+                &da,
+                &stages,
+                *s,
+                *l,
+                Some(&example_bti()),
+                Some(&example_hci()),
+                T_S,
+                &wd,
+            )
+            .unwrap_or_else(|e| panic!("{e}"))
+        });
+        jobs.into_iter()
+            .zip(points)
+            .map(|((c, a, s, l), p)| (c, a, s, l, p))
+            .collect()
+    })
+}
+
+/// The drive-sample check on the drive-case library `drive`: each sample
+/// arc's state group against [`drive_directs`], worst beyond 2 ps per
+/// cell, arc (state) and table, with its verdict (max(5 %, 2 ps)).
+fn drive_direct_items(drive: &Library, print: bool) -> Vec<(String, f64, bool)> {
     let mut worst = common::Worst::default();
-    println!("Drive-case sample vs direct drive-case runs, tolerance max(5 %, 2 ps):");
-    for ((c, a, s, l), d) in jobs.iter().zip(&points) {
-        let full = r.kit.cell_name(c);
-        let t = timing(&drive, &full, a, Group::State);
-        let tb = timing(&bti, &full, a, Group::State);
+    for (c, a, s, l, d) in drive_directs() {
+        let full = format!("sky130_fd_sc_hd__{c}");
+        let t = timing(drive, &full, a, Group::State);
         let statics: Vec<&str> = d
             .stage_slews
             .iter()
@@ -547,34 +642,155 @@ fn drive_sample_agrees_with_direct_drive_runs() {
             .map(|st| st.node.as_str())
             .collect();
         for (table, dv) in TABLES.iter().zip(d.aged.values()) {
-            let v = lookup(&drive, t, table, *s, *l);
+            let v = lookup(drive, t, table, *s, *l);
             let rel = v / dv - 1.0;
-            println!(
-                "  {full:26} {} ({}) {table:16} slew {:.4} ns load {:.4} pF: table {:8.2} ps direct {:8.2} ps error {:>7}; static stages {statics:?}",
-                a.label(),
-                a.states(),
-                s * 1e9,
-                l * 1e12,
-                v * 1e12,
-                dv * 1e12,
-                pct(rel)
-            );
+            if print {
+                println!(
+                    "  {full:26} {} ({}) {table:16} slew {:.4} ns load {:.4} pF: table {:8.2} ps direct {:8.2} ps error {:>7}; static stages {statics:?}",
+                    a.label(),
+                    a.states(),
+                    s * 1e9,
+                    l * 1e12,
+                    v * 1e12,
+                    dv * 1e12,
+                    pct(rel)
+                );
+            }
             worst.add(
                 format!("{full} {} ({}) {table}", a.label(), a.states()),
                 rel,
                 v - dv,
             );
-            if table.starts_with("cell_") {
-                let b = lookup(&bti, tb, table, *s, *l);
-                assert!(
-                    v >= b,
-                    "{full} {} {table}: drive {v:e} < BTI-only {b:e}",
-                    a.label()
-                );
-            }
         }
     }
-    assert_unmet_true("cells-hci-direct-worst", &worst.measured());
+    worst.items()
+}
+
+/// The drive-case sample (BTI + HCI, EXAMPLE laws, each point stressed at
+/// its own slew and load) against direct drive-case runs
+/// ([`drive_directs`]), at a grid point and at a point the grid never saw:
+/// worst <= max(5 %, 2 ps) (kind `cells-hci-direct-worst`). The drive
+/// library must also be no faster than the BTI-only one on every delay
+/// there.
+#[test]
+fn drive_sample_agrees_with_direct_drive_runs() {
+    let r = run();
+    let drive = liberty::read_library(&r.drive).unwrap();
+    let bti = liberty::read_library(&r.bti).unwrap();
+    println!("Drive-case sample vs direct drive-case runs, tolerance max(5 %, 2 ps):");
+    let items = drive_direct_items(&drive, true);
+    assert_eq!(items.len(), sample_arcs().len() * TABLES.len());
+    for (c, a, s, l, _) in drive_directs() {
+        let full = r.kit.cell_name(c);
+        let (t, tb) = (
+            timing(&drive, &full, a, Group::State),
+            timing(&bti, &full, a, Group::State),
+        );
+        for table in ["cell_rise", "cell_fall"] {
+            let (v, b) = (
+                lookup(&drive, t, table, *s, *l),
+                lookup(&bti, tb, table, *s, *l),
+            );
+            assert!(
+                v >= b,
+                "{full} {} {table}: drive {v:e} < BTI-only {b:e}",
+                a.label()
+            );
+        }
+    }
+    assert_unmet_true("cells-hci-direct-worst", &common::print_worst(&items));
+}
+
+/// Direct BTI-only (t = 3.15e8 s) runs of every aged-sample arc at grid
+/// point [5][5], the first point of [`drive_directs`]: with those, the HCI
+/// part (drive minus BTI-only) there; once per test binary.
+fn bti_directs_55() -> &'static [DirectRun<[f64; 4]>] {
+    static D: OnceLock<Vec<DirectRun<[f64; 4]>>> = OnceLock::new();
+    D.get_or_init(|| {
+        let r = run();
+        let off = Offset::bti(&example_bti(), T_S).unwrap();
+        let wd = r.workdir("hci_part");
+        let jobs: Vec<(String, Arc, f64, f64)> = sample_arcs()
+            .into_iter()
+            .map(|(c, a)| {
+                let g = r.grid(&c, &a.output);
+                let (s, l) = (g.slews[5], g.loads[5]);
+                (c, a, s, l)
+            })
+            .collect();
+        let points = par_map(&jobs, |(c, a, s, l)| {
+            let net = r.netlist(c);
+            let da = DirectArc::new(&r.kit, &r.corner, c, &net, a).unwrap();
+            direct::arc_point(&da, *s, *l, &off, &wd)
+                .unwrap_or_else(|e| panic!("{e}"))
+                .values()
+        });
+        jobs.into_iter()
+            .zip(points)
+            .map(|((c, a, s, l), p)| (c, a, s, l, p))
+            .collect()
+    })
+}
+
+/// The HCI-part check on the BTI-only library `bti` and the drive-case
+/// library `drive`: per aged-sample arc, the HCI part of `cell_rise` and
+/// `cell_fall` at grid point [5][5] (drive minus BTI-only) against the
+/// direct runs' (direct drive case minus direct BTI-only at that point),
+/// worst beyond 2 ps with its verdict (max(5 %, 2 ps)).
+fn hci_part_direct_items(bti: &Library, drive: &Library, print: bool) -> Vec<readback::Item> {
+    let mut worst = common::Worst::default();
+    for ((c, a, s, l, b), (dc, da, ds, dl, d)) in bti_directs_55()
+        .iter()
+        .zip(drive_directs().iter().step_by(2))
+    {
+        assert!(
+            c == dc && a == da && s == ds && l == dl,
+            "{c} {}: points",
+            a.label()
+        );
+        let full = format!("sky130_fd_sc_hd__{c}");
+        let (tb, td) = (
+            timing(bti, &full, a, Group::State),
+            timing(drive, &full, a, Group::State),
+        );
+        for (k, table) in TABLES.iter().enumerate().take(2) {
+            let part = lookup(drive, td, table, *s, *l) - lookup(bti, tb, table, *s, *l);
+            let want = d.aged.values()[k] - b[k];
+            let rel = part / want - 1.0;
+            if print {
+                println!(
+                    "  {full:26} {} ({}) {table:10} [5][5]: HCI part {:8.3} ps direct {:8.3} ps error {:>7}",
+                    a.label(),
+                    a.states(),
+                    part * 1e12,
+                    want * 1e12,
+                    pct(rel)
+                );
+            }
+            worst.add(
+                format!("{full} {} ({}) {table} HCI part", a.label(), a.states()),
+                rel,
+                part - want,
+            );
+        }
+    }
+    worst.items()
+}
+
+/// The HCI part (drive case minus BTI-only, t = 3.15e8 s, EXAMPLE laws) of
+/// every aged-sample arc's delays at grid point [5][5] against the direct
+/// runs' HCI part there: worst <= max(5 %, 2 ps) (kind `cells-hci-part`).
+#[test]
+fn hci_part_agrees_with_direct_runs() {
+    let r = run();
+    let (bti, drive) = (
+        liberty::read_library(&r.bti).unwrap(),
+        liberty::read_library(&r.drive).unwrap(),
+    );
+    println!("HCI part of the drive-case sample vs direct runs at [5][5], max(5 %, 2 ps):");
+    let items = hci_part_direct_items(&bti, &drive, true);
+    assert_eq!(items.len(), sample_arcs().len() * 2);
+    assert_unmet_true("cells-hci-part", &common::print_worst(&items));
 }
 
 /// The BTI signature on the single-stage nor3_1 (a three-high PMOS stack):
@@ -829,11 +1045,18 @@ fn timed_path_through_every_new_cell_agrees_with_spice() {
 }
 
 /// The arcs whose every state the fresh library's groups are checked on
-/// against direct runs in the stated state (and the planted faults use):
-/// fa_2 A->SUM (four states, both senses) and mux2_1 S->X (both senses).
+/// against direct runs in the stated state (and the planted faults of
+/// tests/cells/faults.rs use): fa_2 A->SUM (four states, both senses),
+/// mux2_1 S->X (both senses) and A0->X (two states), a2bb2oi_1 A1_N->Y
+/// (three states): every cell with state-dependent arcs.
 fn state_arcs() -> Vec<(String, Arc)> {
     let mut v = Vec::new();
-    for (c, i, o) in [("fa_2", "A", "SUM"), ("mux2_1", "S", "X")] {
+    for (c, i, o) in [
+        ("fa_2", "A", "SUM"),
+        ("mux2_1", "S", "X"),
+        ("mux2_1", "A0", "X"),
+        ("a2bb2oi_1", "A1_N", "Y"),
+    ] {
         for a in cells::arcs(cells::spec(c).unwrap()).unwrap() {
             if a.input == i && a.output == o {
                 v.push((c.to_string(), a));
@@ -843,14 +1066,10 @@ fn state_arcs() -> Vec<(String, Arc)> {
     v
 }
 
-/// One direct run of a state: cell, arc, slew (s), load (F), and the four
-/// values (s) in the order of [`TABLES`].
-type StateRun = (String, Arc, f64, f64, [f64; 4]);
-
 /// Direct fresh runs of every [`state_arcs`] state at the cell's first
-/// unseen point, once per test binary.
-fn state_directs() -> &'static [StateRun] {
-    static D: OnceLock<Vec<StateRun>> = OnceLock::new();
+/// unseen point, once per test binary; values in the order of [`TABLES`].
+fn state_directs() -> &'static [DirectRun<[f64; 4]>] {
+    static D: OnceLock<Vec<DirectRun<[f64; 4]>>> = OnceLock::new();
     D.get_or_init(|| {
         let r = run();
         let wd = r.workdir("states");
@@ -870,13 +1089,14 @@ fn state_directs() -> &'static [StateRun] {
     })
 }
 
-/// Worst |error| of the points more than 2 ps off ([`spec::direct_excess`]) of `lib`'s
-/// groups of the [`state_arcs`] against the direct runs: each state's
-/// group against the run in its state, each default group against the
-/// largest of its states' runs. Returns (worst figure, where, all met).
-fn state_groups_vs_direct(lib: &Library, print: bool) -> (f64, String, bool) {
+/// The state-group check on `lib`: each [`state_arcs`] state's group
+/// against the direct run in its state, each default group against the
+/// largest of its states' runs; per cell, group and table the worst
+/// |error| of the points more than 2 ps off ([`spec::direct_excess`]),
+/// met within max(5 %, 2 ps).
+fn state_group_items(lib: &Library, print: bool) -> Vec<readback::Item> {
     let d = state_directs();
-    let mut worst = (0.0f64, String::new(), true);
+    let mut worst = common::Worst::default();
     let mut see = |key: String, v: f64, dv: f64| {
         let (rel, abs) = (v / dv - 1.0, v - dv);
         if print {
@@ -887,19 +1107,14 @@ fn state_groups_vs_direct(lib: &Library, print: bool) -> (f64, String, bool) {
                 pct(rel)
             );
         }
-        let x = spec::direct_excess(rel, abs);
-        if x > worst.0 {
-            worst.0 = x;
-            worst.1 = key;
-        }
-        worst.2 &= spec::direct_ok(rel, abs);
+        worst.add(key, rel, abs);
     };
     for (c, a, s, l, p) in d {
         let full = format!("sky130_fd_sc_hd__{c}");
         let t = timing(lib, &full, a, Group::State);
         for (i, table) in TABLES.iter().enumerate() {
             see(
-                format!("{c} {} when {} {table}", a.label(), a.when()),
+                format!("{full} {} when {} {table}", a.label(), a.when()),
                 lookup(lib, t, table, *s, *l),
                 p[i],
             );
@@ -918,7 +1133,7 @@ fn state_groups_vs_direct(lib: &Library, print: bool) -> (f64, String, bool) {
     for (c, a) in defaults {
         let full = format!("sky130_fd_sc_hd__{c}");
         let t = timing(lib, &full, a, Group::Default);
-        let states: Vec<&StateRun> = d
+        let states: Vec<&DirectRun<[f64; 4]>> = d
             .iter()
             .filter(|x| x.0 == *c && x.1.input == a.input && x.1.sense == a.sense)
             .collect();
@@ -929,131 +1144,32 @@ fn state_groups_vs_direct(lib: &Library, print: bool) -> (f64, String, bool) {
                 .map(|x| x.4[i])
                 .fold(f64::NEG_INFINITY, f64::max);
             see(
-                format!("{c} {} {} default {table}", a.label(), a.sense.liberty()),
+                format!("{full} {} {} default {table}", a.label(), a.sense.liberty()),
                 lookup(lib, t, table, s, l),
                 m,
             );
         }
     }
-    worst
+    worst.items()
 }
 
-/// Writes `lib` into the checks folder as `name` and reads it back.
-fn planted(r: &Run, lib: &Library, name: &str) -> Library {
-    let p = r.workdir("faults").join(name);
-    liberty::write_library_file(lib, &p).unwrap();
-    common::opensta_check_ok("read_lib_quiet", "read_lib_quiet", &[("RIAGE_LIB", &p)]);
-    liberty::read_library(&p).unwrap()
-}
-
-fn verdict(name: &str, w: &(f64, String, bool)) {
-    println!(
-        "  FAULT {name}: worst |error| of the points more than 2 ps off {} on {} -> {}",
-        pct(w.0),
-        w.1,
-        if spec::fault_caught(w.2) {
-            "caught"
-        } else {
-            "NOT caught"
-        }
-    );
-    assert!(spec::fault_caught(w.2), "planted fault {name} not caught");
-}
-
-/// Every state group of fa_2 A->SUM and mux2_1 S->X in the fresh library
-/// agrees with a direct run in its stated state, and every default group
-/// with the largest of its states' runs, within max(5 %, 2 ps); and two
-/// planted faults are each caught by a value on a named arc: a `when` on
-/// the wrong state (fa_2 A->SUM, the two positive_unate states B=0,CIN=0
-/// and B=1,CIN=1 exchange their conditions), and the positive_unate and
-/// negative_unate groups of mux2_1 S->X exchanged.
+/// Every state group of fa_2 A->SUM, mux2_1 S->X and A0->X and a2bb2oi_1
+/// A1_N->Y in the fresh library agrees with a direct run in its stated
+/// state, and every default group with the largest of its states' runs,
+/// within max(5 %, 2 ps) (the planted faults on `when` and on the default
+/// group are in tests/cells/faults.rs).
 #[test]
-fn state_groups_agree_with_direct_runs_and_planted_faults_are_caught() {
+fn state_groups_agree_with_direct_runs() {
     let r = run();
     let fresh = liberty::read_library(&r.fresh).unwrap();
     println!("Fresh state and default groups vs direct runs in the stated state:");
-    let honest = state_groups_vs_direct(&fresh, true);
-    println!(
-        "  worst |error| of the points more than 2 ps off: {} on {}",
-        pct(honest.0),
-        honest.1
-    );
+    let items = state_group_items(&fresh, true);
+    let bad: Vec<&readback::Item> = items.iter().filter(|x| !x.2).collect();
+    for (k, v, _) in &items {
+        println!("  worst beyond 2 ps: {k}: {}", pct(*v));
+    }
     assert!(
-        honest.2,
-        "the fresh library's groups miss their direct runs: {honest:?}"
+        !items.is_empty() && bad.is_empty(),
+        "the fresh library's groups miss their direct runs: {bad:?}"
     );
-
-    // (1) `when` on the wrong state.
-    let mut l = fresh.clone();
-    {
-        let c = l
-            .cells
-            .iter_mut()
-            .find(|c| c.name.ends_with("fa_2"))
-            .unwrap();
-        let p = c.pins.iter_mut().find(|p| p.name == "SUM").unwrap();
-        let idx: Vec<usize> = p
-            .timings
-            .iter()
-            .enumerate()
-            .filter(|(_, t)| {
-                t.related_pin == "A" && matches!(t.when.as_deref(), Some("!B&!CIN") | Some("B&CIN"))
-            })
-            .map(|(k, _)| k)
-            .collect();
-        assert_eq!(idx.len(), 2);
-        let (w0, s0) = (
-            p.timings[idx[0]].when.clone(),
-            p.timings[idx[0]].sdf_cond.clone(),
-        );
-        let (w1, s1) = (
-            p.timings[idx[1]].when.clone(),
-            p.timings[idx[1]].sdf_cond.clone(),
-        );
-        p.timings[idx[0]].when = w1;
-        p.timings[idx[0]].sdf_cond = s1;
-        p.timings[idx[1]].when = w0;
-        p.timings[idx[1]].sdf_cond = s0;
-    }
-    let w = state_groups_vs_direct(&planted(r, &l, "FAULT_when_wrong_state.lib"), false);
-    verdict("when on the wrong state (fa_2 A->SUM)", &w);
-
-    // (2) The positive and negative groups of S->X exchanged.
-    let mut l = fresh.clone();
-    {
-        let c = l
-            .cells
-            .iter_mut()
-            .find(|c| c.name.ends_with("mux2_1"))
-            .unwrap();
-        let p = c.pins.iter_mut().find(|p| p.name == "X").unwrap();
-        let pos: Vec<usize> = (0..p.timings.len())
-            .filter(|&k| {
-                p.timings[k].related_pin == "S"
-                    && p.timings[k].timing_sense == Some(TimingSense::PositiveUnate)
-            })
-            .collect();
-        let neg: Vec<usize> = (0..p.timings.len())
-            .filter(|&k| {
-                p.timings[k].related_pin == "S"
-                    && p.timings[k].timing_sense == Some(TimingSense::NegativeUnate)
-            })
-            .collect();
-        assert_eq!(pos.len(), neg.len());
-        for (a, b) in pos.into_iter().zip(neg) {
-            let ta = p.timings[a].clone();
-            let tb = p.timings[b].clone();
-            for (dst, src) in [(a, &tb), (b, &ta)] {
-                let t = &mut p.timings[dst];
-                t.cell_rise = src.cell_rise.clone();
-                t.cell_fall = src.cell_fall.clone();
-                t.rise_transition = src.rise_transition.clone();
-                t.fall_transition = src.fall_transition.clone();
-            }
-        }
-    }
-    let w = state_groups_vs_direct(&planted(r, &l, "FAULT_s_x_senses_swapped.lib"), false);
-    verdict("S->X positive and negative groups swapped (mux2_1)", &w);
-
-    // FAULT-REPLANT: (3) default groups the best state instead of the worst: fa_2 and mux2_1 rebuilt with libout::liberty_cell_with(.., DefaultRule::BestFault), written as FAULT_default_min_for_max.lib and judged by state_groups_vs_direct.
 }

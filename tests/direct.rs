@@ -130,7 +130,6 @@ fn inv_1_offsets_act_on_the_right_edge() {
         "arc_point inv_1 aged (wrapper): {:.3} s",
         t.elapsed().as_secs_f64()
     );
-    // FAULT-REPLANT: an NMOS +50 mV point (BTI on NMOS) here, asserted to slow cell_fall by >= 2 % and leave cell_rise within 0.5 %.
     let tiny = arc_point(&a, slew, load, &dvth(1e-9, "p1nV"), &run).unwrap();
     show("fresh", &fresh);
     show("PMOS +50 mV", &pmos);

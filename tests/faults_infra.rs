@@ -134,3 +134,114 @@ fn patch_that_needs_fuzz_is_refused() {
         "{msg}"
     );
 }
+
+fn files_under(p: &Path, out: &mut Vec<PathBuf>) {
+    if p.is_dir() {
+        for e in std::fs::read_dir(p).unwrap() {
+            files_under(&e.unwrap().path(), out);
+        }
+    } else {
+        out.push(p.to_path_buf());
+    }
+}
+
+#[test]
+fn fault_words_are_found_and_default_is_not() {
+    assert!(common::fault_words("default rule; DEFAULT").is_empty());
+    for planted in [
+        "a Fault here",
+        "FAULT",
+        "x_FAULT_y",
+        "Target::NmosFault",
+        "--netlist <FILE>",
+        "plant faults",
+        "defaults and a fault",
+    ] {
+        assert_eq!(common::fault_words(planted).len(), 1, "{planted}");
+    }
+    assert_eq!(common::fault_words("ok\nsome fault\nok\n")[0].0, 2);
+}
+
+/// No fault switch in the product: no forbidden word in `src/` or
+/// `templates/` (what the riage binary is built from besides Cargo's
+/// files), nor in `riage --help` or the help of any subcommand (those
+/// `riage --help` lists, and the two it starts itself, `prep` and `units`).
+#[test]
+fn the_product_has_no_fault_switch() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let mut files = Vec::new();
+    for d in ["src", "templates"] {
+        files_under(&root.join(d), &mut files);
+    }
+    assert!(
+        files.len() > 20,
+        "{} files under src/ and templates/",
+        files.len()
+    );
+    let mut found = Vec::new();
+    for f in &files {
+        let text = std::fs::read_to_string(f).unwrap_or_else(|e| panic!("{}: {e}", f.display()));
+        for (n, line) in common::fault_words(&text) {
+            found.push(format!("{}:{n}: {line}", f.display()));
+        }
+    }
+    let top = help(Path::new(exe()));
+    let commands = top
+        .split_once("Commands:\n")
+        .unwrap_or_else(|| panic!("riage --help has no `Commands:`:\n{top}"))
+        .1;
+    let mut subs: Vec<String> = commands
+        .lines()
+        .take_while(|l| !l.trim().is_empty())
+        .filter_map(|l| l.split_whitespace().next().map(String::from))
+        .filter(|c| c != "help")
+        .collect();
+    assert!(
+        subs.contains(&"run".to_string()),
+        "riage --help lists no `run`:\n{top}"
+    );
+    subs.extend(["prep".to_string(), "units".to_string()]);
+    for (n, line) in common::fault_words(&top) {
+        found.push(format!("riage --help:{n}: {line}"));
+    }
+    for s in &subs {
+        let o = Command::new(exe())
+            .args([s.as_str(), "--help"])
+            .output()
+            .unwrap();
+        assert!(o.status.success(), "riage {s} --help: {o:?}");
+        let text = String::from_utf8(o.stdout).unwrap();
+        for (n, line) in common::fault_words(&text) {
+            found.push(format!("riage {s} --help:{n}: {line}"));
+        }
+    }
+    println!(
+        "searched {} files and the help of riage and {subs:?}",
+        files.len()
+    );
+    assert!(
+        found.is_empty(),
+        "fault switches in the product:\n{}",
+        found.join("\n")
+    );
+}
+
+#[test]
+fn fault_verdict_is_the_gate_inverted() {
+    use riage::spec::{self, Netlist};
+    // Just past the limit the fault is caught; just inside it is missed.
+    assert!(common::fault_caught(spec::kit_median_ok(
+        0.1001,
+        Netlist::Extracted
+    )));
+    assert!(!common::fault_caught(spec::kit_median_ok(
+        0.0999,
+        Netlist::Extracted
+    )));
+    assert!(common::fault_caught(spec::bti_rise_ok(0.0199)));
+    assert!(!common::fault_caught(spec::bti_rise_ok(0.0201)));
+    assert!(common::fault_caught(spec::sta_table_ok(-0.00101)));
+    assert!(common::fault_caught(spec::pincap_ok(-0.00501)));
+    assert!(!common::fault_caught(spec::pincap_ok(0.00499)));
+    assert!(!common::fault_caught(spec::sta_table_ok(0.00099)));
+}

@@ -138,7 +138,6 @@ fn make_runs() -> Runs {
         "3.15e8",
         &["--example-a-hci", "--hci-stress", &stress],
     );
-    // FAULT-REPLANT: three `riage worker` runs of inv_1 (fault_worker), one per HciFault planted through --offsets, into root/faults/<name>, timed as seconds[3].
     Runs {
         root,
         bti,
@@ -147,8 +146,6 @@ fn make_runs() -> Runs {
         seconds: [s0, s1, s2],
     }
 }
-
-// FAULT-REPLANT: fault_worker (a `riage worker` run of inv_1 with a planted HciFault) and fault_result (its drive result JSON).
 
 fn lib_path(out: &Path, kind: &str) -> PathBuf {
     out.join("lib")
@@ -460,7 +457,6 @@ struct DirectAt {
     /// cell_rise, cell_fall, rise_transition, fall_transition (s).
     drive: [f64; 4],
     bti: [f64; 4],
-    // FAULT-REPLANT: `stage_slews` (each stage's node, rise, fall slews of the fresh run), read only by planted_hci_faults_are_caught.
 }
 
 impl DirectAt {
@@ -802,8 +798,6 @@ fn hci_signature_grows_with_slew_and_load() {
     });
 }
 
-// FAULT-REPLANT: planted_hci_faults_are_caught (each HciFault worker run of inv_1 judged against the direct runs at DIRECT_AT, the HCI signature, the NMOS shift along the slew axis and part_violations).
-
 /// The input pin capacitances of the drive-case library (measured in the
 /// session at the grid's middle point with that point's drive-case shifts)
 /// against an independent slow-ramp `ngspice -b` run with the same
@@ -991,7 +985,6 @@ fn flat_derate_cost_with_hci() {
         &r.drive,
         &lib_path(&r.drive, "fresh"),
         &lib_path(&r.drive, "aged_drive_t3.15e8s"),
-        &wd,
     );
     println!("| path | way | arrival (ps) | vs (a) (ps) | vs (a) | |");
     println!("|---|---|---|---|---|---|");
@@ -1021,7 +1014,6 @@ fn flat_derate_cost_with_hci() {
         };
         common::judge_chain_path(edge, &errs, &mut measured);
     }
-    // FAULT-REPLANT: the swapped derate file (drive case) was reported here, beyond the flat median on which chain paths.
     common::assert_unmet_true("derate-file-drive", &measured, riage::check::pct);
     common::small_design_costs(&ways, slew_ns, load_pf, &wd);
 }

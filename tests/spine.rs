@@ -1,7 +1,8 @@
 //! The spine, end to end: inv_1, nand2_4 and buf_8 extracted from layout,
 //! characterised fresh and BTI-aged by riage's own ngspice runs, and every
 //! check of issue 2 (LVS, OpenSTA, Yosys, kit tables, direct runs, a timed
-//! path, planted faults; nokit and bad input are in tests/cli.rs). Each check
+//! path, planted pin faults; nokit and bad input are in tests/cli.rs; the
+//! planted faults of issue 16 run on every cell in tests/cells/faults.rs). Each check
 //! prints its figures; a figure not met must be a row of UNMET.md, and a row
 //! there must be a real miss.
 //!
@@ -14,7 +15,7 @@ use riage::ageing::Offset;
 use riage::check::{self, TableErr, pct};
 use riage::flow::{self, Corner};
 use riage::kit::Kit;
-use riage::liberty::{self, Library, TimingSense};
+use riage::liberty::{self, Library};
 use riage::libout;
 use riage::spec::{self, Netlist};
 use std::collections::BTreeMap;
@@ -338,137 +339,38 @@ fn bti_signature_misses(errs: &[TableErr]) -> Vec<String> {
 
 // --------------------------------------------------------- planted faults --
 
-/// Writes `lib` to `path` after `edit` changed it.
-fn planted(lib: &Path, path: &Path, edit: impl FnOnce(&mut Library)) -> PathBuf {
+/// Writes a planted copy of `lib` to `path` after `edit` changed it, with
+/// a header saying it is a deliberate test bug, what it breaks (`what`) and
+/// which check must catch it (`check`).
+fn planted(
+    lib: &Path,
+    path: &Path,
+    what: &str,
+    check: &str,
+    edit: impl FnOnce(&mut Library),
+) -> PathBuf {
     let mut l = liberty::read_library(lib).unwrap();
     edit(&mut l);
     liberty::write_library_file(&l, path).unwrap();
+    let text = std::fs::read_to_string(path).unwrap();
+    std::fs::write(
+        path,
+        common::planted_liberty(&text, &format!("{what} (planted by tests/spine.rs)"), check),
+    )
+    .unwrap();
     path.to_path_buf()
-}
-
-fn inv_timing(l: &mut Library) -> &mut liberty::Timing {
-    l.cells
-        .iter_mut()
-        .find(|c| c.name.ends_with("inv_1"))
-        .unwrap()
-        .pins
-        .iter_mut()
-        .find(|p| p.name == "Y")
-        .unwrap()
-        .timings
-        .first_mut()
-        .unwrap()
 }
 
 /// A fault must be caught by a value outside the tolerance on its arc:
 /// `within` is the verdict of the gate that watches that value.
 fn verdict(name: &str, arc: &str, value: f64, bound: &str, within: bool) {
-    let caught = spec::fault_caught(within);
+    let caught = common::fault_caught(within);
     println!(
         "FAULT {name}: on {arc} value {} (tolerance {bound}) -> {}",
         pct(value),
         if caught { "CAUGHT" } else { "MISSED" }
     );
     assert!(caught, "planted fault `{name}` was not caught on {arc}");
-}
-
-#[test]
-fn fault_rise_fall_swapped_is_caught() {
-    let s = spine();
-    let p = planted(
-        s.fresh(),
-        &s.workdir("fault_swap").join("swapped.lib"),
-        |l| {
-            let t = inv_timing(l);
-            std::mem::swap(&mut t.cell_rise, &mut t.cell_fall);
-        },
-    );
-    // The arc's rise and fall really differ by more than the tolerance.
-    let fresh = check::compare_with_kit(s.fresh(), &kit_lib()).unwrap();
-    assert!(spec::kit_median_ok(
-        find(&fresh, "inv_1", "A->Y", "cell_rise").median_abs,
-        Netlist::Extracted
-    ));
-    let errs = check::compare_with_kit(&p, &kit_lib()).unwrap();
-    let e = find(&errs, "inv_1", "A->Y", "cell_rise");
-    verdict(
-        "rise/fall swapped",
-        "sky130_fd_sc_hd__inv_1 A->Y cell_rise vs kit (median |e|)",
-        e.median_abs,
-        "<= 10.0 %",
-        spec::kit_median_ok(e.median_abs, Netlist::Extracted),
-    );
-}
-
-#[test]
-fn fault_unit_off_by_1000_is_caught() {
-    let s = spine();
-    let text = std::fs::read_to_string(s.fresh()).unwrap();
-    assert!(text.contains("time_unit : \"1ns\";"));
-    let p = s.workdir("fault_unit").join("unit.lib");
-    std::fs::write(
-        &p,
-        text.replace("time_unit : \"1ns\";", "time_unit : \"1ps\";"),
-    )
-    .unwrap();
-    let errs = check::compare_with_kit(&p, &kit_lib()).unwrap();
-    let e = find(&errs, "inv_1", "A->Y", "cell_rise");
-    verdict(
-        "time unit off by 1000",
-        "sky130_fd_sc_hd__inv_1 A->Y cell_rise vs kit (median |e|)",
-        e.median_abs,
-        "<= 10.0 %",
-        spec::kit_median_ok(e.median_abs, Netlist::Extracted),
-    );
-}
-
-// FAULT-REPLANT: fault_l_doubled_is_caught (inv_1 X1 L doubled via extract::double_length, run through `riage worker --netlist` by the helpers inv_1_worker and lib_from_results; LVS must be dirty and A->Y cell_rise vs kit outside 10 %).
-
-// FAULT-REPLANT: fault_bti_on_nmos_is_caught (the longest offset with Target::NmosFault through `riage worker`, inv_1 A->Y cell_rise aged/fresh must miss the BTI signature).
-
-#[test]
-fn fault_wrong_timing_sense_is_caught() {
-    let s = spine();
-    let wd = s.workdir("fault_sense");
-    let p = planted(s.fresh(), &wd.join("sense.lib"), |l| {
-        inv_timing(l).timing_sense = Some(TimingSense::PositiveUnate);
-    });
-    // OpenSTA times the inverter's arc for a rising input at a point inside
-    // the grid; the truth is riage's own SPICE table value for that input
-    // edge (a falling output: cell_fall). With the right sense OpenSTA
-    // agrees; with the wrong one it reports the rising table.
-    let stim = riage::sta::Stimulus {
-        input_rise: true,
-        slew_ns: 0.1,
-        load_pf: 0.01,
-    };
-    let truth = {
-        let l = liberty::read_library(s.fresh()).unwrap();
-        let c = l.cells.iter().find(|c| c.name.ends_with("inv_1")).unwrap();
-        c.pin("Y").unwrap().timings[0]
-            .cell_fall
-            .as_ref()
-            .unwrap()
-            .lookup(0.1, 0.01)
-    };
-    let full = s.kit.cell_name("inv_1");
-    let (good, good_rise) = riage::sta::arc_delay(s.fresh(), &full, "A", "Y", stim, &wd).unwrap();
-    assert!(
-        !good_rise && spec::sta_table_ok(good / truth - 1.0),
-        "{good} vs {truth}"
-    );
-    let (bad, bad_rise) = riage::sta::arc_delay(&p, &full, "A", "Y", stim, &wd).unwrap();
-    let e = bad / truth - 1.0;
-    println!(
-        "wrong sense: OpenSTA output edge rising = {bad_rise}, delay {bad:.5} ns vs {truth:.5} ns"
-    );
-    verdict(
-        "wrong timing_sense (inv_1 positive_unate)",
-        "sky130_fd_sc_hd__inv_1 A->Y delay for a rising A, OpenSTA vs SPICE table",
-        e,
-        "|e| <= 0.1 %",
-        spec::sta_table_ok(e),
-    );
 }
 
 #[test]
@@ -937,6 +839,8 @@ fn fault_pin_cap_doubled_is_caught() {
     let p = planted(
         s.fresh(),
         &s.workdir("fault_pincap_x2").join("x2.lib"),
+        "inv_1 A's three capacitances doubled",
+        "the pin-capacitance check (0.5 %)",
         |l| {
             let p = input_pin(l, "inv_1", "A");
             for v in [
@@ -999,6 +903,8 @@ fn fault_pin_rise_fall_capacitance_swapped_is_caught() {
     let p = planted(
         s.fresh(),
         &s.workdir("fault_pincap_swap").join("swap.lib"),
+        "rise_capacitance and fall_capacitance exchanged on one pin",
+        "the pin-capacitance check (0.5 %)",
         |l| {
             let p = input_pin(l, &cell, &pin);
             std::mem::swap(&mut p.rise_capacitance, &mut p.fall_capacitance);
@@ -1051,6 +957,8 @@ fn fault_pin_wrong_pin_capacitance_is_caught() {
     let p = planted(
         s.fresh(),
         &s.workdir("fault_pincap_pin").join("pin.lib"),
+        "nand2_4 B's capacitances written on A",
+        "the pin-capacitance check (0.5 %)",
         |l| {
             let b = input_pin(l, "nand2_4", "B").clone();
             let a = input_pin(l, "nand2_4", "A");
@@ -1077,6 +985,8 @@ fn fault_pin_max_capacitance_min_for_max_is_caught() {
     let p = planted(
         s.fresh(),
         &s.workdir("fault_maxcap").join("maxcap.lib"),
+        "max_capacitance the smallest load of the grid (min for max)",
+        "the max_capacitance check (the largest load)",
         |l| {
             let cap = l.header.units.cap_f;
             let c = l
@@ -1256,7 +1166,9 @@ fn derate_ranking_is_recomputed_from_liberty() {
             }
         );
     }
-    // FAULT-REPLANT: the report built with ReportFault::Inverted and ReportFault::RankByMin, each required to fail `check` (spec::fault_caught) on some arc.
+    // The planted faults on the report (every derate inverted, arcs ranked
+    // by the min) are patches judged on tests/cells.rs' run of every cell
+    // (tests/cells/faults.rs).
 }
 
 /// OpenSTA reads the report's derate file on top of the fresh library with
@@ -1300,7 +1212,7 @@ fn flat_derate_cost_on_paths() {
     let s = spine();
     let (longest, aged) = s.longest();
     let c = chain_runs();
-    let ways = common::derate_ways(&s.out, s.fresh(), aged, &s.workdir("derate"));
+    let ways = common::derate_ways(&s.out, s.fresh(), aged);
     let spice = &c.spice[&longest.label];
     println!("| path | way | arrival (ps) | vs (a) (ps) | vs (a) | vs (d) SPICE |");
     println!("|---|---|---|---|---|---|");
@@ -1341,7 +1253,6 @@ fn flat_derate_cost_on_paths() {
         // The per-cell file beats one flat (median) derate on the path.
         common::judge_chain_path(edge, &errs, &mut measured);
     }
-    // FAULT-REPLANT: the derate file with rise and fall swapped had to be caught on a chain path here (assert !swap_caught.is_empty()).
     assert_unmet_true("derate-file-bti", &measured);
     // A flat cell-delay derate scales the whole arrival on these paths (no
     // net delay): OpenSTA's arrival with the median rule equals the factor

@@ -26,7 +26,7 @@
 //!   its parameter evaluator's failed state across a restart, so from then on
 //!   no deck with parameters loads in this process and every call fails with
 //!   [`SimError::Exited`]. Run each cell in its own process if a deck may be
-//!   faulty.
+//!   malformed.
 
 mod ffi;
 mod waves;

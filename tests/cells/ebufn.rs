@@ -215,6 +215,71 @@ const KINDS: [(&str, &str); 3] = [
     ("TE_B", "three_state_disable"),
 ];
 
+/// Direct BTI-only (t = 3.15e8 s) runs of ebufn_4 for each arc class at
+/// the three points of [`unseen_ebufn`], once per test binary: (related
+/// pin, kind, slew s, external load F, values).
+#[allow(clippy::type_complexity)]
+fn aged_directs() -> &'static [(&'static str, &'static str, f64, f64, [Option<f64>; 4])] {
+    static D: OnceLock<Vec<(&'static str, &'static str, f64, f64, [Option<f64>; 4])>> =
+        OnceLock::new();
+    D.get_or_init(|| {
+        let r = run();
+        let off = Offset::bti(&example_bti(), T_S).unwrap();
+        let wd = r.workdir("ebufn_direct");
+        let g = r.grid(EBUFN, "Z");
+        let jobs: Vec<(&str, &str, f64, f64)> = KINDS
+            .iter()
+            .flat_map(|(rel, kind)| {
+                unseen_ebufn(&g)
+                    .into_iter()
+                    .map(move |(s, l)| (*rel, *kind, s, l))
+            })
+            .collect();
+        let points = par_map(&jobs, |(_, kind, s, l)| {
+            direct_values(r, kind, *s, *l, &off, &wd)
+        });
+        jobs.into_iter()
+            .zip(points)
+            .map(|((rel, kind, s, l), p)| (rel, kind, s, l, p))
+            .collect()
+    })
+}
+
+/// The ebufn_4 aged check on the BTI-only library `aged`: each arc class
+/// against [`aged_directs`], looked up at the external load plus `aged`'s
+/// own Z capacitance, worst beyond 2 ps per arc class and table with its
+/// verdict (max(5 %, 2 ps)).
+pub(super) fn aged_direct_items(aged: &Library, print: bool) -> Vec<super::readback::Item> {
+    let cz = z_cap_f(aged);
+    let mut worst = common::Worst::default();
+    let full = kit().cell_name(EBUFN);
+    for (rel, kind, s, l, p) in aged_directs() {
+        let t = group(aged, rel, kind);
+        for (table, d) in TABLES.iter().zip(p) {
+            let Some(d) = d else { continue };
+            let v = lookup(aged, t, table, *s, *l + cz);
+            let e = v / d - 1.0;
+            if print {
+                println!(
+                    "  {rel}->Z {kind:20} {table:16} slew {:.4} ns load {:.4} pF: table {:8.2} ps direct {:8.2} ps error {:>7}",
+                    s * 1e9,
+                    l * 1e12,
+                    v * 1e12,
+                    d * 1e12,
+                    pct(e)
+                );
+            }
+            let arc = if *kind == "combinational" {
+                format!("{rel}->Z")
+            } else {
+                format!("{rel}->Z {kind}")
+            };
+            worst.add(format!("{full} {arc} {table}"), e, v - d);
+        }
+    }
+    worst.items()
+}
+
 /// The BTI-aged library (t = 3.15e8 s, EXAMPLE law) against direct
 /// `ngspice -b` runs of the aged extracted cell, for each arc class at
 /// three points the tables never saw (one in the last interval of both
@@ -225,47 +290,8 @@ const KINDS: [(&str, &str); 3] = [
 fn ebufn_aged_tables_agree_with_direct_runs() {
     let r = run();
     let aged = liberty::read_library(&r.bti).unwrap();
-    let cz = z_cap_f(&aged);
-    let off = Offset::bti(&example_bti(), T_S).unwrap();
-    let wd = r.workdir("ebufn_direct");
-    let g = r.grid(EBUFN, "Z");
-    let jobs: Vec<(&str, &str, f64, f64)> = KINDS
-        .iter()
-        .flat_map(|(rel, kind)| {
-            unseen_ebufn(&g)
-                .into_iter()
-                .map(move |(s, l)| (*rel, *kind, s, l))
-        })
-        .collect();
-    let points = par_map(&jobs, |(_, kind, s, l)| {
-        direct_values(r, kind, *s, *l, &off, &wd)
-    });
-    let mut worst = common::Worst::default();
-    let full = r.kit.cell_name(EBUFN);
-    println!("ebufn_4 aged ({}) vs direct ngspice -b runs:", off.label);
-    for ((rel, kind, s, l), p) in jobs.iter().zip(&points) {
-        let t = group(&aged, rel, kind);
-        for (table, d) in TABLES.iter().zip(p) {
-            let Some(d) = d else { continue };
-            let v = lookup(&aged, t, table, *s, *l + cz);
-            let e = v / d - 1.0;
-            println!(
-                "  {rel}->Z {kind:20} {table:16} slew {:.4} ns load {:.4} pF: table {:8.2} ps direct {:8.2} ps error {:>7}",
-                s * 1e9,
-                l * 1e12,
-                v * 1e12,
-                d * 1e12,
-                pct(e)
-            );
-            let arc = if *kind == "combinational" {
-                format!("{rel}->Z")
-            } else {
-                format!("{rel}->Z {kind}")
-            };
-            worst.add(format!("{full} {arc} {table}"), e, v - d);
-        }
-    }
-    let measured = worst.measured();
+    println!("ebufn_4 aged (t3.15e8s) vs direct ngspice -b runs:");
+    let measured = common::print_worst(&aged_direct_items(&aged, true));
     assert_eq!(measured.len(), 10, "{measured:?}");
     assert_unmet_true("ebufn-direct-worst", &measured);
 }
@@ -453,13 +479,23 @@ fn high_z_level(three_state: &str, pin: &str) -> bool {
     }
 }
 
-/// A copy of the fresh library with `edit` applied to its text, read back.
-fn edited(r: &Run, name: &str, edit: impl Fn(&str) -> String) -> Library {
+/// A planted copy of the fresh library with `edit` applied to its text
+/// (header: a deliberate test bug, `what` it breaks, the `check` that must
+/// catch it), read back.
+fn edited(r: &Run, name: &str, what: &str, check: &str, edit: impl Fn(&str) -> String) -> Library {
     let text = std::fs::read_to_string(&r.fresh).unwrap();
     let new = edit(&text);
     assert_ne!(new, text, "{name}: the edit changed nothing");
     let p = r.workdir("ebufn_faults").join(format!("{name}.lib"));
-    std::fs::write(&p, new).unwrap();
+    std::fs::write(
+        &p,
+        common::planted_liberty(
+            &new,
+            &format!("{what} (planted by tests/cells/ebufn.rs)"),
+            check,
+        ),
+    )
+    .unwrap();
     // OpenSTA reads it cleanly: the fault is caught by a value, not by
     // the reader.
     common::opensta_check_ok("read_lib_quiet", "read_lib_quiet", &[("RIAGE_LIB", &p)]);
@@ -490,24 +526,34 @@ fn ebufn_planted_faults_are_caught() {
     let mut verdicts = Vec::new();
 
     // Enable and disable swapped.
-    let swapped = edited(r, "enable_disable_swapped", |t| {
-        t.replace("three_state_enable", "@@")
-            .replace("three_state_disable", "three_state_enable")
-            .replace("@@", "three_state_disable")
-    });
+    let swapped = edited(
+        r,
+        "enable_disable_swapped",
+        "ebufn_4's three_state_enable and three_state_disable timing types exchanged",
+        "the enable group against direct enable runs (max(5 %, 2 ps))",
+        |t| {
+            t.replace("three_state_enable", "@@")
+                .replace("three_state_disable", "three_state_enable")
+                .replace("@@", "three_state_disable")
+        },
+    );
     let truth = kind_vs_direct(r, &fresh, "three_state_enable", &en);
     let fault = kind_vs_direct(r, &swapped, "three_state_enable", &en);
     assert!(truth.1, "true library's enable group misses: {truth:?}");
     verdicts.push((
         "enable and disable swapped (ebufn_4 TE_B->Z three_state_enable, worst beyond 2 ps)",
         fault.0,
-        spec::fault_caught(fault.1),
+        common::fault_caught(fault.1),
     ));
 
     // three_state polarity inverted.
-    let inverted = edited(r, "three_state_inverted", |t| {
-        t.replace("three_state : \"(TE_B)\"", "three_state : \"(!TE_B)\"")
-    });
+    let inverted = edited(
+        r,
+        "three_state_inverted",
+        "ebufn_4's three_state polarity inverted",
+        "the current in the stated high-impedance state",
+        |t| t.replace("three_state : \"(TE_B)\"", "three_state : \"(!TE_B)\""),
+    );
     let net = r.netlist(EBUFN);
     let c = cell(r, &net);
     let highz = |lib: &Library| {
@@ -526,7 +572,7 @@ fn ebufn_planted_faults_are_caught() {
     verdicts.push((
         "three_state polarity inverted (ebufn_4 Z three_state, current in the stated high-Z state, A)",
         i_fault,
-        spec::fault_caught(spec::highz_ok(i_fault)),
+        common::fault_caught(spec::highz_ok(i_fault)),
     ));
 
     // Disable measured from the wrong level: the patched riage's unit.
@@ -585,7 +631,7 @@ fn ebufn_planted_faults_are_caught() {
     verdicts.push((
         "disable measured from the wrong level (ebufn_4 TE_B->Z three_state_disable cell_rise)",
         p.0.abs(),
-        spec::fault_caught(p.1),
+        common::fault_caught(p.1),
     ));
 
     for (name, v, caught) in &verdicts {

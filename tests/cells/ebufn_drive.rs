@@ -134,13 +134,9 @@ struct Direct {
     seconds: f64,
 }
 
-#[test]
-fn ebufn_drive_library_agrees_with_direct_drive_runs() {
-    let run = run_folder();
-    let kit = Kit::from_env(KIT, LIB).expect("kit sky130A/sky130_fd_sc_hd under $PDK_ROOT");
-    let corner = Corner::from_kit(&kit, CORNER).unwrap();
-    let full = kit.cell_name(CELL);
-    let drive_off = Offset::drive(
+/// The drive-case offset of the run (EXAMPLE laws, t = 3.15e8 s).
+fn drive_offset() -> Offset {
+    Offset::drive(
         DriveCase {
             bti: example_bti(),
             hci: example_hci(),
@@ -148,11 +144,107 @@ fn ebufn_drive_library_agrees_with_direct_drive_runs() {
         },
         T_S,
     )
-    .unwrap();
-    let lib_path = run
-        .join("lib")
-        .join(libout::lib_file_name(&kit, CORNER, &drive_off));
-    let lib = liberty::read_library(&lib_path).unwrap();
+    .unwrap()
+}
+
+/// The three points and their direct drive-case runs on the run's
+/// extraction of ebufn_4, once per test binary.
+fn directs() -> &'static (Vec<Point>, Vec<Direct>) {
+    static D: std::sync::OnceLock<(Vec<Point>, Vec<Direct>)> = std::sync::OnceLock::new();
+    D.get_or_init(|| {
+        let run = run_folder();
+        let kit = Kit::from_env(KIT, LIB).expect("kit sky130A/sky130_fd_sc_hd under $PDK_ROOT");
+        let corner = Corner::from_kit(&kit, CORNER).unwrap();
+        let full = kit.cell_name(CELL);
+        let fresh: serde_json::Value = serde_json::from_str(
+            &std::fs::read_to_string(run.join("runs").join(CELL).join("fresh.json")).unwrap(),
+        )
+        .unwrap();
+        let axis = |k: &str| -> Vec<f64> {
+            fresh[k]
+                .as_array()
+                .unwrap()
+                .iter()
+                .map(|x| x.as_f64().unwrap())
+                .collect()
+        };
+        let (slews, loads) = (axis("slews_s"), axis("loads_f"));
+        let net = run
+            .join("runs")
+            .join(CELL)
+            .join("extract")
+            .join(format!("{full}.spice"));
+        let text = std::fs::read_to_string(&net).unwrap();
+        let stages = find_stages(&text, &full, &cells::spec(CELL).unwrap().output_pins()).unwrap();
+        let c = TristateCell::ebufn(&kit, &corner, CELL, &net).unwrap();
+        let (bti, hci) = (example_bti(), example_hci());
+        let points = vec![
+            Point {
+                label: "grid [3][3]".into(),
+                grid: Some((3, 3)),
+                slew_s: slews[3],
+                load_f: loads[3],
+            },
+            Point {
+                label: "grid [5][5]".into(),
+                grid: Some((5, 5)),
+                slew_s: slews[5],
+                load_f: loads[5],
+            },
+            Point {
+                label: "unseen (geometric midpoint of [4..5][4..5])".into(),
+                grid: None,
+                slew_s: (slews[4] * slews[5]).sqrt(),
+                load_f: (loads[4] * loads[5]).sqrt(),
+            },
+        ];
+        let wd = run.join("checks").join("tristate_drive");
+        std::fs::create_dir_all(&wd).unwrap();
+        let results: Vec<Direct> = std::thread::scope(|sc| {
+            let hs: Vec<_> = points
+                .iter()
+                .map(|p| {
+                    let (s, l) = (&p.slew_s, &p.load_f);
+                    let (c, stages, wd, bti, hci) = (&c, &stages, &wd, &bti, &hci);
+                    sc.spawn(move || {
+                        let t0 = Instant::now();
+                        let slews = enable_stage_slews(c, stages, *s, *l, wd)
+                            .unwrap_or_else(|e| panic!("{e}"));
+                        let (shifts, enable, disable) =
+                            drive_enable_disable(c, stages, *s, *l, Some(bti), Some(hci), T_S, wd)
+                                .unwrap_or_else(|e| panic!("{e}"));
+                        let max = |pmos: bool| {
+                            shifts
+                                .iter()
+                                .filter(|x| x.pmos == pmos)
+                                .map(|x| x.dvth())
+                                .fold(0.0, f64::max)
+                        };
+                        Direct {
+                            slews,
+                            max_nmos_v: max(false),
+                            max_pmos_v: max(true),
+                            enable,
+                            disable,
+                            seconds: t0.elapsed().as_secs_f64(),
+                        }
+                    })
+                })
+                .collect();
+            hs.into_iter().map(|h| h.join().unwrap()).collect()
+        });
+        (points, results)
+    })
+}
+
+/// The drive-case check of ebufn_4 on library `lib`: its
+/// `three_state_enable` and `three_state_disable` tables at the
+/// [`directs`] points (looked up at the external load plus `lib`'s own Z
+/// capacitance) against the direct values, per arc kind, table and point,
+/// the worst beyond 2 ps with its verdict (max(5 %, 2 ps)).
+pub(super) fn drive_items(lib: &Library, print: bool) -> Vec<super::readback::Item> {
+    let kit = Kit::from_env(KIT, LIB).expect("kit sky130A/sky130_fd_sc_hd under $PDK_ROOT");
+    let full = kit.cell_name(CELL);
     let cz = lib
         .cell(&full)
         .unwrap()
@@ -161,107 +253,22 @@ fn ebufn_drive_library_agrees_with_direct_drive_runs() {
         .capacitance
         .unwrap()
         * lib.header.units.cap_f;
-    let fresh: serde_json::Value = serde_json::from_str(
-        &std::fs::read_to_string(run.join("runs").join(CELL).join("fresh.json")).unwrap(),
-    )
-    .unwrap();
-    let axis = |k: &str| -> Vec<f64> {
-        fresh[k]
-            .as_array()
-            .unwrap()
-            .iter()
-            .map(|x| x.as_f64().unwrap())
-            .collect()
-    };
-    let (slews, loads) = (axis("slews_s"), axis("loads_f"));
-    let net = run
-        .join("runs")
-        .join(CELL)
-        .join("extract")
-        .join(format!("{full}.spice"));
-    let text = std::fs::read_to_string(&net).unwrap();
-    let stages = find_stages(&text, &full, &cells::spec(CELL).unwrap().output_pins()).unwrap();
-    let c = TristateCell::ebufn(&kit, &corner, CELL, &net).unwrap();
-    let (bti, hci) = (example_bti(), example_hci());
-    println!(
-        "{} ({}), Z capacitance {:.4} fF; EXAMPLE laws: BTI A = {} V/s^n, n = {:.6}; HCI A = {} V/s^n (NMOS), {} (PMOS), n = {}, s_ref = {} s; t = {T_S:e} s",
-        lib_path.display(),
-        drive_off.label,
-        cz * 1e15,
-        bti.a,
-        bti.n,
-        hci.a_nmos,
-        hci.a_pmos,
-        hci.n,
-        hci.s_ref_s
-    );
-    let points = [
-        Point {
-            label: "grid [3][3]".into(),
-            grid: Some((3, 3)),
-            slew_s: slews[3],
-            load_f: loads[3],
-        },
-        Point {
-            label: "grid [5][5]".into(),
-            grid: Some((5, 5)),
-            slew_s: slews[5],
-            load_f: loads[5],
-        },
-        Point {
-            label: "unseen (geometric midpoint of [4..5][4..5])".into(),
-            grid: None,
-            slew_s: (slews[4] * slews[5]).sqrt(),
-            load_f: (loads[4] * loads[5]).sqrt(),
-        },
-    ];
-    let wd = run.join("checks").join("tristate_drive");
-    std::fs::create_dir_all(&wd).unwrap();
-    let results: Vec<Direct> = std::thread::scope(|sc| {
-        let hs: Vec<_> = points
-            .iter()
-            .map(|p| {
-                let (s, l) = (&p.slew_s, &p.load_f);
-                let (c, stages, wd, bti, hci) = (&c, &stages, &wd, &bti, &hci);
-                sc.spawn(move || {
-                    let t0 = Instant::now();
-                    let slews =
-                        enable_stage_slews(c, stages, *s, *l, wd).unwrap_or_else(|e| panic!("{e}"));
-                    let (shifts, enable, disable) =
-                        drive_enable_disable(c, stages, *s, *l, Some(bti), Some(hci), T_S, wd)
-                            .unwrap_or_else(|e| panic!("{e}"));
-                    let max = |pmos: bool| {
-                        shifts
-                            .iter()
-                            .filter(|x| x.pmos == pmos)
-                            .map(|x| x.dvth())
-                            .fold(0.0, f64::max)
-                    };
-                    Direct {
-                        slews,
-                        max_nmos_v: max(false),
-                        max_pmos_v: max(true),
-                        enable,
-                        disable,
-                        seconds: t0.elapsed().as_secs_f64(),
-                    }
-                })
-            })
-            .collect();
-        hs.into_iter().map(|h| h.join().unwrap()).collect()
-    });
-    let en = group(&lib, &full, "three_state_enable");
-    let dis = group(&lib, &full, "three_state_disable");
-    let mut failed = Vec::new();
-    for (p, d) in points.iter().zip(&results) {
-        let (label, idx, s, l) = (&p.label, &p.grid, &p.slew_s, &p.load_f);
-        println!(
-            "{label}: slew {:.4} ns, external load {:.4} fF (index {:.4} fF); direct runs {:.1} s",
-            s * 1e9,
-            l * 1e15,
-            (l + cz) * 1e15,
-            d.seconds
-        );
+    let en = group(lib, &full, "three_state_enable");
+    let dis = group(lib, &full, "three_state_disable");
+    let (points, results) = directs();
+    let mut items = Vec::new();
+    for (p, d) in points.iter().zip(results) {
+        let (s, l) = (p.slew_s, p.load_f);
+        if print {
+            println!(
+                "{}: slew {:.4} ns, external load {:.4} fF (index {:.4} fF); direct runs {:.1} s",
+                p.label,
+                s * 1e9,
+                l * 1e15,
+                (l + cz) * 1e15,
+                d.seconds
+            );
+        }
         let values = ENABLE_TABLES
             .iter()
             .zip(d.enable)
@@ -273,21 +280,55 @@ fn ebufn_drive_library_agrees_with_direct_drive_runs() {
                     .map(|(t, v)| (dis, "disable", *t, v)),
             );
         for (g, kind, table, dv) in values {
-            let v = lookup(&lib, g, table, *s, l + cz);
+            let v = lookup(lib, g, table, s, l + cz);
             let (rel, abs) = (v / dv - 1.0, v - dv);
             let ok = spec::direct_ok(rel, abs);
-            println!(
-                "  {kind:7} {table:16} library {:9.3} ps direct {:9.3} ps error {:>7} ({:+.3} ps) {}",
-                v * 1e12,
-                dv * 1e12,
-                pct(rel),
-                abs * 1e12,
-                if ok { "ok" } else { "FAILS max(5 %, 2 ps)" }
-            );
-            if !ok {
-                failed.push(format!("{label} {kind} {table}"));
+            if print {
+                println!(
+                    "  {kind:7} {table:16} library {:9.3} ps direct {:9.3} ps error {:>7} ({:+.3} ps) {}",
+                    v * 1e12,
+                    dv * 1e12,
+                    pct(rel),
+                    abs * 1e12,
+                    if ok { "ok" } else { "FAILS max(5 %, 2 ps)" }
+                );
             }
+            items.push((
+                format!("{full} TE_B->Z three_state_{kind} {table} at {}", p.label),
+                spec::direct_excess(rel, abs),
+                ok,
+            ));
         }
+    }
+    items
+}
+
+#[test]
+fn ebufn_drive_library_agrees_with_direct_drive_runs() {
+    let run = run_folder();
+    let kit = Kit::from_env(KIT, LIB).expect("kit sky130A/sky130_fd_sc_hd under $PDK_ROOT");
+    let drive_off = drive_offset();
+    let lib_path = run
+        .join("lib")
+        .join(libout::lib_file_name(&kit, CORNER, &drive_off));
+    let lib = liberty::read_library(&lib_path).unwrap();
+    let (bti, hci) = (example_bti(), example_hci());
+    println!(
+        "{} ({}); EXAMPLE laws: BTI A = {} V/s^n, n = {:.6}; HCI A = {} V/s^n (NMOS), {} (PMOS), n = {}, s_ref = {} s; t = {T_S:e} s",
+        lib_path.display(),
+        drive_off.label,
+        bti.a,
+        bti.n,
+        hci.a_nmos,
+        hci.a_pmos,
+        hci.n,
+        hci.s_ref_s
+    );
+    let items = drive_items(&lib, true);
+    let mut failed: Vec<String> = items.iter().filter(|x| !x.2).map(|x| x.0.clone()).collect();
+    let (points, results) = directs();
+    for (p, d) in points.iter().zip(results) {
+        let (label, idx) = (&p.label, &p.grid);
         for st in &d.slews {
             println!(
                 "  stage {:10} direct {}: rise {:.4} ps fall {:.4} ps",

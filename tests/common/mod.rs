@@ -251,11 +251,10 @@ pub struct Way {
 /// (a) aged Liberty, (b) fresh + the per-cell derate file, (c) fresh + one
 /// flat derate by the median and by the worst rule.
 #[allow(dead_code)]
-pub fn derate_ways(out: &Path, fresh: &Path, aged: &Path, _wd: &Path) -> Vec<Way> {
+pub fn derate_ways(out: &Path, fresh: &Path, aged: &Path) -> Vec<Way> {
     use riage::report;
     let rep = report::build(out).unwrap();
     let fl = report::flat_derates(&rep);
-    // FAULT-REPLANT: the derate file with rise and fall swapped (ReportFault::TclRiseFallSwapped) was written into `wd` here and added as a fifth way.
     let src = |p: &Path| format!("source {{{}}}", p.display());
     let flat = |rule: &str, f: f64| {
         if f <= 2.0 {
@@ -384,14 +383,25 @@ impl Worst {
 
     /// (key, worst figure, met) per key, printed as `worst beyond 2 ps`.
     pub fn measured(&self) -> Vec<(String, f64, bool)> {
+        print_worst(&self.items())
+    }
+
+    /// (key, worst figure, met) per key, in key order, not printed.
+    pub fn items(&self) -> Vec<(String, f64, bool)> {
         self.0
             .iter()
-            .map(|(k, (v, ok))| {
-                println!("  worst beyond 2 ps: {k}: {}", riage::check::pct(*v));
-                (k.clone(), *v, *ok)
-            })
+            .map(|(k, (v, ok))| (k.clone(), *v, *ok))
             .collect()
     }
+}
+
+/// Prints each (key, worst figure beyond 2 ps, met) and returns them.
+#[allow(dead_code)]
+pub fn print_worst(items: &[(String, f64, bool)]) -> Vec<(String, f64, bool)> {
+    for (k, v, _) in items {
+        println!("  worst beyond 2 ps: {k}: {}", riage::check::pct(*v));
+    }
+    items.to_vec()
 }
 
 /// One chain path's errors against the aged Liberty, in the order of
@@ -405,7 +415,6 @@ pub fn judge_chain_path(edge: &str, errs: &[f64], measured: &mut Vec<(String, f6
         file.abs(),
         riage::spec::derate_file_ok(file, flat),
     ));
-    // FAULT-REPLANT: the swapped derate file's error (errs[4]) was judged here with spec::fault_caught(derate_file_ok(swap, flat)) and pushed to `swap_caught`.
 }
 
 /// OpenSTA's arrival through the chain `verilog` (top `chain`, ports `in`
@@ -450,4 +459,66 @@ pub fn path_errors(
         ));
     }
     measured
+}
+
+/// A fault that a test plants (a patch or an edited copy) is caught when
+/// the value it changes falls outside the tolerance of the gate that
+/// watches it (`within` is that gate's verdict).
+#[allow(dead_code)]
+pub fn fault_caught(within: bool) -> bool {
+    !within
+}
+
+/// The text of a planted Liberty copy: `text` (a library riage wrote)
+/// without riage's provenance comments, under two comment lines saying it
+/// is a deliberate test bug, what it breaks (`what`) and which check must
+/// catch it (`check`). Panics if `text` does not open with its comments
+/// and `library`.
+#[allow(dead_code)]
+pub fn planted_liberty(text: &str, what: &str, check: &str) -> String {
+    let body: Vec<&str> = text.lines().skip_while(|l| l.starts_with("/*")).collect();
+    assert!(
+        body.first().is_some_and(|l| l.starts_with("library")),
+        "a planted Liberty copy must start from a library riage wrote (its comments, then `library`)"
+    );
+    format!(
+        "/* Deliberate test bug: {what}. */\n/* Not a library to use: {check} must catch it. */\n{}\n",
+        body.join("\n")
+    )
+}
+
+/// Words that name a planted-fault switch: none may appear in the
+/// product's sources or in the help of any of its subcommands (issue 16).
+pub const FORBIDDEN: [&str; 14] = [
+    "_FAULT_",
+    "-FAULT-",
+    "planted_fault",
+    "planted_netlist",
+    "PLANTED",
+    "NmosFault",
+    "HciFault",
+    "ReportFault",
+    "BestFault",
+    "DefaultRule",
+    "double_length",
+    "nmos-fault",
+    "planted fault",
+    "--netlist",
+];
+
+/// Every place in `text` where a forbidden word, or the word "fault" in
+/// any case outside "default", stands: `(line number, line)`.
+#[allow(dead_code)]
+pub fn fault_words(text: &str) -> Vec<(usize, String)> {
+    let mut out = Vec::new();
+    for (n, line) in text.lines().enumerate() {
+        let low = line.to_ascii_lowercase();
+        let bare_fault = low
+            .match_indices("fault")
+            .any(|(i, _)| !low[..i].ends_with("de"));
+        if bare_fault || FORBIDDEN.iter().any(|w| line.contains(w)) {
+            out.push((n + 1, line.to_string()));
+        }
+    }
+    out
 }

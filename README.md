@@ -821,12 +821,9 @@ re-measurement found").
   to 9.34 ps, at the largest input slews, where the first stage's own slew
   shrinks as the load grows: rows of UNMET.md; buf_8's part at the largest
   load exceeds the part at the smallest at every slew on both edges;
-- three planted faults (HCI weight ignored, HCI part sign swapped, NMOS and
-  PMOS weights swapped; riage itself has no switch for them: the tests
-  plant them as patches to a copy of the sources) are each caught on
-  inv_1 A->Y by a value: the HCI part against the direct run at [5][6]
-  (-85.8 %, -200 %, -40.9 %), the recorded NMOS shift flat along slew (0 of
-  42 steps rising), `hci_part` not drive minus BTI-only;
+- the planted HCI faults (weight ignored, part sign swapped, NMOS and PMOS
+  weights swapped) now run on every cell of tests/cells.rs' run (below,
+  "Planted faults");
 - the drive library's pin capacitances agree with an independent slow-ramp
   run with the same per-device shifts within 0.09 % (gate 0.5 %);
 - the fixed-stress library at inv_1's grid point [3][3] equals the
@@ -908,10 +905,15 @@ BTI signature on nor3_1; pin capacitances vs an independent run (0.5 %);
 a chain through every new cell (inv_1 > nor3_1 > a2bb2oi_1 > mux2_1(S) >
 fa_2(A->SUM) > inv_1), OpenSTA vs ngspice within 10 %, fresh and aged; Yosys
 maps `small.v` and `arith.v` with every library (mux2_1 and fa_2 used);
-every state and default group of fa_2 A->SUM and mux2_1 S->X vs direct runs
-in the stated state; planted faults, each caught by a value: a `when` on the
-wrong state, the positive and negative groups of S->X exchanged, default
-groups written as the best state (min for max).
+every state and default group of fa_2 A->SUM, mux2_1 S->X and A0->X and
+a2bb2oi_1 A1_N->Y vs direct runs in the stated state. Since issue 16 the
+aged sample names one arc of nand2_4 and of buf_8 too (every cell of the run
+is aged), and the run's own outputs are read back (tests/cells/readback.rs):
+each result's `hci_part` is its drive minus BTI-only tables to the last bit,
+the derate report's grids and ranking figures and the derate Tcl's factors
+equal those recomputed from the Liberty files, and OpenSTA times one unate
+arc of every cell as riage's own table gives it. The planted faults are in
+"Planted faults" below.
 
 **Issue 15 (binned cards and resistive extraction,
 [reports/fidelity.md](reports/fidelity.md)):** every mission cell's RC
@@ -1040,6 +1042,44 @@ and if a listed row is in fact met. Issue 2's measured figures are in
 commit 87abe55, the earlier flow); the adopted flow's kit medians and the
 UNMET values it re-measured are in [reports/fidelity.md](reports/fidelity.md)
 (commit 46676ea, 2026-12-17).
+
+## Planted faults (issue 16)
+
+riage has no switch that writes wrong tables: every planted fault lives in
+the tests, as a patch to a copy of the sources or as an edited copy of a
+file riage wrote, and `tests/faults_infra.rs` fails if a fault word (a
+`Fault` type, `_FAULT_`, `planted_fault`, `--netlist`, the word "fault")
+appears in `src/`, `templates/` or the help of any subcommand.
+
+- A **code fault** is `tests/faults/<name>.patch`. Its first lines say it is
+  a deliberate test bug, what it breaks and which check must catch it.
+  `tests/common/faults.rs` copies the sources to one folder under
+  `target/faults/`, applies the patch with `patch --fuzz=0` and builds it
+  there (one target folder for every patch, incremental compilation, so
+  only what the patch changed is rebuilt). The patched riage then runs
+  tests/cells.rs' own `riage run` command on a copy of that run's folder.
+- A **data fault** is an edited copy of the fresh Liberty (its provenance
+  lines replaced by two lines saying it is a deliberate test bug and which
+  check must catch it) or of an extracted netlist (the same, as SPICE
+  comments).
+
+The fault list is fixed (tests/cells/faults.rs) and runs on every one of
+the eight cells it applies to. Each fault is judged by the same function
+that judges the real output (the kit comparison, the aged and drive-case
+samples against direct `ngspice -b` runs, the state groups against direct
+runs, the default-group check, LVS, OpenSTA against riage's own tables, the
+read-back of `hci_part`, of the derate report and of the derate Tcl): a
+fault is caught on a cell when one of that cell's items misses its bound
+with the fault and meets it without. The specification's own faults (BTI
+on NMOS, one transistor's L doubled, rise and fall swapped, the time unit
+and the capacitance unit off by 1000, a wrong timing sense) must be caught
+on every cell; any other fault not caught on a cell is a row of UNMET.md
+(kind `fault <name>`) with its value. A code fault that acts on the
+simulation re-simulates a fixed subset: one arc per cell and the slew rows
+that hold the points its check reads (rows 1, 2, 4, 5 for BTI; row 5 for
+HCI); every other unit of its run is the real run's. The list, how each
+fault is planted, the value that catches it on each cell and the time it
+costs are in [reports/faults.md](reports/faults.md).
 
 ## Limits kept
 
