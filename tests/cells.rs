@@ -123,21 +123,11 @@ fn make_run() -> Run {
     common::mark_seed(&out);
     let kit = kit();
     let corner = Corner::from_kit(&kit, CORNER).unwrap();
-    let lib = |o: &Offset| out.join("lib").join(libout::lib_file_name(&kit, CORNER, o));
-    let bti = Offset::bti(&example_bti(), T_S).unwrap();
-    let drive = Offset::drive(
-        riage::ageing::DriveCase {
-            bti: example_bti(),
-            hci: example_hci(),
-            stress: None,
-        },
-        T_S,
-    )
-    .unwrap();
+    let [fresh, bti, drive] = readback::run_libs(&out);
     let r = Run {
-        fresh: lib(&Offset::fresh()),
-        bti: lib(&bti),
-        drive: lib(&drive),
+        fresh,
+        bti,
+        drive,
         out,
         kit,
         corner,
@@ -500,6 +490,29 @@ fn fresh_tables_agree_with_the_kit() {
 /// the run gave.
 type DirectRun<T> = (String, Arc, f64, f64, T);
 
+/// Direct `ngspice -b` runs of `jobs` (cell, arc, slew s, load F) at
+/// offset `off`, each in the arc's own state, in the checks folder `wd`:
+/// the four values in the order of [`TABLES`].
+fn arc_points(
+    jobs: Vec<(String, Arc, f64, f64)>,
+    off: &Offset,
+    wd: &str,
+) -> Vec<DirectRun<[f64; 4]>> {
+    let r = run();
+    let wd = r.workdir(wd);
+    let points = par_map(&jobs, |(c, a, s, l)| {
+        let net = r.netlist(c);
+        let da = DirectArc::new(&r.kit, &r.corner, c, &net, a).unwrap();
+        direct::arc_point(&da, *s, *l, off, &wd)
+            .unwrap_or_else(|e| panic!("{e}"))
+            .values()
+    });
+    jobs.into_iter()
+        .zip(points)
+        .map(|((c, a, s, l), p)| (c, a, s, l, p))
+        .collect()
+}
+
 /// Direct BTI-only (t = 3.15e8 s) `ngspice -b` runs of the aged extracted
 /// cell for every arc of the aged sample, in the arc's own state, at the
 /// two points of [`unseen`]; once per test binary.
@@ -507,8 +520,6 @@ fn aged_directs() -> &'static [DirectRun<[f64; 4]>] {
     static D: OnceLock<Vec<DirectRun<[f64; 4]>>> = OnceLock::new();
     D.get_or_init(|| {
         let r = run();
-        let off = Offset::bti(&example_bti(), T_S).unwrap();
-        let wd = r.workdir("direct");
         let jobs: Vec<(String, Arc, f64, f64)> = sample_arcs()
             .into_iter()
             .flat_map(|(c, a)| {
@@ -517,17 +528,7 @@ fn aged_directs() -> &'static [DirectRun<[f64; 4]>] {
                     .map(move |(s, l)| (c.clone(), a.clone(), s, l))
             })
             .collect();
-        let points = par_map(&jobs, |(c, a, s, l)| {
-            let net = r.netlist(c);
-            let da = DirectArc::new(&r.kit, &r.corner, c, &net, a).unwrap();
-            direct::arc_point(&da, *s, *l, &off, &wd)
-                .unwrap_or_else(|e| panic!("{e}"))
-                .values()
-        });
-        jobs.into_iter()
-            .zip(points)
-            .map(|((c, a, s, l), p)| (c, a, s, l, p))
-            .collect()
+        arc_points(jobs, &Offset::bti(&example_bti(), T_S).unwrap(), "direct")
     })
 }
 
@@ -708,8 +709,6 @@ fn bti_directs_55() -> &'static [DirectRun<[f64; 4]>] {
     static D: OnceLock<Vec<DirectRun<[f64; 4]>>> = OnceLock::new();
     D.get_or_init(|| {
         let r = run();
-        let off = Offset::bti(&example_bti(), T_S).unwrap();
-        let wd = r.workdir("hci_part");
         let jobs: Vec<(String, Arc, f64, f64)> = sample_arcs()
             .into_iter()
             .map(|(c, a)| {
@@ -718,17 +717,7 @@ fn bti_directs_55() -> &'static [DirectRun<[f64; 4]>] {
                 (c, a, s, l)
             })
             .collect();
-        let points = par_map(&jobs, |(c, a, s, l)| {
-            let net = r.netlist(c);
-            let da = DirectArc::new(&r.kit, &r.corner, c, &net, a).unwrap();
-            direct::arc_point(&da, *s, *l, &off, &wd)
-                .unwrap_or_else(|e| panic!("{e}"))
-                .values()
-        });
-        jobs.into_iter()
-            .zip(points)
-            .map(|((c, a, s, l), p)| (c, a, s, l, p))
-            .collect()
+        arc_points(jobs, &Offset::bti(&example_bti(), T_S).unwrap(), "hci_part")
     })
 }
 
@@ -1072,20 +1061,14 @@ fn state_directs() -> &'static [DirectRun<[f64; 4]>] {
     static D: OnceLock<Vec<DirectRun<[f64; 4]>>> = OnceLock::new();
     D.get_or_init(|| {
         let r = run();
-        let wd = r.workdir("states");
-        let jobs = state_arcs();
-        let pts = par_map(&jobs, |(c, a)| {
-            let (s, l) = unseen(&r.grid(c, &a.output))[0];
-            let net = r.netlist(c);
-            let da = DirectArc::new(&r.kit, &r.corner, c, &net, a).unwrap();
-            let p = direct::arc_point(&da, s, l, &Offset::fresh(), &wd)
-                .unwrap_or_else(|e| panic!("{e}"));
-            (s, l, p.values())
-        });
-        jobs.into_iter()
-            .zip(pts)
-            .map(|((c, a), (s, l, p))| (c, a, s, l, p))
-            .collect()
+        let jobs: Vec<(String, Arc, f64, f64)> = state_arcs()
+            .into_iter()
+            .map(|(c, a)| {
+                let (s, l) = unseen(&r.grid(&c, &a.output))[0];
+                (c, a, s, l)
+            })
+            .collect();
+        arc_points(jobs, &Offset::fresh(), "states")
     })
 }
 

@@ -179,7 +179,7 @@ fn inv_1_offsets_act_on_the_right_edge() {
         .map(|e| e.unwrap().path())
         .filter(|p| p.file_name().unwrap().to_string_lossy().starts_with("arc_"))
         .collect();
-    assert_eq!(dirs.len(), 4, "{dirs:?}");
+    assert_eq!(dirs.len(), 3, "{dirs:?}");
     let aged = dirs
         .iter()
         .find(|d| d.to_string_lossy().contains("p50mV"))

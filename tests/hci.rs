@@ -152,23 +152,7 @@ fn lib_path(out: &Path, kind: &str) -> PathBuf {
         .join(format!("{LIB}__{CORNER}__riage_{kind}.lib"))
 }
 
-fn json(p: &Path) -> Value {
-    serde_json::from_str(&std::fs::read_to_string(p).unwrap()).unwrap()
-}
-
-fn table(v: &Value) -> Vec<Vec<f64>> {
-    v.as_array()
-        .unwrap()
-        .iter()
-        .map(|r| {
-            r.as_array()
-                .unwrap()
-                .iter()
-                .map(|x| x.as_f64().unwrap())
-                .collect()
-        })
-        .collect()
-}
+use common::{json, table};
 
 /// Value of `table` of arc `input`->output of `cell` at grid point (i, j)
 /// in a library, seconds.

@@ -15,24 +15,7 @@ use serde_json::Value;
 /// One checked item: (key naming cell, arc and table; figure; met).
 pub type Item = (String, f64, bool);
 
-fn json(p: &Path) -> Value {
-    let text = std::fs::read_to_string(p).unwrap_or_else(|e| panic!("{}: {e}", p.display()));
-    serde_json::from_str(&text).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
-}
-
-fn table(v: &Value) -> Vec<Vec<f64>> {
-    v.as_array()
-        .unwrap_or_else(|| panic!("not a table: {v}"))
-        .iter()
-        .map(|r| {
-            r.as_array()
-                .unwrap()
-                .iter()
-                .map(|x| x.as_f64().unwrap())
-                .collect()
-        })
-        .collect()
-}
+use common::{json, table};
 
 /// The three libraries of a run folder `out`: fresh, BTI-only and drive
 /// case at t = 3.15e8 s (EXAMPLE laws).

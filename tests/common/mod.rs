@@ -522,3 +522,26 @@ pub fn fault_words(text: &str) -> Vec<(usize, String)> {
     }
     out
 }
+
+/// A JSON file riage wrote, parsed; panics naming the file.
+#[allow(dead_code)]
+pub fn json(p: &Path) -> serde_json::Value {
+    let text = std::fs::read_to_string(p).unwrap_or_else(|e| panic!("{}: {e}", p.display()));
+    serde_json::from_str(&text).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
+}
+
+/// A `[slew][load]` table of a riage JSON file (s or F).
+#[allow(dead_code)]
+pub fn table(v: &serde_json::Value) -> Vec<Vec<f64>> {
+    v.as_array()
+        .unwrap_or_else(|| panic!("not a table: {v}"))
+        .iter()
+        .map(|r| {
+            r.as_array()
+                .unwrap()
+                .iter()
+                .map(|x| x.as_f64().unwrap())
+                .collect()
+        })
+        .collect()
+}

@@ -997,24 +997,18 @@ supply and model corner. A bound changes only by changing that test. The
 - **BTI signature:** at the longest stress time, single-stage cells'
   rising-output delays slow by ≥ 2 % (median) and their falling-output
   delays move by ≤ 1 %.
-- **Planted faults:** each must be caught by a value outside its tolerance
-  on a named arc:
-  - rise and fall swapped;
-  - time unit off by 1000;
-  - wrong `timing_sense` (OpenSTA's delay vs our own table at the same
-    point, tolerance 0.1 %: both read the same numbers);
-  - one transistor's L doubled;
-  - BTI applied to NMOS;
-  - pin capacitance doubled, rise/fall capacitance swapped, the wrong pin's
-    capacitance, `max_capacitance` written as the smallest load.
+- **Planted faults:** the pin faults (pin capacitance doubled, rise/fall
+  capacitance swapped, the wrong pin's capacitance, `max_capacitance`
+  written as the smallest load) are edited copies judged here; the fault
+  list of the specification and the rest run on every cell in
+  tests/cells/faults.rs ("Planted faults" below).
 - **HCI (tests/hci.rs, [reports/hci.md](reports/hci.md)):** drive-case
   tables against direct `ngspice -b` drive-case runs at grid points (0.5 %)
   and at slews, loads and a stress time the tables never saw (max(5 %,
   2 ps)); the HCI part against direct runs (max(5 %, 2 ps)); the HCI
   signature step counts against the measured noise; BTI-only results
   byte-identical with and without A_hci; drive pin capacitances against an
-  independent run (0.5 %); planted faults: HCI weight ignored, HCI part
-  sign swapped, NMOS/PMOS HCI weights swapped.
+  independent run (0.5 %). The HCI faults run in tests/cells/faults.rs.
 - **Derate report (tests/spine.rs, tests/hci.rs, [reports/derate.md](reports/derate.md)):**
   the CSV parses with the `csv` crate; `riage report` rewrites the same
   bytes; the ranking recomputed from the Liberty files gives the same
@@ -1025,8 +1019,9 @@ supply and model corner. A bound changes only by changing that test. The
   flat derate is measured on the chain (with ngspice) and on an 82-cell
   Yosys-mapped design (`tests/cases/derate/small_mapped.v`); fresh table x
   derate is played back against direct `ngspice -b` runs at unseen points
-  (max(5 %, 2 ps)); planted faults: derates inverted, ranking by the min,
-  rise and fall swapped in the derate file.
+  (max(5 %, 2 ps)). The report faults (derates inverted, ranking by the
+  min, rise and fall swapped in the derate file) run in
+  tests/cells/faults.rs against the read-back of tests/cells/readback.rs.
 - **nokit:** an unknown kit gives a clear error (`tests/cli.rs`, test `nokit`), as does other bad input
   (`--jobs 0`, `-1`, `x` or no value, an unknown option, an unknown or
   repeated cell, no stress time with `--a`, ...).

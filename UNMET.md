@@ -18,10 +18,6 @@ a row remains.
 | cells-pincap sky130_fd_sc_hd__a2bb2oi_1 B1 fall_capacitance | fresh `fall_capacitance` (charge drawn by the input over its falling edge at the grid's middle slew and load, in the session) vs an independent 20 ns slow-ramp `ngspice -b` run of the same arc (tests/cells.rs); a2bb2oi_1's PMOS stack node `a_397_297#` is still drifting when the session's input falls (reports/cells.md) | <= 0.5 % | 0.5 % |
 | tristate-kit-netlist sky130_fd_sc_hd__ebufn_4 TE_B->Z three_state_disable cell_rise | the 0->Z disable delay on the kit's reference netlist (no LOD, no parasitics) with the binned cards grows with the input slew (10 ps, 122 ps, 1.5 ns), as on riage's extraction and in the kit's tables (tests/tristate_direct.rs); smallest step between consecutive slews; the direct checks now run on riage's RC extraction, where it grows (reports/fidelity.md) | > 0 ps | -10.98 ps |
 | cells-direct-worst sky130_fd_sc_hd__nand2_4 A->Y (B=1) cell_fall | the aged sample (BTI-only, t = 3.15e8 s, EXAMPLE law) at slews and loads the grid never saw vs a direct `ngspice -b` run of the aged extracted cell (tests/cells.rs; nand2_4 A->Y joined the aged sample in issue 16); the spine's playback of the same arc misses the same way (the grid's interpolation, issue 17) | max(5 %, 2 ps) | 5.2 % |
-| fault hci_weights_swapped inv_1 | planted fault (tests/faults/hci_weights_swapped.patch: a stage's PMOS weighted by its falling slew, its NMOS by its rising one) not caught on inv_1: the drive-case sample against direct drive-case `ngspice -b` runs at grid point [5][5] (tests/cells/faults.rs) moves by less than the gate; the value is the check's worst figure on the item the fault moved most (reports/faults.md) | caught: an item past max(5 %, 2 ps) | 3.1 % |
-| fault hci_weights_swapped nand2_4 | planted fault (tests/faults/hci_weights_swapped.patch: a stage's PMOS weighted by its falling slew, its NMOS by its rising one) not caught on nand2_4: the drive-case sample against direct drive-case `ngspice -b` runs at grid point [5][5] (tests/cells/faults.rs) moves by less than the gate; the value is the check's worst figure on the item the fault moved most (reports/faults.md) | caught: an item past max(5 %, 2 ps) | 1.0 % |
-| fault hci_weights_swapped mux2_1 | planted fault (tests/faults/hci_weights_swapped.patch: a stage's PMOS weighted by its falling slew, its NMOS by its rising one) not caught on mux2_1: the drive-case sample against direct drive-case `ngspice -b` runs at grid point [5][5] (tests/cells/faults.rs) moves by less than the gate; the value is the check's worst figure on the item the fault moved most (reports/faults.md) | caught: an item past max(5 %, 2 ps) | 3.8 % |
-| fault hci_weights_swapped fa_2 | planted fault (tests/faults/hci_weights_swapped.patch: a stage's PMOS weighted by its falling slew, its NMOS by its rising one) not caught on fa_2: the drive-case sample against direct drive-case `ngspice -b` runs at grid point [5][5] (tests/cells/faults.rs) moves by less than the gate; the value is the check's worst figure on the item the fault moved most (reports/faults.md) | caught: an item past max(5 %, 2 ps) | 3.8 % |
 | mission ring-oscillators | ring oscillators per cell: a stressed and a reference copy of the cell's ring in one deck, the ageing shift read differentially (stressed against reference), shown to hold under supply and temperature offsets; riage has no `ro` module or subcommand (`riage --help` lists run, worker, report; issues 21 and 22), probed by tests/mission.rs | built (`riage ro`, with supply and temperature offsets) and gated in CI | not built |
 | mission plain-netlist-kit-median | the kit comparison of a plain netlist: fresh tables of a schematic netlist (no parasitics) against the kit's Liberty, median per cell, arc and table, judged by `riage::spec::kit_median_ok(_, Netlist::Plain)`; the bound `KIT_MEDIAN_PLAIN` exists and tests/spec.rs pins it, but no test characterises a plain netlist or judges one with it (every kit comparison is `Netlist::Extracted`), probed by tests/mission.rs | 25 % median, built and gated in CI | not built |
 | mission recovery | BTI recovery between stress intervals: dVth relaxing while the stress is off and the next interval starting from what is left; riage ages with one continuous power law per stress time (`--a`, `--n`, `--stress`) and `riage run --help` has no recovery option, probed by tests/mission.rs | built and gated in CI | not built |

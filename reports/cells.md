@@ -211,6 +211,8 @@ fa_2 A->SUM (four states, both senses) and mux2_1 S->X (both senses), at the cel
 
 ### Planted faults
 
+> **Since issue 16** these faults are no longer switches in riage: each is a patch or an edited copy applied by a test, run on every cell of tests/cells.rs' run; the list, how each is planted and the values that catch it now are in [faults.md](faults.md). What follows is as of this report's run.
+
 - when on the wrong state (fa_2 A->SUM): worst |error| of the points more than 2 ps off 44.2 % on fa_2 A->SUM when B&CIN cell_fall -> caught
 - S->X positive and negative groups swapped (mux2_1): worst |error| of the points more than 2 ps off 45.4 % on mux2_1 S->X when !A0&A1 cell_rise -> caught
 - default group the best state (min for max): worst |error| of the points more than 2 ps off 31.7 % on fa_2 A->SUM positive_unate default cell_fall -> caught

@@ -204,6 +204,8 @@ and the shifts move where on that ramp the output switches, not how fast.
 
 ## Planted faults
 
+> **Since issue 16** these faults are no longer switches in riage: each is a patch or an edited copy applied by a test, run on every cell of tests/cells.rs' run; the list, how each is planted and the values that catch it now are in [faults.md](faults.md). What follows is as of this report's run.
+
 Each fault is a `riage worker` run of inv_1 at t = 3.15e8 s with the fault in
 its drive-case offset (label `t3.15e8s-drive-FAULT-<name>`, library
 `..._FAULT_<name>.lib` with "PLANTED FAULT" in its header), caught on

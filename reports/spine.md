@@ -186,6 +186,8 @@ transient of the same chain of extracted cells.
 
 ## Planted faults
 
+> **Since issue 16** these faults are no longer switches in riage: each is a patch or an edited copy applied by a test, run on every cell of tests/cells.rs' run; the list, how each is planted and the values that catch it now are in [faults.md](faults.md). What follows is as of this report's run.
+
 Each fault is caught by a value outside its tolerance on a named arc, not by
 a simulator error.
 
