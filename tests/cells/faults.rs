@@ -362,7 +362,10 @@ fn fault_derate_inverted_is_caught() {
     let out = code_fault_run("derate_inverted", "fresh", &[]);
     let v = judge(
         "derate_inverted",
-        "report derate = Liberty aged / fresh within 2e-10",
+        &format!(
+            "report derate = Liberty aged / fresh within {:e}",
+            spec::DERATE_READBACK_REL
+        ),
         &CELLS,
         &readback::derate_items(&r.out),
         &readback::derate_items(&out),
@@ -377,7 +380,10 @@ fn fault_rank_by_min_is_caught() {
     let out = code_fault_run("rank_by_min", "fresh", &[]);
     let v = judge(
         "rank_by_min",
-        "ranking figure = largest Liberty cell-delay derate within 2e-10",
+        &format!(
+            "ranking figure = largest Liberty cell-delay derate within {:e}",
+            spec::DERATE_READBACK_REL
+        ),
         &CELLS,
         &readback::derate_items(&r.out),
         &readback::derate_items(&out),
@@ -392,7 +398,10 @@ fn fault_tcl_rise_fall_swapped_is_caught() {
     let out = code_fault_run("tcl_rise_fall_swapped", "fresh", &[]);
     let v = judge(
         "tcl_rise_fall_swapped",
-        "derate.tcl factor = Liberty rule within 2e-10",
+        &format!(
+            "derate.tcl factor = Liberty rule within {:e}",
+            spec::DERATE_READBACK_REL
+        ),
         &CELLS,
         &readback::tcl_items(&r.out),
         &readback::tcl_items(&out),

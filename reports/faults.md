@@ -148,9 +148,9 @@ so the kit comparison is not the check that would catch it.
 | HCI part with the wrong sign | patch `hci_part_sign` (`write_hci_part` writes BTI-only - drive), nothing re-simulated | each result's `hci_part` = its drive minus BTI-only tables, to the last bit | all 8 | largest \|difference\|: inv_1 773.8 ps, nand2_4 717.8 ps, buf_8 15479.9 ps, nor3_1 967.4 ps, a2bb2oi_1 863.7 ps, mux2_1 793.9 ps, fa_2 823.5 ps, ebufn_4 827.9 ps |
 | default group as the best state (min for max) | patch `default_min_for_max` (`libout::worst` takes the min), nothing re-simulated | every default group = the largest of its states, value by value | a2bb2oi_1, mux2_1, fa_2 (the cells with states) | largest \|default - worst state\|: a2bb2oi_1 A2_N->Y rise_transition 432.3 ps; mux2_1 A1->X cell_fall 61.5 ps; fa_2 B->SUM cell_fall 258.6 ps |
 | `when` on the wrong state | edited Liberty: `when`/`sdf_cond` of two states exchanged on a2bb2oi_1 A1_N->Y, mux2_1 A0->X, fa_2 A->SUM | state groups vs direct runs in the stated state, max(5 %, 2 ps) | a2bb2oi_1, mux2_1, fa_2 | a2bb2oi_1 rise_transition 57.4 %; mux2_1 cell_fall 11.3 %; fa_2 cell_fall 45.4 % |
-| derate inverted | patch `derate_inverted` (fresh / aged), nothing re-simulated | every derate grid and ranking figure of the report recomputed from the Liberty files (2e-10) | all 8 | inv_1 992.3 %; nand2_4 193.6 %; buf_8 7733.2 %; nor3_1 195.5 %; a2bb2oi_1 47.4 %; mux2_1 43.6 %; fa_2 41.9 %; ebufn_4 (disable cell_fall, near-zero delays) 151456.2 % |
+| derate inverted | patch `derate_inverted` (fresh / aged), nothing re-simulated | every derate grid and ranking figure of the report recomputed from the Liberty files (relative 2e-9, `spec::DERATE_READBACK_REL`) | all 8 | inv_1 992.3 %; nand2_4 193.6 %; buf_8 7733.2 %; nor3_1 195.5 %; a2bb2oi_1 47.4 %; mux2_1 43.6 %; fa_2 41.9 %; ebufn_4 (disable cell_fall, near-zero delays) 151456.2 % |
 | ranking by min | patch `rank_by_min`, nothing re-simulated | as above (ranking figure = largest cell-delay derate) | all 8 | inv_1 29.5 %; nand2_4 36.6 %; buf_8 88.0 %; nor3_1 52.7 %; a2bb2oi_1 28.2 %; mux2_1 21.8 %; fa_2 15.0 %; ebufn_4 23.3 % |
-| rise and fall swapped in the derate Tcl | patch `tcl_rise_fall_swapped`, nothing re-simulated | each cell's `-rise`/`-fall` factor of derate.tcl recomputed from the Liberty by the report's rule (2e-10) | all 8 | inv_1 8.6 %; nand2_4 7.8 %; buf_8 5.0 %; nor3_1 15.1 %; a2bb2oi_1 1.7 %; mux2_1 1.0 %; fa_2 5.6 %; ebufn_4 3.3 % |
+| rise and fall swapped in the derate Tcl | patch `tcl_rise_fall_swapped`, nothing re-simulated | each cell's `-rise`/`-fall` factor of derate.tcl recomputed from the Liberty by the report's rule (relative 2e-9, `spec::DERATE_READBACK_REL`) | all 8 | inv_1 8.6 %; nand2_4 7.8 %; buf_8 5.0 %; nor3_1 15.1 %; a2bb2oi_1 1.7 %; mux2_1 1.0 %; fa_2 5.6 %; ebufn_4 3.3 % |
 | the senses of a non-unate arc exchanged (kept from issue 8) | edited Liberty: positive and negative groups' tables exchanged on mux2_1 S->X and fa_2 A->SUM | state groups vs direct runs | mux2_1, fa_2 | mux2_1 44.7 %; fa_2 242.9 % |
 
 Faults planted elsewhere and kept as they were:
