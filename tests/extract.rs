@@ -145,7 +145,14 @@ fn doubled_length_is_a_property_error() {
     let bad = double_l(&good, "X0").unwrap();
     assert_ne!(good, bad);
     let bad_path = dir.join("inv_1_bad.spice");
-    std::fs::write(&bad_path, &bad).unwrap();
+    std::fs::write(
+        &bad_path,
+        format!(
+            "* Deliberate test bug (tests/extract.rs): X0's L doubled in riage's\n\
+             * extraction of inv_1; LVS must report it as a property error.\n{bad}"
+        ),
+    )
+    .unwrap();
     let r = lvs(&k, &x.cell, &bad_path, &dir).unwrap();
     println!("{r:#?}");
     assert!(r.matched, "topology is unchanged: {r:?}");

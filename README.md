@@ -64,17 +64,16 @@ bash scripts/run.sh
 
 Run every test (format, lints, unit tests, and the spine, which regenerates
 the sample models from ngspice and runs every check below). On 2 cores,
-from a clean clone with an empty `HOME` and compile included, two runs of
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on 2026-12-17
-passed 308 tests each:
-- commit 46676ea: 41 min 50 s;
-- commit 970cd40: 49 min 38 s. Only doc comments, README and reports had
-  changed; every test binary ran about 20 % slower on the machine that day.
-
-In the first run, `tests/cells.rs` took 19 min 39 s, `tests/hci.rs` 10 min
-46 s and `tests/spine.rs` 4 min 8 s ([reports/fidelity.md](reports/fidelity.md)).
-Before issue 15 (continuous cards, C-only) the same command took 42 min 58 s
-and passed 293 (commit 209b873, 2026-12-17).
+from a clean clone with an empty `HOME` and compile included,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on 2026-12-17 at
+commit 61259e2 (issue 16) passed 329 tests in 40 min 46 s: `tests/cells.rs`
+24 min 47 s (with the planted faults, [reports/faults.md](reports/faults.md)),
+`tests/hci.rs` 6 min 39 s, `tests/spine.rs` 2 min 53 s. Issue 15's run
+(commit 46676ea, 308 tests) took 41 min 50 s, and a second run at 970cd40,
+on a day every test binary ran about 20 % slower, took 49 min 38 s
+([reports/fidelity.md](reports/fidelity.md)). Before issue 15 (continuous
+cards, C-only) the same command took 42 min 58 s and passed 293 (commit
+209b873).
 
 <!-- test command -->
 ```sh

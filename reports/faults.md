@@ -6,10 +6,11 @@ copy of a file riage wrote. The fixed fault list runs on every cell of
 tests/cells.rs' run that it applies to. Each fault is judged, per cell, by the
 same function that judges the real output.
 
-**Figures.** Every figure below was printed by `tests/cells.rs`
-(`cargo test --release --locked --test cells -- --nocapture`, 6 workers on
-6 of this machine's 8 cores) on 2026-12-17 at commit d8e3559 with UNMET.md
-as committed after it. The clean-clone CI run on 2 cores is in "Time".
+**Figures.** Every figure below was printed by `tests/cells.rs` in the
+clean-clone CI run of commit 61259e2 on 2026-12-17 (command and times under
+"Time"). A 6-core run of the same commit the same day
+(`taskset -c 2-7 cargo test --release --locked --test cells -- --nocapture`)
+printed the same fault lines to the last digit.
 
 ## What left the product
 
@@ -197,32 +198,51 @@ tests/spine.rs' playback of the same arc.
 
 ## Time
 
-Patched builds, as printed by `common::patched_exe` on the 6-core run at
-d8e3559's parent (where the faults target folder was first built):
+**CI on 2 cores with an empty HOME.** `HOME=$(mktemp -d) CI=true taskset -c
+0,1 bash .ci/run` on a clean clone of commit 61259e2, on 2026-12-17. It
+installed Debian's Rust 1.85.1, and the time includes set-up, fmt, clippy and
+the build.
+
+- Result: green, **329 passed, 0 failed, in 2446 s (40 min 46 s)**, against
+  the 60-minute bound.
+- Per test binary:
+  - tests/cells.rs: 1487 s, of which its `riage run` took 1166 s with 2
+    workers;
+  - tests/hci.rs: 399 s;
+  - tests/spine.rs: 173 s;
+  - all others: under 36 s each.
+- Issue 15's run (commit 46676ea, 2510 s): tests/cells.rs took 1179 s,
+  tests/hci.rs 646 s and tests/spine.rs 248 s. The fault work and the two
+  newly aged arcs of nand2_4 and buf_8 added 308 s to tests/cells.rs.
+  tests/hci.rs and tests/spine.rs lost their own fault runs and reuse those
+  two arcs' units, which saved 322 s.
+- Every fault value printed in that run equals, to the last digit, the
+  6-core run of the same commit.
+
+**Patched builds in that run** (`common::patched_exe`, -j 2, one at a
+time):
 
 | patch | build |
 |---|---|
-| bti_on_nmos (first, with the dependencies) | 25.3 s |
-| default_min_for_max | 7.4 s |
-| disable_wrong_level | 12.1 s |
-| derate_inverted | 7.4 s |
-| hci_part_sign | 9.6 s |
-| hci_weight_ignored | 8.6 s |
-| hci_weights_swapped | 6.2 s |
-| rank_by_min | 20.4 s |
-| tcl_rise_fall_swapped | 22.7 s |
+| disable_wrong_level (first: the dependencies too) | 94.8 s |
+| bti_on_nmos | 11.7 s |
+| default_min_for_max | 13.1 s |
+| derate_inverted | 18.7 s |
+| hci_part_sign | 28.8 s |
+| hci_weight_ignored | 23.5 s |
+| hci_weights_swapped | 16.8 s |
+| rank_by_min | 12.4 s |
+| tcl_rise_fall_swapped | 9.0 s |
 
-All on -j 6, with the machine loaded by the test's own simulations. The
-fault runs took, on 6 workers:
+That is 229 s of building for nine patches. For comparison, `/usr/bin/time
+cargo build --release --bin riage -j 2` on 2 cores took 39 s to rebuild the
+riage crate alone after touching src/ageing/mod.rs (run once on 2026-12-17
+at b489b14; no test repeats it). The incremental builds in one shared tree
+cost a quarter to three quarters of that.
 
-- bti_on_nmos: 53.6 s (32 units);
-- each HCI fault: 33-35 s (9 units);
-- each run that re-simulates nothing: 9.5-13.5 s.
+**The fault runs in that run** (2 workers):
 
-tests/cells.rs took 482 s on 6 cores with the faults, against 537 s for the
-same test binary before issue 16 (measured at b489b14 the same day). That
-earlier run did not age nand2_4 and buf_8, and has no fault runs or new
-checks.
-
-CI on 2 cores with an empty HOME: see the closing section (filled from the
-clean-clone run).
+- bti_on_nmos: 66.5 s (32 units);
+- hci_weight_ignored: 27.6 s (9 units);
+- hci_weights_swapped: 29.4 s (9 units);
+- each run that re-simulates nothing: 8.4-10.1 s.

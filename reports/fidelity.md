@@ -216,7 +216,9 @@ A cancellation would move the centre and leave the spread. Here the
 centre moves by less (rise -7.0 to +4.4 %) than the multi-finger cells
 move.
 
-The other corners were not used to choose the flow and have no gate. With
+The flow was chosen on tt_025C_1v80's kit medians; the study also ran the
+other corners (issue 15's text names inv_1's ff and ss), and they have no
+gate. With
 the adopted flow, 3 of 106 tables miss 10 % at ss_100C_1v60 and 15 at
 ff_n40C_1v95 (next section). The ff misses sit in two cells' state groups
 (a2bb2oi_1 A1_N/A2_N, fa_2's positive_unate SUM arcs); the other six cells
