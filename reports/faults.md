@@ -199,7 +199,8 @@ tests/spine.rs' playback of the same arc.
 ## Time
 
 **CI on 2 cores with an empty HOME.** `HOME=$(mktemp -d) CI=true taskset -c
-0,1 bash .ci/run` on a clean clone of commit 61259e2, on 2026-12-17. It
+0,1 bash .ci/run` on a clean clone of commit 61259e2, on 2026-12-17 (a second
+run, of 3580e33, is below). It
 installed Debian's Rust 1.85.1, and the time includes set-up, fmt, clippy and
 the build.
 
@@ -218,6 +219,22 @@ the build.
   two arcs' units, which saved 322 s.
 - Every fault value printed in that run equals, to the last digit, the
   6-core run of the same commit.
+- **Second clean-clone run, commit 3580e33** (the same command and set-up
+  the same day; it differs from 61259e2 only in the printed read-back bound,
+  now taken from `spec::DERATE_READBACK_REL`, in a header line of
+  tests/extract.rs' doubled-L copy, and in README and reports). Result:
+  green, **329 passed, 0 failed, in 2987 s (49 min 47 s)**.
+  - tests/cells.rs: 1827 s (its `riage run` 1342 s);
+  - tests/hci.rs: 521 s;
+  - tests/spine.rs: 242 s.
+
+  Every test binary ran 20-40 % slower than in the first run, as in issue
+  15's second run (49 min 38 s against 41 min 50 s). The fault values
+  printed are the same to the last digit; only the bound text of the three
+  read-back faults differs (2e-9 where the first run printed a wrong 2e-10).
+  The margin to the 60-minute bound on such a day is about 10 minutes.
+  Patched builds in that run: 139.6 s for the first (disable_wrong_level,
+  with its dependencies) and 13.6-46.8 s for each of the others.
 
 **Patched builds in that run** (`common::patched_exe`, -j 2, one at a
 time):
