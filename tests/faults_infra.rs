@@ -135,16 +135,6 @@ fn patch_that_needs_fuzz_is_refused() {
     );
 }
 
-fn files_under(p: &Path, out: &mut Vec<PathBuf>) {
-    if p.is_dir() {
-        for e in std::fs::read_dir(p).unwrap() {
-            files_under(&e.unwrap().path(), out);
-        }
-    } else {
-        out.push(p.to_path_buf());
-    }
-}
-
 #[test]
 fn fault_words_are_found_and_default_is_not() {
     assert!(common::fault_words("default rule; DEFAULT").is_empty());
@@ -171,7 +161,7 @@ fn the_product_has_no_fault_switch() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let mut files = Vec::new();
     for d in ["src", "templates"] {
-        files_under(&root.join(d), &mut files);
+        common::faults::list_files(&root.join(d), &mut files);
     }
     assert!(
         files.len() > 20,

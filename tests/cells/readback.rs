@@ -356,18 +356,7 @@ pub fn sta_arc_items(lib: &Path, truth: &Library, wd: &Path) -> Vec<Item> {
             let load_pf = STA_LOAD_PF + own(out_rise);
             let want = groups
                 .iter()
-                .map(|t| {
-                    let tab = t
-                        .tables()
-                        .into_iter()
-                        .find(|(n, _)| *n == name)
-                        .unwrap()
-                        .1
-                        .unwrap();
-                    tab.lookup(STA_SLEW_NS * 1e-9 / u.time_s, load_pf * 1e-12 / u.cap_f)
-                        * u.time_s
-                        * 1e9
-                })
+                .map(|t| lookup(truth, t, name, STA_SLEW_NS * 1e-9, load_pf * 1e-12) * 1e9)
                 .fold(f64::NEG_INFINITY, f64::max);
             let stim = riage::sta::Stimulus {
                 input_rise,

@@ -264,7 +264,8 @@ fn stamp(manifest: &Path, patch: &[u8], cargo: &OsStr) -> String {
     riage::flow::sha256_hex(&all)
 }
 
-fn list_files(p: &Path, out: &mut Vec<PathBuf>) {
+/// Every file under `p` (or `p` itself if it is a file), appended to `out`.
+pub fn list_files(p: &Path, out: &mut Vec<PathBuf>) {
     if p.is_dir() {
         for e in std::fs::read_dir(p).unwrap() {
             list_files(&e.unwrap().path(), out);
