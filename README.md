@@ -69,8 +69,9 @@ from a clean clone with an empty `HOME` and compile included,
 commit 61259e2 (issue 16) passed 329 tests in 40 min 46 s: `tests/cells.rs`
 24 min 47 s (with the planted faults, [reports/faults.md](reports/faults.md)),
 `tests/hci.rs` 6 min 39 s, `tests/spine.rs` 2 min 53 s. A second run the
-same day at 3580e33 passed 329 in 49 min 47 s, every test binary 20-40 %
-slower on the machine that hour. Issue 15's run
+same day at 3580e33 passed 329 in 49 min 47 s, and a third at e08a3bf in
+54 min 59 s: the same work, every test binary 20-40 % slower on the machine
+those hours (a margin of 5 minutes to the bound on the slowest). Issue 15's run
 (commit 46676ea, 308 tests) took 41 min 50 s, and a second run at 970cd40,
 on a day every test binary ran about 20 % slower, took 49 min 38 s
 ([reports/fidelity.md](reports/fidelity.md)). Before issue 15 (continuous

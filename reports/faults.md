@@ -233,6 +233,17 @@ the build.
   printed are the same to the last digit; only the bound text of the three
   read-back faults differs (2e-9 where the first run printed a wrong 2e-10).
   The margin to the 60-minute bound on such a day is about 10 minutes.
+- **Third clean-clone run, commit e08a3bf** (the same command, 19:27 UTC the
+  same day; it differs from 3580e33 only in two test helpers that now share
+  code: the OpenSTA read-back uses tests/cells.rs' table lookup, and one
+  recursive file lister). Result: green, **329 passed, 0 failed, in 3299 s
+  (54 min 59 s)**: tests/cells.rs 2031 s, tests/hci.rs 602 s; the fault values
+  again the same to the last digit. Nothing else ran on the machine (load
+  average 0.01 after it); the same work took 2446, 2987 and 3299 s in three
+  runs that afternoon and evening. On the slowest of them the margin to the
+  bound is 5 minutes: the time of CI on 2 cores here varies by a third from
+  hour to hour, and the suite is close enough to the bound that a slower
+  hour could cross it.
   Patched builds in that run: 139.6 s for the first (disable_wrong_level,
   with its dependencies) and 13.6-46.8 s for each of the others.
 
